@@ -1,0 +1,55 @@
+# bamtune: build, simulate and sign off.
+#   make        sets itself up, builds the logic for d_cosim, runs the transistor loop at tt and
+#               prints its figures (the main job)
+#   make test   unit tests of the project's measurements and logic, then `signoff run` whole on
+#               signoff/bamtune.toml, then the pending list; non-zero on SIGNOFF FAIL
+#   make lock   compares the project's copy of the locked limits with the lock
+#   make o5     synthesis and OpenSTA of the falling-to-rising filter path at ss_100C_1v60
+#   make sweeps longer runs whose results are recorded (L1 sweep)
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/bamtune.toml
+
+.PHONY: all setup logic loop test unit signoff pending lock o5 sweeps clean
+
+all: setup logic loop
+
+setup:
+	@command -v ngspice >/dev/null && command -v iverilog >/dev/null && command -v signoff >/dev/null \
+	  || { echo "missing tool: ngspice, iverilog and signoff are needed"; exit 1; }
+	@$(PYTHON) -c "import numpy" || { echo "missing Python package numpy (pip install -r requirements.txt)"; exit 1; }
+
+logic:
+	$(MAKE) -C rtl cosim OUT=$(CURDIR)/build/rtl/bamtune_cosim.vvp
+
+loop: setup
+	signoff sim $(CONFIG) loop --corner tt
+
+test: setup
+	@rc=0; \
+	$(MAKE) unit || rc=1; \
+	$(MAKE) signoff || rc=1; \
+	$(MAKE) pending; \
+	exit $$rc
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+pending:
+	@echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending
+
+lock:
+	signoff lock
+
+o5:
+	$(MAKE) -C flow/sta
+
+sweeps:
+	$(PYTHON) model/l1_sweep.py
+
+clean:
+	rm -rf build

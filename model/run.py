@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""The one script of bamtune's benches: measures the blocks at a corner and runs the loop.
+
+    python3 model/run.py dco     tuning curves of the oscillator at the corner (transistors)
+    python3 model/run.py loop    the whole loop on transistors, the logic co-simulated in Icarus
+
+signoff runs it as a command bench with SIGNOFF_HEADER (kit models, .temp, .param vdd),
+SIGNOFF_NETLIST (the leaf cells' schematics), SIGNOFF_DIR (this run's folder) and SIGNOFF_CORNER,
+_VDD and _TEMP set. It prints only "name = number" lines on stdout; every simulation log stays in
+SIGNOFF_DIR. Any failed simulation or measurement ends it with a non-zero exit.
+
+The loop bench (the specification's lock on transistors, the design review's O4):
+  1. the dco tuning bench at this corner gives f(OTW);
+  2. the rational fit of that curve (model/fit.py) gives the logic's coefficients, the 600 MHz word
+     and the start word 75 LSB below it;
+  3. the logic is compiled for d_cosim with those registers (fallback relock from the start word,
+     gain trim from the fit's slope, a phase step of half an output period at the preset);
+  4. benches/loop.sp runs with every analog block as transistors;
+  5. lock time, reference spur and power are measured from the waveforms (model/measure.py).
+"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import dco  # noqa: E402  (the tuning bench)
+import fit  # noqa: E402  (the rational fit and the estimate)
+import measure  # noqa: E402  (waveform measurements)
+
+FREF = 50e6
+FCW_LOOP = 12                 # the loop bench locks at 600 MHz
+START_BELOW_LSB = 75          # about 10 MHz below the 600 MHz word at 130 kHz/LSB (O4)
+PSTEP_HALF_PERIOD = 6         # six phase steps = half an output period of phase error
+T_STOP = 2.6e-6               # at least 24 reference cycles past 2 us after the preset
+KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1")
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement that failed: the bench exits non-zero."""
+
+
+def env_path(name):
+    value = os.environ.get(name)
+    if not value or not Path(value).is_file():
+        raise BenchError(f"{name} is not set to a file; run under signoff (signoff sim or run)")
+    return Path(value)
+
+
+def workdir():
+    value = os.environ.get("SIGNOFF_DIR")
+    if not value:
+        raise BenchError("SIGNOFF_DIR is not set; run under signoff")
+    path = Path(value)
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def kit_cells(path):
+    """The few kit standard cells that the benches use as drivers, copied out of the kit's netlist."""
+    text, out, keep = STDCELLS.read_text().split("\n"), [], False
+    for line in text:
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            keep = words[1] in KIT_CELLS
+        if keep:
+            out.append(line)
+        if words[:1] == [".ends"]:
+            keep = False
+    if sum(line.startswith(".subckt") for line in out) != len(KIT_CELLS):
+        raise BenchError(f"could not find {KIT_CELLS} in {STDCELLS}")
+    path.write_text("* kit standard cells used as drivers, from sky130_fd_sc_hd\n" + "\n".join(out) + "\n")
+    return path
+
+
+def say(name, value):
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"{name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# ---------------------------------------------------------------------------------------------
+def bench_dco():
+    header, netlist, folder = env_path("SIGNOFF_HEADER"), env_path("SIGNOFF_NETLIST"), workdir()
+    result = dco.measure(header, netlist, folder / "dco")
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "coarse_step_min_lsb", "coarse_step_max_lsb", "k_hz_per_lsb"):
+        if name in result:
+            say(name, result[name])
+    return result
+
+
+# ---------------------------------------------------------------------------------------------
+def loop_registers(points):
+    """Coefficients, the 600 MHz word and the start word from the tuning points of this corner."""
+    otw = np.array([160 * band + fine for band, fine, _ in points], float)
+    nf = np.array([f for _, _, f in points], float) / FREF
+    a, b, d = fit.fit(otw, nf)
+    word = fit.inverse(FCW_LOOP, a, b, d)
+    if not 0 < word < 63 * 160 + 255:
+        raise BenchError(f"600 MHz is outside the tuning range at this corner (word {word:.1f})")
+    start = int(round(word)) - START_BELOW_LSB
+    ra, rb, rd = fit.to_registers(a, b, d)
+    return {"a": a, "b": b, "d": d, "word": word, "start": start, "ra": ra, "rb": rb, "rd": rd}
+
+
+def build_logic(folder, regs):
+    params = {
+        "FCW": FCW_LOOP, "EST_DIS": 1, "COEF_VALID": 1, "A": regs["ra"], "B": regs["rb"], "D": regs["rd"],
+        "OTW_LOCK": regs["start"], "FC_OUT": FCW_LOOP, "PSTEP": PSTEP_HALF_PERIOD, "SETTLE": 2,
+        "RESET_OTW": regs["start"],
+    }
+    flags = " ".join(f"-Pbamtune_cosim.{name}={value}" for name, value in params.items())
+    out = folder / "bamtune_cosim.vvp"
+    done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "cosim", f"PARAMS={flags}", f"OUT={out}"],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "logic_build.log").write_text(done.stdout)
+    if done.returncode != 0 or not out.is_file():
+        raise BenchError(f"the logic did not compile for d_cosim; see {folder / 'logic_build.log'}")
+    return params
+
+
+def run_ngspice(deck, log):
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
+    text = Path(log).read_text(errors="replace")
+    bad = [line for line in text.split("\n") if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+           or "Timestep too small" in line]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed ({done.returncode}): {bad[:2]}; see {log}")
+    return text
+
+
+def loop_deck(folder, header, netlist):
+    body = (ROOT / "benches/loop.sp").read_text()
+    deck = folder / "loop.sp"
+    deck.write_text("\n".join([
+        "* bamtune loop on transistors: the logic co-simulated in Icarus (benches/loop.sp)",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "analog/dco.sp"}"',
+        f'.include "{ROOT / "analog/pc.sp"}"',
+        f'.include "{ROOT / "analog/bamtune_analog.sp"}"',
+        f'.include "{kit_cells(folder / "kit_cells.sp")}"',
+        f".param tstop={T_STOP}",
+        body,
+    ]) + "\n")
+    return deck
+
+
+def loop_figures(folder, t_preset_guess=None):
+    """Lock time, reference spur and power from the loop's waveforms."""
+    wave = measure.read_wrdata(folder / "loop.dat", ["fref", "ls0", "clk_adc", "i_vdd", "i_vdig"])
+    t = wave["time"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    tref = measure.crossings(t, wave["fref"], vdd / 2, "rise")
+    tvar = measure.crossings(t, wave["ls0"], vdd / 2, "rise")
+    trace = read_trace(folder / "logic_trace.txt")
+    t_preset = trace["t_preset"]
+    keep = tref > t_preset
+    errors = measure.phase_error(tref[keep], tvar, f_target=0.25)
+    lock = measure.lock_time(tref[keep], errors, step=1 / 12, window=16, t_start=t_preset)
+    t_lock = t_preset + lock
+    n_ref = int((t[-1] - t_lock) * FREF) - 1
+    if n_ref < 16:
+        raise BenchError(f"only {n_ref} reference cycles after lock: too few for the spur")
+    t0 = t[-1] - n_ref / FREF
+    spur = measure.spur_dbc(t, wave["clk_adc"], FCW_LOOP * FREF, FREF, t0, n_ref, kmax=11)
+    power = measure.power_mw(t, wave["i_vdd"], vdd, t0, t[-1]) + measure.power_mw(t, wave["i_vdig"], vdd, t0, t[-1])
+    np.savetxt(folder / "phase_error.txt", np.column_stack([tref[keep][: len(errors)], errors]), header="t_s phase_error_cycles")
+    return {"lock_us": lock * 1e6, "spur_dbc": spur, "power_mw": power, "t_preset_us": t_preset * 1e6}
+
+
+def read_trace(path):
+    """The logic's own record: one line a reference cycle (time_ps phi_h otw band fine lock lol g in_preset)."""
+    if not Path(path).is_file():
+        raise BenchError(f"the logic wrote no trace at {path}")
+    rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip() and not line.startswith("#")]
+    if not rows:
+        raise BenchError(f"the logic's trace {path} is empty")
+    try:
+        table = np.array(rows, float)
+    except ValueError as error:
+        raise BenchError(f"the logic's trace {path} is garbled: {error}") from None
+    presets = table[table[:, 8] > 0, 0] if table.shape[1] > 8 else table[:1, 0]
+    if not len(presets):
+        raise BenchError("the logic never preset")
+    return {"table": table, "t_preset": (presets[-1] * 1e-12) + 1 / FREF}
+
+
+def bench_loop():
+    header, netlist, folder = env_path("SIGNOFF_HEADER"), env_path("SIGNOFF_NETLIST"), workdir()
+    tuning = dco.measure(header, netlist, folder / "dco")
+    regs = loop_registers(tuning["points"])
+    say("word_600", regs["word"])
+    say("start_word", regs["start"])
+    build_logic(folder, regs)
+    deck = loop_deck(folder, header, netlist)
+    run_ngspice(deck, folder / "loop.log")
+    figures = loop_figures(folder)
+    for name in ("lock_us", "spur_dbc", "power_mw", "t_preset_us"):
+        say(name, figures[name])
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("dco", "loop"):
+        print("usage: model/run.py dco|loop", file=sys.stderr)
+        return 2
+    try:
+        {"dco": bench_dco, "loop": bench_loop}[argv[1]]()
+    except (BenchError, ValueError, fit.FitError, dco.DcoError if hasattr(dco, "DcoError") else BenchError) as failure:
+        print(f"bench {argv[1]} failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

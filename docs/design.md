@@ -1,0 +1,92 @@
+# bamtune design notes: interfaces and conventions
+
+This page fixes the names, ports, levels and timing that the blocks share, so that each block can be
+designed and benched on its own and still fit the loop. The plan it follows is the architecture
+(block diagram, budgets) and the design review of the plan (findings O1-O5, L1-L3, B1-B3).
+
+## Conventions for every analog cell
+
+- One leaf cell a file: `analog/<cell>.sp`, holding `.subckt <cell> <ports>` ... `.ends`. Levels above
+  (`analog/dco.sp`, `analog/pc.sp`, `analog/bamtune_analog.sp`) `.include` their children by
+  relative path and hold no devices of their own except wire loads.
+- Kit devices only: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt`
+  (W >= 0.42 um), `sky130_fd_pr__pfet_01v8_lvt`, `sky130_fd_pr__res_high_po_0p35` (or another
+  res_high_po width), `sky130_fd_pr__cap_mim_m3_1`. Instances as `X` lines (the kit's devices are
+  subcircuits in the combined library): `XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+  ad=... as=... pd=... ps=... m=1`. Every MOSFET has ad, as, pd, ps (diffusion 0.29 um long per
+  side: ad = as = W*0.29, pd = ps = 2*(W+0.29)).
+- A short comment beside each device says why it has that size.
+- Each internal net and each output has an estimated wire load: a capacitor to vss written as
+  `Cw_<net> <net> vss 2f` (a wire estimate, not a designed capacitor, so it may be a plain C). Designed
+  resistors and capacitors are the kit's.
+- Buses are spelled out with the bit number appended, bit 0 first in port lists: `therm0 ... therm62`,
+  `fine0 ... fine7`, `p0 ... p5`, `n0 ... n5`, `ls0 ... ls11`, `pl0 ... pl11`, `cnt0 ... cnt5`.
+- Supplies: `vdd` (1.71-1.89 V, the corner's `vdd` parameter) and `vss` (0 V). No other supply comes
+  from outside; `vring` is made by the DAC.
+- No ideal source, switch, delay or amplifier in or between the IP's blocks. Benches drive clocks and
+  codes through a real source impedance with real edges (a kit standard cell of sky130_fd_sc_hd, from
+  `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, is the usual driver) and
+  load each block with its next stage.
+
+## Analog cells and their ports
+
+| cell | ports, in order | behaviour |
+|---|---|---|
+| bias | `vdd vss en vbp` | beta multiplier on res_high_po with start-up; `vbp` is the PMOS gate voltage for the DAC mirror units, through an RC low-pass (kit res_high_po and MIM cap, corner <= 50 kHz) with a start-up bypass that shorts the R for the first microsecond after `en` rises (B2). `en` high = on. |
+| dac | `vdd vss vbp therm0..therm62 fine0..fine7 vring` | PMOS mirror units from `vbp` into `vring`: a base unit always on, 63 coarse units (thermometer, `thermK` high = unit on), 8 binary fine units (`fineK` high = on, weight 2^K fine LSB). Fine LSB = coarse unit / 160 (L3), fine full scale 255 LSB = 1.59 coarse units. |
+| ring | `vring vss p0..p5 n0..n5` | pseudo-differential six-stage ring: `p[i+1] = not p[i]`, `n[i+1] = not n[i]`, `n0 = not p5`, `p0 = not n5`, couplers between `p[i]` and `n[i]`; inverters powered from `vring`. Twelve phases 30 degrees apart. |
+| lvlshift | `vdd vss vring in out` | `in` swings 0..vring, `out` swings 0..vdd, non-inverting. One per phase. |
+| edge_det | `vdd vss fref ls0 ls3 ls9 refref tcheck` | see the timing below (L1). |
+| counter | `vdd vss clk refref cnt0..cnt5` | 6-bit count of `clk` (= ls0) rising edges, latched on `refref` rising. |
+| sa_latch | `vdd vss clk inp inn q` | StrongARM latch evaluating on `clk` rising, SR latch after it: `q` = (inp > inn) at the clk rising edge, held until the next one. |
+| outbuf | `vdd vss in out` | tapered CMOS buffer, 300 fF load, non-inverting. |
+
+Levels:
+
+| level | ports | contents |
+|---|---|---|
+| dco | `vdd vss en therm0..therm62 fine0..fine7 ls0..ls11` | bias, dac, ring, 12 lvlshift; `ls[k]` lags `ls0` by k x 30 degrees |
+| pc | `vdd vss fref ls0..ls11 pl0..pl11` | 12 sa_latch; latch k: `inp = ls[k]`, `inn = ls[(k+6) mod 12]`, `q = pl[k]` |
+| bamtune_analog | `vdd vss en fref therm0..therm62 fine0..fine7 cnt0..cnt5 pl0..pl11 tcheck clk_adc` | dco, pc, edge_det, counter, outbuf, and on every phase line the same load (its latch, its wire and a copy of the taps that ls0 feeds) |
+
+Phase order: with the ring wiring above, node `p[i]` sits at i x 210 degrees and `n[i]` 180 degrees
+after `p[i]`, so in 30-degree steps the phases are p0, n1, p2, n3, p4, n5, n0, p1, n2, p3, n4, p5.
+`ls[k]` is the level-shifted copy of the k-th of these.
+
+## Timing at the analog-logic boundary (one reference cycle, fref rising at t_r)
+
+Let f in [0, 1) be the phase of ls0 at t_r, in output cycles since its last rising edge, and T the
+output period. Then `ls[k]` is high at t_r exactly when `(f - k/12) mod 1 < 0.5`.
+
+- `tcheck` = ls0 sampled by a flip-flop at fref rising. tcheck = 1 says f in [0, 0.5).
+- Two short chains sample fref: chain A on ls3 rising edges, chain B on ls9 rising edges. Each is
+  away from t_r by at least T/4 whenever the other decision is close, so the chain that tcheck picks
+  (B when tcheck = 1, A when tcheck = 0) is never ambiguous. Its second stage arms a flip-flop pair
+  on ls0 falling edges, whose first output with the second's complement is `refref`: one pulse a
+  reference cycle, rising a flip-flop delay after the ls0 fall at (2.5 - f) T after t_r.
+- `refref` rising latches the counter half an output period after its last count, so the ripple has
+  settled. Between t_r and that fall there are exactly two ls0 rising edges, so
+  `cnt = N + 2 (mod 64)`, N being the number of ls0 rising edges before t_r, for either value of
+  tcheck, as long as the phase code is read in the half cycle that tcheck names (L1).
+- `pl[k]` = ls[k] at t_r (latch k compares ls[k] with its complement ls[k+6]).
+- The logic captures cnt, pl and tcheck on fref falling (t_r + 10 ns). cnt is valid by then for
+  output frequencies above about 270 MHz (2.5 T + latch delay < 10 ns).
+- Phase code m in 0..11, f in [m/12, (m+1)/12): tcheck = 1: m = popcount(pl[5:1]);
+  tcheck = 0: m = 6 + popcount(pl[11:7]). tcheck alone chooses the half cycle (L1).
+- Variable phase, in phase steps of T/12: Phi_V = 12 (cnt - 2) + m + 1/2 (modulo 768). The half step
+  is the quantizer's mid-point: the locked phase straddles the m = 2 / m = 3 edge, so phi_e is never
+  zero and the dead zone of integer lock becomes a small bang-bang dither.
+
+## Logic (rtl/)
+
+One clock, fref. Inputs cnt[5:0], pl[11:0], tcheck, rst_n (active low, asynchronous assert,
+synchronous release) and a register port (we, addr[3:0], wdata[15:0], rdata[15:0]); outputs
+therm[62:0], fine[7:0], lock, lol. The codes are registered on fref rising; the DAC sees them a
+kit-buffer delay later.
+
+## Files
+
+analog/ cells and levels; benches/ ngspice block benches; rtl/ logic and the d_cosim wrapper; tb/
+logic and estimator benches; model/ run.py, loop.py, measure.py, noise; tests/ unit tests (pytest),
+cases/, fixtures/, faults/; signoff/ configuration, locked limits copy, pending; docs/ datasheet,
+review table, failure notes, plots.
