@@ -156,14 +156,15 @@ def loop_deck(folder, header, netlist):
 
 def loop_figures(folder, t_preset_guess=None):
     """Lock time, reference spur and power from the loop's waveforms."""
-    wave = measure.read_wrdata(folder / "loop.dat", ["fref", "ls0", "clk_adc", "i_vdd", "i_vdig"])
+    names = ["v(fref)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)"]
+    wave = measure.read_wrdata(folder / "loop.dat", names)
     t = wave["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    tref = measure.crossings(t, wave["fref"], vdd / 2, "rise")
-    tvar = measure.crossings(t, wave["ls0"], vdd / 2, "rise")
+    tref = measure.crossings(t, wave["v(fref)"], vdd / 2, "rise")
+    tvar = measure.crossings(t, wave["v(xdut.ls0)"], vdd / 2, "rise")
     trace = read_trace(folder / "logic_trace.txt")
     t_preset = trace["t_preset"]
-    keep = tref > t_preset
+    keep = (tref > t_preset) & (tref < tvar[-1])
     errors = measure.phase_error(tref[keep], tvar, f_target=0.25)
     lock = measure.lock_time(tref[keep], errors, step=1 / 12, window=16, t_start=t_preset)
     t_lock = t_preset + lock
@@ -171,8 +172,8 @@ def loop_figures(folder, t_preset_guess=None):
     if n_ref < 16:
         raise BenchError(f"only {n_ref} reference cycles after lock: too few for the spur")
     t0 = t[-1] - n_ref / FREF
-    spur = measure.spur_dbc(t, wave["clk_adc"], FCW_LOOP * FREF, FREF, t0, n_ref, kmax=11)
-    power = measure.power_mw(t, wave["i_vdd"], vdd, t0, t[-1]) + measure.power_mw(t, wave["i_vdig"], vdd, t0, t[-1])
+    spur = measure.spur_dbc(t, wave["v(clk_adc)"], FCW_LOOP * FREF, FREF, t0, n_ref, kmax=11)
+    power = measure.power_mw(t, wave["i(vdd)"], vdd, t0, t[-1]) + measure.power_mw(t, wave["i(vdig)"], vdd, t0, t[-1])
     np.savetxt(folder / "phase_error.txt", np.column_stack([tref[keep][: len(errors)], errors]), header="t_s phase_error_cycles")
     return {"lock_us": lock * 1e6, "spur_dbc": spur, "power_mw": power, "t_preset_us": t_preset * 1e6}
 

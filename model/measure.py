@@ -1,0 +1,294 @@
+"""Measurements of ngspice waveforms for bamtune's benches.
+
+Every function takes arrays as ngspice writes them (time steps uneven) and raises ValueError on a
+missing, empty, non-finite, non-monotonic or otherwise garbled input; none returns a default in
+place of a figure it could not measure.
+
+Phase conventions follow docs/design.md: at a reference rising edge t_r the output (ls0) has made
+N rising edges and is a fraction f of its period past the last one, R_V = N + f output cycles. In
+lock the reference phase sits a quarter period after an ls0 rise (R_R's fraction 3/12), so the
+phase error measured here is wrap(f - 1/4): positive when the output leads, that is the negative
+of the logic's phi_e = R_R - R_V. Lock only reads |error|.
+"""
+
+import numpy as np
+
+
+class LockError(ValueError):
+    """The record never holds lock, or is too short to show it."""
+
+
+# ---------------------------------------------------------------- input checks and reading
+
+
+def _series(t, *vs):
+    """Checked float arrays: non-empty, finite, equal length, strictly increasing time."""
+    t = np.asarray(t, dtype=float)
+    out = [np.asarray(v, dtype=float) for v in vs]
+    if t.ndim != 1 or t.size < 2:
+        raise ValueError("time record is empty or has fewer than 2 points")
+    for v in out:
+        if v.shape != t.shape:
+            raise ValueError(f"value record has {v.shape} points, time has {t.shape}")
+    if not all(np.all(np.isfinite(a)) for a in [t, *out]):
+        raise ValueError("record holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return (t, *out)
+
+
+def _edges(x, name="edge times"):
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size == 0 or not np.all(np.isfinite(x)):
+        raise ValueError(f"{name}: empty or not finite")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError(f"{name}: not strictly increasing")
+    return x
+
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file into {"time": t, name: values, ...}.
+
+    Layouts: repeated scale (t v1 t v2 ..., 2n columns, the default) or a single scale
+    (`set wr_singlescale`: t v1 v2 ..., n+1 columns). A header line (`set wr_vecnames`) is
+    allowed; its vector names must then equal `names` (case aside), which catches a swapped order.
+    """
+    names = list(names)
+    if not names:
+        raise ValueError("no vector names given")
+    try:
+        with open(path) as fh:
+            lines = [ln.split() for ln in fh if ln.strip()]
+    except OSError as err:
+        raise ValueError(f"cannot read {path}: {err}") from err
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    header = None
+    try:
+        float(lines[0][0])
+    except ValueError:
+        header, lines = lines[0], lines[1:]
+    try:
+        data = np.array([[float(x) for x in ln] for ln in lines], dtype=float)
+    except ValueError as err:  # ragged rows or text in the data
+        raise ValueError(f"{path}: garbled data: {err}") from err
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise ValueError(f"{path}: fewer than 2 data rows")
+    n, ncol = len(names), data.shape[1]
+    if ncol == 2 * n:
+        if not np.array_equal(data[:, 0::2], np.repeat(data[:, :1], n, axis=1)):
+            raise ValueError(f"{path}: repeated time columns disagree")
+        values = data[:, 1::2]
+    elif ncol == n + 1:
+        values = data[:, 1:]
+    else:
+        raise ValueError(f"{path}: {ncol} columns do not fit {n} vectors")
+    if header is not None:
+        vecs = [h.lower() for h in header if h.lower() != header[0].lower()]
+        if len(header) != ncol or vecs != [s.lower() for s in names]:
+            raise ValueError(f"{path}: header {header} does not match names {names}")
+    t, *cols = _series(data[:, 0], *values.T)
+    out = {"time": t}
+    out.update(zip(names, cols))
+    return out
+
+
+# ---------------------------------------------------------------- edges and frequency
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses `level` on the given edge, linearly interpolated between points."""
+    t, v = _series(t, v)
+    a, b = v[:-1], v[1:]
+    if edge == "rise":
+        i = np.nonzero((a < level) & (b >= level))[0]
+    elif edge == "fall":
+        i = np.nonzero((a > level) & (b <= level))[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    return t[i] + (level - a[i]) * (t[i + 1] - t[i]) / (b[i] - a[i])
+
+
+def frequency(t, v, level, t0, t1):
+    """Mean frequency of the rising edges inside [t0, t1], in Hz."""
+    t, v = _series(t, v)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window [{t0}, {t1}] is not inside the record [{t[0]}, {t[-1]}]")
+    e = crossings(t, v, level, "rise")
+    e = e[(e >= t0) & (e <= t1)]
+    if e.size < 2:
+        raise ValueError("fewer than 2 rising edges in the window")
+    return (e.size - 1) / (e[-1] - e[0])
+
+
+# ---------------------------------------------------------------- phase against the reference
+
+
+def cycle_phases(tref, tvar):
+    """R_V = N + f at each reference rising edge, in output cycles.
+
+    N counts the tvar rising edges at or before the reference edge; f is how far the reference
+    edge lies into the output period that holds it, from the surrounding tvar edges. Every
+    reference edge must lie inside the span of tvar edges (trim tref first).
+    """
+    tref, tvar = _edges(tref, "tref"), _edges(tvar, "tvar")
+    if tvar.size < 2:
+        raise ValueError("tvar needs at least 2 edges")
+    if tref[0] < tvar[0] or tref[-1] >= tvar[-1]:
+        raise ValueError("a reference edge lies outside the span of the output edges")
+    n = np.searchsorted(tvar, tref, side="right")  # edges at or before each reference edge
+    f = (tref - tvar[n - 1]) / (tvar[n] - tvar[n - 1])
+    return n + f
+
+
+def per_cycle_frequency(tref, tvar):
+    """Output frequency in each reference cycle, from the R_V differences (len(tref) - 1 values)."""
+    tref = _edges(tref, "tref")
+    if tref.size < 2:
+        raise ValueError("need at least 2 reference edges")
+    return np.diff(cycle_phases(tref, tvar)) / np.diff(tref)
+
+
+def wrap(x):
+    """x folded into (-0.5, 0.5]."""
+    x = np.asarray(x, dtype=float)
+    return x - np.ceil(x - 0.5)
+
+
+def phase_error(tref, tvar, f_target=0.25):
+    """wrap(f - f_target) at each reference edge, in output cycles (positive: output leads)."""
+    rv = cycle_phases(tref, tvar)
+    return wrap(rv - np.floor(rv) - f_target)
+
+
+def lock_time(tref, errors, step=1 / 12, window=16, t_start=None):
+    """Time from t_start to the end of the lock window, in seconds.
+
+    errors[k] is the phase error (output cycles) at reference edge tref[k]. The lock window is the
+    first run of `window` samples with every |error| <= step, starting at or after t_start, after
+    which no sample leaves the step to the end of the record; its end is its last sample's edge.
+    Raises LockError when there is no such window.
+    """
+    tref, errors = _series(tref, errors)
+    if t_start is None:
+        raise ValueError("t_start is required")
+    if step <= 0 or int(window) != window or window < 1:
+        raise ValueError("step must be > 0 and window a positive whole number")
+    window = int(window)
+    out = np.nonzero(np.abs(errors) > step)[0]
+    first = out[-1] + 1 if out.size else 0
+    first = max(first, int(np.searchsorted(tref, t_start, side="left")))
+    if first + window > tref.size:
+        raise LockError(f"no {window}-cycle window in lock that holds to the end of the record")
+    return tref[first + window - 1] - t_start
+
+
+# ---------------------------------------------------------------- spectrum, power, spacing
+
+
+def spur_dbc(t, v, f_carrier, f_ref, t0, n_ref_periods, kmax):
+    """Largest reference spur f_carrier +- k f_ref (k = 1..kmax) relative to the carrier, in dBc.
+
+    The waveform is resampled uniformly (at least 64 points an output period) over exactly
+    n_ref_periods reference periods from t0, so with the loop locked every tone sits on a bin
+    and a rectangular window leaks nothing. kmax must keep both sidebands between DC and the
+    second harmonic (kmax f_ref < f_carrier).
+    """
+    t, v = _series(t, v)
+    n_ref_periods = int(n_ref_periods)
+    if f_ref <= 0 or f_carrier <= 0 or n_ref_periods < 1 or kmax < 1:
+        raise ValueError("frequencies, n_ref_periods and kmax must be positive")
+    if kmax * f_ref >= f_carrier:
+        raise ValueError("kmax reaches DC or the second harmonic")
+    span = n_ref_periods / f_ref
+    per_ref = 64 * int(np.ceil(f_carrier / f_ref))
+    m = n_ref_periods * per_ref
+    grid = t0 + np.arange(m) * (span / m)  # one period of a periodic record: t0 + span left out
+    if grid[0] < t[0] or grid[-1] > t[-1]:
+        raise ValueError("the analysis window is not inside the record")
+    x = np.interp(grid, t, v)
+    mag = np.abs(np.fft.rfft(x - x.mean()))
+
+    def bin_of(f):  # bins are 1/span = f_ref / n_ref_periods apart
+        return int(round(f * span))
+
+    carrier = mag[bin_of(f_carrier)]
+    if carrier <= 0:
+        raise ValueError("no carrier at f_carrier")
+    sides = [mag[bin_of(f_carrier + s * k * f_ref)] for k in range(1, int(kmax) + 1) for s in (-1, 1)]
+    return 20 * np.log10(max(sides) / carrier)
+
+
+def _window_mean(t, y, t0, t1):
+    """Time-weighted mean of y over [t0, t1] (trapezoids, ends interpolated)."""
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window [{t0}, {t1}] is not inside the record [{t[0]}, {t[-1]}]")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    yw = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (t1 - t0)
+
+
+def power_mw(t, i_supply, vdd, t0, t1):
+    """Mean power drawn from a supply over [t0, t1], in mW.
+
+    i_supply is the source's current as ngspice writes it, i(vdd): positive from the + node
+    through the source, so a supply that feeds the circuit shows a negative current and the
+    power drawn is -vdd * i. vdd is the supply's voltage, a number or a record on t. A net
+    power below -1 uW (beyond numerical noise on an idle supply) means the current was passed
+    with the wrong sign, and raises.
+    """
+    vdd = np.broadcast_to(np.asarray(vdd, dtype=float), np.shape(i_supply))
+    t, i_supply, vdd = _series(t, i_supply, vdd)
+    p = _window_mean(t, -vdd * i_supply, t0, t1)
+    if p < -1e-6:
+        raise ValueError("the supply absorbs power: pass ngspice's source current, i(vdd), unchanged")
+    return 1e3 * p
+
+
+def rms_spacing_pct(edge_times_by_phase, period):
+    """RMS over the twelve phases of the spacing error between adjacent phases, in % of T/12.
+
+    edge_times_by_phase[k] are the rising edges of ls[k], which ideally lags ls0 by k T/12. For
+    each ls0 cycle the spacing from phase k to phase k+1 (phase 11 to the next ls0 edge) is taken,
+    averaged over the cycles, and compared with T/12, T being the edges' own mean period; that
+    must agree with the nominal `period` within 1 %, which catches a wrong record.
+    """
+    phases = [_edges(e, f"phase {k}") for k, e in enumerate(edge_times_by_phase)]
+    if len(phases) != 12:
+        raise ValueError(f"need 12 phases, got {len(phases)}")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    e0 = phases[0]
+    last = min(p[-1] for p in phases[1:])
+    e0 = e0[: np.searchsorted(e0, last, side="right")]  # ls0 edges whose cycle every phase reaches
+    if e0.size < 2:
+        raise ValueError("fewer than one whole cycle seen on every phase")
+    cyc = e0[:-1]
+    times = [cyc] + [p[np.searchsorted(p, cyc, side="left")] for p in phases[1:]] + [e0[1:]]
+    spacing = np.diff(np.array(times), axis=0)  # 12 x cycles
+    t_mean = np.mean(np.diff(e0))
+    if abs(t_mean / period - 1) > 0.01:
+        raise ValueError("the edges' mean period differs from `period` by more than 1 %")
+    if np.any(spacing <= 0) or np.any(spacing >= t_mean / 4):
+        raise ValueError("phases out of order: a spacing is not within (0, T/4)")
+    err = spacing.mean(axis=1) / (t_mean / 12) - 1
+    return 100 * np.sqrt(np.mean(err**2))
+
+
+def freq_deviation_error(t_a, dev_a, t_b, dev_b, step):
+    """Largest per-cycle difference of two frequency-deviation records, in % of the step.
+
+    Each record is the per-cycle frequency less its own final frequency (the design review, O4).
+    Record b is interpolated at record a's times over the span the two share, which must hold at
+    least 8 of a's cycles.
+    """
+    t_a, dev_a = _series(t_a, dev_a)
+    t_b, dev_b = _series(t_b, dev_b)
+    if not step or not np.isfinite(step):
+        raise ValueError("step must be a non-zero number")
+    common = (t_a >= t_b[0]) & (t_a <= t_b[-1])
+    if np.count_nonzero(common) < 8:
+        raise ValueError("the records share fewer than 8 cycles")
+    diff = dev_a[common] - np.interp(t_a[common], t_b, dev_b)
+    return 100 * np.max(np.abs(diff)) / abs(step)

@@ -1,0 +1,339 @@
+"""Known-answer tests of model/measure.py: each answer is tight enough to catch a factor of 2, a
+swapped edge or a flipped sign; each worst is tried with the larger value on either side; missing,
+empty and garbled inputs must raise."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import measure  # noqa: E402
+
+RNG_SEED = 20240611
+
+
+def uneven_grid(t_end, dt, corners=(), seed=RNG_SEED):
+    """Uneven time steps between 0.3 and 1.7 dt, with the given corner times added."""
+    rng = np.random.default_rng(seed)
+    steps = dt * rng.uniform(0.3, 1.7, int(2 * t_end / dt) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = np.union1d(t[t < t_end], np.asarray(corners, dtype=float))
+    return t[(t >= 0) & (t <= t_end)]
+
+
+def pulse_train(period, duty, t_edge, n, v=1.8):
+    """Corners of a trapezoid wave: rises start at k period, last t_edge; falls start at duty period."""
+    tc, vc = [], []
+    for k in range(n):
+        t0 = k * period
+        tc += [t0, t0 + t_edge, t0 + duty * period, t0 + duty * period + t_edge]
+        vc += [0, v, v, 0]
+    return np.array(tc), np.array(vc)
+
+
+# ---------------------------------------------------------------- read_wrdata
+
+
+def test_read_repeated_and_single_scale(tmp_path):
+    t = np.array([0.0, 1e-12, 3e-12, 7e-12])
+    a, b = np.array([0, 0.5, 1.0, 1.8]), np.array([1.8, 1.0, 0.2, 0.0])
+    rep = tmp_path / "rep.txt"
+    np.savetxt(rep, np.column_stack([t, a, t, b]))
+    single = tmp_path / "single.txt"
+    single.write_text(" time v(a) v(b)\n" + "\n".join(f"{x:e} {y:e} {z:e}" for x, y, z in zip(t, a, b)))
+    for path in (rep, single):
+        d = measure.read_wrdata(path, ["v(a)", "v(b)"])
+        assert np.array_equal(d["time"], t)
+        assert np.array_equal(d["v(a)"], a) and np.array_equal(d["v(b)"], b)
+
+
+def test_read_header_must_match_names(tmp_path):
+    p = tmp_path / "h.txt"
+    p.write_text(" time v(a) time v(b)\n0 0 0 1\n1e-12 1 1e-12 0\n")
+    assert measure.read_wrdata(p, ["V(A)", "v(b)"])["V(A)"][1] == 1
+    with pytest.raises(ValueError):
+        measure.read_wrdata(p, ["v(b)", "v(a)"])  # swapped order
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",  # empty
+        "0 0\n",  # one row
+        "0 0 0 0\n1e-12 1 2e-12 1\n",  # repeated time columns disagree
+        "0 0 0\n1e-12 1 1\n2e-12 x 1\n",  # text in the data
+        "0 0 0\n1e-12 1\n",  # ragged
+        "0 0 0\n2e-12 1 1\n1e-12 1 1\n",  # time goes back
+        "0 0 0\n1e-12 nan 1\n",  # non-finite
+        "0 0 0 0 0\n1e-12 1 1 1 1\n",  # 5 columns for 2 vectors
+    ],
+)
+def test_read_garbled_raises(tmp_path, text):
+    p = tmp_path / "bad.txt"
+    p.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(p, ["a", "b"])
+
+
+def test_read_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["a"])
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "absent.txt", [])
+
+
+# ---------------------------------------------------------------- crossings, frequency
+
+
+def test_crossings_rise_and_fall_of_asymmetric_wave():
+    period, duty, t_edge = 2e-9, 0.3, 100e-12
+    tc, vc = pulse_train(period, duty, t_edge, 5)
+    t = uneven_grid(10e-9, 40e-12, tc)
+    v = np.interp(t, tc, vc)
+    k = np.arange(5)
+    rise = measure.crossings(t, v, 0.9, "rise")
+    fall = measure.crossings(t, v, 0.9, "fall")
+    assert np.allclose(rise, k * period + t_edge / 2, atol=1e-15, rtol=0)
+    assert np.allclose(fall, k * period + duty * period + t_edge / 2, atol=1e-15, rtol=0)
+    assert np.allclose(measure.crossings(t, v, 0.45, "rise"), k * period + t_edge / 4, atol=1e-15, rtol=0)
+
+
+def test_crossings_bad_input_raises():
+    t, v = np.array([0, 1e-12, 2e-12]), np.array([0, 1, 0])
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5, "up")
+    with pytest.raises(ValueError):
+        measure.crossings(t[::-1], v, 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings(t, v[:2], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([], [], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings(t, [0, np.nan, 0], 0.5)
+
+
+def test_frequency_of_600mhz_square_wave_unevenly_sampled():
+    period = 1 / 600e6
+    tc, vc = pulse_train(period, 0.4, 30e-12, 70)
+    t = uneven_grid(110e-9, period / 50, tc)
+    v = np.interp(t, tc, vc)
+    f = measure.frequency(t, v, 0.9, 10e-9, 100e-9)
+    assert f == pytest.approx(600e6, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.9, 10e-9, 200e-9)  # past the record
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.9, 10e-9, 10.5e-9)  # one edge at most
+
+
+# ---------------------------------------------------------------- phases against the reference
+
+
+def test_cycle_phases_and_per_cycle_frequency():
+    tvar = 0.3e-9 + 2e-9 * np.arange(60)  # 500 MHz, first edge 0.3 ns
+    tref = 1.0e-9 + 20e-9 * np.arange(5)  # 50 MHz
+    rv = measure.cycle_phases(tref, tvar)
+    assert np.allclose(rv, 1.35 + 10 * np.arange(5), atol=1e-9)
+    assert np.allclose(measure.per_cycle_frequency(tref, tvar), 500e6, rtol=1e-9)
+    assert measure.cycle_phases([4.3e-9], tvar)[0] == pytest.approx(3.0)  # on an edge: f = 0
+
+
+def test_per_cycle_frequency_follows_a_step():
+    tvar = np.concatenate((2e-9 * np.arange(21), 40e-9 + np.arange(1, 60) / 550e6))
+    tref = 1e-9 + 20e-9 * np.arange(5)
+    f = measure.per_cycle_frequency(tref, tvar)
+    assert f[0] == pytest.approx(500e6, rel=1e-9)
+    assert np.allclose(f[2:], 550e6, rtol=1e-9)
+
+
+def test_cycle_phases_bad_input_raises():
+    tvar = 2e-9 * np.arange(10)
+    with pytest.raises(ValueError):
+        measure.cycle_phases([-1e-9], tvar)  # before the first output edge
+    with pytest.raises(ValueError):
+        measure.cycle_phases([30e-9], tvar)  # after the last
+    with pytest.raises(ValueError):
+        measure.cycle_phases([3e-9, 1e-9], tvar)
+    with pytest.raises(ValueError):
+        measure.cycle_phases([], tvar)
+    with pytest.raises(ValueError):
+        measure.per_cycle_frequency([3e-9], tvar)
+
+
+def test_phase_error_sign_and_wrap():
+    tref = 21e-9 + 20e-9 * np.arange(3)
+    for lead, err in [(0.35, 0.10), (0.15, -0.10), (0.80, -0.45), (0.75, 0.5)]:
+        tvar = tref[0] - lead * 2e-9 + 2e-9 * np.arange(-5, 30)
+        assert np.allclose(measure.phase_error(tref, tvar), err, atol=1e-9)
+    assert measure.phase_error(tref, tref[0] - 0.35 * 2e-9 + 2e-9 * np.arange(-5, 30), 0.35)[0] == pytest.approx(0, abs=1e-9)
+
+
+# ---------------------------------------------------------------- lock time
+
+
+def test_lock_time_known_cycle():
+    tref = 20e-9 * np.arange(100)
+    e = np.where(np.arange(100) < 30, 0.3, 0.01)
+    assert measure.lock_time(tref, e, t_start=0.0) == pytest.approx(45 * 20e-9)
+    assert measure.lock_time(tref, e, t_start=100e-9) == pytest.approx(45 * 20e-9 - 100e-9)
+    e[29] = -0.3  # the sign of the error does not matter
+    assert measure.lock_time(tref, e, t_start=0.0) == pytest.approx(45 * 20e-9)
+    e[30:] = 1 / 12  # exactly one step is in lock
+    assert measure.lock_time(tref, e, t_start=0.0) == pytest.approx(45 * 20e-9)
+
+
+def test_lock_time_relock_is_not_early():
+    tref = 20e-9 * np.arange(100)
+    e = np.where(np.arange(100) < 30, 0.3, 0.01)
+    e[50] = -0.09  # leaves lock after a clean 16-cycle window
+    assert measure.lock_time(tref, e, t_start=0.0) == pytest.approx(66 * 20e-9)
+
+
+def test_lock_time_window_starts_after_t_start():
+    tref = 20e-9 * np.arange(40)
+    e = np.full(40, 0.01)
+    assert measure.lock_time(tref, e, t_start=200e-9) == pytest.approx(25 * 20e-9 - 200e-9)
+
+
+def test_lock_time_failures():
+    tref = 20e-9 * np.arange(100)
+    e = np.full(100, 0.01)
+    e[90] = 0.2  # leaves at the end: no window holds to the end
+    with pytest.raises(measure.LockError):
+        measure.lock_time(tref, e, t_start=0.0)
+    with pytest.raises(measure.LockError):
+        measure.lock_time(tref[:15], e[:15], t_start=0.0)  # shorter than the window
+    with pytest.raises(ValueError):
+        measure.lock_time(tref, e[:99], t_start=0.0)
+    with pytest.raises(ValueError):
+        measure.lock_time(tref, e)  # no start
+    e[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.lock_time(tref, e, t_start=0.0)
+
+
+# ---------------------------------------------------------------- spur
+
+
+def bessel_j(n, x, terms=30):
+    m = np.arange(terms)
+    fact = np.array([float(np.prod(np.arange(1, k + 1))) for k in range(terms + n + 1)])
+    return float(np.sum((-1.0) ** m / (fact[m] * fact[m + n]) * (x / 2) ** (2 * m + n)))
+
+
+FC, FR = 600e6, 50e6
+
+
+def test_spur_of_phase_modulated_carrier():
+    beta = 0.05
+    t = uneven_grid(480e-9, 1 / FC / 50)
+    v = 0.9 + 0.9 * np.cos(2 * np.pi * FC * t + beta * np.sin(2 * np.pi * FR * t))
+    want = 20 * np.log10(bessel_j(1, beta) / bessel_j(0, beta))  # -32.0 dBc
+    got = measure.spur_dbc(t, v, FC, FR, 13e-9, 20, 4)
+    assert got == pytest.approx(want, abs=0.1)
+
+
+@pytest.mark.parametrize("lower_db, upper_db", [(-30, -40), (-40, -30)])
+def test_spur_picks_larger_sideband_either_side(lower_db, upper_db):
+    t = uneven_grid(480e-9, 1 / FC / 50)
+    a = lambda db: 10 ** (db / 20)  # noqa: E731
+    v = (
+        np.cos(2 * np.pi * FC * t)
+        + a(lower_db) * np.cos(2 * np.pi * (FC - FR) * t)
+        + a(upper_db) * np.cos(2 * np.pi * (FC + 3 * FR) * t + 1.0)
+        + a(-10) * np.cos(2 * np.pi * (FC + 5 * FR) * t)  # outside kmax = 4: not counted
+    )
+    assert measure.spur_dbc(t, v, FC, FR, 5e-9, 20, 4) == pytest.approx(-30, abs=0.1)
+
+
+def test_spur_window_ending_at_the_record_end():
+    t = uneven_grid(100e-9, 1 / FC / 50)
+    v = np.cos(2 * np.pi * FC * t) + 0.01 * np.cos(2 * np.pi * (FC + FR) * t)
+    n = int(t[-1] * FR) - 1
+    assert measure.spur_dbc(t, v, FC, FR, t[-1] - n / FR, n, 4) == pytest.approx(-40, abs=0.1)
+
+
+def test_spur_bad_input_raises():
+    t = uneven_grid(100e-9, 1 / FC / 50)
+    v = np.cos(2 * np.pi * FC * t)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v, FC, FR, 5e-9, 20, 4)  # window past the record
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v, FC, FR, 0, 4, 12)  # reaches the second harmonic
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, np.zeros_like(t), FC, FR, 0, 4, 4)  # no carrier
+
+
+# ---------------------------------------------------------------- power
+
+
+def test_power_known_current_and_sign():
+    # dense steps early, sparse late: a plain sample mean would be biased
+    t = np.concatenate((np.linspace(0, 0.5e-6, 2001), np.linspace(0.6e-6, 1e-6, 5)))
+    i = -(5e-3 + 5e-3 * t / 1e-6)  # ngspice's source current: negative when feeding the circuit
+    assert measure.power_mw(t, i, 1.8, 0.2e-6, 0.8e-6) == pytest.approx(1.8 * 7.5, rel=1e-9)
+    assert measure.power_mw(t, i, np.full_like(t, 1.8), 0.2e-6, 0.8e-6) == pytest.approx(13.5, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, -i, 1.8, 0.2e-6, 0.8e-6)  # sign flipped
+    assert measure.power_mw(t, np.zeros_like(t), 1.8, 0.2e-6, 0.8e-6) == 0.0  # an idle supply
+    with pytest.raises(ValueError):
+        measure.power_mw(t, i, 1.8, 0.2e-6, 1.2e-6)  # window past the record
+    with pytest.raises(ValueError):
+        measure.power_mw(t, i[:-1], 1.8, 0.2e-6, 0.8e-6)
+
+
+# ---------------------------------------------------------------- phase spacing
+
+
+def phase_edges(err, period=1 / 600e6, cycles=20, t0=0.1e-9):
+    steps = period / 12 * (1 + np.asarray(err))
+    offsets = np.concatenate(([0.0], np.cumsum(steps)[:-1]))
+    return [t0 + off + period * np.arange(cycles) for off in offsets]
+
+
+@pytest.mark.parametrize(
+    "err, want",
+    [([0.03, -0.03] * 6, 3.0), ([0.04, -0.02, -0.02] + [0.0] * 9, np.sqrt(2.0)), ([0.0] * 12, 0.0)],
+)
+def test_rms_spacing_known(err, want):
+    assert measure.rms_spacing_pct(phase_edges(err), 1 / 600e6) == pytest.approx(want, abs=1e-6)
+
+
+def test_rms_spacing_bad_input_raises():
+    edges = phase_edges([0.0] * 12)
+    with pytest.raises(ValueError):
+        measure.rms_spacing_pct(edges[:11], 1 / 600e6)
+    with pytest.raises(ValueError):
+        measure.rms_spacing_pct(edges, 1 / 400e6)  # wrong period
+    swapped = edges[:1] + [edges[2], edges[1]] + edges[3:]
+    with pytest.raises(ValueError):
+        measure.rms_spacing_pct(swapped, 1 / 600e6)
+    with pytest.raises(ValueError):
+        measure.rms_spacing_pct([e[:1] for e in edges], 1 / 600e6)  # no whole cycle
+
+
+# ---------------------------------------------------------------- model against transistors
+
+
+@pytest.mark.parametrize("bump_a, bump_b", [(0.15, 0.10), (0.10, 0.15)])
+def test_freq_deviation_error_picks_largest_either_way(bump_a, bump_b):
+    step = 10e6
+    t = 20e-9 * np.arange(50)
+    dev = -step * np.exp(-np.arange(50) / 10)
+    dev_a, dev_b = dev.copy(), dev.copy()
+    dev_a[7] += bump_a * step
+    dev_b[20] += bump_b * step
+    got = measure.freq_deviation_error(t, dev_a, t + 1e-12, dev_b, -step)
+    assert got == pytest.approx(15.0, abs=0.01)
+
+
+def test_freq_deviation_error_bad_input_raises():
+    t = 20e-9 * np.arange(50)
+    d = np.zeros(50)
+    with pytest.raises(ValueError):
+        measure.freq_deviation_error(t, d, t, d, 0.0)
+    with pytest.raises(ValueError):
+        measure.freq_deviation_error(t, d, t + 2e-6, d, 1e6)  # no overlap
+    with pytest.raises(ValueError):
+        measure.freq_deviation_error(t, d[:-1], t, d, 1e6)
