@@ -1,0 +1,41 @@
+# Half-period path of bamtune (design review O5): synthesis with yosys onto sky130_fd_sc_hd at
+# ss_100C_1v60 and OpenSTA with a 20 ns fref and a 5 % derate. `make -C flow/sta` prints
+# half_period_slack_ns (a miss is printed as a negative slack and makes the target fail).
+# There is no 125 C Liberty in the kit: ss_100C_1v60 stands for the slow, hot corner.
+PDK_ROOT ?= /opt/pdk
+LIB      ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+RTL      := $(abspath ../../rtl)
+BUILD    := build
+NETLIST  := $(BUILD)/sta_top.v
+TARGET_PS ?= 8500
+YOSYS    ?= yosys
+STA      ?= sta
+
+export LIB RTL TARGET_PS
+
+.PHONY: all full clean
+all: $(BUILD)/sta.log
+	@grep -E "^(half_period_slack_ns|full_cycle_slack_ns) =" $(BUILD)/sta.log
+	@awk '/^half_period_slack_ns =/ { if ($$3 < 0) { print "half-period path misses by " (-$$3) " ns"; exit 1 } }' $(BUILD)/sta.log
+
+$(NETLIST): sta_top.sv synth.tcl abc.constr $(RTL)/phase_detect.sv $(RTL)/loop_filter.sv $(RTL)/code_map.sv $(RTL)/bamtune_defs.svh
+	@mkdir -p $(BUILD)
+	@test -f $(LIB) || { echo "missing Liberty $(LIB)"; exit 1; }
+	TMPDIR=/tmp OUT=$(NETLIST) $(YOSYS) -q -l $(BUILD)/yosys.log -c synth.tcl
+
+$(BUILD)/sta.log: $(NETLIST) sta.tcl half_period.sdc
+	NETLIST=$(NETLIST) $(STA) -no_init -exit sta.tcl > $@ 2>&1 || { cat $@; exit 1; }
+
+# the whole logic with the same recipe (an early look at tcpc's full-cycle paths; not the flow)
+full: $(BUILD)/sta_full.log
+	@grep -E "^worst slack" $(BUILD)/sta_full.log; grep -E "Chip area" $(BUILD)/yosys_full.log | tail -1
+
+$(BUILD)/bamtune_logic.v: synth_full.tcl abc.constr $(wildcard $(RTL)/*.sv) $(RTL)/bamtune_defs.svh
+	@mkdir -p $(BUILD)
+	TMPDIR=/tmp OUT=$@ $(YOSYS) -q -l $(BUILD)/yosys_full.log -c synth_full.tcl
+
+$(BUILD)/sta_full.log: $(BUILD)/bamtune_logic.v sta_full.tcl half_period.sdc
+	NETLIST=$< $(STA) -no_init -exit sta_full.tcl > $@ 2>&1 || { cat $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)

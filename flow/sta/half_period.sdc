@@ -1,0 +1,11 @@
+# Half-period path of bamtune (O5): fref 50 MHz, 5 % derate. The capture flops are negedge and
+# the code flops posedge, so the falling-to-rising paths get half a period (10 ns) by themselves.
+# Liberty: sky130_fd_sc_hd__ss_100C_1v60, the slowest view at or below the 1.71 V supply; the kit
+# has no 125 C Liberty, so 100 C stands for the hot end here.
+create_clock -name fref -period 20.0 [get_ports fref]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+set_input_delay 0.0 -clock fref [delete_from_list [all_inputs] [get_ports fref]]
+set_output_delay 0.0 -clock fref [all_outputs]
+set_load 0.005 [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [delete_from_list [all_inputs] [get_ports fref]]

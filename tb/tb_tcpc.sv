@@ -1,0 +1,109 @@
+`timescale 1ns/1ps
+// tb_tcpc: the estimate and gain trim of tcpc against equation (6) and the gain formula evaluated
+// in double precision on the same (8-fractional-bit) coefficients. Known answers: the ring curve of
+// tb/dco_model.sv (its 500, 550, 400 and 600 MHz words), curves of other shapes, FCW = FC_OUT
+// (must return OTW_LOCK), fallback (word = OTW_LOCK, g from the slope there), and invalid fits
+// (coef_valid = 0, slope <= 0, a denominator <= 0: cal_fail, g = 1). Limits: word within
+// 1 LSB of the rounded reference; g within 1.5 % (it is quantised afterwards to three signed
+// powers of two). Prints otw_err_lsb and g_err_pct.
+module tb_tcpc;
+  reg fref = 1'b0;
+  always #10 fref = ~fref;
+  reg rst_n = 1'b0;
+  reg  [3:0]  fcw = 4'd12, fc_out = 4'd12;
+  reg  [13:0] otw_lock = 14'd3185;
+  reg  signed [31:0] a8 = 0, b8 = 0, d8 = 0;
+  reg  est_dis = 1'b0, coef_valid = 1'b1;
+  wire [13:0] otw_p;
+  wire [5:0]  band_p;
+  wire [7:0]  fine_p;
+  wire [9:0]  g8;
+  wire [17:0] kp_base, ki_base;
+  wire        cal_fail, est_used;
+
+  tcpc dut (.fref(fref), .rst_n(rst_n), .fcw(fcw), .fc_out(fc_out), .otw_lock(otw_lock), .a8(a8),
+            .b8(b8), .d8(d8), .est_dis(est_dis), .coef_valid(coef_valid), .otw_p(otw_p), .band_p(band_p),
+            .fine_p(fine_p), .g8(g8), .kp_base(kp_base), .ki_base(ki_base), .cal_fail(cal_fail),
+            .est_used(est_used));
+
+  integer passed = 0, failed = 0, worst_otw = 0;
+  real worst_g = 0.0;
+  task automatic check(input bit ok, input string what);
+    if (ok) begin passed = passed + 1; $display("PASS %s", what); end
+    else    begin failed = failed + 1; $display("FAIL %s", what); end
+  endtask
+
+  function automatic integer q8(input real x);
+    q8 = $rtoi(x * 256.0 + ((x < 0) ? -0.5 : 0.5));
+  endfunction
+
+  // one case: load, wait seven edges (the sequencer's preset edge), compare
+  task automatic run(input string name, input real a, input real b, input real d, input integer lk,
+                     input integer fo, input integer f, input bit dis, input bit valid, input bit expect_fail);
+    real aq, bq, dq, A, B, S, den, num, otw_ref, g_ref, kest;
+    integer oref, band_ref, err;
+    real gerr;
+    aq = q8(a) / 256.0; bq = q8(b) / 256.0; dq = q8(d) / 256.0;
+    @(negedge fref);
+    a8 = q8(a); b8 = q8(b); d8 = q8(d); otw_lock = lk; fc_out = fo; fcw = f; est_dis = dis; coef_valid = valid;
+    repeat (7) @(posedge fref);
+    #1;
+    A = aq * lk + bq; B = lk + dq; S = aq * dq - bq;
+    if (dis) den = aq * fo * B - fo * A; else den = aq * fo * B - f * A;
+    num = dis ? 0.0 : dq * f * A - bq * fo * B;
+    if (expect_fail) begin
+      check(cal_fail && g8 == 10'd256 && otw_p == lk && !est_used,
+            $sformatf("%s: cal_fail %0d, g8 %0d, word %0d (OTW_LOCK %0d)", name, cal_fail, g8, otw_p, lk));
+    end else begin
+      otw_ref = dis ? lk : num / den;
+      oref = $rtoi(otw_ref + 0.5);
+      if (oref < 0) oref = 0;
+      if (oref > 10335) oref = 10335;
+      kest = den * den / (A * fo * B * S);               // K_est / fref
+      g_ref = (130000.0 / 50.0e6) / kest;
+      if (g_ref < 0.5) g_ref = 0.5;
+      if (g_ref > 2.0) g_ref = 2.0;
+      err = (otw_p > oref) ? otw_p - oref : oref - otw_p;
+      gerr = 100.0 * (g8 / 256.0 - g_ref) / g_ref;
+      if (gerr < 0) gerr = -gerr;
+      if (err > worst_otw) worst_otw = err;
+      if (gerr > worst_g) worst_g = gerr;
+      band_ref = (oref < 48) ? 0 : ((oref - 48) / 160 > 63) ? 63 : (oref - 48) / 160;
+      check(!cal_fail && err <= 1 && gerr <= 1.5 && band_p == band_ref && 160 * band_p + fine_p == otw_p,
+            $sformatf("%s: word %0d (reference %.3f), band %0d fine %0d, g %.4f (reference %.4f)",
+                      name, otw_p, otw_ref, band_p, fine_p, g8 / 256.0, g_ref));
+    end
+  endtask
+
+  initial begin
+    #25 rst_n = 1'b1;
+    // the behavioural ring's curve: 600 MHz at 3185, 500 MHz at 2430.28, 550 at 2804.05, 400 at 1703.5
+    run("ring 600 -> 500 MHz", 116.0, 110540.0, 36815.0, 3185, 12, 10, 0, 1, 0);
+    run("ring 500 -> 550 MHz", 116.0, 110540.0, 36815.0, 2430, 10, 11, 0, 1, 0);
+    run("ring 550 -> 500 MHz", 116.0, 110540.0, 36815.0, 2804, 11, 10, 0, 1, 0);
+    run("ring 400 -> 600 MHz", 116.0, 110540.0, 36815.0, 1704, 8, 12, 0, 1, 0);
+    run("ring 600 -> 400 MHz", 116.0, 110540.0, 36815.0, 3185, 12, 8, 0, 1, 0);
+    run("ring FCW = FC_OUT", 116.0, 110540.0, 36815.0, 4321, 11, 11, 0, 1, 0);
+    // other shapes: strongly concave, nearly linear, and small coefficients (paper-like scale)
+    run("concave 500 -> 550 MHz", 40.0, 5000.0, 2500.0, 1900, 10, 11, 0, 1, 0);
+    run("concave 600 -> 400 MHz", 40.0, 5000.0, 2500.0, 4100, 12, 8, 0, 1, 0);
+    run("near-linear 450 -> 600 MHz", 900.0, 2700000.0, 700000.0, 2100, 9, 12, 0, 1, 0);
+    run("small coefficients 11 -> 10", 1.11, 2.613, 31.27, 900, 11, 10, 0, 1, 0);
+    run("hot ring, word clamped at 10335", 116.0, 110540.0, 36815.0, 9000, 8, 12, 0, 1, 0);
+    // fallback: the word is OTW_LOCK, g from the slope at OTW_LOCK
+    run("fallback 500 -> 550 MHz", 116.0, 110540.0, 36815.0, 2430, 10, 11, 1, 1, 0);
+    run("fallback concave", 40.0, 5000.0, 2500.0, 1900, 10, 11, 1, 1, 0);
+    // fits that cannot be used
+    run("coef_valid = 0", 116.0, 110540.0, 36815.0, 2430, 10, 11, 0, 0, 1);
+    run("slope <= 0 (a*d = b)", 10.0, 1000.0, 100.0, 2430, 10, 11, 0, 1, 1);
+    run("negative slope", 10.0, 2000.0, 100.0, 2430, 10, 11, 0, 1, 1);
+    run("denominator of (6) <= 0 (NF_EST beyond a)", 12.5, 110.0, 10.0, 3000, 8, 12, 0, 1, 1);
+    run("small coefficients 11 -> 12: NF_EST beyond a", 1.11, 2.613, 31.27, 900, 11, 12, 0, 1, 1);
+    run("OTW_LOCK + d <= 0", 116.0, -500000.0, -20000.0, 3000, 12, 10, 0, 1, 1);
+    $display("otw_err_lsb = %0d", worst_otw);
+    $display("g_err_pct = %.3f", worst_g);
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "tb_tcpc: %0d failed", failed);
+    $finish;
+  end
+endmodule

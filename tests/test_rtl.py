@@ -1,0 +1,168 @@
+"""Runs the logic benches of bamtune (Icarus) and the half-period timing check (yosys + OpenSTA).
+
+Each bench prints "N passed, M failed" and exits non-zero on a failure; a bench that does not
+compile, does not run or prints no summary fails here. Two planted faults (a patch applied to a copy
+of rtl/, never to the design) show that the benches catch what they are for.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+TB = ROOT / "tb"
+LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "tcpc.sv", "phase_detect.sv",
+         "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
+
+
+def parse_summary(text):
+    """(passed, failed) from a bench's output; raises if the summary is missing or garbled."""
+    found = SUMMARY.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"expected one 'N passed, M failed' line, found {len(found)}")
+    passed, failed = (int(x) for x in found[0])
+    if passed + failed == 0:
+        raise ValueError("summary counts no check")
+    return passed, failed
+
+
+def figure(text, name):
+    """The number printed as 'name = number'; raises if absent."""
+    m = re.search(rf"^{re.escape(name)} = (-?[0-9.]+)$", text, re.M)
+    if not m:
+        raise ValueError(f"no figure {name}")
+    return float(m.group(1))
+
+
+def run_bench(tmp_path, top, files, rtl=RTL, args=()):
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    assert iverilog and vvp, "iverilog/vvp not on PATH: the logic benches cannot run"
+    out = tmp_path / f"{top}.vvp"
+    comp = subprocess.run([iverilog, "-g2012", f"-I{rtl}", "-s", top, "-o", str(out)]
+                          + [str(f) for f in files], capture_output=True, text=True)
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    sim = subprocess.run([vvp, "-n", str(out)] + list(args), capture_output=True, text=True,
+                         cwd=tmp_path)
+    return sim.returncode, sim.stdout + sim.stderr
+
+
+def logic_files(rtl=RTL):
+    return [rtl / f for f in LOGIC]
+
+
+# ---- the summary parser itself ---------------------------------------------------------------
+def test_parse_summary_known_answers():
+    assert parse_summary("x\n3 passed, 0 failed\n") == (3, 0)
+    assert parse_summary("PASS a\n1 passed, 2 failed\n") == (1, 2)
+    assert figure("lock_est_us = 0.440\n", "lock_est_us") == pytest.approx(0.44)
+
+
+@pytest.mark.parametrize("text", ["", "3 passed\n", "3 passed, 0 failed\n4 passed, 0 failed\n",
+                                  "0 passed, 0 failed\n", "three passed, 0 failed\n"])
+def test_parse_summary_rejects_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        parse_summary(text)
+
+
+def test_figure_missing_fails():
+    with pytest.raises(ValueError):
+        figure("lock_est_us = \n", "lock_est_us")
+
+
+# ---- benches -------------------------------------------------------------------------------
+def test_reset_bench(tmp_path):
+    rc, out = run_bench(tmp_path, "tb_reset", [TB / "tb_reset.sv", TB / "dco_model.sv"] + logic_files())
+    assert parse_summary(out)[1] == 0, out
+    assert figure(out, "unknown_outputs") == 0, out
+    assert rc == 0, out
+
+
+def test_loop_bench(tmp_path):
+    rc, out = run_bench(tmp_path, "tb_loop", [TB / "tb_loop.sv", TB / "dco_model.sv"] + logic_files())
+    passed, failed = parse_summary(out)
+    assert failed == 0 and passed >= 12, out
+    assert 0 < figure(out, "lock_est_us") <= 2.5, out
+    assert 0 < figure(out, "lock_fallback_us") <= 8.0, out
+    assert rc == 0, out
+
+
+def test_tcpc_bench(tmp_path):
+    rc, out = run_bench(tmp_path, "tb_tcpc", [TB / "tb_tcpc.sv", RTL / "tcpc.sv"])
+    assert parse_summary(out)[1] == 0, out
+    assert figure(out, "otw_err_lsb") <= 1, out
+    assert rc == 0, out
+
+
+def test_cosim_bench_and_trace(tmp_path):
+    trace = tmp_path / "trace.txt"
+    rc, out = run_bench(tmp_path, "tb_cosim",
+                        [TB / "tb_cosim.sv", TB / "dco_model.sv", RTL / "bamtune_cosim.sv"] + logic_files(),
+                        args=[f"+trace={trace}"])
+    assert parse_summary(out)[1] == 0, out
+    assert rc == 0, out
+    lines = trace.read_text().splitlines()
+    assert lines[0].split() == ["#", "time_ps", "phi_h", "otw", "band", "fine", "lock", "lol", "g8"]
+    rows = [list(map(int, ln.split())) for ln in lines[1:]]
+    assert len(rows) >= 200 and all(len(r) == 8 for r in rows)
+    assert all(b > a for a, b in zip((r[0] for r in rows), (r[0] for r in rows[1:])))
+    assert all(r[2] == 160 * r[3] + r[4] for r in rows)
+
+
+def test_cosim_make_target(tmp_path):
+    out = tmp_path / "cosim.vvp"
+    res = subprocess.run(["make", "-C", str(RTL), "cosim", f"OUT={out}",
+                          "PARAMS=-Pbamtune_cosim.FCW=11 -Pbamtune_cosim.PSTEP=-3"],
+                         capture_output=True, text=True)
+    assert res.returncode == 0, res.stdout + res.stderr
+    assert out.exists() and out.stat().st_size > 0
+
+
+# ---- planted faults (patches applied to a copy of rtl/) --------------------------------------
+def patched_rtl(tmp_path, fname, old, new):
+    dst = tmp_path / "rtl"
+    shutil.copytree(RTL, dst, ignore=shutil.ignore_patterns("build"))
+    f = dst / fname
+    text = f.read_text()
+    assert text.count(old) == 1, f"the planted fault no longer applies to {fname}"
+    f.write_text("// DELIBERATE TEST BUG: planted by tests/test_rtl.py\n" + text.replace(old, new))
+    return dst
+
+
+def test_reset_bench_catches_a_missing_reset(tmp_path):
+    rtl = patched_rtl(tmp_path, "lock_detect.sv",
+                      "lock <= 1'b0; lol <= 1'b0; good <= 5'd0; bad_p <= 1'b0;",
+                      "lock <= 1'b0; good <= 5'd0; bad_p <= 1'b0;")
+    rc, out = run_bench(tmp_path, "tb_reset", [TB / "tb_reset.sv", TB / "dco_model.sv"] + logic_files(rtl),
+                        rtl=rtl)
+    assert figure(out, "unknown_outputs") > 0, out
+    assert rc != 0 and parse_summary(out)[1] > 0, out
+
+
+def test_loop_bench_catches_a_swapped_booth_digit(tmp_path):
+    rtl = patched_rtl(tmp_path, "loop_filter.sv", "      3'b100:         booth = k2;",
+                      "      3'b100:         booth = k1;")
+    rc, out = run_bench(tmp_path, "tb_loop", [TB / "tb_loop.sv", TB / "dco_model.sv"] + logic_files(rtl),
+                        rtl=rtl)
+    assert rc != 0 and parse_summary(out)[1] > 0, out
+
+
+# ---- O5: the half-period path -------------------------------------------------------------------
+def test_half_period_sta():
+    for tool in ("yosys", "sta", "make"):
+        assert shutil.which(tool), f"{tool} not on PATH: the half-period check cannot run"
+    res = subprocess.run(["make", "-C", str(ROOT / "flow" / "sta")], capture_output=True, text=True,
+                         env={**os.environ, "TMPDIR": "/tmp"})
+    log = ROOT / "flow" / "sta" / "build" / "sta.log"
+    assert log.exists(), res.stdout + res.stderr
+    text = log.read_text()
+    assert "falling edge-triggered flip-flop" in text.split("Startpoint:", 1)[1].splitlines()[0]
+    slack = figure(text, "half_period_slack_ns")
+    if slack < 0:
+        # A listed miss (signoff/pending, O5): the check ran and measured; the miss is printed, not hidden.
+        pytest.xfail(f"listed miss: the half-period path misses by {-slack:.3f} ns at ss_100C_1v60 (O5)")

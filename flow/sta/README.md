@@ -1,0 +1,23 @@
+# Half-period path check (design review O5)
+
+`make -C flow/sta` synthesises sta_top (phase_detect, loop_filter and code_map with their own
+falling-edge capture flops and rising-edge code flops, the sequencer's controls from rising-edge
+flops) with yosys onto sky130_fd_sc_hd at ss_100C_1v60 and times it in OpenSTA with a 20 ns fref
+and a 5 % derate (half_period.sdc). The capture flops are negedge and the code flops posedge, so the
+falling-to-rising paths are timed on half a period; the report's start point reads "falling
+edge-triggered flip-flop". It prints `half_period_slack_ns` (and `full_cycle_slack_ns` for the
+rising-launched paths) and fails on a negative half-period slack. The kit has no 125 C Liberty:
+ss_100C_1v60 stands for the slow, hot corner. Netlists and logs go to build/ (not kept).
+
+Recipe: read_slang --keep-hierarchy (lf_fast and pd_fast, the carry-save sums of the fast path,
+are kept as netlists of their own so that abc maps them for depth alone), synth -noalumacc -noabc,
+dfflibmap, abc with "strash; dch; map; buffer -p; upsize; dnsize" (the default delay script mapped a
+24-bit add as a ripple chain, 12.7 ns), no lpflow cells. No sizing or buffering beyond abc's: the
+flow's resizer is not run here.
+
+`make -C flow/sta full` runs the same recipe on the whole bamtune_logic as an early look at the
+full-cycle paths and the area; it is not the flow.
+
+Figures of the runs at the end of the logic task (working tree, not a commit): see the task report;
+the half-period path does not meet its budget yet (negative slack), which tests/test_rtl.py
+lists as a failing test (test_half_period_sta).
