@@ -15,10 +15,10 @@ def bus(name, width, prefix="", msb_first=False):
 def main():
     analog_ports = " ".join(["vdd vss en fref", bus("therm", THERM), bus("fine", FINE), bus("cnt", CNT), bus("pl", PL), "tcheck clk_adc"])
     # d_cosim vectors list the most significant bit first: din = {fref, tcheck, pl[11:0], cnt[5:0]},
-    # dout = {lol, lock, fine[7:0], therm[62:0]}.
+    # dout = {pre, lol, lock, fine[7:0], therm[62:0]}; pre is the bench's marker of the preset edge.
     din = " ".join(["fref tcheck", bus("pl", PL, msb_first=True), bus("cnt", CNT, msb_first=True)])
     d_din = " ".join(f"d_{n}" for n in din.split())
-    dout = " ".join(["lol lock", bus("fine", FINE, msb_first=True), bus("therm", THERM, msb_first=True)])
+    dout = " ".join(["pre lol lock", bus("fine", FINE, msb_first=True), bus("therm", THERM, msb_first=True)])
     d_dout = " ".join(f"d_{n}" for n in dout.split())
     q_dout = " ".join(f"q_{n}" for n in dout.split())
     print(f"""* bamtune loop bench body: the whole loop on transistors, the logic co-simulated in Icarus.
@@ -26,6 +26,8 @@ def main():
 * models, .temp, .param vdd), the cells' netlist, the levels, the kit driver cells and
 * .param tstop above it, and compiles bamtune_cosim.vvp into the run folder.
 *
+* The d_cosim model is reversible (irreversible=0): ngspice may reject a time step after the logic
+* has seen it, and with the default the co-simulation deadlocks at the first such step.
 * Every analog block is transistors. The reference and the codes reach the IP through kit standard
 * cells (real edges and source impedance): the bridges stand for the logic's own output registers
 * and input pins, and no ideal element sits in or between the IP's blocks.
@@ -51,26 +53,30 @@ Cadc clk_adc vss 300f $ the ADC clock pin and its wire, the load the outbuf is s
 Ain [{din}] [{d_din}] logic_in
 .model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
 Alogic [{d_din}] [{d_dout}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["bamtune_cosim.vvp"] delay=20e-12
+.model logic d_cosim simulation="ivlng" sim_args=["bamtune_cosim.vvp"] delay=20e-12 irreversible=0
 Aout [{d_dout}] [{q_dout}] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15 t_rise=60p t_fall=60p)
 Clock_mon q_lock vss 1f
 Clol_mon q_lol vss 1f
+Cpre_mon q_pre vss 1f
 """)
-    print("* ---- the logic's code drivers: one kit buffer a code bit ----")
+    print("* ---- the logic's code drivers: each code bit leaves a logic register through its output")
+    print("* resistance (about 2 kohm, that of a sky130_fd_sc_hd__buf_1 pull-up), with the register's")
+    print("* 60 ps edges. The 71 lines switch a few times a microsecond, so a resistor stands for each")
+    print("* driver cell here and keeps some 280 transistors out of the loop's matrix. ----")
     for name in bus("therm", THERM).split() + bus("fine", FINE).split():
-        print(f"Xd_{name} q_{name} vss vss vdig vdig {name} sky130_fd_sc_hd__buf_1")
+        print(f"Rd_{name} q_{name} {name} 2k")
     print("""
-.options method=trap
+.options method=trap klu
 .tran 20p {tstop} 0 25p
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(fref) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock)
+save v(fref) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
 run
-wrdata loop.dat v(fref) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock)
+wrdata loop.dat v(fref) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
 .endc
 """)
 

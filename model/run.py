@@ -97,6 +97,80 @@ def bench_dco():
 
 
 # ---------------------------------------------------------------------------------------------
+FIT_BANDS = tuple(range(8, 45, 3))   # codes for the loop's fit: across 380-630 MHz at every corner
+FIT_FINE = 128
+FIT_WINDOW = 22e-9                   # s a code: 5 ns to settle, then four ls0 periods at >= 250 MHz
+
+
+def fit_deck(folder, header, netlist):
+    """A short tuning run for the loop's coefficients: ls0 frequency at FIT_BANDS, fine mid-code.
+
+    The codes come through the same 2 kohm source resistance as in the loop bench, from PWL
+    sources with 50 ps edges; the phase lines carry the loop's loads (bamtune_analog is not used:
+    only the oscillator is measured here).
+    """
+    ths = " ".join(f"therm{k}" for k in range(63))
+    fis = " ".join(f"fine{k}" for k in range(8))
+    lss = " ".join(f"ls{k}" for k in range(12))
+    lines = ["* bamtune loop bench: short tuning run for the fit (model/run.py)",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "analog/dco.sp"}"',
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ren vdd en 2k",
+             f"Xdut vdd vss en {ths} {fis} {lss} dco"]
+
+    def pwl(levels):
+        pts = [f"0 {{{levels[0]}*vdd}}"]
+        for i in range(1, len(levels)):
+            if levels[i] != levels[i - 1]:
+                t = i * FIT_WINDOW
+                pts += [f"{t - 50e-12:.4e} {{{levels[i - 1]}*vdd}}", f"{t:.4e} {{{levels[i]}*vdd}}"]
+        return "PWL(" + " ".join(pts) + ")"
+
+    for k in range(63):
+        lines += [f"Vt{k} pt{k} 0 " + pwl([1 if band > k else 0 for band in FIT_BANDS]), f"Rt{k} pt{k} therm{k} 2k"]
+    for k in range(8):
+        lines += [f"Vf{k} pf{k} 0 " + pwl([(FIT_FINE >> k) & 1 for _ in FIT_BANDS]), f"Rf{k} pf{k} fine{k} 2k"]
+    for k in range(12):
+        lines += [f"XL{k} vss ls{k} vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
+                  f"CL{k} ls{k} vss 10f"]
+    lines += [".ic v(xdut.xring.p0)=0", ".options method=trap klu", f".tran 20p {len(FIT_BANDS) * FIT_WINDOW:.4e} 0 40p"]
+    for i, band in enumerate(FIT_BANDS):
+        t = i * FIT_WINDOW + 5e-9
+        lines += [f".meas tran ta{band} when v(ls0)={{vdd/2}} rise=1 td={t:.4e}",
+                  f".meas tran tb{band} when v(ls0)={{vdd/2}} rise=5 td={t:.4e}",
+                  f".meas tran fit_f{band} param='4/(tb{band}-ta{band})'"]
+    lines.append(".end")
+    deck = folder / "fit.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def fit_points(folder, header, netlist):
+    """(band, fine, f_hz) at FIT_BANDS from the short tuning run; any failed measure fails."""
+    text = run_ngspice(fit_deck(folder, header, netlist), folder / "fit.log")
+    points = []
+    for band in FIT_BANDS:
+        found = [line.split("=")[1].split()[0] for line in text.split("\n") if line.strip().lower().startswith(f"fit_f{band} ")]
+        if not found:
+            raise BenchError(f"the fit run measured no frequency at band {band}; see {folder / 'fit.log'}")
+        value = float(found[-1])
+        if not np.isfinite(value) or value <= 0:
+            raise BenchError(f"the fit run gave {value} Hz at band {band}")
+        points.append((band, FIT_FINE, value))
+    freqs = [f for _, _, f in points]
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise BenchError(f"the fit run's frequencies do not rise with the code: {freqs}")
+    return points
+
+
+def fit_window(points, low=350e6, high=900e6):
+    """The points the loop's fit uses: those around its 380-630 MHz range (the curve bends below)."""
+    inside = [point for point in points if low <= point[2] <= high]
+    if len(inside) < 4:
+        raise BenchError(f"only {len(inside)} fit points lie within {low / 1e6:.0f}-{high / 1e6:.0f} MHz")
+    return inside
+
+
+# ---------------------------------------------------------------------------------------------
 def loop_registers(points):
     """Coefficients, the 600 MHz word and the start word from the tuning points of this corner."""
     otw = np.array([160 * band + fine for band, fine, _ in points], float)
@@ -114,7 +188,7 @@ def build_logic(folder, regs):
     params = {
         "FCW": FCW_LOOP, "EST_DIS": 1, "COEF_VALID": 1, "A": regs["ra"], "B": regs["rb"], "D": regs["rd"],
         "OTW_LOCK": regs["start"], "FC_OUT": FCW_LOOP, "PSTEP": PSTEP_HALF_PERIOD, "SETTLE": 2,
-        "RESET_OTW": regs["start"],
+        "RESET_OTW": regs["start"]
     }
     flags = " ".join(f"-Pbamtune_cosim.{name}={value}" for name, value in params.items())
     out = folder / "bamtune_cosim.vvp"
@@ -156,14 +230,13 @@ def loop_deck(folder, header, netlist):
 
 def loop_figures(folder, t_preset_guess=None):
     """Lock time, reference spur and power from the loop's waveforms."""
-    names = ["v(fref)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)"]
+    names = ["v(fref)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)"]
     wave = measure.read_wrdata(folder / "loop.dat", names)
     t = wave["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     tref = measure.crossings(t, wave["v(fref)"], vdd / 2, "rise")
     tvar = measure.crossings(t, wave["v(xdut.ls0)"], vdd / 2, "rise")
-    trace = read_trace(folder / "logic_trace.txt")
-    t_preset = trace["t_preset"]
+    t_preset = preset_edge(t, wave["v(q_pre)"], tref, vdd)
     keep = (tref > t_preset) & (tref < tvar[-1])
     errors = measure.phase_error(tref[keep], tvar, f_target=0.25)
     lock = measure.lock_time(tref[keep], errors, step=1 / 12, window=16, t_start=t_preset)
@@ -178,27 +251,23 @@ def loop_figures(folder, t_preset_guess=None):
     return {"lock_us": lock * 1e6, "spur_dbc": spur, "power_mw": power, "t_preset_us": t_preset * 1e6}
 
 
-def read_trace(path):
-    """The logic's own record: one line a reference cycle (time_ps phi_h otw band fine lock lol g in_preset)."""
-    if not Path(path).is_file():
-        raise BenchError(f"the logic wrote no trace at {path}")
-    rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip() and not line.startswith("#")]
-    if not rows:
-        raise BenchError(f"the logic's trace {path} is empty")
-    try:
-        table = np.array(rows, float)
-    except ValueError as error:
-        raise BenchError(f"the logic's trace {path} is garbled: {error}") from None
-    presets = table[table[:, 8] > 0, 0] if table.shape[1] > 8 else table[:1, 0]
-    if not len(presets):
-        raise BenchError("the logic never preset")
-    return {"table": table, "t_preset": (presets[-1] * 1e-12) + 1 / FREF}
+def preset_edge(t, marker, tref, vdd):
+    """The fref edge of the preset: the logic's marker rises one reference edge after it."""
+    rises = measure.crossings(t, marker, vdd / 2, "rise")
+    if not len(rises):
+        raise BenchError("the logic never preset (its preset marker never rose)")
+    before = tref[tref < rises[0]]
+    if len(before) < 2:
+        raise BenchError("the preset marker rose before two reference edges")
+    return before[-2]
 
 
 def bench_loop():
     header, netlist, folder = env_path("SIGNOFF_HEADER"), env_path("SIGNOFF_NETLIST"), workdir()
-    tuning = dco.measure(header, netlist, folder / "dco")
-    regs = loop_registers(tuning["points"])
+    points = fit_points(folder, header, netlist)
+    for band, _, f_hz in points:
+        say(f"fit_f{band}_mhz", f_hz / 1e6)
+    regs = loop_registers(fit_window(points))
     say("word_600", regs["word"])
     say("start_word", regs["start"])
     build_logic(folder, regs)

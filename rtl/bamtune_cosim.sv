@@ -1,7 +1,11 @@
 `timescale 1ps/1ps
 // bamtune_cosim: bamtune_logic for ngspice's d_cosim (Icarus), one input and one output vector.
 //   din  = {fref, tcheck, pl[11:0], cnt[5:0]}      (din[19] = fref)
-//   dout = {lol, lock, fine[7:0], therm[62:0]}     (dout[72] = lol)
+//   dout = {pre, lol, lock, fine[7:0], therm[62:0]} (dout[73] = pre)
+// pre is a bench marker, not a product output: it rises at the fref edge of the first preset
+// (the realignment, where phi_h first leaves zero) and stays high, so that the loop bench can
+// time lock from that edge. Icarus under ngspice's d_cosim runs without its system tasks
+// ($display, $fopen do nothing there), so the marker is how the bench learns of the preset.
 // The logic is held in reset until the first fref rising edge. On the following edges the
 // registers are written from the parameters over the register port, as the SoC would:
 // CTRL, a, b, d, OTW_LOCK, FC_OUT, PSTEP, FCW, and SETTLE last. SETTLE ends the bias wait, so
@@ -29,7 +33,7 @@ module bamtune_cosim #(
   parameter               TRACE      = ""
 ) (
   input  [19:0] din,
-  output [72:0] dout
+  output [73:0] dout
 );
   wire        fref   = din[19];
   wire        tcheck = din[18];
@@ -56,7 +60,9 @@ module bamtune_cosim #(
   localparam integer RB = (RESET_OTW < 48) ? 0 : ((RESET_OTW - 48) / 160 > 63) ? 63 : (RESET_OTW - 48) / 160;
   localparam [7:0]  RF = RESET_OTW - 160 * RB;
   localparam [62:0] RT = (RB == 0) ? 63'd0 : ({63{1'b1}} >> (63 - RB));
-  assign dout = rst_seen ? {lol, lock, fine, therm} : {2'b00, RF, RT};
+  reg pre = 1'b0;
+  always @(posedge fref) if (u_logic.phi_h != 16'sd0) pre <= 1'b1;
+  assign dout = rst_seen ? {pre, lol, lock, fine, therm} : {3'b000, RF, RT};
 
   initial begin
     #1 rst_n = 1'b0;
@@ -104,7 +110,10 @@ module bamtune_cosim #(
   wire        [13:0] tr_otw  = {tr_band, 7'd0} + {2'd0, tr_band, 5'd0} + {6'd0, fine};
   wire signed [15:0] tr_phi  = u_logic.phi_h;
   wire        [9:0]  tr_g8   = u_logic.g8;
+  // ngspice ends the co-simulation without $finish, so each line is flushed as it is written.
   always @(posedge fref)
-    if (fd != 0)
+    if (fd != 0) begin
       $fstrobe(fd, "%0t %0d %0d %0d %0d %0d %0d %0d", $time, tr_phi, tr_otw, tr_band, fine, lock, lol, tr_g8);
+      #1 $fflush(fd);
+    end
 endmodule

@@ -11,7 +11,7 @@ module tb_cosim;
   wire [5:0]  cnt;
   wire [11:0] pl;
   wire        tcheck;
-  wire [72:0] dout;
+  wire [73:0] dout;
   wire [62:0] therm = dout[62:0];
   wire [7:0]  fine  = dout[70:63];
   wire        lock  = dout[71];

@@ -1,0 +1,3 @@
+set num_threads=1
+set ngbehavior=hsa
+set skywaterpdk

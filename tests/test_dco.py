@@ -1,0 +1,206 @@
+"""Tests of the dco tuning bench's parsing and figures (model/dco.py) on made-up tables."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import dco  # noqa: E402
+
+
+def table(f0=150e6, k=130e3, step=160, special=None):
+    """Linear made-up curves: f(b, fine) = f0 + k (b step + fine); special = {b: step into b+1}."""
+    special = special or {}
+    out, base = {}, f0
+    for b in range(64):
+        for fine in (0, 64, 128, 192, 255):
+            out[(b, fine)] = base + k * fine
+        base += k * special.get(b, step)
+    return out
+
+
+def test_known_answer_uniform():
+    r = dco.figures(table())
+    assert r["fmin_mhz"] == pytest.approx(150.0)
+    assert r["fmax_mhz"] == pytest.approx((150e6 + 130e3 * (63 * 160 + 255)) / 1e6)
+    assert r["overlap_pct"] == pytest.approx((255 - 160) / 255 * 100)   # 37.25 %
+    assert r["coarse_step_min_lsb"] == pytest.approx(160)
+    assert r["coarse_step_max_lsb"] == pytest.approx(160)
+    assert r["k_hz_per_lsb"] == pytest.approx(130e3)
+    # 600 MHz = 150 MHz + 130 kHz x 3461.5: band 20 (3200..3455) ends short, band 21 holds it
+    # at fine 101.5, band 20 not at all (3455 < 3461.5)
+    assert r["band_600"] == 21
+
+
+def test_k_is_not_off_by_a_factor():
+    r = dco.figures(table(k=260e3))
+    assert r["k_hz_per_lsb"] == pytest.approx(260e3)
+    assert r["coarse_step_min_lsb"] == pytest.approx(160)
+
+
+@pytest.mark.parametrize("bad_band", [3, 50])
+def test_least_overlap_and_largest_step_found_in_either_place(bad_band):
+    r = dco.figures(table(special={bad_band: 205, 60 - bad_band: 150}))
+    assert r["overlap_pct"] == pytest.approx((255 - 205) / 255 * 100)   # 19.6 %
+    assert r["coarse_step_max_lsb"] == pytest.approx(205)
+    assert r["coarse_step_min_lsb"] == pytest.approx(150)
+
+
+def test_missing_point_fails():
+    t = table()
+    del t[(63, 255)]
+    with pytest.raises(dco.DcoError):
+        dco.figures(t)
+
+
+def test_non_monotonic_fine_fails():
+    t = table()
+    t[(10, 255)] = t[(10, 0)] - 1e6          # a swapped edge or sign
+    with pytest.raises(dco.DcoError):
+        dco.figures(t)
+
+
+def test_band_going_backwards_fails():
+    t = table()
+    for fine in (0, 64, 128, 192, 255):
+        t[(30, fine)] = t[(29, fine)] - 5e6
+    with pytest.raises(dco.DcoError):
+        dco.figures(t)
+
+
+def test_600_outside_range_fails():
+    with pytest.raises(dco.DcoError):
+        dco.figures(table(f0=700e6))
+
+
+def _log(windows, fs, drop=None, fail=None):
+    lines = ["Circuit: * bamtune dco tuning bench", ""]
+    for (b, fine, _, tm, _), f in zip(windows, fs):
+        n = dco.name_of(b, fine)
+        if n == drop:
+            continue
+        ta = tm + 0.1e-9
+        lines.append(f"ta_{n}              =  {ta:.6e}")
+        lines.append(f"tb_{n}              =  {ta + 1 / f:.6e}")
+        lines.append(f"f_{n}               =  {f:.6e}")
+    if fail:
+        lines.append(f" .meas tran {fail} when v(ls0)=0.9 rise=2 td=1e-9 failed!")
+    return "\n".join(lines) + "\n"
+
+
+def small_windows():
+    return [(0, 0, 0.0, 4e-9, 20e-9), (0, 255, 20e-9, 21.2e-9, 35e-9)]
+
+
+def test_parse_known_answer():
+    w = small_windows()
+    got = dco.parse_log(_log(w, [150e6, 180e6]), w)
+    assert got[(0, 0)] == pytest.approx(150e6, rel=1e-6)
+    assert got[(0, 255)] == pytest.approx(180e6, rel=1e-5)
+
+
+def test_parse_missing_measure_fails():
+    w = small_windows()
+    with pytest.raises(dco.DcoError):
+        dco.parse_log(_log(w, [150e6, 180e6], drop="b00_f255"), w)
+
+
+def test_parse_failed_measure_fails():
+    w = small_windows()
+    with pytest.raises(dco.DcoError):
+        dco.parse_log(_log(w, [150e6, 180e6], fail="tb_b00_f255"), w)
+
+
+def test_parse_edge_outside_window_fails():
+    w = small_windows()
+    with pytest.raises(dco.DcoError):          # 60 MHz: the second edge falls past 20 ns
+        dco.parse_log(_log(w, [60e6, 180e6]), w)
+
+
+def test_parse_frequency_not_matching_edges_fails():
+    w = small_windows()
+    text = _log(w, [150e6, 180e6]).replace("f_b00_f255               =  1.800000e+08",
+                                            "f_b00_f255               =  3.600000e+08")
+    assert "3.600000e+08" in text
+    with pytest.raises(dco.DcoError):
+        dco.parse_log(text, w)
+
+
+def test_parse_error_line_and_garbage_fail():
+    w = small_windows()
+    with pytest.raises(dco.DcoError):
+        dco.parse_log("Error: no such vector ls0\n" + _log(w, [150e6, 180e6]), w)
+    with pytest.raises(dco.DcoError):
+        dco.parse_log("", w)
+    with pytest.raises(dco.DcoError):
+        dco.parse_log("ta_b00_f000 = banana\n", w)
+
+
+def test_bench_body_is_current():
+    assert dco.BENCH.read_text() == dco.write_body(), "run python3 model/dco.py --write-bench"
+
+
+def test_schedule_covers_every_band_end_in_order():
+    w = dco.schedule()
+    codes = [(b, f) for b, f, *_ in w]
+    for b in range(64):
+        assert (b, 0) in codes and (b, 255) in codes
+    assert all(t0 < tm < t1 for _, _, t0, tm, t1 in w)
+    assert all(a[4] == pytest.approx(b[2]) for a, b in zip(w, w[1:]))
+
+
+def dac_table(unit=0.08e-6, coarse=160, special=None):
+    special = special or {}
+    cur, base = {}, 480 * unit
+    for b in range(64):
+        fines = range(256) if b == 20 else (0, 255)
+        for f in fines:
+            cur[(b, f)] = base + f * unit
+        base += special.get(b, coarse) * unit
+    return cur
+
+
+def test_dac_known_answer():
+    r = dco.dac_figures(dac_table())
+    assert r["lsb_ua"] == pytest.approx(0.08)
+    assert r["coarse_lsb_min"] == pytest.approx(160)
+    assert r["coarse_lsb_max"] == pytest.approx(160)
+    assert r["dnl_max_lsb"] == pytest.approx(0, abs=1e-6)
+    assert r["nonmono_coarse"] == 0 and r["nonmono_fine"] == 0
+
+
+@pytest.mark.parametrize("b", [2, 60])
+def test_dac_worst_coarse_step_either_place(b):
+    r = dco.dac_figures(dac_table(special={b: 150, 62 - b: 170}))
+    assert r["coarse_lsb_min"] == pytest.approx(150)
+    assert r["coarse_lsb_max"] == pytest.approx(170)
+
+
+def test_dac_fine_dnl_and_non_monotonic():
+    c = dac_table()
+    c[(20, 128)] = c[(20, 127)] - 0.5 * 0.08e-6     # the MSB step goes backwards by half an LSB
+    for f in range(129, 256):
+        c[(20, f)] = c[(20, 128)] + (f - 128) * 0.08e-6
+    c[(20, 255)] = c[(20, 0)] + 255 * 0.08e-6 - 1.5 * 0.08e-6
+    r = dco.dac_figures(c)
+    assert r["nonmono_fine"] == 1
+    assert r["dnl_max_lsb"] > 1.4
+
+
+def test_dac_missing_point_and_bad_log_fail():
+    c = dac_table()
+    del c[(20, 77)]
+    with pytest.raises(dco.DcoError):
+        dco.dac_figures(c)
+    with pytest.raises(dco.DcoError):
+        dco.parse_dac_log("")
+    with pytest.raises(dco.DcoError):
+        dco.parse_dac_log(" .meas tran i_b00_f000 avg i(vld) failed!\n")
+
+
+def test_dac_log_parse():
+    got = dco.parse_dac_log("i_b03_f255          =  1.250000e-04 from=  1e-08 to=  2e-08\n"
+                            "i_b20_f000_r        = -3.0e-05 from=  1e-08 to=  2e-08\n")
+    assert got[(3, 255)] == pytest.approx(1.25e-4)
+    assert got[(20, 0)] == pytest.approx(-3.0e-5)

@@ -1,0 +1,187 @@
+# Phase detection: sa_latch, edge_det, counter, outbuf, pc
+
+Design notes for the cells that turn the twelve phases into the numbers the logic reads
+(`cnt[5:0]`, `pl[11:0]`, `tcheck`) and for the ADC clock buffer. Ports, levels and the timing
+contract are those of docs/design.md ("Analog cells and their ports", "Timing at the analog-logic
+boundary"); the design review's finding L1 is the reason for most of what follows.
+
+Every figure below names its deck and corner. All are **schematic** (hand-written netlists with
+estimated wire loads, kit models from `libs.tech/combined/sky130.lib.spice`), ngspice 45, one
+thread, `method=trap`. Corners: tt = tt, 1.8 V, 27 C; ss = ss, 1.71 V, 125 C; ff = ff, 1.89 V,
+-40 C (the corner header of each bench deck is swapped; nothing else changes). Nothing here is
+extracted.
+
+## Cells
+
+| cell | file | MOSFETs | what it is |
+|---|---|---|---|
+| sa_latch | analog/sa_latch.sp | 21 | local clock buffer (2 inverters), StrongARM (tail, lvt pair, cross-coupled pair, 2 precharge), NAND SR latch |
+| pc | analog/pc.sp | 252 | 12 sa_latch, latch k: inp = ls[k], inn = ls[(k+6) mod 12], q = pl[k]; fref trunk 20 fF, 3 fF a phase line |
+| edge_det | analog/edge_det.sp | 97 | tcheck sampler (a copy of sa_latch), fref delay (copy of the latch's clock buffer), chains A (ls3) and B (ls9) of two TSPC flip-flops, transmission-gate mux, X and Y (TSPC on ls0 falling), nor and a two-inverter refref driver |
+| counter | analog/counter.sp | 132 | 6 TSPC toggle stages (ripple, no inverters in the ripple path), 6 light TSPC capture flip-flops on refref, 2 inverters a bit |
+| outbuf | analog/outbuf.sp | 8 | four inverters, taper about 2.7, last stage 10/28 um |
+
+Together 489 MOSFETs. Subcircuits defined inside the cell files carry the cell's prefix
+(`edge_det_tspc`, `edge_det_sa`, `counter_tspc`, `counter_cap`).
+
+## Sizing arithmetic
+
+**sa_latch offset.** Pelgrom with AVt about 5 mV um: the input pair is nfet_01v8_lvt W = 5.5 um,
+L = 0.15 um, W L = 0.83 um^2, so sigma(dVt of the pair) = sqrt(2) 5 / sqrt(0.83) = 7.8 mV; the
+latch nmos (1.5/0.15) referred through the pair's gain adds about 2 mV in quadrature: about 8 mV,
+under the 10 mV limit. The phases cross at about 20 mV/ps (0-1.8 V in 60-100 ps), so 8 mV is
+0.4 ps of sampling skew against a 139 ps phase step at 600 MHz.
+
+**sa_latch speed.** The pair is short (0.15 um) and wide rather than long (a first cut had
+2/0.4 um): the same W L with about five times the current, so the integration that decides
+between two crossing phases is short. The tail (4 um) and the precharge pmos are driven by a
+local two-inverter buffer (0.42/1 then 1.3/3 um): fref sees about 2 fF a latch (about 30 fF for
+twelve, plus the trunk), and the tail gets a ~25 ps edge whatever fref's slope. The buffer adds
+delay but makes the sampling instant the same in every latch that has it, which is what L1 needs
+(below). The pair drains have no precharge devices (they charge to vdd - Vt through the latch
+nmos): two devices fewer a latch and a shorter integration.
+
+**Why the tcheck sampler is a copy of sa_latch (L1).** A latch decides some time after fref
+crosses vdd/2 (its aperture delay: about 190 ps at tt with a kit buf_4 and 55 fF on fref, from
+the aperture harness that is now part of benches/sa_latch.sp). The decode takes the half cycle
+from tcheck and the position inside it from the pl latches, so tcheck and the latches must sample
+at the same instant: with a static flip-flop for tcheck (first cut, about 40 ps aperture) the two
+disagreed by about 150 ps, more than a phase step. edge_det therefore samples ls0 against a local
+complement (one minimum inverter, so the ls0/l0n crossing is ~8 ps after ls0's own) with
+`edge_det_sa`, a device-for-device copy of sa_latch. The count needs no such care: refref is
+launched by chains that decide a quarter period from tcheck's instant, so the count always
+includes exactly the ls0 rises that tcheck's view implies (cnt = N + 2 for either value of
+tcheck).
+
+**tcheck's ls0 complement.** The sampler compares ls0 with `l0n`, an inverter of ls0. A minimum
+inverter there (first cut) was slow and pushed about by the sampler's kickback (a 5.5 um input),
+which moved tcheck's decisions on the two ls0 edges apart; it is 1.3/3 um, as sharp as a phase
+line.
+
+**Chains sample a delayed fref.** Chain A (ls3) and chain B (ls9) must decide a quarter period
+away from where tcheck decides, not from fref's own edge: they sample `frefd`, fref through a copy
+of the latch's clock buffer, so their reference instant moves with the samplers'. What is left
+(the latch's integration, ~50 ps at tt) comes off the T/4 margin: 417 ps at 600 MHz, 167 ps at
+1.5 GHz.
+
+**TSPC flip-flops.** 9 devices, inverting (qn = not d). Stage 1 pmos 1/1 um in series, nmos 0.5;
+stage 2 0.84 um; stage 3 pmos 1.2, nmos 1/1 in series. Used only where the clock runs
+continuously (ls0, ls3, ls9), except the counter's capture stages, whose output is dynamic while
+refref is low (about 19 ns): at 125 C a minimum device leaks about 1 nA into about 3 fF, 6 mV
+over 19 ns; two inverters after it make cnt static.
+
+**Counter ripple.** Stage k+1 is clocked directly by stage k's node, which holds the complement
+of bit k, so it toggles when bit k falls: an up counter with one TSPC delay a stage and no
+inverters in the ripple path. The capture comes half an output period after the last count plus
+refref's delay (ls0 fall, inverter, X, nor, two inverters: 275-290 ps at tt, about 355 ps at ss),
+so the whole ripple must take less than T/2 + 290 ps - 50 ps (capture set-up): 740 ps at 1.5 GHz
+tt, 1030 ps at 630 MHz ss. The counter bench now prints the measured ripple against that window
+(see "not run yet").
+
+**refref driver.** A first cut drove the six capture clocks straight from the nor (series pmos
+2.5 um): 218 ps 20-80 % rise at tt, too slow for TSPC clocks. Now a small nor, then inverters
+0.65/1.5 and 1.3/3 um into six light capture flip-flops (1.7 um of clock gate each): 54 ps rise
+at tt.
+
+**outbuf.** 300 fF x 1.08 V (20-80 %) / 150 ps = 2.2 mA average; 10 um of nmos gives about
+4 mA at tt. Taper from 0.5/1.1 um (about 3 fF on ls0) by about 2.7 a stage. pmos/nmos = 2.8 in
+the last stage (measured on-currents at tt: nfet 475 uA/um, pfet 183 uA/um): a first cut with
+2.2 had 114 ps rise against 83 ps fall and 47.6 % duty.
+
+## Figures
+
+| figure | value | run |
+|---|---|---|
+| outbuf 20-80 % rise / fall | 91.6 / 84.1 ps | benches/outbuf.sp, tt, 600 MHz, 300 fF |
+| outbuf duty (input 48.7 %) | 49.4 % | benches/outbuf.sp, tt |
+| outbuf delay, power | 246 ps, 0.83 mW | benches/outbuf.sp, tt |
+| outbuf 20-80 % rise / fall | 105.5 / 109.0 ps | benches/outbuf.sp, ss |
+| outbuf duty (input 48.8 %), power | 49.4 %, 0.76 mW | benches/outbuf.sp, ss |
+| sa_latch aperture delay (fref at vdd/2 to the deciding input crossing) | about 190 ps | aperture harness (the a0..a15 part of benches/sa_latch.sp, run alone), tt, buf_4 + 55 fF on fref, 10 fF phase lines |
+| pc latch sampling instant after fref (from pl against f) | 0.117 T (195 ps) | benches/l1_sweep.sp, tt, 600 MHz, coarse sweep 2 (equal line loads) |
+| tcheck sampling instant after fref, ls0 rise / fall | 0.08 T / 0.127 T (135 / 212 ps) | the same run |
+| L1: largest departure of dPhi from 12 fph/ffr | 0.856 steps over 56 cycles (pass) | the same run, both edges, 20 ps a cycle, T/50 |
+| refref after its ls0 fall | 274-282 ps | benches/edge_det.sp, tt, 600 MHz, 24 phases of f |
+| refref width | 1.008-1.013 T | benches/edge_det.sp, tt |
+| count step a reference cycle | 8 / 12 / 12-13 / 16, every cycle right | benches/counter.sp, ss, 400 / 600 / 630 / 800 MHz (earlier edge_det and counter, see below) |
+| refref after its ls0 fall | 351-358 ps | benches/counter.sp, ss (earlier cells) |
+
+The L1 sweep's figures (`l1_max_jump_steps`, `l1_cycles`) are in the next section when run.
+
+## L1 sweep
+
+`benches/l1_sweep.sp` puts edge_det, counter and pc together on benches/phase_src.sp (twelve
+phases from kit inv_2 drivers, fref from a kit buf_4) at exactly 600 MHz, fref a little slow so
+that it drifts `dstep` (2 ps) a cycle against ls0, `ncyc` cycles across the ls0 rise (edge = 0)
+and the ls0 fall (edge = 1), starting `tofs` before the edge at the nodes. `model/l1_sweep.py`
+runs both, reads tcheck, cnt and pl at each fref falling edge, decodes as docs/design.md says and
+prints `l1_max_jump_steps` and `l1_cycles`; it fails on a jump over one step, a garbled or missing
+record, a failed run, or a sweep in which tcheck never changes. `tests/test_l1.py` checks the
+decode and the jump check on made-up records (23 tests, pass).
+
+First fine sweep (tt, 50 cycles of 2 ps a edge, largest step T/50, tofs = 245 ps, 18 min for the
+pair on two cores): **failed as a check** - tcheck stayed 0 through both sweeps, so the script
+stopped with "the sweep missed the edge" and printed no jump figure. What the records show:
+
+- The samplers decide later than the aperture harness said: the pc latches read ls0's phase
+  0.15-0.21 T later than fref's vdd/2 crossing (about 290-350 ps at 600 MHz; the harness gave
+  190 ps with lighter phase lines). The sweep window (fref 245 to 145 ps before the edge) was
+  therefore wholly on one side of the pl decisions.
+- tcheck and the pc latches did not agree at the ls0 rise (pl0 = 1, tcheck = 0 in every cycle),
+  and tcheck's rising and falling decisions sat over 90 ps apart in time. The cause is the ls0
+  complement inside edge_det: a minimum inverter driving the sampler's 5.5 um input, slow and
+  pushed about by the sampler's kickback. It is now 1.3/3 um (as sharp as a phase line). This
+  change has not been swept yet.
+- Count and phase code were otherwise clean: every level at a logic rail, the count advancing 12 a
+  cycle, the phase code steady.
+
+Coarse sweep 1 (tt, 20 ps a cycle, 30 cycles from fref 500 ps before each edge to 100 ps after
+it, T/50, l0n inverter 1.3/3 um, phase drivers kit inv_2, 10.5 min for the pair on two cores):
+**l1_max_jump_steps = 1.856, l1_cycles = 56: fails.**
+
+- ls0 fall: clean. tcheck turns 0 when ls0's phase at fref is 0.356; the phase code reads 5 then
+  6 there, and every advance is 144.144 - 0.144 or + 0.856 steps (one step at a time). tcheck
+  samples about 0.144 T (240 ps) after fref, the pc latches about 0.157 T (260 ps): 22 ps apart.
+- ls0 rise: a 2-step jump. The code stays at 11 for 0.16 T (more than a step) and comes back at 1
+  when tcheck turns 1 at f = 0.93: code 0 never appears. tcheck decided about 130 ps before the
+  latches there. Cause: the bench's ls0 carried about 25 fF more than the other phases (the
+  counter's clock, edge_det's inverters, the tcheck sampler) behind a kit inv_2, so its rising
+  edge came about 110 ps late against the phases the latches compare (falling about 50 ps):
+  tcheck follows ls0's own edge, the phase code the others. In the loop every phase line carries
+  a copy of ls0's taps (docs/design.md); the L1 bench now lumps that copy on ls1..ls11 (25 fF,
+  13 fF on ls3 and ls9, which already carry the chain clocks), and the phases come through kit
+  inv_4 drivers (60-100 ps edges into the loaded lines).
+
+Coarse sweep 2 (the same, with equal phase-line loads and inv_4 phase drivers; 13.7 min for
+the pair on two cores): **l1_max_jump_steps = 0.856, l1_cycles = 56: passes.** Every advance is
+144.144 - 0.144 or + 0.856 steps; both edges step through every code once (11, 0, 1 at the rise;
+5, 6, 7 at the fall), all levels at the rails.
+
+- Where the samplers decide (from the code against f, 0.012 T a cycle): the pc latches about
+  0.117 T after fref (195 ps), tcheck about 0.08 T (135 ps) at the ls0 rise and 0.127 T (212 ps)
+  at the ls0 fall. tcheck is 60 ps early at the rise: code 11 lasts 0.12 T instead of 0.083 T,
+  which the saturating popcount absorbs. At 600 MHz the step is 139 ps; at 1.5 GHz it would be
+  56 ps, so the ff top-code sweep is the one to watch.
+- This sweep drifts 20 ps a cycle, not 2 ps: the 2 ps fine sweep (50 cycles a edge) has not run
+  on the final cells.
+## Not run yet, and open points
+
+- benches/sa_latch.sp (resolution at tt and ss, offset ramp, aperture) has not completed a run
+  in its present form; the aperture figure above is from the same latches run alone.
+- benches/counter.sp has not been rerun since the capture flip-flops became `counter_cap` and the
+  refref driver changed; its ripple check is new and has not run. The top frequency at tt
+  (1.5 GHz) has not run (a bench bug skipped it in the first run; fixed).
+- benches/edge_det.sp in its present form (the tcheck check over one turn of f) has not run; the
+  refref figures above are from the same cells with the older tcheck check.
+- The offset sigma under tt_mm has not run.
+- The fine L1 sweep (2 ps a cycle) on the final cells has not run (use
+  `model/l1_sweep.py --corner tt --spc 50 --tofs 245p --jobs 2`, about 18 min; tofs about
+  0.12-0.13 T plus 50 ps puts the window across the decisions); nor the L1 sweep at ss 630 MHz
+  or at ff at the top frequency; nor any L1 run at T/200 (about four times as long).
+- The benches counter.sp and edge_det.sp now get their phases through kit inv_4 (phase_src.sp
+  changed after their last runs).
+- Simulation speed: the edge_det and counter bench (about 460 devices with kit loads) took
+  12.8k time points for 170 ns at 600 MHz and 148 s of analysis (11 ms a point). The loop's
+  3 us target with these cells, the ring and the kit buffers will be well over 20 minutes at that
+  rate; the cells are already lean (489 MOSFETs) and the cost is dominated by the kit's BSIM4
+  evaluation.
