@@ -4,18 +4,19 @@
 * temperature (mobility falls faster than the poly resistor).
 * Reference branch: XM5 = 10 x XM1 pulls 75 uA through the diode XM6 = 940 U (U = the DAC's unit
 * pfet W 0.42 L 2), so U carries 0.08 uA and a coarse unit (160 U) 12.8 uA at tt: about 130 kHz
-* a fine LSB near 600 MHz. A strong branch so that the DAC's gate capacitance (about 50 pF)
-* charges within about 0.4 us.
+* a fine LSB near 600 MHz. A strong branch, so that the DAC's gate capacitance charges quickly.
 * vbp = vbpr through the low-pass XRF (res_high_po, about 100 kohm) and the DAC gates plus XCF
 * (MIM, 5 pF, to vdd so that vbp follows supply noise like the pfet sources): corner about
-* 27 kHz (<= 50 kHz, B2). Start-up bypass (B2): XBY shorts XRF while vt is low; vt is a 1 pF MIM
-* charged by 15 U (about 1.2 uA) from the moment the bias runs. Until vt reaches about 0.4 V (the
-* skewed inverter XBIN/XBIP) a boost triples the reference branch: XBO1 adds 150 uA and XM6B adds
+* 25 kHz by the sizes (<= 50 kHz, B2). Start-up bypass (B2): XBY shorts XRF while vt is low; vt is a 1 pF MIM
+* charged by 15 U (about 1.2 uA) from the moment the bias runs. Until vt reaches about 0.35 V (the
+* skewed inverter XBIN/XBIP, sharpened by two inverters) a boost triples the reference branch: XBO1 adds 150 uA and XM6B adds
 * twice XM6's units, so the current density and vbpr stay where they settle, while the DAC's gate
 * capacitance (about 70 pF, 1 V of swing) charges three times faster (about 0.3 us). vbp follows
-* vbpr through the bypass until it opens (vtb falls at vt about 0.8 V) about 0.7 us after en.
+* vbpr through the bypass until it opens (vtb falls at vt about 1.1 V), 1.1 us after en at tt; the
+* DAC current is within 1 % 0.99 us after en (benches/bias.sp, tt).
 * en low: vx and vbpr pulled to vdd, vn and vt to vss: every current off, vbp at vdd.
-* Power at tt 27 C: about 0.19 mW (0.24 mW at 125 C), within 0.3 mW.
+* Power: 0.165 mW at tt 27 C (benches/bias.sp), within 0.3 mW; the current rises with
+* temperature (reference 1.6 x from -40 to 125 C in an operating-point check at tt).
 .subckt bias vdd vss en vbp
 XINN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ en inverter, minimum size
 XINP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ en inverter, minimum size
@@ -40,10 +41,14 @@ XBO1 d6b vn xbo vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XBO2 xbo vbo vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1  $ boost switch, wide: about 20 mV at 150 uA, so XBO1 keeps its share
 XM6B d6b vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1880  $ boost diode: 2 x XM6 for 2 x its current, so vbpr keeps its value while boosted
 XBO3 d6b vbo vbpr vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ boost diode switch
-XBIN vbo vt vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ boost-end inverter, skewed low (strong nfet): boost ends at vt about 0.4 V
-XBIP vbo vt vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ weak pull-up of the skewed inverter
-XTIN vtb vt vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ timer threshold inverter
-XTIP vtb vt vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ timer threshold inverter
+XBIN vb1 vt vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ boost-end inverter, skewed low (strong nfet): boost ends at vt about 0.35 V
+XBIP vb1 vt vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ weak pull-up of the skewed inverter
+XBI2N vb2 vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ two inverters sharpen vbo, so XBO2 and XBO3 open together
+XBI2P vb2 vb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ (a slow vbo let XBO1 pull vbpr down through a half-open XBO3)
+XBI3N vbo vb2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ second sharpening inverter
+XBI3P vbo vb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ second sharpening inverter
+XTIN vtb vt vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ bypass-end inverter, skewed high (weak nfet): bypass opens at vt about 1.1 V
+XTIP vtb vt vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ strong pull-up of the skewed inverter
 XBY vbp vtb vbpr vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1  $ bypass: nfet, passes vbpr ~ 0.8 V with 1 V of overdrive; about 1 kohm, so vbp follows vbpr with 60 ns
 XRF vbpr vbp vss sky130_fd_pr__res_high_po_0p35 l=100  $ filter resistor, about 100 kohm
 XCF vbp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ filter capacitor, 5 pF, beside the DAC gates
@@ -56,6 +61,8 @@ Cw_vbpr vbpr vss 2f
 Cw_sdet sdet vss 2f
 Cw_vt vt vss 2f
 Cw_vtb vtb vss 2f
+Cw_vb1 vb1 vss 2f
+Cw_vb2 vb2 vss 2f
 Cw_vbo vbo vss 2f
 Cw_xbo xbo vss 2f
 Cw_d6b d6b vss 2f

@@ -3,8 +3,8 @@
 * voltage switch (lvt input pair xa/xb, cross-coupled pfets) with a pfet current limiter in each
 * pull-up (gate in / inb: weak while its side is pulled down, strong while it pulls up) resolves
 * to full swing; a vdd inverter drives out = not xa = in.
-* The limiters let the pull-downs win at the lowest vring a used code gives (about 0.7 V at ff,
-* 125 C, lowest code) without starving the pull-ups at the top code.
+* The limiters let the pull-downs win at the lowest vring a used code gives (0.80 V at 40 uA, tt,
+* benches/lvlshift.sp) without starving the pull-ups at the top code.
 * Pelgrom (AVt 5 mV um): the input pair nfet_01v8_lvt W 1.5 L 0.15 (0.225 um^2) has sigma Vt
 * 10.5 mV; on the ring's edge (about 10 mV/ps at 600 MHz) that is about 1 ps on the rising path.
 * The falling path also goes through the inb inverter (W L 0.15-0.3 um^2, sigma Vt 9-13 mV at

@@ -26,6 +26,10 @@ def main():
 * models, .temp, .param vdd), the cells' netlist, the levels, the kit driver cells and
 * .param tstop above it, and compiles bamtune_cosim.vvp into the run folder.
 *
+* Time step: trap with ngspice's local-error control (trtol 7, not the 1 it sets for XSPICE
+* devices unless xtrtol says otherwise) and at most 60 ps, about 28 steps an output period at
+* 600 MHz: the loop's figures are a phase within one step (139 ps), a spur and a mean power, and
+* 25 ps steps took the run past its time budget (docs/failures.md). The fit run uses the same.
 * The d_cosim model is reversible (irreversible=0): ngspice may reject a time step after the logic
 * has seen it, and with the default the co-simulation deadlocks at the first such step.
 * Every analog block is transistors. The reference and the codes reach the IP through kit standard
@@ -67,8 +71,9 @@ Cpre_mon q_pre vss 1f
     for name in bus("therm", THERM).split() + bus("fine", FINE).split():
         print(f"Rd_{name} q_{name} {name} 2k")
     print("""
-.options method=trap klu
-.tran 20p {tstop} 0 25p
+.ic v(xdut.xdco.xring.p0)=0
+.options method=trap klu xtrtol=7
+.tran 20p {tstop} 0 60p
 
 .control
 set wr_singlescale

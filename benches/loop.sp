@@ -3,6 +3,10 @@
 * models, .temp, .param vdd), the cells' netlist, the levels, the kit driver cells and
 * .param tstop above it, and compiles bamtune_cosim.vvp into the run folder.
 *
+* Time step: trap with ngspice's local-error control (trtol 7, not the 1 it sets for XSPICE
+* devices unless xtrtol says otherwise) and at most 60 ps, about 28 steps an output period at
+* 600 MHz: the loop's figures are a phase within one step (139 ps), a spur and a mean power, and
+* 25 ps steps took the run past its time budget (docs/failures.md). The fit run uses the same.
 * The d_cosim model is reversible (irreversible=0): ngspice may reject a time step after the logic
 * has seen it, and with the default the co-simulation deadlocks at the first such step.
 * Every analog block is transistors. The reference and the codes reach the IP through kit standard
@@ -113,8 +117,9 @@ Rd_fine5 q_fine5 fine5 2k
 Rd_fine6 q_fine6 fine6 2k
 Rd_fine7 q_fine7 fine7 2k
 
-.options method=trap klu
-.tran 20p {tstop} 0 25p
+.ic v(xdut.xdco.xring.p0)=0
+.options method=trap klu xtrtol=7
+.tran 20p {tstop} 0 60p
 
 .control
 set wr_singlescale

@@ -50,6 +50,24 @@ def inverse(nf_value, a, b, d):
     return (b - d * np.asarray(nf_value, dtype=float)) / den
 
 
+def _refine(x, y, a, b, d, steps=8):
+    """Gauss-Newton on the relative error NF(OTW)/y - 1, from the linearised solution.
+
+    The linearised system weights each point by (OTW + d); on a nearly straight curve |d| is large
+    and that weighting leaves a percent-level residual that the true least-squares fit does not.
+    """
+    p = np.array([a, b, d], dtype=float)
+    for _ in range(steps):
+        den = x + p[2]
+        r = (p[0] * x + p[1]) / den / y - 1
+        jac = np.column_stack([x / den, 1 / den, -(p[0] * x + p[1]) / den ** 2]) / y[:, None]
+        step, *_ = np.linalg.lstsq(jac, -r, rcond=None)
+        if not np.all(np.isfinite(step)):
+            break
+        p = p + step
+    return tuple(p)
+
+
 def fit(otw, nf_values, max_rel_residual=MAX_REL_RESIDUAL):
     """(a, b, d) by linearised least squares: [OTW, 1, -NF] [a b d]^T = NF OTW.
 
@@ -68,6 +86,13 @@ def fit(otw, nf_values, max_rel_residual=MAX_REL_RESIDUAL):
     if np.any(scale == 0) or np.linalg.cond(m / scale) > 1e8:
         raise FitError("singular system: the curve is flat or straight")
     (a, b, d), *_ = np.linalg.lstsq(m, y * x, rcond=None)
+    a, b, d = _refine(x, y, a, b, d)
+    if not np.all(x + d > 0):
+        # A curve as straight as a ring's over a few bands can fit with a pole on the far side
+        # (d < 0, a < 0), which the logic refuses (its denominators must be positive). Then d is
+        # fixed well beyond the codes, where (a OTW + b)/(OTW + d) is a gently bent line.
+        d = 50.0 * float(np.max(np.abs(x)))
+        (a, b), *_ = np.linalg.lstsq(np.column_stack([x / (x + d), 1 / (x + d)]) / y[:, None], np.ones_like(y), rcond=None)
     lo, hi = x.min(), x.max()
     if lo <= -d <= hi:
         raise FitError("the fitted curve has a pole inside the range")

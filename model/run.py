@@ -38,7 +38,8 @@ FREF = 50e6
 FCW_LOOP = 12                 # the loop bench locks at 600 MHz
 START_BELOW_LSB = 75          # about 10 MHz below the 600 MHz word at 130 kHz/LSB (O4)
 PSTEP_HALF_PERIOD = 6         # six phase steps = half an output period of phase error
-T_STOP = 2.6e-6               # at least 24 reference cycles past 2 us after the preset
+T_STOP = 3.0e-6               # the preset comes about 0.44 us in (register writes, settle);
+                              # then at least 24 reference cycles past 2 us
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -132,7 +133,7 @@ def fit_deck(folder, header, netlist):
     for k in range(12):
         lines += [f"XL{k} vss ls{k} vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
                   f"CL{k} ls{k} vss 10f"]
-    lines += [".ic v(xdut.xring.p0)=0", ".options method=trap klu", f".tran 20p {len(FIT_BANDS) * FIT_WINDOW:.4e} 0 40p"]
+    lines += [".ic v(xdut.xring.p0)=0", ".options method=trap klu", f".tran 20p {len(FIT_BANDS) * FIT_WINDOW:.4e} 0 60p"]
     for i, band in enumerate(FIT_BANDS):
         t = i * FIT_WINDOW + 5e-9
         lines += [f".meas tran ta{band} when v(ls0)={{vdd/2}} rise=1 td={t:.4e}",

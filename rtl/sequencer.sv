@@ -5,8 +5,10 @@
 // and R_R keeps the old FCW while tcpc computes; at the seventh edge I := preset word (fraction
 // cleared), band and fine are loaded directly and the gains in force (Kp, Ki, g) are loaded; at the
 // next edge, when those codes have acted for one cycle, R_R is realigned and switches to the new
-// FCW (O2), PSTEP is added if pending, and tracking starts. Gear (alpha x2, beta x4) holds for 40
-// cycles from the preset unless gear_dis. Dead ring (L2): count unchanged on two consecutive cycles
+// FCW (O2), PSTEP is added if pending, and tracking starts. Gear (alpha x2, beta x4) holds for 63
+// cycles from the preset unless gear_dis (the architecture planned 40: from the loop bench's start,
+// 75 LSB low with half a period of error, 40 cycles left the slow pole of the zeta 1.1 loop to
+// finish the lock, 2.14 us after the realignment in tb/tb_cosim.sv; 63 cycles gave 1.30 us). Dead ring (L2): count unchanged on two consecutive cycles
 // in track -> codes and I to RESET_OTW, back to settle; the third time, the dead state (until reset).
 // The count test is registered first, so the restart acts one edge later and no half-period path
 // runs through the sequencer.
@@ -60,7 +62,7 @@ module sequencer (
   assign in_preset = (state == S_HOLD) || (in_track && realign_r);
   assign dead      = (state == S_DEAD);
 
-  wire [5:0]  gear_nx = load ? (gear_dis ? 6'd0 : 6'd40) :
+  wire [5:0]  gear_nx = load ? (gear_dis ? 6'd0 : 6'd63) :
                         (in_track && gear_cnt != 6'd0) ? gear_cnt - 6'd1 : gear_cnt;
   wire [17:0] kp_bn   = load ? kp_base : kp_b;
   wire [17:0] ki_bn   = load ? ki_base : ki_b;

@@ -37,3 +37,27 @@ it is not fixed). Newest last within each part.
    modules of their own (`pd_fast`, `lf_fast`), synthesised and timed as such.
 7. **The dead-ring test ran through the sequencer into the half-period path.** Fix: the count test
    is registered, so the restart acts one reference edge later.
+
+## Phase detection cells (edge_det, counter, sa_latch, outbuf, pc)
+
+8. **A static flip-flop for tcheck decided about 150 ps before the StrongARM latches**, so near an
+   ls0 edge tcheck and the latches named different half cycles and the L1 sweep jumped.
+   Fix: the tcheck sampler is a copy of sa_latch, and the chains sample fref through a buffer that
+   matches the latches' clock path (`frefd`).
+9. **A minimum-size ls0 inverter in edge_det** was slow and disturbed by the sampler's kickback; the
+   rise and fall decisions of tcheck sat over 90 ps apart. Fix: 1.3/3 um.
+10. **refref drove six full-size capture clocks from a NOR** (218 ps rise). Fix: light capture
+    flip-flops and two inverters: 54 ps.
+11. **Unequal phase-line loads in the L1 bench**: ls0 carried about 25 fF more than the other
+    phases and its rise came about 110 ps late, a 2-step jump in the sweep. Fix: equal loads on
+    every line (as bamtune_analog does with its taploads) and stronger phase drivers.
+12. **outbuf with p/n = 2.2** gave 114 ps against 83 ps edges and 47.6 % duty. Fix: 2.8.
+13. **pc.sp's `.include sa_latch.sp` picked up the bench of the same name.** ngspice resolves an
+    include against the including file's folder first only when the path says so. Fix:
+    `../analog/sa_latch.sp`.
+14. **ngspice control-language traps in the benches**: `let x = a > b` is an output redirect (it
+    wrote a file and left the voltage in the variable): use `gt`; `vdd` inside `.control` is the
+    node vector, not the parameter: `.csparam`.
+15. **The first 2 ps L1 window was placed from a harness figure (190 ps) while the real decision
+    came 290-350 ps after fref**, so tcheck never changed and the run was lost. Fix: a 20 ps coarse
+    sweep first places the fine window.
