@@ -6,9 +6,9 @@
 * from the top, its frequency set by that current. PMOS bodies sit in an n-well tied to vring.
 *
 * Sizing (docs/dco.md has the runs):
-* - L = 0.15 um (Lmin), not 2 Lmin: with L = 0.3 um the ring reached only about 600 MHz at
-*   vring = 1.4 V at tt, and the top code must give >= 800 MHz at ss, 1.71 V, where the DAC
-*   leaves vring about 1.4 V at most.
+* - L = 0.15 um (Lmin), not 2 Lmin: with L = 0.3 um (regular nfet 2 / pfet 4 um) the loaded ring
+*   reached 740 MHz only at vring = 2.1 V at tt, and the top code must give >= 800 MHz at ss,
+*   1.71 V, where the DAC leaves vring about 1.45 V at most.
 * - main inverter nfet_01v8_lvt W = 4 um: lvt for overdrive at vring ~ 1 V (regular nfet Vt ~
 *   0.5-0.7 V); pfet_01v8 W = 8 um (the kit's lvt pfet needs L >= 0.35 um and was slower).
 *   W large against the fixed loads on each node (level shifter input about 5 fF, wire 3 fF).

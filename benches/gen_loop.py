@@ -15,7 +15,7 @@ def bus(name, width, prefix="", msb_first=False):
 def main():
     analog_ports = " ".join(["vdd vss en fref", bus("therm", THERM), bus("fine", FINE), bus("cnt", CNT), bus("pl", PL), "tcheck clk_adc"])
     # d_cosim vectors list the most significant bit first: din = {fref, tcheck, pl[11:0], cnt[5:0]},
-    # dout = {pre, lol, lock, fine[7:0], therm[62:0]}; pre is the bench's marker of the preset edge.
+    # dout = {pre, lol, lock, fine[7:0], therm[62:0]} over the ports dctl, dhi, dlo; pre marks the preset.
     din = " ".join(["fref tcheck", bus("pl", PL, msb_first=True), bus("cnt", CNT, msb_first=True)])
     d_din = " ".join(f"d_{n}" for n in din.split())
     dout = " ".join(["pre lol lock", bus("fine", FINE, msb_first=True), bus("therm", THERM, msb_first=True)])
@@ -30,8 +30,8 @@ def main():
 * devices unless xtrtol says otherwise) and at most 60 ps, about 28 steps an output period at
 * 600 MHz: the loop's figures are a phase within one step (139 ps), a spur and a mean power, and
 * 25 ps steps took the run past its time budget (docs/failures.md). The fit run uses the same.
-* The d_cosim model is reversible (irreversible=0): ngspice may reject a time step after the logic
-* has seen it, and with the default the co-simulation deadlocks at the first such step.
+* The logic's outputs leave d_cosim in ports of at most 32 bits (rtl/bamtune_cosim.sv): the Icarus
+* shim passes no more than 32 bits a port, and a wider one stalls the run or leaves the outputs 0.
 * Every analog block is transistors. The reference and the codes reach the IP through kit standard
 * cells (real edges and source impedance): the bridges stand for the logic's own output registers
 * and input pins, and no ideal element sits in or between the IP's blocks.
@@ -57,7 +57,7 @@ Cadc clk_adc vss 300f $ the ADC clock pin and its wire, the load the outbuf is s
 Ain [{din}] [{d_din}] logic_in
 .model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
 Alogic [{d_din}] [{d_dout}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["bamtune_cosim.vvp"] delay=20e-12 irreversible=0
+.model logic d_cosim simulation="ivlng" sim_args=["bamtune_cosim.vvp"] delay=20e-12
 Aout [{d_dout}] [{q_dout}] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15 t_rise=60p t_fall=60p)
 Clock_mon q_lock vss 1f

@@ -7,8 +7,8 @@
 * devices unless xtrtol says otherwise) and at most 60 ps, about 28 steps an output period at
 * 600 MHz: the loop's figures are a phase within one step (139 ps), a spur and a mean power, and
 * 25 ps steps took the run past its time budget (docs/failures.md). The fit run uses the same.
-* The d_cosim model is reversible (irreversible=0): ngspice may reject a time step after the logic
-* has seen it, and with the default the co-simulation deadlocks at the first such step.
+* The logic's outputs leave d_cosim in ports of at most 32 bits (rtl/bamtune_cosim.sv): the Icarus
+* shim passes no more than 32 bits a port, and a wider one stalls the run or leaves the outputs 0.
 * Every analog block is transistors. The reference and the codes reach the IP through kit standard
 * cells (real edges and source impedance): the bridges stand for the logic's own output registers
 * and input pins, and no ideal element sits in or between the IP's blocks.
@@ -34,7 +34,7 @@ Cadc clk_adc vss 300f $ the ADC clock pin and its wire, the load the outbuf is s
 Ain [fref tcheck pl11 pl10 pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0] [d_fref d_tcheck d_pl11 d_pl10 d_pl9 d_pl8 d_pl7 d_pl6 d_pl5 d_pl4 d_pl3 d_pl2 d_pl1 d_pl0 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 Alogic [d_fref d_tcheck d_pl11 d_pl10 d_pl9 d_pl8 d_pl7 d_pl6 d_pl5 d_pl4 d_pl3 d_pl2 d_pl1 d_pl0 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0] [d_pre d_lol d_lock d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_therm62 d_therm61 d_therm60 d_therm59 d_therm58 d_therm57 d_therm56 d_therm55 d_therm54 d_therm53 d_therm52 d_therm51 d_therm50 d_therm49 d_therm48 d_therm47 d_therm46 d_therm45 d_therm44 d_therm43 d_therm42 d_therm41 d_therm40 d_therm39 d_therm38 d_therm37 d_therm36 d_therm35 d_therm34 d_therm33 d_therm32 d_therm31 d_therm30 d_therm29 d_therm28 d_therm27 d_therm26 d_therm25 d_therm24 d_therm23 d_therm22 d_therm21 d_therm20 d_therm19 d_therm18 d_therm17 d_therm16 d_therm15 d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0] logic
-.model logic d_cosim simulation="ivlng" sim_args=["bamtune_cosim.vvp"] delay=20e-12 irreversible=0
+.model logic d_cosim simulation="ivlng" sim_args=["bamtune_cosim.vvp"] delay=20e-12
 Aout [d_pre d_lol d_lock d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_therm62 d_therm61 d_therm60 d_therm59 d_therm58 d_therm57 d_therm56 d_therm55 d_therm54 d_therm53 d_therm52 d_therm51 d_therm50 d_therm49 d_therm48 d_therm47 d_therm46 d_therm45 d_therm44 d_therm43 d_therm42 d_therm41 d_therm40 d_therm39 d_therm38 d_therm37 d_therm36 d_therm35 d_therm34 d_therm33 d_therm32 d_therm31 d_therm30 d_therm29 d_therm28 d_therm27 d_therm26 d_therm25 d_therm24 d_therm23 d_therm22 d_therm21 d_therm20 d_therm19 d_therm18 d_therm17 d_therm16 d_therm15 d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0] [q_pre q_lol q_lock q_fine7 q_fine6 q_fine5 q_fine4 q_fine3 q_fine2 q_fine1 q_fine0 q_therm62 q_therm61 q_therm60 q_therm59 q_therm58 q_therm57 q_therm56 q_therm55 q_therm54 q_therm53 q_therm52 q_therm51 q_therm50 q_therm49 q_therm48 q_therm47 q_therm46 q_therm45 q_therm44 q_therm43 q_therm42 q_therm41 q_therm40 q_therm39 q_therm38 q_therm37 q_therm36 q_therm35 q_therm34 q_therm33 q_therm32 q_therm31 q_therm30 q_therm29 q_therm28 q_therm27 q_therm26 q_therm25 q_therm24 q_therm23 q_therm22 q_therm21 q_therm20 q_therm19 q_therm18 q_therm17 q_therm16 q_therm15 q_therm14 q_therm13 q_therm12 q_therm11 q_therm10 q_therm9 q_therm8 q_therm7 q_therm6 q_therm5 q_therm4 q_therm3 q_therm2 q_therm1 q_therm0] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=60p t_fall=60p)
 Clock_mon q_lock vss 1f

@@ -49,10 +49,19 @@ F_TARGET = 600e6
 
 # Extra fine points in the bands near 600 MHz at tt, inside their band's pair (monotonic order).
 EXTRA_FINE = {20: (64, 128, 192), 21: (128,)}
-T_SETTLE = 1200          # ps skipped after each code step: vring settles in a few 100 ps
-T_FIRST = 4000           # ps: the first window also lets the ring start from its kick
+T_SETTLE = 1000          # ps skipped after each code step, plus one period at the slowest: the
+                         # frequency settles within the cycle that holds the step (a step from
+                         # band 20 fine 0 to 255 at tt settles to 0.05 % in that cycle)
+T_FIRST = 30000          # ps: the first window also lets the ring start from its kick (at tt the
+                         # edges of the first 10 ns after the kick ran 30 % fast)
 EDGE = 50e-12            # PWL edge into the code buffers
-TOL = 2e-12              # printed times carry 6 digits: 1 ps at 1 us
+TOL_EDGE = 50e-12        # ngspice interpolates a crossing inside the step that reaches td, so the
+                         # first edge may print up to one time step (40 ps at most) before td
+
+
+def _printed(t):
+    """Resolution of a time that ngspice printed to 6 significant digits."""
+    return 10.0 ** (math.floor(math.log10(abs(t))) - 5) if t else 1e-15
 
 
 def f_slow(band, fine):
@@ -77,8 +86,9 @@ def schedule():
         codes.append((band, FINE_MAX))
     out, t = [], 0                       # integer picoseconds, so the deck's times are exact
     for i, (band, fine) in enumerate(codes):
-        settle = T_FIRST if i == 0 else T_SETTLE
-        length = settle + 2.1e12 / f_slow(band, fine)      # two rising edges at the slowest
+        period = 1e12 / f_slow(band, fine)
+        settle = T_FIRST if i == 0 else int(math.ceil((T_SETTLE + period) / 100.0)) * 100
+        length = settle + 2.1 * period                      # two rising edges at the slowest
         length = int(math.ceil(length / 100.0)) * 100
         out.append((band, fine, t * 1e-12, (t + settle) * 1e-12, (t + length) * 1e-12))
         t += length
@@ -182,7 +192,7 @@ def parse_log(text, windows):
 
     windows: [(band, fine, t_start, t_meas, t_end)]. Both edges must lie inside [t_meas, t_end].
     The frequency is the deck's f_ measure (computed in ngspice from unrounded edge times; ta and
-    tb are printed to 6 digits only, 1 ps at 1 us) and must agree with 1/(tb - ta) within that.
+    tb are printed to 6 digits only, 10 ps at 1 us) and must agree with 1/(tb - ta) within that.
     """
     if not text.strip():
         raise DcoError("empty ngspice log")
@@ -200,9 +210,10 @@ def parse_log(text, windows):
             ta, tb, f = vals[f"ta_{n}"], vals[f"tb_{n}"], vals[f"f_{n}"]
         except KeyError as e:
             raise DcoError(f"measure {e.args[0]} missing from the log") from None
-        if not (tm - TOL <= ta < tb <= t1 + TOL):
+        if not (tm - TOL_EDGE <= ta < tb <= t1):
             raise DcoError(f"window {n}: edges at {ta:.6e}, {tb:.6e} s outside [{tm:.6e}, {t1:.6e}]")
-        if not (f > 0 and abs(f * (tb - ta) - 1) <= 2 * TOL / (tb - ta) + 1e-5):
+        res = _printed(ta) + _printed(tb)
+        if not (f > 0 and abs(1.0 / f - (tb - ta)) <= res + 1e-6 / f):
             raise DcoError(f"window {n}: f = {f} does not match its edges {ta}, {tb}")
         out[(band, fine)] = f
     return out

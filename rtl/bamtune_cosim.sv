@@ -1,5 +1,8 @@
 `timescale 1ps/1ps
-// bamtune_cosim: bamtune_logic for ngspice's d_cosim (Icarus), one input and one output vector.
+// bamtune_cosim: bamtune_logic for ngspice's d_cosim (Icarus): one input vector, and the output
+// word in ports of at most 32 bits (the Icarus shim passes no more than 32 bits a port; a wider
+// port leaves the outputs at zero, or stalls the run). In declaration order, each most significant
+// bit first, the ports spell {pre, lol, lock, fine[7:0], therm[62:0]}.
 //   din  = {fref, tcheck, pl[11:0], cnt[5:0]}      (din[19] = fref)
 //   dout = {pre, lol, lock, fine[7:0], therm[62:0]} (dout[73] = pre)
 // pre is a bench marker, not a product output: it rises at the fref edge of the first preset
@@ -33,7 +36,9 @@ module bamtune_cosim #(
   parameter               TRACE      = ""
 ) (
   input  [19:0] din,
-  output [73:0] dout
+  output [10:0] dctl,
+  output [30:0] dhi,
+  output [31:0] dlo
 );
   wire        fref   = din[19];
   wire        tcheck = din[18];
@@ -56,13 +61,13 @@ module bamtune_cosim #(
     .fref(fref), .rst_n(rst_n), .cnt(cnt), .pl(pl), .tcheck(tcheck), .we(we), .addr(addr),
     .wdata(wdata), .rdata(rdata), .therm(therm), .fine(fine), .lock(lock), .lol(lol));
 
-  // codes of RESET_OTW, driven until the reset has acted (the first picosecond)
-  localparam integer RB = (RESET_OTW < 48) ? 0 : ((RESET_OTW - 48) / 160 > 63) ? 63 : (RESET_OTW - 48) / 160;
-  localparam [7:0]  RF = RESET_OTW - 160 * RB;
-  localparam [62:0] RT = (RB == 0) ? 63'd0 : ({63{1'b1}} >> (63 - RB));
   reg pre = 1'b0;
   always @(posedge fref) if (u_logic.phi_h != 16'sd0) pre <= 1'b1;
-  assign dout = rst_seen ? {pre, lol, lock, fine, therm} : {3'b000, RF, RT};
+  // For the first picosecond the word is all zero, so that d_cosim sees the reset codes arrive as
+  // a change: it passes on changes only, and a word that never changes would leave its outputs at
+  // their start value of zero (the lowest code) for the whole run.
+  wire [73:0] dout = rst_seen ? {pre, lol, lock, fine, therm} : 74'd0;
+  assign {dctl, dhi, dlo} = dout;
 
   initial begin
     #1 rst_n = 1'b0;
@@ -94,6 +99,10 @@ module bamtune_cosim #(
     end
   end
 
+  // The trace uses Icarus's system tasks, which the library that ngspice loads does not have: a
+  // design that calls them does not run there at all. So the trace is built only for the Icarus
+  // benches (iverilog -DBAMTUNE_TRACE), never for d_cosim.
+`ifdef BAMTUNE_TRACE
   // trace
   integer fd = 0;
   reg [1023:0] fname;
@@ -116,4 +125,5 @@ module bamtune_cosim #(
       $fstrobe(fd, "%0t %0d %0d %0d %0d %0d %0d %0d", $time, tr_phi, tr_otw, tr_band, fine, lock, lol, tr_g8);
       #1 $fflush(fd);
     end
+`endif
 endmodule

@@ -18,7 +18,7 @@ module tb_cosim;
   wire        lol   = dout[72];
 
   bamtune_cosim #(.FCW(4'd12), .EST_DIS(1), .OTW_LOCK(14'd3110), .RESET_OTW(14'd3110), .FC_OUT(4'd12),
-                  .PSTEP(16'sd6), .SETTLE(16'd2)) dut (.din({fref, tcheck, pl, cnt}), .dout(dout));
+                  .PSTEP(16'sd6), .SETTLE(16'd2)) dut (.din({fref, tcheck, pl, cnt}), .dctl(dout[73:63]), .dhi(dout[62:32]), .dlo(dout[31:0]));
   dco_model dco (.fref(fref), .therm(therm), .fine(fine), .cnt(cnt), .pl(pl), .tcheck(tcheck));
 
   integer passed = 0, failed = 0;

@@ -112,6 +112,20 @@ def test_parse_failed_measure_fails():
         dco.parse_log(_log(w, [150e6, 180e6], fail="tb_b00_f255"), w)
 
 
+def test_parse_real_log_rounding_passes():
+    # lines as ngspice printed them (6 digits): f from unrounded edges, 7.7 ps off the rounded ones
+    w = [(31, 255, 1.0650e-06, 1.0662e-06, 1.0700e-06)]
+    text = ("ta_b31_f255         =   1.06700e-06\ntb_b31_f255         =   1.06861e-06\n"
+            "f_b31_f255          =  6.24099e+08\n")
+    assert dco.parse_log(text, w)[(31, 255)] == pytest.approx(624.099e6)
+    # the first edge interpolated 6 ps before td is accepted, 60 ps is not
+    w = [(20, 128, 8.66e-07, 8.73e-07, 8.808e-07)]
+    ok = "ta_b20_f128 = 8.72994e-07\ntb_b20_f128 = 8.76938e-07\nf_b20_f128 = 2.53564e+08\n"
+    assert dco.parse_log(ok, w)[(20, 128)] == pytest.approx(253.564e6)
+    with pytest.raises(dco.DcoError):
+        dco.parse_log(ok.replace("8.72994e-07", "8.72940e-07").replace("2.53564e+08", "2.50144e+08"), w)
+
+
 def test_parse_edge_outside_window_fails():
     w = small_windows()
     with pytest.raises(dco.DcoError):          # 60 MHz: the second edge falls past 20 ns

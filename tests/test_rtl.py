@@ -44,7 +44,7 @@ def run_bench(tmp_path, top, files, rtl=RTL, args=()):
     vvp = shutil.which("vvp")
     assert iverilog and vvp, "iverilog/vvp not on PATH: the logic benches cannot run"
     out = tmp_path / f"{top}.vvp"
-    comp = subprocess.run([iverilog, "-g2012", f"-I{rtl}", "-s", top, "-o", str(out)]
+    comp = subprocess.run([iverilog, "-g2012", "-DBAMTUNE_TRACE", f"-I{rtl}", "-s", top, "-o", str(out)]
                           + [str(f) for f in files], capture_output=True, text=True)
     assert comp.returncode == 0, comp.stdout + comp.stderr
     sim = subprocess.run([vvp, "-n", str(out)] + list(args), capture_output=True, text=True,

@@ -87,7 +87,8 @@ all-zero, c = start from the latched state): at tt both copies oscillate at 0.8,
 1.368, 1.472, 1.521 V; ff 1.89 V -40 C: 1034, 1377, 1660 MHz. The low-current rows of the committed
 deck (50-400 uA) were run only with the earlier 0.25 couplers (tt: 124, 224, 397, 669 MHz at 50,
 100, 200, 400 uA, vring 0.84-1.09 V; the latched copy at 50 uA had not produced three edges in its
-20 ns window). RESULTS-RING
+20 ns window). The committed deck was not rerun with the 0.35 couplers over its
+full current list (the runs above used its structure with those currents).
 
 benches/dac.sp (tt, steering DAC, ring-like diode load): fine LSB 0.0782 uA; coarse step 152-164
 LSB in current (compressing at the top bands, where vring rises toward the units' headroom);
@@ -108,13 +109,30 @@ RESULTS-TUNING
 
 ## Simulation cost
 
-RESULTS-COST
+Device count of the dco: 555 MOSFETs (bias 31, dac 356, ring 48, 12 x lvlshift 10), 2 kit
+resistors and 2 MIM capacitors, plus estimated wire capacitors.
+
+Wall time (ngspice 45, one thread): the dco with its 72 code and en buffers and the phase-line
+loads, static codes at band 20, a fine step at 10 ns (a scratch deck built from the tuning body,
+tt), on a machine shared with three other ngspice runs: 40 ns of transient at about 450 MHz
+(18 output cycles) took 58 s, 1019 time points and 4866 Newton iterations, about 2.6 s a cycle
+after the 10 s model load. An earlier, unshared run of the dco alone (no buffers, series-switch
+DAC, 473 MOSFETs) took 57 s for 100 ns at 660 MHz, about 0.75 s a cycle. The cost goes with output
+cycles (the ring's edges set the time step and about 4.7 Newton iterations a point), so 100 ns at
+600 MHz is about 45 s (dco alone, unshared) to 160 s (with buffers, shared), and 3 us of the loop
+at 600 MHz about 22 min for the dco alone: over the 20 minutes the whole loop aims at (open
+items). A 100 ns run at 600 MHz of the final dco was not made. Measured on the earlier dco:
+`.options bypass=1` cut the device-load time from 36 to 23 s and moved the frequency by 0.15 %;
+looser vntol/abstol saved nothing.
 
 ## Open items
 
 - Level shifter delay mismatch (B3): the estimate above is 3-5 ps sigma on the falling path, above
   2 ps; no mismatch run was made. A `inb` port fed by the ring's complementary node would remove
   the inb inverter from the path (the ring has p[i] and n[i]); that is a port change for the lead.
-- Tuning bench run time is well above the 4 minutes aimed at (see above).
+- Simulation cost: the tuning bench (132 windows, 1.92 us) takes 35-40 min at tt on a shared
+  machine, against 4 min aimed at; the dco's cost a cycle makes the 3 us loop run long. Levers not
+  yet taken: per-corner windows (the windows are sized for ss -40 C, about twice too long at tt),
+  fewer DAC devices (steering costs 71 devices), bypass=1 at 0.15 % frequency error.
 - Not run: corners of the block benches other than those named; the vbp filter's AC response;
   any mismatch (tt_mm) run; the noise of bias and DAC (B2's .noise belongs to the noise bench).

@@ -5,18 +5,23 @@ it is not fixed). Newest last within each part.
 
 ## The loop bench and co-simulation
 
-1. **The co-simulated loop stalled at its first picoseconds.** ngspice 45 with the logic in d_cosim
-   (Icarus, `simulation="ivlng"`) sat at t = 0.2 ps at full CPU with the logic's thread waiting in
-   `next_advance_cb` and ngspice's in `step`. Cause: d_cosim's default treats the logic as
-   irreversible, and ngspice rejected an early time step after the logic had seen it, which
-   deadlocked the two. A design without a reset event ran, which hid it in small tests.
-   Fix: `irreversible=0` on the d_cosim model (benches/gen_loop.py).
-2. **The logic's trace file was never written under ngspice.** `$fopen`, `$display` and the other
-   system tasks do nothing in the Icarus library that ngspice loads (the compiled design points at
-   the command-line Icarus's system modules), so the wrapper's trace option opened nothing and, as
-   written, would have ended the logic with `$finish`. Fix: the loop bench no longer asks for a
-   trace; the wrapper puts out a `pre` marker bit that rises one reference edge after the first
-   preset, and the bench times lock from the edge before it.
+1. **The co-simulated loop stalled, then ran with its codes stuck at zero.** ngspice 45 with the
+   logic in d_cosim (Icarus, `simulation="ivlng"`) sat at t = 0.2 ps at full CPU, the logic's thread
+   waiting in `next_advance_cb` and ngspice's in `step`; with `irreversible=0` it ran, but the
+   logic never moved (the first transistor loop run at tt ran 41 minutes with the ring at its
+   lowest code, 65 MHz, and never preset). Cause: the Icarus shim passes at most 32 bits a port;
+   the 74-bit output port broke it (a 32-bit counter port worked, a 33-bit one did not). A small
+   2-bit test had passed, which hid it. Fix: the wrapper's outputs are three ports of 11, 31 and
+   32 bits whose concatenation is the old word, so the deck's bus order is unchanged; the default
+   (irreversible) d_cosim runs with them.
+2. **The logic's trace file was never written under ngspice, and a design with system tasks did
+   not run there.** `$fopen`, `$display`, `$value$plusargs` are not available in the Icarus library
+   that ngspice loads. Fix: the trace is compiled only for the Icarus benches
+   (`-DBAMTUNE_TRACE`); the wrapper puts out a `pre` marker bit that rises one reference edge after
+   the first preset, and the loop bench times lock from the edge before it.
+   Also: d_cosim passes on changes only, so a word that equals its start value (zero) at the
+   first instant is fine, but reset codes that never change are never passed on: the wrapper puts
+   out zero for the first picosecond, then the reset codes.
 3. **Verilator through `ngspice vlnggen` could not take the logic.** The shim that vlnggen writes
    does not compile for a port wider than 64 bits (`VL_DATA` passed 5 arguments). The 74-bit output
    vector stays on Icarus.
