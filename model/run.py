@@ -90,7 +90,10 @@ def say(name, value):
 # ---------------------------------------------------------------------------------------------
 def bench_dco():
     header, netlist, folder = env_path("SIGNOFF_HEADER"), env_path("SIGNOFF_NETLIST"), workdir()
-    result = dco.measure(header, netlist, folder / "dco")
+    # The leaf cells come from signoff's netlist; the level dco.sp above them from the project.
+    cells = folder / "cells_and_dco.sp"
+    cells.write_text(f'* the leaf cells, then the dco level\n.include "{netlist}"\n.include "{ROOT / "analog/dco.sp"}"\n')
+    result = dco.measure(header, cells, folder / "dco")
     for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "coarse_step_min_lsb", "coarse_step_max_lsb", "k_hz_per_lsb"):
         if name in result:
             say(name, result[name])

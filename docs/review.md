@@ -1,31 +1,31 @@
 # Review table: the design review of the plan, and a second review's cases
 
 Each finding of the design review of the plan (findings O1-O5, L1-L3, B1-B3) and each case of the
-second review of the plan, with the test or run that covers it in this project and its state.
+second review of the plan, with the test or run that covers it here and its state.
 States: **covered** (the named test or run exists and passes in CI), **covered, unmet** (it runs and
 shows a miss, which stands in signoff/pending), **partly** (a part runs; what is missing is said),
-**open** (waits for the part named).
+**open** (waits for the part named). Figures are schematic unless a row says model.
 
 ## Design review of the plan
 
 | id | finding, in short | test or run here | state |
 |---|---|---|---|
-| O1 | the first gains gave 1.79 MHz and 2.35 dB with the loop delay | `tests/test_loop.py`: model/loop.py, z-domain with the one-cycle delay and the RTL's gains, bandwidth and peaking at K x0.8, x1, x1.2 | see below |
-| O2 | preset with R_R running at the new FCW piles up phase error | `tb/tb_loop.sv` case (a): phi_e within one cycle on the cycle after the preset (run by `tests/test_rtl.py`); lock_estimate row waits for the model bench | see below |
-| O3 | gain trim left out the temperature factor | rtl tcpc computes K_est = fref FCW NF'(OTW_EST)/NF_EST; `tests/test_fit.py` (Python reference); the model bench's g K/K_nom print at ss 125 C and ff -40 C waits for the model | partly |
-| O4 | model against transistors must compare a frequency step, not a phase step | the loop bench starts 75 LSB below its own 600 MHz word with half a period of phase error (model/run.py, benches/loop.sp); the model run on the same start waits for the real-number model | partly |
-| O5 | the falling-to-rising filter path was 15-22 ns against 9.5 | `make o5` (flow/sta): synthesis of phase_detect, loop_filter and code_map and OpenSTA at ss_100C_1v60 with the half-period constraint | see below |
-| L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (ls3) or B (ls9), each away from t_r when it is used; refref half a period after the last count; `make sweeps` runs model/l1_sweep.py (fref across both ls0 edges in 2 ps steps at tt) | see below |
-| L2 | dead, stuck or flat ring leaves g from a failed fit | rtl: cal_fail sets g = 1, g clamped, dead-ring restart and dead bit; `tb/tb_loop.sv` cases (f) and (g) | see below |
-| L3 | band window without hysteresis; coarse step not 160 | code_map hysteresis [16, 240), coarse unit = 160 unit devices of the same mirror (analog/dac.sp); the dco bench prints the coarse step in fine LSB at every corner | see below |
-| B1 | range at the binding corners | the dco bench at all three corners and both temperature ends (range rows) | see below |
-| B2 | bias and DAC noise shared through vbp | RC low-pass on vbp with a start-up bypass in analog/bias.sp; the noise bench's .noise with and without it waits for the noise bench | partly |
-| B3 | phase spacing at ss 600 MHz | level shifters and ring stages sized by Pelgrom arithmetic (comments in analog/lvlshift.sp, analog/ring.sp); the phases bench under mismatch waits | partly |
+| O1 | the first gains gave 1.79 MHz and 2.35 dB with the loop delay | `tests/test_loop.py`: model/loop.py, the z-domain loop with the RTL's one-cycle delay and alpha 4.0, beta 0.09 at 130 kHz/LSB; bandwidth and peaking at K x0.8, x1, x1.2 inside the rows. Model: 1.136 / 1.445 / 1.793 MHz, 1.32 / 1.13 / 0.99 dB. The architecture's 1.48 MHz and 1.16 MHz floor come from the form that adds the integrator's update before the code; the RTL registers the code from the old integrator, which gives 1.136 MHz at K x0.8, 1 % above the row's floor | covered (equations); the model bench's rows at every corner are open |
+| O2 | preset with R_R at the new FCW piles up phase error | `tb/tb_loop.sv` case (a) under `tests/test_rtl.py`: worst \|phi_h\| 3 half steps on the cycle after six presets. Gear lengthened from 40 to 63 cycles: from the loop bench's start the 40-cycle gear left lock at 2.14 us after the realignment in `tb/tb_cosim.sv`, 63 cycles 1.30 us (behavioural ring in Icarus) | covered (logic); lock_estimate waits for the model bench |
+| O3 | gain trim left out the temperature factor | rtl/tcpc.sv computes K_est = fref FCW NF'(OTW_EST)/NF_EST; `tb/tb_tcpc.sv` checks g against the formula in double precision (0.8 % worst), `tests/test_fit.py` the Python reference; the model bench's g K/K_nom print at ss 125 C and ff -40 C is not built | partly |
+| O4 | model against transistors must compare a frequency step | the loop bench starts 75 LSB below its own 600 MHz word (fit of a tuning run at the corner) with a phase step of six phase steps (half a period) at the preset (model/run.py, benches/loop.sp); the model on the same start is not built | partly |
+| O5 | the falling-to-rising filter path was 15-22 ns against 9.5 | `make o5` and `tests/test_rtl.py::test_half_period_sta`: yosys onto sky130_fd_sc_hd at ss_100C_1v60 and OpenSTA with the half-period constraint and 5 % derate: slack -2.664 ns (synthesis alone, no flow resizer), a listed miss | covered, unmet |
+| L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (on ls3) or B (on ls9), each a quarter period from the decision it follows; refref half a period after the last count; tcheck sampled by a copy of sa_latch. `make sweeps` (model/l1_sweep.py, fref across both ls0 edges at tt): with 20 ps steps, l1_max_jump_steps = 0.856 over 56 cycles (pass). The 2 ps sweep and the ss/ff sweeps were not run | partly |
+| L2 | dead, stuck or flat ring leaves g from a failed fit | rtl: cal_fail sets g = 1, g clamped to [0.5, 2], dead-ring restart and dead bit; `tb/tb_loop.sv` cases (f) and (g), `tb/tb_tcpc.sv` (seven unusable fits set cal_fail) | covered (logic) |
+| L3 | band window without hysteresis; coarse step not 160 | code_map hysteresis [16, 240) with the band change a cycle later; coarse unit = 160 unit devices of the same mirror (analog/dac.sp); the dco bench prints the coarse step in fine LSB (least, largest, at 600 MHz) at every corner and temperature end. The model runs with a 205 LSB step are not built | partly |
+| B1 | range at the binding corners | the dco bench at tt, ss, ff, each at -40 and 125 C (range rows); figures in README | see README |
+| B2 | bias and DAC noise shared through vbp | RC low-pass on vbp (res_high_po, about 100 kohm, into the DAC gates and a 5 pF MIM, corner about 25 kHz by estimate) with a start-up bypass in analog/bias.sp; the noise bench's .noise with and without it is not built | partly |
+| B3 | phase spacing at ss 600 MHz | ring stages sized by Pelgrom arithmetic to about 1.5 % sigma an edge; the level shifter's estimate is 3-5 ps sigma, over the 2 ps budget (docs/dco.md); the phases bench under mismatch is not built | open, estimate unmet |
 
 ## Second review of the plan (cases)
 
 | case | in short | here | state |
 |---|---|---|---|
-| 1 | integer lock is a dead zone with a limit cycle, not white quantization | phase_detect takes the variable phase at the quantizer's mid-point (m + 1/2), so lock straddles a phase edge and phi_e is never zero; the quantization term from the locked model's phase record waits for the noise bench | fixed in the logic; noise term open |
-| 2 | after sleep the estimate uses a restored FC_OUT from another temperature | not built yet: the wake-up measurement of FC_OUT at OTW_LOCK within the preset cycles | open (pending) |
-| 3 | code_map moves one band a cycle, so a large preset arrives late | the preset loads band and fine directly from OTW_EST and realigns R_R on the cycle those codes act; `tb/tb_loop.sv` case (d), FCW 8 to 12 and back | see below |
+| 1 | integer lock is a dead zone with a limit cycle, not white quantization | phase_detect takes the variable phase at the quantizer's mid-point (m + 1/2), so lock straddles a phase edge and phi_e is never zero (a bang-bang dither of a few ps instead of a sweep of the whole step); the quantization term from the locked model's phase record waits for the noise bench | fixed in the logic; noise term open (pending: noise_quantization) |
+| 2 | after sleep the estimate uses a restored FC_OUT from another temperature | the wake-up measurement of FC_OUT at OTW_LOCK within the preset cycles is not built | open (pending: wakeup_remeasure) |
+| 3 | code_map moves one band a cycle, so a large preset arrives late | the preset loads band and fine directly from OTW_EST and R_R realigns and switches FCW on the cycle those codes act; `tb/tb_loop.sv` case (d): FCW 8 to 12 and back lock in 0.44 us each (behavioural ring in Icarus) | fixed |
