@@ -9,6 +9,9 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bamtune.toml
+# The whole run holds 6 dco runs, 3 loop runs and the logic bench; the loop runs are the long pole,
+# so every simulation starts at once rather than the last loop waiting for a core.
+JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 
 .PHONY: all setup logic loop test unit signoff pending lock o5 sweeps clean
 
@@ -36,7 +39,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@mkdir -p build; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	@mkdir -p build; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log; \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending:
