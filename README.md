@@ -31,7 +31,9 @@ Every row of the locked limits (signoff/bamtune.limits.toml), with the figure of
 extracted yet. A row that is not met or not built yet stands in signoff/pending with its reason,
 and says so here.
 
-RESULTS_TABLE
+<!-- results -->
+(filled from the CI run)
+<!-- /results -->
 
 ## Commands
 
