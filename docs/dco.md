@@ -105,7 +105,37 @@ Schedule: every band at fine 0 and 255, plus fine 64/128/192 in band 20 and 128 
 windows sized for the slowest case (ss, -40 C), 1.2 ns skipped after each code step, frequency from
 two rising edges of ls0. Start: DC operating point with en high, then a kick on ring node p0.
 
-RESULTS-TUNING
+**No complete, clean tuning run of the present schedule exists outside CI.** (The window estimate `f_slow` in model/dco.py is still the earlier fit, 10.2 MHz u^1.085; a refit from the ss -40 C run, 11.5 MHz u^0.97, is the next change: the CI run that made the README's figures used the earlier one.) The last full runs (below)
+used the present cells with an earlier schedule that skipped 1.2 ns after each code step and 4 ns
+after the start; the present schedule (one more slow period of settling, 30 ns at the start,
+windows from the measured ss -40 C curve) was started at tt, ss -40 C and ff 125 C, and all three
+ngspice runs were ended from outside (SIGTERM) at about 1.4 of 2.3 us. Figures from the earlier
+schedule, schematic, present cells:
+
+| run (model/dco.py, earlier schedule) | tt, 1.8 V, 27 C | ss, 1.71 V, -40 C (res/cap high) |
+|---|---|---|
+| lowest code, band 0 fine 0 (MHz) | 65.1 (from a waveform of the same deck: the bench's first window read 85.0 while the ring was still leaving its kick) | 33 (same first-window caveat) |
+| band 0 fine 255 / band 1 fine 0 (MHz) | 97.6 / 85.5 | 50.1 / 43.8 |
+| top code, band 63 fine 255 (MHz) | 994 | **668: misses 800 (B1)** |
+| band holding 600 MHz | 30 | 55 |
+| fine gain there (kHz/LSB) | 85.1 (target about 130) | 43.0 |
+| coarse step there (fine LSB) | 167 | 204 |
+| band overlap there | 35 % | 20 % |
+| overlap, median over bands 1-62 | 33 % | 35 % |
+| fine steps that fall | bands 40, 59, 61 (top bands, 1.2 ns settling too short) | none |
+| windows whose second edge reached the window end | none | 18 (ss runs slower than the window estimate then in use) |
+
+ff, 1.89 V, 125 C: no run of the present cells finished. With the first DAC (series switches,
+16 uA units) the lowest code gave 202 MHz there (<= 300 MHz), but that DAC's vbp kicks raised the
+current with the code, so the figure does not carry over. ss 125 C and ff -40 C were not run.
+
+What the runs show, beside the settling artefacts: with 12.8 uA units the range is too low at
+ss -40 C (668 MHz at the top against 800, and only 7 % above the 630 MHz binding row before any
+extraction loss) and the fine gain is low (85 kHz/LSB at tt). The top is limited by headroom at
+1.71 V: the ring needs vring about 1.37 V for 930 MHz at ss -40 C (benches/ring.sp), which leaves
+the DAC units and steering switches about 0.34 V. Next step: larger unit current (about 19 uA a
+band, which puts the fine gain near 130 kHz/LSB at tt), a wider U (lower saturation voltage) and
+wider steering switches, then rerun the six cases.
 
 ## Simulation cost
 

@@ -66,3 +66,35 @@ it is not fixed). Newest last within each part.
 15. **The first 2 ps L1 window was placed from a harness figure (190 ps) while the real decision
     came 290-350 ps after fref**, so tcheck never changed and the run was lost. Fix: a 20 ps coarse
     sweep first places the fine window.
+
+## The oscillator (bias, dac, ring, lvlshift)
+
+16. **A ring at L = 0.3 um was too slow**: 740 MHz only at vring = 2.1 V (tt, ideal current), far
+    from 800 MHz at ss under 1.71 V. Fix: L = 0.15 um, lvt nfet, wider devices (flicker is left to
+    the loop bandwidth and the band structure).
+17. **The level shifter's falling edge took about 700 ps** with weak pull-ups. Fix: pfet current
+    limiters and stronger pull-ups.
+18. **The bias's pfet bypass could not pass vbpr (about 0.8 V).** Fix: an nfet bypass.
+19. **The bias started too slowly**: 75 uA had to charge about 60 pF of DAC gates. Fix: a boost that
+    triples the reference current and its diode units together, ended by a sharpened timer, and a
+    skewed end of the bypass.
+20. **With couplers at 0.25 of the main inverter the ring held the common-mode latched state** at
+    1.2 mA. Fix: couplers at 0.35; both starts (all zero, latched) oscillate at tt, ss -40 C and
+    ff -40 C.
+21. **The ring bench's `uic` start was wrong**: the bench mirror's gate started at 0 V and gave five
+    times the current. Fix: an operating point with a forced `.ic`.
+22. **The tuning bench read edge times printed to six digits** (10 ps at 1 us) and got quantised
+    frequencies. Fix: ngspice computes the frequency itself; times in whole picoseconds.
+23. **A series-switch DAC kicked vbp** by about 0.4 mV a coarse unit (the top code drew 1.5 mA
+    instead of 0.87 mA). Fix: current steering, so every unit stays in saturation.
+24. **The first tuning window read the ring while it was still leaving its kick**, and the windows
+    at the top bands were too short to settle. Fix: a 30 ns first window and one slow period of
+    settling in each window.
+25. **Open: the oscillator misses two of its plan's budgets.** At ss, 1.71 V, -40 C the top code
+    reached 668 MHz against the 800 MHz budget (the row's limit is 630 MHz; extraction will cost
+    more), and the fine gain at 600 MHz, tt, is 85 kHz/LSB against the 130 kHz/LSB design point
+    (gain trim brings the loop gain back, g about 1.5). Next step: about 19 uA a band with a wider
+    unit and wider steering switches, then all six tuning cases again.
+26. **The tuning bench takes 35-50 minutes a corner**, against its 4-minute budget, and the loop
+    bench 40 minutes at tt: every kit MOSFET adds about eight equations and the dco alone has 555.
+    Open; the run times stand in the README.
