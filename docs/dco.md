@@ -159,7 +159,7 @@ looser vntol/abstol saved nothing.
 
 - Level shifter delay mismatch (B3): the estimate above is 3-5 ps sigma on the falling path, above
   2 ps; no mismatch run was made. A `inb` port fed by the ring's complementary node would remove
-  the inb inverter from the path (the ring has p[i] and n[i]); that is a port change for the lead.
+  the inb inverter from the path (the ring has p[i] and n[i]); that changes the cell's ports in docs/design.md.
 - Simulation cost: the tuning bench (132 windows, 1.92 us) takes 35-40 min at tt on a shared
   machine, against 4 min aimed at; the dco's cost a cycle makes the 3 us loop run long. Levers not
   yet taken: per-corner windows (the windows are sized for ss -40 C, about twice too long at tt),
