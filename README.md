@@ -31,8 +31,33 @@ Every row of the locked limits (signoff/bamtune.limits.toml), with the figure of
 extracted yet. A row that is not met or not built yet stands in signoff/pending with its reason,
 and says so here.
 
-<!-- results -->
-(filled from the CI run)
+<!-- results: from the clean-clone run of `.ci/run` on 2026-12-20 (build/signoff/bamtune of that run) and signoff/pending -->
+| row | limit | figure now (worst) | where | run | kind | state |
+|---|---|---|---|---|---|---|
+| range_low | <= 380 MHz | 52.9 MHz | ff -40 C (tt -40 C: 40.3) | dco | schematic | pending: no figure at tt 125 C, ss 125 C, ss -40 C, ff 125 C (the bench failed there: see pending) |
+| range_high | >= 630 MHz | 810 MHz | tt -40 C (ff -40 C: 1016) | dco | schematic | pending: no figure at four cases, as above |
+| band_overlap | >= 20 % | 15.2 % | tt -40 C (ff -40 C: 18.4) | dco | schematic | pending: unmet; coarse steps 121-216 fine LSB |
+| lock_estimate | <= 2.5 us | none | | model | model | pending: the model bench is not built |
+| lock_fallback | <= 8 us | none | | model | model | pending: the model bench is not built |
+| bandwidth | 1.125-1.875 MHz | 1.445 MHz at K_nom (1.136 at K x0.8) | z-domain equations | tests/test_loop.py | model (equations, not the fitted model) | pending: the model bench is not built |
+| peaking | <= 2 dB | 1.13 dB at K_nom (1.32 at K x0.8) | z-domain equations | tests/test_loop.py | model (equations) | pending: the model bench is not built |
+| jitter | <= 15 ps rms | none | | noise | estimate | pending: the noise bench is not built |
+| jitter_stretch | <= 13 ps rms | none | | noise | estimate | stretch, gates nothing |
+| ref_spur | <= -35 dBc | LOOP_SPUR | | loop | schematic | LOOP_STATE |
+| phase_spacing_400 | <= 5 % | none | | phases | schematic, mismatch | pending: the phases bench is not built |
+| phase_spacing_600 | <= 5 % | none | | phases | schematic, mismatch | pending: the phases bench is not built |
+| power | <= 22 mW | LOOP_POWER | tt | loop | schematic | LOOP_STATE |
+| lock_transistors_tt | <= 2 us | LOOP_LOCK | tt | loop | schematic | LOOP_STATE |
+| lock_transistors | <= 2 us | LOOP_LOCK_ALL | | loop | schematic | pending: at ss the co-simulation reported a time reversal in the Icarus shim and the bench refused the run; see pending |
+| model_agreement | <= 20 % | none | | loop | model against schematic | pending: the real-number model is not built |
+| lock_estimate_stretch | <= 1.5 us | none | | model | model | stretch, gates nothing |
+| logic_bench | 0 failures | none | | logic | RTL (Icarus) | pending: the bench closed around the fitted model, with a calibration that cannot succeed, is not built |
+| logic_reset | 0 unknown outputs | 0 | once (no corner) | logic (tb/tb_reset.sv) | RTL (Icarus) | met |
+| estimator_bench | 0 failures | none | | estimator | RTL (Icarus) | pending: not built under signoff (tb/tb_tcpc.sv runs in pytest: 19 passed, otw_err_lsb = 0 against double precision) |
+| estimator_error | <= 1 fine LSB | none | | estimator | RTL (Icarus) | pending: as above |
+| flow_violations | 0 | none | | flow | gate level | pending: the stock OpenROAD flow is not built |
+| flow_setup | >= 0 ns | -2.664 ns (half-period path, synthesis alone, `make o5`) | ss_100C_1v60 | flow/sta | gate level, no flow | pending: the flow is not built; O5 misses |
+| flow_hold | >= 0 ns | none | | flow | gate level | pending: the flow is not built |
 <!-- /results -->
 
 ## Commands
