@@ -43,12 +43,12 @@ and says so here.
 | peaking | <= 2 dB | 1.13 dB at K_nom (1.32 at K x0.8) | z-domain equations | tests/test_loop.py | model (equations) | pending: the model bench is not built |
 | jitter | <= 15 ps rms | none | | noise | estimate | pending: the noise bench is not built |
 | jitter_stretch | <= 13 ps rms | none | | noise | estimate | stretch, gates nothing |
-| ref_spur | <= -35 dBc | LOOP_SPUR | | loop | schematic | LOOP_STATE |
+| ref_spur | <= -35 dBc | none | | loop | schematic | pending: no figure in this run (ss: the Icarus shim's time reversal; tt, ff: the run passed the bench's 80-minute budget) |
 | phase_spacing_400 | <= 5 % | none | | phases | schematic, mismatch | pending: the phases bench is not built |
 | phase_spacing_600 | <= 5 % | none | | phases | schematic, mismatch | pending: the phases bench is not built |
-| power | <= 22 mW | LOOP_POWER | tt | loop | schematic | LOOP_STATE |
-| lock_transistors_tt | <= 2 us | LOOP_LOCK | tt | loop | schematic | LOOP_STATE |
-| lock_transistors | <= 2 us | LOOP_LOCK_ALL | | loop | schematic | pending: at ss the co-simulation reported a time reversal in the Icarus shim and the bench refused the run; see pending |
+| power | <= 22 mW | none | tt | loop | schematic | pending: the tt loop run passed the bench's 80-minute budget in this run |
+| lock_transistors_tt | <= 2 us | none | tt | loop | schematic | pending: the tt loop run passed the bench's 80-minute budget in this run (the issue asks for 25 minutes) |
+| lock_transistors | <= 2 us | none | | loop | schematic | pending: at ss the co-simulation reported a time reversal in the Icarus shim and the bench refused the run; see pending |
 | model_agreement | <= 20 % | none | | loop | model against schematic | pending: the real-number model is not built |
 | lock_estimate_stretch | <= 1.5 us | none | | model | model | stretch, gates nothing |
 | logic_bench | 0 failures | none | | logic | RTL (Icarus) | pending: the bench closed around the fitted model, with a calibration that cannot succeed, is not built |
