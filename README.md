@@ -43,11 +43,11 @@ and says so here.
 | peaking | <= 2 dB | 1.13 dB at K_nom (1.32 at K x0.8) | z-domain equations | tests/test_loop.py | model (equations) | pending: the model bench is not built |
 | jitter | <= 15 ps rms | none | | noise | estimate | pending: the noise bench is not built |
 | jitter_stretch | <= 13 ps rms | none | | noise | estimate | stretch, gates nothing |
-| ref_spur | <= -35 dBc | none | | loop | schematic | pending: no figure in this run (ss: the Icarus shim's time reversal; tt, ff: the run passed the bench's 80-minute budget) |
+| ref_spur | <= -35 dBc | none | | loop | schematic | pending: no figure (ss, tt: time reversals in the Icarus shim; ff: past the bench's 80-minute budget) |
 | phase_spacing_400 | <= 5 % | none | | phases | schematic, mismatch | pending: the phases bench is not built |
 | phase_spacing_600 | <= 5 % | none | | phases | schematic, mismatch | pending: the phases bench is not built |
-| power | <= 22 mW | none | tt | loop | schematic | pending: the tt loop run passed the bench's 80-minute budget in this run |
-| lock_transistors_tt | <= 2 us | none | tt | loop | schematic | pending: the tt loop run passed the bench's 80-minute budget in this run (the issue asks for 25 minutes) |
+| power | <= 22 mW | none (4.4 mW read by hand from the refused tt run) | tt | loop | schematic | pending: the bench refused the tt run for time reversals in the Icarus shim |
+| lock_transistors_tt | <= 2 us | none (by hand from the refused tt run: within one step of its settled phase from 1.32 us, 16 cycles later 1.64 us from the start) | tt | loop | schematic | pending: time reversals in the Icarus shim; the settled phase sits 5.2 steps from the bench's fixed quarter-period target |
 | lock_transistors | <= 2 us | none | | loop | schematic | pending: at ss the co-simulation reported a time reversal in the Icarus shim and the bench refused the run; see pending |
 | model_agreement | <= 20 % | none | | loop | model against schematic | pending: the real-number model is not built |
 | lock_estimate_stretch | <= 1.5 us | none | | model | model | stretch, gates nothing |
