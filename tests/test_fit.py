@@ -99,3 +99,14 @@ def test_registers():
     assert fit.to_registers(-(2.0**23), 0, 0)[0] == -(2**31)
     with pytest.raises(ValueError):
         fit.to_registers(np.nan, 0, 0)
+
+
+def test_nearly_straight_curve_keeps_positive_denominators():
+    # A ring's curve over a few bands at about 137 kHz/LSB, straight to 0.1 %: the linearised fit puts
+    # the pole on the far side (d < 0); fit() must return a positive-denominator curve within bound.
+    otw = np.array([160 * b + 128 for b in range(14, 39, 3)], dtype=float)
+    nf_values = (137e3 * (otw - 4000) + 600e6) / 50e6 * (1 + 1e-3 * np.sin(otw / 700))
+    a, b, d = fit.fit(otw, nf_values)
+    assert np.all(otw + d > 0)
+    assert np.max(np.abs(fit.nf(otw, a, b, d) / nf_values - 1)) < fit.MAX_REL_RESIDUAL
+    assert abs(fit.slope(4000, a, b, d) * 50e6 / 137e3 - 1) < 0.05
