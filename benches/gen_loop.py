@@ -4,7 +4,13 @@
     python3 benches/gen_loop.py > benches/loop.sp
 """
 
-THERM, FINE, PL, CNT = 63, 8, 12, 6
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from run import LOOP_VECTORS  # noqa: E402  (the vectors that the loop's figures read)
+
+UNARY, BINARY, FINE, PL, CNT = 7, 3, 8, 12, 6
 
 
 def bus(name, width, prefix="", msb_first=False):
@@ -12,26 +18,50 @@ def bus(name, width, prefix="", msb_first=False):
     return " ".join(f"{prefix}{name}{bit}" for bit in bits)
 
 
+# The reference's edges (the Vref PULSE below): rising from 2 ns, falling from 12 ns, 150 ps.
+REF_EDGES_PS = (2000, 12000)
+COMB_FROM_PS, COMB_TO_PS, COMB_STEP_PS = -50, 600, 15
+
+
+def step_comb():
+    """PWL corners every COMB_STEP_PS across each reference edge, repeated every period (r=0).
+
+    Each corner is a breakpoint that ngspice must land on, so across the reference edge, the
+    samplers' decision and the logic's new codes the time step stays at 15 ps and ngspice rejects
+    no step there: a step rejected after the logic has clocked is a time reversal of d_cosim,
+    which the Icarus shim cannot undo (design review R2; docs/failures.md)."""
+    pts, level = ["0 0"], 0
+    for edge in REF_EDGES_PS:
+        for t in range(edge + COMB_FROM_PS, edge + COMB_TO_PS + 1, COMB_STEP_PS):
+            level = 1 - level
+            pts.append(f"{t}p {level}")
+    pts.append("20n 0")
+    return "PWL(" + " ".join(pts) + ") r=0"
+
+
 def main():
-    analog_ports = " ".join(["vdd vss en fref", bus("therm", THERM), bus("fine", FINE), bus("cnt", CNT), bus("pl", PL), "tcheck clk_adc"])
+    codes = [bus("u", UNARY), bus("cb", BINARY), bus("fine", FINE)]
+    analog_ports = " ".join(["vdd vss en fref", *codes, bus("cnt", CNT), bus("pl", PL), "tcheck clk_adc"])
     # d_cosim vectors list the most significant bit first: din = {fref, tcheck, pl[11:0], cnt[5:0]},
-    # dout = {pre, lol, lock, fine[7:0], therm[62:0]} over the ports dctl, dhi, dlo; pre marks the preset.
+    # dout = {pre, lol, lock, fine[7:0], u[6:0], cb[2:0]}; pre marks the preset.
     din = " ".join(["fref tcheck", bus("pl", PL, msb_first=True), bus("cnt", CNT, msb_first=True)])
     d_din = " ".join(f"d_{n}" for n in din.split())
-    dout = " ".join(["pre lol lock", bus("fine", FINE, msb_first=True), bus("therm", THERM, msb_first=True)])
+    dout = " ".join(["pre lol lock", bus("fine", FINE, msb_first=True), bus("u", UNARY, msb_first=True),
+                     bus("cb", BINARY, msb_first=True)])
     d_dout = " ".join(f"d_{n}" for n in dout.split())
     q_dout = " ".join(f"q_{n}" for n in dout.split())
     print(f"""* bamtune loop bench body: the whole loop on transistors, the logic co-simulated in Icarus.
 * Written by benches/gen_loop.py; edit that, not this. model/run.py puts the corner's header (kit
-* models, .temp, .param vdd), the cells' netlist, the levels, the kit driver cells and
-* .param tstop above it, and compiles bamtune_cosim.vvp into the run folder.
+* models, .temp, .param vdd), the cells' netlist, the analog level and the kit driver cells above
+* it, and the simulator options and .tran below it, and compiles bamtune_cosim.vvp into the run
+* folder.
 *
-* Time step: trap with ngspice's local-error control (trtol 7, not the 1 it sets for XSPICE
-* devices unless xtrtol says otherwise) and at most 60 ps, about 28 steps an output period at
-* 600 MHz: the loop's figures are a phase within one step (139 ps), a spur and a mean power, and
-* 25 ps steps took the run past its time budget (docs/failures.md). The fit run uses the same.
-* The logic's outputs leave d_cosim in ports of at most 32 bits (rtl/bamtune_cosim.sv): the Icarus
-* shim passes no more than 32 bits a port, and a wider one stalls the run or leaves the outputs 0.
+* Time step (model/run.py): trap with ngspice's local-error control and at most 60 ps, about 28
+* steps an output period at 600 MHz: the loop's figures are a phase within one step (139 ps), a
+* spur and a mean power, and 25 ps steps took the run past its time budget (docs/failures.md).
+* The fit run uses the same settings.
+* The logic's outputs leave d_cosim in one port of 21 bits (rtl/bamtune_cosim.sv): the Icarus shim
+* passes no more than 32 bits a port, and a wider one stalls the run or leaves the outputs 0.
 * Every analog block is transistors. The reference and the codes reach the IP through kit standard
 * cells (real edges and source impedance): the bridges stand for the logic's own output registers
 * and input pins, and no ideal element sits in or between the IP's blocks.
@@ -66,22 +96,31 @@ Cpre_mon q_pre vss 1f
 """)
     print("* ---- the logic's code drivers: each code bit leaves a logic register through its output")
     print("* resistance (about 2 kohm, that of a sky130_fd_sc_hd__buf_1 pull-up), with the register's")
-    print("* 60 ps edges. The 71 lines switch a few times a microsecond, so a resistor stands for each")
-    print("* driver cell here and keeps some 280 transistors out of the loop's matrix. ----")
-    for name in bus("therm", THERM).split() + bus("fine", FINE).split():
+    print("* 60 ps edges. The 18 lines switch a few times a microsecond, so a resistor stands for each")
+    print("* driver cell here and keeps some 70 transistors out of the loop's matrix. ----")
+    for name in " ".join(codes).split():
         print(f"Rd_{name} q_{name} {name} 2k")
-    print("""
-.ic v(xdut.xdco.xring.p0)=0
-.options method=trap klu xtrtol=7
-.tran 20p {tstop} 0 60p
+    vectors = " ".join(LOOP_VECTORS)
+    print(f"""
+* ---- time-step control: a bench source on a resistor of its own, tied to nothing of the IP; its
+* corners are breakpoints every 15 ps from 50 ps before each reference edge to 600 ps after it, so
+* that no step that the logic has seen is rejected there (design review R2) ----
+Vstep tstep 0 {step_comb()}
+Rstep tstep 0 1meg
 
+* ---- start: a kick on ring node p0, named as the dco level calls it (an .ic on a node inside the
+* ring's own subcircuit is ignored by ngspice: design review R9) ----
+.ic v(xdut.xdco.p0)=0
+
+* ---- the record: latch 0's inner clock is the samplers' instant, where the loop reads the phase ----
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(fref) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
+save {vectors}
 run
-wrdata loop.dat v(fref) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
+rusage all
+wrdata loop.dat {vectors}
 .endc
 """)
 

@@ -292,3 +292,59 @@ def freq_deviation_error(t_a, dev_a, t_b, dev_b, step):
         raise ValueError("the records share fewer than 8 cycles")
     diff = dev_a[common] - np.interp(t_a[common], t_b, dev_b)
     return 100 * np.max(np.abs(diff)) / abs(step)
+
+
+# ---------------------------------------------------------------- co-simulation time reversals
+
+REVERSAL_TEXT = "time reversal"
+
+
+def read_reversals(text):
+    """Every time reversal that ngspice's Icarus shim printed, as (t_from, t_to) in seconds.
+
+    The shim prints "Error: time reversal (T_FROM->T_TO) in Icarus Shim VPI!" when ngspice
+    rejects a time step after the logic had advanced to T_FROM, and then asks it for T_TO: the
+    logic stays ahead by T_FROM - T_TO. A line that names a time reversal but does not parse, or
+    whose times are not finite, positive and backwards, raises: a reversal is never passed over.
+    """
+    out = []
+    for line in text.split("\n"):
+        if REVERSAL_TEXT not in line.lower():
+            continue
+        words = line.split("(", 1)
+        try:
+            span = words[1].split(")", 1)[0]
+            t_from, t_to = (float(x) for x in span.split("->"))
+        except (IndexError, ValueError) as err:
+            raise ValueError(f"unreadable time reversal line: {line.strip()!r}") from err
+        if not (np.isfinite(t_from) and np.isfinite(t_to) and t_from > t_to >= 0):
+            raise ValueError(f"time reversal that does not go back in time: {line.strip()!r}")
+        out.append((t_from, t_to))
+    return out
+
+
+def check_reversals(reversals, edges, max_step):
+    """Count and largest length (s) of the reversals; raises where one could have moved the logic.
+
+    The logic acts only on reference edges (edges: the times of both edges of fref at the logic's
+    input threshold). A reversal is bounded when it is no longer than the bench's largest time
+    step and no reference edge lies within max_step of its span [t_to, t_from]; otherwise the
+    logic may have clocked on inputs that ngspice then took back, and the run is refused.
+    """
+    if not max_step > 0:
+        raise ValueError("max_step must be positive")
+    edges = _edges(edges, "reference edges")
+    worst = 0.0
+    for t_from, t_to in reversals:
+        length = t_from - t_to
+        if not length > 0:
+            raise ValueError(f"reversal {t_from}->{t_to} does not go back in time")
+        worst = max(worst, length)
+        if length > max_step:
+            raise ValueError(f"time reversal of {length * 1e12:.1f} ps at {t_to:.6e} s, longer than the "
+                             f"largest time step ({max_step * 1e12:.0f} ps)")
+        near = edges[(edges >= t_to - max_step) & (edges <= t_from + max_step)]
+        if near.size:
+            raise ValueError(f"time reversal {t_from:.6e}->{t_to:.6e} s lies within {max_step * 1e12:.0f} ps "
+                             f"of a reference edge at {near[0]:.6e} s")
+    return len(reversals), worst

@@ -9,14 +9,18 @@ SIGNOFF_NETLIST (the leaf cells' schematics), SIGNOFF_DIR (this run's folder) an
 _VDD and _TEMP set. It prints only "name = number" lines on stdout; every simulation log stays in
 SIGNOFF_DIR. Any failed simulation or measurement ends it with a non-zero exit.
 
-The loop bench (the specification's lock on transistors, the design review's O4):
-  1. the dco tuning bench at this corner gives f(OTW);
+The loop bench (the specification's lock on transistors, the design review's O4, R1, R2):
+  1. a short tuning run of the oscillator at this corner gives f(OTW) at a few codes;
   2. the rational fit of that curve (model/fit.py) gives the logic's coefficients, the 600 MHz word
-     and the start word 75 LSB below it;
-  3. the logic is compiled for d_cosim with those registers (fallback relock from the start word,
-     gain trim from the fit's slope, a phase step of half an output period at the preset);
-  4. benches/loop.sp runs with every analog block as transistors;
-  5. lock time, reference spur and power are measured from the waveforms (model/measure.py).
+     and the start word, 10 MHz below it by the fit's own slope at that word;
+  3. the logic is compiled for d_cosim with those registers as its reset values (fallback relock
+     from the start word, gain trim from the fit's slope, a phase step of half an output period at
+     the preset);
+  4. benches/loop.sp runs with every analog block as transistors, from the DC operating point with
+     the start word's codes;
+  5. lock time (phase at the samplers' instant against the phase the logic aims at), reference
+     spur and power are measured from the waveforms (model/measure.py), and every time reversal
+     of the co-simulation is read and bounded.
 """
 
 import os
@@ -36,10 +40,16 @@ import measure  # noqa: E402  (waveform measurements)
 
 FREF = 50e6
 FCW_LOOP = 12                 # the loop bench locks at 600 MHz
-START_BELOW_LSB = 75          # about 10 MHz below the 600 MHz word at 130 kHz/LSB (O4)
+START_BELOW_HZ = 10e6         # the start word lies 10 MHz below the 600 MHz word (O4, R1)
 PSTEP_HALF_PERIOD = 6         # six phase steps = half an output period of phase error
-T_STOP = 3.0e-6               # the preset comes about 0.44 us in (register writes, settle);
-                              # then at least 24 reference cycles past 2 us
+LOCK_FRACTION = (3 + PSTEP_HALF_PERIOD) / 12   # R_R's fraction 3/12 plus PSTEP: where the loop
+                              # holds ls0 at the samplers' instant (design review R1)
+SETTLE_CYCLES = 2             # the bias wait before the preset hold (the bias has its own bench)
+T_PRESET = 0.24e-6            # the preset edge: reset at the first fref edge (2 ns), SETTLE_CYCLES,
+                              # the seven hold cycles (rtl/sequencer.sv): edge 10, 0.182 us; margin
+T_AFTER = 2.0e-6 + 26 / FREF  # the limits: at least 24 reference cycles past 2 us from the preset
+T_STOP = T_PRESET + T_AFTER
+MAX_STEP = 60e-12             # the loop deck's largest time step (benches/loop.sp)
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -106,6 +116,28 @@ FIT_FINE = 128
 FIT_WINDOW = 22e-9                   # s a code: 5 ns to settle, then four ls0 periods at >= 250 MHz
 
 
+# The code lines of the oscillator, in the dco level's port order: the coarse DAC's seven unary
+# units of eight bands, its binary units of 1, 2 and 4 bands, and the fine code.
+CODE_LINES = tuple([f"u{k}" for k in range(7)] + [f"cb{k}" for k in range(3)] + [f"fine{k}" for k in range(8)])
+
+# Simulator settings of the loop bench and its fit run (one set, so that the fit describes the
+# oscillator the loop runs). reltol 3e-3 and bypass: a recorded comparison on the whole loop deck
+# at tt with fixed codes (docs/failures.md, the loop's simulation cost) gave the same ls0
+# frequency within 0.01 % and power within 0.2 % of reltol 1e-3 without bypass, in 54 % of the
+# time; xtrtol 7 keeps ngspice from the truncation tolerance of 1 it sets for XSPICE decks.
+SPICE_OPTIONS = ".options method=trap klu xtrtol=7 reltol=3e-3 bypass=1"
+
+
+def code_bits(band, fine):
+    """{line: 0 or 1} for a band (0-63) and fine code (0-255): u[k] = k < band/8, cb = band mod 8."""
+    if not (0 <= band <= 63 and 0 <= fine <= 255) or int(band) != band or int(fine) != fine:
+        raise ValueError(f"no such code: band {band}, fine {fine}")
+    bits = {f"u{k}": int(k < band // 8) for k in range(7)}
+    bits.update({f"cb{k}": (band >> k) & 1 for k in range(3)})
+    bits.update({f"fine{k}": (fine >> k) & 1 for k in range(8)})
+    return bits
+
+
 def fit_deck(folder, header, netlist):
     """A short tuning run for the loop's coefficients: ls0 frequency at FIT_BANDS, fine mid-code.
 
@@ -113,13 +145,11 @@ def fit_deck(folder, header, netlist):
     sources with 50 ps edges; the phase lines carry the loop's loads (bamtune_analog is not used:
     only the oscillator is measured here).
     """
-    ths = " ".join(f"therm{k}" for k in range(63))
-    fis = " ".join(f"fine{k}" for k in range(8))
     lss = " ".join(f"ls{k}" for k in range(12))
     lines = ["* bamtune loop bench: short tuning run for the fit (model/run.py)",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "analog/dco.sp"}"',
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ren vdd en 2k",
-             f"Xdut vdd vss en {ths} {fis} {lss} dco"]
+             f"Xdut vdd vss en {' '.join(CODE_LINES)} {lss} dco"]
 
     def pwl(levels):
         pts = [f"0 {{{levels[0]}*vdd}}"]
@@ -129,14 +159,13 @@ def fit_deck(folder, header, netlist):
                 pts += [f"{t - 50e-12:.4e} {{{levels[i - 1]}*vdd}}", f"{t:.4e} {{{levels[i]}*vdd}}"]
         return "PWL(" + " ".join(pts) + ")"
 
-    for k in range(63):
-        lines += [f"Vt{k} pt{k} 0 " + pwl([1 if band > k else 0 for band in FIT_BANDS]), f"Rt{k} pt{k} therm{k} 2k"]
-    for k in range(8):
-        lines += [f"Vf{k} pf{k} 0 " + pwl([(FIT_FINE >> k) & 1 for _ in FIT_BANDS]), f"Rf{k} pf{k} fine{k} 2k"]
+    for name in CODE_LINES:
+        levels = [code_bits(band, FIT_FINE)[name] for band in FIT_BANDS]
+        lines += [f"Vc_{name} pc_{name} 0 " + pwl(levels), f"Rc_{name} pc_{name} {name} 2k"]
     for k in range(12):
         lines += [f"XL{k} vss ls{k} vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
                   f"CL{k} ls{k} vss 10f"]
-    lines += [".ic v(xdut.xring.p0)=0", ".options method=trap klu", f".tran 20p {len(FIT_BANDS) * FIT_WINDOW:.4e} 0 60p"]
+    lines += [".ic v(xdut.p0)=0", SPICE_OPTIONS, f".tran 20p {len(FIT_BANDS) * FIT_WINDOW:.4e} 0 {MAX_STEP:.0e}"]
     for i, band in enumerate(FIT_BANDS):
         t = i * FIT_WINDOW + 5e-9
         lines += [f".meas tran ta{band} when v(ls0)={{vdd/2}} rise=1 td={t:.4e}",
@@ -176,22 +205,32 @@ def fit_window(points, low=350e6, high=900e6):
 
 # ---------------------------------------------------------------------------------------------
 def loop_registers(points):
-    """Coefficients, the 600 MHz word and the start word from the tuning points of this corner."""
+    """Coefficients, the 600 MHz word and the start word from the tuning points of this corner.
+
+    The start word lies START_BELOW_HZ below the 600 MHz word by the fit's own slope there:
+    START_BELOW_HZ / (fref NF'(word)) LSB (design review R1; 75 LSB was 6.4 MHz at tt)."""
     otw = np.array([160 * band + fine for band, fine, _ in points], float)
     nf = np.array([f for _, _, f in points], float) / FREF
     a, b, d = fit.fit(otw, nf)
     word = fit.inverse(FCW_LOOP, a, b, d)
     if not 0 < word < 63 * 160 + 255:
         raise BenchError(f"600 MHz is outside the tuning range at this corner (word {word:.1f})")
-    start = int(round(word)) - START_BELOW_LSB
+    k_hz = FREF * float(fit.slope(word, a, b, d))
+    if not k_hz > 0:
+        raise BenchError(f"the fit's slope at the 600 MHz word is {k_hz} Hz/LSB")
+    start = int(round(word - START_BELOW_HZ / k_hz))
+    if not 0 <= start < word:
+        raise BenchError(f"the start word {start} is outside the tuning range")
     ra, rb, rd = fit.to_registers(a, b, d)
-    return {"a": a, "b": b, "d": d, "word": word, "start": start, "ra": ra, "rb": rb, "rd": rd}
+    return {"a": a, "b": b, "d": d, "word": word, "start": start, "k_hz_per_lsb": k_hz,
+            "ra": ra, "rb": rb, "rd": rd}
 
 
 def build_logic(folder, regs):
+    """The logic for d_cosim, its registers' reset values set to this run's (no register writes)."""
     params = {
         "FCW": FCW_LOOP, "EST_DIS": 1, "COEF_VALID": 1, "A": regs["ra"], "B": regs["rb"], "D": regs["rd"],
-        "OTW_LOCK": regs["start"], "FC_OUT": FCW_LOOP, "PSTEP": PSTEP_HALF_PERIOD, "SETTLE": 2,
+        "OTW_LOCK": regs["start"], "FC_OUT": FCW_LOOP, "PSTEP": PSTEP_HALF_PERIOD, "SETTLE": SETTLE_CYCLES,
         "RESET_OTW": regs["start"]
     }
     flags = " ".join(f"-Pbamtune_cosim.{name}={value}" for name, value in params.items())
@@ -204,46 +243,80 @@ def build_logic(folder, regs):
     return params
 
 
-def run_ngspice(deck, log):
+def log_faults(text, reversals_allowed=False):
+    """The lines of an ngspice log that void its run.
+
+    Errors, aborts and a time step too small; a start kick or other initial condition on a node
+    that does not exist (ngspice ignores it and the ring starts from numerical noise: design
+    review R9). The Icarus shim's time reversals are errors too, unless the caller reads and
+    bounds them itself (reversals_allowed)."""
+    bad = []
+    for line in text.split("\n"):
+        low = line.strip().lower()
+        if measure.REVERSAL_TEXT in low:
+            if not reversals_allowed:
+                bad.append(line.strip())
+        elif (low.startswith(("error", "fatal")) or "simulation(s) aborted" in low or "timestep too small" in low
+              or "non-existent node" in low or ("ic" in low.split() and "ignored" in low)):
+            bad.append(line.strip())
+    return bad
+
+
+def run_ngspice(deck, log, reversals_allowed=False):
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
     text = Path(log).read_text(errors="replace")
-    bad = [line for line in text.split("\n") if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-           or "Timestep too small" in line]
+    bad = log_faults(text, reversals_allowed)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed ({done.returncode}): {bad[:2]}; see {log}")
     return text
 
 
 def loop_deck(folder, header, netlist):
+    """The corner's header, the leaf cells (signoff's netlist first, so that its cells stand where a
+    level above includes a cell again), the analog level, the kit driver cells and the bench body."""
     body = (ROOT / "benches/loop.sp").read_text()
     deck = folder / "loop.sp"
     deck.write_text("\n".join([
         "* bamtune loop on transistors: the logic co-simulated in Icarus (benches/loop.sp)",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT / "analog/dco.sp"}"',
-        f'.include "{ROOT / "analog/pc.sp"}"',
         f'.include "{ROOT / "analog/bamtune_analog.sp"}"',
         f'.include "{kit_cells(folder / "kit_cells.sp")}"',
-        f".param tstop={T_STOP}",
         body,
+        SPICE_OPTIONS,
+        f".tran 20p {T_STOP:.4e} 0 {MAX_STEP:.0e}",
+        ".end",
     ]) + "\n")
     return deck
 
 
-def loop_figures(folder, t_preset_guess=None):
-    """Lock time, reference spur and power from the loop's waveforms."""
-    names = ["v(fref)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)"]
-    wave = measure.read_wrdata(folder / "loop.dat", names)
+LOOP_VECTORS = ["v(fref)", "v(xdut.xpc.xl0.ck)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)"]
+
+
+def loop_figures(folder, log_text=""):
+    """Lock time, reference spur, power and the co-simulation's time reversals from the loop's
+    waveforms (loop.dat) and log.
+
+    The phase error is read where the loop reads it (design review R1): at the samplers' instant,
+    the rising crossing of latch 0's inner clock, against LOCK_FRACTION, the phase the logic aims
+    at after the preset's phase step. Lock time runs from the preset's fref edge (the edge before
+    the logic's preset marker rises). The record must last 2 us and 24 reference cycles past it."""
+    wave = measure.read_wrdata(folder / "loop.dat", LOOP_VECTORS)
     t = wave["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     tref = measure.crossings(t, wave["v(fref)"], vdd / 2, "rise")
+    tfall = measure.crossings(t, wave["v(fref)"], vdd / 2, "fall")
+    tsamp = measure.crossings(t, wave["v(xdut.xpc.xl0.ck)"], vdd / 2, "rise")
     tvar = measure.crossings(t, wave["v(xdut.ls0)"], vdd / 2, "rise")
     t_preset = preset_edge(t, wave["v(q_pre)"], tref, vdd)
-    keep = (tref > t_preset) & (tref < tvar[-1])
-    errors = measure.phase_error(tref[keep], tvar, f_target=0.25)
-    lock = measure.lock_time(tref[keep], errors, step=1 / 12, window=16, t_start=t_preset)
+    if t[-1] - t_preset < 2e-6 + 24 / FREF:
+        raise BenchError(f"the record ends {(t[-1] - t_preset) * 1e6:.3f} us after the preset: the limits ask for "
+                         f"24 reference cycles past 2 us")
+    keep = (tsamp > t_preset) & (tsamp < tvar[-1])
+    errors = measure.phase_error(tsamp[keep], tvar, f_target=LOCK_FRACTION)
+    np.savetxt(folder / "phase_error.txt", np.column_stack([tsamp[keep], errors]), header="t_s phase_error_cycles")
+    lock = measure.lock_time(tsamp[keep], errors, step=1 / 12, window=16, t_start=t_preset)
     t_lock = t_preset + lock
     n_ref = int((t[-1] - t_lock) * FREF) - 1
     if n_ref < 16:
@@ -251,19 +324,24 @@ def loop_figures(folder, t_preset_guess=None):
     t0 = t[-1] - n_ref / FREF
     spur = measure.spur_dbc(t, wave["v(clk_adc)"], FCW_LOOP * FREF, FREF, t0, n_ref, kmax=11)
     power = measure.power_mw(t, wave["i(vdd)"], vdd, t0, t[-1]) + measure.power_mw(t, wave["i(vdig)"], vdd, t0, t[-1])
-    np.savetxt(folder / "phase_error.txt", np.column_stack([tref[keep][: len(errors)], errors]), header="t_s phase_error_cycles")
-    return {"lock_us": lock * 1e6, "spur_dbc": spur, "power_mw": power, "t_preset_us": t_preset * 1e6}
+    count, longest = measure.check_reversals(measure.read_reversals(log_text), np.sort(np.concatenate([tref, tfall])),
+                                             MAX_STEP)
+    return {"lock_us": lock * 1e6, "spur_dbc": spur, "power_mw": power, "t_preset_us": t_preset * 1e6,
+            "reversals": count, "reversal_max_ps": longest * 1e12}
 
 
 def preset_edge(t, marker, tref, vdd):
-    """The fref edge of the preset: the logic's marker rises one reference edge after it."""
+    """The preset's fref edge: the last reference rising edge before the logic's marker rises (the
+    marker is set by the sequencer's load, on that edge)."""
     rises = measure.crossings(t, marker, vdd / 2, "rise")
     if not len(rises):
         raise BenchError("the logic never preset (its preset marker never rose)")
     before = tref[tref < rises[0]]
-    if len(before) < 2:
-        raise BenchError("the preset marker rose before two reference edges")
-    return before[-2]
+    if not len(before):
+        raise BenchError("the preset marker rose before the first reference edge")
+    if rises[0] - before[-1] > 0.5 / FREF:
+        raise BenchError("the preset marker rose more than half a reference period after an edge")
+    return before[-1]
 
 
 def bench_loop():
@@ -274,11 +352,12 @@ def bench_loop():
     regs = loop_registers(fit_window(points))
     say("word_600", regs["word"])
     say("start_word", regs["start"])
+    say("k_hz_per_lsb", regs["k_hz_per_lsb"])
     build_logic(folder, regs)
     deck = loop_deck(folder, header, netlist)
-    run_ngspice(deck, folder / "loop.log")
-    figures = loop_figures(folder)
-    for name in ("lock_us", "spur_dbc", "power_mw", "t_preset_us"):
+    text = run_ngspice(deck, folder / "loop.log", reversals_allowed=True)
+    figures = loop_figures(folder, text)
+    for name in ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps"):
         say(name, figures[name])
 
 

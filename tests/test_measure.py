@@ -337,3 +337,51 @@ def test_freq_deviation_error_bad_input_raises():
         measure.freq_deviation_error(t, d, t + 2e-6, d, 1e6)  # no overlap
     with pytest.raises(ValueError):
         measure.freq_deviation_error(t, d[:-1], t, d, 1e6)
+
+
+# ---------------------------------------------------------------- co-simulation time reversals
+
+REV = "Error: time reversal ({}->{}) in Icarus Shim VPI!"
+
+
+def test_read_reversals_known_answer():
+    text = "\n".join(["Circuit: loop", REV.format("6.2319e-08", "6.230403407e-08"), "Note: ok",
+                      "  " + REV.format("1.5e-06", "1.49996e-06")])
+    got = measure.read_reversals(text)
+    assert len(got) == 2
+    assert got[0] == (6.2319e-08, 6.230403407e-08)
+    assert abs((got[1][0] - got[1][1]) - 40e-12) < 1e-18
+    assert measure.read_reversals("no reversal here\n") == []
+
+
+@pytest.mark.parametrize("line", ["Error: time reversal in Icarus Shim VPI!",          # no times
+                                  REV.format("1e-6", "abc"),                           # garbled
+                                  REV.format("1e-6", "2e-6"),                          # forwards
+                                  REV.format("nan", "1e-6")])
+def test_read_reversals_garbled_raises(line):
+    with pytest.raises(ValueError):
+        measure.read_reversals(line)
+
+
+def test_check_reversals_counts_and_picks_the_longest_either_order():
+    edges = np.array([10e-9, 20e-9, 30e-9])
+    a, b = (15.0e-9, 14.99e-9), (25.0e-9, 24.96e-9)     # 10 ps and 40 ps, away from the edges
+    for revs in ([a, b], [b, a]):
+        count, longest = measure.check_reversals(revs, edges, 60e-12)
+        assert count == 2 and abs(longest - 40e-12) < 1e-18
+    assert measure.check_reversals([], edges, 60e-12) == (0, 0.0)
+
+
+@pytest.mark.parametrize("rev", [(20.03e-9, 20.02e-9),     # spans nothing but lies 20 ps after an edge
+                                 (19.95e-9, 19.93e-9),     # 50 ps before an edge
+                                 (15.1e-9, 15.0e-9)])      # 100 ps: longer than the largest step
+def test_check_reversals_refuses_one_near_an_edge_or_too_long(rev):
+    with pytest.raises(ValueError):
+        measure.check_reversals([rev], np.array([10e-9, 20e-9, 30e-9]), 60e-12)
+
+
+def test_check_reversals_bad_input_raises():
+    with pytest.raises(ValueError):
+        measure.check_reversals([(1e-9, 0.9e-9)], np.array([]), 60e-12)
+    with pytest.raises(ValueError):
+        measure.check_reversals([(1e-9, 0.9e-9)], np.array([2e-9]), 0)

@@ -1,5 +1,6 @@
-"""Tests of the loop bench's figures (model/run.py loop_figures, preset_edge, fit_window) on
-synthetic waveforms with known answers; the simulations themselves run under signoff."""
+"""Tests of the loop bench's figures (model/run.py loop_figures, preset_edge, loop_registers,
+fit_window, code_bits, log_faults) on synthetic waveforms and logs with known answers; the
+simulations themselves run under signoff."""
 import sys
 from pathlib import Path
 
@@ -7,49 +8,83 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import fit  # noqa: E402
 import run  # noqa: E402
 
-NAMES = ["time", "v(fref)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)"]
+NAMES = ["time"] + run.LOOP_VECTORS
+T_PRE = 0.182e-6          # the preset's fref edge (edge 10 of a 50 MHz square from 2 ns)
 
 
-def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=0.462e-6, i_vdd=-6e-3):
-    """ls0 at 600 MHz whose phase at the fref edges decays from start_error cycles to the
-    quarter-period lock point with time constant settle_tau after 0.44 us; the preset marker
-    rises at t_pre (one reference edge after the preset edge at 0.442 us)."""
-    t = np.arange(0, 3e-6, 15e-12)
-    fref = 1.8 * (np.sin(2 * np.pi * 50e6 * (t - 2e-9) + 1e-9) > 0)
-    ph = 600e6 * (t - 2e-9) + 0.25 + start_error * np.exp(-np.maximum(t - 0.44e-6, 0) / settle_tau) * (t > 0.44e-6)
+def square(t, t_first, period, high=1.8):
+    """A square wave whose rising edges sit at t_first + k period, falling half a period later."""
+    return high * (((t - t_first) % period) < period / 2) * (t >= t_first)
+
+
+def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-9, i_vdd=-6e-3, ck_delay=110e-12,
+                 target=run.LOCK_FRACTION, t_end=None):
+    """ls0 at 600 MHz whose phase at the samplers' instant (fref rising + ck_delay) decays from
+    start_error cycles to `target` with time constant settle_tau after the preset edge; the
+    preset marker rises at t_pre."""
+    t_end = run.T_STOP if t_end is None else t_end
+    t = np.arange(0, t_end, 20e-12)
+    fref = square(t, 2e-9, 20e-9)
+    ck = square(t, 2e-9 + ck_delay, 20e-9)
+    t_s = t - ck_delay                                      # so that the phase is exact at ck's edges
+    err = start_error * np.where(t_s > T_PRE, np.exp(-np.maximum(t_s - T_PRE, 0) / settle_tau), 1.0)
+    ph = 600e6 * (t - 2e-9 - ck_delay) + target + err
     ls0 = 1.8 * ((ph % 1) < 0.5)
-    cols = [t, fref, ls0, ls0, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > 1e-6), 1.8 * (t > t_pre)]
+    cols = [t, fref, ck, ls0, ls0, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > 1e-6), 1.8 * (t > t_pre)]
     np.savetxt(folder / "loop.dat", np.column_stack(cols), header=" ".join(NAMES), comments="")
 
 
-def test_known_lock_time_power_and_preset(tmp_path, monkeypatch):
+@pytest.fixture
+def vdd(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def test_known_lock_time_power_and_preset(tmp_path, vdd):
     write_record(tmp_path)
     fig = run.loop_figures(tmp_path)
-    # error 0.4 exp(-t/0.2us) falls to 1/12 at 0.2 ln(4.8) = 0.31 us; 16 more cycles end the window
-    assert 0.55 < fig["lock_us"] < 0.65
+    # error 0.4 exp(-t/0.2us) falls to 1/12 at 0.2 ln(4.8) = 0.314 us: the samples at 0.32 us and
+    # 15 more cycles end the window at 0.62 us (plus ck's 110 ps)
+    assert 0.615 < fig["lock_us"] < 0.625
     assert abs(fig["power_mw"] - (6e-3 + 1e-4) * 1.8 * 1e3) < 0.01
-    assert abs(fig["t_preset_us"] - 0.442) < 0.001
+    assert abs(fig["t_preset_us"] - T_PRE * 1e6) < 0.001
     assert fig["spur_dbc"] < -35
+    assert fig["reversals"] == 0 and fig["reversal_max_ps"] == 0
 
 
-def test_slower_settling_locks_later(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_slower_settling_locks_later(tmp_path, vdd):
     write_record(tmp_path, settle_tau=0.4e-6)
-    assert run.loop_figures(tmp_path)["lock_us"] > 0.9
+    assert 0.92 < run.loop_figures(tmp_path)["lock_us"] < 0.96     # 0.4 ln(4.8) + 0.3 = 0.93
 
 
-def test_a_supply_sign_swap_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_phase_is_read_at_the_samplers_instant(tmp_path, vdd):
+    # ck 0.75 ns after fref is 0.45 of a 600 MHz period: read at fref, the loop would be 5.4 steps off
+    write_record(tmp_path, ck_delay=0.75e-9)
+    assert 0.615 < run.loop_figures(tmp_path)["lock_us"] < 0.63
+
+
+def test_a_loop_settled_away_from_the_aimed_phase_never_locks(tmp_path, vdd):
+    # settled at R_R's 3/12 instead of (3 + PSTEP)/12: six steps off the aim
+    write_record(tmp_path, target=0.25)
+    with pytest.raises(ValueError):
+        run.loop_figures(tmp_path)
+
+
+def test_a_short_record_fails(tmp_path, vdd):
+    write_record(tmp_path, t_end=T_PRE + 2.3e-6)
+    with pytest.raises(run.BenchError):
+        run.loop_figures(tmp_path)
+
+
+def test_a_supply_sign_swap_fails(tmp_path, vdd):
     write_record(tmp_path, i_vdd=+6e-3)
     with pytest.raises(ValueError):
         run.loop_figures(tmp_path)
 
 
-def test_missing_or_garbled_record_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_missing_or_garbled_record_fails(tmp_path, vdd):
     with pytest.raises(ValueError):
         run.loop_figures(tmp_path)
     (tmp_path / "loop.dat").write_text(" ".join(NAMES) + "\n0 1 2\nx y z\n")
@@ -57,11 +92,75 @@ def test_missing_or_garbled_record_fails(tmp_path, monkeypatch):
         run.loop_figures(tmp_path)
 
 
-def test_no_preset_marker_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_no_preset_marker_fails(tmp_path, vdd):
     write_record(tmp_path, t_pre=10e-6)
     with pytest.raises(run.BenchError):
         run.loop_figures(tmp_path)
+
+
+def test_preset_edge_is_the_edge_before_the_marker():
+    t = np.arange(0, 100e-9, 10e-12)
+    tref = np.array([2e-9, 22e-9, 42e-9, 62e-9])
+    assert run.preset_edge(t, 1.8 * (t > 42.1e-9), tref, 1.8) == 42e-9
+    assert run.preset_edge(t, 1.8 * (t > 22.1e-9), tref, 1.8) == 22e-9
+    with pytest.raises(run.BenchError):      # a marker 15 ns after an edge is not that edge's
+        run.preset_edge(t, 1.8 * (t > 57e-9), tref, 1.8)
+
+
+REV = "Error: time reversal ({}->{}) in Icarus Shim VPI!"
+
+
+def test_reversals_are_read_counted_and_bounded(tmp_path, vdd):
+    write_record(tmp_path)
+    # two reversals away from the reference edges (7.0 and 17.1 ns past them), 15 and 40 ps long
+    log = "\n".join(["ngspice", REV.format("1.0900e-06", "1.089985e-06"), "x", REV.format("1.7091e-06", "1.70906e-06")])
+    fig = run.loop_figures(tmp_path, log)
+    assert fig["reversals"] == 2
+    assert abs(fig["reversal_max_ps"] - 40) < 0.01
+
+
+@pytest.mark.parametrize("line", [REV.format("1.0820e-06", "1.08199e-06"),     # at a rising edge (1.082 us)
+                                  REV.format("1.0920e-06", "1.09199e-06"),     # at a falling edge
+                                  REV.format("1.0900e-06", "1.08990e-06")])    # 100 ps: over the largest step
+def test_a_reversal_at_an_edge_or_too_long_fails(tmp_path, vdd, line):
+    write_record(tmp_path)
+    with pytest.raises(ValueError):
+        run.loop_figures(tmp_path, line)
+
+
+def test_log_faults():
+    assert run.log_faults("Note: ok\nrusage\n") == []
+    assert run.log_faults("Warning : IC on non-existent node - xdut.xring.p0, ignored")
+    assert run.log_faults("Error: no such vector")
+    assert run.log_faults("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    rev = REV.format("1e-6", "0.99e-6")
+    assert run.log_faults(rev) == [rev]
+    assert run.log_faults(rev, reversals_allowed=True) == []
+    assert run.log_faults("Warning: redefinition of .subckt bias, ignored") == []
+
+
+def test_code_bits_segmented_dac():
+    bits = run.code_bits(29, 200)          # 29 = 3 unary units of 8 + 5 (cb 101)
+    assert [bits[f"u{k}"] for k in range(7)] == [1, 1, 1, 0, 0, 0, 0]
+    assert [bits[f"cb{k}"] for k in range(3)] == [1, 0, 1]
+    assert sum(bits[f"fine{k}"] << k for k in range(8)) == 200
+    top = run.code_bits(63, 255)
+    assert all(top[name] == 1 for name in run.CODE_LINES)
+    assert not any(run.code_bits(0, 0).values())
+    assert list(bits) == list(run.CODE_LINES)
+    for bad in [(64, 0), (-1, 0), (3, 256), (2.5, 0)]:
+        with pytest.raises(ValueError):
+            run.code_bits(*bad)
+
+
+def test_start_word_lies_ten_mhz_below_by_the_fits_slope():
+    a, b, d = 116.0, 110540.0, 36815.0                       # 150 MHz at code 0, 130 kHz/LSB at 600 MHz
+    points = [(band, 128, 50e6 * fit.nf(160 * band + 128, a, b, d)) for band in range(8, 45, 3)]
+    regs = run.loop_registers(points)
+    f_start = 50e6 * fit.nf(regs["start"], a, b, d)
+    assert abs(regs["word"] - fit.inverse(12, a, b, d)) < 0.5
+    assert abs(regs["k_hz_per_lsb"] - 50e6 * fit.slope(regs["word"], a, b, d)) < 1
+    assert 9.8e6 < 600e6 - f_start < 10.2e6
 
 
 def test_fit_window_keeps_the_range_and_needs_four_points():
