@@ -2,7 +2,22 @@
 // Phase data are captured on fref falling; the tuning word and codes are registered on fref rising
 // (the half-period path, O5). rst_n: active low, asynchronous assert, synchronous release; every
 // flop that feeds an output is reset asynchronously.
-module bamtune_logic #(parameter [13:0] RESET_OTW = 14'd4800, parameter K_NOM_HZ = 130000) (
+module bamtune_logic #(
+  parameter [13:0]        RESET_OTW      = 14'd4800,
+  parameter               K_NOM_HZ       = 130000,
+  // reset values of the registers (module regs); the defaults are the product's
+  parameter [3:0]         FCW_RST        = 4'd12,
+  parameter [0:0]         EST_DIS_RST    = 1'b0,
+  parameter [0:0]         GEAR_DIS_RST   = 1'b0,
+  parameter [0:0]         COEF_VALID_RST = 1'b0,
+  parameter signed [31:0] A_RST          = 32'sd0,
+  parameter signed [31:0] B_RST          = 32'sd0,
+  parameter signed [31:0] D_RST          = 32'sd0,
+  parameter [13:0]        OTW_LOCK_RST   = RESET_OTW,
+  parameter [3:0]         FC_OUT_RST     = 4'd12,
+  parameter signed [15:0] PSTEP_RST      = 16'sd0,
+  parameter [15:0]        SETTLE_RST     = 16'd50
+) (
   input         fref,
   input         rst_n,
   input  [5:0]  cnt,
@@ -12,7 +27,8 @@ module bamtune_logic #(parameter [13:0] RESET_OTW = 14'd4800, parameter K_NOM_HZ
   input  [3:0]  addr,
   input  [15:0] wdata,
   output [15:0] rdata,
-  output [62:0] therm,
+  output [6:0]  u,             // coarse DAC: unary units of 8 bands (thermometer)
+  output [2:0]  cb,            // coarse DAC: binary units of 1, 2 and 4 bands
   output [7:0]  fine,
   output        lock,
   output        lol
@@ -41,7 +57,11 @@ module bamtune_logic #(parameter [13:0] RESET_OTW = 14'd4800, parameter K_NOM_HZ
 
   wire [13:0] otw_now = {band, 7'd0} + {2'd0, band, 5'd0} + {6'd0, fine};
 
-  regs #(.RESET_OTW(RESET_OTW)) u_regs (
+  regs #(
+    .RESET_OTW(RESET_OTW), .FCW_RST(FCW_RST), .EST_DIS_RST(EST_DIS_RST), .GEAR_DIS_RST(GEAR_DIS_RST),
+    .COEF_VALID_RST(COEF_VALID_RST), .A_RST(A_RST), .B_RST(B_RST), .D_RST(D_RST),
+    .OTW_LOCK_RST(OTW_LOCK_RST), .FC_OUT_RST(FC_OUT_RST), .PSTEP_RST(PSTEP_RST), .SETTLE_RST(SETTLE_RST)
+  ) u_regs (
     .fref(fref), .rst_n(rst_n), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
     .lock(lock), .lol(lol), .cal_fail(cal_fail), .dead(dead), .in_preset(in_preset),
     .i_int(i_int), .otw_now(otw_now), .g8(g8), .phi_h(phi_h), .pstep_clr(step_now),
@@ -75,7 +95,7 @@ module bamtune_logic #(parameter [13:0] RESET_OTW = 14'd4800, parameter K_NOM_HZ
   code_map #(.RESET_OTW(RESET_OTW)) u_cm (
     .fref(fref), .rst_n(rst_n), .fine_raw(fine_raw), .en(codes_en), .load(load), .restart(restart),
     .band_load(band_p), .fine_load(fine_p), .band_next(band_next), .band(band), .fine(fine),
-    .therm(therm));
+    .u(u), .cb(cb));
 
   lock_detect u_ld (
     .fref(fref), .rst_n(rst_n), .phi_h(phi_h), .valid(trk), .clear(fcw_wr || load), .lock(lock),

@@ -5,7 +5,24 @@
 //   12 STATUS (read): bit0 lock, bit1 lol, bit2 cal_fail, bit3 dead, bit4 fcw_err, bit5 in_preset
 //   13 OTW now (read: 160*band + fine)   14 g (read, 8 fractional bits)   15 phi_h (read)
 // An accepted FCW write while locked first saves OTW_LOCK := I_int and FC_OUT := the old FCW.
-module regs #(parameter [13:0] RESET_OTW = 14'd4800) (
+// Reset values are parameters; the defaults are the product's (FCW 12, CTRL 0, a = b = d = 0,
+// OTW_LOCK = RESET_OTW, FC_OUT 12, PSTEP 0, SETTLE 50). A nonzero PSTEP_RST is pending from reset,
+// as a written PSTEP is, and acts at the first realignment. An FCW_RST outside 8..12 does not
+// elaborate (the register never holds a refused word).
+module regs #(
+  parameter [13:0]        RESET_OTW      = 14'd4800,
+  parameter [3:0]         FCW_RST        = 4'd12,
+  parameter [0:0]         EST_DIS_RST    = 1'b0,
+  parameter [0:0]         GEAR_DIS_RST   = 1'b0,
+  parameter [0:0]         COEF_VALID_RST = 1'b0,
+  parameter signed [31:0] A_RST          = 32'sd0,
+  parameter signed [31:0] B_RST          = 32'sd0,
+  parameter signed [31:0] D_RST          = 32'sd0,
+  parameter [13:0]        OTW_LOCK_RST   = RESET_OTW,
+  parameter [3:0]         FC_OUT_RST     = 4'd12,
+  parameter signed [15:0] PSTEP_RST      = 16'sd0,
+  parameter [15:0]        SETTLE_RST     = 16'd50
+) (
   input               fref,
   input               rst_n,
   input               we,
@@ -37,6 +54,10 @@ module regs #(parameter [13:0] RESET_OTW = 14'd4800) (
   output reg   [15:0] settle,
   output reg          fcw_err
 );
+  if ((FCW_RST < 4'd8) || (FCW_RST > 4'd12)) begin : fcw_rst_out_of_range
+    $error("regs: FCW_RST is outside 8..12");
+  end
+
   reg [15:0] a_lo, a_hi, b_lo, b_hi, d_lo, d_hi;
   assign a8 = $signed({a_hi, a_lo});
   assign b8 = $signed({b_hi, b_lo});
@@ -48,10 +69,11 @@ module regs #(parameter [13:0] RESET_OTW = 14'd4800) (
 
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
-      fcw <= 4'd12; est_dis <= 1'b0; gear_dis <= 1'b0; coef_valid <= 1'b0;
-      a_lo <= 16'd0; a_hi <= 16'd0; b_lo <= 16'd0; b_hi <= 16'd0; d_lo <= 16'd0; d_hi <= 16'd0;
-      otw_lock <= RESET_OTW; fc_out <= 4'd12; pstep <= 16'sd0; pstep_pend <= 1'b0;
-      settle <= 16'd50; fcw_err <= 1'b0;
+      fcw <= FCW_RST; est_dis <= EST_DIS_RST; gear_dis <= GEAR_DIS_RST; coef_valid <= COEF_VALID_RST;
+      a_lo <= A_RST[15:0]; a_hi <= A_RST[31:16]; b_lo <= B_RST[15:0]; b_hi <= B_RST[31:16];
+      d_lo <= D_RST[15:0]; d_hi <= D_RST[31:16];
+      otw_lock <= OTW_LOCK_RST; fc_out <= FC_OUT_RST; pstep <= PSTEP_RST;
+      pstep_pend <= (PSTEP_RST != 16'sd0); settle <= SETTLE_RST; fcw_err <= 1'b0;
     end else begin
       if (pstep_clr) pstep_pend <= 1'b0;
       if (fcw_addr) begin

@@ -12,6 +12,7 @@
 //   (h) 500 -> 550 MHz with the estimate at k_T = 0.93 (fit at k_T = 1, last lock at 0.93): <= 2.5 us
 //   (i) FCW 13 refused: FCW unchanged, fcw_err set
 //   fast path: at every tracking edge the fine code equals its defining formula from the registers
+//   segments: at every edge the coarse code is the band's, u[k] = (k < band/8) and cb = band mod 8
 // Lock time: from the rising edge that writes FCW to the sample that ends the first 16-cycle
 // window with |phi_h| <= 2 half steps (one phase step), tracking.
 module tb_loop;
@@ -24,7 +25,8 @@ module tb_loop;
   reg  [3:0]  addr = 4'd0;
   reg  [15:0] wdata = 16'd0;
   wire [15:0] rdata;
-  wire [62:0] therm;
+  wire [6:0]  dac_u;
+  wire [2:0]  dac_cb;
   wire [7:0]  fine;
   wire        lock, lol;
   wire [5:0]  cnt;
@@ -33,8 +35,8 @@ module tb_loop;
 
   bamtune_logic #(.RESET_OTW(14'd3185)) u (
     .fref(fref), .rst_n(rst_n), .cnt(cnt), .pl(pl), .tcheck(tcheck), .we(we), .addr(addr),
-    .wdata(wdata), .rdata(rdata), .therm(therm), .fine(fine), .lock(lock), .lol(lol));
-  dco_model dco (.fref(fref), .therm(therm), .fine(fine), .cnt(cnt), .pl(pl), .tcheck(tcheck));
+    .wdata(wdata), .rdata(rdata), .u(dac_u), .cb(dac_cb), .fine(fine), .lock(lock), .lol(lol));
+  dco_model dco (.fref(fref), .u(dac_u), .cb(dac_cb), .fine(fine), .cnt(cnt), .pl(pl), .tcheck(tcheck));
 
   integer passed = 0, failed = 0;
   task automatic check(input bit ok, input string what);
@@ -87,6 +89,21 @@ module tb_loop;
     end
   end
 
+  // segment monitor: the coarse DAC code against the band register at every edge
+  integer seg_n = 0, seg_bad = 0, seg_lo = 63, seg_hi = 0;
+  always @(posedge fref) begin : segmon
+    integer k, b;
+    reg ok;
+    #2;
+    b = u.band;
+    ok = (dac_cb == b[2:0]);
+    for (k = 0; k < 7; k = k + 1) if (dac_u[k] !== (k < b / 8)) ok = 1'b0;
+    seg_n = seg_n + 1;
+    if (!ok) seg_bad = seg_bad + 1;
+    if (b < seg_lo) seg_lo = b;
+    if (b > seg_hi) seg_hi = b;
+  end
+
   // lol monitor
   integer lol_edges = 0;
   always @(posedge lol) lol_edges = lol_edges + 1;
@@ -122,7 +139,8 @@ module tb_loop;
   function automatic integer unknown_outputs();
     integer k, n;
     n = 0;
-    for (k = 0; k < 63; k = k + 1) if (therm[k] !== 1'b0 && therm[k] !== 1'b1) n = n + 1;
+    for (k = 0; k < 7; k = k + 1)  if (dac_u[k] !== 1'b0 && dac_u[k] !== 1'b1) n = n + 1;
+    for (k = 0; k < 3; k = k + 1)  if (dac_cb[k] !== 1'b0 && dac_cb[k] !== 1'b1) n = n + 1;
     for (k = 0; k < 8; k = k + 1)  if (fine[k] !== 1'b0 && fine[k] !== 1'b1) n = n + 1;
     for (k = 0; k < 16; k = k + 1) if (rdata[k] !== 1'b0 && rdata[k] !== 1'b1) n = n + 1;
     if (lock !== 1'b0 && lock !== 1'b1) n = n + 1;
@@ -244,6 +262,9 @@ module tb_loop;
 
     check(fp_n > 1000 && fp_bad == 0,
           $sformatf("fast path: fine code = clip(floor(S + Kp*phi_h) - 160*band) at %0d of %0d edges", fp_n - fp_bad, fp_n));
+    check(seg_n > 1000 && seg_bad == 0,
+          $sformatf("segments: u = thermometer(band/8), cb = band mod 8 at %0d of %0d edges (bands %0d..%0d)",
+                    seg_n - seg_bad, seg_n, seg_lo, seg_hi));
     // (a) O2 over every preset of this run
     check(o2_n >= 5 && o2_bad == 0,
           $sformatf("(a) O2: %0d estimate presets, worst |phi_h| %0d half steps on the cycle after (<= 24)", o2_n, o2_worst));

@@ -1,8 +1,9 @@
 """Runs the logic benches of bamtune (Icarus) and the half-period timing check (yosys + OpenSTA).
 
 Each bench prints "N passed, M failed" and exits non-zero on a failure; a bench that does not
-compile, does not run or prints no summary fails here. Two planted faults (a patch applied to a copy
-of rtl/, never to the design) show that the benches catch what they are for.
+compile, does not run or prints no summary fails here. Planted faults (a patch applied to a copy of
+rtl/, never to the design) show that the benches catch what they are for, and the d_cosim build
+refuses parameters that the logic cannot hold.
 """
 import os
 import re
@@ -99,13 +100,25 @@ def test_tcpc_bench(tmp_path):
     assert rc == 0, out
 
 
+def test_code_map_bench(tmp_path):
+    rc, out = run_bench(tmp_path, "tb_code_map", [TB / "tb_code_map.sv", RTL / "code_map.sv"])
+    passed, failed = parse_summary(out)
+    assert failed == 0 and passed == 5, out
+    assert rc == 0, out
+
+
+def cosim_files(rtl=RTL):
+    return [TB / "tb_cosim.sv", TB / "dco_model.sv", rtl / "bamtune_cosim.sv"] + logic_files(rtl)
+
+
 def test_cosim_bench_and_trace(tmp_path):
     trace = tmp_path / "trace.txt"
-    rc, out = run_bench(tmp_path, "tb_cosim",
-                        [TB / "tb_cosim.sv", TB / "dco_model.sv", RTL / "bamtune_cosim.sv"] + logic_files(),
-                        args=[f"+trace={trace}"])
+    rc, out = run_bench(tmp_path, "tb_cosim", cosim_files(), args=[f"+trace={trace}"])
     assert parse_summary(out)[1] == 0, out
     assert rc == 0, out
+    # SETTLE = 2: the release is edge 1, settle ends at edge 4, seven hold edges, the preset at edge 11
+    assert figure(out, "cosim_preset_edge") == 11, out
+    assert figure(out, "cosim_realign_edge") == 12, out
     lines = trace.read_text().splitlines()
     assert lines[0].split() == ["#", "time_ps", "phi_h", "otw", "band", "fine", "lock", "lol", "g8"]
     rows = [list(map(int, ln.split())) for ln in lines[1:]]
@@ -114,13 +127,34 @@ def test_cosim_bench_and_trace(tmp_path):
     assert all(r[2] == 160 * r[3] + r[4] for r in rows)
 
 
-def test_cosim_make_target(tmp_path):
+def make_cosim(tmp_path, params):
     out = tmp_path / "cosim.vvp"
-    res = subprocess.run(["make", "-C", str(RTL), "cosim", f"OUT={out}",
-                          "PARAMS=-Pbamtune_cosim.FCW=11 -Pbamtune_cosim.PSTEP=-3"],
+    res = subprocess.run(["make", "-C", str(RTL), "cosim", f"OUT={out}", f"PARAMS={params}"],
                          capture_output=True, text=True)
+    return res, out
+
+
+@pytest.mark.parametrize("params", [
+    "-Pbamtune_cosim.FCW=11 -Pbamtune_cosim.PSTEP=-3",
+    "-Pbamtune_cosim.FCW=12 -Pbamtune_cosim.PSTEP=6 -Pbamtune_cosim.OTW_LOCK=4600 -Pbamtune_cosim.RESET_OTW=4600",
+])
+def test_cosim_make_target(tmp_path, params):
+    res, out = make_cosim(tmp_path, params)
     assert res.returncode == 0, res.stdout + res.stderr
     assert out.exists() and out.stat().st_size > 0
+    text = out.read_text(errors="replace")
+    # one 20-bit input and one 21-bit output port (the Icarus shim's limit is 32 bits a port),
+    # and no system task in what ngspice loads
+    assert re.search(r'\.port_info 0 /INPUT 20 "din";', text), text[:2000]
+    assert re.search(r'\.port_info 1 /OUTPUT 21 "dout";', text), text[:2000]
+    assert not re.search(r'\$(display|fopen|fdisplay|fstrobe|value\$plusargs|error|fatal)', text)
+
+
+@pytest.mark.parametrize("params", ["-Pbamtune_cosim.FCW=13", "-Pbamtune_cosim.OTW_LOCK=12000",
+                                    "-Pbamtune_cosim.EST_DIS=2"])
+def test_cosim_make_target_refuses_bad_parameters(tmp_path, params):
+    res, out = make_cosim(tmp_path, params)
+    assert res.returncode != 0 and not out.exists(), res.stdout + res.stderr
 
 
 # ---- planted faults (patches applied to a copy of rtl/) --------------------------------------
@@ -150,6 +184,30 @@ def test_loop_bench_catches_a_swapped_booth_digit(tmp_path):
     rc, out = run_bench(tmp_path, "tb_loop", [TB / "tb_loop.sv", TB / "dco_model.sv"] + logic_files(rtl),
                         rtl=rtl)
     assert rc != 0 and parse_summary(out)[1] > 0, out
+
+
+def test_code_map_bench_catches_a_shifted_unary_code(tmp_path):
+    rtl = patched_rtl(tmp_path, "code_map.sv", "unary[k] = (k < n);", "unary[k] = (k <= n);")
+    rc, out = run_bench(tmp_path, "tb_code_map", [TB / "tb_code_map.sv", rtl / "code_map.sv"], rtl=rtl)
+    assert rc != 0 and parse_summary(out)[1] > 0, out
+
+
+def test_cosim_bench_catches_a_late_preset_marker(tmp_path):
+    # the marker set one edge late, at the realignment instead of the preset (load) edge
+    rtl = patched_rtl(tmp_path, "bamtune_cosim.sv", "if (u_logic.load) pre <= 1'b1;",
+                      "if (u_logic.realign) pre <= 1'b1;")
+    rc, out = run_bench(tmp_path, "tb_cosim", cosim_files(rtl), rtl=rtl, args=[f"+trace={tmp_path / 't.txt'}"])
+    assert rc != 0 and parse_summary(out)[1] > 0, out
+    assert "FAIL pre rises at the load edge" in out, out
+
+
+def test_cosim_bench_catches_swapped_code_fields(tmp_path):
+    # cb and u swapped in the output vector: the ring sees other codes than the logic holds
+    rtl = patched_rtl(tmp_path, "bamtune_cosim.sv", "{pre, lol, lock, fine, u, cb}",
+                      "{pre, lol, lock, fine, cb, u}")
+    rc, out = run_bench(tmp_path, "tb_cosim", cosim_files(rtl), rtl=rtl, args=[f"+trace={tmp_path / 't.txt'}"])
+    assert rc != 0 and parse_summary(out)[1] > 0, out
+    assert "FAIL dout = {pre, lol, lock, fine, u, cb}" in out, out
 
 
 # ---- O5: the half-period path -------------------------------------------------------------------

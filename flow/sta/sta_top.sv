@@ -1,8 +1,8 @@
 // sta_top: the half-period path of bamtune (O5) for synthesis and OpenSTA: phase_detect,
 // loop_filter and code_map with their own flops (falling-edge capture of cnt/pl/tcheck, rising-edge
-// phase error, integrator and codes). The controls that the sequencer and tcpc give them come
-// from rising-edge flops here, as they do in bamtune_logic, so that every path inside is timed from
-// a clock edge.
+// phase error, integrator and codes: band, fine and the segmented coarse code u, cb). The controls
+// that the sequencer and tcpc give them come from rising-edge flops here, as they do in
+// bamtune_logic, so that every path inside is timed from a clock edge.
 module sta_top (
   input         fref,
   input         rst_n,
@@ -17,7 +17,8 @@ module sta_top (
   input  [8:0]  kpv_i,
   input  [5:0]  band_load_i,
   input  [7:0]  fine_load_i,
-  output [62:0] therm,
+  output [6:0]  u,
+  output [2:0]  cb,
   output [7:0]  fine,
   output [5:0]  band,
   output [15:0] phi_h,
@@ -65,5 +66,5 @@ module sta_top (
   code_map u_cm (
     .fref(fref), .rst_n(rst_n), .fine_raw(fine_raw), .en(codes_en), .load(load), .restart(restart),
     .band_load(band_load), .fine_load(fine_load), .band_next(band_next), .band(band), .fine(fine),
-    .therm(therm));
+    .u(u), .cb(cb));
 endmodule

@@ -81,8 +81,37 @@ output period. Then `ls[k]` is high at t_r exactly when `(f - k/12) mod 1 < 0.5`
 
 One clock, fref. Inputs cnt[5:0], pl[11:0], tcheck, rst_n (active low, asynchronous assert,
 synchronous release) and a register port (we, addr[3:0], wdata[15:0], rdata[15:0]); outputs
-therm[62:0], fine[7:0], lock, lol. The codes are registered on fref rising; the DAC sees them a
+u[6:0], cb[2:0], fine[7:0], lock, lol. The codes are registered on fref rising; the DAC sees them a
 kit-buffer delay later.
+
+Code map. The tuning word is OTW = 160 x band + fine, band 0..63, fine 0..255. The band register is
+kept while fine stays in [16, 240); when fine leaves, the band moves by one a cycle later and fine by
+-+160 with it (L3, O5); a preset loads band and fine directly from the preset word, band =
+clamp(floor((OTW - 48)/160), 0, 63). The coarse DAC is segmented (R3): seven unary units of 8 bands
+and binary units of 1, 2 and 4 bands, driven as
+
+- u[k] = (k < band >> 3) for k = 0..6 (thermometer: u[0] turns on first),
+- cb = band & 7 (cb[0] one band, cb[1] two, cb[2] four),
+
+so that band = 8 x (u[0] + ... + u[6]) + cb; band 7 is u = 0000000, cb = 7, band 8 is
+u = 0000001, cb = 0, band 63 is u = 1111111, cb = 7. u, cb and fine are flops of their own, loaded
+on the same edge as the band register, so the DAC sees flop outputs only.
+
+Registers (16 bits, written on fref rising when we = 1; rdata combinational): 0 FCW (8..12; another
+value is refused and sets fcw_err), 1 CTRL (bit 0 est_dis, bit 1 gear_dis, bit 2 coef_valid), 2-7 a,
+b, d (low and high halves, signed, 8 fractional bits), 8 OTW_LOCK, 9 FC_OUT, 10 PSTEP (signed
+steps, applied at the next realignment), 11 SETTLE (cycles), 12 STATUS (read: lock, lol, cal_fail,
+dead, fcw_err, in_preset), 13 OTW now, 14 g (8 fractional bits), 15 phi_h. Their reset values are
+parameters of the logic; the defaults are the product's: FCW 12, CTRL 0, a = b = d = 0, OTW_LOCK =
+the reset word, FC_OUT 12, PSTEP 0, SETTLE 50. The d_cosim wrapper of the loop bench passes its
+run's values as these reset values, so its registers hold them from the one reset at the first
+fref rising edge and no register is written (R1): the sequencer runs settle, the seven-edge preset
+hold, the preset and tracking by itself. With SETTLE = 2 the preset (the sequencer's load) comes at
+the eleventh fref rising edge counting the release edge as the first, and the realignment at the
+twelfth (the logic bench of the wrapper). The wrapper's output vector is
+dout[20:0] = {pre, lol, lock, fine[7:0], u[6:0], cb[2:0]}, pre being a bench marker set at the
+preset edge; the loop bench takes the fref rising edge just before pre rises as the preset's
+instant.
 
 ## Files
 

@@ -10,7 +10,8 @@ rising-launched paths) and fails on a negative half-period slack. The kit has no
 ss_100C_1v60 stands for the slow, hot corner. Netlists and logs go to build/ (not kept).
 
 Recipe: read_slang --keep-hierarchy (lf_fast and pd_fast, the carry-save sums of the fast path,
-are kept as netlists of their own so that abc maps them for depth alone), synth -noalumacc -noabc,
+and cm_fast, the fine code's clip and register mux at its end, are kept as netlists of their own
+so that abc maps them for depth alone), synth -noalumacc -noabc,
 dfflibmap, abc with "strash; dch; map; buffer -p; upsize; dnsize" (the default delay script mapped a
 24-bit add as a ripple chain, 12.7 ns), no lpflow cells. No sizing or buffering beyond abc's: the
 flow's resizer is not run here.
@@ -18,6 +19,8 @@ flow's resizer is not run here.
 `make -C flow/sta full` runs the same recipe on the whole bamtune_logic as an early look at the
 full-cycle paths and the area; it is not the flow.
 
-Figures of the runs at the end of the logic task (working tree, not a commit): see the task report;
-the half-period path does not meet its budget yet (negative slack), which tests/test_rtl.py
-lists as a failing test (test_half_period_sta).
+Figures of `make o5` on the working tree with the segmented coarse code (u[6:0], cb[2:0] in place of
+the 63-bit thermometer; yosys 0.69, OpenSTA 3.1.0, sky130_fd_sc_hd__ss_100C_1v60):
+half_period_slack_ns = -2.482, full_cycle_slack_ns = -0.922 (with the thermometer and the clip
+mapped inside the top netlist: -2.664 and -1.402). The half-period path does not meet its budget
+yet (negative slack), which tests/test_rtl.py lists as a failing test (test_half_period_sta).
