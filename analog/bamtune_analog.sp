@@ -1,5 +1,5 @@
 * bamtune_analog: every analog block of bamtune, the level that the loop bench instantiates.
-* Ports: vdd vss en fref therm0..therm62 fine0..fine7 cnt0..cnt5 pl0..pl11 tcheck clk_adc.
+* Ports: vdd vss en fref u0..u6 cb0..cb2 fine0..fine7 cnt0..cnt5 pl0..pl11 tcheck clk_adc.
 * The oscillator (dco: bias, dac, ring, twelve level shifters) makes ls0..ls11; the phase converter
 * (pc: twelve sa_latch) samples them at fref rising; edge_det and counter turn ls0 into the count
 * and tcheck; outbuf drives the ADC clock pin from ls0.
@@ -15,8 +15,8 @@
 .include counter.sp
 .include outbuf.sp
 .include tapload.sp
-.subckt bamtune_analog vdd vss en fref therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 tcheck clk_adc
-Xdco vdd vss en therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 dco
+.subckt bamtune_analog vdd vss en fref u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 tcheck clk_adc
+Xdco vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 dco
 Xpc vdd vss fref ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 pc
 Xed vdd vss fref ls0 ls3 ls9 refref tcheck edge_det
 Xcnt vdd vss ls0 refref cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 counter

@@ -1,13 +1,18 @@
-* dco: bias, dac, ring and 12 level shifters of bamtune (docs/design.md, level dco).
+* dco: bias, dac, ring and 12 level shifters of bamtune (design notes, "Analog cells and their
+* ports", level dco).
+* Codes: u[6:0] (unary, 8 bands each, thermometer), cb[2:0] (binary, 1, 2 and 4 bands) and
+* fine[7:0] (binary): band b gives u[k] = (k < b >> 3), cb = b & 7 (the dac's header).
 * ls[k] is the level-shifted copy of the k-th phase in 30-degree order:
 * p0, n1, p2, n3, p4, n5, n0, p1, n2, p3, n4, p5. No devices here but wire loads.
+* Benches start the ring with a kick on this level's net p0 (v(xdut.p0) where the dco is Xdut): the
+* ring's own port name inside Xring is no node, and ngspice ignores an .ic on it (R9).
 .include "bias.sp"
 .include "dac.sp"
 .include "ring.sp"
 .include "lvlshift.sp"
-.subckt dco vdd vss en therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11
+.subckt dco vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11
 Xbias vdd vss en vbp bias
-Xdac vdd vss vbp therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vring dac
+Xdac vdd vss vbp u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vring dac
 Xring vring vss p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring
 Xls0 vdd vss vring p0 ls0 lvlshift
 Xls1 vdd vss vring n1 ls1 lvlshift
@@ -22,9 +27,28 @@ Xls9 vdd vss vring p3 ls9 lvlshift
 Xls10 vdd vss vring n4 ls10 lvlshift
 Xls11 vdd vss vring p5 ls11 lvlshift
 * estimated wire loads: vbp from bias to the DAC array, vring from the DAC to the ring
-* and the 12 shifters, and each ls output's route to the edge of the dco
+* and the 12 shifters, each of the 18 code lines from the edge of the dco to the DAC's inverters
+* (about 50 um, 5 fF), and each ls output's route to the edge of the dco
 Cw_vbp vbp vss 10f
 Cw_vring vring vss 10f
+Cw_u0 u0 vss 5f
+Cw_u1 u1 vss 5f
+Cw_u2 u2 vss 5f
+Cw_u3 u3 vss 5f
+Cw_u4 u4 vss 5f
+Cw_u5 u5 vss 5f
+Cw_u6 u6 vss 5f
+Cw_cb0 cb0 vss 5f
+Cw_cb1 cb1 vss 5f
+Cw_cb2 cb2 vss 5f
+Cw_fine0 fine0 vss 5f
+Cw_fine1 fine1 vss 5f
+Cw_fine2 fine2 vss 5f
+Cw_fine3 fine3 vss 5f
+Cw_fine4 fine4 vss 5f
+Cw_fine5 fine5 vss 5f
+Cw_fine6 fine6 vss 5f
+Cw_fine7 fine7 vss 5f
 Cw_ls0 ls0 vss 2f
 Cw_ls1 ls1 vss 2f
 Cw_ls2 ls2 vss 2f

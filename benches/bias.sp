@@ -25,7 +25,7 @@ Xbhi phi vss vss vdd vdd hi sky130_fd_sc_hd__buf_2
 Vlo plo 0 0
 Xblo plo vss vss vdd vdd lo sky130_fd_sc_hd__buf_2
 Xb vdb vss en vbp bias
-Xd vdd vss vbp hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vring dac
+Xd vdd vss vbp hi hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo vring dac  $ band 20 (u0, u1 and cb2 high), fine 0
 * ring-like load: diode-connected nfet; its current read through Vld
 XML vring vring ld vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
 Vld ld vss 0

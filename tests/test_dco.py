@@ -218,3 +218,75 @@ def test_dac_log_parse():
                             "i_b20_f000_r        = -3.0e-05 from=  1e-08 to=  2e-08\n")
     assert got[(3, 255)] == pytest.approx(1.25e-4)
     assert got[(20, 0)] == pytest.approx(-3.0e-5)
+
+
+def test_dac_boundary_steps_reported():
+    r = dco.dac_figures(dac_table(special={23: 171, 47: 152}))
+    assert r["boundary_lsb_max"] == pytest.approx(171)
+    assert r["boundary_lsb_min"] == pytest.approx(152)
+    r = dco.dac_figures(dac_table(special={12: 171}))          # 12 -> 13: not a boundary
+    assert r["boundary_lsb_max"] == pytest.approx(160)
+    assert r["coarse_lsb_max"] == pytest.approx(171)
+
+
+# ---------------------------------------------------------------- the segmented code (R3)
+
+PORTS = {
+    "dac": "vdd vss vbp u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 "
+           "fine7 vring",
+    "dco": "vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 "
+           "fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11",
+    "bamtune_analog": "vdd vss en fref u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 "
+                      "fine4 fine5 fine6 fine7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 pl0 pl1 pl2 pl3 pl4 "
+                      "pl5 pl6 pl7 pl8 pl9 pl10 pl11 tcheck clk_adc",
+}
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_cell_ports(cell):
+    text = (dco.ROOT / "analog" / f"{cell}.sp").read_text()
+    heads = [ln.split() for ln in text.splitlines() if ln.lower().startswith(".subckt")]
+    ports = [h[2:] for h in heads if h[1] == cell]
+    assert ports == [PORTS[cell].split()]
+
+
+def test_code_bits_map_bands():
+    assert dco.code_lines() == PORTS["dac"].split()[3:-1]
+    for b in range(64):
+        bits = dco.code_bits(b, 0)
+        u = [bits[f"u{k}"] for k in range(7)]
+        assert u == sorted(u, reverse=True)                 # thermometer: u0 first
+        assert sum(u) == b >> 3
+        assert sum(bits[f"cb{k}"] << k for k in range(3)) == b & 7
+        assert 8 * sum(u) + (b & 7) == b
+    assert all(v == 0 for v in dco.code_bits(0, 0).values())
+    assert all(v == 1 for v in dco.code_bits(63, 255).values())
+    bits = dco.code_bits(8, 5)
+    assert (bits["u0"], bits["u1"], bits["cb0"], bits["cb1"], bits["cb2"]) == (1, 0, 0, 0, 0)
+    assert (bits["fine0"], bits["fine1"], bits["fine2"]) == (1, 0, 1)
+    with pytest.raises(dco.DcoError):
+        dco.code_bits(64, 0)
+
+
+def test_bench_body_has_18_code_buffers_and_dco_level_kick():
+    body = dco.write_body()
+    xdut = [ln for ln in body.splitlines() if ln.startswith("Xdut ")]
+    assert xdut == ["Xdut " + PORTS["dco"] + " dco"]
+    bufs = [ln for ln in body.splitlines() if ln.startswith("Xb") and "sky130_fd_sc_hd__buf_2" in ln]
+    assert len(bufs) == 18 + 1                                   # the code lines and en
+    ics = [ln for ln in body.splitlines() if ln.lower().startswith(".ic")]
+    assert ics == [".ic v(xdut.p0)=0"]                          # the dco's own net, not xring's port
+
+
+def test_ignored_ic_fails_the_log():
+    w = small_windows()
+    good = _log(w, [150e6, 180e6])
+    assert dco.parse_log("Warning: redefinition of .subckt bias, ignored\n" + good, w)
+    for warn in ("Warning : IC on non-existent node - xdut.xring.p0, ignored",
+                 "Warning: IC on non-existent node - xdut.xdco.xring.p0, ignored",
+                 "Warning: .ic v(xdut.q0) ignored"):
+        with pytest.raises(dco.DcoError):
+            dco.parse_log(warn + "\n" + good, w)
+    with pytest.raises(dco.DcoError):
+        dco.parse_dac_log("Warning : IC on non-existent node - xd.x, ignored\n"
+                          "i_b03_f255          =  1.250000e-04\n")

@@ -1,9 +1,10 @@
 # The oscillator (dco): design notes
 
 Cells: `analog/bias.sp`, `analog/dac.sp`, `analog/ring.sp`, `analog/lvlshift.sp`, and the level
-`analog/dco.sp` (ports as in docs/design.md). Benches: `benches/bias.sp`, `benches/dac.sp`,
-`benches/ring.sp`, `benches/lvlshift.sp` (plain decks with a tt header at the top; swap the header
-line for another corner) and `benches/dco.sp` (the tuning bench body, run by `model/dco.py`).
+`analog/dco.sp` (ports as in the design notes, "Analog cells and their ports"). Benches:
+`benches/bias.sp`, `benches/dac.sp`, `benches/ring.sp`, `benches/lvlshift.sp` (plain decks with a tt
+header at the top; swap the header line for another corner) and `benches/dco.sp` (the tuning bench
+body, run by `model/dco.py`).
 Every figure below is **schematic** (estimated wire loads, junction areas, no layout), names the
 deck and corner that made it, and was made with the cell versions now in `analog/` unless a line
 says otherwise. Nothing here has been extracted.
@@ -12,10 +13,13 @@ says otherwise. Nothing here has been extracted.
 
 The ring is fed at `vring` by the DAC's current (starved from the top); its frequency follows the
 current. The DAC's units mirror one gate voltage, `vbp`, from the bias's reference branch through
-an RC low-pass (B2). A band is one coarse unit of 160 fine units U (L3); three coarse units are
-always on and set the lowest code. The range is set by the unit current: enough at ss, 1.71 V,
--40 C (least bias current, highest thresholds) for the top code to pass 800 MHz, little enough at
-ff, 125 C that the lowest code stays under 300 MHz (B1).
+an RC low-pass (B2). A band is 160 fine units U (L3); three bands are always on and set the
+lowest code. The 63 switched bands are segmented (design review R3): seven unary units of 8 bands
+on u[6:0] (thermometer) and binary units of 1, 2 and 4 bands on cb[2:0], so band b drives
+u[k] = (k < b >> 3) and cb = b & 7: 18 code lines (with fine[7:0]) instead of 71. The range is
+set by the unit current: enough at ss, 1.71 V, -40 C (least bias current, highest thresholds) for
+the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code stays under 300 MHz
+(B1).
 
 ## Sizing arithmetic
 
@@ -39,18 +43,34 @@ ff, 125 C that the lowest code stays under 300 MHz (B1).
   (benches/lvlshift.sp) the overdrives are about 0.6 V (lvt n) and 0.4 V (p): 1.4 % and 1.5 % sigma
   an edge, and the couplers average p[i] with n[i]. Estimate, not a mismatch run.
 
-**DAC** (base 3 coarse units, 63 coarse, 8 fine bits; current steering).
+**DAC** (base 3 bands, 63 bands as 7 unary units of 8 bands and binary units of 1, 2, 4 bands,
+8 fine bits; current steering).
 - U = pfet_01v8 W 0.42 L 2 (L >= 1 um). The reference diode in bias is 940 U at 75 uA, so
   U = 0.08 uA and a coarse unit = 12.8 uA at tt, 27 C.
 - Fine gain: near 600 MHz the ring gives about 1.3 MHz/uA (benches/ring.sp, tt), so a 12.8 uA band
   is about 17 MHz, 0.1 MHz a fine LSB; the first cut (16 uA a band) gave 161 kHz/LSB in the tuning
   bench, hence the smaller unit (see the tuning table for what it gives now).
-- Pelgrom: U W L = 0.84 um^2, sigma Vt 5.5 mV; at about 0.14 V overdrive gm/I ~ 14 /V, so one unit
-  is about 7 % sigma: a coarse step 160 +- 0.9 LSB sigma (L3 allows +- 8), the fine MSB step about
-  1.1 LSB sigma of DNL. The gate area (11 300 U, about 60 pF) is also the vbp filter's capacitor.
+- Segmentation (R3): a unit of n bands is 160 n U with n of the band's steering pair in parallel
+  (m = n), so every unit's drain sits at the same voltage on (about 40 mV above vring) and off
+  (about 0.8 V), its current per U is the same as a band's, and I(b, fine) is the same sum of U as
+  the earlier 63-unit thermometer DAC: f(band, fine) does not change. Code inverters grow with the
+  switch gate they drive (minimum for 1 and 2 bands, 2 x for 4, 4 x for 8). 91 MOSFETs and 18 code
+  lines against 356 and 71.
+- Pelgrom: U W L = 0.84 um^2, sigma Vt 5.5 mV; at about 0.14 V overdrive gm/I ~ 14 /V, so one U is
+  about 7.6 % sigma, a unit of N U 7.6 % sqrt N in fine LSB (its devices spread in a common
+  centroid). Band steps: inside a binary group 0.96 LSB sigma (one 160 U unit); cb1 against cb0
+  1.7; cb2 against cb1 + cb0 2.5; the unary-binary boundary b = 8k-1 -> 8k (1280 U on, 1120 U off)
+  sqrt(2400) x 7.6 % = 3.7 LSB sigma, within the plan's 5 LSB sigma bound. L3's +- 8 LSB is then
+  2.1 sigma at each of the seven boundaries. With the code map's window [16, 240) and fine moving
+  by 160 at a band change, the loop comes to rest inside the window for any step up to about
+  220 LSB (arithmetic, not a run); the model's runs with a 205 LSB step (L3) are to show it. Fine
+  MSB step (128 U against 127 U) 1.2 LSB sigma of DNL. Estimates, not a mismatch run. The gate area
+  (10 815 U, about 60 pF) is also the vbp filter's capacitor.
 - Steering: each unit's drain goes to vring (code high) or to vss (code low) through two pfets, so
-  no unit ever leaves saturation. The first DAC had one series switch: a unit switched off sits in
-  the linear region, and switching it on released part of its gate charge onto vbp (see failures).
+  no unit ever leaves saturation. At a unary-binary boundary 1280 U turn on while 1120 U turn off;
+  the code lines leave one register on fref rising, so the glitch lasts their skew and an inverter
+  delay. The first DAC had one series switch: a unit switched off sits in the linear region, and
+  switching it on released part of its gate charge onto vbp (see failures).
 
 **Bias.** Beta multiplier XM1/XM2 (K = 4), res_high_po 0p35 l = 13 um (about 13 kohm), 7.5 uA a
 branch at tt; reference branch 10 x XM1 = 75 uA into the 940 U diode; filter res_high_po l = 100
@@ -90,10 +110,20 @@ deck (50-400 uA) were run only with the earlier 0.25 couplers (tt: 124, 224, 397
 20 ns window). The committed deck was not rerun with the 0.35 couplers over its
 full current list (the runs above used its structure with those currents).
 
-benches/dac.sp (tt, steering DAC, ring-like diode load): fine LSB 0.0782 uA; coarse step 152-164
-LSB in current (compressing at the top bands, where vring rises toward the units' headroom);
-largest fine DNL 0.56 LSB (band 20); no non-monotonic coarse or fine step; 38.4 uA at the lowest
-code, 839 uA at the top (`python3 model/dco.py --dac-log` on its log).
+benches/dac.sp (tt, 27 C, segmented steering DAC, 18 code lines, ring-like diode load; 50 s on one
+thread): fine LSB 0.0782 uA (band 20); band steps at fine 0, every band 0..63, 152.6-164.2 LSB in
+current in band 20's LSB (161.7 at the bottom, compressing to 152.6 at band 62->63, where vring
+rises toward the units' headroom; in each band's own LSB, (I(b,255) - I(b,0))/255, they are
+160.0-163.3); unary-binary boundaries 7->8, 15->16, ..., 55->56: 161.6, 161.4, 160.8, 159.8,
+158.4, 156.6, 154.3 (160.1-162.2 in their own band's LSB); largest fine DNL 0.56 LSB (band 20);
+no non-monotonic coarse or fine step; 38.4 uA at the lowest code, 839 uA at the top
+(`python3 model/dco.py --dac-log` on its log). The largest step, 164.2 at 19->20 (with 157.9 at
+20->21), is the bench's: band 20 fine 0 is read twice, in the band pass at 0.4 us and at the start
+of the fine sweep at 1.28 us, and the parser keeps the later reading, 0.24 uA (3.1 LSB) above the
+earlier (the filtered vbp still drifting); with the band pass's own reading both steps are
+161.0-161.1.
+The 63-unit thermometer DAC gave, on the same bench at tt, fine LSB 0.0782 uA, steps 152-164, DNL
+0.56 LSB, 38.4 and 839 uA: the same to the digits recorded (the same sum of U).
 
 benches/bias.sp (tt, the dac as vbp's load at band 20): bias power 0.165 mW; DAC current with en
 low 5 nA; vbp 0.820 V; the bypass opens 1.10 us after en; the DAC current is within 1 % of its
@@ -102,15 +132,62 @@ low 5 nA; vbp 0.820 V; the bypass opens 1.10 us after en; the DAC current is wit
 ## Tuning bench (benches/dco.sp via model/dco.py)
 
 Schedule: every band at fine 0 and 255, plus fine 64/128/192 in band 20 and 128 in band 21;
-windows sized for the slowest case (ss, -40 C), 1.2 ns skipped after each code step, frequency from
-two rising edges of ls0. Start: DC operating point with en high, then a kick on ring node p0.
+windows sized for the slowest case (ss, -40 C), 1 ns and one slow period skipped after each code
+step (30 ns at the start), frequency from two rising edges of ls0, max time step 40 ps. The 18 code
+lines and en come through 19 kit buffers (72 with the 63-unit DAC). Start: DC operating point with
+en high and the dco's net p0 held at 0 V (.ic v(xdut.p0)); the runner fails a log that says an .ic
+was ignored or names a non-existent node (R9: the earlier kick named the ring's port inside Xring,
+xdut.xring.p0, which ngspice ignored, so the ring started from its operating point's imbalance).
 
-**No complete, clean tuning run of the present schedule exists outside CI.** (The window estimate `f_slow` in model/dco.py is still the earlier fit, 10.2 MHz u^1.085; a refit from the ss -40 C run, 11.5 MHz u^0.97, is the next change: the CI run that made the README's figures used the earlier one.) The last full runs (below)
-used the present cells with an earlier schedule that skipped 1.2 ns after each code step and 4 ns
+**Segmented DAC, tt, 1.8 V, 27 C** (`python3 model/dco.py --corner tt --temp 27 --vdd 1.8`,
+schematic, one thread, 11 min 13 s wall; the 50 s DAC bench ran beside it at its start, other
+work on the shared machine was not recorded). The log holds no ignored .ic; the first window
+(edges at 33.0 and 48.4 ns) reads 64.99 MHz, where the earlier bench read 85.0 while its ring was
+still leaving the kick and a waveform gave 65.1: the ring runs from the first window.
+
+| figure | tt 27 C |
+|---|---|
+| lowest code, band 0 fine 0 (MHz) | 64.99 |
+| band 0 fine 255 / band 1 fine 0 (MHz) | 97.43 / 85.37 |
+| top code, band 63 fine 255 (MHz) | 997.9 |
+| band holding 600 MHz | 30 |
+| fine gain there (kHz/LSB) | 89.8 |
+| coarse step there (fine LSB) | 163.7 |
+| coarse steps, bands 0 -> 23 (fine LSB) | 158.1-164.3; boundaries 7->8 160.9, 15->16 160.2 |
+| band overlap, bands 0 -> 23 | 35.5-38.0 % |
+| coarse steps, all bands (fine LSB) | 47.5 (59->60) - 348.2 (62->63) |
+| least overlap, all bands | -36.5 % (62->63); median over bands 1-62 36.6 % |
+| boundaries 23->24 ... 55->56 (fine LSB) | 165.3, 168.9, 167.7, 168.1, 106.3 |
+
+Every check of the bench passed (edges inside their windows, frequency rising with every code).
+Below about 500 MHz the steps agree with the DAC bench's current steps (about 161 LSB); above it
+they scatter, and the scatter is the bench's, not the DAC's (scratch decks built from the same
+tuning body, tt 27 C, schematic):
+- Time step. With static codes, band 37 fine 0 at a 40 ps max step gives successive periods of
+  684.2-689.8 MHz, wandering without settling; at 20 ps 684.3-684.5 and at 10 ps 684.2, steady.
+  Band 63 fine 255: 997.8-1001.2 MHz at 40 ps, 1003.4-1003.9 at 20 ps, 1005.5-1005.6 at 5 ps. The
+  40 ps step is 36 steps a cycle at 700 MHz, 25 at 1 GHz, against the 50 the architecture sets
+  for frequency ("Model ... and benches").
+- Settling. Band 37, fine 0 -> 255 at a 20 ps step: 699.8, 703.8, 704.9, then 705.1-705.3 MHz
+  from the fourth period on; the window (1 ns plus one slow period after the step) reads the
+  second or third period, about 1.3 MHz (15 LSB) short there. At the boundary 39,255 -> 40,0 the
+  first period runs 1.5 % long (by the sizes, the new unit's drain charging out of vring) and the
+  frequency is
+  within 0.05 % about 5 ns later.
+- The same whole deck at a 20 ps max step stopped at 173 ns with "Timestep too small" on the
+  fine7 source's branch (at a code edge) after 148 s; it gave no figures.
+So the bench's coarse steps, overlap and fine gain above about 500 MHz are not figures of the
+oscillator until the windows settle and the step holds 50 points a cycle (R5's settled windows);
+the DAC bench's current steps (boundaries 154.3-161.6 LSB in band 20's LSB, 160.1-162.2 in their
+own band's) are the figures the DAC stands on.
+
+**Earlier runs, 63-unit thermometer DAC.** (The window estimate `f_slow` in model/dco.py is still
+the earlier fit, 10.2 MHz u^1.085; a refit from the ss -40 C run, 11.5 MHz u^0.97, is the next
+change.) The last full runs (below) used the cells of then with an earlier schedule that skipped 1.2 ns after each code step and 4 ns
 after the start; the present schedule (one more slow period of settling, 30 ns at the start,
 windows from the measured ss -40 C curve) was started at tt, ss -40 C and ff 125 C, and all three
 ngspice runs were ended from outside (SIGTERM) at about 1.4 of 2.3 us. Figures from the earlier
-schedule, schematic, present cells:
+schedule, schematic, the 63-unit DAC (the same f(band, fine) by construction):
 
 | run (model/dco.py, earlier schedule) | tt, 1.8 V, 27 C | ss, 1.71 V, -40 C (res/cap high) |
 |---|---|---|
@@ -125,7 +202,7 @@ schedule, schematic, present cells:
 | fine steps that fall | bands 40, 59, 61 (top bands, 1.2 ns settling too short) | none |
 | windows whose second edge reached the window end | none | 18 (ss runs slower than the window estimate then in use) |
 
-ff, 1.89 V, 125 C: no run of the present cells finished. With the first DAC (series switches,
+ff, 1.89 V, 125 C: no run of those cells finished. With the first DAC (series switches,
 16 uA units) the lowest code gave 202 MHz there (<= 300 MHz), but that DAC's vbp kicks raised the
 current with the code, so the figure does not carry over. ss 125 C and ff -40 C were not run.
 
@@ -139,10 +216,14 @@ wider steering switches, then rerun the six cases.
 
 ## Simulation cost
 
-Device count of the dco: 555 MOSFETs (bias 31, dac 356, ring 48, 12 x lvlshift 10), 2 kit
-resistors and 2 MIM capacitors, plus estimated wire capacitors.
+Device count of the dco: 289 MOSFETs (bias 30, dac 91, ring 48, 12 x lvlshift 10), 2 kit
+resistors and 2 MIM capacitors, plus estimated wire capacitors; with the 63-unit thermometer DAC
+(356 MOSFETs) it was 554. The tuning deck adds 19 kit buffers (114 MOSFETs; 72 buffers, 432, before)
+and 12 latch-gate loads: 415 MOSFETs against 998. The tuning bench at tt 27 C took 11 min 13 s
+(above); with the 63-unit DAC and 72 buffers the bench had taken 35-40 min at tt on a shared
+machine (the earlier open item; R3 records 35-50 min a case).
 
-Wall time (ngspice 45, one thread): the dco with its 72 code and en buffers and the phase-line
+Earlier cost runs, 63-unit DAC (ngspice 45, one thread): the dco with its 72 code and en buffers and the phase-line
 loads, static codes at band 20, a fine step at 10 ns (a scratch deck built from the tuning body,
 tt), on a machine shared with three other ngspice runs: 40 ns of transient at about 450 MHz
 (18 output cycles) took 58 s, 1019 time points and 4866 Newton iterations, about 2.6 s a cycle
@@ -159,10 +240,14 @@ looser vntol/abstol saved nothing.
 
 - Level shifter delay mismatch (B3): the estimate above is 3-5 ps sigma on the falling path, above
   2 ps; no mismatch run was made. A `inb` port fed by the ring's complementary node would remove
-  the inb inverter from the path (the ring has p[i] and n[i]); that changes the cell's ports in docs/design.md.
-- Simulation cost: the tuning bench (132 windows, 1.92 us) takes 35-40 min at tt on a shared
-  machine, against 4 min aimed at; the dco's cost a cycle makes the 3 us loop run long. Levers not
-  yet taken: per-corner windows (the windows are sized for ss -40 C, about twice too long at tt),
-  fewer DAC devices (steering costs 71 devices), bypass=1 at 0.15 % frequency error.
+  the inb inverter from the path (the ring has p[i] and n[i]); that changes the cell's ports in the
+  design notes.
+- Simulation cost: the tuning bench (132 windows, 1.92 us) took 11 min 13 s at tt 27 C with the
+  segmented DAC, against the 10 min budget. Levers not yet taken: per-corner windows (the windows
+  are sized for ss -40 C, about twice too long at tt), bypass=1 at 0.15 % frequency error.
+- Tuning bench accuracy above about 500 MHz (R5): a 40 ps max step (fewer than 50 points a cycle)
+  and windows that start before vring settles scatter the coarse steps (47-348 LSB at tt 27 C);
+  a 20 ps step stopped with "Timestep too small" at a code edge. Not run: the six corner and
+  temperature cases with the segmented DAC.
 - Not run: corners of the block benches other than those named; the vbp filter's AC response;
   any mismatch (tt_mm) run; the noise of bias and DAC (B2's .noise belongs to the noise bench).
