@@ -18,34 +18,15 @@ def bus(name, width, prefix="", msb_first=False):
     return " ".join(f"{prefix}{name}{bit}" for bit in bits)
 
 
-# The reference's edges (the Vref PULSE below): rising from 2 ns, falling from 12 ns, 150 ps.
-REF_EDGES_PS = (2000, 12000)
-COMB_FROM_PS, COMB_TO_PS, COMB_STEP_PS = -50, 600, 15
-
-
-def step_comb():
-    """PWL corners every COMB_STEP_PS across each reference edge, repeated every period (r=0).
-
-    Each corner is a breakpoint that ngspice must land on, so across the reference edge, the
-    samplers' decision and the logic's new codes the time step stays at 15 ps and ngspice rejects
-    no step there: a step rejected after the logic has clocked is a time reversal of d_cosim,
-    which the Icarus shim cannot undo (design review R2; docs/failures.md)."""
-    pts, level = ["0 0"], 0
-    for edge in REF_EDGES_PS:
-        for t in range(edge + COMB_FROM_PS, edge + COMB_TO_PS + 1, COMB_STEP_PS):
-            level = 1 - level
-            pts.append(f"{t}p {level}")
-    pts.append("20n 0")
-    return "PWL(" + " ".join(pts) + ") r=0"
-
-
 def main():
     codes = [bus("u", UNARY), bus("cb", BINARY), bus("fine", FINE)]
     analog_ports = " ".join(["vdd vss en fref", *codes, bus("cnt", CNT), bus("pl", PL), "tcheck clk_adc"])
-    # d_cosim vectors list the most significant bit first: din = {fref, tcheck, pl[11:0], cnt[5:0]},
+    # d_cosim vectors list the most significant bit first: din = {fref, tcheck, pl[11:0], cnt[5:0]}
+    # (fref here is the logic's clock, lclk),
     # dout = {pre, lol, lock, fine[7:0], u[6:0], cb[2:0]}; pre marks the preset.
-    din = " ".join(["fref tcheck", bus("pl", PL, msb_first=True), bus("cnt", CNT, msb_first=True)])
-    d_din = " ".join(f"d_{n}" for n in din.split())
+    data = " ".join(["tcheck", bus("pl", PL, msb_first=True), bus("cnt", CNT, msb_first=True)])
+    d_data = " ".join(f"d_{n}" for n in data.split())
+    d_din = "d_fref " + d_data
     dout = " ".join(["pre lol lock", bus("fine", FINE, msb_first=True), bus("u", UNARY, msb_first=True),
                      bus("cb", BINARY, msb_first=True)])
     d_dout = " ".join(f"d_{n}" for n in dout.split())
@@ -83,8 +64,20 @@ Xtie vss vss vdig vdig en en_lo sky130_fd_sc_hd__conb_1
 Xdut {analog_ports} bamtune_analog
 Cadc clk_adc vss 300f $ the ADC clock pin and its wire, the load the outbuf is specified into
 
-* ---- the logic: inputs sampled at vdd/2, outputs from the logic's registers ----
-Ain [{din}] [{d_din}] logic_in
+* ---- the logic's clock: the reference as the SoC's clock tree brings it to the logic, an edge at
+* fixed times, 280 ps after the reference source's edge starts (where the IP's buffered fref
+* crosses vdd/2 at tt). Fixed times, not a crossing of an analog node, because d_cosim cannot
+* abandon a time step: taken from fref, the logic clocked on a step that ngspice then rejected at
+* five of 30 rising edges in 600 ns (a time reversal of the Icarus shim, design review R2). The
+* logic captures the phase data on its falling edge, 10 ns after the samplers, and its codes act
+* through the DAC over nanoseconds, so tens of ps between this edge and fref's crossing at other
+* corners move nothing it computes. ----
+Vlclk lclk 0 PULSE(0 {{vdd}} 2.28n 10p 10p 9.99n 20n)
+Rlclk lclk 0 1meg
+Aclk [lclk] [d_fref] logic_in
+
+* ---- the logic's data inputs: the IP's outputs sampled at vdd/2; outputs from its registers ----
+Ain [{data}] [{d_data}] logic_in
 .model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
 Alogic [{d_din}] [{d_dout}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["bamtune_cosim.vvp"] delay=20e-12
@@ -102,12 +95,6 @@ Cpre_mon q_pre vss 1f
         print(f"Rd_{name} q_{name} {name} 2k")
     vectors = " ".join(LOOP_VECTORS)
     print(f"""
-* ---- time-step control: a bench source on a resistor of its own, tied to nothing of the IP; its
-* corners are breakpoints every 15 ps from 50 ps before each reference edge to 600 ps after it, so
-* that no step that the logic has seen is rejected there (design review R2) ----
-Vstep tstep 0 {step_comb()}
-Rstep tstep 0 1meg
-
 * ---- start: a kick on ring node p0, named as the dco level calls it (an .ic on a node inside the
 * ring's own subcircuit is ignored by ngspice: design review R9) ----
 .ic v(xdut.xdco.p0)=0

@@ -31,8 +31,20 @@ Xtie vss vss vdig vdig en en_lo sky130_fd_sc_hd__conb_1
 Xdut vdd vss en fref u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 tcheck clk_adc bamtune_analog
 Cadc clk_adc vss 300f $ the ADC clock pin and its wire, the load the outbuf is specified into
 
-* ---- the logic: inputs sampled at vdd/2, outputs from the logic's registers ----
-Ain [fref tcheck pl11 pl10 pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0] [d_fref d_tcheck d_pl11 d_pl10 d_pl9 d_pl8 d_pl7 d_pl6 d_pl5 d_pl4 d_pl3 d_pl2 d_pl1 d_pl0 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0] logic_in
+* ---- the logic's clock: the reference as the SoC's clock tree brings it to the logic, an edge at
+* fixed times, 280 ps after the reference source's edge starts (where the IP's buffered fref
+* crosses vdd/2 at tt). Fixed times, not a crossing of an analog node, because d_cosim cannot
+* abandon a time step: taken from fref, the logic clocked on a step that ngspice then rejected at
+* five of 30 rising edges in 600 ns (a time reversal of the Icarus shim, design review R2). The
+* logic captures the phase data on its falling edge, 10 ns after the samplers, and its codes act
+* through the DAC over nanoseconds, so tens of ps between this edge and fref's crossing at other
+* corners move nothing it computes. ----
+Vlclk lclk 0 PULSE(0 {vdd} 2.28n 10p 10p 9.99n 20n)
+Rlclk lclk 0 1meg
+Aclk [lclk] [d_fref] logic_in
+
+* ---- the logic's data inputs: the IP's outputs sampled at vdd/2; outputs from its registers ----
+Ain [tcheck pl11 pl10 pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0] [d_tcheck d_pl11 d_pl10 d_pl9 d_pl8 d_pl7 d_pl6 d_pl5 d_pl4 d_pl3 d_pl2 d_pl1 d_pl0 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 Alogic [d_fref d_tcheck d_pl11 d_pl10 d_pl9 d_pl8 d_pl7 d_pl6 d_pl5 d_pl4 d_pl3 d_pl2 d_pl1 d_pl0 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0] [d_pre d_lol d_lock d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_u0 d_cb2 d_cb1 d_cb0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["bamtune_cosim.vvp"] delay=20e-12
@@ -65,12 +77,6 @@ Rd_fine5 q_fine5 fine5 2k
 Rd_fine6 q_fine6 fine6 2k
 Rd_fine7 q_fine7 fine7 2k
 
-* ---- time-step control: a bench source on a resistor of its own, tied to nothing of the IP; its
-* corners are breakpoints every 15 ps from 50 ps before each reference edge to 600 ps after it, so
-* that no step that the logic has seen is rejected there (design review R2) ----
-Vstep tstep 0 PWL(0 0 1950p 1 1965p 0 1980p 1 1995p 0 2010p 1 2025p 0 2040p 1 2055p 0 2070p 1 2085p 0 2100p 1 2115p 0 2130p 1 2145p 0 2160p 1 2175p 0 2190p 1 2205p 0 2220p 1 2235p 0 2250p 1 2265p 0 2280p 1 2295p 0 2310p 1 2325p 0 2340p 1 2355p 0 2370p 1 2385p 0 2400p 1 2415p 0 2430p 1 2445p 0 2460p 1 2475p 0 2490p 1 2505p 0 2520p 1 2535p 0 2550p 1 2565p 0 2580p 1 2595p 0 11950p 1 11965p 0 11980p 1 11995p 0 12010p 1 12025p 0 12040p 1 12055p 0 12070p 1 12085p 0 12100p 1 12115p 0 12130p 1 12145p 0 12160p 1 12175p 0 12190p 1 12205p 0 12220p 1 12235p 0 12250p 1 12265p 0 12280p 1 12295p 0 12310p 1 12325p 0 12340p 1 12355p 0 12370p 1 12385p 0 12400p 1 12415p 0 12430p 1 12445p 0 12460p 1 12475p 0 12490p 1 12505p 0 12520p 1 12535p 0 12550p 1 12565p 0 12580p 1 12595p 0 20n 0) r=0
-Rstep tstep 0 1meg
-
 * ---- start: a kick on ring node p0, named as the dco level calls it (an .ic on a node inside the
 * ring's own subcircuit is ignored by ngspice: design review R9) ----
 .ic v(xdut.xdco.p0)=0
@@ -80,9 +86,9 @@ Rstep tstep 0 1meg
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(fref) v(xdut.xpc.xl0.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
+save v(fref) v(lclk) v(xdut.xpc.xl0.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
 run
 rusage all
-wrdata loop.dat v(fref) v(xdut.xpc.xl0.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
+wrdata loop.dat v(fref) v(lclk) v(xdut.xpc.xl0.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
 .endc
 

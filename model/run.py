@@ -45,9 +45,9 @@ PSTEP_HALF_PERIOD = 6         # six phase steps = half an output period of phase
 LOCK_FRACTION = (3 + PSTEP_HALF_PERIOD) / 12   # R_R's fraction 3/12 plus PSTEP: where the loop
                               # holds ls0 at the samplers' instant (design review R1)
 SETTLE_CYCLES = 2             # the bias wait before the preset hold (the bias has its own bench)
-T_PRESET = 0.24e-6            # the preset edge: reset at the first fref edge (2 ns), SETTLE_CYCLES,
-                              # the seven hold cycles (rtl/sequencer.sv): edge 10, 0.182 us; margin
-T_AFTER = 2.0e-6 + 26 / FREF  # the limits: at least 24 reference cycles past 2 us from the preset
+T_PRESET = 0.21e-6            # the preset edge: reset at the first fref edge (2 ns), SETTLE_CYCLES,
+                              # the seven hold cycles (rtl/sequencer.sv): edge 11, 0.202 us
+T_AFTER = 2.0e-6 + 25 / FREF  # the limits: at least 24 reference cycles past 2 us from the preset
 T_STOP = T_PRESET + T_AFTER
 MAX_STEP = 60e-12             # the loop deck's largest time step (benches/loop.sp)
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1")
@@ -121,11 +121,13 @@ FIT_WINDOW = 22e-9                   # s a code: 5 ns to settle, then four ls0 p
 CODE_LINES = tuple([f"u{k}" for k in range(7)] + [f"cb{k}" for k in range(3)] + [f"fine{k}" for k in range(8)])
 
 # Simulator settings of the loop bench and its fit run (one set, so that the fit describes the
-# oscillator the loop runs). reltol 3e-3 and bypass: a recorded comparison on the whole loop deck
-# at tt with fixed codes (docs/failures.md, the loop's simulation cost) gave the same ls0
-# frequency within 0.01 % and power within 0.2 % of reltol 1e-3 without bypass, in 54 % of the
-# time; xtrtol 7 keeps ngspice from the truncation tolerance of 1 it sets for XSPICE decks.
-SPICE_OPTIONS = ".options method=trap klu xtrtol=7 reltol=3e-3 bypass=1"
+# oscillator the loop runs): reltol 3e-3 cut the loop deck's rejected steps from 274 to 40 in its
+# first 40 ns and its time by about a quarter; the whole loop at tt without bypass kept the fine
+# gain the tuning bench gives (90.6 kHz/LSB in the loop, 89.8 in the tuning run at reltol 1e-3).
+# No bypass: with bypass=1 the same loop saw a fine gain of 66 kHz/LSB and a drift of 1.4-2 MHz/us
+# at fixed codes, and never locked (docs/failures.md). xtrtol 7 keeps ngspice from the truncation
+# tolerance of 1 it sets for XSPICE decks.
+SPICE_OPTIONS = ".options method=trap klu xtrtol=7 reltol=3e-3"
 
 
 def code_bits(band, fine):
@@ -291,7 +293,7 @@ def loop_deck(folder, header, netlist):
     return deck
 
 
-LOOP_VECTORS = ["v(fref)", "v(xdut.xpc.xl0.ck)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)"]
+LOOP_VECTORS = ["v(fref)", "v(lclk)", "v(xdut.xpc.xl0.ck)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)"]
 
 
 def loop_figures(folder, log_text=""):
@@ -306,7 +308,6 @@ def loop_figures(folder, log_text=""):
     t = wave["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     tref = measure.crossings(t, wave["v(fref)"], vdd / 2, "rise")
-    tfall = measure.crossings(t, wave["v(fref)"], vdd / 2, "fall")
     tsamp = measure.crossings(t, wave["v(xdut.xpc.xl0.ck)"], vdd / 2, "rise")
     tvar = measure.crossings(t, wave["v(xdut.ls0)"], vdd / 2, "rise")
     t_preset = preset_edge(t, wave["v(q_pre)"], tref, vdd)
@@ -324,8 +325,9 @@ def loop_figures(folder, log_text=""):
     t0 = t[-1] - n_ref / FREF
     spur = measure.spur_dbc(t, wave["v(clk_adc)"], FCW_LOOP * FREF, FREF, t0, n_ref, kmax=11)
     power = measure.power_mw(t, wave["i(vdd)"], vdd, t0, t[-1]) + measure.power_mw(t, wave["i(vdig)"], vdd, t0, t[-1])
-    count, longest = measure.check_reversals(measure.read_reversals(log_text), np.sort(np.concatenate([tref, tfall])),
-                                             MAX_STEP)
+    # the logic acts on its clock's edges (lclk); the IP's fref edges are held to the same bound
+    clock = [measure.crossings(t, wave[name], vdd / 2, edge) for name in ("v(fref)", "v(lclk)") for edge in ("rise", "fall")]
+    count, longest = measure.check_reversals(measure.read_reversals(log_text), np.sort(np.concatenate(clock)), MAX_STEP)
     return {"lock_us": lock * 1e6, "spur_dbc": spur, "power_mw": power, "t_preset_us": t_preset * 1e6,
             "reversals": count, "reversal_max_ps": longest * 1e12}
 

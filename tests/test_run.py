@@ -12,7 +12,7 @@ import fit  # noqa: E402
 import run  # noqa: E402
 
 NAMES = ["time"] + run.LOOP_VECTORS
-T_PRE = 0.182e-6          # the preset's fref edge (edge 10 of a 50 MHz square from 2 ns)
+T_PRE = 0.182e-6          # the synthetic record's preset edge (edge 10 of a 50 MHz square from 2 ns)
 
 
 def square(t, t_first, period, high=1.8):
@@ -33,7 +33,8 @@ def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-
     err = start_error * np.where(t_s > T_PRE, np.exp(-np.maximum(t_s - T_PRE, 0) / settle_tau), 1.0)
     ph = 600e6 * (t - 2e-9 - ck_delay) + target + err
     ls0 = 1.8 * ((ph % 1) < 0.5)
-    cols = [t, fref, ck, ls0, ls0, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > 1e-6), 1.8 * (t > t_pre)]
+    lclk = square(t, 2.28e-9, 20e-9)
+    cols = [t, fref, lclk, ck, ls0, ls0, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > 1e-6), 1.8 * (t > t_pre)]
     np.savetxt(folder / "loop.dat", np.column_stack(cols), header=" ".join(NAMES), comments="")
 
 
@@ -121,6 +122,7 @@ def test_reversals_are_read_counted_and_bounded(tmp_path, vdd):
 
 @pytest.mark.parametrize("line", [REV.format("1.0820e-06", "1.08199e-06"),     # at a rising edge (1.082 us)
                                   REV.format("1.0920e-06", "1.09199e-06"),     # at a falling edge
+                                  REV.format("1.08230e-06", "1.08228e-06"),    # at the logic's clock edge
                                   REV.format("1.0900e-06", "1.08990e-06")])    # 100 ps: over the largest step
 def test_a_reversal_at_an_edge_or_too_long_fails(tmp_path, vdd, line):
     write_record(tmp_path)

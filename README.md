@@ -7,9 +7,10 @@ logic presets the tuning word from a rational fit of the oscillator, NF = (a OTW
 taken once at 27 C, and scales the loop filter's gains by the fit's slope (gain trim), so that lock
 time and bandwidth hold still over process, voltage and temperature. The oscillator is a six-stage
 pseudo-differential current-starved ring with phase couplers (twelve phases), fed by a segmented
-PMOS current DAC (63 coarse thermometer units, 8-bit fine) from a beta-multiplier bias; twelve
-StrongARM latches, an edge detector and a counter measure its phase against the reference; the
-SystemVerilog logic runs the PI filter, the estimate and lock detection.
+PMOS current DAC (63 coarse bands as seven unary units of eight bands and binary units of one, two
+and four, 8-bit fine) from a beta-multiplier bias; twelve StrongARM latches, an edge detector and a
+counter measure its phase against the reference; the SystemVerilog logic runs the PI filter, the
+estimate and lock detection.
 
 ```
  fref 50 MHz ─┬────────────────────► edge_det ── refref ──► counter (6 b on ls0) ── cnt[5:0] ─┐
@@ -18,10 +19,10 @@ SystemVerilog logic runs the PI filter, the estimate and lock detection.
                                           ▲                                                    ▼
                                           │             logic (SystemVerilog, fref domain)
   bias ─vbp─RC─► dac ── vring ──► ring ───┴─► 12 x lvlshift   phase_detect → loop_filter → code_map
-  (beta mult.,   (63 coarse          (6 pseudo-diff stages,    tcpc (estimate, gain trim)
-   res_high_po)   + 8 b fine)         phase couplers)          sequencer · lock_detect · regs
-                    ▲                             ls[0] ──► outbuf ──► clk_adc       │
-                    └──────── therm[62:0], fine[7:0] (registered on fref rising) ◄───┘
+  (beta mult.,   (63 bands: 7 x 8     (6 pseudo-diff stages,    tcpc (estimate, gain trim)
+   res_high_po)   unary + 1,2,4;      phase couplers)          sequencer · lock_detect · regs
+                  8 b fine)                       ls[0] ──► outbuf ──► clk_adc       │
+                    └──── u[6:0], cb[2:0], fine[7:0] (registered on fref rising) ◄───┘
 ```
 
 ## Results

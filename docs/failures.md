@@ -95,6 +95,57 @@ it is not fixed). Newest last within each part.
     more), and the fine gain at 600 MHz, tt, is 85 kHz/LSB against the 130 kHz/LSB design point
     (gain trim brings the loop gain back, g about 1.5). Next step: about 19 uA a band with a wider
     unit and wider steering switches, then all six tuning cases again.
-26. **The tuning bench takes 35-50 minutes a corner**, against its 4-minute budget, and the loop
-    bench 40 minutes at tt: every kit MOSFET adds about eight equations and the dco alone has 555.
-    Open; the run times stand in the README.
+26. **The tuning bench took 35-50 minutes a corner**, against its 10-minute budget, and the loop
+    bench 75 minutes at tt: every kit MOSFET adds about eight equations (the kit's models carry a
+    body resistor network), and the DAC's 63 one-band units with their own steering and inverters
+    were 356 of the dco's 554 MOSFETs, its 71 code lines 71 kit buffers more in the tuning deck.
+    Fix: the coarse DAC segmented into seven unary units of eight bands and binary units of 1, 2
+    and 4 bands (91 MOSFETs, 18 code lines; the same unit and the same current a band): the dco has
+    289 MOSFETs, the tuning deck 415 instead of 998, and one tuning case at tt 27 C took 11 minutes
+    (one thread). Still a minute over budget; the windows are not sized per corner yet.
+
+## The loop bench's run (time reversals, cost)
+
+27. **The co-simulated logic clocked on steps that ngspice then took back.** With the logic's clock
+    taken from the IP's fref through an adc_bridge, the first tt loop run printed 68 time reversals
+    of the Icarus shim, and a 600 ns run of the same deck five, each 3-15 ps long and all at a
+    rising reference edge, 300-320 ps after the source's edge starts: the step that carried fref's
+    crossing (a breakpoint 20 ps earlier, then a first step too long for the edge) was rejected
+    after d_cosim had advanced the logic to the crossing. d_cosim cannot abandon a step.
+    A comb of PWL breakpoints every 15 ps across each edge (to keep the step short there) was tried
+    and dropped: ngspice cuts its step to a tenth of the breakpoint spacing after each
+    breakpoint, and the 600 ns run had not ended after 18 minutes (the plain deck took 7).
+    Fix: the logic's clock is an edge at fixed times (the reference as the clock tree brings it
+    to the logic, 280 ps after the source's edge starts), so its events never hang on a step that
+    may be rejected; every reversal that remains is read and bounded by the bench (design review
+    R2). Result: see the README (loop.reversals).
+28. **The loop deck's Newton iterations.** A 40 ns run of the whole tt loop deck at reltol 1e-3:
+    941 accepted and 274 rejected time points, 6367 iterations (6.8 an accepted point), 46 ms an
+    accepted point; the logic co-simulation adds nothing measurable (the same deck with fixed code
+    sources: 6363 iterations). The rejections are truncation-error cuts after large steps. Tried on
+    40 ns (reltol 1e-3 unless said): bypass alone 13 % faster; max step 30 ps 62 rejections but
+    more points, 33 % slower; 20 ps slower still; gear order 2 twice the rejections; ngspice's
+    sparse solver in place of KLU 1.8 times slower; without xtrtol 7 (trtol 1 for XSPICE decks)
+    2.7 times slower; reltol 2e-3 4671 iterations, 3e-3 with bypass 4574 iterations and 42
+    rejections, 38 % less time. Recorded comparison made before reltol 3e-3 with bypass was first
+    tried on the loop and its fit run (entry 29 dropped the bypass): the tt loop deck with fixed codes (band 28, fine 128), 90 ns, ls0
+    frequency over 15 cycles from 40 ns and mean supply current over 40-90 ns: reltol 1e-3,
+    579.00 MHz, 2.4445 mA, 105.5 s; 2e-3, 580.82 MHz; 2e-3 with bypass, 580.70 MHz; 3e-3 with
+    bypass, 578.99 MHz, 2.4402 mA, 56.9 s. The oscillator alone needs about five Newton iterations
+    a point at any of these settings (a dco-only deck: 5126 iterations, 1010 points, 0 rejected).
+29. **With bypass, the loop never locked.** The tt loop with reltol 3e-3 and bypass=1 ran its
+    2.76 us in 26.6 minutes with no time reversal, but the phase at the samplers' instant drifted
+    through a whole cycle and the logic's lock flag never rose. A 1.2 us rerun that saved the
+    codes and the phase converter's outputs showed the logic's view right at every edge (its
+    phase increment equal to the waveform's within a step), and the oscillator wrong: regressed
+    over the loop's own cycles, a fine gain of 66 kHz/LSB and a drift of 1.4 MHz/us at fixed codes
+    (with fref as the logic's clock: 86 kHz/LSB, 2.0 MHz/us). A ramp of 2 MHz/us needs about 3.4
+    steps of standing phase error from the integrator: no 16-cycle window. The same rerun without
+    bypass: 90.6 kHz/LSB (the tuning run gives 89.8 at band 30), 0.31 MHz/us, and the phase held
+    at the logic's aim. Cause: bypass skips a device's evaluation while its terminal voltages
+    move less than the tolerance, and the DAC's units carry currents that move by parts in a
+    thousand through slow nodes (vbp, the steering drains); the fixed-code comparison of entry
+    28, a frequency over 15 cycles, could not show it. Fix: no bypass in the loop and its fit
+    run; reltol 3e-3 stays, checked by that fine gain. Cost: 1.2 us in 14.7 minutes instead of
+    11.2, so the loop at tt takes about 34 minutes against its 30-minute budget.
+

@@ -1,7 +1,8 @@
-# Review table: the design review of the plan, and a second review's cases
+# Review table: the design review of the plan, a second review's cases, and the review of the first loop
 
-Each finding of the design review of the plan (findings O1-O5, L1-L3, B1-B3) and each case of the
-second review of the plan, with the test or run that covers it here and its state.
+Each finding of the design review of the plan (findings O1-O5, L1-L3, B1-B3), each case of the
+second review of the plan, and each finding of the review of the first loop (R1-R9), with the
+test or run that covers it here and its state.
 States: **covered** (the named test or run exists and passes in CI), **covered, unmet** (it runs and
 shows a miss, which stands in signoff/pending), **partly** (a part runs; what is missing is said),
 **open** (waits for the part named). Figures are schematic unless a row says model.
@@ -29,3 +30,18 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 | 1 | integer lock is a dead zone with a limit cycle, not white quantization | phase_detect takes the variable phase at the quantizer's mid-point (m + 1/2), so lock straddles a phase edge and phi_e is never zero (a bang-bang dither of a few ps instead of a sweep of the whole step); the quantization term from the locked model's phase record waits for the noise bench | fixed in the logic; noise term open (pending: noise_quantization) |
 | 2 | after sleep the estimate uses a restored FC_OUT from another temperature | the wake-up measurement of FC_OUT at OTW_LOCK within the preset cycles is not built | open (pending: wakeup_remeasure) |
 | 3 | code_map moves one band a cycle, so a large preset arrives late | the preset loads band and fine directly from OTW_EST and R_R realigns and switches FCW on the cycle those codes act; `tb/tb_loop.sv` case (d): FCW 8 to 12 and back lock in 0.44 us each (behavioural ring in Icarus) | fixed |
+
+## Review of the first loop (findings R1-R9)
+
+| id | finding, in short | test or run here | state |
+|---|---|---|---|
+| R1 | the loop bench held ls0 to R_R's 3/12 while the preset's phase step moves lock to (3 + PSTEP)/12; the start was 6.4 MHz, not 10 MHz, below the word; the preset marker rose at phi_h's first change; twelve cycles of register writes before the preset | the loop bench reads the phase at the samplers' instant (latch 0's inner clock crossing) against (3 + 6)/12, starts 10 MHz below the 600 MHz word by the fit's slope there, takes the preset from the marker the sequencer's load sets, and the wrapper loads the registers as reset values (model/run.py, rtl/bamtune_cosim.sv). `tests/test_run.py`: a known decay read at the samplers' instant (0.615-0.625 us), the same record with the samplers 0.75 ns after fref (read at fref it would never lock), a record settled at 3/12 fails, a record shorter than 24 cycles past 2 us fails, the start word 9.8-10.2 MHz below; `tb/tb_cosim.sv`: the preset at edge 11, the marker on the load edge, no register write. The loop bench's lock_us at tt: see README | covered |
+| R2 | d_cosim cannot abandon a time step: a step rejected after the logic advanced is a time reversal | the logic's clock is a fixed-time edge (benches/loop.sp), so the logic's events never hang on a step that ngspice may reject (from fref's crossing the first loop deck reversed at five of 30 rising edges, docs/failures.md); every reversal is read and bounded: longer than the largest step (60 ps), or within that of an edge of fref or of the logic's clock, and the run is refused; loop.reversals and loop.reversal_max_ps printed. `tests/test_measure.py` (reader and bound: known answers, both orders, garbled lines) and `tests/test_run.py` (through the loop's figures) | covered |
+| R3 | simulation cost: 75 minutes a loop corner, 35-50 minutes a tuning case | coarse DAC segmented (356 -> 91 MOSFETs, 71 -> 18 code lines), one 21-bit d_cosim output, registers at reset (preset at 0.2 us instead of 0.44), the loop's simulator settings from a recorded comparison (docs/failures.md); each bench's minutes in the README | partly: the minutes against the budgets stand in the README; the tuning windows per corner are not sized yet |
+| R4 | unequal phase-line loads | tapload copies of every gate a line drives are not built; the phases bench is not built | open |
+| R5 | the oscillator misses its own budgets (top code at ss -40 C, fine gain, overlap) | not changed here; the segmented DAC keeps the same unit currents (docs/dco.md) | open |
+| R6 | the level shifter's complement from a vring inverter | not changed here | open |
+| R7 | calibration span | the calibration in the logic is not built | open |
+| R8 | FC_OUT as a 4-bit integer | not changed here (FC_OUT is still 4 bits in the registers) | open |
+| R9 | the start kick named a node inside the ring subcircuit, ignored by ngspice | the kick names the level's node (v(xdut.xdco.p0) in the loop, v(xdut.p0) in the tuning and fit runs); both runners fail a deck whose log says "non-existent node" or an ignored .ic. `tests/test_run.py::test_log_faults`, `tests/test_dco.py` | covered |
+
