@@ -37,10 +37,9 @@ def main():
 * it, and the simulator options and .tran below it, and compiles bamtune_cosim.vvp into the run
 * folder.
 *
-* Time step (model/run.py): trap with ngspice's local-error control and at most 60 ps, about 28
-* steps an output period at 600 MHz: the loop's figures are a phase within one step (139 ps), a
-* spur and a mean power, and 25 ps steps took the run past its time budget (docs/failures.md).
-* The fit run uses the same settings.
+* Time step (model/run.py): trap with ngspice's local-error control and at most 33 ps, 50 steps an
+* output period at 600 MHz; a 60 ps step pulled the ring's period onto whole numbers of steps
+* (docs/failures.md). The fit run uses the same settings at 25 ps (50 a period at 800 MHz).
 * The logic's outputs leave d_cosim in one port of 21 bits (rtl/bamtune_cosim.sv): the Icarus shim
 * passes no more than 32 bits a port, and a wider one stalls the run or leaves the outputs 0.
 * Every analog block is transistors. The reference and the codes reach the IP through kit standard

@@ -49,7 +49,9 @@ T_PRESET = 0.21e-6            # the preset edge: reset at the first fref edge (2
                               # the seven hold cycles (rtl/sequencer.sv): edge 11, 0.202 us
 T_AFTER = 2.0e-6 + 25 / FREF  # the limits: at least 24 reference cycles past 2 us from the preset
 T_STOP = T_PRESET + T_AFTER
-MAX_STEP = 60e-12             # the loop deck's largest time step (benches/loop.sp)
+MAX_STEP = 33e-12             # the loop deck's largest time step: 50 a cycle at 600 MHz (a 60 ps step
+                              # pulled the ring onto whole numbers of steps: docs/failures.md)
+FIT_MAX_STEP = 25e-12         # the fit run's: 50 a cycle at 800 MHz, above its highest point
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -167,7 +169,7 @@ def fit_deck(folder, header, netlist):
     for k in range(12):
         lines += [f"XL{k} vss ls{k} vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
                   f"CL{k} ls{k} vss 10f"]
-    lines += [".ic v(xdut.p0)=0", SPICE_OPTIONS, f".tran 20p {len(FIT_BANDS) * FIT_WINDOW:.4e} 0 {MAX_STEP:.0e}"]
+    lines += [".ic v(xdut.p0)=0", SPICE_OPTIONS, f".tran 10p {len(FIT_BANDS) * FIT_WINDOW:.4e} 0 {FIT_MAX_STEP:.3e}"]
     for i, band in enumerate(FIT_BANDS):
         t = i * FIT_WINDOW + 5e-9
         lines += [f".meas tran ta{band} when v(ls0)={{vdd/2}} rise=1 td={t:.4e}",
@@ -287,7 +289,7 @@ def loop_deck(folder, header, netlist):
         f'.include "{kit_cells(folder / "kit_cells.sp")}"',
         body,
         SPICE_OPTIONS,
-        f".tran 20p {T_STOP:.4e} 0 {MAX_STEP:.0e}",
+        f".tran 10p {T_STOP:.4e} 0 {MAX_STEP:.3e}",
         ".end",
     ]) + "\n")
     return deck

@@ -113,17 +113,17 @@ REV = "Error: time reversal ({}->{}) in Icarus Shim VPI!"
 
 def test_reversals_are_read_counted_and_bounded(tmp_path, vdd):
     write_record(tmp_path)
-    # two reversals away from the reference edges (7.0 and 17.1 ns past them), 15 and 40 ps long
-    log = "\n".join(["ngspice", REV.format("1.0900e-06", "1.089985e-06"), "x", REV.format("1.7091e-06", "1.70906e-06")])
+    # two reversals away from the reference edges (7.0 and 17.1 ns past them), 15 and 30 ps long
+    log = "\n".join(["ngspice", REV.format("1.0900e-06", "1.089985e-06"), "x", REV.format("1.7091e-06", "1.70907e-06")])
     fig = run.loop_figures(tmp_path, log)
     assert fig["reversals"] == 2
-    assert abs(fig["reversal_max_ps"] - 40) < 0.01
+    assert abs(fig["reversal_max_ps"] - 30) < 0.01
 
 
 @pytest.mark.parametrize("line", [REV.format("1.0820e-06", "1.08199e-06"),     # at a rising edge (1.082 us)
                                   REV.format("1.0920e-06", "1.09199e-06"),     # at a falling edge
                                   REV.format("1.08230e-06", "1.08228e-06"),    # at the logic's clock edge
-                                  REV.format("1.0900e-06", "1.08990e-06")])    # 100 ps: over the largest step
+                                  REV.format("1.0900e-06", "1.08996e-06")])    # 40 ps: over the largest step (33)
 def test_a_reversal_at_an_edge_or_too_long_fails(tmp_path, vdd, line):
     write_record(tmp_path)
     with pytest.raises(ValueError):

@@ -19,7 +19,7 @@ designed and benched on its own and still fit the loop. The plan it follows is t
 - Each internal net and each output has an estimated wire load: a capacitor to vss written as
   `Cw_<net> <net> vss 2f` (a wire estimate, not a designed capacitor, so it may be a plain C). Designed
   resistors and capacitors are the kit's.
-- Buses are spelled out with the bit number appended, bit 0 first in port lists: `therm0 ... therm62`,
+- Buses are spelled out with the bit number appended, bit 0 first in port lists: `u0 ... u6`,
   `fine0 ... fine7`, `p0 ... p5`, `n0 ... n5`, `ls0 ... ls11`, `pl0 ... pl11`, `cnt0 ... cnt5`.
 - Supplies: `vdd` (1.71-1.89 V, the corner's `vdd` parameter) and `vss` (0 V). No other supply comes
   from outside; `vring` is made by the DAC.
@@ -33,7 +33,7 @@ designed and benched on its own and still fit the loop. The plan it follows is t
 | cell | ports, in order | behaviour |
 |---|---|---|
 | bias | `vdd vss en vbp` | beta multiplier on res_high_po with start-up; `vbp` is the PMOS gate voltage for the DAC mirror units, through an RC low-pass (kit res_high_po and MIM cap, corner <= 50 kHz) with a start-up bypass that shorts the R for the first microsecond after `en` rises (B2). `en` high = on. |
-| dac | `vdd vss vbp therm0..therm62 fine0..fine7 vring` | PMOS mirror units from `vbp` into `vring`: a base unit always on, 63 coarse units (thermometer, `thermK` high = unit on), 8 binary fine units (`fineK` high = on, weight 2^K fine LSB). Fine LSB = coarse unit / 160 (L3), fine full scale 255 LSB = 1.59 coarse units. |
+| dac | `vdd vss vbp u0..u6 cb0..cb2 fine0..fine7 vring` | PMOS mirror units from `vbp` into `vring`: a base unit always on, the 63 coarse bands as seven unary units of eight bands (`uK` high = unit on, thermometer) and binary units of one, two and four bands (`cbK`), 8 binary fine units (`fineK` high = on, weight 2^K fine LSB). Fine LSB = coarse unit / 160 (L3), fine full scale 255 LSB = 1.59 coarse units. |
 | ring | `vring vss p0..p5 n0..n5` | pseudo-differential six-stage ring: `p[i+1] = not p[i]`, `n[i+1] = not n[i]`, `n0 = not p5`, `p0 = not n5`, couplers between `p[i]` and `n[i]`; inverters powered from `vring`. Twelve phases 30 degrees apart. |
 | lvlshift | `vdd vss vring in out` | `in` swings 0..vring, `out` swings 0..vdd, non-inverting. One per phase. |
 | edge_det | `vdd vss fref ls0 ls3 ls9 refref tcheck` | see the timing below (L1). |
@@ -45,9 +45,9 @@ Levels:
 
 | level | ports | contents |
 |---|---|---|
-| dco | `vdd vss en therm0..therm62 fine0..fine7 ls0..ls11` | bias, dac, ring, 12 lvlshift; `ls[k]` lags `ls0` by k x 30 degrees |
+| dco | `vdd vss en u0..u6 cb0..cb2 fine0..fine7 ls0..ls11` | bias, dac, ring, 12 lvlshift; `ls[k]` lags `ls0` by k x 30 degrees |
 | pc | `vdd vss fref ls0..ls11 pl0..pl11` | 12 sa_latch; latch k: `inp = ls[k]`, `inn = ls[(k+6) mod 12]`, `q = pl[k]` |
-| bamtune_analog | `vdd vss en fref therm0..therm62 fine0..fine7 cnt0..cnt5 pl0..pl11 tcheck clk_adc` | dco, pc, edge_det, counter, outbuf, and on every phase line the same load (its latch, its wire and a copy of the taps that ls0 feeds) |
+| bamtune_analog | `vdd vss en fref u0..u6 cb0..cb2 fine0..fine7 cnt0..cnt5 pl0..pl11 tcheck clk_adc` | dco, pc, edge_det, counter, outbuf, and on every phase line the same load (its latch, its wire and a copy of the taps that ls0 feeds) |
 
 Phase order: with the ring wiring above, node `p[i]` sits at i x 210 degrees and `n[i]` 180 degrees
 after `p[i]`, so in 30-degree steps the phases are p0, n1, p2, n3, p4, n5, n0, p1, n2, p3, n4, p5.

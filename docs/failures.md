@@ -148,4 +148,13 @@ it is not fixed). Newest last within each part.
     28, a frequency over 15 cycles, could not show it. Fix: no bypass in the loop and its fit
     run; reltol 3e-3 stays, checked by that fine gain. Cost: 1.2 us in 14.7 minutes instead of
     11.2, so the loop at tt takes about 34 minutes against its 30-minute budget.
+30. **A 60 ps time step pulled the ring onto whole numbers of steps.** The clean-clone run's fit
+    at tt and ff failed its 1 % residual: band 38 read 694.5 MHz, as band 37. With codes held
+    (tt, fine 128, 20 ns from 30 ns, 10 periods): at a 60 ps largest step bands 36, 37 and 38 all
+    ran at 694.4-694.5 MHz, 24 steps a period, while vring rose 1.119-1.128 V; at 25 ps they ran
+    681.8, 695.1, 708.3 MHz, 13.2 MHz a band, and band 30 at 597.9 MHz instead of 600.6. At 25 ps,
+    reltol 1e-3 and 3e-3 agree to 1 kHz at bands 30 and 38; at 33 ps and reltol 3e-3, band 30
+    runs 0.09 % fast and bands 37, 38 step by 13.1 MHz. Fix: the architecture's 50 steps a period,
+    33 ps in the loop (600 MHz) and 25 ps in the fit run (up to 800 MHz). The tuning bench's
+    40 ps step stands on its pending row.
 
