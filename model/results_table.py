@@ -43,13 +43,14 @@ def table(run_folder):
         found = values.get(name, [])
         if found:
             worst = max(found, key=lambda v: v[0]) if "max" in row else min(found, key=lambda v: v[0])
-            figure, where = f"{worst[0]:.4g} {unit}".strip(), worst[1]
+            figure = f"{worst[0]:.4g} {unit}".strip()
+            where = worst[1] if len(found) == 1 else ", ".join(f"{w} {v:.4g}" for v, w in found)
             met = ("min" not in row or all(v >= row["min"] for v, _ in found)) and ("max" not in row or all(v <= row["max"] for v, _ in found))
         else:
             figure, where, met = "none", "", False
         key = f"bamtune:spec:{name}"
         if row.get("stretch"):
-            state = "stretch: " + ("met" if met else "not met") + ", gates nothing"
+            state = "stretch: " + (("met" if met else "not met") if found else "no figure") + ", gates nothing"
         elif key in pending:
             state = "pending: " + pending[key]
         else:
@@ -62,7 +63,8 @@ def main(argv):
     run_folder = argv[1]
     readme = Path(argv[2]) if len(argv) > 2 else ROOT / "README.md"
     text = readme.read_text()
-    body = ("<!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending -->\n"
+    body = ("<!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending;"
+            " the run is named in the text above the table -->\n"
             + table(run_folder) + "\n<!-- /results -->")
     new, count = re.subn(r"<!-- results.*?<!-- /results -->", lambda _: body, text, flags=re.S)
     if count != 1:

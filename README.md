@@ -27,39 +27,61 @@ estimate and lock detection.
 
 ## Results
 
-Every row of the locked limits (signoff/bamtune.limits.toml), with the figure of the run named.
-"schematic" means transistors with estimated wire loads and junction areas, no layout; nothing is
-extracted yet. A row that is not met or not built yet stands in signoff/pending with its reason,
-and says so here.
+Every row of the locked limits (signoff/bamtune.limits.toml), with its figure from the clean-clone
+run of `.ci/run` on 2026-12-20 (this machine, 8 cores; `signoff run` ended SIGNOFF OPEN after 59
+minutes, the whole CI run in about 62). "schematic" means transistors with estimated wire loads and
+junction areas, no layout; nothing is extracted yet. A row that is not met or not built yet stands
+in signoff/pending with its reason, and says so here.
 
-<!-- results: from the clean-clone run of `.ci/run` on 2026-12-20 (build/signoff/bamtune of that run) and signoff/pending -->
+The loop on transistors (bench loop: every analog block as transistors, the logic co-simulated in
+Icarus, from codes 10 MHz below its own 600 MHz word with half a period of phase error) reached and
+held lock at all three corners: 1.16 us at tt, 1.12 us at ss, 0.98 us at ff from the preset, the
+phase read at the samplers' instant; in lock at tt the phase error held a mean of +0.18 and an rms
+of 0.10 phase steps over the last 61 reference cycles (1.5 us to the end); no time reversal of the co-simulation at
+any corner. Power at tt 4.43 mW. The reference spur misses (-27.7 dBc at tt against -35).
+
+<!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending; the run is named in the text above the table -->
 | row | limit | figure now (worst) | where | run | kind | state |
 |---|---|---|---|---|---|---|
-| range_low | <= 380 MHz | 52.9 MHz | ff -40 C (tt -40 C: 40.3) | dco | schematic | pending: no figure at tt 125 C, ss 125 C, ss -40 C, ff 125 C (the bench failed there: see pending) |
-| range_high | >= 630 MHz | 810 MHz | tt -40 C (ff -40 C: 1016) | dco | schematic | pending: no figure at four cases, as above |
-| band_overlap | >= 20 % | 15.2 % | tt -40 C (ff -40 C: 18.4) | dco | schematic | pending: unmet; coarse steps 121-216 fine LSB |
-| lock_estimate | <= 2.5 us | none | | model | model | pending: the model bench is not built |
-| lock_fallback | <= 8 us | none | | model | model | pending: the model bench is not built |
-| bandwidth | 1.125-1.875 MHz | 1.445 MHz at K_nom (1.136 at K x0.8) | z-domain equations | tests/test_loop.py | model (equations, not the fitted model) | pending: the model bench is not built |
-| peaking | <= 2 dB | 1.13 dB at K_nom (1.32 at K x0.8) | z-domain equations | tests/test_loop.py | model (equations) | pending: the model bench is not built |
-| jitter | <= 15 ps rms | none | | noise | estimate | pending: the noise bench is not built |
-| jitter_stretch | <= 13 ps rms | none | | noise | estimate | stretch, gates nothing |
-| ref_spur | <= -35 dBc | none | | loop | schematic | pending: no figure (ss, tt: time reversals in the Icarus shim; ff: past the bench's 80-minute budget) |
-| phase_spacing_400 | <= 5 % | none | | phases | schematic, mismatch | pending: the phases bench is not built |
-| phase_spacing_600 | <= 5 % | none | | phases | schematic, mismatch | pending: the phases bench is not built |
-| power | <= 22 mW | none (4.4 mW read by hand from the refused tt run) | tt | loop | schematic | pending: the bench refused the tt run for time reversals in the Icarus shim |
-| lock_transistors_tt | <= 2 us | none (by hand from the refused tt run: within one step of its settled phase from 1.32 us, 16 cycles later 1.64 us from the start) | tt | loop | schematic | pending: time reversals in the Icarus shim; the settled phase sits 5.2 steps from the bench's fixed quarter-period target |
-| lock_transistors | <= 2 us | none | | loop | schematic | pending: at ss the co-simulation reported a time reversal in the Icarus shim and the bench refused the run; see pending |
-| model_agreement | <= 20 % | none | | loop | model against schematic | pending: the real-number model is not built |
-| lock_estimate_stretch | <= 1.5 us | none | | model | model | stretch, gates nothing |
-| logic_bench | 0 failures | none | | logic | RTL (Icarus) | pending: the bench closed around the fitted model, with a calibration that cannot succeed, is not built |
-| logic_reset | 0 unknown outputs | 0 | once (no corner) | logic (tb/tb_reset.sv) | RTL (Icarus) | met |
-| estimator_bench | 0 failures | none | | estimator | RTL (Icarus) | pending: not built under signoff (tb/tb_tcpc.sv runs in pytest: 19 passed, otw_err_lsb = 0 against double precision) |
-| estimator_error | <= 1 fine LSB | none | | estimator | RTL (Icarus) | pending: as above |
-| flow_violations | 0 | none | | flow | gate level | pending: the stock OpenROAD flow is not built |
-| flow_setup | >= 0 ns | -2.664 ns (half-period path, synthesis alone, `make o5`) | ss_100C_1v60 | flow/sta | gate level, no flow | pending: the flow is not built; O5 misses |
-| flow_hold | >= 0 ns | none | | flow | gate level | pending: the flow is not built |
+| range_low | <= 380 MHz | none |  | dco | schematic | pending: the tuning bench gave a figure at ff 125 C alone (153.7 MHz, met there); it failed at tt 125 C and ss 125 C (band 0's first ls0 edge came after 108-111 ns, past its first window: the ring starts late at 125 C), tt -40 C (band 56 fine 0 read below band 55 fine 0 at a unary boundary), ss -40 C (an edge 0.1 ns past its window) and ff -40 C (ngspice's dynamic gmin stepping failed at the operating point); its 40 ps largest step (28 a period near 900 MHz) and unsettled windows are the next fix (review R3, R5) |
+| range_high | >= 630 MHz | none |  | dco | schematic | pending: as range_low: ff 125 C alone gave a figure, 1366.9 MHz (met there); no figure at the other five cases |
+| band_overlap | >= 20 % | none |  | dco | schematic | pending: ff 125 C gives -9.0 % (coarse steps 64.8-278 fine LSB) while the DAC bench's band steps in current are 152.6-164.2 fine LSB: the tuning bench's 40 ps step (a 60 ps step pulled the ring onto whole numbers of steps, docs/failures.md entry 30) and unsettled windows, not yet separated from the oscillator; no figure at the other five cases (see range_low) |
+| lock_estimate | <= 2.5 us | none |  | model | model | pending: the model bench (real-number model fitted to block benches, fit at 27 C, 500 to 550 MHz step) is not built yet |
+| lock_fallback | <= 8 us | none |  | model | model | pending: the model bench is not built yet |
+| bandwidth | >= 1.125 <= 1.875 MHz | none |  | model | model | pending: the model bench is not built yet; model/loop.py gives 1.44 MHz at K_nom (tests/test_loop.py, z-domain equations, not the fitted model) |
+| peaking | <= 2 dB | none |  | model | model | pending: the model bench is not built yet; model/loop.py gives 1.13 dB at K_nom (z-domain equations, not the fitted model) |
+| jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
+| jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
+| ref_spur | <= -35 dBc | -25.34 dBc | tt -27.7, ss -25.34, ff -30.04 | loop | schematic | pending: -27.7 dBc at tt, -25.3 at ss, -30.0 at ff (limit -35), from the transistor loop's locked window: the tone at 600 +- 50 MHz dominates and the odd sidebands exceed the even ones (tt: k = 1, 3, 5 at -27.4, -35.9, -38.6 dBc; k = 2, 4 at -48.2, -50.4), a square phase modulation at the reference rate, the output period differing between fref's high and low halves; the suspected source, the twelve samplers' input load changing between precharge and evaluation, is not yet checked |
+| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench (ring, couplers, level shifters under mismatch) is not built yet |
+| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench is not built yet |
+| power | <= 22 mW | 4.431 mW | tt | loop | schematic | met |
+| lock_transistors_tt | <= 2 us | 1.16 us | tt | loop | schematic | met |
+| lock_transistors | <= 2 us | 1.16 us | tt 1.16, ss 1.12, ff 0.9801 | loop | schematic | met |
+| model_agreement | <= 20 % | none |  | loop | schematic | pending: the real-number model that runs the loop bench's start is not built yet |
+| lock_estimate_stretch | <= 1.5 us | none |  | model | model | stretch: no figure, gates nothing |
+| logic_bench | <= 0  | none |  | logic | RTL (Icarus) | pending: the logic bench closed around the fitted model, with a calibration that cannot succeed, is not built yet (calibration is the next part) |
+| logic_reset | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
+| estimator_bench | <= 0  | none |  | estimator | RTL (Icarus) | pending: the estimator bench against the Python reference (model/fit.py) under signoff is not built yet; tb/tb_tcpc.sv runs under pytest |
+| estimator_error | <= 1 fine LSB | none |  | estimator | RTL (Icarus) | pending: the estimator bench under signoff is not built yet |
+| flow_violations | <= 0  | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow of the logic is not built yet |
+| flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the O5 synthesis-only check misses the half-period path by 2.482 ns at ss_100C_1v60 |
+| flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
 <!-- /results -->
+
+## Bench minutes
+
+Simulation time is budgeted like power (the architecture's bench table: a run on one core). Minutes
+of each run in the CI run above, ten runs at once on eight cores for the first quarter hour, each
+ngspice run on one thread:
+
+| bench | budget a run | runs | minutes a run | state |
+|---|---|---|---|---|
+| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 12.9-17.3 (11.2 alone at tt 27 C) | over budget (pending: dco_minutes); five of six cases failed (pending: range rows) |
+| loop (transistor loop, its fit run) | 30 | 3 | tt 47.5, ss 43.2, ff 59.0 | over budget (pending: loop_minutes) |
+| logic (reset test, Icarus) | 5 | 1 | under 1 | within budget |
+| unit tests (pytest) | | 1 | 1.2 | |
+
 
 ## Commands
 

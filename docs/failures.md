@@ -157,4 +157,11 @@ it is not fixed). Newest last within each part.
     runs 0.09 % fast and bands 37, 38 step by 13.1 MHz. Fix: the architecture's 50 steps a period,
     33 ps in the loop (600 MHz) and 25 ps in the fit run (up to 800 MHz). The tuning bench's
     40 ps step stands on its pending row.
+31. **The loop's reference spur misses.** In the clean-clone CI run the tone at 600 +- 50 MHz is
+    -27.7 dBc at tt (-25.3 ss, -30.0 ff) against -35, while the loop holds lock (phase rms 0.10
+    step). At tt the odd sidebands exceed the even ones (k = 1, 3, 5: -27.4, -35.9, -38.6 dBc;
+    k = 2, 4: -48.2, -50.4), which a square phase modulation at the reference rate gives: the
+    output period differs between fref's high and low halves. Suspected, not yet checked: the
+    twelve samplers' input load on the phase lines changes between precharge and evaluation.
+    Open (pending: ref_spur).
 
