@@ -16,8 +16,8 @@ The loop bench (the specification's lock on transistors, the design review's O4,
   3. the logic is compiled for d_cosim with those registers as its reset values (fallback relock
      from the start word, gain trim from the fit's slope, a phase step of half an output period at
      the preset);
-  4. benches/loop.sp runs with every analog block as transistors, from the DC operating point with
-     the start word's codes;
+  4. benches/loop.sp runs with every analog block as transistors, from the DC operating point (at
+     code zero: d_cosim's outputs are zero there; the start word's codes arrive at 1 ps);
   5. lock time (phase at the samplers' instant against the phase the logic aims at), reference
      spur and power are measured from the waveforms (model/measure.py), and every time reversal
      of the co-simulation is read and bounded.
@@ -123,9 +123,10 @@ FIT_WINDOW = 22e-9                   # s a code: 5 ns to settle, then four ls0 p
 CODE_LINES = tuple([f"u{k}" for k in range(7)] + [f"cb{k}" for k in range(3)] + [f"fine{k}" for k in range(8)])
 
 # Simulator settings of the loop bench and its fit run (one set, so that the fit describes the
-# oscillator the loop runs): reltol 3e-3 cut the loop deck's rejected steps from 274 to 40 in its
-# first 40 ns and its time by about a quarter; the whole loop at tt without bypass kept the fine
-# gain the tuning bench gives (90.6 kHz/LSB in the loop, 89.8 in the tuning run at reltol 1e-3).
+# oscillator the loop runs): at a 60 ps largest step, reltol 3e-3 cut the loop deck's rejected
+# steps from 274 to 40 in its first 40 ns and its time by about a quarter, and the loop at tt
+# without bypass kept the fine gain the tuning bench gives (90.6 kHz/LSB in the loop, 89.8 in the
+# tuning run at reltol 1e-3); at 25 ps, reltol 1e-3 and 3e-3 agree to 1 kHz at bands 30 and 38.
 # No bypass: with bypass=1 the same loop saw a fine gain of 66 kHz/LSB and a drift of 1.4-2 MHz/us
 # at fixed codes, and never locked (docs/failures.md). xtrtol 7 keeps ngspice from the truncation
 # tolerance of 1 it sets for XSPICE decks.
