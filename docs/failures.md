@@ -160,8 +160,10 @@ it is not fixed). Newest last within each part.
 31. **The loop's reference spur misses.** In the clean-clone CI run the tone at 600 +- 50 MHz is
     -27.7 dBc at tt (-25.3 ss, -30.0 ff) against -35, while the loop holds lock (phase rms 0.10
     step). At tt the odd sidebands exceed the even ones (k = 1, 3, 5: -27.4, -35.9, -38.6 dBc;
-    k = 2, 4: -48.2, -50.4), which a square phase modulation at the reference rate gives: the
-    output period differs between fref's high and low halves. Suspected, not yet checked: the
-    twelve samplers' input load on the phase lines changes between precharge and evaluation.
-    Open (pending: ref_spur).
+    k = 2, 4: -48.2, -50.4), as a phase modulation at the reference rate with opposite kicks at
+    fref's two edges gives: ls0's period, binned by where it falls in the reference cycle (tt, from
+    1.5 us, the rerun with the codes held through the operating point), is 1684 ps just before
+    fref rises and 1654 just after, 1654 just before fref falls and 1677 just after (mean 1667).
+    Suspected, not yet isolated: the twelve samplers' kickback onto the phase lines as they
+    evaluate (fref rising) and precharge (fref falling). Open (pending: ref_spur).
 
