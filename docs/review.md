@@ -14,7 +14,7 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 | O1 | the first gains gave 1.79 MHz and 2.35 dB with the loop delay | `tests/test_loop.py`: model/loop.py, the z-domain loop with the RTL's one-cycle delay and alpha 4.0, beta 0.09 at 130 kHz/LSB; bandwidth and peaking at K x0.8, x1, x1.2 inside the rows. Model: 1.136 / 1.445 / 1.793 MHz, 1.32 / 1.13 / 0.99 dB. The architecture's 1.48 MHz and 1.16 MHz floor come from the form that adds the integrator's update before the code; the RTL registers the code from the old integrator, which gives 1.136 MHz at K x0.8, 1 % above the row's floor | covered (equations); the model bench's rows at every corner are open |
 | O2 | preset with R_R at the new FCW piles up phase error | `tb/tb_loop.sv` case (a) under `tests/test_rtl.py`: worst \|phi_h\| 3 half steps on the cycle after six presets. Gear lengthened from 40 to 63 cycles: from the loop bench's start the 40-cycle gear left lock at 2.14 us after the realignment in `tb/tb_cosim.sv`, 63 cycles 1.30 us (behavioural ring in Icarus) | covered (logic); lock_estimate waits for the model bench |
 | O3 | gain trim left out the temperature factor | rtl/tcpc.sv computes K_est = fref FCW NF'(OTW_EST)/NF_EST; `tb/tb_tcpc.sv` checks g against the formula in double precision (0.8 % worst), `tests/test_fit.py` the Python reference; the model bench's g K/K_nom print at ss 125 C and ff -40 C is not built | partly |
-| O4 | model against transistors must compare a frequency step | the loop bench starts 75 LSB below its own 600 MHz word (fit of a tuning run at the corner) with a phase step of six phase steps (half a period) at the preset (model/run.py, benches/loop.sp); the model on the same start is not built | partly |
+| O4 | model against transistors must compare a frequency step | the loop bench starts 10 MHz below its own 600 MHz word by the fit's slope there (fit of a short tuning run at the corner; in the clean-clone CI run tt started at 4841 against the word 4954.4 at 88.6 kHz/LSB) with a phase step of six phase steps (half a period) at the preset (model/run.py, benches/loop.sp); the model on the same start is not built | partly |
 | O5 | the falling-to-rising filter path was 15-22 ns against 9.5 | `make o5` and `tests/test_rtl.py::test_half_period_sta`: yosys onto sky130_fd_sc_hd at ss_100C_1v60 and OpenSTA with the half-period constraint and 5 % derate: slack -2.664 ns (synthesis alone, no flow resizer), a listed miss | covered, unmet |
 | L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (on ls3) or B (on ls9), each a quarter period from the decision it follows; refref half a period after the last count; tcheck sampled by a copy of sa_latch. `make sweeps` (model/l1_sweep.py, fref across both ls0 edges at tt): with 20 ps steps, l1_max_jump_steps = 0.856 over 56 cycles (pass). The 2 ps sweep and the ss/ff sweeps were not run | partly |
 | L2 | dead, stuck or flat ring leaves g from a failed fit | rtl: cal_fail sets g = 1, g clamped to [0.5, 2], dead-ring restart and dead bit; `tb/tb_loop.sv` cases (f) and (g), `tb/tb_tcpc.sv` (seven unusable fits set cal_fail) | covered (logic) |
