@@ -4,11 +4,12 @@ Every function takes arrays as ngspice writes them (time steps uneven) and raise
 missing, empty, non-finite, non-monotonic or otherwise garbled input; none returns a default in
 place of a figure it could not measure.
 
-Phase conventions follow docs/design.md: at a reference rising edge t_r the output (ls0) has made
-N rising edges and is a fraction f of its period past the last one, R_V = N + f output cycles. In
-lock the reference phase sits a quarter period after an ls0 rise (R_R's fraction 3/12), so the
-phase error measured here is wrap(f - 1/4): positive when the output leads, that is the negative
-of the logic's phi_e = R_R - R_V. Lock only reads |error|.
+Phase conventions follow docs/design.md: at a reference instant t_r the output (ls0) has made
+N rising edges and is a fraction f of its period past the last one, R_V = N + f output cycles. The
+phase error measured here is wrap(f - f_target): positive when the output leads, that is the
+negative of the logic's phi_e. R_R's fraction is 3/12 after a realignment; the loop bench adds the
+preset's phase step and reads f at the samplers' instant, so it passes f_target = (3 + PSTEP)/12
+(design review R1). Lock only reads |error|.
 """
 
 import numpy as np
