@@ -8,11 +8,11 @@
 * the dac current within 1 % of its end value: 'starts within 1 us'), t_bypass_ns (en to the end
 * of the bypass, vtb falling through vdd/2), p_bias_mw (bias alone, end).
 * Corner header (swap for another corner): kit section, vdd, temperature.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .options method=trap
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../analog/bias.sp
 .include ../analog/dac.sp
 Vdd vdd 0 {vdd}
@@ -46,6 +46,6 @@ let t_bypass_ns = (tby-ten)*1e9
 meas tran ib avg i(vdb) from=3.8u to=4u
 let p_bias_mw = -ib*1.8e3
 print vbp_end i_off_ua i_dac_ua t_start_ns t_bypass_ns p_bias_mw
-wrdata /tmp/bias_bench_wave.txt v(vbp) v(xb.vbpr) v(xb.vt) i(vld)
+wrdata bias_bench_wave.txt v(vbp) v(xb.vbpr) v(xb.vt) i(vld)
 .endc
 .end

@@ -8,7 +8,7 @@
 * Loads: each cnt[k] and tcheck 5 fF (a logic flip-flop's D input and its wire);
 * refref loads the counter's capture clocks (inside the counter).
 * Corner header (swap for another corner): kit section, vdd, temperature.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .param ftop=1.5e9

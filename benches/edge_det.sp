@@ -13,7 +13,7 @@
 * Loads: refref drives the counter (its capture clocks); tcheck 5 fF (logic input and wire);
 * ls0 also clocks the counter.
 * Corner header (swap for another corner): kit section, vdd, temperature.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .param fph=600e6 ndiv=24 tdr=1n

@@ -15,7 +15,7 @@
 * Loads: the phase lines are equalised to ls0's (below); pl[k] and cnt[k] 5 fF each, tcheck 5 fF (a logic flip-flop's D input and wire); refref
 * the counter's capture clocks; ls0 the counter, edge_det and its two latches.
 * Corner header (swap for another corner): kit section, vdd, temperature.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .param fph=600e6 ncyc=50 dstep=2p tofs=245p edge=0 skew=43p spc=200

@@ -10,7 +10,7 @@
 * ls0 over the last 20 ns: rail to rail is > 0.95 vdd and < 0.05 vdd), tdr_<case> / tdf_<case>
 * (p0 at vring/2 to ls0 at vdd/2, rising and falling) and p_ls_<case>_mw (the 12 shifters).
 * Corner header (swap for another corner): kit section, vdd, temperature.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .options method=trap

@@ -6,14 +6,14 @@
 * drawn from vdd by the buffer alone (its own supply source).
 * Limits (architecture, outbuf row): edges <= 150 ps, duty 50 +- 5 %.
 * Corner header (swap for another corner): kit section, vdd, temperature.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .param fph=600e6
 .csparam vsup={vdd}
 .csparam fph={fph}
 .options method=trap
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../analog/outbuf.sp
 
 Vdd vdd 0 {vdd}

@@ -9,7 +9,7 @@
 * to the load each bench puts on each line (ls0 carries more taps than the others: it lags a few ps).
 * Parameters: fph (Hz), ffr (Hz), tdr (s, first fref rise at the source), t0 (s, first ls0 rise
 * at the source). The kit's standard cells are included here once.
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .subckt phase_src vdd vss fref ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 params: fph=600e6 ffr=50e6 tdr=0 t0=0
 * sources are inverted (the kit inverter restores the sense); 40 ps source edges
 Vs0 s0 vss PULSE({vdd} 0 {t0+0/(12*fph)} 40p 40p {0.5/fph-40p} {1/fph})

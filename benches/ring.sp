@@ -11,7 +11,7 @@
 * 60 ns: prints f_<copy>_<uA>_mhz (ls output of p0, rising edges 1 to 3 after 40 ns) and
 * vr_<copy>_<uA> (vring mean over 40-60 ns). A copy that does not start fails its measure.
 * Corner header (swap for another corner): kit section, vdd, temperature.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .options method=trap

@@ -13,7 +13,7 @@
 * Under the kit's tt_mm section each of the sixteen draws its own mismatch: their spread estimates
 * the offset sigma.
 * Corner header (swap for another corner): kit section, vdd, temperature.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .param dv=1m tdr=2n tref=20n tfast=5n
@@ -24,7 +24,7 @@
 .csparam dv={dv}
 .csparam tax={tax}
 .options method=trap
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../analog/sa_latch.sp
 
 Vdd vdd 0 {vdd}

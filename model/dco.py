@@ -27,7 +27,7 @@ and raises DcoError on any failure: ngspice error, an ignored .ic or a non-exist
 or failed measure, an edge that fell outside its window, a frequency that does not rise with the
 code, 600 MHz outside the range.
 
-CLI, for design work: python3 model/dco.py --corner tt --temp 27 --vdd 1.8 --out /tmp/dco_tt
+CLI, for design work: python3 model/dco.py --corner tt --temp 27 --vdd 1.8 --out build/dco_tt
 builds its own header and netlist (analog/ cells that dco needs) and prints `name = value`.
 """
 
@@ -41,7 +41,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "dco.sp"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+PDK = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"
 COMBINED = PDK / "libs.tech" / "combined"
 STDCELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 CELLS = ("bias", "dac", "ring", "lvlshift", "dco")     # analog/ files that dco needs, children first
@@ -420,7 +420,7 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float, default=27)
     ap.add_argument("--vdd", type=float, default=1.8)
-    ap.add_argument("--out", default="/tmp/dco_tt")
+    ap.add_argument("--out", default="build/dco_tt")
     ap.add_argument("--write-bench", action="store_true", help="regenerate benches/dco.sp and stop")
     ap.add_argument("--dac-log", help="print the figures of a dac bench log (benches/dac.sp) and stop")
     a = ap.parse_args(argv)

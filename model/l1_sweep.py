@@ -29,7 +29,7 @@ NFIELD = 19          # tcheck, cnt0..cnt5, pl0..pl11
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 DECK = os.path.join(ROOT, "benches", "l1_sweep.sp")
-KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"   # ngspice expands $PDK_ROOT
 CORNERS = {  # kit section, vdd, temperature (signoff/bamtune.limits.toml corners)
     "tt": ("tt", 1.8, 27),
     "ss": ("ss", 1.71, 125),

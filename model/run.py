@@ -53,7 +53,7 @@ MAX_STEP = 33e-12             # the loop deck's largest time step: 50 a cycle at
                               # pulled the ring onto whole numbers of steps: docs/failures.md)
 FIT_MAX_STEP = 25e-12         # the fit run's: 50 a cycle at 800 MHz, above its highest point
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1")
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class BenchError(RuntimeError):

@@ -221,7 +221,7 @@ def test_make_deck_sets_corner_and_edge():
     with open(l1.DECK) as fh:
         text = fh.read()
     deck = l1.make_deck(text, "ff", 1, fph="1.5e9", ncyc="40", tofs="150p")
-    assert ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff" in deck
+    assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff" in deck
     assert ".param vdd=1.89" in deck and ".temp -40" in deck
     assert "edge=1" in deck and "fph=1.5e9" in deck and "ncyc=40" in deck and "tofs=150p" in deck
     with pytest.raises(l1.L1Error):

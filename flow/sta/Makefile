@@ -2,7 +2,9 @@
 # ss_100C_1v60 and OpenSTA with a 20 ns fref and a 5 % derate. `make -C flow/sta` prints
 # half_period_slack_ns (a miss is printed as a negative slack and makes the target fail).
 # There is no 125 C Liberty in the kit: ss_100C_1v60 stands for the slow, hot corner.
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the kit's folder)
+endif
 LIB      ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 RTL      := $(abspath ../../rtl)
 BUILD    := build
