@@ -28,8 +28,9 @@ estimate and lock detection.
 ## Results
 
 Every row of the locked limits (signoff/bamtune.limits.toml), with its figure from the clean-clone
-run of `.ci/run` on 2026-12-20 (this machine, 8 cores; `signoff run` ended SIGNOFF OPEN after 59
-minutes, the whole CI run in about 62). "schematic" means transistors with estimated wire loads and
+run of `.ci/run` on 2026-12-20 (this machine, 8 cores; `signoff run` ended SIGNOFF OPEN after 47
+minutes, the whole CI run in about 48; an earlier clean-clone run of the same benches gave the same
+figures). "schematic" means transistors with estimated wire loads and
 junction areas, no layout; nothing is extracted yet. A row that is not met or not built yet stands
 in signoff/pending with its reason, and says so here.
 
@@ -52,7 +53,7 @@ any corner. Power at tt 4.43 mW. The reference spur misses (-27.7 dBc at tt agai
 | peaking | <= 2 dB | none |  | model | model | pending: the model bench is not built yet; model/loop.py gives 1.13 dB at K_nom (z-domain equations, not the fitted model) |
 | jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
 | jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
-| ref_spur | <= -35 dBc | -25.34 dBc | tt -27.7, ss -25.34, ff -30.04 | loop | schematic | pending: -27.7 dBc at tt, -25.3 at ss, -30.0 at ff (limit -35), from the transistor loop's locked window: the tone at 600 +- 50 MHz dominates and the odd sidebands exceed the even ones (tt: k = 1, 3, 5 at -27.4, -35.9, -38.6 dBc; k = 2, 4 at -48.2, -50.4), a square phase modulation at the reference rate, the output period differing between fref's high and low halves; the suspected source, the twelve samplers' input load changing between precharge and evaluation, is not yet checked |
+| ref_spur | <= -35 dBc | -25.34 dBc | tt -27.7, ss -25.34, ff -30.04 | loop | schematic | pending: -27.7 dBc at tt, -25.3 at ss, -30.0 at ff (limit -35), from the transistor loop's locked window: the tone at 600 +- 50 MHz dominates and the odd sidebands exceed the even ones (tt: k = 1, 3, 5 at -27.4, -35.9, -38.6 dBc; k = 2, 4 at -48.2, -50.4), a phase modulation at the reference rate with opposite kicks at fref's two edges: ls0's period, binned by where it falls in the reference cycle (tt, 1.5 us to the end, a rerun of the CI deck with the codes held through the operating point), is 1684 ps just before fref rises and 1654 just after, 1654 just before fref falls and 1677 just after (mean 1667); the suspected source, the twelve samplers' kickback onto the phase lines as they evaluate and precharge, is not yet isolated |
 | phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench (ring, couplers, level shifters under mismatch) is not built yet |
 | phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench is not built yet |
 | power | <= 22 mW | 4.431 mW | tt | loop | schematic | met |
@@ -72,13 +73,13 @@ any corner. Power at tt 4.43 mW. The reference spur misses (-27.7 dBc at tt agai
 ## Bench minutes
 
 Simulation time is budgeted like power (the architecture's bench table: a run on one core). Minutes
-of each run in the CI run above, ten runs at once on eight cores for the first quarter hour, each
+of each run in the CI run above, ten runs at once on eight cores for the first ten minutes, each
 ngspice run on one thread:
 
 | bench | budget a run | runs | minutes a run | state |
 |---|---|---|---|---|
-| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 12.9-17.3 (11.2 alone at tt 27 C) | over budget (pending: dco_minutes); five of six cases failed (pending: range rows) |
-| loop (transistor loop, its fit run) | 30 | 3 | tt 47.5, ss 43.2, ff 59.0 | over budget (pending: loop_minutes) |
+| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 9.4-12.0 (11.2 alone at tt 27 C) | over budget (pending: dco_minutes); five of six cases failed (pending: range rows) |
+| loop (transistor loop, its fit run) | 30 | 3 | tt 37.0, ss 35.1, ff 46.9 | over budget (pending: loop_minutes) |
 | logic (reset test, Icarus) | 5 | 1 | under 1 | within budget |
 | unit tests (pytest) | | 1 | 1.2 | |
 
