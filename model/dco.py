@@ -112,8 +112,9 @@ def code_lines():
 
 def code_bits(band, fine):
     """{line: 0/1} for a band and fine code: u[k] = (k < band >> 3), cb = band & 7, fine binary."""
-    if not (0 <= band < NBANDS and 0 <= fine <= FINE_MAX):
+    if not (0 <= band < NBANDS and 0 <= fine <= FINE_MAX) or int(band) != band or int(fine) != fine:
         raise DcoError(f"code band {band} fine {fine} out of range")
+    band, fine = int(band), int(fine)
     bits = {f"u{k}": int(k < band >> 3) for k in range(N_UNARY)}
     bits.update({f"cb{k}": (band >> k) & 1 for k in range(N_BINARY)})
     bits.update({f"fine{k}": (fine >> k) & 1 for k in range(N_FINE)})

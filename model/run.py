@@ -118,9 +118,10 @@ FIT_FINE = 128
 FIT_WINDOW = 22e-9                   # s a code: 5 ns to settle, then four ls0 periods at >= 250 MHz
 
 
-# The code lines of the oscillator, in the dco level's port order: the coarse DAC's seven unary
-# units of eight bands, its binary units of 1, 2 and 4 bands, and the fine code.
-CODE_LINES = tuple([f"u{k}" for k in range(7)] + [f"cb{k}" for k in range(3)] + [f"fine{k}" for k in range(8)])
+# The code lines of the oscillator in the dco level's port order, and a code's levels on them: the
+# tuning bench's own mapping (model/dco.py), so that the fit run drives the DAC as the tuning bench does.
+CODE_LINES = tuple(dco.code_lines())
+code_bits = dco.code_bits
 
 # Simulator settings of the loop bench and its fit run (one set, so that the fit describes the
 # oscillator the loop runs): at a 60 ps largest step, reltol 3e-3 cut the loop deck's rejected
@@ -131,16 +132,6 @@ CODE_LINES = tuple([f"u{k}" for k in range(7)] + [f"cb{k}" for k in range(3)] + 
 # at fixed codes, and never locked (docs/failures.md). xtrtol 7 keeps ngspice from the truncation
 # tolerance of 1 it sets for XSPICE decks.
 SPICE_OPTIONS = ".options method=trap klu xtrtol=7 reltol=3e-3"
-
-
-def code_bits(band, fine):
-    """{line: 0 or 1} for a band (0-63) and fine code (0-255): u[k] = k < band/8, cb = band mod 8."""
-    if not (0 <= band <= 63 and 0 <= fine <= 255) or int(band) != band or int(fine) != fine:
-        raise ValueError(f"no such code: band {band}, fine {fine}")
-    bits = {f"u{k}": int(k < band // 8) for k in range(7)}
-    bits.update({f"cb{k}": (band >> k) & 1 for k in range(3)})
-    bits.update({f"fine{k}": (fine >> k) & 1 for k in range(8)})
-    return bits
 
 
 def fit_deck(folder, header, netlist):

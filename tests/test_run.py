@@ -151,7 +151,7 @@ def test_code_bits_segmented_dac():
     assert not any(run.code_bits(0, 0).values())
     assert list(bits) == list(run.CODE_LINES)
     for bad in [(64, 0), (-1, 0), (3, 256), (2.5, 0)]:
-        with pytest.raises(ValueError):
+        with pytest.raises(run.dco.DcoError):
             run.code_bits(*bad)
 
 
