@@ -192,22 +192,17 @@ def test_code_map_bench_catches_a_shifted_unary_code(tmp_path):
     assert rc != 0 and parse_summary(out)[1] > 0, out
 
 
-def test_cosim_bench_catches_a_late_preset_marker(tmp_path):
+@pytest.mark.parametrize("find, patch, says", [
     # the marker set one edge late, at the realignment instead of the preset (load) edge
-    rtl = patched_rtl(tmp_path, "bamtune_cosim.sv", "if (u_logic.load) pre <= 1'b1;",
-                      "if (u_logic.realign) pre <= 1'b1;")
-    rc, out = run_bench(tmp_path, "tb_cosim", cosim_files(rtl), rtl=rtl, args=[f"+trace={tmp_path / 't.txt'}"])
-    assert rc != 0 and parse_summary(out)[1] > 0, out
-    assert "FAIL pre rises at the load edge" in out, out
-
-
-def test_cosim_bench_catches_swapped_code_fields(tmp_path):
+    ("if (u_logic.load) pre <= 1'b1;", "if (u_logic.realign) pre <= 1'b1;", "FAIL pre rises at the load edge"),
     # cb and u swapped in the output vector: the ring sees other codes than the logic holds
-    rtl = patched_rtl(tmp_path, "bamtune_cosim.sv", "{pre, lol, lock, fine, u, cb}",
-                      "{pre, lol, lock, fine, cb, u}")
+    ("{pre, lol, lock, fine, u, cb}", "{pre, lol, lock, fine, cb, u}", "FAIL dout = {pre, lol, lock, fine, u, cb}"),
+])
+def test_cosim_bench_catches_a_wrapper_slip(tmp_path, find, patch, says):
+    rtl = patched_rtl(tmp_path, "bamtune_cosim.sv", find, patch)
     rc, out = run_bench(tmp_path, "tb_cosim", cosim_files(rtl), rtl=rtl, args=[f"+trace={tmp_path / 't.txt'}"])
     assert rc != 0 and parse_summary(out)[1] > 0, out
-    assert "FAIL dout = {pre, lol, lock, fine, u, cb}" in out, out
+    assert says in out, out
 
 
 # ---- O5: the half-period path -------------------------------------------------------------------
