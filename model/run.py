@@ -105,10 +105,13 @@ def bench_dco():
     # The leaf cells come from signoff's netlist; the level dco.sp above them from the project.
     cells = folder / "cells_and_dco.sp"
     cells.write_text(f'* the leaf cells, then the dco level\n.include "{netlist}"\n.include "{ROOT / "analog/dco.sp"}"\n')
-    result = dco.measure(header, cells, folder / "dco")
-    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "coarse_step_min_lsb", "coarse_step_max_lsb", "k_hz_per_lsb"):
-        if name in result:
-            say(name, result[name])
+    corner, temp = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
+    if not corner or not temp:
+        raise BenchError("SIGNOFF_CORNER and SIGNOFF_TEMP are not set; run under signoff")
+    result = dco.measure(header, cells, folder / "dco", corner, float(temp))
+    dco.write_curve(folder / "dco" / "curve.txt", result["curve"])
+    for name in dco.FIGURES:
+        say(name, result[name])
     return result
 
 

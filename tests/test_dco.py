@@ -1,5 +1,6 @@
 """Tests of the dco tuning bench's parsing and figures (model/dco.py) on made-up tables."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -61,12 +62,33 @@ def test_non_monotonic_fine_fails():
         dco.figures(t)
 
 
-def test_band_going_backwards_fails():
+def test_band_going_backwards_is_a_visible_miss_not_an_error():
     t = table()
     for fine in (0, 64, 128, 192, 255):
-        t[(30, fine)] = t[(29, fine)] - 5e6
-    with pytest.raises(dco.DcoError):
-        dco.figures(t)
+        t[(30, fine)] = t[(29, fine)] - 5e6 / 1.0                      # band 30 starts 5 MHz below 29
+    r = dco.figures(t)
+    assert r["nonmono_bands"] == 1
+    assert r["coarse_step_min_lsb"] == pytest.approx(-5e6 / 130e3)     # -38.5 LSB, printed negative
+    assert r["overlap_pct"] < 0                                        # band 30 ends below 31's start
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_steps_come_from_one_run(order):
+    """Two runs whose frequencies differ by 0.3 % (their vbp start kicks): each step is read in
+    the run that holds (b, 0), (b, 255), (b + 1, 0), so it stays 160 LSB at the join."""
+    t = table()
+    cut = 33
+    first = {k: v for k, v in t.items() if k[0] < cut or k == (cut, 0)}
+    second = {k: v * 1.003 for k, v in t.items() if k[0] >= cut}
+    runs = [first, second] if order == 0 else [second, first]
+    r = dco.figures(runs)
+    assert r["coarse_step_min_lsb"] == pytest.approx(160)
+    assert r["coarse_step_max_lsb"] == pytest.approx(160)
+    assert r["fmin_mhz"] == pytest.approx(150.0)
+    assert r["fmax_mhz"] == pytest.approx(t[(63, 255)] * 1.003 / 1e6)
+    merged = dict(first)
+    merged.update(second)                                              # the join read across runs: off by
+    assert dco.figures(merged)["coarse_step_max_lsb"] > 170            # 0.3 % / 130 kHz, about 13 LSB
 
 
 def test_600_outside_range_fails():
@@ -74,94 +96,185 @@ def test_600_outside_range_fails():
         dco.figures(table(f0=700e6))
 
 
-def _log(windows, fs, drop=None, fail=None):
-    lines = ["Circuit: * bamtune dco tuning bench", ""]
-    for (b, fine, _, tm, _), f in zip(windows, fs):
-        n = dco.name_of(b, fine)
-        if n == drop:
-            continue
-        ta = tm + 0.1e-9
-        lines.append(f"ta_{n}              =  {ta:.6e}")
-        lines.append(f"tb_{n}              =  {ta + 1 / f:.6e}")
-        lines.append(f"f_{n}               =  {f:.6e}")
-    if fail:
-        lines.append(f" .meas tran {fail} when v(ls0)=0.9 rise=2 td=1e-9 failed!")
-    return "\n".join(lines) + "\n"
+# ---------------------------------------------------------------- readout
 
 
-def small_windows():
-    return [(0, 0, 0.0, 4e-9, 20e-9), (0, 255, 20e-9, 21.2e-9, 35e-9)]
+def sine(f, t_end, steps=50, phase=0.0, amp=1.0, off=0.0):
+    """Time points every 1/(steps f) and a sine of frequency f (a stand-in for a waveform)."""
+    n = int(t_end * f * steps) + 1
+    t = [i / (f * steps) for i in range(n)]
+    return t, [off + amp * math.sin(2 * math.pi * f * x + phase) for x in t]
 
 
-def test_parse_known_answer():
-    w = small_windows()
-    got = dco.parse_log(_log(w, [150e6, 180e6]), w)
-    assert got[(0, 0)] == pytest.approx(150e6, rel=1e-6)
-    assert got[(0, 255)] == pytest.approx(180e6, rel=1e-5)
+def test_rising_known_answer_and_edge_sense():
+    t, v = sine(1e9, 5e-9)
+    r = dco.rising(t, v, 0.0)
+    assert r[:3] == pytest.approx([1e-9, 2e-9, 3e-9], abs=1e-13)      # sin rises through 0 at k T
+    r = dco.rising(t, [-x for x in v], 0.0)                           # a swapped sign: half a period later
+    assert r[:2] == pytest.approx([0.5e-9, 1.5e-9], abs=1e-13)
 
 
-def test_parse_missing_measure_fails():
-    w = small_windows()
+@pytest.mark.parametrize("f", [400e6, 800e6])
+def test_window_frequency_known_answer(f):
+    t, v = sine(f, 20 / f)
+    e = dco.rising(t, v, 0.0)
+    got, dev, spread = dco.window_frequency(e, 0.0, 5.2 / f, 10.2 / f, "w")
+    assert got == pytest.approx(f, rel=1e-5)
+    assert abs(dev) < 1e-5 and spread < 1e-5
+
+
+def test_window_frequency_fails_short_uneven_or_without_a_lead_edge():
+    e = [k * 1e-9 for k in range(10)]
+    with pytest.raises(dco.DcoError):                                  # one period only
+        dco.window_frequency(e, 0.0, 4.5e-9, 6.5e-9, "w")
+    missed = e[:6] + e[7:]
+    with pytest.raises(dco.DcoError):                                  # a missed edge: 2 ns period
+        dco.window_frequency(missed, 0.0, 4.5e-9, 9.5e-9, "w")
+    with pytest.raises(dco.DcoError):                                  # nothing between start and first edge
+        dco.window_frequency(e, 4.9e-9, 4.95e-9, 9.5e-9, "w")
+
+
+def run_waves(periods, h=10e-12, vdd=1.8, ls_dead=()):
+    """A run's waveforms: one window a period; ring p0 - n0 a sine of that period, ls0 a square
+    (dead, held low, in the windows named), each window 8 periods long."""
+    t, ring, ls0, wins, t0 = [], [], [], [], 0.0
+    phase = 0.0
+    for i, p in enumerate(periods):
+        t1 = t0 + 8 * p
+        wins.append((i, 0, t0, t0 + 3.5 * p, t1))
+        x = t0
+        while x < t1 - 1e-18:
+            t.append(x)
+            ph = phase + (x - t0) / p
+            s = math.sin(2 * math.pi * ph)
+            ring.append(s)
+            ls0.append(0.0 if i in ls_dead else vdd / 2 * (1 + s))
+            x += h
+        phase += (t1 - t0) / p
+        t0 = t1
+    return t, ring, ls0, wins
+
+
+def test_measure_run_known_answer_and_dead_ls0():
+    t, ring, ls0, wins = run_waves([2e-9, 1.6e-9], ls_dead={1})
+    got = dco.measure_run(t, ring, ls0, 1.8, wins, 10e-12)
+    assert got[0][2] == pytest.approx(500e6, rel=1e-3) and got[0][3] == "ls0"
+    assert got[1][2] == pytest.approx(625e6, rel=1e-4) and got[1][3] == "ring"
+
+
+def test_measure_run_too_few_steps_fails():
+    t, ring, ls0, wins = run_waves([2e-9, 1.6e-9])
     with pytest.raises(dco.DcoError):
-        dco.parse_log(_log(w, [150e6, 180e6], drop="b00_f255"), w)
+        dco.measure_run(t, ring, ls0, 1.8, wins, 40e-12)               # 1.6 ns / 40 ps = 40 steps
 
 
-def test_parse_failed_measure_fails():
-    w = small_windows()
+def test_measure_run_unsettled_window_fails():
+    t, ring, ls0, wins = run_waves([2e-9, 1.6e-9])
+    # stretch the period just before window 1's measured edges by 1 %: a window still settling
+    _, _, t0, tm, _ = wins[1]
+    shift = 0.01 * 1.6e-9
+    t2 = [x if x < tm - 1.6e-9 else (x + shift * min(1.0, (x - (tm - 1.6e-9)) / 1.6e-9)) for x in t]
+    t2 = [x if x <= tm else x for x in t2]
+    with pytest.raises(dco.DcoError, match="not settled"):
+        dco.measure_run(t2, ring, ls0, 1.8, wins, 10e-12)
+
+
+def waves_text(rows, head="time v(xdut.p0) v(xdut.n0) v(ls0)"):
+    return " " + head + "\n" + "".join(" ".join(f"{x:.15e}" for x in r) + "\n" for r in rows)
+
+
+def test_read_waves_known_answer_and_bad_files_fail():
+    rows = [(i * 1e-11, 0.9, 0.1 * i, 1.8 * (i % 2)) for i in range(5)]
+    t, ring, ls0 = dco.read_waves(waves_text(rows), 4e-11)
+    assert t[-1] == pytest.approx(4e-11)
+    assert ring[2] == pytest.approx(0.9 - 0.2) and ls0[1] == pytest.approx(1.8)
+    with pytest.raises(dco.DcoError):                                  # stops before the run's end
+        dco.read_waves(waves_text(rows), 5e-11)
+    with pytest.raises(dco.DcoError):                                  # a column missing
+        dco.read_waves(waves_text([r[:3] for r in rows], "time v(xdut.p0) v(xdut.n0)"), 4e-11)
+    with pytest.raises(dco.DcoError):                                  # garbled
+        dco.read_waves(waves_text(rows).replace("1.800000000000000e+00", "1.8O0e+00", 1), 4e-11)
     with pytest.raises(dco.DcoError):
-        dco.parse_log(_log(w, [150e6, 180e6], fail="tb_b00_f255"), w)
+        dco.read_waves("", 4e-11)
+    with pytest.raises(dco.DcoError):                                  # time going back
+        dco.read_waves(waves_text(rows[:2] + rows[1:]), 4e-11)
 
 
-def test_parse_real_log_rounding_passes():
-    # lines as ngspice printed them (6 digits): f from unrounded edges, 7.7 ps off the rounded ones
-    w = [(31, 255, 1.0650e-06, 1.0662e-06, 1.0700e-06)]
-    text = ("ta_b31_f255         =   1.06700e-06\ntb_b31_f255         =   1.06861e-06\n"
-            "f_b31_f255          =  6.24099e+08\n")
-    assert dco.parse_log(text, w)[(31, 255)] == pytest.approx(624.099e6)
-    # the first edge interpolated 6 ps before td is accepted, 60 ps is not
-    w = [(20, 128, 8.66e-07, 8.73e-07, 8.808e-07)]
-    ok = "ta_b20_f128 = 8.72994e-07\ntb_b20_f128 = 8.76938e-07\nf_b20_f128 = 2.53564e+08\n"
-    assert dco.parse_log(ok, w)[(20, 128)] == pytest.approx(253.564e6)
+def test_check_log_fails_on_abort_errors_and_ignored_ic():
+    dco.check_log("Warning: Eta0 = -0.0261666 is negative.\nNote: Dynamic gmin stepping completed\n")
+    for bad in ("doAnalyses: TRAN:  Timestep too small; time = 9.995e-08, timestep = 2.5e-23",
+                "run simulation(s) aborted", "Warning: Dynamic gmin stepping failed",
+                "Error: no such vector ls0",
+                "Warning : IC on non-existent node - xdut.xring.p0, ignored",
+                "Warning: IC on non-existent node - xdut.xdco.xring.p0, ignored",
+                "Warning: .ic v(xdut.q0) ignored"):
+        with pytest.raises(dco.DcoError):
+            dco.check_log("Circuit: x\n" + bad + "\n")
+
+
+def test_header_vdd():
+    assert dco.header_vdd(".temp 125\n.param vdd=1.71\n") == pytest.approx(1.71)
     with pytest.raises(dco.DcoError):
-        dco.parse_log(ok.replace("8.72994e-07", "8.72940e-07").replace("2.53564e+08", "2.50144e+08"), w)
+        dco.header_vdd(".temp 125\n")
 
 
-def test_parse_edge_outside_window_fails():
-    w = small_windows()
-    with pytest.raises(dco.DcoError):          # 60 MHz: the second edge falls past 20 ns
-        dco.parse_log(_log(w, [60e6, 180e6]), w)
-
-
-def test_parse_frequency_not_matching_edges_fails():
-    w = small_windows()
-    text = _log(w, [150e6, 180e6]).replace("f_b00_f255               =  1.800000e+08",
-                                            "f_b00_f255               =  3.600000e+08")
-    assert "3.600000e+08" in text
-    with pytest.raises(dco.DcoError):
-        dco.parse_log(text, w)
-
-
-def test_parse_error_line_and_garbage_fail():
-    w = small_windows()
-    with pytest.raises(dco.DcoError):
-        dco.parse_log("Error: no such vector ls0\n" + _log(w, [150e6, 180e6]), w)
-    with pytest.raises(dco.DcoError):
-        dco.parse_log("", w)
-    with pytest.raises(dco.DcoError):
-        dco.parse_log("ta_b00_f000 = banana\n", w)
+# ---------------------------------------------------------------- schedule
 
 
 def test_bench_body_is_current():
     assert dco.BENCH.read_text() == dco.write_body(), "run python3 model/dco.py --write-bench"
 
 
-def test_schedule_covers_every_band_end_in_order():
-    w = dco.schedule()
-    codes = [(b, f) for b, f, *_ in w]
-    for b in range(64):
-        assert (b, 0) in codes and (b, 255) in codes
-    assert all(t0 < tm < t1 for _, _, t0, tm, t1 in w)
-    assert all(a[4] == pytest.approx(b[2]) for a, b in zip(w, w[1:]))
+CASES = [("tt", -40), ("tt", 125), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)]
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_runs_cover_every_code_once_with_one_overlap(case):
+    est = lambda b, f: dco.f_est(*case, b, f)                          # noqa: E731
+    plan = dco.runs(est)
+    seen = []
+    for i, run in enumerate(plan):
+        body = run if i == len(plan) - 1 else run[:-1]
+        seen += body
+        if i + 1 < len(plan):
+            assert run[-1] == plan[i + 1][0] and run[-1][1] == 0          # the overlap
+    assert seen == dco.codes()
+    for run in plan:
+        h, w = dco.windows(run, est, 1.0)
+        assert w[0][2] == 0 and all(a[4] == b[2] for a, b in zip(w, w[1:]))
+        assert all(t0 < tm < t1 for _, _, t0, tm, t1 in w)
+        assert all(h * est(b, f) * dco.FAST_NEXT <= 1 / dco.STEPS_A_PERIOD + 1e-12 for b, f, *_ in w)
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_schedule_fits_its_budget_in_time_points(case):
+    """10 minutes a case on one core at about 7.5 ms a time point (tt 125 C runs, this deck, three
+    ngspice at once): 80 000 points, each run's load and operating point counted as RUN_POINTS."""
+    est = lambda b, f: dco.f_est(*case, b, f)                          # noqa: E731
+    plan = dco.runs(est)
+    assert sum(dco.run_points(r, est, None if i == 0 else 1.0) for i, r in enumerate(plan)) < 80000
+
+
+def test_settle_cycles_follow_the_step():
+    est = lambda b, f: 2e7 * dco.units(b, f)                           # noqa: E731: 820 MHz at band 38
+    start = dco.settle_cycles(None, (38, 0), est)                      # 8.8 ns at 820 MHz: 8 cycles
+    assert start == math.ceil(dco.SETTLE_TAU * math.log(dco.SETTLE_START / dco.SETTLE_LEFT) * 820e6)
+    small = dco.settle_cycles((38, 255), (39, 0), est)                 # -1.1 %: 3.3 cycles
+    big = dco.settle_cycles((38, 0), (38, 255), est)                   # +3.9 %: 6 cycles
+    assert dco.SETTLE_MIN <= small < big < start
+    assert dco.settle_cycles((39, 255), (40, 0), est) == dco.settle_cycles((40, 255), (41, 0), est) + dco.SETTLE_BOUNDARY
+    assert dco.settle_cycles((1, 0), (1, 255), lambda b, f: 1e7 * dco.units(b, f)) == dco.SETTLE_MIN   # 50 MHz: in a cycle
+
+
+def test_f_est_known_answer_and_order():
+    assert dco.f_est("ss", -40, 32, 0) == pytest.approx(369.0e6)
+    assert dco.f_est("ff", 125, 63, 255) == pytest.approx(1396.2e6)
+    mid = dco.f_est("tt", 42.5, 32, 0)                                 # halfway in temperature: geometric mean
+    assert mid == pytest.approx(math.sqrt(457.0e6 * 771.9e6), rel=1e-9)
+    fs = [dco.f_est("tt", 125, b, f) for b, f in dco.codes() if f in (0, 255)]
+    assert all(b > a for a, b in zip(fs[::2], fs[1::2]))
+    with pytest.raises(dco.DcoError):
+        dco.f_est("xx", 27, 0, 0)
 
 
 def dac_table(unit=0.08e-6, coarse=160, special=None):
@@ -268,25 +381,29 @@ def test_code_bits_map_bands():
         dco.code_bits(64, 0)
 
 
-def test_bench_body_has_18_code_buffers_and_dco_level_kick():
+def test_bench_body_has_18_code_drivers_and_dco_level_kick():
     body = dco.write_body()
     xdut = [ln for ln in body.splitlines() if ln.startswith("Xdut ")]
     assert xdut == ["Xdut " + PORTS["dco"] + " dco"]
-    bufs = [ln for ln in body.splitlines() if ln.startswith("Xb") and "sky130_fd_sc_hd__buf_2" in ln]
-    assert len(bufs) == 18 + 1                                   # the code lines and en
+    drivers = [ln.split() for ln in body.splitlines() if ln.startswith("R")]
+    assert sorted(d[2] for d in drivers) == sorted(dco.code_lines() + ["en"])
+    assert all(d[1] == "p" + d[2] and d[3] == "2k" for d in drivers)   # 2 kohm from each source
     ics = [ln for ln in body.splitlines() if ln.lower().startswith(".ic")]
-    assert ics == [".ic v(xdut.p0)=0"]                          # the dco's own net, not xring's port
+    assert ics == [".ic v(xdut.p0)=0"]                                 # the dco's own net, not xring's port
+    run = dco.run_part(25e-12, [(0, 0, 0.0, 1e-9, 2e-9), (0, 255, 2e-9, 3e-9, 4e-9)], "x.dat")
+    assert ".tran 10p 4000p 0 25.0p" in run
+    assert "Vpfine0 pfine0 0 pwl(0 {0*vdd} 1950p {0*vdd} 2000p {1*vdd})" in run
+    assert "Vpu0 pu0 0 pwl(0 {0*vdd})" in run
 
 
 def test_ignored_ic_fails_the_log():
-    w = small_windows()
-    good = _log(w, [150e6, 180e6])
-    assert dco.parse_log("Warning: redefinition of .subckt bias, ignored\n" + good, w)
+    good = "Warning: redefinition of .subckt bias, ignored\n"
+    dco.check_log(good)
     for warn in ("Warning : IC on non-existent node - xdut.xring.p0, ignored",
                  "Warning: IC on non-existent node - xdut.xdco.xring.p0, ignored",
                  "Warning: .ic v(xdut.q0) ignored"):
         with pytest.raises(dco.DcoError):
-            dco.parse_log(warn + "\n" + good, w)
+            dco.check_log(warn + "\n" + good)
     with pytest.raises(dco.DcoError):
         dco.parse_dac_log("Warning : IC on non-existent node - xd.x, ignored\n"
                           "i_b03_f255          =  1.250000e-04\n")
