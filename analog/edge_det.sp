@@ -51,10 +51,11 @@ Cw_qn qn vss 1.5f
 .ends edge_det_tspc
 
 .subckt edge_det_sa vdd vss clk inp inn q
-* tcheck sampler: a device-for-device copy of analog/sa_latch.sp (local clock buffer, StrongARM,
-* NAND SR latch), so that tcheck samples ls0 at the same instant after fref as the phase
-* converter's latches sample their phases (L1: tcheck alone names the half cycle of the phase
-* code; the two must not disagree by a phase step). Keep it equal to sa_latch.
+* tcheck sampler: a device-for-device copy of analog/sa_latch.sp with one slice of the phase
+* converter's clock driver pc_clkdrv (clock buffer, StrongARM, NAND SR latch), so that tcheck
+* samples ls0 at the same instant after fref as the phase converter's latches sample their phases
+* (pc drives them from one twelve-slice pc_clkdrv: the same fan-out a slice). L1: tcheck alone names the half
+* cycle of the phase code; the two must not disagree by a phase step. Keep it equal to them.
 
 * local clock buffer, first inverter: minimum, so fref sees ~2 fF a latch
 XMc1n ckb clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1

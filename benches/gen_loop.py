@@ -98,7 +98,7 @@ Cpre_mon q_pre vss 1f
 * ring's own subcircuit is ignored by ngspice: design review R9) ----
 .ic v(xdut.xdco.p0)=0
 
-* ---- the record: latch 0's inner clock is the samplers' instant, where the loop reads the phase ----
+* ---- the record: the samplers' driven clock (pc's ck) is their instant, where the loop reads the phase ----
 .control
 set wr_singlescale
 set wr_vecnames

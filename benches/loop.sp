@@ -80,14 +80,14 @@ Rd_fine7 q_fine7 fine7 2k
 * ring's own subcircuit is ignored by ngspice: design review R9) ----
 .ic v(xdut.xdco.p0)=0
 
-* ---- the record: latch 0's inner clock is the samplers' instant, where the loop reads the phase ----
+* ---- the record: the samplers' driven clock (pc's ck) is their instant, where the loop reads the phase ----
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(fref) v(lclk) v(xdut.xpc.xl0.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
+save v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
 run
 rusage all
-wrdata loop.dat v(fref) v(lclk) v(xdut.xpc.xl0.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
+wrdata loop.dat v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
 .endc
 

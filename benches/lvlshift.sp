@@ -25,40 +25,40 @@ XMS vring dg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218
 Cw_dg dg vss 5f
 Cw_vring vring vss 30f
 Xring vring vss p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring
-Xls0 vls vss vring p0 ls0 lvlshift
+Xls0 vls vss vring p0 n0 ls0 ls0c lvlshift
 XL0 vss ls0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl0 ls0 vss 10f
-Xls1 vls vss vring n1 ls1 lvlshift
+Xls1 vls vss vring n1 p1 ls1 ls1c lvlshift
 XL1 vss ls1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl1 ls1 vss 10f
-Xls2 vls vss vring p2 ls2 lvlshift
+Xls2 vls vss vring p2 n2 ls2 ls2c lvlshift
 XL2 vss ls2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl2 ls2 vss 10f
-Xls3 vls vss vring n3 ls3 lvlshift
+Xls3 vls vss vring n3 p3 ls3 ls3c lvlshift
 XL3 vss ls3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl3 ls3 vss 10f
-Xls4 vls vss vring p4 ls4 lvlshift
+Xls4 vls vss vring p4 n4 ls4 ls4c lvlshift
 XL4 vss ls4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl4 ls4 vss 10f
-Xls5 vls vss vring n5 ls5 lvlshift
+Xls5 vls vss vring n5 p5 ls5 ls5c lvlshift
 XL5 vss ls5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl5 ls5 vss 10f
-Xls6 vls vss vring n0 ls6 lvlshift
+Xls6 vls vss vring n0 p0 ls6 ls6c lvlshift
 XL6 vss ls6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl6 ls6 vss 10f
-Xls7 vls vss vring p1 ls7 lvlshift
+Xls7 vls vss vring p1 n1 ls7 ls7c lvlshift
 XL7 vss ls7 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl7 ls7 vss 10f
-Xls8 vls vss vring n2 ls8 lvlshift
+Xls8 vls vss vring n2 p2 ls8 ls8c lvlshift
 XL8 vss ls8 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl8 ls8 vss 10f
-Xls9 vls vss vring p3 ls9 lvlshift
+Xls9 vls vss vring p3 n3 ls9 ls9c lvlshift
 XL9 vss ls9 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl9 ls9 vss 10f
-Xls10 vls vss vring n4 ls10 lvlshift
+Xls10 vls vss vring n4 p4 ls10 ls10c lvlshift
 XL10 vss ls10 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl10 ls10 vss 10f
-Xls11 vls vss vring p5 ls11 lvlshift
+Xls11 vls vss vring p5 n5 ls11 ls11c lvlshift
 XL11 vss ls11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Cl11 ls11 vss 10f
 .ic v(p0)=0

@@ -26,6 +26,17 @@
 .options method=trap
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../analog/sa_latch.sp
+* each latch of this bench with one slice of the phase converter's clock driver (analog/pc_clkdrv.sp,
+* whose twelve slices have the same fan-out a slice): the clock edge a latch sees in pc
+.subckt sa_latch_slice vdd vss clk inp inn q
+XMc1n ckb clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMc1p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMc2n ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=1
+XMc2p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+Cw_ckb ckb vss 0.5f
+Cw_ck ck vss 1.5f
+Xl vdd vss ck inp inn q sa_latch
+.ends sa_latch_slice
 
 Vdd vdd 0 {vdd}
 * clock: fref through a kit buffer
@@ -45,28 +56,28 @@ Xrp_r1 sp_r1 ip_r1 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_r1 cm in_r1 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_r1 ip_r1 0 10f
 Cw_in_r1 in_r1 0 10f
-Xr1 vdd 0 clk ip_r1 in_r1 q_r1 sa_latch
+Xr1 vdd 0 clk ip_r1 in_r1 q_r1 sa_latch_slice
 Cl_q_r1 q_r1 0 5f
 Vp_r2 sp_r2 0 PWL(0 {vdd/2+0.05} {tdr+tref/2} {vdd/2+0.05} {tdr+tref/2+1n} {vdd/2-dv})
 Xrp_r2 sp_r2 ip_r2 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_r2 cm in_r2 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_r2 ip_r2 0 10f
 Cw_in_r2 in_r2 0 10f
-Xr2 vdd 0 clk ip_r2 in_r2 q_r2 sa_latch
+Xr2 vdd 0 clk ip_r2 in_r2 q_r2 sa_latch_slice
 Cl_q_r2 q_r2 0 5f
 Vp_r3 sp_r3 0 PWL(0 {vdd/2-0.05} {tdr+tref/2} {vdd/2-0.05} {tdr+tref/2+1n} {vdd/2+dv/10})
 Xrp_r3 sp_r3 ip_r3 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_r3 cm in_r3 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_r3 ip_r3 0 10f
 Cw_in_r3 in_r3 0 10f
-Xr3 vdd 0 clk ip_r3 in_r3 q_r3 sa_latch
+Xr3 vdd 0 clk ip_r3 in_r3 q_r3 sa_latch_slice
 Cl_q_r3 q_r3 0 5f
 Vp_r4 sp_r4 0 PWL(0 {vdd/2+0.05} {tdr+tref/2} {vdd/2+0.05} {tdr+tref/2+1n} {vdd/2-dv/10})
 Xrp_r4 sp_r4 ip_r4 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_r4 cm in_r4 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_r4 ip_r4 0 10f
 Cw_in_r4 in_r4 0 10f
-Xr4 vdd 0 clk ip_r4 in_r4 q_r4 sa_latch
+Xr4 vdd 0 clk ip_r4 in_r4 q_r4 sa_latch_slice
 Cl_q_r4 q_r4 0 5f
 * offset ramp: -32 mV at tdr + 2 tfast, +32 mV 64 cycles later, -32 mV 64 cycles after that
 Vramp sr 0 PWL(0 {vdd/2-0.032} {tdr+2*tfast} {vdd/2-0.032} {tdr+66*tfast} {vdd/2+0.032} {tdr+130*tfast} {vdd/2-0.032})
@@ -74,97 +85,97 @@ Xrp_o0 sr ip_o0 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o0 cm in_o0 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o0 ip_o0 0 10f
 Cw_in_o0 in_o0 0 10f
-Xo0 vdd 0 clkf ip_o0 in_o0 q_o0 sa_latch
+Xo0 vdd 0 clkf ip_o0 in_o0 q_o0 sa_latch_slice
 Cl_q_o0 q_o0 0 5f
 Xrp_o1 sr ip_o1 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o1 cm in_o1 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o1 ip_o1 0 10f
 Cw_in_o1 in_o1 0 10f
-Xo1 vdd 0 clkf ip_o1 in_o1 q_o1 sa_latch
+Xo1 vdd 0 clkf ip_o1 in_o1 q_o1 sa_latch_slice
 Cl_q_o1 q_o1 0 5f
 Xrp_o2 sr ip_o2 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o2 cm in_o2 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o2 ip_o2 0 10f
 Cw_in_o2 in_o2 0 10f
-Xo2 vdd 0 clkf ip_o2 in_o2 q_o2 sa_latch
+Xo2 vdd 0 clkf ip_o2 in_o2 q_o2 sa_latch_slice
 Cl_q_o2 q_o2 0 5f
 Xrp_o3 sr ip_o3 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o3 cm in_o3 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o3 ip_o3 0 10f
 Cw_in_o3 in_o3 0 10f
-Xo3 vdd 0 clkf ip_o3 in_o3 q_o3 sa_latch
+Xo3 vdd 0 clkf ip_o3 in_o3 q_o3 sa_latch_slice
 Cl_q_o3 q_o3 0 5f
 Xrp_o4 sr ip_o4 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o4 cm in_o4 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o4 ip_o4 0 10f
 Cw_in_o4 in_o4 0 10f
-Xo4 vdd 0 clkf ip_o4 in_o4 q_o4 sa_latch
+Xo4 vdd 0 clkf ip_o4 in_o4 q_o4 sa_latch_slice
 Cl_q_o4 q_o4 0 5f
 Xrp_o5 sr ip_o5 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o5 cm in_o5 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o5 ip_o5 0 10f
 Cw_in_o5 in_o5 0 10f
-Xo5 vdd 0 clkf ip_o5 in_o5 q_o5 sa_latch
+Xo5 vdd 0 clkf ip_o5 in_o5 q_o5 sa_latch_slice
 Cl_q_o5 q_o5 0 5f
 Xrp_o6 sr ip_o6 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o6 cm in_o6 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o6 ip_o6 0 10f
 Cw_in_o6 in_o6 0 10f
-Xo6 vdd 0 clkf ip_o6 in_o6 q_o6 sa_latch
+Xo6 vdd 0 clkf ip_o6 in_o6 q_o6 sa_latch_slice
 Cl_q_o6 q_o6 0 5f
 Xrp_o7 sr ip_o7 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o7 cm in_o7 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o7 ip_o7 0 10f
 Cw_in_o7 in_o7 0 10f
-Xo7 vdd 0 clkf ip_o7 in_o7 q_o7 sa_latch
+Xo7 vdd 0 clkf ip_o7 in_o7 q_o7 sa_latch_slice
 Cl_q_o7 q_o7 0 5f
 Xrp_o8 sr ip_o8 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o8 cm in_o8 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o8 ip_o8 0 10f
 Cw_in_o8 in_o8 0 10f
-Xo8 vdd 0 clkf ip_o8 in_o8 q_o8 sa_latch
+Xo8 vdd 0 clkf ip_o8 in_o8 q_o8 sa_latch_slice
 Cl_q_o8 q_o8 0 5f
 Xrp_o9 sr ip_o9 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o9 cm in_o9 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o9 ip_o9 0 10f
 Cw_in_o9 in_o9 0 10f
-Xo9 vdd 0 clkf ip_o9 in_o9 q_o9 sa_latch
+Xo9 vdd 0 clkf ip_o9 in_o9 q_o9 sa_latch_slice
 Cl_q_o9 q_o9 0 5f
 Xrp_o10 sr ip_o10 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o10 cm in_o10 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o10 ip_o10 0 10f
 Cw_in_o10 in_o10 0 10f
-Xo10 vdd 0 clkf ip_o10 in_o10 q_o10 sa_latch
+Xo10 vdd 0 clkf ip_o10 in_o10 q_o10 sa_latch_slice
 Cl_q_o10 q_o10 0 5f
 Xrp_o11 sr ip_o11 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o11 cm in_o11 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o11 ip_o11 0 10f
 Cw_in_o11 in_o11 0 10f
-Xo11 vdd 0 clkf ip_o11 in_o11 q_o11 sa_latch
+Xo11 vdd 0 clkf ip_o11 in_o11 q_o11 sa_latch_slice
 Cl_q_o11 q_o11 0 5f
 Xrp_o12 sr ip_o12 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o12 cm in_o12 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o12 ip_o12 0 10f
 Cw_in_o12 in_o12 0 10f
-Xo12 vdd 0 clkf ip_o12 in_o12 q_o12 sa_latch
+Xo12 vdd 0 clkf ip_o12 in_o12 q_o12 sa_latch_slice
 Cl_q_o12 q_o12 0 5f
 Xrp_o13 sr ip_o13 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o13 cm in_o13 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o13 ip_o13 0 10f
 Cw_in_o13 in_o13 0 10f
-Xo13 vdd 0 clkf ip_o13 in_o13 q_o13 sa_latch
+Xo13 vdd 0 clkf ip_o13 in_o13 q_o13 sa_latch_slice
 Cl_q_o13 q_o13 0 5f
 Xrp_o14 sr ip_o14 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o14 cm in_o14 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o14 ip_o14 0 10f
 Cw_in_o14 in_o14 0 10f
-Xo14 vdd 0 clkf ip_o14 in_o14 q_o14 sa_latch
+Xo14 vdd 0 clkf ip_o14 in_o14 q_o14 sa_latch_slice
 Cl_q_o14 q_o14 0 5f
 Xrp_o15 sr ip_o15 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Xrn_o15 cm in_o15 0 sky130_fd_pr__res_high_po_0p35 l=0.35
 Cw_ip_o15 ip_o15 0 10f
 Cw_in_o15 in_o15 0 10f
-Xo15 vdd 0 clkf ip_o15 in_o15 q_o15 sa_latch
+Xo15 vdd 0 clkf ip_o15 in_o15 q_o15 sa_latch_slice
 Cl_q_o15 q_o15 0 5f
 
 * aperture: latches a0..a15 each get their own phase pair (kit inv_2 drivers, inp rising and inn
@@ -181,7 +192,7 @@ Xapd0 sap 0 0 vdd vdd ipa0 sky130_fd_sc_hd__inv_2
 Xand0 san 0 0 vdd vdd ina0 sky130_fd_sc_hd__inv_2
 Cw_ipa0 ipa0 0 10f
 Cw_ina0 ina0 0 10f
-Xa0 vdd 0 cka0 ipa0 ina0 qa0 sa_latch
+Xa0 vdd 0 cka0 ipa0 ina0 qa0 sa_latch_slice
 Cl_qa0 qa0 0 5f
 Vac1 sac1 0 PULSE(0 {vdd} {tax-450p+20p} 40p 40p 5n 10u)
 Xacb1 sac1 0 0 vdd vdd cka1 sky130_fd_sc_hd__buf_4
@@ -190,7 +201,7 @@ Xapd1 sap 0 0 vdd vdd ipa1 sky130_fd_sc_hd__inv_2
 Xand1 san 0 0 vdd vdd ina1 sky130_fd_sc_hd__inv_2
 Cw_ipa1 ipa1 0 10f
 Cw_ina1 ina1 0 10f
-Xa1 vdd 0 cka1 ipa1 ina1 qa1 sa_latch
+Xa1 vdd 0 cka1 ipa1 ina1 qa1 sa_latch_slice
 Cl_qa1 qa1 0 5f
 Vac2 sac2 0 PULSE(0 {vdd} {tax-450p+40p} 40p 40p 5n 10u)
 Xacb2 sac2 0 0 vdd vdd cka2 sky130_fd_sc_hd__buf_4
@@ -199,7 +210,7 @@ Xapd2 sap 0 0 vdd vdd ipa2 sky130_fd_sc_hd__inv_2
 Xand2 san 0 0 vdd vdd ina2 sky130_fd_sc_hd__inv_2
 Cw_ipa2 ipa2 0 10f
 Cw_ina2 ina2 0 10f
-Xa2 vdd 0 cka2 ipa2 ina2 qa2 sa_latch
+Xa2 vdd 0 cka2 ipa2 ina2 qa2 sa_latch_slice
 Cl_qa2 qa2 0 5f
 Vac3 sac3 0 PULSE(0 {vdd} {tax-450p+60p} 40p 40p 5n 10u)
 Xacb3 sac3 0 0 vdd vdd cka3 sky130_fd_sc_hd__buf_4
@@ -208,7 +219,7 @@ Xapd3 sap 0 0 vdd vdd ipa3 sky130_fd_sc_hd__inv_2
 Xand3 san 0 0 vdd vdd ina3 sky130_fd_sc_hd__inv_2
 Cw_ipa3 ipa3 0 10f
 Cw_ina3 ina3 0 10f
-Xa3 vdd 0 cka3 ipa3 ina3 qa3 sa_latch
+Xa3 vdd 0 cka3 ipa3 ina3 qa3 sa_latch_slice
 Cl_qa3 qa3 0 5f
 Vac4 sac4 0 PULSE(0 {vdd} {tax-450p+80p} 40p 40p 5n 10u)
 Xacb4 sac4 0 0 vdd vdd cka4 sky130_fd_sc_hd__buf_4
@@ -217,7 +228,7 @@ Xapd4 sap 0 0 vdd vdd ipa4 sky130_fd_sc_hd__inv_2
 Xand4 san 0 0 vdd vdd ina4 sky130_fd_sc_hd__inv_2
 Cw_ipa4 ipa4 0 10f
 Cw_ina4 ina4 0 10f
-Xa4 vdd 0 cka4 ipa4 ina4 qa4 sa_latch
+Xa4 vdd 0 cka4 ipa4 ina4 qa4 sa_latch_slice
 Cl_qa4 qa4 0 5f
 Vac5 sac5 0 PULSE(0 {vdd} {tax-450p+100p} 40p 40p 5n 10u)
 Xacb5 sac5 0 0 vdd vdd cka5 sky130_fd_sc_hd__buf_4
@@ -226,7 +237,7 @@ Xapd5 sap 0 0 vdd vdd ipa5 sky130_fd_sc_hd__inv_2
 Xand5 san 0 0 vdd vdd ina5 sky130_fd_sc_hd__inv_2
 Cw_ipa5 ipa5 0 10f
 Cw_ina5 ina5 0 10f
-Xa5 vdd 0 cka5 ipa5 ina5 qa5 sa_latch
+Xa5 vdd 0 cka5 ipa5 ina5 qa5 sa_latch_slice
 Cl_qa5 qa5 0 5f
 Vac6 sac6 0 PULSE(0 {vdd} {tax-450p+120p} 40p 40p 5n 10u)
 Xacb6 sac6 0 0 vdd vdd cka6 sky130_fd_sc_hd__buf_4
@@ -235,7 +246,7 @@ Xapd6 sap 0 0 vdd vdd ipa6 sky130_fd_sc_hd__inv_2
 Xand6 san 0 0 vdd vdd ina6 sky130_fd_sc_hd__inv_2
 Cw_ipa6 ipa6 0 10f
 Cw_ina6 ina6 0 10f
-Xa6 vdd 0 cka6 ipa6 ina6 qa6 sa_latch
+Xa6 vdd 0 cka6 ipa6 ina6 qa6 sa_latch_slice
 Cl_qa6 qa6 0 5f
 Vac7 sac7 0 PULSE(0 {vdd} {tax-450p+140p} 40p 40p 5n 10u)
 Xacb7 sac7 0 0 vdd vdd cka7 sky130_fd_sc_hd__buf_4
@@ -244,7 +255,7 @@ Xapd7 sap 0 0 vdd vdd ipa7 sky130_fd_sc_hd__inv_2
 Xand7 san 0 0 vdd vdd ina7 sky130_fd_sc_hd__inv_2
 Cw_ipa7 ipa7 0 10f
 Cw_ina7 ina7 0 10f
-Xa7 vdd 0 cka7 ipa7 ina7 qa7 sa_latch
+Xa7 vdd 0 cka7 ipa7 ina7 qa7 sa_latch_slice
 Cl_qa7 qa7 0 5f
 Vac8 sac8 0 PULSE(0 {vdd} {tax-450p+160p} 40p 40p 5n 10u)
 Xacb8 sac8 0 0 vdd vdd cka8 sky130_fd_sc_hd__buf_4
@@ -253,7 +264,7 @@ Xapd8 sap 0 0 vdd vdd ipa8 sky130_fd_sc_hd__inv_2
 Xand8 san 0 0 vdd vdd ina8 sky130_fd_sc_hd__inv_2
 Cw_ipa8 ipa8 0 10f
 Cw_ina8 ina8 0 10f
-Xa8 vdd 0 cka8 ipa8 ina8 qa8 sa_latch
+Xa8 vdd 0 cka8 ipa8 ina8 qa8 sa_latch_slice
 Cl_qa8 qa8 0 5f
 Vac9 sac9 0 PULSE(0 {vdd} {tax-450p+180p} 40p 40p 5n 10u)
 Xacb9 sac9 0 0 vdd vdd cka9 sky130_fd_sc_hd__buf_4
@@ -262,7 +273,7 @@ Xapd9 sap 0 0 vdd vdd ipa9 sky130_fd_sc_hd__inv_2
 Xand9 san 0 0 vdd vdd ina9 sky130_fd_sc_hd__inv_2
 Cw_ipa9 ipa9 0 10f
 Cw_ina9 ina9 0 10f
-Xa9 vdd 0 cka9 ipa9 ina9 qa9 sa_latch
+Xa9 vdd 0 cka9 ipa9 ina9 qa9 sa_latch_slice
 Cl_qa9 qa9 0 5f
 Vac10 sac10 0 PULSE(0 {vdd} {tax-450p+200p} 40p 40p 5n 10u)
 Xacb10 sac10 0 0 vdd vdd cka10 sky130_fd_sc_hd__buf_4
@@ -271,7 +282,7 @@ Xapd10 sap 0 0 vdd vdd ipa10 sky130_fd_sc_hd__inv_2
 Xand10 san 0 0 vdd vdd ina10 sky130_fd_sc_hd__inv_2
 Cw_ipa10 ipa10 0 10f
 Cw_ina10 ina10 0 10f
-Xa10 vdd 0 cka10 ipa10 ina10 qa10 sa_latch
+Xa10 vdd 0 cka10 ipa10 ina10 qa10 sa_latch_slice
 Cl_qa10 qa10 0 5f
 Vac11 sac11 0 PULSE(0 {vdd} {tax-450p+220p} 40p 40p 5n 10u)
 Xacb11 sac11 0 0 vdd vdd cka11 sky130_fd_sc_hd__buf_4
@@ -280,7 +291,7 @@ Xapd11 sap 0 0 vdd vdd ipa11 sky130_fd_sc_hd__inv_2
 Xand11 san 0 0 vdd vdd ina11 sky130_fd_sc_hd__inv_2
 Cw_ipa11 ipa11 0 10f
 Cw_ina11 ina11 0 10f
-Xa11 vdd 0 cka11 ipa11 ina11 qa11 sa_latch
+Xa11 vdd 0 cka11 ipa11 ina11 qa11 sa_latch_slice
 Cl_qa11 qa11 0 5f
 Vac12 sac12 0 PULSE(0 {vdd} {tax-450p+240p} 40p 40p 5n 10u)
 Xacb12 sac12 0 0 vdd vdd cka12 sky130_fd_sc_hd__buf_4
@@ -289,7 +300,7 @@ Xapd12 sap 0 0 vdd vdd ipa12 sky130_fd_sc_hd__inv_2
 Xand12 san 0 0 vdd vdd ina12 sky130_fd_sc_hd__inv_2
 Cw_ipa12 ipa12 0 10f
 Cw_ina12 ina12 0 10f
-Xa12 vdd 0 cka12 ipa12 ina12 qa12 sa_latch
+Xa12 vdd 0 cka12 ipa12 ina12 qa12 sa_latch_slice
 Cl_qa12 qa12 0 5f
 Vac13 sac13 0 PULSE(0 {vdd} {tax-450p+260p} 40p 40p 5n 10u)
 Xacb13 sac13 0 0 vdd vdd cka13 sky130_fd_sc_hd__buf_4
@@ -298,7 +309,7 @@ Xapd13 sap 0 0 vdd vdd ipa13 sky130_fd_sc_hd__inv_2
 Xand13 san 0 0 vdd vdd ina13 sky130_fd_sc_hd__inv_2
 Cw_ipa13 ipa13 0 10f
 Cw_ina13 ina13 0 10f
-Xa13 vdd 0 cka13 ipa13 ina13 qa13 sa_latch
+Xa13 vdd 0 cka13 ipa13 ina13 qa13 sa_latch_slice
 Cl_qa13 qa13 0 5f
 Vac14 sac14 0 PULSE(0 {vdd} {tax-450p+280p} 40p 40p 5n 10u)
 Xacb14 sac14 0 0 vdd vdd cka14 sky130_fd_sc_hd__buf_4
@@ -307,7 +318,7 @@ Xapd14 sap 0 0 vdd vdd ipa14 sky130_fd_sc_hd__inv_2
 Xand14 san 0 0 vdd vdd ina14 sky130_fd_sc_hd__inv_2
 Cw_ipa14 ipa14 0 10f
 Cw_ina14 ina14 0 10f
-Xa14 vdd 0 cka14 ipa14 ina14 qa14 sa_latch
+Xa14 vdd 0 cka14 ipa14 ina14 qa14 sa_latch_slice
 Cl_qa14 qa14 0 5f
 Vac15 sac15 0 PULSE(0 {vdd} {tax-450p+300p} 40p 40p 5n 10u)
 Xacb15 sac15 0 0 vdd vdd cka15 sky130_fd_sc_hd__buf_4
@@ -316,7 +327,7 @@ Xapd15 sap 0 0 vdd vdd ipa15 sky130_fd_sc_hd__inv_2
 Xand15 san 0 0 vdd vdd ina15 sky130_fd_sc_hd__inv_2
 Cw_ipa15 ipa15 0 10f
 Cw_ina15 ina15 0 10f
-Xa15 vdd 0 cka15 ipa15 ina15 qa15 sa_latch
+Xa15 vdd 0 cka15 ipa15 ina15 qa15 sa_latch_slice
 Cl_qa15 qa15 0 5f
 
 .control

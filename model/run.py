@@ -138,14 +138,15 @@ def fit_deck(folder, header, netlist):
     """A short tuning run for the loop's coefficients: ls0 frequency at FIT_BANDS, fine mid-code.
 
     The codes come through the same 2 kohm source resistance as in the loop bench, from PWL
-    sources with 50 ps edges; the phase lines carry the loop's loads (bamtune_analog is not used:
-    only the oscillator is measured here).
+    sources with 50 ps edges; the phase lines carry the loop's loads, and lsc0 (shifter 0's copy
+    for the ADC clock) the outbuf's first gate and its wire (bamtune_analog is not used: only the
+    oscillator is measured here).
     """
     lss = " ".join(f"ls{k}" for k in range(12))
     lines = ["* bamtune loop bench: short tuning run for the fit (model/run.py)",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "analog/dco.sp"}"',
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ren vdd en 2k",
-             f"Xdut vdd vss en {' '.join(CODE_LINES)} {lss} dco"]
+             f"Xdut vdd vss en {' '.join(CODE_LINES)} {lss} lsc0 dco", "CLc lsc0 vss 12f"]
 
     def pwl(levels):
         pts = [f"0 {{{levels[0]}*vdd}}"]
@@ -287,7 +288,7 @@ def loop_deck(folder, header, netlist):
     return deck
 
 
-LOOP_VECTORS = ["v(fref)", "v(lclk)", "v(xdut.xpc.xl0.ck)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)"]
+LOOP_VECTORS = ["v(fref)", "v(lclk)", "v(xdut.xpc.ck)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)"]
 
 
 def loop_figures(folder, log_text=""):
@@ -295,14 +296,14 @@ def loop_figures(folder, log_text=""):
     waveforms (loop.dat) and log.
 
     The phase error is read where the loop reads it (design review R1): at the samplers' instant,
-    the rising crossing of latch 0's inner clock, against LOCK_FRACTION, the phase the logic aims
-    at after the preset's phase step. Lock time runs from the preset's fref edge (the edge before
+    the rising crossing of the samplers' driven clock (pc's ck), against LOCK_FRACTION, the phase
+    the logic aims at after the preset's phase step. Lock time runs from the preset's fref edge (the edge before
     the logic's preset marker rises). The record must last 2 us and 24 reference cycles past it."""
     wave = measure.read_wrdata(folder / "loop.dat", LOOP_VECTORS)
     t = wave["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     tref = measure.crossings(t, wave["v(fref)"], vdd / 2, "rise")
-    tsamp = measure.crossings(t, wave["v(xdut.xpc.xl0.ck)"], vdd / 2, "rise")
+    tsamp = measure.crossings(t, wave["v(xdut.xpc.ck)"], vdd / 2, "rise")
     tvar = measure.crossings(t, wave["v(xdut.ls0)"], vdd / 2, "rise")
     t_preset = preset_edge(t, wave["v(q_pre)"], tref, vdd)
     if t[-1] - t_preset < 2e-6 + 24 / FREF:
