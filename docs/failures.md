@@ -167,3 +167,40 @@ it is not fixed). Newest last within each part.
     Suspected, not yet isolated: the twelve samplers' kickback onto the phase lines as they
     evaluate (fref rising) and precharge (fref falling). Open (pending: ref_spur).
 
+32. **Where the loop deck's time goes.** 100 ns runs of the tt loop deck (one thread, the same
+    .spiceinit as signoff's, several runs side by side), with one block at a time replaced by
+    its loads: the dco alone (bias, DAC, ring, shifters, 289 MOSFETs) took 29 s of 95, and the
+    matrix load time a Newton iteration fell by 30 % without the phase converter (252 MOSFETs),
+    13 % without the counter (132), 8 % without edge_det (97). Each kit MOSFET costs about 5 us a
+    Newton iteration, and every point takes about five iterations at any reltol, vntol or abstol
+    (an 11-stage ring of kit inverters alone takes 4.3): the kit's models set it, not the
+    tolerances. The breakpoints of the logic's 10 ps clock edges add under 1 % of the points.
+    Two timing traps on the way: ngspice without a .spiceinit runs two OpenMP threads (16 % faster
+    on this deck, and not the one thread a run of this project), and runs side by side slow each
+    other by 10-20 % (the 5 MB of device data a run leaves the shared cache), so decks are compared
+    only when run together. Fixes (design review R3, R6): the twelve samplers' clock buffers became
+    one driver twelve slices wide, pc_clkdrv (the same fan-out a slice, 44 MOSFETs fewer), and the
+    level shifters lost their complement inverters (R6, 24 fewer), 10 % less time on the 100 ns
+    deck. The tt loop deck's ngspice run then took 2147 s (432 283 iterations over 86 949 points)
+    with five other runs on the machine, against 2347 s in the last clean-clone CI run: still over
+    the architecture's 30 minutes and this project's 25 (pending: loop_minutes).
+33. **An m that ngspice did not apply.** The first twelve-slice driver was a subcircuit with a
+    parameter, m={mult} on its devices: ngspice kept m = 1, the twelve latches' clock rose in
+    about 600 ps instead of 66 ps (a 100 ns deck showed it on pc's ck), and the first loop run of
+    the change was stopped. An m=12 on the instance instead, nested in pc, broke the deck ("too
+    few nodes: xpc") whenever the cells were also defined ahead of the level. Fix: the driver is a
+    leaf cell of its own (analog/pc_clkdrv.sp) with m=12 written into each device, checked with a
+    rise-time deck against one slice driving one twelfth of the load (66.3 ps both).
+34. **The reference spur's cause: the samplers' input capacitance changes with their state.**
+    Edge times of a 200 ns tt deck at fixed codes (the loop deck before the preset), each edge's
+    deviation from a straight-line fit, averaged by where the edge falls in the reference cycle:
+    the ring's p0 moves by 2.8 ps peak to peak, ls0 by about 20 ps and the ADC clock by about 30 ps,
+    as a square wave that follows fref's level (edges later while the latches have evaluated,
+    earlier while they precharge): a square phase modulation at 50 MHz, odd sidebands first, as in
+    entry 31. Tried: a level shifter output inverter twice as wide (ls0 14 ps, ADC clock 28 ps
+    peak to peak: dropped); a 2 ns sampling pulse instead of fref's half period (edges 40-50 ps late
+    during the pulse, 62 ps peak to peak at the ADC clock: dropped). Fix: the ADC clock leaves the
+    oscillator through a second output inverter on the level shifter's xa node (lsc0), which no
+    sampler loads; every shifter carries the copy so that xa carries the same load on all twelve
+    phases (24 MOSFETs). In the same deck the ADC clock then moves by 6.7 ps peak to peak while ls0
+    still moves by 26 ps (the phase lines keep the samplers' load; only the ADC clock is freed).
