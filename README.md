@@ -21,7 +21,7 @@ estimate and lock detection.
   bias ─vbp─RC─► dac ── vring ──► ring ───┴─► 12 x lvlshift   phase_detect → loop_filter → code_map
   (beta mult.,   (63 bands: 7 x 8     (6 pseudo-diff stages,    tcpc (estimate, gain trim)
    res_high_po)   unary + 1,2,4;      phase couplers)          sequencer · lock_detect · regs
-                  8 b fine)                       ls[0] ──► outbuf ──► clk_adc       │
+                  8 b fine)      lsc0 (ls[0]'s copy) ──► outbuf ──► clk_adc       │
                     └──── u[6:0], cb[2:0], fine[7:0] (registered on fref rising) ◄───┘
 ```
 
@@ -102,7 +102,7 @@ signoff/pending, which CI prints after each run.
 
 | folder | what |
 |---|---|
-| analog/ | one hand-written SPICE leaf cell a file (bias, dac, ring, lvlshift, edge_det, counter, sa_latch, outbuf, tapload) and the levels dco, pc, bamtune_analog |
+| analog/ | one hand-written SPICE leaf cell a file (bias, dac, ring, lvlshift, edge_det, counter, sa_latch, pc_clkdrv, outbuf, tapload) and the levels dco, pc, bamtune_analog |
 | benches/ | ngspice block benches, the dco tuning bench body, the loop bench (written by benches/gen_loop.py) |
 | rtl/ | the logic and its d_cosim wrapper |
 | tb/ | self-checking Icarus benches of the logic |
