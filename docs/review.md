@@ -16,7 +16,7 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 | O3 | gain trim left out the temperature factor | rtl/tcpc.sv computes K_est = fref FCW NF'(OTW_EST)/NF_EST; `tb/tb_tcpc.sv` checks g against the formula in double precision (0.8 % worst), `tests/test_fit.py` the Python reference; the model bench's g K/K_nom print at ss 125 C and ff -40 C is not built | partly |
 | O4 | model against transistors must compare a frequency step | the loop bench starts 10 MHz below its own 600 MHz word by the fit's slope there (fit of a short tuning run at the corner; in the clean-clone CI run tt started at 4841 against the word 4954.4 at 88.6 kHz/LSB) with a phase step of six phase steps (half a period) at the preset (model/run.py, benches/loop.sp); the model on the same start is not built | partly |
 | O5 | the falling-to-rising filter path was 15-22 ns against 9.5 | `make o5` and `tests/test_rtl.py::test_half_period_sta`: yosys onto sky130_fd_sc_hd at ss_100C_1v60 and OpenSTA with the half-period constraint and 5 % derate: slack -2.664 ns (synthesis alone, no flow resizer), a listed miss | covered, unmet |
-| L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (on ls3) or B (on ls9), each a quarter period from the decision it follows; refref half a period after the last count; tcheck sampled by a copy of sa_latch. `make sweeps` (model/l1_sweep.py, fref across both ls0 edges at tt): with 20 ps steps, l1_max_jump_steps = 0.856 over 56 cycles (pass). The 2 ps sweep and the ss/ff sweeps were not run | partly |
+| L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (on ls3) or B (on ls9), each a quarter period from the decision it follows; refref half a period after the last count; tcheck sampled by a copy of sa_latch. `make sweeps` (model/l1_sweep.py, fref across both ls0 edges at tt): with 20 ps steps, l1_max_jump_steps = 0.856 over 56 cycles (pass). Rerun after the twelve latches moved to one clock driver (pc_clkdrv) and the level shifters to the ring's complement (R6): 0.856 over 52 cycles, 20 ps steps, 28 cycles a sweep (pass). The 2 ps sweep and the ss/ff sweeps were not run | partly |
 | L2 | dead, stuck or flat ring leaves g from a failed fit | rtl: cal_fail sets g = 1, g clamped to [0.5, 2], dead-ring restart and dead bit; `tb/tb_loop.sv` cases (f) and (g), `tb/tb_tcpc.sv` (seven unusable fits set cal_fail) | covered (logic) |
 | L3 | band window without hysteresis; coarse step not 160 | code_map hysteresis [16, 240) with the band change a cycle later; coarse unit = 160 unit devices of the same mirror (analog/dac.sp); the dco bench prints the coarse step in fine LSB (least, largest, at 600 MHz) at every corner and temperature end. The model runs with a 205 LSB step are not built | partly |
 | B1 | range at the binding corners | the dco bench at tt, ss, ff, each at -40 and 125 C (range rows); figures in README | see README |
