@@ -4,25 +4,30 @@ The bench steps the dco's 18 code lines (u[6:0], cb[2:0], fine[7:0]; band b give
 and cb = b & 7) through every band's fine 0 and fine 255 (and a few fine points near 600 MHz),
 holding each code for a window: settling cycles, then whole ls0 periods that are measured.
 
-Runs. The 132 codes are split into runs of neighbouring bands whose frequencies lie within
-RUN_SPAN of each other (at this corner and temperature), and each run is its own ngspice transient
-from the DC operating point at its first code, with the ring kicked by an .ic on the dco's own net
-p0 (v(xdut.p0)): a log that says an .ic was ignored or names a non-existent node fails the run
-(design review R9). Each run's largest time step gives at least STEPS_A_PERIOD steps a period at the
-fastest frequency that run can reach (architecture: 50 a cycle for frequency; a 60 ps step pulled
-the ring onto whole numbers of steps, docs/failures.md entry 30), and the bench checks it against
+Runs. The 132 codes are split into runs of neighbouring bands (the split with the fewest time
+points), and each run is its own ngspice transient from the DC operating point at its first code,
+with the ring kicked by an .ic on the dco's own net p0 (v(xdut.p0)): a log that says an .ic was
+ignored or names a non-existent node fails the run (design review R9). Each run's operating point
+starts (.nodeset of every node) from its seed, the same deck stopped after SEED_STOP, whose operating
+point may come from ngspice's fallback (true gmin stepping); the run's own must converge without
+any (at ff -40 C, with the kick on p0 both of ls0's inputs sit low and the bias and the shifters'
+outputs defeat Newton from zero). Each run's largest time step gives at least STEPS_A_PERIOD steps a
+period at the fastest frequency that run can reach (architecture: 50 a cycle for frequency; a 60 ps
+step pulled the ring onto whole numbers of steps, docs/failures.md entry 30), and at most STEP_MAX
+(below about 250 MHz 50 steps a period scattered the periods), and the bench checks it against
 every frequency it measures. A run ends with the first code of the next run, so that each band's
 coarse step and overlap (b, 0), (b, 255), (b + 1, 0) come from one run: two runs start from two
 operating points, and vbp (the DAC's filtered gate, 7.5 us) carries each run's start kick.
 
 Windows. Every window's length comes from a lower bound of the frequency at this corner and
-temperature (F_EST, measured, times SLOW, scaled by what the runs before measured), and its time
-step from an upper bound (times FAST): SETTLE cycles for the code step, then MEAS_CYCLES + 1 cycles
-of which every whole ls0 period is measured. A window is settled when the two periods just before the
-measured ones are within SETTLE_TOL of their mean, beyond the measured periods' own spread (the
-readout's scatter: at the lowest bands a sharp edge in a period of 50 steps reads up to 0.7 % off
-a period); settling runs at about 0.3 a cycle, so the measured ones are within a third of that.
-The bench fails a window that is not settled.
+temperature (F_EST, measured on these cells by explore(), times SLOW, scaled by what the run before
+measured), and its time step from an upper bound (times FAST): settling cycles for the code step,
+then MEAS_CYCLES + 1 cycles of which every whole ls0 period is measured. A window is settled when
+the two periods just before the measured ones are within SETTLE_TOL of their mean, beyond the
+measured periods' own spread. A code step's error decays with a time constant that grows with the
+frequency, TAU_1G (per corner, measured) times (f / 1 GHz) ** TAU_EXP: the settling cycles bring it
+to SETTLE_LEFT (half of SETTLE_TOL) where the two checked periods start, not where the measured ones
+do. The bench fails a window that is not settled.
 
 Readout. ngspice writes v(xdut.p0), v(xdut.n0) and v(ls0) at every time point (15 digits); the
 rising crossings are interpolated here. The frequency is ls0's. Where ls0 does not follow the ring
@@ -49,12 +54,17 @@ measure(header_path, netlist_path, workdir, corner, temp) returns
     runs, points        ngspice runs, accepted time points of all runs
     curve               [(run, band, fine, f_hz, source), ...] in schedule order
 
-and raises DcoError on any failure: an ngspice error or abort, an ignored .ic or a non-existent node,
+and raises DcoError on any failure: an ngspice error or abort, a seed whose operating point did not
+converge, a run whose own did not without a fallback, a missing or garbled initial solution, an
+ignored .ic or a non-existent node,
 a missing, short or garbled waveform, a window with too few ring cycles, an unsettled window, fewer
 than STEPS_A_PERIOD steps a period, a fine range that does not rise, 600 MHz outside the range.
 
 CLI, for design work: python3 model/dco.py --corner tt --temp 125 --vdd 1.8 --out build/dco_tt125
-builds its own header and netlist (analog/ cells that dco needs) and prints `name = value`.
+builds its own header and netlist (analog/ cells that dco needs) and prints `name = value`; with
+--explore it measures the corner's F_EST row instead (fine 0 and 255 of the table's bands, wide
+bounds, ten cycles of settling, no settling check) and writes each window's settling profile to
+settle.txt, from which TAU_1G comes.
 """
 
 import argparse
@@ -83,22 +93,51 @@ EXTRA_FINE = {20: (64, 128, 192), 21: (128,)}
 STEPS_A_PERIOD = 50      # architecture: trap, 50 time steps a cycle for frequency
 MEAS_CYCLES = 2          # whole ls0 periods measured a window, at least (0.3 ps rms an edge at
                          # 50 steps a period: 0.1 ps on a 1.67 ns period, 60 ppm)
-SETTLE_TAU = 1.6e-9      # s: a code step's frequency error decays with vring's time constant, about
-                         # 1.35 ns in time at any band (tt 27 C, 600 MHz: 0.3 a cycle; tt 125 C,
-                         # 1.1 GHz: 0.5 a cycle; below 100 MHz within the first cycle)
-SETTLE_LEFT = 4e-4       # what may be left of a code step's error when the measured cycles start
+SETTLE_TAU = 1.6e-9      # s: the settling time constant where an estimate carries none (TAU_1G
+                         # gives the bench's: tt 125 C, 1.23 GHz, 1.69 ns; ss 125 C, 454 MHz, 0.98)
+TAU_1G = {               # ns at 1 GHz: the time constant of a code step's frequency error grows
+                         # with the frequency as (f / 1 GHz) ** TAU_EXP (explore(), least-squares
+                         # decays of each window: ss 125 C 0.98 ns at 454 MHz and 1.95 ns at
+                         # 1.05 GHz, both 1.85 ns at 1 GHz); 10 % above the slowest window of each
+                         # case (ss -40 C 2.36, ss 125 C 1.85, tt -40 C 1.70, tt 125 C 1.42,
+                         # ff -40 C 1.21, ff 125 C 1.24 ns at 1 GHz)
+    ("tt", -40): 1.87, ("tt", 125): 1.56,
+    ("ss", -40): 2.6, ("ss", 125): 2.04,
+    ("ff", -40): 1.33, ("ff", 125): 1.36,
+}
+TAU_EXP = 0.8
+TAU_MIN = 0.8e-9         # s: the least time constant at any frequency. ff -40 C, b13_f255 (330 MHz,
+                         # +9 % step), where the fit gives 0.55 ns: the ring's periods read +0.22,
+                         # +0.24, +0.07 % one to three cycles after the step, the check +0.210 %
+SETTLE_LEFT = 1e-3       # what may be left of a code step's error when the checked cycles start:
+                         # half of SETTLE_TOL; the measured ones, two cycles later, within 3e-4
+SETTLE_CHECKED = 2       # the cycles before the measured ones that the settling check reads: they,
+                         # not the measured ones, must be settled (ss -40 C, b21_f000: a -2.4 %
+                         # step settled to 4e-4 at the measured cycles read +0.345 % in the two
+                         # before them, docs/failures.md)
 SETTLE_START = 0.1       # the error to settle from the operating point (the kick: +9.6 % at 1.1 GHz)
-SETTLE_MIN = 3           # cycles at least after any code step (the check reads the two before)
+SETTLE_MIN = 4           # cycles at least after any code step (the check reads the two before); 3 left
+                         # tt -40 C b13_f255 at -0.325 %: a dip in the second cycle after a fine step
+                         # near 260 MHz that the time-constant model does not cover (docs/failures.md)
 SETTLE_BOUNDARY = 1      # one more where a unary unit turns on (b = 8k): its drain swings (39 -> 40
                          # at tt: 1.2 %, 0.64, 0.17, 0.05, 0.013 % a cycle)
 SETTLE_TOL = 2e-3        # the period before the measured ones within 0.2 % of their mean
 LS_TOL = 0.01            # ls0 follows the ring: same frequency within 1 %
-SLOW, FAST = 0.92, 1.08  # bounds of the frequency about the estimate, for windows and steps:
-SLOW_NEXT, FAST_NEXT = 0.96, 1.04   # the first run's, and the later runs' (scaled by the code that
-                         # the run before measured last, their first)
+SLOW, FAST = 0.95, 1.05  # bounds of the frequency about the estimate, for windows and steps:
+SLOW_NEXT, FAST_NEXT = 0.97, 1.03   # the first run's, and the later runs' (scaled by the code that
+                         # the run before measured last, their first); F_EST, measured on these
+                         # cells, is within -1.2 % and +0.6 % of the explorations' codes between
+                         # its points, and one (ss -40 C, band 4) read +2.7 % in a second run
 RUN_POINTS = 500         # time points that a run's load and operating point cost (about 3 s)
 MAX_RUN_BANDS = 24       # longest run the split considers
+STEP_MAX = 80e-12        # s: the largest step at any frequency. Below about 250 MHz, 50 steps a
+                         # period (141 ps at ss -40 C, bands 4-8; 229 ps at tt -40 C, bands 0-3)
+                         # left ls0's and the ring's periods scattered by 0.2-0.7 % and made
+                         # code steps look unsettled for 3-5 cycles; at 80 ps the same run read
+                         # within 0.04 % and settled in 1-2 cycles (the level shifters switch in
+                         # about 50 ps whatever the ring's frequency)
 STEP_GRID = 0.1e-12      # a run's largest step is rounded down to this
+SEED_STOP = 20e-12       # the seed run's .tran: its operating point and a step or two
 EDGE = 50e-12            # PWL edge of a code line, into its 2 kohm source resistance
 SPICE_OPTIONS = ".options method=trap klu reltol=3e-3 minbreak=1e-15 rshunt=1e10"
 # reltol 3e-3: the loop's (docs/failures.md 28, 30); band 30 at tt ran 1671.02 ps against 1671.03
@@ -109,16 +148,16 @@ SPICE_OPTIONS = ".options method=trap klu reltol=3e-3 minbreak=1e-15 rshunt=1e10
 # operating point (nodes held by off-state leakage alone) and with it completes; 0.1 nA at 1 V
 # against a 80 nA fine LSB (on vbp, 8 uV through the 100 kohm filter: 0.01 % of the current).
 
-# Estimated ls0 frequency (MHz) at fine 0 of these bands and at (63, 255), from tuning runs of
-# this bench's schematic dco (20 ps step; bands 0-12 at -40 C over 50 ns windows, 40 ps).
+# Estimated ls0 frequency (MHz) at fine 0 of these bands and at (63, 255): explore() on the cells
+# of commit 3f828b7 (the level shifter's complement from the ring), 8-11 % above the first cut's.
 F_EST_BANDS = (0, 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 40, 48, 56, 63, (63, 255))
 F_EST = {
-    ("tt", -40): (40.2, 53.4, 66.6, 80.1, 93.5, 120.3, 147.1, 200.9, 253.8, 357.1, 457.0, 551.5, 641.0, 723.3, 793.7, 809.4),
-    ("tt", 125): (118.5, 151.5, 177.3, 204.1, 230.9, 282.0, 329.7, 418.4, 499.0, 643.8, 771.9, 882.4, 983.9, 1075.3, 1148.4, 1164.9),
-    ("ss", -40): (33.1, 43.7, 54.3, 64.9, 75.6, 97.0, 118.3, 161.0, 204.1, 287.4, 369.0, 447.4, 523.6, 594.2, 653.0, 666.7),
-    ("ss", 125): (93.5, 119.6, 141.6, 164.5, 186.6, 228.8, 268.8, 343.2, 411.5, 536.5, 643.4, 742.1, 830.3, 912.4, 976.9, 990.1),
-    ("ff", -40): (52.8, 70.7, 88.8, 106.9, 125.0, 161.4, 197.6, 268.9, 338.4, 470.8, 594.1, 711.7, 818.2, 919.1, 1001.8, 1018.7),
-    ("ff", 125): (153.8, 192.3, 229.4, 263.9, 298.5, 362.3, 421.1, 530.8, 628.4, 800.7, 949.9, 1079.1, 1194.9, 1297.6, 1378.7, 1396.2),
+    ("tt", -40): (43.0, 57.8, 72.4, 86.3, 102.0, 131.4, 162.0, 222.1, 281.5, 398.8, 509.5, 613.9, 711.1, 802.0, 876.7, 892.8),
+    ("tt", 125): (131.8, 166.6, 195.1, 225.7, 255.2, 310.7, 363.1, 459.0, 546.7, 701.1, 837.1, 954.6, 1060.3, 1156.0, 1231.8, 1248.1),
+    ("ss", -40): (35.8, 47.4, 59.4, 70.9, 82.7, 106.5, 130.4, 178.0, 226.1, 321.3, 413.7, 502.3, 586.0, 663.4, 727.6, 741.7),
+    ("ss", 125): (106.0, 132.0, 157.7, 183.1, 207.4, 253.8, 297.7, 378.9, 453.7, 585.7, 703.3, 807.4, 900.9, 984.9, 1051.2, 1065.3),
+    ("ff", -40): (56.8, 76.2, 95.9, 115.8, 136.0, 176.4, 216.7, 297.0, 374.4, 522.5, 659.9, 785.6, 901.3, 1007.7, 1094.4, 1113.1),
+    ("ff", 125): (167.1, 210.8, 251.5, 290.1, 327.1, 396.0, 460.4, 576.8, 682.3, 864.5, 1023.1, 1159.1, 1278.7, 1383.9, 1467.5, 1485.6),
 }
 
 
@@ -151,6 +190,33 @@ def f_est(corner, temp, band, fine):
     return math.exp(cold + (hot - cold) * w) * 1e6
 
 
+def settle_tau(corner, temp, f):
+    """Settling time constant (s) of a code step's frequency error at frequency f: TAU_1G of the
+    corner at 1 GHz times (f / 1 GHz) ** TAU_EXP, linear in temperature between -40 and 125 C
+    (outside them, the nearer end), and at least TAU_MIN."""
+    if (corner, -40) not in TAU_1G:
+        raise DcoError(f"no settling time constant for corner {corner!r}")
+    w = min(max((temp + 40) / 165.0, 0.0), 1.0)
+    a = TAU_1G[(corner, -40)] + (TAU_1G[(corner, 125)] - TAU_1G[(corner, -40)]) * w
+    return max(TAU_MIN, a * 1e-9 * (f / 1e9) ** TAU_EXP)
+
+
+class Estimate:
+    """The table's frequency estimate est(band, fine) -> Hz at one corner and temperature, and
+    its settling time constant est.tau(f) -> s."""
+
+    def __init__(self, corner, temp):
+        self.corner, self.temp = corner, temp
+        f_est(corner, temp, 0, 0)
+        settle_tau(corner, temp, 1e9)
+
+    def __call__(self, band, fine):
+        return f_est(self.corner, self.temp, band, fine)
+
+    def tau(self, f):
+        return settle_tau(self.corner, self.temp, f)
+
+
 def codes():
     """Every code in schedule order: each band's fine 0, its extra points, its fine 255."""
     out = []
@@ -163,57 +229,71 @@ def codes():
 
 def settle_cycles(prev, code, est):
     """Settling cycles before a window at `code` after `prev` (None: a run's start): the time for
-    the step's relative frequency error, by the estimate, to fall to SETTLE_LEFT at SETTLE_TAU,
-    in cycles of `code` (a fine step up is 3.8 % at 600 MHz and 40 % at band 1)."""
-    step = SETTLE_START if prev is None else abs(est(*code) / est(*prev) - 1)
-    t = SETTLE_TAU * math.log(max(step, SETTLE_LEFT) / SETTLE_LEFT)
-    n = max(SETTLE_MIN, math.ceil(t * est(*code)))
+    the step's relative frequency error, by the estimate, to fall to SETTLE_LEFT at the settling
+    time constant (est.tau(f) where est is an Estimate, else SETTLE_TAU), in cycles of `code`,
+    plus the SETTLE_CHECKED cycles that the settling check reads before the measured ones (a fine
+    step up is 3.8 % at 600 MHz and 40 % at band 1)."""
+    f = est(*code)
+    tau = est.tau(f) if hasattr(est, "tau") else SETTLE_TAU
+    step = SETTLE_START if prev is None else abs(f / est(*prev) - 1)
+    t = tau * math.log(max(step, SETTLE_LEFT) / SETTLE_LEFT)
+    n = max(SETTLE_MIN, SETTLE_CHECKED + math.ceil(t * f))
     if prev is not None and code[0] != prev[0] and code[0] % 8 == 0:
         n += SETTLE_BOUNDARY
     return n
 
 
-def run_points(run_codes, est, scale=None):
+def run_points(run_codes, est, scale=None, bounds=None):
     """Time points a run costs: its length over its largest step, plus RUN_POINTS."""
-    h, wins = windows(run_codes, est, scale)
+    h, wins = windows(run_codes, est, scale, bounds)
     return wins[-1][4] / h + RUN_POINTS
 
 
-def runs(est):
+def runs(est, groups=None, bounds=None):
     """The codes split into runs: [[code, ...], ...], est(band, fine) -> Hz.
 
-    A run takes whole bands and ends with the next run's first code (the overlap). Of all such
-    splits, the one with the fewest time points (run_points): a long run spends points on its
-    slow codes at the step of its fast ones, a short one on its start."""
-    by_band = {}
-    for c in codes():
-        by_band.setdefault(c[0], []).append(c)
+    groups: the codes in schedule order as a list of groups (default: codes() by band); a run
+    takes whole groups and ends with the next run's first code (the overlap). Of all such splits,
+    the one with the fewest time points (run_points): a long run spends points on its slow codes
+    at the step of its fast ones, a short one on its start."""
+    if groups is None:
+        groups = []
+        for c in codes():
+            if not groups or groups[-1][0][0] != c[0]:
+                groups.append([])
+            groups[-1].append(c)
+    n = len(groups)
 
-    def run_of(a, b):                     # bands a .. b-1, and (b, 0) unless b is the end
-        return sum((by_band[x] for x in range(a, b)), []) + ([(b, 0)] if b < NBANDS else [])
+    def run_of(a, b):                     # groups a .. b-1, and group b's first code unless b is the end
+        return sum((groups[x] for x in range(a, b)), []) + ([groups[b][0]] if b < n else [])
 
-    best = {0: (0.0, [])}                 # first band not yet in a run -> (points, runs)
-    for b in range(1, NBANDS + 1):
+    best = {0: (0.0, [])}                 # first group not yet in a run -> (points, runs)
+    for b in range(1, n + 1):
         options = []
         for a in range(max(0, b - MAX_RUN_BANDS), b):
             run = run_of(a, b)
-            options.append((best[a][0] + run_points(run, est, None if a == 0 else 1.0), best[a][1] + [run]))
+            pts = run_points(run, est, None if a == 0 else 1.0, bounds)
+            options.append((best[a][0] + pts, best[a][1] + [run]))
         best[b] = min(options, key=lambda o: o[0])
-    return best[NBANDS][1]
+    return best[n][1]
 
 
-def windows(run_codes, est, scale=None):
+def windows(run_codes, est, scale=None, bounds=None):
     """(h_max, [(band, fine, t_start, t_meas, t_end), ...]) for one run, times in seconds on a
     1 ps grid. est(band, fine) -> Hz; scale: the measured over the estimated frequency of the
-    run's first code, from the run before (None for the first run: wider bounds)."""
-    slow, fast = (SLOW, FAST) if scale is None else (SLOW_NEXT, FAST_NEXT)
+    run's first code, from the run before (None for the first run: wider bounds). bounds:
+    (slow, fast, slow_next, fast_next, settle) with settle a fixed number of cycles or None for
+    settle_cycles(); default the bench's (SLOW, FAST, SLOW_NEXT, FAST_NEXT, None)."""
+    b_slow, b_fast, n_slow, n_fast, fixed = bounds or (SLOW, FAST, SLOW_NEXT, FAST_NEXT, None)
+    slow, fast = (b_slow, b_fast) if scale is None else (n_slow, n_fast)
     scale = 1.0 if scale is None else scale
     f_fast = max(est(*c) for c in run_codes) * scale * fast
-    h = math.floor(1.0 / (STEPS_A_PERIOD * f_fast) / STEP_GRID) * STEP_GRID
+    h = math.floor(min(1.0 / (STEPS_A_PERIOD * f_fast), STEP_MAX) / STEP_GRID) * STEP_GRID
     out, t, prev = [], 0, None
     for code in run_codes:
         period = 1e12 / (est(*code) * scale * slow)          # ps, at the slow bound
-        settle = int(math.ceil(settle_cycles(prev, code, est) * period))
+        n = fixed if fixed is not None else settle_cycles(prev, code, est)
+        settle = int(math.ceil(n * period))
         length = settle + int(math.ceil((MEAS_CYCLES + 1) * period))
         out.append((code[0], code[1], t * 1e-12, (t + settle) * 1e-12, (t + length) * 1e-12))
         t += length
@@ -299,8 +379,10 @@ def write_body():
     return "\n".join(o) + "\n"
 
 
-def run_part(h, wins, data_name):
-    """Text below the body for one run: code sources, window table, .tran and the waveform write."""
+def run_part(h, wins, data_name, nodeset=None, t_stop=None):
+    """Text below the body for one run: code sources, window table, .nodeset (the operating
+    point's start, {node: volts}), .tran and the waveform write. t_stop: a shorter .tran (the
+    seed run, which only finds the operating point)."""
     o = ["* run: band fine t_start t_meas t_end (ps)"]
     for band, fine, t0, tm, t1 in wins:
         o.append(f"*W {band} {fine} {t0 * 1e12:.0f} {tm * 1e12:.0f} {t1 * 1e12:.0f}")
@@ -309,8 +391,12 @@ def run_part(h, wins, data_name):
         pw = _pwl(levels, wins)
         o.append(f"Vp{line} p{line} 0 " + pw[0])
         o += pw[1:]
+    if nodeset:
+        o.append("* operating point's start: the kicked operating point of the seed or the run before")
+        o += [f".nodeset v({n})={v:.9g}" for n, v in sorted(nodeset.items())]
+    stop = wins[-1][4] if t_stop is None else t_stop
     o += [
-        f".tran 10p {wins[-1][4] * 1e12:.0f}p 0 {h * 1e12:.1f}p",
+        f".tran 10p {stop * 1e12:.0f}p 0 {h * 1e12:.1f}p",
         ".control",
         "option numdgt=15",
         "set wr_singlescale",
@@ -338,6 +424,55 @@ def check_log(text):
             raise DcoError(f"ngspice reported: {line.strip()}")
         if _IGNORED.search(line):
             raise DcoError(f"ngspice ignored an initial condition (R9): {line.strip()}")
+
+
+_SOURCE_NODES = re.compile(r"^(vdd|vss|pen|p(u|cb|fine)\d+)$", re.I)
+_FALLBACK = re.compile(r"^\s*(Warning|Note): (Dynamic gmin|True gmin|Source) stepping (failed|completed)\s*$", re.I)
+
+
+def initial_solution(text):
+    """{node: volts} of the log's "Initial Transient Solution" table (the operating point the
+    transient starts from), without branch currents, source-driven nodes and the kicked p0, as a
+    .nodeset for the next run. Raises on a missing, empty or garbled table."""
+    lines = text.splitlines()
+    try:
+        k = next(i for i, l in enumerate(lines) if l.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise DcoError("the log has no initial transient solution") from None
+    out, started = {}, False
+    for line in lines[k + 1:]:
+        w = line.split()
+        if not w or all(set(x) == {"-"} for x in w) or w[0] == "Node":
+            if started and not w:
+                break
+            continue
+        if len(w) != 2:
+            raise DcoError(f"initial solution line is garbled: {line.strip()[:60]}")
+        started = True
+        try:
+            v = float(w[1])
+        except ValueError:
+            raise DcoError(f"initial solution line is garbled: {line.strip()[:60]}") from None
+        if not math.isfinite(v):
+            raise DcoError(f"initial solution line is not finite: {line.strip()[:60]}")
+        if "#" in w[0] or _SOURCE_NODES.match(w[0]) or w[0].lower() == "xdut.p0":
+            continue
+        out[w[0]] = v
+    if not out:
+        raise DcoError("the log's initial transient solution is empty")
+    return out
+
+
+def check_seed_log(text):
+    """The seed run may reach its operating point through ngspice's fallbacks (dynamic gmin
+    stepping, true gmin stepping, source stepping): that is what it is for, as long as the last
+    one that ran completed (ff -40 C: true gmin stepping failed at band 22, source stepping
+    completed). Every other failure fails, and so does a fallback that did not complete."""
+    lines = text.splitlines()
+    notes = [l for l in lines if _FALLBACK.match(l)]
+    if any("failed" in l.lower() for l in notes) and "completed" not in notes[-1].lower():
+        raise DcoError(f"seed run: the operating point's fallbacks did not complete: {notes[-1].strip()}")
+    check_log("\n".join(l for l in lines if not _FALLBACK.match(l)))
 
 
 def read_waves(text, t_stop):
@@ -400,10 +535,11 @@ def window_frequency(edges, t0, tm, t1, name):
     return 1.0 / mean, (inside[0] - before[0]) / len(before) / mean - 1, spread
 
 
-def measure_run(t, ring, ls0, vdd, wins, h):
+def measure_run(t, ring, ls0, vdd, wins, h, settle_tol=SETTLE_TOL):
     """[(band, fine, f_hz, source, settle_dev)] of one run; source "ls0", or "ring" where ls0
-    did not follow. Raises on a failed window (see window_frequency), an unsettled one, or fewer
-    than STEPS_A_PERIOD steps a period."""
+    did not follow. Raises on a failed window (see window_frequency), an unsettled one (beyond
+    settle_tol and the measured periods' spread; None: exploration, not checked), or fewer than
+    STEPS_A_PERIOD steps a period."""
     e_ring, e_ls = rising(t, ring, 0.0), rising(t, ls0, vdd / 2)
     out = []
     for band, fine, t0, tm, t1 in wins:
@@ -415,9 +551,9 @@ def measure_run(t, ring, ls0, vdd, wins, h):
         except DcoError:
             follows = False
         f, dev, spread, source = (f_ls, dev_ls, sp_ls, "ls0") if follows else (f_ring, dev_ring, sp_ring, "ring")
-        if abs(dev) > SETTLE_TOL + spread:
+        if settle_tol is not None and abs(dev) > settle_tol + spread:
             raise DcoError(f"window {name}: not settled: the period before the measured ones is "
-                           f"{dev * 100:+.3f} % off their mean (limit {SETTLE_TOL * 100:.2f} % and "
+                           f"{dev * 100:+.3f} % off their mean (limit {settle_tol * 100:.2f} % and "
                            f"their spread {spread * 100:.3f} %)")
         if f * h > 1.0 / STEPS_A_PERIOD * (1 + 1e-9):
             raise DcoError(f"window {name}: {1 / (f * h):.1f} time steps a period at {f / 1e6:.2f} MHz "
@@ -562,7 +698,8 @@ def header_vdd(text):
     return float(m.group(1))
 
 
-def measure(header_path, netlist_path, workdir, corner, temp):
+def _setup(header_path, netlist_path, workdir):
+    """(header text, vdd, bench body) after checking the inputs; makes the run folder."""
     header_path, netlist_path, workdir = Path(header_path), Path(netlist_path), Path(workdir)
     for p in (header_path, netlist_path):
         if not p.is_file():
@@ -571,41 +708,82 @@ def measure(header_path, netlist_path, workdir, corner, temp):
     if not BENCH.is_file() or BENCH.read_text() != body:
         raise DcoError(f"{BENCH} is missing or stale: run python3 model/dco.py --write-bench")
     header = header_path.read_text()
-    vdd = header_vdd(header)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    return header, header_vdd(header), body
 
-    def est(band, fine):
-        return f_est(corner, temp, band, fine)
 
-    plan = runs(est)
-    scale, curves, rows, points = None, [], [], 0
-    for k, run_codes in enumerate(plan):
-        h, wins = windows(run_codes, est, scale)
-        stem = f"dco_run{k:02d}"
+def simulate(header_path, netlist_path, workdir, est, plan, bounds=None, settle_tol=SETTLE_TOL,
+             profiles=None):
+    """Run every run of `plan` in turn: (curves, rows, points). Each run after the first is sized
+    with the scale its predecessor measured at its last code (the run's first). profiles: a list
+    that gets (band, fine, source, [(t since the code step, period / measured mean - 1), ...])
+    of every window (exploration)."""
+    header, vdd, body = _setup(header_path, netlist_path, workdir)
+    netlist_path, workdir = Path(netlist_path), Path(workdir)
+    def spice(stem, title, text_below):
         deck, log, data = workdir / f"{stem}.sp", workdir / f"{stem}.log", workdir / f"{stem}.dat"
         for p in (log, data):
             if p.exists():
                 p.unlink()
-        deck.write_text(f"* bamtune dco tuning bench, run {k} of {len(plan)}\n" + header + "\n"
-                        + f'.include "{netlist_path.resolve()}"\n' + body + run_part(h, wins, data.name))
+        deck.write_text(f"* bamtune dco tuning bench, {title}\n" + header + "\n"
+                        + f'.include "{netlist_path.resolve()}"\n' + body + text_below(data.name))
         with open(log, "w") as fh:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=fh,
                                   stderr=subprocess.STDOUT, text=True)
-        text = log.read_text(errors="replace")
         if done.returncode != 0:
             raise DcoError(f"ngspice exited {done.returncode}; see {log}")
-        check_log(text)
         if not data.is_file():
-            raise DcoError(f"run {k} wrote no waveform; see {log}")
+            raise DcoError(f"{title} wrote no waveform; see {log}")
+        return log.read_text(errors="replace"), data
+
+    # Each run's operating point starts from its seed: the same deck up to its first time steps,
+    # whose operating point may come from ngspice's fallback (at ff -40 C dynamic gmin stepping
+    # fails, true gmin stepping completes). The run itself must then converge without one
+    # (check_log), which also verifies the seed's solution. A seed from the run before (another
+    # code) was not enough: ff -40 C, run 2 (docs/failures.md).
+    scale, curves, rows, points = None, [], [], 0
+    for k, run_codes in enumerate(plan):
+        h, wins = windows(run_codes, est, scale, bounds)
+        text, data = spice(f"dco_seed{k:02d}", f"seed of run {k} (its operating point)",
+                           lambda name: run_part(h, wins, name, None, SEED_STOP))
+        check_seed_log(text)
+        data.unlink()
+        nodeset = initial_solution(text)
+        text, data = spice(f"dco_run{k:02d}", f"run {k} of {len(plan)}",
+                           lambda name: run_part(h, wins, name, nodeset))
+        check_log(text)
         t, ring, ls0 = read_waves(data.read_text(errors="replace"), wins[-1][4])
-        got = measure_run(t, ring, ls0, vdd, wins, h)
+        got = measure_run(t, ring, ls0, vdd, wins, h, settle_tol)
+        if profiles is not None:
+            edges = {"ring": rising(t, ring, 0.0), "ls0": rising(t, ls0, vdd / 2)}
+            for (band, fine, t0, tm, t1), g in zip(wins, got):
+                profiles.append((band, fine, g[3], settle_profile(edges[g[3]], t0, tm, t1)))
         data.unlink()                              # waveforms stay out of the run folder's record
         points += len(t)
         curves.append({(b, f): hz for b, f, hz, _, _ in got})
         rows += [(k, b, f, hz, src, dev, 1 / (hz * h)) for b, f, hz, src, dev in got]
         last = got[-1]
         scale = last[2] / est(last[0], last[1])    # the next run starts at this run's last code
+    return curves, rows, points
+
+
+def settle_profile(edges, t0, tm, t1):
+    """[(end of the period - t0, period / mean of the measured periods - 1), ...] of every whole
+    period in [t0, t1]: a window's settling after its code step."""
+    inside = [e for e in edges if t0 <= e <= t1]
+    meas = [e for e in inside if e >= tm]
+    if len(meas) < 2:
+        raise DcoError(f"window at {t0:.6e} s: fewer than two edges after its settling")
+    mean = (meas[-1] - meas[0]) / (len(meas) - 1)
+    return [(b - t0, (b - a) / mean - 1) for a, b in zip(inside, inside[1:])]
+
+
+def measure(header_path, netlist_path, workdir, corner, temp):
+    est = Estimate(corner, temp)
+
+    plan = runs(est)
+    curves, rows, points = simulate(header_path, netlist_path, workdir, est, plan)
     result = figures(curves)
     result.update({
         "ls0_dead_codes": sum(1 for r in rows if r[4] != "ls0"),
@@ -616,6 +794,27 @@ def measure(header_path, netlist_path, workdir, corner, temp):
         "curve": rows,
     })
     return result
+
+
+EXPLORE_BOUNDS = (0.8, 1.3, 0.9, 1.12, 10)   # exploration: wide bounds, 10 cycles of settling
+
+
+def explore(header_path, netlist_path, workdir, corner, temp):
+    """Exploration for the frequency table: fine 0 and 255 of every band in F_EST_BANDS, wide
+    bounds, long settling, the settling check off. Returns (row, rows, profiles): row the
+    measured F_EST entry (MHz, F_EST_BANDS' order), rows and profiles as simulate() gives them."""
+    est = Estimate(corner, temp)
+    bands = sorted({b for b in F_EST_BANDS if not isinstance(b, tuple)})
+    groups = [[(b, 0), (b, FINE_MAX)] for b in bands]
+    plan = runs(est, groups, EXPLORE_BOUNDS)
+    profiles = []
+    curves, rows, points = simulate(header_path, netlist_path, workdir, est, plan, EXPLORE_BOUNDS,
+                                    None, profiles)
+    got = {}
+    for c in curves:
+        got.update(c)
+    row = tuple(got[b if isinstance(b, tuple) else (b, 0)] / 1e6 for b in F_EST_BANDS)
+    return row, rows, profiles
 
 
 def corner_header(corner, temp, vdd):
@@ -670,6 +869,8 @@ def main(argv=None):
     ap.add_argument("--vdd", type=float, default=1.8)
     ap.add_argument("--out", default="build/dco_tt")
     ap.add_argument("--write-bench", action="store_true", help="regenerate benches/dco.sp and stop")
+    ap.add_argument("--explore", action="store_true",
+                    help="measure this corner's F_EST row (and settling profiles) and stop")
     ap.add_argument("--dac-log", help="print the figures of a dac bench log (benches/dac.sp) and stop")
     a = ap.parse_args(argv)
     if a.write_bench:
@@ -684,6 +885,15 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     (out / "header.sp").write_text(corner_header(a.corner, a.temp, a.vdd))
     (out / "cells.sp").write_text(cells_netlist())
+    if a.explore:
+        row, rows, profiles = explore(out / "header.sp", out / "cells.sp", out, a.corner, a.temp)
+        print(f"({a.corner!r}, {a.temp:g}): ({', '.join(f'{x:.1f}' for x in row)}),")
+        write_curve(out / "curve.txt", rows)
+        with open(out / "settle.txt", "w") as fh:
+            fh.write("# band fine source then (ns after the code step, period error %) a period\n")
+            for band, fine, src, prof in profiles:
+                fh.write(f"{band} {fine} {src} " + " ".join(f"{t * 1e9:.2f}:{e * 100:+.3f}" for t, e in prof) + "\n")
+        return 0
     r = measure(out / "header.sp", out / "cells.sp", out, a.corner, a.temp)
     for k in FIGURES:
         print(f"{k} = {r[k]:.6g}")
