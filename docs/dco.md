@@ -129,7 +129,40 @@ benches/bias.sp (tt, the dac as vbp's load at band 20): bias power 0.165 mW; DAC
 low 5 nA; vbp 0.820 V; the bypass opens 1.10 us after en; the DAC current is within 1 % of its
 4 us value 0.99 us after en (293.7 uA at 4 us).
 
-## Tuning bench (benches/dco.sp via model/dco.py)
+## Tuning bench (model/dco.py; benches/dco.sp is its fixed part)
+
+The 132 codes (every band at fine 0 and 255, plus fine 64/128/192 in band 20 and 128 in band 21)
+run as six or seven transient runs, each from the DC operating point at its first code (a short
+seed run of the same deck gives every node's .nodeset, so that the real run's operating point
+converges with no fallback), each ending on the next run's first code so that every coarse step and
+overlap comes from one run. Each run's largest step gives at least 50 steps a period at its
+fastest code (at most 80 ps); windows are sized per corner and temperature from a table of measured
+frequencies, with a settling allowance per corner (0.8 ns floor, four cycles at least); ls0's
+rising edges come from the waveform, two periods or more are averaged, and a window whose two
+periods before the measured ones differ from their mean by more than 0.2 % is refused. The code
+lines and en come through 2 kohm from sources with 50 ps edges, as in the loop bench.
+
+**The six cases, schematic, the cells of commit 3f828b7 and after** (level shifter complement
+from the ring, R6), `signoff sim signoff/bamtune.toml dco` on commit 3d7c2c4, six runs at once
+(build/signoff/dco_all; the CI run's figures stand in the README):
+
+| case | fmin (MHz) | fmax (MHz) | least overlap | coarse steps (fine LSB) | unary-binary boundaries | band of 600 MHz | fine gain there (kHz/LSB) | points |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 43.2 | 896.7 | 28.8 % | 144.3-181.6 | 158.5-164.9 | 38 | 80.4 | 75 689 |
+| tt 125 C | 131.8 | 1248.8 | 31.3 % | 155.7-175.1 | 161.3-162.9 | 18 | 122.3 | 73 021 |
+| ss -40 C | 35.8 | 745.2 | 27.1 % | 150.8-185.9 | 158.4-163.8 | 49 | 61.5 | 78 105 |
+| ss 125 C | 106.0 | 1065.2 | 34.7 % | 156.4-166.6 | 161.2-162.7 | 24 | 93.0 | 72 828 |
+| ff -40 C | 56.8 | 1118.5 | 30.9 % | 149.3-176.2 | 160.1-167.6 | 28 | 104.5 | 77 795 |
+| ff 125 C | 167.2 | 1487.4 | 34.7 % | 159.7-166.5 | 160.9-162.4 | 12 | 166.9 | 77 459 |
+
+No band boundary runs backwards and no fine range falls. Band 0 fine 0 at tt and ss 125 C leaves
+ls0 at 0 V while the ring runs (vring about 0.67 V: the level shifter does not switch there; not a
+used code). Against the plan's budgets (R5): the top code at ss -40 C reaches 745 MHz against
+800 (the row's 630 MHz is met), and the fine gain at 600 MHz, tt 27 C, is about 100 kHz/LSB (the
+loop's fit) against the 130 kHz/LSB design point; overlap and the lowest code at ff 125 C are
+within budget.
+
+## Tuning bench, earlier versions (one transient, 40 ps step)
 
 Schedule: every band at fine 0 and 255, plus fine 64/128/192 in band 20 and 128 in band 21;
 windows sized for the slowest case (ss, -40 C), 1 ns and one slow period skipped after each code
@@ -238,16 +271,13 @@ looser vntol/abstol saved nothing.
 
 ## Open items
 
-- Level shifter delay mismatch (B3): the estimate above is 3-5 ps sigma on the falling path, above
-  2 ps; no mismatch run was made. A `inb` port fed by the ring's complementary node would remove
-  the inb inverter from the path (the ring has p[i] and n[i]); that changes the cell's ports in the
-  design notes.
+- Level shifter delay mismatch (B3): with the complement from the ring (R6) neither path goes
+  through an inverter of its own; no mismatch run was made (the phases bench).
 - Simulation cost: the tuning bench (132 windows, 1.92 us) took 11 min 13 s at tt 27 C with the
   segmented DAC, against the 10 min budget. Levers not yet taken: per-corner windows (the windows
   are sized for ss -40 C, about twice too long at tt), bypass=1 at 0.15 % frequency error.
-- Tuning bench accuracy above about 500 MHz (R5): a 40 ps max step (fewer than 50 points a cycle)
-  and windows that start before vring settles scatter the coarse steps (47-348 LSB at tt 27 C);
-  a 20 ps step stopped with "Timestep too small" at a code edge. Not run: the six corner and
-  temperature cases with the segmented DAC.
+- The tuning bench's minutes: about 80 000 points a case, 8-15 minutes with six runs at once,
+  against the 10-minute budget (pending: dco_minutes).
+- vbp's kick from the DAC's drains (docs/failures.md entry 41).
 - Not run: corners of the block benches other than those named; the vbp filter's AC response;
   any mismatch (tt_mm) run; the noise of bias and DAC (B2's .noise belongs to the noise bench).

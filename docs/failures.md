@@ -204,3 +204,43 @@ it is not fixed). Newest last within each part.
     sampler loads; every shifter carries the copy so that xa carries the same load on all twelve
     phases (24 MOSFETs). In the same deck the ADC clock then moves by 6.7 ps peak to peak while ls0
     still moves by 26 ps (the phase lines keep the samplers' load; only the ADC clock is freed).
+
+## The tuning bench (its runs, windows and operating points)
+
+35. **The coarse steps spread 65-278 fine LSB because the windows read unsettled periods.** After
+    a fine step 0 -> 255 at 1.1 GHz (tt 125 C, bands 48-63) the cycle periods read +2.0, +1.0,
+    +0.49, +0.24, +0.10 % off the final one; the old windows measured one period after 1 ns plus one
+    slow period, about the third cycle, which read band 57's fine 255 0.49 % low against a fine
+    range of about 2.3 %. Its 40 ps step (18 steps a period at ff 125 C's 1.37 GHz) added the
+    pulling of entry 30. Fix: the codes in seven runs, each from the operating point at its first
+    code, with at least 50 steps a period at its fastest code, ls0's edges from the waveform, and a
+    window refused when the two periods before the measured ones differ from their mean by more
+    than 0.2 %. The six cases now give coarse steps of 144-186 fine LSB, the unary-binary
+    boundaries 158-168.
+36. **"The ring starts late at 125 C" was a level shifter that does not switch.** At tt 125 C,
+    band 0, fine 0, the ring runs at 118 MHz with vring at 0.67 V while ls0 stays at 0 V (ss 125 C
+    the same at band 0): the first window saw no ls0 edge, not a late kick. Not a used code (380 MHz
+    is band 5 or above at every case). The bench reads such codes from the ring's own nodes and
+    prints their count (ls0_dead_codes: 1 at tt and ss 125 C).
+37. **A run stopped at a code edge with "timestep too small"** (a step of 2.5e-23 s, its time one
+    rounding unit from the PWL breakpoint). Fix: `minbreak=1e-15` in the tuning runs.
+38. **The ff -40 C operating point failed ("Dynamic gmin stepping failed").** The kick on p0 also
+    pulls n0 low, so ls0's and ls6's shifter inputs are both low, several nodes sit at leakage
+    levels and Newton from zero does not converge; .nodeset of the bias or the ring alone, other
+    kicks and a nodeset from another code's run all failed. Fix: a short seed run of the same deck
+    finds the operating point with ngspice's fallbacks, and every node's value from it is the
+    .nodeset of the real run, whose own operating point must converge with no fallback.
+39. **vring's settling time is not one constant:** 0.6-2 ns, growing about as f^0.8, and at tt
+    -40 C a fine step near 260 MHz leaves a dip of -0.5 % in the second cycle after it. Fix: a
+    settling table per corner with a 0.8 ns floor and four cycles at least after any step (three
+    left tt -40 C b13_f255 at -0.325 %); the cost is about 80 000 points at ss -40 C and ff 125 C,
+    just over the points budget (pending: dco_minutes).
+40. **At the lowest bands 50 steps a period meant 141-229 ps steps**, which scattered the periods
+    by 0.2-0.7 % (the level shifters switch in far less); reltol 1e-3 did not help. Fix: the step is
+    capped at 80 ps.
+41. **Open: vbp is kicked by vring through the DAC mirror's drains and holds the kick for about
+    7.5 us** (its 100 kohm filter into about 75 pF of gates). At tt 27 C vbp sat 1.26 mV higher at
+    band 63 than at band 30 (about 1.7 % less current at the top code than its DC value) and came
+    back when the code returned. The tuning bench's coarse steps do not see it (the offset follows
+    the code); the loop will, after a preset that jumps many bands, as a drift of up to a few
+    percent over microseconds (pending: vbp_kick).
