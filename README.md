@@ -28,37 +28,40 @@ estimate and lock detection.
 ## Results
 
 Every row of the locked limits (signoff/bamtune.limits.toml), with its figure from the clean-clone
-run of `.ci/run` on 2026-12-20 (this machine, 8 cores; `signoff run` ended SIGNOFF OPEN after 47
-minutes, the whole CI run in about 48; an earlier clean-clone run of the same benches gave the same
-figures). "schematic" means transistors with estimated wire loads and
-junction areas, no layout; nothing is extracted yet. A row that is not met or not built yet stands
-in signoff/pending with its reason, and says so here.
+run of `.ci/run` on commit cd00ef5, 2026-12-20/21 (this machine, 8 cores; `signoff run` ended
+SIGNOFF OPEN after 60 minutes, the whole CI run in about 64). "schematic" means transistors with
+estimated wire loads and junction areas, no layout; nothing is extracted yet. A row that is not met
+or not built yet stands in signoff/pending with its reason, and says so here.
 
 The loop on transistors (bench loop: every analog block as transistors, the logic co-simulated in
 Icarus, from codes 10 MHz below its own 600 MHz word with half a period of phase error) reached and
-held lock at all three corners: 1.16 us at tt, 1.12 us at ss, 0.98 us at ff from the preset, the
-phase read at the samplers' instant; in lock at tt the phase error held a mean of +0.18 and an rms
-of 0.10 phase steps over the last 61 reference cycles (1.5 us to the end); no time reversal of the co-simulation at
-any corner. Power at tt 4.43 mW. The reference spur misses (-27.7 dBc at tt against -35).
+held lock at all three corners: 1.30 us at tt, 1.38 us at ss, 1.20 us at ff from the preset, the
+phase read at the samplers' instant (pc's clock driver output); no time reversal of the
+co-simulation at any corner. Power 4.57 mW at tt (4.38 ss, 4.90 ff). The reference spur is
+-49.6 dBc at tt, -60.8 at ss and -55.8 at ff, now that the ADC clock leaves the oscillator through
+its own inverter, away from the samplers' state-dependent load (docs/failures.md entry 34; -27.7 dBc
+at tt before). The tuning bench gave every figure at all six cases: range 35.8-167.2 MHz at the
+lowest code and 745.2-1487.4 MHz at the top, least overlap 27.1 % (ss -40 C), coarse steps
+144-186 fine LSB, no band boundary backwards (docs/dco.md).
 
 <!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending; the run is named in the text above the table -->
 | row | limit | figure now (worst) | where | run | kind | state |
 |---|---|---|---|---|---|---|
-| range_low | <= 380 MHz | none |  | dco | schematic | pending: the tuning bench gave a figure at ff 125 C alone (153.7 MHz, met there); it failed at tt 125 C and ss 125 C (band 0's first ls0 edge came after 108-111 ns, past its first window: the ring starts late at 125 C), tt -40 C (band 56 fine 0 read below band 55 fine 0 at a unary boundary), ss -40 C (an edge 0.1 ns past its window) and ff -40 C (ngspice's dynamic gmin stepping failed at the operating point); its 40 ps largest step (28 a period near 900 MHz) and unsettled windows are the next fix (review R3, R5) |
-| range_high | >= 630 MHz | none |  | dco | schematic | pending: as range_low: ff 125 C alone gave a figure, 1366.9 MHz (met there); no figure at the other five cases |
-| band_overlap | >= 20 % | none |  | dco | schematic | pending: ff 125 C gives -9.0 % (coarse steps 64.8-278 fine LSB) while the DAC bench's band steps in current are 152.6-164.2 fine LSB: the tuning bench's 40 ps step (a 60 ps step pulled the ring onto whole numbers of steps, docs/failures.md entry 30) and unsettled windows, not yet separated from the oscillator; no figure at the other five cases (see range_low) |
+| range_low | <= 380 MHz | 167.2 MHz | tt temp=-40 43.22, tt temp=125 131.8, ss temp=-40 35.79, ss temp=125 106, ff temp=-40 56.81, ff temp=125 167.2 | dco | schematic | met |
+| range_high | >= 630 MHz | 745.2 MHz | tt temp=-40 896.7, tt temp=125 1249, ss temp=-40 745.2, ss temp=125 1065, ff temp=-40 1119, ff temp=125 1487 | dco | schematic | met |
+| band_overlap | >= 20 % | 27.1 % | tt temp=-40 28.79, tt temp=125 31.32, ss temp=-40 27.1, ss temp=125 34.66, ff temp=-40 30.92, ff temp=125 34.7 | dco | schematic | met |
 | lock_estimate | <= 2.5 us | none |  | model | model | pending: the model bench (real-number model fitted to block benches, fit at 27 C, 500 to 550 MHz step) is not built yet |
 | lock_fallback | <= 8 us | none |  | model | model | pending: the model bench is not built yet |
 | bandwidth | >= 1.125 <= 1.875 MHz | none |  | model | model | pending: the model bench is not built yet; model/loop.py gives 1.44 MHz at K_nom (tests/test_loop.py, z-domain equations, not the fitted model) |
 | peaking | <= 2 dB | none |  | model | model | pending: the model bench is not built yet; model/loop.py gives 1.13 dB at K_nom (z-domain equations, not the fitted model) |
 | jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
 | jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
-| ref_spur | <= -35 dBc | -25.34 dBc | tt -27.7, ss -25.34, ff -30.04 | loop | schematic | pending: -27.7 dBc at tt, -25.3 at ss, -30.0 at ff (limit -35), from the transistor loop's locked window: the tone at 600 +- 50 MHz dominates and the odd sidebands exceed the even ones (tt: k = 1, 3, 5 at -27.4, -35.9, -38.6 dBc; k = 2, 4 at -48.2, -50.4), a phase modulation at the reference rate with opposite kicks at fref's two edges: ls0's period, binned by where it falls in the reference cycle (tt, 1.5 us to the end, a rerun of the CI deck with the codes held through the operating point), is 1684 ps just before fref rises and 1654 just after, 1654 just before fref falls and 1677 just after (mean 1667); the suspected source, the twelve samplers' kickback onto the phase lines as they evaluate and precharge, is not yet isolated |
+| ref_spur | <= -35 dBc | -49.65 dBc | tt -49.65, ss -60.82, ff -55.81 | loop | schematic | met |
 | phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench (ring, couplers, level shifters under mismatch) is not built yet |
 | phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench is not built yet |
-| power | <= 22 mW | 4.431 mW | tt | loop | schematic | met |
-| lock_transistors_tt | <= 2 us | 1.16 us | tt | loop | schematic | met |
-| lock_transistors | <= 2 us | 1.16 us | tt 1.16, ss 1.12, ff 0.9801 | loop | schematic | met |
+| power | <= 22 mW | 4.566 mW | tt | loop | schematic | met |
+| lock_transistors_tt | <= 2 us | 1.3 us | tt | loop | schematic | met |
+| lock_transistors | <= 2 us | 1.38 us | tt 1.3, ss 1.38, ff 1.2 | loop | schematic | met |
 | model_agreement | <= 20 % | none |  | loop | schematic | pending: the real-number model that runs the loop bench's start is not built yet |
 | lock_estimate_stretch | <= 1.5 us | none |  | model | model | stretch: no figure, gates nothing |
 | logic_bench | <= 0  | none |  | logic | RTL (Icarus) | pending: the logic bench closed around the fitted model, with a calibration that cannot succeed, is not built yet (calibration is the next part) |
@@ -73,15 +76,15 @@ any corner. Power at tt 4.43 mW. The reference spur misses (-27.7 dBc at tt agai
 ## Bench minutes
 
 Simulation time is budgeted like power (the architecture's bench table: a run on one core). Minutes
-of each run in the CI run above, ten runs at once on eight cores for the first ten minutes, each
-ngspice run on one thread:
+of each run in the CI run above (nine simulations started at once on eight cores, each ngspice run
+on one thread; the loop's minutes include its fit run):
 
 | bench | budget a run | runs | minutes a run | state |
 |---|---|---|---|---|
-| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 9.4-12.0 (11.2 alone at tt 27 C) | over budget (pending: dco_minutes); five of six cases failed (pending: range rows) |
-| loop (transistor loop, its fit run) | 30 | 3 | tt 37.0, ss 35.1, ff 46.9 | over budget (pending: loop_minutes) |
+| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 6.9-13.6 (ff -40 C 13.6, tt -40 C 9.5, the rest 6.9-8.0) | over budget at ff -40 C (pending: dco_minutes) |
+| loop (transistor loop, its fit run) | 30 | 3 | tt 39.0, ss 34.7, ff 59.4 | over budget (pending: loop_minutes) |
 | logic (reset test, Icarus) | 5 | 1 | under 1 | within budget |
-| unit tests (pytest) | | 1 | 1.2 | |
+| unit tests (pytest) | | 1 | 1.3 | |
 
 
 ## Commands

@@ -14,7 +14,7 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 | O1 | the first gains gave 1.79 MHz and 2.35 dB with the loop delay | `tests/test_loop.py`: model/loop.py, the z-domain loop with the RTL's one-cycle delay and alpha 4.0, beta 0.09 at 130 kHz/LSB; bandwidth and peaking at K x0.8, x1, x1.2 inside the rows. Model: 1.136 / 1.445 / 1.793 MHz, 1.32 / 1.13 / 0.99 dB. The architecture's 1.48 MHz and 1.16 MHz floor come from the form that adds the integrator's update before the code; the RTL registers the code from the old integrator, which gives 1.136 MHz at K x0.8, 1 % above the row's floor | covered (equations); the model bench's rows at every corner are open |
 | O2 | preset with R_R at the new FCW piles up phase error | `tb/tb_loop.sv` case (a) under `tests/test_rtl.py`: worst \|phi_h\| 3 half steps on the cycle after six presets. Gear lengthened from 40 to 63 cycles: from the loop bench's start the 40-cycle gear left lock at 2.14 us after the realignment in `tb/tb_cosim.sv`, 63 cycles 1.30 us (behavioural ring in Icarus) | covered (logic); lock_estimate waits for the model bench |
 | O3 | gain trim left out the temperature factor | rtl/tcpc.sv computes K_est = fref FCW NF'(OTW_EST)/NF_EST; `tb/tb_tcpc.sv` checks g against the formula in double precision (0.8 % worst), `tests/test_fit.py` the Python reference; the model bench's g K/K_nom print at ss 125 C and ff -40 C is not built | partly |
-| O4 | model against transistors must compare a frequency step | the loop bench starts 10 MHz below its own 600 MHz word by the fit's slope there (fit of a short tuning run at the corner; in the clean-clone CI run tt started at 4841 against the word 4954.4 at 88.6 kHz/LSB) with a phase step of six phase steps (half a period) at the preset (model/run.py, benches/loop.sp); the model on the same start is not built | partly |
+| O4 | model against transistors must compare a frequency step | the loop bench starts 10 MHz below its own 600 MHz word by the fit's slope there (fit of a short tuning run at the corner; in the last clean-clone CI run tt started at 4230 against the word 4330.1 at 100.3 kHz/LSB) with a phase step of six phase steps (half a period) at the preset (model/run.py, benches/loop.sp); the model on the same start is not built | partly |
 | O5 | the falling-to-rising filter path was 15-22 ns against 9.5 | `make o5` and `tests/test_rtl.py::test_half_period_sta`: yosys onto sky130_fd_sc_hd at ss_100C_1v60 and OpenSTA with the half-period constraint and 5 % derate: slack -2.664 ns (synthesis alone, no flow resizer), a listed miss | covered, unmet |
 | L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (on ls3) or B (on ls9), each a quarter period from the decision it follows; refref half a period after the last count; tcheck sampled by a copy of sa_latch. `make sweeps` (model/l1_sweep.py, fref across both ls0 edges at tt): with 20 ps steps, l1_max_jump_steps = 0.856 over 56 cycles (pass). Rerun after the twelve latches moved to one clock driver (pc_clkdrv) and the level shifters to the ring's complement (R6): 0.856 over 52 cycles, 20 ps steps, 28 cycles a sweep (pass). The 2 ps sweep and the ss/ff sweeps were not run | partly |
 | L2 | dead, stuck or flat ring leaves g from a failed fit | rtl: cal_fail sets g = 1, g clamped to [0.5, 2], dead-ring restart and dead bit; `tb/tb_loop.sv` cases (f) and (g), `tb/tb_tcpc.sv` (seven unusable fits set cal_fail) | covered (logic) |
@@ -35,8 +35,8 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 
 | id | finding, in short | test or run here | state |
 |---|---|---|---|
-| R1 | the loop bench held ls0 to R_R's 3/12 while the preset's phase step moves lock to (3 + PSTEP)/12; the start was 6.4 MHz, not 10 MHz, below the word; the preset marker rose at phi_h's first change; twelve cycles of register writes before the preset | the loop bench reads the phase at the samplers' instant (latch 0's inner clock crossing) against (3 + 6)/12, starts 10 MHz below the 600 MHz word by the fit's slope there, takes the preset from the marker the sequencer's load sets, and the wrapper loads the registers as reset values (model/run.py, rtl/bamtune_cosim.sv). `tests/test_run.py`: a known decay read at the samplers' instant (0.615-0.625 us), the same record with the samplers 0.75 ns after fref (read at fref it would never lock), a record settled at 3/12 fails, a record shorter than 24 cycles past 2 us fails, the start word 9.8-10.2 MHz below; `tb/tb_cosim.sv`: the preset at edge 11, the marker on the load edge, no register write. The loop bench's lock_us in the clean-clone CI run: 1.16 us at tt, 1.12 at ss, 0.98 at ff (schematic) | covered |
-| R2 | d_cosim cannot abandon a time step: a step rejected after the logic advanced is a time reversal | the logic's clock is a fixed-time edge (benches/loop.sp), so the logic's events never hang on a step that ngspice may reject (from fref's crossing the first loop deck reversed at five of 30 rising edges, docs/failures.md); every reversal is read and bounded: longer than the largest step (33 ps), or within that of an edge of fref or of the logic's clock, and the run is refused; loop.reversals and loop.reversal_max_ps printed: 0 at tt, ss and ff in the clean-clone CI run. `tests/test_measure.py` (reader and bound: known answers, both orders, garbled lines) and `tests/test_run.py` (through the loop's figures) | covered |
+| R1 | the loop bench held ls0 to R_R's 3/12 while the preset's phase step moves lock to (3 + PSTEP)/12; the start was 6.4 MHz, not 10 MHz, below the word; the preset marker rose at phi_h's first change; twelve cycles of register writes before the preset | the loop bench reads the phase at the samplers' instant (latch 0's inner clock crossing) against (3 + 6)/12, starts 10 MHz below the 600 MHz word by the fit's slope there, takes the preset from the marker the sequencer's load sets, and the wrapper loads the registers as reset values (model/run.py, rtl/bamtune_cosim.sv). `tests/test_run.py`: a known decay read at the samplers' instant (0.615-0.625 us), the same record with the samplers 0.75 ns after fref (read at fref it would never lock), a record settled at 3/12 fails, a record shorter than 24 cycles past 2 us fails, the start word 9.8-10.2 MHz below; `tb/tb_cosim.sv`: the preset at edge 11, the marker on the load edge, no register write. The loop bench's lock_us in the last clean-clone CI run (commit cd00ef5): 1.30 us at tt, 1.38 at ss, 1.20 at ff (schematic) | covered |
+| R2 | d_cosim cannot abandon a time step: a step rejected after the logic advanced is a time reversal | the logic's clock is a fixed-time edge (benches/loop.sp), so the logic's events never hang on a step that ngspice may reject (from fref's crossing the first loop deck reversed at five of 30 rising edges, docs/failures.md); every reversal is read and bounded: longer than the largest step (33 ps), or within that of an edge of fref or of the logic's clock, and the run is refused; loop.reversals and loop.reversal_max_ps printed: 0 at tt, ss and ff in the last clean-clone CI run. `tests/test_measure.py` (reader and bound: known answers, both orders, garbled lines) and `tests/test_run.py` (through the loop's figures) | covered |
 | R3 | simulation cost: 75 minutes a loop corner, 35-50 minutes a tuning case | coarse DAC segmented (356 -> 91 MOSFETs, 71 -> 18 code lines), one 21-bit d_cosim output, registers at reset (preset at 0.2 us instead of 0.44, record 2.71 us instead of 3), reltol 3e-3 from recorded comparisons, bypass tried and dropped, 50 time steps a period; the loop deck's cost measured block by block (the phase converter 30 % of the matrix load, the counter 13 %, edge_det 8 %), one twelve-slice sampling-clock driver instead of twelve (44 MOSFETs) and R6 (24), 10 % less time; the tuning bench split into runs from the operating point at each group's first code, each with 50 steps a period at its fastest frequency and windows sized per corner (docs/failures.md, entries 26-30 and 32); each bench's minutes in the README | partly: the loop bench is still over its 30 minutes at every corner (about five Newton iterations a point at tt, six at ff, set by the kit's models; pending: loop_minutes); the loop starts from the operating point at code zero, not the start codes (pending: dc_start_codes) |
 | R4 | unequal phase-line loads | tapload copies ls0's first gates (counter clock, edge_det's ls0 inverter) onto the other lines; the ADC clock buffer no longer hangs on ls0 (it takes shifter 0's second output, lsc0); ls0 still carries the tcheck sampler and ls3, ls9 edge_det's chains, so the taploads do not copy every gate; the phases bench is not built | open |
 | R5 | the oscillator misses its own budgets (top code at ss -40 C, fine gain, overlap) | not changed here; the segmented DAC keeps the same unit currents (docs/dco.md) | open |
