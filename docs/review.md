@@ -37,7 +37,7 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 |---|---|---|---|
 | R1 | the loop bench held ls0 to R_R's 3/12 while the preset's phase step moves lock to (3 + PSTEP)/12; the start was 6.4 MHz, not 10 MHz, below the word; the preset marker rose at phi_h's first change; twelve cycles of register writes before the preset | the loop bench reads the phase at the samplers' instant (latch 0's inner clock crossing) against (3 + 6)/12, starts 10 MHz below the 600 MHz word by the fit's slope there, takes the preset from the marker the sequencer's load sets, and the wrapper loads the registers as reset values (model/run.py, rtl/bamtune_cosim.sv). `tests/test_run.py`: a known decay read at the samplers' instant (0.615-0.625 us), the same record with the samplers 0.75 ns after fref (read at fref it would never lock), a record settled at 3/12 fails, a record shorter than 24 cycles past 2 us fails, the start word 9.8-10.2 MHz below; `tb/tb_cosim.sv`: the preset at edge 11, the marker on the load edge, no register write. The loop bench's lock_us in the last clean-clone CI run (commit cd00ef5): 1.30 us at tt, 1.38 at ss, 1.20 at ff (schematic) | covered |
 | R2 | d_cosim cannot abandon a time step: a step rejected after the logic advanced is a time reversal | the logic's clock is a fixed-time edge (benches/loop.sp), so the logic's events never hang on a step that ngspice may reject (from fref's crossing the first loop deck reversed at five of 30 rising edges, docs/failures.md); every reversal is read and bounded: longer than the largest step (33 ps), or within that of an edge of fref or of the logic's clock, and the run is refused; loop.reversals and loop.reversal_max_ps printed: 0 at tt, ss and ff in the last clean-clone CI run. `tests/test_measure.py` (reader and bound: known answers, both orders, garbled lines) and `tests/test_run.py` (through the loop's figures) | covered |
-| R3 | simulation cost: 75 minutes a loop corner, 35-50 minutes a tuning case | coarse DAC segmented (356 -> 91 MOSFETs, 71 -> 18 code lines), one 21-bit d_cosim output, registers at reset (preset at 0.2 us instead of 0.44, record 2.71 us instead of 3), reltol 3e-3 from recorded comparisons, bypass tried and dropped, 50 time steps a period; the loop deck's cost measured block by block (the phase converter 30 % of the matrix load, the counter 13 %, edge_det 8 %), one twelve-slice sampling-clock driver instead of twelve (44 MOSFETs) and R6 (24), 10 % less time; the tuning bench split into runs from the operating point at each group's first code, each with 50 steps a period at its fastest frequency and windows sized per corner (docs/failures.md, entries 26-30 and 32); each bench's minutes in the README | partly: the loop bench is still over its 30 minutes at every corner (about five Newton iterations a point at tt, six at ff, set by the kit's models; pending: loop_minutes); the loop starts from the operating point at code zero, not the start codes (pending: dc_start_codes) |
+| R3 | simulation cost: 75 minutes a loop corner, 35-50 minutes a tuning case | coarse DAC segmented (356 -> 91 MOSFETs, 71 -> 18 code lines), one 21-bit d_cosim output, registers at reset (preset at 0.2 us instead of 0.44, record 2.71 us instead of 3), reltol 3e-3 from recorded comparisons, bypass tried and dropped, 50 time steps a period; the loop deck's cost measured block by block (the phase converter 30 % of the matrix load, the counter 13 %, edge_det 8 %), one twelve-slice sampling-clock driver instead of twelve (44 MOSFETs) and R6 (24), 10 % less time; the tuning bench split into runs from the operating point at each group's first code, each with 50 steps a period at its fastest frequency and windows sized per corner (docs/failures.md, entries 26-30 and 32); each bench's minutes in the README | partly: the loop bench is still over its 30 minutes at every corner (about five Newton iterations a point at tt, seven at ff, set by the kit's models; pending: loop_minutes); the loop starts from the operating point at code zero, not the start codes (pending: dc_start_codes) |
 | R4 | unequal phase-line loads | tapload copies ls0's first gates (counter clock, edge_det's ls0 inverter) onto the other lines; the ADC clock buffer no longer hangs on ls0 (it takes shifter 0's second output, lsc0); ls0 still carries the tcheck sampler and ls3, ls9 edge_det's chains, so the taploads do not copy every gate; the phases bench is not built | open |
 | R5 | the oscillator misses its own budgets (top code at ss -40 C, fine gain, overlap) | not changed here; the segmented DAC keeps the same unit currents (docs/dco.md) | open |
 | R6 | the level shifter's complement from a vring inverter | analog/lvlshift.sp takes inb from the ring's own complementary node (p[i] with n[i]; analog/dco.sp wires each shifter to the phase 180 degrees away) and has no vring device left. benches/lvlshift.sp at tt, 430 uA of ring current: falling delay 377 -> 265 ps, rising 180 -> 169 ps, the ring 599 -> 660 MHz (the inverter's load gone); the loop's fit at tt: 100.3 kHz/LSB at the 600 MHz word (88.6 before). The delay mismatch under mismatch (B3's 2 ps) waits for the phases bench | built; its mismatch figure open |
