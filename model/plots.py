@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's plots from a loop bench run folder (model/run.py loop).
+"""Writes the datasheet's plots from the folders of a signoff run.
 
-    python3 model/plots.py RUN_FOLDER OUT_FOLDER [LABEL]
+    python3 model/plots.py lock LOOP_FOLDER OUT_FOLDER LABEL     (a loop bench run: model/run.py loop)
+    python3 model/plots.py curves SIGNOFF_FOLDER OUT_FOLDER LABEL (build/signoff/bamtune of a whole run)
 
 lock_LABEL.png: phase error of ls0 at each reference edge (in phase steps, T/12) and the frequency
 of each reference cycle, against time from the preset, with the one-step lock window.
-tuning_LABEL.png: the fit run's points and the rational fit the logic was given.
-Both name their run in the title. Needs matplotlib (a design-time tool, not used by CI).
+fit_LABEL.png: the loop's fit run points and the rational fit the logic was given.
+curves_LABEL.png: the tuning bench's six cases (spec/dco/<corner>_temp_<t>/dco/curve.txt): each
+band's frequency at fine 0 and fine 255, against the band, with the 380-630 MHz range shaded.
+Each names its run (LABEL) in the title. Needs matplotlib (a design-time tool, not used by CI).
 """
 
 import sys
@@ -21,30 +24,73 @@ import measure  # noqa: E402
 import run  # noqa: E402
 
 
+def read_curve(path):
+    """{(band, fine): f_hz} from a tuning bench's curve.txt; a garbled line fails."""
+    points = {}
+    for line in Path(path).read_text().split("\n"):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) < 4:
+            raise ValueError(f"{path}: unparsed line: {line!r}")
+        points[(int(words[1]), int(words[2]))] = float(words[3])
+    if not points:
+        raise ValueError(f"{path}: no points")
+    return points
+
+
+def plot_curves(folder, out, label, plt):
+    cases = sorted(Path(folder).glob("spec/dco/*_temp_*/dco/curve.txt"))
+    if len(cases) != 6:
+        raise SystemExit(f"expected the tuning bench's six cases under {folder}/spec/dco, found {len(cases)}")
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    for path in cases:
+        name = path.parent.parent.name.replace("_temp_", " ") + " C"
+        pts = read_curve(path)
+        for fine, style in ((0, "-"), (255, "--")):
+            bands = sorted(b for b, f in pts if f == fine)
+            line, = ax.plot(bands, [pts[(b, fine)] / 1e6 for b in bands], style, lw=1,
+                            label=name if fine == 0 else None,
+                            color=None if fine == 0 else ax.lines[-1].get_color())
+    ax.axhspan(380, 630, color="0.9")
+    ax.set_xlabel("band (fine 0 solid, fine 255 dashed)")
+    ax.set_ylabel("f (MHz)")
+    ax.legend(fontsize=7, ncol=2)
+    ax.set_title(f"bamtune tuning curves, transistors (schematic), {label}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(Path(out) / f"curves_{label}.png", dpi=80)
+
+
 def main(argv):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    folder, out = Path(argv[1]), Path(argv[2])
-    label = argv[3] if len(argv) > 3 else folder.name
-    names = ["v(fref)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)"]
-    wave = measure.read_wrdata(folder / "loop.dat", names)
+    if len(argv) != 5 or argv[1] not in ("lock", "curves"):
+        raise SystemExit(__doc__)
+    folder, out, label = Path(argv[2]), Path(argv[3]), argv[4]
+    if argv[1] == "curves":
+        plot_curves(folder, out, label, plt)
+        return 0
+    wave = measure.read_wrdata(folder / "loop.dat", run.LOOP_VECTORS)
     t = wave["time"]
     vdd = float(np.max(wave["v(fref)"]))
     tref = measure.crossings(t, wave["v(fref)"], vdd / 2, "rise")
     tvar = measure.crossings(t, wave["v(xdut.ls0)"], vdd / 2, "rise")
     t_preset = run.preset_edge(t, wave["v(q_pre)"], tref, vdd)
+    # the bench's own record: the phase error at the samplers' instant against the aimed phase
+    rec = np.loadtxt(folder / "phase_error.txt", ndmin=2)
+    err = rec[:, 1] * 12
     keep = (tref > t_preset) & (tref < tvar[-1])
-    err = measure.phase_error(tref[keep], tvar, f_target=0.25) * 12
     freq = measure.per_cycle_frequency(tref[keep], tvar) / 1e6
 
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    x = (tref[keep] - t_preset) * 1e6
-    ax1.plot(x[: len(err)], err, ".-", ms=3)
+    x = (rec[:, 0] - t_preset) * 1e6
+    xf = (tref[keep] - t_preset) * 1e6
+    ax1.plot(x, err, ".-", ms=3)
     ax1.axhspan(-1, 1, color="0.85")
     ax1.set_ylabel("phase error (steps)")
-    ax2.plot(x[1: len(freq) + 1], freq, ".-", ms=3)
+    ax2.plot(xf[1: len(freq) + 1], freq, ".-", ms=3)
     ax2.set_ylabel("f (MHz)")
     ax2.set_xlabel("time from the preset (us)")
     fig.suptitle(f"bamtune loop on transistors (schematic), {label}", fontsize=10)
@@ -68,9 +114,9 @@ def main(argv):
     ax.set_xlabel("OTW = 160 band + fine")
     ax.set_ylabel("f (MHz)")
     ax.legend(fontsize=8)
-    ax.set_title(f"bamtune tuning, {label}", fontsize=10)
+    ax.set_title(f"bamtune loop fit run (schematic), {label}", fontsize=10)
     fig.tight_layout()
-    fig.savefig(out / f"tuning_{label}.png", dpi=80)
+    fig.savefig(out / f"fit_{label}.png", dpi=80)
     return 0
 
 
