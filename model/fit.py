@@ -134,3 +134,99 @@ def to_registers(a, b, d):
             raise ValueError(f"{name} = {v} does not fit {REG_BITS} bits with {FRAC_BITS} fractional bits")
         regs.append(r)
     return tuple(regs)
+
+
+# ---- The logic's fit, bit for bit (rtl/cal_fit.sv) ------------------------------------------------
+# The calibration holds up to 8 points: the code OTW (14 bits) and the measured NF as unsigned 4.12
+# (Y = 4096 NF, 16 bits). The linearised least squares [OTW, 1, -Y] [4096 a, 4096 b, d]^T = OTW Y is
+# solved exactly: the normal equations' sums are integers, the determinants of Cramer's rule are
+# integers (at most 104 bits for any 14-bit codes and 16-bit counts), and the only rounding is the
+# last division to 8 fractional bits (half away from zero). The checks then judge the rounded
+# registers, as tcpc will use them. Gauss-Newton (fit above) is left to the benches' own fits: on
+# the six measured tuning curves over the calibration's span it moved the estimate by at most 3 fine
+# LSB against errors of 9-40 LSB from the curves' own coarse steps, and no curve put its pole on
+# the far side.
+LOGIC_POINTS = 8           # points the unit holds
+LOGIC_NF_FRAC = 12         # NF in unsigned 4.12
+LOGIC_SINGULAR_LOG2 = 24   # singular: the Gram determinant of the equilibrated columns <= 2^-24
+LOGIC_RESIDUAL_INV = 100   # a point more than 1/100 off the fit fails (MAX_REL_RESIDUAL)
+# cal_fit's reasons for fail (its register `why`), in the order it judges them
+WHY_OK, WHY_POINTS, WHY_SINGULAR, WHY_REGISTER, WHY_SLOPE, WHY_POLE, WHY_RESIDUAL = range(7)
+
+
+class LogicFitError(FitError):
+    """The logic's fit fails (cal_fail); .why is cal_fit's reason code."""
+
+    def __init__(self, why, text):
+        super().__init__(text)
+        self.why = why
+
+
+def nf_to_412(nf_value):
+    """NF (cycles a reference cycle) as the unsigned 4.12 integer the calibration hands the fit."""
+    y = int(round(float(nf_value) * 2**LOGIC_NF_FRAC))
+    if not 0 <= y < 2**16:
+        raise ValueError(f"NF {nf_value} does not fit unsigned 4.12")
+    return y
+
+
+def tdc_quantize(nf_value, steps=12 * 16):
+    """NF as the phase converter and counter measure it over 16 reference cycles: 1/192 cycle."""
+    return round(float(nf_value) * steps) / steps
+
+
+def _round_div(num, den):
+    """num/den rounded half away from zero (den > 0)."""
+    q = (2 * abs(num) + den) // (2 * den)
+    return -q if num < 0 else q
+
+
+def logic_normal_equations(otw, y412):
+    """The sums, cofactors and determinants of cal_fit: (D, Da, Db, Dd, H), H = Sxx n SYY."""
+    x, y = [int(v) for v in otw], [int(v) for v in y412]
+    n = len(x)
+    sx, sxx, sy = sum(x), sum(v * v for v in x), sum(y)
+    sxy, syy = sum(p * q for p, q in zip(x, y)), sum(v * v for v in y)
+    sxxy, sxyy = sum(p * p * q for p, q in zip(x, y)), sum(p * q * q for p, q in zip(x, y))
+    # G = [[Sxx, Sx, -SxY], [Sx, n, -SY], [-SxY, -SY, SYY]] (symmetric), h = [SxxY, SxY, -SxYY]
+    c11 = n * syy - sy * sy
+    c12 = sy * sxy - sx * syy
+    c13 = n * sxy - sx * sy
+    c22 = sxx * syy - sxy * sxy
+    c23 = sxx * sy - sx * sxy
+    c33 = sxx * n - sx * sx
+    det = sxx * c11 + sx * c12 - sxy * c13
+    da = sxxy * c11 + sxy * c12 - sxyy * c13
+    db = sxxy * c12 + sxy * c22 - sxyy * c23
+    dd = sxxy * c13 + sxy * c23 - sxyy * c33
+    return det, da, db, dd, sxx * n * syy
+
+
+def fit_logic(otw, y412):
+    """(a8, b8, d8) as rtl/cal_fit.sv computes them from codes and 4.12 counts, or LogicFitError.
+
+    Fails, in this order: more than 8 points or fewer than 3 distinct codes; a singular system
+    (2^24 D <= Sxx n SYY); a coefficient that does not fit 32 signed bits (|value| >= 2^31); a slope
+    a d - b <= 0; a pole at or above a point (256 OTW + d8 <= 0 at any point); a point whose NF is
+    more than 1 % off the fit, 100 |4096 (a8 OTW + b8) - Y (256 OTW + d8)| > Y (256 OTW + d8)."""
+    x, y = [int(v) for v in otw], [int(v) for v in y412]
+    if len(x) != len(y) or any(not 0 <= v < 2**14 for v in x) or any(not 0 <= v < 2**16 for v in y):
+        raise ValueError("codes must be 14-bit and counts 16-bit, as many of each")
+    if len(x) > LOGIC_POINTS or len(set(x)) < 3:
+        raise LogicFitError(WHY_POINTS, "more than 8 points or fewer than 3 distinct codes")
+    det, da, db, dd, h = logic_normal_equations(x, y)
+    if det << LOGIC_SINGULAR_LOG2 <= h:
+        raise LogicFitError(WHY_SINGULAR, "singular system: the curve is flat or straight")
+    regs = (_round_div(da, 16 * det), _round_div(db, 16 * det), _round_div(256 * dd, det))
+    if any(abs(r) >= 2**31 for r in regs):
+        raise LogicFitError(WHY_REGISTER, "a coefficient does not fit the registers")
+    a8, b8, d8 = regs
+    if a8 * d8 - 256 * b8 <= 0:
+        raise LogicFitError(WHY_SLOPE, "slope a d - b <= 0")
+    for p, q in zip(x, y):
+        den = 256 * p + d8
+        if den <= 0:
+            raise LogicFitError(WHY_POLE, "the fitted curve has a pole at or above a point")
+        if LOGIC_RESIDUAL_INV * abs(4096 * (a8 * p + b8) - q * den) > q * den:
+            raise LogicFitError(WHY_RESIDUAL, "residual over its bound")
+    return regs
