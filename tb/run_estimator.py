@@ -126,7 +126,7 @@ def build_cases(case_dir=CASES):
     for k in range(3):
         cases.append(Case(f"ring model, 0.2 % noise, draw {k}", ring_codes,
                           sampled(*RING, ring_codes, 0.002, rng), True))
-    tt125 = read_measured(CASES / "measured_tt_125.txt")
+    tt125 = read_measured(Path(case_dir) / "measured_tt_125.txt")
     noisy = [fit.nf_to_412(fit.tdc_quantize(v / 4096 * (1 + 0.003 * rng.standard_normal()))) for v in tt125[2]]
     cases.append(Case("measured tt 125 C, 0.3 % more noise", tt125[1], noisy, True))
     for a, b, d in ((40.0, 5000.0, 2500.0), (30.0, 0.0, 1500.0)):
@@ -206,10 +206,10 @@ def write_vectors(cases, path):
             fh.write("".join(f"{f} {fo} {lk}\n" for f, fo, lk in case.ests))
 
 
-def run_tb(folder, vectors):
+def run_tb(folder, vectors, rtl=ROOT / "rtl"):
     vvp = folder / "tb_estimator.vvp"
-    files = [ROOT / "tb/tb_estimator.sv", ROOT / "rtl/cal_fit.sv", ROOT / "rtl/tcpc.sv"]
-    comp = subprocess.run(["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", "-s", "tb_estimator", "-o", str(vvp)]
+    files = [ROOT / "tb/tb_estimator.sv", rtl / "cal_fit.sv", rtl / "tcpc.sv"]
+    comp = subprocess.run(["iverilog", "-g2012", f"-I{rtl}", "-s", "tb_estimator", "-o", str(vvp)]
                           + [str(f) for f in files], capture_output=True, text=True)
     (folder / "compile.log").write_text(comp.stdout + comp.stderr)
     if comp.returncode != 0:
@@ -277,9 +277,8 @@ def judge(cases, fits, ests, proto):
         if [(f, fo, lk) for f, fo, lk, *_ in got] != case.ests:
             notes.append(f"{len(got)} estimates of {len(case.ests)}")
         case_err, ests_bad = 0.0, 0
-        rtl_regs = None if fail else (a8, b8, d8)
         for f, fo, lk, otw_p, cal_fail, est_used in got:
-            exp_fail, exp_word, _ = tcpc_reference(rtl_regs, f, fo, lk)
+            exp_fail, exp_word, _ = tcpc_reference(case.ref, f, fo, lk)   # the reference's own fit
             if bool(cal_fail) != exp_fail or bool(est_used) == exp_fail:
                 ests_bad += 1
                 continue
@@ -297,14 +296,14 @@ def judge(cases, fits, ests, proto):
     return failures, worst, report
 
 
-def main():
+def main(rtl=ROOT / "rtl", case_dir=CASES):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "estimator").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        cases = build_cases()
+        cases = build_cases(case_dir)
         vectors = folder / "vectors.txt"
         write_vectors(cases, vectors)
-        fits, ests, proto = parse_output(run_tb(folder, vectors), len(cases))
+        fits, ests, proto = parse_output(run_tb(folder, vectors, rtl), len(cases))
         failures, worst, report = judge(cases, fits, ests, proto)
     except (BenchError, OSError, ValueError, subprocess.TimeoutExpired) as err:
         print(f"estimator bench: {err}", file=sys.stderr)

@@ -110,3 +110,107 @@ def test_nearly_straight_curve_keeps_positive_denominators():
     assert np.all(otw + d > 0)
     assert np.max(np.abs(fit.nf(otw, a, b, d) / nf_values - 1)) < fit.MAX_REL_RESIDUAL
     assert abs(fit.slope(4000, a, b, d) * 50e6 / 137e3 - 1) < 0.05
+
+
+# ---- the logic's fit, bit for bit (rtl/cal_fit.sv) ------------------------------------------------
+RING_LOGIC = (116.0, 110540.0, 36815.0)
+RING_CODES = [969, 1502, 2036, 2569, 3102, 3636, 4169, 4702]   # 5.9 to 15.8 cycles
+
+
+def ring_y412(codes=RING_CODES, abc=RING_LOGIC):
+    return [fit.nf_to_412(fit.nf(x, *abc)) for x in codes]
+
+
+def test_tdc_quantize_and_412_known_answers():
+    assert fit.tdc_quantize(10.0 + 1 / 192 * 0.49) == 10.0
+    assert fit.tdc_quantize(10.0 + 1 / 192 * 0.51) == pytest.approx(10.0 + 1 / 192)
+    assert fit.nf_to_412(12.5) == 51200 and fit.nf_to_412(0.0) == 0
+    assert fit.nf_to_412(15.9998) == 65535
+    for bad in (16.0, -0.001):
+        with pytest.raises(ValueError):
+            fit.nf_to_412(bad)
+
+
+def test_round_div_half_away_from_zero_both_signs():
+    assert [fit._round_div(n, 4) for n in (5, 6, 7, -5, -6, -7)] == [1, 2, 2, -1, -2, -2]
+    assert fit._round_div(3, 2) == 2 and fit._round_div(-3, 2) == -2
+
+
+def test_fit_logic_recovers_the_ring():
+    a8, b8, d8 = fit.fit_logic(RING_CODES, ring_y412())
+    a, b, d = a8 / 256, b8 / 256, d8 / 256
+    # the 4.12 counts move each point by 2^-13 cycle at most: the curve comes back within 1e-4
+    assert np.max(np.abs(fit.nf(RING_CODES, a, b, d) / fit.nf(RING_CODES, *RING_LOGIC) - 1)) < 1e-4
+    assert fit.inverse(11, a, b, d) == pytest.approx(fit.inverse(11, *RING_LOGIC), abs=0.5)
+    assert fit.slope(2804, a, b, d) == pytest.approx(fit.slope(2804, *RING_LOGIC), rel=2e-3)
+
+
+def test_fit_logic_is_the_linearised_least_squares():
+    rng = np.random.default_rng(3)
+    y = [fit.nf_to_412(v / 4096 * (1 + 0.002 * rng.standard_normal())) for v in ring_y412()]
+    x = np.array(RING_CODES, float)
+    nf_values = np.array(y) / 4096
+    m = np.column_stack([x, np.ones_like(x), -nf_values])
+    (a, b, d), *_ = np.linalg.lstsq(m, nf_values * x, rcond=None)
+    a8, b8, d8 = fit.fit_logic(RING_CODES, y)
+    assert (a8, b8, d8) == pytest.approx((256 * a, 256 * b, 256 * d), abs=0.5 + 1e-6 * 256 * abs(b))
+
+
+def test_fit_logic_order_of_points_does_not_matter():
+    y = ring_y412()
+    assert fit.fit_logic(RING_CODES, y) == fit.fit_logic(RING_CODES[::-1], y[::-1])
+
+
+@pytest.mark.parametrize("codes, y, why", [
+    (RING_CODES[:2], ring_y412(RING_CODES[:2]), fit.WHY_POINTS),                          # two points
+    ([1000, 1000, 3000, 3000, 3000], ring_y412([1000, 1000, 3000, 3000, 3000]), fit.WHY_POINTS),
+    (list(range(1000, 4600, 400)), ring_y412(list(range(1000, 4600, 400))), fit.WHY_POINTS),  # nine
+    (RING_CODES, [40960] * 8, fit.WHY_SINGULAR),                                          # flat
+    (RING_CODES, [0] * 8, fit.WHY_SINGULAR),                                              # dead ring
+    (RING_CODES, [fit.nf_to_412(0.0011 * x + 4.8) for x in RING_CODES], fit.WHY_SINGULAR),  # straight
+    (RING_CODES, ring_y412()[::-1], fit.WHY_SLOPE),                                       # falling
+    ([1000, 2000, 3000, 4000, 5000, 6000, 7000, 8500],
+     ring_y412([1000, 2000, 3000, 4000, 5000, 6000, 7000, 8500], (0.0, -50000.0, -12000.0)), fit.WHY_POLE),
+    (RING_CODES, [v if i != 4 else int(v * 1.03) for i, v in enumerate(ring_y412())], fit.WHY_RESIDUAL),
+])
+def test_fit_logic_fails_with_its_reason(codes, y, why):
+    with pytest.raises(fit.LogicFitError) as failure:
+        fit.fit_logic(codes, y)
+    assert failure.value.why == why
+
+
+def test_fit_logic_register_bound():
+    # nearly straight over the whole span: b = 1e7 needs more than 32 bits with 8 fractional
+    codes = [int(round(v)) for v in np.linspace(0, 10239, 8)]
+    d = 2e6
+    a = 15.9 * (10239 + d) / 10239 - 5 * d / 10239
+    y = [fit.nf_to_412(fit.tdc_quantize(fit.nf(x, a, 5 * d, d))) for x in codes]
+    with pytest.raises(fit.LogicFitError) as failure:
+        fit.fit_logic(codes, y)
+    assert failure.value.why == fit.WHY_REGISTER
+    d = 1e6                                                   # half as far: it fits
+    a = 15.9 * (10239 + d) / 10239 - 5 * d / 10239
+    y = [fit.nf_to_412(fit.tdc_quantize(fit.nf(x, a, 5 * d, d))) for x in codes]
+    assert fit.fit_logic(codes, y)[1] == pytest.approx(5 * d * 256, rel=0.1)   # b poorly held when so straight
+
+
+def test_fit_logic_residual_bound_both_sides():
+    # one point 0.9 % off holds, 1.1 % off fails, above and below the curve
+    for factor, holds in ((1.009, True), (0.991, True), (1.04, False), (0.96, False)):
+        y = ring_y412()
+        y[3] = int(round(y[3] * factor))
+        if holds:
+            fit.fit_logic(RING_CODES, y)
+        else:
+            with pytest.raises(fit.LogicFitError):
+                fit.fit_logic(RING_CODES, y)
+
+
+@pytest.mark.parametrize("codes, y", [
+    ([1000, 2000, 16384], [100, 200, 300]),     # a code beyond 14 bits
+    ([1000, 2000, 3000], [100, 200, 65536]),    # a count beyond 16 bits
+    ([1000, 2000, 3000], [100, 200]),           # lengths differ
+])
+def test_fit_logic_refuses_inputs_the_unit_cannot_hold(codes, y):
+    with pytest.raises(ValueError):
+        fit.fit_logic(codes, y)
