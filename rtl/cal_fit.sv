@@ -28,11 +28,12 @@
 //   6 residual: 100 |4096 (a8 OTW + b8) - Y (256 OTW + d8)| > Y (256 OTW + d8) at a point (1 %)
 //
 // Datapath: one 106-bit adder/subtractor with an accumulator (ACC) and a shifted operand (MC),
-// used as a radix-2 shift-and-add multiplier (ACC +-= P*Q over the bits of P, stopping at P's top
-// bit), as a restoring divider (31 quotient bits) and for the sign tests; a small program (64
-// steps, the ROM below) sequences it. Latency from start to done: about 1700 to 2200 reference
-// cycles for 8 points of the calibration's span (the estimator bench prints it); 3 + 9 n steps
-// of multiply-accumulate and three divisions of 34 cycles.
+// used as a radix-4 Booth multiplier (ACC +-= P*Q, two bits of P a cycle, adding 0, +-1 or +-2
+// times MC and stopping at P's top bit), as a restoring divider (31 quotient bits a division) and
+// for the sign tests; a 64-step program (the ROM below) sequences it, 9 multiply-accumulate steps
+// a point for the sums and 9 for its residual. Latency from start to done: 1182 to 1657
+// reference cycles on the estimator bench's fitted cases (5 to 8 points; 24 to 33 us at 50 MHz);
+// a fail comes sooner, at once for fewer than 3 or more than 8 points.
 module cal_fit (
   input                fref,
   input                rst_n,
@@ -186,7 +187,8 @@ module cal_fit (
   reg        done_r, fail_r;
   reg  [2:0] why;
   reg signed [W-1:0] acc, mc;
-  reg [49:0] mp;            // |P|, shifted right a step
+  reg [49:0] mp;            // |P|, shifted right two bits a step
+  reg        prev;          // the bit of P below mp[0] (radix-4 Booth)
   reg        sub;           // this MAC subtracts
   reg        qneg;          // sign of the value being divided (from K_ABS)
   reg  [4:0] cnt;           // quotient bits still to find
@@ -265,8 +267,16 @@ module cal_fit (
     endcase
   end
 
-  // the one adder
-  wire signed [W-1:0] sum = sub ? acc - mc : acc + mc;
+  // radix-4 Booth digit of P: bits {mp[1], mp[0], prev} give 0, +-1 or +-2 times MC
+  wire [2:0] trip  = {mp[1:0], prev};
+  wire       dzero = (trip == 3'b000) || (trip == 3'b111);
+  wire       dtwo  = (trip == 3'b011) || (trip == 3'b100);
+  wire       dneg  = mp[1];
+  // the one adder: ACC +- MC, or +- 2 MC for a Booth digit of two
+  wire                running = (state == S_RUN);
+  wire signed [W-1:0] addend  = (running && dtwo) ? (mc <<< 1) : mc;
+  wire                minus   = running ? (sub ^ dneg) : sub;
+  wire signed [W-1:0] sum     = minus ? acc - addend : acc + addend;
 
   wire [3:0] npts_next = npts + 4'd1;
   wire       last_pt   = ({1'b0, idx} + 4'd1 >= npts);
@@ -276,7 +286,7 @@ module cal_fit (
       npts <= 4'd0; over <= 1'b0; xmin <= 14'h3fff; xmax <= 14'd0; mid <= 1'b0;
       state <= S_IDLE; pc <= 6'd0; idx <= 3'd0; loaded <= 1'b0;
       done_r <= 1'b0; fail_r <= 1'b0; why <= WHY_OK;
-      acc <= {W{1'b0}}; mc <= {W{1'b0}}; mp <= 50'd0; sub <= 1'b0; qneg <= 1'b0;
+      acc <= {W{1'b0}}; mc <= {W{1'b0}}; mp <= 50'd0; prev <= 1'b0; sub <= 1'b0; qneg <= 1'b0;
       cnt <= 5'd0; quo <= 31'd0;
       s_x <= 0; s_xx <= 0; s_y <= 0; s_xy <= 0; s_yy <= 0; s_xxy <= 0; s_xyy <= 0;
       c11 <= 0; c12 <= 0; c13 <= 0; c22 <= 0; c23 <= 0; c33 <= 0; det <= 0;
@@ -308,6 +318,7 @@ module cal_fit (
                    if (u_init == I_ZERO) acc <= {W{1'b0}};
                    mc  <= qv;
                    mp  <= pv;
+                   prev <= 1'b0;
                    sub <= u_neg ^ pneg ^ (u_flag & qv[W-1]);
                    loaded <= 1'b0;
                    state <= S_RUN;
@@ -341,7 +352,7 @@ module cal_fit (
                  end
         endcase
         S_LOAD: begin acc <= qv; loaded <= 1'b1; state <= S_FETCH; end
-        S_RUN: if (mp == 50'd0) begin               // product done: write its destination
+        S_RUN: if (mp == 50'd0 && !prev) begin      // product done: write its destination
                  case (u_d)
                    R_SX:   s_x   <= acc[16:0];
                    R_SXX:  s_xx  <= acc[30:0];
@@ -368,9 +379,10 @@ module cal_fit (
                  pc <= pc + 6'd1;
                  state <= S_FETCH;
                end else begin
-                 if (mp[0]) acc <= sum;
-                 mc <= mc <<< 1;
-                 mp <= mp >> 1;
+                 if (!dzero) acc <= sum;
+                 mc   <= mc <<< 2;
+                 prev <= mp[1];
+                 mp   <= mp >> 2;
                end
         S_ABS: begin acc <= sum; pc <= pc + 6'd1; state <= S_FETCH; end
         S_DIVCHK: if (!sum[W-1]) begin              // quotient >= 2^31: not a register value
@@ -383,6 +395,7 @@ module cal_fit (
                       acc <= {W{1'b0}};                     // through the adder (S_RUN,
                       mc  <= $signed({{(W-31){1'b0}}, quo[29:0], !sum[W-1]});  // 1 x q)
                       mp  <= 50'd1;
+                      prev <= 1'b0;
                       sub <= qneg;
                       state <= S_RUN;
                     end else begin
