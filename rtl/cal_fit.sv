@@ -192,7 +192,7 @@ module cal_fit (
   reg        sub;           // this MAC subtracts
   reg        qneg;          // sign of the value being divided (from K_ABS)
   reg  [4:0] cnt;           // quotient bits still to find
-  reg [30:0] quo;
+  reg [29:0] quo;           // quotient bits found (the last one joins at the sign step)
 
   wire [31:0] u      = rom(pc);
   wire  [2:0] u_kind = u[31:29];
@@ -287,7 +287,7 @@ module cal_fit (
       state <= S_IDLE; pc <= 6'd0; idx <= 3'd0; loaded <= 1'b0;
       done_r <= 1'b0; fail_r <= 1'b0; why <= WHY_OK;
       acc <= {W{1'b0}}; mc <= {W{1'b0}}; mp <= 50'd0; prev <= 1'b0; sub <= 1'b0; qneg <= 1'b0;
-      cnt <= 5'd0; quo <= 31'd0;
+      cnt <= 5'd0; quo <= 30'd0;
       s_x <= 0; s_xx <= 0; s_y <= 0; s_xy <= 0; s_yy <= 0; s_xxy <= 0; s_xyy <= 0;
       c11 <= 0; c12 <= 0; c13 <= 0; c22 <= 0; c23 <= 0; c33 <= 0; det <= 0;
       t1 <= 0; t2 <= 0; t3 <= 0; ra <= 0; rb <= 0; rd <= 0;
@@ -388,7 +388,7 @@ module cal_fit (
         S_DIVCHK: if (!sum[W-1]) begin              // quotient >= 2^31: not a register value
                     done_r <= 1'b1; fail_r <= 1'b1; why <= u_why; state <= S_IDLE;
                   end else begin
-                    mc <= mc >>> 1; cnt <= 5'd30; quo <= 31'd0; state <= S_DIVRUN;
+                    mc <= mc >>> 1; cnt <= 5'd30; quo <= 30'd0; state <= S_DIVRUN;
                   end
         S_DIVRUN: begin
                     if (cnt == 5'd0) begin                // last bit: sign the quotient

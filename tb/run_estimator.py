@@ -233,6 +233,8 @@ def parse_output(text, ncases):
         if not parts:
             continue
         if parts[0] == "PROTO":
+            if len(parts) < 3 or not re.fullmatch(r"-?\d+", parts[1]):
+                raise BenchError(f"cannot read the bench's line {line!r}")
             proto.append(line)
             continue
         if parts[0] not in LINE or len(parts) != LINE[parts[0]] or end is not None:
@@ -258,6 +260,10 @@ def judge(cases, fits, ests, proto):
     """(failures, otw_err_lsb, report lines)."""
     failures, worst, report = 0, 0.0, []
     bad_cases = {int(p.split()[1]) for p in proto}
+    for line in proto:                                  # not about a case: the reset check
+        if int(line.split()[1]) not in range(len(cases)):
+            failures += 1
+            report.append(line)
     for i, case in enumerate(cases):
         fail, why, a8, b8, d8, cycles = fits[i]
         notes = []

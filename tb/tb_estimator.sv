@@ -9,7 +9,8 @@
 // Output, one line each, read by tb/run_estimator.py (nothing is judged here but the protocol):
 //   FIT id fail why a8 b8 d8 cycles        (cycles: start to done, rising edges)
 //   EST id fcw fc_out otw_lock otw_p cal_fail est_used
-//   PROTO id what                           (the handshake broke: busy, done or a time-out)
+//   PROTO id what                           (the handshake broke: busy, done or a time-out; id -1:
+//                                            the outputs after reset, or no vectors)
 //   END ncases
 module tb_estimator;
   reg fref = 1'b0;
@@ -54,6 +55,10 @@ module tb_estimator;
     end
     ncases = 0;
     #35 rst_n = 1'b1;
+    // after reset: idle, no result, every output bit known
+    @(negedge fref);
+    if (busy !== 1'b0 || done !== 1'b0 || fail !== 1'b0 || ^{a8, b8, d8} === 1'bx || {a8, b8, d8} !== 96'd0)
+      $display("PROTO -1 outputs after reset: busy %b done %b fail %b a8 %h b8 %h d8 %h", busy, done, fail, a8, b8, d8);
     forever begin
       got = $fscanf(fd, "%d %d %d", id, npts, nest);
       if (got != 3) begin

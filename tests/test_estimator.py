@@ -187,6 +187,14 @@ def test_judge_a_missing_estimate_and_a_broken_handshake():
     assert est.judge([case], fits, ests, ["PROTO 0 busy with done"])[0] == 1
 
 
+def test_judge_counts_a_reset_fault():
+    case = ring_case()
+    fits, ests = fake_output(case)
+    assert est.judge([case], fits, ests, ["PROTO -1 outputs after reset: busy x"])[0] == 1
+    with pytest.raises(est.BenchError):
+        est.parse_output("PROTO\n" + GOOD, 2)
+
+
 def test_judge_wrong_cal_fail_is_a_failure():
     case = ring_case()
     fits, ests = fake_output(case)
