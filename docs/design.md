@@ -113,6 +113,35 @@ dout[20:0] = {pre, lol, lock, fine[7:0], u[6:0], cb[2:0]}, pre being a bench mar
 preset edge; the loop bench takes the fref rising edge just before pre rises as the preset's
 instant.
 
+Calibration's fit (cal_fit). The sequencer clears the unit (clr), hands it up to 8 points, each a
+code OTW (14 bits) and its measured NF as unsigned 4.12 (pt_we, one a cycle), and pulses start;
+done then holds the result until the next clr or start, fail with it is cal_fail, and a8, b8, d8
+(signed, 8 fractional bits) are the coefficients tcpc loads. The fit is the linearised least
+squares of the architecture ("Logic", tcpc), rows [OTW, 1, -NF] and target NF OTW, solved
+exactly: with x = OTW and Y = 4096 NF the normal equations' sums, their cofactors and Cramer's
+determinants are integers (at most 106 bits for any 14-bit code and 16-bit count, n <= 8), and
+the only rounding is the last division to 8 fractional bits, half away from zero. model/fit.py
+(fit_logic) does the same integer arithmetic, so the two agree to the bit. fail, in the order the
+unit judges: fewer than 3 points, more than 8 or fewer than 3 distinct codes; a singular system
+(2^24 D <= Sxx n SYY: the Gram determinant of the equilibrated columns under 6e-8; the six
+measured tuning curves give 1.0e-5 to 5.6e-5, a straight line 3e-11); a coefficient that does not
+fit 32 bits; a slope a d - b <= 0; a pole at or above a point (256 OTW + d8 <= 0); a point more
+than 1 % off the fit. One 106-bit adder with its accumulator does all of it, as a radix-4 Booth
+multiplier, a restoring divider and the sign tests, stepped by a 64-step program: 1182 to 1657
+reference cycles from start to done for 5 to 8 points (24 to 33 us, once at first power-up),
+6872 cells and 71 900 um2 in yosys on sky130_fd_sc_hd (tt Liberty, 1432 flip-flops, about half
+the area).
+
+Why no Gauss-Newton step in the logic (model/fit.py's fit has one, and a fallback with d fixed
+for a pole on the far side): on the six measured tuning curves of the clean-clone CI run of
+commit cd00ef5, sampled at 5 and 8 mid-band codes over the calibration's span (about 295-790 MHz,
+design review R7) and quantized to 1/192 cycle, the linearised solution alone moved the estimate
+for FCW 8..12 both ways by at most 3 fine LSB against the Gauss-Newton fit, while both missed the
+measured curve itself by 9-40 LSB at worst (its coarse steps of 144-186 fine LSB, not the fit's
+shape); its largest residual was 0.35 % (ss -40 C), and no curve put the pole on the far side
+(OTW + d >= 9 800 at the lowest point). A refinement would cost a divider and a second pass for
+less than the curves' own steps.
+
 ## Files
 
 analog/ cells and levels; benches/ ngspice block benches; rtl/ logic and the d_cosim wrapper; tb/
