@@ -214,3 +214,28 @@ def test_fit_logic_residual_bound_both_sides():
 def test_fit_logic_refuses_inputs_the_unit_cannot_hold(codes, y):
     with pytest.raises(ValueError):
         fit.fit_logic(codes, y)
+
+
+def test_logic_fit_and_gauss_newton_agree_on_the_measured_curves():
+    # The evidence for the logic's fit without a Gauss-Newton step (design notes, "Calibration's
+    # fit"): on the six measured curves' samples, the two fits' estimates for every control-word
+    # change FCW 8..12 lie within 6 fine LSB (5.2 at worst, ss -40 C, five points), far below the
+    # curves' own coarse-step misses, and the logic's residual stays under 0.4 %.
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
+    import run_estimator
+    files = sorted((Path(__file__).resolve().parent / "cases" / "estimator").glob("measured_*.txt"))
+    assert len(files) == 6
+    worst = 0.0
+    for path in files:
+        _, otw, y = run_estimator.read_measured(path)
+        for pick in (range(8), [0, 2, 4, 5, 7]):
+            x = [otw[i] for i in pick]
+            yy = [y[i] for i in pick]
+            logic = [v / 256 for v in fit.fit_logic(x, yy)]
+            gn = fit.fit(np.array(x, float), np.array(yy) / 4096)
+            assert np.max(np.abs(fit.nf(x, *logic) / (np.array(yy) / 4096) - 1)) < 0.004
+            for fc_out in range(8, 13):
+                lock = round(float(fit.inverse(fc_out, *gn)))
+                for fcw in range(8, 13):
+                    worst = max(worst, abs(fit.estimate(fcw, fc_out, lock, *logic) - fit.estimate(fcw, fc_out, lock, *gn)))
+    assert 2.0 < worst < 6.0

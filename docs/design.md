@@ -134,13 +134,16 @@ the area).
 
 Why no Gauss-Newton step in the logic (model/fit.py's fit has one, and a fallback with d fixed
 for a pole on the far side): on the six measured tuning curves of the clean-clone CI run of
-commit cd00ef5, sampled at 5 and 8 mid-band codes over the calibration's span (about 295-790 MHz,
-design review R7) and quantized to 1/192 cycle, the linearised solution alone moved the estimate
-for FCW 8..12 both ways by at most 3 fine LSB against the Gauss-Newton fit, while both missed the
-measured curve itself by 9-40 LSB at worst (its coarse steps of 144-186 fine LSB, not the fit's
-shape); its largest residual was 0.35 % (ss -40 C), and no curve put the pole on the far side
-(OTW + d >= 9 800 at the lowest point). A refinement would cost a divider and a second pass for
-less than the curves' own steps.
+commit cd00ef5 (tuning bench, schematic), sampled at 5 and at 8 mid-band codes over the
+calibration's span (about 295-790 MHz, design review R7) and quantized to 1/192 cycle, the two
+fits' estimates for FCW 8..12 both ways differ by 5.2 fine LSB at most (ss -40 C, 5 points; 0.5-2.8
+LSB elsewhere), while both miss the measured curve itself by far more, 8.8-38.6 LSB at worst for
+the linearised fit and 9.6-39.6 for Gauss-Newton, from the curve's own coarse steps (144-186 fine
+LSB), not the fit's shape. The linearised fit's largest residual is 0.35 % (ss -40 C) and no curve
+puts its pole on the far side (OTW + d >= 10 040 at the lowest point). A refinement would cost a
+second pass of divisions for less than the curves' own steps. tests/test_fit.py keeps the first
+comparison on the committed samples (the estimate against the curve needs the whole curve, which
+stays in the CI run).
 
 ## Files
 
