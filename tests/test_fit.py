@@ -219,7 +219,8 @@ def test_fit_logic_refuses_inputs_the_unit_cannot_hold(codes, y):
 def test_logic_fit_and_gauss_newton_agree_on_the_measured_curves():
     # The evidence for the logic's fit without a Gauss-Newton step (design notes, "Calibration's
     # fit"): on the six measured curves' samples, the two fits' estimates for every control-word
-    # change FCW 8..12 lie within 6 fine LSB (5.2 at worst, ss -40 C, five points), far below the
+    # change FCW 8..12 lie within 6 fine LSB (4.3 here at worst, ss -40 C, eight points, locks on
+    # the fit's own words; 5.2 with the locks on the measured curve), far below the
     # curves' own coarse-step misses, and the logic's residual stays under 0.4 %.
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
     import run_estimator
