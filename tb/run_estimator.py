@@ -9,7 +9,8 @@ The calibration's fit (rtl/cal_fit.sv) and the estimate (rtl/tcpc.sv) run in Ica
     rounded and clamped to 0..10335 as tcpc does; tcpc's word must lie within 1 fine LSB of it, and
     tcpc must set cal_fail exactly where (6) has no positive denominator.
 Cases: the six measured tuning curves of tests/cases/estimator (eight and five of their points),
-the behavioural ring's curve, noisy curves (fixed seeds), strongly bent curves, curves that reach
+the behavioural ring's curve, noisy curves (fixed seeds), strongly bent curves, curves with
+negative coefficients (b < 0; a pole below the points, d < 0), curves that reach
 both ends of the calibration's span, and fits that cannot succeed (flat, a dead ring's zero counts,
 two codes, two points, nine points, one point 3 % off, a falling curve, a straight line, a pole
 above the points, a coefficient too large for the registers): each of those must fail. Every
@@ -132,6 +133,10 @@ def build_cases(case_dir=CASES):
     for a, b, d in ((40.0, 5000.0, 2500.0), (30.0, 0.0, 1500.0)):
         codes = codes_between(a, b, d, *span, 8)
         cases.append(Case(f"bent a={a:g} b={b:g} d={d:g}", codes, sampled(a, b, d, codes), True))
+    # negative coefficients: b < 0, and a pole below the points (d < 0)
+    for a, b, d in ((30.0, -20000.0, 1500.0), (20.0, -30000.0, -500.0)):
+        codes = codes_between(a, b, d, *span, 8)
+        cases.append(Case(f"negative coefficients a={a:g} b={b:g} d={d:g}", codes, sampled(a, b, d, codes), True))
     bent5 = codes_between(40.0, 5000.0, 2500.0, *span, 5)
     cases.append(Case("bent a=40 b=5000 d=2500, 5 points", bent5, sampled(40.0, 5000.0, 2500.0, bent5), True))
     # both ends of the span: codes 0 and 10239, NF 5 and 15.9; and a curve up to NF 15.99
