@@ -15,7 +15,7 @@ STA      ?= sta
 
 export LIB RTL TARGET_PS
 
-.PHONY: all full clean
+.PHONY: all full cal_fit clean
 all: $(BUILD)/sta.log
 	@grep -E "^(half_period_slack_ns|full_cycle_slack_ns) =" $(BUILD)/sta.log
 	@awk '/^half_period_slack_ns =/ { if ($$3 < 0) { print "half-period path misses by " (-$$3) " ns"; exit 1 } }' $(BUILD)/sta.log
@@ -38,6 +38,18 @@ $(BUILD)/bamtune_logic.v: synth_full.tcl abc.constr $(wildcard $(RTL)/*.sv) $(RT
 
 $(BUILD)/sta_full.log: $(BUILD)/bamtune_logic.v sta_full.tcl half_period.sdc
 	NETLIST=$< $(STA) -no_init -exit sta_full.tcl > $@ 2>&1 || { cat $@; exit 1; }
+
+# the calibration's fit unit alone, its adder as a prefix adder (an early look; not the flow)
+cal_fit: $(BUILD)/sta_cal_fit.log
+	@awk '/slack \((MET|VIOLATED)\)/ { print "cal_fit_reg_slack_ns = " $$1; found = 1; exit } END { if (!found) { print "no slack in the report"; exit 1 } }' $(BUILD)/sta_cal_fit.log
+	@grep -E "Chip area" $(BUILD)/yosys_cal_fit.log | tail -1
+
+$(BUILD)/cal_fit.v: synth_cal_fit.tcl abc.constr $(RTL)/cal_fit.sv
+	@mkdir -p $(BUILD)
+	TMPDIR=/tmp OUT=$@ TARGET_PS=18000 $(YOSYS) -q -l $(BUILD)/yosys_cal_fit.log -c synth_cal_fit.tcl
+
+$(BUILD)/sta_cal_fit.log: $(BUILD)/cal_fit.v sta_cal_fit.tcl half_period.sdc
+	NETLIST=$< $(STA) -no_init -exit sta_cal_fit.tcl > $@ 2>&1 || { cat $@; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

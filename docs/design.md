@@ -130,7 +130,10 @@ than 1 % off the fit. One 106-bit adder with its accumulator does all of it, as 
 multiplier, a restoring divider and the sign tests, stepped by a 64-step program: 1182 to 1657
 reference cycles from start to done for 5 to 8 points (24 to 33 us, once at first power-up),
 6872 cells and 71 900 um2 in yosys on sky130_fd_sc_hd (tt Liberty, 1432 flip-flops, about half
-the area).
+the area; tcpc by the same recipe: 37 988 cells, 271 100 um2). Its longest path, the adder with its
+Booth and register selects, meets a whole fref cycle at ss_100C_1v60 with 5.7 ns to spare once the
+adder is a prefix adder (`make -C flow/sta cal_fit`, synthesis alone); mapped as a ripple chain it
+misses by 17.6 ns.
 
 Why no Gauss-Newton step in the logic (model/fit.py's fit has one, and a fallback with d fixed
 for a pole on the far side): on the six measured tuning curves of the clean-clone CI run of

@@ -24,3 +24,11 @@ the 63-bit thermometer; yosys 0.69, OpenSTA 3.1.0, sky130_fd_sc_hd__ss_100C_1v60
 half_period_slack_ns = -2.482, full_cycle_slack_ns = -0.922 (with the thermometer and the clip
 mapped inside the top netlist: -2.664 and -1.402). The half-period path does not meet its budget
 yet (negative slack), which tests/test_rtl.py lists as a failing test (test_half_period_sta).
+
+`make -C flow/sta cal_fit` synthesises the calibration's fit unit alone (synth_cal_fit.tcl: its
+106-bit adder as a Han-Carlson prefix adder from yosys's choices/han-carlson.v, then abc for delay
+with buffering and sizing) and prints `cal_fit_reg_slack_ns`, the worst setup slack between its
+flip-flops at ss_100C_1v60 with a 20 ns fref and a 5 % derate (paths from the unbuffered rst_n left
+out; the flow buffers that net). Figures on the working tree (yosys 0.69, OpenSTA):
+cal_fit_reg_slack_ns = 5.741, 76 159 um2. With the default mapping (ripple carry, abc without
+buffering) the same unit missed by 17.6 ns: the flow must map wide adders as prefix adders.
