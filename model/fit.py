@@ -157,9 +157,10 @@ WHY_OK, WHY_POINTS, WHY_SINGULAR, WHY_REGISTER, WHY_SLOPE, WHY_POLE, WHY_RESIDUA
 class LogicFitError(FitError):
     """The logic's fit fails (cal_fail); .why is cal_fit's reason code."""
 
-    def __init__(self, why, text):
+    def __init__(self, why, text, regs=None):
         super().__init__(text)
         self.why = why
+        self.regs = regs   # (a8, b8, d8) where the fit got as far as its coefficients
 
 
 def nf_to_412(nf_value):
@@ -222,11 +223,11 @@ def fit_logic(otw, y412):
         raise LogicFitError(WHY_REGISTER, "a coefficient does not fit the registers")
     a8, b8, d8 = regs
     if a8 * d8 - 256 * b8 <= 0:
-        raise LogicFitError(WHY_SLOPE, "slope a d - b <= 0")
+        raise LogicFitError(WHY_SLOPE, "slope a d - b <= 0", regs)
     for p, q in zip(x, y):
         den = 256 * p + d8
         if den <= 0:
-            raise LogicFitError(WHY_POLE, "the fitted curve has a pole at or above a point")
+            raise LogicFitError(WHY_POLE, "the fitted curve has a pole at or above a point", regs)
         if LOGIC_RESIDUAL_INV * abs(4096 * (a8 * p + b8) - q * den) > q * den:
-            raise LogicFitError(WHY_RESIDUAL, "residual over its bound")
+            raise LogicFitError(WHY_RESIDUAL, "residual over its bound", regs)
     return regs

@@ -31,9 +31,10 @@
 // used as a radix-4 Booth multiplier (ACC +-= P*Q, two bits of P a cycle, adding 0, +-1 or +-2
 // times MC and stopping at P's top bit), as a restoring divider (31 quotient bits a division) and
 // for the sign tests; a 64-step program (the ROM below) sequences it, 9 multiply-accumulate steps
-// a point for the sums and 9 for its residual. Latency from start to done: 1182 to 1657
-// reference cycles on the estimator bench's fitted cases (5 to 8 points; 24 to 33 us at 50 MHz);
-// a fail comes sooner, at once for fewer than 3 or more than 8 points.
+// a point for the sums and 9 for its residual. Latency from start to done, on the estimator
+// bench's fitted cases: 1518 to 1657 reference cycles for 8 points (about 33 us at 50 MHz), 1182
+// to 1244 for 5, 898 to 971 for 3, about 120 a point more; a fail comes sooner, at once for fewer
+// than 3 or more than 8 points.
 module cal_fit (
   input                fref,
   input                rst_n,

@@ -13,7 +13,9 @@ the behavioural ring's curve, noisy curves (fixed seeds), strongly bent curves, 
 negative coefficients (b < 0; a pole below the points, d < 0), curves that reach
 both ends of the calibration's span, and fits that cannot succeed (flat, a dead ring's zero counts,
 two codes, two points, nine points, one point 3 % off, a falling curve, a straight line, a pole
-above the points, a coefficient too large for the registers): each of those must fail. Every
+above the points, a coefficient too large for the registers): each of those must fail. Last, the
+unit's full input range (codes to 16383, counts to 65535) and random point sets (fixed seed),
+whose verdict may go either way but must be the reference's, to the bit. Every
 fitted case is estimated for every control-word change FCW 8..12 both ways, from the word where
 the ring runs at the old FCW at k_T = 1, 0.93 and 1.07 (a die slower or faster than at the fit).
 
@@ -45,6 +47,8 @@ DRIFTS = (1.0, 0.93, 1.07)
 OTW_MAX = 10335                      # tcpc's clamp: band 63, fine 255
 OTW_TOL_LSB = 1.0                    # the estimator_error limit
 SEED = 20261221
+RANDOM_DRAWS = 24                    # random point sets over the whole input range
+RING_DRAWS = 16                      # random ring-like curves
 
 
 class BenchError(RuntimeError):
@@ -56,10 +60,11 @@ class Case:
     name: str
     otw: list
     y412: list
-    must_fit: bool                   # False: the fit must fail
+    must_fit: object                 # True: must fit; False: must fail; None: either, to the bit
     ests: list = field(default_factory=list)   # (fcw, fc_out, otw_lock)
     ref: tuple = None                # (a8, b8, d8) or None
     ref_why: int = fit.WHY_OK
+    ref_regs: tuple = None           # the reference's coefficients where a fail came after them
 
 
 # ---- cases ----------------------------------------------------------------------------------
@@ -165,6 +170,32 @@ def build_cases(case_dir=CASES):
     d_big = 2e6
     a_big = 15.9 * (10239 + d_big) / 10239 - 5 * d_big / 10239
     cases.append(Case("b beyond the registers", ends, sampled(a_big, 5 * d_big, d_big, ends), False))
+    # the unit's full input range, whatever the verdict: to the bit with the reference
+    top = [16383 - 7 + k for k in range(8)]
+    cases.append(Case("full scale, codes 16376..16383, counts 65528..65535", top, [65528 + k for k in range(8)], None))
+    full = [int(round(v)) for v in np.linspace(0, 16383, 8)]
+    cases.append(Case("full scale, codes 0..16383, counts 0..65535", full,
+                      [int(round(65535 * math.sqrt(x / 16383))) for x in full], None))
+    for k in range(RING_DRAWS):                      # ring-like curves, codes anywhere in their span
+        a, d = float(rng.uniform(20, 150)), float(rng.uniform(2000, 60000))
+        b = float(rng.uniform(1, 5)) * d
+        hi = min(16383.0, float(fit.inverse(15.9, a, b, d))) if a > 15.9 else 16383.0
+        n = int(rng.integers(3, 9))
+        codes = sorted(int(v) for v in rng.choice(int(hi) + 1, size=n, replace=False))
+        y = [fit.nf_to_412(fit.tdc_quantize(float(fit.nf(x, a, b, d)) * (1 + 0.001 * rng.standard_normal())))
+             for x in codes]
+        cases.append(Case(f"random ring-like curve {k}, {n} points", codes, y, None))
+    for k in range(RANDOM_DRAWS):
+        n = int(rng.integers(3, 9))
+        codes = sorted(int(v) for v in rng.choice(16384, size=n, replace=False))
+        d = float(rng.uniform(-0.9, 8.0)) * codes[0] + float(rng.uniform(500, 60000))
+        a = float(rng.uniform(5, 120))
+        b = float(rng.uniform(0.0, 8.0)) * d - a * float(rng.uniform(0, 0.5)) * d
+        y = []
+        for x in codes:
+            v = (a * x + b) / (x + d) * (1 + 0.003 * rng.standard_normal()) if x + d > 0 else 0.0
+            y.append(int(min(max(round(v * 4096), 0), 65535)))
+        cases.append(Case(f"random draw {k}, {n} points", codes, y, None))
     for case in cases:
         reference(case)
     return cases
@@ -175,7 +206,7 @@ def reference(case):
     try:
         case.ref = fit.fit_logic(case.otw, case.y412)
     except fit.LogicFitError as failure:
-        case.ref, case.ref_why = None, failure.why
+        case.ref, case.ref_why, case.ref_regs = None, failure.why, failure.regs
         mid = sorted(case.otw)[len(case.otw) // 2]
         case.ests = [(10, 12, mid)]                       # the fallback: word = OTW_LOCK
         return
@@ -227,7 +258,7 @@ def run_tb(folder, vectors, rtl=ROOT / "rtl"):
     return sim.stdout
 
 
-LINE = {"FIT": 8, "EST": 8, "END": 2}
+LINE = {"FIT": 11, "EST": 8, "END": 2}
 
 
 def parse_output(text, ncases):
@@ -270,20 +301,24 @@ def judge(cases, fits, ests, proto):
             failures += 1
             report.append(line)
     for i, case in enumerate(cases):
-        fail, why, a8, b8, d8, cycles = fits[i]
+        fail, why, a8, b8, d8, cycles, ra, rb, rd = fits[i]
         notes = []
         if i in bad_cases:
             notes.append("handshake broke: " + "; ".join(p for p in proto if int(p.split()[1]) == i))
-        if case.must_fit and case.ref is None:
+        if case.must_fit is True and case.ref is None:
             notes.append(f"the reference fails (why {case.ref_why}) a curve that must fit")
-        if not case.must_fit and case.ref is not None:
+        if case.must_fit is False and case.ref is not None:
             notes.append("the reference fits a case that must fail")
-        if not case.must_fit and not fail:
+        if case.must_fit is False and not fail:
             notes.append("the RTL fits a case that must fail")
         if bool(fail) != (case.ref is None) or why != (case.ref_why if case.ref is None else fit.WHY_OK):
             notes.append(f"verdict: RTL fail {fail} why {why}, reference why {case.ref_why if case.ref is None else 0}")
         elif case.ref is not None and (a8, b8, d8) != case.ref:
             notes.append(f"coefficients: RTL {(a8, b8, d8)}, reference {case.ref}")
+        elif case.ref is None and (a8, b8, d8) != (0, 0, 0):
+            notes.append(f"coefficients {(a8, b8, d8)} shown with a fail")
+        elif case.ref_regs is not None and (ra, rb, rd) != case.ref_regs:
+            notes.append(f"coefficients behind the fail: RTL {(ra, rb, rd)}, reference {case.ref_regs}")
         got = ests.get(i, [])
         if [(f, fo, lk) for f, fo, lk, *_ in got] != case.ests:
             notes.append(f"{len(got)} estimates of {len(case.ests)}")
@@ -319,8 +354,10 @@ def main(rtl=ROOT / "rtl", case_dir=CASES):
     except (BenchError, OSError, ValueError, subprocess.TimeoutExpired) as err:
         print(f"estimator bench: {err}", file=sys.stderr)
         return 1
-    cycles = [fits[i][5] for i, c in enumerate(cases) if c.ref is not None]
-    report.append(f"fit latency, start to done: {min(cycles)}..{max(cycles)} reference cycles over the fitted cases")
+    for n in range(3, 9):
+        cycles = [fits[i][5] for i, c in enumerate(cases) if c.ref is not None and len(c.otw) == n]
+        if cycles:
+            report.append(f"fit latency, start to done, {n} points: {min(cycles)}..{max(cycles)} reference cycles")
     (folder / "estimator.log").write_text("\n".join(report) + "\n")
     if not math.isfinite(worst):
         print("estimator bench: no finite word error", file=sys.stderr)

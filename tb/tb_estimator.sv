@@ -7,7 +7,8 @@
 // Input (+vectors=FILE), integers separated by blanks:
 //   id npts nest   then npts pairs "otw y412", then nest triples "fcw fc_out otw_lock"
 // Output, one line each, read by tb/run_estimator.py (nothing is judged here but the protocol):
-//   FIT id fail why a8 b8 d8 cycles        (cycles: start to done, rising edges)
+//   FIT id fail why a8 b8 d8 cycles ra rb rd (cycles: start to done, rising edges; ra rb rd: the
+//                                            unit's coefficient registers, held on a fail too)
 //   EST id fcw fc_out otw_lock otw_p cal_fail est_used
 //   PROTO id what                           (the handshake broke: busy, done or a time-out; id -1:
 //                                            the outputs after reset, or no vectors)
@@ -85,7 +86,8 @@ module tb_estimator;
       end
       if (!done) $display("PROTO %0d no done within %0d cycles", id, MAX_CYCLES);
       else if (busy) $display("PROTO %0d busy with done", id);
-      $display("FIT %0d %0d %0d %0d %0d %0d %0d", id, fail, u_fit.why, a8, b8, d8, cycles);
+      $display("FIT %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", id, fail, u_fit.why, a8, b8, d8, cycles,
+               u_fit.ra, u_fit.rb, u_fit.rd);
       for (k = 0; k < nest; k = k + 1) begin
         got = $fscanf(fd, "%d %d %d", f, fo, lk);
         if (got != 3) begin $display("PROTO %0d short estimate list", id); $finish(0); end

@@ -51,8 +51,12 @@ def test_a_missing_measured_curve_fails(tmp_path):
 
 def test_cases_cover_what_the_bench_promises():
     cases = est.build_cases()
-    fitted = [c for c in cases if c.must_fit]
-    failing = [c for c in cases if not c.must_fit]
+    fitted = [c for c in cases if c.must_fit is True]
+    failing = [c for c in cases if c.must_fit is False]
+    either = [c for c in cases if c.must_fit is None]
+    assert len(either) == 2 + est.RING_DRAWS + est.RANDOM_DRAWS
+    # the random draws reach both verdicts
+    assert {c.ref is None for c in either} == {True, False}
     assert sum(c.name.startswith("measured") and "more noise" not in c.name for c in fitted) == 12
     assert all(len(c.otw) >= 5 for c in fitted)
     # every reason of a fail is reached by the cases that must fail
@@ -86,12 +90,13 @@ def test_tcpc_reference_clamps_and_fails_as_tcpc_does():
 
 
 # ---- the reader of the bench's output ---------------------------------------------------------
-GOOD = "FIT 0 0 0 1 2 3 100\nEST 0 11 10 2430 2804 0 1\nFIT 1 1 2 0 0 0 50\nEST 1 10 12 3000 3000 1 0\nEND 2\n"
+GOOD = ("FIT 0 0 0 1 2 3 100 1 2 3\nEST 0 11 10 2430 2804 0 1\nFIT 1 1 2 0 0 0 50 0 0 0\n"
+        "EST 1 10 12 3000 3000 1 0\nEND 2\n")
 
 
 def test_parse_output_known_answer():
     fits, ests, proto = est.parse_output(GOOD, 2)
-    assert fits == {0: (0, 0, 1, 2, 3, 100), 1: (1, 2, 0, 0, 0, 50)}
+    assert fits == {0: (0, 0, 1, 2, 3, 100, 1, 2, 3), 1: (1, 2, 0, 0, 0, 50, 0, 0, 0)}
     assert ests == {0: [(11, 10, 2430, 2804, 0, 1)], 1: [(10, 12, 3000, 3000, 1, 0)]}
     assert proto == []
     assert est.parse_output(GOOD + "PROTO 1 busy with done\n", 2)[2] == ["PROTO 1 busy with done"]
@@ -101,10 +106,10 @@ def test_parse_output_known_answer():
     "",                                                        # nothing
     GOOD.replace("END 2\n", ""),                               # no END
     GOOD.replace("END 2", "END 3"),                            # a case left out
-    GOOD.replace("FIT 1 1 2 0 0 0 50\n", ""),                  # a fit left out
-    GOOD.replace("FIT 0 0 0 1 2 3 100", "FIT 0 0 0 1 2 3"),    # short line
+    GOOD.replace("FIT 1 1 2 0 0 0 50 0 0 0\n", ""),            # a fit left out
+    GOOD.replace("FIT 0 0 0 1 2 3 100 1 2 3", "FIT 0 0 0 1 2 3 100"),   # short line
     GOOD.replace("EST 0 11 10 2430 2804 0 1", "EST 0 11 10 2430 28O4 0 1"),   # garbled number
-    GOOD + "FIT 0 0 0 1 2 3 100\n",                            # after END
+    GOOD + "FIT 0 0 0 1 2 3 100 1 2 3\n",                      # after END
     GOOD.replace("FIT 1", "FIT 0"),                            # fitted twice
     "warning: something\n" + GOOD,                             # a line it cannot read
 ])
@@ -123,7 +128,7 @@ def ring_case(name="ring"):
 
 def fake_output(case, offsets=None, fit_line=None):
     """What a right RTL prints for the case, with word offsets planted at given estimates."""
-    fits = {0: fit_line or (0, 0) + case.ref + (2000,)}
+    fits = {0: fit_line or (0, 0) + case.ref + (2000,) + case.ref}
     rows = []
     for k, (f, fo, lk) in enumerate(case.ests):
         failed, word, _ = est.tcpc_reference(case.ref, f, fo, lk)
@@ -165,10 +170,28 @@ def test_judge_worst_of_two_cases_in_both_orders(order):
 def test_judge_counts_a_coefficient_slip_and_a_verdict_slip():
     case = ring_case()
     a8, b8, d8 = case.ref
-    fits, ests = fake_output(case, fit_line=(0, 0, a8 + 1, b8, d8, 2000))
+    fits, ests = fake_output(case, fit_line=(0, 0, a8 + 1, b8, d8, 2000, a8 + 1, b8, d8))
     assert est.judge([case], fits, ests, [])[0] == 1
-    fits, ests = fake_output(case, fit_line=(1, fit.WHY_RESIDUAL, 0, 0, 0, 2000))
+    fits, ests = fake_output(case, fit_line=(1, fit.WHY_RESIDUAL, 0, 0, 0, 2000, a8, b8, d8))
     assert est.judge([case], fits, ests, [])[0] == 1
+
+
+def test_judge_holds_the_coefficients_behind_a_fail():
+    codes = est.codes_between(116.0, 110540.0, 36815.0, 5.9, 15.8, 8)
+    y = est.sampled(116.0, 110540.0, 36815.0, codes)
+    y[4] = int(round(y[4] * 1.03))
+    case = est.Case("one point off", codes, y, False)
+    est.reference(case)
+    assert case.ref is None and case.ref_why == fit.WHY_RESIDUAL and case.ref_regs is not None
+    ra, rb, rd = case.ref_regs
+    row = (case.ests[0][0], case.ests[0][1], case.ests[0][2], case.ests[0][2], 1, 0)
+    good = {0: (1, fit.WHY_RESIDUAL, 0, 0, 0, 1500, ra, rb, rd)}
+    assert est.judge([case], good, {0: [row]}, [])[0] == 0
+    for slip in ((ra, rb, rd + 1), (ra - 1, rb, rd)):
+        bad = {0: (1, fit.WHY_RESIDUAL, 0, 0, 0, 1500) + slip}
+        assert est.judge([case], bad, {0: [row]}, [])[0] == 1
+    shown = {0: (1, fit.WHY_RESIDUAL, ra, rb, rd, 1500, ra, rb, rd)}     # outputs must read 0 on a fail
+    assert est.judge([case], shown, {0: [row]}, [])[0] == 1
 
 
 def test_judge_a_fit_that_must_fail_and_does_not():

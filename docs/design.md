@@ -127,8 +127,9 @@ unit judges: fewer than 3 points, more than 8 or fewer than 3 distinct codes; a 
 measured tuning curves give 1.0e-5 to 5.6e-5, a straight line 3e-11); a coefficient that does not
 fit 32 bits; a slope a d - b <= 0; a pole at or above a point (256 OTW + d8 <= 0); a point more
 than 1 % off the fit. One 106-bit adder with its accumulator does all of it, as a radix-4 Booth
-multiplier, a restoring divider and the sign tests, stepped by a 64-step program: 1182 to 1657
-reference cycles from start to done for 5 to 8 points (24 to 33 us, once at first power-up),
+multiplier, a restoring divider and the sign tests, stepped by a 64-step program: 1518 to 1657
+reference cycles from start to done for 8 points, 1182 to 1244 for 5 (33 and 25 us, once at first
+power-up or on request),
 6872 cells and 71 900 um2 in yosys on sky130_fd_sc_hd (tt Liberty, 1432 flip-flops, about half
 the area; tcpc by the same recipe: 37 988 cells, 271 100 um2). Its longest path, the adder with its
 Booth and register selects, meets a whole fref cycle at ss_100C_1v60 with 5.7 ns to spare once the
