@@ -177,6 +177,9 @@ def test_fit_logic_fails_with_its_reason(codes, y, why):
     with pytest.raises(fit.LogicFitError) as failure:
         fit.fit_logic(codes, y)
     assert failure.value.why == why
+    # the coefficients ride with a fail that came after them, as the unit's registers hold them
+    late = why in (fit.WHY_SLOPE, fit.WHY_POLE, fit.WHY_RESIDUAL)
+    assert (failure.value.regs is not None) == late
 
 
 def test_fit_logic_register_bound():
