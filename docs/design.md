@@ -113,6 +113,42 @@ dout[20:0] = {pre, lol, lock, fine[7:0], u[6:0], cb[2:0]}, pre being a bench mar
 preset edge; the loop bench takes the fref rising edge just before pre rises as the preset's
 instant.
 
+Calibration's fit (cal_fit). The sequencer clears the unit (clr), hands it up to 8 points, each a
+code OTW (14 bits) and its measured NF as unsigned 4.12 (pt_we, one a cycle), and pulses start;
+done then holds the result until the next clr or start, fail with it is cal_fail, and a8, b8, d8
+(signed, 8 fractional bits) are the coefficients tcpc loads. The fit is the linearised least
+squares of the architecture ("Logic", tcpc), rows [OTW, 1, -NF] and target NF OTW, solved
+exactly: with x = OTW and Y = 4096 NF the normal equations' sums, their cofactors and Cramer's
+determinants are integers (at most 106 bits for any 14-bit code and 16-bit count, n <= 8), and
+the only rounding is the last division to 8 fractional bits, half away from zero. model/fit.py
+(fit_logic) does the same integer arithmetic, so the two agree to the bit. fail, in the order the
+unit judges: fewer than 3 points, more than 8 or fewer than 3 distinct codes; a singular system
+(2^24 D <= Sxx n SYY: the Gram determinant of the equilibrated columns under 6e-8; the six
+measured tuning curves give 1.0e-5 to 5.6e-5, a straight line 3e-11); a coefficient that does not
+fit 32 bits; a slope a d - b <= 0; a pole at or above a point (256 OTW + d8 <= 0); a point more
+than 1 % off the fit. One 106-bit adder with its accumulator does all of it, as a radix-4 Booth
+multiplier, a restoring divider and the sign tests, stepped by a 64-step program: 1518 to 1657
+reference cycles from start to done for 8 points, 1182 to 1244 for 5 (33 and 25 us, once at first
+power-up or on request),
+6872 cells and 71 900 um2 in yosys on sky130_fd_sc_hd (tt Liberty, 1432 flip-flops, about half
+the area; tcpc by the same recipe: 37 988 cells, 271 100 um2). Its longest path, the adder with its
+Booth and register selects, meets a whole fref cycle at ss_100C_1v60 with 5.7 ns to spare once the
+adder is a prefix adder (`make -C flow/sta cal_fit`, synthesis alone); mapped as a ripple chain it
+misses by 17.6 ns.
+
+Why no Gauss-Newton step in the logic (model/fit.py's fit has one, and a fallback with d fixed
+for a pole on the far side): on the six measured tuning curves of the clean-clone CI run of
+commit cd00ef5 (tuning bench, schematic), sampled at 5 and at 8 mid-band codes over the
+calibration's span (about 295-790 MHz, design review R7) and quantized to 1/192 cycle, the two
+fits' estimates for FCW 8..12 both ways differ by 5.2 fine LSB at most (ss -40 C, 5 points; 0.5-2.8
+LSB elsewhere), while both miss the measured curve itself by far more, 8.8-38.6 LSB at worst for
+the linearised fit and 9.6-39.6 for Gauss-Newton, from the curve's own coarse steps (144-186 fine
+LSB), not the fit's shape. The linearised fit's largest residual is 0.35 % (ss -40 C) and no curve
+puts its pole on the far side (OTW + d >= 10 040 at the lowest point). A refinement would cost a
+second pass of divisions for less than the curves' own steps. tests/test_fit.py keeps the first
+comparison on the committed samples (the estimate against the curve needs the whole curve, which
+stays in the CI run).
+
 ## Files
 
 analog/ cells and levels; benches/ ngspice block benches; rtl/ logic and the d_cosim wrapper; tb/
