@@ -244,3 +244,13 @@ it is not fixed). Newest last within each part.
     back when the code returned. The tuning bench's coarse steps do not see it (the offset follows
     the code); the loop will, after a preset that jumps many bands, as a drift of up to a few
     percent over microseconds (pending: vbp_kick).
+42. **The estimator bench refused its first run:** vvp printed "$finish called at ...", a line its
+    reader could not parse (an unparsed line fails the bench). Fix: the bench ends with $finish(0),
+    which prints nothing.
+43. **Behavioural-ring cases at code 6000 were refused by the fit unit:** NF was 18.8, beyond the
+    unit's unsigned 4.12 input, which holds NF below 16 (800 MHz). The calibration's span ends at
+    790 MHz (design review R7), so the cases were moved inside NF < 16; the input width stands.
+44. **The fit unit missed its cycle by 17.6 ns at ss_100C_1v60:** yosys mapped its 106-bit adder
+    as a ripple chain and abc left high-fanout nets unbuffered. Fix: a Han-Carlson carry map and
+    abc buffering in the synthesis script, +5.741 ns (make -C flow/sta cal_fit); the stock flow
+    must be given the same map (pending: cal_fit_adder).
