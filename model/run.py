@@ -230,7 +230,7 @@ def build_logic(folder, regs):
     """The logic for d_cosim, its registers' reset values set to this run's (no register writes)."""
     params = {
         "FCW": FCW_LOOP, "EST_DIS": 1, "COEF_VALID": 1, "A": regs["ra"], "B": regs["rb"], "D": regs["rd"],
-        "OTW_LOCK": regs["start"], "FC_OUT": FCW_LOOP, "PSTEP": PSTEP_HALF_PERIOD, "SETTLE": SETTLE_CYCLES,
+        "OTW_LOCK": regs["start"], "FC_OUT": FCW_LOOP * 256, "PSTEP": PSTEP_HALF_PERIOD, "SETTLE": SETTLE_CYCLES,
         "RESET_OTW": regs["start"]
     }
     flags = " ".join(f"-Pbamtune_cosim.{name}={value}" for name, value in params.items())

@@ -6,7 +6,7 @@ VERILATOR ?= verilator
 PARAMS ?=
 OUT ?= $(CURDIR)/build/bamtune_cosim.vvp
 
-LOGIC_SRC = bamtune_logic.sv regs.sv sequencer.sv tcpc.sv phase_detect.sv loop_filter.sv \
+LOGIC_SRC = bamtune_logic.sv regs.sv sequencer.sv calib.sv cal_fit.sv tcpc.sv phase_detect.sv loop_filter.sv \
             code_map.sv lock_detect.sv
 HDR = bamtune_defs.svh
 

@@ -37,7 +37,9 @@
 //   A, B, D     the fit's a, b, d, signed, 8 fractional bits (defaults: the fit of the behavioural
 //               ring of the logic benches, a = 116.0, b = 110540.0, d = 36815.0)
 //   OTW_LOCK    last locked word, 0..10335 (the preset word in fallback)
-//   FC_OUT      output cycles a reference cycle at OTW_LOCK
+//   FC_OUT      output cycles a reference cycle at OTW_LOCK, unsigned 4.8 (3072 = 12.0)
+//   FC_HOLD     1: FC_OUT is kept as given, not measured afresh at OTW_LOCK before the preset (the
+//               wake-up measurement, R8); the loop bench keeps it (its preset at edge 11)
 //   PSTEP       phase step in whole steps (T/12), added at the realignment
 //   SETTLE      bias settle, reference cycles
 //   RESET_OTW   the codes from reset until the preset (and after a dead-ring restart), 0..10335
@@ -57,7 +59,8 @@ module bamtune_cosim #(
   parameter signed [31:0] B          = 32'sd28298240,   // b = 110540.0
   parameter signed [31:0] D          = 32'sd9424640,    // d = 36815.0
   parameter [13:0]        OTW_LOCK   = 14'd4800,
-  parameter [3:0]         FC_OUT     = 4'd12,
+  parameter [11:0]        FC_OUT     = 12'd3072,        // 12.0 in 4.8
+  parameter               FC_HOLD    = 1,
   parameter signed [15:0] PSTEP      = 16'sd6,
   parameter [15:0]        SETTLE     = 16'd2,
   parameter [13:0]        RESET_OTW  = 14'd4800,
@@ -69,8 +72,8 @@ module bamtune_cosim #(
 );
   // parameters that the logic cannot hold do not elaborate (FCW is checked in regs)
   if ((EST_DIS != 0 && EST_DIS != 1) || (GEAR_DIS != 0 && GEAR_DIS != 1) ||
-      (COEF_VALID != 0 && COEF_VALID != 1)) begin : ctrl_out_of_range
-    $error("bamtune_cosim: EST_DIS, GEAR_DIS and COEF_VALID are 0 or 1");
+      (COEF_VALID != 0 && COEF_VALID != 1) || (FC_HOLD != 0 && FC_HOLD != 1)) begin : ctrl_out_of_range
+    $error("bamtune_cosim: EST_DIS, GEAR_DIS, COEF_VALID and FC_HOLD are 0 or 1");
   end
   if ((OTW_LOCK > 14'd10335) || (RESET_OTW > 14'd10335)) begin : otw_out_of_range
     $error("bamtune_cosim: OTW_LOCK and RESET_OTW are tuning words, 0..10335");
@@ -91,7 +94,7 @@ module bamtune_cosim #(
 
   bamtune_logic #(
     .RESET_OTW(RESET_OTW), .K_NOM_HZ(K_NOM_HZ), .FCW_RST(FCW), .EST_DIS_RST(EST_DIS[0]),
-    .GEAR_DIS_RST(GEAR_DIS[0]), .COEF_VALID_RST(COEF_VALID[0]), .A_RST(A), .B_RST(B), .D_RST(D),
+    .GEAR_DIS_RST(GEAR_DIS[0]), .COEF_VALID_RST(COEF_VALID[0]), .FC_HOLD_RST(FC_HOLD[0]), .A_RST(A), .B_RST(B), .D_RST(D),
     .OTW_LOCK_RST(OTW_LOCK), .FC_OUT_RST(FC_OUT), .PSTEP_RST(PSTEP), .SETTLE_RST(SETTLE)
   ) u_logic (
     .fref(fref), .rst_n(rst_n), .cnt(cnt), .pl(pl), .tcheck(tcheck), .we(1'b0), .addr(4'd0),

@@ -1,4 +1,9 @@
 // bamtune_logic: the logic of bamtune, one clock (fref, 50 MHz).
+// Blocks: regs, sequencer, calib (calibration and wake-up measurement) with cal_fit (the fit),
+// tcpc (estimate and gain trim), phase_detect, loop_filter, code_map, lock_detect. During a
+// calibration or wake-up measurement calib loads the codes through the preset's load path of
+// loop_filter and code_map (I and the codes together); the sequencer's own load (gains, g,
+// cal_fail) acts at the preset alone.
 // Phase data are captured on fref falling; the tuning word and codes are registered on fref rising
 // (the half-period path, O5). rst_n: active low, asynchronous assert, synchronous release; every
 // flop that feeds an output is reset asynchronously.
@@ -14,7 +19,8 @@ module bamtune_logic #(
   parameter signed [31:0] B_RST          = 32'sd0,
   parameter signed [31:0] D_RST          = 32'sd0,
   parameter [13:0]        OTW_LOCK_RST   = RESET_OTW,
-  parameter [3:0]         FC_OUT_RST     = 4'd12,
+  parameter [0:0]         FC_HOLD_RST    = 1'b0,
+  parameter [11:0]        FC_OUT_RST     = 12'd3072,     // 12.0 in 4.8
   parameter signed [15:0] PSTEP_RST      = 16'sd0,
   parameter [15:0]        SETTLE_RST     = 16'd50
 ) (
@@ -34,7 +40,18 @@ module bamtune_logic #(
   output        lol
 );
   wire        fcw_wr, est_dis, gear_dis, coef_valid, pstep_pend, fcw_err;
-  wire [3:0]  fcw, fc_out, fcw_r;
+  wire [3:0]  fcw, fcw_r;
+  wire [11:0] fc_out;
+  wire        fc_hold, cal_req, go_cal, go_wake, cal_busy, cal_done;
+  wire        fit_clr, pt_we, fit_start, fit_busy, fit_done, fit_fail;
+  wire [13:0] pt_otw, cal_otw, code_otw;
+  wire [15:0] pt_nf;
+  wire signed [31:0] fit_a8, fit_b8, fit_d8;
+  wire        code_ld, cal_coef_ld, cal_coef_clr, cal_fc_ld;
+  wire [11:0] cal_fc;
+  wire [5:0]  code_band;
+  wire [7:0]  code_fine;
+  wire [11:0] pl_f;
   wire signed [31:0] a8, b8, d8;
   wire [13:0] otw_lock, i_int, otw_p;
   wire signed [15:0] pstep, phi_h;
@@ -59,22 +76,45 @@ module bamtune_logic #(
 
   regs #(
     .RESET_OTW(RESET_OTW), .FCW_RST(FCW_RST), .EST_DIS_RST(EST_DIS_RST), .GEAR_DIS_RST(GEAR_DIS_RST),
-    .COEF_VALID_RST(COEF_VALID_RST), .A_RST(A_RST), .B_RST(B_RST), .D_RST(D_RST),
+    .COEF_VALID_RST(COEF_VALID_RST), .FC_HOLD_RST(FC_HOLD_RST), .A_RST(A_RST), .B_RST(B_RST), .D_RST(D_RST),
     .OTW_LOCK_RST(OTW_LOCK_RST), .FC_OUT_RST(FC_OUT_RST), .PSTEP_RST(PSTEP_RST), .SETTLE_RST(SETTLE_RST)
   ) u_regs (
     .fref(fref), .rst_n(rst_n), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
     .lock(lock), .lol(lol), .cal_fail(cal_fail), .dead(dead), .in_preset(in_preset),
+    .cal_busy(cal_busy), .cal_coef_ld(cal_coef_ld), .cal_coef_clr(cal_coef_clr), .cal_fc_ld(cal_fc_ld),
+    .cal_fc(cal_fc), .cal_otw(cal_otw), .fit_a8(fit_a8), .fit_b8(fit_b8), .fit_d8(fit_d8),
     .i_int(i_int), .otw_now(otw_now), .g8(g8), .phi_h(phi_h), .pstep_clr(step_now),
     .fcw(fcw), .fcw_wr(fcw_wr), .est_dis(est_dis), .gear_dis(gear_dis), .coef_valid(coef_valid),
+    .fc_hold(fc_hold), .cal_req(cal_req),
     .a8(a8), .b8(b8), .d8(d8), .otw_lock(otw_lock), .fc_out(fc_out), .pstep(pstep),
     .pstep_pend(pstep_pend), .settle(settle), .fcw_err(fcw_err));
 
   sequencer u_seq (
     .fref(fref), .rst_n(rst_n), .fcw_wr(fcw_wr), .settle(settle), .dz(dz), .pstep_pend(pstep_pend),
     .gear_dis(gear_dis), .kp_base(kp_base), .ki_base(ki_base), .g8_new(g8_new),
-    .cal_fail_new(cal_fail_new), .load(load), .realign(realign), .restart(restart),
+    .cal_fail_new(cal_fail_new), .coef_valid(coef_valid), .fc_hold(fc_hold), .cal_req(cal_req),
+    .cal_done(cal_done), .go_cal(go_cal), .go_wake(go_wake), .cal_busy(cal_busy), .load(load), .realign(realign), .restart(restart),
     .int_en(int_en), .codes_en(codes_en), .step_now(step_now), .trk(trk), .in_preset(in_preset),
     .dead(dead), .kp(kp), .kpv(kpv), .ki(ki), .g8(g8), .cal_fail(cal_fail));
+
+  calib u_cal (
+    .fref(fref), .rst_n(rst_n), .go_cal(go_cal), .go_wake(go_wake), .otw_lock(otw_lock),
+    .cnt_f(cnt_f), .m_f(m_f), .pl_f(pl_f), .fit_clr(fit_clr), .pt_we(pt_we), .pt_otw(pt_otw),
+    .pt_nf(pt_nf), .fit_start(fit_start), .fit_busy(fit_busy), .fit_done(fit_done),
+    .fit_fail(fit_fail), .code_ld(code_ld), .code_otw(code_otw), .code_band(code_band),
+    .code_fine(code_fine), .busy(), .coef_ld(cal_coef_ld), .coef_clr(cal_coef_clr),
+    .fc_ld(cal_fc_ld), .fc_val(cal_fc), .otw_val(cal_otw), .done(cal_done));
+
+  cal_fit u_fit (
+    .fref(fref), .rst_n(rst_n), .clr(fit_clr), .pt_we(pt_we), .pt_otw(pt_otw), .pt_nf(pt_nf),
+    .start(fit_start), .busy(fit_busy), .done(fit_done), .fail(fit_fail), .a8(fit_a8), .b8(fit_b8),
+    .d8(fit_d8));
+
+  // the codes' load path: the preset's word, or calib's code during a calibration
+  wire        cm_load   = load || code_ld;
+  wire [13:0] otw_ldw   = code_ld ? code_otw : otw_p;
+  wire [5:0]  band_ldw  = code_ld ? code_band : band_p;
+  wire [7:0]  fine_ldw  = code_ld ? code_fine : fine_p;
 
   tcpc #(.K_NOM_HZ(K_NOM_HZ)) u_tcpc (
     .fref(fref), .rst_n(rst_n), .fcw(fcw), .fc_out(fc_out), .otw_lock(otw_lock),
@@ -85,16 +125,17 @@ module bamtune_logic #(
   phase_detect u_pd (
     .fref(fref), .rst_n(rst_n), .cnt(cnt), .pl(pl), .tcheck(tcheck), .realign(realign),
     .step_now(step_now), .fcw(fcw), .pstep(pstep), .pc(pc), .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .j_f(j_f), .dz(dz),
+    .pl_f(pl_f),
     .phi_h(phi_h), .fcw_r(fcw_r), .primed(primed));
 
   loop_filter #(.RESET_OTW(RESET_OTW)) u_lf (
     .fref(fref), .rst_n(rst_n), .pc(pc), .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .j_f(j_f), .realign(realign),
-    .int_en(int_en), .load(load), .restart(restart), .otw_load(otw_p), .kp(kp), .kpv(kpv), .ki(ki),
+    .int_en(int_en), .load(cm_load), .restart(restart), .otw_load(otw_ldw), .kp(kp), .kpv(kpv), .ki(ki),
     .phi_h(phi_h), .band_next(band_next), .fine_raw(fine_raw), .i_int(i_int));
 
   code_map #(.RESET_OTW(RESET_OTW)) u_cm (
-    .fref(fref), .rst_n(rst_n), .fine_raw(fine_raw), .en(codes_en), .load(load), .restart(restart),
-    .band_load(band_p), .fine_load(fine_p), .band_next(band_next), .band(band), .fine(fine),
+    .fref(fref), .rst_n(rst_n), .fine_raw(fine_raw), .en(codes_en), .load(cm_load), .restart(restart),
+    .band_load(band_ldw), .fine_load(fine_ldw), .band_next(band_next), .band(band), .fine(fine),
     .u(u), .cb(cb));
 
   lock_detect u_ld (

@@ -1,12 +1,21 @@
 // regs: the register block of bamtune (16-bit, write on fref rising when we = 1; rdata combinational).
-//   0 FCW[3:0] (8..12; other values refused, fcw_err)  1 CTRL: bit0 est_dis, bit1 gear_dis, bit2 coef_valid
+//   0 FCW[3:0] (8..12; other values refused, fcw_err)
+//   1 CTRL: bit0 est_dis, bit1 gear_dis, bit2 coef_valid, bit3 cal_req (write 1: calibrate now;
+//     reads 1 while a calibration or wake-up measurement runs), bit4 fc_hold (1: at a wake-up keep
+//     FC_OUT as written, no remeasure)
 //   2/3 a lo/hi   4/5 b lo/hi   6/7 d lo/hi  (signed, 8 fractional bits)
-//   8 OTW_LOCK    9 FC_OUT     10 PSTEP (signed steps)  11 SETTLE (cycles)
-//   12 STATUS (read): bit0 lock, bit1 lol, bit2 cal_fail, bit3 dead, bit4 fcw_err, bit5 in_preset
+//   8 OTW_LOCK    9 FC_OUT (unsigned 4.8: output cycles a reference cycle at OTW_LOCK, R8)
+//   10 PSTEP (signed steps)  11 SETTLE (cycles)
+//   12 STATUS (read): bit0 lock, bit1 lol, bit2 cal_fail, bit3 dead, bit4 fcw_err, bit5 in_preset,
+//      bit6 cal_busy
 //   13 OTW now (read: 160*band + fine)   14 g (read, 8 fractional bits)   15 phi_h (read)
-// An accepted FCW write while locked first saves OTW_LOCK := I_int and FC_OUT := the old FCW.
+// An accepted FCW write while locked first saves OTW_LOCK := I_int and FC_OUT := the old FCW (4.8:
+// the loop held exactly FCW cycles a reference cycle while locked). The calibration (module calib)
+// loads a, b, d with coef_valid, OTW_LOCK and FC_OUT at its end, or clears coef_valid when it
+// fails; the wake-up measurement loads FC_OUT. These take priority over a register write at the
+// same edge.
 // Reset values are parameters; the defaults are the product's (FCW 12, CTRL 0, a = b = d = 0,
-// OTW_LOCK = RESET_OTW, FC_OUT 12, PSTEP 0, SETTLE 50). A nonzero PSTEP_RST is pending from reset,
+// OTW_LOCK = RESET_OTW, FC_OUT 12.0, PSTEP 0, SETTLE 50). A nonzero PSTEP_RST is pending from reset,
 // as a written PSTEP is, and acts at the first realignment. An FCW_RST outside 8..12 does not
 // elaborate (the register never holds a refused word).
 module regs #(
@@ -19,7 +28,8 @@ module regs #(
   parameter signed [31:0] B_RST          = 32'sd0,
   parameter signed [31:0] D_RST          = 32'sd0,
   parameter [13:0]        OTW_LOCK_RST   = RESET_OTW,
-  parameter [3:0]         FC_OUT_RST     = 4'd12,
+  parameter [0:0]         FC_HOLD_RST    = 1'b0,
+  parameter [11:0]        FC_OUT_RST     = 12'd3072,     // 12.0 in 4.8
   parameter signed [15:0] PSTEP_RST      = 16'sd0,
   parameter [15:0]        SETTLE_RST     = 16'd50
 ) (
@@ -34,6 +44,15 @@ module regs #(
   input               cal_fail,
   input               dead,
   input               in_preset,
+  input               cal_busy,
+  input               cal_coef_ld,  // from calib: a, b, d, coef_valid, OTW_LOCK, FC_OUT
+  input               cal_coef_clr, // from calib: coef_valid := 0
+  input               cal_fc_ld,    // from calib: FC_OUT := cal_fc
+  input        [11:0] cal_fc,
+  input        [13:0] cal_otw,
+  input  signed [31:0] fit_a8,
+  input  signed [31:0] fit_b8,
+  input  signed [31:0] fit_d8,
   input        [13:0] i_int,
   input        [13:0] otw_now,
   input         [9:0] g8,
@@ -44,11 +63,13 @@ module regs #(
   output reg          est_dis,
   output reg          gear_dis,
   output reg          coef_valid,
+  output reg          fc_hold,
+  output              cal_req,      // calibrate now (write of CTRL with bit 3 set)
   output signed [31:0] a8,
   output signed [31:0] b8,
   output signed [31:0] d8,
   output reg   [13:0] otw_lock,
-  output reg    [3:0] fc_out,
+  output reg   [11:0] fc_out,
   output reg signed [15:0] pstep,
   output reg          pstep_pend,
   output reg   [15:0] settle,
@@ -66,10 +87,12 @@ module regs #(
   wire fcw_addr = we && (addr == 4'd0);
   wire fcw_ok   = (wdata >= 16'd8) && (wdata <= 16'd12);
   assign fcw_wr = fcw_addr && fcw_ok;
+  assign cal_req = we && (addr == 4'd1) && wdata[3];
 
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
       fcw <= FCW_RST; est_dis <= EST_DIS_RST; gear_dis <= GEAR_DIS_RST; coef_valid <= COEF_VALID_RST;
+      fc_hold <= FC_HOLD_RST;
       a_lo <= A_RST[15:0]; a_hi <= A_RST[31:16]; b_lo <= B_RST[15:0]; b_hi <= B_RST[31:16];
       d_lo <= D_RST[15:0]; d_hi <= D_RST[31:16];
       otw_lock <= OTW_LOCK_RST; fc_out <= FC_OUT_RST; pstep <= PSTEP_RST;
@@ -80,12 +103,12 @@ module regs #(
         fcw_err <= !fcw_ok;
         if (fcw_ok) begin
           fcw <= wdata[3:0];
-          if (lock) begin otw_lock <= i_int; fc_out <= fcw; end
+          if (lock) begin otw_lock <= i_int; fc_out <= {fcw, 8'd0}; end
         end
       end
       if (we)
         case (addr)
-          4'd1:  begin est_dis <= wdata[0]; gear_dis <= wdata[1]; coef_valid <= wdata[2]; end
+          4'd1:  begin est_dis <= wdata[0]; gear_dis <= wdata[1]; coef_valid <= wdata[2]; fc_hold <= wdata[4]; end
           4'd2:  a_lo <= wdata;
           4'd3:  a_hi <= wdata;
           4'd4:  b_lo <= wdata;
@@ -93,17 +116,24 @@ module regs #(
           4'd6:  d_lo <= wdata;
           4'd7:  d_hi <= wdata;
           4'd8:  otw_lock <= wdata[13:0];
-          4'd9:  fc_out <= wdata[3:0];
+          4'd9:  fc_out <= wdata[11:0];
           4'd10: begin pstep <= $signed(wdata); pstep_pend <= 1'b1; end
           4'd11: settle <= wdata;
           default: ;
         endcase
+      if (cal_coef_ld) begin
+        a_lo <= fit_a8[15:0]; a_hi <= fit_a8[31:16]; b_lo <= fit_b8[15:0]; b_hi <= fit_b8[31:16];
+        d_lo <= fit_d8[15:0]; d_hi <= fit_d8[31:16]; coef_valid <= 1'b1;
+        otw_lock <= cal_otw; fc_out <= cal_fc;
+      end
+      if (cal_coef_clr) coef_valid <= 1'b0;
+      if (cal_fc_ld) fc_out <= cal_fc;
     end
 
   always @* begin
     case (addr)
       4'd0:  rdata = {12'd0, fcw};
-      4'd1:  rdata = {13'd0, coef_valid, gear_dis, est_dis};
+      4'd1:  rdata = {11'd0, fc_hold, cal_busy, coef_valid, gear_dis, est_dis};
       4'd2:  rdata = a_lo;
       4'd3:  rdata = a_hi;
       4'd4:  rdata = b_lo;
@@ -111,10 +141,10 @@ module regs #(
       4'd6:  rdata = d_lo;
       4'd7:  rdata = d_hi;
       4'd8:  rdata = {2'd0, otw_lock};
-      4'd9:  rdata = {12'd0, fc_out};
+      4'd9:  rdata = {4'd0, fc_out};
       4'd10: rdata = pstep;
       4'd11: rdata = settle;
-      4'd12: rdata = {10'd0, in_preset, fcw_err, dead, cal_fail, lol, lock};
+      4'd12: rdata = {9'd0, cal_busy, in_preset, fcw_err, dead, cal_fail, lol, lock};
       4'd13: rdata = {2'd0, otw_now};
       4'd14: rdata = {6'd0, g8};
       default: rdata = phi_h;

@@ -1,6 +1,14 @@
-// sequencer: reset -> settle -> preset -> track, the preset hold, gear, and the dead-ring restart.
+// sequencer: reset -> settle -> (calibrate or wake-up measurement) -> preset -> track, the preset
+// hold, gear, and the dead-ring restart.
 //
-// settle: SETTLE cycles for the bias (codes at RESET_OTW's). Then, as after every accepted FCW
+// settle: SETTLE cycles for the bias (codes at RESET_OTW's). Then (module calib runs the codes):
+//   coefficients not valid (coef_valid = 0): calibration (go_cal), until calib's done;
+//   coefficients valid and fc_hold = 0 (a wake-up: the SoC restored a, b, d, OTW_LOCK and FC_OUT
+//   during the settle): FC_OUT measured afresh at OTW_LOCK (go_wake, R8), until calib's done;
+//   coefficients valid and fc_hold = 1: straight to the preset hold, as before (the transistor loop
+//   bench's wrapper, whose registers are loaded at reset).
+// A calibration on request (CTRL bit 3, cal_req) starts from hold or track the same way. FCW writes
+// during a calibration are taken by regs and the preset that follows uses them. Then, as after every accepted FCW
 // write in hold or track, the preset hold: seven rising edges in which I and the codes are frozen
 // and R_R keeps the old FCW while tcpc computes; at the seventh edge I := preset word (fraction
 // cleared), band and fine are loaded directly and the gains in force (Kp, Ki, g) are loaded; at the
@@ -24,6 +32,13 @@ module sequencer (
   input        [17:0] ki_base,
   input         [9:0] g8_new,
   input               cal_fail_new,
+  input               coef_valid,   // a, b, d hold a fit: no calibration at power-up
+  input               fc_hold,      // at a wake-up, keep FC_OUT as written (no remeasure)
+  input               cal_req,      // calibrate now (a register write)
+  input               cal_done,     // calib ends at this edge
+  output              go_cal,       // start a calibration (to calib)
+  output              go_wake,      // start the wake-up measurement (to calib)
+  output              cal_busy,
   output              load,         // preset edge
   output              realign,      // realignment edge
   output              restart,      // dead-ring restart edge
@@ -40,9 +55,9 @@ module sequencer (
   output reg          cal_fail
 );
   `include "bamtune_defs.svh"
-  localparam [1:0] S_SETTLE = 2'd0, S_HOLD = 2'd1, S_TRACK = 2'd2, S_DEAD = 2'd3;
+  localparam [2:0] S_SETTLE = 3'd0, S_HOLD = 3'd1, S_TRACK = 3'd2, S_DEAD = 3'd3, S_CAL = 3'd4;
 
-  reg [1:0]  state;
+  reg [2:0]  state;
   reg [2:0]  t;
   reg [15:0] settle_cnt;
   reg        realign_r, dz_r, dz_p;   // dz registered, and the cycle before (dead ring acts a cycle later)
@@ -51,16 +66,20 @@ module sequencer (
   reg [17:0] kp_b, ki_b;
 
   wire in_track = (state == S_TRACK);
-  wire dead_ev  = in_track && trk && dz_r && dz_p && !fcw_wr;
+  wire dead_ev  = in_track && trk && dz_r && dz_p && !fcw_wr && !cal_req;
   wire settled  = (state == S_SETTLE) && (settle_cnt >= settle);
-  assign load      = (state == S_HOLD) && (t == 3'd7) && !fcw_wr;
-  assign realign   = in_track && realign_r && !fcw_wr;
+  assign load      = (state == S_HOLD) && (t == 3'd7) && !fcw_wr && !cal_req;
+  assign realign   = in_track && realign_r && !fcw_wr && !cal_req;
   assign restart   = dead_ev;
-  assign int_en    = in_track && !realign_r && !fcw_wr && !dead_ev;
-  assign codes_en  = in_track && !fcw_wr && !dead_ev;
+  assign int_en    = in_track && !realign_r && !fcw_wr && !dead_ev && !cal_req;
+  assign codes_en  = in_track && !fcw_wr && !dead_ev && !cal_req;
   assign step_now  = pstep_pend && (realign || (in_track && trk && !fcw_wr));
   assign in_preset = (state == S_HOLD) || (in_track && realign_r);
   assign dead      = (state == S_DEAD);
+  wire   req_ok    = cal_req && ((state == S_HOLD) || in_track);
+  assign go_cal    = (settled && !coef_valid) || req_ok;
+  assign go_wake   = settled && coef_valid && !fc_hold;
+  assign cal_busy  = (state == S_CAL);
 
   wire [5:0]  gear_nx = load ? (gear_dis ? 6'd0 : 6'd63) :
                         (in_track && gear_cnt != 6'd0) ? gear_cnt - 6'd1 : gear_cnt;
@@ -89,16 +108,24 @@ module sequencer (
       case (state)
         S_SETTLE: begin
           if (settle_cnt != 16'hFFFF) settle_cnt <= settle_cnt + 16'd1;
-          if (settled) begin state <= S_HOLD; t <= 3'd1; end
+          if (settled) begin
+            if (go_cal || go_wake) state <= S_CAL;
+            else begin state <= S_HOLD; t <= 3'd1; end
+          end
         end
+        S_CAL:
+          if (cal_done) begin state <= S_HOLD; t <= 3'd1; end
         S_HOLD: begin
-          if (fcw_wr)          t <= 3'd1;
+          if (req_ok)          state <= S_CAL;
+          else if (fcw_wr)     t <= 3'd1;
           else if (t == 3'd7) begin state <= S_TRACK; realign_r <= 1'b1; end
           else                 t <= t + 3'd1;
         end
         S_TRACK: begin
           realign_r <= 1'b0;
-          if (fcw_wr) begin
+          if (req_ok) begin
+            state <= S_CAL; trk <= 1'b0;
+          end else if (fcw_wr) begin
             state <= S_HOLD; t <= 3'd1; trk <= 1'b0;
           end else if (dead_ev) begin
             trk <= 1'b0;

@@ -1,7 +1,9 @@
 // tcpc: temperature-compensated tuning-word estimate and gain trim of bamtune.
 //
-// The fit (taken once at 27 C, loaded by registers): NF = (a*OTW + b)/(OTW + d), NF in output cycles
-// per reference cycle; a, b, d signed 32-bit with 8 fractional bits (a8, b8, d8).
+// The fit (taken once at 27 C by the calibration, or loaded by registers): NF = (a*OTW + b)/(OTW + d),
+// NF in output cycles per reference cycle; a, b, d signed 32-bit with 8 fractional bits (a8, b8, d8).
+// FC_OUT is unsigned 4.8 (R8); FCW enters as FCW*256, so that numerator, denominator and FC_OUT*B
+// all carry the same factor 256 (the word is their ratio; g takes 2^8 back in its exponent).
 // Estimate, equation (6) of "A 2.23 ps RMS Jitter 3 us Fast Settling ADPLL using Temperature
 // Compensation PLL Controller" (Okuno et al.), section III, with c = 1:
 //   OTW_EST = (d*FCW*A - b*FC_OUT*B) / (-FCW*A + a*FC_OUT*B),  A = a*OTW_LOCK + b, B = OTW_LOCK + d
@@ -25,7 +27,7 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
   input               fref,
   input               rst_n,
   input         [3:0] fcw,
-  input         [3:0] fc_out,
+  input        [11:0] fc_out,       // 4.8
   input        [13:0] otw_lock,
   input  signed [31:0] a8,
   input  signed [31:0] b8,
@@ -61,11 +63,11 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
     end
   endfunction
 
-  function automatic [6:0] msb72(input [71:0] x);
+  function automatic [6:0] msb80(input [79:0] x);
     integer i;
     begin
-      msb72 = 7'd0;
-      for (i = 0; i < 72; i = i + 1) if (x[i]) msb72 = i[6:0];
+      msb80 = 7'd0;
+      for (i = 0; i < 80; i = i + 1) if (x[i]) msb80 = i[6:0];
     end
   endfunction
 
@@ -130,27 +132,27 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
 
   // ---- s2: numerator and denominator of (6), A and FC_OUT*B ----------------------------------
   wire              use_est = !est_dis;
-  wire        [3:0] f1 = use_est ? fcw : fc_out;
-  wire signed [4:0] f1s = $signed({1'b0, f1});
-  wire signed [4:0] fos = $signed({1'b0, fc_out});
-  wire signed [87:0] num_w = f1s * ({{8{padl1[79]}}, padl1} + {{24{pbd[63]}}, pbd})
-                           - fos * (({{40{bl1[47]}}, bl1} <<< 8) + {{24{pbd[63]}}, pbd});
+  wire       [11:0] f1 = use_est ? {fcw, 8'd0} : fc_out;               // 4.8
+  wire signed [12:0] f1s = $signed({1'b0, f1});
+  wire signed [12:0] fos = $signed({1'b0, fc_out});
+  wire signed [95:0] num_w = f1s * ({{16{padl1[79]}}, padl1} + {{32{pbd[63]}}, pbd})
+                           - fos * (({{48{bl1[47]}}, bl1} <<< 8) + {{32{pbd[63]}}, pbd});
   wire signed [47:0] a_w  = al1 + {{16{b8[31]}}, b8};
   wire signed [39:0] b_w  = $signed({26'd0, l1} <<< 8) + {{8{d8[31]}}, d8};
-  wire signed [71:0] den_w = fos * (({{24{al1[47]}}, al1} <<< 8) + {{8{pad[63]}}, pad})
-                           - f1s * ({{24{a_w[47]}}, a_w} <<< 8);
-  wire signed [44:0] fb_w = fos * {{5{b_w[39]}}, b_w};
+  wire signed [79:0] den_w = fos * (({{32{al1[47]}}, al1} <<< 8) + {{16{pad[63]}}, pad})
+                           - f1s * ({{32{a_w[47]}}, a_w} <<< 8);
+  wire signed [52:0] fb_w = fos * {{13{b_w[39]}}, b_w};
 
-  reg signed [87:0] num2;
-  reg signed [71:0] den2;
+  reg signed [95:0] num2;
+  reg signed [79:0] den2;
   reg signed [47:0] a2;
-  reg signed [44:0] fb2;
+  reg signed [52:0] fb2;
   reg signed [65:0] s2_s;
   reg        [13:0] l2;
   reg               cv2, est2;
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
-      num2 <= 88'sd0; den2 <= 72'sd0; a2 <= 48'sd0; fb2 <= 45'sd0; s2_s <= 66'sd0; l2 <= 14'd0;
+      num2 <= 96'sd0; den2 <= 80'sd0; a2 <= 48'sd0; fb2 <= 53'sd0; s2_s <= 66'sd0; l2 <= 14'd0;
       cv2 <= 1'b0; est2 <= 1'b0;
     end else begin
       num2 <= num_w; den2 <= den_w; a2 <= a_w; fb2 <= fb_w; s2_s <= s1_s; l2 <= l1;
@@ -159,16 +161,16 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
 
   // ---- s3: checks and normalisation ----------------------------------------------------------
   wire        fail_w = !cv2 || (s2_s <= 0) || (a2 <= 0) || (fb2 <= 0) || (den2 <= 0);
-  wire [6:0]  e_den  = msb72(den2);
+  wire [6:0]  e_den  = msb80(den2);
   wire [6:0]  sh     = (e_den > 7'd23) ? e_den - 7'd23 : 7'd0;
-  wire [71:0] den_s  = den2 >> sh;
-  wire [87:0] num_s  = num2 >>> sh;
-  wire        neg_w  = num2[87];
-  wire        ovf_w  = !neg_w && ((|num_s[87:39]) || (num_s[38:0] >= {den_s[23:0], 15'd0}));
+  wire [79:0] den_s  = den2 >> sh;
+  wire [95:0] num_s  = num2 >>> sh;
+  wire        neg_w  = num2[95];
+  wire        ovf_w  = !neg_w && ((|num_s[95:39]) || (num_s[38:0] >= {den_s[23:0], 15'd0}));
   wire [17:0] nA = norm10({80'd0, a2});
-  wire [17:0] nF = norm10({83'd0, fb2});
+  wire [17:0] nF = norm10({75'd0, fb2});
   wire [17:0] nS = norm10({62'd0, s2_s});
-  wire [17:0] nD = norm10({56'd0, den2});
+  wire [17:0] nD = norm10({48'd0, den2});
 
   reg [39:0] r3;
   reg [25:0] d13, d33;
@@ -270,7 +272,7 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
       q6 <= {q5, t1[41:40], t0[41:40]};
       fail6 <= fail5; neg6 <= neg5; ovf6 <= ovf5; est6 <= est5; l6 <= l5;
       gq6 <= gq;
-      gsh6 <= e3_5 - e4_5 - 11'sd3;
+      gsh6 <= e3_5 - e4_5 + 11'sd5;                // -3, and +8 for FC_OUT*B and den carrying 256
     end
 
   // ---- output (combinational from s6) --------------------------------------------------------

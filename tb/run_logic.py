@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "tcpc.sv", "phase_detect.sv",
+LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "calib.sv", "cal_fit.sv", "tcpc.sv", "phase_detect.sv",
          "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
 
 

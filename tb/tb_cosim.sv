@@ -30,7 +30,7 @@ module tb_cosim;
   wire        lol   = dout[19];
   wire        pre   = dout[20];
 
-  bamtune_cosim #(.FCW(4'd12), .EST_DIS(1), .OTW_LOCK(WORD), .RESET_OTW(WORD), .FC_OUT(4'd12),
+  bamtune_cosim #(.FCW(4'd12), .EST_DIS(1), .OTW_LOCK(WORD), .RESET_OTW(WORD), .FC_OUT(12'd3072),
                   .PSTEP(16'sd6), .SETTLE(SETTLE)) dut (.din({fref, tcheck, pl, cnt}), .dout(dout));
   dco_model dco (.fref(fref), .u(u), .cb(cb), .fine(fine), .cnt(cnt), .pl(pl), .tcheck(tcheck));
 

@@ -155,7 +155,7 @@ module tb_loop;
     // fit = the ring's curve (exact), coefficients valid, last lock 600 MHz at code 3185
     wr(4'd1, 16'h0004);
     wr_coef(dco.a0, dco.b0, dco.d0);
-    wr(4'd8, 16'd3185); wr(4'd9, 16'd12);
+    wr(4'd8, 16'd3185); wr(4'd9, 16'd3072);   // FC_OUT 12.0 (4.8)
     wr(4'd0, 16'd10);
     o2_on = 1'b1;
     wr(4'd11, 16'd2);                                       // end of the bias wait: first preset

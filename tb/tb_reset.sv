@@ -5,7 +5,7 @@
 // ring of tb/dco_model.sv drives the inputs. Every output bit (u, cb, fine, lock, lol, and rdata at
 // all sixteen addresses) is checked at each of those points. Prints unknown_outputs = N.
 // The registers read back the product's reset values after reset (the logic's defaults): FCW 12,
-// CTRL 0, a = b = d = 0, OTW_LOCK = RESET_OTW (4800), FC_OUT 12, PSTEP 0, SETTLE 50.
+// CTRL 0, a = b = d = 0, OTW_LOCK = RESET_OTW (4800), FC_OUT 12.0 (3072 in 4.8), PSTEP 0, SETTLE 50.
 module tb_reset;
   reg fref = 1'b0;
   reg run = 1'b0;
@@ -58,7 +58,7 @@ module tb_reset;
     case (a)
       0: reset_value = 16'd12;
       8: reset_value = 16'd4800;
-      9: reset_value = 16'd12;
+      9: reset_value = 16'd3072;                 // FC_OUT 12.0 in 4.8
       11: reset_value = 16'd50;
       default: reset_value = 16'd0;
     endcase

@@ -3,14 +3,18 @@
 // in double precision on the same (8-fractional-bit) coefficients. Known answers: the ring curve of
 // tb/dco_model.sv (its 500, 550, 400 and 600 MHz words), curves of other shapes, FCW = FC_OUT
 // (must return OTW_LOCK), fallback (word = OTW_LOCK, g from the slope there), and invalid fits
-// (coef_valid = 0, slope <= 0, a denominator <= 0: cal_fail, g = 1). Limits: word within
+// (coef_valid = 0, slope <= 0, a denominator <= 0: cal_fail, g = 1). FC_OUT is unsigned 4.8 (R8):
+// integer values, and fractional ones as a wake-up measures them (9.71 cycles at the 500 MHz word
+// after the ring drifted, a remeasure over 8 cycles with its 1/96-cycle steps, and the top of the
+// range, 15.996), both with the estimate and in fallback. Limits: word within
 // 1 LSB of the rounded reference; g within 1.5 % (it is quantised afterwards to three signed
 // powers of two). Prints otw_err_lsb and g_err_pct.
 module tb_tcpc;
   reg fref = 1'b0;
   always #10 fref = ~fref;
   reg rst_n = 1'b0;
-  reg  [3:0]  fcw = 4'd12, fc_out = 4'd12;
+  reg  [3:0]  fcw = 4'd12;
+  reg  [11:0] fc_out = 12'd3072;                // 4.8
   reg  [13:0] otw_lock = 14'd3185;
   reg  signed [31:0] a8 = 0, b8 = 0, d8 = 0;
   reg  est_dis = 1'b0, coef_valid = 1'b1;
@@ -39,18 +43,18 @@ module tb_tcpc;
 
   // one case: load, wait seven edges (the sequencer's preset edge), compare
   task automatic run(input string name, input real a, input real b, input real d, input integer lk,
-                     input integer fo, input integer f, input bit dis, input bit valid, input bit expect_fail);
-    real aq, bq, dq, A, B, S, den, num, otw_ref, g_ref, kest;
+                     input real fo, input integer f, input bit dis, input bit valid, input bit expect_fail);
+    real aq, bq, dq, A, B, S, den, num, otw_ref, g_ref, kest, foq;
     integer oref, band_ref, err;
     real gerr;
-    aq = q8(a) / 256.0; bq = q8(b) / 256.0; dq = q8(d) / 256.0;
+    aq = q8(a) / 256.0; bq = q8(b) / 256.0; dq = q8(d) / 256.0; foq = q8(fo) / 256.0;
     @(negedge fref);
-    a8 = q8(a); b8 = q8(b); d8 = q8(d); otw_lock = lk; fc_out = fo; fcw = f; est_dis = dis; coef_valid = valid;
+    a8 = q8(a); b8 = q8(b); d8 = q8(d); otw_lock = lk; fc_out = q8(fo); fcw = f; est_dis = dis; coef_valid = valid;
     repeat (7) @(posedge fref);
     #1;
     A = aq * lk + bq; B = lk + dq; S = aq * dq - bq;
-    if (dis) den = aq * fo * B - fo * A; else den = aq * fo * B - f * A;
-    num = dis ? 0.0 : dq * f * A - bq * fo * B;
+    if (dis) den = aq * foq * B - foq * A; else den = aq * foq * B - f * A;
+    num = dis ? 0.0 : dq * f * A - bq * foq * B;
     if (expect_fail) begin
       check(cal_fail && g8 == 10'd256 && otw_p == lk && !est_used,
             $sformatf("%s: cal_fail %0d, g8 %0d, word %0d (OTW_LOCK %0d)", name, cal_fail, g8, otw_p, lk));
@@ -59,7 +63,7 @@ module tb_tcpc;
       oref = $rtoi(otw_ref + 0.5);
       if (oref < 0) oref = 0;
       if (oref > 10335) oref = 10335;
-      kest = den * den / (A * fo * B * S);               // K_est / fref
+      kest = den * den / (A * foq * B * S);               // K_est / fref
       g_ref = (130000.0 / 50.0e6) / kest;
       if (g_ref < 0.5) g_ref = 0.5;
       if (g_ref > 2.0) g_ref = 2.0;
@@ -90,6 +94,14 @@ module tb_tcpc;
     run("near-linear 450 -> 600 MHz", 900.0, 2700000.0, 700000.0, 2100, 9, 12, 0, 1, 0);
     run("small coefficients 11 -> 10", 1.11, 2.613, 31.27, 900, 11, 10, 0, 1, 0);
     run("hot ring, word clamped at 10335", 116.0, 110540.0, 36815.0, 9000, 8, 12, 0, 1, 0);
+    // FC_OUT in 4.8 (R8): fractional values as the calibration and a wake-up measure them
+    run("wake-up 9.71 at the 500 MHz word -> FCW 10", 116.0, 110540.0, 36815.0, 2430, 9.71, 10, 0, 1, 0);
+    run("wake-up 9.71 at the 500 MHz word -> FCW 11", 116.0, 110540.0, 36815.0, 2430, 9.71, 11, 0, 1, 0);
+    run("ring 3 % fast: 10.3125 -> FCW 8", 116.0, 110540.0, 36815.0, 2430, 10.3125, 8, 0, 1, 0);
+    run("calibration's last point 5.8346 -> FCW 12", 116.0, 110540.0, 36815.0, 1400, 5.8346, 12, 0, 1, 0);
+    run("top of 4.8, 15.996 -> FCW 9", 116.0, 110540.0, 36815.0, 6500, 15.996, 9, 0, 1, 0);
+    run("concave, 11.4 -> FCW 9", 40.0, 5000.0, 2500.0, 3000, 11.4, 9, 0, 1, 0);
+    run("fallback at 9.71", 116.0, 110540.0, 36815.0, 2430, 9.71, 11, 1, 1, 0);
     // fallback: the word is OTW_LOCK, g from the slope at OTW_LOCK
     run("fallback 500 -> 550 MHz", 116.0, 110540.0, 36815.0, 2430, 10, 11, 1, 1, 0);
     run("fallback concave", 40.0, 5000.0, 2500.0, 1900, 10, 11, 1, 1, 0);

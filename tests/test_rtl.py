@@ -16,7 +16,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
-LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "tcpc.sv", "phase_detect.sv",
+LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "calib.sv", "cal_fit.sv", "tcpc.sv", "phase_detect.sv",
          "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 

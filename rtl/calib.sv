@@ -1,0 +1,227 @@
+// calib: the calibration and the wake-up measurement of bamtune (the architecture, "Logic", tcpc
+// and sequencer; design review R7, R8, L2). One clock, fref rising edges.
+//
+// The time-to-digital converter is the counter with the phase converter: the variable phase
+// v = 12*cnt + m (phase steps, modulo 768) is sampled once a reference cycle, and over M cycles
+// the sum of (v - v_prev) mod 768 is 12*M*FC to one step, so FC = cycles a reference cycle has a
+// resolution of 1/(12 M). cnt, m and pl come from phase_detect's falling-edge capture and are
+// registered here on the rising edge first (a bare flop on the half-period path; the arithmetic is
+// all rising-to-rising). The sample registered at edge E+1 holds the phase at edge E, so a code
+// loaded at edge L gives its first whole cycle to the sum at edge L+3: the window starts
+// W0 = 2 + SET edges after the load (SET cycles of settling after the codes act).
+//
+// Calibration (go_cal): the ring runs at codes 160*band + 128 (mid-band fine code).
+//   search: from band 63 down in steps of 2, M = 16 cycles each, until FC < 16 (the fit's 4.12
+//           input holds FC < 16, 800 MHz): that band is the first point, near the top of the
+//           words that 380-630 MHz needs at both temperature ends (about 295-790 MHz at 27 C, R7);
+//   store:  then down in steps of (band_top + 4)/8 bands (7 at the slow corner, 5 at typical, 4
+//           at the fast corner, from the tuning bench's six curves: about eight points across the
+//           span), each point stored in cal_fit, until FC < 5.9 (295 MHz): that point is stored too
+//           if FC >= 5.5 (the count is valid above about 270 MHz); if it is lower, the band half a
+//           step up is measured and stored if FC >= 5.5. At most eight points.
+//   solve:  at least five points, then cal_fit solves; on a fit, a, b, d are loaded with
+//           coef_valid, and OTW_LOCK, FC_OUT take the last point's code and FC (4.8), so that a
+//           preset straight after calibration uses the calibration's own temperature factor (R8);
+//           two edges later (tcpc's coefficient products need eight edges before the preset,
+//           which comes seven after end) the calibration ends.
+//   fail:   fewer than five points, cal_fit's fail, no answer from cal_fit within 2047 cycles,
+//           a dead ring (count unchanged on two consecutive cycles: a stuck ring or a stuck ls0),
+//           or latches stuck (pl unchanged over the whole calibration): coef_valid is cleared
+//           (cal_fail, the estimate off, g = 1 at the preset: L2), OTW_LOCK and FC_OUT keep their
+//           values, and the calibration ends. Nothing waits without a bound.
+// Wake-up (go_wake): the codes go to OTW_LOCK and FC is measured over M = 8 cycles (at least
+//   seven, the second review's case 2) after SET cycles of settling: FC_OUT := FC (4.8), and the
+//   sequencer presets from it. A dead ring leaves FC_OUT as it was (the tracking's dead-ring
+//   restart deals with it).
+module calib #(
+  parameter integer SET    = 2,       // settling cycles after the codes act
+  parameter integer M_CAL  = 16,      // cycles a calibration point is measured over
+  parameter integer M_WAKE = 8        // cycles FC_OUT is measured over at a wake-up
+) (
+  input               fref,
+  input               rst_n,
+  input               go_cal,         // start a calibration (pulse)
+  input               go_wake,        // start the wake-up measurement (pulse)
+  input        [13:0] otw_lock,
+  input         [5:0] cnt_f,          // from phase_detect's falling-edge capture
+  input         [3:0] m_f,
+  input        [11:0] pl_f,
+  // the fit unit (cal_fit)
+  output reg          fit_clr,
+  output reg          pt_we,
+  output reg   [13:0] pt_otw,
+  output reg   [15:0] pt_nf,          // 4.12
+  output reg          fit_start,
+  input               fit_busy,
+  input               fit_done,
+  input               fit_fail,
+  // codes
+  output reg          code_ld,        // load code_otw (band, fine) at this edge
+  output reg   [13:0] code_otw,
+  output reg    [5:0] code_band,
+  output reg    [7:0] code_fine,
+  // results, to regs and the sequencer
+  output              busy,
+  output reg          coef_ld,        // a, b, d := the fit's, coef_valid := 1, OTW_LOCK, FC_OUT := otw_val, fc_val
+  output reg          coef_clr,       // coef_valid := 0 (cal_fail)
+  output reg          fc_ld,          // FC_OUT := fc_val (wake-up)
+  output reg   [11:0] fc_val,         // 4.8
+  output reg   [13:0] otw_val,
+  output reg          done            // the calibration or measurement ends at this edge (pulse)
+);
+  `include "bamtune_defs.svh"
+  localparam [2:0] C_IDLE = 3'd0, C_MEAS = 3'd1, C_SOLVE = 3'd2, C_WAIT = 3'd3;
+  localparam integer W0 = 2 + SET;
+  localparam [13:0] S_TOP  = 14'd12 * M_CAL * 16;            // FC < 16
+  localparam [13:0] S_LO   = (14'd12 * M_CAL * 59) / 10 + 1;  // FC >= 5.9 (295 MHz)
+  localparam [13:0] S_MIN  = (14'd12 * M_CAL * 55) / 10;      // FC >= 5.5 (275 MHz)
+
+  // ---- the time-to-digital converter ----------------------------------------------------------
+  reg  [5:0]  cnt_r, cnt_q;
+  reg  [3:0]  m_r;
+  reg  [11:0] pl_r, pl_q;
+  reg  [9:0]  v_q;
+  wire [9:0]  v_now = {cnt_r, 3'd0} + {1'b0, cnt_r, 2'd0} + {6'd0, m_r};    // 12*cnt + m
+  wire [10:0] dv_raw = {1'b0, v_now} - {1'b0, v_q};
+  wire [9:0]  dv = dv_raw[10] ? dv_raw[9:0] + 10'd768 : dv_raw[9:0];       // (v - v_prev) mod 768
+  wire        same = (cnt_r == cnt_q);
+
+  // floor(x/3) for x < 2^19
+  function automatic [18:0] div3(input [18:0] x);
+    reg [38:0] p;
+    begin
+      p = x * 20'd349526;
+      div3 = p[38:20];
+    end
+  endfunction
+
+  reg  [2:0]  st;
+  reg         wake;                   // this run is the wake-up measurement
+  reg  [5:0]  cy;                     // edges since the code load
+  reg  [13:0] sum;
+  reg         dz1, dead_seen, pl_mv;
+  reg  [6:0]  band;                   // band being measured
+  reg  [3:0]  step;
+  reg         srch, refined;
+  reg  [3:0]  npt;
+  reg  [13:0] last_otw;
+  reg  [15:0] last_nf;
+  reg  [10:0] tout;
+  reg  [1:0]  wt;
+
+  assign busy = (st != C_IDLE);
+  wire [5:0]  m_len = wake ? M_WAKE[5:0] : M_CAL[5:0];
+  wire        in_win = (cy >= W0[5:0]) && (cy < W0[5:0] + m_len);
+  wire        at_end = (cy == W0[5:0] + m_len);
+  wire [15:0] nf12 = div3({sum[11:0], 6'd0} + 19'd1);                     // 4096*sum/(12*16), rounded
+  wire [11:0] fcw8 = div3({2'd0, sum[10:0], 3'd0} + 19'd1);               // 256*sum/(12*8), rounded
+  wire [6:0]  stp7 = ({1'b0, band[5:0]} + 7'd4) >> 3;                    // (band_top + 4)/8
+  wire [3:0]  stp  = (stp7 == 7'd0) ? 4'd1 : stp7[3:0];
+  wire [13:0] otw_b = {band[5:0], 7'd0} + {2'd0, band[5:0], 5'd0} + 14'd128;
+
+  task automatic load_band(input [6:0] b);
+    begin
+      band <= b; code_ld <= 1'b1;
+      code_otw <= {b[5:0], 7'd0} + {2'd0, b[5:0], 5'd0} + 14'd128;
+      code_band <= b[5:0]; code_fine <= 8'd128;
+      cy <= 6'd0; sum <= 14'd0;
+    end
+  endtask
+
+  always @(posedge fref or negedge rst_n)
+    if (!rst_n) begin
+      cnt_r <= 6'd0; cnt_q <= 6'd0; m_r <= 4'd0; pl_r <= 12'd0; pl_q <= 12'd0; v_q <= 10'd0;
+      st <= C_IDLE; wake <= 1'b0; cy <= 6'd0; sum <= 14'd0; dz1 <= 1'b0; dead_seen <= 1'b0;
+      pl_mv <= 1'b0; band <= 7'd0; step <= 4'd1; srch <= 1'b0; refined <= 1'b0; npt <= 4'd0;
+      last_otw <= 14'd0; last_nf <= 16'd0; tout <= 11'd0; wt <= 2'd0;
+      fit_clr <= 1'b0; pt_we <= 1'b0; pt_otw <= 14'd0; pt_nf <= 16'd0; fit_start <= 1'b0;
+      code_ld <= 1'b0; code_otw <= 14'd0; code_band <= 6'd0; code_fine <= 8'd0;
+      coef_ld <= 1'b0; coef_clr <= 1'b0; fc_ld <= 1'b0; fc_val <= 12'd0; otw_val <= 14'd0;
+      done <= 1'b0;
+    end else begin
+      cnt_r <= cnt_f; m_r <= m_f; pl_r <= pl_f;
+      cnt_q <= cnt_r; pl_q <= pl_r; v_q <= v_now;
+      fit_clr <= 1'b0; pt_we <= 1'b0; fit_start <= 1'b0; code_ld <= 1'b0;
+      coef_ld <= 1'b0; coef_clr <= 1'b0; fc_ld <= 1'b0; done <= 1'b0;
+      case (st)
+        C_IDLE:
+          if (go_cal) begin
+            st <= C_MEAS; wake <= 1'b0; fit_clr <= 1'b1; srch <= 1'b1; refined <= 1'b0;
+            npt <= 4'd0; pl_mv <= 1'b0; dead_seen <= 1'b0; dz1 <= 1'b0;
+            load_band(7'd63);
+          end else if (go_wake) begin
+            st <= C_MEAS; wake <= 1'b1; dead_seen <= 1'b0; dz1 <= 1'b0; cy <= 6'd0; sum <= 14'd0;
+            code_ld <= 1'b1; code_otw <= otw_lock;
+            code_band <= otw_band(otw_lock); code_fine <= otw_fine(otw_lock, otw_band(otw_lock));
+          end
+        C_MEAS: begin : meas
+          reg [6:0] nb;
+          reg       fin, keep;
+          cy <= cy + 6'd1;
+          if (cy >= 6'd1) begin
+            dz1 <= same;
+            if (same && dz1) dead_seen <= 1'b1;
+            if (pl_r != pl_q) pl_mv <= 1'b1;
+          end
+          if (in_win) sum <= sum + {4'd0, dv};
+          if (at_end) begin
+            if (wake) begin
+              // wake-up: FC_OUT from M_WAKE cycles at OTW_LOCK
+              if (!dead_seen) begin fc_ld <= 1'b1; fc_val <= fcw8; end
+              st <= C_IDLE; done <= 1'b1;
+            end else if (dead_seen) begin
+              coef_clr <= 1'b1; st <= C_IDLE; done <= 1'b1;             // dead ring: cal_fail
+            end else begin
+              fin = 1'b0; keep = 1'b0; nb = band;
+              if (srch) begin
+                if (sum < S_TOP) begin
+                  keep = 1'b1; srch <= 1'b0;
+                  step <= stp;
+                  nb = band - {3'd0, stp};
+                end else nb = band - 7'd2;
+              end else if (refined) begin
+                keep = (sum >= S_MIN); fin = 1'b1;
+              end else if (sum >= S_LO) begin
+                keep = 1'b1; nb = band - {3'd0, step};
+              end else if (sum >= S_MIN) begin
+                keep = 1'b1; fin = 1'b1;
+              end else if (step >= 4'd2) begin
+                refined <= 1'b1; nb = band + {4'd0, step[3:1]};
+              end else fin = 1'b1;
+              if (keep) begin
+                pt_we <= 1'b1; pt_otw <= otw_b; pt_nf <= nf12;
+                last_otw <= otw_b; last_nf <= nf12; npt <= npt + 4'd1;
+                if (npt + 4'd1 == 4'd8) fin = 1'b1;
+              end
+              if (nb[6]) fin = 1'b1;                                    // below band 0
+              if (fin) begin
+                if ((npt + {3'd0, keep}) < 4'd5 || !pl_mv) begin
+                  coef_clr <= 1'b1; st <= C_IDLE; done <= 1'b1;         // too few points, or pl stuck
+                end else begin
+                  st <= C_SOLVE; fit_start <= 1'b1; tout <= 11'd0;
+                end
+              end else load_band(nb);
+            end
+          end
+        end
+        C_SOLVE: begin
+          tout <= tout + 11'd1;
+          if (tout != 11'd0 && fit_done && !fit_busy) begin
+            if (fit_fail) begin coef_clr <= 1'b1; st <= C_IDLE; done <= 1'b1; end
+            else begin
+              coef_ld <= 1'b1; otw_val <= last_otw;
+              fc_val <= (last_nf[15:4] == 12'hFFF) ? 12'hFFF : last_nf[15:4] + {11'd0, last_nf[3]};
+              st <= C_WAIT; wt <= 2'd0;
+            end
+          end else if (tout == 11'd2047) begin
+            coef_clr <= 1'b1; st <= C_IDLE; done <= 1'b1;               // no answer: cal_fail
+          end
+        end
+        C_WAIT: begin
+          wt <= wt + 2'd1;
+          if (wt == 2'd1) begin st <= C_IDLE; done <= 1'b1; end
+        end
+        default: st <= C_IDLE;
+      endcase
+    end
+endmodule
