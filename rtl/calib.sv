@@ -17,8 +17,9 @@
 //   store:  then down in steps of (band_top + 4)/8 bands (7 at the slow corner, 5 at typical, 4
 //           at the fast corner, from the tuning bench's six curves: about eight points across the
 //           span), each point stored in cal_fit, until FC < 5.9 (295 MHz): that point is stored too
-//           if FC >= 5.5 (the count is valid above about 270 MHz); if it is lower, the band half a
-//           step up is measured and stored if FC >= 5.5. At most eight points.
+//           if FC >= 5.5 (the count is valid above about 270 MHz); if it is lower, the bands above
+//           it are measured one at a time, up to the last point stored, and the first with
+//           FC >= 5.5 is stored. At most eight points.
 //   solve:  at least five points, then cal_fit solves; on a fit, a, b, d are loaded with
 //           coef_valid, and OTW_LOCK, FC_OUT take the last point's code and FC (4.8), so that a
 //           preset straight after calibration uses the calibration's own temperature factor (R8);
@@ -104,6 +105,7 @@ module calib #(
   reg  [3:0]  step;
   reg         srch, refined;
   reg  [3:0]  npt;
+  reg  [6:0]  lastb;                  // band of the last point stored
   reg  [13:0] last_otw;
   reg  [15:0] last_nf;
   reg  [10:0] tout;
@@ -132,7 +134,7 @@ module calib #(
     if (!rst_n) begin
       cnt_r <= 6'd0; cnt_q <= 6'd0; m_r <= 4'd0; pl_r <= 12'd0; pl_q <= 12'd0; v_q <= 10'd0;
       st <= C_IDLE; wake <= 1'b0; cy <= 6'd0; sum <= 14'd0; dz1 <= 1'b0; dead_seen <= 1'b0;
-      pl_mv <= 1'b0; band <= 7'd0; step <= 4'd1; srch <= 1'b0; refined <= 1'b0; npt <= 4'd0;
+      pl_mv <= 1'b0; band <= 7'd0; lastb <= 7'd0; step <= 4'd1; srch <= 1'b0; refined <= 1'b0; npt <= 4'd0;
       last_otw <= 14'd0; last_nf <= 16'd0; tout <= 11'd0; wt <= 2'd0;
       fit_clr <= 1'b0; pt_we <= 1'b0; pt_otw <= 14'd0; pt_nf <= 16'd0; fit_start <= 1'b0;
       code_ld <= 1'b0; code_otw <= 14'd0; code_band <= 6'd0; code_fine <= 8'd0;
@@ -179,18 +181,16 @@ module calib #(
                   step <= stp;
                   nb = band - {3'd0, stp};
                 end else nb = band - 7'd2;
-              end else if (refined) begin
-                keep = (sum >= S_MIN); fin = 1'b1;
-              end else if (sum >= S_LO) begin
+              end else if (sum >= S_LO && !refined) begin
                 keep = 1'b1; nb = band - {3'd0, step};
               end else if (sum >= S_MIN) begin
-                keep = 1'b1; fin = 1'b1;
-              end else if (step >= 4'd2) begin
-                refined <= 1'b1; nb = band + {4'd0, step[3:1]};
+                keep = 1'b1; fin = 1'b1;                                // the span's low end
+              end else if (band + 7'd1 < lastb) begin
+                refined <= 1'b1; nb = band + 7'd1;                      // too low: one band up
               end else fin = 1'b1;
               if (keep) begin
                 pt_we <= 1'b1; pt_otw <= otw_b; pt_nf <= nf12;
-                last_otw <= otw_b; last_nf <= nf12; npt <= npt + 4'd1;
+                last_otw <= otw_b; last_nf <= nf12; npt <= npt + 4'd1; lastb <= band;
                 if (npt + 4'd1 == 4'd8) fin = 1'b1;
               end
               if (nb[6]) fin = 1'b1;                                    // below band 0

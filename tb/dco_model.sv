@@ -11,6 +11,15 @@
 // theta (output cycles) gives, as the design notes ("Timing at the analog-logic boundary") define:
 //   cnt = (floor(theta) + 2) mod 64, tcheck = frac < 1/2, pl[k] = ((frac - k/12) mod 1) < 1/2.
 // Outputs change 1 ns after the edge; the logic captures them on the falling edge.
+//
+// Measured curves (load_curve): instead of the formula, f(band, fine) from a tuning bench's table
+// (lines "band fine f_hz"), linear in the fine code between the measured points of each band; two
+// tables (cold and hot end) give a temperature in between as f = f_cold^(1-w) f_hot^w, w = the
+// position of the temperature between the two ends (w_T), per code: the ring's k_T at each code
+// moves as the two measured ends say. k_T still multiplies the result.
+// Faults for the calibration's cases: stuck (counter and latches frozen: a dead ring), stuck_ls0
+// (ls0 stuck: the counter, tcheck and latch 0 frozen, the other latches running), pl_stuck (the
+// twelve latches frozen, the counter running), flat_nf > 0 (the frequency ignores the code).
 module dco_model (
   input             fref,
   input      [6:0]  u,
@@ -24,8 +33,24 @@ module dco_model (
   real k_T = 1.0;                                  // temperature factor
   real theta = 0.37;                               // phase, output cycles
   integer stuck = 0;                               // 1: counter and latches frozen (dead ring)
+  integer stuck_ls0 = 0;                           // 1: ls0 stuck: counter, tcheck, pl[0] frozen
+  integer pl_stuck = 0;                            // 1: the latches frozen, the counter running
+  real flat_nf = 0.0;                              // > 0: NF regardless of the code
+  integer use_table = 0;                           // 1: f from the measured table(s)
+  integer have_hot = 0;
+  real w_T = 0.0;                                  // 0: cold table, 1: hot table
+  real ftab_c[0:16383], ftab_h[0:16383];           // f_hz at band*256 + fine
   integer code_prev = -1;
   real nf_last = 0.0;
+
+  function automatic integer band_of(input [6:0] uu, input [2:0] c);
+    integer k, b;
+    begin
+      b = c;
+      for (k = 0; k < 7; k = k + 1) b = b + 8 * uu[k];
+      band_of = b;
+    end
+  endfunction
 
   function automatic integer code_of(input [6:0] uu, input [2:0] c, input [7:0] f);
     integer k, b;
@@ -36,9 +61,86 @@ module dco_model (
     end
   endfunction
 
+  integer cur_b = 0, cur_f = 0;
+
   function automatic real nf(input integer otw);
     nf = k_T * (a0 * otw + b0) / (otw + d0);
   endfunction
+
+  // NF at band b, fine f
+  function automatic real nf_bf(input integer b, input integer f);
+    real fc, fh;
+    begin
+      if (flat_nf > 0.0) nf_bf = flat_nf;
+      else if (use_table) begin
+        fc = ftab_c[b * 256 + f];
+        fh = have_hot ? ftab_h[b * 256 + f] : fc;
+        nf_bf = k_T * $exp((1.0 - w_T) * $ln(fc) + w_T * $ln(fh)) / 50.0e6;
+      end else nf_bf = nf(160 * b + f);
+    end
+  endfunction
+
+  // read a table "band fine f_hz" ('#' lines skipped) into the cold (hot = 0) or hot table; every
+  // band needs fine 0 and 255, interior points are used where given
+  task automatic load_curve(input string file, input integer hot);
+    integer fd, b, f, k, n, r, lo, hi;
+    real fz;
+    reg [8*200-1:0] line;
+    real pts[0:16383];
+    reg  have[0:16383];
+    begin
+      for (k = 0; k < 16384; k = k + 1) have[k] = 1'b0;
+      fd = $fopen(file, "r");
+      if (fd == 0) begin $display("dco_model: error: cannot open %0s", file); $fatal(1, "dco_model: no curve"); end
+      n = 0;
+      while (!$feof(fd)) begin
+        line = 0;
+        r = $fgets(line, fd);
+        if (r > 0 && line[8*r-1 -: 8] != "#") begin
+          if ($sscanf(line, "%d %d %f", b, f, fz) == 3) begin
+            if (b < 0 || b > 63 || f < 0 || f > 255 || fz <= 0.0) $fatal(1, "dco_model: bad line in %0s", file);
+            pts[b * 256 + f] = fz; have[b * 256 + f] = 1'b1; n = n + 1;
+          end else if (line[8*r-1 -: 8] != "\n") $fatal(1, "dco_model: unparsed line in %0s", file);
+        end
+      end
+      $fclose(fd);
+      for (b = 0; b < 64; b = b + 1) begin
+        if (!have[b * 256] || !have[b * 256 + 255]) $fatal(1, "dco_model: band %0d lacks an end point in %0s", b, file);
+        lo = 0;
+        for (f = 1; f < 256; f = f + 1) if (have[b * 256 + f]) begin
+          for (k = lo; k <= f; k = k + 1) begin
+            fz = pts[b * 256 + lo] + (pts[b * 256 + f] - pts[b * 256 + lo]) * (k - lo) / (f - lo);
+            if (hot) ftab_h[b * 256 + k] = fz; else ftab_c[b * 256 + k] = fz;
+          end
+          lo = f;
+        end
+      end
+      if (hot) have_hot = 1; else use_table = 1;
+    end
+  endtask
+
+  // shift every band above kb by df Hz (both tables): the L3 case's wide coarse step
+  task automatic shift_above(input integer kb, input real df);
+    integer k;
+    for (k = (kb + 1) * 256; k < 16384; k = k + 1) begin
+      ftab_c[k] = ftab_c[k] + df;
+      if (have_hot) ftab_h[k] = ftab_h[k] + df;
+    end
+  endtask
+
+  // shift every band by df Hz (both tables)
+  task automatic shift_all(input real df);
+    shift_above(-1, df);
+  endtask
+
+  // scale every band from kb up by x (both tables): a curve with a kink
+  task automatic scale_from(input integer kb, input real x);
+    integer k;
+    for (k = kb * 256; k < 16384; k = k + 1) begin
+      ftab_c[k] = ftab_c[k] * x;
+      if (have_hot) ftab_h[k] = ftab_h[k] * x;
+    end
+  endtask
 
   initial begin cnt = 6'd0; pl = 12'd0; tcheck = 1'b0; end
 
@@ -47,20 +149,24 @@ module dco_model (
     integer k, n;
     #1;
     if (code_prev >= 0) begin
-      nf_last = nf(code_prev);
+      nf_last = nf_bf(cur_b, cur_f);
       theta = theta + nf_last;
     end
     code_prev = code_of(u, cb, fine);
+    cur_b = band_of(u, cb); cur_f = fine;
     if (!stuck) begin
       n  = $rtoi($floor(theta));
       fr = theta - n;
-      cnt    = (n + 2) % 64;
-      tcheck = (fr < 0.5);
-      for (k = 0; k < 12; k = k + 1) begin
-        ph = fr - k / 12.0;
-        if (ph < 0.0) ph = ph + 1.0;
-        pl[k] = (ph < 0.5);
+      if (!stuck_ls0) begin
+        cnt    = (n + 2) % 64;
+        tcheck = (fr < 0.5);
       end
+      if (!pl_stuck)
+        for (k = 0; k < 12; k = k + 1) begin
+          ph = fr - k / 12.0;
+          if (ph < 0.0) ph = ph + 1.0;
+          if (!(stuck_ls0 && k == 0)) pl[k] = (ph < 0.5);
+        end
     end
   end
 endmodule

@@ -1,0 +1,417 @@
+`timescale 1ns/1ps
+// tb_logic: the logic bench (signoff bench `logic`, figure `failures`): bamtune_logic with the
+// product's reset values, closed around the behavioural ring of tb/dco_model.sv carrying the tuning
+// curve measured at tt (tests/cases/dco_tt_m40.txt, -40 C, and dco_tt_125.txt, 125 C: clean-clone
+// CI run of commit cd00ef5, tuning bench, schematic; no 27 C case was run, so the ring calibrates
+// on the -40 C curve, and a temperature between the two ends is f_cold^(1-w) f_hot^w at each code).
+// Run with +cold=FILE +hot=FILE. Each case prints PASS or FAIL; the last lines are
+// "failures = N" and "P passed, F failed". A case that fails stays in and is counted.
+// Cases:
+//   A  calibration at power-up (no register written): points, TDC against the ring, the pair
+//      OTW_LOCK/FC_OUT from the last point, the preset at FCW 12 and its lock
+//   B  every change between FCW 8..12 (20 ordered pairs, one walk) with the estimate and in
+//      fallback: lock within 2.5 us and 8 us (the specification's rows 2 and 3)
+//   C  FCW 13 and 7 refused with fcw_err, FCW and lock kept; a valid write clears fcw_err
+//   D  calibration on request (CTRL bit 3) while locked, and a control-word change straight after
+//   E  power-up calibration and a control-word change straight after it, before any lock (R8)
+//   F  wake-up after 10 C of drift: registers restored during the bias settle, FC_OUT measured
+//      afresh at OTW_LOCK over at least 7 cycles, the preset from it, lock
+//   G  a 205 LSB coarse step at the target's band edge (L3): lock in both modes
+//   H  calibrations that can't succeed (L2): dead ring, ls0 stuck (both end in the dead bit),
+//      flat curve, residual over bound (a 10 % kink), latches stuck: cal_fail, g = 1, fallback,
+//      no hang
+//   I  calibration at power-up on the 125 C curve and its lock at FCW 12
+//   X  no unknown output bit at any edge after a reset release, through every case
+// Lock time: from the rising edge that writes FCW (or that ends the calibration or wake-up
+// measurement) to the sample that ends the first 16-cycle window with |phi_h| <= 2 half steps.
+module tb_logic;
+  localparam real TREF = 20.0;
+  reg fref = 1'b0;
+  always #(TREF / 2) fref = ~fref;
+
+  reg         rst_n = 1'b0;
+  reg         we = 1'b0;
+  reg  [3:0]  addr = 4'd0;
+  reg  [15:0] wdata = 16'd0;
+  wire [15:0] rdata;
+  wire [6:0]  dac_u;
+  wire [2:0]  dac_cb;
+  wire [7:0]  fine;
+  wire        lock, lol;
+  wire [5:0]  cnt;
+  wire [11:0] pl;
+  wire        tcheck;
+
+  bamtune_logic u (
+    .fref(fref), .rst_n(rst_n), .cnt(cnt), .pl(pl), .tcheck(tcheck), .we(we), .addr(addr),
+    .wdata(wdata), .rdata(rdata), .u(dac_u), .cb(dac_cb), .fine(fine), .lock(lock), .lol(lol));
+  dco_model dco (.fref(fref), .u(dac_u), .cb(dac_cb), .fine(fine), .cnt(cnt), .pl(pl), .tcheck(tcheck));
+
+  integer passed = 0, failed = 0;
+  task automatic check(input bit ok, input string what);
+    if (ok) begin passed = passed + 1; $display("PASS %s", what); end
+    else    begin failed = failed + 1; $display("FAIL %s", what); end
+  endtask
+
+  real t_wr;
+  task automatic wr(input [3:0] a, input [15:0] d);
+    @(negedge fref); we = 1'b1; addr = a; wdata = d;
+    @(posedge fref); t_wr = $realtime; #2; we = 1'b0;
+  endtask
+
+  task automatic rd(input [3:0] a, output [15:0] d);
+    @(negedge fref); addr = a; #1; d = rdata;
+  endtask
+
+  task automatic cycles(input integer n);
+    repeat (n) @(posedge fref);
+    #2;
+  endtask
+
+  // ---- monitors ------------------------------------------------------------------------------
+  integer xo = 0, x_edges = 0;
+  reg released = 1'b0;
+  always @(posedge fref) begin : xmon
+    integer k, n;
+    #3;
+    if (released) begin
+      n = 0;
+      for (k = 0; k < 7; k = k + 1)  if (dac_u[k] !== 1'b0 && dac_u[k] !== 1'b1) n = n + 1;
+      for (k = 0; k < 3; k = k + 1)  if (dac_cb[k] !== 1'b0 && dac_cb[k] !== 1'b1) n = n + 1;
+      for (k = 0; k < 8; k = k + 1)  if (fine[k] !== 1'b0 && fine[k] !== 1'b1) n = n + 1;
+      for (k = 0; k < 16; k = k + 1) if (rdata[k] !== 1'b0 && rdata[k] !== 1'b1) n = n + 1;
+      if (lock !== 1'b0 && lock !== 1'b1) n = n + 1;
+      if (lol !== 1'b0 && lol !== 1'b1) n = n + 1;
+      xo = xo + n; x_edges = x_edges + 1;
+    end
+  end
+
+  // calibration points as calib hands them to cal_fit, against the ring at that code
+  integer npt = 0, tdc_bad = 0, last_pt_otw = -1;
+  real tdc_worst = 0.0, first_nf = 0.0, last_nf = 0.0;
+  always @(posedge fref) begin : ptmon
+    real meas, truth, e;
+    if (u.pt_we === 1'b1) begin
+      meas = u.pt_nf / 4096.0;
+      truth = dco.nf_bf(u.pt_otw / 160, u.pt_otw % 160);
+      e = meas - truth; if (e < 0.0) e = -e;
+      if (e > tdc_worst) tdc_worst = e;
+      if (e > 1.0 / 192.0 + 1.0 / 8192.0) tdc_bad = tdc_bad + 1;
+      if (npt == 0) first_nf = meas;
+      last_nf = meas; last_pt_otw = u.pt_otw; npt = npt + 1;
+      $display("  point %0d: code %0d (band %0d) NF %.5f, ring %.5f", npt, u.pt_otw, u.pt_otw / 160, meas, truth);
+    end
+  end
+
+  // presets: the word, its frequency error against the control word, the pair it used
+  integer presets = 0, pre_word = 0, pre_fcw = 0, pre_lock_w = 0, pre_fc = 0;
+  reg     pre_est = 1'b0;
+  real    pre_err = 0.0;
+  always @(posedge fref) begin : premon
+    if (u.load === 1'b1) begin
+      presets = presets + 1;
+      pre_word = u.otw_p; pre_fcw = u.fcw; pre_est = u.est_used;
+      pre_lock_w = u.otw_lock; pre_fc = u.fc_out;
+      pre_err = 100.0 * (dco.nf_bf(u.band_p, u.fine_p) / u.fcw - 1.0);
+    end
+  end
+
+  // calibration or wake-up measurement ends (calib's done)
+  integer cal_ends = 0;
+  real t_cal_end = 0.0;
+  always @(posedge fref) if (u.cal_done === 1'b1) begin cal_ends = cal_ends + 1; t_cal_end = $realtime; end
+
+  // ---- helpers -------------------------------------------------------------------------------
+  task automatic run_lock(input integer maxc, input real t0, output real t_us);
+    integer c, good;
+    good = 0; t_us = -1.0;
+    for (c = 0; c < maxc && t_us < 0.0; c = c + 1) begin
+      @(posedge fref); #2;
+      if (u.trk && (u.phi_h >= -2) && (u.phi_h <= 2)) good = good + 1; else good = 0;
+      if (good == 16) t_us = ($realtime - 2.0 - TREF - t0) / 1000.0;
+    end
+  endtask
+
+  task automatic power_up();
+    @(negedge fref); rst_n = 1'b0; released = 1'b0;
+    cycles(3);
+    npt = 0; tdc_bad = 0; tdc_worst = 0.0; cal_ends = 0;
+    @(negedge fref); rst_n = 1'b1;
+    @(posedge fref); #3 released = 1'b1;
+  endtask
+
+  // wait for the end of a calibration (calib's done); ok = 0 if none within maxc cycles
+  task automatic wait_cal(input integer maxc, output bit ok);
+    integer c, n0;
+    n0 = cal_ends; ok = 1'b0;
+    for (c = 0; c < maxc && !ok; c = c + 1) begin
+      @(posedge fref); #2;
+      if (cal_ends != n0) ok = 1'b1;
+    end
+  endtask
+
+  function automatic integer q8(input real x);
+    q8 = $rtoi(x * 256.0 + ((x < 0) ? -0.5 : 0.5));
+  endfunction
+
+  // band and fine that a word is loaded as (the preset's and the wake-up's arithmetic)
+  function automatic integer wband(input integer w);
+    wband = (w < 48) ? 0 : ((w - 48) / 160 > 63) ? 63 : (w - 48) / 160;
+  endfunction
+
+  function automatic real absr(input real x);
+    absr = (x < 0.0) ? -x : x;
+  endfunction
+
+  string cold, hot;
+  integer k, walk [0:20];
+  real t_l, t0, worst_est, worst_fb, worst_err;
+  reg [15:0] r, ra[2:7], rw, rs;
+  bit ok;
+  integer fails_walk_est, fails_walk_fb, kb, ffine, wake_c0;
+
+  initial begin
+    if (!$value$plusargs("cold=%s", cold) || !$value$plusargs("hot=%s", hot)) begin
+      $display("tb_logic: error: give +cold=FILE and +hot=FILE (the measured tt curves)");
+      $fatal(1, "tb_logic: no curve");
+    end
+    dco.load_curve(cold, 0);
+    dco.load_curve(hot, 1);
+    walk = '{12, 8, 9, 8, 10, 8, 11, 8, 12, 9, 10, 9, 11, 9, 12, 10, 11, 10, 12, 11, 12};
+
+    // ---- A: calibration at power-up ---------------------------------------------------------
+    power_up();
+    wait_cal(3000, ok);
+    check(ok, $sformatf("A calibration at power-up ends (%0d cycles after the release)",
+                        $rtoi(($realtime - 2.0) / TREF) - 3));
+    rd(4'd1, r);
+    check(r[2] === 1'b1, $sformatf("A coefficients loaded: coef_valid %0d, a = %.3f, b = %.1f, d = %.1f",
+                                   r[2], $signed(u.a8) / 256.0, $signed(u.b8) / 256.0, $signed(u.d8) / 256.0));
+    check(npt >= 5 && first_nf >= 14.5 && first_nf < 16.0 && last_nf <= 6.0,
+          $sformatf("A %0d points from NF %.3f down to %.3f (the span 295-790 MHz at 27 C is 5.9-15.8)",
+                    npt, first_nf, last_nf));
+    check(tdc_bad == 0, $sformatf("A TDC: every point within 1/(12 M) = 1/192 cycle of the ring (worst %.5f)", tdc_worst));
+    check(u.otw_lock == last_pt_otw && (u.fc_out - q8(last_nf)) <= 1 && (q8(last_nf) - u.fc_out) <= 1,
+          $sformatf("A OTW_LOCK %0d, FC_OUT %.4f from the last point (code %0d, NF %.4f)",
+                    u.otw_lock, u.fc_out / 256.0, last_pt_otw, last_nf));
+    t0 = t_cal_end;
+    run_lock(1000, t0, t_l);
+    check(t_l >= 0.0 && t_l <= 2.5 && pre_est && absr(pre_err) <= 1.0 && !u.cal_fail,
+          $sformatf("A preset at FCW %0d from the estimate: word %0d, frequency error %.3f %%, lock %.3f us after the calibration",
+                    pre_fcw, pre_word, pre_err, t_l));
+    cycles(40);
+
+    // ---- B: every change between FCW 8..12, with the estimate and in fallback ---------------
+    worst_est = 0.0; worst_fb = 0.0; worst_err = 0.0; fails_walk_est = 0; fails_walk_fb = 0;
+    for (k = 1; k < 21; k = k + 1) begin
+      wr(4'd0, walk[k]);
+      t0 = t_wr;
+      run_lock(1000, t0, t_l);
+      if (absr(pre_err) > worst_err) worst_err = absr(pre_err);
+      check(t_l >= 0.0 && t_l <= 2.5 && pre_est,
+            $sformatf("B estimate FCW %0d -> %0d: preset error %.3f %%, lock %.3f us <= 2.5", walk[k-1], walk[k], pre_err, t_l));
+      if (t_l > worst_est || t_l < 0.0) worst_est = (t_l < 0.0) ? 99.0 : t_l;
+      cycles(30);
+    end
+    $display("  B estimate: worst lock %.3f us, worst preset error %.3f %%", worst_est, worst_err);
+    wr(4'd1, 16'h0005);                                   // est_dis, coef_valid
+    for (k = 1; k < 21; k = k + 1) begin
+      wr(4'd0, walk[k]);
+      t0 = t_wr;
+      run_lock(2000, t0, t_l);
+      check(t_l >= 0.0 && t_l <= 8.0 && !pre_est,
+            $sformatf("B fallback FCW %0d -> %0d: lock %.3f us <= 8", walk[k-1], walk[k], t_l));
+      if (t_l > worst_fb || t_l < 0.0) worst_fb = (t_l < 0.0) ? 99.0 : t_l;
+      cycles(30);
+    end
+    $display("  B fallback: worst lock %.3f us", worst_fb);
+    wr(4'd1, 16'h0004);
+
+    // ---- C: FCW outside 8..12 refused --------------------------------------------------------
+    wr(4'd0, 16'd10);
+    run_lock(1000, t_wr, t_l);
+    cycles(20);
+    wr(4'd0, 16'd13);
+    rd(4'd0, r); rd(4'd12, rs);
+    check(r == 16'd10 && rs[4] && lock, $sformatf("C FCW 13 refused: FCW %0d, fcw_err %0d, lock kept %0d", r, rs[4], lock));
+    wr(4'd0, 16'd7);
+    rd(4'd0, r); rd(4'd12, rs);
+    check(r == 16'd10 && rs[4] && lock, $sformatf("C FCW 7 refused: FCW %0d, fcw_err %0d, lock kept %0d", r, rs[4], lock));
+    wr(4'd0, 16'd10);
+    rd(4'd12, rs);
+    check(!rs[4], $sformatf("C a valid FCW write clears fcw_err (%0d)", rs[4]));
+    run_lock(1000, t_wr, t_l);
+    cycles(20);
+
+    // ---- D: calibration on request, and a control-word change straight after it ------------
+    npt = 0; tdc_bad = 0; tdc_worst = 0.0;
+    wr(4'd1, 16'h000C);                                  // coef_valid, cal_req
+    rd(4'd12, rs);
+    check(rs[6] === 1'b1, $sformatf("D calibration on request: cal_busy %0d", rs[6]));
+    wait_cal(3000, ok);
+    @(negedge fref); we = 1'b1; addr = 4'd0; wdata = 16'd9;   // FCW 9 at the edge after the end
+    @(posedge fref); t_wr = $realtime; #2; we = 1'b0;
+    t0 = t_wr;
+    run_lock(1000, t0, t_l);
+    check(ok && npt >= 5 && tdc_bad == 0 && pre_fcw == 9 && pre_lock_w == last_pt_otw && pre_est &&
+          absr(pre_err) <= 1.0 && t_l >= 0.0 && t_l <= 2.5,
+          $sformatf("D FCW 9 straight after a requested calibration: preset from code %0d (last point %0d), FC_OUT %.4f, error %.3f %%, lock %.3f us",
+                    pre_lock_w, last_pt_otw, pre_fc / 256.0, pre_err, t_l));
+    cycles(20);
+
+    // ---- E: power-up, and a control-word change straight after the calibration (R8) -------
+    power_up();
+    wait_cal(3000, ok);
+    @(negedge fref); we = 1'b1; addr = 4'd0; wdata = 16'd9;
+    @(posedge fref); t_wr = $realtime; #2; we = 1'b0;
+    t0 = t_wr;
+    run_lock(1000, t0, t_l);
+    check(ok && pre_fcw == 9 && pre_lock_w == last_pt_otw && pre_lock_w != 4800 && pre_est &&
+          absr(pre_err) <= 1.0 && t_l >= 0.0 && t_l <= 2.5,
+          $sformatf("E FCW 9 straight after the power-up calibration: preset from code %0d, FC_OUT %.4f (not the reset pair 4800, 12), error %.3f %%, lock %.3f us",
+                    pre_lock_w, pre_fc / 256.0, pre_err, t_l));
+    cycles(20);
+
+    // ---- F: wake-up after 10 C of drift ----------------------------------------------------
+    wr(4'd0, 16'd10);
+    run_lock(1000, t_wr, t_l);
+    cycles(40);
+    for (k = 2; k < 8; k = k + 1) rd(k[3:0], ra[k]);
+    rd(4'd13, rw);                                        // the locked word, saved by the SoC
+    @(negedge fref); rst_n = 1'b0; released = 1'b0;     // sleep
+    dco.w_T = 10.0 / 165.0;                               // 10 C warmer (-40 -> -30 C)
+    cycles(20);
+    npt = 0; cal_ends = 0;
+    @(negedge fref); rst_n = 1'b1;
+    @(posedge fref); #3 released = 1'b1;
+    for (k = 2; k < 8; k = k + 1) wr(k[3:0], ra[k]);     // the SoC restores during the bias settle
+    wr(4'd8, rw);
+    wr(4'd9, 16'd2560);                                   // FC_OUT as before sleep: 10.0
+    wr(4'd0, 16'd11);                                     // and the new mode's control word
+    wr(4'd1, 16'h0004);
+    @(posedge fref); #2;
+    while (u.go_wake !== 1'b1 && $realtime < t_wr + 2000.0) begin @(posedge fref); #2; end
+    wake_c0 = $rtoi($realtime / TREF);
+    t0 = $realtime - 2.0;
+    wait_cal(200, ok);
+    begin : wake_checks
+      real truth, stale;
+      truth = dco.nf_bf(wband(rw), rw - 160 * wband(rw));
+      @(posedge fref); #2;
+      check(ok && npt == 0 && u.u_cal.M_WAKE >= 7 && absr(u.fc_out / 256.0 - truth) <= 1.0 / 96.0 + 1.0 / 512.0,
+            $sformatf("F wake-up: FC_OUT measured afresh at OTW_LOCK %0d over %0d cycles: %.4f, ring %.4f (10.0 before sleep)",
+                      rw, u.u_cal.M_WAKE, u.fc_out / 256.0, truth));
+      while (u.load !== 1'b1 && $realtime < t0 + 1000.0) begin @(posedge fref); #2; end
+      $display("wake_preset_cycles = %0d (from the end of the bias settle to the preset)", $rtoi($realtime / TREF) - wake_c0);
+      run_lock(1000, t0, t_l);
+      stale = 100.0 * (truth / 10.0 - 1.0);
+      check(pre_est && pre_fcw == 11 && absr(pre_err) <= 1.0 && t_l >= 0.0 && t_l <= 2.5,
+            $sformatf("F wake-up at FCW 11 after 10 C: preset error %.3f %% (a stale FC_OUT is %.2f %% off), lock %.3f us from the settle's end",
+                      pre_err, stale, t_l));
+    end
+    dco.w_T = 0.0;
+    cycles(20);
+
+    // ---- G: a 205 LSB coarse step at the target's band edge (L3) ---------------------------
+    // target 550 MHz (FCW 11): the band kb where it sits highest in the fine range [16, 240)
+    kb = -1;
+    for (k = 0; k < 64; k = k + 1) begin
+      ffine = $rtoi(255.0 * (11.0 - dco.nf_bf(k, 0)) / (dco.nf_bf(k, 255) - dco.nf_bf(k, 0)));
+      if (ffine >= 16 && ffine < 240) kb = k;
+    end
+    // the whole curve moved so that 550 MHz sits at band kb's fine 215, and the bands above kb
+    // moved so that band kb+1 starts where band kb has fine 205: a coarse step of 205 LSB, the
+    // target 10 LSB above band kb+1's start (its fine code there below 16: the band goes down)
+    dco.shift_all(50.0e6 * (11.0 - dco.nf_bf(kb, 215)));
+    dco.shift_above(kb, 50.0e6 * (dco.nf_bf(kb, 205) - dco.nf_bf(kb + 1, 0)));
+    ffine = $rtoi(255.0 * (11.0 - dco.nf_bf(kb, 0)) / (dco.nf_bf(kb, 255) - dco.nf_bf(kb, 0)));
+    $display("  G: 550 MHz at band %0d fine %0d; band %0d starts at band %0d's fine 205", kb, ffine, kb + 1, kb);
+    power_up();
+    wait_cal(3000, ok);
+    wr(4'd0, 16'd10);
+    run_lock(1000, t_wr, t_l);
+    cycles(40);
+    wr(4'd0, 16'd11);
+    run_lock(1000, t_wr, t_l);
+    check(ok && u.coef_valid && pre_est && t_l >= 0.0 && t_l <= 2.5,
+          $sformatf("G 205 LSB step at band %0d/%0d: 500 -> 550 MHz with the estimate, error %.3f %%, lock %.3f us <= 2.5",
+                    kb, kb + 1, pre_err, t_l));
+    cycles(40);
+    wr(4'd1, 16'h0005);
+    wr(4'd0, 16'd10);
+    run_lock(2000, t_wr, t_l);
+    cycles(40);
+    wr(4'd0, 16'd11);
+    run_lock(2000, t_wr, t_l);
+    check(!pre_est && t_l >= 0.0 && t_l <= 8.0,
+          $sformatf("G 205 LSB step: 500 -> 550 MHz in fallback, lock %.3f us <= 8", t_l));
+    wr(4'd1, 16'h0004);
+    dco.load_curve(cold, 0);
+    dco.load_curve(hot, 1);
+
+    // ---- H: calibrations that can't succeed ------------------------------------------------
+    // H1 dead ring, H2 ls0 stuck: the dead bit (L2), g = 1, no hang
+    for (k = 0; k < 2; k = k + 1) begin : dead_cases
+      integer c;
+      if (k == 0) dco.stuck = 1; else dco.stuck_ls0 = 1;
+      power_up();
+      for (c = 0; c < 5000 && !u.dead; c = c + 1) begin @(posedge fref); #2; end
+      rd(4'd12, rs);
+      check(rs[3] && rs[2] && u.g8 == 10'd256 && !u.coef_valid && cal_ends >= 1,
+            $sformatf("H%0d %s: dead bit %0d after %0d cycles, cal_fail %0d, g = %.3f, calibrations ended %0d",
+                      k + 1, (k == 0) ? "dead ring" : "ls0 stuck", rs[3], c, rs[2], u.g8 / 256.0, cal_ends));
+      dco.stuck = 0; dco.stuck_ls0 = 0;
+    end
+    // H3 flat curve (518.5 MHz at every code)
+    dco.flat_nf = 10.37;
+    power_up();
+    wait_cal(3000, ok);
+    cycles(30);
+    rd(4'd12, rs);
+    check(ok && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && u.trk && npt >= 5,
+          $sformatf("H3 flat curve: %0d points, cal_fail %0d, g = %.3f, fallback from word %0d, tracking %0d",
+                    npt, rs[2], u.g8 / 256.0, pre_word, u.trk));
+    dco.flat_nf = 0.0;
+    // H4 residual over bound (8 %% step at band 44): the curve 8 % faster from band 44 up (a step no rational fits,
+    // inside the calibration's span and above the 600 MHz word, so that the fallback can still
+    // lock at FCW 12)
+    dco.scale_from(44, 1.08);
+    power_up();
+    wait_cal(3000, ok);
+    t0 = t_cal_end;
+    run_lock(2000, t0, t_l);
+    rd(4'd12, rs);
+    check(ok && npt >= 5 && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && t_l >= 0.0 && t_l <= 8.0,
+          $sformatf("H4 residual over bound (8 %% step at band 44): %0d points, cal_fail %0d, g = %.3f, fallback lock at FCW 12 %.3f us <= 8",
+                    npt, rs[2], u.g8 / 256.0, t_l));
+    dco.load_curve(cold, 0);
+    dco.load_curve(hot, 1);
+    // H5 latches stuck, counter running
+    dco.pl_stuck = 1;
+    power_up();
+    wait_cal(3000, ok);
+    cycles(30);
+    rd(4'd12, rs);
+    check(ok && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est,
+          $sformatf("H5 latches stuck: cal_fail %0d, g = %.3f, fallback", rs[2], u.g8 / 256.0));
+    dco.pl_stuck = 0;
+
+    // ---- I: calibration at power-up on the 125 C curve ---------------------------------------
+    dco.w_T = 1.0;
+    power_up();
+    wait_cal(3000, ok);
+    t0 = t_cal_end;
+    run_lock(1000, t0, t_l);
+    check(ok && u.coef_valid && npt >= 5 && tdc_bad == 0 && pre_est && absr(pre_err) <= 1.0 && t_l >= 0.0 && t_l <= 2.5,
+          $sformatf("I 125 C curve: %0d points (NF %.3f to %.3f), preset error %.3f %%, lock %.3f us after the calibration",
+                    npt, first_nf, last_nf, pre_err, t_l));
+    dco.w_T = 0.0;
+
+    // ---- X: no unknown output ----------------------------------------------------------------
+    check(xo == 0 && x_edges > 10000, $sformatf("X unknown output bits after reset: %0d over %0d edges", xo, x_edges));
+
+    $display("failures = %0d", failed);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+endmodule
