@@ -100,24 +100,3 @@ function automatic integer csd_value(input [17:0] k);
     csd_value = v;
   end
 endfunction
-
-// Band of a tuning word as a preset loads it: clamp(floor((OTW - 48)/160), 0, 63), with
-// floor(x/160) = (x*26215) >> 22 for x < 16384 (the same arithmetic as tcpc's preset word).
-function automatic [5:0] otw_band(input [13:0] otw);
-  reg [13:0] x;
-  reg [28:0] xm;
-  begin
-    x  = (otw < 14'd48) ? 14'd0 : otw - 14'd48;
-    xm = x * 15'd26215;
-    otw_band = (xm[28:22] > 7'd63) ? 6'd63 : xm[27:22];
-  end
-endfunction
-
-// Fine code of a tuning word in the band otw_band gives: OTW - 160*band, clipped to 255.
-function automatic [7:0] otw_fine(input [13:0] otw, input [5:0] band);
-  reg [13:0] f;
-  begin
-    f = otw - ({band, 7'd0} + {2'd0, band, 5'd0});
-    otw_fine = (f > 14'd255) ? 8'd255 : f[7:0];
-  end
-endfunction

@@ -51,7 +51,6 @@ module bamtune_logic #(
   wire [11:0] cal_fc;
   wire [5:0]  code_band;
   wire [7:0]  code_fine;
-  wire [11:0] pl_f;
   wire signed [31:0] a8, b8, d8;
   wire [13:0] otw_lock, i_int, otw_p;
   wire signed [15:0] pstep, phi_h;
@@ -99,7 +98,7 @@ module bamtune_logic #(
 
   calib u_cal (
     .fref(fref), .rst_n(rst_n), .go_cal(go_cal), .go_wake(go_wake), .otw_lock(otw_lock),
-    .cnt_f(cnt_f), .m_f(m_f), .pl_f(pl_f), .fit_clr(fit_clr), .pt_we(pt_we), .pt_otw(pt_otw),
+    .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .fit_clr(fit_clr), .pt_we(pt_we), .pt_otw(pt_otw),
     .pt_nf(pt_nf), .fit_start(fit_start), .fit_busy(fit_busy), .fit_done(fit_done),
     .fit_fail(fit_fail), .code_ld(code_ld), .code_otw(code_otw), .code_band(code_band),
     .code_fine(code_fine), .busy(), .coef_ld(cal_coef_ld), .coef_clr(cal_coef_clr),
@@ -125,7 +124,6 @@ module bamtune_logic #(
   phase_detect u_pd (
     .fref(fref), .rst_n(rst_n), .cnt(cnt), .pl(pl), .tcheck(tcheck), .realign(realign),
     .step_now(step_now), .fcw(fcw), .pstep(pstep), .pc(pc), .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .j_f(j_f), .dz(dz),
-    .pl_f(pl_f),
     .phi_h(phi_h), .fcw_r(fcw_r), .primed(primed));
 
   loop_filter #(.RESET_OTW(RESET_OTW)) u_lf (

@@ -4,9 +4,10 @@
 // The time-to-digital converter is the counter with the phase converter: the variable phase
 // v = 12*cnt + m (phase steps, modulo 768) is sampled once a reference cycle, and over M cycles
 // the sum of (v - v_prev) mod 768 is 12*M*FC to one step, so FC = cycles a reference cycle has a
-// resolution of 1/(12 M). cnt, m and pl come from phase_detect's falling-edge capture and are
-// registered here on the rising edge first (a bare flop on the half-period path; the arithmetic is
-// all rising-to-rising). The sample registered at edge E+1 holds the phase at edge E, so a code
+// resolution of 1/(12 M). cnt, m, tcheck and the five latch bits that tcheck picks come from
+// phase_detect's falling-edge capture (its existing outputs: phase_detect and its half-period path,
+// the one the O5 check times, are unchanged) and are registered here on the rising edge first (a
+// bare flop on the half-period path; the arithmetic is all rising-to-rising). The sample registered at edge E+1 holds the phase at edge E, so a code
 // loaded at edge L gives its first whole cycle to the sum at edge L+3: the window starts
 // W0 = 2 + SET edges after the load (SET cycles of settling after the codes act).
 //
@@ -25,9 +26,11 @@
 //           preset straight after calibration uses the calibration's own temperature factor (R8);
 //           two edges later (tcpc's coefficient products need eight edges before the preset,
 //           which comes seven after end) the calibration ends.
-//   fail:   fewer than five points, cal_fit's fail, no answer from cal_fit within 2047 cycles,
+//   fail:   fewer than five points, cal_fit's fail, no answer from cal_fit within 8191 cycles (its latency is about 1700-2200),
 //           a dead ring (count unchanged on two consecutive cycles: a stuck ring or a stuck ls0),
-//           or latches stuck (pl unchanged over the whole calibration): coef_valid is cleared
+//           or latches stuck (over the whole calibration, no two consecutive cycles with the same
+//           tcheck and different latch bits: stuck latches give one pattern for each value of
+//           tcheck, a running ring at several codes gives many): coef_valid is cleared
 //           (cal_fail, the estimate off, g = 1 at the preset: L2), OTW_LOCK and FC_OUT keep their
 //           values, and the calibration ends. Nothing waits without a bound.
 // Wake-up (go_wake): the codes go to OTW_LOCK and FC is measured over M = 8 cycles (at least
@@ -46,7 +49,8 @@ module calib #(
   input        [13:0] otw_lock,
   input         [5:0] cnt_f,          // from phase_detect's falling-edge capture
   input         [3:0] m_f,
-  input        [11:0] pl_f,
+  input         [4:0] hb_f,           // the five latch bits that tcheck picks
+  input               tch_f,          // captured tcheck
   // the fit unit (cal_fit)
   output reg          fit_clr,
   output reg          pt_we,
@@ -70,7 +74,27 @@ module calib #(
   output reg   [13:0] otw_val,
   output reg          done            // the calibration or measurement ends at this edge (pulse)
 );
-  `include "bamtune_defs.svh"
+  // Band of a tuning word as a preset loads it: clamp(floor((OTW - 48)/160), 0, 63), with
+  // floor(x/160) = (x*26215) >> 22 for x < 16384 (the same arithmetic as tcpc's preset word).
+  function automatic [5:0] otw_band(input [13:0] otw);
+    reg [13:0] x;
+    reg [28:0] xm;
+    begin
+      x  = (otw < 14'd48) ? 14'd0 : otw - 14'd48;
+      xm = x * 15'd26215;
+      otw_band = (xm[28:22] > 7'd63) ? 6'd63 : xm[27:22];
+    end
+  endfunction
+
+  // Fine code of a tuning word in the band otw_band gives: OTW - 160*band, clipped to 255.
+  function automatic [7:0] otw_fine(input [13:0] otw, input [5:0] band);
+    reg [13:0] f;
+    begin
+      f = otw - ({band, 7'd0} + {2'd0, band, 5'd0});
+      otw_fine = (f > 14'd255) ? 8'd255 : f[7:0];
+    end
+  endfunction
+
   localparam [2:0] C_IDLE = 3'd0, C_MEAS = 3'd1, C_SOLVE = 3'd2, C_WAIT = 3'd3;
   localparam integer W0 = 2 + SET;
   localparam [13:0] S_TOP  = 14'd12 * M_CAL * 16;            // FC < 16
@@ -80,7 +104,8 @@ module calib #(
   // ---- the time-to-digital converter ----------------------------------------------------------
   reg  [5:0]  cnt_r, cnt_q;
   reg  [3:0]  m_r;
-  reg  [11:0] pl_r, pl_q;
+  reg  [4:0]  hb_r, hb_q;
+  reg         tch_r, tch_q;
   reg  [9:0]  v_q;
   wire [9:0]  v_now = {cnt_r, 3'd0} + {1'b0, cnt_r, 2'd0} + {6'd0, m_r};    // 12*cnt + m
   wire [10:0] dv_raw = {1'b0, v_now} - {1'b0, v_q};
@@ -108,7 +133,7 @@ module calib #(
   reg  [6:0]  lastb;                  // band of the last point stored
   reg  [13:0] last_otw;
   reg  [15:0] last_nf;
-  reg  [10:0] tout;
+  reg  [12:0] tout;
   reg  [1:0]  wt;
 
   assign busy = (st != C_IDLE);
@@ -132,17 +157,17 @@ module calib #(
 
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
-      cnt_r <= 6'd0; cnt_q <= 6'd0; m_r <= 4'd0; pl_r <= 12'd0; pl_q <= 12'd0; v_q <= 10'd0;
+      cnt_r <= 6'd0; cnt_q <= 6'd0; m_r <= 4'd0; hb_r <= 5'd0; hb_q <= 5'd0; tch_r <= 1'b0; tch_q <= 1'b0; v_q <= 10'd0;
       st <= C_IDLE; wake <= 1'b0; cy <= 6'd0; sum <= 14'd0; dz1 <= 1'b0; dead_seen <= 1'b0;
       pl_mv <= 1'b0; band <= 7'd0; lastb <= 7'd0; step <= 4'd1; srch <= 1'b0; refined <= 1'b0; npt <= 4'd0;
-      last_otw <= 14'd0; last_nf <= 16'd0; tout <= 11'd0; wt <= 2'd0;
+      last_otw <= 14'd0; last_nf <= 16'd0; tout <= 13'd0; wt <= 2'd0;
       fit_clr <= 1'b0; pt_we <= 1'b0; pt_otw <= 14'd0; pt_nf <= 16'd0; fit_start <= 1'b0;
       code_ld <= 1'b0; code_otw <= 14'd0; code_band <= 6'd0; code_fine <= 8'd0;
       coef_ld <= 1'b0; coef_clr <= 1'b0; fc_ld <= 1'b0; fc_val <= 12'd0; otw_val <= 14'd0;
       done <= 1'b0;
     end else begin
-      cnt_r <= cnt_f; m_r <= m_f; pl_r <= pl_f;
-      cnt_q <= cnt_r; pl_q <= pl_r; v_q <= v_now;
+      cnt_r <= cnt_f; m_r <= m_f; hb_r <= hb_f; tch_r <= tch_f;
+      cnt_q <= cnt_r; hb_q <= hb_r; tch_q <= tch_r; v_q <= v_now;
       fit_clr <= 1'b0; pt_we <= 1'b0; fit_start <= 1'b0; code_ld <= 1'b0;
       coef_ld <= 1'b0; coef_clr <= 1'b0; fc_ld <= 1'b0; done <= 1'b0;
       case (st)
@@ -163,7 +188,7 @@ module calib #(
           if (cy >= 6'd1) begin
             dz1 <= same;
             if (same && dz1) dead_seen <= 1'b1;
-            if (pl_r != pl_q) pl_mv <= 1'b1;
+            if (tch_r == tch_q && hb_r != hb_q) pl_mv <= 1'b1;
           end
           if (in_win) sum <= sum + {4'd0, dv};
           if (at_end) begin
@@ -198,22 +223,22 @@ module calib #(
                 if ((npt + {3'd0, keep}) < 4'd5 || !pl_mv) begin
                   coef_clr <= 1'b1; st <= C_IDLE; done <= 1'b1;         // too few points, or pl stuck
                 end else begin
-                  st <= C_SOLVE; fit_start <= 1'b1; tout <= 11'd0;
+                  st <= C_SOLVE; fit_start <= 1'b1; tout <= 13'd0;
                 end
               end else load_band(nb);
             end
           end
         end
         C_SOLVE: begin
-          tout <= tout + 11'd1;
-          if (tout != 11'd0 && fit_done && !fit_busy) begin
+          tout <= tout + 13'd1;
+          if (tout != 13'd0 && fit_done && !fit_busy) begin
             if (fit_fail) begin coef_clr <= 1'b1; st <= C_IDLE; done <= 1'b1; end
             else begin
               coef_ld <= 1'b1; otw_val <= last_otw;
               fc_val <= (last_nf[15:4] == 12'hFFF) ? 12'hFFF : last_nf[15:4] + {11'd0, last_nf[3]};
               st <= C_WAIT; wt <= 2'd0;
             end
-          end else if (tout == 11'd2047) begin
+          end else if (tout == 13'd8191) begin
             coef_clr <= 1'b1; st <= C_IDLE; done <= 1'b1;               // no answer: cal_fail
           end
         end

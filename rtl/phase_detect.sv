@@ -31,7 +31,6 @@ module phase_detect (
   output              tch_f,        // fast: captured tcheck
   output       [1:0]  j_f,          // fast: unwrap index (0 at a realignment)
   output              dz,           // count unchanged since the last cycle (dead-ring test, L2)
-  output       [11:0] pl_f,         // captured latch outputs (to calib's stuck-latch test)
   output reg signed [15:0] phi_h,   // phase error, half steps
   output reg   [3:0]  fcw_r,        // control word the reference accumulator runs at
   output reg          primed        // a previous sample exists
@@ -62,7 +61,6 @@ module phase_detect (
   assign tch_f = tcheck_c;
   assign j_f   = realign ? 2'd0 : ({1'b0, wrap} + {1'b0, cnt_c[5]});
   assign dz    = (cnt_c == cnt_p);
-  assign pl_f  = pl_c;
 
   // ---- full-cycle part -----------------------------------------------------------------------
   wire signed [18:0] step2 = step_now ? {{2{pstep[15]}}, pstep, 1'b0} : 19'sd0;

@@ -25,7 +25,8 @@ module tb_estimator;
                  .pt_nf(pt_nf), .start(start), .busy(busy), .done(done), .fail(fail),
                  .a8(a8), .b8(b8), .d8(d8));
 
-  reg  [3:0]  fcw = 4'd12, fc_out = 4'd12;
+  reg  [3:0]  fcw = 4'd12;
+  reg  [11:0] fc_out = 12'd3072;          // tcpc's FC_OUT is 4.8 (R8); the cases give whole cycles
   reg  [13:0] otw_lock = 14'd0;
   wire [13:0] otw_p;
   wire [5:0]  band_p;
@@ -84,7 +85,7 @@ module tb_estimator;
       for (k = 0; k < nest; k = k + 1) begin
         got = $fscanf(fd, "%d %d %d", f, fo, lk);
         if (got != 3) begin $display("PROTO %0d short estimate list", id); $finish(0); end
-        fcw = f; fc_out = fo; otw_lock = lk;
+        fcw = f; fc_out = fo * 256; otw_lock = lk;
         repeat (7) @(posedge fref);
         #1 $display("EST %0d %0d %0d %0d %0d %0d %0d", id, f, fo, lk, otw_p, cal_fail, est_used);
         @(negedge fref);

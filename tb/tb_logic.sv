@@ -116,6 +116,10 @@ module tb_logic;
     end
   end
 
+  // solves started in cal_fit
+  integer solves = 0;
+  always @(posedge fref) if (u.fit_start === 1'b1) solves = solves + 1;
+
   // calibration or wake-up measurement ends (calib's done)
   integer cal_ends = 0;
   real t_cal_end = 0.0;
@@ -135,7 +139,7 @@ module tb_logic;
   task automatic power_up();
     @(negedge fref); rst_n = 1'b0; released = 1'b0;
     cycles(3);
-    npt = 0; tdc_bad = 0; tdc_worst = 0.0; cal_ends = 0;
+    npt = 0; tdc_bad = 0; tdc_worst = 0.0; cal_ends = 0; solves = 0;
     @(negedge fref); rst_n = 1'b1;
     @(posedge fref); #3 released = 1'b1;
   endtask
@@ -181,7 +185,7 @@ module tb_logic;
 
     // ---- A: calibration at power-up ---------------------------------------------------------
     power_up();
-    wait_cal(3000, ok);
+    wait_cal(12000, ok);
     check(ok, $sformatf("A calibration at power-up ends (%0d cycles after the release)",
                         $rtoi(($realtime - 2.0) / TREF) - 3));
     rd(4'd1, r);
@@ -248,7 +252,7 @@ module tb_logic;
     wr(4'd1, 16'h000C);                                  // coef_valid, cal_req
     rd(4'd12, rs);
     check(rs[6] === 1'b1, $sformatf("D calibration on request: cal_busy %0d", rs[6]));
-    wait_cal(3000, ok);
+    wait_cal(12000, ok);
     @(negedge fref); we = 1'b1; addr = 4'd0; wdata = 16'd9;   // FCW 9 at the edge after the end
     @(posedge fref); t_wr = $realtime; #2; we = 1'b0;
     t0 = t_wr;
@@ -261,7 +265,7 @@ module tb_logic;
 
     // ---- E: power-up, and a control-word change straight after the calibration (R8) -------
     power_up();
-    wait_cal(3000, ok);
+    wait_cal(12000, ok);
     @(negedge fref); we = 1'b1; addr = 4'd0; wdata = 16'd9;
     @(posedge fref); t_wr = $realtime; #2; we = 1'b0;
     t0 = t_wr;
@@ -302,7 +306,7 @@ module tb_logic;
             $sformatf("F wake-up: FC_OUT measured afresh at OTW_LOCK %0d over %0d cycles: %.4f, ring %.4f (10.0 before sleep)",
                       rw, u.u_cal.M_WAKE, u.fc_out / 256.0, truth));
       while (u.load !== 1'b1 && $realtime < t0 + 1000.0) begin @(posedge fref); #2; end
-      $display("wake_preset_cycles = %0d (from the end of the bias settle to the preset)", $rtoi($realtime / TREF) - wake_c0);
+      $display("  wake-up: the preset %0d cycles after the end of the bias settle", $rtoi($realtime / TREF) - wake_c0);
       run_lock(1000, t0, t_l);
       stale = 100.0 * (truth / 10.0 - 1.0);
       check(pre_est && pre_fcw == 11 && absr(pre_err) <= 1.0 && t_l >= 0.0 && t_l <= 2.5,
@@ -327,7 +331,7 @@ module tb_logic;
     ffine = $rtoi(255.0 * (11.0 - dco.nf_bf(kb, 0)) / (dco.nf_bf(kb, 255) - dco.nf_bf(kb, 0)));
     $display("  G: 550 MHz at band %0d fine %0d; band %0d starts at band %0d's fine 205", kb, ffine, kb + 1, kb);
     power_up();
-    wait_cal(3000, ok);
+    wait_cal(12000, ok);
     wr(4'd0, 16'd10);
     run_lock(1000, t_wr, t_l);
     cycles(40);
@@ -357,49 +361,49 @@ module tb_logic;
       power_up();
       for (c = 0; c < 5000 && !u.dead; c = c + 1) begin @(posedge fref); #2; end
       rd(4'd12, rs);
-      check(rs[3] && rs[2] && u.g8 == 10'd256 && !u.coef_valid && cal_ends >= 1,
-            $sformatf("H%0d %s: dead bit %0d after %0d cycles, cal_fail %0d, g = %.3f, calibrations ended %0d",
-                      k + 1, (k == 0) ? "dead ring" : "ls0 stuck", rs[3], c, rs[2], u.g8 / 256.0, cal_ends));
+      check(rs[3] && rs[2] && u.g8 == 10'd256 && !u.coef_valid && cal_ends >= 1 && solves == 0,
+            $sformatf("H%0d %s: dead bit %0d after %0d cycles, cal_fail %0d, g = %.3f, calibrations ended %0d (by the count test: fits started %0d)",
+                      k + 1, (k == 0) ? "dead ring" : "ls0 stuck", rs[3], c, rs[2], u.g8 / 256.0, cal_ends, solves));
       dco.stuck = 0; dco.stuck_ls0 = 0;
     end
     // H3 flat curve (518.5 MHz at every code)
     dco.flat_nf = 10.37;
     power_up();
-    wait_cal(3000, ok);
+    wait_cal(12000, ok);
     cycles(30);
     rd(4'd12, rs);
-    check(ok && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && u.trk && npt >= 5,
-          $sformatf("H3 flat curve: %0d points, cal_fail %0d, g = %.3f, fallback from word %0d, tracking %0d",
-                    npt, rs[2], u.g8 / 256.0, pre_word, u.trk));
+    check(ok && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && u.trk && npt >= 5 && solves == 1 && u.u_fit.why == 2,
+          $sformatf("H3 flat curve: %0d points, the fit's verdict %0d (2: singular), cal_fail %0d, g = %.3f, fallback from word %0d, tracking %0d",
+                    npt, u.u_fit.why, rs[2], u.g8 / 256.0, pre_word, u.trk));
     dco.flat_nf = 0.0;
-    // H4 residual over bound (8 %% step at band 44): the curve 8 % faster from band 44 up (a step no rational fits,
-    // inside the calibration's span and above the 600 MHz word, so that the fallback can still
-    // lock at FCW 12)
-    dco.scale_from(44, 1.08);
+    // H4 residual over bound: bands 30 to 34 4 % faster (a bump no rational fits, inside the
+    // calibration's span and below the 600 MHz word; the fallback crosses it to lock at FCW 12)
+    dco.scale_from(30, 1.04);
+    dco.scale_from(35, 1.0 / 1.04);
     power_up();
-    wait_cal(3000, ok);
+    wait_cal(12000, ok);
     t0 = t_cal_end;
     run_lock(2000, t0, t_l);
     rd(4'd12, rs);
-    check(ok && npt >= 5 && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && t_l >= 0.0 && t_l <= 8.0,
-          $sformatf("H4 residual over bound (8 %% step at band 44): %0d points, cal_fail %0d, g = %.3f, fallback lock at FCW 12 %.3f us <= 8",
-                    npt, rs[2], u.g8 / 256.0, t_l));
+    check(ok && npt >= 5 && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && t_l >= 0.0 && t_l <= 8.0 && u.u_fit.why == 6,
+          $sformatf("H4 residual over bound (bands 30-34 4 %% fast): %0d points, the fit's verdict %0d (6: residual), cal_fail %0d, g = %.3f, fallback lock at FCW 12 %.3f us <= 8",
+                    npt, u.u_fit.why, rs[2], u.g8 / 256.0, t_l));
     dco.load_curve(cold, 0);
     dco.load_curve(hot, 1);
     // H5 latches stuck, counter running
     dco.pl_stuck = 1;
     power_up();
-    wait_cal(3000, ok);
+    wait_cal(12000, ok);
     cycles(30);
     rd(4'd12, rs);
-    check(ok && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est,
-          $sformatf("H5 latches stuck: cal_fail %0d, g = %.3f, fallback", rs[2], u.g8 / 256.0));
+    check(ok && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && solves == 0,
+          $sformatf("H5 latches stuck: cal_fail %0d by the latch test (fits started %0d), g = %.3f, fallback", rs[2], solves, u.g8 / 256.0));
     dco.pl_stuck = 0;
 
     // ---- I: calibration at power-up on the 125 C curve ---------------------------------------
     dco.w_T = 1.0;
     power_up();
-    wait_cal(3000, ok);
+    wait_cal(12000, ok);
     t0 = t_cal_end;
     run_lock(1000, t0, t_l);
     check(ok && u.coef_valid && npt >= 5 && tdc_bad == 0 && pre_est && absr(pre_err) <= 1.0 && t_l >= 0.0 && t_l <= 2.5,
