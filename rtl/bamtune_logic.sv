@@ -42,7 +42,7 @@ module bamtune_logic #(
   wire        fcw_wr, est_dis, gear_dis, coef_valid, pstep_pend, fcw_err;
   wire [3:0]  fcw, fcw_r;
   wire [11:0] fc_out;
-  wire        fc_hold, cal_req, go_cal, go_wake, cal_busy, cal_done;
+  wire        fc_hold, cal_req, go_cal, go_wake, cal_busy, cal_done, cal_unit_busy;
   wire        fit_clr, pt_we, fit_start, fit_busy, fit_done, fit_fail;
   wire [13:0] pt_otw, cal_otw, code_otw;
   wire [15:0] pt_nf;
@@ -101,7 +101,7 @@ module bamtune_logic #(
     .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .fit_clr(fit_clr), .pt_we(pt_we), .pt_otw(pt_otw),
     .pt_nf(pt_nf), .fit_start(fit_start), .fit_busy(fit_busy), .fit_done(fit_done),
     .fit_fail(fit_fail), .code_ld(code_ld), .code_otw(code_otw), .code_band(code_band),
-    .code_fine(code_fine), .busy(), .coef_ld(cal_coef_ld), .coef_clr(cal_coef_clr),
+    .code_fine(code_fine), .busy(cal_unit_busy), .coef_ld(cal_coef_ld), .coef_clr(cal_coef_clr),
     .fc_ld(cal_fc_ld), .fc_val(cal_fc), .otw_val(cal_otw), .done(cal_done));
 
   cal_fit u_fit (

@@ -223,7 +223,7 @@ module calib #(
                 if ((npt + {3'd0, keep}) < 4'd5 || !pl_mv) begin
                   coef_clr <= 1'b1; st <= C_IDLE; done <= 1'b1;         // too few points, or pl stuck
                 end else begin
-                  st <= C_SOLVE; fit_start <= 1'b1; tout <= 13'd0;
+                  st <= C_SOLVE; tout <= 13'd0;          // start one edge after the last point
                 end
               end else load_band(nb);
             end
@@ -231,7 +231,8 @@ module calib #(
         end
         C_SOLVE: begin
           tout <= tout + 13'd1;
-          if (tout != 13'd0 && fit_done && !fit_busy) begin
+          if (tout == 13'd0) fit_start <= 1'b1;
+          else if (tout >= 13'd2 && fit_done && !fit_busy) begin
             if (fit_fail) begin coef_clr <= 1'b1; st <= C_IDLE; done <= 1'b1; end
             else begin
               coef_ld <= 1'b1; otw_val <= last_otw;

@@ -116,6 +116,15 @@ module tb_logic;
     end
   end
 
+  // cycles of the last calibration, from the sequencer's go_cal to calib's done
+  integer cal_c = 0, cal_len = -1;
+  reg     cal_on = 1'b0;
+  always @(posedge fref) begin
+    if (u.go_cal === 1'b1) begin cal_on = 1'b1; cal_c = 0; end
+    else if (cal_on) cal_c = cal_c + 1;
+    if (cal_on && u.cal_done === 1'b1) begin cal_on = 1'b0; cal_len = cal_c; end
+  end
+
   // solves started in cal_fit
   integer solves = 0;
   always @(posedge fref) if (u.fit_start === 1'b1) solves = solves + 1;
@@ -194,7 +203,8 @@ module tb_logic;
     check(npt >= 5 && first_nf >= 14.5 && first_nf < 16.0 && last_nf <= 6.0,
           $sformatf("A %0d points from NF %.3f down to %.3f (the span 295-790 MHz at 27 C is 5.9-15.8)",
                     npt, first_nf, last_nf));
-    check(tdc_bad == 0, $sformatf("A TDC: every point within 1/(12 M) = 1/192 cycle of the ring (worst %.5f)", tdc_worst));
+    check(npt >= 5 && tdc_bad == 0, $sformatf("A TDC: every point of %0d within 1/(12 M) = 1/192 cycle of the ring (worst %.5f)", npt, tdc_worst));
+    check(u.u_fit.npts == npt, $sformatf("A cal_fit holds every point calib stored: %0d of %0d", u.u_fit.npts, npt));
     check(u.otw_lock == last_pt_otw && (u.fc_out - q8(last_nf)) <= 1 && (q8(last_nf) - u.fc_out) <= 1,
           $sformatf("A OTW_LOCK %0d, FC_OUT %.4f from the last point (code %0d, NF %.4f)",
                     u.otw_lock, u.fc_out / 256.0, last_pt_otw, last_nf));
@@ -361,9 +371,9 @@ module tb_logic;
       power_up();
       for (c = 0; c < 5000 && !u.dead; c = c + 1) begin @(posedge fref); #2; end
       rd(4'd12, rs);
-      check(rs[3] && rs[2] && u.g8 == 10'd256 && !u.coef_valid && cal_ends >= 1 && solves == 0,
-            $sformatf("H%0d %s: dead bit %0d after %0d cycles, cal_fail %0d, g = %.3f, calibrations ended %0d (by the count test: fits started %0d)",
-                      k + 1, (k == 0) ? "dead ring" : "ls0 stuck", rs[3], c, rs[2], u.g8 / 256.0, cal_ends, solves));
+      check(rs[3] && rs[2] && u.g8 == 10'd256 && !u.coef_valid && cal_ends >= 1 && solves == 0 && cal_len >= 0 && cal_len <= 30,
+            $sformatf("H%0d %s: dead bit %0d after %0d cycles, cal_fail %0d, g = %.3f, calibrations ended %0d, the last by the count test after %0d cycles (fits started %0d)",
+                      k + 1, (k == 0) ? "dead ring" : "ls0 stuck", rs[3], c, rs[2], u.g8 / 256.0, cal_ends, cal_len, solves));
       dco.stuck = 0; dco.stuck_ls0 = 0;
     end
     // H3 flat curve (518.5 MHz at every code)
@@ -406,7 +416,7 @@ module tb_logic;
     wait_cal(12000, ok);
     t0 = t_cal_end;
     run_lock(1000, t0, t_l);
-    check(ok && u.coef_valid && npt >= 5 && tdc_bad == 0 && pre_est && absr(pre_err) <= 1.0 && t_l >= 0.0 && t_l <= 2.5,
+    check(ok && u.coef_valid && npt >= 5 && tdc_bad == 0 && u.u_fit.npts == npt && pre_est && absr(pre_err) <= 1.0 && t_l >= 0.0 && t_l <= 2.5,
           $sformatf("I 125 C curve: %0d points (NF %.3f to %.3f), preset error %.3f %%, lock %.3f us after the calibration",
                     npt, first_nf, last_nf, pre_err, t_l));
     dco.w_T = 0.0;

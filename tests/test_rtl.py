@@ -137,6 +137,8 @@ def make_cosim(tmp_path, params):
 @pytest.mark.parametrize("params", [
     "-Pbamtune_cosim.FCW=11 -Pbamtune_cosim.PSTEP=-3",
     "-Pbamtune_cosim.FCW=12 -Pbamtune_cosim.PSTEP=6 -Pbamtune_cosim.OTW_LOCK=4600 -Pbamtune_cosim.RESET_OTW=4600",
+    # FC_OUT in 4.8 (R8): 11.75 cycles, as the loop bench's run passes 256 * FCW
+    "-Pbamtune_cosim.FCW=12 -Pbamtune_cosim.FC_OUT=3008 -Pbamtune_cosim.FC_HOLD=0",
 ])
 def test_cosim_make_target(tmp_path, params):
     res, out = make_cosim(tmp_path, params)
@@ -151,7 +153,7 @@ def test_cosim_make_target(tmp_path, params):
 
 
 @pytest.mark.parametrize("params", ["-Pbamtune_cosim.FCW=13", "-Pbamtune_cosim.OTW_LOCK=12000",
-                                    "-Pbamtune_cosim.EST_DIS=2"])
+                                    "-Pbamtune_cosim.EST_DIS=2", "-Pbamtune_cosim.FC_HOLD=2"])
 def test_cosim_make_target_refuses_bad_parameters(tmp_path, params):
     res, out = make_cosim(tmp_path, params)
     assert res.returncode != 0 and not out.exists(), res.stdout + res.stderr
@@ -219,3 +221,113 @@ def test_half_period_sta():
     if slack < 0:
         # A listed miss (signoff/pending, O5): the check ran and measured; the miss is printed, not hidden.
         pytest.xfail(f"listed miss: the half-period path misses by {-slack:.3f} ns at ss_100C_1v60 (O5)")
+
+
+# ---- the logic bench (tb/tb_logic.sv, tb/run_logic.py) -------------------------------------
+CURVES = [ROOT / "tests/cases/dco_tt_m40.txt", ROOT / "tests/cases/dco_tt_125.txt"]
+
+
+def logic_bench_files(rtl=RTL):
+    return [TB / "tb_logic.sv", TB / "dco_model.sv"] + logic_files(rtl)
+
+
+def run_logic_bench(tmp_path, rtl=RTL, curves=CURVES):
+    return run_bench(tmp_path, "tb_logic", logic_bench_files(rtl), rtl=rtl,
+                     args=[f"+cold={curves[0]}", f"+hot={curves[1]}"])
+
+
+def test_logic_bench(tmp_path):
+    rc, out = run_logic_bench(tmp_path)
+    passed, failed = parse_summary(out)
+    assert figure(out, "failures") == failed, out
+    assert rc == 0, out
+    # every case of the brief is there and passed: calibration, walks, refusal, request, change
+    # straight after calibration, wake-up, the 205 LSB step, the five calibrations that fail, X
+    for case in ["A calibration at power-up ends", "A TDC", "A cal_fit holds every point", "B estimate FCW 12 -> 8", "B fallback FCW 11 -> 12",
+                 "C FCW 13 refused", "C FCW 7 refused", "D FCW 9 straight after a requested calibration",
+                 "E FCW 9 straight after the power-up calibration", "F wake-up: FC_OUT measured afresh",
+                 "F wake-up at FCW 11 after 10 C", "G 205 LSB step", "H1 dead ring", "H2 ls0 stuck",
+                 "H3 flat curve", "H4 residual over bound", "H5 latches stuck", "I 125 C curve",
+                 "X unknown output bits"]:
+        assert re.search(rf"^PASS {re.escape(case)}", out, re.M), f"{case}\n{out}"
+    assert len(re.findall(r"^PASS B estimate", out, re.M)) == 20
+    assert len(re.findall(r"^PASS B fallback", out, re.M)) == 20
+    assert failed == 0, out
+
+
+def test_logic_bench_refuses_a_missing_curve(tmp_path):
+    rc, out = run_logic_bench(tmp_path, curves=[tmp_path / "none.txt", CURVES[1]])
+    assert rc != 0 and "cannot open" in out, out
+    with pytest.raises(ValueError):
+        parse_summary(out)
+
+
+def test_logic_bench_refuses_a_garbled_curve(tmp_path):
+    bad = tmp_path / "bad.txt"
+    bad.write_text("# band fine f_hz\n0 0 4.3e7\n0 255 six\n")
+    rc, out = run_logic_bench(tmp_path, curves=[bad, CURVES[1]])
+    assert rc != 0 and "dco_model" in out, out
+
+
+def load_run_logic():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("run_logic", TB / "run_logic.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_run_logic_counts_known_answers_and_refusals():
+    rl = load_run_logic()
+    assert rl.counts("PASS a\nFAIL b\nPASS c\n2 passed, 1 failed\n", "t") == (2, 1)
+    assert rl.counts("PASS a\n1 passed, 0 failed\n", "t") == (1, 0)
+    for text in ["PASS a\n", "PASS a\n2 passed, 0 failed\n", "FAIL a\n0 passed, 0 failed\n",
+                 "PASS a\n1 passed, 0 failed\n1 passed, 0 failed\n", "PASS a\nFAIL b\n2 passed, 0 failed\n"]:
+        with pytest.raises(rl.BenchError):
+            rl.counts(text, "t")
+    assert rl.one_figure("failures = 3\n", "failures", "t") == 3
+    for text in ["", "failures = x\n", "failures = 1\nfailures = 2\n"]:
+        with pytest.raises(rl.BenchError):
+            rl.one_figure(text, "failures", "t")
+
+
+def test_run_logic_fails_without_a_curve(tmp_path, monkeypatch, capsys):
+    rl = load_run_logic()
+    monkeypatch.setattr(rl, "CURVES", [tmp_path / "none.txt", CURVES[1]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rl.main() != 0
+    out = capsys.readouterr()
+    assert "failures =" not in out.out and "missing the measured curve" in out.err
+
+
+@pytest.mark.parametrize("find, patch, says", [
+    # the TDC's phase difference taken backwards (a swapped sign): every point's FC is wrong
+    ("wire [10:0] dv_raw = {1'b0, v_now} - {1'b0, v_q};", "wire [10:0] dv_raw = {1'b0, v_q} - {1'b0, v_now};",
+     "FAIL A TDC"),
+    # a factor of 2 in FC's scale
+    ("wire [15:0] nf12 = div3({sum[11:0], 6'd0} + 19'd1);", "wire [15:0] nf12 = div3({sum[10:0], 7'd0} + 19'd1);",
+     "FAIL A TDC"),
+    # the window opened without the sample's latency: the first cycles summed are the previous code's
+    ("localparam integer W0 = 2 + SET;", "localparam integer W0 = 1;", "FAIL A TDC"),
+    # the count test during calibration left out: a dead ring is found only after many codes
+    ("if (same && dz1) dead_seen <= 1'b1;", "if (1'b0) dead_seen <= 1'b1;", "FAIL H1 dead ring"),
+    # the solve started on the edge that stores the last point (cal_fit drops that point)
+    ("st <= C_SOLVE; tout <= 13'd0;          // start one edge after the last point",
+     "st <= C_SOLVE; tout <= 13'd1; fit_start <= 1'b1;", "FAIL A cal_fit holds every point"),
+    # the wake-up measurement's FC_OUT thrown away
+    ("if (!dead_seen) begin fc_ld <= 1'b1; fc_val <= fcw8; end", "if (1'b0) begin fc_ld <= 1'b1; fc_val <= fcw8; end",
+     "FAIL F wake-up: FC_OUT measured afresh"),
+])
+def test_logic_bench_catches_a_calib_slip(tmp_path, find, patch, says):
+    rtl = patched_rtl(tmp_path, "calib.sv", find, patch)
+    rc, out = run_logic_bench(tmp_path, rtl=rtl)
+    assert parse_summary(out)[1] > 0 and figure(out, "failures") > 0, out
+    assert says in out, out
+
+
+def test_logic_bench_catches_calibration_codes_ignored(tmp_path):
+    # the codes' load path takes the preset word during a calibration (calib's codes never act)
+    rtl = patched_rtl(tmp_path, "bamtune_logic.sv", "wire [5:0]  band_ldw  = code_ld ? code_band : band_p;",
+                      "wire [5:0]  band_ldw  = band_p;")
+    rc, out = run_logic_bench(tmp_path, rtl=rtl)
+    assert parse_summary(out)[1] > 0, out

@@ -98,17 +98,42 @@ u = 0000001, cb = 0, band 63 is u = 1111111, cb = 7. u, cb and fine are flops of
 on the same edge as the band register, so the DAC sees flop outputs only.
 
 Registers (16 bits, written on fref rising when we = 1; rdata combinational): 0 FCW (8..12; another
-value is refused and sets fcw_err), 1 CTRL (bit 0 est_dis, bit 1 gear_dis, bit 2 coef_valid), 2-7 a,
-b, d (low and high halves, signed, 8 fractional bits), 8 OTW_LOCK, 9 FC_OUT, 10 PSTEP (signed
-steps, applied at the next realignment), 11 SETTLE (cycles), 12 STATUS (read: lock, lol, cal_fail,
-dead, fcw_err, in_preset), 13 OTW now, 14 g (8 fractional bits), 15 phi_h. Their reset values are
-parameters of the logic; the defaults are the product's: FCW 12, CTRL 0, a = b = d = 0, OTW_LOCK =
-the reset word, FC_OUT 12, PSTEP 0, SETTLE 50. The d_cosim wrapper of the loop bench passes its
-run's values as these reset values, so its registers hold them from the one reset at the first
-fref rising edge and no register is written (R1): the sequencer runs settle, the seven-edge preset
-hold, the preset and tracking by itself. With SETTLE = 2 the preset (the sequencer's load) comes at
-the eleventh fref rising edge counting the release edge as the first, and the realignment at the
-twelfth (the logic bench of the wrapper). The wrapper's output vector is
+value is refused and sets fcw_err), 1 CTRL (bit 0 est_dis, bit 1 gear_dis, bit 2 coef_valid, bit 3
+cal_req: a 1 written starts a calibration from hold or tracking, and reads 1 while a calibration or
+wake-up measurement runs; bit 4 fc_hold: at a wake-up keep FC_OUT as written), 2-7 a, b, d (low and
+high halves, signed, 8 fractional bits), 8 OTW_LOCK, 9 FC_OUT (unsigned 4.8, output cycles a
+reference cycle at OTW_LOCK: R8), 10 PSTEP (signed steps, applied at the next realignment), 11
+SETTLE (cycles), 12 STATUS (read: lock, lol, cal_fail, dead, fcw_err, in_preset, cal_busy), 13 OTW
+now, 14 g (8 fractional bits), 15 phi_h. Their reset values are parameters of the logic; the
+defaults are the product's: FCW 12, CTRL 0, a = b = d = 0, OTW_LOCK = the reset word, FC_OUT 12.0
+(3072), PSTEP 0, SETTLE 50.
+
+Start-up, calibration and wake-up (rtl/sequencer.sv, rtl/calib.sv, rtl/cal_fit.sv). After the
+SETTLE cycles of the bias:
+- coef_valid = 0 (first power-up): calibration. calib steps the codes 160 x band + 128 from band 63
+  down in steps of two until FC (output cycles a reference cycle) is below 16, then down in steps
+  of (band + 4)/8 bands, storing each point in cal_fit, to the first point below 5.9 (the bands
+  above it one at a time when that point is below 5.5): about 295-790 MHz at 27 C, the words that
+  380-630 MHz needs at both temperature ends (R7), at most eight points, at least five. FC is
+  measured over 16 cycles, two cycles after the codes settle, as the sum of the variable phase's
+  steps (counter and phase converter as the TDC, resolution 1/192 cycle). cal_fit solves; on a fit
+  a, b, d and coef_valid are loaded, and OTW_LOCK, FC_OUT take the last point's code and FC, so
+  that a control-word change straight after the calibration presets from the calibration's own
+  pair. On fewer than five points, the fit's fail, no answer within 8191 cycles, a dead ring (count
+  unchanged on two consecutive cycles) or stuck latches, coef_valid is cleared: cal_fail, the
+  estimate off and g = 1 at the preset (L2). Then the preset hold to the control word.
+- coef_valid = 1 and fc_hold = 0 (a wake-up: the SoC restored a, b, d, coef_valid and OTW_LOCK
+  during the bias settle): the codes go to OTW_LOCK and FC_OUT is measured afresh over eight cycles
+  (second review, case 2), then the preset hold. The preset comes 21 reference cycles after the
+  end of the settle instead of seven.
+- coef_valid = 1 and fc_hold = 1: the preset hold at once, as the loop bench's wrapper runs.
+
+The d_cosim wrapper of the loop bench passes its run's values as these reset values (FC_HOLD = 1,
+FC_OUT in 4.8), so its registers hold them from the one reset at the first fref rising edge and no
+register is written (R1): the sequencer runs settle, the seven-edge preset hold, the preset and
+tracking by itself, and does not calibrate. With SETTLE = 2 the preset (the sequencer's load) comes
+at the eleventh fref rising edge counting the release edge as the first, and the realignment at
+the twelfth (the logic bench of the wrapper). The wrapper's output vector is
 dout[20:0] = {pre, lol, lock, fine[7:0], u[6:0], cb[2:0]}, pre being a bench marker set at the
 preset edge; the loop bench takes the fref rising edge just before pre rises as the preset's
 instant.

@@ -5,16 +5,39 @@ failure. `tests/test_rtl.py` compiles and runs them (`python3 -m pytest tests/te
 
 | bench | what | figures it prints |
 |---|---|---|
-| tb_reset.sv | reset asserted with the clock stopped and analog inputs unknown, held over edges, released; every output bit and rdata at all 16 addresses checked 122 times; registers 0..11 at the product's reset values | `unknown_outputs` |
+| tb_reset.sv | reset asserted with the clock stopped and analog inputs unknown, held over edges, released; every output bit and rdata at all 16 addresses checked 122 times; registers 0..11 at the product's reset values (FC_OUT 12.0 reads 3072, 4.8) | `unknown_outputs` |
 | tb_code_map.sv | the segmented coarse code against its known answers: reset codes, every band 0..63 loaded (u = thermometer of band/8, cb = band mod 8, the units adding up to the band), tracking across the unary-binary boundary 7 -> 8 -> 7, the dead-ring restart | none |
-| tb_loop.sv | bamtune_logic closed around dco_model.sv: O2 after each estimate preset, 500->550 MHz with the estimate and in fallback, 8->12->8, 200 cycles held, the ring 7 % slow (k_T = 0.93), FCW 13 refused, cal_fail, dead ring; the fine code checked against its formula at every tracking edge, and u, cb against the band at every edge | `lock_est_us`, `lock_fallback_us` |
-| tb_tcpc.sv | tcpc against equation (6) and the gain formula in double precision: 12 usable fits (ring, concave, near-linear, small coefficients, clamped word, fallback) and 7 that must set cal_fail | `otw_err_lsb`, `g_err_pct` |
-| tb_cosim.sv | the d_cosim wrapper driven through its vectors from the O4 start (75 LSB low, PSTEP = 6), registers loaded at reset: no unknown bit, dout's fields where the wrapper names them, no register write, exactly one preset at edge SETTLE + 9 and the realignment after it, pre set at the load edge and held, codes at the preset word until tracking, realigned error, lock held, trace lines | `cosim_preset_edge`, `cosim_realign_edge`, `cosim_lock_from_realign_us` |
+| tb_loop.sv | bamtune_logic closed around dco_model.sv (its registers written during the bias settle, so a wake-up measurement of FC_OUT precedes the first preset): O2 after each estimate preset, 500->550 MHz with the estimate and in fallback, 8->12->8, 200 cycles held, the ring 7 % slow (k_T = 0.93), FCW 13 refused, cal_fail, dead ring; the fine code checked against its formula at every tracking edge, and u, cb against the band at every edge | `lock_est_us`, `lock_fallback_us` |
+| tb_tcpc.sv | tcpc against equation (6) and the gain formula in double precision: 19 usable fits (ring, concave, near-linear, small coefficients, clamped word, fractional FC_OUT in 4.8 as a wake-up or the calibration measures it, fallback) and 7 that must set cal_fail | `otw_err_lsb`, `g_err_pct` |
+| tb_logic.sv | the logic bench (signoff bench `logic`, run by tb/run_logic.py with tb_reset): bamtune_logic with the product's reset values closed around dco_model.sv carrying the tuning curves measured at tt (tests/cases/dco_tt_m40.txt, dco_tt_125.txt). A: calibration at power-up (points, TDC within 1/192 cycle of the ring, OTW_LOCK and FC_OUT from the last point, preset and lock at FCW 12); B: all 20 changes between FCW 8..12 with the estimate (<= 2.5 us) and in fallback (<= 8 us); C: FCW 13 and 7 refused; D: calibration on request and FCW 9 straight after; E: FCW 9 straight after the power-up calibration (R8); F: wake-up after 10 C of drift (FC_OUT remeasured over 8 cycles, preset, lock); G: a 205 LSB coarse step at the 550 MHz target's band edge (L3) in both modes; H: dead ring, ls0 stuck (dead bit), flat curve (the fit's singular verdict), a bump in the curve (the fit's residual verdict), latches stuck (calib's latch test): cal_fail, g = 1, fallback; I: calibration on the 125 C curve; X: no unknown output bit at any edge | `failures` |
+| tb_cosim.sv | the d_cosim wrapper driven through its vectors from the O4 start (75 LSB low, PSTEP = 6), registers loaded at reset (coef_valid = 1 and FC_HOLD = 1: no calibration and no wake-up measurement, so the preset edge stays 11): no unknown bit, dout's fields where the wrapper names them, no register write, exactly one preset at edge SETTLE + 9 and the realignment after it, pre set at the load edge and held, codes at the preset word until tracking, realigned error, lock held, trace lines | `cosim_preset_edge`, `cosim_realign_edge`, `cosim_lock_from_realign_us` |
 
 dco_model.sv is the cycle-level behavioural ring: f = fref k_T (a0 OTW + b0)/(OTW + d0) with
 a0 = 116, b0 = 110540, d0 = 36815 (150 MHz at code 0, 130 kHz/LSB at 600 MHz, code 3185), ideal
 segmented DAC (band = 8 x (u[0] + ... + u[6]) + cb), phase converter, edge detector and counter as
 the design notes define them ("Timing at the analog-logic boundary").
+With load_curve it carries a measured table instead (lines "band fine f_hz", linear in the fine
+code between a band's measured points); with a cold and a hot table, w_T places the ring between
+the two ends as f_cold^(1-w) f_hot^w at each code (tb_logic's 10 C of drift is w_T = 10/165 from
+-40 C). Its faults for the calibration's cases: stuck (dead ring), stuck_ls0 (counter, tcheck and
+latch 0 frozen), pl_stuck (latches frozen, counter running), flat_nf (the frequency ignores the
+code), and shift_all, shift_above, scale_from to bend the table (the 205 LSB step, the bump).
+
+The measured curves are the tuning bench's at tt, -40 C and 125 C, from the clean-clone CI run of
+commit cd00ef5 (schematic); no 27 C case was run, so the logic bench calibrates on the -40 C curve
+(and, in case I, on the 125 C one).
+
+Figures of tb_logic on this branch (Icarus 13, the fit of rtl/cal_fit.sv): 64 cases, failures = 0;
+the power-up calibration takes 7 points (NF 15.61 down to 5.59, bands 53 to 15; cal_fit holds all
+seven) and about 2650 reference cycles (about 430 of them measuring, the rest the fit's solve),
+the worst TDC error 0.0033 cycle (bound 1/192); preset error at FCW 12 after it 0.13 %; the FCW
+walk: worst lock 1.04 us with the estimate (worst preset error 0.41 %), 7.76 us in fallback
+(FCW 12 -> 8); wake-up after 10 C: FC_OUT 10.3125 measured against the ring's 10.3153 (a stale
+10.0 is 3.2 % off), preset 21 reference cycles after the end of the bias settle (seven of them the
+preset's own), lock 1.44 us from the settle's end; the 205 LSB step: 0.90 us with the estimate,
+3.58 us in fallback; the 125 C curve: 8 points (NF 15.99 to 5.55), preset error 0.13 %.
+`signoff sim signoff/bamtune.toml logic --corner tt`: unknown_outputs = 0, failures = 0, 0.5
+minutes.
 
 Figures of the run of these benches on the working tree with the segmented coarse code and the
 wrapper's registers loaded at reset (Icarus 13, `pytest tests/test_rtl.py`): lock_est_us = 0.480
