@@ -4,7 +4,8 @@
 yosys -import
 set lib $::env(LIB)
 set rtl $::env(RTL)
-read_slang --keep-hierarchy -I $rtl $rtl/bamtune_logic.sv $rtl/regs.sv $rtl/sequencer.sv $rtl/tcpc.sv \
+read_slang --keep-hierarchy -I $rtl $rtl/bamtune_logic.sv $rtl/regs.sv $rtl/sequencer.sv $rtl/calib.sv \
+  $rtl/cal_fit.sv $rtl/tcpc.sv \
   $rtl/phase_detect.sv $rtl/loop_filter.sv $rtl/code_map.sv $rtl/lock_detect.sv --top bamtune_logic
 hierarchy -check -top bamtune_logic
 synth -top bamtune_logic -flatten -noalumacc -noabc
