@@ -7,9 +7,11 @@
 // resolution of 1/(12 M). cnt, m, tcheck and the five latch bits that tcheck picks come from
 // phase_detect's falling-edge capture (its existing outputs: phase_detect and its half-period path,
 // the one the O5 check times, are unchanged) and are registered here on the rising edge first (a
-// bare flop on the half-period path; the arithmetic is all rising-to-rising). The sample registered at edge E+1 holds the phase at edge E, so a code
-// loaded at edge L gives its first whole cycle to the sum at edge L+3: the window starts
-// W0 = 2 + SET edges after the load (SET cycles of settling after the codes act).
+// bare flop on the half-period path; the arithmetic is all rising-to-rising). calib raises code_ld
+// at an edge X (cy cleared there); code_map loads the code at X+1 and it acts from X+1; that first
+// whole cycle [X+1, X+2] is captured after X+2, registered at X+3 and summed at X+4, where cy is 3:
+// the window starts W0 = 3 + SET edges after X, SET being the cycles of settling (the logic bench's
+// TDC check passes with W0 = 3 and fails with W0 = 2, the previous code's last cycle).
 //
 // Calibration (go_cal): the ring runs at codes 160*band + 128 (mid-band fine code).
 //   search: from band 63 down in steps of 2, M = 16 cycles each, until FC < 16 (the fit's 4.12
@@ -38,7 +40,7 @@
 //   sequencer presets from it. A dead ring leaves FC_OUT as it was (the tracking's dead-ring
 //   restart deals with it).
 module calib #(
-  parameter integer SET    = 2,       // settling cycles after the codes act
+  parameter integer SET    = 1,       // settling cycles after the codes act
   parameter integer M_CAL  = 16,      // cycles a calibration point is measured over
   parameter integer M_WAKE = 8        // cycles FC_OUT is measured over at a wake-up
 ) (
@@ -96,7 +98,7 @@ module calib #(
   endfunction
 
   localparam [2:0] C_IDLE = 3'd0, C_MEAS = 3'd1, C_SOLVE = 3'd2, C_WAIT = 3'd3;
-  localparam integer W0 = 2 + SET;
+  localparam integer W0 = 3 + SET;
   localparam [13:0] S_TOP  = 14'd12 * M_CAL * 16;            // FC < 16
   localparam [13:0] S_LO   = (14'd12 * M_CAL * 59) / 10 + 1;  // FC >= 5.9 (295 MHz)
   localparam [13:0] S_MIN  = (14'd12 * M_CAL * 55) / 10;      // FC >= 5.5 (275 MHz)

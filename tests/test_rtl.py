@@ -308,7 +308,7 @@ def test_run_logic_fails_without_a_curve(tmp_path, monkeypatch, capsys):
     ("wire [15:0] nf12 = div3({sum[11:0], 6'd0} + 19'd1);", "wire [15:0] nf12 = div3({sum[10:0], 7'd0} + 19'd1);",
      "FAIL A TDC"),
     # the window opened without the sample's latency: the first cycles summed are the previous code's
-    ("localparam integer W0 = 2 + SET;", "localparam integer W0 = 1;", "FAIL A TDC"),
+    ("localparam integer W0 = 3 + SET;", "localparam integer W0 = 2;", "FAIL A TDC"),
     # the count test during calibration left out: a dead ring is found only after many codes
     ("if (same && dz1) dead_seen <= 1'b1;", "if (1'b0) dead_seen <= 1'b1;", "FAIL H1 dead ring"),
     # the solve started on the edge that stores the last point (cal_fit drops that point)
