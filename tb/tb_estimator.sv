@@ -7,9 +7,11 @@
 // Input (+vectors=FILE), integers separated by blanks:
 //   id npts nest   then npts pairs "otw y412", then nest triples "fcw fc_out otw_lock"
 // Output, one line each, read by tb/run_estimator.py (nothing is judged here but the protocol):
-//   FIT id fail why a8 b8 d8 cycles        (cycles: start to done, rising edges)
+//   FIT id fail why a8 b8 d8 cycles ra rb rd (cycles: start to done, rising edges; ra rb rd: the
+//                                            unit's coefficient registers, held on a fail too)
 //   EST id fcw fc_out otw_lock otw_p cal_fail est_used
-//   PROTO id what                           (the handshake broke: busy, done or a time-out)
+//   PROTO id what                           (the handshake broke: busy, done or a time-out; id -1:
+//                                            the outputs after reset, or no vectors)
 //   END ncases
 module tb_estimator;
   reg fref = 1'b0;
@@ -55,6 +57,10 @@ module tb_estimator;
     end
     ncases = 0;
     #35 rst_n = 1'b1;
+    // after reset: idle, no result, every output bit known
+    @(negedge fref);
+    if (busy !== 1'b0 || done !== 1'b0 || fail !== 1'b0 || ^{a8, b8, d8} === 1'bx || {a8, b8, d8} !== 96'd0)
+      $display("PROTO -1 outputs after reset: busy %b done %b fail %b a8 %h b8 %h d8 %h", busy, done, fail, a8, b8, d8);
     forever begin
       got = $fscanf(fd, "%d %d %d", id, npts, nest);
       if (got != 3) begin
@@ -81,7 +87,8 @@ module tb_estimator;
       end
       if (!done) $display("PROTO %0d no done within %0d cycles", id, MAX_CYCLES);
       else if (busy) $display("PROTO %0d busy with done", id);
-      $display("FIT %0d %0d %0d %0d %0d %0d %0d", id, fail, u_fit.why, a8, b8, d8, cycles);
+      $display("FIT %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", id, fail, u_fit.why, a8, b8, d8, cycles,
+               u_fit.ra, u_fit.rb, u_fit.rd);
       for (k = 0; k < nest; k = k + 1) begin
         got = $fscanf(fd, "%d %d %d", f, fo, lk);
         if (got != 3) begin $display("PROTO %0d short estimate list", id); $finish(0); end
