@@ -28,7 +28,8 @@
 //           preset straight after calibration uses the calibration's own temperature factor (R8);
 //           two edges later (tcpc's coefficient products need eight edges before the preset,
 //           which comes seven after end) the calibration ends.
-//   fail:   fewer than five points, cal_fit's fail, no answer from cal_fit within 8191 cycles (its latency is about 1700-2200),
+//   fail:   fewer than five points, cal_fit's fail, no answer from cal_fit within 8191 cycles
+//           (its latency is 1182-1657 cycles for 5-8 points),
 //           a dead ring (count unchanged on two consecutive cycles: a stuck ring or a stuck ls0),
 //           or latches stuck (over the whole calibration, no two consecutive cycles with the same
 //           tcheck and different latch bits: stuck latches give one pattern for each value of

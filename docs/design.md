@@ -138,8 +138,10 @@ dout[20:0] = {pre, lol, lock, fine[7:0], u[6:0], cb[2:0]}, pre being a bench mar
 preset edge; the loop bench takes the fref rising edge just before pre rises as the preset's
 instant.
 
-Calibration's fit (cal_fit). The sequencer clears the unit (clr), hands it up to 8 points, each a
-code OTW (14 bits) and its measured NF as unsigned 4.12 (pt_we, one a cycle), and pulses start;
+Calibration's fit (cal_fit). The calibration (rtl/calib.sv) clears the unit (clr), hands it up to
+8 points, each a code OTW (14 bits) and its measured NF as unsigned 4.12 (pt_we, at most one a
+cycle), and pulses start on an edge after the last point's (a start on the edge of a point's
+pt_we drops that point);
 done then holds the result until the next clr or start, fail with it is cal_fail, and a8, b8, d8
 (signed, 8 fractional bits) are the coefficients tcpc loads. The fit is the linearised least
 squares of the architecture ("Logic", tcpc), rows [OTW, 1, -NF] and target NF OTW, solved
