@@ -41,7 +41,7 @@
 //   sequencer presets from it. A dead ring leaves FC_OUT as it was (the tracking's dead-ring
 //   restart deals with it).
 module calib #(
-  parameter integer SET    = 1,       // settling cycles after the codes act
+  parameter integer SET    = 2,       // settling cycles after the codes act (a few: the DAC and vring)
   parameter integer M_CAL  = 16,      // cycles a calibration point is measured over
   parameter integer M_WAKE = 8        // cycles FC_OUT is measured over at a wake-up
 ) (

@@ -115,7 +115,7 @@ SETTLE cycles of the bias:
   of (band + 4)/8 bands, storing each point in cal_fit, to the first point below 5.9 (the bands
   above it one at a time when that point is below 5.5): about 295-790 MHz at 27 C, the words that
   380-630 MHz needs at both temperature ends (R7), at most eight points, at least five. FC is
-  measured over 16 cycles after one cycle of settling, as the sum of the variable phase's
+  measured over 16 cycles after two cycles of settling, as the sum of the variable phase's
   steps (counter and phase converter as the TDC, resolution 1/192 cycle). cal_fit solves; on a fit
   a, b, d and coef_valid are loaded, and OTW_LOCK, FC_OUT take the last point's code and FC, so
   that a control-word change straight after the calibration presets from the calibration's own
@@ -124,7 +124,7 @@ SETTLE cycles of the bias:
   estimate off and g = 1 at the preset (L2). Then the preset hold to the control word.
 - coef_valid = 1 and fc_hold = 0 (a wake-up: the SoC restored a, b, d, coef_valid and OTW_LOCK
   during the bias settle): the codes go to OTW_LOCK and FC_OUT is measured afresh over eight cycles
-  (second review, case 2), then the preset hold. The preset comes 21 reference cycles after the
+  (second review, case 2), then the preset hold. The preset comes 22 reference cycles after the
   end of the settle instead of seven.
 - coef_valid = 1 and fc_hold = 1: the preset hold at once, as the loop bench's wrapper runs.
 

@@ -28,19 +28,20 @@ The measured curves are the tuning bench's at tt, -40 C and 125 C, from the clea
 commit cd00ef5 (schematic); no 27 C case was run, so the logic bench calibrates on the -40 C curve
 (and, in case I, on the 125 C one).
 
-Figures of tb_logic on this branch (Icarus 13, the fit of rtl/cal_fit.sv with its radix-4 steps):
-64 cases, failures = 0; the power-up calibration takes 7 points (NF 15.61 down to 5.59, bands 53
-to 15; cal_fit holds all seven) and about 1900 reference cycles from the release (50 of bias
-settle, about 430 measuring, the rest the fit's solve), the worst TDC error 0.0033 cycle (bound
-1/192); preset error at FCW 12 after it 0.13 %, lock 0.44 us; the FCW walk: 500 -> 550 MHz 0.48 us
-with the estimate and 2.82 us in fallback, worst lock 1.04 us with the estimate (worst preset
-error 0.41 %) and 7.76 us in fallback (FCW 12 -> 8); FCW 9 straight after the power-up
-calibration: preset error -0.09 %, lock 0.54 us; wake-up after 10 C: FC_OUT 10.3125 measured
-against the ring's 10.3102 (a stale 10.0 is 3.1 % off), preset 21 reference cycles after the end
-of the bias settle (seven of them the preset's own), preset error 0.06 %, lock 0.84 us from the
-settle's end; the 205 LSB step: 0.92 us with the estimate, 3.56 us in fallback; dead ring and ls0
-stuck: the dead bit 251 cycles after the release; the bump: the fit's residual verdict, fallback
-lock 2.82 us; the 125 C curve: 8 points (NF 15.99 to 5.55), preset error 0.13 %, lock 0.70 us.
+Figures of tb_logic on this branch (Icarus 13, the fit of rtl/cal_fit.sv with its radix-4 steps;
+calib with two cycles of settling and 16 of measuring a point): 64 cases, failures = 0; the
+power-up calibration takes 7 points (NF 15.61 down to 5.59, bands 53 to 15; cal_fit holds all
+seven) and about 1915 reference cycles from the release (50 of bias settle, about 450 measuring,
+the rest the fit's solve), the worst TDC error 0.0049 cycle (bound 1/192 = 0.0052); preset error
+at FCW 12 after it 0.12 %, lock 0.48 us; the FCW walk: 500 -> 550 MHz 0.48 us with the estimate
+and 2.82 us in fallback, worst lock 0.92 us with the estimate (worst preset error 0.38 %) and
+7.88 us in fallback (FCW 12 -> 8, against 8); FCW 9 straight after the power-up calibration:
+preset error -0.03 %, lock 0.54 us; wake-up after 10 C: FC_OUT 10.3008 measured against the
+ring's 10.2998 (a stale 10.0 is 3.0 % off), preset 22 reference cycles after the end of the bias
+settle (seven of them the preset's own), preset error 0.07 %, lock 1.38 us from the settle's end;
+the 205 LSB step: 1.14 us with the estimate, 3.46 us in fallback; dead ring and ls0 stuck: the
+dead bit 254 cycles after the release; the bump: the fit's residual verdict, fallback lock 2.86
+us; the 125 C curve: 8 points (NF 15.99 to 5.55), preset error 0.13 %, lock 0.56 us.
 `signoff sim signoff/bamtune.toml logic --corner tt`: unknown_outputs = 0, failures = 0, 0.5
 minutes.
 
