@@ -17,9 +17,10 @@
 //   search: from band 63 down in steps of 2, M = 16 cycles each, until FC < 16 (the fit's 4.12
 //           input holds FC < 16, 800 MHz): that band is the first point, near the top of the
 //           words that 380-630 MHz needs at both temperature ends (about 295-790 MHz at 27 C, R7);
-//   store:  then down in steps of (band_top + 4)/8 bands (7 at the slow corner, 5 at typical, 4
-//           at the fast corner, from the tuning bench's six curves: about eight points across the
-//           span), each point stored in cal_fit, until FC < 5.9 (295 MHz): that point is stored too
+//   store:  then down in steps of ceil(band_top/7) bands, so that at most eight points reach band
+//           0 whatever the curve (the tuning bench's six curves put 295 MHz at 27 C between 0.16
+//           and 0.35 of the top point's band: the step may not assume where the span ends), each
+//           point stored in cal_fit, until FC < 5.9 (295 MHz): that point is stored too
 //           if FC >= 5.5 (the count is valid above about 270 MHz); if it is lower, the bands above
 //           it are measured one at a time, up to the last point stored, and the first with
 //           FC >= 5.5 is stored. At most eight points.
@@ -145,8 +146,8 @@ module calib #(
   wire        at_end = (cy == W0[5:0] + m_len);
   wire [15:0] nf12 = div3({sum[11:0], 6'd0} + 19'd1);                     // 4096*sum/(12*16), rounded
   wire [11:0] fcw8 = div3({2'd0, sum[10:0], 3'd0} + 19'd1);               // 256*sum/(12*8), rounded
-  wire [6:0]  stp7 = ({1'b0, band[5:0]} + 7'd4) >> 3;                    // (band_top + 4)/8
-  wire [3:0]  stp  = (stp7 == 7'd0) ? 4'd1 : stp7[3:0];
+  wire [11:0] stp12 = ({6'd0, band[5:0]} + 12'd6) * 12'd37;               // ceil(band_top/7) = (b + 6)*37 >> 8, b <= 63
+  wire [3:0]  stp   = (stp12[11:8] == 4'd0) ? 4'd1 : stp12[11:8];
   wire [13:0] otw_b = {band[5:0], 7'd0} + {2'd0, band[5:0], 5'd0} + 14'd128;
 
   task automatic load_band(input [6:0] b);

@@ -386,17 +386,18 @@ module tb_logic;
           $sformatf("H3 flat curve: %0d points, the fit's verdict %0d (2: singular), cal_fail %0d, g = %.3f, fallback from word %0d, tracking %0d",
                     npt, u.u_fit.why, rs[2], u.g8 / 256.0, pre_word, u.trk));
     dco.flat_nf = 0.0;
-    // H4 residual over bound: bands 30 to 34 4 % faster (a bump no rational fits, inside the
-    // calibration's span and below the 600 MHz word; the fallback crosses it to lock at FCW 12)
-    dco.scale_from(30, 1.04);
-    dco.scale_from(35, 1.0 / 1.04);
+    // H4 residual over bound: bands 26 to 33 4 % faster (a bump no rational fits, as wide as the
+    // calibration's step so that a point lands on it, inside the span and below the 600 MHz word;
+    // the fallback crosses it to lock at FCW 12)
+    dco.scale_from(26, 1.04);
+    dco.scale_from(34, 1.0 / 1.04);
     power_up();
     wait_cal(12000, ok);
     t0 = t_cal_end;
     run_lock(2000, t0, t_l);
     rd(4'd12, rs);
     check(ok && npt >= 5 && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && t_l >= 0.0 && t_l <= 8.0 && u.u_fit.why == 6,
-          $sformatf("H4 residual over bound (bands 30-34 4 %% fast): %0d points, the fit's verdict %0d (6: residual), cal_fail %0d, g = %.3f, fallback lock at FCW 12 %.3f us <= 8",
+          $sformatf("H4 residual over bound (bands 26-33 4 %% fast): %0d points, the fit's verdict %0d (6: residual), cal_fail %0d, g = %.3f, fallback lock at FCW 12 %.3f us <= 8",
                     npt, u.u_fit.why, rs[2], u.g8 / 256.0, t_l));
     dco.load_curve(cold, 0);
     dco.load_curve(hot, 1);

@@ -112,8 +112,10 @@ Start-up, calibration and wake-up (rtl/sequencer.sv, rtl/calib.sv, rtl/cal_fit.s
 SETTLE cycles of the bias:
 - coef_valid = 0 (first power-up): calibration. calib steps the codes 160 x band + 128 from band 63
   down in steps of two until FC (output cycles a reference cycle) is below 16, then down in steps
-  of (band + 4)/8 bands, storing each point in cal_fit, to the first point below 5.9 (the bands
-  above it one at a time when that point is below 5.5): about 295-790 MHz at 27 C, the words that
+  of ceil(band/7) bands (eight points at most reach band 0), storing each point in cal_fit, to the
+  first point below 5.9 (the bands above it one at a time when that point is below 5.5): on each
+  of the tuning bench's six curves 6 or 7 points from FC 14.8-16.0 down to 5.55-5.90 (a scratch run
+  of the logic bench's case A on each, not kept), about 295-790 MHz at 27 C, the words that
   380-630 MHz needs at both temperature ends (R7), at most eight points, at least five. FC is
   measured over 16 cycles after two cycles of settling, as the sum of the variable phase's
   steps (counter and phase converter as the TDC, resolution 1/192 cycle). cal_fit solves; on a fit

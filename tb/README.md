@@ -29,19 +29,20 @@ commit cd00ef5 (schematic); no 27 C case was run, so the logic bench calibrates 
 (and, in case I, on the 125 C one).
 
 Figures of tb_logic on this branch (Icarus 13, the fit of rtl/cal_fit.sv with its radix-4 steps;
-calib with two cycles of settling and 16 of measuring a point): 64 cases, failures = 0; the
-power-up calibration takes 7 points (NF 15.61 down to 5.59, bands 53 to 15; cal_fit holds all
-seven) and about 1915 reference cycles from the release (50 of bias settle, about 450 measuring,
-the rest the fit's solve), the worst TDC error 0.0049 cycle (bound 1/192 = 0.0052); preset error
-at FCW 12 after it 0.12 %, lock 0.48 us; the FCW walk: 500 -> 550 MHz 0.48 us with the estimate
-and 2.82 us in fallback, worst lock 0.92 us with the estimate (worst preset error 0.38 %) and
-7.88 us in fallback (FCW 12 -> 8, against 8); FCW 9 straight after the power-up calibration:
-preset error -0.03 %, lock 0.54 us; wake-up after 10 C: FC_OUT 10.3008 measured against the
-ring's 10.2998 (a stale 10.0 is 3.0 % off), preset 22 reference cycles after the end of the bias
-settle (seven of them the preset's own), preset error 0.07 %, lock 1.38 us from the settle's end;
-the 205 LSB step: 1.14 us with the estimate, 3.46 us in fallback; dead ring and ls0 stuck: the
-dead bit 254 cycles after the release; the bump: the fit's residual verdict, fallback lock 2.86
-us; the 125 C curve: 8 points (NF 15.99 to 5.55), preset error 0.13 %, lock 0.56 us.
+calib with two cycles of settling and 16 of measuring a point, steps of ceil(band/7)): 64 cases,
+failures = 0; the power-up calibration takes 6 points (NF 15.61 down to 5.59, bands 53 to 15;
+cal_fit holds all six) and about 1715 reference cycles from the release (50 of bias settle,
+about 400 measuring, the rest the fit's solve), the worst TDC error 0.0030 cycle (bound 1/192 =
+0.0052); preset error at FCW 12 after it 0.08 %, lock 0.96 us; the FCW walk: 500 -> 550 MHz 0.46
+us with the estimate and 2.82 us in fallback, worst lock 1.06 us with the estimate (worst preset
+error 0.45 %) and 7.80 us in fallback (FCW 12 -> 8, against 8); FCW 9 straight after the
+power-up calibration: preset error -0.21 %, lock 0.76 us; wake-up after 10 C: FC_OUT 10.3242
+measured against the ring's 10.3153 (a stale 10.0 is 3.2 % off), preset 22 reference cycles after
+the end of the bias settle (seven of them the preset's own), preset error 0.01 %, lock 0.86 us
+from the settle's end; the 205 LSB step: 0.98 us with the estimate, 3.46 us in fallback; dead ring
+and ls0 stuck: the dead bit 254 cycles after the release; the bump: the fit's residual verdict,
+fallback lock 2.90 us; the 125 C curve: 6 points (NF 15.99 to 5.55), preset error 0.09 %, lock
+0.86 us.
 `signoff sim signoff/bamtune.toml logic --corner tt`: unknown_outputs = 0, failures = 0, 0.5
 minutes.
 
