@@ -114,8 +114,9 @@ SETTLE cycles of the bias:
   down in steps of two until FC (output cycles a reference cycle) is below 16, then down in steps
   of ceil(band/7) bands (eight points at most reach band 0), storing each point in cal_fit, to the
   first point below 5.9 (the bands above it one at a time when that point is below 5.5): on each
-  of the tuning bench's six curves 6 or 7 points from FC 14.8-16.0 down to 5.55-5.90 (a scratch run
-  of the logic bench's case A on each, not kept), about 295-790 MHz at 27 C, the words that
+  of the tuning bench's six curves 6 or 7 points from FC 14.8-16.0 down to 5.55-5.90 (the logic
+  bench's case A run once on each curve, Icarus, model; that run is not kept as a bench), about
+  295-790 MHz at 27 C, the words that
   380-630 MHz needs at both temperature ends (R7), at most eight points, at least five. FC is
   measured over 16 cycles after two cycles of settling, as the sum of the variable phase's
   steps (counter and phase converter as the TDC, resolution 1/192 cycle). cal_fit solves; on a fit
@@ -142,9 +143,8 @@ instant.
 
 Calibration's fit (cal_fit). The calibration (rtl/calib.sv) clears the unit (clr), hands it up to
 8 points, each a code OTW (14 bits) and its measured NF as unsigned 4.12 (pt_we, at most one a
-cycle), and pulses start on an edge after the last point's (a start on the edge of a point's
-pt_we drops that point);
-done then holds the result until the next clr or start, fail with it is cal_fail, and a8, b8, d8
+cycle), and pulses start on an edge after the last point's (a start on a point's edge drops that
+point); done then holds the result until the next clr or start, fail with it is cal_fail, and a8, b8, d8
 (signed, 8 fractional bits) are the coefficients tcpc loads. The fit is the linearised least
 squares of the architecture ("Logic", tcpc), rows [OTW, 1, -NF] and target NF OTW, solved
 exactly: with x = OTW and Y = 4096 NF the normal equations' sums, their cofactors and Cramer's
