@@ -4,7 +4,8 @@
 // curve measured at tt (tests/cases/dco_tt_m40.txt, -40 C, and dco_tt_125.txt, 125 C: clean-clone
 // CI run of commit cd00ef5, tuning bench, schematic; no 27 C case was run, so the ring calibrates
 // on the -40 C curve, and a temperature between the two ends is f_cold^(1-w) f_hot^w at each code).
-// Run with +cold=FILE +hot=FILE. Each case prints PASS or FAIL; the last lines are
+// Run with +cold=FILE +hot=FILE (+cal_only: case A and four control-word changes on the cold
+// curve alone, for the calibration on each measured curve). Each case prints PASS or FAIL; the last lines are
 // "failures = N" and "P passed, F failed". A case that fails stays in and is counted.
 // Cases:
 //   A  calibration at power-up (no register written): points, TDC against the ring, the pair
@@ -214,6 +215,23 @@ module tb_logic;
           $sformatf("A preset at FCW %0d from the estimate: word %0d, frequency error %.3f %%, lock %.3f us after the calibration",
                     pre_fcw, pre_word, pre_err, t_l));
     cycles(40);
+
+    // +cal_only: case A on the given curve, then the first four changes of the walk with the
+    // estimate (the calibration on each of the tuning bench's curves, tests/test_rtl.py)
+    if ($test$plusargs("cal_only")) begin
+      for (k = 1; k < 5; k = k + 1) begin
+        wr(4'd0, walk[k]);
+        t0 = t_wr;
+        run_lock(1000, t0, t_l);
+        check(t_l >= 0.0 && t_l <= 2.5 && pre_est,
+              $sformatf("B estimate FCW %0d -> %0d: preset error %.3f %%, lock %.3f us <= 2.5", walk[k-1], walk[k], pre_err, t_l));
+        cycles(30);
+      end
+      check(xo == 0, $sformatf("X unknown output bits after reset: %0d over %0d edges", xo, x_edges));
+      $display("failures = %0d", failed);
+      $display("%0d passed, %0d failed", passed, failed);
+      $finish;
+    end
 
     // ---- B: every change between FCW 8..12, with the estimate and in fallback ---------------
     worst_est = 0.0; worst_fb = 0.0; worst_err = 0.0; fails_walk_est = 0; fails_walk_fb = 0;

@@ -255,6 +255,20 @@ def test_logic_bench(tmp_path):
     assert failed == 0, out
 
 
+@pytest.mark.parametrize("curve", ["ff_m40", "ff_125", "ss_m40", "ss_125", "tt_m40", "tt_125"])
+def test_calibration_on_each_measured_curve(tmp_path, curve):
+    """Case A of the logic bench (calibration at power-up, R7) on each of the tuning bench's six
+    curves (clean-clone CI run of commit cd00ef5, schematic): at least five points from near 16
+    cycles down past 6, each within the TDC's 1/192 cycle, cal_fit holding them all, and four
+    control-word changes with the estimate locked within 2.5 us."""
+    path = ROOT / "tests/cases" / f"dco_{curve}.txt"
+    rc, out = run_bench(tmp_path, "tb_logic", logic_bench_files(), args=[f"+cold={path}", f"+hot={path}", "+cal_only"])
+    passed, failed = parse_summary(out)
+    assert rc == 0 and failed == 0 and passed >= 11, out
+    m = re.search(r"^PASS A (\d+) points from NF ([0-9.]+) down to ([0-9.]+)", out, re.M)
+    assert m and int(m.group(1)) >= 5 and float(m.group(2)) >= 14.5 and float(m.group(3)) <= 6.0, out
+
+
 def test_logic_bench_refuses_a_missing_curve(tmp_path):
     rc, out = run_logic_bench(tmp_path, curves=[tmp_path / "none.txt", CURVES[1]])
     assert rc != 0 and "cannot open" in out, out

@@ -26,7 +26,10 @@ code), and shift_all, shift_above, scale_from to bend the table (the 205 LSB ste
 
 The measured curves are the tuning bench's at tt, -40 C and 125 C, from the clean-clone CI run of
 commit cd00ef5 (schematic); no 27 C case was run, so the logic bench calibrates on the -40 C curve
-(and, in case I, on the 125 C one).
+(and, in case I, on the 125 C one). tests/test_rtl.py runs case A (+cal_only: the calibration and
+four control-word changes with the estimate) on each of that run's six curves
+(tests/cases/dco_{ff,ss,tt}_{m40,125}.txt): 6 or 7 points from FC 14.8-16.0 down to 5.55-5.90,
+preset errors at FCW 12 from -0.40 to +0.12 %, every lock within 1 us.
 
 Figures of tb_logic on this branch (Icarus 13, the fit of rtl/cal_fit.sv with its radix-4 steps;
 calib with two cycles of settling and 16 of measuring a point, steps of ceil(band/7)): 64 cases,
