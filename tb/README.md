@@ -29,7 +29,8 @@ commit cd00ef5 (schematic); no 27 C case was run, so the logic bench calibrates 
 (and, in case I, on the 125 C one). tests/test_rtl.py runs case A (+cal_only: the calibration and
 four control-word changes with the estimate) on each of that run's six curves
 (tests/cases/dco_{ff,ss,tt}_{m40,125}.txt): 6 or 7 points from FC 14.8-16.0 down to 5.55-5.90,
-preset errors at FCW 12 from -0.40 to +0.12 %, every lock within 1 us.
+preset errors at FCW 12 from -0.40 to +0.12 % and at the four changes within 0.49 %, every lock
+within 1.14 us (ss -40 C, FCW 8 -> 9).
 
 Figures of tb_logic on this branch (Icarus 13, the fit of rtl/cal_fit.sv with its radix-4 steps;
 calib with two cycles of settling and 16 of measuring a point, steps of ceil(band/7)): 64 cases,
