@@ -254,3 +254,22 @@ it is not fixed). Newest last within each part.
     as a ripple chain and abc left high-fanout nets unbuffered. Fix: a Han-Carlson carry map and
     abc buffering in the synthesis script, +5.741 ns (make -C flow/sta cal_fit); the stock flow
     must be given the same map (pending: cal_fit_adder).
+45. **The fit dropped the last calibration point:** calib raised the fit's start on the same edge
+    as the last point's write, so the fit unit solved six of seven points; the fit's verdict
+    disagreed with model/fit.py on the same points. Fix: the start one edge later; the logic bench
+    checks the fit unit's point count, and a planted slip in tests/test_rtl.py covers it.
+46. **The half-period path's slack moved by 9-10 ps from changes off the path:** unused functions
+    in the shared header, or one more output wire on phase_detect, moved -2.482 ns to -2.491 and
+    -2.492 (abc's mapping is not stable). Fix: phase_detect and the shared header are left as they
+    were; calib keeps its own functions and reads stuck latches from phase_detect's existing outputs.
+47. **The first "residual over bound" curves did not test the residual:** a 10 % step at band 36
+    left a gap over the 600 MHz word (the fallback could not lock), one at band 50 fell above the
+    calibrated span (the fit passed), and steps at band 44 were refused by the slope or pole test.
+    Fix: a 4 % bump as wide as one calibration step (bands 26-33); the logic bench checks that the
+    fit's reason is the residual.
+48. **The calibration's step rule ran out of points at ff 125 C:** a step of (top band + 4)/8
+    assumed where the span ends; at ff 125 C eight points stopped at FC 7.8. Fix: steps of
+    ceil(top band / 7), so that eight points always reach band 0; the six-curve test guards it.
+49. **Two checks too weak, found by planted slips:** the TDC check passed with no points (it now
+    needs five), and the measurement window's comment claimed two settling cycles where there was
+    one (now written as it acts, W0 = 3 + SET, SET = 2).
