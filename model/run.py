@@ -362,6 +362,9 @@ def bench_loop():
 
 
 def main(argv):
+    if argv[1:] == ["model"]:   # the model bench: model/model_bench.py
+        import model_bench
+        return model_bench.main()
     if len(argv) != 2 or argv[1] not in ("dco", "loop"):
         print("usage: model/run.py dco|loop", file=sys.stderr)
         return 2

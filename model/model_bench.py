@@ -1,0 +1,556 @@
+"""The model bench of bamtune: the real logic closed around real-number models fitted at the corner.
+
+    python3 model/run.py model      (under signoff: SIGNOFF_HEADER, _NETLIST, _DIR, _CORNER, _TEMP)
+
+At the corner and temperature signoff gives (the row's temperature), on transistors:
+  1. a short tuning run at 27 C (same process and supply; the header's .temp set to 27): ls0's
+     frequency at fine 128 of bands chosen to span the calibration's range (design review R7:
+     about 295-790 MHz at 27 C), and the rational fit NF = (a OTW + b)/(OTW + d) of model/fit.py.
+     The logic's own calibration (first power-up, in tcpc) is not built yet: the coefficients
+     come from model/fit.py and reach the logic through its registers, as an SoC would restore them;
+  2. a short tuning run at the row's temperature: fine 0 and fine 255 of every band around
+     500-550 MHz there, the curve of the ring+DAC model (model/rnm_ring_dac.sv).
+Then in Icarus (model/tb_model.sv: rtl/bamtune_logic.sv with model/rnm_ring_dac.sv, rnm_pc.sv,
+rnm_edge_det.sv, rnm_counter.sv):
+  3. a fallback lock at 500 MHz (FCW 10) from the row curve's own 500 MHz word, then the step to
+     550 MHz (FCW 11) with the estimate, and from the same last lock without it (est_dis): lock
+     time of each from the phase record (|error| within a phase step for 16 reference cycles, from
+     the control-word change to the end of that window, holding to the end of the record);
+  4. after the estimate's preset (gain trim applied, gear over), the reference phase-modulated one
+     tone at a time: the closed loop's transfer from reference phase to output phase by lock-in,
+     its -3 dB bandwidth and its peaking; beside them g K_measured / K_nom (design review O3),
+     K_measured the row curve's fine gain in the band where the loop holds 550 MHz, g the logic's
+     gain trim at that preset.
+
+Prints "name = number" lines (model.lock_est_us, lock_fallback_us, bw_mhz, peaking_db, gk_ratio
+and the figures behind them); any failed simulation or measurement exits non-zero.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import dco  # noqa: E402  (the code lines and the tuning bench's frequency and settling estimates)
+import fit  # noqa: E402
+import measure  # noqa: E402
+
+FREF = 50e6
+FCW_LAST, FCW_STEP = 10, 11          # the last lock at 500 MHz, the step to 550 MHz
+K_NOM = 130e3                        # Hz a fine LSB: the gains' design point (rtl/tcpc.sv K_NOM_HZ)
+LOCK_TARGET = 3 / 12                 # R_R's fraction after a realignment, PSTEP 0: where the loop
+                                     # holds ls0 at the samplers' instant
+CAL_SPAN = (295e6, 790e6)            # the calibration's span at 27 C (design review R7)
+CAL_CODES = 9                        # codes in the 27 C run (N >= 5 over the span)
+CAL_FINE = 128
+ROW_SPAN = (0.85 * 500e6, 1.15 * 550e6)   # the bands planned at the row's temperature
+ROW_COVER = (480e6, 575e6)           # what the measured curve must reach beyond 500 and 550 MHz
+TUNE_MAX_STEP = 25e-12               # the tuning runs' largest step: 50 a cycle at 800 MHz
+TUNE_SETTLE_CAL = 20e-9              # s after each code step of the 27 C run (steps of 5 bands: at
+                                     # tt, band 40 -> 45 still moved by 0.47 % between the second
+                                     # and the third pair of periods after 8 ns)
+TUNE_SETTLE_ROW = 15e-9              # s after each code step of the row run (1.6 and 0.6 bands)
+TUNE_FIRST = 20e-9                   # s for the first code (the ring's start from the kick)
+TUNE_PERIODS = 4                     # periods measured a code, two pairs for the settling check
+TUNE_TOL_CAL = 3e-3                  # the two pairs of a window's periods agree within 0.3 % (the
+                                     # fit's own bound is 1 %)
+TUNE_TOL_ROW = 1e-3                  # and within 0.1 % at the row's temperature, where the fine
+                                     # gain is a difference of 6 % across a band
+REC_EST, REC_FB = 300, 600           # reference cycles recorded after the step (6 and 12 us)
+PM_ERR = 2.5 / 12                    # the phase error each tone aims at: 2.5 phase steps
+PM_AMP_MAX = 1.0                     # and its largest reference modulation, one output cycle
+PM_TONES = (400, 200, 125, 100, 80, 64, 56, 50, 44, 40, 36, 32, 29, 26, 24, 22, 20, 17, 14, 11, 8)
+PM_SETTLE_MIN = 100                  # reference cycles before a tone is read (the loop's transient)
+PM_MEAS_MIN = 300                    # reference cycles read a tone, whole periods
+LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "tcpc.sv", "phase_detect.sv",
+         "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
+MODELS = ["tb_model.sv", "rnm_ring_dac.sv", "rnm_pc.sv", "rnm_edge_det.sv", "rnm_counter.sv"]
+SPICE_OPTIONS = ".options method=trap klu reltol=3e-3"   # the loop bench's fit run (model/run.py)
+FIGURES = ("lock_est_us", "lock_fallback_us", "bw_mhz", "peaking_db", "gk_ratio")
+
+
+class ModelError(RuntimeError):
+    """A simulation or measurement of the model bench failed: no figure may be taken from it."""
+
+
+# ---------------------------------------------------------------------------------------------
+# measurements (product code; tests/test_model.py)
+
+def read_record(path):
+    """The model's record (model/tb_model.sv) as a dict of arrays: tag (str), k, t_s (s), theta,
+    phi_in, pm_n, pm_p, phi_h, lock, lol, band, fine, g8. Raises on a missing, empty or garbled file."""
+    names = ("k", "t_s", "theta", "phi_in", "pm_n", "pm_p", "phi_h", "lock", "lol", "band", "fine", "g8")
+    tags, rows = [], []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as err:
+        raise ModelError(f"cannot read the record {path}: {err}") from err
+    for line in lines:
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 1 + len(names) or words[0] not in ("S", "R", "P"):
+            raise ModelError(f"garbled record line: {line!r}")
+        try:
+            rows.append([float(x) for x in words[1:]])
+        except ValueError as err:
+            raise ModelError(f"garbled record line: {line!r}") from err
+        tags.append(words[0])
+    if len(rows) < 2:
+        raise ModelError(f"the record {path} holds {len(rows)} lines")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ModelError("the record holds a non-finite value")
+    out = {"tag": np.array(tags)}
+    out.update({name: data[:, i] for i, name in enumerate(names)})
+    out["t_s"] = out["t_s"] * 1e-9
+    if np.any(np.diff(out["t_s"]) <= 0) or np.any(np.diff(out["theta"]) <= 0):
+        raise ModelError("the record's times or phases do not rise")
+    return out
+
+
+def read_summary(path, needed=()):
+    """{name: float} from "name = value" lines; raises on a garbled line or a missing name."""
+    out = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise ModelError(f"cannot read the summary {path}: {err}") from err
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if not m:
+            raise ModelError(f"garbled summary line: {line!r}")
+        try:
+            out[m.group(1)] = float(m.group(2))
+        except ValueError as err:
+            raise ModelError(f"garbled summary line: {line!r}") from err
+    missing = [name for name in needed if name not in out]
+    if missing:
+        raise ModelError(f"the summary lacks {missing}")
+    return out
+
+
+def lock_after_step(t_s, theta, t_step, target=LOCK_TARGET, step=1 / 12, window=16):
+    """Lock time (s) from the control-word change at t_step: the phase error at the samplers'
+    instants t_s is wrap(frac(theta) - target) output cycles, and lock ends the first 16-cycle
+    window within one phase step after which it never leaves (measure.lock_time)."""
+    t_s, theta = measure._series(t_s, theta)
+    errors = measure.wrap(theta - np.floor(theta) - target)
+    keep = t_s >= t_step
+    if np.count_nonzero(keep) < window:
+        raise ModelError("fewer than 16 samples after the step")
+    return measure.lock_time(t_s[keep], errors[keep], step=step, window=window, t_start=t_step)
+
+
+def tone_response(t_s, theta, phi_in, n, f_out):
+    """The closed loop's response H at one tone of period n reference cycles: the output's excess
+    phase psi = theta - f_out t_s against the reference's phase phi_in (output cycles), each fitted
+    over the same samples (whole periods) by least squares to c0 + c1 k + p sin + q cos; the
+    constant and the slope take the output's arbitrary phase and any frequency offset.
+    H = (p_out + j q_out) / (p_in + j q_in)."""
+    t_s, theta, phi_in = measure._series(t_s, theta, phi_in)
+    if int(n) != n or n < 4:
+        raise ModelError(f"tone period {n} is not a whole number of at least 4 cycles")
+    m = t_s.size
+    if m < n or m % int(n):
+        raise ModelError(f"{m} samples are not whole periods of {n}")
+    k = np.arange(m)
+    w = 2 * np.pi * k / n
+    basis = np.column_stack([np.ones(m), k / m, np.sin(w), np.cos(w)])
+    psi = theta - f_out * t_s
+    psi = psi - psi[0]
+    (_, _, p_o, q_o), *_ = np.linalg.lstsq(basis, psi, rcond=None)
+    (_, _, p_i, q_i), *_ = np.linalg.lstsq(basis, phi_in, rcond=None)
+    if np.hypot(p_i, q_i) <= 1e-6:
+        raise ModelError(f"no reference modulation in the tone of period {n}")
+    return complex(p_o, q_o) / complex(p_i, q_i)
+
+
+def bandwidth_peaking(freqs, h):
+    """(-3 dB bandwidth Hz, peaking dB) of a closed loop from its measured response h at freqs.
+
+    Bandwidth: the highest measured frequency with |H|^2 >= 1/2, and the crossing between it and
+    the next point, interpolated in |H|^2 against log f. Peaking: the largest |H| in dB (0 for
+    none). Refuses: fewer than 5 points, frequencies not rising, a lowest point that is not in
+    the band (|H| outside 0.8-1.25 or its phase beyond 30 degrees: a swapped sign or a loop not
+    locked), no point below -3 dB, or no point above it."""
+    f = np.asarray(freqs, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if f.ndim != 1 or f.shape != h.shape or f.size < 5:
+        raise ModelError("need at least 5 tones, one response each")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))) or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ModelError("tone frequencies must be positive, finite and rising")
+    if not 0.8 <= abs(h[0]) <= 1.25 or abs(np.angle(h[0], deg=True)) > 30:
+        raise ModelError(f"the lowest tone is not in the loop's band: H = {h[0]:.3f}")
+    h2 = np.abs(h) ** 2
+    above = np.nonzero(h2 >= 0.5)[0]
+    if above.size == 0 or above[-1] == f.size - 1:
+        raise ModelError("|H| does not fall 3 dB below the highest tone")
+    i = above[-1]
+    x0, x1 = np.log(f[i]), np.log(f[i + 1])
+    x = x0 + (h2[i] - 0.5) / (h2[i] - h2[i + 1]) * (x1 - x0)
+    return float(np.exp(x)), float(10 * np.log10(max(h2.max(), 1.0)))
+
+
+def pm_response(rec, plan, f_out):
+    """[(f_tone Hz, H), ...] from the record's P lines and the tone plan [(n, settle, meas, amp), ...]."""
+    out = []
+    for n, settle, meas, _ in plan:
+        sel = (rec["tag"] == "P") & (rec["pm_n"] == n) & (rec["pm_p"] >= settle) & (rec["pm_p"] < settle + meas)
+        if np.count_nonzero(sel) != meas:
+            raise ModelError(f"tone {n}: {np.count_nonzero(sel)} samples recorded, {meas} planned")
+        out.append((FREF / n, tone_response(rec["t_s"][sel], rec["theta"][sel], rec["phi_in"][sel], n, f_out)))
+    return out
+
+
+def pm_plan(tones=PM_TONES):
+    """[(n, settle, meas, amplitude), ...]: each tone settles max(PM_SETTLE_MIN, n) cycles and is
+    read over whole periods, at least PM_MEAS_MIN cycles. Its amplitude (output cycles) sizes the
+    phase error to PM_ERR: the phase detector quantizes to a phase step, and a tone whose error
+    stays within a step or two sees the quantizer's large-signal gain (a relay's, well above 1) in
+    place of its slope, which damps the measured loop (at a fixed two steps the tones below the
+    band read 0.3 dB of peaking where the same loop's equations give 1.1). The stimulus is sized
+    from the design point's equations (model/loop.py at K_nom), |1 - H| at the tone; the response
+    itself is measured. Capped at PM_AMP_MAX."""
+    import loop
+    num, den = loop.transfer(*loop.gains())
+    out = []
+    for n in tones:
+        err = abs(1 - loop.response(num, den, FREF / n))
+        amp = min(PM_AMP_MAX, PM_ERR / max(err, 1e-6))
+        out.append((n, max(PM_SETTLE_MIN, n), n * int(np.ceil(PM_MEAS_MIN / n)), amp))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# the curve of the ring+DAC model
+
+def read_curve(path):
+    """{band: (f0_hz, f255_hz)} from a curve file; raises on a garbled line or a band twice."""
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            band, f0, f255 = int(words[0]), float(words[1]), float(words[2])
+        except (IndexError, ValueError) as err:
+            raise ModelError(f"garbled curve line: {line!r}") from err
+        if len(words) != 3 or not 0 <= band < 64 or not 0 < f0 < f255 or band in out:
+            raise ModelError(f"garbled curve line: {line!r}")
+        out[band] = (f0, f255)
+    if len(out) < 2:
+        raise ModelError("the curve holds fewer than 2 bands")
+    return out
+
+
+def write_curve(path, curve, title):
+    with open(path, "w") as fh:
+        fh.write(f"# {title}\n# band f0_hz f255_hz (ls0 at fine 0 and fine 255)\n")
+        for band in sorted(curve):
+            fh.write(f"{band} {curve[band][0]:.9e} {curve[band][1]:.9e}\n")
+
+
+def word_of(curve, f_hz):
+    """The tuning word whose frequency on the curve is f_hz, in the band where f_hz sits nearest
+    the middle of the fine range; raises when no band holds it."""
+    best = None
+    for band, (f0, f255) in curve.items():
+        if f0 <= f_hz <= f255:
+            fine = (f_hz - f0) / (f255 - f0) * 255
+            if best is None or abs(fine - 127.5) < abs(best[1] - 127.5):
+                best = (band, fine)
+    if best is None:
+        raise ModelError(f"no band of the curve holds {f_hz / 1e6:.1f} MHz")
+    return 160 * best[0] + int(round(best[1]))
+
+
+def fine_gain(curve, band):
+    """Hz a fine LSB in a band of the curve."""
+    if band not in curve:
+        raise ModelError(f"band {band} is not in the curve")
+    f0, f255 = curve[band]
+    return (f255 - f0) / 255
+
+
+# ---------------------------------------------------------------------------------------------
+# transistor tuning runs
+
+def header_at(text, temp):
+    """The corner's header with its one .temp line set to temp."""
+    lines = text.splitlines()
+    found = [i for i, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise ModelError(f"the header holds {len(found)} .temp lines, not one")
+    lines[found[0]] = f".temp {temp:g}"
+    return "\n".join(lines) + "\n"
+
+
+def tuning_deck(path, header, netlist, codes, windows, title):
+    """A short tuning run: ls0's frequency at each (band, fine) of codes, held for windows[i] =
+    (t_start, t_settle, t_end) seconds; the dco level loaded as in the loop bench's fit run
+    (model/run.py): 2 kohm code drivers with 50 ps edges, each phase line its latch's input and
+    10 fF, lsc0 the outbuf's gate."""
+    lines_ = dco.code_lines()
+    lss = " ".join(f"ls{k}" for k in range(12))
+    deck = [f"* bamtune model bench: {title}", f'.include "{header}"', f'.include "{netlist}"',
+            f'.include "{ROOT / "analog/dco.sp"}"',
+            "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ren vdd en 2k",
+            f"Xdut vdd vss en {' '.join(lines_)} {lss} lsc0 dco", "CLc lsc0 vss 12f"]
+    for name in lines_:
+        levels = [dco.code_bits(band, fine)[name] for band, fine in codes]
+        pts = [f"0 {{{levels[0]}*vdd}}"]
+        for i in range(1, len(levels)):
+            if levels[i] != levels[i - 1]:
+                t = windows[i][0]
+                pts += [f"{t - 50e-12:.4e} {{{levels[i - 1]}*vdd}}", f"{t:.4e} {{{levels[i]}*vdd}}"]
+        deck += [f"Vc_{name} pc_{name} 0 PWL(" + " ".join(pts) + ")", f"Rc_{name} pc_{name} {name} 2k"]
+    for k in range(12):
+        deck += [f"XL{k} vss ls{k} vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
+                 f"CL{k} ls{k} vss 10f"]
+    deck += [".ic v(xdut.p0)=0", SPICE_OPTIONS, f".tran 10p {windows[-1][2]:.4e} 0 {TUNE_MAX_STEP:.3e}"]
+    half = TUNE_PERIODS // 2
+    # ngspice prints a measure to six digits (1 ps at 200 ns): the frequency and the settling ratio
+    # are computed inside ngspice from its full-precision edge times (docs/failures.md, entry 22)
+    for i, (_, t_settle, _) in enumerate(windows):
+        deck += [f".meas tran ta{i} when v(ls0)={{vdd/2}} rise=1 td={t_settle:.4e}",
+                 f".meas tran tb{i} when v(ls0)={{vdd/2}} rise={1 + half} td={t_settle:.4e}",
+                 f".meas tran tc{i} when v(ls0)={{vdd/2}} rise={1 + 2 * half} td={t_settle:.4e}",
+                 f".meas tran fq{i} param='{TUNE_PERIODS}/(tc{i}-ta{i})'",
+                 f".meas tran dv{i} param='(tc{i}-tb{i})/(tb{i}-ta{i})-1'"]
+    deck.append(".end")
+    Path(path).write_text("\n".join(deck) + "\n")
+
+
+def plan_windows(f_lo, settle_time=TUNE_SETTLE_ROW):
+    """(t_start, t_settle, t_end) for codes whose least frequencies are f_lo (Hz): settling, then
+    TUNE_PERIODS periods at f_lo and half a period to spare."""
+    out, t = [], 0.0
+    for i, f in enumerate(f_lo):
+        settle = max(TUNE_FIRST, settle_time) if i == 0 else settle_time
+        end = t + settle + (TUNE_PERIODS + 0.5) / f
+        out.append((t, t + settle, end))
+        t = end
+    return out
+
+
+def parse_tuning(text, windows):
+    """[(f_hz, settle_dev), ...] from a tuning run's log: f from TUNE_PERIODS periods (fq), settle_dev
+    the relative difference of the second half's periods from the first's (dv), both computed by
+    ngspice. The edges (ta, tb, tc, printed to six digits) must lie in order inside the window."""
+    out = []
+    for i, (_, t_settle, t_end) in enumerate(windows):
+        vals = {}
+        for name in ("ta", "tb", "tc", "fq", "dv"):
+            found = re.findall(rf"^\s*{name}{i}\s*=\s*(\S+)", text, re.M)
+            if not found:
+                raise ModelError(f"the tuning run measured no {name}{i} (code {i})")
+            try:
+                vals[name] = float(found[-1])
+            except ValueError as err:
+                raise ModelError(f"the tuning run's {name}{i} is garbled: {found[-1]!r}") from err
+        ta, tb, tc, fq = vals["ta"], vals["tb"], vals["tc"], vals["fq"]
+        tol = 2e-12 + 1e-5 * t_end              # six printed digits
+        if not (t_settle - tol <= ta < tb < tc <= t_end + tol):
+            raise ModelError(f"code {i}: edges {ta:.4e} {tb:.4e} {tc:.4e} do not fit its window "
+                             f"{t_settle:.4e}-{t_end:.4e}")
+        if not (fq > 0 and abs(fq * (tc - ta) / TUNE_PERIODS - 1) < 1e-3):
+            raise ModelError(f"code {i}: frequency {fq} does not agree with its edges")
+        out.append((fq, -vals["dv"]))
+    return out
+
+
+def tuning_run(folder, stem, header_text, netlist, codes, f_lo, title, settle_time, tol):
+    """Run a tuning deck; [(f_hz, settle_dev)] a code; fails on a window not settled within tol."""
+    import run  # noqa: E402  (ngspice runner and log checks of the benches)
+    header = folder / f"{stem}_header.sp"
+    header.write_text(header_text)
+    windows = plan_windows(f_lo, settle_time)
+    deck = folder / f"{stem}.sp"
+    tuning_deck(deck, header, netlist, codes, windows, title)
+    try:
+        text = run.run_ngspice(deck, folder / f"{stem}.log")
+    except run.BenchError as err:
+        raise ModelError(str(err)) from err
+    got = parse_tuning(text, windows)
+    bad = [(c, dev) for c, (_, dev) in zip(codes, got) if abs(dev) > tol]
+    if bad:
+        raise ModelError(f"{stem}: windows not settled within {tol:.1%}: {bad[:3]}")
+    return got
+
+
+# ---------------------------------------------------------------------------------------------
+# the bench
+
+def calibration_codes(corner):
+    """CAL_CODES bands at fine 128, evenly over those whose 27 C estimate (the tuning bench's
+    table, 10 % either way) spans CAL_SPAN."""
+    est = dco.Estimate(corner, 27.0)
+    f = [est(b, CAL_FINE) for b in range(64)]
+    lo = max([b for b in range(64) if f[b] <= 0.9 * CAL_SPAN[0]] or [0])
+    hi = min([b for b in range(64) if f[b] >= 1.1 * CAL_SPAN[1]] or [63])
+    bands = sorted(set(int(round(x)) for x in np.linspace(lo, hi, CAL_CODES)))
+    return [(b, CAL_FINE) for b in bands]
+
+
+def row_bands(corner, temp, a, b, d):
+    """Bands to measure at the row's temperature: the 27 C fit scaled by the tuning bench's
+    estimate of the temperature factor at each code, those within ROW_SPAN and one more either side."""
+    cold, warm = dco.Estimate(corner, temp), dco.Estimate(corner, 27.0)
+
+    def pred(band, fine):
+        return FREF * float(fit.nf(160 * band + fine, a, b, d)) * cold(band, fine) / warm(band, fine)
+
+    inside = [band for band in range(64) if pred(band, 255) >= ROW_SPAN[0] and pred(band, 0) <= ROW_SPAN[1]]
+    if not inside:
+        raise ModelError("no band is planned within 425-630 MHz at this temperature")
+    bands = list(range(max(0, inside[0] - 1), min(63, inside[-1] + 1) + 1))
+    return bands, pred
+
+
+def say(name, value):
+    if value is None or not np.isfinite(value):
+        raise ModelError(f"{name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def build(folder, reset_otw, tau_ns):
+    out = folder / "tb_model.vvp"
+    cmd = (["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", "-s", "tb_model",
+            f"-Ptb_model.RESET_OTW={reset_otw}", f"-Ptb_model.TAU_NS={tau_ns:.4f}", "-o", str(out)]
+           + [str(ROOT / "model" / f) for f in MODELS] + [str(ROOT / "rtl" / f) for f in LOGIC])
+    done = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "tb_model_build.log").write_text(done.stdout)
+    if done.returncode != 0 or not out.is_file():
+        raise ModelError(f"the model does not compile; see {folder / 'tb_model_build.log'}")
+    return out
+
+
+def run_model(folder, vvp, mode, curve, regs, otw0, rec_cycles, plan=None):
+    rec, summ = folder / f"rec_{mode}.txt", folder / f"sum_{mode}.txt"
+    args = ["vvp", "-n", str(vvp), f"+curve={curve}", f"+rec={rec}", f"+sum={summ}", f"+mode={mode}",
+            f"+a8={regs[0]}", f"+b8={regs[1]}", f"+d8={regs[2]}", f"+otw0={otw0}", f"+rec_cycles={rec_cycles}"]
+    if plan:
+        pmf = folder / "pm_plan.txt"
+        pmf.write_text("# n settle meas (reference cycles) amplitude (output cycles)\n"
+                       + "".join(f"{n} {s} {m} {amp:.6f}\n" for n, s, m, amp in plan))
+        args.append(f"+pm={pmf}")
+    log = folder / f"model_{mode}.log"
+    with open(log, "w") as fh:
+        done = subprocess.run(args, cwd=folder, stdout=fh, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "error" in text.lower() or "$finish called" not in text:
+        raise ModelError(f"the model run ({mode}) failed; see {log}")
+    return read_record(rec), read_summary(summ, ("t_step_ns", "otw_lock", "fc_out", "g8", "band_550", "otw_preset"))
+
+
+def bench_model():
+    import run  # noqa: E402
+    header_path, netlist, folder = run.env_path("SIGNOFF_HEADER"), run.env_path("SIGNOFF_NETLIST"), run.workdir()
+    corner, temp = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
+    if not corner or temp is None:
+        raise ModelError("SIGNOFF_CORNER and SIGNOFF_TEMP are not set; run under signoff")
+    temp = float(temp)
+    header_text = header_path.read_text()
+    header_at(header_text, temp)                       # the header holds one .temp line
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+
+    # 1. the calibration at 27 C and its fit (model/fit.py; the logic's calibration is not built)
+    codes = calibration_codes(corner)
+    est27 = dco.Estimate(corner, 27.0)
+    got = tuning_run(folder, "cal27", header_at(header_text, 27.0), netlist, codes,
+                     [0.85 * est27(b, f) for b, f in codes], "calibration codes at 27 C", TUNE_SETTLE_CAL,
+                     TUNE_TOL_CAL)
+    f_cal = np.array([f for f, _ in got])
+    for (band, _), f_hz in zip(codes, f_cal):
+        say(f"cal27_f{band}_mhz", f_hz / 1e6)
+    if np.any(np.diff(f_cal) <= 0):
+        raise ModelError(f"the 27 C frequencies do not rise with the code: {f_cal}")
+    span = f_cal[(f_cal >= 0.97 * CAL_SPAN[0]) & (f_cal <= 1.03 * CAL_SPAN[1])]
+    if f_cal.min() > 1.03 * CAL_SPAN[0] or f_cal.max() < 0.97 * CAL_SPAN[1] or span.size < 5:
+        raise ModelError(f"the 27 C codes ({f_cal.min() / 1e6:.0f}-{f_cal.max() / 1e6:.0f} MHz, {span.size} "
+                         f"within the span) do not cover {CAL_SPAN[0] / 1e6:.0f}-{CAL_SPAN[1] / 1e6:.0f} MHz")
+    otw = np.array([160 * b + f for b, f in codes], float)
+    try:
+        a, b, d = fit.fit(otw, f_cal / FREF)
+    except fit.FitError as err:
+        raise ModelError(f"the 27 C fit failed: {err}") from err
+    regs = fit.to_registers(a, b, d)
+    say("cal_residual_pct", 100 * float(np.max(np.abs(fit.nf(otw, a, b, d) * FREF / f_cal - 1))))
+
+    # 2. the ring+DAC curve at the row's temperature
+    bands, pred = row_bands(corner, temp, a, b, d)
+    codes = [(band, fine) for band in bands for fine in (0, 255)]
+    got = tuning_run(folder, "row", header_text, netlist, codes, [0.85 * pred(bb, ff) for bb, ff in codes],
+                     f"fine 0 and 255 of bands {bands[0]}-{bands[-1]} at {temp:g} C", TUNE_SETTLE_ROW, TUNE_TOL_ROW)
+    curve = {band: (got[2 * i][0], got[2 * i + 1][0]) for i, band in enumerate(bands)}
+    settle_worst = max(abs(dev) for _, dev in got)
+    f_lo, f_hi = min(v[0] for v in curve.values()), max(v[1] for v in curve.values())
+    if f_lo > ROW_COVER[0] or f_hi < ROW_COVER[1]:
+        raise ModelError(f"the row curve spans {f_lo / 1e6:.1f}-{f_hi / 1e6:.1f} MHz, not "
+                         f"{ROW_COVER[0] / 1e6:.0f}-{ROW_COVER[1] / 1e6:.0f}")
+    write_curve(folder / "curve.txt", curve, f"ls0 at {corner} {temp:g} C, transistors (model bench tuning run)")
+    say("row_f_lo_mhz", f_lo / 1e6)
+    say("row_f_hi_mhz", f_hi / 1e6)
+    say("tune_settle_worst_pct", 100 * settle_worst)
+
+    # 3. the model: last lock at 500 MHz, the step with and without the estimate
+    otw0 = word_of(curve, FCW_LAST * FREF)
+    tau_ns = dco.Estimate(corner, temp).tau(FCW_STEP * FREF) * 1e9
+    vvp = build(folder, otw0, tau_ns)
+    plan = pm_plan()
+    rec_e, sum_e = run_model(folder, vvp, "est", folder / "curve.txt", regs, otw0, REC_EST, plan)
+    rec_f, sum_f = run_model(folder, vvp, "fb", folder / "curve.txt", regs, otw0, REC_FB)
+    for key in ("otw_lock", "fc_out", "t_step_ns"):
+        if sum_e[key] != sum_f[key]:
+            raise ModelError(f"the two runs do not step from the same last lock ({key}: {sum_e[key]} and {sum_f[key]})")
+    t_step = sum_e["t_step_ns"] * 1e-9
+    rows_e = rec_e["tag"] == "R"
+    rows_f = rec_f["tag"] == "R"
+    lock_est = lock_after_step(rec_e["t_s"][rows_e], rec_e["theta"][rows_e], t_step)
+    lock_fb = lock_after_step(rec_f["t_s"][rows_f], rec_f["theta"][rows_f], t_step)
+
+    # 4. bandwidth and peaking after gain trim, by phase modulation of the reference
+    resp = pm_response(rec_e, plan, FCW_STEP * FREF)
+    np.savetxt(folder / "transfer.txt", np.array([[f, abs(h), np.angle(h, deg=True)] for f, h in resp]),
+               header="f_hz abs_h arg_h_deg (model, phase modulation of the reference after the 550 MHz preset)")
+    bw, peaking = bandwidth_peaking([f for f, _ in resp], [h for _, h in resp])
+    g = sum_e["g8"] / 256
+    k_meas = fine_gain(curve, int(sum_e["band_550"]))
+
+    say("otw_start", otw0)
+    say("otw_lock_500", sum_e["otw_lock"])
+    say("otw_preset_est", sum_e["otw_preset"])
+    say("otw_550", sum_e.get("otw_550", np.nan))
+    say("preset_err_lsb", sum_e["otw_preset"] - sum_e.get("otw_550", np.nan))
+    say("tau_ns", tau_ns)
+    say("lock_est_us", lock_est * 1e6)
+    say("lock_fallback_us", lock_fb * 1e6)
+    say("g", g)
+    say("k_meas_hz_per_lsb", k_meas)
+    say("gk_ratio", g * k_meas / K_NOM)
+    say("bw_mhz", bw / 1e6)
+    say("peaking_db", peaking)
+    return 0
+
+
+def main():
+    """The bench's entry (model/run.py model): 0 when every figure was printed, 1 on any failure."""
+    try:
+        bench_model()
+    except (ModelError, ValueError, fit.FitError, dco.DcoError, RuntimeError) as failure:
+        print(f"bench model failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
