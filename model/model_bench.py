@@ -55,9 +55,13 @@ TUNE_MAX_STEP = 25e-12               # the tuning runs' largest step: 50 a cycle
 TUNE_SETTLE_CAL = 20e-9              # s after each code step of the 27 C run (steps of 5 bands: at
                                      # tt, band 40 -> 45 still moved by 0.47 % between the second
                                      # and the third pair of periods after 8 ns)
-TUNE_SETTLE_ROW = 15e-9              # s after each code step of the row run (1.6 and 0.6 bands)
+TUNE_SETTLE_ROW = 10e-9              # s after each code step of the row run (1.6 and 0.6 bands;
+                                     # at tt 27 C 15 ns left 0.017 % at worst)
 TUNE_FIRST = 20e-9                   # s for the first code (the ring's start from the kick)
 TUNE_PERIODS = 4                     # periods measured a code, two pairs for the settling check
+TUNE_SLOW = 0.7                      # windows are sized for this share of the planned frequency
+                                     # (tt 125 C, band 13 ran more than 15 % below the tuning
+                                     # bench's estimate of the temperature factor)
 TUNE_TOL_CAL = 3e-3                  # the two pairs of a window's periods agree within 0.3 % (the
                                      # fit's own bound is 1 %)
 TUNE_TOL_ROW = 1e-3                  # and within 0.1 % at the row's temperature, where the fine
@@ -467,7 +471,7 @@ def bench_model():
     codes = calibration_codes(corner)
     est27 = dco.Estimate(corner, 27.0)
     got = tuning_run(folder, "cal27", header_at(header_text, 27.0), netlist, codes,
-                     [0.85 * est27(b, f) for b, f in codes], "calibration codes at 27 C", TUNE_SETTLE_CAL,
+                     [TUNE_SLOW * est27(b, f) for b, f in codes], "calibration codes at 27 C", TUNE_SETTLE_CAL,
                      TUNE_TOL_CAL)
     f_cal = np.array([f for f, _ in got])
     for (band, _), f_hz in zip(codes, f_cal):
@@ -489,7 +493,7 @@ def bench_model():
     # 2. the ring+DAC curve at the row's temperature
     bands, pred = row_bands(corner, temp, a, b, d)
     codes = [(band, fine) for band in bands for fine in (0, 255)]
-    got = tuning_run(folder, "row", header_text, netlist, codes, [0.85 * pred(bb, ff) for bb, ff in codes],
+    got = tuning_run(folder, "row", header_text, netlist, codes, [TUNE_SLOW * pred(bb, ff) for bb, ff in codes],
                      f"fine 0 and 255 of bands {bands[0]}-{bands[-1]} at {temp:g} C", TUNE_SETTLE_ROW, TUNE_TOL_ROW)
     curve = {band: (got[2 * i][0], got[2 * i + 1][0]) for i, band in enumerate(bands)}
     settle_worst = max(abs(dev) for _, dev in got)

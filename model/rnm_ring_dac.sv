@@ -24,7 +24,8 @@
 module rnm_ring_dac #(
   parameter real T_DAC = 0.10,        // ns: code register to DAC current (2 kohm driver, gate load)
   parameter real TAU   = 1.0,         // ns: settling time constant of vring after a code step
-  parameter real THETA0 = 0.37        // output cycles: the ring's phase at the start
+  parameter real THETA0 = 0.37,       // output cycles: the ring's phase at the start
+  parameter real T_START = 0.001      // ns: the ring starts here, on the codes then in force
 ) (
   input      [6:0]  u,                // unary coarse units, 8 bands each
   input      [2:0]  cb,               // binary coarse units, 1, 2 and 4 bands
@@ -158,7 +159,7 @@ module rnm_ring_dac #(
   initial begin : run
     real t_next, t_wait, mark, th, fn;
     ls = 12'd0;
-    #0.001;                                   // the logic's reset codes are in place
+    #(T_START);                               // the logic's reset codes are in place
     t_c = $realtime; f_s = f_code(u, cb, fine); f_t = f_s; th_c = THETA0;
     pend = 1'b0;
     n_mark = $rtoi($floor(THETA0 * 12.0));

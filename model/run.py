@@ -353,12 +353,15 @@ def bench_loop():
     say("word_600", regs["word"])
     say("start_word", regs["start"])
     say("k_hz_per_lsb", regs["k_hz_per_lsb"])
-    build_logic(folder, regs)
+    params = build_logic(folder, regs)
     deck = loop_deck(folder, header, netlist)
     text = run_ngspice(deck, folder / "loop.log", reversals_allowed=True)
     figures = loop_figures(folder, text)
     for name in ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps"):
         say(name, figures[name])
+    import agreement  # the model from the same start (model/agreement.py): model_err_pct
+    for name, value in agreement.from_loop(folder, regs, params, figures, LOOP_VECTORS, LOCK_FRACTION, T_STOP).items():
+        say(name, value)
 
 
 def main(argv):
