@@ -11,7 +11,9 @@ At the corner and temperature signoff gives (the row's temperature), on transist
   2. a short tuning run at the row's temperature: fine 0 and fine 255 of every band around
      500-550 MHz there, the curve of the ring+DAC model (model/rnm_ring_dac.sv).
 Then in Icarus (model/tb_model.sv: rtl/bamtune_logic.sv with model/rnm_ring_dac.sv, rnm_pc.sv,
-rnm_edge_det.sv, rnm_counter.sv):
+rnm_edge_det.sv, rnm_counter.sv; the ring's settling time constant from the tuning bench's table,
+the phase converter's, edge detector's and counter's delays from their block benches at tt, latch
+offsets and phase spacing ideal: each file says where its figures come from):
   3. a fallback lock at 500 MHz (FCW 10) from the row curve's own 500 MHz word, then the step to
      550 MHz (FCW 11) with the estimate, and from the same last lock without it (est_dis): lock
      time of each from the phase record (|error| within a phase step for 16 reference cycles, from
@@ -55,8 +57,9 @@ TUNE_MAX_STEP = 25e-12               # the tuning runs' largest step: 50 a cycle
 TUNE_SETTLE_CAL = 20e-9              # s after each code step of the 27 C run (steps of 5 bands: at
                                      # tt, band 40 -> 45 still moved by 0.47 % between the second
                                      # and the third pair of periods after 8 ns)
-TUNE_SETTLE_ROW = 10e-9              # s after each code step of the row run (1.6 and 0.6 bands;
-                                     # at tt 27 C 15 ns left 0.017 % at worst)
+TUNE_SETTLE_ROW = 15e-9              # s after each code step of the row run (1.6 and 0.6 bands):
+                                     # 15 ns left 0.017 % at worst at tt 27 C; 10 ns left 0.101 %
+                                     # at tt -40 C (band 34, fine 255)
 TUNE_FIRST = 20e-9                   # s for the first code (the ring's start from the kick)
 TUNE_PERIODS = 4                     # periods measured a code, two pairs for the settling check
 TUNE_SLOW = 0.7                      # windows are sized for this share of the planned frequency
@@ -508,6 +511,9 @@ def bench_model():
 
     # 3. the model: last lock at 500 MHz, the step with and without the estimate
     otw0 = word_of(curve, FCW_LAST * FREF)
+    # The ring model's settling time constant after a code step is the tuning bench's table
+    # (model/dco.py TAU_1G, from its exploration runs on these cells: "The oscillator (dco): design
+    # notes", section Tuning bench), not re-measured here.
     tau_ns = dco.Estimate(corner, temp).tau(FCW_STEP * FREF) * 1e9
     vvp = build(folder, otw0, tau_ns)
     plan = pm_plan()

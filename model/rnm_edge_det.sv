@@ -5,7 +5,8 @@
 //   (f: ls0's phase at the sampling instant, T its period), i.e. the third ls0 fall after the
 //   sampling instant when tcheck = 1 (ls0 high, f < 1/2) and the second when tcheck = 0: chain B
 //   or A, picked by tcheck alone (design review L1).
-// Delays: the tt figures of the block benches (the phase-detection notes' table): tcheck's
+// Delays: the tt figures of the block benches ("Phase detection: sa_latch, edge_det, counter,
+// outbuf, pc", section Figures): tcheck's
 // sampling instant 135 ps (ls0 rising) to 212 ps (falling), taken here as their mean, 0.17 ns;
 // refref 274-282 ps after its ls0 fall at tt (about 355 ps at ss), 0.28 ns. They are not
 // re-measured at the bench's corner.

@@ -4,7 +4,8 @@
 // the next: with complementary phases that is ls[k] at that instant,
 //   pl[k] = ls[k] at (fref rising + T_AP + offset_k), shown T_RES later.
 // T_AP is the sampling instant after fref's crossing that the L1 sweep measured on the latches at
-// tt, 600 MHz: 0.117 T = 195 ps (the phase-detection notes, their figure table); it is not
+// tt, 600 MHz: 0.117 T = 195 ps ("Phase detection: sa_latch, edge_det, counter, outbuf, pc",
+// section Figures); it is not
 // re-measured at the bench's corner, and a constant sampling delay moves where the loop locks,
 // not how it moves. Latch offsets are ideal (offset_k = 0): the phases bench that draws the
 // latches' and shifters' mismatch is not built yet, and a block run of the latch under mismatch
