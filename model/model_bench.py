@@ -60,6 +60,10 @@ TUNE_SETTLE_CAL = 20e-9              # s after each code step of the 27 C run (s
 TUNE_SETTLE_ROW = 15e-9              # s after each code step of the row run (1.6 and 0.6 bands):
                                      # 15 ns left 0.017 % at worst at tt 27 C; 10 ns left 0.101 %
                                      # at tt -40 C (band 34, fine 255)
+TUNE_BOUNDARY = 15e-9                # s more where a unary unit turns on (band 8k, fine 0): at tt
+                                     # -40 C band 32's fine 0 read 0.096 % apart after 15 ns, every
+                                     # other code within 0.042 % (the tuning bench gives the same
+                                     # boundary one more cycle: its drain swings)
 TUNE_FIRST = 20e-9                   # s for the first code (the ring's start from the kick)
 TUNE_PERIODS = 4                     # periods measured a code, two pairs for the settling check
 TUNE_SLOW = 0.7                      # windows are sized for this share of the planned frequency
@@ -337,12 +341,15 @@ def tuning_deck(path, header, netlist, codes, windows, title):
     Path(path).write_text("\n".join(deck) + "\n")
 
 
-def plan_windows(f_lo, settle_time=TUNE_SETTLE_ROW):
-    """(t_start, t_settle, t_end) for codes whose least frequencies are f_lo (Hz): settling, then
-    TUNE_PERIODS periods at f_lo and half a period to spare."""
+def plan_windows(f_lo, settle_time=TUNE_SETTLE_ROW, codes=None):
+    """(t_start, t_settle, t_end) for codes whose least frequencies are f_lo (Hz): settling (and
+    TUNE_BOUNDARY more at a code (8k, 0) after another code), then TUNE_PERIODS periods at f_lo and
+    half a period to spare."""
     out, t = [], 0.0
     for i, f in enumerate(f_lo):
         settle = max(TUNE_FIRST, settle_time) if i == 0 else settle_time
+        if i > 0 and codes is not None and codes[i][0] % 8 == 0 and codes[i][1] == 0:
+            settle += TUNE_BOUNDARY
         end = t + settle + (TUNE_PERIODS + 0.5) / f
         out.append((t, t + settle, end))
         t = end
@@ -380,7 +387,7 @@ def tuning_run(folder, stem, header_text, netlist, codes, f_lo, title, settle_ti
     import run  # noqa: E402  (ngspice runner and log checks of the benches)
     header = folder / f"{stem}_header.sp"
     header.write_text(header_text)
-    windows = plan_windows(f_lo, settle_time)
+    windows = plan_windows(f_lo, settle_time, codes)
     deck = folder / f"{stem}.sp"
     tuning_deck(deck, header, netlist, codes, windows, title)
     try:

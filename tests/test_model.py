@@ -255,6 +255,16 @@ def test_tuning_log_known_answer_and_failures():
         mb.parse_tuning(text, late)
 
 
+def test_windows_give_unary_boundaries_more_settling():
+    f = [500e6] * 4
+    plain = mb.plan_windows(f, 15e-9, [(30, 0), (30, 255), (31, 0), (31, 255)])
+    edge = mb.plan_windows(f, 15e-9, [(31, 0), (31, 255), (32, 0), (32, 255)])
+    settle = [[w[1] - w[0] for w in ws] for ws in (plain, edge)]
+    assert settle[0] == pytest.approx([20e-9, 15e-9, 15e-9, 15e-9])
+    assert settle[1] == pytest.approx([20e-9, 15e-9, 30e-9, 15e-9])
+    assert all(a[2] == pytest.approx(b[0]) for a, b in zip(edge, edge[1:]))
+
+
 def test_header_temperature():
     text = ".include x\n.temp -40\n.param vdd=1.8\n"
     assert ".temp 27\n" in mb.header_at(text, 27.0) and "-40" not in mb.header_at(text, 27.0)
