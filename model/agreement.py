@@ -31,6 +31,7 @@ import measure  # noqa: E402
 
 FREF = 50e6
 T_AP = 0.195e-9                      # the model's samplers' instant after fref (model/rnm_pc.sv)
+THETA0 = 0.37                        # the ring model's default start phase (model/rnm_ring_dac.sv)
 FINAL_CYCLES = 25                    # cycles whose mean frequency is each run's final frequency
 BEFORE_CYCLES = 4                    # cycles before the preset whose mean is the start frequency
 LOGIC = ["bamtune_cosim.sv", "bamtune_logic.sv", "regs.sv", "sequencer.sv", "tcpc.sv", "phase_detect.sv",
@@ -69,8 +70,9 @@ def measured_curve(folder, header, netlist, regs):
     return {band: (got[2 * i][0], got[2 * i + 1][0]) for i, band in enumerate(bands)}
 
 
-def run_model(folder, curve, params, tau_ns, cycles):
-    """Compile and run tb_agree on a curve with the loop bench's wrapper parameters; the record."""
+def run_model(folder, curve, params, tau_ns, cycles, theta0=None):
+    """Compile and run tb_agree on a curve with the loop bench's wrapper parameters (and the
+    ring's start phase theta0, output cycles at its start); the record."""
     import model_bench
     folder = Path(folder)
     model_bench.write_curve(folder / "agree_curve.txt", curve, "the model run's ring+DAC curve")
@@ -87,8 +89,10 @@ def run_model(folder, curve, params, tau_ns, cycles):
     rec = folder / "agree_rec.txt"
     log = folder / "agree.log"
     with open(log, "w") as fh:
-        done = subprocess.run(["vvp", "-n", str(out), f"+rec={rec}", f"+curve={folder / 'agree_curve.txt'}"],
-                              cwd=folder, stdout=fh, stderr=subprocess.STDOUT, text=True)
+        args = ["vvp", "-n", str(out), f"+rec={rec}", f"+curve={folder / 'agree_curve.txt'}"]
+        if theta0 is not None:
+            args.append(f"+theta0={theta0:.9f}")
+        done = subprocess.run(args, cwd=folder, stdout=fh, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "error" in text.lower() or "$finish called" not in text:
         raise AgreementError(f"the model run failed; see {log}")
@@ -154,16 +158,36 @@ def transistor_record(wave, vdd):
     return tsamp[keep], measure.cycle_phases(tsamp[keep], tvar)
 
 
+def realign_phase(t, phase, t_preset):
+    """The output's phase (cycles, fraction) at the first samplers' instant after the realignment
+    edge, one reference period after the preset edge."""
+    after = np.nonzero(t > t_preset + 0.5 / FREF)[0]
+    if not after.size:
+        raise AgreementError("no sample after the realignment")
+    return phase[after[0]] - np.floor(phase[after[0]])
+
+
 def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr, lock_tr_s, t_stop):
-    """The loop bench's model_err_pct and the figures behind it."""
+    """The loop bench's model_err_pct and the figures behind it.
+
+    The same start: the logic realigns R_R to the phase it reads at the realignment, so the first
+    correction depends on where in its cycle the output is then (up to half a step of phase code,
+    a few MHz of proportional kick with the gear). The model runs once, and again with its ring's
+    start phase moved by the difference of the two phases at that instant."""
     tau_ns = dco.Estimate(corner, 27.0).tau(params["FCW"] * FREF) * 1e9
     cycles = int(np.ceil(t_stop * FREF)) + 1
+    t_tr, ph_tr = transistor_record(wave, vdd)
+    target = realign_phase(t_tr, ph_tr, t_preset_tr)
     rec = run_model(folder, curve, params, tau_ns, cycles)
+    first = realign_phase(rec["t_s"], rec["theta"], model_preset(rec))
+    theta0 = THETA0 + float(measure.wrap(target - first))
+    rec = run_model(folder, curve, params, tau_ns, cycles, theta0)
     t_pre_md = model_preset(rec)
+    if abs(measure.wrap(realign_phase(rec["t_s"], rec["theta"], t_pre_md) - target)) > 0.01:
+        raise AgreementError("the model's phase at the realignment is not the transistors'")
     errors = measure.wrap(rec["theta"] - np.floor(rec["theta"]) - lock_fraction)
     keep = rec["t_s"] > t_pre_md
     lock_md = measure.lock_time(rec["t_s"][keep], errors[keep], step=1 / 12, window=16, t_start=t_pre_md)
-    t_tr, ph_tr = transistor_record(wave, vdd)
     x_tr, dev_tr, step = deviation(t_tr, ph_tr, t_preset_tr)
     x_md, dev_md, _ = deviation(rec["t_s"], rec["theta"], t_pre_md)
     np.savetxt(Path(folder) / "agreement.txt",
@@ -171,7 +195,7 @@ def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr
                header="t_from_preset_s model_dev_hz transistor_dev_hz (the loop's start, per cycle)")
     err, per_cycle = model_err_pct(x_tr, dev_tr, step, lock_tr_s, x_md, dev_md, lock_md)
     return {"model_err_pct": err, "model_dev_err_pct": per_cycle, "model_lock_us": lock_md * 1e6,
-            "model_step_mhz": step / 1e6}
+            "model_step_mhz": step / 1e6, "model_realign_phase": target}
 
 
 def from_loop(folder, regs, params, figures, names, lock_fraction, t_stop):

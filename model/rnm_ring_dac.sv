@@ -157,12 +157,13 @@ module rnm_ring_dac #(
   // one mark can come late, by at most the frequency change times the time since the change
   // (about 1 ps for a preset of several bands through the TAU lag, far less for a fine step).
   initial begin : run
-    real t_next, t_wait, mark, th, fn;
+    real t_next, t_wait, mark, th, fn, th0;
     ls = 12'd0;
+    if (!$value$plusargs("theta0=%f", th0)) th0 = THETA0;   // +theta0=X: the start phase of a run
     #(T_START);                               // the logic's reset codes are in place
-    t_c = $realtime; f_s = f_code(u, cb, fine); f_t = f_s; th_c = THETA0;
+    t_c = $realtime; f_s = f_code(u, cb, fine); f_t = f_s; th_c = th0;
     pend = 1'b0;
-    n_mark = $rtoi($floor(THETA0 * 12.0));
+    n_mark = $rtoi($floor(th0 * 12.0));
     ls = levels(n_mark);
     forever begin
       if (pend && $realtime >= t_pend - 1e-5) begin

@@ -94,3 +94,13 @@ def test_curve_from_fit():
     assert curve[27][0] == pytest.approx(FREF * fit.nf(4320, a, b, d))
     with pytest.raises(agreement.AgreementError):
         agreement.curve_from_fit(a, 2.0e6, d, (4230, 4330))     # a d - b < 0: falling
+
+
+def test_realign_phase_reads_the_sample_after_the_realignment():
+    t = 2.475e-9 + np.arange(30) / FREF
+    phase = 0.3 + 12 * np.arange(30) + 0.01 * np.arange(30)
+    t_pre = t[11] - 0.195e-9
+    # the first sample more than half a period after the preset edge is the realignment's (k = 12)
+    assert agreement.realign_phase(t, phase, t_pre) == pytest.approx((0.3 + 0.12) % 1)
+    with pytest.raises(agreement.AgreementError):
+        agreement.realign_phase(t, phase, t[-1])
