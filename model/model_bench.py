@@ -71,8 +71,11 @@ TUNE_SLOW = 0.7                      # windows are sized for this share of the p
                                      # bench's estimate of the temperature factor)
 TUNE_TOL_CAL = 3e-3                  # the two pairs of a window's periods agree within 0.3 % (the
                                      # fit's own bound is 1 %)
-TUNE_TOL_ROW = 1e-3                  # and within 0.1 % at the row's temperature, where the fine
-                                     # gain is a difference of 6 % across a band
+TUNE_TOL_ROW = 2e-3                  # and within 0.2 % at the row's temperature: at tt -40 C band
+                                     # 34's fine 255 read 0.10 % after 10 ns and 0.14 % after 15 ns
+                                     # (not a settling: the numerical spread of a pair of periods at
+                                     # 25 ps steps); the fine gain, a difference of about 6 % across
+                                     # a band, then holds within about 3 %
 REC_EST, REC_FB = 300, 600           # reference cycles recorded after the step (6 and 12 us)
 PM_ERR = 2.5 / 12                    # the phase error each tone aims at: 2.5 phase steps
 PM_AMP_MAX = 1.0                     # and its largest reference modulation, one output cycle
@@ -372,11 +375,12 @@ def parse_tuning(text, windows):
             except ValueError as err:
                 raise ModelError(f"the tuning run's {name}{i} is garbled: {found[-1]!r}") from err
         ta, tb, tc, fq = vals["ta"], vals["tb"], vals["tc"], vals["fq"]
-        tol = 2e-12 + 1e-5 * t_end              # six printed digits
+        unit = 10.0 ** (np.floor(np.log10(abs(tc))) - 5) if tc > 0 else 1e-12   # six printed digits
+        tol = 2e-12 + unit
         if not (t_settle - tol <= ta < tb < tc <= t_end + tol):
             raise ModelError(f"code {i}: edges {ta:.4e} {tb:.4e} {tc:.4e} do not fit its window "
                              f"{t_settle:.4e}-{t_end:.4e}")
-        if not (fq > 0 and abs(fq * (tc - ta) / TUNE_PERIODS - 1) < 1e-3):
+        if not (fq > 0 and abs(fq * (tc - ta) / TUNE_PERIODS - 1) < 2 * unit / (tc - ta) + 1e-4):
             raise ModelError(f"code {i}: frequency {fq} does not agree with its edges")
         out.append((fq, -vals["dv"]))
     return out

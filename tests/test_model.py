@@ -249,6 +249,10 @@ def test_tuning_log_known_answer_and_failures():
     with pytest.raises(mb.ModelError):                       # a frequency twice its edges'
         mb.parse_tuning(text.replace(f"fq0 = {float(text.split('fq0 = ')[1].split()[0]):.6e}",
                                      f"fq0 = {2 * float(text.split('fq0 = ')[1].split()[0]):.6e}"), windows)
+    # edges printed to six digits late in a long run (10 ps at 1.24 us) still agree with the frequency
+    far = [(w[0] + 1.2e-6, w[1] + 1.2e-6, w[2] + 1.2e-6) for w in windows]
+    text_far = tuning_log(far, [611.306e6, 470e6], [0.0, 0.0])
+    assert mb.parse_tuning(text_far, far)[0][0] == pytest.approx(611.306e6, rel=1e-6)
     late = mb.plan_windows([400e6, 450e6])
     late[0] = (late[0][0], late[0][1], late[0][1] + 5e-9)   # a window that ends before its edges
     with pytest.raises(mb.ModelError):
