@@ -1,0 +1,142 @@
+# The model bench: the real logic around real-number blocks
+
+The specification's rows 2 to 4 (lock with the estimate, lock in fallback, bandwidth and peaking
+after gain trim) are judged on the model: the real logic (rtl/bamtune_logic.sv) closed around
+real-number SystemVerilog models of the analog blocks, in Icarus, with the blocks' parameters taken
+from transistor runs that the bench makes itself at the row's corner and temperature. This page
+says what each model holds, where its figures come from, what the bench measures, and what its
+runs gave.
+
+## The models (model/, one block a file)
+
+| file | block | what it holds | where its figures come from |
+|---|---|---|---|
+| rnm_ring_dac.sv | dac, ring, level shifters | f(band, fine) = f0 + (f255 - f0) fine/255 of the band the coarse units add up to (band = 8 (u0 + ... + u6) + cb); a code acts 0.1 ns after it reaches the DAC and the frequency follows it with a first-order lag TAU; the phase integrated exactly; twelve phases, ls[k] high when (theta - k/12) mod 1 < 1/2 | f0, f255 of every band around 500-550 MHz: the bench's own tuning run at the row's corner and temperature; TAU: the tuning bench's settling table at that corner ("The oscillator (dco): design notes", section Tuning bench), not re-measured; phase spacing ideal, because the phases bench (mismatch) is not built |
+| rnm_pc.sv | phase converter (12 StrongARM latches) | pl[k] = ls[k] at fref rising + 195 ps, shown 0.3 ns later | the sampling instant of the L1 sweep at tt, 600 MHz ("Phase detection: sa_latch, edge_det, counter, outbuf, pc", section Figures); latch offsets ideal: no block run under mismatch is made here; a constant sampling delay moves where the loop locks, not how it moves |
+| rnm_edge_det.sv | edge detector | tcheck = ls0 at fref rising + 0.17 ns; refref 0.28 ns after the ls0 fall at (2.5 - f) T | the block benches' tt figures (same notes, section Figures), not re-measured at the corner |
+| rnm_counter.sv | counter | ls0 rises counted, settled 0.35 ns after each rise, latched on refref, cnt 0.1 ns later | the ripple budget of the same notes (section Sizing arithmetic), an estimate |
+| tb_model.sv | the bench's sequence | reset, registers written through the logic's port, the last lock, the step, the reference's phase modulation, the record | model/model_bench.py |
+
+A code whose band the curve does not hold stops the run: the model never invents a frequency. The
+bias is taken as settled and the vbp kick of a large band change (design failure 41) is not in the
+model.
+
+## The bench (`python3 model/run.py model`, model/model_bench.py)
+
+At each corner and temperature signoff gives:
+
+1. **Calibration at 27 C** (same process and supply, the header's `.temp` set to 27): ls0 at fine 128
+   of nine bands chosen from the tuning bench's 27 C estimate to span the design review's R7 range
+   (about 295-790 MHz at 27 C; the run checks that at least five points lie in it and that its ends
+   reach past it). `model/fit.py` fits NF = (a OTW + b)/(OTW + d), and the coefficients reach the
+   logic through its registers, as an SoC would restore them: the logic's own calibration (tcpc at
+   first power-up) is not built yet.
+2. **The curve at the row's temperature**: fine 0 and fine 255 of every band that the 27 C fit, scaled
+   by the tuning bench's temperature factor, puts within 425-632 MHz, one band more each side. The
+   run must reach 480 and 575 MHz.
+   Both runs drive the dco level through 2 kohm code drivers with 50 ps edges and load the phase
+   lines as the loop bench's fit run does; each code settles (15 ns, 20 ns in the 27 C run whose
+   steps are five bands, 15 ns more where a unary unit turns on) and four ls0 periods are measured,
+   ngspice computing the frequency and the settling check (the two pairs of periods within 0.1 %,
+   0.3 % at 27 C) from its full-precision edge times.
+3. **The last lock and the step**: the logic, given the fit, presets in fallback from the curve's
+   own 500 MHz word (FCW 10) and locks; 100 cycles after its lock flag, CTRL is written (estimate on,
+   or est_dis for the fallback run) and four cycles later FCW = 11. Both runs are the same up to that
+   write (the bench checks that they step from the same OTW_LOCK, FC_OUT and instant).
+   Lock time: the ring model's phase at the samplers' instant against 3/12 (R_R's fraction after a
+   realignment, no phase step), |error| within one phase step for 16 reference cycles, from the
+   FCW write to the end of that window, holding to the end of the record (6 us with the estimate,
+   12 us in fallback).
+4. **Bandwidth and peaking after gain trim**: 300 cycles after the estimate's preset (gear long over)
+   the reference is phase-modulated, one tone at a time (21 tones, 0.125-6.25 MHz, each settled at
+   least 100 cycles and read over whole periods, at least 300 cycles). Each tone's amplitude is sized
+   so that the phase error stays near 2.5 phase steps: with a fixed two-step amplitude the tones below
+   the band left an error within a step, where the quantizer acts as a relay with a gain well above
+   one, and read 0.3 dB of peaking where the same loop's equations give 1.1 (a synthetic run of the
+   logic benches' ring; sized, it read 0.98 dB and 1.47 MHz against the equations' 1.06 dB and
+   1.44 MHz). The response H is the output's excess phase against the reference's phase, both fitted
+   by least squares to a sine over the same samples; bandwidth is the highest tone with |H|^2 >= 1/2
+   and the crossing after it (log frequency), peaking the largest |H|. The lowest tone must sit in
+   the band (|H| 0.8-1.25, phase within 30 degrees), which refuses a swapped sign.
+5. **g K_measured / K_nom** (design review O3): g the logic's gain trim at the estimate's preset,
+   K_measured the row curve's fine gain in the band where the loop holds 550 MHz, K_nom 130 kHz/LSB.
+
+Figures: `model.lock_est_us`, `lock_fallback_us`, `bw_mhz`, `peaking_db`, `gk_ratio`, and behind them
+the 27 C points, the fit's residual, the curve's span and worst settling, the start word, OTW_LOCK,
+the preset word and the word the loop holds at 550 MHz (`preset_err_lsb`), g and K.
+
+## Results
+
+Run: `signoff sim signoff/bamtune.toml model --corner tt,ss,ff -j 3` on commit 15790d0,
+2026-12-21, this machine (three runs at a time beside other benches). Every figure is the model's:
+the real logic around real-number blocks whose curve comes from the schematic's transistors (no
+layout). "nominal" is the corner's own temperature (tt 27 C, ss 125 C, ff -40 C), where signoff
+judges bandwidth and peaking; lock is judged at -40 and 125 C.
+
+| case | lock, estimate (us) | lock, fallback (us) | preset word - word at 550 MHz (LSB) | g | K measured (kHz/LSB) | g K / K_nom | bandwidth (MHz) | peaking (dB) | minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C (nominal) | 0.30 | 2.88 | +1 | 1.238 | 104.6 | 0.996 | **1.520** | 0.91 | 7.6 |
+| tt -40 C | 1.38 | 2.88 | +121 | 1.934 | 80.3 | 1.194 | 1.894 | 0.88 | 7.5 |
+| tt 125 C | 2.04 | 2.72 | -69 | 0.805 | 130.3 | 0.806 | 1.180 | 1.19 | 5.7 |
+| ss 125 C (nominal) | 1.40 | 2.76 | -93 | 1.035 | 99.0 | 0.788 | **1.099** | 1.26 | 7.4 |
+| ss -40 C | 1.50 | 2.84 | +158 | 2 (clamp) | 63.7 | 0.979 | 1.442 | 1.00 | 8.1 |
+| ss 125 C | 1.40 | 2.76 | -93 | 1.035 | 99.0 | 0.788 | 1.099 | 1.26 | 5.1 |
+| ff -40 C (nominal) | 1.50 | 2.92 | +98 | 1.457 | 109.3 | 1.225 | **1.986** | 0.88 | 7.9 |
+| ff -40 C | 1.50 | 2.92 | +98 | 1.457 | 109.3 | 1.225 | 1.986 | 0.88 | 5.9 |
+| ff 125 C | 1.38 | 2.96 | -50 | 0.598 | 177.1 | 0.814 | 1.177 | 1.26 | 3.7 |
+
+Rows: lock_estimate met at all six cases (worst 2.04 us, tt 125 C; the stretch's 1.5 us is missed
+there), lock_fallback met (worst 2.96 us), peaking met (worst 1.26 dB), bandwidth **missed** at ss
+(1.099 MHz, limit 1.125) and at ff (1.986 MHz, limit 1.875). The 27 C fits held every point within
+0.09 % (tt), 0.03 % (ss), 0.02 % (ff); the row runs' settling checks within 0.14 % at worst.
+Minutes are the whole run (two transistor runs, compile, the two model runs), three runs at a time.
+
+![lock](model_lock.png)
+![transfer](model_transfer.png)
+
+Both plots: model_plots.py on the run above (model).
+
+## What the runs show
+
+**The drift is not a common factor.** The estimate (equation (6) of "A 2.23 ps RMS Jitter 3 us Fast
+Settling ADPLL using Temperature Compensation PLL Controller", Okuno et al., section III) and the
+gain trim take the die's drift as one factor FC_OUT/NF_LOCK on every frequency, and
+the oscillator gain as that factor times the 27 C fit's slope (design review O3). The row curves do
+not follow it. At tt 125 C the ratio of the 125 C curve to the 27 C fit falls from 1.36 at the
+500 MHz word to 1.33 at the 550 MHz word, so the preset lands 69 LSB (1.6 %) low; at -40 C it
+lands 98-158 LSB (1.7-1.9 %) high; the architecture's budget was 1 %. The fine gain moves much less
+than the frequency: at tt, K rises by about 10 % from 27 to 125 C at a given word while the
+frequency rises by 33 %, so g K / K_nom is 0.79-0.81 at every 125 C case and 1.19-1.23 at tt and ff
+-40 C (O3's bound: 1 +- 5 %), and the bandwidth leaves its window at ss (1.10 MHz) and ff (1.99 MHz),
+the two ends the design review named. At ss -40 C g reaches its clamp (2): there the clamp, not the
+trim, sets the gain (g K / K_nom 0.98). Recomputed from these runs' own fits, words and measured
+gains, a K_est that scales as the drift factor FC_OUT/NF_LOCK (0.74-1.37 here) to the power 0.3
+instead of 1 gives K_measured / K_est of 0.97-1.02 at all seven runs (power 0.5: 0.92-1.06; 0:
+0.90-1.12); that is arithmetic on these figures, not a change tried in the logic. The preset's
+1.6-1.9 % has the same cause and is not mended by it.
+
+**Lock with the estimate** stays within its row everywhere, because after a preset 1-2 % off the gear
+and the integrator finish the approach; the lock time then depends on how the error creeps into the
+one-step band (tt 125 C: 1.60 us in a run with 10 ns of settling in the row run, 2.04 us here: the
+curve differed by about 0.1 %).
+
+**Fallback** takes 2.7-3.0 us at every case, well inside 8 us.
+
+## The model against the transistors (loop.model_err_pct)
+
+Built (model/agreement.py, model/tb_agree.sv, one call at the end of the loop bench in
+model/run.py): the loop bench's own start (the same wrapper and registers, fallback from 10 MHz
+below the 600 MHz word, a phase step of half a period) on the model at the same corner, its curve
+from a short tuning run that the loop bench then makes (fine 0 and 255 of the four bands from the
+start word to the 600 MHz word; about a minute), and the model's ring started so that its phase at
+the realignment equals the transistors'. Figures: loop.model_err_pct, model_dev_err_pct,
+model_lock_us, model_step_mhz, model_realign_phase.
+
+Checked without rerunning transistors on the waveforms of the last clean-clone CI run's loop at tt
+(commit cd00ef5, schematic), with the tuning run made on that run's cells: the largest per-cycle
+difference is 17.3 % of the transistors' own step (9.0 MHz), at 0.14 us after the preset, where the
+transistors' per-cycle frequency is itself about 1 MHz noisy (the samplers' state-dependent load);
+model lock 1.34 us against the transistors' 1.30 us (3 %); model_err_pct = 17.3 % (limit 20 %). With
+the model's ring started from a fixed phase instead, the logic read another phase code at the
+realignment, kicked the code a few MHz differently, and the figure was 31 %. Not yet run inside the
+loop bench at any corner.
