@@ -33,6 +33,10 @@ FREF = 50e6
 T_AP = 0.195e-9                      # the model's samplers' instant after fref (model/rnm_pc.sv)
 THETA0 = 0.37                        # the ring model's default start phase (model/rnm_ring_dac.sv)
 FINAL_CYCLES = 25                    # cycles whose mean frequency is each run's final frequency
+TUNE_PERIODS = 8                     # ls0 periods measured a code of the model's tuning run: at
+                                     # tt, four (two pairs) read band 26's fine 255 0.28 % apart in
+                                     # one run and within 0.1 % in another with 5 ns less settling;
+                                     # eight halve that scatter in the fine gain, for eight codes
 BEFORE_CYCLES = 4                    # cycles before the preset whose mean is the start frequency
 LOGIC = ["bamtune_cosim.sv", "bamtune_logic.sv", "regs.sv", "sequencer.sv", "tcpc.sv", "phase_detect.sv",
          "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
@@ -66,7 +70,7 @@ def measured_curve(folder, header, netlist, regs):
     f_lo = [model_bench.TUNE_SLOW * FREF * float(fit.nf(160 * band + fine, regs["a"], regs["b"], regs["d"])) for band, fine in codes]
     got = model_bench.tuning_run(Path(folder), "agree_tune", Path(header).read_text(), netlist, codes, f_lo,
                                  f"fine 0 and 255 of bands {bands[0]}-{bands[-1]} for the model run",
-                                 model_bench.TUNE_SETTLE_ROW, model_bench.TUNE_TOL_ROW)
+                                 model_bench.TUNE_SETTLE_ROW, model_bench.TUNE_TOL_ROW, TUNE_PERIODS)
     return {band: (got[2 * i][0], got[2 * i + 1][0]) for i, band in enumerate(bands)}
 
 

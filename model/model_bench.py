@@ -308,7 +308,7 @@ def header_at(text, temp):
     return "\n".join(lines) + "\n"
 
 
-def tuning_deck(path, header, netlist, codes, windows, title):
+def tuning_deck(path, header, netlist, codes, windows, title, periods=TUNE_PERIODS):
     """A short tuning run: ls0's frequency at each (band, fine) of codes, held for windows[i] =
     (t_start, t_settle, t_end) seconds; the dco level loaded as in the loop bench's fit run
     (model/run.py): 2 kohm code drivers with 50 ps edges, each phase line its latch's input and
@@ -331,20 +331,20 @@ def tuning_deck(path, header, netlist, codes, windows, title):
         deck += [f"XL{k} vss ls{k} vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
                  f"CL{k} ls{k} vss 10f"]
     deck += [".ic v(xdut.p0)=0", SPICE_OPTIONS, f".tran 10p {windows[-1][2]:.4e} 0 {TUNE_MAX_STEP:.3e}"]
-    half = TUNE_PERIODS // 2
+    half = periods // 2
     # ngspice prints a measure to six digits (1 ps at 200 ns): the frequency and the settling ratio
     # are computed inside ngspice from its full-precision edge times (docs/failures.md, entry 22)
     for i, (_, t_settle, _) in enumerate(windows):
         deck += [f".meas tran ta{i} when v(ls0)={{vdd/2}} rise=1 td={t_settle:.4e}",
                  f".meas tran tb{i} when v(ls0)={{vdd/2}} rise={1 + half} td={t_settle:.4e}",
                  f".meas tran tc{i} when v(ls0)={{vdd/2}} rise={1 + 2 * half} td={t_settle:.4e}",
-                 f".meas tran fq{i} param='{TUNE_PERIODS}/(tc{i}-ta{i})'",
+                 f".meas tran fq{i} param='{2 * half}/(tc{i}-ta{i})'",
                  f".meas tran dv{i} param='(tc{i}-tb{i})/(tb{i}-ta{i})-1'"]
     deck.append(".end")
     Path(path).write_text("\n".join(deck) + "\n")
 
 
-def plan_windows(f_lo, settle_time=TUNE_SETTLE_ROW, codes=None):
+def plan_windows(f_lo, settle_time=TUNE_SETTLE_ROW, codes=None, periods=TUNE_PERIODS):
     """(t_start, t_settle, t_end) for codes whose least frequencies are f_lo (Hz): settling (and
     TUNE_BOUNDARY more at a code (8k, 0) after another code), then TUNE_PERIODS periods at f_lo and
     half a period to spare."""
@@ -353,13 +353,13 @@ def plan_windows(f_lo, settle_time=TUNE_SETTLE_ROW, codes=None):
         settle = max(TUNE_FIRST, settle_time) if i == 0 else settle_time
         if i > 0 and codes is not None and codes[i][0] % 8 == 0 and codes[i][1] == 0:
             settle += TUNE_BOUNDARY
-        end = t + settle + (TUNE_PERIODS + 0.5) / f
+        end = t + settle + (periods + 0.5) / f
         out.append((t, t + settle, end))
         t = end
     return out
 
 
-def parse_tuning(text, windows):
+def parse_tuning(text, windows, periods=TUNE_PERIODS):
     """[(f_hz, settle_dev), ...] from a tuning run's log: f from TUNE_PERIODS periods (fq), settle_dev
     the relative difference of the second half's periods from the first's (dv), both computed by
     ngspice. The edges (ta, tb, tc, printed to six digits) must lie in order inside the window."""
@@ -380,25 +380,26 @@ def parse_tuning(text, windows):
         if not (t_settle - tol <= ta < tb < tc <= t_end + tol):
             raise ModelError(f"code {i}: edges {ta:.4e} {tb:.4e} {tc:.4e} do not fit its window "
                              f"{t_settle:.4e}-{t_end:.4e}")
-        if not (fq > 0 and abs(fq * (tc - ta) / TUNE_PERIODS - 1) < 2 * unit / (tc - ta) + 1e-4):
+        if not (fq > 0 and abs(fq * (tc - ta) / (2 * (periods // 2)) - 1) < 2 * unit / (tc - ta) + 1e-4):
             raise ModelError(f"code {i}: frequency {fq} does not agree with its edges")
         out.append((fq, -vals["dv"]))
     return out
 
 
-def tuning_run(folder, stem, header_text, netlist, codes, f_lo, title, settle_time, tol):
-    """Run a tuning deck; [(f_hz, settle_dev)] a code; fails on a window not settled within tol."""
+def tuning_run(folder, stem, header_text, netlist, codes, f_lo, title, settle_time, tol, periods=TUNE_PERIODS):
+    """Run a tuning deck; [(f_hz, settle_dev)] a code; fails on a window not settled within tol.
+    periods: ls0 periods measured a code (two equal halves for the settling check)."""
     import run  # noqa: E402  (ngspice runner and log checks of the benches)
     header = folder / f"{stem}_header.sp"
     header.write_text(header_text)
-    windows = plan_windows(f_lo, settle_time, codes)
+    windows = plan_windows(f_lo, settle_time, codes, periods)
     deck = folder / f"{stem}.sp"
-    tuning_deck(deck, header, netlist, codes, windows, title)
+    tuning_deck(deck, header, netlist, codes, windows, title, periods)
     try:
         text = run.run_ngspice(deck, folder / f"{stem}.log")
     except run.BenchError as err:
         raise ModelError(str(err)) from err
-    got = parse_tuning(text, windows)
+    got = parse_tuning(text, windows, periods)
     bad = [(c, dev) for c, (_, dev) in zip(codes, got) if abs(dev) > tol]
     if bad:
         raise ModelError(f"{stem}: windows not settled within {tol:.1%}: {bad[:3]}")

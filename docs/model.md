@@ -132,11 +132,18 @@ start word to the 600 MHz word; about a minute), and the model's ring started so
 the realignment equals the transistors'. Figures: loop.model_err_pct, model_dev_err_pct,
 model_lock_us, model_step_mhz, model_realign_phase.
 
-Checked without rerunning transistors on the waveforms of the last clean-clone CI run's loop at tt
-(commit cd00ef5, schematic), with the tuning run made on that run's cells: the largest per-cycle
-difference is 17.3 % of the transistors' own step (9.0 MHz), at 0.14 us after the preset, where the
-transistors' per-cycle frequency is itself about 1 MHz noisy (the samplers' state-dependent load);
-model lock 1.34 us against the transistors' 1.30 us (3 %); model_err_pct = 17.3 % (limit 20 %). With
-the model's ring started from a fixed phase instead, the logic read another phase code at the
-realignment, kicked the code a few MHz differently, and the figure was 31 %. Not yet run inside the
-loop bench at any corner.
+Checked without rerunning transistors on the waveforms of the last clean-clone CI run's loop
+(commit cd00ef5, schematic), with the model's tuning run (eight ls0 periods a code) made on that
+run's cells at each corner:
+
+| corner | largest per-cycle difference (% of the step) | step (transistors) | lock, transistors / model (us) | model_err_pct |
+|---|---|---|---|---|
+| tt | 17.3 (at 0.14 us, where the transistors' per-cycle frequency is itself about 1 MHz noisy) | 9.02 MHz | 1.30 / 1.28 | 17.3 |
+| ss | 18.9 | 10.56 MHz | 1.38 / 1.34 | 18.9 |
+| ff | 23.5 (the first cycle after the realignment: model -1.7 MHz, transistors -3.7 MHz, a 61 LSB fine step) | 8.33 MHz | 1.20 / 1.08 | 23.5 |
+
+With the model's ring started from a fixed phase instead, the logic read another phase code at
+the realignment, kicked the code a few MHz differently, and tt read 31 %. At ff the transistors'
+first code step after the realignment shows about half of its frequency change in that cycle where
+the model's 0.82 ns lag shows almost all of it: the DAC's step response at ff -40 C on transistors
+is the next thing to look at. The comparison has not yet run inside the loop bench at any corner.
