@@ -36,7 +36,7 @@ test: setup
 	exit $$rc
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto -p no:cacheprovider tests
 
 signoff:
 	@mkdir -p build; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log; \

@@ -13,7 +13,7 @@ module tb_agree #(
   parameter signed [31:0] B         = 32'sd28298240,
   parameter signed [31:0] D         = 32'sd9424640,
   parameter [13:0]        OTW_LOCK  = 14'd4800,
-  parameter [3:0]         FC_OUT    = 4'd12,
+  parameter [11:0]        FC_OUT    = 12'd3072,   // 12.0 in 4.8, as the wrapper takes it
   parameter signed [15:0] PSTEP     = 16'sd6,
   parameter [15:0]        SETTLE    = 16'd2,
   parameter [13:0]        RESET_OTW = 14'd4800,

@@ -4,7 +4,7 @@
 //
 // Sequence (register writes through the logic's port, as an SoC makes them):
 //   reset; CTRL = coef_valid | est_dis; a, b, d (the 27 C fit, +a8 +b8 +d8: signed, 8 fractional
-//   bits); OTW_LOCK = +otw0 and FC_OUT = 10; FCW = 10; SETTLE = 2. The sequencer presets from
+//   bits); OTW_LOCK = +otw0 and FC_OUT = 10.0 (4.8); FCW = 10; SETTLE = 2. The sequencer presets from
 //   OTW_LOCK (fallback) and the loop locks at 500 MHz by itself.
 //   Once the logic's lock flag has held for HOLD cycles: CTRL = coef_valid (+mode=est) or
 //   coef_valid | est_dis (+mode=fb), four cycles, then FCW = 11 (the step to 550 MHz, at t_step):
@@ -135,7 +135,7 @@ module tb_model #(
     wr(4'd2, a8[15:0]); wr(4'd3, a8[31:16]);
     wr(4'd4, b8[15:0]); wr(4'd5, b8[31:16]);
     wr(4'd6, d8[15:0]); wr(4'd7, d8[31:16]);
-    wr(4'd8, otw0[15:0]); wr(4'd9, 16'd10);
+    wr(4'd8, otw0[15:0]); wr(4'd9, 16'd2560);                // FC_OUT 10.0 in 4.8
     wr(4'd0, 16'd10);
     wr(4'd11, 16'd2);
     // the last lock at 500 MHz, in fallback from the start word
