@@ -1,8 +1,9 @@
 * bamtune loop bench body: the whole loop on transistors, the logic co-simulated in Icarus.
 * Written by benches/gen_loop.py; edit that, not this. model/run.py puts the corner's header (kit
 * models, .temp, .param vdd), the cells' netlist, the analog level and the kit driver cells above
-* it, and the simulator options and .tran below it, and compiles bamtune_cosim.vvp into the run
-* folder.
+* it, and below it an .ic on each code line at the start word's codes (the DC operating point with
+* the preset codes, design review R3), the simulator options and .tran, and compiles
+* bamtune_cosim.vvp into the run folder.
 *
 * Time step (model/run.py): trap with ngspice's local-error control and at most 33 ps, 50 steps an
 * output period at 600 MHz; a 60 ps step pulled the ring's period onto whole numbers of steps

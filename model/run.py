@@ -16,8 +16,10 @@ The loop bench (the specification's lock on transistors, the design review's O4,
   3. the logic is compiled for d_cosim with those registers as its reset values (fallback relock
      from the start word, gain trim from the fit's slope, a phase step of half an output period at
      the preset);
-  4. benches/loop.sp runs with every analog block as transistors, from the DC operating point (at
-     code zero: d_cosim's outputs are zero there; the start word's codes arrive at 1 ps);
+  4. benches/loop.sp runs with every analog block as transistors, from the DC operating point with
+     the start word's codes on the DAC's code lines (design review R3: an .ic on each line holds
+     it at the code that the logic's reset gives; d_cosim's outputs are zero at the operating point
+     and for the first picosecond, then the same codes arrive through the 2 kohm drivers);
   5. lock time (phase at the samplers' instant against the phase the logic aims at), reference
      spur and power are measured from the waveforms (model/measure.py), and every time reversal
      of the co-simulation is read and bounded.
@@ -272,9 +274,28 @@ def run_ngspice(deck, log, reversals_allowed=False):
     return text
 
 
-def loop_deck(folder, header, netlist):
+def reset_codes(otw):
+    """(band, fine) that the logic's reset gives for the tuning word otw: rtl/code_map.sv's
+    RESET_BAND = clamp(floor((otw - 48) / 160), 0, 63), RESET_FINE = otw - 160 RESET_BAND."""
+    if int(otw) != otw or not 0 <= otw <= 63 * 160 + 255:
+        raise BenchError(f"the tuning word {otw} is not a whole word in 0..{63 * 160 + 255}")
+    otw = int(otw)
+    band = 0 if otw < 48 else min((otw - 48) // 160, 63)
+    return band, otw - 160 * band
+
+
+def start_ic(otw):
+    """The operating point's code lines (design review R3): an .ic on each of the DAC's code lines at
+    the level that the logic's reset codes for otw give, so that the loop starts from the DC
+    operating point at those codes and not at code zero (d_cosim's outputs are zero there)."""
+    bits = code_bits(*reset_codes(otw))
+    return [f".ic v({name})=" + ("{vdd}" if bits[name] else "0") for name in CODE_LINES]
+
+
+def loop_deck(folder, header, netlist, start_word):
     """The corner's header, the leaf cells (signoff's netlist first, so that its cells stand where a
-    level above includes a cell again), the analog level, the kit driver cells and the bench body."""
+    level above includes a cell again), the analog level, the kit driver cells, the bench body and
+    the operating point's code lines at the start word's codes (start_ic)."""
     body = (ROOT / "benches/loop.sp").read_text()
     deck = folder / "loop.sp"
     deck.write_text("\n".join([
@@ -284,6 +305,9 @@ def loop_deck(folder, header, netlist):
         f'.include "{ROOT / "analog/bamtune_analog.sp"}"',
         f'.include "{kit_cells(folder / "kit_cells.sp")}"',
         body,
+        "* ---- the operating point at the start word's codes (design review R3): each code line held",
+        "* through the DC solution at the level of the logic's reset codes, released at t = 0 ----",
+        *start_ic(start_word),
         SPICE_OPTIONS,
         f".tran 10p {T_STOP:.4e} 0 {MAX_STEP:.3e}",
         ".end",
@@ -354,7 +378,7 @@ def bench_loop():
     say("start_word", regs["start"])
     say("k_hz_per_lsb", regs["k_hz_per_lsb"])
     build_logic(folder, regs)
-    deck = loop_deck(folder, header, netlist)
+    deck = loop_deck(folder, header, netlist, regs["start"])
     text = run_ngspice(deck, folder / "loop.log", reversals_allowed=True)
     figures = loop_figures(folder, text)
     for name in ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps"):

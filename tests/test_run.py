@@ -155,6 +155,39 @@ def test_code_bits_segmented_dac():
             run.code_bits(*bad)
 
 
+def test_reset_codes_follow_code_map():
+    # rtl/code_map.sv: band = clamp(floor((otw - 48) / 160), 0, 63), fine = otw - 160 band
+    assert run.reset_codes(4470) == (27, 150)            # the ff start word of the CI run
+    assert run.reset_codes(3110) == (19, 70)             # tb/tb_cosim.sv's WORD: fine 70, u 0000011, cb 3
+    assert run.reset_codes(47) == (0, 47) and run.reset_codes(0) == (0, 0)
+    assert run.reset_codes(207) == (0, 207) and run.reset_codes(208) == (1, 48)
+    assert run.reset_codes(10335) == (63, 255)
+    for bad in (-1, 10336, 4470.5, None):
+        with pytest.raises((run.BenchError, TypeError)):
+            run.reset_codes(bad)
+
+
+def test_start_ic_holds_each_code_line_at_the_reset_codes():
+    lines = run.start_ic(4470)                            # band 27 = 3 unary units + cb 011, fine 150
+    assert [ln.split("(")[1].split(")")[0] for ln in lines] == list(run.CODE_LINES)
+    high = {ln.split("(")[1].split(")")[0] for ln in lines if ln.endswith("={vdd}")}
+    low = {ln.split("(")[1].split(")")[0] for ln in lines if ln.endswith("=0")}
+    assert high == {"u0", "u1", "u2", "cb0", "cb1", "fine1", "fine2", "fine4", "fine7"}
+    assert high | low == set(run.CODE_LINES) and not high & low
+    assert all(ln.startswith(".ic v(") for ln in lines)
+    assert run.start_ic(4471) != lines                    # fine 151: fine0 rises
+    with pytest.raises(run.BenchError):
+        run.start_ic(20000)
+
+
+def test_loop_deck_starts_at_the_start_codes(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "kit_cells", lambda path: path)
+    deck = run.loop_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 4470).read_text()
+    body = deck.split(".options")[0]
+    assert all(line in body for line in run.start_ic(4470))
+    assert ".ic v(xdut.xdco.p0)=0" in body                 # the ring's kick stays
+
+
 def test_start_word_lies_ten_mhz_below_by_the_fits_slope():
     a, b, d = 116.0, 110540.0, 36815.0                       # 150 MHz at code 0, 130 kHz/LSB at 600 MHz
     points = [(band, 128, 50e6 * fit.nf(160 * band + 128, a, b, d)) for band in range(8, 45, 3)]
