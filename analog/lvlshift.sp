@@ -13,7 +13,8 @@
 * side of its own shifter and the inb side of the shifter 180 degrees away: the same two gates
 * on every node.
 * Two output inverters on xa: out drives the phase line (samplers, counter, edge_det, taps); oc, a
-* copy, drives nothing but the ADC clock buffer (shifter 0) or its own wire. The samplers' input
+* copy, drives nothing but the ADC clock buffer (shifter 0) or a copy of that buffer's load (ocload,
+* on the other eleven, at the dco level). The samplers' input
 * capacitance changes with their state (evaluated while fref is high, precharged while low), which
 * moved ls0's edges by +-10 ps at the reference rate and the ADC clock by about 30 ps pp: the
 * reference spur (docs/failures.md). Behind its own inverter the ADC clock moves under 7 ps pp.

@@ -415,6 +415,7 @@ PORTS = {
     "dco": "vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 "
            "fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 lsc0",
     "lvlshift": "vdd vss vring in inb out oc",
+    "ocload": "vdd vss in",
     "bamtune_analog": "vdd vss en fref u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 "
                       "fine4 fine5 fine6 fine7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 pl0 pl1 pl2 pl3 pl4 "
                       "pl5 pl6 pl7 pl8 pl9 pl10 pl11 tcheck clk_adc",
@@ -427,6 +428,29 @@ def test_cell_ports(cell):
     heads = [ln.split() for ln in text.splitlines() if ln.lower().startswith(".subckt")]
     ports = [h[2:] for h in heads if h[1] == cell]
     assert ports == [PORTS[cell].split()]
+
+
+def _devices(cell):
+    """{name: {param: value}} of a cell file's MOSFETs (lines X... sky130_fd_pr__...)."""
+    out = {}
+    for ln in (dco.ROOT / "analog" / f"{cell}.sp").read_text().splitlines():
+        words = ln.split("$")[0].split()
+        if words and words[0].upper().startswith("XM") and any(w.startswith("sky130_fd_pr__") for w in words):
+            out[words[0]] = {"nodes": words[1:5], **dict(w.split("=") for w in words if "=" in w)}
+    return out
+
+
+def test_every_other_copy_output_carries_a_copy_of_lsc0s_load():
+    # R4: shifter 0's copy drives the ADC clock buffer; the other eleven copies carry an ocload
+    lines = [ln.split() for ln in (dco.ROOT / "analog" / "dco.sp").read_text().splitlines()]
+    loads = [w[3] for w in lines if w and w[0].startswith("X") and w[-1] == "ocload"]
+    assert sorted(loads) == sorted(f"oc{k}" for k in range(1, 12))
+    # its gates are the buffer's first stage, device for device
+    buf, copy = _devices("outbuf"), _devices("ocload")
+    for a, b in (("XM1n", "XMn"), ("XM1p", "XMp")):
+        assert {k: buf[a][k] for k in ("W", "L")} == {k: copy[b][k] for k in ("W", "L")}
+        assert buf[a]["nodes"][1] == "in" and copy[b]["nodes"][1] == "in"
+    assert copy["XMn"]["nodes"] == ["vss", "in", "vss", "vss"] and copy["XMp"]["nodes"] == ["vdd", "in", "vdd", "vdd"]
 
 
 def test_code_bits_map_bands():

@@ -249,10 +249,12 @@ wider steering switches, then rerun the six cases.
 
 ## Simulation cost
 
-Device count of the dco: 289 MOSFETs (bias 30, dac 91, ring 48, 12 x lvlshift 10), 2 kit
-resistors and 2 MIM capacitors, plus estimated wire capacitors; with the 63-unit thermometer DAC
-(356 MOSFETs) it was 554. The tuning deck adds 19 kit buffers (114 MOSFETs; 72 buffers, 432, before)
-and 12 latch-gate loads: 415 MOSFETs against 998. The tuning bench at tt 27 C took 11 min 13 s
+Device count of the dco: 311 MOSFETs (bias 30, dac 91, ring 48, 12 x lvlshift 10, 11 x ocload 2),
+2 kit resistors and 2 MIM capacitors, plus estimated wire capacitors; before the eleven ocloads (the
+copies of lsc0's load on the other shifters' second outputs) 289, and with the 63-unit thermometer
+DAC (356 MOSFETs) 554. The tuning deck adds 19 kit buffers (114 MOSFETs; 72 buffers, 432, before)
+and 12 latch-gate loads: 437 MOSFETs (415 before the ocloads) against 998. The figures below were
+measured before the ocloads. The tuning bench at tt 27 C took 11 min 13 s
 (above); with the 63-unit DAC and 72 buffers the bench had taken 35-40 min at tt on a shared
 machine (the earlier open item; R3 records 35-50 min a case).
 
