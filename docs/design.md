@@ -45,7 +45,7 @@ Levels:
 
 | level | ports | contents |
 |---|---|---|
-| dco | `vdd vss en u0..u6 cb0..cb2 fine0..fine7 ls0..ls11` | bias, dac, ring, 12 lvlshift; `ls[k]` lags `ls0` by k x 30 degrees |
+| dco | `vdd vss en u0..u6 cb0..cb2 fine0..fine7 ls0..ls11` | bias, dac, ring, 12 lvlshift, and on the second output of each shifter but the first a copy of the ADC clock buffer's load (ocload, R4); `ls[k]` lags `ls0` by k x 30 degrees |
 | pc | `vdd vss fref ls0..ls11 pl0..pl11` | 12 sa_latch; latch k: `inp = ls[k]`, `inn = ls[(k+6) mod 12]`, `q = pl[k]` |
 | bamtune_analog | `vdd vss en fref u0..u6 cb0..cb2 fine0..fine7 cnt0..cnt5 pl0..pl11 tcheck clk_adc` | dco, pc, edge_det, counter, outbuf, and on every phase line the same load (its latch, its wire and a copy of the taps that ls0 feeds) |
 
@@ -112,6 +112,11 @@ twelfth (the logic bench of the wrapper). The wrapper's output vector is
 dout[20:0] = {pre, lol, lock, fine[7:0], u[6:0], cb[2:0]}, pre being a bench marker set at the
 preset edge; the loop bench takes the fref rising edge just before pre rises as the preset's
 instant.
+The loop bench starts from the DC operating point with the reset codes on the DAC's code lines
+(an .ic on each line at the level that the reset codes give; design review R3). d_cosim's outputs
+are zero at the operating point and for the first picosecond, so at t = 0 the lines that are high
+dip through their 2 kohm drivers for about 50 ps (to 0.24-0.49 V at ff -40 C), while vbp moves by
+under 0.2 mV; before, the DAC sat at code zero in the operating point.
 
 ## Files
 
