@@ -254,7 +254,12 @@ Device count of the dco: 311 MOSFETs (bias 30, dac 91, ring 48, 12 x lvlshift 10
 copies of lsc0's load on the other shifters' second outputs) 289, and with the 63-unit thermometer
 DAC (356 MOSFETs) 554. The tuning deck adds 19 kit buffers (114 MOSFETs; 72 buffers, 432, before)
 and 12 latch-gate loads: 437 MOSFETs (415 before the ocloads) against 998. The figures below were
-measured before the ocloads. The tuning bench at tt 27 C took 11 min 13 s
+measured before the ocloads. The six cases rerun with the ocloads (`signoff sim signoff/bamtune.toml dco`
+at ff, ss and tt, schematic, on a shared machine) gave the same figures within the bench's own
+scatter: top and lowest codes within 0.03 %, overlap within one point (least 26.9 % at ss -40 C),
+coarse steps 148.7-186.3 fine LSB, fine gain at 600 MHz within 2.2 %; the accepted time points fell
+at ff -40 C from 77 795 to 70 690 and at tt -40 C from 75 689 to 73 788 (the eleven unloaded copy
+outputs had swung rail to rail within one time step), the other four cases within two points. The tuning bench at tt 27 C took 11 min 13 s
 (above); with the 63-unit DAC and 72 buffers the bench had taken 35-40 min at tt on a shared
 machine (the earlier open item; R3 records 35-50 min a case).
 
