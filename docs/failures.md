@@ -273,3 +273,24 @@ it is not fixed). Newest last within each part.
 49. **Two checks too weak, found by planted slips:** the TDC check passed with no points (it now
     needs five), and the measurement window's comment claimed two settling cycles where there was
     one (now written as it acts, W0 = 3 + SET, SET = 2).
+50. **ff -40 C took 7.3 Newton iterations a time point against 5.2 at tt.** It shows only with both
+    ff and cold (ff at 27 C 5.78, tt at -40 C 5.40; the oscillator alone 5.86 against 4.92): the
+    fastest edges of any corner cross the supply within one 33 ps step, and the extra points are
+    truncation-error rejections, not Newton failures (itl4 at 20 or 40 gives identical counts). The
+    latches are not the cause (replaced by their input gates: 7.02 to 6.98); edge_det and the
+    counter cost 0.6 a point. A 20 ps largest step cut the iterations a point to 4.37 but took 23 %
+    more iterations in all. Fix, in part: entry 51; the rest is the kit's models at that corner.
+51. **The eleven unloaded second outputs of the level shifters (oc1..oc11, 1 fF) swung rail to rail
+    in one time step** at nearly every edge, and loaded their shifters' xa differently from shifter
+    0, whose second output drives the ADC clock (0.13 ps rising, 0.58 ps falling at ff -40 C). Fix:
+    analog/ocload.sp, a copy of the ADC clock line's load on each: ff 7.02 to 6.24 iterations a
+    point (100 ns decks), xa equal within 0.01 ps; +22 MOSFETs, +0.25 mW; the tuning bench's six
+    cases unchanged within their scatter. The start at the reset codes (design review R3) gave no
+    transient saving (7.22 against 7.02) and costs the ff operating point source stepping; it stays
+    for what it fixes (the ff phase creep of the CI run after a start from code zero).
+52. **Two merges left the model's runs on the old logic:** the model bench and the agreement
+    compiled the logic from a list without the calibration's two new files (the model bench did not
+    compile), and the agreement's wrapper took FC_OUT through a 4-bit parameter after FC_OUT became
+    4.8 (3072 truncated to 0), while the model bench wrote 10 for FC_OUT = 10.0. Fix: the lists name
+    calib.sv and cal_fit.sv, the parameter is 12 bits, the write is 2560; the model's tests compile
+    the logic from the same lists.
