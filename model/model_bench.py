@@ -48,9 +48,14 @@ FCW_LAST, FCW_STEP = 10, 11          # the last lock at 500 MHz, the step to 550
 K_NOM = 130e3                        # Hz a fine LSB: the gains' design point (rtl/tcpc.sv K_NOM_HZ)
 LOCK_TARGET = 3 / 12                 # R_R's fraction after a realignment, PSTEP 0: where the loop
                                      # holds ls0 at the samplers' instant
-CAL_SPAN = (295e6, 790e6)            # the calibration's span at 27 C (design review R7)
-CAL_CODES = 9                        # codes in the 27 C run (N >= 5 over the span)
-CAL_FINE = 128
+CAL_FINE = 128                       # calib measures every band at fine 128 (rtl/calib.sv)
+CAL_OTW_FIRST = 160 * 63 + CAL_FINE  # its first code, band 63: the calibration build's reset codes,
+                                     # so that the settle before it runs on a measured code too
+CAL_ROUNDS = 3                       # transistor runs of newly visited codes before the bench gives up
+CAL_MATCH = 1e-8                     # the ring model's frequency at a measured code: its transistor
+                                     # figure to the curve file's 16 digits
+CAL_SUMMARY = ("cal_cycles", "coef_valid", "a8", "b8", "d8", "otw_lock", "fc_out", "npt", "dead_seen",
+               "pl_moved", "fit_fail", "solve_wait")
 ROW_SPAN = (0.85 * 500e6, 1.15 * 550e6)   # the bands planned at the row's temperature
 ROW_COVER = (480e6, 575e6)           # what the measured curve must reach beyond 500 and 550 MHz
 TUNE_MAX_STEP = 25e-12               # the tuning runs' largest step: 50 a cycle at 800 MHz
@@ -82,8 +87,8 @@ PM_AMP_MAX = 1.0                     # and its largest reference modulation, one
 PM_TONES = (400, 200, 125, 100, 80, 64, 56, 50, 44, 40, 36, 32, 29, 26, 24, 22, 20, 17, 14, 11, 8)
 PM_SETTLE_MIN = 100                  # reference cycles before a tone is read (the loop's transient)
 PM_MEAS_MIN = 300                    # reference cycles read a tone, whole periods
-LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "tcpc.sv", "phase_detect.sv",
-         "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
+LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "calib.sv", "cal_fit.sv", "tcpc.sv",
+         "phase_detect.sv", "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
 MODELS = ["tb_model.sv", "rnm_ring_dac.sv", "rnm_pc.sv", "rnm_edge_det.sv", "rnm_counter.sv"]
 SPICE_OPTIONS = ".options method=trap klu reltol=3e-3"   # the loop bench's fit run (model/run.py)
 FIGURES = ("lock_est_us", "lock_fallback_us", "bw_mhz", "peaking_db", "gk_ratio")
@@ -296,6 +301,121 @@ def fine_gain(curve, band):
 
 
 # ---------------------------------------------------------------------------------------------
+# the logic's calibration on the ring model (tb_model.sv +mode=cal)
+
+def read_cal_record(path):
+    """(visits [(band, fine)], measures [(band, fine, sum, f_hz)], points [(otw, nf412)]) from the
+    calibration's record (model/tb_model.sv, +mode=cal). Each load must be followed by the
+    measurement of that same code, in order; raises on a missing, empty or garbled record."""
+    visits, measures, points = [], [], []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as err:
+        raise ModelError(f"cannot read the calibration record {path}: {err}") from err
+    for line in lines:
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        size = {"V": 3, "M": 5, "P": 3}.get(words[0])
+        if size is None or len(words) != size:
+            raise ModelError(f"garbled calibration record line: {line!r}")
+        try:
+            ints = [int(w) for w in words[1:4 if words[0] == "M" else 3]]
+            f_hz = float(words[4]) if words[0] == "M" else None
+        except ValueError as err:
+            raise ModelError(f"garbled calibration record line: {line!r}") from err
+        if words[0] == "V":
+            if len(visits) != len(measures):
+                raise ModelError(f"calib loaded a code before measuring the last one: {line!r}")
+            visits.append(tuple(ints))
+        elif words[0] == "M":
+            if not (f_hz > 0 and np.isfinite(f_hz)):
+                raise ModelError(f"garbled calibration record line: {line!r}")
+            if len(measures) != len(visits) - 1 or visits[-1] != tuple(ints[:2]):
+                raise ModelError(f"a measurement of a code not loaded just before: {line!r}")
+            measures.append((ints[0], ints[1], ints[2], f_hz))
+        else:
+            points.append(tuple(ints))
+    if not visits:
+        raise ModelError(f"the calibration record {path} holds no code")
+    if len(measures) != len(visits) or any((b, f) != v for (b, f, _, _), v in zip(measures, visits)):
+        raise ModelError("the calibration's measurements are not of the codes it loaded, one each in order")
+    return visits, measures, points
+
+
+def unmeasured(visits, measured):
+    """The codes of visits (in their first order, once each) that measured does not hold."""
+    out = []
+    for code in visits:
+        if code not in measured and code not in out:
+            out.append(code)
+    return out
+
+
+def cal_curve(measured, est, only_measured=False):
+    """{band: (f0, f255)} for the calibration's run: a measured band holds its transistor figure at
+    fine 128 exactly (calib visits no other fine code), with a fine range the tuning bench's
+    estimate gives; the other bands (only_measured False) the estimate, scaled by the ratio of the
+    measured figures to it, interpolated in band between the nearest measured bands."""
+    meas = {b: f for (b, fine), f in measured.items() if fine == CAL_FINE}
+    known = sorted(meas)
+    ratios = [meas[b] / est(b, CAL_FINE) for b in known]
+    out = {}
+    for band in (known if only_measured else range(64)):
+        ratio = float(np.interp(band, known, ratios)) if known else 1.0
+        f128 = meas[band] if band in meas else ratio * est(band, CAL_FINE)
+        width = ratio * (est(band, 255) - est(band, 0))
+        f0 = f128 - width * CAL_FINE / 255
+        out[band] = (f0, f0 + width)
+    return out
+
+
+def write_cal_curve(path, curve, title):
+    with open(path, "w") as fh:
+        fh.write(f"# {title}\n# band f0_hz f255_hz: a measured band's fine 128 is its transistor figure\n")
+        for band in sorted(curve):
+            fh.write(f"{band} {curve[band][0]:.15e} {curve[band][1]:.15e}\n")
+
+
+def cal_failure(summ):
+    """The reason the logic's calibration failed, from its summary (coef_valid 0 at its end)."""
+    if summ["dead_seen"]:
+        return "calib saw a dead ring (count unchanged on two consecutive cycles)"
+    if summ["npt"] < 5:
+        return f"calib stored {summ['npt']:.0f} points, fewer than five"
+    if not summ["pl_moved"]:
+        return "calib saw the latches stuck"
+    if summ["fit_fail"]:
+        return "cal_fit failed on the points"
+    if summ["solve_wait"] >= 8191:
+        return "cal_fit gave no answer within 8191 cycles"
+    return "calib cleared coef_valid for no reason the summary shows"
+
+
+def run_cal(folder, vvp, curve, tag):
+    """One calibration run of the logic on the ring model: (visits, measures, points, summary)."""
+    rec, summ = folder / f"cal_{tag}.txt", folder / f"cal_{tag}_sum.txt"
+    args = ["vvp", "-n", str(vvp), f"+curve={curve}", f"+rec={rec}", f"+sum={summ}", "+mode=cal"]
+    log = folder / f"cal_{tag}.log"
+    with open(log, "w") as fh:
+        done = subprocess.run(args, cwd=folder, stdout=fh, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "error" in text.lower() or "$finish called" not in text:
+        raise ModelError(f"the calibration run ({tag}) failed; see {log}")
+    return (*read_cal_record(rec), read_summary(summ, CAL_SUMMARY))
+
+
+def check_cal_pass(measures, measured, tol=CAL_MATCH):
+    """Every code the calibration measured ran at its transistor figure: raises otherwise."""
+    for band, fine, _, f_ring in measures:
+        if (band, fine) not in measured:
+            raise ModelError(f"the calibration measured band {band} fine {fine}, which no transistor run holds")
+        if abs(f_ring / measured[(band, fine)] - 1) > tol:
+            raise ModelError(f"the ring model ran band {band} fine {fine} at {f_ring:.6e} Hz, not its "
+                             f"transistor figure {measured[(band, fine)]:.6e} Hz")
+
+
+# ---------------------------------------------------------------------------------------------
 # transistor tuning runs
 
 def header_at(text, temp):
@@ -409,17 +529,6 @@ def tuning_run(folder, stem, header_text, netlist, codes, f_lo, title, settle_ti
 # ---------------------------------------------------------------------------------------------
 # the bench
 
-def calibration_codes(corner):
-    """CAL_CODES bands at fine 128, evenly over those whose 27 C estimate (the tuning bench's
-    table, 10 % either way) spans CAL_SPAN."""
-    est = dco.Estimate(corner, 27.0)
-    f = [est(b, CAL_FINE) for b in range(64)]
-    lo = max([b for b in range(64) if f[b] <= 0.9 * CAL_SPAN[0]] or [0])
-    hi = min([b for b in range(64) if f[b] >= 1.1 * CAL_SPAN[1]] or [63])
-    bands = sorted(set(int(round(x)) for x in np.linspace(lo, hi, CAL_CODES)))
-    return [(b, CAL_FINE) for b in bands]
-
-
 def row_bands(corner, temp, a, b, d):
     """Bands to measure at the row's temperature: the 27 C fit scaled by the tuning bench's
     estimate of the temperature factor at each code, those within ROW_SPAN and one more either side."""
@@ -441,15 +550,15 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def build(folder, reset_otw, tau_ns):
-    out = folder / "tb_model.vvp"
+def build(folder, reset_otw, tau_ns, stem="tb_model"):
+    out = folder / f"{stem}.vvp"
     cmd = (["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", "-s", "tb_model",
             f"-Ptb_model.RESET_OTW={reset_otw}", f"-Ptb_model.TAU_NS={tau_ns:.4f}", "-o", str(out)]
            + [str(ROOT / "model" / f) for f in MODELS] + [str(ROOT / "rtl" / f) for f in LOGIC])
     done = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "tb_model_build.log").write_text(done.stdout)
+    (folder / f"{stem}_build.log").write_text(done.stdout)
     if done.returncode != 0 or not out.is_file():
-        raise ModelError(f"the model does not compile; see {folder / 'tb_model_build.log'}")
+        raise ModelError(f"the model does not compile; see {folder / f'{stem}_build.log'}")
     return out
 
 
@@ -471,6 +580,72 @@ def run_model(folder, vvp, mode, curve, regs, otw0, rec_cycles, plan=None):
     return read_record(rec), read_summary(summ, ("t_step_ns", "otw_lock", "fc_out", "g8", "band_550", "otw_preset"))
 
 
+def calibrate_27(folder, corner, header27, netlist):
+    """The logic's calibration at power-up (coef_valid 0) on the ring model at 27 C; the codes it
+    visits are run on transistors at 27 C and the calibration rerun on their figures until it
+    visits only measured codes (at most CAL_ROUNDS transistor runs). The first pass's curve is the
+    tuning bench's 27 C estimate; each later pass holds the measured codes and, elsewhere, the
+    estimate scaled to them. A last pass on a curve of the measured codes alone must visit the
+    same codes. Returns the registers a, b, d (8 fractional bits) read from the logic after it;
+    fails when the calibration fails (coef_valid 0), with calib's reason."""
+    est = dco.Estimate(corner, 27.0)
+    tau_ns = est.tau(FCW_LAST * FREF) * 1e9
+    vvp = build(folder, CAL_OTW_FIRST, tau_ns, stem="tb_cal")
+    measured, runs, n_pass = {}, 0, 0
+    while True:
+        n_pass += 1
+        curve = cal_curve(measured, est)
+        write_cal_curve(folder / f"cal_curve_{n_pass}.txt", curve,
+                        f"ls0 at {corner} 27 C: {len(measured)} codes measured, the rest estimated (pass {n_pass})")
+        visits, measures, points, summ = run_cal(folder, vvp, folder / f"cal_curve_{n_pass}.txt", f"pass{n_pass}")
+        new = unmeasured(visits, measured)
+        if not new:
+            break
+        if runs == CAL_ROUNDS:
+            raise ModelError(f"after {runs} transistor runs the calibration still visits unmeasured codes: {new[:4]}")
+        runs += 1
+        codes = sorted(new, reverse=True)
+        got = tuning_run(folder, f"cal27_{runs}", header27, netlist, codes,
+                         [TUNE_SLOW * float(np.mean(curve[bb])) for bb, _ in codes],
+                         f"the codes calib visits at 27 C (run {runs})", TUNE_SETTLE_CAL, TUNE_TOL_CAL)
+        measured.update({code: f for code, (f, _) in zip(codes, got)})
+    # the last pass: the curve holds the measured codes alone, so the ring model refuses any other
+    write_cal_curve(folder / "cal_curve.txt", cal_curve(measured, est, only_measured=True),
+                    f"ls0 at {corner} 27 C, transistors (model bench tuning runs), measured codes only")
+    last = run_cal(folder, vvp, folder / "cal_curve.txt", "final")
+    if last[0] != visits or last[3] != summ:
+        raise ModelError("the calibration on the measured codes alone did not repeat the pass before it")
+    visits, measures, points, summ = last
+    check_cal_pass(measures, measured)
+    say("cal_transistor_runs", runs)
+    say("cal_passes", n_pass + 1)
+    say("cal_codes_visited", len(visits))
+    say("cal_codes_measured", len(measured))
+    say("cal_cycles", summ["cal_cycles"])
+    if not summ["coef_valid"]:
+        raise ModelError(f"the logic's calibration at 27 C failed (cal_fail): {cal_failure(summ)}")
+    if len(points) != summ["npt"] or len(points) < 5:
+        raise ModelError(f"the record holds {len(points)} points, calib counted {summ['npt']:.0f}")
+    regs = tuple(int(summ[k]) for k in ("a8", "b8", "d8"))
+    a, b, d = (r / 2 ** fit.FRAC_BITS for r in regs)
+    otw = np.array([o for o, _ in points], float)
+    f_pt = np.array([measured[(int(o) // 160, int(o) % 160)] for o in otw])
+    nf_logic = np.array([nf for _, nf in points], float) / 2 ** fit.LOGIC_NF_FRAC
+    for o, f_hz in zip(otw, f_pt):
+        say(f"cal27_f{int(o) // 160}_mhz", f_hz / 1e6)
+    say("cal_points", len(points))
+    say("cal_f_lo_mhz", f_pt.min() / 1e6)
+    say("cal_f_hi_mhz", f_pt.max() / 1e6)
+    say("cal_tdc_err_pct", 100 * float(np.max(np.abs(nf_logic * FREF / f_pt - 1))))
+    say("cal_residual_pct", 100 * float(np.max(np.abs(fit.nf(otw, a, b, d) * FREF / f_pt - 1))))
+    say("cal_a8", regs[0])
+    say("cal_b8", regs[1])
+    say("cal_d8", regs[2])
+    say("cal_otw_lock", summ["otw_lock"])
+    say("cal_fc_out", summ["fc_out"] / 256)
+    return regs
+
+
 def bench_model():
     import run  # noqa: E402
     header_path, netlist, folder = run.env_path("SIGNOFF_HEADER"), run.env_path("SIGNOFF_NETLIST"), run.workdir()
@@ -482,28 +657,11 @@ def bench_model():
     header_at(header_text, temp)                       # the header holds one .temp line
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
-    # 1. the calibration at 27 C and its fit (model/fit.py; the logic's calibration is not built)
-    codes = calibration_codes(corner)
-    est27 = dco.Estimate(corner, 27.0)
-    got = tuning_run(folder, "cal27", header_at(header_text, 27.0), netlist, codes,
-                     [TUNE_SLOW * est27(b, f) for b, f in codes], "calibration codes at 27 C", TUNE_SETTLE_CAL,
-                     TUNE_TOL_CAL)
-    f_cal = np.array([f for f, _ in got])
-    for (band, _), f_hz in zip(codes, f_cal):
-        say(f"cal27_f{band}_mhz", f_hz / 1e6)
-    if np.any(np.diff(f_cal) <= 0):
-        raise ModelError(f"the 27 C frequencies do not rise with the code: {f_cal}")
-    span = f_cal[(f_cal >= 0.97 * CAL_SPAN[0]) & (f_cal <= 1.03 * CAL_SPAN[1])]
-    if f_cal.min() > 1.03 * CAL_SPAN[0] or f_cal.max() < 0.97 * CAL_SPAN[1] or span.size < 5:
-        raise ModelError(f"the 27 C codes ({f_cal.min() / 1e6:.0f}-{f_cal.max() / 1e6:.0f} MHz, {span.size} "
-                         f"within the span) do not cover {CAL_SPAN[0] / 1e6:.0f}-{CAL_SPAN[1] / 1e6:.0f} MHz")
-    otw = np.array([160 * b + f for b, f in codes], float)
-    try:
-        a, b, d = fit.fit(otw, f_cal / FREF)
-    except fit.FitError as err:
-        raise ModelError(f"the 27 C fit failed: {err}") from err
-    regs = fit.to_registers(a, b, d)
-    say("cal_residual_pct", 100 * float(np.max(np.abs(fit.nf(otw, a, b, d) * FREF / f_cal - 1))))
+    # 1. the logic's own calibration at 27 C on the ring model, every code it measures a transistor
+    #    figure of this bench's 27 C runs
+    a8, b8, d8 = calibrate_27(folder, corner, header_at(header_text, 27.0), netlist)
+    regs = (a8, b8, d8)
+    a, b, d = (r / 2 ** fit.FRAC_BITS for r in regs)
 
     # 2. the ring+DAC curve at the row's temperature
     bands, pred = row_bands(corner, temp, a, b, d)

@@ -2,7 +2,19 @@
 // tb_model: the model bench's loop, run by model/model_bench.py. The real logic (rtl/bamtune_logic.sv)
 // closed around the real-number models of the blocks (model/rnm_*.sv), in Icarus.
 //
-// Sequence (register writes through the logic's port, as an SoC makes them):
+// +mode=cal: the logic's own calibration at power-up (the build's RESET_OTW the first code it
+//   visits, band 63 fine 128). Reset and nothing written: coef_valid is 0, so after the settle the
+//   sequencer starts calib, which steps the codes, measures FC with the counter and the phase
+//   converter and solves with cal_fit. The record (+rec=FILE), one line an event:
+//     V band fine          calib loads a code (the codes it visits, in order)
+//     M band fine sum f_hz a measurement ends: the phase steps summed over its 16 cycles, and the
+//                          frequency the ring model holds at that code then (its aim)
+//     P otw nf             a point handed to cal_fit (NF in 4.12)
+//   and at calib's end the summary (+sum=FILE): the registers read through the port (a, b, d,
+//   OTW_LOCK, FC_OUT, CTRL's coef_valid) and calib's state behind a failure (points, dead ring,
+//   latches seen moving, the fit's fail, the solve's wait). The run ends at calib's end, before the
+//   preset that follows moves the codes off the calibration's. No end within 30000 cycles fails.
+// Sequence of +mode=est and +mode=fb (register writes through the logic's port, as an SoC makes them):
 //   reset; CTRL = coef_valid | est_dis; a, b, d (the 27 C fit, +a8 +b8 +d8: signed, 8 fractional
 //   bits); OTW_LOCK = +otw0 and FC_OUT = 10; FCW = 10; SETTLE = 2. The sequencer presets from
 //   OTW_LOCK (fallback) and the loop locks at 500 MHz by itself.
@@ -112,12 +124,74 @@ module tb_model #(
   string mode, recf, sumf, pmf, line;
   integer a8, b8, d8, otw0, rec_cycles, c, fp, r, n_pm, n_settle, n_meas, ok;
   real t_lock500, t_step, amp;
+  // ---- the calibration's record (+mode=cal) ---------------------------------------------------
+  integer fc = 0;
+  always @(negedge fref)
+    if (fc != 0) begin
+      // calib's registered outputs and state, read half a cycle before the edge that acts on them
+      if (u.u_cal.code_ld && !u.u_cal.wake)
+        $fdisplay(fc, "V %0d %0d", u.u_cal.code_band, u.u_cal.code_fine);
+      if (u.u_cal.st == 3'd1 && !u.u_cal.wake && u.u_cal.at_end)
+        $fdisplay(fc, "M %0d %0d %0d %.9e", u.band, fine, u.u_cal.sum, ring.f_t * 1e9);
+      if (u.u_cal.pt_we)
+        $fdisplay(fc, "P %0d %0d", u.u_cal.pt_otw, u.u_cal.pt_nf);
+    end
+
+  // a register read through the port (rdata is combinational)
+  task automatic rd(input [3:0] a, output integer v);
+    begin
+      addr = a; #0.001;
+      v = rdata;
+    end
+  endtask
+
+  task automatic calibrate;
+    integer n, done_seen, lo, hi, v;
+    begin
+      fc = $fopen(recf, "w");
+      if (fc == 0) begin $display("tb_model: error: cannot write the record"); $fatal(1); end
+      $fdisplay(fc, "# V band fine | M band fine sum f_hz | P otw nf412");
+      #0.0001 rst_n = 1'b0;
+      #30 rst_n = 1'b1;
+      done_seen = 0;
+      for (n = 0; n < 30000 && !done_seen; n = n + 1) begin
+        @(posedge fref); #2;
+        if (u.u_seq.state == 3'd4 && !u.u_cal.busy) done_seen = 1;   // calib ended at this edge
+      end
+      if (!done_seen) begin
+        $display("tb_model: error: the calibration did not end within 30000 reference cycles"); $fatal(1);
+      end
+      @(negedge fref); #1;                                  // the record's last point (the edge of the end)
+      $fdisplay(fs, "cal_cycles = %0d", n);
+      rd(4'd1, v); $fdisplay(fs, "coef_valid = %0d", (v >> 2) & 1);
+      rd(4'd2, lo); rd(4'd3, hi); $fdisplay(fs, "a8 = %0d", $signed({hi[15:0], lo[15:0]}));
+      rd(4'd4, lo); rd(4'd5, hi); $fdisplay(fs, "b8 = %0d", $signed({hi[15:0], lo[15:0]}));
+      rd(4'd6, lo); rd(4'd7, hi); $fdisplay(fs, "d8 = %0d", $signed({hi[15:0], lo[15:0]}));
+      rd(4'd8, v); $fdisplay(fs, "otw_lock = %0d", v);
+      rd(4'd9, v); $fdisplay(fs, "fc_out = %0d", v);
+      $fdisplay(fs, "npt = %0d", u.u_cal.npt);
+      $fdisplay(fs, "dead_seen = %0d", u.u_cal.dead_seen);
+      $fdisplay(fs, "pl_moved = %0d", u.u_cal.pl_mv);
+      $fdisplay(fs, "fit_fail = %0d", u.u_fit.fail);
+      $fdisplay(fs, "solve_wait = %0d", u.u_cal.tout);
+      $fclose(fc); fc = 0;
+      $fclose(fs);
+      $finish;
+    end
+  endtask
+
   initial begin
-    if (!$value$plusargs("mode=%s", mode) || (mode != "est" && mode != "fb")) begin
-      $display("tb_model: error: +mode=est or +mode=fb"); $fatal(1);
+    if (!$value$plusargs("mode=%s", mode) || (mode != "est" && mode != "fb" && mode != "cal")) begin
+      $display("tb_model: error: +mode=est, +mode=fb or +mode=cal"); $fatal(1);
     end
     if (!$value$plusargs("rec=%s", recf) || !$value$plusargs("sum=%s", sumf)) begin
       $display("tb_model: error: +rec=FILE and +sum=FILE"); $fatal(1);
+    end
+    if (mode == "cal") begin
+      fs = $fopen(sumf, "w");
+      if (fs == 0) begin $display("tb_model: error: cannot write the summary"); $fatal(1); end
+      calibrate;
+      $display("tb_model: error: the run went on after the calibration"); $fatal(1);
     end
     if (!$value$plusargs("a8=%d", a8) || !$value$plusargs("b8=%d", b8) || !$value$plusargs("d8=%d", d8)
         || !$value$plusargs("otw0=%d", otw0)) begin

@@ -278,12 +278,80 @@ def test_header_temperature():
         mb.header_at(".temp 27\n.temp 125\n", 27.0)
 
 
-def test_calibration_codes_span_r7():
-    for corner in ("tt", "ss", "ff"):
-        codes = mb.calibration_codes(corner)
-        assert len(codes) >= 5 and all(f == mb.CAL_FINE for _, f in codes)
-        bands = [b for b, _ in codes]
-        assert bands == sorted(set(bands))
+# ---------------------------------------------------------------- the calibration's record and handshake
+
+CAL_REC = """# V band fine | M band fine sum f_hz | P otw nf412
+V 63 128
+M 63 128 3500 9.1e8
+V 61 128
+M 61 128 3060 7.97e8
+P 9888 65280
+"""
+
+
+def test_cal_record_reading(tmp_path):
+    (tmp_path / "r.txt").write_text(CAL_REC)
+    visits, measures, points = mb.read_cal_record(tmp_path / "r.txt")
+    assert visits == [(63, 128), (61, 128)]
+    assert measures == [(63, 128, 3500, 9.1e8), (61, 128, 3060, 7.97e8)]
+    assert points == [(9888, 65280)]
+
+
+@pytest.mark.parametrize("text", [
+    None, "", "# nothing\n",
+    CAL_REC.replace("M 61 128 3060", "M 59 128 3060"),          # a measurement of another code
+    CAL_REC.replace("V 61 128\n", ""),                           # a measurement with no load
+    CAL_REC.replace("M 61 128 3060 7.97e8\n", ""),               # a load never measured
+    CAL_REC.replace("M 63 128 3500 9.1e8\nV 61 128\n", "V 61 128\nM 63 128 3500 9.1e8\n"),  # swapped
+    CAL_REC.replace("9.1e8", "x"), CAL_REC.replace("9.1e8", "-9.1e8"), CAL_REC.replace("P 9888 65280", "P 9888"),
+    CAL_REC + "Q 1 2\n", CAL_REC.replace("V 63 128", "V 63 12.8"),
+])
+def test_garbled_or_missing_cal_record_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "r.txt").write_text(text)
+    with pytest.raises(mb.ModelError):
+        mb.read_cal_record(tmp_path / "r.txt")
+
+
+def test_unmeasured_codes_keep_their_order_once_each():
+    visits = [(63, 128), (61, 128), (59, 128), (61, 128), (9, 128), (10, 128)]
+    assert mb.unmeasured(visits, {(61, 128): 1.0, (10, 128): 2.0}) == [(63, 128), (59, 128), (9, 128)]
+    assert mb.unmeasured(visits, {c: 1.0 for c in visits}) == []
+
+
+def test_cal_pass_check_refuses_unmeasured_or_interpolated_codes():
+    measured = {(63, 128): 9.1e8, (61, 128): 7.97e8}
+    mb.check_cal_pass([(63, 128, 3500, 9.1e8), (61, 128, 3060, 7.97e8 * (1 + 1e-10))], measured)
+    with pytest.raises(mb.ModelError, match="no transistor run"):
+        mb.check_cal_pass([(63, 128, 3500, 9.1e8), (59, 128, 3000, 7.5e8)], measured)
+    with pytest.raises(mb.ModelError, match="not its"):
+        mb.check_cal_pass([(61, 128, 3060, 7.97e8 * (1 + 1e-6))], measured)
+
+
+def test_cal_curve_holds_measured_figures_at_fine_128():
+    import dco
+    est = dco.Estimate("tt", 27.0)
+    measured = {(40, 128): 1.10 * est(40, 128), (20, 128): 0.95 * est(20, 128)}
+    full = mb.cal_curve(measured, est)
+    assert sorted(full) == list(range(64))
+    for (band, _), f_hz in measured.items():
+        f0, f255 = full[band]
+        assert f0 + (f255 - f0) * 128 / 255 == pytest.approx(f_hz, rel=1e-12)
+    # between the measured bands the estimate is scaled by the interpolated ratio, beyond by the end's
+    f0, f255 = full[30]
+    assert f0 + (f255 - f0) * 128 / 255 == pytest.approx(1.025 * est(30, 128), rel=1e-9)
+    f0, f255 = full[63]
+    assert f0 + (f255 - f0) * 128 / 255 == pytest.approx(1.10 * est(63, 128), rel=1e-9)
+    assert sorted(mb.cal_curve(measured, est, only_measured=True)) == [20, 40]
+
+
+def test_cal_failure_reasons():
+    base = {"dead_seen": 0, "npt": 6, "pl_moved": 1, "fit_fail": 0, "solve_wait": 1500}
+    assert "dead ring" in mb.cal_failure({**base, "dead_seen": 1, "npt": 2})
+    assert "2 points" in mb.cal_failure({**base, "npt": 2})
+    assert "stuck" in mb.cal_failure({**base, "pl_moved": 0})
+    assert "cal_fit failed" in mb.cal_failure({**base, "fit_fail": 1})
+    assert "no answer" in mb.cal_failure({**base, "solve_wait": 8191})
 
 
 # ---------------------------------------------------------------- the real-number models in Icarus
@@ -388,3 +456,52 @@ def test_model_loop_steps_with_and_without_the_estimate(tmp_path):
     # the estimate's preset word is within a few LSB of where the loop holds 550 MHz
     assert abs(sum_e["otw_preset"] - sum_e["otw_550"]) <= 3
     assert sum_e["est_used"] == 1 and sum_f["est_used"] == 0
+
+
+def fake_transistors(f_of_band, calls):
+    """A stand-in for the 27 C tuning runs: the frequency of each code from f_of_band, settled."""
+    def tuning_run(folder, stem, header, netlist, codes, f_lo, title, settle, tol, periods=4):
+        calls.append(list(codes))
+        return [(f_of_band(b, f), 0.0) for b, f in codes]
+    return tuning_run
+
+
+def test_logic_calibration_visits_the_known_codes(tmp_path, monkeypatch, capsys):
+    """The logic's calibration on the logic benches' ring, its codes run on stand-in transistors:
+    calib searches from band 63 down in steps of 2 to the first band under 800 MHz (29: 798.0),
+    then down in steps of ceil(29/7) = 5 to band 4 (265.6 MHz, FC 5.31 < 5.5, not stored), one band
+    up to 5 (289.0 MHz, stored): six points. The first pass on the tuning bench's tt estimate
+    visits other codes; the bench measures them, reruns, and ends when calib visits only measured
+    codes, the last pass on those alone."""
+    icarus()
+    calls = []
+    monkeypatch.setattr(mb, "tuning_run", fake_transistors(lambda b, f: 50e6 * fit.nf(160 * b + f, A0, B0, D0), calls))
+    regs = mb.calibrate_27(tmp_path, "tt", "header", "netlist")
+    visits, measures, points = mb.read_cal_record(tmp_path / "cal_final.txt")
+    assert [b for b, _ in visits] == list(range(63, 28, -2)) + [24, 19, 14, 9, 4, 5]
+    assert all(f == 128 for _, f in visits)
+    assert [o // 160 for o, _ in points] == [29, 24, 19, 14, 9, 5]
+    measured = {c: 50e6 * fit.nf(160 * c[0] + c[1], A0, B0, D0) for run in calls for c in run}
+    mb.check_cal_pass(measures, measured)
+    assert set(visits) <= set(measured) and len(calls) <= mb.CAL_ROUNDS
+    assert calls[0][0] == (63, 128)                      # the first run starts where calib starts
+    # the logic's fit: the ring's own coefficients, within the points' TDC quantization
+    otw = np.arange(900, 4800, 100)
+    got = fit.nf(otw, *(r / 256 for r in regs))
+    assert np.max(np.abs(got / fit.nf(otw, A0, B0, D0) - 1)) < 2e-3
+    out = capsys.readouterr().out
+    assert "cal_points = 6" in out and "cal27_f29_mhz = 797.9" in out
+
+
+def test_logic_calibration_failure_fails_the_bench(tmp_path, monkeypatch):
+    """A steep ring, 790 MHz at band 63 and 285 MHz at band 36 (exponential between): calib stores
+    63 (FC 15.8 < 16), then in steps of 9 bands 54 and 45, and 36 at FC 5.7 (under 5.9, at least
+    5.5) ends the span: four points, cal_fail; the bench fails with calib's reason."""
+    icarus()
+    calls = []
+    ring = lambda b, f: 285e6 * (790 / 285) ** ((b - 36) / 27)   # noqa: E731
+    monkeypatch.setattr(mb, "tuning_run", fake_transistors(ring, calls))
+    with pytest.raises(mb.ModelError, match="cal_fail.*4 points, fewer than five"):
+        mb.calibrate_27(tmp_path, "tt", "header", "netlist")
+    visits, _, points = mb.read_cal_record(tmp_path / "cal_final.txt")
+    assert [b for b, _ in visits] == [63, 54, 45, 36] and len(points) == 4
