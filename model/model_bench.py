@@ -3,11 +3,17 @@
     python3 model/run.py model      (under signoff: SIGNOFF_HEADER, _NETLIST, _DIR, _CORNER, _TEMP)
 
 At the corner and temperature signoff gives (the row's temperature), on transistors:
-  1. a short tuning run at 27 C (same process and supply; the header's .temp set to 27): ls0's
-     frequency at fine 128 of bands chosen to span the calibration's range (design review R7:
-     about 295-790 MHz at 27 C), and the rational fit NF = (a OTW + b)/(OTW + d) of model/fit.py.
-     The logic's own calibration (first power-up, in tcpc) is not built yet: the coefficients
-     come from model/fit.py and reach the logic through its registers, as an SoC would restore them;
+  1. the logic's own calibration at 27 C (same process and supply; the header's .temp set to 27):
+     the logic (rtl/calib.sv, rtl/cal_fit.sv) at power-up with coef_valid 0 on the ring model,
+     stepping its codes (fine 128; bands from 63 down), measuring FC with the counter and phase
+     converter models and solving with cal_fit. Every code it measures is a transistor figure: a
+     first pass on the tuning bench's 27 C estimate tells which codes calib visits, those are run on
+     transistors at 27 C, and the calibration is rerun on the measured figures (the estimate scaled
+     to them elsewhere) until it visits only measured codes (at most CAL_ROUNDS transistor runs),
+     then once more on a curve of the measured codes alone, which must repeat it. A calibration
+     that fails (cal_fail: coef_valid 0 at its end) fails the bench with calib's reason. a, b, d
+     are read from the logic's registers and carried to the row's run, loaded through the
+     registers with coef_valid as the SoC restores them;
   2. a short tuning run at the row's temperature: fine 0 and fine 255 of every band around
      500-550 MHz there, the curve of the ring+DAC model (model/rnm_ring_dac.sv).
 Then in Icarus (model/tb_model.sv: rtl/bamtune_logic.sv with model/rnm_ring_dac.sv, rnm_pc.sv,
@@ -392,6 +398,16 @@ def cal_failure(summ):
     return "calib cleared coef_valid for no reason the summary shows"
 
 
+def misreads(measures, measured, tol=0.02):
+    """The codes whose FC the calibration read more than tol from the ring's frequency, as text
+    (empty when none): the counter latches an old count below about 270 MHz, where refref comes
+    after the falling-edge capture."""
+    bad = [f"band {band} read FC {total / (12 * 16):.2f}, the ring runs {measured[(band, fine)] / FREF:.2f}"
+           for band, fine, total, _ in measures
+           if (band, fine) in measured and abs(total / (12 * 16) / (measured[(band, fine)] / FREF) - 1) > tol]
+    return ("; codes misread: " + ", ".join(bad)) if bad else ""
+
+
 def run_cal(folder, vvp, curve, tag):
     """One calibration run of the logic on the ring model: (visits, measures, points, summary)."""
     rec, summ = folder / f"cal_{tag}.txt", folder / f"cal_{tag}_sum.txt"
@@ -428,7 +444,7 @@ def header_at(text, temp):
     return "\n".join(lines) + "\n"
 
 
-def tuning_deck(path, header, netlist, codes, windows, title, periods=TUNE_PERIODS):
+def tuning_deck(path, header, netlist, codes, windows, title, periods=TUNE_PERIODS, max_step=TUNE_MAX_STEP):
     """A short tuning run: ls0's frequency at each (band, fine) of codes, held for windows[i] =
     (t_start, t_settle, t_end) seconds; the dco level loaded as in the loop bench's fit run
     (model/run.py): 2 kohm code drivers with 50 ps edges, each phase line its latch's input and
@@ -450,7 +466,7 @@ def tuning_deck(path, header, netlist, codes, windows, title, periods=TUNE_PERIO
     for k in range(12):
         deck += [f"XL{k} vss ls{k} vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
                  f"CL{k} ls{k} vss 10f"]
-    deck += [".ic v(xdut.p0)=0", SPICE_OPTIONS, f".tran 10p {windows[-1][2]:.4e} 0 {TUNE_MAX_STEP:.3e}"]
+    deck += [".ic v(xdut.p0)=0", SPICE_OPTIONS, f".tran 10p {windows[-1][2]:.4e} 0 {max_step:.3e}"]
     half = periods // 2
     # ngspice prints a measure to six digits (1 ps at 200 ns): the frequency and the settling ratio
     # are computed inside ngspice from its full-precision edge times (docs/failures.md, entry 22)
@@ -506,15 +522,17 @@ def parse_tuning(text, windows, periods=TUNE_PERIODS):
     return out
 
 
-def tuning_run(folder, stem, header_text, netlist, codes, f_lo, title, settle_time, tol, periods=TUNE_PERIODS):
+def tuning_run(folder, stem, header_text, netlist, codes, f_lo, title, settle_time, tol, periods=TUNE_PERIODS,
+               max_step=TUNE_MAX_STEP):
     """Run a tuning deck; [(f_hz, settle_dev)] a code; fails on a window not settled within tol.
-    periods: ls0 periods measured a code (two equal halves for the settling check)."""
+    periods: ls0 periods measured a code (two equal halves for the settling check); max_step: the
+    transient's largest step."""
     import run  # noqa: E402  (ngspice runner and log checks of the benches)
     header = folder / f"{stem}_header.sp"
     header.write_text(header_text)
     windows = plan_windows(f_lo, settle_time, codes, periods)
     deck = folder / f"{stem}.sp"
-    tuning_deck(deck, header, netlist, codes, windows, title, periods)
+    tuning_deck(deck, header, netlist, codes, windows, title, periods, max_step)
     try:
         text = run.run_ngspice(deck, folder / f"{stem}.log")
     except run.BenchError as err:
@@ -605,9 +623,12 @@ def calibrate_27(folder, corner, header27, netlist):
             raise ModelError(f"after {runs} transistor runs the calibration still visits unmeasured codes: {new[:4]}")
         runs += 1
         codes = sorted(new, reverse=True)
-        got = tuning_run(folder, f"cal27_{runs}", header27, netlist, codes,
-                         [TUNE_SLOW * float(np.mean(curve[bb])) for bb, _ in codes],
-                         f"the codes calib visits at 27 C (run {runs})", TUNE_SETTLE_CAL, TUNE_TOL_CAL)
+        f_plan = [float(np.mean(curve[bb])) for bb, _ in codes]
+        # calib's search runs the ring up to 1.3 GHz (band 63 at ff): 50 steps a cycle there (at
+        # ff, 25 ps steps read band 59's two pairs of periods 0.77 % apart, its neighbours 0.003 %)
+        got = tuning_run(folder, f"cal27_{runs}", header27, netlist, codes, [TUNE_SLOW * f for f in f_plan],
+                         f"the codes calib visits at 27 C (run {runs})", TUNE_SETTLE_CAL, TUNE_TOL_CAL,
+                         max_step=min(TUNE_MAX_STEP, 1 / (50 * 1.1 * max(f_plan))))
         measured.update({code: f for code, (f, _) in zip(codes, got)})
     # the last pass: the curve holds the measured codes alone, so the ring model refuses any other
     write_cal_curve(folder / "cal_curve.txt", cal_curve(measured, est, only_measured=True),
@@ -623,7 +644,8 @@ def calibrate_27(folder, corner, header27, netlist):
     say("cal_codes_measured", len(measured))
     say("cal_cycles", summ["cal_cycles"])
     if not summ["coef_valid"]:
-        raise ModelError(f"the logic's calibration at 27 C failed (cal_fail): {cal_failure(summ)}")
+        raise ModelError(f"the logic's calibration at 27 C failed (cal_fail): {cal_failure(summ)}"
+                         f"{misreads(measures, measured)}")
     if len(points) != summ["npt"] or len(points) < 5:
         raise ModelError(f"the record holds {len(points)} points, calib counted {summ['npt']:.0f}")
     regs = tuple(int(summ[k]) for k in ("a8", "b8", "d8"))

@@ -15,8 +15,10 @@
 //   latches seen moving, the fit's fail, the solve's wait). The run ends at calib's end, before the
 //   preset that follows moves the codes off the calibration's. No end within 30000 cycles fails.
 // Sequence of +mode=est and +mode=fb (register writes through the logic's port, as an SoC makes them):
-//   reset; CTRL = coef_valid | est_dis; a, b, d (the 27 C fit, +a8 +b8 +d8: signed, 8 fractional
-//   bits); OTW_LOCK = +otw0 and FC_OUT = 10; FCW = 10; SETTLE = 2. The sequencer presets from
+//   reset; CTRL = coef_valid | est_dis; a, b, d (+a8 +b8 +d8: signed, 8 fractional bits; the
+//   registers the logic's own calibration left at 27 C, +mode=cal); OTW_LOCK = +otw0 and
+//   FC_OUT = 10; FCW = 10; SETTLE = 2. coef_valid being set, the settle ends in the wake-up
+//   measurement (FC_OUT measured at OTW_LOCK), not a calibration; the sequencer then presets from
 //   OTW_LOCK (fallback) and the loop locks at 500 MHz by itself.
 //   Once the logic's lock flag has held for HOLD cycles: CTRL = coef_valid (+mode=est) or
 //   coef_valid | est_dis (+mode=fb), four cycles, then FCW = 11 (the step to 550 MHz, at t_step):

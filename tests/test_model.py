@@ -345,6 +345,14 @@ def test_cal_curve_holds_measured_figures_at_fine_128():
     assert sorted(mb.cal_curve(measured, est, only_measured=True)) == [20, 40]
 
 
+def test_misreads_name_the_codes_read_off():
+    measured = {(8, 128): 240e6, (15, 128): 365e6}
+    text = mb.misreads([(15, 128, 1402, 0.0), (8, 128, 3933, 0.0)], measured)
+    assert "band 8 read FC 20.48, the ring runs 4.80" in text and "band 15" not in text
+    assert mb.misreads([(15, 128, 1402, 0.0)], measured) == ""
+    assert "band 15" in mb.misreads([(15, 128, 1402 // 2, 0.0)], measured)
+
+
 def test_cal_failure_reasons():
     base = {"dead_seen": 0, "npt": 6, "pl_moved": 1, "fit_fail": 0, "solve_wait": 1500}
     assert "dead ring" in mb.cal_failure({**base, "dead_seen": 1, "npt": 2})
@@ -460,7 +468,7 @@ def test_model_loop_steps_with_and_without_the_estimate(tmp_path):
 
 def fake_transistors(f_of_band, calls):
     """A stand-in for the 27 C tuning runs: the frequency of each code from f_of_band, settled."""
-    def tuning_run(folder, stem, header, netlist, codes, f_lo, title, settle, tol, periods=4):
+    def tuning_run(folder, stem, header, netlist, codes, f_lo, title, settle, tol, periods=4, max_step=None):
         calls.append(list(codes))
         return [(f_of_band(b, f), 0.0) for b, f in codes]
     return tuning_run

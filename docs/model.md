@@ -25,13 +25,30 @@ model.
 
 At each corner and temperature signoff gives:
 
-1. **Calibration at 27 C** (same process and supply, the header's `.temp` set to 27): ls0 at fine 128
-   of nine bands chosen from the tuning bench's 27 C estimate to span the design review's R7 range
-   (about 295-790 MHz at 27 C; the run checks that at least five points lie in it and that its ends
-   reach past it). `model/fit.py` fits NF = (a OTW + b)/(OTW + d), and the coefficients reach the
-   logic through its registers, as an SoC would restore them: the logic's own calibration (tcpc at
-   first power-up) is not built yet.
-2. **The curve at the row's temperature**: fine 0 and fine 255 of every band that the 27 C fit, scaled
+1. **The logic's own calibration at 27 C** (same process and supply, the header's `.temp` set to
+   27): the logic at power-up, coef_valid 0, on the ring model. After the settle the sequencer
+   starts calib, which steps the codes (fine 128; bands from 63 down in steps of 2 until FC < 16,
+   then in steps of ceil(top/7) bands past FC 5.9, 5-8 points), measures FC with the counter and
+   phase converter models and solves with cal_fit. Every code calib measures runs at a transistor
+   figure of this bench's own 27 C runs: a first pass on the tuning bench's 27 C estimate tells which
+   codes calib visits; those are run on transistors (fine 128, ls0 over four periods after 20 ns);
+   the calibration is rerun on the measured figures (elsewhere the estimate scaled to the nearest
+   measured bands) and, while it visits a code not yet measured, those codes are run and it is
+   rerun, at most three transistor runs. A last pass on a curve that holds the measured codes alone
+   (so that the ring model refuses any other) must repeat the pass before it, and the bench checks
+   that the ring model ran each code calib measured at its transistor figure (to 1e-8). The run
+   starts the ring on band 63, fine 128 (calib's first code), so the settle also runs on a measured
+   code, and ends at calib's end, before the preset that follows. When the calibration fails
+   (coef_valid 0 at its end: cal_fail), the bench fails with calib's reason (a dead ring, fewer
+   than five points, latches stuck, cal_fit's fail or no answer) and names the codes whose FC calib
+   read more than 2 % from the ring's frequency. Otherwise a, b, d are read from the logic's
+   registers through its port and carried to the row's run, where they are written back with
+   coef_valid, as an SoC restores them at a wake-up; coef_valid set, the settle there ends in the
+   wake-up measurement (FC_OUT measured at OTW_LOCK) before the first preset. Figures behind it:
+   the transistor runs and passes it took, the codes visited and measured, the points' frequencies,
+   the TDC's largest error on them (`cal_tdc_err_pct`) and the logic's fit against the transistor
+   figures (`cal_residual_pct`).
+2. **The curve at the row's temperature**: fine 0 and fine 255 of every band that the logic's 27 C fit, scaled
    by the tuning bench's temperature factor, puts within 425-632 MHz, one band more each side. The
    run must reach 480 and 575 MHz.
    Both runs drive the dco level through 2 kohm code drivers with 50 ps edges and load the phase
