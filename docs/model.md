@@ -84,11 +84,54 @@ the preset word and the word the loop holds at 550 MHz (`preset_err_lsb`), g and
 
 ## Results
 
-Run: `signoff sim signoff/bamtune.toml model --corner tt,ss,ff -j 3` on commit 15790d0,
-2026-12-21, this machine (three runs at a time beside other benches). Every figure is the model's:
-the real logic around real-number blocks whose curve comes from the schematic's transistors (no
-layout). "nominal" is the corner's own temperature (tt 27 C, ss 125 C, ff -40 C), where signoff
-judges bandwidth and peaking; lock is judged at -40 and 125 C.
+Run: `signoff sim signoff/bamtune.toml model --corner tt -j 1` and `... --corner ff -j 1` (the two
+at once, beside other benches on this machine) on commit 5b8a3f0, 2026-12-21. Every figure is the
+model's: the real logic, its own calibration included, around real-number blocks whose curves come
+from the schematic's transistors (no layout). "nominal" is the corner's own temperature (tt 27 C,
+ff -40 C), where signoff judges bandwidth and peaking; lock is judged at -40 and 125 C. The 27 C
+calibration is the same run in each case of a corner (same cells, header at 27 C): its figures are
+the same in all three.
+
+| case | lock, estimate (us) | lock, fallback (us) | preset word - word at 550 MHz (LSB) | g | K measured (kHz/LSB) | g K / K_nom | bandwidth (MHz) | peaking (dB) | minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C (nominal) | 0.30 | 3.02 | +3 | 1.250 | 104.8 | 1.008 | **1.520** | 0.91 | 10.6 |
+| tt -40 C | 1.36 | 3.20 | +127 | 1.957 | 79.9 | 1.203 | 1.938 | 0.93 | 13.0 |
+| tt 125 C | 1.92 | 2.72 | -69 | 0.809 | 130.5 | 0.812 | 1.186 | 1.20 | 10.2 |
+| ff -40 C (nominal) | 1.46 | 2.86 | +105 | 1.477 | 109.3 | 1.242 | **1.968** | 0.90 | 11.6 |
+| ff -40 C | 1.46 | 2.86 | +105 | 1.477 | 109.3 | 1.242 | 1.968 | 0.90 | 13.0 |
+| ff 125 C | 1.46 | 2.96 | -46 | 0.605 | 177.1 | 0.825 | 1.169 | 1.25 | 11.1 |
+
+Rows (signoff's reading of these runs): lock_estimate met at all four cases (worst 1.92 us, tt 125 C;
+the stretch's 1.5 us missed there, met at ff), lock_fallback met (worst 3.20 us, tt -40 C), peaking
+met (worst 1.25 dB), bandwidth met at tt (1.520 MHz) and **missed** at ff (1.968 MHz, limit 1.875).
+
+The logic's calibration at 27 C (model, on the bench's own transistor figures):
+
+| corner | transistor runs / passes | codes visited / measured | cycles | points (MHz) | TDC's largest error on a point | fit's largest residual at a point | OTW_LOCK, FC_OUT after it |
+|---|---|---|---|---|---|---|---|
+| tt | 2 / 4 | 18 / 24 | 1809 | 6: bands 39, 33, 27, 21, 15, 9 (791-287) | 0.03 % | 0.53 % | 1568, 5.738 |
+| ff | 2 / 4 | 25 / 29 | 2088 | 7: bands 27, 23, 19, 15, 11, 7, 3 (774-213) | **1.50 %** | **1.96 %** | 608, 4.328 |
+
+At both corners the first pass, on the tuning bench's 27 C estimate, visited codes the transistors
+then moved: a second transistor run of a few codes and a third pass closed it, and the pass on the
+measured codes alone repeated it. Minutes are the whole case (the 27 C transistor runs, about
+6-7 minutes of it with 15-18 ps steps up to 1.33 GHz, the row run, the compile, the three Icarus
+runs), two cases at a time on a shared machine: **10.2-13.0 minutes, over the case's 10-minute
+budget** (the runs with model/fit.py's nine codes took 3.7-8.1).
+
+**The ff calibration stores a misread point.** At ff 27 C calib's steps of 4 bands from band 27
+reach band 3, 213 MHz (FC 4.26), below the counter's range: there refref comes after the
+falling-edge capture (the third ls0 fall after the sampling instant, up to 2.5 periods
+plus 0.28 ns: 10.7 ns at 240 MHz, against the capture at 10 ns), the counter shows an old count on some cycles, and the
+TDC's sum read FC 20.33. calib takes that for a point above FC 5.9 and stores it; the point's NF,
+20.33 in 4.12, wraps to 4.33 (the ring's 4.26: 1.5 % off), and cal_fit solves all seven points
+with coef_valid set, so nothing flags it. The tuning bench's tt estimate showed the same on the
+first pass (band 8, 240 MHz, read FC 20.48; there cal_fit failed), and the tt transistors' band 9
+(287 MHz) kept calib above the range. calib's rule "FC < 5.5: one band up" assumes that a code
+below the range reads low; it can read high. The ff figures above carry that fit.
+
+The earlier run, with model/fit.py's Gauss-Newton fit of nine 27 C codes loaded in place of the
+logic's calibration (commit 15790d0, `--corner tt,ss,ff -j 3`), for comparison:
 
 | case | lock, estimate (us) | lock, fallback (us) | preset word - word at 550 MHz (LSB) | g | K measured (kHz/LSB) | g K / K_nom | bandwidth (MHz) | peaking (dB) | minutes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -102,18 +145,21 @@ judges bandwidth and peaking; lock is judged at -40 and 125 C.
 | ff -40 C | 1.50 | 2.92 | +98 | 1.457 | 109.3 | 1.225 | 1.986 | 0.88 | 5.9 |
 | ff 125 C | 1.38 | 2.96 | -50 | 0.598 | 177.1 | 0.814 | 1.177 | 1.26 | 3.7 |
 
-Rows: lock_estimate met at all six cases (worst 2.04 us, tt 125 C; the stretch's 1.5 us is missed
-there), lock_fallback met (worst 2.96 us), peaking met (worst 1.26 dB), bandwidth **missed** at ss
-(1.099 MHz, limit 1.125) and at ff (1.986 MHz, limit 1.875). The 27 C fits held every point within
-0.09 % (tt), 0.03 % (ss), 0.02 % (ff); the row runs' settling checks within 0.14 % at worst.
-Minutes are the whole run (two transistor runs, compile, the two model runs), three runs at a time.
+Rows of that run: lock_estimate met at all six cases (worst 2.04 us, tt 125 C), lock_fallback met
+(worst 2.96 us), peaking met (worst 1.26 dB), bandwidth missed at ss (1.099 MHz, limit 1.125) and
+at ff (1.986 MHz, limit 1.875). The ss corner has not been run with the logic's calibration.
 
 ![lock](model_lock.png)
 ![transfer](model_transfer.png)
 
-Both plots: model_plots.py on the run above (model).
+Both plots: model_plots.py on the earlier run (commit 15790d0, model/fit.py's coefficients; model
+on schematic curves), not remade on the logic's calibration.
 
 ## What the runs show
+
+The figures of this section are the earlier run's (model/fit.py's coefficients); with the logic's own
+calibration the same cases moved by a few LSB of preset, 0.02 in g K / K_nom and 0.02-0.04 MHz of
+bandwidth (tables above), and the reading holds.
 
 **The drift is not a common factor.** The estimate (equation (6) of "A 2.23 ps RMS Jitter 3 us Fast
 Settling ADPLL using Temperature Compensation PLL Controller", Okuno et al., section III) and the
