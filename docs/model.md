@@ -115,15 +115,15 @@ The logic's calibration at 27 C (model, on the bench's own transistor figures):
 At both corners the first pass, on the tuning bench's 27 C estimate, visited codes the transistors
 then moved: a second transistor run of a few codes and a third pass closed it, and the pass on the
 measured codes alone repeated it. Minutes are the whole case (the 27 C transistor runs, about
-6-7 minutes of it with 15-18 ps steps up to 1.33 GHz, the row run, the compile, the three Icarus
+5-7 minutes of it with 15-18 ps steps up to 1.33 GHz, the row run, the compile, the three Icarus
 runs), two cases at a time on a shared machine: **10.2-13.0 minutes, over the case's 10-minute
 budget** (the runs with model/fit.py's nine codes took 3.7-8.1).
 
 **The ff calibration stores a misread point.** At ff 27 C calib's steps of 4 bands from band 27
 reach band 3, 213 MHz (FC 4.26), below the counter's range: there refref comes after the
-falling-edge capture (the third ls0 fall after the sampling instant, up to 2.5 periods
-plus 0.28 ns: 10.7 ns at 240 MHz, against the capture at 10 ns), the counter shows an old count on some cycles, and the
-TDC's sum read FC 20.33. calib takes that for a point above FC 5.9 and stores it; the point's NF,
+falling-edge capture (the third ls0 fall after the sampling instant, up to 2.5 periods plus
+0.28 ns: 10.7 ns at 240 MHz, against the capture at 10 ns), the counter shows an old count on some
+cycles, and the TDC's sum read FC 20.33. calib takes that for a point above FC 5.9 and stores it; the point's NF,
 20.33 in 4.12, wraps to 4.33 (the ring's 4.26: 1.5 % off), and cal_fit solves all seven points
 with coef_valid set, so nothing flags it. The tuning bench's tt estimate showed the same on the
 first pass (band 8, 240 MHz, read FC 20.48; there cal_fit failed), and the tt transistors' band 9
