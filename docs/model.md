@@ -25,13 +25,30 @@ model.
 
 At each corner and temperature signoff gives:
 
-1. **Calibration at 27 C** (same process and supply, the header's `.temp` set to 27): ls0 at fine 128
-   of nine bands chosen from the tuning bench's 27 C estimate to span the design review's R7 range
-   (about 295-790 MHz at 27 C; the run checks that at least five points lie in it and that its ends
-   reach past it). `model/fit.py` fits NF = (a OTW + b)/(OTW + d), and the coefficients reach the
-   logic through its registers, as an SoC would restore them: the logic's own calibration (tcpc at
-   first power-up) is not built yet.
-2. **The curve at the row's temperature**: fine 0 and fine 255 of every band that the 27 C fit, scaled
+1. **The logic's own calibration at 27 C** (same process and supply, the header's `.temp` set to
+   27): the logic at power-up, coef_valid 0, on the ring model. After the settle the sequencer
+   starts calib, which steps the codes (fine 128; bands from 63 down in steps of 2 until FC < 16,
+   then in steps of ceil(top/7) bands past FC 5.9, 5-8 points), measures FC with the counter and
+   phase converter models and solves with cal_fit. Every code calib measures runs at a transistor
+   figure of this bench's own 27 C runs: a first pass on the tuning bench's 27 C estimate tells which
+   codes calib visits; those are run on transistors (fine 128, ls0 over four periods after 20 ns);
+   the calibration is rerun on the measured figures (elsewhere the estimate scaled to the nearest
+   measured bands) and, while it visits a code not yet measured, those codes are run and it is
+   rerun, at most three transistor runs. A last pass on a curve that holds the measured codes alone
+   (so that the ring model refuses any other) must repeat the pass before it, and the bench checks
+   that the ring model ran each code calib measured at its transistor figure (to 1e-8). The run
+   starts the ring on band 63, fine 128 (calib's first code), so the settle also runs on a measured
+   code, and ends at calib's end, before the preset that follows. When the calibration fails
+   (coef_valid 0 at its end: cal_fail), the bench fails with calib's reason (a dead ring, fewer
+   than five points, latches stuck, cal_fit's fail or no answer) and names the codes whose FC calib
+   read more than 2 % from the ring's frequency. Otherwise a, b, d are read from the logic's
+   registers through its port and carried to the row's run, where they are written back with
+   coef_valid, as an SoC restores them at a wake-up; coef_valid set, the settle there ends in the
+   wake-up measurement (FC_OUT measured at OTW_LOCK) before the first preset. Figures behind it:
+   the transistor runs and passes it took, the codes visited and measured, the points' frequencies,
+   the TDC's largest error on them (`cal_tdc_err_pct`) and the logic's fit against the transistor
+   figures (`cal_residual_pct`).
+2. **The curve at the row's temperature**: fine 0 and fine 255 of every band that the logic's 27 C fit, scaled
    by the tuning bench's temperature factor, puts within 425-632 MHz, one band more each side. The
    run must reach 480 and 575 MHz.
    Both runs drive the dco level through 2 kohm code drivers with 50 ps edges and load the phase
@@ -67,11 +84,54 @@ the preset word and the word the loop holds at 550 MHz (`preset_err_lsb`), g and
 
 ## Results
 
-Run: `signoff sim signoff/bamtune.toml model --corner tt,ss,ff -j 3` on commit 15790d0,
-2026-12-21, this machine (three runs at a time beside other benches). Every figure is the model's:
-the real logic around real-number blocks whose curve comes from the schematic's transistors (no
-layout). "nominal" is the corner's own temperature (tt 27 C, ss 125 C, ff -40 C), where signoff
-judges bandwidth and peaking; lock is judged at -40 and 125 C.
+Run: `signoff sim signoff/bamtune.toml model --corner tt -j 1` and `... --corner ff -j 1` (the two
+at once, beside other benches on this machine) on commit 5b8a3f0, 2026-12-21. Every figure is the
+model's: the real logic, its own calibration included, around real-number blocks whose curves come
+from the schematic's transistors (no layout). "nominal" is the corner's own temperature (tt 27 C,
+ff -40 C), where signoff judges bandwidth and peaking; lock is judged at -40 and 125 C. The 27 C
+calibration is the same run in each case of a corner (same cells, header at 27 C): its figures are
+the same in all three.
+
+| case | lock, estimate (us) | lock, fallback (us) | preset word - word at 550 MHz (LSB) | g | K measured (kHz/LSB) | g K / K_nom | bandwidth (MHz) | peaking (dB) | minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C (nominal) | 0.30 | 3.02 | +3 | 1.250 | 104.8 | 1.008 | **1.520** | 0.91 | 10.6 |
+| tt -40 C | 1.36 | 3.20 | +127 | 1.957 | 79.9 | 1.203 | 1.938 | 0.93 | 13.0 |
+| tt 125 C | 1.92 | 2.72 | -69 | 0.809 | 130.5 | 0.812 | 1.186 | 1.20 | 10.2 |
+| ff -40 C (nominal) | 1.46 | 2.86 | +105 | 1.477 | 109.3 | 1.242 | **1.968** | 0.90 | 11.6 |
+| ff -40 C | 1.46 | 2.86 | +105 | 1.477 | 109.3 | 1.242 | 1.968 | 0.90 | 13.0 |
+| ff 125 C | 1.46 | 2.96 | -46 | 0.605 | 177.1 | 0.825 | 1.169 | 1.25 | 11.1 |
+
+Rows (signoff's reading of these runs): lock_estimate met at all four cases (worst 1.92 us, tt 125 C;
+the stretch's 1.5 us missed there, met at ff), lock_fallback met (worst 3.20 us, tt -40 C), peaking
+met (worst 1.25 dB), bandwidth met at tt (1.520 MHz) and **missed** at ff (1.968 MHz, limit 1.875).
+
+The logic's calibration at 27 C (model, on the bench's own transistor figures):
+
+| corner | transistor runs / passes | codes visited / measured | cycles | points (MHz) | TDC's largest error on a point | fit's largest residual at a point | OTW_LOCK, FC_OUT after it |
+|---|---|---|---|---|---|---|---|
+| tt | 2 / 4 | 18 / 24 | 1809 | 6: bands 39, 33, 27, 21, 15, 9 (791-287) | 0.03 % | 0.53 % | 1568, 5.738 |
+| ff | 2 / 4 | 25 / 29 | 2088 | 7: bands 27, 23, 19, 15, 11, 7, 3 (774-213) | **1.50 %** | **1.96 %** | 608, 4.328 |
+
+At both corners the first pass, on the tuning bench's 27 C estimate, visited codes the transistors
+then moved: a second transistor run of a few codes and a third pass closed it, and the pass on the
+measured codes alone repeated it. Minutes are the whole case (the 27 C transistor runs, about
+5-7 minutes of it with 15-18 ps steps up to 1.33 GHz, the row run, the compile, the three Icarus
+runs), two cases at a time on a shared machine: **10.2-13.0 minutes, over the case's 10-minute
+budget** (the runs with model/fit.py's nine codes took 3.7-8.1).
+
+**The ff calibration stores a misread point.** At ff 27 C calib's steps of 4 bands from band 27
+reach band 3, 213 MHz (FC 4.26), below the counter's range: there refref comes after the
+falling-edge capture (the third ls0 fall after the sampling instant, up to 2.5 periods plus
+0.28 ns: 10.7 ns at 240 MHz, against the capture at 10 ns), the counter shows an old count on some
+cycles, and the TDC's sum read FC 20.33. calib takes that for a point above FC 5.9 and stores it; the point's NF,
+20.33 in 4.12, wraps to 4.33 (the ring's 4.26: 1.5 % off), and cal_fit solves all seven points
+with coef_valid set, so nothing flags it. The tuning bench's tt estimate showed the same on the
+first pass (band 8, 240 MHz, read FC 20.48; there cal_fit failed), and the tt transistors' band 9
+(287 MHz) kept calib above the range. calib's rule "FC < 5.5: one band up" assumes that a code
+below the range reads low; it can read high. The ff figures above carry that fit.
+
+The earlier run, with model/fit.py's Gauss-Newton fit of nine 27 C codes loaded in place of the
+logic's calibration (commit 15790d0, `--corner tt,ss,ff -j 3`), for comparison:
 
 | case | lock, estimate (us) | lock, fallback (us) | preset word - word at 550 MHz (LSB) | g | K measured (kHz/LSB) | g K / K_nom | bandwidth (MHz) | peaking (dB) | minutes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -85,18 +145,21 @@ judges bandwidth and peaking; lock is judged at -40 and 125 C.
 | ff -40 C | 1.50 | 2.92 | +98 | 1.457 | 109.3 | 1.225 | 1.986 | 0.88 | 5.9 |
 | ff 125 C | 1.38 | 2.96 | -50 | 0.598 | 177.1 | 0.814 | 1.177 | 1.26 | 3.7 |
 
-Rows: lock_estimate met at all six cases (worst 2.04 us, tt 125 C; the stretch's 1.5 us is missed
-there), lock_fallback met (worst 2.96 us), peaking met (worst 1.26 dB), bandwidth **missed** at ss
-(1.099 MHz, limit 1.125) and at ff (1.986 MHz, limit 1.875). The 27 C fits held every point within
-0.09 % (tt), 0.03 % (ss), 0.02 % (ff); the row runs' settling checks within 0.14 % at worst.
-Minutes are the whole run (two transistor runs, compile, the two model runs), three runs at a time.
+Rows of that run: lock_estimate met at all six cases (worst 2.04 us, tt 125 C), lock_fallback met
+(worst 2.96 us), peaking met (worst 1.26 dB), bandwidth missed at ss (1.099 MHz, limit 1.125) and
+at ff (1.986 MHz, limit 1.875). The ss corner has not been run with the logic's calibration.
 
 ![lock](model_lock.png)
 ![transfer](model_transfer.png)
 
-Both plots: model_plots.py on the run above (model).
+Both plots: model_plots.py on the earlier run (commit 15790d0, model/fit.py's coefficients; model
+on schematic curves), not remade on the logic's calibration.
 
 ## What the runs show
+
+The figures of this section are the earlier run's (model/fit.py's coefficients); with the logic's own
+calibration the same cases moved by a few LSB of preset, 0.02 in g K / K_nom and 0.02-0.04 MHz of
+bandwidth (tables above), and the reading holds.
 
 **The drift is not a common factor.** The estimate (equation (6) of "A 2.23 ps RMS Jitter 3 us Fast
 Settling ADPLL using Temperature Compensation PLL Controller", Okuno et al., section III) and the
