@@ -21,7 +21,9 @@
 //           0 whatever the curve (the tuning bench's six curves put 295 MHz at 27 C between 0.16
 //           and 0.35 of the top point's band: the step may not assume where the span ends), each
 //           point stored in cal_fit, until FC < 5.9 (295 MHz): that point is stored too
-//           if FC >= 5.5 (the count is valid above about 270 MHz); if it is lower, the bands above
+//           if FC >= 5.5 (the count is valid above about 270 MHz); a reading not below the last
+//           point's is a count from below that range (an old count) and is taken as too low;
+//           if it is lower, the bands above
 //           it are measured one at a time, up to the last point stored, and the first with
 //           FC >= 5.5 is stored. At most eight points.
 //   solve:  at least five points, then cal_fit solves; on a fit, a, b, d are loaded with
@@ -137,6 +139,7 @@ module calib #(
   reg  [6:0]  lastb;                  // band of the last point stored
   reg  [13:0] last_otw;
   reg  [15:0] last_nf;
+  reg  [13:0] last_sum;               // the last point's sum: a lower band must read less
   reg  [12:0] tout;
   reg  [1:0]  wt;
 
@@ -164,7 +167,7 @@ module calib #(
       cnt_r <= 6'd0; cnt_q <= 6'd0; m_r <= 4'd0; hb_r <= 5'd0; hb_q <= 5'd0; tch_r <= 1'b0; tch_q <= 1'b0; v_q <= 10'd0;
       st <= C_IDLE; wake <= 1'b0; cy <= 6'd0; sum <= 14'd0; dz1 <= 1'b0; dead_seen <= 1'b0;
       pl_mv <= 1'b0; band <= 7'd0; lastb <= 7'd0; step <= 4'd1; srch <= 1'b0; refined <= 1'b0; npt <= 4'd0;
-      last_otw <= 14'd0; last_nf <= 16'd0; tout <= 13'd0; wt <= 2'd0;
+      last_otw <= 14'd0; last_nf <= 16'd0; last_sum <= 14'd0; tout <= 13'd0; wt <= 2'd0;
       fit_clr <= 1'b0; pt_we <= 1'b0; pt_otw <= 14'd0; pt_nf <= 16'd0; fit_start <= 1'b0;
       code_ld <= 1'b0; code_otw <= 14'd0; code_band <= 6'd0; code_fine <= 8'd0;
       coef_ld <= 1'b0; coef_clr <= 1'b0; fc_ld <= 1'b0; fc_val <= 12'd0; otw_val <= 14'd0;
@@ -210,16 +213,20 @@ module calib #(
                   step <= stp;
                   nb = band - {3'd0, stp};
                 end else nb = band - 7'd2;
-              end else if (sum >= S_LO && !refined) begin
+              end else if (sum >= S_LO && sum < last_sum && !refined) begin
                 keep = 1'b1; nb = band - {3'd0, step};
-              end else if (sum >= S_MIN) begin
+              end else if (sum >= S_MIN && sum < last_sum) begin
                 keep = 1'b1; fin = 1'b1;                                // the span's low end
               end else if (band + 7'd1 < lastb) begin
-                refined <= 1'b1; nb = band + 7'd1;                      // too low: one band up
+                // too low, or a count read at or above the last point's from a lower band: below
+                // the counter's range (under about 260 MHz refref can come after the falling-edge
+                // capture and the count is an old one; at ff 27 C band 3, 213 MHz, read FC 20.33):
+                // one band up
+                refined <= 1'b1; nb = band + 7'd1;
               end else fin = 1'b1;
               if (keep) begin
                 pt_we <= 1'b1; pt_otw <= otw_b; pt_nf <= nf12;
-                last_otw <= otw_b; last_nf <= nf12; npt <= npt + 4'd1; lastb <= band;
+                last_otw <= otw_b; last_nf <= nf12; last_sum <= sum; npt <= npt + 4'd1; lastb <= band;
                 if (npt + 4'd1 == 4'd8) fin = 1'b1;
               end
               if (nb[6]) fin = 1'b1;                                    // below band 0

@@ -400,9 +400,12 @@ module tb_logic;
     wait_cal(12000, ok);
     cycles(30);
     rd(4'd12, rs);
-    check(ok && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && u.trk && npt >= 5 && solves == 1 && u.u_fit.why == 2,
-          $sformatf("H3 flat curve: %0d points, the fit's verdict %0d (2: singular), cal_fail %0d, g = %.3f, fallback from word %0d, tracking %0d",
-                    npt, u.u_fit.why, rs[2], u.g8 / 256.0, pre_word, u.trk));
+    // every band below the first point reads the same count, which calib refuses (a lower band
+    // must read less): too few points, no fit started (the fit unit's own singular verdict on a
+    // flat curve is the estimator bench's case)
+    check(ok && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && u.trk && npt < 5 && solves == 0,
+          $sformatf("H3 flat curve: %0d points (each lower band refused), fits started %0d, cal_fail %0d, g = %.3f, fallback from word %0d, tracking %0d",
+                    npt, solves, rs[2], u.g8 / 256.0, pre_word, u.trk));
     dco.flat_nf = 0.0;
     // H4 residual over bound: bands 26 to 33 4 % faster (a bump no rational fits, as wide as the
     // calibration's step so that a point lands on it, inside the span and below the 600 MHz word;

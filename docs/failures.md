@@ -294,3 +294,11 @@ it is not fixed). Newest last within each part.
     4.8 (3072 truncated to 0), while the model bench wrote 10 for FC_OUT = 10.0. Fix: the lists name
     calib.sv and cal_fit.sv, the parameter is 12 bits, the write is 2560; the model's tests compile
     the logic from the same lists.
+53. **The calibration stored a misread point at ff 27 C** (model bench): calib's stride reached
+    band 3 (213 MHz), below the counter's range, where refref can come after the falling-edge
+    capture and the count is an old one; the TDC read FC 20.33 (4.12 wrapped it to 4.33, the ring
+    ran at 4.26), calib stored it, and the fit solved with it, unflagged. Its rule "below FC 5.5:
+    one band up" assumed that a code below the range reads low; it can read high. Fix: in the store
+    phase a reading not below the last stored point's is taken as below the range (one band up);
+    a flat curve now ends in too few points before any fit (logic bench H3), and the fit unit's own
+    singular verdict stays the estimator bench's case. No logic bench case plants an old count yet.
