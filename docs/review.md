@@ -11,13 +11,13 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 
 | id | finding, in short | test or run here | state |
 |---|---|---|---|
-| O1 | the first gains gave 1.79 MHz and 2.35 dB with the loop delay | `tests/test_loop.py`: model/loop.py, the z-domain loop with the RTL's one-cycle delay and alpha 4.0, beta 0.09 at 130 kHz/LSB; bandwidth and peaking at K x0.8, x1, x1.2 inside the rows. Model: 1.136 / 1.445 / 1.793 MHz, 1.32 / 1.13 / 0.99 dB. The architecture's 1.48 MHz and 1.16 MHz floor come from the form that adds the integrator's update before the code; the RTL registers the code from the old integrator, which gives 1.136 MHz at K x0.8, 1 % above the row's floor | covered (equations); the model bench's rows at every corner are open |
-| O2 | preset with R_R at the new FCW piles up phase error | `tb/tb_loop.sv` case (a) under `tests/test_rtl.py`: worst \|phi_h\| 3 half steps on the cycle after six presets. Gear lengthened from 40 to 63 cycles: from the loop bench's start the 40-cycle gear left lock at 2.14 us after the realignment in `tb/tb_cosim.sv`, 63 cycles 1.30 us (behavioural ring in Icarus) | covered (logic); lock_estimate waits for the model bench |
+| O1 | the first gains gave 1.79 MHz and 2.35 dB with the loop delay | `tests/test_loop.py`: model/loop.py, the z-domain loop with the RTL's one-cycle delay and alpha 4.0, beta 0.09 at 130 kHz/LSB; bandwidth and peaking at K x0.8, x1, x1.2 inside the rows (1.136 / 1.445 / 1.793 MHz, 1.32 / 1.13 / 0.99 dB). The model bench (`model`, every corner) measures bandwidth and peaking on the model loop by phase-modulating the reference after the gain trim: peaking 0.90-1.26 dB everywhere; bandwidth figures in README's table (model on schematic curves) | covered; bandwidth unmet where README's table says so (pending: bandwidth) |
+| O2 | preset with R_R at the new FCW piles up phase error | `tb/tb_loop.sv` case (a) under `tests/test_rtl.py`: worst \|phi_h\| 3 half steps on the cycle after six presets; gear 63 cycles. The logic bench (`logic`) locks every change between FCW 8 and 12 with the estimate within 1.06 us (behavioural ring on the measured tt curves); the model bench's lock_estimate at six cases (model on schematic curves) | covered |
 | O3 | gain trim left out the temperature factor | rtl/tcpc.sv computes K_est = fref FCW NF'(OTW_EST)/NF_EST; `tb/tb_tcpc.sv` checks g against the formula in double precision (0.8 % worst), `tests/test_fit.py` the Python reference; the model bench's g K/K_nom print at ss 125 C and ff -40 C is not built | partly |
-| O4 | model against transistors must compare a frequency step | the loop bench starts 10 MHz below its own 600 MHz word by the fit's slope there (fit of a short tuning run at the corner; in the last clean-clone CI run tt started at 4230 against the word 4330.1 at 100.3 kHz/LSB) with a phase step of six phase steps (half a period) at the preset (model/run.py, benches/loop.sp); the model on the same start is not built | partly |
+| O4 | model against transistors must compare a frequency step | the loop bench starts 10 MHz below its own 600 MHz word by the fit's slope there with a phase step of half a period at the preset, and runs the model (model/agreement.py, model/tb_agree.sv: the same wrapper and registers around the real-number blocks, their curve from the bench's own short tuning run) from the same start, printing loop.model_err_pct as the limits define it | covered; unmet where README's table says so (pending: model_agreement) |
 | O5 | the falling-to-rising filter path was 15-22 ns against 9.5 | `make o5` and `tests/test_rtl.py::test_half_period_sta`: yosys onto sky130_fd_sc_hd at ss_100C_1v60 and OpenSTA with the half-period constraint and 5 % derate: slack -2.664 ns (synthesis alone, no flow resizer), a listed miss | covered, unmet |
 | L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (on ls3) or B (on ls9), each a quarter period from the decision it follows; refref half a period after the last count; tcheck sampled by a copy of sa_latch. `make sweeps` (model/l1_sweep.py, fref across both ls0 edges at tt): with 20 ps steps, l1_max_jump_steps = 0.856 over 56 cycles (pass). Rerun after the twelve latches moved to one clock driver (pc_clkdrv) and the level shifters to the ring's complement (R6): 0.856 over 52 cycles, 20 ps steps, 28 cycles a sweep (pass). The 2 ps sweep and the ss/ff sweeps were not run | partly |
-| L2 | dead, stuck or flat ring leaves g from a failed fit | rtl: cal_fail sets g = 1, g clamped to [0.5, 2], dead-ring restart and dead bit; `tb/tb_loop.sv` cases (f) and (g), `tb/tb_tcpc.sv` (seven unusable fits set cal_fail) | covered (logic) |
+| L2 | dead, stuck or flat ring leaves g from a failed fit | rtl: cal_fail sets g = 1, g clamped to [0.5, 2], dead-ring restart and dead bit; `tb/tb_loop.sv` cases (f) and (g), `tb/tb_tcpc.sv` (seven unusable fits set cal_fail) ; the logic bench's H1-H5 (dead ring, ls0 stuck, flat curve, a bump over the residual bound, latches stuck) each end in cal_fail with g = 1 and no unknown bit, and the estimator bench's ten fits that must fail each fail with their reason | covered (logic) |
 | L3 | band window without hysteresis; coarse step not 160 | code_map hysteresis [16, 240) with the band change a cycle later; coarse unit = 160 unit devices of the same mirror (analog/dac.sp); the dco bench prints the coarse step in fine LSB (least, largest, at 600 MHz) at every corner and temperature end. The model runs with a 205 LSB step are not built | partly |
 | B1 | range at the binding corners | the dco bench at tt, ss, ff, each at -40 and 125 C (range rows); figures in README | see README |
 | B2 | bias and DAC noise shared through vbp | RC low-pass on vbp (res_high_po, about 100 kohm, into the DAC gates and a 5 pF MIM, corner about 25 kHz by estimate) with a start-up bypass in analog/bias.sp; the noise bench's .noise with and without it is not built | partly |
@@ -28,7 +28,7 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 | case | in short | here | state |
 |---|---|---|---|
 | 1 | integer lock is a dead zone with a limit cycle, not white quantization | phase_detect takes the variable phase at the quantizer's mid-point (m + 1/2), so lock straddles a phase edge and phi_e is never zero (a bang-bang dither of a few ps instead of a sweep of the whole step); the quantization term from the locked model's phase record waits for the noise bench | fixed in the logic; noise term open (pending: noise_quantization) |
-| 2 | after sleep the estimate uses a restored FC_OUT from another temperature | the wake-up measurement of FC_OUT at OTW_LOCK within the preset cycles is not built | open (pending: wakeup_remeasure) |
+| 2 | after sleep the estimate uses a restored FC_OUT from another temperature | at wake-up (coefficients restored, coef_valid set) the logic runs OTW_LOCK and measures FC_OUT over 8 cycles before its preset (rtl/calib.sv); logic bench case F after 10 C of drift: preset error 0.01 %, lock 0.86 us | covered, unmet: 22 cycles, not within the preset's seven (pending: wakeup_preset_cycles) |
 | 3 | code_map moves one band a cycle, so a large preset arrives late | the preset loads band and fine directly from OTW_EST and R_R realigns and switches FCW on the cycle those codes act; `tb/tb_loop.sv` case (d): FCW 8 to 12 and back lock in 0.44 us each (behavioural ring in Icarus) | fixed |
 
 ## Review of the first loop (findings R1-R9)
@@ -37,11 +37,11 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 |---|---|---|---|
 | R1 | the loop bench held ls0 to R_R's 3/12 while the preset's phase step moves lock to (3 + PSTEP)/12; the start was 6.4 MHz, not 10 MHz, below the word; the preset marker rose at phi_h's first change; twelve cycles of register writes before the preset | the loop bench reads the phase at the samplers' instant (latch 0's inner clock crossing) against (3 + 6)/12, starts 10 MHz below the 600 MHz word by the fit's slope there, takes the preset from the marker the sequencer's load sets, and the wrapper loads the registers as reset values (model/run.py, rtl/bamtune_cosim.sv). `tests/test_run.py`: a known decay read at the samplers' instant (0.615-0.625 us), the same record with the samplers 0.75 ns after fref (read at fref it would never lock), a record settled at 3/12 fails, a record shorter than 24 cycles past 2 us fails, the start word 9.8-10.2 MHz below; `tb/tb_cosim.sv`: the preset at edge 11, the marker on the load edge, no register write. The loop bench's lock_us in the last clean-clone CI run (commit cd00ef5): 1.30 us at tt, 1.38 at ss, 1.20 at ff (schematic) | covered |
 | R2 | d_cosim cannot abandon a time step: a step rejected after the logic advanced is a time reversal | the logic's clock is a fixed-time edge (benches/loop.sp), so the logic's events never hang on a step that ngspice may reject (from fref's crossing the first loop deck reversed at five of 30 rising edges, docs/failures.md); every reversal is read and bounded: longer than the largest step (33 ps), or within that of an edge of fref or of the logic's clock, and the run is refused; loop.reversals and loop.reversal_max_ps printed: 0 at tt, ss and ff in the last clean-clone CI run. `tests/test_measure.py` (reader and bound: known answers, both orders, garbled lines) and `tests/test_run.py` (through the loop's figures) | covered |
-| R3 | simulation cost: 75 minutes a loop corner, 35-50 minutes a tuning case | coarse DAC segmented (356 -> 91 MOSFETs, 71 -> 18 code lines), one 21-bit d_cosim output, registers at reset (preset at 0.2 us instead of 0.44, record 2.71 us instead of 3), reltol 3e-3 from recorded comparisons, bypass tried and dropped, 50 time steps a period; the loop deck's cost measured block by block (the phase converter 30 % of the matrix load, the counter 13 %, edge_det 8 %), one twelve-slice sampling-clock driver instead of twelve (44 MOSFETs) and R6 (24), 10 % less time; the tuning bench split into runs from the operating point at each group's first code, each with 50 steps a period at its fastest frequency and windows sized per corner (docs/failures.md, entries 26-30 and 32); each bench's minutes in the README | partly: the loop bench is still over its 30 minutes at every corner (about five Newton iterations a point at tt, seven at ff, set by the kit's models; pending: loop_minutes); the loop starts from the operating point at code zero, not the start codes (pending: dc_start_codes) |
-| R4 | unequal phase-line loads | tapload copies ls0's first gates (counter clock, edge_det's ls0 inverter) onto the other lines; the ADC clock buffer no longer hangs on ls0 (it takes shifter 0's second output, lsc0); ls0 still carries the tcheck sampler and ls3, ls9 edge_det's chains, so the taploads do not copy every gate; the phases bench is not built | open |
+| R3 | simulation cost: 75 minutes a loop corner, 35-50 minutes a tuning case | coarse DAC segmented (356 -> 91 MOSFETs, 71 -> 18 code lines), one 21-bit d_cosim output, registers at reset (preset at 0.2 us instead of 0.44, record 2.71 us instead of 3), reltol 3e-3 from recorded comparisons, bypass tried and dropped, 50 time steps a period; the loop deck's cost measured block by block, one twelve-slice sampling-clock driver and R6, 10 % less time; the tuning bench split into runs from the operating point at each group's first code, windows sized per corner; the loop starts from the operating point at its reset codes (`model/run.py` start_ic, `tests/test_run.py`); the eleven unloaded shifter outputs loaded (analog/ocload.sp): ff 7.34 -> 6.54 Newton iterations a point (docs/failures.md, entries 26-30, 32, 50, 51); each bench's minutes in the README | partly: the loop bench is still over its 30 minutes at every corner (pending: loop_minutes), the tuning and model benches over their 10 at some cases (pending: dco_minutes, model_minutes) |
+| R4 | unequal phase-line loads | tapload copies ls0's first gates (counter clock, edge_det's ls0 inverter) onto the other lines; the ADC clock buffer takes shifter 0's second output, and the other eleven second outputs carry a copy of its load (analog/ocload.sp: the shifters' xa equal within 0.01 ps at ff -40 C); ls0 still carries the tcheck sampler and ls3, ls9 edge_det's chains (22 ps rising, 13-17 ps falling behind the other nine at ff -40 C in the loop deck) | open (pending: tapload_equal_gates) |
 | R5 | the oscillator misses its own budgets (top code at ss -40 C, fine gain, overlap) | not changed here; the segmented DAC keeps the same unit currents (docs/dco.md) | open |
 | R6 | the level shifter's complement from a vring inverter | analog/lvlshift.sp takes inb from the ring's own complementary node (p[i] with n[i]; analog/dco.sp wires each shifter to the phase 180 degrees away) and has no vring device left. benches/lvlshift.sp at tt, 430 uA of ring current: falling delay 377 -> 265 ps, rising 180 -> 169 ps, the ring 599 -> 660 MHz (the inverter's load gone); the loop's fit at tt: 100.3 kHz/LSB at the 600 MHz word (88.6 before). The delay mismatch under mismatch (B3's 2 ps) waits for the phases bench | built; its mismatch figure open |
-| R7 | calibration span | the calibration in the logic is not built | open |
-| R8 | FC_OUT as a 4-bit integer | not changed here (FC_OUT is still 4 bits in the registers) | open |
+| R7 | calibration span | the logic calibrates itself (rtl/calib.sv, rtl/cal_fit.sv): fine 128, the first point below FC 16, then steps down past FC 5.9 (about 295-790 MHz at 27 C), 5-8 points, a count from below the counter's range refused. The logic bench calibrates on the measured tt curves and `tests/test_rtl.py` on all six (6-7 points from FC 14.8-16.0 down to 5.55-5.90); the estimator bench holds the fit to model/fit.py at the span's ends; the model bench runs the logic's own calibration at 27 C on transistor figures and lock_estimate at both temperature ends | covered (figures in README's table) |
+| R8 | FC_OUT as a 4-bit integer | FC_OUT is 4.8 in the registers, tcpc and the wrapper; set from the last calibration point when calibration ends and measured afresh at OTW_LOCK over 8 cycles at wake-up. Logic bench case E (a change straight after calibration: preset error -0.21 %) and F (wake-up after 10 C: FC_OUT 10.3242 against the ring's 10.3153, preset error 0.01 %) | covered, unmet: the wake-up preset comes 22 cycles after the settle, not within the preset's seven (pending: wakeup_preset_cycles) |
 | R9 | the start kick named a node inside the ring subcircuit, ignored by ngspice | the kick names the level's node (v(xdut.xdco.p0) in the loop, v(xdut.p0) in the tuning and fit runs); both runners fail a deck whose log says "non-existent node" or an ignored .ic. `tests/test_run.py::test_log_faults`, `tests/test_dco.py` | covered |
 
