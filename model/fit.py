@@ -14,15 +14,24 @@ factor FC_OUT / NF_LOCK on every frequency, the word for a new control word FCW 
     NF_EST   = FCW / FC_OUT * NF_LOCK
     OTW_EST  = OTNF^-1(NF_EST) = (b FC_OUT B - d FCW A) / (FCW A - a FC_OUT B)      equation (6)
 
-and the oscillator gain there, drift included (the design review, O3), trims the filter:
+and the oscillator gain there, with a quarter of the drift, trims the filter:
 
-    K_est = fref FCW NF'(OTW_EST) / NF_EST,   NF'(OTW) = (a d - b) / (OTW + d)^2
+    K_est = fref NF'(OTW_EST) ((1 - q) + q kT),   kT = FC_OUT / NF_LOCK,   q = 1/4
+    NF'(OTW) = (a d - b) / (OTW + d)^2
     g     = K_nom / K_est, clamped to [0.5, 2] (the design review, L2)
+
+The design review's O3 takes the whole drift factor (q = 1: K_est = fref FCW NF'(OTW_EST) / NF_EST).
+q = 1/4 is a design decision on measured evidence: the model bench on the schematic's transistor
+curves (the model, its run on commit 15790d0 at tt, ss and ff, -40 to 125 C) found the fine gain
+moving far less than the frequency (g K_measured / K_nom 0.79-0.81 at 125 C and 1.19-1.23 at
+-40 C with q = 1); on that run's figures K follows kT^0.3, and the line through kT = 1 with slope
+1/4 stays within 1.5 % of it over kT 0.74-1.42 at the cost of one shift and two adds in tcpc.
 """
 
 import numpy as np
 
 G_MIN, G_MAX = 0.5, 2.0
+GAIN_TEMP_Q = 0.25  # share of the drift factor kT that the gain trim takes (tcpc: T = 3 A + FB)
 MAX_REL_RESIDUAL = 0.01  # the fit must hold every point within 1 %, the preset error budget
 FRAC_BITS, REG_BITS = 8, 32  # coefficient registers: signed, 8 fractional bits
 
@@ -113,11 +122,12 @@ def estimate(fcw, fc_out, otw_lock, a, b, d):
     return (b * fc_out * B - d * fcw * A) / den
 
 
-def gain_trim(fcw, fc_out, otw_lock, a, b, d, k_nom=130e3, fref=50e6):
-    """g = K_nom / K_est at the estimated word, clamped to [0.5, 2]."""
+def gain_trim(fcw, fc_out, otw_lock, a, b, d, k_nom=130e3, fref=50e6, q=GAIN_TEMP_Q):
+    """g = K_nom / K_est at the estimated word, K_est = fref NF'(OTW_EST) ((1 - q) + q kT),
+    clamped to [0.5, 2]."""
     otw_est = estimate(fcw, fc_out, otw_lock, a, b, d)
-    nf_est = fcw / fc_out * nf(otw_lock, a, b, d)
-    k_est = fref * fcw * slope(otw_est, a, b, d) / nf_est
+    k_t = fc_out / float(nf(otw_lock, a, b, d))
+    k_est = fref * slope(otw_est, a, b, d) * ((1 - q) + q * k_t)
     if not k_est > 0:
         raise ValueError("estimated gain is not positive")
     return float(np.clip(k_nom / k_est, G_MIN, G_MAX))

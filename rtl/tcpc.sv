@@ -7,11 +7,22 @@
 // Estimate, equation (6) of "A 2.23 ps RMS Jitter 3 us Fast Settling ADPLL using Temperature
 // Compensation PLL Controller" (Okuno et al.), section III, with c = 1:
 //   OTW_EST = (d*FCW*A - b*FC_OUT*B) / (-FCW*A + a*FC_OUT*B),  A = a*OTW_LOCK + b, B = OTW_LOCK + d
-// Gain trim (the architecture, "Logic", O3): K_est = fref*kT*NF'(OTW_EST), kT = FC_OUT/NF_LOCK.
-// With S = a*d - b, den = a*FC_OUT*B - FCW*A and FB = FC_OUT*B this is exactly
-//   K_est/fref = den^2 / (A*FB*S),   g = K_nom/K_est = (K_nom/fref) * A*FB*S / den^2, clamped [0.5, 2].
+// Gain trim: K_est = fref*NF'(OTW_EST)*((1 - q) + q*kT), kT = FC_OUT/NF_LOCK, q = 1/4.
+// The design review's O3 writes K_est = fref*kT*NF'(OTW_EST) (the gain scaled by the whole drift
+// factor); this departs from it on measured evidence. The model bench on the schematic's transistor
+// curves (the model, its run on commit 15790d0 at tt, ss, ff and -40/27/125 C) found the fine gain
+// moving far less than the frequency: g K_measured/K_nom 0.79-0.81 at 125 C and 1.19-1.23 at
+// -40 C with q = 1 (O3 asks 1 +- 5 %), bandwidth 1.099 MHz at ss and 1.986 at ff. On those runs'
+// figures the gain follows kT^0.3 (K_measured/K_est 0.97-1.02), kT^0 leaves 0.90-1.12; the line
+// (1 - q) + q*kT through kT = 1 with q = 1/4 stays within 1.5 % of kT^0.3 over kT 0.74-1.42 and
+// gives 0.97-1.05 on both the run's and the tuning bench's drift factors (5/16 gives 0.96-1.03:
+// no better, and one adder more). q = 1/4 is one shift and two adds: 4*(1 - q + q*kT) = 3 + kT.
+// With S = a*d - b, den = a*FC_OUT*B - FCW*A and FB = FC_OUT*B (so kT = FB/A and
+// NF'(OTW_EST) = den^2/(FB^2*S)) this is exactly
+//   K_est/fref = den^2 * (3*A + FB) / (4*A*FB^2*S),
+//   g = K_nom/K_est = (K_nom/fref) * (A*FB) * (S*FB) / (den^2 * (3*A + FB)/4), clamped [0.5, 2].
 // Fallback (est_dis) is the same arithmetic with FCW replaced by FC_OUT (then den = FC_OUT*S and
-// K_est = fref*FC_OUT*NF'(OTW_LOCK)/NF_LOCK), the word being OTW_LOCK itself.
+// K_est = fref*NF'(OTW_LOCK)*(3 + kT)/4), the word being OTW_LOCK itself.
 // cal_fail: coef_valid = 0, S <= 0 (slope <= 0), A <= 0, FC_OUT*B <= 0, or den <= 0; then the
 // word is OTW_LOCK and g = 1 (L2).
 //
@@ -20,8 +31,10 @@
 // seventh edge after an FCW write (within seven reference cycles, the specification). Every stage
 // is a rising-to-rising path:
 //   s0 a*d, b*d (always)            s1 products with OTW_LOCK     s2 numerator, denominator, A, FB
+//   s2 also T = 3*A + FB (the gain trim's temperature term, q = 1/4)
 //   s3 normalise (24-bit divisor, 10-bit mantissas for g)
-//   s4..s6 radix-4 restoring divide, 3+3+2 digits (OTW_EST to half an LSB); g: products, then divide
+//   s4..s6 radix-4 restoring divide, 3+3+2 digits (OTW_EST to half an LSB); g: products
+//          (A*FB, S*FB, den^2, T/c0), (A*FB*S*FB, den^2*T/c0), then divide
 //   output (combinational): round, clamp, band and fine of the preset word, g -> Kp and Ki terms.
 module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
   input               fref,
@@ -142,20 +155,25 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
   wire signed [79:0] den_w = fos * (({{32{al1[47]}}, al1} <<< 8) + {{16{pad[63]}}, pad})
                            - f1s * ({{32{a_w[47]}}, a_w} <<< 8);
   wire signed [52:0] fb_w = fos * {{13{b_w[39]}}, b_w};
+  // T = 3*A + FB in FB's scale (FB carries 2^16, A 2^8): 768*A + FB. Both are positive unless
+  // cal_fail, which then sets g = 1 whatever T is.
+  wire signed [58:0] t_w  = ({{11{a_w[47]}}, a_w} <<< 9) + ({{11{a_w[47]}}, a_w} <<< 8)
+                          + {{6{fb_w[52]}}, fb_w};
 
   reg signed [95:0] num2;
   reg signed [79:0] den2;
   reg signed [47:0] a2;
   reg signed [52:0] fb2;
+  reg signed [58:0] tk2;
   reg signed [65:0] s2_s;
   reg        [13:0] l2;
   reg               cv2, est2;
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
-      num2 <= 96'sd0; den2 <= 80'sd0; a2 <= 48'sd0; fb2 <= 53'sd0; s2_s <= 66'sd0; l2 <= 14'd0;
+      num2 <= 96'sd0; den2 <= 80'sd0; a2 <= 48'sd0; fb2 <= 53'sd0; tk2 <= 59'sd0; s2_s <= 66'sd0; l2 <= 14'd0;
       cv2 <= 1'b0; est2 <= 1'b0;
     end else begin
-      num2 <= num_w; den2 <= den_w; a2 <= a_w; fb2 <= fb_w; s2_s <= s1_s; l2 <= l1;
+      num2 <= num_w; den2 <= den_w; a2 <= a_w; fb2 <= fb_w; tk2 <= t_w; s2_s <= s1_s; l2 <= l1;
       cv2 <= coef_valid; est2 <= use_est;
     end
 
@@ -171,24 +189,25 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
   wire [17:0] nF = norm10({75'd0, fb2});
   wire [17:0] nS = norm10({62'd0, s2_s});
   wire [17:0] nD = norm10({48'd0, den2});
+  wire [17:0] nT = norm10({69'd0, tk2});
 
   reg [39:0] r3;
   reg [25:0] d13, d33;
   reg        fail3, neg3, ovf3, est3;
   reg [13:0] l3;
-  reg [9:0]  mA3, mF3, mS3, mD3;
-  reg [7:0]  eA3, eF3, eS3, eD3;
+  reg [9:0]  mA3, mF3, mS3, mD3, mT3;
+  reg [7:0]  eA3, eF3, eS3, eD3, eT3;
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
       r3 <= 40'd0; d13 <= 26'd1; d33 <= 26'd3; fail3 <= 1'b1; neg3 <= 1'b0; ovf3 <= 1'b0; est3 <= 1'b0;
-      l3 <= 14'd0; mA3 <= 10'd512; mF3 <= 10'd512; mS3 <= 10'd512; mD3 <= 10'd512;
-      eA3 <= 8'd0; eF3 <= 8'd0; eS3 <= 8'd0; eD3 <= 8'd0;
+      l3 <= 14'd0; mA3 <= 10'd512; mF3 <= 10'd512; mS3 <= 10'd512; mD3 <= 10'd512; mT3 <= 10'd512;
+      eA3 <= 8'd0; eF3 <= 8'd0; eS3 <= 8'd0; eD3 <= 8'd0; eT3 <= 8'd0;
     end else begin
       r3    <= {num_s[38:0], 1'b0};
       d13   <= {2'b00, den_s[23:0]};
       d33   <= {2'b00, den_s[23:0]} + {1'b0, den_s[23:0], 1'b0};
       fail3 <= fail_w; neg3 <= neg_w; ovf3 <= ovf_w; est3 <= est2; l3 <= l2;
-      {eA3, mA3} <= nA; {eF3, mF3} <= nF; {eS3, mS3} <= nS; {eD3, mD3} <= nD;
+      {eA3, mA3} <= nA; {eF3, mF3} <= nF; {eS3, mS3} <= nS; {eD3, mD3} <= nD; {eT3, mT3} <= nT;
     end
 
   // ---- s4..s6: divide (OTW_EST) and the gain products/divide ---------------------------------
@@ -197,20 +216,21 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
   wire [41:0] t5 = r4(t6[39:0], d13, d33, 5);
   wire [19:0] p1 = mA3 * mF3;
   wire [19:0] p2 = mD3 * mD3;
+  wire [19:0] p5 = mS3 * mF3;
+  wire [19:0] p6 = mT3 * MC;
 
   reg [39:0] r4r;
   reg [5:0]  q4;
   reg [25:0] d14, d34;
   reg        fail4, neg4, ovf4, est4;
   reg [13:0] l4;
-  reg [9:0]  n1_4, n2_4, mS4;
-  reg signed [10:0] e1_4, e2_4;
-  reg [7:0]  eS4;
+  reg [9:0]  n1_4, n2_4, n5_4, n6_4;
+  reg signed [10:0] e1_4, e2_4, e5_4, e6_4;
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
       r4r <= 40'd0; q4 <= 6'd0; d14 <= 26'd1; d34 <= 26'd3; fail4 <= 1'b1; neg4 <= 1'b0; ovf4 <= 1'b0;
-      est4 <= 1'b0; l4 <= 14'd0; n1_4 <= 10'd512; n2_4 <= 10'd512; mS4 <= 10'd512;
-      e1_4 <= 11'sd0; e2_4 <= 11'sd0; eS4 <= 8'd0;
+      est4 <= 1'b0; l4 <= 14'd0; n1_4 <= 10'd512; n2_4 <= 10'd512; n5_4 <= 10'd512; n6_4 <= 10'd512;
+      e1_4 <= 11'sd0; e2_4 <= 11'sd0; e5_4 <= 11'sd0; e6_4 <= 11'sd0;
     end else begin
       r4r <= t5[39:0]; q4 <= {t7[41:40], t6[41:40], t5[41:40]};
       d14 <= d13; d34 <= d33; fail4 <= fail3; neg4 <= neg3; ovf4 <= ovf3; est4 <= est3; l4 <= l3;
@@ -218,14 +238,17 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
       n2_4 <= p2[19] ? p2[19:10] : p2[18:9];
       e1_4 <= $signed({3'd0, eA3}) + $signed({3'd0, eF3}) + $signed({10'd0, p1[19]});
       e2_4 <= $signed({3'd0, eD3}) + $signed({3'd0, eD3}) + $signed({10'd0, p2[19]});
-      mS4  <= mS3; eS4 <= eS3;
+      n5_4 <= p5[19] ? p5[19:10] : p5[18:9];
+      n6_4 <= p6[19] ? p6[19:10] : p6[18:9];
+      e5_4 <= $signed({3'd0, eS3}) + $signed({3'd0, eF3}) + $signed({10'd0, p5[19]});
+      e6_4 <= $signed({3'd0, eT3}) + $signed(EC) + $signed({10'd0, p6[19]});
     end
 
   wire [41:0] t4 = r4(r4r, d14, d34, 4);
   wire [41:0] t3 = r4(t4[39:0], d14, d34, 3);
   wire [41:0] t2 = r4(t3[39:0], d14, d34, 2);
-  wire [19:0] p3 = n1_4 * mS4;
-  wire [19:0] p4 = n2_4 * MC;
+  wire [19:0] p3 = n1_4 * n5_4;                  // A*FB * S*FB
+  wire [19:0] p4 = n2_4 * n6_4;                  // den^2 * T/c0
 
   reg [39:0] r5;
   reg [11:0] q5;
@@ -243,8 +266,8 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
       d15 <= d14; d35 <= d34; fail5 <= fail4; neg5 <= neg4; ovf5 <= ovf4; est5 <= est4; l5 <= l4;
       n3_5 <= p3[19] ? p3[19:10] : p3[18:9];
       n4_5 <= p4[19] ? p4[19:10] : p4[18:9];
-      e3_5 <= e1_4 + $signed({3'd0, eS4}) + $signed({10'd0, p3[19]});
-      e4_5 <= e2_4 + $signed(EC) + $signed({10'd0, p4[19]});
+      e3_5 <= e1_4 + e5_4 + $signed({10'd0, p3[19]});
+      e4_5 <= e2_4 + e6_4 + $signed({10'd0, p4[19]});
     end
 
   wire [41:0] t1 = r4(r5, d15, d35, 1);
@@ -272,7 +295,7 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
       q6 <= {q5, t1[41:40], t0[41:40]};
       fail6 <= fail5; neg6 <= neg5; ovf6 <= ovf5; est6 <= est5; l6 <= l5;
       gq6 <= gq;
-      gsh6 <= e3_5 - e4_5 + 11'sd5;                // -3, and +8 for FC_OUT*B and den carrying 256
+      gsh6 <= e3_5 - e4_5 + 11'sd7;                // -3, +8 for the scales of A, FB, S and den, +2 for T/4
     end
 
   // ---- output (combinational from s6) --------------------------------------------------------

@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
-// tb_tcpc: the estimate and gain trim of tcpc against equation (6) and the gain formula evaluated
-// in double precision on the same (8-fractional-bit) coefficients. Known answers: the ring curve of
+// tb_tcpc: the estimate and gain trim of tcpc against equation (6) and the gain formula
+// (K_est = fref NF'(word) (3/4 + kT/4), kT = FC_OUT/NF_LOCK; tcpc's header) evaluated in double
+// precision on the same (8-fractional-bit) coefficients. Known answers: the ring curve of
 // tb/dco_model.sv (its 500, 550, 400 and 600 MHz words), curves of other shapes, FCW = FC_OUT
 // (must return OTW_LOCK), fallback (word = OTW_LOCK, g from the slope there), and invalid fits
 // (coef_valid = 0, slope <= 0, a denominator <= 0: cal_fail, g = 1). FC_OUT is unsigned 4.8 (R8):
@@ -63,7 +64,8 @@ module tb_tcpc;
       oref = $rtoi(otw_ref + 0.5);
       if (oref < 0) oref = 0;
       if (oref > 10335) oref = 10335;
-      kest = den * den / (A * foq * B * S);               // K_est / fref
+      // K_est / fref = NF'(word) ((1 - q) + q kT), q = 1/4, kT = FC_OUT B / A, NF' = den^2/((FC_OUT B)^2 S)
+      kest = den * den / (foq * B * foq * B * S) * (0.75 + 0.25 * foq * B / A);
       g_ref = (130000.0 / 50.0e6) / kest;
       if (g_ref < 0.5) g_ref = 0.5;
       if (g_ref > 2.0) g_ref = 2.0;

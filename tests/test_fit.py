@@ -78,16 +78,27 @@ def test_estimate_lands_on_exact_word_after_drift():
 
 def test_gain_trim_known_g():
     a, b, d = hot_curve()
-    k_true = FREF * 0.9 * (fit.nf(4400.5, a, b, d) - fit.nf(4399.5, a, b, d))  # Hz per LSB, hot die
+    # the hot die (kT = 0.9): K_est = fref NF'(4400) (3/4 + 0.9/4) = 0.975 fref NF'(4400)
+    k_true = FREF * 0.975 * (fit.nf(4400.5, a, b, d) - fit.nf(4399.5, a, b, d))  # Hz per LSB
     for k_nom in (k_true * 1.3, k_true * 0.7):
         want = k_nom / k_true
         assert fit.gain_trim(11, 10, 4000.0, a, b, d, k_nom=k_nom, fref=FREF) == pytest.approx(want, rel=1e-6)
 
 
+@pytest.mark.parametrize("s, factor", [(0.5, 0.875), (2.0, 1.25), (1.0, 1.0)])
+def test_gain_trim_takes_a_quarter_of_the_drift(s, factor):
+    """kT = 0.5 and 2, both ways round: the 27 C slope times 3/4 + kT/4 (q = 1 would give 0.5 and
+    2, q = 3/4 0.625 and 1.75, q = 0 1 and 1)."""
+    a, b, d = hot_curve(s=s)
+    k_27 = FREF * float(fit.slope(4400.0, a, b, d))
+    g = fit.gain_trim(11, 10, 4000.0, a, b, d, k_nom=k_27, fref=FREF)
+    assert g == pytest.approx(1 / factor, rel=1e-9)
+
+
 @pytest.mark.parametrize("ratio, g", [(10.0, 2.0), (0.1, 0.5), (2.5, 2.0), (0.3, 0.5)])
 def test_gain_trim_clamps_both_ways(ratio, g):
     a, b, d = hot_curve()
-    k_true = FREF * 0.9 * float(fit.slope(4400.0, a, b, d))
+    k_true = FREF * 0.975 * float(fit.slope(4400.0, a, b, d))
     assert fit.gain_trim(11, 10, 4000.0, a, b, d, k_nom=ratio * k_true, fref=FREF) == g
 
 
