@@ -178,6 +178,53 @@ second pass of divisions for less than the curves' own steps. tests/test_fit.py 
 comparison on the committed samples (the estimate against the curve needs the whole curve, which
 stays in the CI run).
 
+Estimate and gain trim (rtl/tcpc.sv). The preset word is equation (6) of "A 2.23 ps RMS Jitter
+3 us Fast Settling ADPLL using Temperature Compensation PLL Controller" (Okuno et al.), section
+III, as the architecture ("Logic", tcpc) gives it. The gain trim is g = K_nom/K_est, clamped to
+[0.5, 2], g = 1 on cal_fail (L2), with
+
+    K_est = fref NF'(OTW_EST) ((1 - q) + q kT),   kT = FC_OUT/NF_LOCK,   q = 1/4.
+
+This departs from the design review's O3, which writes K_est = fref FCW NF'(OTW_EST)/NF_EST, the
+27 C fit's slope times the whole drift factor (q = 1). The departure is a design decision made on
+measured evidence: the model bench (the model, real logic around real-number blocks whose curves
+come from the schematic's transistors; its run on commit 15790d0 at tt, ss and ff, -40, 27 and
+125 C) found that the fine gain moves much less than the frequency. With q = 1, g K_measured/K_nom
+was 0.79-0.81 at every 125 C case and 1.19-1.23 at -40 C (O3 asks 1 +- 5 %), and the bandwidth
+left its window at ss (1.099 MHz) and ff (1.986 MHz). Recomputed from that run's own fits, words
+and measured gains, K_measured/K_est is 0.90-1.12 with the 27 C slope alone (q = 0) and 0.97-1.02
+if K scales as kT^0.3. A power is costly in logic; the straight line (1 - q) + q kT through kT = 1
+approximates it:
+
+| q | K_measured/K_est, the run's drift factors (kT 0.74-1.37) | the same with the tuning bench's estimates of kT (0.79-1.42) | logic |
+|---|---|---|---|
+| 1 (O3) | 0.79-1.23 | 0.79-1.23 | as before |
+| 1/4 | 0.965-1.021 | 0.992-1.045 | T = 3 A + FB: one shift, two adds |
+| 5/16 | 0.963-1.000 | 0.971-1.033 | one more add |
+
+The run's per-case drift factors were not printed (its figures hold g and K, not kT); the first
+column takes tt 125 C's 1.36 from the same run and places the others inside the run's 0.74-1.37
+consistently with its q = 0 and q = 1 figures, the second uses the tuning bench's table (model/dco.py,
+Estimate) at the 500 MHz word. Both give q = 1/4 within O3's 5 % at every case; 5/16 is no better
+over both and costs an adder more, so q = 1/4. The line stays within 2.3 % of kT^0.3 over kT
+0.74-1.42. The preset's own 1.6-1.9 % error at the temperature ends (the drift is not a common
+factor on the row curves) has the same cause and is not mended by this.
+
+In tcpc's terms (S = a d - b, den = a FC_OUT B - FCW A, FB = FC_OUT B, so kT = FB/A and
+NF'(OTW_EST) = den^2/(FB^2 S)):
+
+    g = (K_nom/fref) (A FB) (S FB) / (den^2 (3 A + FB)/4).
+
+T = 3 A + FB is one 59-bit sum in the stage that forms A and FB (s2) and one more 10-bit
+normalisation in s3; the mantissa products become A FB and S FB (numerator), den^2 and T/c0
+(denominator) in s4, then their two products in s5 and the divide in s6 as before: one more 10 x 10
+multiplier, one constant one, and the product by 1/c0 becomes a variable one. The unit keeps its
+seven-cycle timing (outputs valid six edges after the inputs, loaded at the seventh). Fallback
+(est_dis) is the same arithmetic with FCW replaced by FC_OUT: K_est = fref NF'(OTW_LOCK) (3 + kT)/4.
+tb/tb_tcpc.sv checks g against this formula in double precision on the same 8-fractional-bit
+coefficients (0.74 % worst over the 20 cases that yield a word, kT from 0.32 to 10), model/fit.py's gain_trim is
+its Python reference (tests/test_fit.py: kT = 0.5, 0.9, 1 and 2 against 3/4 + kT/4).
+
 ## Files
 
 analog/ cells and levels; benches/ ngspice block benches; rtl/ logic and the d_cosim wrapper; tb/
