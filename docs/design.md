@@ -215,8 +215,9 @@ NF'(OTW_EST) = den^2/(FB^2 S)):
 
     g = (K_nom/fref) (A FB) (S FB) / (den^2 (3 A + FB)/4).
 
-T = 3 A + FB is one 59-bit sum in the stage that forms A and FB (s2) and one more 10-bit
-normalisation in s3; the mantissa products become A FB and S FB (numerator), den^2 and T/c0
+T = 3 A + FB is one 59-bit sum of the s2 registers ahead of one more 10-bit normalisation in s3
+(s2, which forms A and FB, holds the unit's longest paths; s3's normalisations have slack); the
+mantissa products become A FB and S FB (numerator), den^2 and T/c0
 (denominator) in s4, then their two products in s5 and the divide in s6 as before: one more 10 x 10
 multiplier, one constant one, and the product by 1/c0 becomes a variable one. The unit keeps its
 seven-cycle timing (outputs valid six edges after the inputs, loaded at the seventh). Fallback
