@@ -38,7 +38,8 @@ TUNE_PERIODS = 8                     # ls0 periods measured a code of the model'
                                      # one run and within 0.1 % in another with 5 ns less settling;
                                      # eight halve that scatter in the fine gain, for eight codes
 BEFORE_CYCLES = 4                    # cycles before the preset whose mean is the start frequency
-LOGIC = ["bamtune_cosim.sv", "bamtune_logic.sv", "regs.sv", "sequencer.sv", "tcpc.sv", "phase_detect.sv",
+LOGIC = ["bamtune_cosim.sv", "bamtune_logic.sv", "regs.sv", "sequencer.sv", "calib.sv", "cal_fit.sv", "tcpc.sv",
+         "phase_detect.sv",
          "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
 MODELS = ["tb_agree.sv", "rnm_ring_dac.sv", "rnm_pc.sv", "rnm_edge_det.sv", "rnm_counter.sv"]
 

@@ -82,7 +82,7 @@ PM_AMP_MAX = 1.0                     # and its largest reference modulation, one
 PM_TONES = (400, 200, 125, 100, 80, 64, 56, 50, 44, 40, 36, 32, 29, 26, 24, 22, 20, 17, 14, 11, 8)
 PM_SETTLE_MIN = 100                  # reference cycles before a tone is read (the loop's transient)
 PM_MEAS_MIN = 300                    # reference cycles read a tone, whole periods
-LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "tcpc.sv", "phase_detect.sv",
+LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "calib.sv", "cal_fit.sv", "tcpc.sv", "phase_detect.sv",
          "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
 MODELS = ["tb_model.sv", "rnm_ring_dac.sv", "rnm_pc.sv", "rnm_edge_det.sv", "rnm_counter.sv"]
 SPICE_OPTIONS = ".options method=trap klu reltol=3e-3"   # the loop bench's fit run (model/run.py)
