@@ -31,8 +31,8 @@
 // seventh edge after an FCW write (within seven reference cycles, the specification). Every stage
 // is a rising-to-rising path:
 //   s0 a*d, b*d (always)            s1 products with OTW_LOCK     s2 numerator, denominator, A, FB
-//   s3 normalise (24-bit divisor, 10-bit mantissas for g; T = 3*A + FB, the gain trim's temperature
-//      term, summed before its normalisation)
+//   s2 also T = 3*A + FB (the gain trim's temperature term, q = 1/4)
+//   s3 normalise (24-bit divisor, 10-bit mantissas for g)
 //   s4..s6 radix-4 restoring divide, 3+3+2 digits (OTW_EST to half an LSB); g: products
 //          (A*FB, S*FB, den^2, T/c0), (A*FB*S*FB, den^2*T/c0), then divide
 //   output (combinational): round, clamp, band and fine of the preset word, g -> Kp and Ki terms.
@@ -155,20 +155,25 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
   wire signed [79:0] den_w = fos * (({{32{al1[47]}}, al1} <<< 8) + {{16{pad[63]}}, pad})
                            - f1s * ({{32{a_w[47]}}, a_w} <<< 8);
   wire signed [52:0] fb_w = fos * {{13{b_w[39]}}, b_w};
+  // T = 3*A + FB in FB's scale (FB carries 2^16, A 2^8): 768*A + FB. Both are positive unless
+  // cal_fail, which then sets g = 1 whatever T is.
+  wire signed [58:0] t_w  = ({{11{a_w[47]}}, a_w} <<< 9) + ({{11{a_w[47]}}, a_w} <<< 8)
+                          + {{6{fb_w[52]}}, fb_w};
 
   reg signed [95:0] num2;
   reg signed [79:0] den2;
   reg signed [47:0] a2;
   reg signed [52:0] fb2;
+  reg signed [58:0] tk2;
   reg signed [65:0] s2_s;
   reg        [13:0] l2;
   reg               cv2, est2;
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
-      num2 <= 96'sd0; den2 <= 80'sd0; a2 <= 48'sd0; fb2 <= 53'sd0; s2_s <= 66'sd0; l2 <= 14'd0;
+      num2 <= 96'sd0; den2 <= 80'sd0; a2 <= 48'sd0; fb2 <= 53'sd0; tk2 <= 59'sd0; s2_s <= 66'sd0; l2 <= 14'd0;
       cv2 <= 1'b0; est2 <= 1'b0;
     end else begin
-      num2 <= num_w; den2 <= den_w; a2 <= a_w; fb2 <= fb_w; s2_s <= s1_s; l2 <= l1;
+      num2 <= num_w; den2 <= den_w; a2 <= a_w; fb2 <= fb_w; tk2 <= t_w; s2_s <= s1_s; l2 <= l1;
       cv2 <= coef_valid; est2 <= use_est;
     end
 
@@ -184,11 +189,7 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
   wire [17:0] nF = norm10({75'd0, fb2});
   wire [17:0] nS = norm10({62'd0, s2_s});
   wire [17:0] nD = norm10({48'd0, den2});
-  // T = 3*A + FB in FB's scale (FB carries 2^16, A 2^8): 768*A + FB, formed here from the s2
-  // registers (s2 holds the unit's longest paths; s3's normalisations have slack). A and FB are
-  // positive unless cal_fail, which then sets g = 1 whatever T is.
-  wire signed [58:0] t_w = ({{11{a2[47]}}, a2} <<< 9) + ({{11{a2[47]}}, a2} <<< 8) + {{6{fb2[52]}}, fb2};
-  wire [17:0] nT = norm10({69'd0, t_w});
+  wire [17:0] nT = norm10({69'd0, tk2});
 
   reg [39:0] r3;
   reg [25:0] d13, d33;

@@ -215,16 +215,27 @@ NF'(OTW_EST) = den^2/(FB^2 S)):
 
     g = (K_nom/fref) (A FB) (S FB) / (den^2 (3 A + FB)/4).
 
-T = 3 A + FB is one 59-bit sum of the s2 registers ahead of one more 10-bit normalisation in s3
-(s2, which forms A and FB, holds the unit's longest paths; s3's normalisations have slack); the
-mantissa products become A FB and S FB (numerator), den^2 and T/c0
+T = 3 A + FB is one 59-bit sum in the stage that forms A and FB (s2), registered, and one more
+10-bit normalisation in s3; the mantissa products become A FB and S FB (numerator), den^2 and T/c0
 (denominator) in s4, then their two products in s5 and the divide in s6 as before: one more 10 x 10
 multiplier, one constant one, and the product by 1/c0 becomes a variable one. The unit keeps its
 seven-cycle timing (outputs valid six edges after the inputs, loaded at the seventh). Fallback
 (est_dis) is the same arithmetic with FCW replaced by FC_OUT: K_est = fref NF'(OTW_LOCK) (3 + kT)/4.
+Cost and timing, an early look by the recipe of `make -C flow/sta cal_fit` applied to tcpc alone
+(yosys onto sky130_fd_sc_hd, Han-Carlson adders, abc at 18 ns; OpenSTA at ss_100C_1v60, fref
+20 ns, 5 % derate, flop to flop), with the tcpc of q = 1 through the same script beside it (its
+absolute figures differ from the 271 100 um2 above, a run whose script is not kept; the difference
+is what counts here): 415 400 against 405 500 um2 (+2.4 %), 91 518 cells against 88 833. Both miss
+a full cycle in this look, worst in logic this change did not touch (q = 1: the s1 product of pad
+and OTW_LOCK, -2.55 ns; q = 1/4: the OTW_EST divide's s5 digits, -3.19 ns, where q = 1's netlist
+reads -2.20 ns: abc's spread from run to run). The new sum's own path, into its s2 register, reads
+-2.54 ns, inside s2's existing worst (den2: -2.83 ns at q = 1, -2.42 ns here). Summing T in s3
+from the s2 registers instead (59 flops fewer) was tried: 423 100 um2, and s3's paths from A and
+FB, 9-10 ns of slack before, then missed by 1.7 ns; not kept. tcpc's full-cycle timing is the
+flow's, as for the rest of the unit.
 tb/tb_tcpc.sv checks g against this formula in double precision on the same 8-fractional-bit
-coefficients (0.74 % worst over the 20 cases that yield a word, kT from 0.32 to 10), model/fit.py's gain_trim is
-its Python reference (tests/test_fit.py: kT = 0.5, 0.9, 1 and 2 against 3/4 + kT/4).
+coefficients (0.74 % worst over the 20 cases that yield a word, kT from 0.32 to 10);
+model/fit.py's gain_trim is its Python reference (tests/test_fit.py: kT = 0.5, 0.9, 1 and 2 against 3/4 + kT/4).
 
 ## Files
 
