@@ -15,11 +15,11 @@
 // -40 C with q = 1 (O3 asks 1 +- 5 %), bandwidth 1.099 MHz at ss and 1.986 at ff. On those runs'
 // figures the gain follows kT^0.3 (K_measured/K_est 0.97-1.02), kT^0 leaves 0.90-1.12; the line
 // (1 - q) + q*kT through kT = 1 with q = 1/4 stays within 2.3 % of kT^0.3 over kT 0.74-1.42 and
-// gives K_measured/K_est 0.97-1.02 on the ss and ff runs' own kT (0.74-1.37), 0.99-1.05 on the
+// gives K_measured/K_est 0.96-1.02 on the model runs' own kT (0.74-1.37), 0.99-1.05 on the
 // tuning bench's estimates of kT (5/16: 0.96-1.00 and 0.97-1.03, no better, one adder more).
-// q = 1/4 is one shift and two adds: 4*(1 - q + q*kT) = 3 + kT. The model bench with it, at ss
-// and ff, -40 and 125 C: g K/K_nom 0.969-1.017, bandwidth 1.431 (ff) and 1.434 MHz (ss) (docs:
-// "bamtune design notes", Logic, estimate and gain trim).
+// q = 1/4 is one shift and two adds: 4*(1 - q + q*kT) = 3 + kT. The model bench with it, at tt,
+// ss and ff, -40 to 125 C: g K/K_nom 0.955-1.017, bandwidth 1.539 (tt), 1.434 (ss) and 1.431 MHz
+// (ff) ("bamtune design notes: interfaces and conventions", Logic, estimate and gain trim).
 // With S = a*d - b, den = a*FC_OUT*B - FCW*A and FB = FC_OUT*B (so kT = FB/A and
 // NF'(OTW_EST) = den^2/(FB^2*S)) this is exactly
 //   K_est/fref = den^2 * (3*A + FB) / (4*A*FB^2*S),

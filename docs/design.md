@@ -197,40 +197,47 @@ if K scales as kT^0.3. A power is costly in logic; the straight line (1 - q) + q
 approximates it (the run's per-case kT was not printed; the first column recomputes it from the
 figures that the run with q = 1/4 printed):
 
-| q | K_measured/K_est: ss and ff, -40 and 125 C (kT 0.740-1.370) | the same with the tuning bench's estimates of kT (0.79-1.42) | logic |
+| q | K_measured/K_est: tt, ss and ff, -40 to 125 C (kT 0.740-1.370) | the same with the tuning bench's estimates of kT (0.79-1.42) | logic |
 |---|---|---|---|
 | 1 (O3) | 0.791-1.226 | 0.79-1.23 | as before |
-| 0 | 0.908-1.117 | 0.95-1.16 | none |
-| 1/4 | 0.971-1.023 | 0.992-1.045 | T = 3 A + FB: one shift, two adds |
+| 0 | 0.898-1.117 | 0.95-1.16 | none |
+| 1/4 | 0.958-1.023 | 0.992-1.045 | T = 3 A + FB: one shift, two adds |
 | 5/16 | 0.960-1.001 | 0.971-1.033 | one more add |
 
-First column: the model bench's 27 C fit, OTW_LOCK and FC_OUT (10) at ss and ff, -40 and 125 C,
+First column: the model bench's 27 C fit, OTW_LOCK and FC_OUT (10) at tt, ss and ff, -40 to 125 C,
 and the measured fine gain in the band that holds 550 MHz (the run below; its curves are the same
 transistor runs as the q = 1 run's, kT being fixed before the trim acts), against
 fref NF'(OTW_EST) ((1 - q) + q kT) in double precision; the second uses the tuning bench's table
 (model/dco.py, Estimate) at the 500 MHz word and the q = 1 run's g K/K_nom. q = 1/4 keeps O3's
-5 % at every case on both; 5/16 is no better over both and costs an adder more, so q = 1/4. The
+5 % at every case on both (tt -40 C the closest, 0.958); 5/16 narrows the spread but not the
+worst case (ss 125 C, 0.960) and costs an adder more, so q = 1/4. The
 line stays within 2.3 % of kT^0.3 over kT 0.74-1.42. The preset's own 1.6-1.9 % error at the
 temperature ends (the drift is not a common factor on the row curves) has the same cause and is
 not mended by this.
 
-Run with q = 1/4: `signoff sim signoff/bamtune.toml model --corner ss,ff -j 2`, 2026-12-21 (the
+Runs with q = 1/4: `signoff sim signoff/bamtune.toml model --corner ss,ff -j 2` and `--corner tt
+-j 2`, 2026-12-21, 25 and 13 minutes (the
 model: real logic around real-number blocks whose curves come from the schematic's transistors; no
 layout), on this branch at the commit that also compiles calib.sv and cal_fit.sv into the model
-bench. Its tcpc summed T one stage later than now; the two give the same outputs at the seventh
+bench. The ss and ff run's tcpc may have summed T one stage later than now; the two give the same outputs at the seventh
 edge (tb_tcpc: the same words and g in every case).
 
 | case | g | g K/K_nom | bandwidth (MHz) | peaking (dB) | lock, estimate (us) | lock, fallback (us) | with q = 1 (g K/K_nom, bandwidth, lock with the estimate) |
 |---|---|---|---|---|---|---|---|
+| tt 27 C (nominal) | 1.238 | 0.996 | **1.539** | 0.90 | 0.48 | 2.86 | 0.996, 1.520, 0.30 |
+| tt -40 C | 1.547 | 0.955 | 1.411 | 1.02 | 1.52 | 3.06 | 1.194, 1.894, 1.38 |
+| tt 125 C | 1.012 | 1.014 | 1.513 | 1.01 | 1.30 | 3.10 | 0.806, 1.180, 2.04 |
 | ss 125 C (nominal) | 1.277 | 0.973 | **1.434** | 1.06 | 1.52 | 2.98 | 0.788, 1.099, 1.40 |
 | ss -40 C | 1.984 | 0.972 | 1.463 | 1.01 | 1.58 | 2.98 | 0.979 (g at its clamp), 1.442, 1.50 |
 | ff -40 C (nominal) | 1.152 | 0.969 | **1.431** | 1.00 | 2.16 | 2.66 | 1.225, 1.986, 1.50 |
 | ff 125 C | 0.746 | 1.017 | 1.545 | 1.01 | 1.42 | 3.14 | 0.814, 1.177, 1.38 |
 
-Bandwidth and peaking are met at ss and ff (limits 1.125-1.875 MHz, 2 dB), O3's 1 +- 5 % holds at
+Bandwidth and peaking are met at tt, ss and ff (limits 1.125-1.875 MHz, 2 dB), O3's 1 +- 5 % holds at
 every case. Lock with the estimate stays met (at most 2.5 us) but rises at ff -40 C from 1.50 to
 2.16 us: the preset lands 98 LSB high there (the drift is not a common factor), and the lower gain
-that now puts the bandwidth in its window finishes that approach more slowly.
+that now puts the bandwidth in its window finishes that approach more slowly. At tt 27 C, where
+kT = 1 and g is the same (1.238) in both runs, lock with the estimate reads 0.48 against 0.30 us:
+not the trim's doing (the runs differ in the logic merged between them).
 
 In tcpc's terms (S = a d - b, den = a FC_OUT B - FCW A, FB = FC_OUT B, so kT = FB/A and
 NF'(OTW_EST) = den^2/(FB^2 S)):
