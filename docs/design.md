@@ -183,6 +183,94 @@ second pass of divisions for less than the curves' own steps. tests/test_fit.py 
 comparison on the committed samples (the estimate against the curve needs the whole curve, which
 stays in the CI run).
 
+Estimate and gain trim (rtl/tcpc.sv). The preset word is equation (6) of "A 2.23 ps RMS Jitter
+3 us Fast Settling ADPLL using Temperature Compensation PLL Controller" (Okuno et al.), section
+III, as the architecture ("Logic", tcpc) gives it. The gain trim is g = K_nom/K_est, clamped to
+[0.5, 2], g = 1 on cal_fail (L2), with
+
+    K_est = fref NF'(OTW_EST) ((1 - q) + q kT),   kT = FC_OUT/NF_LOCK,   q = 1/4.
+
+This departs from the design review's O3, which writes K_est = fref FCW NF'(OTW_EST)/NF_EST, the
+27 C fit's slope times the whole drift factor (q = 1). The departure is a design decision made on
+measured evidence: the model bench (the model, real logic around real-number blocks whose curves
+come from the schematic's transistors; its run on commit 15790d0 at tt, ss and ff, -40, 27 and
+125 C) found that the fine gain moves much less than the frequency. With q = 1, g K_measured/K_nom
+was 0.79-0.81 at every 125 C case and 1.19-1.23 at -40 C (O3 asks 1 +- 5 %), and the bandwidth
+left its window at ss (1.099 MHz) and ff (1.986 MHz). Recomputed from that run's own fits, words
+and measured gains, K_measured/K_est is 0.90-1.12 with the 27 C slope alone (q = 0) and 0.97-1.02
+if K scales as kT^0.3. A power is costly in logic; the straight line (1 - q) + q kT through kT = 1
+approximates it (the run's per-case kT was not printed; the first column recomputes it from the
+figures that the run with q = 1/4 printed):
+
+| q | K_measured/K_est: tt, ss and ff, -40 to 125 C (kT 0.740-1.370) | the same with the tuning bench's estimates of kT (0.79-1.42) | logic |
+|---|---|---|---|
+| 1 (O3) | 0.791-1.226 | 0.79-1.23 | as before |
+| 0 | 0.898-1.117 | 0.95-1.16 | none |
+| 1/4 | 0.958-1.023 | 0.992-1.045 | T = 3 A + FB: one shift, two adds |
+| 5/16 | 0.960-1.001 | 0.971-1.033 | one more add |
+
+First column: the model bench's 27 C fit, OTW_LOCK and FC_OUT (10) at tt, ss and ff, -40 to 125 C,
+and the measured fine gain in the band that holds 550 MHz (the run below; its curves are the same
+transistor runs as the q = 1 run's, kT being fixed before the trim acts), against
+fref NF'(OTW_EST) ((1 - q) + q kT) in double precision; the second uses the tuning bench's table
+(model/dco.py, Estimate) at the 500 MHz word and the q = 1 run's g K/K_nom. q = 1/4 keeps O3's
+5 % at every case on both (tt -40 C the closest, 0.958); 5/16 narrows the spread but not the
+worst case (ss 125 C, 0.960) and costs an adder more, so q = 1/4. The
+line stays within 2.3 % of kT^0.3 over kT 0.74-1.42. The preset's own 1.6-1.9 % error at the
+temperature ends (the drift is not a common factor on the row curves) has the same cause and is
+not mended by this.
+
+Runs with q = 1/4: `signoff sim signoff/bamtune.toml model --corner ss,ff -j 2` and `--corner tt
+-j 2`, 2026-12-21, 25 and 13 minutes (the
+model: real logic around real-number blocks whose curves come from the schematic's transistors; no
+layout), on this branch at the commit that also compiles calib.sv and cal_fit.sv into the model
+bench. The ss and ff run's tcpc may have summed T one stage later than now; the two give the same outputs at the seventh
+edge (tb_tcpc: the same words and g in every case).
+
+| case | g | g K/K_nom | bandwidth (MHz) | peaking (dB) | lock, estimate (us) | lock, fallback (us) | with q = 1 (g K/K_nom, bandwidth, lock with the estimate) |
+|---|---|---|---|---|---|---|---|
+| tt 27 C (nominal) | 1.238 | 0.996 | **1.539** | 0.90 | 0.48 | 2.86 | 0.996, 1.520, 0.30 |
+| tt -40 C | 1.547 | 0.955 | 1.411 | 1.02 | 1.52 | 3.06 | 1.194, 1.894, 1.38 |
+| tt 125 C | 1.012 | 1.014 | 1.513 | 1.01 | 1.30 | 3.10 | 0.806, 1.180, 2.04 |
+| ss 125 C (nominal) | 1.277 | 0.973 | **1.434** | 1.06 | 1.52 | 2.98 | 0.788, 1.099, 1.40 |
+| ss -40 C | 1.984 | 0.972 | 1.463 | 1.01 | 1.58 | 2.98 | 0.979 (g at its clamp), 1.442, 1.50 |
+| ff -40 C (nominal) | 1.152 | 0.969 | **1.431** | 1.00 | 2.16 | 2.66 | 1.225, 1.986, 1.50 |
+| ff 125 C | 0.746 | 1.017 | 1.545 | 1.01 | 1.42 | 3.14 | 0.814, 1.177, 1.38 |
+
+Bandwidth and peaking are met at tt, ss and ff (limits 1.125-1.875 MHz, 2 dB), O3's 1 +- 5 % holds at
+every case. Lock with the estimate stays met (at most 2.5 us) but rises at ff -40 C from 1.50 to
+2.16 us: the preset lands 98 LSB high there (the drift is not a common factor), and the lower gain
+that now puts the bandwidth in its window finishes that approach more slowly. At tt 27 C, where
+kT = 1 and g is the same (1.238) in both runs, lock with the estimate reads 0.48 against 0.30 us:
+not the trim's doing (the runs differ in the logic merged between them).
+
+In tcpc's terms (S = a d - b, den = a FC_OUT B - FCW A, FB = FC_OUT B, so kT = FB/A and
+NF'(OTW_EST) = den^2/(FB^2 S)):
+
+    g = (K_nom/fref) (A FB) (S FB) / (den^2 (3 A + FB)/4).
+
+T = 3 A + FB is one 59-bit sum in the stage that forms A and FB (s2), registered, and one more
+10-bit normalisation in s3; the mantissa products become A FB and S FB (numerator), den^2 and T/c0
+(denominator) in s4, then their two products in s5 and the divide in s6 as before: one more 10 x 10
+multiplier, one constant one, and the product by 1/c0 becomes a variable one. The unit keeps its
+seven-cycle timing (outputs valid six edges after the inputs, loaded at the seventh). Fallback
+(est_dis) is the same arithmetic with FCW replaced by FC_OUT: K_est = fref NF'(OTW_LOCK) (3 + kT)/4.
+Cost and timing, an early look by the recipe of `make -C flow/sta cal_fit` applied to tcpc alone
+(yosys onto sky130_fd_sc_hd, Han-Carlson adders, abc at 18 ns; OpenSTA at ss_100C_1v60, fref
+20 ns, 5 % derate, flop to flop), with the tcpc of q = 1 through the same script beside it (its
+absolute figures differ from the 271 100 um2 above, a run whose script is not kept; the difference
+is what counts here): 415 400 against 405 500 um2 (+2.4 %), 91 518 cells against 88 833. Both miss
+a full cycle in this look, worst in logic this change did not touch (q = 1: the s1 product of pad
+and OTW_LOCK, -2.55 ns; q = 1/4: the OTW_EST divide's s5 digits, -3.19 ns, where q = 1's netlist
+reads -2.20 ns: abc's spread from run to run). The new sum's own path, into its s2 register, reads
+-2.54 ns, inside s2's existing worst (den2: -2.83 ns at q = 1, -2.42 ns here). Summing T in s3
+from the s2 registers instead (59 flops fewer) was tried: 423 100 um2, and s3's paths from A and
+FB, 9-10 ns of slack before, then missed by 1.7 ns; not kept. tcpc's full-cycle timing is the
+flow's, as for the rest of the unit.
+tb/tb_tcpc.sv checks g against this formula in double precision on the same 8-fractional-bit
+coefficients (0.74 % worst over the 20 cases that yield a word, kT from 0.32 to 10);
+model/fit.py's gain_trim is its Python reference (tests/test_fit.py: kT = 0.5, 0.9, 1 and 2 against 3/4 + kT/4).
+
 ## Files
 
 analog/ cells and levels; benches/ ngspice block benches; rtl/ logic and the d_cosim wrapper; tb/
