@@ -302,3 +302,13 @@ it is not fixed). Newest last within each part.
     phase a reading not below the last stored point's is taken as below the range (one band up);
     a flat curve now ends in too few points before any fit (logic bench H3), and the fit unit's own
     singular verdict stays the estimator bench's case. No logic bench case plants an old count yet.
+54. **The gain trim over-corrected for temperature (design review O3's form):** with K_est scaled by
+    the whole drift factor kT, the model bench read g K_measured/K_nom 0.79-0.81 at 125 C and
+    1.19-1.23 at -40 C, and bandwidth 1.099 MHz at ss and 1.986 at ff, outside 1.125-1.875: on the
+    transistor curves the fine gain follows kT only to about the power 0.3 (K rises about 10 % from
+    27 to 125 C at a given word while the frequency rises 33 %). Fix: K_est = fref NF'(OTW_EST)
+    (3 + kT)/4 (q = 1/4: K_measured/K_est 0.958-1.023 recomputed from those runs; q = 5/16 has the
+    same worst case for one more adder); model bench 0.955-1.017 and 1.411-1.545 MHz at tt, ss, ff.
+55. **The gain trim's sum 3A + FB formed in tcpc's third stage missed that stage's cycle by 1.7 ns
+    and grew the unit** (synthesis of tcpc alone at ss_100C_1v60). Fix: formed in the second stage,
+    from the registers it already holds; the seven-cycle timing is unchanged.
