@@ -105,12 +105,12 @@ signoff/pending, which CI prints after each run.
 
 | folder | what |
 |---|---|
-| analog/ | one hand-written SPICE leaf cell a file (bias, dac, ring, lvlshift, edge_det, counter, sa_latch, pc_clkdrv, outbuf, tapload) and the levels dco, pc, bamtune_analog |
+| analog/ | one hand-written SPICE leaf cell a file (bias, dac, ring, lvlshift, ocload, edge_det, counter, sa_latch, pc_clkdrv, outbuf, tapload) and the levels dco, pc, bamtune_analog |
 | benches/ | ngspice block benches, the dco tuning bench body, the loop bench (written by benches/gen_loop.py) |
-| rtl/ | the logic and its d_cosim wrapper |
-| tb/ | self-checking Icarus benches of the logic |
-| model/ | run.py (the benches signoff runs: dco, loop), measure.py, loop.py (z-domain loop), fit.py (the rational fit and the estimate), dco.py, l1_sweep.py |
-| flow/sta/ | the O5 timing check of the half-period path |
+| rtl/ | the logic (phase_detect, loop_filter, code_map, tcpc, calib and cal_fit: the calibration and its fit, sequencer, lock_detect, regs) and its d_cosim wrapper |
+| tb/ | self-checking Icarus benches of the logic: the logic bench (tb_logic) and reset test (run_logic.py), the estimator bench (tb_estimator, run_estimator.py), and the block benches of tcpc, code_map, the wrapper |
+| model/ | run.py (the benches signoff runs: dco, loop, model), model_bench.py (the model bench), agreement.py (the loop's model agreement), the real-number models rnm_ring_dac, rnm_pc, rnm_edge_det, rnm_counter and their benches tb_model, tb_agree; measure.py, loop.py (z-domain loop), fit.py (the rational fit, the logic's fit bit for bit, the estimate, the gain trim), dco.py, l1_sweep.py, plots.py and model_plots.py (the plots) |
+| flow/sta/ | the O5 timing check of the half-period path; the fit unit alone (make cal_fit) and the whole logic, synthesis and OpenSTA only |
 | signoff/ | the configuration, the locked limits copy, the pending list |
 | tests/ | pytest unit tests; cases/, fixtures/, faults/ |
-| docs/ | design notes (design.md, dco.md, pd.md), the review table (review.md), design failures (failures.md) |
+| docs/ | design notes (design.md, dco.md, pd.md, model.md), the review table (review.md), design failures (failures.md), plots/ |
