@@ -84,6 +84,34 @@ the preset word and the word the loop holds at 550 MHz (`preset_err_lsb`), g and
 
 ## Results
 
+**The design as it stands** (the gain trim's quarter drift factor, design failure 54; calib's refusal
+of a count from below the counter's range, design failure 53): its figures at every case are in
+README's table, from the clean-clone CI run named there (model on schematic curves). Before that
+run, two runs of it:
+
+- the gain branch (q = 1/4, model/fit.py's coefficients through the registers; `signoff sim ...
+  model --corner ss,ff -j 2` and `--corner tt -j 2`, model on schematic curves):
+
+| case | g | g K / K_nom | bandwidth (MHz) | peaking (dB) | lock, estimate (us) | lock, fallback (us) |
+|---|---|---|---|---|---|---|
+| tt 27 C (nominal) | 1.238 | 0.996 | 1.539 | 0.90 | 0.48 | 2.86 |
+| tt -40 C | 1.547 | 0.955 | 1.411 | 1.02 | 1.52 | 3.06 |
+| tt 125 C | 1.012 | 1.014 | 1.513 | 1.01 | 1.30 | 3.10 |
+| ss 125 C (nominal) | 1.277 | 0.973 | 1.434 | 1.06 | 1.52 | 2.98 |
+| ss -40 C | 1.984 | 0.972 | 1.463 | 1.01 | 1.58 | 2.98 |
+| ff -40 C (nominal) | 1.152 | 0.969 | 1.431 | 1.00 | 2.16 | 2.66 |
+| ff 125 C | 0.746 | 1.017 | 1.545 | 1.01 | 1.42 | 3.14 |
+
+- the merged tree at ff with the logic's own calibration (`signoff sim signoff/bamtune.toml model
+  --corner ff -j 3`, commit 35d17df's tree less its last two pending edits): the calibration took 7
+  points from 774 to 302 MHz (bands 27 to 6; the count from below the range now refused), TDC
+  error 0.08 %, fit residual 0.65 %; lock with the estimate 2.10 us at -40 C and 1.46 us at 125 C,
+  fallback 3.44 us at worst, bandwidth 1.41 MHz, peaking 0.99 dB at the corner's -40 C.
+
+The tables below are the runs before those changes.
+
+### Before the gain trim's change
+
 Run: `signoff sim signoff/bamtune.toml model --corner tt -j 1` and `... --corner ff -j 1` (the two
 at once, beside other benches on this machine) on commit 5b8a3f0, 2026-12-21. Every figure is the
 model's: the real logic, its own calibration included, around real-number blocks whose curves come
