@@ -103,7 +103,7 @@ run, two runs of it:
 | ff 125 C | 0.746 | 1.017 | 1.545 | 1.01 | 1.42 | 3.14 |
 
 - the merged tree at ff with the logic's own calibration (`signoff sim signoff/bamtune.toml model
-  --corner ff -j 3`, commit 35d17df's tree less its last two pending edits): the calibration took 7
+  --corner ff -j 3`, the tree just after the gain trim's merge): the calibration took 7
   points from 774 to 302 MHz (bands 27 to 6; the count from below the range now refused), TDC
   error 0.08 %, fit residual 0.65 %; lock with the estimate 2.10 us at -40 C and 1.46 us at 125 C,
   fallback 3.44 us at worst, bandwidth 1.41 MHz, peaking 0.99 dB at the corner's -40 C.
