@@ -9,9 +9,10 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bamtune.toml
-# The whole run holds 6 dco runs, 3 loop runs and the logic bench; the loop runs are the long pole,
-# so every simulation starts at once rather than the last loop waiting for a core.
-JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
+# The whole run holds 6 dco runs, 3 loop runs, 9 model runs, the logic and estimator benches; the
+# loop runs are the long pole and signoff starts runs in the order of the limits' rows (the loop's
+# last), so every run starts at once; the tuning and model runs are niced (signoff/bamtune.toml).
+JOBS ?= 20
 
 .PHONY: all setup logic loop test unit signoff pending lock o5 sweeps clean
 
