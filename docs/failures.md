@@ -312,3 +312,9 @@ it is not fixed). Newest last within each part.
 55. **The gain trim's sum 3A + FB formed in tcpc's third stage missed that stage's cycle by 1.7 ns
     and grew the unit** (synthesis of tcpc alone at ss_100C_1v60). Fix: formed in the second stage,
     from the registers it already holds; the seven-cycle timing is unchanged.
+56. **CI would have run the loop last:** with the model bench's nine cases added, the first
+    clean-clone run of this state started the six tuning and four model cases first (signoff
+    starts runs in the order of the limits' rows, and the loop's row comes late), so the ff loop,
+    an hour alone, would have started only as a slot freed. Fix: every run starts at once (JOBS 20)
+    and the tuning and model runs are niced, so that the three loop runs keep whole cores; their
+    hang guards allow for a third of a core each at first.
