@@ -28,46 +28,60 @@ estimate and lock detection.
 ## Results
 
 Every row of the locked limits (signoff/bamtune.limits.toml), with its figure from the clean-clone
-run of `.ci/run` on commit cd00ef5, 2026-12-20/21 (this machine, 8 cores; `signoff run` ended
-SIGNOFF OPEN after 60 minutes, the whole CI run in about 64). "schematic" means transistors with
-estimated wire loads and junction areas, no layout; nothing is extracted yet. A row that is not met
-or not built yet stands in signoff/pending with its reason, and says so here.
+run of `.ci/run` on commit e928ebb, 2026-12-21 (this machine, 8 cores; `signoff run` ended
+SIGNOFF OPEN after 70 minutes, the whole CI run in about 72 minutes). "schematic" means transistors with estimated
+wire loads and junction areas, no layout; nothing is extracted yet; "model" means the real logic
+around real-number blocks fitted to the bench's own transistor runs. A row that is not met or not
+built yet stands in signoff/pending with its reason, and says so here. (An earlier attempt of this
+run, stopped in its first minutes to change the run order, left its sign-off process running for
+about twenty minutes on the same run folders, where its runs failed; the figures below are this
+run's own and agree with the runs made before CI.)
 
 The loop on transistors (bench loop: every analog block as transistors, the logic co-simulated in
-Icarus, from codes 10 MHz below its own 600 MHz word with half a period of phase error) reached and
-held lock at all three corners: 1.30 us at tt, 1.38 us at ss, 1.20 us at ff from the preset, the
-phase read at the samplers' instant (pc's clock driver output); no time reversal of the
-co-simulation at any corner. Power 4.57 mW at tt (4.38 ss, 4.90 ff). The reference spur is
--49.6 dBc at tt, -60.8 at ss and -55.8 at ff, now that the ADC clock leaves the oscillator through
-its own inverter, away from the samplers' state-dependent load (docs/failures.md entry 34; -27.7 dBc
-at tt before). The tuning bench gave every figure at all six cases: range 35.8-167.2 MHz at the
-lowest code and 745.2-1487.4 MHz at the top, least overlap 27.1 % (ss -40 C), coarse steps
-144-186 fine LSB, no band boundary backwards (docs/dco.md).
+Icarus, from its reset codes 10 MHz below its own 600 MHz word with half a period of phase error)
+reached and held lock at all three corners: 1.52 us at tt, 1.28 us at ss, 0.90 us at ff from the
+preset; no time reversal at any corner. Power 4.80 mW at tt (4.59 ss, 5.17 ff), the eleven
+shifters' second outputs now loaded like the ADC clock's (R4, R3). Reference spur -51.3 dBc at tt,
+-60.4 at ss, -57.7 at ff. The model from the same start agrees within 19.7 % at tt, 10.5 % at ss and
+33.3 % at ff (loop.model_err_pct). The model bench, with the logic's own calibration at 27 C on
+transistor figures (6-7 points from about 790 down to 290-300 MHz) and the gain trim's quarter drift
+factor (design failure 54), locks 500 -> 550 MHz with the estimate within 0.48-2.10 us and in
+fallback within 2.68-3.44 us at all six cases, with bandwidth 1.38-1.54 MHz, peaking 0.91-1.08 dB
+and g K/K_nom 0.95-1.03. The tuning bench: lowest code 35.8-167.2 MHz, top code 745.3-1487.7 MHz,
+least overlap 26.9 % (ss -40 C). The logic bench (calibration, every change between FCW 8 and 12,
+wake-up, five calibrations that must fail) has no failure, and the estimator holds the logic's fit
+and estimate within 0.4999 LSB of its Python reference.
+
+Plots (small PNGs, by model/plots.py and model/model_plots.py, each naming its run):
+docs/plots/curves_ci-e928ebb.png (tuning curves of the six cases), docs/plots/lock_tt-ci-e928ebb.png
+(the transistor loop's lock at tt) and docs/plots/fit_tt-ci-e928ebb.png (the loop's fit run), from
+this CI run (schematic); docs/model_lock.png and docs/model_transfer.png (model, an earlier model
+bench run named in docs/model.md).
 
 <!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending; the run is named in the text above the table -->
 | row | limit | figure now (worst) | where | run | kind | state |
 |---|---|---|---|---|---|---|
-| range_low | <= 380 MHz | 167.2 MHz | tt temp=-40 43.22, tt temp=125 131.8, ss temp=-40 35.79, ss temp=125 106, ff temp=-40 56.81, ff temp=125 167.2 | dco | schematic | met |
-| range_high | >= 630 MHz | 745.2 MHz | tt temp=-40 896.7, tt temp=125 1249, ss temp=-40 745.2, ss temp=125 1065, ff temp=-40 1119, ff temp=125 1487 | dco | schematic | met |
-| band_overlap | >= 20 % | 27.1 % | tt temp=-40 28.79, tt temp=125 31.32, ss temp=-40 27.1, ss temp=125 34.66, ff temp=-40 30.92, ff temp=125 34.7 | dco | schematic | met |
-| lock_estimate | <= 2.5 us | none |  | model | model | pending: the model bench (real-number model fitted to block benches, fit at 27 C, 500 to 550 MHz step) is not built yet |
-| lock_fallback | <= 8 us | none |  | model | model | pending: the model bench is not built yet |
-| bandwidth | >= 1.125 <= 1.875 MHz | none |  | model | model | pending: the model bench is not built yet; model/loop.py gives 1.44 MHz at K_nom (tests/test_loop.py, z-domain equations, not the fitted model) |
-| peaking | <= 2 dB | none |  | model | model | pending: the model bench is not built yet; model/loop.py gives 1.13 dB at K_nom (z-domain equations, not the fitted model) |
+| range_low | <= 380 MHz | 167.2 MHz | tt temp=-40 43.22, tt temp=125 131.8, ss temp=-40 35.79, ss temp=125 106, ff temp=-40 56.82, ff temp=125 167.2 | dco | schematic | met |
+| range_high | >= 630 MHz | 745.3 MHz | tt temp=-40 896.6, tt temp=125 1249, ss temp=-40 745.3, ss temp=125 1065, ff temp=-40 1119, ff temp=125 1488 | dco | schematic | met |
+| band_overlap | >= 20 % | 26.94 % | tt temp=-40 28.82, tt temp=125 31.3, ss temp=-40 26.94, ss temp=125 34.62, ff temp=-40 31.93, ff temp=125 35.48 | dco | schematic | met |
+| lock_estimate | <= 2.5 us | 2.1 us | tt temp=-40 1.5, tt temp=125 1.46, ss temp=-40 1.44, ss temp=125 1.42, ff temp=-40 2.1, ff temp=125 1.46 | model | model | met |
+| lock_fallback | <= 8 us | 3.44 us | tt temp=-40 3.04, tt temp=125 3.08, ss temp=-40 2.98, ss temp=125 2.98, ff temp=-40 2.68, ff temp=125 3.44 | model | model | met |
+| bandwidth | >= 1.125 <= 1.875 MHz | 1.51 MHz | tt 1.51, ss 1.415, ff 1.411 | model | model | met |
+| peaking | <= 2 dB | 1.027 dB | tt 0.9134, ss 1.027, ff 0.9945 | model | model | met |
 | jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
 | jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
-| ref_spur | <= -35 dBc | -49.65 dBc | tt -49.65, ss -60.82, ff -55.81 | loop | schematic | met |
+| ref_spur | <= -35 dBc | -51.26 dBc | tt -51.26, ss -60.44, ff -57.68 | loop | schematic | met |
 | phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench (ring, couplers, level shifters under mismatch) is not built yet |
 | phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench is not built yet |
-| power | <= 22 mW | 4.566 mW | tt | loop | schematic | met |
-| lock_transistors_tt | <= 2 us | 1.3 us | tt | loop | schematic | met |
-| lock_transistors | <= 2 us | 1.38 us | tt 1.3, ss 1.38, ff 1.2 | loop | schematic | met |
-| model_agreement | <= 20 % | none |  | loop | schematic | pending: the real-number model that runs the loop bench's start is not built yet |
-| lock_estimate_stretch | <= 1.5 us | none |  | model | model | stretch: no figure, gates nothing |
-| logic_bench | <= 0  | none |  | logic | RTL (Icarus) | pending: the logic bench closed around the fitted model, with a calibration that cannot succeed, is not built yet (calibration is the next part) |
+| power | <= 22 mW | 4.804 mW | tt | loop | schematic | met |
+| lock_transistors_tt | <= 2 us | 1.52 us | tt | loop | schematic | met |
+| lock_transistors | <= 2 us | 1.52 us | tt 1.52, ss 1.28, ff 0.9001 | loop | schematic | met |
+| model_agreement | <= 20 % | 33.34 % | tt 19.73, ss 10.52, ff 33.34 | loop | schematic | pending: the loop bench runs the model from the transistors' start and prints loop.model_err_pct: 19.07 % at tt in a loop run of this tree before CI (model/agreement.py); on the cd00ef5 CI run's waveforms, offline with the logic of that time, 17.3 % at tt, 18.9 % at ss and 23.5 % at ff, the ff gap in the first cycle after the realignment (a 61 LSB fine step: the model -1.7 MHz, the transistors -3.7 MHz; the DAC's step response at ff -40 C is not in the ring model's one time constant) |
+| lock_estimate_stretch | <= 1.5 us | 1.5 us | tt temp=-40 1.5, tt temp=125 1.46 | model | model | stretch: not met, gates nothing |
+| logic_bench | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | logic_reset | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
-| estimator_bench | <= 0  | none |  | estimator | RTL (Icarus) | pending: the estimator bench against the Python reference (model/fit.py) under signoff is not built yet; tb/tb_tcpc.sv runs under pytest |
-| estimator_error | <= 1 fine LSB | none |  | estimator | RTL (Icarus) | pending: the estimator bench under signoff is not built yet |
+| estimator_bench | <= 0  | 0 | tt | estimator | RTL (Icarus) | met |
+| estimator_error | <= 1 fine LSB | 0.4999 fine LSB | tt | estimator | RTL (Icarus) | met |
 | flow_violations | <= 0  | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow of the logic is not built yet |
 | flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the O5 synthesis-only check misses the half-period path by 2.482 ns at ss_100C_1v60 |
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
@@ -76,15 +90,17 @@ lowest code and 745.2-1487.4 MHz at the top, least overlap 27.1 % (ss -40 C), co
 ## Bench minutes
 
 Simulation time is budgeted like power (the architecture's bench table: a run on one core). Minutes
-of each run in the CI run above (nine simulations started at once on eight cores, each ngspice run
-on one thread; the loop's minutes include its fit run):
+of each run in the CI run above (all twenty runs started at once on eight cores, each ngspice run on
+one thread, the tuning and model runs at nice 10 so that the three loop runs keep whole cores):
 
 | bench | budget a run | runs | minutes a run | state |
 |---|---|---|---|---|
-| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 6.9-13.6 (ff -40 C 13.6, tt -40 C 9.5, the rest 6.9-8.0) | over budget at ff -40 C (pending: dco_minutes) |
-| loop (transistor loop, its fit run) | 30 | 3 | tt 39.0, ss 34.7, ff 59.4 | over budget (pending: loop_minutes) |
-| logic (reset test, Icarus) | 5 | 1 | under 1 | within budget |
-| unit tests (pytest) | | 1 | 1.3 | |
+| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 38-41 wall at nice 10 beside the loops (about a third of a core each at first); 6.9-13.6 in the cd00ef5 CI run with ten runs on eight cores | over budget at ff -40 C there (pending: dco_minutes) |
+| loop (transistor loop, its fit run and the agreement's tuning run) | 30 | 3 | tt 50.7, ss 49.3, ff 68.9 (each on about a whole core) | over budget (pending: loop_minutes) |
+| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 37-41 wall at nice 10; 10.2-13.0 two at a time before CI | over budget (pending: model_minutes) |
+| logic (reset test and logic bench, Icarus) | 5 | 1 | under 1 | within budget |
+| estimator (Icarus against model/fit.py) | 5 | 1 | under 1 | within budget |
+| unit tests (pytest, on every core) | | 1 | 0.9 | |
 
 
 ## Commands
