@@ -241,7 +241,7 @@ def test_logic_bench(tmp_path):
     passed, failed = parse_summary(out)
     assert figure(out, "failures") == failed, out
     assert rc == 0, out
-    # every case of the brief is there and passed: calibration, walks, refusal, request, change
+    # every case the logic bench holds is there and passed: calibration, walks, refusal, request, change
     # straight after calibration, wake-up, the 205 LSB step, the five calibrations that fail, X
     for case in ["A calibration at power-up ends", "A TDC", "A cal_fit holds every point", "B estimate FCW 12 -> 8", "B fallback FCW 11 -> 12",
                  "C FCW 13 refused", "C FCW 7 refused", "D FCW 9 straight after a requested calibration",

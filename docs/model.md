@@ -89,7 +89,7 @@ of a count from below the counter's range, design failure 53): its figures at ev
 README's table, from the clean-clone CI run named there (model on schematic curves). Before that
 run, two runs of it:
 
-- the gain branch (q = 1/4, model/fit.py's coefficients through the registers; `signoff sim ...
+- the gain trim's change alone (q = 1/4, model/fit.py's coefficients through the registers; `signoff sim ...
   model --corner ss,ff -j 2` and `--corner tt -j 2`, model on schematic curves):
 
 | case | g | g K / K_nom | bandwidth (MHz) | peaking (dB) | lock, estimate (us) | lock, fallback (us) |

@@ -13,7 +13,7 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 |---|---|---|---|
 | O1 | the first gains gave 1.79 MHz and 2.35 dB with the loop delay | `tests/test_loop.py`: model/loop.py, the z-domain loop with the RTL's one-cycle delay and alpha 4.0, beta 0.09 at 130 kHz/LSB; bandwidth and peaking at K x0.8, x1, x1.2 inside the rows (1.136 / 1.445 / 1.793 MHz, 1.32 / 1.13 / 0.99 dB). The model bench (`model`, every corner) measures bandwidth and peaking on the model loop by phase-modulating the reference after the gain trim: in the clean-clone CI run of e928ebb bandwidth 1.51 (tt), 1.415 (ss), 1.411 MHz (ff) and peaking 0.91-1.03 dB after the gain trim's change (O3), model on schematic curves | covered |
 | O2 | preset with R_R at the new FCW piles up phase error | `tb/tb_loop.sv` case (a) under `tests/test_rtl.py`: worst \|phi_h\| 3 half steps on the cycle after six presets; gear 63 cycles. The logic bench (`logic`) locks every change between FCW 8 and 12 with the estimate within 1.06 us (behavioural ring on the measured tt curves); the model bench's lock_estimate at six cases (model on schematic curves) | covered |
-| O3 | gain trim left out the temperature factor | rtl/tcpc.sv first took K_est = fref FCW NF'(OTW_EST)/NF_EST (the whole drift factor kT); the model bench's g K_measured/K_nom then read 0.79-0.81 at 125 C and 1.19-1.23 at -40 C, bandwidth 1.099 MHz at ss and 1.986 at ff: the transistor curves' fine gain follows kT only to about the power 0.3. tcpc now takes K_est = fref NF'(OTW_EST) (3 + kT)/4, a quarter of the factor, on that measured evidence (a departure from O3's written form; docs/design.md, "Estimate and gain trim"); `tb/tb_tcpc.sv` holds g to the formula in double precision (0.74 % worst), `tests/test_fit.py` the Python reference at kT 0.5, 1, 2; the model bench prints g K/K_nom (model.gk_ratio) beside the bandwidth at every corner (0.955-1.017 in the gain branch's runs, model on schematic curves) | covered |
+| O3 | gain trim left out the temperature factor | rtl/tcpc.sv first took K_est = fref FCW NF'(OTW_EST)/NF_EST (the whole drift factor kT); the model bench's g K_measured/K_nom then read 0.79-0.81 at 125 C and 1.19-1.23 at -40 C, bandwidth 1.099 MHz at ss and 1.986 at ff: the transistor curves' fine gain follows kT only to about the power 0.3. tcpc now takes K_est = fref NF'(OTW_EST) (3 + kT)/4, a quarter of the factor, on that measured evidence (a departure from O3's written form; docs/design.md, "Estimate and gain trim"); `tb/tb_tcpc.sv` holds g to the formula in double precision (0.74 % worst), `tests/test_fit.py` the Python reference at kT 0.5, 1, 2; the model bench prints g K/K_nom (model.gk_ratio) beside the bandwidth at every corner (0.950-1.033 in the clean-clone CI run of e928ebb, model on schematic curves) | covered |
 | O4 | model against transistors must compare a frequency step | the loop bench starts 10 MHz below its own 600 MHz word by the fit's slope there with a phase step of half a period at the preset, and runs the model (model/agreement.py, model/tb_agree.sv: the same wrapper and registers around the real-number blocks, their curve from the bench's own short tuning run) from the same start, printing loop.model_err_pct as the limits define it: 19.7 % at tt, 10.5 % at ss, 33.3 % at ff in the CI run of e928ebb | covered, unmet at ff (pending: model_agreement) |
 | O5 | the falling-to-rising filter path was 15-22 ns against 9.5 | `make o5` and `tests/test_rtl.py::test_half_period_sta`: yosys onto sky130_fd_sc_hd at ss_100C_1v60 and OpenSTA with the half-period constraint and 5 % derate: slack -2.664 ns (synthesis alone, no flow resizer), a listed miss | covered, unmet |
 | L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (on ls3) or B (on ls9), each a quarter period from the decision it follows; refref half a period after the last count; tcheck sampled by a copy of sa_latch. `make sweeps` (model/l1_sweep.py, fref across both ls0 edges at tt): with 20 ps steps, l1_max_jump_steps = 0.856 over 56 cycles (pass). Rerun after the twelve latches moved to one clock driver (pc_clkdrv) and the level shifters to the ring's complement (R6): 0.856 over 52 cycles, 20 ps steps, 28 cycles a sweep (pass). The 2 ps sweep and the ss/ff sweeps were not run | partly |
