@@ -33,7 +33,8 @@
 //           which comes seven after end) the calibration ends.
 //   fail:   fewer than five points, cal_fit's fail, no answer from cal_fit within 8191 cycles
 //           (its latency is 1182-1657 cycles for 5-8 points),
-//           a dead ring (count unchanged on two consecutive cycles: a stuck ring or a stuck ls0),
+//           a dead ring (count unchanged on two consecutive cycles of one code: a stuck ring or a
+//           stuck ls0; below the counter's range an old count can repeat once, never twice),
 //           or latches stuck (over the whole calibration, no two consecutive cycles with the same
 //           tcheck and different latch bits: stuck latches give one pattern for each value of
 //           tcheck, a running ring at several codes gives many): coef_valid is cleared
@@ -158,7 +159,7 @@ module calib #(
       band <= b; code_ld <= 1'b1;
       code_otw <= {b[5:0], 7'd0} + {2'd0, b[5:0], 5'd0} + 14'd128;
       code_band <= b[5:0]; code_fine <= 8'd128;
-      cy <= 6'd0; sum <= 14'd0;
+      cy <= 6'd0; sum <= 14'd0; dz1 <= 1'b0;
     end
   endtask
 

@@ -19,7 +19,8 @@
 // moves as the two measured ends say. k_T still multiplies the result.
 // Faults for the calibration's cases: stuck (counter and latches frozen: a dead ring), stuck_ls0
 // (ls0 stuck: the counter, tcheck and latch 0 frozen, the other latches running), pl_stuck (the
-// twelve latches frozen, the counter running), flat_nf > 0 (the frequency ignores the code).
+// twelve latches frozen, the counter running), flat_nf > 0 (the frequency ignores the code),
+// old_count (below 270 MHz the count shown on alternate cycles is the previous cycle's: a repeat).
 module dco_model (
   input             fref,
   input      [6:0]  u,
@@ -36,6 +37,9 @@ module dco_model (
   integer stuck_ls0 = 0;                           // 1: ls0 stuck: counter, tcheck, pl[0] frozen
   integer pl_stuck = 0;                            // 1: the latches frozen, the counter running
   real flat_nf = 0.0;                              // > 0: NF regardless of the code
+  integer old_count = 0;                           // 1: below 270 MHz, an old count on alternate cycles
+  integer old_ph = 0;                              // alternation of the old count
+  integer old_rep = 0;                             // old counts shown (each a repeat of the last count)
   integer use_table = 0;                           // 1: f from the measured table(s)
   integer have_hot = 0;
   real w_T = 0.0;                                  // 0: cold table, 1: hot table
@@ -158,7 +162,10 @@ module dco_model (
       n  = $rtoi($floor(theta));
       fr = theta - n;
       if (!stuck_ls0) begin
-        cnt    = (n + 2) % 64;
+        // below 270 MHz the count can come after the logic's capture: the last count stays shown
+        if (old_count && nf_last * 50.0e6 < 270.0e6) old_ph = 1 - old_ph; else old_ph = 0;
+        if (old_ph) old_rep = old_rep + 1;
+        else cnt = (n + 2) % 64;
         tcheck = (fr < 0.5);
       end
       if (!pl_stuck)

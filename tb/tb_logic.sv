@@ -21,6 +21,8 @@
 //   H  calibrations that can't succeed (L2): dead ring, ls0 stuck (both end in the dead bit),
 //      flat curve, residual over bound (a 10 % kink), latches stuck: cal_fail, g = 1, fallback,
 //      no hang
+//   H6 old counts below 270 MHz (dco_model's old_count) on a curve whose walk climbs through them:
+//      an old count repeats once, never twice, so no dead ring; the fit, a lock
 //   I  calibration at power-up on the 125 C curve and its lock at FCW 12
 //   X  no unknown output bit at any edge after a reset release, through every case
 // Lock time: from the rising edge that writes FCW (or that ends the calibration or wake-up
@@ -134,6 +136,31 @@ module tb_logic;
   integer cal_ends = 0;
   real t_cal_end = 0.0;
   always @(posedge fref) if (u.cal_done === 1'b1) begin cal_ends = cal_ends + 1; t_cal_end = $realtime; end
+
+  // calibration windows: the lowest code visited, old counts in windows read as below the range,
+  // the window whose count test ended the calibration (dead_end, its band) and how it read
+  integer vis_lo = -1, rep0 = 0, rep_low = 0, low_wins = 0, dead_low = 0, dead_end = -1;
+  reg     dead_end_low = 1'b0;
+  always @(posedge fref) begin : winmon
+    reg ending, flag, low;
+    integer b;
+    ending = (u.u_cal.st == 3'd1) && !u.u_cal.wake && u.u_cal.at_end;
+    flag = u.u_cal.dead_seen; b = u.u_cal.band;
+    // calib's reading below the counter's range: neither a search point nor one it stores
+    low = !u.u_cal.srch && !(u.u_cal.sum >= u.u_cal.S_LO && u.u_cal.sum < u.u_cal.last_sum && !u.u_cal.refined)
+          && !(u.u_cal.sum >= u.u_cal.S_MIN && u.u_cal.sum < u.u_cal.last_sum);
+    #3;
+    if (u.code_ld === 1'b1 && u.u_cal.st == 3'd1 && !u.u_cal.wake && (vis_lo < 0 || u.code_otw < vis_lo))
+      vis_lo = u.code_otw;
+    if (ending) begin
+      if (low) begin
+        low_wins = low_wins + 1; rep_low = rep_low + dco.old_rep - rep0;
+        if (flag) dead_low = dead_low + 1;
+      end
+      if (flag && u.u_cal.st == 3'd0) begin dead_end = b; dead_end_low = low; end
+      rep0 = dco.old_rep;
+    end
+  end
 
   // ---- helpers -------------------------------------------------------------------------------
   task automatic run_lock(input integer maxc, input real t0, output real t_us);
@@ -431,6 +458,38 @@ module tb_logic;
     check(ok && rs[2] && !u.coef_valid && u.g8 == 10'd256 && !pre_est && solves == 0,
           $sformatf("H5 latches stuck: cal_fail %0d by the latch test (fits started %0d), g = %.3f, fallback", rs[2], solves, u.g8 / 256.0));
     dco.pl_stuck = 0;
+    // H6 old counts below 270 MHz: the formula curve 20 % slow stores band 9 at FC 6.09 and steps
+    // to band 3 (194 MHz), so the walk climbs bands 3-7 (194-268 MHz), where a count can repeat,
+    // to store band 8 (FC 5.73); then FCW 12 -> 10 with the estimate
+    begin : old_counts
+      integer xo0;
+      real f_lo;
+      string why;
+      dco.use_table = 0; dco.k_T = 0.80; dco.old_count = 1;
+      xo0 = xo; vis_lo = -1; rep0 = dco.old_rep; rep_low = 0; low_wins = 0; dead_low = 0; dead_end = -1;
+      power_up();
+      wait_cal(12000, ok);
+      rd(4'd1, r);
+      f_lo = (vis_lo < 0) ? 0.0 : 50.0 * dco.nf_bf(vis_lo / 160, vis_lo % 160);
+      run_lock(1000, t_cal_end, t_l);
+      cycles(40);
+      wr(4'd0, 16'd10);
+      run_lock(1000, t_wr, t_l);
+      why = "";
+      if (dead_end >= 0)
+        why = $sformatf("; cal_fail by the count test in band %0d's window, read %0s", dead_end,
+                        dead_end_low ? "below the range" : "in range");
+      else if (!ok || r[2] !== 1'b1 || u.cal_fail) why = "; the calibration ended in cal_fail";
+      else if (npt < 5 || tdc_bad != 0) why = "; too few points, or a misread one stored";
+      else if (f_lo >= 270.0) why = "; the walk visited no code below 270 MHz";
+      else if (rep_low == 0) why = "; no old count repeated in a window read as below the range";
+      else if (xo != xo0) why = "; unknown output bits";
+      else if (!(pre_est && absr(pre_err) <= 1.0 && t_l >= 0.0 && t_l <= 2.5)) why = "; no lock with the estimate";
+      check(why == "",
+            $sformatf("H6 old counts below 270 MHz: coef_valid %0d, %0d points (NF %.3f to %.3f), lowest code %0d (band %0d, %.1f MHz), %0d old counts in %0d windows read below the range (%0d with the count test's flag), FCW 12 -> 10 with the estimate: error %.3f %%, lock %.3f us <= 2.5%s",
+                      r[2], npt, first_nf, last_nf, vis_lo, vis_lo / 160, f_lo, rep_low, low_wins, dead_low, pre_err, t_l, why));
+      dco.old_count = 0; dco.k_T = 1.0; dco.use_table = 1;
+    end
 
     // ---- I: calibration at power-up on the 125 C curve ---------------------------------------
     dco.w_T = 1.0;

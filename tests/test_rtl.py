@@ -242,12 +242,14 @@ def test_logic_bench(tmp_path):
     assert figure(out, "failures") == failed, out
     assert rc == 0, out
     # every case the logic bench holds is there and passed: calibration, walks, refusal, request, change
-    # straight after calibration, wake-up, the 205 LSB step, the five calibrations that fail, X
+    # straight after calibration, wake-up, the 205 LSB step, the five calibrations that fail, old counts
+    # below the counter's range, X
     for case in ["A calibration at power-up ends", "A TDC", "A cal_fit holds every point", "B estimate FCW 12 -> 8", "B fallback FCW 11 -> 12",
                  "C FCW 13 refused", "C FCW 7 refused", "D FCW 9 straight after a requested calibration",
                  "E FCW 9 straight after the power-up calibration", "F wake-up: FC_OUT measured afresh",
                  "F wake-up at FCW 11 after 10 C", "G 205 LSB step", "H1 dead ring", "H2 ls0 stuck",
-                 "H3 flat curve", "H4 residual over bound", "H5 latches stuck", "I 125 C curve",
+                 "H3 flat curve", "H4 residual over bound", "H5 latches stuck", "H6 old counts below 270 MHz",
+                 "I 125 C curve",
                  "X unknown output bits"]:
         assert re.search(rf"^PASS {re.escape(case)}", out, re.M), f"{case}\n{out}"
     assert len(re.findall(r"^PASS B estimate", out, re.M)) == 20
@@ -325,6 +327,10 @@ def test_run_logic_fails_without_a_curve(tmp_path, monkeypatch, capsys):
     ("localparam integer W0 = 3 + SET;", "localparam integer W0 = 2;", "FAIL A TDC"),
     # the count test during calibration left out: a dead ring is found only after many codes
     ("if (same && dz1) dead_seen <= 1'b1;", "if (1'b0) dead_seen <= 1'b1;", "FAIL H1 dead ring"),
+    # the count test carried across a code load: an old count at a below-range code's last edge and
+    # one at the next code's first read as a dead ring
+    ("code_fine <= 8'd128;\n      cy <= 6'd0; sum <= 14'd0; dz1 <= 1'b0;", "code_fine <= 8'd128;\n      cy <= 6'd0; sum <= 14'd0;",
+     "FAIL H6 old counts below 270 MHz"),
     # the solve started on the edge that stores the last point (cal_fit drops that point)
     ("st <= C_SOLVE; tout <= 13'd0;          // start one edge after the last point",
      "st <= C_SOLVE; tout <= 13'd1; fit_start <= 1'b1;", "FAIL A cal_fit holds every point"),

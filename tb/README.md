@@ -10,7 +10,7 @@ failure. `tests/test_rtl.py` compiles and runs them (`python3 -m pytest tests/te
 | tb_loop.sv | bamtune_logic closed around dco_model.sv (its registers written during the bias settle, so a wake-up measurement of FC_OUT precedes the first preset): O2 after each estimate preset, 500->550 MHz with the estimate and in fallback, 8->12->8, 200 cycles held, the ring 7 % slow (k_T = 0.93), FCW 13 refused, cal_fail, dead ring; the fine code checked against its formula at every tracking edge, and u, cb against the band at every edge | `lock_est_us`, `lock_fallback_us` |
 | tb_tcpc.sv | tcpc against equation (6) and the gain formula in double precision: 19 usable fits (ring, concave, near-linear, small coefficients, clamped word, fractional FC_OUT in 4.8 as a wake-up or the calibration measures it, fallback) and 7 that must set cal_fail | `otw_err_lsb`, `g_err_pct` |
 | tb_estimator.sv | run by tb/run_estimator.py (signoff bench `estimator`): cal_fit fits each case's points (clr, points one a cycle, start, done), then tcpc takes the unit's own coefficients for every control-word change FCW 8..12 both ways at k_T = 1, 0.93 and 1.07; the script judges against model/fit.py (fit_logic to the bit, reason of a fail included; equation (6) in double precision within 1 fine LSB). Cases: the six measured tuning curves in tests/cases/estimator (8 and 5 points each), the behavioural ring, noisy, bent, negative-coefficient (b < 0, d < 0) and span-end curves, ten fits that must fail, the unit's full input range and random point sets whose verdict must be the reference's (the coefficients behind a fail included) | `failures`, `otw_err_lsb` (stdout); the case table and the fit's latency in estimator.log |
-| tb_logic.sv | the logic bench (signoff bench `logic`, run by tb/run_logic.py with tb_reset): bamtune_logic with the product's reset values closed around dco_model.sv carrying the tuning curves measured at tt (tests/cases/dco_tt_m40.txt, dco_tt_125.txt). A: calibration at power-up (points, TDC within 1/192 cycle of the ring, OTW_LOCK and FC_OUT from the last point, preset and lock at FCW 12); B: all 20 changes between FCW 8..12 with the estimate (<= 2.5 us) and in fallback (<= 8 us); C: FCW 13 and 7 refused; D: calibration on request and FCW 9 straight after; E: FCW 9 straight after the power-up calibration (R8); F: wake-up after 10 C of drift (FC_OUT remeasured over 8 cycles, preset, lock); G: a 205 LSB coarse step at the 550 MHz target's band edge (L3) in both modes; H: dead ring, ls0 stuck (dead bit), flat curve (each lower band refused: a lower band must read less, so too few points), a bump in the curve (the fit's residual verdict), latches stuck (calib's latch test): cal_fail, g = 1, fallback; I: calibration on the 125 C curve; X: no unknown output bit at any edge | `failures` |
+| tb_logic.sv | the logic bench (signoff bench `logic`, run by tb/run_logic.py with tb_reset): bamtune_logic with the product's reset values closed around dco_model.sv carrying the tuning curves measured at tt (tests/cases/dco_tt_m40.txt, dco_tt_125.txt). A: calibration at power-up (points, TDC within 1/192 cycle of the ring, OTW_LOCK and FC_OUT from the last point, preset and lock at FCW 12); B: all 20 changes between FCW 8..12 with the estimate (<= 2.5 us) and in fallback (<= 8 us); C: FCW 13 and 7 refused; D: calibration on request and FCW 9 straight after; E: FCW 9 straight after the power-up calibration (R8); F: wake-up after 10 C of drift (FC_OUT remeasured over 8 cycles, preset, lock); G: a 205 LSB coarse step at the 550 MHz target's band edge (L3) in both modes; H: dead ring, ls0 stuck (dead bit), flat curve (each lower band refused: a lower band must read less, so too few points), a bump in the curve (the fit's residual verdict), latches stuck (calib's latch test): cal_fail, g = 1, fallback; H6: old counts below 270 MHz on the formula curve at k_T = 0.80 (band 9 stored at FC 6.09, the next step at band 3, 194 MHz, the walk climbing bands 3-7 to store band 8): no cal_fail, at least five points, every one within 1/192 cycle, the old counts in windows read below the range counted (none: FAIL), FCW 12 -> 10 with the estimate (<= 2.5 us); I: calibration on the 125 C curve; X: no unknown output bit at any edge | `failures` |
 | tb_cosim.sv | the d_cosim wrapper driven through its vectors from the O4 start (75 LSB low, PSTEP = 6), registers loaded at reset (coef_valid = 1 and FC_HOLD = 1: no calibration and no wake-up measurement, so the preset edge stays 11): no unknown bit, dout's fields where the wrapper names them, no register write, exactly one preset at edge SETTLE + 9 and the realignment after it, pre set at the load edge and held, codes at the preset word until tracking, realigned error, lock held, trace lines | `cosim_preset_edge`, `cosim_realign_edge`, `cosim_lock_from_realign_us` |
 
 dco_model.sv is the cycle-level behavioural ring: f = fref k_T (a0 OTW + b0)/(OTW + d0) with
@@ -22,7 +22,9 @@ code between a band's measured points); with a cold and a hot table, w_T places 
 the two ends as f_cold^(1-w) f_hot^w at each code (tb_logic's 10 C of drift is w_T = 10/165 from
 -40 C). Its faults for the calibration's cases: stuck (dead ring), stuck_ls0 (counter, tcheck and
 latch 0 frozen), pl_stuck (latches frozen, counter running), flat_nf (the frequency ignores the
-code), and shift_all, shift_above, scale_from to bend the table (the 205 LSB step, the bump).
+code), old_count (below 270 MHz the count shown on alternate cycles is the previous one, a
+repeat; old_rep counts them), and shift_all, shift_above, scale_from to bend the table (the 205
+LSB step, the bump).
 
 The measured curves are the tuning bench's at tt, -40 C and 125 C, from the clean-clone CI run of
 commit cd00ef5 (schematic); no 27 C case was run, so the logic bench calibrates on the -40 C curve
@@ -33,7 +35,7 @@ preset errors at FCW 12 from -0.40 to +0.12 % and at the four changes within 0.4
 within 1.14 us (ss -40 C, FCW 8 -> 9).
 
 Figures of tb_logic on this branch (Icarus 13, the fit of rtl/cal_fit.sv with its radix-4 steps;
-calib with two cycles of settling and 16 of measuring a point, steps of ceil(band/7)): 64 cases,
+calib with two cycles of settling and 16 of measuring a point, steps of ceil(band/7)): 65 cases,
 failures = 0; the power-up calibration takes 6 points (NF 15.61 down to 5.59, bands 53 to 15;
 cal_fit holds all six) and about 1715 reference cycles from the release (50 of bias settle,
 about 400 measuring, the rest the fit's solve), the worst TDC error 0.0030 cycle (bound 1/192 =
@@ -47,6 +49,8 @@ from the settle's end; the 205 LSB step: 0.98 us with the estimate, 3.46 us in f
 and ls0 stuck: the dead bit 254 cycles after the release; the bump: the fit's residual verdict,
 fallback lock 2.90 us; the 125 C curve: 6 points (NF 15.99 to 5.55), preset error 0.09 %, lock
 0.86 us.
+H6: 7 points (NF 15.73 to 5.73), the lowest code band 3 (193.5 MHz), 55 old counts in the five
+windows read below the range, none flagged by the count test, preset error -0.005 %, lock 0.44 us.
 `signoff sim signoff/bamtune.toml logic --corner tt`: unknown_outputs = 0, failures = 0, 0.5
 minutes.
 
