@@ -91,4 +91,3 @@ run
 rusage all
 wrdata loop.dat v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
 .endc
-

@@ -3,21 +3,26 @@
 The loop bench (model/run.py loop) runs the whole loop on transistors from codes 10 MHz below its
 own 600 MHz word with half a period of phase error. Here the same logic wrapper with the same
 parameters (rtl/bamtune_cosim.sv) runs closed around the real-number models (model/tb_agree.sv)
-at the same corner. Their ring+DAC curve comes from a short tuning run of this bench at the same
-corner (the model bench's tuning deck, model/model_bench.py): fine 0 and fine 255 of every band
-from one below the start word's to one above the 600 MHz word's, so that the model runs on the
-measured fine gain of the bands the loop visits (the loop bench's own fit run has fine 128 of
-every third band only).
+at the same corner. Their ring+DAC curve is measured as the loop runs it (design review S6): fine 0
+and fine 255 of every band from one below the start word's to one above the 600 MHz word's, each
+code held from its own DC operating point in the loop's own analog level, reference, drivers and
+time step (benches/loop_curve.sp, the logic left out), and read like the loop, from the phase at
+the samplers' instants over whole reference cycles. These runs go beside the transistor loop.
 
-Both runs are read at the samplers' instants: the transistor loop at the rising crossings of the
-samplers' driven clock (pc's ck), the model at fref + T_AP. Each per-cycle frequency is taken from
-its phase increments between those instants, less its own final frequency (the mean of its last
-FINAL_CYCLES cycles); both records are timed from their own preset edge. The figure, as the limits
-define it: the largest per-cycle difference of the two deviations as a share of the step (the
-transistor run's own frequency step, from the cycles before the preset to the final frequency),
-or the lock-time difference as a share of the transistors' lock time, whichever is larger.
+Both runs are read at their samplers' instants: the transistor loop at the rising crossings of the
+samplers' driven clock (pc's ck, printed as ck_delay_ps after fref), the model at fref + T_AP, where
+its latches decide. How far the transistor latches decide after ck (their aperture) is not
+measured at the corner, so the two instants can differ by a few tens of ps.
+
+Each per-cycle frequency is taken from its phase increments between those instants, less its own
+final frequency (the mean of its last FINAL_CYCLES cycles); both records are timed from their own
+preset edge. The figure, as the limits define it: the largest per-cycle difference of the two
+deviations as a share of the step (the transistor run's own frequency step, from the cycles before
+the preset to the final frequency), or the lock-time difference as a share of the transistors'
+lock time, whichever is larger.
 """
 
+import os
 import subprocess
 from pathlib import Path
 
@@ -33,11 +38,15 @@ FREF = 50e6
 T_AP = 0.195e-9                      # the model's samplers' instant after fref (model/rnm_pc.sv)
 THETA0 = 0.37                        # the ring model's default start phase (model/rnm_ring_dac.sv)
 FINAL_CYCLES = 25                    # cycles whose mean frequency is each run's final frequency
-TUNE_PERIODS = 8                     # ls0 periods measured a code of the model's tuning run: at
-                                     # tt, four (two pairs) read band 26's fine 255 0.28 % apart in
-                                     # one run and within 0.1 % in another with 5 ns less settling;
-                                     # eight halve that scatter in the fine gain, for eight codes
 BEFORE_CYCLES = 4                    # cycles before the preset whose mean is the start frequency
+CURVE_VECTORS = ["v(fref)", "v(xdut.xpc.ck)", "v(xdut.ls0)"]   # what a curve run records
+CURVE_SETTLE = 22e-9                 # s from the DC point: the first reference edge and one cycle
+                                     # (the ring starts from its kick in the first)
+CURVE_CYCLES = 8                     # reference cycles read a code: single cycles scatter by about
+                                     # 0.15 % at a held code (the samplers' kick follows the pattern
+                                     # they latch as the phase slides past fref)
+CURVE_TOL = 3e-3                     # the two halves of them agree within 0.3 %: a ring still
+                                     # starting, not that scatter
 LOGIC = ["bamtune_cosim.sv", "bamtune_logic.sv", "regs.sv", "sequencer.sv", "calib.sv", "cal_fit.sv", "tcpc.sv", "phase_detect.sv",
          "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
 MODELS = ["tb_agree.sv", "rnm_ring_dac.sv", "rnm_pc.sv", "rnm_edge_det.sv", "rnm_counter.sv"]
@@ -61,17 +70,63 @@ def curve_from_fit(a, b, d, words):
     return out
 
 
-def measured_curve(folder, header, netlist, regs):
-    """{band: (f0, f255)} from a short tuning run at the corner: fine 0 and 255 of the bands that
-    hold the start and the 600 MHz words, one more either side (windows sized by the fit)."""
-    import model_bench
+def curve_deck(folder, header, netlist, kit, band, fine):
+    """A curve run's deck: the loop's analog level at one code held from its DC point."""
+    import run  # noqa: E402  (the loop bench's code lines, options and time step)
+    bits = run.code_bits(band, fine)
+    deck = Path(folder) / f"curve_{dco.name_of(band, fine)}.sp"
+    lines = [f"* bamtune loop bench: the model's curve at band {band}, fine {fine} (model/agreement.py)",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "analog/bamtune_analog.sp"}"',
+             f'.include "{kit}"', (ROOT / "benches/loop_curve.sp").read_text(),
+             "* ---- the held code ----"]
+    lines += [f"Vq_{name} q_{name} 0 " + ("{vdd}" if bits[name] else "0") for name in run.CODE_LINES]
+    # the last instant lies up to half a nanosecond past the last whole cycle (fref's and ck's
+    # delays), and an ls0 rise must follow it: 5 ns more
+    t_stop = CURVE_SETTLE + CURVE_CYCLES / FREF + 5e-9
+    lines += [run.SPICE_OPTIONS, f".tran 10p {t_stop:.4e} 0 {run.MAX_STEP:.3e}", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def code_frequency(wave, vdd, t_settle=CURVE_SETTLE, cycles=CURVE_CYCLES):
+    """(f_hz, settle_dev) of a curve run: the mean frequency over `cycles` whole reference cycles
+    from the first samplers' instant after t_settle, from the output's phase there (as the loop is
+    read); settle_dev is the second half's mean frequency over the first half's, less one."""
+    t, phase = transistor_record(wave, vdd)
+    after = np.nonzero(t > t_settle)[0]
+    if cycles < 2 or after.size < cycles + 1:
+        raise AgreementError(f"a curve run holds {after.size} samplers' instants after {t_settle * 1e9:.1f} ns, "
+                             f"not {cycles + 1}")
+    t, phase = t[after[:cycles + 1]], phase[after[:cycles + 1]]
+    half = cycles // 2
+
+    def mean(i, j):
+        return (phase[j] - phase[i]) / (t[j] - t[i])
+    return mean(0, cycles), mean(cycles - half, cycles) / mean(0, half) - 1
+
+
+def measured_curve(folder, header, netlist, kit, regs):
+    """{band: (f0, f255)} from curve runs at the corner: fine 0 and 255 of the bands that hold the
+    start and the 600 MHz words, one more either side, each code from its own DC point."""
+    import run  # noqa: E402
     bands = sorted(curve_from_fit(regs["a"], regs["b"], regs["d"], (regs["start"], regs["word"])))
-    codes = [(band, fine) for band in bands for fine in (0, 255)]
-    f_lo = [model_bench.TUNE_SLOW * FREF * float(fit.nf(160 * band + fine, regs["a"], regs["b"], regs["d"])) for band, fine in codes]
-    got = model_bench.tuning_run(Path(folder), "agree_tune", Path(header).read_text(), netlist, codes, f_lo,
-                                 f"fine 0 and 255 of bands {bands[0]}-{bands[-1]} for the model run",
-                                 model_bench.TUNE_SETTLE_ROW, model_bench.TUNE_TOL_ROW, TUNE_PERIODS)
-    return {band: (got[2 * i][0], got[2 * i + 1][0]) for i, band in enumerate(bands)}
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    got = {}
+    for band in bands:
+        for fine in (0, 255):
+            where = Path(folder) / "curve" / dco.name_of(band, fine)
+            where.mkdir(parents=True, exist_ok=True)
+            deck = curve_deck(where, header, netlist, kit, band, fine)
+            try:
+                run.run_ngspice(deck, where / "curve.log")
+            except RuntimeError as err:                 # the runner's BenchError
+                raise AgreementError(f"curve run band {band} fine {fine}: {err}") from err
+            f, dev = code_frequency(measure.read_wrdata(where / "curve.dat", CURVE_VECTORS), vdd)
+            if not abs(dev) <= CURVE_TOL:
+                raise AgreementError(f"curve run band {band} fine {fine} not settled: {dev:+.3%} between the "
+                                     f"halves of its cycles")
+            got[band, fine] = f
+    return {band: (got[band, 0], got[band, 255]) for band in bands}
 
 
 def run_model(folder, curve, params, tau_ns, cycles, theta0=None):
@@ -136,11 +191,20 @@ def deviation(t, phase, t_preset, before=BEFORE_CYCLES, final=FINAL_CYCLES):
     t, phase = measure._series(t, phase)
     f = np.diff(phase) / np.diff(t)
     t_end = t[1:]
-    if np.count_nonzero(t_end > t_preset) < final + 8 or np.count_nonzero(t_end <= t_preset) < before:
-        raise AgreementError("too few cycles around the preset or after it")
+    if np.count_nonzero(t_end > t_preset) < final + 8:
+        raise AgreementError("too few cycles after the preset")
     f_final = f[-final:].mean()
-    f_start = f[t_end <= t_preset][-before:].mean()
-    return t_end - t_preset, f - f_final, f_final - f_start
+    return t_end - t_preset, f - f_final, f_final - before_preset(t, phase, t_preset, before).mean()
+
+
+def before_preset(t, phase, t_preset, before=BEFORE_CYCLES):
+    """The per-cycle frequencies of the `before` cycles that end at or before the preset."""
+    t, phase = measure._series(t, phase)
+    f = np.diff(phase) / np.diff(t)
+    f = f[t[1:] <= t_preset]
+    if f.size < before:
+        raise AgreementError("too few cycles before the preset")
+    return f[-before:]
 
 
 def model_err_pct(t_tr, dev_tr, step, lock_tr, t_md, dev_md, lock_md):
@@ -162,6 +226,20 @@ def transistor_record(wave, vdd):
     return tsamp[keep], measure.cycle_phases(tsamp[keep], tvar)
 
 
+def clock_delay(wave, vdd):
+    """The samplers' driven clock (pc's ck) after fref, both rising through vdd/2, mean over the
+    record (s): where the transistor loop is read, after the reference."""
+    t = wave["time"]
+    tref = measure.crossings(t, wave["v(fref)"], vdd / 2, "rise")
+    tck = measure.crossings(t, wave["v(xdut.xpc.ck)"], vdd / 2, "rise")
+    if tref.size < 2 or tck.size < 2:
+        raise AgreementError("the record holds too few reference or sampler clock edges")
+    lag = tck[np.searchsorted(tck, tref[0]):][:tref.size] - tref[:tck.size - np.searchsorted(tck, tref[0])]
+    if lag.size < 2 or not np.all((lag > 0) & (lag < 0.5 / FREF)):
+        raise AgreementError("the sampler clock does not follow each reference edge within half a period")
+    return float(lag.mean())
+
+
 def realign_phase(t, phase, t_preset):
     """The output's phase (cycles, fraction) at the first samplers' instant after the realignment
     edge, one reference period after the preset edge."""
@@ -181,41 +259,40 @@ def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr
     tau_ns = dco.Estimate(corner, 27.0).tau(params["FCW"] * FREF) * 1e9
     cycles = int(np.ceil(t_stop * FREF)) + 1
     t_tr, ph_tr = transistor_record(wave, vdd)
+    t_ck = clock_delay(wave, vdd)
     target = realign_phase(t_tr, ph_tr, t_preset_tr)
     rec = run_model(folder, curve, params, tau_ns, cycles)
     first = realign_phase(rec["t_s"], rec["theta"], model_preset(rec))
     theta0 = THETA0 + float(measure.wrap(target - first))
     rec = run_model(folder, curve, params, tau_ns, cycles, theta0)
     t_pre_md = model_preset(rec)
-    if abs(measure.wrap(realign_phase(rec["t_s"], rec["theta"], t_pre_md) - target)) > 0.01:
+    t_md, ph_md = rec["t_s"], rec["theta"]
+    if abs(measure.wrap(realign_phase(t_md, ph_md, t_pre_md) - target)) > 0.01:
         raise AgreementError("the model's phase at the realignment is not the transistors'")
-    errors = measure.wrap(rec["theta"] - np.floor(rec["theta"]) - lock_fraction)
-    keep = rec["t_s"] > t_pre_md
-    lock_md = measure.lock_time(rec["t_s"][keep], errors[keep], step=1 / 12, window=16, t_start=t_pre_md)
+    errors = measure.wrap(ph_md - np.floor(ph_md) - lock_fraction)
+    keep = t_md > t_pre_md
+    lock_md = measure.lock_time(t_md[keep], errors[keep], step=1 / 12, window=16, t_start=t_pre_md)
     x_tr, dev_tr, step = deviation(t_tr, ph_tr, t_preset_tr)
-    x_md, dev_md, _ = deviation(rec["t_s"], rec["theta"], t_pre_md)
+    x_md, dev_md, _ = deviation(t_md, ph_md, t_pre_md)
     np.savetxt(Path(folder) / "agreement.txt",
                np.column_stack([x_md, dev_md, np.interp(x_md, x_tr, dev_tr)]),
                header="t_from_preset_s model_dev_hz transistor_dev_hz (the loop's start, per cycle)")
     err, per_cycle = model_err_pct(x_tr, dev_tr, step, lock_tr_s, x_md, dev_md, lock_md)
+    start_tr, start_md = before_preset(t_tr, ph_tr, t_preset_tr), before_preset(t_md, ph_md, t_pre_md)
     return {"model_err_pct": err, "model_dev_err_pct": per_cycle, "model_lock_us": lock_md * 1e6,
-            "model_step_mhz": step / 1e6, "model_realign_phase": target}
+            "model_step_mhz": step / 1e6, "model_realign_phase": target, "ck_delay_ps": t_ck * 1e12,
+            "model_start_err_pct": 100 * (start_md.mean() / start_tr.mean() - 1),
+            "start_scatter_pct": 100 * start_tr.std() / abs(step)}
 
 
-def from_loop(folder, regs, params, figures, names, lock_fraction, t_stop):
-    """The loop bench's call: its folder (loop.dat), registers (model/run.py loop_registers), the
+def from_loop(folder, curve, params, figures, names, lock_fraction, t_stop):
+    """The loop bench's call: its folder (loop.dat), the model's curve (measured_curve), the
     wrapper's parameters (build_logic), its figures (lock_us, t_preset_us), the waveform's vector
     names, the phase it aims at and its stop time. Corner and supply from signoff's environment."""
-    import os
     corner = os.environ.get("SIGNOFF_CORNER")
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not corner or not header or not netlist:
-        raise AgreementError("SIGNOFF_CORNER, _HEADER and _NETLIST are not set; run under signoff")
+    if not corner:
+        raise AgreementError("SIGNOFF_CORNER is not set; run under signoff")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     wave = measure.read_wrdata(Path(folder) / "loop.dat", names)
-    try:
-        curve = measured_curve(folder, header, netlist, regs)
-    except RuntimeError as err:                     # the tuning run's ModelError
-        raise AgreementError(str(err)) from err
     return compare(folder, curve, params, corner, lock_fraction, wave, vdd, figures["t_preset_us"] * 1e-6,
                    figures["lock_us"] * 1e-6, t_stop)

@@ -25,6 +25,7 @@ The loop bench (the specification's lock on transistors, the design review's O4,
      of the co-simulation is read and bounded.
 """
 
+import concurrent.futures
 import os
 import shutil
 import subprocess
@@ -379,12 +380,16 @@ def bench_loop():
     say("k_hz_per_lsb", regs["k_hz_per_lsb"])
     params = build_logic(folder, regs)
     deck = loop_deck(folder, header, netlist, regs["start"])
-    text = run_ngspice(deck, folder / "loop.log", reversals_allowed=True)
-    figures = loop_figures(folder, text)
-    for name in ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps"):
-        say(name, figures[name])
     import agreement  # the model from the same start (model/agreement.py): model_err_pct
-    for name, value in agreement.from_loop(folder, regs, params, figures, LOOP_VECTORS, LOCK_FRACTION, T_STOP).items():
+    # the model's curve runs (each one core, short) go beside the loop deck, the bench's long pole
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        curve = pool.submit(agreement.measured_curve, folder, header, netlist, folder / "kit_cells.sp", regs)
+        text = run_ngspice(deck, folder / "loop.log", reversals_allowed=True)
+        figures = loop_figures(folder, text)
+        for name in ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps"):
+            say(name, figures[name])
+        curve = curve.result()
+    for name, value in agreement.from_loop(folder, curve, params, figures, LOOP_VECTORS, LOCK_FRACTION, T_STOP).items():
         say(name, value)
 
 

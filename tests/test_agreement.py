@@ -104,3 +104,86 @@ def test_realign_phase_reads_the_sample_after_the_realignment():
     assert agreement.realign_phase(t, phase, t_pre) == pytest.approx((0.3 + 0.12) % 1)
     with pytest.raises(agreement.AgreementError):
         agreement.realign_phase(t, phase, t[-1])
+
+
+def curve_wave(f_of_t, t_stop=184e-9, dt=1e-12, vdd=1.8):
+    """A curve run's record: the samplers' clock rising at 2.3 ns + k 20 ns, ls0 a sine whose
+    instantaneous frequency is f_of_t(t) (Hz)."""
+    t = np.arange(0.0, t_stop, dt)
+    phase = np.cumsum(f_of_t(t)) * dt
+    ck = np.where(((t - 2.3e-9) % 20e-9) < 10e-9, vdd, 0.0) * (t >= 2.3e-9)
+    # soften the clock's edges to 20 ps ramps, as crossings() reads interpolated values
+    ck = np.convolve(ck, np.ones(20) / 20, mode="same")
+    return {"time": t, "v(xdut.xpc.ck)": ck, "v(xdut.ls0)": vdd / 2 * (1 + np.sin(2 * np.pi * phase))}
+
+
+def test_code_frequency_known_answer():
+    # the first cycle after the kick runs slow; from 22 ns the ring holds 591.5 MHz
+    wave = curve_wave(lambda t: np.where(t < 20e-9, 580e6, 591.5e6))
+    f, dev = agreement.code_frequency(wave, 1.8)
+    assert f == pytest.approx(591.5e6, rel=2e-5)
+    assert dev == pytest.approx(0.0, abs=5e-5)
+    # a frequency modulated at the reference rate still reads its mean over whole cycles
+    wave = curve_wave(lambda t: 591.5e6 + 20e6 * np.cos(2 * np.pi * 50e6 * (t - 2.3e-9)))
+    f, _ = agreement.code_frequency(wave, 1.8)
+    assert f == pytest.approx(591.5e6, rel=2e-5)
+
+
+def test_code_frequency_settling_sign_and_short_record():
+    # rising through the window: the last cycle is faster than the first, dev > 0, and the reverse
+    rising = agreement.code_frequency(curve_wave(lambda t: 590e6 + 2e6 * t / 184e-9), 1.8)[1]
+    falling = agreement.code_frequency(curve_wave(lambda t: 592e6 - 2e6 * t / 184e-9), 1.8)[1]
+    assert rising > 5e-4 and falling < -5e-4
+    with pytest.raises(agreement.AgreementError):
+        agreement.code_frequency(curve_wave(lambda t: 591.5e6 + 0 * t, t_stop=170e-9), 1.8)
+
+
+def test_before_preset_known_answer():
+    t_pre = 0.2e-6 + 2.475e-9
+    t, ph = stepped_phase(t_pre, 590e6, 600e6, 0.1e-6)
+    start = agreement.before_preset(t, ph, t_pre)
+    assert start.size == agreement.BEFORE_CYCLES and start == pytest.approx(590e6, rel=1e-9)
+    with pytest.raises(agreement.AgreementError):
+        agreement.before_preset(t, ph, t[3])
+
+
+def test_curve_deck_holds_the_code(tmp_path):
+    deck = agreement.curve_deck(tmp_path, "h.spice", "cells.spice", "kit.sp", 26, 70).read_text()
+    levels = {line.split()[0][3:]: line.split()[3] for line in deck.splitlines() if line.startswith("Vq_")}
+    # band 26: u0-u2 on (26 >> 3 = 3), cb = 26 & 7 = 2; fine 70 = 0b01000110
+    high = {"u0", "u1", "u2", "cb1", "fine1", "fine2", "fine6"}
+    assert len(levels) == 18 and {n for n, v in levels.items() if v == "{vdd}"} == high
+    assert all(levels[n] == "0" for n in levels if n not in high)
+    assert "bamtune_analog" in deck and "wrdata curve.dat" in deck and "d_cosim" not in deck
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")][0].split()
+    assert float(tran[2]) == pytest.approx(agreement.CURVE_SETTLE + agreement.CURVE_CYCLES / FREF + 5e-9)
+    assert float(tran[4]) == pytest.approx(33e-12)
+
+
+@pytest.mark.parametrize("body, args", [("loop.sp", []), ("loop_curve.sp", ["curve"])])
+def test_loop_bodies_are_their_generators(body, args):
+    import subprocess
+    root = Path(__file__).resolve().parents[1]
+    done = subprocess.run([sys.executable, str(root / "benches/gen_loop.py"), *args], capture_output=True, text=True)
+    assert done.returncode == 0 and done.stdout == (root / "benches" / body).read_text()
+
+
+def clock_wave(delay, n_cycles=6, dt=1e-12, vdd=1.8):
+    """fref rising at 2.2525 ns + k 20 ns and pc's ck `delay` after it, 20 ps ramps."""
+    t = np.arange(0.0, n_cycles * 20e-9, dt)
+
+    def square(t0):
+        x = np.where(((t - t0) % 20e-9) < 10e-9, vdd, 0.0) * (t >= t0)
+        return np.convolve(x, np.ones(20) / 20, mode="same")
+    return {"time": t, "v(fref)": square(2.2525e-9), "v(xdut.xpc.ck)": square(2.2525e-9 + delay)}
+
+
+def test_clock_delay_known_answer_and_refusals():
+    assert agreement.clock_delay(clock_wave(137.7e-12), 1.8) == pytest.approx(137.7e-12, abs=0.5e-12)
+    assert agreement.clock_delay(clock_wave(300e-12), 1.8) == pytest.approx(300e-12, abs=0.5e-12)
+    wave = clock_wave(137.7e-12)
+    wave["v(xdut.xpc.ck)"] = np.zeros_like(wave["time"])          # no sampler clock
+    with pytest.raises(agreement.AgreementError):
+        agreement.clock_delay(wave, 1.8)
+    with pytest.raises(agreement.AgreementError):                  # ck more than half a period late
+        agreement.clock_delay(clock_wave(12e-9), 1.8)

@@ -318,3 +318,36 @@ it is not fixed). Newest last within each part.
     an hour alone, would have started only as a slot freed. Fix: every run starts at once (JOBS 20)
     and the tuning and model runs are niced, so that the three loop runs keep whole cores; their
     hang guards allow for a third of a core each at first.
+57. **The model's curve ran 0.2-0.3 % below the transistor loop's ring at the same code** (design
+    review S6), so the model's frequency step was 1-2 MHz too large and loop.model_err_pct read 19.7
+    % at tt and 33.3 % at ff (lock-time term). Cause, measured at tt on the loop bench's fit of this
+    state (scratch runs outside signoff, schematic, start code band 26 fine 70): the agreement's short
+    tuning run, codes stepped every 35 ns on the tuning deck's loads (one latch gate and 10 fF a
+    line), gave 590.42 MHz; the same deck with each code from its own DC point 590.71 MHz (the kick
+    of the stepped codes, about 0.05 %); the loop's own analog level held at that code from its DC
+    point, fref running, read at the samplers' instants as the loop is read, 591.5 MHz (the real
+    loads, the samplers' kick and the ADC clock's path, about 0.13 %). Single reference cycles
+    there scatter by about 0.15 % (the samplers' kick follows the pattern they latch). Fix: the
+    agreement's curve comes from the loop's own level (benches/loop_curve.sp) at each code from
+    its DC point, eight reference cycles a code, in runs beside the loop deck. On the waveforms of
+    this state's loop at tt and ff (scratch, docs/model.md) the model's start frequency then sits
+    -0.10 % and +0.01 % from the transistors', and loop.model_err_pct reads 15.8 % at tt and 34.3 %
+    at ff, the ff figure now from the cycles after the realignment. A first try of these runs
+    without signoff's start-up file (its ngspice compatibility mode) read 0.08 % higher at tt and
+    gave 25 % there through the lock-time term alone: the term moves with a few hundredths of a
+    percent of start frequency.
+58. **The calibration read a dead ring below the counter's range** (model bench at ss 27 C under
+    the planted fault dac_fine_weight, whose curve sits 0.8 band higher at fine 128): the store
+    walk's last step went from FC 6.26 (band 14) to band 7 (208 MHz), then up through bands 7-9
+    (208-243 MHz), each misread (FC 12.41, 28.51, 16.85) as the old count it is below about
+    270 MHz, and calib's count test (a count unchanged on two consecutive cycles) fired: cal_fail,
+    and the model bench refused the run, so the fault would have been a crash, not a catch. Below
+    the range an old count repeats once (a fresh count, then the same one captured again), never
+    twice, but the count test's last state (dz1) was not reset at a code load, so a repeat on the
+    edge before the load and one on the edge after it, two cycles apart, read as one count
+    unchanged on two consecutive cycles. A die whose walk lands just above FC 5.9 meets the same
+    walk. Fix: calib clears that state at each code load, so the test sees one code's cycles
+    only; a dead or stuck ring still ends in cal_fail (logic bench H1, H2). Logic bench case H6
+    plants old counts below 270 MHz on a curve whose walk climbs through five such codes (55 old
+    counts) and must calibrate and lock; a planted slip that undoes the fix fails it
+    (tests/test_rtl.py).

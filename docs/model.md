@@ -215,26 +215,50 @@ curve differed by about 0.1 %).
 
 ## The model against the transistors (loop.model_err_pct)
 
-Built (model/agreement.py, model/tb_agree.sv, one call at the end of the loop bench in
-model/run.py): the loop bench's own start (the same wrapper and registers, fallback from 10 MHz
-below the 600 MHz word, a phase step of half a period) on the model at the same corner, its curve
-from a short tuning run that the loop bench then makes (fine 0 and 255 of the four bands from the
-start word to the 600 MHz word; about a minute), and the model's ring started so that its phase at
-the realignment equals the transistors'. Figures: loop.model_err_pct, model_dev_err_pct,
-model_lock_us, model_step_mhz, model_realign_phase.
+Built (model/agreement.py, model/tb_agree.sv, called by the loop bench in model/run.py): the loop
+bench's own start (the same wrapper and registers, fallback from 10 MHz below the 600 MHz word, a
+phase step of half a period) on the model at the same corner, and the model's ring started so that
+its phase at the realignment equals the transistors'. Figures: loop.model_err_pct,
+model_dev_err_pct, model_lock_us, model_step_mhz, model_realign_phase, model_start_err_pct (the
+model's mean frequency over the four cycles before the preset against the transistors', in %) and
+start_scatter_pct (the standard deviation of the transistors' per-cycle frequency over those
+cycles, as a share of the step: the floor under the per-cycle term).
 
-Checked without rerunning transistors on the waveforms of the last clean-clone CI run's loop
-(commit cd00ef5, schematic), with the model's tuning run (eight ls0 periods a code) made on that
-run's cells at each corner:
+The model's curve is measured as the loop runs it (design review S6; design failure 57): fine 0
+and 255 of the bands from one below the start word's to one above the 600 MHz word's (eight codes,
+six at ss), each on the loop's own analog level, reference, code drivers and time step
+(benches/loop_curve.sp, the logic left out), held from its own DC operating point, read from the
+phase at the samplers' instants over eight reference cycles after 22 ns. The runs go one after
+another on one core beside the loop deck (16 minutes at tt and ss and 33 at ff on a loaded
+machine, against the loop deck's 50-69), so they add nothing to the bench's wall time while a
+core is free. Figures: model_start_err_pct (the model's mean frequency over the four cycles before
+the preset against the transistors', in %), start_scatter_pct (the standard deviation of the
+transistors' per-cycle frequency over those cycles, as a share of the step) and ck_delay_ps (pc's
+ck after fref in the transistor loop).
 
-| corner | largest per-cycle difference (% of the step) | step (transistors) | lock, transistors / model (us) | model_err_pct |
-|---|---|---|---|---|
-| tt | 17.3 (at 0.14 us, where the transistors' per-cycle frequency is itself about 1 MHz noisy) | 9.02 MHz | 1.30 / 1.28 | 17.3 |
-| ss | 18.9 | 10.56 MHz | 1.38 / 1.34 | 18.9 |
-| ff | 23.5 (the first cycle after the realignment: model -1.7 MHz, transistors -3.7 MHz, a 61 LSB fine step) | 8.33 MHz | 1.20 / 1.08 | 23.5 |
+At a held code single reference cycles scatter by about 0.1 % in a pattern that repeats with the
+beat of the output against fref (at tt, band 25 fine 0: 567.2, 568.4, 567.7, 567.2, 568.3 MHz at a
+33 ps largest step, and the same pattern at 10 ps, where the ring runs 0.2 % slower): the
+samplers' kick follows the pattern they latch, so it is the circuit, not the time step. In the
+loop record that scatter is 6 % of the step at tt and 9 % at ff (start_scatter_pct), so the
+largest per-cycle difference over the 120-odd cycles compared has a floor of roughly two to three
+times that before any model error: the per-cycle term cannot read much below 15-25 % at ff while
+the transistors scatter so.
 
-With the model's ring started from a fixed phase instead, the logic read another phase code at
-the realignment, kicked the code a few MHz differently, and tt read 31 %. At ff the transistors'
-first code step after the realignment shows about half of its frequency change in that cycle where
-the model's 0.82 ns lag shows almost all of it: the DAC's step response at ff -40 C on transistors
-is the next thing to look at. The comparison has not yet run inside the loop bench at any corner.
+Checked before the CI run on the loop waveforms of this state's loop bench at tt and ff (`signoff
+sim`, schematic) with the new curve runs made beside them (scratch, outside signoff):
+
+| corner | model_start_err_pct | per-cycle term (% of the step) | lock, transistors / model (us) | model_err_pct | with the earlier curve |
+|---|---|---|---|---|---|
+| tt | -0.096 | 13.2 | 1.52 / 1.28 | 15.8 | 19.7 (lock 1.22 us) |
+| ff | +0.009 | 34.3 (the cycles after the realignment: model +8.3 MHz, transistors +5.9) | 0.90 / 0.96 | 34.3 | 33.3 (lock 1.20 us) |
+
+The curve's offset is gone and with it the ff lock-time gap; the ff per-cycle term sits in the
+first cycles after the realignment, where the transistors' frequency answers the 60-odd LSB step
+more slowly than the model's one time constant (taken from the tuning bench's 27 C estimate), and
+above the scatter floor. The two runs are also read at different instants relative to where their
+latches decide (the model at its decision, fref + 195 ps from the L1 sweep made before the
+samplers had one clock driver; the transistors at pc's ck, 138 ps after fref at tt and 103 ps at
+ff), which moves where each run's phase error sits against the one-step band by up to a few
+tenths of a step and so the lock-time term: the latch's aperture at each corner is not measured
+yet (rnm_model in signoff/pending). The loop bench's own figures are in README.

@@ -1,8 +1,8 @@
-# Review table: the design review of the plan, a second review's cases, and the review of the first loop
+# Review table: the design review of the plan, a second review's cases, and the reviews of the first loop and of logic, model and corners
 
 Each finding of the design review of the plan (findings O1-O5, L1-L3, B1-B3), each case of the
-second review of the plan, and each finding of the review of the first loop (R1-R9), with the
-test or run that covers it here and its state.
+second review of the plan, each finding of the review of the first loop (R1-R9) and of the review
+of logic, model and corners (S1-S6), with the test or run that covers it here and its state.
 States: **covered** (the named test or run exists and passes in CI), **covered, unmet** (it runs and
 shows a miss, which stands in signoff/pending), **partly** (a part runs; what is missing is said),
 **open** (waits for the part named). Figures are schematic unless a row says model.
@@ -18,7 +18,7 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 | O5 | the falling-to-rising filter path was 15-22 ns against 9.5 | `make o5` and `tests/test_rtl.py::test_half_period_sta`: yosys onto sky130_fd_sc_hd at ss_100C_1v60 and OpenSTA with the half-period constraint and 5 % derate: slack -2.664 ns (synthesis alone, no flow resizer), a listed miss | covered, unmet |
 | L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (on ls3) or B (on ls9), each a quarter period from the decision it follows; refref half a period after the last count; tcheck sampled by a copy of sa_latch. `make sweeps` (model/l1_sweep.py, fref across both ls0 edges at tt): with 20 ps steps, l1_max_jump_steps = 0.856 over 56 cycles (pass). Rerun after the twelve latches moved to one clock driver (pc_clkdrv) and the level shifters to the ring's complement (R6): 0.856 over 52 cycles, 20 ps steps, 28 cycles a sweep (pass). The 2 ps sweep and the ss/ff sweeps were not run | partly |
 | L2 | dead, stuck or flat ring leaves g from a failed fit | rtl: cal_fail sets g = 1, g clamped to [0.5, 2], dead-ring restart and dead bit; `tb/tb_loop.sv` cases (f) and (g), `tb/tb_tcpc.sv` (seven unusable fits set cal_fail) ; the logic bench's H1-H5 (dead ring, ls0 stuck, flat curve, a bump over the residual bound, latches stuck) each end in cal_fail with g = 1 and no unknown bit, and the estimator bench's ten fits that must fail each fail with their reason | covered (logic) |
-| L3 | band window without hysteresis; coarse step not 160 | code_map hysteresis [16, 240) with the band change a cycle later; coarse unit = 160 unit devices of the same mirror (analog/dac.sp); the dco bench prints the coarse step in fine LSB (least, largest, at 600 MHz) at every corner and temperature end. The model runs with a 205 LSB step are not built | partly |
+| L3 | band window without hysteresis; coarse step not 160 | code_map hysteresis [16, 240) with the band change a cycle later; coarse unit = 160 unit devices of the same mirror (analog/dac.sp); the dco bench prints the coarse step in fine LSB (least, largest, at 600 MHz) at every corner and temperature end; the logic bench's case G (`logic`, tb/tb_logic.sv) moves band kb+1 to start at band kb's fine 205 where 550 MHz sits highest in the fine range and locks 500 -> 550 MHz in both modes within the rows' times (behavioural ring on the measured tt curves, model) | covered |
 | B1 | range at the binding corners | the dco bench at tt, ss, ff, each at -40 and 125 C (range rows); figures in README | see README |
 | B2 | bias and DAC noise shared through vbp | RC low-pass on vbp (res_high_po, about 100 kohm, into the DAC gates and a 5 pF MIM, corner about 25 kHz by estimate) with a start-up bypass in analog/bias.sp; the noise bench's .noise with and without it is not built | partly |
 | B3 | phase spacing at ss 600 MHz | ring stages sized by Pelgrom arithmetic to about 1.5 % sigma an edge; the level shifter's estimate is 3-5 ps sigma, over the 2 ps budget (docs/dco.md); the phases bench under mismatch is not built | open, estimate unmet |
@@ -45,3 +45,13 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 | R8 | FC_OUT as a 4-bit integer | FC_OUT is 4.8 in the registers, tcpc and the wrapper; set from the last calibration point when calibration ends and measured afresh at OTW_LOCK over 8 cycles at wake-up. Logic bench case E (a change straight after calibration: preset error -0.21 %) and F (wake-up after 10 C: FC_OUT 10.3242 against the ring's 10.3153, preset error 0.01 %) | covered, unmet: the wake-up preset comes 22 cycles after the settle, not within the preset's seven (pending: wakeup_preset_cycles) |
 | R9 | the start kick named a node inside the ring subcircuit, ignored by ngspice | the kick names the level's node (v(xdut.xdco.p0) in the loop, v(xdut.p0) in the tuning and fit runs); both runners fail a deck whose log says "non-existent node" or an ignored .ic. `tests/test_run.py::test_log_faults`, `tests/test_dco.py` | covered |
 
+## Review of logic, model and corners (findings S1-S6)
+
+| id | finding, in short | test or run here | state |
+|---|---|---|---|
+| S1 | tcpc recomputes the whole estimate every cycle: 432.5 k um2, -49.2 ns at ss_100C_1v60 | `make -C flow/sta full` (yosys and OpenSTA of the whole logic) prints area and slack; the restructured estimate is not built | open (pending: tcpc_fc_out_width) |
+| S2 | the filter's half-period path holds a product and a carry-save tree | `make o5`, `tests/test_rtl.py::test_half_period_sta` (-2.48 ns, a listed miss); the one-hot candidates are not built | open (pending: o5_half_period) |
+| S3 | unequal phase-line loads alone break the spacing rows | the phases bench is not built; analog/tapload.sp copies ls0's first gates only | open (pending: tapload_equal_gates) |
+| S4 | the top code at ss -40 C is 745 MHz against 800 | the tuning bench at six cases (range rows); the floorplan's wire is not in a tuning run yet | open (pending: oscillator_budgets) |
+| S5 | the vbp filter's own resistor puts about 6 ps on the output | the noise bench is not built; the DAC's kick on vbp is not mended | open (pending: vbp_kick) |
+| S6 | the model's curve sat 0.25-0.33 % below the transistor loop's ring at the start word | the agreement's curve is measured as the loop runs it: the loop's own analog level, reference, drivers and time step at each code held from its DC point, read at the samplers' instants over eight reference cycles (benches/loop_curve.sp, model/agreement.py, beside the loop deck); the loop bench prints loop.model_start_err_pct (the pre-preset cycles' mean, model against transistors) and loop.start_scatter_pct (the transistors' per-cycle scatter there, as a share of the step); `tests/test_agreement.py` (known answers, the settling sign, a short record). Figures: README, loop rows | see README |
