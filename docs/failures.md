@@ -321,7 +321,8 @@ it is not fixed). Newest last within each part.
 57. **The model's curve ran 0.2-0.3 % below the transistor loop's ring at the same code** (design
     review S6), so the model's frequency step was 1-2 MHz too large and loop.model_err_pct read 19.7
     % at tt and 33.3 % at ff (lock-time term). Cause, measured at tt on the loop bench's fit of this
-    state (scratch runs outside signoff, schematic, start code band 26 fine 70): the agreement's short
+    state (scratch runs outside signoff and without its ngspice start-up file, schematic, start code
+    band 26 fine 70): the agreement's short
     tuning run, codes stepped every 35 ns on the tuning deck's loads (one latch gate and 10 fF a
     line), gave 590.42 MHz; the same deck with each code from its own DC point 590.71 MHz (the kick
     of the stepped codes, about 0.05 %); the loop's own analog level held at that code from its DC
