@@ -123,7 +123,8 @@ SETTLE cycles of the bias:
   a, b, d and coef_valid are loaded, and OTW_LOCK, FC_OUT take the last point's code and FC, so
   that a control-word change straight after the calibration presets from the calibration's own
   pair. On fewer than five points, the fit's fail, no answer within 8191 cycles, a dead ring (count
-  unchanged on two consecutive cycles) or stuck latches, coef_valid is cleared: cal_fail, the
+  unchanged on two consecutive cycles of one code; below the counter's range, under about 270 MHz,
+  an old count can show once more but never twice, design failure 58) or stuck latches, coef_valid is cleared: cal_fail, the
   estimate off and g = 1 at the preset (L2). Then the preset hold to the control word.
 - coef_valid = 1 and fc_hold = 0 (a wake-up: the SoC restored a, b, d, coef_valid and OTW_LOCK
   during the bias settle): the codes go to OTW_LOCK and FC_OUT is measured afresh over eight cycles
