@@ -28,34 +28,37 @@ estimate and lock detection.
 ## Results
 
 Every row of the locked limits (signoff/bamtune.limits.toml), with its figure from the clean-clone
-run of `.ci/run` on commit e928ebb, 2026-12-21 (this machine, 8 cores; `signoff run` ended
-SIGNOFF OPEN after 70 minutes, the whole CI run in about 72 minutes). "schematic" means transistors with estimated
-wire loads and junction areas, no layout; nothing is extracted yet; "model" means the real logic
-around real-number blocks fitted to the bench's own transistor runs. A row that is not met or not
-built yet stands in signoff/pending with its reason, and says so here. (An earlier attempt of this
-run, stopped in its first minutes to change the run order, left its sign-off process running for
-about twenty minutes on the same run folders, where its runs failed; the figures below are this
-run's own and agree with the runs made before CI.)
+run of `.ci/run` on commit dcc279e, 2026-12-21 (this machine, 8 cores, CI=true, empty HOME;
+`signoff run` ended SIGNOFF OPEN, its spec check in 61 minutes and its two faults in 13, the whole
+CI run in 75 minutes). "schematic" means transistors with estimated wire loads and junction areas,
+no layout; nothing is extracted yet; "model" means the real logic around real-number blocks fitted
+to the bench's own transistor runs. A row that is not met or not built yet stands in
+signoff/pending with its reason, and says so here.
 
 The loop on transistors (bench loop: every analog block as transistors, the logic co-simulated in
 Icarus, from its reset codes 10 MHz below its own 600 MHz word with half a period of phase error)
 reached and held lock at all three corners: 1.52 us at tt, 1.28 us at ss, 0.90 us at ff from the
-preset; no time reversal at any corner. Power 4.80 mW at tt (4.59 ss, 5.17 ff), the eleven
-shifters' second outputs now loaded like the ADC clock's (R4, R3). Reference spur -51.3 dBc at tt,
--60.4 at ss, -57.7 at ff. The model from the same start agrees within 19.7 % at tt, 10.5 % at ss and
-33.3 % at ff (loop.model_err_pct). The model bench, with the logic's own calibration at 27 C on
-transistor figures (6-7 points from about 790 down to 290-300 MHz) and the gain trim's quarter drift
-factor (design failure 54), locks 500 -> 550 MHz with the estimate within 0.48-2.10 us and in
-fallback within 2.68-3.44 us at all six cases, with bandwidth 1.38-1.54 MHz, peaking 0.91-1.08 dB
-and g K/K_nom 0.95-1.03. The tuning bench: lowest code 35.8-167.2 MHz, top code 745.3-1487.7 MHz,
-least overlap 26.9 % (ss -40 C). The logic bench (calibration, every change between FCW 8 and 12,
-wake-up, five calibrations that must fail) has no failure, and the estimator holds the logic's fit
-and estimate within 0.4999 LSB of its Python reference.
+preset; no time reversal at any corner. Power 4.80 mW at tt. Reference spur -51.3 dBc at tt,
+-60.4 at ss, -57.7 at ff. The model from the same start, its curve now measured on the loop's own
+analog level at each code from its DC point (design review S6), agrees within 15.8 % at tt, 11.3 %
+at ss and 34.3 % at ff (loop.model_err_pct); the two runs' start frequencies agree within 0.10 %
+at every corner, and the ff figure comes from the first cycles after the realignment
+(signoff/pending). The model bench, with the logic's own calibration at 27 C on transistor
+figures (6-7 points from about 790 down to 290-300 MHz) and the gain trim's quarter drift factor
+(design failure 54), locks 500 -> 550 MHz with the estimate within 1.42-2.10 us and in fallback
+within 2.68-3.44 us at all six cases, with bandwidth 1.41-1.51 MHz and peaking 0.91-1.03 dB. The
+tuning bench: lowest code 35.8-167.2 MHz, top code 745.3-1487.7 MHz, least overlap 26.9 % (ss
+-40 C). The logic bench (calibration, every change between FCW 8 and 12, wake-up, five
+calibrations that must fail, old counts below the counter's range) has no failure, and the
+estimator holds the logic's fit and estimate within 0.4999 LSB of its Python reference. Both
+faults are caught: the gain trim's exponent sign by the logic bench, the fine DAC's ladder one
+place up by the model bench's bandwidth at every corner (3.47-3.56 MHz against 1.125-1.875).
 
 Plots (small PNGs, by model/plots.py and model/model_plots.py, each naming its run):
 docs/plots/curves_ci-e928ebb.png (tuning curves of the six cases), docs/plots/lock_tt-ci-e928ebb.png
 (the transistor loop's lock at tt) and docs/plots/fit_tt-ci-e928ebb.png (the loop's fit run), from
-this CI run (schematic); docs/model_lock.png and docs/model_transfer.png (model, an earlier model
+the clean-clone CI run of e928ebb (schematic), whose tuning and loop runs had this run's circuits
+and loop logic and gave the same figures to the printed digit; docs/model_lock.png and docs/model_transfer.png (model, an earlier model
 bench run named in docs/model.md).
 
 <!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending; the run is named in the text above the table -->
@@ -76,7 +79,7 @@ bench run named in docs/model.md).
 | power | <= 22 mW | 4.804 mW | tt | loop | schematic | met |
 | lock_transistors_tt | <= 2 us | 1.52 us | tt | loop | schematic | met |
 | lock_transistors | <= 2 us | 1.52 us | tt 1.52, ss 1.28, ff 0.9001 | loop | schematic | met |
-| model_agreement | <= 20 % | 33.34 % | tt 19.73, ss 10.52, ff 33.34 | loop | schematic | pending: the loop bench runs the model from the transistors' start and prints loop.model_err_pct: 19.07 % at tt in a loop run of this tree before CI (model/agreement.py); on the cd00ef5 CI run's waveforms, offline with the logic of that time, 17.3 % at tt, 18.9 % at ss and 23.5 % at ff, the ff gap in the first cycle after the realignment (a 61 LSB fine step: the model -1.7 MHz, the transistors -3.7 MHz; the DAC's step response at ff -40 C is not in the ring model's one time constant) |
+| model_agreement | <= 20 % | 34.28 % | tt 15.78, ss 11.32, ff 34.28 | loop | schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: 15.8 % at tt and 11.3 % at ss, but 34.3 % at ff in the clean-clone CI run of dcc279e (19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve). The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there |
 | lock_estimate_stretch | <= 1.5 us | 1.5 us | tt temp=-40 1.5, tt temp=125 1.46 | model | model | stretch: not met, gates nothing |
 | logic_bench | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | logic_reset | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
@@ -91,17 +94,18 @@ bench run named in docs/model.md).
 
 Simulation time is budgeted like power (the architecture's bench table: a run on one core). Minutes
 of each run in the CI run above (all twenty runs started at once on eight cores, each ngspice run on
-one thread, the tuning and model runs at nice 10 so that the three loop runs keep whole cores):
+one thread, the tuning and model runs at nice 10 so that the three loop runs and their curve runs
+keep whole cores):
 
 | bench | budget a run | runs | minutes a run | state |
 |---|---|---|---|---|
-| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 38-41 wall at nice 10 beside the loops (about a third of a core each at first); 6.9-13.6 in the cd00ef5 CI run with ten runs on eight cores | over budget at ff -40 C there (pending: dco_minutes) |
-| loop (transistor loop, its fit run and the agreement's tuning run) | 30 | 3 | tt 50.7, ss 49.3, ff 68.9 (each on about a whole core) | over budget (pending: loop_minutes) |
-| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 37-41 wall at nice 10; 10.2-13.0 two at a time before CI | over budget (pending: model_minutes) |
-| logic (reset test and logic bench, Icarus) | 5 | 1 | under 1 | within budget |
-| estimator (Icarus against model/fit.py) | 5 | 1 | under 1 | within budget |
+| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 49.0-51.7 wall at nice 10 beside the loops (a fraction of a core each at first); 6.9-13.6 in the cd00ef5 CI run with ten runs on eight cores | over budget at ff -40 C there (pending: dco_minutes) |
+| loop (transistor loop, its fit run, the model's eight curve runs on a second core beside the deck, the model's comparison) | 30 | 3 | tt 47.1, ss 42.7, ff 61.1 (the curve runs 17-35 minutes of the second core) | over budget (pending: loop_minutes) |
+| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 48.4-53.9 wall at nice 10; 10.2-13.0 two at a time before the e928ebb CI run | over budget (pending: model_minutes) |
+| logic (reset test and logic bench, Icarus) | 5 | 1 | 0.3 | within budget |
+| estimator (Icarus against model/fit.py) | 5 | 1 | 0.5 | within budget |
+| faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest) | | 2 | 12.9 for both, after the main run | |
 | unit tests (pytest, on every core) | | 1 | 0.9 | |
-
 
 ## Commands
 
@@ -122,7 +126,7 @@ signoff/pending, which CI prints after each run.
 | folder | what |
 |---|---|
 | analog/ | one hand-written SPICE leaf cell a file (bias, dac, ring, lvlshift, ocload, edge_det, counter, sa_latch, pc_clkdrv, outbuf, tapload) and the levels dco, pc, bamtune_analog |
-| benches/ | ngspice block benches, the dco tuning bench body, the loop bench (written by benches/gen_loop.py) |
+| benches/ | ngspice block benches, the dco tuning bench body, the loop bench and its curve runs' body (loop.sp, loop_curve.sp, both written by benches/gen_loop.py) |
 | rtl/ | the logic (phase_detect, loop_filter, code_map, tcpc, calib and cal_fit: the calibration and its fit, sequencer, lock_detect, regs) and its d_cosim wrapper |
 | tb/ | self-checking Icarus benches of the logic: the logic bench (tb_logic) and reset test (run_logic.py), the estimator bench (tb_estimator, run_estimator.py), and the block benches of tcpc, code_map, the wrapper |
 | model/ | run.py (the benches signoff runs: dco, loop, model), model_bench.py (the model bench), agreement.py (the loop's model agreement), the real-number models rnm_ring_dac, rnm_pc, rnm_edge_det, rnm_counter and their benches tb_model, tb_agree; measure.py, loop.py (z-domain loop), fit.py (the rational fit, the logic's fit bit for bit, the estimate, the gain trim), dco.py, l1_sweep.py, plots.py and model_plots.py (the plots) |

@@ -242,7 +242,7 @@ beat of the output against fref (at tt, band 25 fine 0: 567.2, 568.4, 567.7, 567
 samplers' kick follows the pattern they latch, so it is the circuit, not the time step. In the
 loop record that scatter is 6 % of the step at tt and 9 % at ff (start_scatter_pct), so the
 largest per-cycle difference over the 120-odd cycles compared has a floor of roughly two to three
-times that before any model error: the per-cycle term cannot read much below 15-25 % at ff while
+times that before any model error: the per-cycle term cannot read much below 20-25 % at ff while
 the transistors scatter so.
 
 Checked before the CI run on the loop waveforms of this state's loop bench at tt and ff (`signoff

@@ -14,7 +14,7 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 | O1 | the first gains gave 1.79 MHz and 2.35 dB with the loop delay | `tests/test_loop.py`: model/loop.py, the z-domain loop with the RTL's one-cycle delay and alpha 4.0, beta 0.09 at 130 kHz/LSB; bandwidth and peaking at K x0.8, x1, x1.2 inside the rows (1.136 / 1.445 / 1.793 MHz, 1.32 / 1.13 / 0.99 dB). The model bench (`model`, every corner) measures bandwidth and peaking on the model loop by phase-modulating the reference after the gain trim: in the clean-clone CI run of e928ebb bandwidth 1.51 (tt), 1.415 (ss), 1.411 MHz (ff) and peaking 0.91-1.03 dB after the gain trim's change (O3), model on schematic curves | covered |
 | O2 | preset with R_R at the new FCW piles up phase error | `tb/tb_loop.sv` case (a) under `tests/test_rtl.py`: worst \|phi_h\| 3 half steps on the cycle after six presets; gear 63 cycles. The logic bench (`logic`) locks every change between FCW 8 and 12 with the estimate within 1.06 us (behavioural ring on the measured tt curves); the model bench's lock_estimate at six cases (model on schematic curves) | covered |
 | O3 | gain trim left out the temperature factor | rtl/tcpc.sv first took K_est = fref FCW NF'(OTW_EST)/NF_EST (the whole drift factor kT); the model bench's g K_measured/K_nom then read 0.79-0.81 at 125 C and 1.19-1.23 at -40 C, bandwidth 1.099 MHz at ss and 1.986 at ff: the transistor curves' fine gain follows kT only to about the power 0.3. tcpc now takes K_est = fref NF'(OTW_EST) (3 + kT)/4, a quarter of the factor, on that measured evidence (a departure from O3's written form; docs/design.md, "Estimate and gain trim"); `tb/tb_tcpc.sv` holds g to the formula in double precision (0.74 % worst), `tests/test_fit.py` the Python reference at kT 0.5, 1, 2; the model bench prints g K/K_nom (model.gk_ratio) beside the bandwidth at every corner (0.950-1.033 in the clean-clone CI run of e928ebb, model on schematic curves) | covered |
-| O4 | model against transistors must compare a frequency step | the loop bench starts 10 MHz below its own 600 MHz word by the fit's slope there with a phase step of half a period at the preset, and runs the model (model/agreement.py, model/tb_agree.sv: the same wrapper and registers around the real-number blocks, their curve from the bench's own short tuning run) from the same start, printing loop.model_err_pct as the limits define it: 19.7 % at tt, 10.5 % at ss, 33.3 % at ff in the CI run of e928ebb | covered, unmet at ff (pending: model_agreement) |
+| O4 | model against transistors must compare a frequency step | the loop bench starts 10 MHz below its own 600 MHz word by the fit's slope there with a phase step of half a period at the preset, and runs the model (model/agreement.py, model/tb_agree.sv: the same wrapper and registers around the real-number blocks, their curve from the loop's own analog level at each code from its DC point, S6) from the same start, printing loop.model_err_pct as the limits define it: 15.8 % at tt, 11.3 % at ss, 34.3 % at ff in the clean-clone CI run of dcc279e | covered, unmet at ff (pending: model_agreement) |
 | O5 | the falling-to-rising filter path was 15-22 ns against 9.5 | `make o5` and `tests/test_rtl.py::test_half_period_sta`: yosys onto sky130_fd_sc_hd at ss_100C_1v60 and OpenSTA with the half-period constraint and 5 % derate: slack -2.664 ns (synthesis alone, no flow resizer), a listed miss | covered, unmet |
 | L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (on ls3) or B (on ls9), each a quarter period from the decision it follows; refref half a period after the last count; tcheck sampled by a copy of sa_latch. `make sweeps` (model/l1_sweep.py, fref across both ls0 edges at tt): with 20 ps steps, l1_max_jump_steps = 0.856 over 56 cycles (pass). Rerun after the twelve latches moved to one clock driver (pc_clkdrv) and the level shifters to the ring's complement (R6): 0.856 over 52 cycles, 20 ps steps, 28 cycles a sweep (pass). The 2 ps sweep and the ss/ff sweeps were not run | partly |
 | L2 | dead, stuck or flat ring leaves g from a failed fit | rtl: cal_fail sets g = 1, g clamped to [0.5, 2], dead-ring restart and dead bit; `tb/tb_loop.sv` cases (f) and (g), `tb/tb_tcpc.sv` (seven unusable fits set cal_fail) ; the logic bench's H1-H5 (dead ring, ls0 stuck, flat curve, a bump over the residual bound, latches stuck) each end in cal_fail with g = 1 and no unknown bit, and the estimator bench's ten fits that must fail each fail with their reason | covered (logic) |
@@ -54,4 +54,4 @@ shows a miss, which stands in signoff/pending), **partly** (a part runs; what is
 | S3 | unequal phase-line loads alone break the spacing rows | the phases bench is not built; analog/tapload.sp copies ls0's first gates only | open (pending: tapload_equal_gates) |
 | S4 | the top code at ss -40 C is 745 MHz against 800 | the tuning bench at six cases (range rows); the floorplan's wire is not in a tuning run yet | open (pending: oscillator_budgets) |
 | S5 | the vbp filter's own resistor puts about 6 ps on the output | the noise bench is not built; the DAC's kick on vbp is not mended | open (pending: vbp_kick) |
-| S6 | the model's curve sat 0.25-0.33 % below the transistor loop's ring at the start word | the agreement's curve is measured as the loop runs it: the loop's own analog level, reference, drivers and time step at each code held from its DC point, read at the samplers' instants over eight reference cycles (benches/loop_curve.sp, model/agreement.py, beside the loop deck); the loop bench prints loop.model_start_err_pct (the pre-preset cycles' mean, model against transistors) and loop.start_scatter_pct (the transistors' per-cycle scatter there, as a share of the step); `tests/test_agreement.py` (known answers, the settling sign, a short record). Figures: README, loop rows | see README |
+| S6 | the model's curve sat 0.25-0.33 % below the transistor loop's ring at the start word | the agreement's curve is measured as the loop runs it: the loop's own analog level, reference, drivers and time step at each code held from its DC point, read at the samplers' instants over eight reference cycles (benches/loop_curve.sp, model/agreement.py, beside the loop deck); the loop bench prints loop.model_start_err_pct and loop.start_scatter_pct; `tests/test_agreement.py` (known answers, the settling sign, a short record). Clean-clone CI run of dcc279e: the pre-preset means agree within -0.10 % (tt), -0.03 % (ss), +0.01 % (ff); the transistors' per-cycle scatter there is 6.1 %, 0.5 % and 9.3 % of the step, stated beside the metric (docs/model.md); model_err_pct 15.8, 11.3 and 34.3 %, the ff figure from the cycles after the realignment | covered; the row stays unmet at ff (pending: model_agreement) |
