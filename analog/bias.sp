@@ -4,7 +4,7 @@
 * temperature (mobility falls faster than the poly resistor).
 * Reference branch: XM5 = 10 x XM1 pulls 75 uA through the diode XM6 = 940 U (U = the DAC's unit
 * pfet W 0.42 L 2), so U carries 0.08 uA and a coarse unit (160 U) 12.8 uA at tt: 85 kHz a fine
-* LSB near 600 MHz in the tuning bench at tt (130 aimed at; docs/dco.md has the next step). A strong branch, so that the DAC's gate capacitance charges quickly.
+* LSB near 600 MHz in the tuning bench at tt (130 aimed at; "The oscillator: design notes" has the next step). A strong branch, so that the DAC's gate capacitance charges quickly.
 * vbp = vbpr through the low-pass XRF (res_high_po, about 100 kohm) and the DAC gates plus XCF
 * (MIM, 5 pF, to vdd so that vbp follows supply noise like the pfet sources): corner about
 * 25 kHz by the sizes (<= 50 kHz, B2). Start-up bypass (B2): XBY shorts XRF while vt is low; vt is a 1 pF MIM

@@ -17,7 +17,7 @@
 * on the other eleven, at the dco level). The samplers' input
 * capacitance changes with their state (evaluated while fref is high, precharged while low), which
 * moved ls0's edges by +-10 ps at the reference rate and the ADC clock by about 30 ps pp: the
-* reference spur (docs/failures.md). Behind its own inverter the ADC clock moves under 7 ps pp.
+* reference spur ("Design failures"). Behind its own inverter the ADC clock moves under 7 ps pp.
 * Every shifter carries the copy, so that xa carries the same load on all twelve phases.
 * vring: no device of this cell is on it since R6 (it stays in the port list of the architecture).
 .subckt lvlshift vdd vss vring in inb out oc

@@ -7,7 +7,7 @@
 * (simulation cost, design review R3). edge_det's tcheck sampler carries one such slice of its own.
 * The twelve-fold width is written into each device (m=12), not given as an m on the instance:
 * ngspice rejected an m on a subcircuit instance nested in pc when the cells were also defined
-* ahead of the level (docs/failures.md).
+* ahead of the level ("Design failures").
 * Device count: 4 MOSFETs.
 .subckt pc_clkdrv vdd vss fref ck
 * first inverter, twelve slices: minimum each

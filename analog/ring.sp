@@ -1,11 +1,11 @@
 * ring: pseudo-differential six-stage current-starved ring of bamtune.
 * Two six-inverter rings (p0..p5, n0..n5) with the twist p0 = not n5, n0 = not p5, and at every
 * stage a phase coupler (two back-to-back inverters) between p[i] and n[i]. Period = 12 stage
-* delays; p[i] sits at i x 210 degrees, n[i] 180 degrees after p[i] (docs/design.md).
+* delays; p[i] sits at i x 210 degrees, n[i] 180 degrees after p[i] ("bamtune design notes").
 * Every inverter is powered from vring, which the DAC feeds with a current: the ring is starved
 * from the top, its frequency set by that current. PMOS bodies sit in an n-well tied to vring.
 *
-* Sizing (docs/dco.md has the runs):
+* Sizing ("The oscillator: design notes" has the runs):
 * - L = 0.15 um (Lmin), not 2 Lmin: with L = 0.3 um (regular nfet 2 / pfet 4 um) the loaded ring
 *   reached 740 MHz only at vring = 2.1 V at tt, and the top code must give >= 800 MHz at ss,
 *   1.71 V, where the DAC leaves vring about 1.45 V at most.

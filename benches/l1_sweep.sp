@@ -39,7 +39,7 @@ Xed vdd 0 fref ls0 ls3 ls9 refref tcheck edge_det
 Xcn vdd 0 ls0 refref cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 counter
 Xpc vdd 0 fref ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 pc
 * equal phase-line loads: in the loop every phase line carries a copy of the taps that ls0 feeds
-* (docs/design.md, bamtune_analog). Here they are lumped: ls0's taps beyond its two latch inputs
+* ("bamtune design notes", bamtune_analog). Here they are lumped: ls0's taps beyond its two latch inputs
 * are the counter's first clock (3.7 um of gate), edge_det's two inverters (2.2 and 4.3 um) and the
 * tcheck sampler's input (a third latch input, ~9 fF): about 25 fF at ~1.55 fF/um; ls3 and ls9
 * already carry two chain clocks (7.4 um, ~11 fF).

@@ -7,7 +7,7 @@
 *
 * Time step (model/run.py): trap with ngspice's local-error control and at most 33 ps, 50 steps an
 * output period at 600 MHz; a 60 ps step pulled the ring's period onto whole numbers of steps
-* (docs/failures.md). The fit run uses the same settings at 25 ps (50 a period at 800 MHz).
+* ("Design failures"). The fit run uses the same settings at 25 ps (50 a period at 800 MHz).
 * The logic's outputs leave d_cosim in one port of 21 bits (rtl/bamtune_cosim.sv): the Icarus shim
 * passes no more than 32 bits a port, and a wider one stalls the run or leaves the outputs 0.
 * Every analog block is transistors. The reference and the codes reach the IP through kit standard

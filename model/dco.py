@@ -13,7 +13,7 @@ point may come from ngspice's fallback (true gmin stepping); the run's own must 
 any (at ff -40 C, with the kick on p0 both of ls0's inputs sit low and the bias and the shifters'
 outputs defeat Newton from zero). Each run's largest time step gives at least STEPS_A_PERIOD steps a
 period at the fastest frequency that run can reach (architecture: 50 a cycle for frequency; a 60 ps
-step pulled the ring onto whole numbers of steps, docs/failures.md entry 30), and at most STEP_MAX
+step pulled the ring onto whole numbers of steps, "Design failures", entry 30), and at most STEP_MAX
 (below about 250 MHz 50 steps a period scattered the periods), and the bench checks it against
 every frequency it measures. A run ends with the first code of the next run, so that each band's
 coarse step and overlap (b, 0), (b, 255), (b + 1, 0) come from one run: two runs start from two
@@ -114,11 +114,11 @@ SETTLE_LEFT = 1e-3       # what may be left of a code step's error when the chec
 SETTLE_CHECKED = 2       # the cycles before the measured ones that the settling check reads: they,
                          # not the measured ones, must be settled (ss -40 C, b21_f000: a -2.4 %
                          # step settled to 4e-4 at the measured cycles read +0.345 % in the two
-                         # before them, docs/failures.md)
+                         # before them, "Design failures")
 SETTLE_START = 0.1       # the error to settle from the operating point (the kick: +9.6 % at 1.1 GHz)
 SETTLE_MIN = 4           # cycles at least after any code step (the check reads the two before); 3 left
                          # tt -40 C b13_f255 at -0.325 %: a dip in the second cycle after a fine step
-                         # near 260 MHz that the time-constant model does not cover (docs/failures.md)
+                         # near 260 MHz that the time-constant model does not cover ("Design failures")
 SETTLE_BOUNDARY = 1      # one more where a unary unit turns on (b = 8k): its drain swings (39 -> 40
                          # at tt: 1.2 %, 0.64, 0.17, 0.05, 0.013 % a cycle)
 SETTLE_TOL = 2e-3        # the period before the measured ones within 0.2 % of their mean
@@ -140,7 +140,7 @@ STEP_GRID = 0.1e-12      # a run's largest step is rounded down to this
 SEED_STOP = 20e-12       # the seed run's .tran: its operating point and a step or two
 EDGE = 50e-12            # PWL edge of a code line, into its 2 kohm source resistance
 SPICE_OPTIONS = ".options method=trap klu reltol=3e-3 minbreak=1e-15 rshunt=1e10"
-# reltol 3e-3: the loop's (docs/failures.md 28, 30); band 30 at tt ran 1671.02 ps against 1671.03
+# reltol 3e-3: the loop's ("Design failures" 28, 30); band 30 at tt ran 1671.02 ps against 1671.03
 # at 1e-3 (33 ps step) in 24 % less time. minbreak 1 fs: without it a run stopped at a code
 # edge with "timestep too small" (2.5e-23 s), its time within an ulp of the breakpoint.
 # KLU: 8.1 ms a time point against 8.7 (ngspice's own sparse solver), 2 kohm drivers.
@@ -741,7 +741,7 @@ def simulate(header_path, netlist_path, workdir, est, plan, bounds=None, settle_
     # whose operating point may come from ngspice's fallback (at ff -40 C dynamic gmin stepping
     # fails, true gmin stepping completes). The run itself must then converge without one
     # (check_log), which also verifies the seed's solution. A seed from the run before (another
-    # code) was not enough: ff -40 C, run 2 (docs/failures.md).
+    # code) was not enough: ff -40 C, run 2 ("Design failures").
     scale, curves, rows, points = None, [], [], 0
     for k, run_codes in enumerate(plan):
         h, wins = windows(run_codes, est, scale, bounds)

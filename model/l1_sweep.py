@@ -3,10 +3,10 @@
 
 Runs benches/l1_sweep.sp (edge_det, counter and pc on transistors, fref swept across an ls0 edge in
 2 ps steps) in ngspice, one thread, reads the record the deck prints for every reference cycle
-(tcheck, cnt, pl at fref falling), decodes it as docs/design.md says and checks that the variable
+(tcheck, cnt, pl at fref falling), decodes it as "bamtune design notes" says and checks that the variable
 phase never moves by more than one phase step away from its expected advance.
 
-Decode (docs/design.md, "Timing at the analog-logic boundary"):
+Decode ("bamtune design notes", "Timing at the analog-logic boundary"):
     m     = popcount(pl[5:1])          if tcheck = 1
           = 6 + popcount(pl[11:7])     if tcheck = 0
     Phi_V = 12 (cnt - 2) + m + 1/2     modulo 768 (phase steps of T/12)

@@ -4,7 +4,7 @@ Every function takes arrays as ngspice writes them (time steps uneven) and raise
 missing, empty, non-finite, non-monotonic or otherwise garbled input; none returns a default in
 place of a figure it could not measure.
 
-Phase conventions follow docs/design.md: at a reference instant t_r the output (ls0) has made
+Phase conventions follow "bamtune design notes": at a reference instant t_r the output (ls0) has made
 N rising edges and is a fraction f of its period past the last one, R_V = N + f output cycles. The
 phase error measured here is wrap(f - f_target): positive when the output leads, that is the
 negative of the logic's phi_e. R_R's fraction is 3/12 after a realignment; the loop bench adds the

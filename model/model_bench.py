@@ -469,7 +469,7 @@ def tuning_deck(path, header, netlist, codes, windows, title, periods=TUNE_PERIO
     deck += [".ic v(xdut.p0)=0", SPICE_OPTIONS, f".tran 10p {windows[-1][2]:.4e} 0 {max_step:.3e}"]
     half = periods // 2
     # ngspice prints a measure to six digits (1 ps at 200 ns): the frequency and the settling ratio
-    # are computed inside ngspice from its full-precision edge times (docs/failures.md, entry 22)
+    # are computed inside ngspice from its full-precision edge times ("Design failures", entry 22)
     for i, (_, t_settle, _) in enumerate(windows):
         deck += [f".meas tran ta{i} when v(ls0)={{vdd/2}} rise=1 td={t_settle:.4e}",
                  f".meas tran tb{i} when v(ls0)={{vdd/2}} rise={1 + half} td={t_settle:.4e}",

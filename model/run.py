@@ -53,7 +53,7 @@ T_PRESET = 0.21e-6            # the preset edge: reset at the first fref edge (2
 T_AFTER = 2.0e-6 + 25 / FREF  # the limits: at least 24 reference cycles past 2 us from the preset
 T_STOP = T_PRESET + T_AFTER
 MAX_STEP = 33e-12             # the loop deck's largest time step: 50 a cycle at 600 MHz (a 60 ps step
-                              # pulled the ring onto whole numbers of steps: docs/failures.md)
+                              # pulled the ring onto whole numbers of steps: "Design failures")
 FIT_MAX_STEP = 25e-12         # the fit run's: 50 a cycle at 800 MHz, above its highest point
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -135,7 +135,7 @@ code_bits = dco.code_bits
 # without bypass kept the fine gain the tuning bench gives (90.6 kHz/LSB in the loop, 89.8 in the
 # tuning run at reltol 1e-3); at 25 ps, reltol 1e-3 and 3e-3 agree to 1 kHz at bands 30 and 38.
 # No bypass: with bypass=1 the same loop saw a fine gain of 66 kHz/LSB and a drift of 1.4-2 MHz/us
-# at fixed codes, and never locked (docs/failures.md). xtrtol 7 keeps ngspice from the truncation
+# at fixed codes, and never locked ("Design failures"). xtrtol 7 keeps ngspice from the truncation
 # tolerance of 1 it sets for XSPICE decks.
 SPICE_OPTIONS = ".options method=trap klu xtrtol=7 reltol=3e-3"
 

@@ -1,6 +1,6 @@
 // phase_detect: the phase error of bamtune in half phase steps (T/24), accumulated incrementally.
 //
-// cnt, pl and tcheck are captured on fref FALLING (docs/design.md, "Timing at the analog-logic
+// cnt, pl and tcheck are captured on fref FALLING ("bamtune design notes", "Timing at the analog-logic
 // boundary"); the error is registered on fref rising, so the capture-to-register paths have half
 // a reference period (O5). Per reference cycle:
 //   m     = tcheck ? popcount(pl[5:1]) : 6 + popcount(pl[11:7])     (L1: tcheck alone picks the half)

@@ -55,11 +55,11 @@ faults are caught: the gain trim's exponent sign by the logic bench, the fine DA
 place up by the model bench's bandwidth at every corner (3.47-3.56 MHz against 1.125-1.875).
 
 Plots (small PNGs, by model/plots.py and model/model_plots.py, each naming its run):
-docs/plots/curves_ci-e928ebb.png (tuning curves of the six cases), docs/plots/lock_tt-ci-e928ebb.png
-(the transistor loop's lock at tt) and docs/plots/fit_tt-ci-e928ebb.png (the loop's fit run), from
+doc/plots/curves_ci-e928ebb.png (tuning curves of the six cases), doc/plots/lock_tt-ci-e928ebb.png
+(the transistor loop's lock at tt) and doc/plots/fit_tt-ci-e928ebb.png (the loop's fit run), from
 the clean-clone CI run of e928ebb (schematic), whose tuning and loop runs had this run's circuits
-and loop logic and gave the same figures to the printed digit; docs/model_lock.png and docs/model_transfer.png (model, an earlier model
-bench run named in docs/model.md).
+and loop logic and gave the same figures to the printed digit; doc/model_lock.png and doc/model_transfer.png (model, an earlier model
+bench run named in doc/model.md).
 
 <!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending; the run is named in the text above the table -->
 | row | limit | figure now (worst) | where | run | kind | state |
@@ -133,4 +133,4 @@ signoff/pending, which CI prints after each run.
 | flow/sta/ | the O5 timing check of the half-period path; the fit unit alone (make cal_fit) and the whole logic, synthesis and OpenSTA only |
 | signoff/ | the configuration, the locked limits copy, the pending list |
 | tests/ | pytest unit tests; cases/, fixtures/, faults/ |
-| docs/ | design notes (design.md, dco.md, pd.md, model.md), the review table (review.md), design failures (failures.md), plots/ |
+| doc/ | design notes (design.md, dco.md, pd.md, model.md), the review table (review.md), design failures (failures.md), plots/ |
