@@ -1,57 +1,496 @@
-# Review table: the design review of the plan, a second review's cases, and the reviews of the first loop and of logic, model and corners
+=====================
+bamtune design review
+=====================
 
-Each finding of the design review of the plan (findings O1-O5, L1-L3, B1-B3), each case of the
-second review of the plan, each finding of the review of the first loop (R1-R9) and of the review
-of logic, model and corners (S1-S6), with the test or run that covers it here and its state.
-States: **covered** (the named test or run exists and passes in CI), **covered, unmet** (it runs and
-shows a miss, which stands in signoff/pending), **partly** (a part runs; what is missing is said),
-**open** (waits for the part named). Figures are schematic unless a row says model.
+The plan was reviewed before any design work by reviewers who had no part in it and who got only
+the requirements and the plan. They worked concrete cases through it by hand arithmetic and
+reported only the faults that they could show, each with its failing case (findings O1-O5, L1-L3
+and B1-B3). A second review of the plan added three cases. The build was then reviewed twice in
+the same way, first the loop on transistors (R1-R9), then the logic, the model and the corners
+(S1-S6). No limit was eased. Each finding below has its failing case, its severity, the fix that
+was built or the reason for none, the test or run that covers it here, and its state. Figures are
+schematic unless a row says model.
 
-## Design review of the plan
+Severity
+========
 
-| id | finding, in short | test or run here | state |
-|---|---|---|---|
-| O1 | the first gains gave 1.79 MHz and 2.35 dB with the loop delay | `tests/test_loop.py`: model/loop.py, the z-domain loop with the RTL's one-cycle delay and alpha 4.0, beta 0.09 at 130 kHz/LSB; bandwidth and peaking at K x0.8, x1, x1.2 inside the rows (1.136 / 1.445 / 1.793 MHz, 1.32 / 1.13 / 0.99 dB). The model bench (`model`, every corner) measures bandwidth and peaking on the model loop by phase-modulating the reference after the gain trim: in the clean-clone CI run of e928ebb bandwidth 1.51 (tt), 1.415 (ss), 1.411 MHz (ff) and peaking 0.91-1.03 dB after the gain trim's change (O3), model on schematic curves | covered |
-| O2 | preset with R_R at the new FCW piles up phase error | `tb/tb_loop.sv` case (a) under `tests/test_rtl.py`: worst \|phi_h\| 3 half steps on the cycle after six presets; gear 63 cycles. The logic bench (`logic`) locks every change between FCW 8 and 12 with the estimate within 1.06 us (behavioural ring on the measured tt curves); the model bench's lock_estimate at six cases (model on schematic curves) | covered |
-| O3 | gain trim left out the temperature factor | rtl/tcpc.sv first took K_est = fref FCW NF'(OTW_EST)/NF_EST (the whole drift factor kT); the model bench's g K_measured/K_nom then read 0.79-0.81 at 125 C and 1.19-1.23 at -40 C, bandwidth 1.099 MHz at ss and 1.986 at ff: the transistor curves' fine gain follows kT only to about the power 0.3. tcpc now takes K_est = fref NF'(OTW_EST) (3 + kT)/4, a quarter of the factor, on that measured evidence (a departure from O3's written form; docs/design.md, "Estimate and gain trim"); `tb/tb_tcpc.sv` holds g to the formula in double precision (0.74 % worst), `tests/test_fit.py` the Python reference at kT 0.5, 1, 2; the model bench prints g K/K_nom (model.gk_ratio) beside the bandwidth at every corner (0.950-1.033 in the clean-clone CI run of e928ebb, model on schematic curves) | covered |
-| O4 | model against transistors must compare a frequency step | the loop bench starts 10 MHz below its own 600 MHz word by the fit's slope there with a phase step of half a period at the preset, and runs the model (model/agreement.py, model/tb_agree.sv: the same wrapper and registers around the real-number blocks, their curve from the loop's own analog level at each code from its DC point, S6) from the same start, printing loop.model_err_pct as the limits define it: 15.8 % at tt, 11.3 % at ss, 34.3 % at ff in the clean-clone CI run of dcc279e | covered, unmet at ff (pending: model_agreement) |
-| O5 | the falling-to-rising filter path was 15-22 ns against 9.5 | `make o5` and `tests/test_rtl.py::test_half_period_sta`: yosys onto sky130_fd_sc_hd at ss_100C_1v60 and OpenSTA with the half-period constraint and 5 % derate: slack -2.664 ns (synthesis alone, no flow resizer), a listed miss | covered, unmet |
-| L1 | fref on an ls0 edge: tcheck, refref's gate and latches 0/6 disagree | edge_det: tcheck alone picks chain A (on ls3) or B (on ls9), each a quarter period from the decision it follows; refref half a period after the last count; tcheck sampled by a copy of sa_latch. `make sweeps` (model/l1_sweep.py, fref across both ls0 edges at tt): with 20 ps steps, l1_max_jump_steps = 0.856 over 56 cycles (pass). Rerun after the twelve latches moved to one clock driver (pc_clkdrv) and the level shifters to the ring's complement (R6): 0.856 over 52 cycles, 20 ps steps, 28 cycles a sweep (pass). The 2 ps sweep and the ss/ff sweeps were not run | partly |
-| L2 | dead, stuck or flat ring leaves g from a failed fit | rtl: cal_fail sets g = 1, g clamped to [0.5, 2], dead-ring restart and dead bit; `tb/tb_loop.sv` cases (f) and (g), `tb/tb_tcpc.sv` (seven unusable fits set cal_fail) ; the logic bench's H1-H5 (dead ring, ls0 stuck, flat curve, a bump over the residual bound, latches stuck) each end in cal_fail with g = 1 and no unknown bit, and the estimator bench's ten fits that must fail each fail with their reason | covered (logic) |
-| L3 | band window without hysteresis; coarse step not 160 | code_map hysteresis [16, 240) with the band change a cycle later; coarse unit = 160 unit devices of the same mirror (analog/dac.sp); the dco bench prints the coarse step in fine LSB (least, largest, at 600 MHz) at every corner and temperature end; the logic bench's case G (`logic`, tb/tb_logic.sv) moves band kb+1 to start at band kb's fine 205 where 550 MHz sits highest in the fine range and locks 500 -> 550 MHz in both modes within the rows' times (behavioural ring on the measured tt curves, model) | covered |
-| B1 | range at the binding corners | the dco bench at tt, ss, ff, each at -40 and 125 C (range rows); figures in README | see README |
-| B2 | bias and DAC noise shared through vbp | RC low-pass on vbp (res_high_po, about 100 kohm, into the DAC gates and a 5 pF MIM, corner about 25 kHz by estimate) with a start-up bypass in analog/bias.sp; the noise bench's .noise with and without it is not built | partly |
-| B3 | phase spacing at ss 600 MHz | ring stages sized by Pelgrom arithmetic to about 1.5 % sigma an edge; the level shifter's estimate is 3-5 ps sigma, over the 2 ps budget (docs/dco.md); the phases bench under mismatch is not built | open, estimate unmet |
+blocking
+   The IP does not work at a corner that it must cover (no lock, a lock that chatters, a logic
+   path that misses its clock at the slow corner), or a sign-off bench cannot give its figure at
+   all. No figure that depends on it counts until it is fixed.
 
-## Second review of the plan (cases)
+major
+   A row of the specification is missed, a budget that the architecture sets for such a row is
+   broken, or a bench measures something other than its row. It must be fixed, or stand in the
+   pending list with its reason, before sign-off.
 
-| case | in short | here | state |
-|---|---|---|---|
-| 1 | integer lock is a dead zone with a limit cycle, not white quantization | phase_detect takes the variable phase at the quantizer's mid-point (m + 1/2), so lock straddles a phase edge and phi_e is never zero (a bang-bang dither of a few ps instead of a sweep of the whole step); the quantization term from the locked model's phase record waits for the noise bench | fixed in the logic; noise term open (pending: noise_quantization) |
-| 2 | after sleep the estimate uses a restored FC_OUT from another temperature | at wake-up (coefficients restored, coef_valid set) the logic runs OTW_LOCK and measures FC_OUT over 8 cycles before its preset (rtl/calib.sv); logic bench case F after 10 C of drift: preset error 0.01 %, lock 0.86 us | covered, unmet: 22 cycles, not within the preset's seven (pending: wakeup_preset_cycles) |
-| 3 | code_map moves one band a cycle, so a large preset arrives late | the preset loads band and fine directly from OTW_EST and R_R realigns and switches FCW on the cycle those codes act; `tb/tb_loop.sv` case (d): FCW 8 to 12 and back lock in 0.44 us each (behavioural ring in Icarus) | fixed |
+minor
+   It costs margin, run time or trust in a figure, but breaks no row, no budget and no function
+   of the IP.
 
-## Review of the first loop (findings R1-R9)
+State
+=====
 
-| id | finding, in short | test or run here | state |
-|---|---|---|---|
-| R1 | the loop bench held ls0 to R_R's 3/12 while the preset's phase step moves lock to (3 + PSTEP)/12; the start was 6.4 MHz, not 10 MHz, below the word; the preset marker rose at phi_h's first change; twelve cycles of register writes before the preset | the loop bench reads the phase at the samplers' instant (latch 0's inner clock crossing) against (3 + 6)/12, starts 10 MHz below the 600 MHz word by the fit's slope there, takes the preset from the marker the sequencer's load sets, and the wrapper loads the registers as reset values (model/run.py, rtl/bamtune_cosim.sv). `tests/test_run.py`: a known decay read at the samplers' instant (0.615-0.625 us), the same record with the samplers 0.75 ns after fref (read at fref it would never lock), a record settled at 3/12 fails, a record shorter than 24 cycles past 2 us fails, the start word 9.8-10.2 MHz below; `tb/tb_cosim.sv`: the preset at edge 11, the marker on the load edge, no register write. The loop bench's lock_us in the last clean-clone CI run (commit cd00ef5): 1.30 us at tt, 1.38 at ss, 1.20 at ff (schematic) | covered |
-| R2 | d_cosim cannot abandon a time step: a step rejected after the logic advanced is a time reversal | the logic's clock is a fixed-time edge (benches/loop.sp), so the logic's events never hang on a step that ngspice may reject (from fref's crossing the first loop deck reversed at five of 30 rising edges, docs/failures.md); every reversal is read and bounded: longer than the largest step (33 ps), or within that of an edge of fref or of the logic's clock, and the run is refused; loop.reversals and loop.reversal_max_ps printed: 0 at tt, ss and ff in the last clean-clone CI run. `tests/test_measure.py` (reader and bound: known answers, both orders, garbled lines) and `tests/test_run.py` (through the loop's figures) | covered |
-| R3 | simulation cost: 75 minutes a loop corner, 35-50 minutes a tuning case | coarse DAC segmented (356 -> 91 MOSFETs, 71 -> 18 code lines), one 21-bit d_cosim output, registers at reset (preset at 0.2 us instead of 0.44, record 2.71 us instead of 3), reltol 3e-3 from recorded comparisons, bypass tried and dropped, 50 time steps a period; the loop deck's cost measured block by block, one twelve-slice sampling-clock driver and R6, 10 % less time; the tuning bench split into runs from the operating point at each group's first code, windows sized per corner; the loop starts from the operating point at its reset codes (`model/run.py` start_ic, `tests/test_run.py`); the eleven unloaded shifter outputs loaded (analog/ocload.sp): ff 7.34 -> 6.54 Newton iterations a point (docs/failures.md, entries 26-30, 32, 50, 51); each bench's minutes in the README | partly: the loop bench is still over its 30 minutes at every corner (pending: loop_minutes), the tuning and model benches over their 10 at some cases (pending: dco_minutes, model_minutes) |
-| R4 | unequal phase-line loads | tapload copies ls0's first gates (counter clock, edge_det's ls0 inverter) onto the other lines; the ADC clock buffer takes shifter 0's second output, and the other eleven second outputs carry a copy of its load (analog/ocload.sp: the shifters' xa equal within 0.01 ps at ff -40 C); ls0 still carries the tcheck sampler and ls3, ls9 edge_det's chains (22 ps rising, 13-17 ps falling behind the other nine at ff -40 C in the loop deck) | open (pending: tapload_equal_gates) |
-| R5 | the oscillator misses its own budgets (top code at ss -40 C, fine gain, overlap) | not changed here; the segmented DAC keeps the same unit currents (docs/dco.md) | open |
-| R6 | the level shifter's complement from a vring inverter | analog/lvlshift.sp takes inb from the ring's own complementary node (p[i] with n[i]; analog/dco.sp wires each shifter to the phase 180 degrees away) and has no vring device left. benches/lvlshift.sp at tt, 430 uA of ring current: falling delay 377 -> 265 ps, rising 180 -> 169 ps, the ring 599 -> 660 MHz (the inverter's load gone); the loop's fit at tt: 100.3 kHz/LSB at the 600 MHz word (88.6 before). The delay mismatch under mismatch (B3's 2 ps) waits for the phases bench | built; its mismatch figure open |
-| R7 | calibration span | the logic calibrates itself (rtl/calib.sv, rtl/cal_fit.sv): fine 128, the first point below FC 16, then steps down past FC 5.9 (about 295-790 MHz at 27 C), 5-8 points, a count from below the counter's range refused. The logic bench calibrates on the measured tt curves and `tests/test_rtl.py` on all six (6-7 points from FC 14.8-16.0 down to 5.55-5.90); the estimator bench holds the fit to model/fit.py at the span's ends; the model bench runs the logic's own calibration at 27 C on transistor figures and lock_estimate at both temperature ends | covered (figures in README's table) |
-| R8 | FC_OUT as a 4-bit integer | FC_OUT is 4.8 in the registers, tcpc and the wrapper; set from the last calibration point when calibration ends and measured afresh at OTW_LOCK over 8 cycles at wake-up. Logic bench case E (a change straight after calibration: preset error -0.21 %) and F (wake-up after 10 C: FC_OUT 10.3242 against the ring's 10.3153, preset error 0.01 %) | covered, unmet: the wake-up preset comes 22 cycles after the settle, not within the preset's seven (pending: wakeup_preset_cycles) |
-| R9 | the start kick named a node inside the ring subcircuit, ignored by ngspice | the kick names the level's node (v(xdut.xdco.p0) in the loop, v(xdut.p0) in the tuning and fit runs); both runners fail a deck whose log says "non-existent node" or an ignored .ic. `tests/test_run.py::test_log_faults`, `tests/test_dco.py` | covered |
+covered
+   The named test or run exists and passes in CI.
 
-## Review of logic, model and corners (findings S1-S6)
+covered, unmet
+   It runs and shows a miss, which stands in the pending list.
 
-| id | finding, in short | test or run here | state |
-|---|---|---|---|
-| S1 | tcpc recomputes the whole estimate every cycle: 432.5 k um2, -49.2 ns at ss_100C_1v60 | `make -C flow/sta full` (yosys and OpenSTA of the whole logic) prints area and slack; the restructured estimate is not built | open (pending: tcpc_fc_out_width) |
-| S2 | the filter's half-period path holds a product and a carry-save tree | `make o5`, `tests/test_rtl.py::test_half_period_sta` (-2.48 ns, a listed miss); the one-hot candidates are not built | open (pending: o5_half_period) |
-| S3 | unequal phase-line loads alone break the spacing rows | the phases bench is not built; analog/tapload.sp copies ls0's first gates only | open (pending: tapload_equal_gates) |
-| S4 | the top code at ss -40 C is 745 MHz against 800 | the tuning bench at six cases (range rows); the floorplan's wire is not in a tuning run yet | open (pending: oscillator_budgets) |
-| S5 | the vbp filter's own resistor puts about 6 ps on the output | the noise bench is not built; the DAC's kick on vbp is not mended | open (pending: vbp_kick) |
-| S6 | the model's curve sat 0.25-0.33 % below the transistor loop's ring at the start word | the agreement's curve is measured as the loop runs it: the loop's own analog level, reference, drivers and time step at each code held from its DC point, read at the samplers' instants over eight reference cycles (benches/loop_curve.sp, model/agreement.py, beside the loop deck); the loop bench prints loop.model_start_err_pct and loop.start_scatter_pct; `tests/test_agreement.py` (known answers, the settling sign, a short record). Clean-clone CI run of dcc279e: the pre-preset means agree within -0.10 % (tt), -0.03 % (ss), +0.01 % (ff); the transistors' per-cycle scatter there is 6.1 %, 0.5 % and 9.3 % of the step, stated beside the metric (docs/model.md); model_err_pct 15.8, 11.3 and 34.3 %, the ff figure from the cycles after the realignment | covered; the row stays unmet at ff (pending: model_agreement) |
+partly
+   A part runs, and the row says what is missing.
+
+open
+   It waits for the part named.
+
+A few rows keep states in their own words (fixed, built, see README). Their test or run column
+says what runs. The logic's arithmetic for S1 and S2 is being rebuilt, and their runs will be
+named when that work lands.
+
+Design review of the plan
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 30 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - O1
+     - The first gains (alpha 3.5 and beta 0.2 LSB a step at 150 kHz/LSB) with the RTL's
+       one-cycle loop delay give 1.79 MHz of bandwidth and 2.35 dB of peaking against the 2 dB
+       limit. The noise bandwidth of 2.9 MHz puts the total jitter at 15.1 ps against 15.
+     - major
+     - The gains are alpha 4.0 and beta 0.09 at 130 kHz/LSB (Kp 0.125, Ki 0.0028), which give
+       1.48 MHz and 1.1 dB by the review's arithmetic and stay within 1.16-1.84 MHz over a gain
+       error of 20 %.
+     - ``tests/test_loop.py`` runs model/loop.py, the z-domain loop with the RTL's one-cycle delay
+       and these gains, and holds bandwidth and peaking inside the rows at K x0.8, x1 and x1.2
+       (1.136, 1.445 and 1.793 MHz, 1.32, 1.13 and 0.99 dB). The model bench (``model``, every
+       corner) measures both on the model loop by phase-modulating the reference after the gain
+       trim. In the clean-clone CI run of e928ebb, after the gain trim's change (O3), it read
+       1.51 MHz at tt, 1.415 at ss and 1.411 at ff, with 0.91-1.03 dB of peaking (model on
+       schematic curves).
+     - covered
+   * - O2
+     - From 500 to 550 MHz with the estimate, R_R runs at the new FCW during the seven preset
+       cycles while the ring stays at 500 MHz. About 84 steps of phase error pile up, and lock
+       takes 2.4-2.9 us against 2.5.
+     - major
+     - The integrator and the codes are frozen and R_R keeps the old FCW over the seven-edge
+       preset hold. At the preset the integrator takes OTW_EST and lock is cleared. On the next
+       edge R_R is realigned to R_V rounded plus 3/12 and switches to the new FCW. Gear (alpha x2,
+       beta x4) then holds for 63 cycles, because the plan's 40 left the slow pole to finish the
+       lock.
+     - ``tb/tb_loop.sv`` case (a) under ``tests/test_rtl.py`` reads a worst ``|phi_h|`` of
+       3 half steps on the cycle after six presets, with the gear at 63 cycles. The logic bench
+       (``logic``) locks every change between FCW 8 and 12 with the estimate within 1.06 us
+       (behavioural ring on the measured tt curves). The model bench runs lock_estimate at six
+       cases (model on schematic curves).
+     - covered
+   * - O3
+     - The gain trim took K_est from the fit's slope alone and left out the temperature factor
+       FC_OUT/NF_LOCK. At ss 125 C and ff -40 C the bandwidth lands near 1.8 and 1.15 MHz, at the
+       edges of its window, with no margin left for the loop's other gain errors.
+     - major
+     - tcpc first took the review's form, K_est = fref FCW NF'(OTW_EST)/NF_EST (the whole drift
+       factor kT). The model bench then read g K_measured/K_nom at 0.79-0.81 at 125 C and
+       1.19-1.23 at -40 C, and bandwidth 1.099 MHz at ss and 1.986 at ff, because the transistor
+       curves' fine gain follows kT only to about the power 0.3. tcpc now takes
+       K_est = fref NF'(OTW_EST) (3 + kT)/4, a quarter of the factor. This departs from the
+       review's written form on that measured evidence ("bamtune design notes", "Logic",
+       estimate and gain trim; "Design failures", entry 54).
+     - ``tb/tb_tcpc.sv`` holds g to the formula in double precision (0.74 % worst), and
+       ``tests/test_fit.py`` holds the Python reference for kT from 0.5 to 2. The model bench
+       prints g K/K_nom (model.gk_ratio) beside the bandwidth at every corner, 0.950-1.033 in the
+       clean-clone CI run of e928ebb (model on schematic curves).
+     - covered
+   * - O4
+     - The model was to be compared with the transistors on a phase step from exact codes, whose
+       only frequency excursion is about 3 MHz. A static curve offset of 0.1 % is then already
+       19 % of the step, so the row would measure the curve fit's error, not agreement on a
+       frequency step.
+     - major
+     - The loop bench starts 10 MHz below its own 600 MHz word, by the fit's slope there, with a
+       phase step of half a period at the preset. The model runs from the same start
+       (model/agreement.py and model/tb_agree.sv, the same wrapper and registers around the
+       real-number blocks), on a curve read from the loop's own analog level at each code from
+       its DC point (S6).
+     - The loop bench prints loop.model_err_pct as the limits define it. It read 15.8 % at tt,
+       11.3 % at ss and 34.3 % at ff in the clean-clone CI run of dcc279e.
+     - covered, unmet at ff (pending: model_agreement)
+   * - O5
+     - The falling-to-rising filter path (decode, unwrap, two 16-bit subtracts, a 16 x 10
+       multiply by alpha g, the integrator's add and code_map) takes 15-22 ns at ss_100C_1v60
+       against 9.5 ns.
+     - blocking
+     - The phase error is accumulated incrementally, alpha g and beta g are sums of at most three
+       signed powers of two set at the preset, the band change acts a cycle later and the
+       integrator has a full cycle. The fast sums are modules of their own. The path still
+       misses, and S2 carries the rest.
+     - ``make o5`` and ``tests/test_rtl.py::test_half_period_sta`` synthesise the path with yosys
+       onto sky130_fd_sc_hd at ss_100C_1v60 and time it in OpenSTA with the half-period
+       constraint and a 5 % derate. The slack is -2.482 ns (synthesis alone, no flow resizer), a
+       listed miss.
+     - covered, unmet
+   * - L1
+     - Locked at an integer FCW, the fref edge can sit on an ls0 edge, where tcheck, refref's gate
+       and latches 0 and 6 decide at instants tens of ps apart. In 10-20 % of cycles they
+       disagree and R_V jumps by 12 steps, so lock and lol chatter. refref's gate also had only
+       0.8 ns to resolve.
+     - blocking
+     - In edge_det, tcheck alone picks chain A (on ls3) or chain B (on ls9), each a quarter
+       period from the decision it follows. refref comes half a period after the last count, and
+       tcheck is sampled by a copy of sa_latch. R_R's fraction is 3/12 after reset and preset.
+       The twelve latches later moved to one clock driver (pc_clkdrv) and the level shifters to
+       the ring's complement (R6).
+     - ``make sweeps`` (model/l1_sweep.py) sweeps fref across both ls0 edges at tt. With 20 ps
+       steps it read l1_max_jump_steps = 0.856 over 56 cycles (pass). The rerun after pc_clkdrv
+       and R6 read 0.856 over 52 cycles, with 20 ps steps and 28 cycles a sweep (pass). The 2 ps
+       sweep and the ss and ff sweeps were not run.
+     - partly
+   * - L2
+     - A dead, stuck or flat ring at first power-up gives a singular fit and cal_fail, and the
+       fallback kept g from the failed fit (zero, negative or huge, so the loop is unstable). A
+       stuck ring left phi_e wrapping and the logic tracking forever.
+     - major
+     - cal_fail sets g = 1, and g is clamped to [0.5, 2]. A count unchanged on two consecutive
+       cycles restarts the ring from the reset codes, and the third restart sets the dead bit.
+     - ``tb/tb_loop.sv`` cases (f) and (g), and ``tb/tb_tcpc.sv`` (seven unusable fits set
+       cal_fail). The logic bench's H1-H5 (dead ring, ls0 stuck, flat curve, a bump over the
+       residual bound, latches stuck) each end in cal_fail with g = 1 and no unknown bit. Each of
+       the estimator bench's ten fits that must fail does fail, with its reason.
+     - covered (logic)
+   * - L3
+     - The band window [48, 208), exactly 160 wide, has no hysteresis. A real coarse step of
+       205 LSB, which the 20 % overlap allows, leaves a gap that the loop dithers across every few
+       cycles and never locks, and the same DNL puts the estimate 2.5 % off.
+     - blocking
+     - code_map keeps the band while fine stays in [16, 240) and moves it a cycle later, with fine
+       by -+160. The coarse unit is 160 unit devices of the fine DAC's own mirror
+       (analog/dac.sp).
+     - The dco bench prints the coarse step in fine LSB (least, largest and at 600 MHz) at every
+       corner and temperature end. The logic bench's case G (``logic``, ``tb/tb_logic.sv``)
+       starts band kb+1 at band kb's fine 205, where 550 MHz sits highest in the fine range, and
+       locks 500 -> 550 MHz in both modes within the rows' times (behavioural ring on the
+       measured tt curves, model).
+     - covered
+   * - B1
+     - A 1100 MHz top code at tt gives about 590 MHz at ss 125 C on the schematic and about 470
+       after extraction (limit 630). The beta multiplier's current rises about 1.87 times from
+       -40 to 125 C, so 300 MHz at ff -40 C becomes about 480 MHz at ff 125 C (limit 380).
+     - blocking
+     - The oscillator is sized to the review's budgets at the binding cases, a top code of at
+       least 800 MHz at ss at both temperature ends and a lowest code of at most 300 MHz at ff
+       1.89 V 125 C, with 63 coarse bands. The loop gains were derived again (O1). The top code
+       still misses its 800 MHz budget at ss -40 C (R5, S4).
+     - The dco bench at tt, ss and ff, each at -40 and 125 C (range rows). The figures are in the
+       README's results.
+     - see README
+   * - B2
+     - Bias and DAC noise is frequency noise that every unit shares through vbp, about
+       -90 dBc/Hz at 1 MHz. It gives 8-12 ps above the loop band instead of 3 ps in band, and a
+       total of 16-18 ps against 15.
+     - major
+     - An RC low-pass on vbp (res_high_po, about 100 kohm, into the DAC gates and a 5 pF MIM,
+       corner about 25 kHz by estimate) with a start-up bypass in analog/bias.sp. S5 finds the
+       resistor's own noise too large.
+     - The noise bench's .noise with and without the filter is not built.
+     - partly
+   * - B3
+     - At ss 600 MHz, 3 ps of level-shifter sigma (3 % of a spacing) and 2 % of ring mismatch
+       give 3.5 % rms on average, and the worst of 12 spacings passes the 5 % limit about 40 %
+       of the time.
+     - major
+     - The ring stages are sized by Pelgrom arithmetic to about 1.5 % sigma an edge. The level
+       shifter's estimate is 3-5 ps sigma, over the 2 ps budget ("The oscillator (dco): design
+       notes"), and R6 takes its complement from the ring.
+     - The phases bench under mismatch is not built.
+     - open, estimate unmet
+
+Second review of the plan
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 30 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - case 1
+     - At an integer control word the locked loop sits in the quantizer's dead zone and sweeps
+       the whole phase step in a limit cycle, so its quantization error is not the white term
+       that the jitter budget assumes.
+     - major
+     - phase_detect takes the variable phase at the quantizer's mid-point (m + 1/2), so lock
+       straddles a phase edge and phi_e is never zero. The loop then dithers by a few ps in
+       bang-bang fashion instead of sweeping the whole step.
+     - The quantization term from the locked model's phase record waits for the noise bench.
+     - fixed in the logic; noise term open (pending: noise_quantization)
+   * - case 2
+     - After sleep the estimate uses a restored FC_OUT that was measured at another temperature,
+       so the preset lands off the new word.
+     - major
+     - At wake-up (coefficients restored, coef_valid set) the logic runs OTW_LOCK and measures
+       FC_OUT over 8 cycles before its preset (rtl/calib.sv).
+     - The logic bench's case F after 10 C of drift reads a preset error of 0.01 % and lock in
+       0.86 us.
+     - covered, unmet: 22 cycles, not within the preset's seven (pending: wakeup_preset_cycles)
+   * - case 3
+     - code_map moves one band a cycle, so a preset across many bands reaches its codes late.
+     - major
+     - The preset loads band and fine directly from OTW_EST, and R_R realigns and switches FCW on
+       the cycle those codes act.
+     - ``tb/tb_loop.sv`` case (d) locks FCW 8 to 12 and back in 0.44 us each (behavioural ring
+       in Icarus).
+     - fixed
+
+Review of the first loop (findings R1-R9)
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 30 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R1
+     - The loop bench held ls0 to a fixed 3/12 target, while the preset's phase step of
+       PSTEP = 6 moves lock to (3 + 6)/12 at the samplers' instant, so lock_us found no window at
+       any corner. The start was 6.4 MHz below the word, not the limits' 10 MHz. The preset marker
+       rose at phi_h's first change, and twelve cycles of register writes came before the preset.
+     - blocking
+     - The loop bench reads the phase at the samplers' instant (latch 0's inner clock crossing)
+       against (3 + 6)/12 and starts 10 MHz below the 600 MHz word by the fit's slope there. The
+       preset is taken from the marker that the sequencer's load sets, and the wrapper loads the
+       registers as reset values (model/run.py, rtl/bamtune_cosim.sv).
+     - ``tests/test_run.py`` reads a known decay at the samplers' instant (0.615-0.625 us) and the
+       same record with the samplers 0.75 ns after fref (read at fref it would never lock). A
+       record settled at 3/12 fails, a record shorter than 24 cycles past 2 us fails, and the
+       start word lies 9.8-10.2 MHz below. ``tb/tb_cosim.sv`` checks the preset at edge 11, the
+       marker on the load edge and no register write. The loop bench's lock_us read 1.30 us at
+       tt, 1.38 at ss and 1.20 at ff in the clean-clone CI run of cd00ef5, and 1.52, 1.28 and
+       0.90 us in that of dcc279e (schematic).
+     - covered
+   * - R2
+     - ngspice's d_cosim cannot abandon a time step. Whenever ngspice rejects a step after the
+       logic advanced, the Icarus shim prints a time reversal (68 in the tt run), and the bench
+       refuses the run.
+     - blocking
+     - The logic's clock is an edge at fixed times (benches/loop.sp), so its events never hang on
+       a step that ngspice may reject. Taken from fref's crossing, the first loop deck reversed at
+       five of 30 rising edges ("Design failures", entry 27). Every reversal left is read and
+       bounded, and one longer than the largest step (33 ps), or within that of an edge of fref or
+       of the logic's clock, refuses the run.
+     - The loop bench prints loop.reversals and loop.reversal_max_ps, 0 at tt, ss and ff in the
+       clean-clone CI run of dcc279e. ``tests/test_measure.py`` covers the reader and the bound
+       (known answers, both orders, garbled lines), and ``tests/test_run.py`` covers them through
+       the loop's figures.
+     - covered
+   * - R3
+     - The transistor loop took 75 minutes a corner (ff passed its 80-minute budget) and the
+       tuning bench 35-50 minutes a case, against a 120-minute CI that must still take the model,
+       every corner, the layout, noise, phases and faults. The DAC's 63 unary units (356 MOSFETs)
+       and the tuning bench's 71 code buffers were a third to a half of every deck.
+     - major
+     - The coarse DAC is segmented (356 -> 91 MOSFETs, 71 -> 18 code lines), d_cosim has one
+       21-bit output and the registers start at reset (preset at 0.2 us instead of 0.44, record
+       2.71 us instead of 3). reltol is 3e-3 from recorded comparisons, bypass was tried and
+       dropped, and the step is 50 a period. The loop deck's cost was measured block by block,
+       and one twelve-slice sampling-clock driver with R6 took 10 % off. The tuning bench runs
+       from the operating point at each group's first code with windows sized per corner, and the
+       loop starts from the operating point at its reset codes (``model/run.py`` start_ic). The
+       eleven unloaded shifter outputs are loaded (analog/ocload.sp), so ff took 6.54 Newton
+       iterations a point instead of 7.34 ("Design failures", entries 26-30, 32, 50 and 51).
+     - ``tests/test_run.py`` checks the start at the reset codes. Each bench's minutes are in the
+       README's results.
+     - partly: the loop bench is still over its 30 minutes at every corner (pending:
+       loop_minutes), the tuning and model benches over their 10 at some cases (pending:
+       dco_minutes, model_minutes)
+   * - R4
+     - ls0 also drives edge_det's 1.3/3 um inverter and the 5.5 um tcheck sampler input, and ls3
+       and ls9 two chain clocks each, beyond the tapload on the other lines. That is about
+       10-15 fF and 20-30 ps of systematic skew, 8-12 % of a phase step before any mismatch
+       (limit 5 % rms).
+     - major
+     - tapload copies ls0's first gates (counter clock, edge_det's ls0 inverter) onto the other
+       lines. The ADC clock buffer takes shifter 0's second output, and the other eleven second
+       outputs carry a copy of its load (analog/ocload.sp), so the shifters' xa nodes agree within
+       0.01 ps at ff -40 C. ls0 still carries the tcheck sampler and ls3 and ls9 edge_det's
+       chains, which cross 22 ps (rising) and 13-17 ps (falling) behind the other nine at
+       ff -40 C in the loop deck.
+     - The phases bench with mismatch off, which would show the systematic spacing, is not
+       built. The skew figures are read from the loop deck.
+     - open (pending: tapload_equal_gates)
+   * - R5
+     - The oscillator misses its own budgets. The top code reached 668 MHz at ss -40 C against
+       the 800 MHz budget that keeps 630 after extraction, the fine gain was 85 kHz/LSB at tt
+       against 130, and the band overlap 15 % at tt -40 C (limit 20), from coarse steps of
+       121-216 fine LSB that the DAC bench (152-164 in current) did not show.
+     - major
+     - Not changed here. The segmented DAC keeps the same unit currents ("The oscillator (dco):
+       design notes"). With settled windows ("Design failures", entry 35) the tuning bench reads
+       745 MHz at ss -40 C and 26.9 % least overlap in the clean-clone CI run of dcc279e, and
+       100 kHz/LSB of fine gain at tt (pending: oscillator_budgets).
+     - The dco bench at all six cases (range and overlap rows, the coarse step in fine LSB).
+     - open
+   * - R6
+     - The level shifter took its complement from a vring inverter, whose mismatch puts the
+       falling path at an estimated 3-5 ps sigma, over B3's 2 ps.
+     - major
+     - analog/lvlshift.sp takes inb from the ring's own complementary node (p[i] with n[i], and
+       analog/dco.sp wires each shifter to the phase 180 degrees away) and has no vring device
+       left.
+     - benches/lvlshift.sp at tt with 430 uA of ring current reads a falling delay of 265 ps
+       instead of 377 and a rising one of 169 ps instead of 180, and the ring runs at 660 MHz
+       instead of 599 (the inverter's load gone). The loop's fit at tt reads 100.3 kHz/LSB at the
+       600 MHz word (88.6 before). The delay spread under mismatch (B3's 2 ps) waits for the
+       phases bench.
+     - built; its mismatch figure open
+   * - R7
+     - The 27 C calibration spanned only the codes of 380-630 MHz at 27 C, but the bias current
+       moves about 0.8 times at -40 C and 1.3 times at 125 C. The 500 -> 550 MHz step at -40 C
+       then needs words that 27 C puts near 690 MHz, so the fit and its slope are extrapolated
+       past the last point.
+     - major
+     - The logic calibrates itself (rtl/calib.sv, rtl/cal_fit.sv) at fine 128 from the first
+       point below FC 16, then in steps down past FC 5.9 (about 295-790 MHz at 27 C), with 5-8
+       points. A count from below the counter's range is refused.
+     - The logic bench calibrates on the measured tt curves and ``tests/test_rtl.py`` on all six
+       (6-7 points from FC 14.8-16.0 down to 5.55-5.90). The estimator bench holds the fit to
+       model/fit.py at the span's ends. The model bench runs the logic's own calibration at 27 C
+       on transistor figures, and lock_estimate at both temperature ends.
+     - covered (figures in README's table)
+   * - R8
+     - FC_OUT was a 4-bit integer. A wake-up remeasure (second review, case 2) of 9.71 cycles at
+       FCW 10 could not be held, and any control-word change before a first lock preset from the
+       reset pair (word 4800, FC 12), about 280 MHz instead of 500 at ss -40 C.
+     - major
+     - FC_OUT is 4.8 in the registers, tcpc and the wrapper. It is set from the last calibration
+       point when calibration ends and measured afresh at OTW_LOCK over 8 cycles at wake-up.
+     - The logic bench's case E (a change straight after calibration) reads a preset error of
+       -0.21 %. Case F (wake-up after 10 C) reads FC_OUT 10.3242 against the ring's 10.3153 and a
+       preset error of 0.01 %.
+     - covered, unmet: the wake-up preset comes 22 cycles after the settle, not within the
+       preset's seven (pending: wakeup_preset_cycles)
+   * - R9
+     - Every loop and tuning log said "IC on non-existent node - xdut.xdco.xring.p0, ignored".
+       The start kick named a node inside the ring subcircuit, which ngspice drops, so each ring
+       started from its operating point's numerical imbalance, late and differently at each
+       corner.
+     - minor
+     - The kick names the node as the level calls it (v(xdut.xdco.p0) in the loop, v(xdut.p0) in
+       the tuning and fit runs). Both runners fail a deck whose log says "non-existent node" or
+       shows an ignored .ic.
+     - ``tests/test_run.py::test_log_faults``, ``tests/test_dco.py``
+     - covered
+
+Review of logic, model and corners (findings S1-S6)
+===================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 30 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - S1
+     - tcpc recomputes the whole estimate every cycle as a seven-stage pipeline of full-width
+       products and divide digits, though its inputs change only at a control-word write, a
+       wake-up or a calibration. It takes 432.5 k um2 of the whole logic's 594 k, and its worst
+       full-cycle slack is -49.2 ns at ss_100C_1v60 before any wire. The stock flow would take
+       200-300 core-minutes and still miss.
+     - blocking
+     - The review asks that the terms that depend only on the coefficients and the locked word
+       (a d, b d, S, A = a OTW_LOCK + b, d A, a B, b B) be computed when they change, serially on
+       the fit unit's idle datapath. A control-word change then takes only FCW and FC_OUT
+       (num = FCW dA - FC_OUT bB, den = FC_OUT aB - FCW A), a short divide and g's narrow
+       products within the seven cycles, and the whole logic comes to 250 k um2 or less. Not built
+       in this state (pending: tcpc_fc_out_width).
+     - ``make -C flow/sta full`` (yosys and OpenSTA of the whole logic) prints area and slack. The
+       rebuilt logic's runs will be named here.
+     - open (being built: the logic's arithmetic issue)
+   * - S2
+     - The filter's falling-to-rising path (O5) is too long by structure. Capture, Booth digit
+       select on the count, five carry-save levels over ten operands, a 28-bit add, clip and mux
+       come to 9.3-12.2 ns at ss_100C_1v60 after the derate, against 10 ns, and no mapping closes
+       it.
+     - blocking
+     - The review asks that the count product and the carry-save tree leave the half period.
+       Between words 8 and 12 the count advances by FCW + delta with abs(delta) <= 4, so the full
+       cycle precomputes the nine candidates and the twelve phase-code terms from rising-edge
+       registers, and the half period selects one of each (one-hot), adds once, clips and muxes,
+       in about 6.9 ns. A delta outside the set (a dead-ring restart) takes the nearest candidate
+       for that cycle while phi_e stays exact. Not built in this state (pending: o5_half_period).
+     - ``make o5`` and ``tests/test_rtl.py::test_half_period_sta`` read -2.482 ns, a listed miss.
+       The rebuilt logic's runs will be named here.
+     - open (being built: the logic's arithmetic issue)
+   * - S3
+     - Unequal phase-line loads (R4) alone break the spacing rows. In the ff -40 C loop deck ls0,
+       ls3 and ls9 cross 22 ps after the other nine, which at 600 MHz and with no mismatch is
+       15.6 ps rms over the twelve spacings, 11 % of a phase step against 5 %. In lock, ls0's own
+       edges also move by 12-14 ps peak at the reference rate (-31 to -33 dBc as phase
+       modulation), because the line is kicked at the instant it is sampled.
+     - major
+     - None beyond R4's, because the phases bench that would judge it is not built.
+       analog/tapload.sp copies ls0's first gates only. The review asks that every sampled line
+       carry the same gates, by copies or by moving the extra taps onto the shifters' second
+       outputs.
+     - The phases bench is not built.
+     - open (pending: tapload_equal_gates)
+   * - S4
+     - The schematic's top code at ss -40 C is 745 MHz against the plan's 800, and a drawn ring
+       in one row of six stages adds 10-16 fF of wire a node instead of 3 fF. The drawn ring would
+       then reach only 600-660 MHz there, and will likely miss 630.
+     - major
+     - None yet, because the ring is not drawn. The review asks for the 800 MHz budget back
+       (about 10 % more unit current) and a ring folded into two rows with 10 fF of wire a node.
+       The floorplan's wire is not in a tuning run yet.
+     - The tuning bench at six cases (range rows).
+     - open (pending: oscillator_budgets)
+   * - S5
+     - The vbp filter's own resistor (about 100 kohm into about 70 pF, corner 21-25 kHz) puts
+       41 nV/rtHz on vbp below its corner, about 6 ps rms through the loop from 10 kHz to 25 MHz.
+       With the DAC units' channel noise that is about 7 ps against the plan's 3 ps line, and the
+       total reaches 15.1 ps with white quantization (limit 15).
+     - major
+     - None yet. The review asks for at least 1 Mohm of kit poly or a larger capacitor, and for
+       the DAC's kick on vbp to be removed at its source, because a longer time constant
+       stretches the recovery from it. The kick is not mended ("Design failures", entry 41).
+     - The noise bench is not built.
+     - open (pending: vbp_kick)
+   * - S6
+     - The model's 33 % disagreement at ff was a static curve offset, not the DAC's step
+       response. Before the preset the transistor loop's ring ran 0.25-0.33 % faster than the
+       model's curve at the start word, so the model's step was 10.0 and 8.4 MHz against the
+       transistors' 8.6 and 6.4 at tt and ff. The curve came from a short tuning run whose DAC
+       drains and vbp still carried each code step's kick.
+     - major
+     - The agreement's curve is measured as the loop runs it. The loop's own analog level,
+       reference, drivers and time step are held at each code from its DC point and read at the
+       samplers' instants over eight reference cycles (benches/loop_curve.sp, model/agreement.py,
+       beside the loop deck; "Design failures", entry 57).
+     - The loop bench prints loop.model_start_err_pct and loop.start_scatter_pct, and
+       ``tests/test_agreement.py`` checks known answers, the settling sign and a short record. In
+       the clean-clone CI run of dcc279e the pre-preset means agree within -0.10 % (tt), -0.03 %
+       (ss) and +0.01 % (ff). The transistors' per-cycle scatter there is 6.1 %, 0.5 % and 9.3 %
+       of the step, stated beside the metric ("The model bench", "The model against the
+       transistors"). model_err_pct reads 15.8, 11.3 and 34.3 %, the ff figure from the cycles
+       after the realignment.
+     - covered; the row stays unmet at ff (pending: model_agreement)

@@ -133,4 +133,4 @@ signoff/pending, which CI prints after each run.
 | flow/sta/ | the O5 timing check of the half-period path; the fit unit alone (make cal_fit) and the whole logic, synthesis and OpenSTA only |
 | signoff/ | the configuration, the locked limits copy, the pending list |
 | tests/ | pytest unit tests; cases/, fixtures/, faults/ |
-| doc/ | design notes (design.md, dco.md, pd.md, model.md), the review table (review.md), design failures (failures.md), plots/ |
+| doc/ | design notes (design.md, dco.md, pd.md, model.md), the design review table (design_review.rst), design failures (failures.md), plots/ |

@@ -276,5 +276,5 @@ model/fit.py's gain_trim is its Python reference (tests/test_fit.py: kT = 0.5, 0
 
 analog/ cells and levels; benches/ ngspice block benches; rtl/ logic and the d_cosim wrapper; tb/
 logic and estimator benches; model/ run.py, loop.py, measure.py, noise; tests/ unit tests (pytest),
-cases/, fixtures/, faults/; signoff/ configuration, locked limits copy, pending; docs/ datasheet,
-review table, failure notes, plots.
+cases/, fixtures/, faults/; signoff/ configuration, locked limits copy, pending; doc/ datasheet,
+"bamtune design review", failure notes, plots.
