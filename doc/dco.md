@@ -285,6 +285,6 @@ looser vntol/abstol saved nothing.
   are sized for ss -40 C, about twice too long at tt), bypass=1 at 0.15 % frequency error.
 - The tuning bench's minutes: about 80 000 points a case, 8-15 minutes with six runs at once,
   against the 10-minute budget (pending: dco_minutes).
-- vbp's kick from the DAC's drains (docs/failures.md entry 41).
+- vbp's kick from the DAC's drains ("Design failures", entry 41).
 - Not run: corners of the block benches other than those named; the vbp filter's AC response;
   any mismatch (tt_mm) run; the noise of bias and DAC (B2's .noise belongs to the noise bench).

@@ -331,7 +331,7 @@ it is not fixed). Newest last within each part.
     there scatter by about 0.15 % (the samplers' kick follows the pattern they latch). Fix: the
     agreement's curve comes from the loop's own level (benches/loop_curve.sp) at each code from
     its DC point, eight reference cycles a code, in runs beside the loop deck. On the waveforms of
-    this state's loop at tt and ff (scratch, docs/model.md) the model's start frequency then sits
+    this state's loop at tt and ff (scratch, "The model bench") the model's start frequency then sits
     -0.10 % and +0.01 % from the transistors', and loop.model_err_pct reads 15.8 % at tt and 34.3 %
     at ff, the ff figure now from the cycles after the realignment. A first try of these runs
     without signoff's start-up file (its ngspice compatibility mode) read 0.08 % higher at tt and

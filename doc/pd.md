@@ -2,7 +2,7 @@
 
 Design notes for the cells that turn the twelve phases into the numbers the logic reads
 (`cnt[5:0]`, `pl[11:0]`, `tcheck`) and for the ADC clock buffer. Ports, levels and the timing
-contract are those of docs/design.md ("Analog cells and their ports", "Timing at the analog-logic
+contract are those of "bamtune design notes" ("Analog cells and their ports", "Timing at the analog-logic
 boundary"); the design review's finding L1 is the reason for most of what follows.
 
 Every figure below names its deck and corner. All are **schematic** (hand-written netlists with
@@ -114,7 +114,7 @@ The L1 sweep's figures (`l1_max_jump_steps`, `l1_cycles`) are in the next sectio
 phases from kit inv_2 drivers, fref from a kit buf_4) at exactly 600 MHz, fref a little slow so
 that it drifts `dstep` (2 ps) a cycle against ls0, `ncyc` cycles across the ls0 rise (edge = 0)
 and the ls0 fall (edge = 1), starting `tofs` before the edge at the nodes. `model/l1_sweep.py`
-runs both, reads tcheck, cnt and pl at each fref falling edge, decodes as docs/design.md says and
+runs both, reads tcheck, cnt and pl at each fref falling edge, decodes as "bamtune design notes" says and
 prints `l1_max_jump_steps` and `l1_cycles`; it fails on a jump over one step, a garbled or missing
 record, a failed run, or a sweep in which tcheck never changes. `tests/test_l1.py` checks the
 decode and the jump check on made-up records (23 tests, pass).
@@ -148,7 +148,7 @@ it, T/50, l0n inverter 1.3/3 um, phase drivers kit inv_2, 10.5 min for the pair 
   counter's clock, edge_det's inverters, the tcheck sampler) behind a kit inv_2, so its rising
   edge came about 110 ps late against the phases the latches compare (falling about 50 ps):
   tcheck follows ls0's own edge, the phase code the others. In the loop every phase line carries
-  a copy of ls0's taps (docs/design.md); the L1 bench now lumps that copy on ls1..ls11 (25 fF,
+  a copy of ls0's taps ("bamtune design notes"); the L1 bench now lumps that copy on ls1..ls11 (25 fF,
   13 fF on ls3 and ls9, which already carry the chain clocks), and the phases come through kit
   inv_4 drivers (60-100 ps edges into the loaded lines).
 
