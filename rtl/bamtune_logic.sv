@@ -58,7 +58,8 @@ module bamtune_logic #(
   wire        load, realign, restart, int_en, codes_en, step_now, trk, in_preset, dead;
   wire [17:0] kp, ki, kp_base, ki_base;
   wire [9:0]  g8, g8_new;
-  wire        cal_fail, cal_fail_new, est_used;
+  wire        cal_fail, cal_fail_new, est_used, est_ready, snap_valid;
+  wire [13:0] snap_otw;
   wire signed [18:0] pc;
   wire [5:0]  cnt_f;
   wire [3:0]  m_f;
@@ -83,6 +84,7 @@ module bamtune_logic #(
     .cal_busy(cal_busy), .cal_coef_ld(cal_coef_ld), .cal_coef_clr(cal_coef_clr), .cal_fc_ld(cal_fc_ld),
     .cal_fc(cal_fc), .cal_otw(cal_otw), .fit_a8(fit_a8), .fit_b8(fit_b8), .fit_d8(fit_d8),
     .i_int(i_int), .otw_now(otw_now), .g8(g8), .phi_h(phi_h), .pstep_clr(step_now),
+    .snap_valid(snap_valid), .snap_otw(snap_otw),
     .fcw(fcw), .fcw_wr(fcw_wr), .est_dis(est_dis), .gear_dis(gear_dis), .coef_valid(coef_valid),
     .fc_hold(fc_hold), .cal_req(cal_req),
     .a8(a8), .b8(b8), .d8(d8), .otw_lock(otw_lock), .fc_out(fc_out), .pstep(pstep),
@@ -91,7 +93,7 @@ module bamtune_logic #(
   sequencer u_seq (
     .fref(fref), .rst_n(rst_n), .fcw_wr(fcw_wr), .settle(settle), .dz(dz), .pstep_pend(pstep_pend),
     .gear_dis(gear_dis), .kp_base(kp_base), .ki_base(ki_base), .g8_new(g8_new),
-    .cal_fail_new(cal_fail_new), .coef_valid(coef_valid), .fc_hold(fc_hold), .cal_req(cal_req),
+    .cal_fail_new(cal_fail_new), .est_ready(est_ready), .coef_valid(coef_valid), .fc_hold(fc_hold), .cal_req(cal_req),
     .cal_done(cal_done), .go_cal(go_cal), .go_wake(go_wake), .cal_busy(cal_busy), .load(load), .realign(realign), .restart(restart),
     .int_en(int_en), .codes_en(codes_en), .step_now(step_now), .trk(trk), .in_preset(in_preset),
     .dead(dead), .kp(kp), .kpv(kpv), .ki(ki), .g8(g8), .cal_fail(cal_fail));
@@ -115,10 +117,10 @@ module bamtune_logic #(
   wire [5:0]  band_ldw  = code_ld ? code_band : band_p;
   wire [7:0]  fine_ldw  = code_ld ? code_fine : fine_p;
 
-  tcpc #(.K_NOM_HZ(K_NOM_HZ)) u_tcpc (
+  tcpc #(.K_NOM_HZ(K_NOM_HZ), .A_RST(A_RST), .B_RST(B_RST), .D_RST(D_RST), .L_RST(OTW_LOCK_RST)) u_tcpc (
     .fref(fref), .rst_n(rst_n), .fcw(fcw), .fc_out(fc_out), .otw_lock(otw_lock),
-    .a8(a8), .b8(b8), .d8(d8), .est_dis(est_dis), .coef_valid(coef_valid),
-    .otw_p(otw_p), .band_p(band_p), .fine_p(fine_p), .g8(g8_new), .kp_base(kp_base),
+    .a8(a8), .b8(b8), .d8(d8), .est_dis(est_dis), .coef_valid(coef_valid), .snap_en(lock), .i_int(i_int),
+    .ready(est_ready), .snap_valid(snap_valid), .snap_otw(snap_otw), .otw_p(otw_p), .band_p(band_p), .fine_p(fine_p), .g8(g8_new), .kp_base(kp_base),
     .ki_base(ki_base), .cal_fail(cal_fail_new), .est_used(est_used));
 
   phase_detect u_pd (

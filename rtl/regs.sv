@@ -58,6 +58,8 @@ module regs #(
   input         [9:0] g8,
   input  signed [15:0] phi_h,
   input               pstep_clr,    // PSTEP applied this edge
+  input               snap_valid,   // tcpc holds a snapshot of I_int taken in this lock
+  input        [13:0] snap_otw,
   output reg    [3:0] fcw,
   output              fcw_wr,       // accepted FCW write at this edge
   output reg          est_dis,
@@ -103,7 +105,7 @@ module regs #(
         fcw_err <= !fcw_ok;
         if (fcw_ok) begin
           fcw <= wdata[3:0];
-          if (lock) begin otw_lock <= i_int; fc_out <= {fcw, 8'd0}; end
+          if (lock) begin otw_lock <= snap_valid ? snap_otw : i_int; fc_out <= {fcw, 8'd0}; end
         end
       end
       if (we)

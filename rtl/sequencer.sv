@@ -32,6 +32,7 @@ module sequencer (
   input        [17:0] ki_base,
   input         [9:0] g8_new,
   input               cal_fail_new,
+  input               est_ready,    // tcpc's outputs hold the present registers
   input               coef_valid,   // a, b, d hold a fit: no calibration at power-up
   input               fc_hold,      // at a wake-up, keep FC_OUT as written (no remeasure)
   input               cal_req,      // calibrate now (a register write)
@@ -68,7 +69,7 @@ module sequencer (
   wire in_track = (state == S_TRACK);
   wire dead_ev  = in_track && trk && dz_r && dz_p && !fcw_wr && !cal_req;
   wire settled  = (state == S_SETTLE) && (settle_cnt >= settle);
-  assign load      = (state == S_HOLD) && (t == 3'd7) && !fcw_wr && !cal_req;
+  assign load      = (state == S_HOLD) && (t == 3'd7) && est_ready && !fcw_wr && !cal_req;
   assign realign   = in_track && realign_r && !fcw_wr && !cal_req;
   assign restart   = dead_ev;
   assign int_en    = in_track && !realign_r && !fcw_wr && !dead_ev && !cal_req;
@@ -118,7 +119,9 @@ module sequencer (
         S_HOLD: begin
           if (req_ok)          state <= S_CAL;
           else if (fcw_wr)     t <= 3'd1;
-          else if (t == 3'd7) begin state <= S_TRACK; realign_r <= 1'b1; end
+          else if (t == 3'd7) begin
+            if (est_ready) begin state <= S_TRACK; realign_r <= 1'b1; end
+          end
           else                 t <= t + 3'd1;
         end
         S_TRACK: begin

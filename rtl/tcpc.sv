@@ -1,89 +1,62 @@
-// tcpc: temperature-compensated tuning-word estimate and gain trim of bamtune.
-//
-// The fit (taken once at 27 C by the calibration, or loaded by registers): NF = (a*OTW + b)/(OTW + d),
-// NF in output cycles per reference cycle; a, b, d signed 32-bit with 8 fractional bits (a8, b8, d8).
-// FC_OUT is unsigned 4.8 (R8); FCW enters as FCW*256, so that numerator, denominator and FC_OUT*B
-// all carry the same factor 256 (the word is their ratio; g takes 2^8 back in its exponent).
-// Estimate, equation (6) of "A 2.23 ps RMS Jitter 3 us Fast Settling ADPLL using Temperature
-// Compensation PLL Controller" (Okuno et al.), section III, with c = 1:
-//   OTW_EST = (d*FCW*A - b*FC_OUT*B) / (-FCW*A + a*FC_OUT*B),  A = a*OTW_LOCK + b, B = OTW_LOCK + d
-// Gain trim: K_est = fref*NF'(OTW_EST)*((1 - q) + q*kT), kT = FC_OUT/NF_LOCK, q = 1/4.
-// The design review's O3 writes K_est = fref*kT*NF'(OTW_EST) (the gain scaled by the whole drift
-// factor); this departs from it on measured evidence. The model bench on the schematic's transistor
-// curves (the model, its run on commit 15790d0 at tt, ss, ff and -40/27/125 C) found the fine gain
-// moving far less than the frequency: g K_measured/K_nom 0.79-0.81 at 125 C and 1.19-1.23 at
-// -40 C with q = 1 (O3 asks 1 +- 5 %), bandwidth 1.099 MHz at ss and 1.986 at ff. On those runs'
-// figures the gain follows kT^0.3 (K_measured/K_est 0.97-1.02), kT^0 leaves 0.90-1.12; the line
-// (1 - q) + q*kT through kT = 1 with q = 1/4 stays within 2.3 % of kT^0.3 over kT 0.74-1.42 and
-// gives K_measured/K_est 0.96-1.02 on the model runs' own kT (0.74-1.37), 0.99-1.05 on the
-// tuning bench's estimates of kT (5/16: 0.96-1.00 and 0.97-1.03, no better, one adder more).
-// q = 1/4 is one shift and two adds: 4*(1 - q + q*kT) = 3 + kT. The model bench with it, at tt,
-// ss and ff, -40 to 125 C: g K/K_nom 0.955-1.017, bandwidth 1.539 (tt), 1.434 (ss) and 1.431 MHz
-// (ff) ("bamtune design notes: interfaces and conventions", Logic, estimate and gain trim).
-// With S = a*d - b, den = a*FC_OUT*B - FCW*A and FB = FC_OUT*B (so kT = FB/A and
-// NF'(OTW_EST) = den^2/(FB^2*S)) this is exactly
-//   K_est/fref = den^2 * (3*A + FB) / (4*A*FB^2*S),
-//   g = K_nom/K_est = (K_nom/fref) * (A*FB) * (S*FB) / (den^2 * (3*A + FB)/4), clamped [0.5, 2].
-// Fallback (est_dis) is the same arithmetic with FCW replaced by FC_OUT (then den = FC_OUT*S and
-// K_est = fref*NF'(OTW_LOCK)*(3 + kT)/4), the word being OTW_LOCK itself.
-// cal_fail: coef_valid = 0, S <= 0 (slope <= 0), A <= 0, FC_OUT*B <= 0, or den <= 0; then the
-// word is OTW_LOCK and g = 1 (L2).
-//
-// The unit is a free-running pipeline: its outputs are valid six rising edges after its inputs
-// (FCW, OTW_LOCK, FC_OUT, a, b, d, CTRL) last changed, and the sequencer loads them at the
-// seventh edge after an FCW write (within seven reference cycles, the specification). Every stage
-// is a rising-to-rising path:
-//   s0 a*d, b*d (always)            s1 products with OTW_LOCK     s2 numerator, denominator, A, FB
-//   s2 also T = 3*A + FB (the gain trim's temperature term, q = 1/4)
-//   s3 normalise (24-bit divisor, 10-bit mantissas for g)
-//   s4..s6 radix-4 restoring divide, 3+3+2 digits (OTW_EST to half an LSB); g: products
-//          (A*FB, S*FB, den^2, T/c0), (A*FB*S*FB, den^2*T/c0), then divide
-//   output (combinational): round, clamp, band and fine of the preset word, g -> Kp and Ki terms.
-module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
-  input               fref,
-  input               rst_n,
-  input         [3:0] fcw,
-  input        [11:0] fc_out,       // 4.8
-  input        [13:0] otw_lock,
+// ==== tcpc: tuning-word estimate and gain trim ==================================================
+module tcpc #(
+  parameter K_NOM_HZ = 130000,
+  parameter FREF_HZ = 50000000,
+  // the registers' reset values, whose terms the unit holds from reset
+  parameter signed [31:0] A_RST = 32'sd0,
+  parameter signed [31:0] B_RST = 32'sd0,
+  parameter signed [31:0] D_RST = 32'sd0,
+  parameter [13:0]        L_RST = 14'd4800
+) (
+  input                fref,
+  input                rst_n,
+  input         [3:0]  fcw,
+  input        [11:0]  fc_out,       // 4.8
+  input        [13:0]  otw_lock,
   input  signed [31:0] a8,
   input  signed [31:0] b8,
   input  signed [31:0] d8,
-  input               est_dis,
-  input               coef_valid,
-  output       [13:0] otw_p,        // preset word (OTW_EST, or OTW_LOCK in fallback)
-  output        [5:0] band_p,
-  output        [7:0] fine_p,
-  output        [9:0] g8,           // g with 8 fractional bits, 128..512
-  output       [17:0] kp_base,      // Kp16 = 16*alpha*g/2 as three signed powers of two
-  output       [17:0] ki_base,      // Ki256 = 256*beta*g/2
-  output              cal_fail,
-  output              est_used      // the word is the estimate
+  input                est_dis,
+  input                coef_valid,
+  input                snap_en,      // locked: the terms unit follows the integrator
+  input        [13:0]  i_int,
+  output       [13:0]  otw_p,        // preset word (OTW_EST, or OTW_LOCK in fallback)
+  output        [5:0]  band_p,
+  output        [7:0]  fine_p,
+  output        [9:0]  g8,           // g with 8 fractional bits, 128..512
+  output       [17:0]  kp_base,      // Kp16 = 16*alpha*g/2 as three signed powers of two
+  output       [17:0]  ki_base,      // Ki256 = 256*beta*g/2
+  output               cal_fail,
+  output               est_used,     // the word is the estimate
+  output               ready,        // the outputs hold the present inputs
+  output               snap_valid,   // the terms hold a snapshot of this lock
+  output       [13:0]  snap_otw      // its word
 );
   `include "bamtune_defs.svh"
 
-  // 1/c0 = fref/K_nom as a 10-bit mantissa: value = MC * 2^(EC - 9)
+  // fref/K_nom as a 10-bit mantissa: MC * 2^(EC - 9)
   localparam [63:0] C0S = (64'd1 * FREF_HZ << 20) / K_NOM_HZ;
   localparam integer C0_MSB = $clog2(C0S + 1) - 1;
   localparam [9:0]  MC = C0S >> (C0_MSB - 9);
   localparam integer EC = C0_MSB - 20;
 
-  function automatic [17:0] norm10(input [127:0] x);   // {exponent[7:0], mantissa[9:0]}
+  function automatic [17:0] norm10(input [63:0] x);   // {msb index[7:0], mantissa[9:0]}
     integer i;
     reg [7:0] e;
-    reg [127:0] y;
+    reg [63:0] y;
     begin
       e = 8'd0;
-      for (i = 0; i < 128; i = i + 1) if (x[i]) e = i[7:0];
+      for (i = 0; i < 64; i = i + 1) if (x[i]) e = i[7:0];
       y = (e >= 9) ? (x >> (e - 9)) : (x << (9 - e));
       norm10 = {e, y[9:0]};
     end
   endfunction
 
-  function automatic [6:0] msb80(input [79:0] x);
+  function automatic [6:0] msb54(input [53:0] x);
     integer i;
     begin
-      msb80 = 7'd0;
-      for (i = 0; i < 80; i = i + 1) if (x[i]) msb80 = i[6:0];
+      msb54 = 7'd0;
+      for (i = 0; i < 54; i = i + 1) if (x[i]) msb54 = i[6:0];
     end
   endfunction
 
@@ -124,158 +97,152 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
     end
   endfunction
 
-  // ---- s0: products of the coefficients alone ------------------------------------------------
-  reg signed [63:0] pad, pbd;
-  always @(posedge fref or negedge rst_n)
-    if (!rst_n) begin pad <= 64'sd0; pbd <= 64'sd0; end
-    else begin pad <= a8 * d8; pbd <= b8 * d8; end
+  // ---- terms unit: rho = B/A, beta_a = a*rho, beta_b = b*rho, serial (43 cycles) ---------------
+  wire [13:0]  t_l;
+  wire [39:0]  t_ba, t_bb;
+  wire [17:0]  t_rho;
+  wire [17:0]  t_ns, t_na;
+  wire         t_fail, t_fresh, t_gen;
+  wire signed [31:0] t_a, t_b, t_d;
+  wire         t_done;
+  tcpc_terms #(.A_RST(A_RST), .B_RST(B_RST), .D_RST(D_RST), .L_RST(L_RST)) u_terms (
+    .fref(fref), .rst_n(rst_n), .a8(a8), .b8(b8), .d8(d8), .otw_lock(otw_lock), .snap_en(snap_en),
+    .i_int(i_int), .done(t_done), .ka(t_a), .kb(t_b), .kd(t_d), .kl(t_l), .fresh(t_fresh), .gen(t_gen),
+    .rho(t_rho), .ba(t_ba), .bb(t_bb), .ns(t_ns), .na(t_na), .fail(t_fail));
 
-  // ---- s1: products with OTW_LOCK ------------------------------------------------------------
-  reg signed [79:0] padl1;
-  reg signed [47:0] al1, bl1;
-  reg signed [65:0] s1_s;
-  reg        [13:0] l1;
-  wire signed [14:0] lsg = $signed({1'b0, otw_lock});
+  wire terms_ok = t_done && (t_a == a8) && (t_b == b8) && (t_d == d8) && (t_l == otw_lock);
+  assign snap_valid = t_done && t_fresh && snap_en && (t_a == a8) && (t_b == b8) && (t_d == d8);
+  assign snap_otw   = t_l;
+
+  // ---- ready: the pipeline has held its inputs for six edges ---------------------------------
+  wire [18:0] in_vec = {fcw, fc_out, est_dis, coef_valid, terms_ok, t_gen};
+  reg  [18:0] in_prev;
+  reg  [2:0]  age;
+  wire        chg = (in_vec != in_prev);
   always @(posedge fref or negedge rst_n)
-    if (!rst_n) begin padl1 <= 80'sd0; al1 <= 48'sd0; bl1 <= 48'sd0; s1_s <= 66'sd0; l1 <= 14'd0; end
+    if (!rst_n) begin in_prev <= 19'd0; age <= 3'd0; end
     else begin
-      padl1 <= pad * lsg;
-      al1   <= a8 * lsg;
-      bl1   <= b8 * lsg;
-      s1_s  <= pad - ({{34{b8[31]}}, b8} <<< 8);
-      l1    <= otw_lock;
+      in_prev <= in_vec;
+      age     <= chg ? 3'd0 : (age == 3'd7) ? age : age + 3'd1;
     end
+  assign ready = (terms_ok || !coef_valid) && !chg && (age >= 3'd5);
 
-  // ---- s2: numerator and denominator of (6), A and FC_OUT*B ----------------------------------
+  // ---- s1: products with FC_OUT, FCW*d ---------------------------------------------------------
   wire              use_est = !est_dis;
-  wire       [11:0] f1 = use_est ? {fcw, 8'd0} : fc_out;               // 4.8
-  wire signed [12:0] f1s = $signed({1'b0, f1});
-  wire signed [12:0] fos = $signed({1'b0, fc_out});
-  wire signed [95:0] num_w = f1s * ({{16{padl1[79]}}, padl1} + {{32{pbd[63]}}, pbd})
-                           - fos * (({{48{bl1[47]}}, bl1} <<< 8) + {{32{pbd[63]}}, pbd});
-  wire signed [47:0] a_w  = al1 + {{16{b8[31]}}, b8};
-  wire signed [39:0] b_w  = $signed({26'd0, l1} <<< 8) + {{8{d8[31]}}, d8};
-  wire signed [79:0] den_w = fos * (({{32{al1[47]}}, al1} <<< 8) + {{16{pad[63]}}, pad})
-                           - f1s * ({{32{a_w[47]}}, a_w} <<< 8);
-  wire signed [52:0] fb_w = fos * {{13{b_w[39]}}, b_w};
-  // T = 3*A + FB in FB's scale (FB carries 2^16, A 2^8): 768*A + FB. Both are positive unless
-  // cal_fail, which then sets g = 1 whatever T is.
-  wire signed [58:0] t_w  = ({{11{a_w[47]}}, a_w} <<< 9) + ({{11{a_w[47]}}, a_w} <<< 8)
-                          + {{6{fb_w[52]}}, fb_w};
+  wire signed [12:0] fs  = $signed({1'b0, fc_out});
+  wire signed [52:0] pa_w = fs * $signed(t_ba);                       // F*beta_a, 36 fractional bits
+  wire signed [52:0] pb_w = fs * $signed(t_bb);                       // F*beta_b, 24 fractional bits
+  wire        [29:0] r_w  = fc_out * t_rho;                           // r = F*rho, 26 fractional bits
+  wire signed [36:0] fd_w = $signed({1'b0, fcw}) * d8;               // FCW*d, 8 fractional bits
 
-  reg signed [95:0] num2;
-  reg signed [79:0] den2;
-  reg signed [47:0] a2;
-  reg signed [52:0] fb2;
-  reg signed [58:0] tk2;
-  reg signed [65:0] s2_s;
-  reg        [13:0] l2;
-  reg               cv2, est2;
+  reg signed [52:0] pa1, pb1;
+  reg        [29:0] r1;
+  reg signed [36:0] fd1;
+  reg        [11:0] f1;
+  reg        [3:0]  w1;
+  reg               est1, cv1, sf1;
+  reg        [13:0] l1;
+  reg        [17:0] ns1, na1;
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
-      num2 <= 96'sd0; den2 <= 80'sd0; a2 <= 48'sd0; fb2 <= 53'sd0; tk2 <= 59'sd0; s2_s <= 66'sd0; l2 <= 14'd0;
-      cv2 <= 1'b0; est2 <= 1'b0;
+      pa1 <= 53'sd0; pb1 <= 53'sd0; r1 <= 30'd0; fd1 <= 37'sd0; f1 <= 12'd0; w1 <= 4'd0;
+      est1 <= 1'b0; cv1 <= 1'b0; sf1 <= 1'b1; l1 <= 14'd0; ns1 <= 18'd0; na1 <= 18'd0;
     end else begin
-      num2 <= num_w; den2 <= den_w; a2 <= a_w; fb2 <= fb_w; tk2 <= t_w; s2_s <= s1_s; l2 <= l1;
-      cv2 <= coef_valid; est2 <= use_est;
+      pa1 <= pa_w; pb1 <= pb_w; r1 <= r_w; fd1 <= fd_w; f1 <= fc_out; w1 <= fcw;
+      est1 <= use_est; cv1 <= coef_valid; sf1 <= t_fail || !terms_ok; l1 <= otw_lock; ns1 <= t_ns; na1 <= t_na;
+    end
+
+  // ---- s2: numerator and denominator of (6) divided by A, and 3 + r ----------------------------
+  // num' = FCW*d - F*beta_b (24 fractional bits); den' = F*beta_a - FCW (36), FCW := F in fallback
+  wire signed [53:0] num_w = ($signed({fd1, 16'd0})) - pb1;
+  wire signed [53:0] weff  = est1 ? $signed({14'd0, w1, 36'd0}) : $signed({14'd0, f1, 28'd0});
+  wire signed [53:0] den_w = pa1 - weff;
+  wire        [30:0] t_w   = {1'b0, r1} + (31'd3 << 26);
+
+  reg signed [53:0] num2, den2;
+  reg        [29:0] r2;
+  reg        [30:0] tk2;
+  reg               est2, cv2, sf2;
+  reg        [13:0] l2;
+  reg        [17:0] ns2, na2;
+  always @(posedge fref or negedge rst_n)
+    if (!rst_n) begin
+      num2 <= 54'sd0; den2 <= 54'sd0; r2 <= 30'd0; tk2 <= 31'd0; est2 <= 1'b0; cv2 <= 1'b0; sf2 <= 1'b1;
+      l2 <= 14'd0; ns2 <= 18'd0; na2 <= 18'd0;
+    end else begin
+      num2 <= num_w; den2 <= den_w; r2 <= r1; tk2 <= t_w; est2 <= est1; cv2 <= cv1; sf2 <= sf1;
+      l2 <= l1; ns2 <= ns1; na2 <= na1;
     end
 
   // ---- s3: checks and normalisation ----------------------------------------------------------
-  wire        fail_w = !cv2 || (s2_s <= 0) || (a2 <= 0) || (fb2 <= 0) || (den2 <= 0);
-  wire [6:0]  e_den  = msb80(den2);
+  wire        fail_w = !cv2 || sf2 || (den2 <= 0) || (r2 == 30'd0);
+  wire [6:0]  e_den  = msb54(den2);
   wire [6:0]  sh     = (e_den > 7'd23) ? e_den - 7'd23 : 7'd0;
-  wire [79:0] den_s  = den2 >> sh;
-  wire [95:0] num_s  = num2 >>> sh;
-  wire        neg_w  = num2[95];
-  wire        ovf_w  = !neg_w && ((|num_s[95:39]) || (num_s[38:0] >= {den_s[23:0], 15'd0}));
-  wire [17:0] nA = norm10({80'd0, a2});
-  wire [17:0] nF = norm10({75'd0, fb2});
-  wire [17:0] nS = norm10({62'd0, s2_s});
-  wire [17:0] nD = norm10({48'd0, den2});
-  wire [17:0] nT = norm10({69'd0, tk2});
+  wire [53:0] den_s  = den2 >> sh;
+  wire signed [65:0] num_x = $signed({num2, 12'd0});                  // to den's 36 fractional bits
+  wire [65:0] num_s  = num_x >>> sh;
+  wire        neg_w  = num2[53];
+  wire        ovf_w  = !neg_w && ((|num_s[65:39]) || (num_s[38:0] >= {den_s[23:0], 15'd0}));
+  wire [17:0] nD = norm10({10'd0, den2});
+  wire [17:0] nR = norm10({34'd0, r2});
+  wire [17:0] nT = norm10({33'd0, tk2});
 
   reg [39:0] r3;
   reg [25:0] d13, d33;
   reg        fail3, neg3, ovf3, est3;
   reg [13:0] l3;
-  reg [9:0]  mA3, mF3, mS3, mD3, mT3;
-  reg [7:0]  eA3, eF3, eS3, eD3, eT3;
+  reg [9:0]  mS3, mA3, mR3, mD3, mT3;
+  reg [7:0]  eS3, eA3, eR3, eD3, eT3;
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
       r3 <= 40'd0; d13 <= 26'd1; d33 <= 26'd3; fail3 <= 1'b1; neg3 <= 1'b0; ovf3 <= 1'b0; est3 <= 1'b0;
-      l3 <= 14'd0; mA3 <= 10'd512; mF3 <= 10'd512; mS3 <= 10'd512; mD3 <= 10'd512; mT3 <= 10'd512;
-      eA3 <= 8'd0; eF3 <= 8'd0; eS3 <= 8'd0; eD3 <= 8'd0; eT3 <= 8'd0;
+      l3 <= 14'd0; mS3 <= 10'd512; mA3 <= 10'd512; mR3 <= 10'd512; mD3 <= 10'd512; mT3 <= 10'd512;
+      eS3 <= 8'd0; eA3 <= 8'd0; eR3 <= 8'd0; eD3 <= 8'd0; eT3 <= 8'd0;
     end else begin
       r3    <= {num_s[38:0], 1'b0};
       d13   <= {2'b00, den_s[23:0]};
       d33   <= {2'b00, den_s[23:0]} + {1'b0, den_s[23:0], 1'b0};
       fail3 <= fail_w; neg3 <= neg_w; ovf3 <= ovf_w; est3 <= est2; l3 <= l2;
-      {eA3, mA3} <= nA; {eF3, mF3} <= nF; {eS3, mS3} <= nS; {eD3, mD3} <= nD; {eT3, mT3} <= nT;
+      {eS3, mS3} <= ns2; {eA3, mA3} <= na2; {eR3, mR3} <= nR; {eD3, mD3} <= nD; {eT3, mT3} <= nT;
     end
 
-  // ---- s4..s6: divide (OTW_EST) and the gain products/divide ---------------------------------
-  wire [41:0] t7 = r4(r3, d13, d33, 7);
-  wire [41:0] t6 = r4(t7[39:0], d13, d33, 6);
-  wire [41:0] t5 = r4(t6[39:0], d13, d33, 5);
-  wire [19:0] p1 = mA3 * mF3;
-  wire [19:0] p2 = mD3 * mD3;
-  wire [19:0] p5 = mS3 * mF3;
-  wire [19:0] p6 = mT3 * MC;
+  // ---- s4..s6: divide (OTW_EST), three digits a cycle on one unit, and g -------------------------
+  // g = 4*sigma*A*r^2 / (den'^2 * (3 + r) * fref/K_nom); a mantissa m with msb index e stands for
+  // m*2^(e-9), a product of two for n*2^(9 + carry)
+  // divide: R' = 4*(R' - q*D*4^7), from R' = 2*num_s; the digits of floor(2*num_s/D), first first
+  function automatic [43:0] dstep(input [41:0] r, input [41:0] d1, input [41:0] d3);   // {q, 4*rem}
+    reg [41:0] d2, t;
+    reg [1:0]  q;
+    begin
+      d2 = {d1[40:0], 1'b0};
+      if (r >= d3)      begin q = 2'd3; t = r - d3; end
+      else if (r >= d2) begin q = 2'd2; t = r - d2; end
+      else if (r >= d1) begin q = 2'd1; t = r - d1; end
+      else              begin q = 2'd0; t = r; end
+      dstep = {q, t[39:0], 2'b00};
+    end
+  endfunction
 
-  reg [39:0] r4r;
-  reg [5:0]  q4;
-  reg [25:0] d14, d34;
-  reg        fail4, neg4, ovf4, est4;
-  reg [13:0] l4;
+  reg  [41:0] rq;
+  reg  [15:0] q6;
+  wire [41:0] d7  = {2'b00, d13[23:0], 16'd0} >> 2;             // D*4^7
+  wire [41:0] d37 = {2'b00, d33[25:0], 14'd0};                  // 3*D*4^7
+  wire [41:0] ru  = (age == 3'd2) ? {2'b00, r3} : rq;
+  wire [43:0] u0  = dstep(ru, d7, d37);
+  wire [43:0] u1  = dstep(u0[41:0], d7, d37);
+  wire [43:0] u2  = dstep(u1[41:0], d7, d37);
+
+  wire [19:0] p1 = mS3 * mA3;                    // sigma*A
+  wire [19:0] p2 = mD3 * mD3;                    // den'^2
+  wire [19:0] p5 = mR3 * mR3;                    // r^2
+  wire [19:0] p6 = mT3 * MC;                     // (3 + r) * fref/K_nom
   reg [9:0]  n1_4, n2_4, n5_4, n6_4;
-  reg signed [10:0] e1_4, e2_4, e5_4, e6_4;
-  always @(posedge fref or negedge rst_n)
-    if (!rst_n) begin
-      r4r <= 40'd0; q4 <= 6'd0; d14 <= 26'd1; d34 <= 26'd3; fail4 <= 1'b1; neg4 <= 1'b0; ovf4 <= 1'b0;
-      est4 <= 1'b0; l4 <= 14'd0; n1_4 <= 10'd512; n2_4 <= 10'd512; n5_4 <= 10'd512; n6_4 <= 10'd512;
-      e1_4 <= 11'sd0; e2_4 <= 11'sd0; e5_4 <= 11'sd0; e6_4 <= 11'sd0;
-    end else begin
-      r4r <= t5[39:0]; q4 <= {t7[41:40], t6[41:40], t5[41:40]};
-      d14 <= d13; d34 <= d33; fail4 <= fail3; neg4 <= neg3; ovf4 <= ovf3; est4 <= est3; l4 <= l3;
-      n1_4 <= p1[19] ? p1[19:10] : p1[18:9];
-      n2_4 <= p2[19] ? p2[19:10] : p2[18:9];
-      e1_4 <= $signed({3'd0, eA3}) + $signed({3'd0, eF3}) + $signed({10'd0, p1[19]});
-      e2_4 <= $signed({3'd0, eD3}) + $signed({3'd0, eD3}) + $signed({10'd0, p2[19]});
-      n5_4 <= p5[19] ? p5[19:10] : p5[18:9];
-      n6_4 <= p6[19] ? p6[19:10] : p6[18:9];
-      e5_4 <= $signed({3'd0, eS3}) + $signed({3'd0, eF3}) + $signed({10'd0, p5[19]});
-      e6_4 <= $signed({3'd0, eT3}) + $signed(EC) + $signed({10'd0, p6[19]});
-    end
-
-  wire [41:0] t4 = r4(r4r, d14, d34, 4);
-  wire [41:0] t3 = r4(t4[39:0], d14, d34, 3);
-  wire [41:0] t2 = r4(t3[39:0], d14, d34, 2);
-  wire [19:0] p3 = n1_4 * n5_4;                  // A*FB * S*FB
-  wire [19:0] p4 = n2_4 * n6_4;                  // den^2 * T/c0
-
-  reg [39:0] r5;
-  reg [11:0] q5;
-  reg [25:0] d15, d35;
-  reg        fail5, neg5, ovf5, est5;
-  reg [13:0] l5;
+  reg signed [11:0] e1_4, e2_4, e5_4, e6_4;
+  wire [19:0] p3 = n1_4 * n5_4;                  // sigma*A*r^2
+  wire [19:0] p4 = n2_4 * n6_4;                  // den'^2*(3 + r)*fref/K_nom
   reg [9:0]  n3_5, n4_5;
-  reg signed [10:0] e3_5, e4_5;
-  always @(posedge fref or negedge rst_n)
-    if (!rst_n) begin
-      r5 <= 40'd0; q5 <= 12'd0; d15 <= 26'd1; d35 <= 26'd3; fail5 <= 1'b1; neg5 <= 1'b0; ovf5 <= 1'b0;
-      est5 <= 1'b0; l5 <= 14'd0; n3_5 <= 10'd512; n4_5 <= 10'd512; e3_5 <= 11'sd0; e4_5 <= 11'sd0;
-    end else begin
-      r5 <= t2[39:0]; q5 <= {q4, t4[41:40], t3[41:40], t2[41:40]};
-      d15 <= d14; d35 <= d34; fail5 <= fail4; neg5 <= neg4; ovf5 <= ovf4; est5 <= est4; l5 <= l4;
-      n3_5 <= p3[19] ? p3[19:10] : p3[18:9];
-      n4_5 <= p4[19] ? p4[19:10] : p4[18:9];
-      e3_5 <= e1_4 + e5_4 + $signed({10'd0, p3[19]});
-      e4_5 <= e2_4 + e6_4 + $signed({10'd0, p4[19]});
-    end
-
-  wire [41:0] t1 = r4(r5, d15, d35, 1);
-  wire [41:0] t0 = r4(t1[39:0], d15, d35, 0);
-  // g mantissa ratio r = floor(n3 * 2^11 / n4), 12 bits, six radix-4 digits
+  reg signed [11:0] e3_5, e4_5;
+  // g mantissa ratio floor(n3 * 2^11 / n4), six radix-4 digits
   wire [22:0] gr0 = {2'b00, n3_5, 11'd0};
   wire [22:0] gr1 = g4(gr0, n4_5, 5);
   wire [22:0] gr2 = g4(gr1, n4_5, 4);
@@ -284,24 +251,46 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
   wire [22:0] gr5 = g4(gr4, n4_5, 1);
   wire [11:0] gq  = {g4q(gr0, n4_5, 5), g4q(gr1, n4_5, 4), g4q(gr2, n4_5, 3),
                      g4q(gr3, n4_5, 2), g4q(gr4, n4_5, 1), g4q(gr5, n4_5, 0)};
-
-  reg [15:0] q6;
-  reg        fail6, neg6, ovf6, est6;
-  reg [13:0] l6;
   reg [11:0] gq6;
-  reg signed [10:0] gsh6;
+  reg signed [11:0] gsh6;
+
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
-      q6 <= 16'd0; fail6 <= 1'b1; neg6 <= 1'b0; ovf6 <= 1'b0; est6 <= 1'b0; l6 <= 14'd0;
-      gq6 <= 12'd2048; gsh6 <= -11'sd3;
+      rq <= 42'd0; q6 <= 16'd0; gq6 <= 12'd2048; gsh6 <= -12'sd3;
+      n1_4 <= 10'd512; n2_4 <= 10'd512; n5_4 <= 10'd512; n6_4 <= 10'd512;
+      e1_4 <= 12'sd0; e2_4 <= 12'sd0; e5_4 <= 12'sd0; e6_4 <= 12'sd0;
+      n3_5 <= 10'd512; n4_5 <= 10'd512; e3_5 <= 12'sd0; e4_5 <= 12'sd0;
     end else begin
-      q6 <= {q5, t1[41:40], t0[41:40]};
-      fail6 <= fail5; neg6 <= neg5; ovf6 <= ovf5; est6 <= est5; l6 <= l5;
-      gq6 <= gq;
-      gsh6 <= e3_5 - e4_5 + 11'sd7;                // -3, +8 for the scales of A, FB, S and den, +2 for T/4
+      // divide: digits 7-5 (age 2), 4-2 (age 3), 1-0 (age 4)
+      if (age == 3'd2 || age == 3'd3) begin
+        rq <= u2[41:0]; q6 <= {q6[9:0], u0[43:42], u1[43:42], u2[43:42]};
+      end else if (age == 3'd4) begin
+        rq <= u1[41:0]; q6 <= {q6[11:0], u0[43:42], u1[43:42]};
+      end
+      // g: mantissa products (s4), their products (s5), the ratio (s6)
+      n1_4 <= p1[19] ? p1[19:10] : p1[18:9];
+      n2_4 <= p2[19] ? p2[19:10] : p2[18:9];
+      n5_4 <= p5[19] ? p5[19:10] : p5[18:9];
+      n6_4 <= p6[19] ? p6[19:10] : p6[18:9];
+      e1_4 <= $signed({4'd0, eS3}) + $signed({4'd0, eA3}) - 12'sd9 + $signed({11'd0, p1[19]});
+      e2_4 <= $signed({4'd0, eD3}) + $signed({4'd0, eD3}) - 12'sd9 + $signed({11'd0, p2[19]});
+      e5_4 <= $signed({4'd0, eR3}) + $signed({4'd0, eR3}) - 12'sd9 + $signed({11'd0, p5[19]});
+      e6_4 <= $signed({4'd0, eT3}) + $signed({11'd0, p6[19]});
+      n3_5 <= p3[19] ? p3[19:10] : p3[18:9];
+      n4_5 <= p4[19] ? p4[19:10] : p4[18:9];
+      e3_5 <= e1_4 + e5_4 + 12'sd9 + $signed({11'd0, p3[19]});
+      e4_5 <= e2_4 + e6_4 + 12'sd9 + $signed({11'd0, p4[19]});
+      gq6  <= gq;
+      // g8 = gq * 2^(E3 - E4 + 18 - EC): sigma 28, A 8, r 26, den' 36 fractional bits
+      gsh6 <= e3_5 - e4_5 + 12'sd18 - EC;
     end
+  wire       fail6 = fail3;
+  wire       neg6  = neg3;
+  wire       ovf6  = ovf3;
+  wire       est6  = est3;
+  wire [13:0] l6   = l3;
 
-  // ---- output (combinational from s6) --------------------------------------------------------
+  // ---- outputs (combinational from s6) -------------------------------------------------------
   wire [15:0] otw_r = ({1'b0, q6[15:1]}) + {15'd0, q6[0]};      // round half up: (q2 + 1) / 2
   wire [13:0] otw_e = neg6 ? 14'd0 : (ovf6 || otw_r > 16'd10335) ? 14'd10335 : otw_r[13:0];
   assign est_used = est6 && !fail6;
@@ -319,7 +308,7 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
 
   // g8 = gq * 2^gsh, clamped to [128, 512]; 1 on cal_fail
   wire [9:0] g_cl = (gsh6 >= 0) ? 10'd512 :
-                    (gsh6 < -11'sd12) ? 10'd128 :
+                    (gsh6 < -12'sd12) ? 10'd128 :
                     (((gq6 >> (-gsh6)) > 12'd512) ? 10'd512 :
                      ((gq6 >> (-gsh6)) < 12'd128) ? 10'd128 : (gq6 >> (-gsh6)));
   assign g8 = fail6 ? 10'd256 : g_cl;
@@ -328,4 +317,181 @@ module tcpc #(parameter K_NOM_HZ = 130000, parameter FREF_HZ = 50000000) (
   wire [6:0]  ki256 = {2'b00, ki_m[17:13]};
   assign kp_base = csd3_near(kp16);
   assign ki_base = csd3_near(ki256);
+endmodule
+
+// ==== tcpc_terms: the estimate's terms of the fit and the locked word ===========================
+(* keep_hierarchy *)
+module tcpc_terms #(
+  parameter signed [31:0] A_RST = 32'sd0,
+  parameter signed [31:0] B_RST = 32'sd0,
+  parameter signed [31:0] D_RST = 32'sd0,
+  parameter [13:0]        L_RST = 14'd4800
+) (
+  input                fref,
+  input                rst_n,
+  input  signed [31:0] a8,
+  input  signed [31:0] b8,
+  input  signed [31:0] d8,
+  input        [13:0]  otw_lock,
+  input                snap_en,
+  input        [13:0]  i_int,
+  output reg           done,         // the bank holds terms of (ka, kb, kd, kl)
+  output reg signed [31:0] ka, kb, kd,
+  output reg   [13:0]  kl,
+  output reg           fresh,        // kl is a snapshot of i_int taken in this lock
+  output reg           gen,          // toggles at each commit
+  output reg   [17:0]  rho,          // B/A, bits 31..14 of its 32 fractional bits
+  output reg   [39:0]  ba,           // a*B/A, signed, 28 fractional bits
+  output reg   [39:0]  bb,           // b*B/A, signed, 16 fractional bits
+  output reg   [17:0]  ns,           // norm10 of sigma = ba - 1 (28 fractional bits)
+  output reg   [17:0]  na,           // norm10 of A (8 fractional bits)
+  output reg           fail          // A <= 0, B <= 0, NF(OTW_LOCK) outside 1..64, slope <= 0, overflow
+);
+  localparam [2:0] T_IDLE = 3'd0, T_MULA = 3'd1, T_CHK = 3'd2, T_DIV = 3'd3, T_MULB = 3'd4, T_END = 3'd5;
+
+  function automatic [17:0] norm10(input [63:0] x);
+    integer i;
+    reg [7:0] e;
+    reg [63:0] y;
+    begin
+      e = 8'd0;
+      for (i = 0; i < 64; i = i + 1) if (x[i]) e = i[7:0];
+      y = (e >= 9) ? (x >> (e - 9)) : (x << (9 - e));
+      norm10 = {e, y[9:0]};
+    end
+  endfunction
+
+  // the terms of the reset values, as the unit computes them: {rho, ba, bb, ns, na, fail}
+  function automatic [134:0] terms0(input signed [31:0] a, input signed [31:0] b, input signed [31:0] d,
+                                    input [13:0] l);
+    reg signed [63:0]  aa, bbv, rr, pa, pb, sg;
+    reg                bd, ov;
+    begin
+      aa  = a * $signed({50'd0, l}) + b;
+      bbv = $signed({42'd0, l, 8'd0}) + d;
+      bd  = (aa <= 0) || (bbv <= 0) || (bbv >= aa) || ((bbv <<< 6) <= aa);
+      rr  = bd ? 64'sd0 : (bbv <<< 32) / aa;
+      pa  = a * rr;
+      pb  = b * rr;
+      ov  = ((pa >>> 51) != 0) && ((pa >>> 51) != -1);
+      sg  = $signed({{24{pa[51]}}, pa[51:12]}) - 64'sd268435456;
+      terms0 = {rr[31:14], pa[51:12], pb[63:24], norm10({24'd0, sg[39:0]}), norm10({16'd0, aa[47:0]}),
+                bd || ov || (sg <= 0)};
+    end
+  endfunction
+  localparam [134:0] T0 = terms0(A_RST, B_RST, D_RST, L_RST);
+
+  reg [2:0]  st;
+  reg [3:0]  n;
+  reg signed [31:0] wa, wb, wd;
+  reg [13:0] wl;
+  reg        wsnap;
+  reg signed [47:0] acc;             // A = a*L + b, then the remainder B - q*A
+  reg signed [32:0] bw;              // B = 256*L + d
+  reg        [49:0] da1;             // A for the divide
+  reg        [31:0] q;               // rho, then its digits shifted out
+  reg signed [35:0] pa_h, pb_h;      // high parts of a*rho, b*rho
+  reg        [19:0] pa_l;            // low parts, the bits that the terms keep
+  reg        [7:0]  pb_l;
+  reg        [7:0]  wait_c;          // cycles since the last snapshot
+  reg               bad;
+
+  wire signed [33:0] a3 = {{2{wa[31]}}, wa} + {wa[31], wa, 1'b0};   // 3a
+  wire signed [33:0] b3 = {{2{wb[31]}}, wb} + {wb[31], wb, 1'b0};   // 3b
+  wire [49:0] da3 = da1 + {da1[48:0], 1'b0};                         // 3A
+  wire same_in  = (a8 == wa) && (b8 == wb) && (d8 == wd);
+  wire bank_abd = done && (ka == a8) && (kb == b8) && (kd == d8);
+  wire bank_reg = bank_abd && (kl == otw_lock);
+  // start: the registers' word when the bank does not hold it; a snapshot when locked and due
+  wire go_reg   = !snap_en && !bank_reg;
+  wire go_snap  = snap_en && (wait_c == 8'hFF || !bank_abd || !fresh);
+  // abandon: the inputs moved under a run
+  wire moved    = (st != T_IDLE) && (!same_in || (wsnap != snap_en) || (!wsnap && (otw_lock != wl)));
+
+  // radix-4 digit of L, most significant first; of rho, least significant first
+  wire [1:0]  dl  = wl[13 - 2 * n[2:0] -: 2];
+  wire signed [47:0] ma = (dl == 2'd0) ? 48'sd0 : (dl == 2'd1) ? {{16{wa[31]}}, wa} :
+                          (dl == 2'd2) ? {{15{wa[31]}}, wa, 1'b0} : {{14{a3[33]}}, a3};
+  wire [1:0]  dr  = q[1:0];
+  wire signed [35:0] mpa = (dr == 2'd0) ? 36'sd0 : (dr == 2'd1) ? {{4{wa[31]}}, wa} :
+                           (dr == 2'd2) ? {{3{wa[31]}}, wa, 1'b0} : {{2{a3[33]}}, a3};
+  wire signed [35:0] mpb = (dr == 2'd0) ? 36'sd0 : (dr == 2'd1) ? {{4{wb[31]}}, wb} :
+                           (dr == 2'd2) ? {{3{wb[31]}}, wb, 1'b0} : {{2{b3[33]}}, b3};
+  wire signed [35:0] sa  = pa_h + mpa;
+  wire signed [35:0] sb  = pb_h + mpb;
+  // divide step: 4R against A, 2A, 3A
+  wire [49:0] r4v = {acc[47:0], 2'b00};
+  wire [49:0] da2 = {da1[48:0], 1'b0};
+  wire [1:0]  qd  = (r4v >= da3) ? 2'd3 : (r4v >= da2) ? 2'd2 : (r4v >= da1) ? 2'd1 : 2'd0;
+  wire [49:0] rn  = (qd == 2'd3) ? r4v - da3 : (qd == 2'd2) ? r4v - da2 : (qd == 2'd1) ? r4v - da1 : r4v;
+  // the products after the last step: a*rho with 40 fractional bits, b*rho likewise
+  wire signed [55:0] pfa = {pa_h, pa_l};            // a*rho >> 12
+  wire signed [43:0] pfb = {pb_h, pb_l};            // b*rho >> 24
+  wire signed [39:0] ba_w = pfa[39:0];
+  wire signed [39:0] bb_w = pfb[39:0];
+  wire        ovf_a = (pfa[55:39] != {17{1'b0}}) && (pfa[55:39] != {17{1'b1}});
+  wire signed [39:0] sg_w = ba_w - 40'sd268435456;            // sigma = beta_a - 1
+  wire signed [47:0] a_w  = {{16{wa[31]}}, wa};
+
+  always @(posedge fref or negedge rst_n)
+    if (!rst_n) begin
+      st <= T_IDLE; n <= 4'd0; wa <= 32'sd0; wb <= 32'sd0; wd <= 32'sd0; wl <= 14'd0; wsnap <= 1'b0;
+      acc <= 48'sd0; bw <= 33'sd0; da1 <= 50'd0; q <= 32'd0;
+      pa_h <= 36'sd0; pb_h <= 36'sd0; pa_l <= 20'd0; pb_l <= 8'd0; wait_c <= 8'hFF; bad <= 1'b0;
+      done <= 1'b1; ka <= A_RST; kb <= B_RST; kd <= D_RST; kl <= L_RST; fresh <= 1'b0; gen <= 1'b0;
+      {rho, ba, bb, ns, na, fail} <= T0;
+    end else begin
+      if (!snap_en) begin wait_c <= 8'hFF; fresh <= 1'b0; end
+      else if (wait_c != 8'hFF) wait_c <= wait_c + 8'd1;
+      if (st == T_IDLE || moved) begin
+        if (go_reg || go_snap) begin
+          wa <= a8; wb <= b8; wd <= d8; wl <= snap_en ? i_int : otw_lock; wsnap <= snap_en;
+          acc <= 48'sd0; n <= 4'd0; st <= T_MULA;
+        end else st <= T_IDLE;
+      end else
+        case (st)
+          T_MULA: begin                                       // 7 digits of L, then + b
+            n <= n + 4'd1;
+            if (n != 4'd7) acc <= (acc <<< 2) + ma;
+            else begin
+              acc <= acc + {{16{wb[31]}}, wb};
+              bw  <= $signed({1'b0, wl, 8'd0}) + {wd[31], wd};
+              st  <= T_CHK;
+            end
+          end
+          T_CHK: begin                                        // A, B and NF(L) = A/B in (1, 64)
+            bad <= (acc <= 0) || (bw <= 0) || ($signed({{15{bw[32]}}, bw}) >= acc)
+                   || ($signed({{9{bw[32]}}, bw, 6'd0}) <= acc);
+            da1 <= {2'b00, acc[47:0]};
+            na  <= norm10({16'd0, acc});
+            acc <= {{15{bw[32]}}, bw};
+            n <= 4'd0; st <= T_DIV;
+          end
+          T_DIV: begin                                        // rho = B/A, 16 radix-4 digits
+            acc <= rn[47:0];
+            q   <= {q[29:0], qd};
+            n   <= n + 4'd1;
+            if (n == 4'd15) begin
+              n <= 4'd0; pa_h <= 36'sd0; pb_h <= 36'sd0; st <= T_MULB;
+            end
+          end
+          T_MULB: begin                                       // a*rho and b*rho, 16 digits each
+            {pa_h, pa_l} <= {sa[35], sa[35], sa, pa_l[19:2]};
+            {pb_h, pb_l} <= {sb[35], sb[35], sb, pb_l[7:2]};
+            q  <= {2'b00, q[31:2]};
+            if (n == 4'd0) rho <= q[31:14];
+            n  <= n + 4'd1;
+            if (n == 4'd15) st <= T_END;
+          end
+          T_END: begin
+            ka <= wa; kb <= wb; kd <= wd; kl <= wl; fresh <= wsnap && snap_en; done <= 1'b1; gen <= !gen;
+            ba <= ba_w; bb <= bb_w;
+            ns <= norm10({24'd0, sg_w});
+            fail <= bad || ovf_a || (sg_w <= 0);
+            if (wsnap) wait_c <= 8'd0;
+            st <= T_IDLE;
+          end
+          default: st <= T_IDLE;
+        endcase
+    end
 endmodule

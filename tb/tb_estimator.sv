@@ -2,7 +2,8 @@
 // tb_estimator: the calibration's fit (cal_fit) and the estimate (tcpc) on the cases that
 // tb/run_estimator.py writes, one case after another on the same two units, as the sequencer
 // drives them: clr, the points one a cycle, a start pulse, then for each control-word change the
-// unit's own coefficients into tcpc and the word seven edges later.
+// unit's own coefficients into tcpc, OTW_LOCK until tcpc is ready, then FCW and FC_OUT and the word seven
+// edges later.
 //
 // Input (+vectors=FILE), integers separated by blanks:
 //   id npts nest   then npts pairs "otw y412", then nest triples "fcw fc_out otw_lock"
@@ -35,14 +36,17 @@ module tb_estimator;
   wire [7:0]  fine_p;
   wire [9:0]  g8;
   wire [17:0] kp_base, ki_base;
-  wire        cal_fail, est_used;
+  wire        cal_fail, est_used, ready, snap_valid;
+  wire [13:0] snap_otw;
   tcpc u_tcpc (.fref(fref), .rst_n(rst_n), .fcw(fcw), .fc_out(fc_out), .otw_lock(otw_lock),
                .a8(a8), .b8(b8), .d8(d8), .est_dis(1'b0), .coef_valid(done && !fail),
                .otw_p(otw_p), .band_p(band_p), .fine_p(fine_p), .g8(g8), .kp_base(kp_base),
-               .ki_base(ki_base), .cal_fail(cal_fail), .est_used(est_used));
+               .ki_base(ki_base), .cal_fail(cal_fail), .est_used(est_used), .snap_en(1'b0),
+               .i_int(14'd0), .ready(ready), .snap_valid(snap_valid), .snap_otw(snap_otw));
 
   localparam integer MAX_CYCLES = 20000;   // a hang guard, far above any fit's latency
-  integer fd, id, npts, nest, i, k, otw, y, f, fo, lk, cycles, ncases, got;
+  localparam integer MAX_TERMS  = 200;     // a hang guard, far above the terms unit's 49 edges
+  integer fd, id, npts, nest, i, k, otw, y, f, fo, lk, cycles, ncases, got, tw;
   reg [8*256-1:0] path;
 
   initial begin
@@ -92,9 +96,16 @@ module tb_estimator;
       for (k = 0; k < nest; k = k + 1) begin
         got = $fscanf(fd, "%d %d %d", f, fo, lk);
         if (got != 3) begin $display("PROTO %0d short estimate list", id); $finish(0); end
-        fcw = f; fc_out = fo * 256; otw_lock = lk;
+        // the locked word first (tcpc's terms unit), then the change: FCW and FC_OUT alone
+        otw_lock = lk;
+        #1 tw = 0;
+        while (!ready && tw < MAX_TERMS) begin @(posedge fref); #1 tw = tw + 1; end
+        if (!ready) $display("PROTO %0d terms not ready %0d edges after OTW_LOCK", id, MAX_TERMS);
+        @(negedge fref);
+        fcw = f; fc_out = fo * 256;
         repeat (7) @(posedge fref);
-        #1 $display("EST %0d %0d %0d %0d %0d %0d %0d", id, f, fo, lk, otw_p, cal_fail, est_used);
+        #1 if (!ready) $display("PROTO %0d outputs not ready seven edges after the change", id);
+        $display("EST %0d %0d %0d %0d %0d %0d %0d", id, f, fo, lk, otw_p, cal_fail, est_used);
         @(negedge fref);
       end
       // a start clears done until the next result

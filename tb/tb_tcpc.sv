@@ -24,14 +24,25 @@ module tb_tcpc;
   wire [7:0]  fine_p;
   wire [9:0]  g8;
   wire [17:0] kp_base, ki_base;
-  wire        cal_fail, est_used;
+  wire        cal_fail, est_used, ready, snap_valid;
+  wire [13:0] snap_otw;
 
   tcpc dut (.fref(fref), .rst_n(rst_n), .fcw(fcw), .fc_out(fc_out), .otw_lock(otw_lock), .a8(a8),
             .b8(b8), .d8(d8), .est_dis(est_dis), .coef_valid(coef_valid), .otw_p(otw_p), .band_p(band_p),
             .fine_p(fine_p), .g8(g8), .kp_base(kp_base), .ki_base(ki_base), .cal_fail(cal_fail),
-            .est_used(est_used));
+            .est_used(est_used), .snap_en(1'b0), .i_int(14'd0), .ready(ready), .snap_valid(snap_valid),
+            .snap_otw(snap_otw));
 
-  integer passed = 0, failed = 0, worst_otw = 0;
+  // the same unit with the ring's fit and OTW_LOCK 2430 as its reset values: its terms from reset
+  wire [13:0] otw_r0;
+  wire        ready_r0;
+  tcpc #(.A_RST(32'sd29696), .B_RST(32'sd28298240), .D_RST(32'sd9424640), .L_RST(14'd2430)) dut_r0 (
+    .fref(fref), .rst_n(rst_n), .fcw(4'd11), .fc_out(12'd2560), .otw_lock(14'd2430), .a8(32'sd29696),
+    .b8(32'sd28298240), .d8(32'sd9424640), .est_dis(1'b0), .coef_valid(1'b1), .snap_en(1'b0), .i_int(14'd0),
+    .otw_p(otw_r0), .band_p(), .fine_p(), .g8(), .kp_base(), .ki_base(), .cal_fail(), .est_used(),
+    .ready(ready_r0), .snap_valid(), .snap_otw());
+
+  integer passed = 0, failed = 0, worst_otw = 0, n_terms = 0, worst_terms = 0;
   real worst_g = 0.0;
   task automatic check(input bit ok, input string what);
     if (ok) begin passed = passed + 1; $display("PASS %s", what); end
@@ -49,10 +60,20 @@ module tb_tcpc;
     integer oref, band_ref, err;
     real gerr;
     aq = q8(a) / 256.0; bq = q8(b) / 256.0; dq = q8(d) / 256.0; foq = q8(fo) / 256.0;
+    // the fit and the locked word first (the terms unit), then the change: FCW and FC_OUT alone
     @(negedge fref);
-    a8 = q8(a); b8 = q8(b); d8 = q8(d); otw_lock = lk; fc_out = q8(fo); fcw = f; est_dis = dis; coef_valid = valid;
+    a8 = q8(a); b8 = q8(b); d8 = q8(d); otw_lock = lk; est_dis = dis; coef_valid = valid;
+    fcw = (f == 12) ? 4'd8 : 4'd12; fc_out = 12'd3072;
+    n_terms = 0;
+    #1;
+    while (!ready && n_terms < 200) begin @(posedge fref); #1; n_terms = n_terms + 1; end
+    if (n_terms > worst_terms) worst_terms = n_terms;
+    check(ready, $sformatf("%s: terms ready %0d edges after the fit and OTW_LOCK", name, n_terms));
+    @(negedge fref);
+    fc_out = q8(fo); fcw = f;
     repeat (7) @(posedge fref);
     #1;
+    check(ready, $sformatf("%s: outputs ready within seven edges of the change", name));
     A = aq * lk + bq; B = lk + dq; S = aq * dq - bq;
     if (dis) den = aq * foq * B - foq * A; else den = aq * foq * B - f * A;
     num = dis ? 0.0 : dq * f * A - bq * foq * B;
@@ -83,9 +104,16 @@ module tb_tcpc;
 
   initial begin
     #25 rst_n = 1'b1;
+    repeat (7) @(posedge fref);
+    #1 check(ready_r0 && dut_r0.u_terms.st == 3'd0,
+             $sformatf("reset values' terms: ready seven edges after the release, no run (word %0d)", otw_r0));
     // the behavioural ring's curve: 600 MHz at 3185, 500 MHz at 2430.28, 550 at 2804.05, 400 at 1703.5
     run("ring 600 -> 500 MHz", 116.0, 110540.0, 36815.0, 3185, 12, 10, 0, 1, 0);
     run("ring 500 -> 550 MHz", 116.0, 110540.0, 36815.0, 2430, 10, 11, 0, 1, 0);
+    check({dut.u_terms.rho, dut.u_terms.ba, dut.u_terms.bb, dut.u_terms.ns, dut.u_terms.na, dut.u_terms.fail}
+          === {dut_r0.u_terms.rho, dut_r0.u_terms.ba, dut_r0.u_terms.bb, dut_r0.u_terms.ns, dut_r0.u_terms.na,
+               dut_r0.u_terms.fail} && ready_r0 && otw_r0 == otw_p,
+          $sformatf("terms of the reset values equal the serial unit's (word %0d against %0d)", otw_r0, otw_p));
     run("ring 550 -> 500 MHz", 116.0, 110540.0, 36815.0, 2804, 11, 10, 0, 1, 0);
     run("ring 400 -> 600 MHz", 116.0, 110540.0, 36815.0, 1704, 8, 12, 0, 1, 0);
     run("ring 600 -> 400 MHz", 116.0, 110540.0, 36815.0, 3185, 12, 8, 0, 1, 0);
@@ -115,6 +143,7 @@ module tb_tcpc;
     run("small coefficients 11 -> 12: NF_EST beyond a", 1.11, 2.613, 31.27, 900, 11, 12, 0, 1, 1);
     run("OTW_LOCK + d <= 0", 116.0, -500000.0, -20000.0, 3000, 12, 10, 0, 1, 1);
     $display("otw_err_lsb = %0d", worst_otw);
+    $display("terms_edges = %0d", worst_terms);
     $display("g_err_pct = %.3f", worst_g);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "tb_tcpc: %0d failed", failed);

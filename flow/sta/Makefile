@@ -28,13 +28,20 @@ $(NETLIST): sta_top.sv synth.tcl abc.constr $(RTL)/phase_detect.sv $(RTL)/loop_f
 $(BUILD)/sta.log: $(NETLIST) sta.tcl half_period.sdc
 	NETLIST=$(NETLIST) $(STA) -no_init -exit sta.tcl > $@ 2>&1 || { cat $@; exit 1; }
 
-# the whole logic with the same recipe (an early look at tcpc's full-cycle paths; not the flow)
+# the whole logic's budget (design review S1): area <= 250 000 um2, full cycle >= +2 ns
+AREA_MAX ?= 250000
+SLACK_MIN ?= 2.0
+FULL_TARGET_PS ?= 17000
 full: $(BUILD)/sta_full.log
-	@grep -E "^worst slack" $(BUILD)/sta_full.log; grep -E "Chip area" $(BUILD)/yosys_full.log | tail -1
+	@awk '/Chip area for module/ { n = $$5; gsub(/[\\\047:]/, "", n); sub(/\$$.*/, "", n); printf "area_um2 %-12s %10.0f\n", n, $$6 }' $(BUILD)/yosys_full.log
+	@awk '/Chip area for top module/ { printf "logic_area_um2 = %.0f\n", $$7 }' $(BUILD)/yosys_full.log
+	@grep -E "^(full_cycle|half_period|capture|reset)_slack_ns =" $(BUILD)/sta_full.log
+	@awk -v amax=$(AREA_MAX) '/Chip area for top module/ { a = $$7 } END { if (a == "") { print "no area in the synthesis log"; exit 1 } if (a > amax) { print "the logic is over its " amax " um2"; exit 1 } }' $(BUILD)/yosys_full.log
+	@awk -v smin=$(SLACK_MIN) '/^full_cycle_slack_ns =/ { s = $$3 } END { if (s == "") { print "no full-cycle slack in the report"; exit 1 } if (s < smin) { print "the full cycle misses its +" smin " ns by " (smin - s) " ns"; exit 1 } }' $(BUILD)/sta_full.log
 
 $(BUILD)/bamtune_logic.v: synth_full.tcl abc.constr $(wildcard $(RTL)/*.sv) $(RTL)/bamtune_defs.svh
 	@mkdir -p $(BUILD)
-	TMPDIR=/tmp OUT=$@ $(YOSYS) -q -l $(BUILD)/yosys_full.log -c synth_full.tcl
+	TMPDIR=/tmp OUT=$@ TARGET_PS=$(FULL_TARGET_PS) $(YOSYS) -q -l $(BUILD)/yosys_full.log -c synth_full.tcl
 
 $(BUILD)/sta_full.log: $(BUILD)/bamtune_logic.v sta_full.tcl half_period.sdc
 	NETLIST=$< $(STA) -no_init -exit sta_full.tcl > $@ 2>&1 || { cat $@; exit 1; }

@@ -1,11 +1,40 @@
-# OpenSTA of the whole logic (an early look, not the flow): worst setup slack of the fref path
-# group, ss_100C_1v60, 5 % derate. The reset net is unbuffered in this netlist (buffering is the
-# flow's), so its recovery checks are reported but not taken as the figure.
+# ==== sta_full.tcl: OpenSTA of the whole logic ================================================
+# Prints full_cycle_slack_ns (rising launch to rising capture, and from the inputs other than
+# rst_n), half_period_slack_ns (falling launch), capture_slack_ns (the inputs into the falling-edge
+# capture flops, cnt at its arrival in the constraints) and reset_slack_ns. The reset net is one
+# unbuffered net here (its buffer tree is the flow's), so its figure is printed but not taken.
 read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
 link_design bamtune_logic
 read_sdc half_period.sdc
-report_checks -path_delay max -path_group fref -format end -group_path_count 5 -digits 3
-report_checks -path_delay max -path_group fref -digits 3
-report_worst_slack -max -digits 3
+proc worst {paths} {
+  set w 1e9
+  foreach p $paths { set s [$p slack]; if {$s < $w} { set w $s } }
+  return $w
+}
+set data_in [delete_from_list [all_inputs] [get_ports {fref rst_n}]]
+set rise_ck [all_registers -rise_clock fref -clock_pins]
+set fall_ck [all_registers -fall_clock fref -clock_pins]
+set rise_d  [all_registers -rise_clock fref -data_pins]
+set fall_d  [all_registers -fall_clock fref -data_pins]
+set full [find_timing_paths -path_delay max -from $rise_ck -to $rise_d -group_path_count 1]
+set fin  [find_timing_paths -path_delay max -from $data_in -to $rise_d -group_path_count 1]
+set half [find_timing_paths -path_delay max -from $fall_ck -group_path_count 1]
+set cap  [find_timing_paths -path_delay max -from $data_in -to $fall_d -group_path_count 1]
+set rst  [find_timing_paths -path_delay max -from [get_ports rst_n] -group_path_count 1]
+if {[llength $full] == 0 || [llength $half] == 0 || [llength $cap] == 0} {
+  puts "error: a path group is empty"
+  exit 1
+}
+report_checks -path_delay max -from $rise_ck -to $rise_d -digits 3
+report_checks -path_delay max -from $rise_ck -to $rise_d -format end -group_path_count 20 -digits 3
+report_checks -path_delay max -from $fall_ck -digits 3
+report_checks -path_delay max -from $data_in -to $fall_d -digits 3
+set wf [worst $full]
+set wi [worst $fin]
+if {$wi < $wf} { set wf $wi }
+puts [format "full_cycle_slack_ns = %.3f" [expr {1e9 * $wf}]]
+puts [format "half_period_slack_ns = %.3f" [expr {1e9 * [worst $half]}]]
+puts [format "capture_slack_ns = %.3f" [expr {1e9 * [worst $cap]}]]
+puts [format "reset_slack_ns = %.3f (unbuffered, not taken)" [expr {1e9 * [worst $rst]}]]
 exit 0

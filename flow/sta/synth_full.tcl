@@ -1,6 +1,5 @@
-# Synthesis of the whole logic (bamtune_logic) onto sky130_fd_sc_hd at ss_100C_1v60 (yosys -c),
-# the same recipe as synth.tcl but with abc mapping alone ("buffer -p" and "upsize" stop on a dangling
-# node in this netlist): an early look at the whole logic before the flow.
+# ==== synth_full.tcl: the whole logic onto sky130_fd_sc_hd (yosys -c) ===========================
+# flow/sta/Makefile sets LIB, RTL, OUT and TARGET_PS.
 yosys -import
 set lib $::env(LIB)
 set rtl $::env(RTL)
@@ -8,9 +7,13 @@ read_slang --keep-hierarchy -I $rtl $rtl/bamtune_logic.sv $rtl/regs.sv $rtl/sequ
   $rtl/cal_fit.sv $rtl/tcpc.sv \
   $rtl/phase_detect.sv $rtl/loop_filter.sv $rtl/code_map.sv $rtl/lock_detect.sv --top bamtune_logic
 hierarchy -check -top bamtune_logic
-synth -top bamtune_logic -flatten -noalumacc -noabc
+# blocks kept apart (area by block); wide adders as Han-Carlson prefix adders
+synth -top bamtune_logic -run begin:fine
+techmap -map +/choices/han-carlson.v
+synth -top bamtune_logic -run fine: -noabc
 dfflibmap -liberty $lib
-abc -liberty $lib -constr abc.constr -D $::env(TARGET_PS) -dont_use *lpflow* -dont_use *probe* -script "+strash;dch;map,-D,$::env(TARGET_PS)"
+# abc's "buffer -p" stops on a node without fanout in tcpc; plain "buffer" splits the fanout
+abc -liberty $lib -constr abc.constr -D $::env(TARGET_PS) -dont_use *lpflow* -dont_use *probe* -script "+strash;dch;map,-D,$::env(TARGET_PS);buffer;upsize,-D,$::env(TARGET_PS);dnsize,-D,$::env(TARGET_PS)"
 setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
