@@ -1,8 +1,11 @@
 # bamtune: build, simulate and sign off.
-#   make        sets itself up, builds the logic for d_cosim, runs the transistor loop at tt and
-#               prints its figures (the main job)
+#   make        the IP on its models in under a minute (Icarus, no ngspice): the logic calibrates
+#               itself at power-up, locks at FCW 10, then FCW 10 -> 11 with the estimate and in
+#               fallback; prints both lock times, writes build/demo/demo_lock.png (model run, tt 27 C)
 #   make test   unit tests of the project's measurements and logic, then `signoff run` whole on
 #               signoff/bamtune.toml, then the pending list; non-zero on SIGNOFF FAIL
+#   make loop   sets itself up, runs the transistor loop at tt and prints its figures (30-50 minutes)
+#   make logic  builds the logic for d_cosim
 #   make lock   compares the project's copy of the locked limits with the lock
 #   make o5     synthesis and OpenSTA of the falling-to-rising filter path at ss_100C_1v60
 #   make sweeps longer runs whose results are recorded (L1 sweep)
@@ -14,9 +17,15 @@ CONFIG := signoff/bamtune.toml
 # last), so every run starts at once; the tuning and model runs are niced (signoff/bamtune.toml).
 JOBS ?= 20
 
-.PHONY: all setup logic loop test unit signoff pending lock o5 sweeps clean
+.PHONY: all demo setup logic loop test unit signoff pending lock o5 sweeps clean
 
-all: setup logic loop
+all: demo
+
+demo:
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null \
+	  || { echo "missing tool: iverilog and vvp (Icarus Verilog) are needed"; exit 1; }
+	@$(PYTHON) -c "import numpy" || { echo "missing Python package numpy (pip install -r requirements.txt)"; exit 1; }
+	$(PYTHON) model/demo.py build/demo
 
 setup:
 	@command -v ngspice >/dev/null && command -v iverilog >/dev/null && command -v signoff >/dev/null \
