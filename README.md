@@ -109,12 +109,25 @@ keep whole cores):
 
 ## Commands
 
-    make          # sets itself up, builds the logic for d_cosim, runs the transistor loop at tt, prints its figures
+    make          # 0.4 minutes (this machine, 8 cores, uses one): the IP on its models at tt 27 C, FCW 10 -> 11 with and without the estimate
     make test     # unit tests, then `signoff run signoff/bamtune.toml` whole, then the pending list (what CI runs)
+    make loop     # sets itself up, runs `signoff sim signoff/bamtune.toml loop --corner tt`, prints its figures
 
-Other targets: `make o5` (synthesis and OpenSTA of the falling-to-rising filter path at
-ss_100C_1v60), `make sweeps` (the L1 sweep of fref across both ls0 edges), `make lock` (compares the
-project's copy of the locked limits).
+`make` needs only Icarus Verilog and numpy (no ngspice) and takes 21-24 seconds from an empty
+build/ on this machine (8 cores; it uses one; `make` on commit e91e0de, six runs each from `make
+clean`, beside other work, load average 2-3). It is a model run, not a sign-off figure: the real logic
+around the real-number models ("The model bench: the real logic around real-number blocks",
+section The first run) on a 27 C curve derived from the tuning bench's tt -40 C and 125 C cases.
+The logic calibrates itself at power-up, a wake-up with its registers restored locks at FCW 10 in
+fallback, and then FCW 10 -> 11 runs with the estimate and, from the same lock, in fallback
+(est_dis). It prints both lock times (0.48 us with the estimate, 3.04 us in fallback on e91e0de)
+and writes build/demo/demo_lock.png, or says that it did not because matplotlib is missing (not in
+requirements.txt; `pip install matplotlib` for the plot). `make loop` is the transistor loop at tt,
+30-50 minutes (47.1 in the CI run above).
+
+Other targets: `make logic` (builds the logic for d_cosim), `make o5` (synthesis and OpenSTA of the
+falling-to-rising filter path at ss_100C_1v60), `make sweeps` (the L1 sweep of fref across both ls0
+edges), `make lock` (compares the project's copy of the locked limits).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
 ngspice 45 with d_cosim, Icarus Verilog, Yosys and OpenSTA. `signoff run` prints a verdict as its
@@ -129,7 +142,7 @@ signoff/pending, which CI prints after each run.
 | benches/ | ngspice block benches, the dco tuning bench body, the loop bench and its curve runs' body (loop.sp, loop_curve.sp, both written by benches/gen_loop.py) |
 | rtl/ | the logic (phase_detect, loop_filter, code_map, tcpc, calib and cal_fit: the calibration and its fit, sequencer, lock_detect, regs) and its d_cosim wrapper |
 | tb/ | self-checking Icarus benches of the logic: the logic bench (tb_logic) and reset test (run_logic.py), the estimator bench (tb_estimator, run_estimator.py), and the block benches of tcpc, code_map, the wrapper |
-| model/ | run.py (the benches signoff runs: dco, loop, model), model_bench.py (the model bench), agreement.py (the loop's model agreement), the real-number models rnm_ring_dac, rnm_pc, rnm_edge_det, rnm_counter and their benches tb_model, tb_agree; measure.py, loop.py (z-domain loop), fit.py (the rational fit, the logic's fit bit for bit, the estimate, the gain trim), dco.py, l1_sweep.py, plots.py and model_plots.py (the plots) |
+| model/ | run.py (the benches signoff runs: dco, loop, model), demo.py (what `make` runs: the IP on its models), model_bench.py (the model bench), agreement.py (the loop's model agreement), the real-number models rnm_ring_dac, rnm_pc, rnm_edge_det, rnm_counter and their benches tb_model, tb_agree; measure.py, loop.py (z-domain loop), fit.py (the rational fit, the logic's fit bit for bit, the estimate, the gain trim), dco.py, l1_sweep.py, plots.py and model_plots.py (the plots) |
 | flow/sta/ | the O5 timing check of the half-period path; the fit unit alone (make cal_fit) and the whole logic, synthesis and OpenSTA only |
 | signoff/ | the configuration, the locked limits copy, the pending list |
 | tests/ | pytest unit tests; cases/, fixtures/, faults/ |

@@ -275,6 +275,6 @@ model/fit.py's gain_trim is its Python reference (tests/test_fit.py: kT = 0.5, 0
 ## Files
 
 analog/ cells and levels; benches/ ngspice block benches; rtl/ logic and the d_cosim wrapper; tb/
-logic and estimator benches; model/ run.py, loop.py, measure.py, noise; tests/ unit tests (pytest),
+logic and estimator benches; model/ run.py, demo.py (`make`), loop.py, measure.py, noise; tests/ unit tests (pytest),
 cases/, fixtures/, faults/; signoff/ configuration, locked limits copy, pending; docs/ datasheet,
 review table, failure notes, plots.

@@ -262,3 +262,52 @@ samplers had one clock driver; the transistors at pc's ck, 138 ps after fref at 
 ff), which moves where each run's phase error sits against the one-step band by up to a few
 tenths of a step and so the lock-time term: the latch's aperture at each corner is not measured
 yet (rnm_model in signoff/pending). The loop bench's own figures are in README.
+
+## The first run (`make`, model/demo.py)
+
+`make` shows the IP working in well under a minute, with Icarus alone (no ngspice): the same real
+logic and real-number models as the bench, in model/tb_model.sv's three modes as they stand
+(`cal`, `est`, `fb`), driven through model/model_bench.py's own functions (build, run_cal,
+run_model, word_of, lock_after_step). It depends on the logic only through the ports, registers
+and the few internal names that tb_model.sv already reads, and on model_bench's list of the
+logic's files, so a change of the logic that keeps the model bench running keeps it running.
+
+**The curve.** The project holds no 27 C tuning curve; the first run derives one from the tuning
+bench's two tt cases (tests/cases, schematic, from the clean-clone CI run named in their headers):
+at each band's fine 0 and 255, f = f(-40 C)^(1-w) f(125 C)^w with w = 67/165, as the logic bench's
+ring takes a temperature between its two curves. It writes the curve to build/demo with a header
+that says it is generated, by model/demo.py, from those two files. It is an interpolation, not a
+measurement (the tuning bench ran no 27 C case).
+
+**The sequence.** (1) The logic's own calibration at power-up on the ring model at that curve
+(`+mode=cal`: coef_valid 0, calib from band 63 fine 128), its a, b, d read through the port. (2) A
+wake-up with those registers restored (`+mode=est` and `+mode=fb` share it): FCW 10, fallback from
+the curve's own 500 MHz word, lock. (3) FCW 10 -> 11 with the estimate, and (4) from the same last
+lock in fallback (est_dis); the run checks that both step from the same OTW_LOCK, FC_OUT and
+instant, that est_used is 1 and 0, and that the logic's lock flag is up at each record's end. The
+calibration runs in about 1800 reference cycles, so the whole sequence costs seconds; the first run
+calibrates rather than loading the registers a calibration would leave.
+
+**The lock time** is the model bench's (lock_after_step: |phase error| within one phase step for 16
+reference cycles, from the FCW write to the end of that window, holding to the record's end), and
+the first run also requires the record to go on at least 50 reference cycles past that window: a
+window that ends at the record's end cannot show that it holds. Both runs share one curve with the
+calibration, so the estimate meets no temperature drift: this is its best case, and sign-off judges
+the estimate at -40 and 125 C on the bench above.
+
+**The plot** (build/demo/demo_lock.png, not committed): the tuning word and the wrapped phase error
+against time from the FCW write, both runs, each lock time marked; its title names the run
+(`make`, model/demo.py, and the commit). matplotlib is not a requirement: without it the run
+prints its figures and says that the plot was not written.
+
+Figures of `make` on commit e91e0de (model, on the derived tt 27 C curve; not sign-off figures):
+
+| step | figure |
+|---|---|
+| calibration at power-up | 6 points, bands 43 to 10 (784-276 MHz), 1805 reference cycles |
+| FCW 10 -> 11 with the estimate | preset 4335, the loop holds 4333; lock 0.48 us |
+| FCW 10 -> 11 in fallback | from 3821; lock 3.04 us |
+| wall time from an empty build/ | 21-24 s on one core (six runs, beside other work, load average 2-3) |
+
+The bench's tt 27 C case (the table of the gain trim's change above, on a curve measured on
+transistors at 27 C) gave 0.48 and 2.86 us.
