@@ -60,6 +60,7 @@ module bamtune_logic #(
   wire [9:0]  g8, g8_new;
   wire        cal_fail, cal_fail_new, est_used, est_ready, snap_valid;
   wire [13:0] snap_otw;
+  wire        coef_wr;
   wire signed [18:0] pc;
   wire [5:0]  cnt_f;
   wire [3:0]  m_f;
@@ -88,7 +89,7 @@ module bamtune_logic #(
     .fcw(fcw), .fcw_wr(fcw_wr), .est_dis(est_dis), .gear_dis(gear_dis), .coef_valid(coef_valid),
     .fc_hold(fc_hold), .cal_req(cal_req),
     .a8(a8), .b8(b8), .d8(d8), .otw_lock(otw_lock), .fc_out(fc_out), .pstep(pstep),
-    .pstep_pend(pstep_pend), .settle(settle), .fcw_err(fcw_err));
+    .pstep_pend(pstep_pend), .settle(settle), .fcw_err(fcw_err), .coef_wr(coef_wr));
 
   sequencer u_seq (
     .fref(fref), .rst_n(rst_n), .fcw_wr(fcw_wr), .settle(settle), .dz(dz), .pstep_pend(pstep_pend),
@@ -119,7 +120,7 @@ module bamtune_logic #(
 
   tcpc #(.K_NOM_HZ(K_NOM_HZ), .A_RST(A_RST), .B_RST(B_RST), .D_RST(D_RST), .L_RST(OTW_LOCK_RST)) u_tcpc (
     .fref(fref), .rst_n(rst_n), .fcw(fcw), .fc_out(fc_out), .otw_lock(otw_lock),
-    .a8(a8), .b8(b8), .d8(d8), .est_dis(est_dis), .coef_valid(coef_valid), .snap_en(lock), .i_int(i_int),
+    .a8(a8), .b8(b8), .d8(d8), .est_dis(est_dis), .coef_valid(coef_valid), .coef_wr(coef_wr), .snap_en(lock), .i_int(i_int),
     .ready(est_ready), .snap_valid(snap_valid), .snap_otw(snap_otw), .otw_p(otw_p), .band_p(band_p), .fine_p(fine_p), .g8(g8_new), .kp_base(kp_base),
     .ki_base(ki_base), .cal_fail(cal_fail_new), .est_used(est_used));
 

@@ -75,7 +75,8 @@ module regs #(
   output reg signed [15:0] pstep,
   output reg          pstep_pend,
   output reg   [15:0] settle,
-  output reg          fcw_err
+  output reg          fcw_err,
+  output              coef_wr       // a, b or d written or loaded at this edge
 );
   if ((FCW_RST < 4'd8) || (FCW_RST > 4'd12)) begin : fcw_rst_out_of_range
     $error("regs: FCW_RST is outside 8..12");
@@ -90,6 +91,7 @@ module regs #(
   wire fcw_ok   = (wdata >= 16'd8) && (wdata <= 16'd12);
   assign fcw_wr = fcw_addr && fcw_ok;
   assign cal_req = we && (addr == 4'd1) && wdata[3];
+  assign coef_wr = (we && (addr >= 4'd2) && (addr <= 4'd7)) || cal_coef_ld;
 
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin

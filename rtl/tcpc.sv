@@ -18,6 +18,7 @@ module tcpc #(
   input  signed [31:0] d8,
   input                est_dis,
   input                coef_valid,
+  input                coef_wr,      // a, b or d written or loaded at this edge
   input                snap_en,      // locked: the terms unit follows the integrator
   input        [13:0]  i_int,
   output       [13:0]  otw_p,        // preset word (OTW_EST, or OTW_LOCK in fallback)
@@ -99,19 +100,18 @@ module tcpc #(
 
   // ---- terms unit: rho = B/A, beta_a = a*rho, beta_b = b*rho, serial (43 cycles) ---------------
   wire [13:0]  t_l;
-  wire [39:0]  t_ba, t_bb;
+  wire [35:0]  t_ba;
+  wire [33:0]  t_bb;
   wire [17:0]  t_rho;
   wire [17:0]  t_ns, t_na;
-  wire         t_fail, t_fresh, t_gen;
-  wire signed [31:0] t_a, t_b, t_d;
-  wire         t_done;
+  wire         t_fail, t_fresh, t_gen, t_abd;
   tcpc_terms #(.A_RST(A_RST), .B_RST(B_RST), .D_RST(D_RST), .L_RST(L_RST)) u_terms (
-    .fref(fref), .rst_n(rst_n), .a8(a8), .b8(b8), .d8(d8), .otw_lock(otw_lock), .snap_en(snap_en),
-    .i_int(i_int), .done(t_done), .ka(t_a), .kb(t_b), .kd(t_d), .kl(t_l), .fresh(t_fresh), .gen(t_gen),
+    .fref(fref), .rst_n(rst_n), .a8(a8), .b8(b8), .d8(d8), .coef_wr(coef_wr), .otw_lock(otw_lock),
+    .snap_en(snap_en), .i_int(i_int), .abd_ok(t_abd), .kl(t_l), .fresh(t_fresh), .gen(t_gen),
     .rho(t_rho), .ba(t_ba), .bb(t_bb), .ns(t_ns), .na(t_na), .fail(t_fail));
 
-  wire terms_ok = t_done && (t_a == a8) && (t_b == b8) && (t_d == d8) && (t_l == otw_lock);
-  assign snap_valid = t_done && t_fresh && snap_en && (t_a == a8) && (t_b == b8) && (t_d == d8);
+  wire terms_ok = t_abd && (t_l == otw_lock);
+  assign snap_valid = t_abd && t_fresh && snap_en;
   assign snap_otw   = t_l;
 
   // ---- ready: the pipeline has held its inputs for six edges ---------------------------------
@@ -127,63 +127,45 @@ module tcpc #(
     end
   assign ready = (terms_ok || !coef_valid) && !chg && (age >= 3'd5);
 
-  // ---- s1: products with FC_OUT, FCW*d ---------------------------------------------------------
+  // ---- s1: num' = FCW*d - F*beta_b (18 fractional bits) at the change, den' = F*beta_a - FCW (32)
+  // the next edge, on one multiplier; r = F*rho (26); FCW := F in fallback
   wire              use_est = !est_dis;
-  wire signed [12:0] fs  = $signed({1'b0, fc_out});
-  wire signed [52:0] pa_w = fs * $signed(t_ba);                       // F*beta_a, 36 fractional bits
-  wire signed [52:0] pb_w = fs * $signed(t_bb);                       // F*beta_b, 24 fractional bits
-  wire        [29:0] r_w  = fc_out * t_rho;                           // r = F*rho, 26 fractional bits
-  wire signed [36:0] fd_w = $signed({1'b0, fcw}) * d8;               // FCW*d, 8 fractional bits
+  wire signed [12:0] fs    = $signed({1'b0, fc_out});
+  wire signed [35:0] mx    = chg ? $signed({{2{t_bb[33]}}, t_bb}) : $signed(t_ba);
+  wire signed [48:0] pm    = fs * mx;
+  wire signed [36:0] fd_w  = $signed({1'b0, fcw}) * d8;
+  wire signed [47:0] weff  = use_est ? $signed({12'd0, fcw, 32'd0}) : $signed({12'd0, fc_out, 24'd0});
+  wire signed [47:0] num_w = $signed({fd_w, 10'd0}) - pm;
+  wire signed [47:0] den_w = pm - weff;
+  wire        [29:0] r_w   = fc_out * t_rho;
 
-  reg signed [52:0] pa1, pb1;
-  reg        [29:0] r1;
-  reg signed [36:0] fd1;
-  reg        [11:0] f1;
-  reg        [3:0]  w1;
-  reg               est1, cv1, sf1;
-  reg        [13:0] l1;
-  reg        [17:0] ns1, na1;
-  always @(posedge fref or negedge rst_n)
-    if (!rst_n) begin
-      pa1 <= 53'sd0; pb1 <= 53'sd0; r1 <= 30'd0; fd1 <= 37'sd0; f1 <= 12'd0; w1 <= 4'd0;
-      est1 <= 1'b0; cv1 <= 1'b0; sf1 <= 1'b1; l1 <= 14'd0; ns1 <= 18'd0; na1 <= 18'd0;
-    end else begin
-      pa1 <= pa_w; pb1 <= pb_w; r1 <= r_w; fd1 <= fd_w; f1 <= fc_out; w1 <= fcw;
-      est1 <= use_est; cv1 <= coef_valid; sf1 <= t_fail || !terms_ok; l1 <= otw_lock; ns1 <= t_ns; na1 <= t_na;
-    end
-
-  // ---- s2: numerator and denominator of (6) divided by A, and 3 + r ----------------------------
-  // num' = FCW*d - F*beta_b (24 fractional bits); den' = F*beta_a - FCW (36), FCW := F in fallback
-  wire signed [53:0] num_w = ($signed({fd1, 16'd0})) - pb1;
-  wire signed [53:0] weff  = est1 ? $signed({14'd0, w1, 36'd0}) : $signed({14'd0, f1, 28'd0});
-  wire signed [53:0] den_w = pa1 - weff;
-  wire        [30:0] t_w   = {1'b0, r1} + (31'd3 << 26);
-
-  reg signed [53:0] num2, den2;
+  reg signed [47:0] num2, den2;
   reg        [29:0] r2;
-  reg        [30:0] tk2;
   reg               est2, cv2, sf2;
   reg        [13:0] l2;
   reg        [17:0] ns2, na2;
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
-      num2 <= 54'sd0; den2 <= 54'sd0; r2 <= 30'd0; tk2 <= 31'd0; est2 <= 1'b0; cv2 <= 1'b0; sf2 <= 1'b1;
+      num2 <= 48'sd0; den2 <= 48'sd0; r2 <= 30'd0; est2 <= 1'b0; cv2 <= 1'b0; sf2 <= 1'b1;
       l2 <= 14'd0; ns2 <= 18'd0; na2 <= 18'd0;
     end else begin
-      num2 <= num_w; den2 <= den_w; r2 <= r1; tk2 <= t_w; est2 <= est1; cv2 <= cv1; sf2 <= sf1;
-      l2 <= l1; ns2 <= ns1; na2 <= na1;
+      if (chg) num2 <= num_w;
+      if (!chg && age == 3'd0) den2 <= den_w;
+      r2 <= r_w; est2 <= use_est; cv2 <= coef_valid;
+      sf2 <= t_fail || !terms_ok; l2 <= otw_lock; ns2 <= t_ns; na2 <= t_na;
     end
+  wire [30:0] tk2 = {1'b0, r2} + (31'd3 << 26);
 
-  // ---- s3: checks and normalisation ----------------------------------------------------------
+  // ---- s2: checks and normalisation ----------------------------------------------------------
   wire        fail_w = !cv2 || sf2 || (den2 <= 0) || (r2 == 30'd0);
-  wire [6:0]  e_den  = msb54(den2);
+  wire [6:0]  e_den  = msb54({6'd0, den2});
   wire [6:0]  sh     = (e_den > 7'd23) ? e_den - 7'd23 : 7'd0;
-  wire [53:0] den_s  = den2 >> sh;
-  wire signed [65:0] num_x = $signed({num2, 12'd0});                  // to den's 36 fractional bits
-  wire [65:0] num_s  = num_x >>> sh;
-  wire        neg_w  = num2[53];
-  wire        ovf_w  = !neg_w && ((|num_s[65:39]) || (num_s[38:0] >= {den_s[23:0], 15'd0}));
-  wire [17:0] nD = norm10({10'd0, den2});
+  wire [47:0] den_s  = den2 >> sh;
+  wire signed [61:0] num_x = $signed({num2, 14'd0});                  // to den's 32 fractional bits
+  wire [61:0] num_s  = num_x >>> sh;
+  wire        neg_w  = num2[47];
+  wire        ovf_w  = !neg_w && ((|num_s[61:39]) || (num_s[38:0] >= {den_s[23:0], 15'd0}));
+  wire [17:0] nD = norm10({16'd0, den2});
   wire [17:0] nR = norm10({34'd0, r2});
   wire [17:0] nT = norm10({33'd0, tk2});
 
@@ -206,7 +188,7 @@ module tcpc #(
       {eS3, mS3} <= ns2; {eA3, mA3} <= na2; {eR3, mR3} <= nR; {eD3, mD3} <= nD; {eT3, mT3} <= nT;
     end
 
-  // ---- s4..s6: divide (OTW_EST), three digits a cycle on one unit, and g -------------------------
+  // ---- s3..s5: divide (OTW_EST), four digits a cycle on one unit, and g --------------------------
   // g = 4*sigma*A*r^2 / (den'^2 * (3 + r) * fref/K_nom); a mantissa m with msb index e stands for
   // m*2^(e-9), a product of two for n*2^(9 + carry)
   // divide: R' = 4*(R' - q*D*4^7), from R' = 2*num_s; the digits of floor(2*num_s/D), first first
@@ -231,6 +213,7 @@ module tcpc #(
   wire [43:0] u0  = dstep(ru, d7, d37);
   wire [43:0] u1  = dstep(u0[41:0], d7, d37);
   wire [43:0] u2  = dstep(u1[41:0], d7, d37);
+  wire [43:0] u3  = dstep(u2[41:0], d7, d37);
 
   wire [19:0] p1 = mS3 * mA3;                    // sigma*A
   wire [19:0] p2 = mD3 * mD3;                    // den'^2
@@ -251,23 +234,22 @@ module tcpc #(
   wire [22:0] gr5 = g4(gr4, n4_5, 1);
   wire [11:0] gq  = {g4q(gr0, n4_5, 5), g4q(gr1, n4_5, 4), g4q(gr2, n4_5, 3),
                      g4q(gr3, n4_5, 2), g4q(gr4, n4_5, 1), g4q(gr5, n4_5, 0)};
-  reg [11:0] gq6;
-  reg signed [11:0] gsh6;
+  // g8 = gq * 2^(E3 - E4 + 14 - EC): sigma 24, A 8, r 26, den' 32 fractional bits
+  wire [11:0] gq6 = gq;
+  wire signed [11:0] gsh6 = e3_5 - e4_5 + 12'sd14 - EC;
 
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
-      rq <= 42'd0; q6 <= 16'd0; gq6 <= 12'd2048; gsh6 <= -12'sd3;
+      rq <= 42'd0; q6 <= 16'd0;
       n1_4 <= 10'd512; n2_4 <= 10'd512; n5_4 <= 10'd512; n6_4 <= 10'd512;
       e1_4 <= 12'sd0; e2_4 <= 12'sd0; e5_4 <= 12'sd0; e6_4 <= 12'sd0;
       n3_5 <= 10'd512; n4_5 <= 10'd512; e3_5 <= 12'sd0; e4_5 <= 12'sd0;
     end else begin
-      // divide: digits 7-5 (age 2), 4-2 (age 3), 1-0 (age 4)
+      // divide: digits 7-4 (age 2), 3-0 (age 3)
       if (age == 3'd2 || age == 3'd3) begin
-        rq <= u2[41:0]; q6 <= {q6[9:0], u0[43:42], u1[43:42], u2[43:42]};
-      end else if (age == 3'd4) begin
-        rq <= u1[41:0]; q6 <= {q6[11:0], u0[43:42], u1[43:42]};
+        rq <= u3[41:0]; q6 <= {q6[7:0], u0[43:42], u1[43:42], u2[43:42], u3[43:42]};
       end
-      // g: mantissa products (s4), their products (s5), the ratio (s6)
+      // g: mantissa products (s3), their products (s4); the ratio in s6
       n1_4 <= p1[19] ? p1[19:10] : p1[18:9];
       n2_4 <= p2[19] ? p2[19:10] : p2[18:9];
       n5_4 <= p5[19] ? p5[19:10] : p5[18:9];
@@ -280,9 +262,6 @@ module tcpc #(
       n4_5 <= p4[19] ? p4[19:10] : p4[18:9];
       e3_5 <= e1_4 + e5_4 + 12'sd9 + $signed({11'd0, p3[19]});
       e4_5 <= e2_4 + e6_4 + 12'sd9 + $signed({11'd0, p4[19]});
-      gq6  <= gq;
-      // g8 = gq * 2^(E3 - E4 + 18 - EC): sigma 28, A 8, r 26, den' 36 fractional bits
-      gsh6 <= e3_5 - e4_5 + 12'sd18 - EC;
     end
   wire       fail6 = fail3;
   wire       neg6  = neg3;
@@ -290,33 +269,52 @@ module tcpc #(
   wire       est6  = est3;
   wire [13:0] l6   = l3;
 
-  // ---- outputs (combinational from s6) -------------------------------------------------------
+  // ---- s6: the outputs, registered ----------------------------------------------------------
   wire [15:0] otw_r = ({1'b0, q6[15:1]}) + {15'd0, q6[0]};      // round half up: (q2 + 1) / 2
   wire [13:0] otw_e = neg6 ? 14'd0 : (ovf6 || otw_r > 16'd10335) ? 14'd10335 : otw_r[13:0];
-  assign est_used = est6 && !fail6;
-  assign cal_fail = fail6;
-  assign otw_p    = est_used ? otw_e : l6;
+  wire        eu_w  = est6 && !fail6;
+  wire [13:0] ow_w  = eu_w ? otw_e : l6;
 
   // band = clamp(floor((OTW - 48)/160), 0, 63); floor(x/160) = (x*26215) >> 22 for x < 16384
-  wire [13:0] x48  = (otw_p < 14'd48) ? 14'd0 : otw_p - 14'd48;
+  wire [13:0] x48  = (ow_w < 14'd48) ? 14'd0 : ow_w - 14'd48;
   wire [28:0] xm   = x48 * 15'd26215;
   wire [6:0]  bq   = xm[28:22];
-  assign band_p = (bq > 7'd63) ? 6'd63 : bq[5:0];
-  wire [13:0] b160 = {band_p, 7'd0} + {2'd0, band_p, 5'd0};
-  wire [13:0] fdif = otw_p - b160;
-  assign fine_p = (fdif > 14'd255) ? 8'd255 : fdif[7:0];
+  wire [5:0]  bd_w = (bq > 7'd63) ? 6'd63 : bq[5:0];
+  wire [13:0] b160 = {bd_w, 7'd0} + {2'd0, bd_w, 5'd0};
+  wire [13:0] fdif = ow_w - b160;
+  wire [7:0]  fn_w = (fdif > 14'd255) ? 8'd255 : fdif[7:0];
 
   // g8 = gq * 2^gsh, clamped to [128, 512]; 1 on cal_fail
   wire [9:0] g_cl = (gsh6 >= 0) ? 10'd512 :
                     (gsh6 < -12'sd12) ? 10'd128 :
                     (((gq6 >> (-gsh6)) > 12'd512) ? 10'd512 :
                      ((gq6 >> (-gsh6)) < 12'd128) ? 10'd128 : (gq6 >> (-gsh6)));
-  assign g8 = fail6 ? 10'd256 : g_cl;
-  wire [6:0]  kp16  = (g8 + 10'd4) >> 3;                          // 16 * alpha/2 * g = 32 g
-  wire [18:0] ki_m  = g8 * 9'd369 + 19'd4096;                      // 256 * beta/2 * g = 11.52 g
+  wire [9:0]  g_w   = fail6 ? 10'd256 : g_cl;
+
+  reg [13:0] otw_q;
+  reg [5:0]  band_q;
+  reg [7:0]  fine_q;
+  reg [9:0]  g_q;
+  reg        fail_q, eu_q;
+  always @(posedge fref or negedge rst_n)
+    if (!rst_n) begin
+      otw_q <= 14'd0; band_q <= 6'd0; fine_q <= 8'd0; g_q <= 10'd256;
+      fail_q <= 1'b1; eu_q <= 1'b0;
+    end else begin
+      otw_q <= ow_w; band_q <= bd_w; fine_q <= fn_w; g_q <= g_w; fail_q <= fail6; eu_q <= eu_w;
+    end
+  assign otw_p    = otw_q;
+  assign band_p   = band_q;
+  assign fine_p   = fine_q;
+  assign g8       = g_q;
+  // the gains' terms from the registered g (a 7-input table each)
+  wire [6:0]  kp16  = (g_q + 10'd4) >> 3;                         // 16 * alpha/2 * g = 32 g
+  wire [18:0] ki_m  = g_q * 9'd369 + 19'd4096;                     // 256 * beta/2 * g = 11.52 g
   wire [6:0]  ki256 = {2'b00, ki_m[17:13]};
-  assign kp_base = csd3_near(kp16);
-  assign ki_base = csd3_near(ki256);
+  assign kp_base  = csd3_near(kp16);
+  assign ki_base  = csd3_near(ki256);
+  assign cal_fail = fail_q;
+  assign est_used = eu_q;
 endmodule
 
 // ==== tcpc_terms: the estimate's terms of the fit and the locked word ===========================
@@ -332,18 +330,18 @@ module tcpc_terms #(
   input  signed [31:0] a8,
   input  signed [31:0] b8,
   input  signed [31:0] d8,
+  input                coef_wr,      // a, b or d written or loaded at this edge
   input        [13:0]  otw_lock,
   input                snap_en,
   input        [13:0]  i_int,
-  output reg           done,         // the bank holds terms of (ka, kb, kd, kl)
-  output reg signed [31:0] ka, kb, kd,
+  output reg           abd_ok,       // the bank holds terms of the present a, b, d and of kl
   output reg   [13:0]  kl,
   output reg           fresh,        // kl is a snapshot of i_int taken in this lock
   output reg           gen,          // toggles at each commit
   output reg   [17:0]  rho,          // B/A, bits 31..14 of its 32 fractional bits
-  output reg   [39:0]  ba,           // a*B/A, signed, 28 fractional bits
-  output reg   [39:0]  bb,           // b*B/A, signed, 16 fractional bits
-  output reg   [17:0]  ns,           // norm10 of sigma = ba - 1 (28 fractional bits)
+  output reg   [35:0]  ba,           // a*B/A, signed, 24 fractional bits
+  output reg   [33:0]  bb,           // b*B/A, signed, 10 fractional bits
+  output reg   [17:0]  ns,           // norm10 of sigma = ba - 1 (24 fractional bits)
   output reg   [17:0]  na,           // norm10 of A (8 fractional bits)
   output reg           fail          // A <= 0, B <= 0, NF(OTW_LOCK) outside 1..64, slope <= 0, overflow
 );
@@ -362,7 +360,7 @@ module tcpc_terms #(
   endfunction
 
   // the terms of the reset values, as the unit computes them: {rho, ba, bb, ns, na, fail}
-  function automatic [134:0] terms0(input signed [31:0] a, input signed [31:0] b, input signed [31:0] d,
+  function automatic [124:0] terms0(input signed [31:0] a, input signed [31:0] b, input signed [31:0] d,
                                     input [13:0] l);
     reg signed [63:0]  aa, bbv, rr, pa, pb, sg;
     reg                bd, ov;
@@ -374,16 +372,15 @@ module tcpc_terms #(
       pa  = a * rr;
       pb  = b * rr;
       ov  = ((pa >>> 51) != 0) && ((pa >>> 51) != -1);
-      sg  = $signed({{24{pa[51]}}, pa[51:12]}) - 64'sd268435456;
-      terms0 = {rr[31:14], pa[51:12], pb[63:24], norm10({24'd0, sg[39:0]}), norm10({16'd0, aa[47:0]}),
+      sg  = $signed({{28{pa[51]}}, pa[51:16]}) - 64'sd16777216;
+      terms0 = {rr[31:14], pa[51:16], pb[63:30], norm10({28'd0, sg[35:0]}), norm10({16'd0, aa[47:0]}),
                 bd || ov || (sg <= 0)};
     end
   endfunction
-  localparam [134:0] T0 = terms0(A_RST, B_RST, D_RST, L_RST);
+  localparam [124:0] T0 = terms0(A_RST, B_RST, D_RST, L_RST);
 
   reg [2:0]  st;
   reg [3:0]  n;
-  reg signed [31:0] wa, wb, wd;
   reg [13:0] wl;
   reg        wsnap;
   reg signed [47:0] acc;             // A = a*L + b, then the remainder B - q*A
@@ -391,32 +388,31 @@ module tcpc_terms #(
   reg        [49:0] da1;             // A for the divide
   reg        [31:0] q;               // rho, then its digits shifted out
   reg signed [35:0] pa_h, pb_h;      // high parts of a*rho, b*rho
-  reg        [19:0] pa_l;            // low parts, the bits that the terms keep
-  reg        [7:0]  pb_l;
+  reg        [15:0] pa_l;            // low parts, the bits that the terms keep
+  reg        [1:0]  pb_l;
   reg        [7:0]  wait_c;          // cycles since the last snapshot
   reg               bad;
 
-  wire signed [33:0] a3 = {{2{wa[31]}}, wa} + {wa[31], wa, 1'b0};   // 3a
-  wire signed [33:0] b3 = {{2{wb[31]}}, wb} + {wb[31], wb, 1'b0};   // 3b
+  // a, b and d are read live: a write or load of one of them starts the run again
+  wire signed [33:0] a3 = {{2{a8[31]}}, a8} + {a8[31], a8, 1'b0};   // 3a
+  wire signed [33:0] b3 = {{2{b8[31]}}, b8} + {b8[31], b8, 1'b0};   // 3b
   wire [49:0] da3 = da1 + {da1[48:0], 1'b0};                         // 3A
-  wire same_in  = (a8 == wa) && (b8 == wb) && (d8 == wd);
-  wire bank_abd = done && (ka == a8) && (kb == b8) && (kd == d8);
-  wire bank_reg = bank_abd && (kl == otw_lock);
+  wire bank_reg = abd_ok && (kl == otw_lock);
   // start: the registers' word when the bank does not hold it; a snapshot when locked and due
   wire go_reg   = !snap_en && !bank_reg;
-  wire go_snap  = snap_en && (wait_c == 8'hFF || !bank_abd || !fresh);
+  wire go_snap  = snap_en && (wait_c == 8'hFF || !abd_ok || !fresh);
   // abandon: the inputs moved under a run
-  wire moved    = (st != T_IDLE) && (!same_in || (wsnap != snap_en) || (!wsnap && (otw_lock != wl)));
+  wire moved    = (st != T_IDLE) && (coef_wr || (wsnap != snap_en) || (!wsnap && (otw_lock != wl)));
 
   // radix-4 digit of L, most significant first; of rho, least significant first
   wire [1:0]  dl  = wl[13 - 2 * n[2:0] -: 2];
-  wire signed [47:0] ma = (dl == 2'd0) ? 48'sd0 : (dl == 2'd1) ? {{16{wa[31]}}, wa} :
-                          (dl == 2'd2) ? {{15{wa[31]}}, wa, 1'b0} : {{14{a3[33]}}, a3};
+  wire signed [47:0] ma = (dl == 2'd0) ? 48'sd0 : (dl == 2'd1) ? {{16{a8[31]}}, a8} :
+                          (dl == 2'd2) ? {{15{a8[31]}}, a8, 1'b0} : {{14{a3[33]}}, a3};
   wire [1:0]  dr  = q[1:0];
-  wire signed [35:0] mpa = (dr == 2'd0) ? 36'sd0 : (dr == 2'd1) ? {{4{wa[31]}}, wa} :
-                           (dr == 2'd2) ? {{3{wa[31]}}, wa, 1'b0} : {{2{a3[33]}}, a3};
-  wire signed [35:0] mpb = (dr == 2'd0) ? 36'sd0 : (dr == 2'd1) ? {{4{wb[31]}}, wb} :
-                           (dr == 2'd2) ? {{3{wb[31]}}, wb, 1'b0} : {{2{b3[33]}}, b3};
+  wire signed [35:0] mpa = (dr == 2'd0) ? 36'sd0 : (dr == 2'd1) ? {{4{a8[31]}}, a8} :
+                           (dr == 2'd2) ? {{3{a8[31]}}, a8, 1'b0} : {{2{a3[33]}}, a3};
+  wire signed [35:0] mpb = (dr == 2'd0) ? 36'sd0 : (dr == 2'd1) ? {{4{b8[31]}}, b8} :
+                           (dr == 2'd2) ? {{3{b8[31]}}, b8, 1'b0} : {{2{b3[33]}}, b3};
   wire signed [35:0] sa  = pa_h + mpa;
   wire signed [35:0] sb  = pb_h + mpb;
   // divide step: 4R against A, 2A, 3A
@@ -424,28 +420,29 @@ module tcpc_terms #(
   wire [49:0] da2 = {da1[48:0], 1'b0};
   wire [1:0]  qd  = (r4v >= da3) ? 2'd3 : (r4v >= da2) ? 2'd2 : (r4v >= da1) ? 2'd1 : 2'd0;
   wire [49:0] rn  = (qd == 2'd3) ? r4v - da3 : (qd == 2'd2) ? r4v - da2 : (qd == 2'd1) ? r4v - da1 : r4v;
-  // the products after the last step: a*rho with 40 fractional bits, b*rho likewise
-  wire signed [55:0] pfa = {pa_h, pa_l};            // a*rho >> 12
-  wire signed [43:0] pfb = {pb_h, pb_l};            // b*rho >> 24
-  wire signed [39:0] ba_w = pfa[39:0];
-  wire signed [39:0] bb_w = pfb[39:0];
-  wire        ovf_a = (pfa[55:39] != {17{1'b0}}) && (pfa[55:39] != {17{1'b1}});
-  wire signed [39:0] sg_w = ba_w - 40'sd268435456;            // sigma = beta_a - 1
-  wire signed [47:0] a_w  = {{16{wa[31]}}, wa};
+  // the products after the last step: a*rho >> 16 and b*rho >> 30 (rho with 32 fractional bits)
+  wire signed [51:0] pfa = {pa_h, pa_l};
+  wire signed [37:0] pfb = {pb_h, pb_l};
+  wire signed [35:0] ba_w = pfa[35:0];
+  wire signed [33:0] bb_w = pfb[33:0];
+  wire        ovf_a = (pfa[51:35] != {17{1'b0}}) && (pfa[51:35] != {17{1'b1}});
+  wire signed [35:0] sg_w = ba_w - 36'sd16777216;             // sigma = beta_a - 1
 
   always @(posedge fref or negedge rst_n)
     if (!rst_n) begin
-      st <= T_IDLE; n <= 4'd0; wa <= 32'sd0; wb <= 32'sd0; wd <= 32'sd0; wl <= 14'd0; wsnap <= 1'b0;
+      st <= T_IDLE; n <= 4'd0; wl <= 14'd0; wsnap <= 1'b0;
       acc <= 48'sd0; bw <= 33'sd0; da1 <= 50'd0; q <= 32'd0;
-      pa_h <= 36'sd0; pb_h <= 36'sd0; pa_l <= 20'd0; pb_l <= 8'd0; wait_c <= 8'hFF; bad <= 1'b0;
-      done <= 1'b1; ka <= A_RST; kb <= B_RST; kd <= D_RST; kl <= L_RST; fresh <= 1'b0; gen <= 1'b0;
+      pa_h <= 36'sd0; pb_h <= 36'sd0; pa_l <= 16'd0; pb_l <= 2'd0; wait_c <= 8'hFF; bad <= 1'b0;
+      abd_ok <= 1'b1; kl <= L_RST; fresh <= 1'b0; gen <= 1'b0;
       {rho, ba, bb, ns, na, fail} <= T0;
     end else begin
       if (!snap_en) begin wait_c <= 8'hFF; fresh <= 1'b0; end
       else if (wait_c != 8'hFF) wait_c <= wait_c + 8'd1;
-      if (st == T_IDLE || moved) begin
+      if (coef_wr) abd_ok <= 1'b0;
+      if (coef_wr) st <= T_IDLE;                              // a, b, d take their new values now
+      else if (st == T_IDLE || moved) begin
         if (go_reg || go_snap) begin
-          wa <= a8; wb <= b8; wd <= d8; wl <= snap_en ? i_int : otw_lock; wsnap <= snap_en;
+          wl <= snap_en ? i_int : otw_lock; wsnap <= snap_en;
           acc <= 48'sd0; n <= 4'd0; st <= T_MULA;
         end else st <= T_IDLE;
       end else
@@ -454,8 +451,8 @@ module tcpc_terms #(
             n <= n + 4'd1;
             if (n != 4'd7) acc <= (acc <<< 2) + ma;
             else begin
-              acc <= acc + {{16{wb[31]}}, wb};
-              bw  <= $signed({1'b0, wl, 8'd0}) + {wd[31], wd};
+              acc <= acc + {{16{b8[31]}}, b8};
+              bw  <= $signed({1'b0, wl, 8'd0}) + {d8[31], d8};
               st  <= T_CHK;
             end
           end
@@ -476,17 +473,17 @@ module tcpc_terms #(
             end
           end
           T_MULB: begin                                       // a*rho and b*rho, 16 digits each
-            {pa_h, pa_l} <= {sa[35], sa[35], sa, pa_l[19:2]};
-            {pb_h, pb_l} <= {sb[35], sb[35], sb, pb_l[7:2]};
+            {pa_h, pa_l} <= {sa[35], sa[35], sa, pa_l[15:2]};
+            {pb_h, pb_l} <= {sb[35], sb[35], sb};
             q  <= {2'b00, q[31:2]};
             if (n == 4'd0) rho <= q[31:14];
             n  <= n + 4'd1;
             if (n == 4'd15) st <= T_END;
           end
           T_END: begin
-            ka <= wa; kb <= wb; kd <= wd; kl <= wl; fresh <= wsnap && snap_en; done <= 1'b1; gen <= !gen;
+            kl <= wl; fresh <= wsnap && snap_en; abd_ok <= 1'b1; gen <= !gen;
             ba <= ba_w; bb <= bb_w;
-            ns <= norm10({24'd0, sg_w});
+            ns <= norm10({28'd0, sg_w});
             fail <= bad || ovf_a || (sg_w <= 0);
             if (wsnap) wait_c <= 8'd0;
             st <= T_IDLE;

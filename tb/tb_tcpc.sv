@@ -18,7 +18,7 @@ module tb_tcpc;
   reg  [11:0] fc_out = 12'd3072;                // 4.8
   reg  [13:0] otw_lock = 14'd3185;
   reg  signed [31:0] a8 = 0, b8 = 0, d8 = 0;
-  reg  est_dis = 1'b0, coef_valid = 1'b1;
+  reg  est_dis = 1'b0, coef_valid = 1'b1, coef_wr = 1'b0;
   wire [13:0] otw_p;
   wire [5:0]  band_p;
   wire [7:0]  fine_p;
@@ -30,7 +30,7 @@ module tb_tcpc;
   tcpc dut (.fref(fref), .rst_n(rst_n), .fcw(fcw), .fc_out(fc_out), .otw_lock(otw_lock), .a8(a8),
             .b8(b8), .d8(d8), .est_dis(est_dis), .coef_valid(coef_valid), .otw_p(otw_p), .band_p(band_p),
             .fine_p(fine_p), .g8(g8), .kp_base(kp_base), .ki_base(ki_base), .cal_fail(cal_fail),
-            .est_used(est_used), .snap_en(1'b0), .i_int(14'd0), .ready(ready), .snap_valid(snap_valid),
+            .est_used(est_used), .coef_wr(coef_wr), .snap_en(1'b0), .i_int(14'd0), .ready(ready), .snap_valid(snap_valid),
             .snap_otw(snap_otw));
 
   // the same unit with the ring's fit and OTW_LOCK 2430 as its reset values: its terms from reset
@@ -38,7 +38,7 @@ module tb_tcpc;
   wire        ready_r0;
   tcpc #(.A_RST(32'sd29696), .B_RST(32'sd28298240), .D_RST(32'sd9424640), .L_RST(14'd2430)) dut_r0 (
     .fref(fref), .rst_n(rst_n), .fcw(4'd11), .fc_out(12'd2560), .otw_lock(14'd2430), .a8(32'sd29696),
-    .b8(32'sd28298240), .d8(32'sd9424640), .est_dis(1'b0), .coef_valid(1'b1), .snap_en(1'b0), .i_int(14'd0),
+    .b8(32'sd28298240), .d8(32'sd9424640), .est_dis(1'b0), .coef_valid(1'b1), .coef_wr(1'b0), .snap_en(1'b0), .i_int(14'd0),
     .otw_p(otw_r0), .band_p(), .fine_p(), .g8(), .kp_base(), .ki_base(), .cal_fail(), .est_used(),
     .ready(ready_r0), .snap_valid(), .snap_otw());
 
@@ -63,9 +63,9 @@ module tb_tcpc;
     // the fit and the locked word first (the terms unit), then the change: FCW and FC_OUT alone
     @(negedge fref);
     a8 = q8(a); b8 = q8(b); d8 = q8(d); otw_lock = lk; est_dis = dis; coef_valid = valid;
-    fcw = (f == 12) ? 4'd8 : 4'd12; fc_out = 12'd3072;
-    n_terms = 0;
-    #1;
+    fcw = (f == 12) ? 4'd8 : 4'd12; fc_out = 12'd3072; coef_wr = 1'b1;
+    @(posedge fref); #1 coef_wr = 1'b0;
+    n_terms = 1;
     while (!ready && n_terms < 200) begin @(posedge fref); #1; n_terms = n_terms + 1; end
     if (n_terms > worst_terms) worst_terms = n_terms;
     check(ready, $sformatf("%s: terms ready %0d edges after the fit and OTW_LOCK", name, n_terms));
