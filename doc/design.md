@@ -245,29 +245,62 @@ that now puts the bandwidth in its window finishes that approach more slowly. At
 kT = 1 and g is the same (1.238) in both runs, lock with the estimate reads 0.48 against 0.30 us:
 not the trim's doing (the runs differ in the logic merged between them).
 
-In tcpc's terms (S = a d - b, den = a FC_OUT B - FCW A, FB = FC_OUT B, so kT = FB/A and
-NF'(OTW_EST) = den^2/(FB^2 S)):
+The estimate's arithmetic (design review S1). Dividing the numerator and denominator of (6) by
+A = a OTW_LOCK + b, with B = OTW_LOCK + d and r = FC_OUT B/A (= kT):
 
-    g = (K_nom/fref) (A FB) (S FB) / (den^2 (3 A + FB)/4).
+    OTW_EST = (FCW d - FC_OUT beta_b) / (FC_OUT beta_a - FCW),   beta_a = a B/A,  beta_b = b B/A,
+    g = (K_nom/fref) 4 sigma A r^2 / (den'^2 (3 + r)),           sigma = beta_a - 1 = S/A,
 
-T = 3 A + FB is one 59-bit sum in the stage that forms A and FB (s2), registered, and one more
-10-bit normalisation in s3; the mantissa products become A FB and S FB (numerator), den^2 and T/c0
-(denominator) in s4, then their two products in s5 and the divide in s6 as before: one more 10 x 10
-multiplier, one constant one, and the product by 1/c0 becomes a variable one. The unit keeps its
-seven-cycle timing (outputs valid six edges after the inputs, loaded at the seventh). Fallback
-(est_dis) is the same arithmetic with FCW replaced by FC_OUT: K_est = fref NF'(OTW_LOCK) (3 + kT)/4.
-Cost and timing, an early look by the recipe of `make -C flow/sta cal_fit` applied to tcpc alone
-(yosys onto sky130_fd_sc_hd, Han-Carlson adders, abc at 18 ns; OpenSTA at ss_100C_1v60, fref
-20 ns, 5 % derate, flop to flop), with the tcpc of q = 1 through the same script beside it (its
-absolute figures differ from the 271 100 um2 above, a run whose script is not kept; the difference
-is what counts here): 415 400 against 405 500 um2 (+2.4 %), 91 518 cells against 88 833. Both miss
-a full cycle in this look, worst in logic this change did not touch (q = 1: the s1 product of pad
-and OTW_LOCK, -2.55 ns; q = 1/4: the OTW_EST divide's s5 digits, -3.19 ns, where q = 1's netlist
-reads -2.20 ns: abc's spread from run to run). The new sum's own path, into its s2 register, reads
--2.54 ns, inside s2's existing worst (den2: -2.83 ns at q = 1, -2.42 ns here). Summing T in s3
-from the s2 registers instead (59 flops fewer) was tried: 423 100 um2, and s3's paths from A and
-FB, 9-10 ns of slack before, then missed by 1.7 ns; not kept. tcpc's full-cycle timing is the
-flow's, as for the rest of the unit.
+den' being the denominator of the first line (NF'(OTW_EST) = den'^2/(r^2 S)). rho = B/A, beta_a,
+beta_b, sigma and A depend only on the coefficients and OTW_LOCK, so tcpc's terms unit
+(tcpc_terms) computes them serially when those change, and the change itself sees only FCW and
+FC_OUT: three products with FC_OUT's 12 bits, two sums, a divide and g's 10-bit mantissa products.
+Fallback (est_dis) is the same arithmetic with FCW replaced by FC_OUT (den' = FC_OUT sigma), the
+word being OTW_LOCK. Formats: rho 32 fractional bits (NF(OTW_LOCK) = A/B must lie in 1..64, else
+cal_fail), beta_a 24 (|beta_a| < 2048, else cal_fail), beta_b 10, num' 18 and den' 32 fractional
+bits; the slope's and denominator's signs are read from these, so a fit within 2^-24 of a zero slope
+or denominator may be judged either way (the reference's rule is exact; no case of the estimator
+bench comes near).
+
+Schedule, in reference cycles (rising edges):
+- terms: A = a OTW_LOCK + b by seven radix-4 digits of OTW_LOCK and one add, the checks, rho by
+  sixteen radix-4 restoring digits, beta_a and beta_b by sixteen digits of rho each (side by side):
+  43 edges from the change of a, b, d or OTW_LOCK. The unit reads a, b and d as the registers hold
+  them; a write or load of one of them (the register block's coef_wr) or of OTW_LOCK in the middle
+  starts it again. The unit holds the terms of the registers' reset values from reset (computed at
+  elaboration by the same arithmetic, tb_tcpc checks them against the serial unit's), so the
+  d_cosim wrapper's preset stays at its eleventh edge.
+- at a change of FCW or FC_OUT: num' on the first edge and den' on the second, on one 13 x 36
+  multiplier, r = FC_OUT rho beside them; the checks and normalisation on the third; the divide,
+  four radix-4 digits an edge on one unit, on the fourth and fifth (16 bits of 2 OTW_EST: the word
+  to half an LSB); g's mantissa products on the fourth and fifth; the word, band, fine, g and the
+  flags registered on the sixth, g's ratio with them: ready six edges after the change, and the
+  sequencer loads at the seventh, as before. The preset waits for tcpc's ready, so a change that
+  comes while the terms are being computed waits for them.
+- lock snapshot: while locked, the unit takes I_int as OTW_LOCK's candidate (every 256 cycles, the
+  first at lock), 43 edges each; an accepted FCW write in lock copies the snapshot into OTW_LOCK
+  (FC_OUT := the old FCW, as before) and the terms are already there: the preset at the seventh
+  edge. A write less than 43 cycles after lock (no snapshot of this lock yet) takes I_int as before
+  and the preset waits for its terms: 49 edges instead of 7 (about 0.8 us more).
+- after calibration: calib loads a, b, d, OTW_LOCK and FC_OUT at its end; the preset comes 49
+  edges later (was 7).
+- at wake-up: a, b, d and OTW_LOCK are restored during the bias settle (SETTLE, 50 cycles by
+  default), so their terms are ready by the settle's end when the last write comes at least 43
+  cycles before it; FC_OUT, measured afresh, enters at the change: the preset 7 edges after the
+  measurement, as before.
+
+Lock times that move (logic bench, tb/tb_logic.sv, behavioural ring on the tt curves; `signoff
+sim signoff/bamtune.toml logic --corner tt` on this tree against the clean-clone CI run of dcc279e;
+RTL, Icarus; every case passes, limits 2.5 and 8 us): the calibration's preset comes 44 cycles
+later (case A, lock after the calibration's end 0.96 -> 1.84 us; I, 125 C curve, 0.76 -> 1.78;
+D and E, FCW 9 straight after a calibration, 0.56 -> 1.58 and 0.76 -> 1.36). The B walk writes each
+FCW at the lock flag, before a snapshot of that lock exists, so each preset waits for its terms:
+with the estimate 1.38-2.08 us (was 0.44-1.00), in fallback 3.24-6.92 us (was 2.62-7.94); case G,
+the 205 LSB step, 0.92 -> 1.54 and 3.56 -> 4.36 us. The wake-up (case F) keeps its preset 22
+cycles after the bias settle; lock 0.84 -> 1.16 us from the settle's end. The model bench holds
+lock 100 cycles before its step, so its presets have their snapshot, and the transistor loop's
+wrapper has its terms from reset (the preset at its eleventh edge, unchanged).
+
 tb/tb_tcpc.sv checks g against this formula in double precision on the same 8-fractional-bit
 coefficients (0.74 % worst over the 20 cases that yield a word, kT from 0.32 to 10);
 model/fit.py's gain_trim is its Python reference (tests/test_fit.py: kT = 0.5, 0.9, 1 and 2 against 3/4 + kT/4).

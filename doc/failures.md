@@ -352,3 +352,31 @@ it is not fixed). Newest last within each part.
     plants old counts below 270 MHz on a curve whose walk climbs through five such codes (55 old
     counts) and must calibrate and lock; a planted slip that undoes the fix fails it
     (tests/test_rtl.py).
+59. **A lock snapshot that waited gave a stale pair** (tb/tb_loop.sv case (h), while building the
+    terms unit of design review S1): with OTW_LOCK no longer taken from I_int at an FCW write, a
+    first rule kept the stored pair (OTW_LOCK, FC_OUT) whenever no snapshot of the present lock
+    was ready, so that the preset never waited. Case (h) jumps the ring 7 % slow, locks at FCW 10
+    and writes FCW 11 40 cycles later, before the 43-cycle snapshot: the estimate used the pair
+    from before the jump and locked in 2.80 us (limit 2.5). Fix: a write in lock with no snapshot
+    of that lock takes I_int as before and the preset waits for its terms (49 edges); (h) then
+    locks in 1.38 us, and the logic bench's B walk, which writes at the lock flag, in 1.38-2.08 us.
+60. **A simulation-only cost: the gains' tables evaluated at every edge** (estimator bench, while
+    registering tcpc's outputs): csd3_near, a loop over 128 constants, moved from a continuous
+    assignment into a clocked block ran at every edge in Icarus, and the estimator bench passed
+    its five-minute guard without a figure. Fix: g is registered and the two tables stay
+    combinational from it (40 s for the bench).
+61. **The logic's area over its budget after three attempts** (design review S1; `make -C flow/sta
+    full`, yosys and OpenSTA at ss_100C_1v60, hierarchical synthesis with prefix adders and abc's
+    buffering; the budget is 250 000 um2 and +2 ns). Before: 594 376 um2 (the review's figure;
+    tcpc 432 500). Attempt 1, the terms of (6) that depend only on the fit and OTW_LOCK computed
+    serially (tcpc_terms, 43 cycles) and a seven-stage change path: tcpc 202 100 um2 alone
+    (terms 55 700, change path 146 400). Attempt 2, the divide on one three-digit unit used
+    three times, the pipeline's copies dropped, the terms unit's 3A, 3a, 3b combinational: tcpc
+    176 000 (terms 50 300, change 125 700). Attempt 3, beta_a and beta_b narrower (36 and 34
+    bits), one multiplier for both FC_OUT products on consecutive edges, four divide digits a
+    cycle, the terms unit reading a, b and d live (restarted by the register block's coef_wr)
+    instead of holding copies: tcpc 146 000 (terms 39 400, change 106 600). The rest of the logic
+    is about 150 000 um2 (cal_fit 76 200, calib 19 200, the filter 28 600), so the whole stays
+    over its budget (figure in signoff/pending). Left: the terms on cal_fit's idle datapath, as
+    the review proposes (most of tcpc_terms), and cal_fit's own 1432 flip-flops (its sums and
+    cofactors held at full width).
