@@ -71,7 +71,7 @@ module bamtune_logic #(
   wire [8:0]  kpv;
   wire        dz, primed;
   wire signed [14:0] fine_raw;
-  wire [5:0]  band, band_next, band_p;
+  wire [5:0]  band, band_next, band_trk, band_p;
   wire [7:0]  fine_p;
 
   wire [13:0] otw_now = {band, 7'd0} + {2'd0, band, 5'd0} + {6'd0, fine};
@@ -134,11 +134,11 @@ module bamtune_logic #(
     .fref(fref), .rst_n(rst_n), .cnt_f(cnt_f), .pl_f(pl_f), .tch_f(tch_f), .cnt_prev(cnt_prev), .m_prev(m_prev),
     .fcw_r(fcw_r), .realign(realign), .step_now(step_now), .pstep(pstep),
     .int_en(int_en), .load(cm_load), .restart(restart), .otw_load(otw_ldw), .kp(kp), .kpv(kpv), .ki(ki),
-    .phi_h(phi_h), .band_next(band_next), .fine_raw(fine_raw), .i_int(i_int));
+    .phi_h(phi_h), .band_next(band_trk), .fine_raw(fine_raw), .i_int(i_int));
 
   code_map #(.RESET_OTW(RESET_OTW)) u_cm (
     .fref(fref), .rst_n(rst_n), .fine_raw(fine_raw), .en(codes_en), .load(cm_load), .restart(restart),
-    .band_load(band_ldw), .fine_load(fine_ldw), .band_next(band_next), .band(band), .fine(fine),
+    .band_load(band_ldw), .fine_load(fine_ldw), .band_next(band_next), .band_trk(band_trk), .band(band), .fine(fine),
     .u(u), .cb(cb));
 
   lock_detect u_ld (

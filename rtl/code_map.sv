@@ -10,7 +10,8 @@ module code_map #(parameter [13:0] RESET_OTW = 14'd4800) (
   input               restart,      // dead ring: back to RESET_OTW's codes
   input         [5:0] band_load,
   input         [7:0] fine_load,
-  output        [5:0] band_next,    // band of the next cycle (full cycle, to loop_filter)
+  output        [5:0] band_next,    // band of the next cycle
+  output        [5:0] band_trk,     // the same while tracking (full cycle, to loop_filter)
   output reg    [5:0] band,
   output reg    [7:0] fine,
   output reg    [6:0] u,            // unary coarse units, 8 bands each (thermometer)
@@ -25,8 +26,10 @@ module code_map #(parameter [13:0] RESET_OTW = 14'd4800) (
 
   wire up   = (fr_reg >= 15'sd240) && (band != 6'd63);
   wire down = (fr_reg < 15'sd16) && (band != 6'd0);
-  assign band_next = restart ? RESET_BAND : load ? band_load :
-                     !en ? band : up ? band + 6'd1 : down ? band - 6'd1 : band;
+  // the filter's code is taken only while tracking, so the filter sees the tracking band alone
+  // (keeps the preset's load and the hold off its full-cycle path)
+  assign band_trk  = up ? band + 6'd1 : down ? band - 6'd1 : band;
+  assign band_next = restart ? RESET_BAND : load ? band_load : !en ? band : band_trk;
 
   function automatic [6:0] unary(input [2:0] n);
     integer k;

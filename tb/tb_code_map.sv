@@ -24,7 +24,7 @@ module tb_code_map;
 
   code_map #(.RESET_OTW(14'd3110)) dut (
     .fref(fref), .rst_n(rst_n), .fine_raw(fine_raw), .en(en), .load(load), .restart(restart),
-    .band_load(band_load), .fine_load(fine_load), .band_next(band_next), .band(band), .fine(fine),
+    .band_load(band_load), .fine_load(fine_load), .band_next(band_next), .band_trk(), .band(band), .fine(fine),
     .u(u), .cb(cb));
 
   integer passed = 0, failed = 0;

@@ -50,7 +50,7 @@ module sta_top (
   wire        dz, primed;
   wire [3:0]  fcw_r;
   wire signed [14:0] fine_raw;
-  wire [5:0]  band_next;
+  wire [5:0]  band_next, band_trk;
   wire signed [15:0] phi;
   assign phi_h = phi;
 
@@ -62,9 +62,9 @@ module sta_top (
     .fref(fref), .rst_n(rst_n), .cnt_f(cnt_f), .pl_f(pl_f), .tch_f(tch_f), .cnt_prev(cnt_prev), .m_prev(m_prev),
     .fcw_r(fcw_r), .realign(realign), .step_now(step_now), .pstep(pstep),
     .int_en(int_en), .load(load), .restart(restart), .otw_load(otw_load), .kp(kp), .kpv(kpv), .ki(ki),
-    .phi_h(phi), .band_next(band_next), .fine_raw(fine_raw), .i_int(i_int));
+    .phi_h(phi), .band_next(band_trk), .fine_raw(fine_raw), .i_int(i_int));
   code_map u_cm (
     .fref(fref), .rst_n(rst_n), .fine_raw(fine_raw), .en(codes_en), .load(load), .restart(restart),
-    .band_load(band_load), .fine_load(fine_load), .band_next(band_next), .band(band), .fine(fine),
+    .band_load(band_load), .fine_load(fine_load), .band_next(band_next), .band_trk(band_trk), .band(band), .fine(fine),
     .u(u), .cb(cb));
 endmodule
