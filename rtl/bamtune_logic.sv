@@ -59,15 +59,16 @@ module bamtune_logic #(
   wire [17:0] kp, ki, kp_base, ki_base;
   wire [9:0]  g8, g8_new;
   wire        cal_fail, cal_fail_new, est_used;
-  wire signed [18:0] pc;
   wire [5:0]  cnt_f;
   wire [3:0]  m_f;
   wire [4:0]  hb_f;
   wire        tch_f;
-  wire [1:0]  j_f;
+  wire [11:0] pl_f;
+  wire [5:0]  cnt_prev;
+  wire [3:0]  m_prev;
   wire [8:0]  kpv;
   wire        dz, primed;
-  wire signed [23:0] fine_raw;
+  wire signed [14:0] fine_raw;
   wire [5:0]  band, band_next, band_p;
   wire [7:0]  fine_p;
 
@@ -123,11 +124,12 @@ module bamtune_logic #(
 
   phase_detect u_pd (
     .fref(fref), .rst_n(rst_n), .cnt(cnt), .pl(pl), .tcheck(tcheck), .realign(realign),
-    .step_now(step_now), .fcw(fcw), .pstep(pstep), .pc(pc), .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .j_f(j_f), .dz(dz),
-    .phi_h(phi_h), .fcw_r(fcw_r), .primed(primed));
+    .step_now(step_now), .fcw(fcw), .pstep(pstep), .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .pl_f(pl_f), .cnt_prev(cnt_prev),
+    .m_prev(m_prev), .dz(dz), .phi_h(phi_h), .fcw_r(fcw_r), .primed(primed));
 
   loop_filter #(.RESET_OTW(RESET_OTW)) u_lf (
-    .fref(fref), .rst_n(rst_n), .pc(pc), .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .j_f(j_f), .realign(realign),
+    .fref(fref), .rst_n(rst_n), .cnt_f(cnt_f), .pl_f(pl_f), .tch_f(tch_f), .cnt_prev(cnt_prev), .m_prev(m_prev),
+    .fcw_r(fcw_r), .realign(realign), .step_now(step_now), .pstep(pstep),
     .int_en(int_en), .load(cm_load), .restart(restart), .otw_load(otw_ldw), .kp(kp), .kpv(kpv), .ki(ki),
     .phi_h(phi_h), .band_next(band_next), .fine_raw(fine_raw), .i_int(i_int));
 

@@ -1,47 +1,35 @@
-// loop_filter: type-II filter of bamtune, gains as sums of at most three signed powers of two.
-//
-//   OTW[k] = floor(S[k] + Kp*phi_h[k]),  S[k] = I[k-1] + Ki*phi_h[k-1],  I[k] = clamp(S[k], 0, 10335)
-// Kp = alpha*g/2 and Ki = beta*g/2 per half step (Kp16 = 16*Kp, Ki256 = 256*Ki); alpha = 4.0 and
-// beta = 0.09 LSB a step at K_nom (the architecture, "Logic"): at g = 1, Kp16 = 32, Ki256 = 12.
-// The integrator takes the error of the cycle before (a full-cycle path, O5) and holds at its rails
-// (anti-windup: 0 and 10335, 8 fractional bits); the proportional sum takes S before the clamp,
-// which differs from I only while I sits at a rail. Only the fine code is on the half-period path:
-//   16*fine_raw = Q_j - 24*Kp16*s - 2*Kp16*m        (s, m, j from phase_detect)
-//   Q_j = floor(S/16) + Kp16*pc - 2560*band - 1536*Kp16*j,  j = 0, 1, 2   (full cycle, three copies)
-// The fast sum is a radix-4 Booth product of the signed count s by -24*Kp16 (three partial products
-// chosen from precomputed multiples), the selected Q_j, and -2*Kp16*m as one -2*Kp16 for each
-// latch bit that tcheck picks plus -12*Kp16 when tcheck = 0 (no popcount on the path); these are
-// reduced by carry-save adders to one carry-propagate add and the clip in code_map.
-// At a realignment the count term is off, j = 0, and the tcheck = 0 term is +12*Kp16 (-2m + 24).
+// =================================================================================================
+// loop_filter.sv: type-II filter with power-of-two gains
+// =================================================================================================
 module loop_filter #(parameter [13:0] RESET_OTW = 14'd4800) (
-  input               fref,
-  input               rst_n,
-  input  signed [18:0] pc,          // from phase_detect (full cycle)
-  input         [5:0] cnt_f,        // from phase_detect (half cycle)
-  input         [3:0] m_f,          // (the benches' reference; the sum uses hb_f and tch_f)
-  input         [4:0] hb_f,         // from phase_detect (half cycle): the five latches tcheck picks
-  input               tch_f,        // captured tcheck
-  input         [1:0] j_f,
-  input               realign,
-  input               int_en,       // integrate this edge
-  input               load,         // preset: I := otw_load (fraction cleared)
-  input               restart,      // dead ring: I := RESET_OTW
+  input                fref,
+  input                rst_n,
+  input         [5:0]  cnt_f,       // from phase_detect: captured count (half cycle)
+  input         [11:0] pl_f,        // captured latches (half cycle)
+  input                tch_f,       // captured tcheck (half cycle)
+  input         [5:0]  cnt_prev,    // from phase_detect: count of the cycle before (full cycle)
+  input         [3:0]  m_prev,      // from phase_detect: phase code of the cycle before (full cycle)
+  input         [3:0]  fcw_r,       // from phase_detect: FCW_R (full cycle)
+  input                realign,
+  input                step_now,    // this edge adds 2*pstep to the phase error
+  input  signed [15:0] pstep,
+  input                int_en,      // integrate this edge
+  input                load,        // preset: I := otw_load (fraction cleared)
+  input                restart,     // dead ring: I := RESET_OTW
   input         [13:0] otw_load,
   input         [17:0] kp,          // Kp16 terms (gear applied)
   input         [8:0]  kpv,         // Kp16 value (gear applied)
   input         [17:0] ki,          // Ki256 terms (gear applied)
   input  signed [15:0] phi_h,
-  input         [5:0] band_next,    // from code_map (full cycle)
-  output signed [23:0] fine_raw,    // OTW - 160*band, before clipping (half cycle)
+  input         [5:0]  band_next,   // from code_map (full cycle)
+  output signed [14:0] fine_raw,    // OTW - 160*band before the clip (half cycle)
   output        [13:0] i_int
 );
   `include "bamtune_defs.svh"
   localparam [21:0] I_MAX = 22'd10335 << 8;
-  localparam W = 28;
-
-  function automatic [2*W-1:0] csa(input [W-1:0] a, input [W-1:0] b, input [W-1:0] c);  // {carry, sum}
-    csa = {((a & b) | (a & c) | (b & c)) << 1, a ^ b ^ c};
-  endfunction
+  localparam WX = 32;               // 16 q, with the integrator's 8 fractional bits
+  localparam ND = 8;                // count candidates for delta = -ND..+ND
+  localparam NC = 2 * ND + 1;
 
   reg [21:0] i_acc;                 // integrator, 14.8 unsigned
   assign i_int = i_acc[21:8];
@@ -56,86 +44,167 @@ module loop_filter #(parameter [13:0] RESET_OTW = 14'd4800) (
     if (!rst_n) i_acc <= {RESET_OTW, 8'd0};
     else        i_acc <= i_next;
 
-  // ---- Q_j (full cycle) ----------------------------------------------------------------------
-  wire signed [W-1:0] kp_pc = csd_mul({{13{pc[18]}}, pc}, kp);
-  wire signed [W-1:0] q0 = (s_sum >>> 4) + kp_pc
-                           - $signed({{(W-17){1'b0}}, band_next, 11'd0}) - $signed({{(W-15){1'b0}}, band_next, 9'd0});
-  wire signed [W-1:0] k1536 = $signed({{(W-19){1'b0}}, kpv, 10'd0}) + $signed({{(W-18){1'b0}}, kpv, 9'd0});
-  wire signed [W-1:0] q1 = q0 - k1536;
-  wire signed [W-1:0] q2 = q0 - (k1536 <<< 1);
+  // ---- multiples of the proportional gain (full cycle) ---------------------------------------
+  // mult[n] = 2 n Kp16, n = 0..11
+  wire [12*16-1:0] mult;
+  genvar d;
+  generate
+    for (d = 0; d < 12; d = d + 1) begin : g_mult
+      assign mult[16*d +: 16] = d * {6'd0, kpv, 1'b0};
+    end
+  endgenerate
 
-  // Booth multiples of -24*Kp16 (zero at a realignment)
-  wire signed [W-1:0] k24  = realign ? {W{1'b0}} :
-                             $signed({{(W-13){1'b0}}, kpv, 4'd0}) + $signed({{(W-12){1'b0}}, kpv, 3'd0});
-  wire signed [W-1:0] nk1  = -k24;
-  wire signed [W-1:0] nk2  = -(k24 <<< 1);
-  wire signed [W-1:0] pk2  = k24 <<< 1;
+  // ---- X = 16 q = S + 16 Kp16 pc - 40960 band_next (full cycle) ------------------------------
+  // pc = phi_h + 2 m_prev [+ 2 pstep] in tracking, 5 [+ 2 pstep] at a realignment. Every product is
+  // a sum of shifted copies; a negative copy is written ~y, and its +1 is counted in x_c.
+  function automatic [WX-1:0] shifted(input [WX-1:0] x, input [5:0] t, input [2:0] pre, input en);
+    reg [WX-1:0] y;
+    begin
+      y = (x << pre) << t[3:0];
+      shifted = !(en && t[5]) ? {WX{1'b0}} : t[4] ? ~y : y;
+    end
+  endfunction
 
-  // phase code term -2*Kp16*m, m = popcount(hb) + 6*(!tcheck): each latch bit adds -2*Kp16, and
-  // !tcheck adds -12*Kp16 (+12*Kp16 at a realignment, where the code is -2m + 24 for m >= 6)
-  wire signed [W-1:0] kv   = $signed({{(W-9){1'b0}}, kpv});
-  wire signed [W-1:0] n2k  = -(kv <<< 1);
-  wire signed [W-1:0] k12  = (kv <<< 3) + (kv <<< 2);
-  wire signed [W-1:0] toff = realign ? k12 : -k12;
-
-  // ---- half-period part ----------------------------------------------------------------------
-  wire [W-1:0] fr16;
-  lf_fast #(.W(W)) u_fast (
-    .cnt_f(cnt_f), .hb_f(hb_f), .tch_f(tch_f), .j_f(j_f), .q0(q0), .q1(q1), .q2(q2), .k24(k24),
-    .pk2(pk2), .nk1(nk1), .nk2(nk2), .n2k(n2k), .toff(toff), .fr16(fr16));
-  assign fine_raw = fr16[W-1:4];
-endmodule
-
-// lf_fast: the half-period sum of loop_filter, kept as its own netlist so that synthesis maps it
-// for depth alone (its inputs other than cnt_f, m_f, j_f come from rising-edge registers).
-(* keep_hierarchy *)
-module lf_fast #(parameter W = 28) (
-  input  [5:0]   cnt_f,
-  input  [4:0]   hb_f,
-  input          tch_f,
-  input  [1:0]   j_f,
-  input  [W-1:0] q0, q1, q2,
-  input  [W-1:0] k24, pk2, nk1, nk2,
-  input  [W-1:0] n2k, toff,
-  output [W-1:0] fr16
-);
-  function automatic [2*W-1:0] csa(input [W-1:0] a, input [W-1:0] b, input [W-1:0] c);  // {carry, sum}
+  function automatic [2*WX-1:0] csa(input [WX-1:0] a, input [WX-1:0] b, input [WX-1:0] c);  // {carry, sum}
     csa = {((a & b) | (a & c) | (b & c)) << 1, a ^ b ^ c};
   endfunction
 
-  // one radix-4 Booth partial product: digit = -2*b2 + b1 + b0 of the multiplier s, times the
-  // multiplicand -24*Kp16 (n1 = -24*Kp16, n2 = -48*Kp16, k1 = +24*Kp16, k2 = +48*Kp16)
-  function automatic [W-1:0] booth(input [2:0] bits, input [W-1:0] k1, input [W-1:0] k2,
-                                   input [W-1:0] n1, input [W-1:0] n2);
-    case (bits)
-      3'b001, 3'b010: booth = n1;
-      3'b011:         booth = n2;
-      3'b100:         booth = k2;
-      3'b101, 3'b110: booth = k1;
-      default:        booth = {W{1'b0}};
-    endcase
+  function automatic [3:0] neg(input [17:0] t, input en);   // negative enabled copies of a gain
+    neg = {3'd0, en && t[5] && t[4]} + {3'd0, en && t[11] && t[10]} + {3'd0, en && t[17] && t[16]};
   endfunction
 
-  wire [6:0]   sx   = {cnt_f, 1'b0};
-  wire [W-1:0] pp0  = booth(sx[2:0], k24, pk2, nk1, nk2);
-  wire [W-1:0] pp1  = booth(sx[4:2], k24, pk2, nk1, nk2) << 2;
-  wire [W-1:0] pp2  = booth(sx[6:4], k24, pk2, nk1, nk2) << 4;
-  wire [W-1:0] mb0  = hb_f[0] ? n2k : {W{1'b0}};
-  wire [W-1:0] mb1  = hb_f[1] ? n2k : {W{1'b0}};
-  wire [W-1:0] mb2  = hb_f[2] ? n2k : {W{1'b0}};
-  wire [W-1:0] mb3  = hb_f[3] ? n2k : {W{1'b0}};
-  wire [W-1:0] mb4  = hb_f[4] ? n2k : {W{1'b0}};
-  wire [W-1:0] mt   = tch_f ? {W{1'b0}} : toff;
-  wire [W-1:0] qsel = (j_f == 2'd2) ? q2 : (j_f == 2'd1) ? q1 : q0;
+  wire [WX-1:0] ph   = {{16{phi_h[15]}}, phi_h};
+  wire [WX-1:0] st   = {{15{pstep[15]}}, pstep, 1'b0};
+  wire [WX-1:0] x_i  = {10'd0, i_acc};
+  wire [WX-1:0] x_d0 = shifted(ph, ki[5:0],   3'd0, int_en);
+  wire [WX-1:0] x_d1 = shifted(ph, ki[11:6],  3'd0, int_en);
+  wire [WX-1:0] x_d2 = shifted(ph, ki[17:12], 3'd0, int_en);
+  wire [WX-1:0] x_p0 = shifted(ph, kp[5:0],   3'd4, !realign);
+  wire [WX-1:0] x_p1 = shifted(ph, kp[11:6],  3'd4, !realign);
+  wire [WX-1:0] x_p2 = shifted(ph, kp[17:12], 3'd4, !realign);
+  wire [WX-1:0] x_s0 = shifted(st, kp[5:0],   3'd4, step_now);
+  wire [WX-1:0] x_s1 = shifted(st, kp[11:6],  3'd4, step_now);
+  wire [WX-1:0] x_s2 = shifted(st, kp[17:12], 3'd4, step_now);
+  wire [WX-1:0] x_m  = realign ? {14'd0, kpv, 4'd0} + {12'd0, kpv, 6'd0}        // 16 x 5 Kp16
+                               : {12'd0, mult[16*m_prev +: 16], 4'd0};          // 16 x 2 Kp16 m_prev
+  wire [WX-1:0] x_b1 = ~{11'd0, band_next, 15'd0};
+  wire [WX-1:0] x_b2 = ~{13'd0, band_next, 13'd0};
+  wire [WX-1:0] x_c  = {28'd0, neg(ki, int_en) + neg(kp, !realign) + neg(kp, step_now) + 4'd2};
 
-  // carry-save tree, ten operands; qsel (after the count compare) enters last
-  wire [2*W-1:0] a = csa(pp0, pp1, pp2);
-  wire [2*W-1:0] b = csa(mb0, mb1, mb2);
-  wire [2*W-1:0] c = csa(mb3, mb4, mt);
-  wire [2*W-1:0] d = csa(a[W-1:0], a[2*W-1:W], b[W-1:0]);
-  wire [2*W-1:0] e = csa(b[2*W-1:W], c[W-1:0], c[2*W-1:W]);
-  wire [2*W-1:0] f = csa(d[W-1:0], d[2*W-1:W], e[W-1:0]);
-  wire [2*W-1:0] g = csa(f[W-1:0], f[2*W-1:W], e[2*W-1:W]);
-  wire [2*W-1:0] h = csa(g[W-1:0], g[2*W-1:W], qsel);
-  assign fr16 = h[W-1:0] + h[2*W-1:W];
+  // fourteen operands to two, then one add
+  wire [2*WX-1:0] a1 = csa(x_i,  x_d0, x_d1);
+  wire [2*WX-1:0] a2 = csa(x_d2, x_p0, x_p1);
+  wire [2*WX-1:0] a3 = csa(x_p2, x_s0, x_s1);
+  wire [2*WX-1:0] a4 = csa(x_s2, x_b1, x_b2);
+  wire [2*WX-1:0] b1 = csa(a1[WX-1:0], a1[2*WX-1:WX], a2[WX-1:0]);
+  wire [2*WX-1:0] b2 = csa(a2[2*WX-1:WX], a3[WX-1:0], a3[2*WX-1:WX]);
+  wire [2*WX-1:0] b3 = csa(a4[WX-1:0], a4[2*WX-1:WX], x_m);
+  wire [2*WX-1:0] c1 = csa(b1[WX-1:0], b1[2*WX-1:WX], b2[WX-1:0]);
+  wire [2*WX-1:0] c2 = csa(b2[2*WX-1:WX], b3[WX-1:0], b3[2*WX-1:WX]);
+  wire [2*WX-1:0] e1 = csa(c1[WX-1:0], c1[2*WX-1:WX], c2[WX-1:0]);
+  wire [2*WX-1:0] e2 = csa(e1[WX-1:0], e1[2*WX-1:WX], c2[2*WX-1:WX]);
+  wire [2*WX-1:0] e3 = csa(e2[WX-1:0], e2[2*WX-1:WX], x_c);
+  wire [WX-1:0]   xs = e3[WX-1:0] + e3[2*WX-1:WX];
+  wire [WX-5:0]   q  = xs[WX-1:4];
+
+  // ---- count candidates (full cycle) ---------------------------------------------------------
+  // q clamped to [-2^17, 2^17] keeps the clip and the band decision (8 kp24 + 22 Kp16 < 2^17 - 2^12)
+  wire        q_high    = !q[WX-5] && (|q[WX-6:17]);
+  wire        q_low     = q[WX-5] && !(&q[WX-6:17]);
+  wire [18:0] q_clamped = q_high ? 19'sd131072 : q_low ? -19'sd131072 : q[18:0];
+  wire [18:0] kp24      = realign ? 19'd0 : {6'd0, kpv, 4'd0} + {7'd0, kpv, 3'd0};
+  wire [NC*19-1:0] cand;
+  generate
+    for (d = 0; d < NC; d = d + 1) begin : g_cand
+      assign cand[19*d +: 19] = q_clamped - (d - ND) * kp24;
+    end
+  endgenerate
+
+  // ---- twelve phase-code terms (full cycle) --------------------------------------------------
+  // -2 Kp16 m in tracking; at a realignment Kp16 (24 - 2 m) for m >= 6
+  wire [12*16-1:0] term;
+  generate
+    for (d = 0; d < 12; d = d + 1) begin : g_term
+      if (d < 6) begin : g_low
+        assign term[16*d +: 16] = -mult[16*d +: 16];
+      end else begin : g_high
+        assign term[16*d +: 16] = realign ? mult[16*(12-d) +: 16] : -mult[16*d +: 16];
+      end
+    end
+  endgenerate
+
+  // ---- count bounds (full cycle) -------------------------------------------------------------
+  // delta = (cnt - cnt_prev) mod 64 - FCW_R; the end candidates take every delta beyond them
+  wire [5:0] cnt_expect = cnt_prev + {2'd0, fcw_r};
+  wire [5:0] cnt_lo     = cnt_expect - ND;
+  wire [5:0] cnt_hi     = cnt_expect + ND - 1;
+  wire [(NC-2)*6-1:0] cnt_mid;
+  generate
+    for (d = 0; d < NC - 2; d = d + 1) begin : g_mid
+      assign cnt_mid[6*d +: 6] = cnt_expect + d - (ND - 1);
+    end
+  endgenerate
+
+  // ---- half period ---------------------------------------------------------------------------
+  lf_fast #(.ND(ND)) u_fast (
+    .cnt_c(cnt_f), .pl_c(pl_f), .tch(tch_f), .cnt_p(cnt_prev), .cnt_lo(cnt_lo), .cnt_hi(cnt_hi),
+    .wrap_lo(cnt_lo < cnt_prev), .wrap_hi(cnt_hi < cnt_prev), .cnt_mid(cnt_mid), .cand(cand),
+    .term(term), .fine_raw(fine_raw));
+endmodule
+
+// -------------------------------------------------------------------------------------------------
+// lf_fast: one-hot selects and the fine code's one addition
+// -------------------------------------------------------------------------------------------------
+(* keep_hierarchy *)
+module lf_fast #(parameter ND = 8) (
+  input  [5:0]             cnt_c,
+  input  [11:0]            pl_c,
+  input                    tch,
+  input  [5:0]             cnt_p, cnt_lo, cnt_hi,
+  input                    wrap_lo, wrap_hi,   // [cnt_p, cnt_lo] and [cnt_p, cnt_hi] wrap past 63
+  input  [(2*ND-1)*6-1:0]  cnt_mid,            // the counts at delta = -(ND-1)..ND-1
+  input  [(2*ND+1)*19-1:0] cand,
+  input  [12*16-1:0]       term,
+  output signed [14:0]     fine_raw
+);
+  localparam NC = 2 * ND + 1;
+
+  // ---- count select --------------------------------------------------------------------------
+  wire ge_prev = (cnt_c >= cnt_p);
+  wire le_lo   = (cnt_c <= cnt_lo);
+  wire le_hi   = (cnt_c <= cnt_hi);
+  wire [NC-1:0] dsel;
+  assign dsel[0]      = wrap_lo ? (ge_prev || le_lo) : (ge_prev && le_lo);
+  assign dsel[NC - 1] = !(wrap_hi ? (ge_prev || le_hi) : (ge_prev && le_hi));
+  genvar i;
+  generate
+    for (i = 0; i < NC - 2; i = i + 1) begin : g_d
+      assign dsel[i + 1] = (cnt_c == cnt_mid[6*i +: 6]);
+    end
+  endgenerate
+
+  // ---- phase-code select (tcheck picks the half last) ----------------------------------------
+  wire [2:0] pop_a = {2'b00, pl_c[1]} + {2'b00, pl_c[2]} + {2'b00, pl_c[3]} + {2'b00, pl_c[4]} + {2'b00, pl_c[5]};
+  wire [2:0] pop_b = {2'b00, pl_c[7]} + {2'b00, pl_c[8]} + {2'b00, pl_c[9]} + {2'b00, pl_c[10]} + {2'b00, pl_c[11]};
+  reg  [15:0] term_a, term_b;
+  integer k;
+  always @* begin
+    term_a = 16'd0;
+    term_b = 16'd0;
+    for (k = 0; k < 6; k = k + 1) begin
+      term_a = term_a | ({16{pop_a == k}} & term[16*k +: 16]);
+      term_b = term_b | ({16{pop_b == k}} & term[16*(k+6) +: 16]);
+    end
+  end
+  wire [15:0] term_sel = tch ? term_a : term_b;
+
+  // ---- one addition --------------------------------------------------------------------------
+  reg [18:0] cand_sel;
+  integer j;
+  always @* begin
+    cand_sel = 19'd0;
+    for (j = 0; j < NC; j = j + 1) cand_sel = cand_sel | ({19{dsel[j]}} & cand[19*j +: 19]);
+  end
+  wire [18:0] fr16 = cand_sel + {{3{term_sel[15]}}, term_sel};
+  assign fine_raw = fr16[18:4];
 endmodule

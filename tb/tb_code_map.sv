@@ -13,7 +13,7 @@ module tb_code_map;
   reg fref = 1'b0;
   always #10 fref = ~fref;
   reg               rst_n = 1'b1;
-  reg signed [23:0] fine_raw = 24'sd128;
+  reg signed [14:0] fine_raw = 15'sd128;
   reg               en = 1'b0, load = 1'b0, restart = 1'b0;
   reg        [5:0]  band_load = 6'd0;
   reg        [7:0]  fine_load = 8'd0;

@@ -1,8 +1,6 @@
-// sta_top: the half-period path of bamtune (O5) for synthesis and OpenSTA: phase_detect,
-// loop_filter and code_map with their own flops (falling-edge capture of cnt/pl/tcheck, rising-edge
-// phase error, integrator and codes: band, fine and the segmented coarse code u, cb). The controls
-// that the sequencer and tcpc give them come from rising-edge flops here, as they do in
-// bamtune_logic, so that every path inside is timed from a clock edge.
+// =================================================================================================
+// sta_top.sv: the half-period path's blocks with registered controls
+// =================================================================================================
 module sta_top (
   input         fref,
   input         rst_n,
@@ -42,25 +40,27 @@ module sta_top (
       otw_load <= otw_load_i; kp <= kp_i; ki <= ki_i; kpv <= kpv_i; band_load <= band_load_i; fine_load <= fine_load_i;
     end
 
-  wire signed [18:0] pc;
   wire [5:0]  cnt_f;
   wire [3:0]  m_f;
   wire [4:0]  hb_f;
   wire        tch_f;
-  wire [1:0]  j_f;
+  wire [11:0] pl_f;
+  wire [5:0]  cnt_prev;
+  wire [3:0]  m_prev;
   wire        dz, primed;
   wire [3:0]  fcw_r;
-  wire signed [23:0] fine_raw;
+  wire signed [14:0] fine_raw;
   wire [5:0]  band_next;
   wire signed [15:0] phi;
   assign phi_h = phi;
 
   phase_detect u_pd (
     .fref(fref), .rst_n(rst_n), .cnt(cnt), .pl(pl), .tcheck(tcheck), .realign(realign),
-    .step_now(step_now), .fcw(fcw), .pstep(pstep), .pc(pc), .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .j_f(j_f), .dz(dz),
+    .step_now(step_now), .fcw(fcw), .pstep(pstep), .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .pl_f(pl_f), .cnt_prev(cnt_prev), .m_prev(m_prev), .dz(dz),
     .phi_h(phi), .fcw_r(fcw_r), .primed(primed));
   loop_filter u_lf (
-    .fref(fref), .rst_n(rst_n), .pc(pc), .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .j_f(j_f), .realign(realign),
+    .fref(fref), .rst_n(rst_n), .cnt_f(cnt_f), .pl_f(pl_f), .tch_f(tch_f), .cnt_prev(cnt_prev), .m_prev(m_prev),
+    .fcw_r(fcw_r), .realign(realign), .step_now(step_now), .pstep(pstep),
     .int_en(int_en), .load(load), .restart(restart), .otw_load(otw_load), .kp(kp), .kpv(kpv), .ki(ki),
     .phi_h(phi), .band_next(band_next), .fine_raw(fine_raw), .i_int(i_int));
   code_map u_cm (
