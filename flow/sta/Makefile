@@ -1,6 +1,7 @@
-# Half-period path of bamtune (design review O5): synthesis with yosys onto sky130_fd_sc_hd at
+# Half-period path of bamtune (design review O5, S2): synthesis with yosys onto sky130_fd_sc_hd at
 # ss_100C_1v60 and OpenSTA with a 20 ns fref and a 5 % derate. `make -C flow/sta` prints
-# half_period_slack_ns (a miss is printed as a negative slack and makes the target fail).
+# half_period_slack_ns, capture_slack_ns and full_cycle_slack_ns (README.md); a negative
+# half-period slack makes the target fail.
 # There is no 125 C Liberty in the kit: ss_100C_1v60 stands for the slow, hot corner.
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the kit's folder)
@@ -10,14 +11,15 @@ RTL      := $(abspath ../../rtl)
 BUILD    := build
 NETLIST  := $(BUILD)/sta_top.v
 TARGET_PS ?= 8500
+FAST_PS  ?= 1000
 YOSYS    ?= yosys
 STA      ?= sta
 
-export LIB RTL TARGET_PS
+export LIB RTL TARGET_PS FAST_PS
 
 .PHONY: all full cal_fit clean
 all: $(BUILD)/sta.log
-	@grep -E "^(half_period_slack_ns|full_cycle_slack_ns) =" $(BUILD)/sta.log
+	@grep -E "^(half_period_slack_ns|capture_slack_ns|full_cycle_slack_ns) =" $(BUILD)/sta.log
 	@awk '/^half_period_slack_ns =/ { if ($$3 < 0) { print "half-period path misses by " (-$$3) " ns"; exit 1 } }' $(BUILD)/sta.log
 
 $(NETLIST): sta_top.sv synth.tcl abc.constr $(RTL)/phase_detect.sv $(RTL)/loop_filter.sv $(RTL)/code_map.sv $(RTL)/bamtune_defs.svh

@@ -1,5 +1,6 @@
 # Synthesis of the half-period path (sta_top) onto sky130_fd_sc_hd at ss_100C_1v60 (yosys -c).
-# flow/sta/Makefile sets LIB (Liberty), RTL (the rtl directory), OUT (netlist) and TARGET_PS.
+# flow/sta/Makefile sets LIB (Liberty), RTL (the rtl directory), OUT (netlist), FAST_PS (abc's target for
+# the kept half-period modules, *_fast) and TARGET_PS (for the rest).
 yosys -import
 set lib $::env(LIB)
 set rtl $::env(RTL)
@@ -7,7 +8,9 @@ read_slang --keep-hierarchy -I $rtl $rtl/phase_detect.sv $rtl/loop_filter.sv $rt
 hierarchy -check -top sta_top
 synth -top sta_top -flatten -noalumacc -noabc
 dfflibmap -liberty $lib
-abc -liberty $lib -constr abc.constr -D $::env(TARGET_PS) -dont_use *lpflow* -dont_use *probe* -script "+strash;dch;map,-D,$::env(TARGET_PS);buffer,-p;upsize,-D,$::env(TARGET_PS);dnsize,-D,$::env(TARGET_PS)"
+foreach {sel ps} [list *_fast* $::env(FAST_PS) sta_top $::env(TARGET_PS)] {
+  abc -liberty $lib -constr abc.constr -D $ps -dont_use *lpflow* -dont_use *probe* -script "+strash;dch;map,-D,$ps;buffer,-p;upsize,-D,$ps;dnsize,-D,$ps" $sel
+}
 setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
