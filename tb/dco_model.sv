@@ -21,6 +21,9 @@
 // (ls0 stuck: the counter, tcheck and latch 0 frozen, the other latches running), pl_stuck (the
 // twelve latches frozen, the counter running), flat_nf > 0 (the frequency ignores the code),
 // old_count (below 270 MHz the count shown on alternate cycles is the previous cycle's: a repeat).
+// Disturbances for the filter's nearest-candidate case: jump (output cycles added to the phase at
+// the next reference edge, once) and glitch (added to the count shown at the next edge, that edge
+// only).
 module dco_model (
   input             fref,
   input      [6:0]  u,
@@ -40,6 +43,8 @@ module dco_model (
   integer old_count = 0;                           // 1: below 270 MHz, an old count on alternate cycles
   integer old_ph = 0;                              // alternation of the old count
   integer old_rep = 0;                             // old counts shown (each a repeat of the last count)
+  real jump = 0.0;                                 // phase jump at the next edge, output cycles
+  integer glitch = 0;                              // count offset at the next edge only
   integer use_table = 0;                           // 1: f from the measured table(s)
   integer have_hot = 0;
   real w_T = 0.0;                                  // 0: cold table, 1: hot table
@@ -154,7 +159,8 @@ module dco_model (
     #1;
     if (code_prev >= 0) begin
       nf_last = nf_bf(cur_b, cur_f);
-      theta = theta + nf_last;
+      theta = theta + nf_last + jump;
+      jump = 0.0;
     end
     code_prev = code_of(u, cb, fine);
     cur_b = band_of(u, cb); cur_f = fine;
@@ -165,7 +171,8 @@ module dco_model (
         // below 270 MHz the count can come after the logic's capture: the last count stays shown
         if (old_count && nf_last * 50.0e6 < 270.0e6) old_ph = 1 - old_ph; else old_ph = 0;
         if (old_ph) old_rep = old_rep + 1;
-        else cnt = (n + 2) % 64;
+        else cnt = ((n + 2 + glitch) % 64 + 64) % 64;
+        glitch = 0;
         tcheck = (fr < 0.5);
       end
       if (!pl_stuck)

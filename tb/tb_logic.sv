@@ -24,6 +24,8 @@
 //   H6 old counts below 270 MHz (dco_model's old_count) on a curve whose walk climbs through them:
 //      an old count repeats once, never twice, so no dead ring; the fit, a lock
 //   I  calibration at power-up on the 125 C curve and its lock at FCW 12
+//   J  the count off the filter's candidates (|delta| > 8) in lock at FCW 12: the count 10 high,
+//      then 10 low, for one cycle; phi_h exact, the fine code by the nearest candidate, lock again
 //   X  no unknown output bit at any edge after a reset release, through every case
 // Lock time: from the rising edge that writes FCW (or that ends the calibration or wake-up
 // measurement) to the sample that ends the first 16-cycle window with |phi_h| <= 2 half steps.
@@ -501,6 +503,69 @@ module tb_logic;
           $sformatf("I 125 C curve: %0d points (NF %.3f to %.3f), preset error %.3f %%, lock %.3f us after the calibration",
                     npt, first_nf, last_nf, pre_err, t_l));
     dco.w_T = 0.0;
+
+    // ---- J: the count off its candidates (design review S2) ----------------------------------
+    // Locked at FCW 12 on the -40 C curve, the count is shown 10 high, then 10 low, for one cycle
+    // each time: it advances by FCW_R + delta with delta = +10 and then -10 (or -10, +10), outside
+    // the filter's candidates (delta = -8..+8), so the fine code takes the nearest one on those
+    // edges, while phi_h stays exact at every edge; the loop locks again within 2.5 us.
+    begin : jump_cases
+      integer jc, c, good, near, pe_n, pe_bad, fp_bad, lols, dl, dmax;
+      reg     lol_p;
+      integer cn, cp, f, mp, ph, ps, m, k, d, pexp, dc, sb, kb, bd, fr16, fexp;
+      reg     go, re_b, en_b;
+      real    t_j, t_rel;
+      string  what;
+      wr(4'd0, 16'd12);
+      run_lock(1000, t_wr, t_l);
+      cycles(40);
+      for (jc = 0; jc < 2; jc = jc + 1) begin
+        what = (jc == 0) ? "count 10 high for one cycle" : "count 10 low for one cycle";
+        @(negedge fref);
+        dco.glitch = (jc == 0) ? 10 : -10;
+        t_j = $realtime + TREF / 2;
+        lols = 0; lol_p = lol; near = 0; pe_n = 0; pe_bad = 0; fp_bad = 0; good = 0; t_rel = -1.0; dmax = 0;
+        for (c = 0; c < 200 && t_rel < 0.0; c = c + 1) begin
+          // before the edge: the captured count and latches, the registers
+          @(negedge fref); #5;
+          go = u.u_pd.cap_valid && (u.primed || u.realign); re_b = u.realign; en_b = u.codes_en;
+          m = 0;
+          for (k = 1; k < 6; k = k + 1) m = m + (u.tch_f ? u.pl_f[k] : u.pl_f[k + 6]);
+          if (!u.tch_f) m = m + 6;
+          cn = u.cnt_f; cp = u.cnt_prev; f = u.fcw_r; mp = u.m_prev; ph = u.phi_h; ps = u.pstep;
+          d = (cn - cp + 64) % 64; dl = d - f;
+          if (dl > dmax || -dl > dmax) dmax = (dl < 0) ? -dl : dl;
+          pexp = re_b ? 5 - 2 * m + ((m >= 6) ? 24 : 0) : ph + 24 * f - 24 * d - 2 * m + 2 * mp;
+          if (u.step_now) pexp = pexp + 2 * ps;
+          pexp = (pexp > 32767) ? 32767 : (pexp < -32768) ? -32768 : pexp;
+          dc = re_b ? dl : (dl < -8) ? -8 : (dl > 8) ? 8 : dl;
+          sb = u.u_lf.s_sum; kb = u.kpv;
+          @(posedge fref); #2;
+          // after the edge: phi_h exact; the fine code from phi_h with delta moved to the nearest candidate
+          ph = u.phi_h;
+          if (go) begin
+            pe_n = pe_n + 1;
+            if (ph != pexp) pe_bad = pe_bad + 1;
+          end
+          if (en_b) begin
+            if (dc != dl) near = near + 1;
+            ph = u.phi_h; bd = u.band;
+            fr16 = ((sb >= 0) ? sb / 16 : -((-sb + 15) / 16)) + kb * (ph + 24 * (dl - dc)) - 2560 * bd;
+            fexp = (fr16 >= 0) ? fr16 / 16 : -((-fr16 + 15) / 16);
+            fexp = (fexp < 0) ? 0 : (fexp > 255) ? 255 : fexp;
+            if (fexp != fine) fp_bad = fp_bad + 1;
+          end
+          if (lol && !lol_p) lols = lols + 1;
+          lol_p = lol;
+          if (u.trk && (ph >= -2) && (ph <= 2)) good = good + 1; else good = 0;
+          if (good == 16) t_rel = ($realtime - 2.0 - TREF - t_j) / 1000.0;
+        end
+        check(near >= 1 && pe_n > 0 && pe_bad == 0 && fp_bad == 0 && t_rel >= 0.0 && t_rel <= 2.5,
+              $sformatf("J %0s at FCW 12: largest |delta| %0d, the nearest candidate at %0d edges, phi_h exact at %0d of %0d edges, fine code by its formula (%0d wrong), lol events %0d, lock again %.3f us <= 2.5",
+                        what, dmax, near, pe_n - pe_bad, pe_n, fp_bad, lols, t_rel));
+        cycles(40);
+      end
+    end
 
     // ---- X: no unknown output ----------------------------------------------------------------
     check(xo == 0 && x_edges > 10000, $sformatf("X unknown output bits after reset: %0d over %0d edges", xo, x_edges));

@@ -11,7 +11,9 @@
 //       3 tries, no unknown output
 //   (h) 500 -> 550 MHz with the estimate at k_T = 0.93 (fit at k_T = 1, last lock at 0.93): <= 2.5 us
 //   (i) FCW 13 refused: FCW unchanged, fcw_err set
-//   fast path: at every tracking edge the fine code equals its defining formula from the registers
+//   fast path: at every tracking edge the fine code equals its defining formula from the registers,
+//     with the count's advance moved to the nearest candidate when it is more than 8 off FCW_R
+//   phase error: at every edge phi_h equals its defining formula from the captured count and latches
 //   segments: at every edge the coarse code is the band's, u[k] = (k < band/8) and cb = band mod 8
 // Lock time: from the rising edge that writes FCW to the sample that ends the first 16-cycle
 // window with |phi_h| <= 2 half steps (one phase step), tracking.
@@ -69,22 +71,56 @@ module tb_loop;
   end
 
   // fast-path monitor: at every edge that takes the filter's fine code,
-  // fine = clip(floor(S/16 + Kp16*phi_h)/16 - 160*band), S = I + Ki*phi_h of the cycle before (1/256 LSB)
-  integer fp_n = 0, fp_bad = 0;
+  // fine = clip(floor(S/16 + Kp16*phi)/16 - 160*band), S = I + Ki*phi_h of the cycle before (1/256 LSB),
+  // phi = phi_h; when the count advanced by FCW_R + delta with |delta| > 8 (outside the candidates)
+  // the filter takes the nearest candidate: phi = phi_h + 24*(delta -+ 8) for that edge
+  integer fp_n = 0, fp_bad = 0, fp_near = 0;
   always @(posedge fref) begin : fpmon
-    reg en_b;
-    integer s_b, kp_b, fr16, fexp, band_a, phi_a;
-    en_b = u.codes_en; s_b = u.u_lf.s_sum; kp_b = u.kpv;
+    reg en_b, re_b;
+    integer s_b, kp_b, fr16, fexp, band_a, phi_a, c, cp, f, dl, dc;
+    en_b = u.codes_en; s_b = u.u_lf.s_sum; kp_b = u.kpv; re_b = u.realign;
+    c = u.cnt_f; cp = u.cnt_prev; f = u.fcw_r;
+    dl = (c - cp + 64) % 64 - f;
+    dc = re_b ? dl : (dl < -8) ? -8 : (dl > 8) ? 8 : dl;
     #2;
     if (en_b === 1'b1) begin
-      phi_a = u.phi_h; band_a = u.band;
+      phi_a = u.phi_h + 24 * (dl - dc); band_a = u.band;
       fr16 = ((s_b >= 0) ? s_b / 16 : -((-s_b + 15) / 16)) + kp_b * phi_a - 2560 * band_a;
       fexp = (fr16 >= 0) ? fr16 / 16 : -((-fr16 + 15) / 16);
       fexp = (fexp < 0) ? 0 : (fexp > 255) ? 255 : fexp;
       fp_n = fp_n + 1;
+      if (dc != dl) fp_near = fp_near + 1;
       if (fexp != fine) begin
         fp_bad = fp_bad + 1;
-        if (fp_bad <= 5) $display("  fast path: t=%0.0f fine %0d, expected %0d", $realtime, fine, fexp);
+        if (fp_bad <= 5) $display("  fast path: t=%0.0f fine %0d, expected %0d (delta %0d)", $realtime, fine, fexp, dl);
+      end
+    end
+  end
+
+  // phase-error monitor: at every edge that updates phi_h, from the captured count and latches,
+  // phi_h = sat16(phi_h + 24*FCW_R - 24*d - 2*m + 2*m_prev [+ 2*PSTEP]), d = (cnt - cnt_prev) mod 64,
+  // m = popcount of the five latches tcheck picks (+6 when tcheck = 0); at a realignment
+  // phi_h = sat16(5 - 2*m + 24*(m >= 6) [+ 2*PSTEP])
+  integer pe_n = 0, pe_bad = 0, pe_jump = 0;
+  always @(posedge fref) begin : pemon
+    reg go, re_b;
+    integer k, m, c, cp, f, mp, ph, ps, d, pexp;
+    go = u.u_pd.cap_valid && (u.primed || u.realign); re_b = u.realign;
+    m = 0;
+    for (k = 1; k < 6; k = k + 1) m = m + (u.tch_f ? u.pl_f[k] : u.pl_f[k + 6]);
+    if (!u.tch_f) m = m + 6;
+    c = u.cnt_f; cp = u.cnt_prev; f = u.fcw_r; mp = u.m_prev; ph = u.phi_h; ps = u.pstep;
+    d = (c - cp + 64) % 64;
+    pexp = re_b ? 5 - 2 * m + ((m >= 6) ? 24 : 0) : ph + 24 * f - 24 * d - 2 * m + 2 * mp;
+    if (u.step_now) pexp = pexp + 2 * ps;
+    pexp = (pexp > 32767) ? 32767 : (pexp < -32768) ? -32768 : pexp;
+    if (go && !re_b && (d - f > 8 || d - f < -8)) pe_jump = pe_jump + 1;
+    #2;
+    if (go === 1'b1) begin
+      pe_n = pe_n + 1;
+      if (u.phi_h != pexp) begin
+        pe_bad = pe_bad + 1;
+        if (pe_bad <= 5) $display("  phase error: t=%0.0f phi_h %0d, expected %0d", $realtime, u.phi_h, pexp);
       end
     end
   end
@@ -261,7 +297,11 @@ module tb_loop;
                     rdata[3], k, 160 * u.band + u.fine, xo));
 
     check(fp_n > 1000 && fp_bad == 0,
-          $sformatf("fast path: fine code = clip(floor(S + Kp*phi_h) - 160*band) at %0d of %0d edges", fp_n - fp_bad, fp_n));
+          $sformatf("fast path: fine code = clip(floor(S + Kp*phi_h) - 160*band) at %0d of %0d edges (the nearest candidate at %0d, |delta| > 8)",
+                    fp_n - fp_bad, fp_n, fp_near));
+    check(pe_n > 1000 && pe_bad == 0,
+          $sformatf("phase error: phi_h from the captured count and latches at %0d of %0d edges (%0d with |delta| > 8)",
+                    pe_n - pe_bad, pe_n, pe_jump));
     check(seg_n > 1000 && seg_bad == 0,
           $sformatf("segments: u = thermometer(band/8), cb = band mod 8 at %0d of %0d edges (bands %0d..%0d)",
                     seg_n - seg_bad, seg_n, seg_lo, seg_hi));

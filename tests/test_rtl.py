@@ -180,12 +180,36 @@ def test_reset_bench_catches_a_missing_reset(tmp_path):
     assert rc != 0 and parse_summary(out)[1] > 0, out
 
 
-def test_loop_bench_catches_a_swapped_booth_digit(tmp_path):
-    rtl = patched_rtl(tmp_path, "loop_filter.sv", "      3'b100:         booth = k2;",
-                      "      3'b100:         booth = k1;")
+def patch_file_rtl(tmp_path, patch):
+    """A copy of rtl/ with a planted fault's patch (tests/faults/) applied; the patch's own first lines
+    say it is a deliberate test bug."""
+    text = patch.read_text()
+    assert text.startswith("This is a deliberate test bug"), patch
+    dst = tmp_path / "rtl"
+    shutil.copytree(RTL, dst, ignore=shutil.ignore_patterns("build"))
+    res = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
+    assert res.returncode == 0, f"the planted fault no longer applies: {res.stdout}{res.stderr}"
+    return dst
+
+
+def test_loop_bench_catches_a_count_select_off_by_one(tmp_path):
+    # the filter's count select one delta off (tests/faults/filter_count_select.patch)
+    rtl = patch_file_rtl(tmp_path, ROOT / "tests/faults/filter_count_select.patch")
     rc, out = run_bench(tmp_path, "tb_loop", [TB / "tb_loop.sv", TB / "dco_model.sv"] + logic_files(rtl),
                         rtl=rtl)
     assert rc != 0 and parse_summary(out)[1] > 0, out
+    assert "FAIL fast path" in out, out
+
+
+def test_loop_bench_catches_a_phase_row_slip(tmp_path):
+    # the phase error's lower count term 16 l in place of 24 l
+    rtl = patched_rtl(tmp_path, "phase_detect.sv",
+                      "wire [7:0] l_sub = {1'b0, l, 4'd0} + {2'b0, l, 3'd0} + {3'd0, m_l, 1'b0};",
+                      "wire [7:0] l_sub = {1'b0, l, 4'd0} + {3'd0, m_l, 1'b0};")
+    rc, out = run_bench(tmp_path, "tb_loop", [TB / "tb_loop.sv", TB / "dco_model.sv"] + logic_files(rtl),
+                        rtl=rtl)
+    assert rc != 0 and parse_summary(out)[1] > 0, out
+    assert "FAIL phase error" in out, out
 
 
 def test_code_map_bench_catches_a_shifted_unary_code(tmp_path):
@@ -207,7 +231,7 @@ def test_cosim_bench_catches_a_wrapper_slip(tmp_path, find, patch, says):
     assert says in out, out
 
 
-# ---- O5: the half-period path -------------------------------------------------------------------
+# ---- O5, S2: the half-period path ---------------------------------------------------------------
 def test_half_period_sta():
     for tool in ("yosys", "sta", "make"):
         assert shutil.which(tool), f"{tool} not on PATH: the half-period check cannot run"
@@ -217,10 +241,11 @@ def test_half_period_sta():
     assert log.exists(), res.stdout + res.stderr
     text = log.read_text()
     assert "falling edge-triggered flip-flop" in text.split("Startpoint:", 1)[1].splitlines()[0]
-    slack = figure(text, "half_period_slack_ns")
-    if slack < 0:
-        # A listed miss (signoff/pending, O5): the check ran and measured; the miss is printed, not hidden.
-        pytest.xfail(f"listed miss: the half-period path misses by {-slack:.3f} ns at ss_100C_1v60 (O5)")
+    # the count's arrival is constrained (9.7 ns after fref rises), not zero
+    assert re.search(r"^\s*9\.700\s+9\.700 . input external delay$", text, re.M), text
+    figure(text, "capture_slack_ns")
+    assert figure(text, "half_period_slack_ns") >= 1.5, text
+    assert res.returncode == 0, res.stdout + res.stderr
 
 
 # ---- the logic bench (tb/tb_logic.sv, tb/run_logic.py) -------------------------------------
@@ -243,13 +268,13 @@ def test_logic_bench(tmp_path):
     assert rc == 0, out
     # every case the logic bench holds is there and passed: calibration, walks, refusal, request, change
     # straight after calibration, wake-up, the 205 LSB step, the five calibrations that fail, old counts
-    # below the counter's range, X
+    # below the counter's range, the count off the filter's candidates, X
     for case in ["A calibration at power-up ends", "A TDC", "A cal_fit holds every point", "B estimate FCW 12 -> 8", "B fallback FCW 11 -> 12",
                  "C FCW 13 refused", "C FCW 7 refused", "D FCW 9 straight after a requested calibration",
                  "E FCW 9 straight after the power-up calibration", "F wake-up: FC_OUT measured afresh",
                  "F wake-up at FCW 11 after 10 C", "G 205 LSB step", "H1 dead ring", "H2 ls0 stuck",
                  "H3 flat curve", "H4 residual over bound", "H5 latches stuck", "H6 old counts below 270 MHz",
-                 "I 125 C curve",
+                 "I 125 C curve", "J count 10 high for one cycle", "J count 10 low for one cycle",
                  "X unknown output bits"]:
         assert re.search(rf"^PASS {re.escape(case)}", out, re.M), f"{case}\n{out}"
     assert len(re.findall(r"^PASS B estimate", out, re.M)) == 20
