@@ -97,6 +97,25 @@ so that band = 8 x (u[0] + ... + u[6]) + cb; band 7 is u = 0000000, cb = 7, band
 u = 0000001, cb = 0, band 63 is u = 1111111, cb = 7. u, cb and fine are flops of their own, loaded
 on the same edge as the band register, so the DAC sees flop outputs only.
 
+Phase error (rtl/phase_detect.sv). cnt, pl and tcheck are captured on fref falling. The phase code
+is m = popcount(pl[5:1]) when tcheck = 1 and m = 6 + popcount(pl[11:7]) when tcheck = 0 (L1). With
+d = (cnt - cnt_prev) mod 64, the count's advance since the last cycle, the error in half steps
+(T/24) is accumulated on fref rising as
+
+    phi_h := sat16(phi_h + 24 FCW_R - 24 d - 2 m + 2 m_prev [+ 2 PSTEP]),
+
+FCW_R being the word the reference accumulator runs at. The quantizer is mid-rise, so phi_h is odd
+and never 0 in lock. At a realignment (R_R := R_V rounded to a whole cycle plus 3/12) the error
+restarts as phi_h := sat16(5 - 2 m + 24 (m >= 6) [+ 2 PSTEP]), and FCW_R takes the new word.
+
+Loop filter (rtl/loop_filter.sv). Type II with the one-cycle loop delay:
+OTW[k] = floor(S[k] + Kp phi[k]), S[k] = I[k-1] + Ki phi_h[k-1], I[k] = clamp(S[k], 0, 10335),
+where phi[k] is the error before saturation and the integrator holds 8 fractional bits and stops at
+its rails (anti-windup). The proportional sum takes S before the clamp, which differs from I only
+while I sits at a rail. Kp = alpha g/2 and Ki = beta g/2 per half step are held as Kp16 = 16 Kp
+and Ki256 = 256 Ki, each as at most three signed powers of two (O5); at g = 1 Kp16 = 32 and
+Ki256 = 12. The fine code is fine_raw = OTW - 160 band_next, clipped to [0, 255] by code_map.
+
 Registers (16 bits, written on fref rising when we = 1; rdata combinational): 0 FCW (8..12; another
 value is refused and sets fcw_err), 1 CTRL (bit 0 est_dis, bit 1 gear_dis, bit 2 coef_valid, bit 3
 cal_req: a 1 written starts a calibration from hold or tracking, and reads 1 while a calibration or
@@ -271,6 +290,83 @@ flow's, as for the rest of the unit.
 tb/tb_tcpc.sv checks g against this formula in double precision on the same 8-fractional-bit
 coefficients (0.74 % worst over the 20 cases that yield a word, kT from 0.32 to 10);
 model/fit.py's gain_trim is its Python reference (tests/test_fit.py: kT = 0.5, 0.9, 1 and 2 against 3/4 + kT/4).
+
+### The half-period path
+
+The captured data reach phi_h and the codes (band, fine, u, cb) on the next fref rising edge, half a
+period later: 10 ns less the 5 % derate at ss_100C_1v60. That path holds no product and no
+carry-save tree (design review S2). Everything that depends only on rising-edge registers (phi_h,
+I, cnt_prev, m_prev, FCW_R, the gains, band_next) is computed in the full cycle; the half period
+selects, adds once, clips and muxes.
+
+Phase error, exact for every count. Write cnt = 8 h + l (h, l = 0..7). With
+P = phi_h + 24 (FCW_R + cnt_prev) + 2 m_prev [+ 2 PSTEP], the full cycle forms nine rows
+
+    H_k = P - 192 k - 1536 (k < h_prev), k = 0..7,    H_8 = P - 192 h_prev - 1536,
+
+H_8 being the row of a count whose upper bits equal the previous count's and whose lower bits
+wrapped (l < l_prev). Each row is kept as its upper part U = H >> 8, its lower byte B, the byte of
+U - 1 and flags saying whether U or U - 1 lies outside [-128, 127]. In the half period the row is
+selected from h (one-hot) and l < l_prev, L = 24 l + 2 m (at most 190) is formed from l and the
+latches, and one 8-bit subtraction B - L gives the lower byte; its borrow picks U or U - 1 and the
+matching flag, which saturates. At a realignment every row is 17 [+ 2 PSTEP] and
+L = 2 (popcount + 6 tcheck), which gives the realignment's formula above.
+
+Fine code, from candidates. With d = FCW_R + delta, Kp16 phi = Kp16 pc - 24 Kp16 delta - 2 Kp16 m,
+where pc = phi_h + 2 m_prev [+ 2 PSTEP] in tracking and 5 [+ 2 PSTEP] at a realignment. The full
+cycle computes
+
+- q = floor(S/16) + Kp16 pc - 2560 band_next (1/16 LSB) as one carry-save sum of fourteen operands
+  (I, the shifted copies of phi_h for Ki and for Kp, of 2 PSTEP for Kp, 2 Kp16 m_prev or 5 Kp16,
+  the band's two terms and the negative terms' +1s) and one 32-bit add,
+- q clamped to [-2^17, 2^17], which changes neither the clip nor the band decision: the terms added
+  below stay within 8 x 24 Kp16 + 22 Kp16 < 2^17 - 2^12 for any 9-bit Kp16,
+- seventeen candidates C_delta = q - 24 Kp16 delta, delta = -8..+8 (19 bits, all equal at a
+  realignment),
+- twelve terms T_m = -2 Kp16 m, and at a realignment Kp16 (24 - 2 m) for m >= 6.
+
+In the half period the count's select is one-hot: cnt equal to cnt_prev + FCW_R + delta for
+|delta| <= 7, and the circular intervals of d <= FCW_R - 8 and d >= FCW_R + 8 for the two end
+candidates, so a delta outside the set takes the nearest candidate for that cycle (FCW_R >= 8 keeps
+the lower interval inside the counter's 64; regs refuses other words). The code's select is taken
+from the popcount of each half, tcheck choosing between the two last. Then 16 fine_raw = C + T is
+one 19-bit add, and code_map clips it and muxes the fine register's input (cm_fast).
+
+Why seventeen candidates. Between words 8 and 12 a locked ring advances the count by FCW_R + delta
+with |delta| <= 4, and the first build had nine candidates. In the logic bench the fallback walk's
+change 12 -> 8 swings the ring far past both words while the band slews: delta ran from -8 to +7
+over 49 edges, the nine candidates moved the fine code at those edges, and the lock took 8.42 us
+against 7.94 us with the exact filter and the specification's 8 us (design failure 59).
+Seventeen cover every tracking edge of the logic bench's cases A to I but the dead ring's twelve
+(delta = -12, where the fine code sits at its clip either way), and phi_h, band, fine and I agree
+with the exact filter at every edge of those cases. Only a dead ring or a disturbed count lies
+outside; there the fine code takes the nearest candidate for that cycle while phi_h stays exact,
+so the loop relocks (logic bench case J: the count 10 high, then 10 low, for one cycle, lock
+again in 1.06 and 1.10 us). A jump of the ring's phase by 10.4 cycles is not in the bench: its
+error kicks the fine code by some 500 LSB, the band slews, and the loop locks again after 3.18 us
+(forward) and 3.26 us (back) with the exact filter and with this one alike, past the 2.5 us of the
+lock row.
+
+Checks. tb/tb_loop.sv compares, at every edge, the fine code with its formula from the registers
+(the nearest candidate where |delta| > 8) and phi_h with its formula from the captured count and
+latches; logic bench case J does the same around the disturbances. A patch planted for the test
+(tests/faults/filter_count_select.patch, the count select one delta off) fails the fast-path
+check; a phase row slip fails the phase-error check (tests/test_rtl.py).
+
+Timing. `make o5` (yosys onto sky130_fd_sc_hd, OpenSTA at ss_100C_1v60 with a 5 % derate, no
+placement or resizer; flow/sta/README.md) gives:
+
+| figure | value |
+|---|---|
+| half-period slack (capture flops to codes and phi_h) | +2.437 ns |
+| full-cycle slack (rising-edge flops onward) | +0.720 ns |
+| capture slack (cnt settled 9.7 ns after fref rises, into the falling-edge flops) | -0.087 ns |
+| area of phase_detect, loop_filter and code_map with the check's control flops | 71 138 um2 |
+
+The capture figure is the boundary's own: at the calibration's lowest point the count settles
+about 9.7 ns after fref rises, and the flops that capture it on fref falling need 0.37 ns of setup,
+so it misses by 0.09 ns whatever the filter does. The half-period path itself had -2.482 ns with
+the Booth product and the carry-save tree, and the area was 49 829 um2 then.
 
 ## Files
 

@@ -352,3 +352,25 @@ it is not fixed). Newest last within each part.
     plants old counts below 270 MHz on a curve whose walk climbs through five such codes (55 old
     counts) and must calibrate and lock; a planted slip that undoes the fix fails it
     (tests/test_rtl.py).
+59. **Nine candidates changed the fallback walk** (design review S2, logic bench). The fine code was
+    first built from nine count candidates (delta = -4..+4), as the review planned from the words
+    8 to 12. In case B's fallback change 12 -> 8 the ring swings far past both words while the band
+    slews, and delta ran from -8 to +7 over 49 tracking edges; the nearest candidate moved the fine
+    code at those edges, and the lock took 8.42 us against 7.94 us with the exact filter (the
+    specification's fallback row is 8 us). Fix: seventeen candidates (delta = -8..+8); the traces
+    of cases A to I then agree with the exact filter at every edge.
+60. **The fast modules were mapped for area, and their selects drove across module boundaries.** With
+    the candidates in place the half-period path read -3.440 ns: abc mapped each kept module to the
+    8.5 ns target, which the small modules met alone, and the count select left pd_fast on a
+    nor3_1 that drove sixteen gates in lf_fast (2.07 ns on one gate), since abc maps each module
+    against a 5 fF load. Fix: the kept modules are mapped at a 1 ns target (FAST_PS; -2.204 ns), and
+    the selects are decoded in the module that uses them, from the captured count and latches
+    (+2.507 ns). Prefix adders for every add (han-carlson and kogge-stone maps) made both paths
+    worse (full cycle -3.34 and -3.93 ns) and were not kept.
+61. **The candidates lengthened the full cycle to -2.76 ns** (from -0.92): Kp16 pc and Ki phi_h were
+    chains of adds (csd_mul adds one shifted copy at a time), then S, then q, then the candidate's own
+    add and a clamp. Fix: q as one carry-save sum of fourteen operands and one add, clamped to
+    [-2^17, 2^17] so that the candidates are 19-bit adds (full cycle +0.720 ns, half period
+    +2.437 ns; abc moves the full-cycle figure by up to 0.8 ns between equivalent texts). Folding 2 PSTEP into phi_h by an add before the shifts (eleven operands) saved
+    6 000 um2 but cost 0.75 ns of the full cycle (+0.597 to -0.154 ns, with 20-bit candidates);
+    not kept.
