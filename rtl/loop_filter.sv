@@ -200,9 +200,10 @@ module lf_fast #(parameter ND = 8) (
 
   // ---- one addition --------------------------------------------------------------------------
   reg [18:0] cand_sel;
+  integer j;
   always @* begin
     cand_sel = 19'd0;
-    for (k = 0; k < NC; k = k + 1) cand_sel = cand_sel | ({19{dsel[k]}} & cand[19*k +: 19]);
+    for (j = 0; j < NC; j = j + 1) cand_sel = cand_sel | ({19{dsel[j]}} & cand[19*j +: 19]);
   end
   wire [18:0] fr16 = cand_sel + {{3{term_sel[15]}}, term_sel};
   assign fine_raw = fr16[18:4];
