@@ -17,24 +17,25 @@ set rise_ck [all_registers -rise_clock fref -clock_pins]
 set fall_ck [all_registers -fall_clock fref -clock_pins]
 set rise_d  [all_registers -rise_clock fref -data_pins]
 set fall_d  [all_registers -fall_clock fref -data_pins]
-set full [find_timing_paths -path_delay max -from $rise_ck -to $rise_d -group_path_count 1]
-set fin  [find_timing_paths -path_delay max -from $data_in -to $rise_d -group_path_count 1]
-set half [find_timing_paths -path_delay max -from $fall_ck -group_path_count 1]
-set cap  [find_timing_paths -path_delay max -from $data_in -to $fall_d -group_path_count 1]
-set rst  [find_timing_paths -path_delay max -from [get_ports rst_n] -group_path_count 1]
-if {[llength $full] == 0 || [llength $half] == 0 || [llength $cap] == 0} {
+# slacks read at once: a path object does not outlive the next timing query
+proc worst_of {args} { return [worst [eval find_timing_paths -path_delay max $args -group_path_count 1]] }
+set wf   [worst_of -from $rise_ck -to $rise_d]
+set wi   [worst_of -from $data_in -to $rise_d]
+set wh   [worst_of -from $fall_ck]
+set wc   [worst_of -from $data_in -to $fall_d]
+set wr   [worst_of -from [get_ports rst_n]]
+if {$wf >= 1e9 || $wh >= 1e9 || $wc >= 1e9} {
   puts "error: a path group is empty"
   exit 1
 }
 report_checks -path_delay max -from $rise_ck -to $rise_d -digits 3
 report_checks -path_delay max -from $rise_ck -to $rise_d -format end -group_path_count 20 -digits 3
+report_checks -path_delay max -from $data_in -to $rise_d -digits 3
 report_checks -path_delay max -from $fall_ck -digits 3
 report_checks -path_delay max -from $data_in -to $fall_d -digits 3
-set wf [worst $full]
-set wi [worst $fin]
 if {$wi < $wf} { set wf $wi }
 puts [format "full_cycle_slack_ns = %.3f" [expr {1e9 * $wf}]]
-puts [format "half_period_slack_ns = %.3f" [expr {1e9 * [worst $half]}]]
-puts [format "capture_slack_ns = %.3f" [expr {1e9 * [worst $cap]}]]
-puts [format "reset_slack_ns = %.3f (unbuffered, not taken)" [expr {1e9 * [worst $rst]}]]
+puts [format "half_period_slack_ns = %.3f" [expr {1e9 * $wh}]]
+puts [format "capture_slack_ns = %.3f" [expr {1e9 * $wc}]]
+puts [format "reset_slack_ns = %.3f (unbuffered, not taken)" [expr {1e9 * $wr}]]
 exit 0

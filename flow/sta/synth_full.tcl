@@ -12,8 +12,8 @@ synth -top bamtune_logic -run begin:fine
 techmap -map +/choices/han-carlson.v
 synth -top bamtune_logic -run fine: -noabc
 dfflibmap -liberty $lib
-# abc's "buffer -p" stops on a node without fanout in tcpc; plain "buffer" splits the fanout
-abc -liberty $lib -constr abc.constr -D $::env(TARGET_PS) -dont_use *lpflow* -dont_use *probe* -script "+strash;dch;map,-D,$::env(TARGET_PS);buffer;upsize,-D,$::env(TARGET_PS);dnsize,-D,$::env(TARGET_PS)"
+# abc's "buffer" stops on a node without fanout in tcpc unless "topo" orders the network first
+abc -liberty $lib -constr abc.constr -D $::env(TARGET_PS) -dont_use *lpflow* -dont_use *probe* -script "+strash;dch;map,-D,$::env(TARGET_PS);topo;buffer;upsize,-D,$::env(TARGET_PS);dnsize,-D,$::env(TARGET_PS)"
 setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
