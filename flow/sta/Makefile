@@ -34,6 +34,7 @@ $(BUILD)/sta.log: $(NETLIST) sta.tcl half_period.sdc
 AREA_MAX ?= 250000
 SLACK_MIN ?= 2.0
 FULL_TARGET_PS ?= 17000
+MID_TARGET_PS ?= 12000
 full: $(BUILD)/sta_full.log
 	@awk '/Chip area for module/ { n = $$5; gsub(/[\\\047:]/, "", n); sub(/\$$.*/, "", n); printf "area_um2 %-12s %10.0f\n", n, $$6 }' $(BUILD)/yosys_full.log
 	@awk '/Chip area for top module/ { printf "logic_area_um2 = %.0f\n", $$7 }' $(BUILD)/yosys_full.log
@@ -43,7 +44,7 @@ full: $(BUILD)/sta_full.log
 
 $(BUILD)/bamtune_logic.v: synth_full.tcl abc.constr $(wildcard $(RTL)/*.sv) $(RTL)/bamtune_defs.svh
 	@mkdir -p $(BUILD)
-	TMPDIR=/tmp OUT=$@ TARGET_PS=$(FULL_TARGET_PS) $(YOSYS) -q -l $(BUILD)/yosys_full.log -c synth_full.tcl
+	TMPDIR=/tmp OUT=$@ SLOW_PS=$(FULL_TARGET_PS) MID_PS=$(MID_TARGET_PS) $(YOSYS) -q -l $(BUILD)/yosys_full.log -c synth_full.tcl
 
 $(BUILD)/sta_full.log: $(BUILD)/bamtune_logic.v sta_full.tcl half_period.sdc
 	NETLIST=$< $(STA) -no_init -exit sta_full.tcl > $@ 2>&1 || { cat $@; exit 1; }

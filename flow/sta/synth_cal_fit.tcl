@@ -8,7 +8,7 @@ set rtl $::env(RTL)
 read_slang $rtl/cal_fit.sv --top cal_fit
 hierarchy -check -top cal_fit
 synth -top cal_fit -flatten -run begin:fine
-techmap -map +/choices/han-carlson.v
+techmap -map +/techmap.v -map +/choices/han-carlson.v
 synth -top cal_fit -flatten -run fine: -noabc
 dfflibmap -liberty $lib
 abc -liberty $lib -constr abc.constr -D $::env(TARGET_PS) -dont_use *lpflow* -dont_use *probe* -script "+strash;dch;map,-D,$::env(TARGET_PS);buffer,-p;upsize,-D,$::env(TARGET_PS);dnsize,-D,$::env(TARGET_PS)"
