@@ -44,8 +44,7 @@ open
    It waits for the part named.
 
 A few rows keep states in their own words (fixed, built, see README). Their test or run column
-says what runs. The logic's arithmetic for S1 and S2 is being rebuilt, and their runs will be
-named when that work lands.
+says what runs. S1 and S2 name the runs of the logic's arithmetic rebuilt for its flow.
 
 Design review of the plan
 =========================
@@ -130,13 +129,14 @@ Design review of the plan
      - blocking
      - The phase error is accumulated incrementally, alpha g and beta g are sums of at most three
        signed powers of two set at the preset, the band change acts a cycle later and the
-       integrator has a full cycle. The fast sums are modules of their own. The path still
-       misses, and S2 carries the rest.
+       integrator has a full cycle. The fast sums are modules of their own. S2's candidates
+       close the path.
      - ``make o5`` and ``tests/test_rtl.py::test_half_period_sta`` synthesise the path with yosys
        onto sky130_fd_sc_hd at ss_100C_1v60 and time it in OpenSTA with the half-period
-       constraint and a 5 % derate. The slack is -2.482 ns (synthesis alone, no flow resizer), a
-       listed miss.
-     - covered, unmet
+       constraint and a 5 % derate: +2.437 ns (synthesis alone, no flow resizer; -2.482 ns before
+       S2). The count's capture at its 9.7 ns arrival misses by 0.087 ns (pending:
+       o5_half_period).
+     - covered; the capture unmet
    * - L1
      - Locked at an integer FCW, the fref edge can sit on an ls0 edge, where tcheck, refref's gate
        and latches 0 and 6 decide at instants tens of ps apart. In 10-20 % of cycles they
@@ -417,30 +417,38 @@ Review of logic, model and corners (findings S1-S6)
        full-cycle slack is -49.2 ns at ss_100C_1v60 before any wire. The stock flow would take
        200-300 core-minutes and still miss.
      - blocking
-     - The review asks that the terms that depend only on the coefficients and the locked word
-       (a d, b d, S, A = a OTW_LOCK + b, d A, a B, b B) be computed when they change, serially on
-       the fit unit's idle datapath. A control-word change then takes only FCW and FC_OUT
-       (num = FCW dA - FC_OUT bB, den = FC_OUT aB - FCW A), a short divide and g's narrow
-       products within the seven cycles, and the whole logic comes to 250 k um2 or less. Not built
-       in this state (pending: tcpc_fc_out_width).
-     - ``make -C flow/sta full`` (yosys and OpenSTA of the whole logic) prints area and slack. The
-       rebuilt logic's runs will be named here.
-     - open (being built: the logic's arithmetic issue)
+     - Built in tcpc's own small serial unit (tcpc_terms) rather than on the fit unit's datapath:
+       rho = B/A, a rho and b rho, sigma and A's mantissa are computed in 43 cycles when a, b, d or
+       OTW_LOCK change, and while locked from I_int (a lock snapshot every 256 cycles, copied into
+       OTW_LOCK at the next FCW write). A change takes FCW and FC_OUT alone: num' and den' on one
+       13 x 36 multiplier, the divide on one four-digit unit, g's 10-bit products, ready six edges
+       after the change (the estimate's schedule: "bamtune design notes", Logic, estimate and gain
+       trim). The whole logic is 345 k um2 and -1.97 ns, over both budgets after three recorded
+       attempts (design failure 61; pending: logic_budget); left: the terms on cal_fit's datapath
+       and cal_fit's own width.
+     - ``make -C flow/sta full`` on commit d9c1d44: 345 056 um2, full cycle -1.966 ns (it fails
+       on both budgets); tb_tcpc (the word within 1 LSB, g within 1.5 %, the reset values' terms
+       against the serial unit's); the estimator bench, 0.4999 LSB; the logic bench's change,
+       wake-up and calibration cases (RTL, Icarus); the model bench's and the transistor loop's
+       lock rows in CI.
+     - covered, unmet
    * - S2
      - The filter's falling-to-rising path (O5) is too long by structure. Capture, Booth digit
        select on the count, five carry-save levels over ten operands, a 28-bit add, clip and mux
        come to 9.3-12.2 ns at ss_100C_1v60 after the derate, against 10 ns, and no mapping closes
        it.
      - blocking
-     - The review asks that the count product and the carry-save tree leave the half period.
-       Between words 8 and 12 the count advances by FCW + delta with abs(delta) <= 4, so the full
-       cycle precomputes the nine candidates and the twelve phase-code terms from rising-edge
-       registers, and the half period selects one of each (one-hot), adds once, clips and muxes,
-       in about 6.9 ns. A delta outside the set (a dead-ring restart) takes the nearest candidate
-       for that cycle while phi_e stays exact. Not built in this state (pending: o5_half_period).
-     - ``make o5`` and ``tests/test_rtl.py::test_half_period_sta`` read -2.482 ns, a listed miss.
-       The rebuilt logic's runs will be named here.
-     - open (being built: the logic's arithmetic issue)
+     - Built: the full cycle prepares seventeen count candidates (delta -8..+8, not the review's
+       nine: with nine the fallback change 12 -> 8 locked in 8.42 us, design failure 62) and nine
+       phase-error rows from rising-edge registers; the half period selects one of each one-hot,
+       adds once, clips and muxes. A delta outside the set takes the nearest candidate for that
+       cycle while phi_h stays exact ("bamtune design notes", The half-period path).
+     - ``make o5`` and ``tests/test_rtl.py::test_half_period_sta``: +2.437 ns (at least 1.5 asked);
+       logic bench case J (count glitches of +-10 relock in 1.06 and 1.10 us) and case B's changes
+       8 to 12 both ways in both modes; tb_loop's fast-path and phase-error checks; the planted
+       count-select slip (tests/faults/filter_count_select.patch) caught. The count's own capture
+       misses by 0.087 ns (pending: o5_half_period).
+     - covered
    * - S3
      - Unequal phase-line loads (R4) alone break the spacing rows. In the ff -40 C loop deck ls0,
        ls3 and ls9 cross 22 ps after the other nine, which at 600 MHz and with no mismatch is

@@ -22,8 +22,8 @@
 //   OTW_LOCK (fallback) and the loop locks at 500 MHz by itself.
 //   Once the logic's lock flag has held for HOLD cycles: CTRL = coef_valid (+mode=est) or
 //   coef_valid | est_dis (+mode=fb), four cycles, then FCW = 11 (the step to 550 MHz, at t_step):
-//   the register block saves OTW_LOCK := the integrator's word and FC_OUT := 10 on that write, as
-//   the logic does on every change made in lock. Both modes run the same sequence up to that
+//   the register block saves OTW_LOCK := the lock snapshot of the integrator's word and FC_OUT := 10
+//   on that write, as the logic does on every change made in lock. Both modes run the same sequence up to that
 //   CTRL value, so they step from the same last lock.
 //   +rec_cycles=N reference cycles are recorded after the step; then, with +pm=FILE, the reference
 //   is phase-modulated, one line of FILE ("N settle_cycles meas_cycles amplitude") a tone: phase

@@ -9,8 +9,10 @@
 //   12 STATUS (read): bit0 lock, bit1 lol, bit2 cal_fail, bit3 dead, bit4 fcw_err, bit5 in_preset,
 //      bit6 cal_busy
 //   13 OTW now (read: 160*band + fine)   14 g (read, 8 fractional bits)   15 phi_h (read)
-// An accepted FCW write while locked first saves OTW_LOCK := I_int and FC_OUT := the old FCW (4.8:
-// the loop held exactly FCW cycles a reference cycle while locked). The calibration (module calib)
+// An accepted FCW write while locked first saves OTW_LOCK := tcpc's lock snapshot of I_int (I_int
+// itself when no snapshot of this lock exists yet) and FC_OUT := the old FCW (4.8: the loop held
+// exactly FCW cycles a reference cycle while locked). coef_wr tells tcpc's terms unit that a, b or
+// d change at this edge. The calibration (module calib)
 // loads a, b, d with coef_valid, OTW_LOCK and FC_OUT at its end, or clears coef_valid when it
 // fails; the wake-up measurement loads FC_OUT. These take priority over a register write at the
 // same edge.

@@ -54,6 +54,16 @@ estimator holds the logic's fit and estimate within 0.4999 LSB of its Python ref
 faults are caught: the gain trim's exponent sign by the logic bench, the fine DAC's ladder one
 place up by the model bench's bandwidth at every corner (3.47-3.56 MHz against 1.125-1.875).
 
+The logic, synthesised alone (`make -C flow/sta full` on commit d9c1d44: yosys onto
+sky130_fd_sc_hd, OpenSTA at ss_100C_1v60 with a 5 % derate, no wires, not the stock flow): 345 056
+um2 against the architecture's 250 000 (tcpc 110 277 and its terms unit 39 851, cal_fit 79 874, the
+filter 67 703, calib 19 273, the rest 28 078), worst full-cycle slack -1.966 ns against +2 ns,
+half-period +2.429 ns; `make o5` (the filter's half-period path alone) +2.437 ns; the count's
+capture at its 9.7 ns arrival -0.087 ns. Area and full cycle are open (signoff/pending:
+logic_budget, o5_half_period). The estimate's terms are computed serially when the fit or the
+locked word change (43 cycles), so a control-word change needs FCW and FC_OUT alone and presets at
+its seventh edge, as before, once a lock snapshot exists (design review S1).
+
 Plots (small PNGs, by model/plots.py and model/model_plots.py, each naming its run):
 doc/plots/curves_ci-e928ebb.png (tuning curves of the six cases), doc/plots/lock_tt-ci-e928ebb.png
 (the transistor loop's lock at tt) and doc/plots/fit_tt-ci-e928ebb.png (the loop's fit run), from
@@ -120,13 +130,15 @@ around the real-number models ("The model bench: the real logic around real-numb
 section The first run) on a 27 C curve derived from the tuning bench's tt -40 C and 125 C cases.
 The logic calibrates itself at power-up, a wake-up with its registers restored locks at FCW 10 in
 fallback, and then FCW 10 -> 11 runs with the estimate and, from the same lock, in fallback
-(est_dis). It prints both lock times (0.48 us with the estimate, 3.04 us in fallback on e91e0de)
+(est_dis). It prints both lock times (0.30 us with the estimate, 3.10 us in fallback on d9c1d44; 0.48 and
+3.04 us on e91e0de, before the estimate's terms were computed ahead of the change)
 and writes build/demo/demo_lock.png, or says that it did not because matplotlib is missing (not in
 requirements.txt; `pip install matplotlib` for the plot). `make loop` is the transistor loop at tt,
 30-50 minutes (47.1 in the CI run above).
 
 Other targets: `make logic` (builds the logic for d_cosim), `make o5` (synthesis and OpenSTA of the
-falling-to-rising filter path at ss_100C_1v60), `make sweeps` (the L1 sweep of fref across both ls0
+falling-to-rising filter path at ss_100C_1v60), `make -C flow/sta full` (the whole logic's area by
+block and its slacks, about 5 minutes), `make sweeps` (the L1 sweep of fref across both ls0
 edges), `make lock` (compares the project's copy of the locked limits).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and

@@ -320,6 +320,16 @@ cycles after the bias settle; lock 0.84 -> 1.16 us from the settle's end. The mo
 lock 100 cycles before its step, so its presets have their snapshot, and the transistor loop's
 wrapper has its terms from reset (the preset at its eleventh edge, unchanged).
 
+The logic's area by block (`make -C flow/sta full` on commit d9c1d44: yosys onto
+sky130_fd_sc_hd, hierarchical, Han-Carlson adders, abc at each block's target, ss_100C_1v60
+Liberty; synthesis alone, no wires): tcpc 110 277 um2 and its terms unit 39 851, cal_fit 79 874,
+loop_filter 67 703 (its half-period part lf_fast 9 062), calib 19 273, phase_detect 10 638, regs
+8 392, sequencer 6 230, code_map 1 746, lock_detect and the top 1 072: 345 056 um2 against the
+architecture's 250 000 (design review S1; 594 376 before). Worst full-cycle slack -1.966 ns
+against +2 ns (the register port through the sequencer's controls into the filter), half period
++2.429 ns, the count's capture -0.087 ns. Both budgets stay open (signoff/pending, logic_budget;
+design failure 61 holds the three attempts).
+
 tb/tb_tcpc.sv checks g against this formula in double precision on the same 8-fractional-bit
 coefficients (0.74 % worst over the 20 cases that yield a word, kT from 0.32 to 10);
 model/fit.py's gain_trim is its Python reference (tests/test_fit.py: kT = 0.5, 0.9, 1 and 2 against 3/4 + kT/4).

@@ -309,5 +309,10 @@ Figures of `make` on commit e91e0de (model, on the derived tt 27 C curve; not si
 | FCW 10 -> 11 in fallback | from 3821; lock 3.04 us |
 | wall time from an empty build/ | 21-24 s on one core (six runs, beside other work, load average 2-3) |
 
+On commit d9c1d44 (tcpc's terms computed ahead of the change, design review S1; the filter's
+half-period candidates, S2): FCW 10 -> 11 with the estimate, preset 4332, lock 0.30 us; in
+fallback, preset 3819, lock 3.10 us. The lock flag has held 100 cycles before the change, so the
+preset takes a lock snapshot's pair.
+
 The bench's tt 27 C case (the table of the gain trim's change above, on a curve measured on
 transistors at 27 C) gave 0.48 and 2.86 us.

@@ -57,8 +57,8 @@ Han-Carlson prefix, then abc by block with "strash; dch; map; topo; buffer; upsi
 kept half-period modules at FAST_PS (1 ns), phase_detect, loop_filter, code_map, the sequencer, the
 registers and lock_detect at 8.5 ns, tcpc at 12 ns, cal_fit, calib and the top at 17 ns. abc's
 "buffer -p" and plain "buffer" both stop on a node without fanout in tcpc; "topo" first lets
-"buffer" run. Figures (yosys 0.69, OpenSTA 3.1.0, ss_100C_1v60, 5 % derate) on the working tree
-after the S1 and S2 merges (see the design notes for the commit that holds it):
+"buffer" run. Figures (yosys 0.69, OpenSTA 3.1.0, ss_100C_1v60, 5 % derate) of `make -C flow/sta full` on
+commit d9c1d44 (the logic after the S1 and S2 work):
 
 | block | area (um2) |
 |---|---|
