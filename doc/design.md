@@ -339,7 +339,7 @@ model/fit.py's gain_trim is its Python reference (tests/test_fit.py: kT = 0.5, 0
 The captured data reach phi_h and the codes (band, fine, u, cb) on the next fref rising edge, half a
 period later: 10 ns less the 5 % derate at ss_100C_1v60. That path holds no product and no
 carry-save tree (design review S2). Everything that depends only on rising-edge registers (phi_h,
-I, cnt_prev, m_prev, FCW_R, the gains, band_next) is computed in the full cycle; the half period
+I, cnt_prev, m_prev, FCW_R, the gains, the tracking band) is computed in the full cycle; the half period
 selects, adds once, clips and muxes.
 
 Phase error, exact for every count. Write cnt = 8 h + l (h, l = 0..7). With
@@ -359,9 +359,11 @@ Fine code, from candidates. With d = FCW_R + delta, Kp16 phi = Kp16 pc - 24 Kp16
 where pc = phi_h + 2 m_prev [+ 2 PSTEP] in tracking and 5 [+ 2 PSTEP] at a realignment. The full
 cycle computes
 
-- q = floor(S/16) + Kp16 pc - 2560 band_next (1/16 LSB) as one carry-save sum of fourteen operands
+- q = floor(S/16) + Kp16 pc - 2560 band_trk (1/16 LSB) as one carry-save sum of fourteen operands
   (I, the shifted copies of phi_h for Ki and for Kp, of 2 PSTEP for Kp, 2 Kp16 m_prev or 5 Kp16,
-  the band's two terms and the negative terms' +1s) and one 32-bit add,
+  the band's two terms and the negative terms' +1s) and one 32-bit add; band_trk is code_map's
+  next band while tracking (the filter's code is taken only then), so the preset's load and the
+  hold stay off this path,
 - q clamped to [-2^17, 2^17], which changes neither the clip nor the band decision: the terms added
   below stay within 8 x 24 Kp16 + 22 Kp16 < 2^17 - 2^12 for any 9-bit Kp16,
 - seventeen candidates C_delta = q - 24 Kp16 delta, delta = -8..+8 (19 bits, all equal at a
