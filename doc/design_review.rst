@@ -429,8 +429,9 @@ Review of logic, model and corners (findings S1-S6)
      - ``make -C flow/sta full`` on commit d9c1d44: 345 056 um2, full cycle -1.966 ns (it fails
        on both budgets); tb_tcpc (the word within 1 LSB, g within 1.5 %, the reset values' terms
        against the serial unit's); the estimator bench, 0.4999 LSB; the logic bench's change,
-       wake-up and calibration cases (RTL, Icarus); the model bench's and the transistor loop's
-       lock rows in CI.
+       wake-up and calibration cases (RTL, Icarus); the clean-clone CI run of 32e93e7: every lock
+       row met (model: with the estimate 1.38-2.18 us, fallback 2.82-3.38, bandwidth 1.40-1.51 MHz;
+       transistors 1.52, 1.36 and 0.90 us).
      - covered, unmet
    * - S2
      - The filter's falling-to-rising path (O5) is too long by structure. Capture, Booth digit

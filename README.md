@@ -28,28 +28,31 @@ estimate and lock detection.
 ## Results
 
 Every row of the locked limits (signoff/bamtune.limits.toml), with its figure from the clean-clone
-run of `.ci/run` on commit dcc279e, 2026-12-21 (this machine, 8 cores, CI=true, empty HOME;
-`signoff run` ended SIGNOFF OPEN, its spec check in 61 minutes and its two faults in 13, the whole
-CI run in 75 minutes). "schematic" means transistors with estimated wire loads and junction areas,
+run of `.ci/run` on commit 32e93e7, 2026-12-21 (this machine, 8 cores, CI=true, empty HOME;
+`signoff run` ended SIGNOFF OPEN, its spec check in 67.5 minutes and its two faults in 12.5, the
+whole CI run in 82 minutes; unit tests 378 passed, 2 listed misses). "schematic" means transistors with estimated wire loads and junction areas,
 no layout; nothing is extracted yet; "model" means the real logic around real-number blocks fitted
 to the bench's own transistor runs. A row that is not met or not built yet stands in
 signoff/pending with its reason, and says so here.
 
 The loop on transistors (bench loop: every analog block as transistors, the logic co-simulated in
 Icarus, from its reset codes 10 MHz below its own 600 MHz word with half a period of phase error)
-reached and held lock at all three corners: 1.52 us at tt, 1.28 us at ss, 0.90 us at ff from the
-preset; no time reversal at any corner. Power 4.80 mW at tt. Reference spur -51.3 dBc at tt,
--60.4 at ss, -57.7 at ff. The model from the same start, its curve now measured on the loop's own
-analog level at each code from its DC point (design review S6), agrees within 15.8 % at tt, 11.3 %
-at ss and 34.3 % at ff (loop.model_err_pct); the two runs' start frequencies agree within 0.10 %
-at every corner, and the ff figure comes from the first cycles after the realignment
+reached and held lock at all three corners: 1.52 us at tt, 1.36 us at ss, 0.90 us at ff from the
+preset (1.52, 1.28 and 0.90 on dcc279e, before the logic's S1/S2 rebuild); no time reversal at any
+corner. Power 4.80 mW at tt. Reference spur -51.3 dBc at tt, -60.7 at ss, -57.7 at ff. The model
+from the same start, its curve measured on the loop's own analog level at each code from its DC
+point (design review S6), agrees within 15.8 % at tt, 21.7 % at ss (11.3 on dcc279e) and 34.3 % at
+ff (loop.model_err_pct); the two runs' start frequencies agree within 0.10 % at every corner, and
+the ss and ff figures each come from one cycle's difference in the first cycles after the preset
 (signoff/pending). The model bench, with the logic's own calibration at 27 C on transistor
 figures (6-7 points from about 790 down to 290-300 MHz) and the gain trim's quarter drift factor
-(design failure 54), locks 500 -> 550 MHz with the estimate within 1.42-2.10 us and in fallback
-within 2.68-3.44 us at all six cases, with bandwidth 1.41-1.51 MHz and peaking 0.91-1.03 dB. The
+(design failure 54), locks 500 -> 550 MHz with the estimate within 1.38-2.18 us and in fallback
+within 2.82-3.38 us at all six cases, with bandwidth 1.40-1.51 MHz and peaking 0.93-1.05 dB (1.42-2.10,
+2.68-3.44, 1.41-1.51 MHz and 0.91-1.03 dB on dcc279e). The
 tuning bench: lowest code 35.8-167.2 MHz, top code 745.3-1487.7 MHz, least overlap 26.9 % (ss
 -40 C). The logic bench (calibration, every change between FCW 8 and 12, wake-up, five
-calibrations that must fail, old counts below the counter's range) has no failure, and the
+calibrations that must fail, old counts below the counter's range, count jumps of +-10) has no
+failure, and the
 estimator holds the logic's fit and estimate within 0.4999 LSB of its Python reference. Both
 faults are caught: the gain trim's exponent sign by the logic bench, the fine DAC's ladder one
 place up by the model bench's bandwidth at every corner (3.47-3.56 MHz against 1.125-1.875).
@@ -67,8 +70,9 @@ its seventh edge, as before, once a lock snapshot exists (design review S1).
 Plots (small PNGs, by model/plots.py and model/model_plots.py, each naming its run):
 doc/plots/curves_ci-e928ebb.png (tuning curves of the six cases), doc/plots/lock_tt-ci-e928ebb.png
 (the transistor loop's lock at tt) and doc/plots/fit_tt-ci-e928ebb.png (the loop's fit run), from
-the clean-clone CI run of e928ebb (schematic), whose tuning and loop runs had this run's circuits
-and loop logic and gave the same figures to the printed digit; doc/model_lock.png and doc/model_transfer.png (model, an earlier model
+the clean-clone CI run of e928ebb (schematic), whose tuning runs had this run's circuits and gave the
+same figures to the printed digit; its loop ran the logic before the S1/S2 rebuild (its lock at tt,
+1.52 us, is this run's too); doc/model_lock.png and doc/model_transfer.png (model, an earlier model
 bench run named in doc/model.md).
 
 <!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending; the run is named in the text above the table -->
@@ -77,26 +81,26 @@ bench run named in doc/model.md).
 | range_low | <= 380 MHz | 167.2 MHz | tt temp=-40 43.22, tt temp=125 131.8, ss temp=-40 35.79, ss temp=125 106, ff temp=-40 56.82, ff temp=125 167.2 | dco | schematic | met |
 | range_high | >= 630 MHz | 745.3 MHz | tt temp=-40 896.6, tt temp=125 1249, ss temp=-40 745.3, ss temp=125 1065, ff temp=-40 1119, ff temp=125 1488 | dco | schematic | met |
 | band_overlap | >= 20 % | 26.94 % | tt temp=-40 28.82, tt temp=125 31.3, ss temp=-40 26.94, ss temp=125 34.62, ff temp=-40 31.93, ff temp=125 35.48 | dco | schematic | met |
-| lock_estimate | <= 2.5 us | 2.1 us | tt temp=-40 1.5, tt temp=125 1.46, ss temp=-40 1.44, ss temp=125 1.42, ff temp=-40 2.1, ff temp=125 1.46 | model | model | met |
-| lock_fallback | <= 8 us | 3.44 us | tt temp=-40 3.04, tt temp=125 3.08, ss temp=-40 2.98, ss temp=125 2.98, ff temp=-40 2.68, ff temp=125 3.44 | model | model | met |
-| bandwidth | >= 1.125 <= 1.875 MHz | 1.51 MHz | tt 1.51, ss 1.415, ff 1.411 | model | model | met |
-| peaking | <= 2 dB | 1.027 dB | tt 0.9134, ss 1.027, ff 0.9945 | model | model | met |
+| lock_estimate | <= 2.5 us | 2.18 us | tt temp=-40 1.98, tt temp=125 1.38, ss temp=-40 1.56, ss temp=125 1.5, ff temp=-40 2.18, ff temp=125 1.4 | model | model | met |
+| lock_fallback | <= 8 us | 3.38 us | tt temp=-40 3.16, tt temp=125 3.38, ss temp=-40 2.98, ss temp=125 2.98, ff temp=-40 2.9, ff temp=125 2.82 | model | model | met |
+| bandwidth | >= 1.125 <= 1.875 MHz | 1.511 MHz | tt 1.511, ss 1.458, ff 1.403 | model | model | met |
+| peaking | <= 2 dB | 1.054 dB | tt 0.9272, ss 1.054, ff 0.9908 | model | model | met |
 | jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
 | jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
-| ref_spur | <= -35 dBc | -51.26 dBc | tt -51.26, ss -60.44, ff -57.68 | loop | schematic | met |
+| ref_spur | <= -35 dBc | -51.26 dBc | tt -51.26, ss -60.74, ff -57.68 | loop | schematic | met |
 | phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench (ring, couplers, level shifters under mismatch) is not built yet |
 | phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench is not built yet |
 | power | <= 22 mW | 4.804 mW | tt | loop | schematic | met |
 | lock_transistors_tt | <= 2 us | 1.52 us | tt | loop | schematic | met |
-| lock_transistors | <= 2 us | 1.52 us | tt 1.52, ss 1.28, ff 0.9001 | loop | schematic | met |
-| model_agreement | <= 20 % | 34.28 % | tt 15.78, ss 11.32, ff 34.28 | loop | schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: 15.8 % at tt and 11.3 % at ss, but 34.3 % at ff in the clean-clone CI run of dcc279e (19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve). The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there |
-| lock_estimate_stretch | <= 1.5 us | 1.5 us | tt temp=-40 1.5, tt temp=125 1.46 | model | model | stretch: not met, gates nothing |
+| lock_transistors | <= 2 us | 1.52 us | tt 1.52, ss 1.36, ff 0.9001 | loop | schematic | met |
+| model_agreement | <= 20 % | 34.28 % | tt 15.78, ss 21.72, ff 34.28 | loop | schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: 15.8 % at tt, 21.7 % at ss and 34.3 % at ff in the clean-clone CI run of 32e93e7, the logic of the S1/S2 rebuild (15.8, 11.3 and 34.3 % in that of dcc279e; 19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve); at ss the new logic's run locks at 1.36 us on transistors and in the model alike (1.28 before), and the figure is one cycle's difference 0.18 us after the preset (model +2.27 MHz, transistors +4.57 MHz on a 10.6 MHz step), where the transistors' ring scatters least (0.5 %): not yet explained. The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there |
+| lock_estimate_stretch | <= 1.5 us | 1.98 us | tt temp=-40 1.98, tt temp=125 1.38 | model | model | stretch: not met, gates nothing |
 | logic_bench | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | logic_reset | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | estimator_bench | <= 0  | 0 | tt | estimator | RTL (Icarus) | met |
 | estimator_error | <= 1 fine LSB | 0.4999 fine LSB | tt | estimator | RTL (Icarus) | met |
 | flow_violations | <= 0  | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow of the logic is not built yet |
-| flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the O5 synthesis-only check misses the half-period path by 2.482 ns at ss_100C_1v60 |
+| flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the synthesis-only check of the half-period path (make o5, design review S2) meets it with 2.437 ns at ss_100C_1v60, but the count's capture misses its flops' setup by 0.087 ns (o5_half_period) |
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
 <!-- /results -->
 
@@ -109,13 +113,13 @@ keep whole cores):
 
 | bench | budget a run | runs | minutes a run | state |
 |---|---|---|---|---|
-| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 49.0-51.7 wall at nice 10 beside the loops (a fraction of a core each at first); 6.9-13.6 in the cd00ef5 CI run with ten runs on eight cores | over budget at ff -40 C there (pending: dco_minutes) |
-| loop (transistor loop, its fit run, the model's eight curve runs on a second core beside the deck, the model's comparison) | 30 | 3 | tt 47.1, ss 42.7, ff 61.1 (the curve runs 17-35 minutes of the second core) | over budget (pending: loop_minutes) |
-| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 48.4-53.9 wall at nice 10; 10.2-13.0 two at a time before the e928ebb CI run | over budget (pending: model_minutes) |
-| logic (reset test and logic bench, Icarus) | 5 | 1 | 0.3 | within budget |
-| estimator (Icarus against model/fit.py) | 5 | 1 | 0.5 | within budget |
-| faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest) | | 2 | 12.9 for both, after the main run | |
-| unit tests (pytest, on every core) | | 1 | 0.9 | |
+| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 52.8-54.9 wall at nice 10 beside the loops (a fraction of a core each at first); 6.9-13.6 in the cd00ef5 CI run with ten runs on eight cores | over budget at ff -40 C there (pending: dco_minutes) |
+| loop (transistor loop, its fit run, the model's eight curve runs on a second core beside the deck, the model's comparison) | 30 | 3 | tt 51.5, ss 46.2, ff 67.5 (47.1, 42.7, 61.1 on dcc279e, before the logic's rebuild) | over budget (pending: loop_minutes) |
+| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 51.6-57.5 wall at nice 10; 10.2-13.0 two at a time before the e928ebb CI run | over budget (pending: model_minutes) |
+| logic (reset test and logic bench, Icarus) | 5 | 1 | 0.5 | within budget |
+| estimator (Icarus against model/fit.py) | 5 | 1 | 0.8 | within budget |
+| faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest) | | 2 | 12.5 for both, after the main run | |
+| unit tests (pytest, on every core) | | 1 | 1.5 | |
 
 ## Commands
 

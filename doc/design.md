@@ -318,7 +318,10 @@ with the estimate 1.38-2.08 us (was 0.44-1.00), in fallback 3.24-6.92 us (was 2.
 the 205 LSB step, 0.92 -> 1.54 and 3.56 -> 4.36 us. The wake-up (case F) keeps its preset 22
 cycles after the bias settle; lock 0.84 -> 1.16 us from the settle's end. The model bench holds
 lock 100 cycles before its step, so its presets have their snapshot, and the transistor loop's
-wrapper has its terms from reset (the preset at its eleventh edge, unchanged).
+wrapper has its terms from reset (the preset at its eleventh edge, unchanged). In the clean-clone
+CI run of 32e93e7 (model bench, six cases; transistor loop, schematic): with the estimate
+1.38-2.18 us (1.42-2.10 on dcc279e), fallback 2.82-3.38 (2.68-3.44), bandwidth 1.40-1.51 MHz,
+peaking at most 1.05 dB; on transistors 1.52, 1.36 and 0.90 us at tt, ss and ff (1.52, 1.28, 0.90).
 
 The logic's area by block (`make -C flow/sta full` on commit d9c1d44: yosys onto
 sky130_fd_sc_hd, hierarchical, Han-Carlson adders, abc at each block's target, ss_100C_1v60
