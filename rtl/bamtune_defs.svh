@@ -100,3 +100,16 @@ function automatic integer csd_value(input [17:0] k);
     csd_value = v;
   end
 endfunction
+
+// Normalised to a 10-bit mantissa: {msb index[7:0], mantissa[9:0]}; x stands for mantissa * 2^(msb - 9).
+function automatic [17:0] norm10(input [63:0] x);
+  integer i;
+  reg [7:0] e;
+  reg [63:0] y;
+  begin
+    e = 8'd0;
+    for (i = 0; i < 64; i = i + 1) if (x[i]) e = i[7:0];
+    y = (e >= 9) ? (x >> (e - 9)) : (x << (9 - e));
+    norm10 = {e, y[9:0]};
+  end
+endfunction

@@ -41,37 +41,11 @@ module tcpc #(
   localparam [9:0]  MC = C0S >> (C0_MSB - 9);
   localparam integer EC = C0_MSB - 20;
 
-  function automatic [17:0] norm10(input [63:0] x);   // {msb index[7:0], mantissa[9:0]}
-    integer i;
-    reg [7:0] e;
-    reg [63:0] y;
-    begin
-      e = 8'd0;
-      for (i = 0; i < 64; i = i + 1) if (x[i]) e = i[7:0];
-      y = (e >= 9) ? (x >> (e - 9)) : (x << (9 - e));
-      norm10 = {e, y[9:0]};
-    end
-  endfunction
-
   function automatic [6:0] msb54(input [53:0] x);
     integer i;
     begin
       msb54 = 7'd0;
       for (i = 0; i < 54; i = i + 1) if (x[i]) msb54 = i[6:0];
-    end
-  endfunction
-
-  // one radix-4 restoring digit at weight 4^i: {q[1:0], remainder[39:0]}
-  function automatic [41:0] r4(input [39:0] r, input [25:0] d1, input [25:0] d3, input integer i);
-    reg [39:0] s1, s2, s3;
-    begin
-      s1 = {14'd0, d1} << (2 * i);
-      s2 = {14'd0, d1} << (2 * i + 1);
-      s3 = {14'd0, d3} << (2 * i);
-      if (r >= s3)      r4 = {2'd3, r - s3};
-      else if (r >= s2) r4 = {2'd2, r - s2};
-      else if (r >= s1) r4 = {2'd1, r - s1};
-      else              r4 = {2'd0, r};
     end
   endfunction
 
@@ -345,19 +319,8 @@ module tcpc_terms #(
   output reg   [17:0]  na,           // norm10 of A (8 fractional bits)
   output reg           fail          // A <= 0, B <= 0, NF(OTW_LOCK) outside 1..64, slope <= 0, overflow
 );
+  `include "bamtune_defs.svh"
   localparam [2:0] T_IDLE = 3'd0, T_MULA = 3'd1, T_CHK = 3'd2, T_DIV = 3'd3, T_MULB = 3'd4, T_END = 3'd5;
-
-  function automatic [17:0] norm10(input [63:0] x);
-    integer i;
-    reg [7:0] e;
-    reg [63:0] y;
-    begin
-      e = 8'd0;
-      for (i = 0; i < 64; i = i + 1) if (x[i]) e = i[7:0];
-      y = (e >= 9) ? (x >> (e - 9)) : (x << (9 - e));
-      norm10 = {e, y[9:0]};
-    end
-  endfunction
 
   // the terms of the reset values, as the unit computes them: {rho, ba, bb, ns, na, fail}
   function automatic [124:0] terms0(input signed [31:0] a, input signed [31:0] b, input signed [31:0] d,
