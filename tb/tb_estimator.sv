@@ -31,7 +31,8 @@ module tb_estimator;
   reg  [3:0]  fcw = 4'd12;
   reg  [11:0] fc_out = 12'd3072;          // tcpc's FC_OUT is 4.8 (R8); the cases give whole cycles
   reg  [13:0] otw_lock = 14'd0;
-  // the register block's coef_wr: the fit's coefficients change at the edge they are loaded
+  // the register block: the fit's coefficients are loaded into registers, and coef_wr marks the
+  // edge that loads them, as regs gives it to tcpc
   reg  signed [31:0] a8_q = 0, b8_q = 0, d8_q = 0;
   always @(posedge fref) begin a8_q <= a8; b8_q <= b8; d8_q <= d8; end
   wire        coef_wr = (a8 != a8_q) || (b8 != b8_q) || (d8 != d8_q);
@@ -43,7 +44,7 @@ module tb_estimator;
   wire        cal_fail, est_used, ready, snap_valid;
   wire [13:0] snap_otw;
   tcpc u_tcpc (.fref(fref), .rst_n(rst_n), .fcw(fcw), .fc_out(fc_out), .otw_lock(otw_lock),
-               .a8(a8), .b8(b8), .d8(d8), .est_dis(1'b0), .coef_valid(done && !fail),
+               .a8(a8_q), .b8(b8_q), .d8(d8_q), .est_dis(1'b0), .coef_valid(done && !fail),
                .otw_p(otw_p), .band_p(band_p), .fine_p(fine_p), .g8(g8), .kp_base(kp_base),
                .ki_base(ki_base), .cal_fail(cal_fail), .est_used(est_used), .coef_wr(coef_wr), .snap_en(1'b0),
                .i_int(14'd0), .ready(ready), .snap_valid(snap_valid), .snap_otw(snap_otw));
