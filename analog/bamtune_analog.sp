@@ -1,38 +1,20 @@
-* bamtune_analog: every analog block of bamtune, the level that the loop bench instantiates.
-* Ports: vdd vss en fref u0..u6 cb0..cb2 fine0..fine7 cnt0..cnt5 pl0..pl11 tcheck clk_adc.
-* The oscillator (dco: bias, dac, ring, twelve level shifters) makes ls0..ls11; the phase converter
-* (pc: twelve sa_latch) samples them at fref rising; edge_det and counter turn ls0 into the count
-* and tcheck; outbuf drives the ADC clock pin from lsc0, shifter 0's second output (ls0's copy
-* kept off the samplers' load: the reference spur).
-* Equal loads (the architecture, analog blocks): ls0 feeds the counter's clock and edge_det's ls0
-* input; ls3 and ls9 feed edge_det's chains. Every other phase line gets a tapload,
-* a copy of those first gates, so that the twelve lines carry about the same load; ls3 and ls9 carry
-* a tapload too, less balanced by one flip-flop clock (about 3 fF, noted for the phases bench).
-* No devices of its own but the leaf cells; wire loads are estimates of the phase bus (about
-* 60 um a line at 0.15 fF/um).
+* ---------------------------------------------------------------------------------------------
+* bamtune_analog: every analog block, the level the loop instantiates
+* ---------------------------------------------------------------------------------------------
+* The sampled lines ls0..ls11 reach the phase converter alone; the counter and edge detector tap
+* shifters 0, 3 and 9's second outputs (lt0, lt3, lt9), the ADC clock shifter 6's (lsadc).
 .include dco.sp
 .include pc.sp
 .include edge_det.sp
 .include counter.sp
 .include outbuf.sp
-.include tapload.sp
 .subckt bamtune_analog vdd vss en fref u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 tcheck clk_adc
-Xdco vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 lsc0 dco
+Xdco vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 lt0 lt3 lt9 lsadc dco
 Xpc vdd vss fref ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 pc
-Xed vdd vss fref ls0 ls3 ls9 refref tcheck edge_det
-Xcnt vdd vss ls0 refref cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 counter
-Xob vdd vss lsc0 clk_adc outbuf
-Xtap1 vdd vss ls1 tapload
-Xtap2 vdd vss ls2 tapload
-Xtap3 vdd vss ls3 tapload
-Xtap4 vdd vss ls4 tapload
-Xtap5 vdd vss ls5 tapload
-Xtap6 vdd vss ls6 tapload
-Xtap7 vdd vss ls7 tapload
-Xtap8 vdd vss ls8 tapload
-Xtap9 vdd vss ls9 tapload
-Xtap10 vdd vss ls10 tapload
-Xtap11 vdd vss ls11 tapload
+Xed vdd vss fref lt0 lt3 lt9 refref tcheck edge_det
+Xcnt vdd vss lt0 refref cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 counter
+Xob vdd vss lsadc clk_adc outbuf
+* phase bus routes, about 60 um a line
 Cw_ls0 ls0 vss 9f
 Cw_ls1 ls1 vss 9f
 Cw_ls2 ls2 vss 9f
@@ -45,7 +27,12 @@ Cw_ls8 ls8 vss 9f
 Cw_ls9 ls9 vss 9f
 Cw_ls10 ls10 vss 9f
 Cw_ls11 ls11 vss 9f
-Cw_lsc0 lsc0 vss 9f
+* routes of the taps and the ADC clock
+Cw_lt0 lt0 vss 9f
+Cw_lt3 lt3 vss 9f
+Cw_lt9 lt9 vss 9f
+Cw_lsadc lsadc vss 9f
+* routes of the count, the phase code and the edge detector
 Cw_refref refref vss 5f
 Cw_tcheck tcheck vss 10f
 Cw_cnt0 cnt0 vss 10f

@@ -1,51 +1,42 @@
-* dco: bias, dac, ring and 12 level shifters of bamtune (design notes, "Analog cells and their
-* ports", level dco).
-* Codes: u[6:0] (unary, 8 bands each, thermometer), cb[2:0] (binary, 1, 2 and 4 bands) and
-* fine[7:0] (binary): band b gives u[k] = (k < b >> 3), cb = b & 7 (the dac's header).
-* ls[k] is the level-shifted copy of the k-th phase in 30-degree order:
-* p0, n1, p2, n3, p4, n5, n0, p1, n2, p3, n4, p5; each shifter takes as inb the phase of ls[k+6],
-* its own node's complement in the ring (R6). lsc0 is shifter 0's second output, ls0's copy
-* for the ADC clock only; the other shifters' copies (oc1..oc11) each carry an ocload, a copy of
-* lsc0's load (the ADC clock buffer's first gates and their route), so that every shifter's xa
-* sees the same load (R4). No devices here but those copies and wire loads.
-* Benches start the ring with a kick on this level's net p0 (v(xdut.p0) where the dco is Xdut): the
-* ring's own port name inside Xring is no node, and ngspice ignores an .ic on it (R9).
+* ---------------------------------------------------------------------------------------------
+* dco: bias, DAC, ring and twelve level shifters
+* ---------------------------------------------------------------------------------------------
+* ls[k]: the sampled phase lines, 30 degrees apart (p0 n1 p2 n3 p4 n5 n0 p1 n2 p3 n4 p5)
+* lt0, lt3, lt9: shifters 0, 3 and 9's second outputs, the counter's and edge detector's taps
+* lsadc: shifter 6's second output, the ADC clock
+* Hazard: benches kick the ring on this level's net p0 (v(xdut.p0)); an .ic on the ring's own port
+* inside Xring is ignored (R9).
 .include "bias.sp"
 .include "dac.sp"
 .include "ring.sp"
 .include "lvlshift.sp"
 .include "../analog/ocload.sp"
-.subckt dco vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 lsc0
+.subckt dco vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 lt0 lt3 lt9 lsadc
 Xbias vdd vss en vbp bias
 Xdac vdd vss vbp u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vring dac
 Xring vring vss p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring
-Xls0 vdd vss vring p0 n0 ls0 lsc0 lvlshift
+Xls0 vdd vss vring p0 n0 ls0 lt0 lvlshift
 Xls1 vdd vss vring n1 p1 ls1 oc1 lvlshift
 Xls2 vdd vss vring p2 n2 ls2 oc2 lvlshift
-Xls3 vdd vss vring n3 p3 ls3 oc3 lvlshift
+Xls3 vdd vss vring n3 p3 ls3 lt3 lvlshift
 Xls4 vdd vss vring p4 n4 ls4 oc4 lvlshift
 Xls5 vdd vss vring n5 p5 ls5 oc5 lvlshift
-Xls6 vdd vss vring n0 p0 ls6 oc6 lvlshift
+Xls6 vdd vss vring n0 p0 ls6 lsadc lvlshift
 Xls7 vdd vss vring p1 n1 ls7 oc7 lvlshift
 Xls8 vdd vss vring n2 p2 ls8 oc8 lvlshift
-Xls9 vdd vss vring p3 n3 ls9 oc9 lvlshift
+Xls9 vdd vss vring p3 n3 ls9 lt9 lvlshift
 Xls10 vdd vss vring n4 p4 ls10 oc10 lvlshift
 Xls11 vdd vss vring p5 n5 ls11 oc11 lvlshift
-* copies of lsc0's load on the other shifters' second outputs (analog/ocload.sp)
+* second outputs with no tap: a copy of the ADC clock buffer's input and route
 Xol1 vdd vss oc1 ocload
 Xol2 vdd vss oc2 ocload
-Xol3 vdd vss oc3 ocload
 Xol4 vdd vss oc4 ocload
 Xol5 vdd vss oc5 ocload
-Xol6 vdd vss oc6 ocload
 Xol7 vdd vss oc7 ocload
 Xol8 vdd vss oc8 ocload
-Xol9 vdd vss oc9 ocload
 Xol10 vdd vss oc10 ocload
 Xol11 vdd vss oc11 ocload
-* estimated wire loads: vbp from bias to the DAC array, vring from the DAC to the ring
-* and the 12 shifters, each of the 18 code lines from the edge of the dco to the DAC's inverters
-* (about 50 um, 5 fF), and each ls output's route to the edge of the dco
+* estimated wire loads: vbp, vring, the code lines (50 um each) and the ls routes
 Cw_vbp vbp vss 10f
 Cw_vring vring vss 10f
 Cw_u0 u0 vss 5f

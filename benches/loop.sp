@@ -86,8 +86,8 @@ Rd_fine7 q_fine7 fine7 2k
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
+save v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre) v(xdut.ls1) v(xdut.ls2) v(xdut.ls3) v(xdut.ls4) v(xdut.ls5) v(xdut.ls6) v(xdut.ls7) v(xdut.ls8) v(xdut.ls9) v(xdut.ls10) v(xdut.ls11)
 run
 rusage all
-wrdata loop.dat v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre)
+wrdata loop.dat v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre) v(xdut.ls1) v(xdut.ls2) v(xdut.ls3) v(xdut.ls4) v(xdut.ls5) v(xdut.ls6) v(xdut.ls7) v(xdut.ls8) v(xdut.ls9) v(xdut.ls10) v(xdut.ls11)
 .endc

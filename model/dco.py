@@ -362,7 +362,7 @@ def write_body():
         "* benches.",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        f"Xdut vdd vss en {' '.join(lines)} {ls} lsc0 dco",
+        f"Xdut vdd vss en {' '.join(lines)} {ls} lt0 lt3 lt9 lsadc dco",
         "Ven pen 0 {vdd}",
         "Ren pen en 2k",
     ]
@@ -373,8 +373,8 @@ def write_body():
         o.append(f"XLl{k} vss ls{k} vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 "
                  f"ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1")
         o.append(f"Cl{k} ls{k} vss 10f")
-    o.append("* lsc0, shifter 0's copy for the ADC clock: the outbuf's first gate and its wire")
-    o.append("Clc lsc0 vss 12f")
+    o.append("* second outputs: the taps' and the ADC clock buffer's gates and their routes")
+    o += [f"C{n} {n} vss 12f" for n in ("lt0", "lt3", "lt9", "lsadc")]
     o += [".ic v(xdut.p0)=0", SPICE_OPTIONS, ".save " + " ".join(WAVES)]
     return "\n".join(o) + "\n"
 

@@ -277,6 +277,35 @@ def rms_spacing_pct(edge_times_by_phase, period):
     return 100 * np.sqrt(np.mean(err**2))
 
 
+def period_modulation_pp(edges, tref, period):
+    """Peak-to-peak, over the slots of a reference cycle, of a line's mean period, in seconds.
+
+    Each period (edge n to edge n + 1) belongs to the slot round((edge n - last tref) / period)
+    of the reference cycle it starts in; each slot's periods are averaged over the cycles, and
+    the spread of those means is returned. A kick of a on one edge at a fixed place after the
+    reference makes the period before it a longer and the one after it a shorter: 2 a. A slow
+    wander of the frequency averages out. Needs at least four reference cycles of edges.
+    """
+    e = _edges(edges, "line edges")
+    r = _edges(tref, "reference edges")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    r = r[(r >= e[0]) & (r < e[-1])]
+    if r.size < 4:
+        raise ValueError("fewer than four reference cycles within the line's edges")
+    start = e[:-1]
+    keep = start >= r[0]
+    start, dur = start[keep], np.diff(e)[keep]
+    last = r[np.searchsorted(r, start, side="right") - 1]
+    slot = np.rint((start - last) / period).astype(int)
+    if np.any(np.abs(dur / period - 1) > 0.25):
+        raise ValueError("a period differs from `period` by more than 25 %: wrong record or not locked")
+    means = [dur[slot == k].mean() for k in np.unique(slot) if np.count_nonzero(slot == k) >= 3]
+    if len(means) < 2:
+        raise ValueError("fewer than two slots seen three times")
+    return float(np.max(means) - np.min(means))
+
+
 def freq_deviation_error(t_a, dev_a, t_b, dev_b, step):
     """Largest per-cycle difference of two frequency-deviation records, in % of the step.
 

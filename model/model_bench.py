@@ -448,13 +448,13 @@ def tuning_deck(path, header, netlist, codes, windows, title, periods=TUNE_PERIO
     """A short tuning run: ls0's frequency at each (band, fine) of codes, held for windows[i] =
     (t_start, t_settle, t_end) seconds; the dco level loaded as in the loop bench's fit run
     (model/run.py): 2 kohm code drivers with 50 ps edges, each phase line its latch's input and
-    10 fF, lsc0 the outbuf's gate."""
+    10 fF, the second outputs (lt0, lt3, lt9, lsadc) 12 fF each."""
     lines_ = dco.code_lines()
     lss = " ".join(f"ls{k}" for k in range(12))
     deck = [f"* bamtune model bench: {title}", f'.include "{header}"', f'.include "{netlist}"',
             f'.include "{ROOT / "analog/dco.sp"}"',
             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ren vdd en 2k",
-            f"Xdut vdd vss en {' '.join(lines_)} {lss} lsc0 dco", "CLc lsc0 vss 12f"]
+            f"Xdut vdd vss en {' '.join(lines_)} {lss} lt0 lt3 lt9 lsadc dco", *[f"C{n} {n} vss 12f" for n in ("lt0", "lt3", "lt9", "lsadc")]]
     for name in lines_:
         levels = [dco.code_bits(band, fine)[name] for band, fine in codes]
         pts = [f"0 {{{levels[0]}*vdd}}"]

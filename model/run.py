@@ -144,15 +144,15 @@ def fit_deck(folder, header, netlist):
     """A short tuning run for the loop's coefficients: ls0 frequency at FIT_BANDS, fine mid-code.
 
     The codes come through the same 2 kohm source resistance as in the loop bench, from PWL
-    sources with 50 ps edges; the phase lines carry the loop's loads, and lsc0 (shifter 0's copy
-    for the ADC clock) the outbuf's first gate and its wire (bamtune_analog is not used: only the
+    sources with 50 ps edges; the phase lines carry the loop's loads, and the second outputs (the
+    taps lt0, lt3, lt9 and the ADC clock lsadc) 12 fF each (bamtune_analog is not used: only the
     oscillator is measured here).
     """
     lss = " ".join(f"ls{k}" for k in range(12))
     lines = ["* bamtune loop bench: short tuning run for the fit (model/run.py)",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "analog/dco.sp"}"',
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ren vdd en 2k",
-             f"Xdut vdd vss en {' '.join(CODE_LINES)} {lss} lsc0 dco", "CLc lsc0 vss 12f"]
+             f"Xdut vdd vss en {' '.join(CODE_LINES)} {lss} lt0 lt3 lt9 lsadc dco", *[f"C{n} {n} vss 12f" for n in ("lt0", "lt3", "lt9", "lsadc")]]
 
     def pwl(levels):
         pts = [f"0 {{{levels[0]}*vdd}}"]
@@ -316,7 +316,8 @@ def loop_deck(folder, header, netlist, start_word):
     return deck
 
 
-LOOP_VECTORS = ["v(fref)", "v(lclk)", "v(xdut.xpc.ck)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)"]
+LOOP_VECTORS = ["v(fref)", "v(lclk)", "v(xdut.xpc.ck)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)",
+                *[f"v(xdut.ls{k})" for k in range(1, 12)]]   # every sampled line (design review S3)
 
 
 def loop_figures(folder, log_text=""):
@@ -351,8 +352,16 @@ def loop_figures(folder, log_text=""):
     # the logic acts on its clock's edges (lclk); the IP's fref edges are held to the same bound
     clock = [measure.crossings(t, wave[name], vdd / 2, edge) for name in ("v(fref)", "v(lclk)") for edge in ("rise", "fall")]
     count, longest = measure.check_reversals(measure.read_reversals(log_text), np.sort(np.concatenate(clock)), MAX_STEP)
+    # the twelve sampled lines in lock: spacing, and each line's period at each place of the
+    # reference cycle (the samplers' kick at their instant, design review S3)
+    period = 1 / (FCW_LOOP * FREF)
+    lines = [measure.crossings(t, wave[f"v(xdut.ls{k})"], vdd / 2, "rise") for k in range(12)]
+    lines = [e[(e >= t0) & (e <= t[-1])] for e in lines]
+    spacing = measure.rms_spacing_pct(lines, period)
+    kick = [measure.period_modulation_pp(e, tref, period) * 1e12 for e in lines]
     return {"lock_us": lock * 1e6, "spur_dbc": spur, "power_mw": power, "t_preset_us": t_preset * 1e6,
-            "reversals": count, "reversal_max_ps": longest * 1e12}
+            "reversals": count, "reversal_max_ps": longest * 1e12, "lock_spacing_pct": spacing,
+            "line_kick_pp_ps": max(kick), "ls0_kick_pp_ps": kick[0]}
 
 
 def preset_edge(t, marker, tref, vdd):
@@ -386,7 +395,8 @@ def bench_loop():
         curve = pool.submit(agreement.measured_curve, folder, header, netlist, folder / "kit_cells.sp", regs)
         text = run_ngspice(deck, folder / "loop.log", reversals_allowed=True)
         figures = loop_figures(folder, text)
-        for name in ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps"):
+        for name in ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps",
+                     "lock_spacing_pct", "line_kick_pp_ps", "ls0_kick_pp_ps"):
             say(name, figures[name])
         curve = curve.result()
     for name, value in agreement.from_loop(folder, curve, params, figures, LOOP_VECTORS, LOCK_FRACTION, T_STOP).items():

@@ -4,6 +4,8 @@ import math
 import sys
 from pathlib import Path
 
+import re
+
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -413,7 +415,7 @@ PORTS = {
     "dac": "vdd vss vbp u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 "
            "fine7 vring",
     "dco": "vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 "
-           "fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 lsc0",
+           "fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 lt0 lt3 lt9 lsadc",
     "lvlshift": "vdd vss vring in inb out oc",
     "ocload": "vdd vss in",
     "bamtune_analog": "vdd vss en fref u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 "
@@ -440,17 +442,33 @@ def _devices(cell):
     return out
 
 
-def test_every_other_copy_output_carries_a_copy_of_lsc0s_load():
-    # R4: shifter 0's copy drives the ADC clock buffer; the other eleven copies carry an ocload
+def test_untapped_second_outputs_carry_a_copy_of_the_adc_clocks_load():
+    # S3: shifters 0, 3 and 9's second outputs carry the taps, shifter 6's the ADC clock; the
+    # other eight carry an ocload, a copy of the ADC clock buffer's input
     lines = [ln.split() for ln in (dco.ROOT / "analog" / "dco.sp").read_text().splitlines()]
     loads = [w[3] for w in lines if w and w[0].startswith("X") and w[-1] == "ocload"]
-    assert sorted(loads) == sorted(f"oc{k}" for k in range(1, 12))
+    assert sorted(loads) == sorted(f"oc{k}" for k in (1, 2, 4, 5, 7, 8, 10, 11))
+    second = {w[0]: w[7] for w in lines if w and w[-1] == "lvlshift"}
+    assert (second["Xls0"], second["Xls3"], second["Xls9"], second["Xls6"]) == ("lt0", "lt3", "lt9", "lsadc")
     # its gates are the buffer's first stage, device for device
     buf, copy = _devices("outbuf"), _devices("ocload")
     for a, b in (("XM1n", "XMn"), ("XM1p", "XMp")):
         assert {k: buf[a][k] for k in ("W", "L")} == {k: copy[b][k] for k in ("W", "L")}
         assert buf[a]["nodes"][1] == "in" and copy[b]["nodes"][1] == "in"
     assert copy["XMn"]["nodes"] == ["vss", "in", "vss", "vss"] and copy["XMp"]["nodes"] == ["vdd", "in", "vdd", "vdd"]
+
+
+def test_sampled_lines_carry_the_phase_converter_alone():
+    # S3: every sampled line ls[k] reaches the same gates: two latch inputs and its route; the
+    # counter, edge detector and ADC clock hang on second outputs
+    text = (dco.ROOT / "analog" / "bamtune_analog.sp").read_text()
+    body = text[text.index(".subckt bamtune_analog"):]
+    inst = [ln.split() for ln in body.splitlines() if ln[:1] == "X"]
+    for w in inst:
+        if w[-1] in ("edge_det", "counter", "outbuf"):
+            assert not any(re.fullmatch(r"ls\d+", n) for n in w[1:-1]), w
+    users = {f"ls{k}": [w[-1] for w in inst if f"ls{k}" in w[1:-1]] for k in range(12)}
+    assert all(u == ["dco", "pc"] for u in users.values()), users
 
 
 def test_code_bits_map_bands():

@@ -385,3 +385,39 @@ def test_check_reversals_bad_input_raises():
         measure.check_reversals([(1e-9, 0.9e-9)], np.array([]), 60e-12)
     with pytest.raises(ValueError):
         measure.check_reversals([(1e-9, 0.9e-9)], np.array([2e-9]), 0)
+
+
+# ---------------------------------------------------------------- a line's reference-rate kick
+
+def _kicked_line(kick, slot=3, n_ref=20, per=12, t_out=1 / 600e6, wander=0.0):
+    tref = np.arange(n_ref + 1) * per * t_out + 0.3e-9
+    edges = []
+    for c in range(n_ref):
+        for k in range(per):
+            t = tref[c] + (k + 0.4) * t_out + wander * np.sin(0.3 * c)
+            edges.append(t + (kick if k == slot else 0.0))
+    return np.array(edges), tref, t_out
+
+
+def test_period_modulation_reads_twice_a_single_edge_kick():
+    e, tref, t_out = _kicked_line(5e-12)
+    assert measure.period_modulation_pp(e, tref, t_out) == pytest.approx(10e-12, rel=1e-6)
+    e, tref, t_out = _kicked_line(-3e-12, slot=7)          # the sign of the kick does not matter
+    assert measure.period_modulation_pp(e, tref, t_out) == pytest.approx(6e-12, rel=1e-6)
+
+
+def test_period_modulation_of_a_clean_line_is_zero_even_with_slow_wander():
+    e, tref, t_out = _kicked_line(0.0, wander=2e-12)
+    assert measure.period_modulation_pp(e, tref, t_out) < 0.5e-12
+
+
+def test_period_modulation_refuses_bad_records():
+    e, tref, t_out = _kicked_line(5e-12)
+    with pytest.raises(ValueError):
+        measure.period_modulation_pp(e[::-1], tref, t_out)          # not increasing
+    with pytest.raises(ValueError):
+        measure.period_modulation_pp([], tref, t_out)
+    with pytest.raises(ValueError):
+        measure.period_modulation_pp(e, tref[:3], t_out)            # too few reference cycles
+    with pytest.raises(ValueError):
+        measure.period_modulation_pp(e, tref, 2 * t_out)            # a wrong period

@@ -21,7 +21,7 @@ def square(t, t_first, period, high=1.8):
 
 
 def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-9, i_vdd=-6e-3, ck_delay=110e-12,
-                 target=run.LOCK_FRACTION, t_end=None):
+                 target=run.LOCK_FRACTION, t_end=None, line_delay=None):
     """ls0 at 600 MHz whose phase at the samplers' instant (fref rising + ck_delay) decays from
     start_error cycles to `target` with time constant settle_tau after the preset edge; the
     preset marker rises at t_pre."""
@@ -34,7 +34,10 @@ def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-
     ph = 600e6 * (t - 2e-9 - ck_delay) + target + err
     ls0 = 1.8 * ((ph % 1) < 0.5)
     lclk = square(t, 2.28e-9, 20e-9)
-    cols = [t, fref, lclk, ck, ls0, ls0, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > 1e-6), 1.8 * (t > t_pre)]
+    delay = line_delay or {}
+    lines = [1.8 * (((ph - k / 12 - 600e6 * delay.get(k, 0.0)) % 1) < 0.5) for k in range(1, 12)]
+    cols = [t, fref, lclk, ck, ls0, ls0, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > 1e-6),
+            1.8 * (t > t_pre), *lines]
     np.savetxt(folder / "loop.dat", np.column_stack(cols), header=" ".join(NAMES), comments="")
 
 
@@ -53,6 +56,21 @@ def test_known_lock_time_power_and_preset(tmp_path, vdd):
     assert abs(fig["t_preset_us"] - T_PRE * 1e6) < 0.001
     assert fig["spur_dbc"] < -35
     assert fig["reversals"] == 0 and fig["reversal_max_ps"] == 0
+
+
+def test_sampled_lines_in_lock_equal_spacing(tmp_path, vdd):
+    write_record(tmp_path)
+    fig = run.loop_figures(tmp_path)
+    # the record's 20 ps grid puts each crossing up to 20 ps late: a few % of a 139 ps step
+    assert fig["lock_spacing_pct"] < 6 and fig["line_kick_pp_ps"] < 25
+
+
+def test_one_late_line_in_lock(tmp_path, vdd):
+    base = run.loop_figures((write_record(tmp_path), tmp_path)[1])["lock_spacing_pct"]
+    write_record(tmp_path, line_delay={3: 60e-12})
+    # ls3 60 ps late: spacings 2->3 and 3->4 off by +-60/138.9 = 0.432 of a step, rms over 12 = 17.6 %
+    late = run.loop_figures(tmp_path)["lock_spacing_pct"]
+    assert 15 < late < 20 and late > base + 8
 
 
 def test_slower_settling_locks_later(tmp_path, vdd):
