@@ -1,24 +1,8 @@
-* ring: pseudo-differential six-stage current-starved ring of bamtune.
-* Two six-inverter rings (p0..p5, n0..n5) with the twist p0 = not n5, n0 = not p5, and at every
-* stage a phase coupler (two back-to-back inverters) between p[i] and n[i]. Period = 12 stage
-* delays; p[i] sits at i x 210 degrees, n[i] 180 degrees after p[i] ("bamtune design notes").
-* Every inverter is powered from vring, which the DAC feeds with a current: the ring is starved
-* from the top, its frequency set by that current. PMOS bodies sit in an n-well tied to vring.
-*
-* Sizing ("The oscillator: design notes" has the runs):
-* - L = 0.15 um (Lmin), not 2 Lmin: with L = 0.3 um (regular nfet 2 / pfet 4 um) the loaded ring
-*   reached 740 MHz only at vring = 2.1 V at tt, and the top code must give >= 800 MHz at ss,
-*   1.71 V, where the DAC leaves vring about 1.45 V at most.
-* - main inverter nfet_01v8_lvt W = 4 um: lvt for overdrive at vring ~ 1 V (regular nfet Vt ~
-*   0.5-0.7 V); pfet_01v8 W = 8 um (the kit's lvt pfet needs L >= 0.35 um and was slower).
-*   W large against the fixed loads on each node (level shifter input about 5 fF, wire 3 fF).
-* - coupler inverters 0.35 of the main (nfet_01v8_lvt 1.4 um, pfet 2.8 um): at 1/4 the common-mode
-*   latched state (p[i] = n[i], alternating) held at 1.2 mA at tt (ring bench); at 0.35 the ring
-*   leaves it at every current up to 1.6 mA at tt, ss -40 C and ff -40 C, for 7 % of top speed.
-* - Pelgrom, AVt = 5 mV um: main nfet W L = 0.6 um^2 gives sigma Vt 6.5 mV, pfet 1.2 um^2 gives
-*   4.6 mV. An edge's stage delay moves by about 1.3 dVt / (vring - Vt): at 600 MHz, tt, vring
-*   about 1.07 V, overdrive 0.6 V (n) and 0.4 V (p): 1.4 % and 1.5 % sigma an edge, and the
-*   couplers average p[i] with n[i] (about 1/sqrt 2): within the 1.5 % budget (B3).
+* ---------------------------------------------------------------------------------------------
+* ring: two coupled six-stage rings, starved from vring
+* ---------------------------------------------------------------------------------------------
+* Ports: vring vss p0..p5 n0..n5. Twist p0 = not n5, n0 = not p5; a coupler between p[i] and n[i].
+* PMOS bodies on vring. Device count: 48 MOSFETs.
 .subckt ring vring vss p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5
 * ring p: p[i+1] = not p[i], p0 = not n5
 XMNp0 p0 n5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ main pull-down: lvt for overdrive at low vring, W 4 for Pelgrom and against fixed loads
@@ -71,7 +55,7 @@ XCNp5 n5 p5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.4 nf=1 ad=0.406 as=0.
 XCPp5 n5 p5 vring vring sky130_fd_pr__pfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=1  $ coupler pull-up, 0.35 of main
 XCNn5 p5 n5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=1  $ coupler pull-down, 0.35 of main: least that breaks the latched state
 XCPn5 p5 n5 vring vring sky130_fd_pr__pfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=1  $ coupler pull-up, 0.35 of main
-* estimated wire loads: stage-to-stage, coupler and level-shifter tap
+* estimated wire loads (schematic); the floorplan's budget is 10 fF a node (design review S4)
 Cw_p0 p0 vss 3f
 Cw_p1 p1 vss 3f
 Cw_p2 p2 vss 3f

@@ -80,13 +80,32 @@ XSU1/XSU2 kicks vx while vn is low; a 1 pF timer charged by 15 U ends a boost (X
 times the reference current at the same current density, so the 60 pF of DAC gates charge in about
 0.3 us) at vt about 0.35 V, and the bypass of the filter resistor at vt about 1.1 V.
 
-**Level shifter.** A vring inverter makes inb; a DCVS pair (nfet_01v8_lvt W 1.5) with pfet current
-limiters gated by in/inb resolves to vdd; an inverter drives out. The limiters let the pull-downs
-win at the lowest vring (0.80 V at 40 uA, tt) without starving the pull-ups at the top.
-Pelgrom: the input pair's 0.225 um^2 gives 10.5 mV sigma, about 1 ps on the ring's edge (about
-10 mV/ps at 600 MHz); the falling path also runs through the inb inverter (0.15-0.3 um^2, 9-13 mV at
-about 0.4 V of overdrive), an estimated 3-5 ps sigma. **B3 (<= 2 ps sigma at ss, 600 MHz) is not
-shown and by this estimate not met**: see open items.
+**Level shifter.** A differential cascode voltage switch: the lvt input pair xa/xb (nfet_01v8_lvt
+W 1.5) takes in and inb, where inb is the ring's own complementary node (p[i] with n[i], 180
+degrees away: design review R6), not an inverter of in; cross-coupled pfets with a pfet current
+limiter in each pull-up (gate in or inb: weak while its side is pulled down, strong while it pulls
+up) resolve to full swing, so the pull-downs win at the lowest vring a used code gives (0.80 V at
+40 uA, tt, benches/lvlshift.sp) without starving the pull-ups at the top code. Each ring node
+drives the in side of its own shifter and the inb side of the shifter 180 degrees away: the same
+two gates on every node. Two equal inverters on xa: out drives a sampled phase line, oc a second
+output. Pelgrom: the input pair's 0.225 um^2 gives 10.5 mV sigma, about 1 ps on the ring's edge
+(about 10 mV/ps at 600 MHz) on either path, now that neither goes through an inverter of its own
+(the first cut's inb inverter put the falling path at an estimated 3-5 ps sigma, over B3's 2 ps).
+
+**Second outputs (design review R4, S3).** The samplers' input capacitance changes with their
+state (evaluated while fref is high, precharged while low), which moved ls0's edges by +-10 ps at
+the reference rate and the ADC clock by about 30 ps pp when the clock hung on ls0 (the reference
+spur, design failures); behind its own inverter on xa the ADC clock moves under 7 ps pp. Since
+S3 the second outputs also carry every other tap, so that each sampled line ls[k] reaches the
+phase converter alone (two latch inputs and its route): lt0 (shifter 0) drives the counter's
+clock and the edge detector's lt0 gates (its tcheck sampler's input and two inverters), lt3 and
+lt9 (shifters 3 and 9) the edge detector's two chains (two TSPC clocks each), and lsadc (shifter
+6, 180 degrees from ls0) the ADC clock buffer; the other eight carry an ocload, a copy of the
+buffer's input and route. Counted each way: copying every extra gate onto every sampled line
+would have cost about 2 MOSFETs a line as MOS capacitors (the counter's and chains' clock gates)
+and a copy of the tcheck sampler (21 MOSFETs) on each of the eleven other lines for its kickback,
+about 250 MOSFETs in the loop; moving the taps removed the eleven taploads (22 MOSFETs) and three
+ocloads (6) and added none. The ADC clock now rises with ls6, half an output period from ls0.
 
 ## Block bench figures (schematic, tt 27 C, 1.8 V unless stated)
 
@@ -275,6 +294,53 @@ at 600 MHz about 22 min for the dco alone: over the 20 minutes the whole loop ai
 items). A 100 ns run at 600 MHz of the final dco was not made. Measured on the earlier dco:
 `.options bypass=1` cut the device-load time from 36 to 23 s and moved the frequency by 0.15 %;
 looser vntol/abstol saved nothing.
+
+## Floorplan of the ring, for the drawn block (design review S4)
+
+The six stages sit on a closed loop in two folded rows, so that every link, the twist included, is
+one stage pitch on the same layers (the architecture, the drawn block):
+
+```
+      shifters 0, 6     shifters 7, 1     shifters 2, 8
+    +-----------+     +-----------+     +-----------+
+    |  stage 0  | --> |  stage 1  | --> |  stage 2  |
+    +-----------+     +-----------+     +-----------+
+          ^  twist p5 -> n0, n5 -> p0           |
+          |                                     v
+    +-----------+     +-----------+     +-----------+
+    |  stage 5  | <-- |  stage 4  | <-- |  stage 3  |
+    +-----------+     +-----------+     +-----------+
+      shifters 5, 11    shifters 4, 10    shifters 9, 3
+```
+
+- A stage is mirror-symmetric about its centre line: the p-ring inverter on one side, the n-ring
+  inverter on the other, the two coupler inverters between them, each shifter pair (the shifter
+  whose in is the stage's p node and the one whose in is its n node) beside its stage on the
+  outer edge of its row, so that each node's two shifter gates are one short tap away.
+- Row 2 runs in the opposite direction (3, 4, 5), so stage 2 sits above stage 3 and stage 5
+  above stage 0: the links 2 -> 3 and 5 -> 0 run across the gap between the rows, one pitch like
+  the links along a row. The twist's two wires cross each other once in that gap (one via pair on
+  each), the only place where p and n wires change sides.
+- Stage pitch: about 10-12 um (nfet_01v8_lvt W 4 as two fingers, pfet W 8 as four, at L 0.15;
+  couplers W 1.4 / 2.8; an n-well shared along the row).
+
+Per-node wire, estimated from the kit's per-layer figures (Magic's sky130A technology file: metal1
+25.8 aF/um^2 area and 40.6 aF/um fringe, so a 0.14 um metal1 line is about 0.085 fF/um over field,
+about 0.12 fF/um with its neighbours):
+
+| piece of a ring node | length (um) | fF |
+|---|---|---|
+| link to the next stage's gates (one pitch) | 10-12 | 1.2-1.5 |
+| drain strap of the stage's inverter and coupler | 6-8 | 0.7-1.0 |
+| taps to the two shifter gates beside the stage | 6-8 | 0.7-1.0 |
+| coupler cross connection to the other ring's node | 3-4 | 0.4-0.5 |
+| contacts and vias | | 0.3 |
+| total | | 3.3-4.3 |
+
+The estimate is within the 10 fF a node that the architecture budgets (the drawn block) with room
+for the shifters' route being longer than drawn here; the schematic carries 3 fF (Cw_* in the
+ring), and the tuning run with 10 fF a node (the oscillator's range, below) shows the top code
+with the whole budget spent.
 
 ## Open items
 
