@@ -13,7 +13,7 @@ counter measure its phase against the reference; the SystemVerilog logic runs th
 estimate and lock detection.
 
 ```
- fref 50 MHz ─┬────────────────────► edge_det ── refref ──► counter (6 b on ls0) ── cnt[5:0] ─┐
+ fref 50 MHz ─┬────────────────────► edge_det ── refref ──► counter (6 b on lt0) ── cnt[5:0] ─┐
               │                         └────── tcheck ───────────────────────────────────────┤
               └──► pc: 12 x sa_latch ◄── ls[11:0] ─────────────────── pl[11:0] ───────────────┤
                                           ▲                                                    ▼
@@ -21,7 +21,7 @@ estimate and lock detection.
   bias ─vbp─RC─► dac ── vring ──► ring ───┴─► 12 x lvlshift   phase_detect → loop_filter → code_map
   (beta mult.,   (63 bands: 7 x 8     (6 pseudo-diff stages,    tcpc (estimate, gain trim)
    res_high_po)   unary + 1,2,4;      phase couplers)          sequencer · lock_detect · regs
-                  8 b fine)      lsc0 (ls[0]'s copy) ──► outbuf ──► clk_adc       │
+                  8 b fine)      lsadc (ls[6]'s copy) ─► outbuf ──► clk_adc       │
                     └──── u[6:0], cb[2:0], fine[7:0] (registered on fref rising) ◄───┘
 ```
 

@@ -35,9 +35,9 @@ designed and benched on its own and still fit the loop. The plan it follows is t
 | bias | `vdd vss en vbp` | beta multiplier on res_high_po with start-up; `vbp` is the PMOS gate voltage for the DAC mirror units, through an RC low-pass (kit res_high_po and MIM cap, corner <= 50 kHz) with a start-up bypass that shorts the R for the first microsecond after `en` rises (B2). `en` high = on. |
 | dac | `vdd vss vbp u0..u6 cb0..cb2 fine0..fine7 vring` | PMOS mirror units from `vbp` into `vring`: a base unit always on, the 63 coarse bands as seven unary units of eight bands (`uK` high = unit on, thermometer) and binary units of one, two and four bands (`cbK`), 8 binary fine units (`fineK` high = on, weight 2^K fine LSB). Fine LSB = coarse unit / 160 (L3), fine full scale 255 LSB = 1.59 coarse units. |
 | ring | `vring vss p0..p5 n0..n5` | pseudo-differential six-stage ring: `p[i+1] = not p[i]`, `n[i+1] = not n[i]`, `n0 = not p5`, `p0 = not n5`, couplers between `p[i]` and `n[i]`; inverters powered from `vring`. Twelve phases 30 degrees apart. |
-| lvlshift | `vdd vss vring in out` | `in` swings 0..vring, `out` swings 0..vdd, non-inverting. One per phase. |
-| edge_det | `vdd vss fref ls0 ls3 ls9 refref tcheck` | see the timing below (L1). |
-| counter | `vdd vss clk refref cnt0..cnt5` | 6-bit count of `clk` (= ls0) rising edges, latched on `refref` rising. |
+| lvlshift | `vdd vss vring in inb out oc` | `in` swings 0..vring, `inb` is the ring's complementary node; `out` and `oc` swing 0..vdd, non-inverting, two equal inverters on one internal node. One per phase. |
+| edge_det | `vdd vss fref ls0 ls3 ls9 refref tcheck` | see the timing below (L1); in bamtune_analog its inputs are the second outputs lt0, lt3, lt9 (ls0's, ls3's and ls9's phases). |
+| counter | `vdd vss clk refref cnt0..cnt5` | 6-bit count of `clk` (= lt0, shifter 0's second output, ls0's phase) rising edges, latched on `refref` rising. |
 | sa_latch | `vdd vss clk inp inn q` | StrongARM latch evaluating on `clk` rising, SR latch after it: `q` = (inp > inn) at the clk rising edge, held until the next one. |
 | outbuf | `vdd vss in out` | tapered CMOS buffer, 300 fF load, non-inverting. |
 
@@ -45,9 +45,9 @@ Levels:
 
 | level | ports | contents |
 |---|---|---|
-| dco | `vdd vss en u0..u6 cb0..cb2 fine0..fine7 ls0..ls11` | bias, dac, ring, 12 lvlshift, and on the second output of each shifter but the first a copy of the ADC clock buffer's load (ocload, R4); `ls[k]` lags `ls0` by k x 30 degrees |
+| dco | `vdd vss en u0..u6 cb0..cb2 fine0..fine7 ls0..ls11 lt0 lt3 lt9 lsadc` | bias, dac, ring, 12 lvlshift; `ls[k]` (the shifters' first outputs) lags `ls0` by k x 30 degrees; `lt0`, `lt3`, `lt9` are shifters 0, 3 and 9's second outputs (the taps), `lsadc` shifter 6's (the ADC clock); the other eight second outputs carry a copy of the ADC clock buffer's load (ocload, R4) |
 | pc | `vdd vss fref ls0..ls11 pl0..pl11` | 12 sa_latch; latch k: `inp = ls[k]`, `inn = ls[(k+6) mod 12]`, `q = pl[k]` |
-| bamtune_analog | `vdd vss en fref u0..u6 cb0..cb2 fine0..fine7 cnt0..cnt5 pl0..pl11 tcheck clk_adc` | dco, pc, edge_det, counter, outbuf, and on every phase line the same load (its latch, its wire and a copy of the taps that ls0 feeds) |
+| bamtune_analog | `vdd vss en fref u0..u6 cb0..cb2 fine0..fine7 cnt0..cnt5 pl0..pl11 tcheck clk_adc` | dco, pc, edge_det (on lt0, lt3, lt9), counter (on lt0), outbuf (on lsadc); every sampled line `ls[k]` carries the same gates, its two latch inputs and its route (design review S3) |
 
 Phase order: with the ring wiring above, node `p[i]` sits at i x 210 degrees and `n[i]` 180 degrees
 after `p[i]`, so in 30-degree steps the phases are p0, n1, p2, n3, p4, n5, n0, p1, n2, p3, n4, p5.
