@@ -1,46 +1,38 @@
-* bias: beta multiplier on res_high_po, start-up, reference branch and filtered vbp.
-* Beta multiplier: XM1 (diode) and XM2 (4 x XM1, source resistor XR1) with the pfet mirror
-* XM3/XM4; I = 2 (1 - 1/sqrt 4)^2 / (un Cox (W/L) R^2), about 7.5 uA at tt 27 C, rising with
-* temperature (mobility falls faster than the poly resistor).
-* Reference branch: XM5 = 10 x XM1 pulls 75 uA through the diode XM6 = 940 U (U = the DAC's unit
-* pfet W 0.42 L 2), so U carries 0.08 uA and a coarse unit (160 U) 12.8 uA at tt: 85 kHz a fine
-* LSB near 600 MHz in the tuning bench at tt (130 aimed at; "The oscillator: design notes" has the next step). A strong branch, so that the DAC's gate capacitance charges quickly.
-* vbp = vbpr through the low-pass XRF (res_high_po, about 100 kohm) and the DAC gates plus XCF
-* (MIM, 5 pF, to vdd so that vbp follows supply noise like the pfet sources): corner about
-* 25 kHz by the sizes (<= 50 kHz, B2). Start-up bypass (B2): XBY shorts XRF while vt is low; vt is a 1 pF MIM
-* charged by 15 U (about 1.2 uA) from the moment the bias runs. Until vt reaches about 0.35 V (the
-* skewed inverter XBIN/XBIP, sharpened by two inverters) a boost triples the reference branch: XBO1 adds 150 uA and XM6B adds
-* twice XM6's units, so the current density and vbpr stay where they settle, while the DAC's gate
-* capacitance (about 70 pF, 1 V of swing) charges three times faster (about 0.3 us). vbp follows
-* vbpr through the bypass until it opens (vtb falls at vt about 1.1 V), 1.1 us after en at tt; the
-* DAC current is within 1 % 0.99 us after en (benches/bias.sp, tt).
-* en low: vx and vbpr pulled to vdd, vn and vt to vss: every current off, vbp at vdd.
-* Power: 0.165 mW at tt 27 C (benches/bias.sp), within 0.3 mW; the current rises with
-* temperature (reference 1.6 x from -40 to 125 C in an operating-point check at tt).
+* ---------------------------------------------------------------------------------------------
+* bias: beta multiplier, start-up and the filtered DAC gate line vbp
+* ---------------------------------------------------------------------------------------------
+* Reasoning and figures: "The oscillator: design notes", bias. 31 MOSFETs, 2 kit resistors, 2 MIM.
 .subckt bias vdd vss en vbp
+* en inverter
 XINN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ en inverter, minimum size
 XINP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ en inverter, minimum size
+* beta multiplier, K = 4
 XM1 vn vn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ beta multiplier diode: L 2 for low CLM, W/L 1 sets I with R
 XM2 vx vn vr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ K = 4: (1 - 1/sqrt K)^2 = 1/4
 XR1 vr vss vss sky130_fd_pr__res_high_po_0p35 l=13  $ about 13 kohm: 7.5 uA with K = 4, W/L = 1
 XM3 vx vx vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ pfet mirror diode, L 1 for low CLM
 XM4 vn vx vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ pfet mirror output, equal to XM3
+* reference branch: 75 uA into the DAC unit's diode
 XM5 vbpr vn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10  $ reference branch, 10 x XM1 = 75 uA
 XM6 vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=940  $ diode of 940 DAC units: U = 0.08 uA
 XOFF1 vx en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ off: beta multiplier mirror to vdd
 XOFF2 vbpr en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ off: DAC gates to vdd
 XOFF3 vn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ off: nfet gates to vss
+* start-up sense and kick; timer XT1, XT2, XCT (ends the boost at vt about 0.5 V, the bypass at vt about 1 V)
 XSU1 sdet enb vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ start-up sense load: long, about 1 uA
 XSU2 sdet vn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ start-up sense: pulls sdet low once vn is up
 XSU3 sdet enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ start-up off while en is low
 XSU4 vx sdet vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ start-up kick: pulls vx low while the multiplier is off
 XT1 vt vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15  $ timer current: 15 U, about 1.2 uA
 XT2 vt enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ timer reset while en is low
-XCT vt vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ timer capacitor, 1 pF
-XBO1 d6b vn xbo vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20  $ start-up boost: 20 x XM1, 150 uA more while the DAC gates charge; on the boost diode side of XBO3, so XBO3 opening first leaves vbpr undisturbed
+XCT vt vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ timer capacitor, 0.8 pF: about 1.5 V/us at tt, so the boost ends early enough at ff -40 C
+* start-up boost: more reference current while the DAC gates charge
+XBO1 d6b vn xbo vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25  $ start-up boost through XM6B while the DAC gates charge; L 1, a quarter of L 2's gate area a unit, so that its gate's charge at the boost's end kicks vn less (m 25: W/L 1 at L 1 carries less than at L 2)
 XBO2 xbo vbo vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1  $ boost switch, wide: about 20 mV at 150 uA, so XBO1 keeps its share
 XM6B d6b vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1880  $ boost diode: 2 x XM6 for 2 x its current, so vbpr keeps its value while boosted
 XBO3 d6b vbo vbpr vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ boost diode switch
+XBO4 xbo vbo vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ holds xbo at vdd once the boost ends: a floating xbo crept up for microseconds and dragged vn through XBO1's gate
+* boost-end and bypass-end inverters
 XBIN vb1 vt vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ boost-end inverter, skewed low (strong nfet): boost ends at vt about 0.35 V
 XBIP vb1 vt vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ weak pull-up of the skewed inverter
 XBI2N vb2 vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ two inverters sharpen vbo, so XBO2 and XBO3 open together
@@ -49,9 +41,10 @@ XBI3N vbo vb2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.
 XBI3P vbo vb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ second sharpening inverter
 XTIN vtb vt vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ bypass-end inverter, skewed high (weak nfet): bypass opens at vt about 1.1 V
 XTIP vtb vt vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ strong pull-up of the skewed inverter
-XBY vbp vtb vbpr vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1  $ bypass: nfet, passes vbpr ~ 0.8 V with 1 V of overdrive; about 1 kohm, so vbp follows vbpr with 60 ns
-XRF vbpr vbp vss sky130_fd_pr__res_high_po_0p35 l=100  $ filter resistor, about 100 kohm
-XCF vbp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ filter capacitor, 5 pF, beside the DAC gates
+* vbp filter and its start-up bypass
+XBY vbp vtb vbpr vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ bypass: nfet, passes vbpr ~ 0.8 V; m 2 for ss 1.71 V, 125 C, where one W 8 left vbp 3.6 mV high when it opened; its drain junction is vbp's only leak (about 0.18 nA at 125 C)
+XRF vbpr vbp vss sky130_fd_pr__res_high_po_0p35 l=2000  $ filter resistor, 2.0 Mohm: its own noise and the multiplier's fall as 1/(sqrt(R) C) and 1/(R C) above the 1.7 kHz corner; a serpentine, about 3000 um2
+XCF vbp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ filter capacitor, 5 pF, to vdd (vbp follows the pfet sources), beside about 70 pF of DAC gates
 * estimated wire loads
 Cw_enb enb vss 2f
 Cw_vn vn vss 2f

@@ -72,13 +72,41 @@ the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code st
   delay. The first DAC had one series switch: a unit switched off sits in the linear region, and
   switching it on released part of its gate charge onto vbp (see failures).
 
-**Bias.** Beta multiplier XM1/XM2 (K = 4), res_high_po 0p35 l = 13 um (about 13 kohm), 7.5 uA a
-branch at tt; reference branch 10 x XM1 = 75 uA into the 940 U diode; filter res_high_po l = 100
-um (about 100 kohm) into the DAC gates (about 60 pF) and a 5 pF MIM to vdd: corner about 25 kHz
-(estimate from the sizes: the filter's AC response was not simulated). Start-up: the sense pair
-XSU1/XSU2 kicks vx while vn is low; a 1 pF timer charged by 15 U ends a boost (XBO1 + XM6B: three
-times the reference current at the same current density, so the 60 pF of DAC gates charge in about
-0.3 us) at vt about 0.35 V, and the bypass of the filter resistor at vt about 1.1 V.
+**Bias** (`analog/bias.sp`, 31 MOSFETs; figures: "Bias: noise, start-up and leakage" below).
+- Beta multiplier XM1 (diode) and XM2 (4 x XM1, source resistor XR1, res_high_po 0p35 l = 13 um,
+  about 13 kohm) with the pfet mirror XM3/XM4: I = 2 (1 - 1/sqrt 4)^2 / (un Cox (W/L) R^2), about
+  7.5 uA a branch at tt 27 C, rising with temperature (mobility falls faster than the poly
+  resistor; the reference rose 1.6 x from -40 to 125 C in an operating-point check at tt).
+- Reference branch: XM5 = 10 x XM1 pulls 75 uA through the diode XM6 = 940 U (U = the DAC's unit
+  pfet W 0.42 L 2), so U carries 0.08 uA and a coarse unit (160 U) 12.8 uA at tt. A strong branch,
+  so that the DAC's gate capacitance charges quickly. en low: vx and vbpr pulled to vdd, vn and vt
+  to vss; every current off, vbp at vdd.
+- Filter (B2, S5): vbp = vbpr through XRF (res_high_po 0p35, l = 2000 um, 2.0 Mohm at tt) into the
+  DAC's gates and XCF (MIM 5 pF to vdd, so that vbp follows the pfet sources). The total on vbp is
+  about 48 pF at the 600 MHz code (from the corner below), so the corner is 1.7 kHz (<= 50 kHz) and
+  the time constant about 0.1 ms.
+- Start-up: the sense pair XSU1/XSU2 kicks vx while vn is low. The timer vt is a 0.8 pF MIM charged
+  by XT1 (15 U). Until vt reaches about 0.5 V (the skewed inverter XBIN/XBIP, sharpened by two
+  inverters) the boost XBO1 (25 x W 1 L 1 on vn) pulls through the boost diode XM6B (2 x XM6), so
+  that the DAC's gates charge faster; the bypass XBY shorts XRF until vt reaches about 1 V
+  (XTIN/XTIP, skewed high). When the boost ends, XBO4 holds XBO1's source at vdd.
+
+Filter sizing for its own noise (design review S5). The resistor's noise on vbp is 4kTR through
+the low-pass: sqrt(4kTR) below the corner (41 nV/rtHz at 100 kohm, 182 nV/rtHz at 2 Mohm), and
+sqrt(4kTR) / (2 pi f R C) above it, that is 1/(sqrt(R) C). The multiplier's and the reference
+branch's noise reach vbpr from about 1 kohm (the diode XM6) and pass the same low-pass, so above
+the corner they fall as 1/(R C). The loop passes the oscillator's own phase noise above its
+1.45 MHz bandwidth, so the jitter is set between about 0.3 and 3 MHz, far above either corner: a
+resistor r times larger and a capacitance c times larger scale the resistor's term by
+1/(sqrt(r) c) and the devices' term by 1/(r c). With 100 kohm the .noise (below) gave 5.0 ps from
+the resistor and 15.2 ps from the bias's devices (XM1 alone 12.7 ps: the flicker of one W 2 L 2
+device, carried ten times into the reference branch; XM3 and XM4 4.9 ps each, XM2 3.9 ps, XR1
+2.2 ps), 16.0 ps in all: the design review's 6 ps counted the resistor only. By the scaling, r = 10
+gives 1.58 + 1.52 ps (2.2 ps, over the 2 ps line) and r = 20 gives 1.12 + 0.76 ps (1.35 ps). A
+capacitor alone scales both terms by 1/c and would need c of about 8 to reach 2 ps: about 340 pF
+more, some 170 000 um2 of MIM at 2 fF/um2, against about 3000 um2 for 2 Mohm of res_high_po drawn
+as a serpentine (2000 um of 0.35 um strip; estimate, not drawn). So the resistor is 2 Mohm and the
+capacitor stays 5 pF.
 
 **Level shifter.** A vring inverter makes inb; a DCVS pair (nfet_01v8_lvt W 1.5) with pfet current
 limiters gated by in/inb resolves to vdd; an inverter drives out. The limiters let the pull-downs
@@ -125,9 +153,75 @@ earlier (the filtered vbp still drifting); with the band pass's own reading both
 The 63-unit thermometer DAC gave, on the same bench at tt, fine LSB 0.0782 uA, steps 152-164, DNL
 0.56 LSB, 38.4 and 839 uA: the same to the digits recorded (the same sum of U).
 
-benches/bias.sp (tt, the dac as vbp's load at band 20): bias power 0.165 mW; DAC current with en
-low 5 nA; vbp 0.820 V; the bypass opens 1.10 us after en; the DAC current is within 1 % of its
-4 us value 0.99 us after en (293.7 uA at 4 us).
+## Bias: noise, start-up and leakage
+
+All schematic, ngspice 45, one thread; "after" is the working tree of branch bias (2 Mohm filter,
+XBO1 25 x W 1 L 1, XBO4, XBY m 2, 0.8 pF timer), "before" the cells of commit 8873f7c (100 kohm,
+XBO1 20 x W 2 L 2, no XBO4, XBY m 1, 1 pF timer).
+
+**Noise** (`python3 model/noise.py --run`: benches/dac_noise.sp at tt 27 C, 1.8 V, bias + DAC at
+band 30 fine 128, 426.2 uA, vring held at 1.08 V, the ring's level at 600 MHz in the level-shifter
+bench, by the source that reads the current; .noise with ngspice's sparse solver, KLU off). The
+shares are sums over the noise table's devices: bias = every generator in Xb (filter resistor,
+multiplier, reference branch, start-up), DAC = every generator in Xd (units and switches), bench =
+the code buffers. Referred by model/noise.py: K_I = 1.269 MHz/uA (the tuning bench's fine gain at
+600 MHz, tt, 100 kHz/LSB from the loop's fit, over the fine LSB at this code, 426.2 uA / 5408 U =
+0.0788 uA), S_phi = K_I^2 S_I / f^2, through |1 - H|^2 of a type-II loop of 1.45 MHz bandwidth and
+1.1 dB peaking (zeta 1.085, f_n 0.554 MHz; model/loop.py's design point is 1.445 MHz, 1.13 dB),
+10 kHz - 25 MHz, at 600 MHz.
+
+| figure | before (100 kohm) | 1 Mohm (step) | after (2 Mohm) | budget |
+|---|---|---|---|---|
+| bias node (bias_node_ps) | 16.0 ps | 2.47 ps | 1.50 ps | <= 2 ps |
+| of which the filter resistor | 5.0 ps | 1.68 ps | 1.19 ps | |
+| of which the bias's devices | 15.2 ps | 1.80 ps | 0.91 ps | |
+| DAC units and switches | 3.35 ps | 3.35 ps | 3.35 ps | |
+| DAC plus bias (dac_bias_ps) | 16.3 ps | 4.16 ps | 3.67 ps | <= 4 ps |
+| bias share of the current noise at 10 kHz / 100 kHz / 1 MHz / 10 MHz (pA/rtHz) | 2123 / 278 / 16.1 / 0.92 | | 401 / 22.5 / 1.88 / 0.18 | |
+| DAC share, same points (pA/rtHz) | 14.9 / 9.55 / 8.84 / 8.76 | | same | |
+
+The code buffers give 0.02 ps. The DAC's own term (3.35 ps) is the units' channel noise, about
+8.8 pA/rtHz white above 1 MHz, and leaves 2.2 ps for the bias inside the 4 ps line. The 1 Mohm
+column is the same deck with XRF l = 1000 (scratch copy). The corner, from the filter resistor's
+own term in a scratch copy of the deck swept from 10 Hz (3 dB below its 10 Hz level): 32.6 kHz at
+100 kohm, 1.66 kHz at 2 Mohm, so about 48 pF on vbp. The figures are at tt 27 C only.
+
+**Start-up and power** (benches/bias.sp, the dac at band 20 as vbp's load; t_start from en at
+vdd/2 to the DAC current within 1 % of its DC value with en high for good; ss 125 C and ff -40 C
+are the same deck with the header swapped, scratch copies):
+
+| case | i_dc (uA) | t_start | error at 4 us | bypass opens | bias power |
+|---|---|---|---|---|---|
+| tt 1.8 V 27 C, before | 291.0 | 3.53 us | +0.95 % | 1.10 us | 0.165 mW |
+| tt, after | 291.0 | 0.762 us | +0.42 % | 0.94 us | 0.165 mW |
+| ss 1.71 V 125 C, before | 389.9 | 0.872 us | -0.50 % | 0.90 us | 0.209 mW |
+| ss 125 C, after | 391.3 | 0.609 us | -0.39 % | 0.75 us | 0.209 mW |
+| ff 1.89 V -40 C, before | 220.7 | 1.24 us | +0.55 % | 1.43 us | 0.132 mW |
+| ff -40 C, after | 220.7 | 0.957 us | +0.43 % | 1.24 us | 0.132 mW |
+
+DAC current with en low 5 nA at tt (33 nA at ss 125 C). The earlier figure, "within 1 % 0.99 us
+after en", was read against the current at 4 us, which was itself 0.95 % above the DC value (see
+the failure notes). What is left when the bypass opens stays for the filter's 0.1 ms: the 4 us
+error column. The ss 125 C and ff -40 C rows before the change to XBY and the timer: 3.5 % low at
+4 us at ss 125 C (one W 8 bypass, 0.3 V of overdrive at 1.71 V, left vbp 3.6 mV high) and 1.09 us
+at ff -40 C (the boost ended at 1.05 us).
+
+**Leakage on vbp at 125 C** (benches/dac_noise.sp's operating point with the header swapped to
+ss 1.71 V and ff 1.89 V, 125 C, scratch copies). The kit's poly-resistor and MIM models carry no
+leakage, and gate tunnelling is off in the kit's MOSFET models (igcmod = 0), so the only DC path
+out of vbp besides XRF is XBY's drain junction (n+ to the substrate, pulling vbp down):
+
+| corner | XBY drain junction | drop vbpr - vbp | XRF | DAC current (gm/I of the units) |
+|---|---|---|---|---|
+| ss 1.71 V 125 C | 176 pA | 0.36 mV | 1.93 Mohm | +0.36 % (9.9 /V) |
+| ff 1.89 V 125 C | 176 pA | 0.39 mV | 2.06 Mohm | +0.43 % (11.1 /V) |
+| tt 27 C | | 3.3 uV | | +0.005 % |
+
+(With one W 8 bypass: 88 pA, 0.18 and 0.19 mV, +0.18 and +0.21 %; the 100 kohm filter: 9 and
+10 uV, 0.01 %.) The drop raises every unit's current by the same share, so it is a gain change of
+the oscillator that grows with temperature (from 0.005 % at 27 C to about 0.4 % at 125 C); the
+loop tracks it like any slow drift, and a calibration at one temperature carries at most that
+0.4 % to the other.
 
 ## Tuning bench (model/dco.py; benches/dco.sp is its fixed part)
 
@@ -249,11 +343,11 @@ wider steering switches, then rerun the six cases.
 
 ## Simulation cost
 
-Device count of the dco: 311 MOSFETs (bias 30, dac 91, ring 48, 12 x lvlshift 10, 11 x ocload 2),
+Device count of the dco: 312 MOSFETs (bias 31, dac 91, ring 48, 12 x lvlshift 10, 11 x ocload 2),
 2 kit resistors and 2 MIM capacitors, plus estimated wire capacitors; before the eleven ocloads (the
 copies of lsc0's load on the other shifters' second outputs) 289, and with the 63-unit thermometer
 DAC (356 MOSFETs) 554. The tuning deck adds 19 kit buffers (114 MOSFETs; 72 buffers, 432, before)
-and 12 latch-gate loads: 437 MOSFETs (415 before the ocloads) against 998. The figures below were
+and 12 latch-gate loads: 438 MOSFETs (437 before XBO4 in the bias, 415 before the ocloads) against 998. The figures below were
 measured before the ocloads. The six cases rerun with the ocloads (`signoff sim signoff/bamtune.toml dco`
 at ff, ss and tt, schematic, on a shared machine) gave the same figures within the bench's own
 scatter: top and lowest codes within 0.03 %, overlap within one point (least 26.9 % at ss -40 C),
@@ -285,6 +379,8 @@ looser vntol/abstol saved nothing.
   are sized for ss -40 C, about twice too long at tt), bypass=1 at 0.15 % frequency error.
 - The tuning bench's minutes: about 80 000 points a case, 8-15 minutes with six runs at once,
   against the 10-minute budget (pending: dco_minutes).
-- vbp's kick from the DAC's drains ("Design failures", entry 41).
-- Not run: corners of the block benches other than those named; the vbp filter's AC response;
-  any mismatch (tt_mm) run; the noise of bias and DAC (B2's .noise belongs to the noise bench).
+- vbp's kick from the DAC's drains ("Design failures", entry 41): with the 2 Mohm filter a kick
+  recovers over about 0.1 ms instead of 5 us, so the kick must go at its source (design review S5).
+- Not run: corners of the block benches other than those named; the vbp filter's AC response
+  (its corner is read from the .noise record); any mismatch (tt_mm) run; the bias and DAC noise
+  at corners other than tt 27 C; the start-up at ss -40 C and ff 125 C.

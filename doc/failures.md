@@ -402,3 +402,23 @@ it is not fixed). Newest last within each part.
     +2.437 ns; abc moves the full-cycle figure by up to 0.8 ns between equivalent texts). Folding 2 PSTEP into phi_h by an add before the shifts (eleven operands) saved
     6 000 um2 but cost 0.75 ns of the full cycle (+0.597 to -0.154 ns, with 20-bit candidates);
     not kept.
+65. **The bias node's noise was the multiplier's as much as the filter resistor's** (design review
+    S5; benches/dac_noise.sp, tt 27 C, through model/noise.py). With the 100 kohm filter the bias
+    gave 16.0 ps of the output's jitter (10 kHz - 25 MHz) against its 2 ps line: the resistor 5.0 ps,
+    the bias's devices 15.2 ps (XM1's flicker, ten times in the reference branch, 12.7 ps alone).
+    The review's 6 ps counted the resistor only. Fix: XRF 100 kohm -> 2 Mohm (res_high_po, l =
+    2000 um): above the 1.7 kHz corner the devices' term falls as 1/(R C) and the resistor's as
+    1/(sqrt(R) C): 1.50 ps (1 Mohm gave 2.47 ps); DAC plus bias 3.67 ps against 4.
+66. **The bias bench read start-up against a moving end, and the boost's end kicked the
+    multiplier** (benches/bias.sp). t_start compared the DAC current with its own value at 4 us,
+    which the 5 us filter still carried 0.95 % above its DC value: against the DC value (operating
+    point with en high) the bias was within 1 % only 3.53 us after en at tt, and 1.24 us at ff
+    -40 C. Cause: when XBO2 opened, XBO1's source xbo rose and then floated, coupling +88 mV and a
+    creep of microseconds into vn through XBO1's gate (80 um2, more than every other gate on vn),
+    so vbpr dipped 18 mV and was still 1 mV low when the bypass opened. With the 2 Mohm filter that
+    error would have stayed for 0.1 ms (1.6 % at 4 us). Fix: the bench reads the DC value; XBO4
+    holds xbo at vdd once the boost ends; XBO1 is 25 x W 1 L 1 (20 um2 of gate); then at ss 1.71 V
+    125 C one W 8 bypass (0.3 V of overdrive) left vbp 3.6 mV high when it opened (3.5 % at 4 us),
+    and at ff -40 C the boost ended at 1.05 us (t_start 1.09 us): XBY m 2 and the timer 0.8 pF.
+    t_start 0.76 / 0.61 / 0.96 us at tt / ss 125 C / ff -40 C; XBY's junction doubles vbp's leak
+    (176 pA, +0.4 % of the DAC current at 125 C).
