@@ -184,6 +184,9 @@ def shares(f, cols, tol=0.01):
     _spectrum(f, total)
     out = {"bias": np.zeros_like(f), "dac": np.zeros_like(f), "bench": np.zeros_like(f)}
     for dev, amp in device_totals(cols).items():
+        # the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise: ngspice writes nan
+        if not np.all(np.isfinite(amp)) or np.any(amp < 0):
+            raise NoiseError(f"{dev}: negative or non-finite noise (a fully-on kit switch?)")
         m = re.match(r"[a-z]+\.([^.]+)\.", dev)
         share = SHARES.get(m.group(1), "bench") if m else "bench"
         out[share] = out[share] + amp**2

@@ -142,7 +142,7 @@ def test_missing_record_raises(tmp_path):
         noise.read_spectra(tmp_path / "none.txt")
 
 
-@pytest.mark.parametrize("bad", ["empty", "no_total", "text", "width", "no_devices", "sum"])
+@pytest.mark.parametrize("bad", ["empty", "no_total", "text", "width", "no_devices", "sum", "nan_device"])
 def test_garbled_record_raises(tmp_path, bad):
     f = np.logspace(3, 8, 11)
     cols = record(f)
@@ -162,8 +162,11 @@ def test_garbled_record_raises(tmp_path, bad):
         p.write_text("\n".join(lines) + "\n")
     elif bad == "no_devices":
         write_record(p, f, {"inoise_spectrum": cols["inoise_spectrum"], "onoise_spectrum": cols["onoise_spectrum"]})
-    else:
+    elif bad == "sum":
         cols["onoise_spectrum"] = 2 * cols["onoise_spectrum"]
+        write_record(p, f, cols)
+    else:  # a device whose noise power was negative: ngspice writes its amplitude as nan
+        cols["onoise.m.xd.xmb.msky130_fd_pr__pfet_01v8"][4] = np.nan
         write_record(p, f, cols)
     with pytest.raises(noise.NoiseError):
         g, c = noise.read_spectra(p)

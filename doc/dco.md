@@ -180,7 +180,7 @@ the code buffers. Referred by model/noise.py: K_I = 1.269 MHz/uA (the tuning ben
 | bias share of the current noise at 10 kHz / 100 kHz / 1 MHz / 10 MHz (pA/rtHz) | 2123 / 278 / 16.1 / 0.92 | | 401 / 22.5 / 1.88 / 0.18 | |
 | DAC share, same points (pA/rtHz) | 14.9 / 9.55 / 8.84 / 8.76 | | same | |
 
-The code buffers give 0.02 ps. The DAC's own term (3.35 ps) is the units' channel noise, about
+The code buffers give 0.02 ps. Neither block holds an nfet_g5v0d10v5, whose fully-on thermal noise the kit gives negative (the tool facts); model/noise.py refuses a negative or non-finite generator, and checks that the devices' sum gives ngspice's total within 1 %. The DAC's own term (3.35 ps) is the units' channel noise, about
 8.8 pA/rtHz white above 1 MHz, and leaves 2.2 ps for the bias inside the 4 ps line. The 1 Mohm
 column is the same deck with XRF l = 1000 (scratch copy). The corner, from the filter resistor's
 own term in a scratch copy of the deck swept from 10 Hz (3 dB below its 10 Hz level): 32.6 kHz at
@@ -198,6 +198,10 @@ are the same deck with the header swapped, scratch copies):
 | ss 125 C, after | 391.3 | 0.609 us | -0.39 % | 0.75 us | 0.209 mW |
 | ff 1.89 V -40 C, before | 220.7 | 1.24 us | +0.55 % | 1.43 us | 0.132 mW |
 | ff -40 C, after | 220.7 | 0.957 us | +0.43 % | 1.24 us | 0.132 mW |
+| tt -40 C, after | 229.6 | 0.965 us | +0.59 % | 1.12 us | 0.131 mW |
+| tt 125 C, after | 372.8 | 0.542 us | -0.08 % | 0.82 us | 0.209 mW |
+| ss 1.71 V -40 C, after | 237.5 | 0.903 us | +0.52 % | 1.04 us | 0.130 mW |
+| ff 1.89 V 125 C, after | 350.6 | 0.567 us | -0.13 % | 0.94 us | 0.206 mW |
 
 DAC current with en low 5 nA at tt (33 nA at ss 125 C). The earlier figure, "within 1 % 0.99 us
 after en", was read against the current at 4 us, which was itself 0.95 % above the DC value (see
@@ -205,6 +209,15 @@ the failure notes). What is left when the bypass opens stays for the filter's 0.
 error column. The ss 125 C and ff -40 C rows before the change to XBY and the timer: 3.5 % low at
 4 us at ss 125 C (one W 8 bypass, 0.3 V of overdrive at 1.71 V, left vbp 3.6 mV high) and 1.09 us
 at ff -40 C (the boost ended at 1.05 us).
+
+The start-up is tight at the cold corners (35-45 ns inside 1 us at tt and ff -40 C, where the boost
+ends late: the boost-end inverter switches at a higher vt) and sensitive to the timer's balance
+(scratch variants, all seven cases each): a 0.6 pF timer with XTIN L 4 opened the bypass at
+0.64 us at ss 125 C, before the gates had settled (2.2 % low at 4 us); XBO1 m 28 (the boost's
+density nearer the reference's) left ss -40 C 1.7 % high; XBIN m 2 with XBIP L 8 gained 15-20 ns
+at the cold corners and lost 40 ns at ss 125 C. None of these was kept. The timer's current is XT1's
+15 U, so a change of the unit current or of XT1 moves both thresholds' times: the seven cases
+are to be rerun after any such change. Mismatch was not run.
 
 **Leakage on vbp at 125 C** (benches/dac_noise.sp's operating point with the header swapped to
 ss 1.71 V and ff 1.89 V, 125 C, scratch copies). The kit's poly-resistor and MIM models carry no
