@@ -155,7 +155,7 @@ The 63-unit thermometer DAC gave, on the same bench at tt, fine LSB 0.0782 uA, s
 
 ## Bias: noise, start-up and leakage
 
-All schematic, ngspice 45, one thread; "after" is the working tree of branch bias (2 Mohm filter,
+All schematic, ngspice 45, one thread; "after" is the cells of commit 37ebceb, branch bias (2 Mohm filter,
 XBO1 25 x W 1 L 1, XBO4, XBY m 2, 0.8 pF timer), "before" the cells of commit 8873f7c (100 kohm,
 XBO1 20 x W 2 L 2, no XBO4, XBY m 1, 1 pF timer).
 
