@@ -9,6 +9,8 @@
 #   make lock   compares the project's copy of the locked limits with the lock
 #   make o5     synthesis and OpenSTA of the falling-to-rising filter path at ss_100C_1v60
 #   make sweeps longer runs whose results are recorded (L1 sweep)
+#   make crossings  each analog block's bench at the corners' crossings (outside CI, about an hour,
+#               two runs at once); writes doc/crossings.md, every result and failure; non-zero on a miss
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bamtune.toml
@@ -17,7 +19,7 @@ CONFIG := signoff/bamtune.toml
 # last), so every run starts at once; the tuning and model runs are niced (signoff/bamtune.toml).
 JOBS ?= 20
 
-.PHONY: all demo setup logic loop test unit signoff pending lock o5 sweeps clean
+.PHONY: all demo setup logic loop test unit signoff pending lock o5 sweeps crossings clean
 
 all: demo
 
@@ -63,6 +65,9 @@ o5:
 
 sweeps:
 	$(PYTHON) model/l1_sweep.py
+
+crossings: setup
+	$(PYTHON) model/crossings.py --out build/crossings --record doc/crossings.md
 
 clean:
 	rm -rf build

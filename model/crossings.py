@@ -1,0 +1,601 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------------------------
+# crossings: each analog block bench at the corners' crossings, recorded
+# ---------------------------------------------------------------------------------------------
+"""Each analog block's bench, once, at the crossings that the specification's ranges allow.
+
+Cases (the architecture, "Analog blocks"; the specification's supply 1.71-1.89 V, -40 to 125 C):
+    a  ss transistors, resistors and capacitors high (the project's ss corner), 1.71 V, -40 C
+    b  ff transistors, resistors and capacitors low (the project's ff corner), 1.71 V, 125 C
+    c  ff transistors, resistors and capacitors high, 1.71 V, 125 C
+    d  ss transistors, resistors and capacitors low, 1.71 V, -40 C
+
+Each bench in benches/ carries a corner header (.lib ... tt, .param vdd, .temp); a run copies the
+deck with that header swapped for the case's kit models, chosen as signoff chooses them for a
+[[corner]] with res and cap (continuous parameter files and rescap sections of the kit's combined
+models), and the deck's relative includes made absolute. Nothing else of a deck changes, except
+the counter bench's ftop: the ring bench's frequency at the dac bench's top-code current, same case.
+
+Every run is timed and judged: an ngspice error, a failed measure that the bench does not test
+itself, a missing figure, or a self-checking bench's FAIL or missing pass line is a failure.
+Writes build/crossings/<case>/<block>/ (deck, log, run.json) and the record (doc/crossings.md).
+"""
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+COMBINED = PDK / "libs.tech" / "combined"
+sys.path.insert(0, str(ROOT / "model"))
+import dco  # noqa: E402  (the dac bench's parser and figures)
+
+CASES = {
+    "a": {"process": "ss", "res": "high", "cap": "high", "vdd": 1.71, "temp": -40,
+          "label": "ss, res and cap high, 1.71 V, -40 C (slow and cold)"},
+    "b": {"process": "ff", "res": "low", "cap": "low", "vdd": 1.71, "temp": 125,
+          "label": "ff, res and cap low, 1.71 V, 125 C (fast and hot at low supply)"},
+    "c": {"process": "ff", "res": "high", "cap": "high", "vdd": 1.71, "temp": 125,
+          "label": "ff, res and cap high, 1.71 V, 125 C (passives against the transistors)"},
+    "d": {"process": "ss", "res": "low", "cap": "low", "vdd": 1.71, "temp": -40,
+          "label": "ss, res and cap low, 1.71 V, -40 C (passives against the transistors)"},
+}
+
+# block: bench deck, whether the bench judges itself (pass line, quit 1), runs it needs first
+BLOCKS = {
+    "dac": {"deck": "dac.sp", "self": None, "after": []},
+    "bias": {"deck": "bias.sp", "self": None, "after": []},
+    "ring": {"deck": "ring.sp", "self": None, "after": ["dac"]},
+    "lvlshift": {"deck": "lvlshift.sp", "self": None, "after": []},
+    "edge_det": {"deck": "edge_det.sp", "self": "edge_det_bench", "after": []},
+    "counter": {"deck": "counter.sp", "self": "counter_bench", "after": ["ring"]},
+    "sa_latch": {"deck": "sa_latch.sp", "self": "sa_latch_bench", "after": []},
+    "outbuf": {"deck": "outbuf.sp", "self": "outbuf_bench", "after": []},
+}
+NO_BENCH = {"pc_clkdrv": "no bench of its own: one slice of it clocks each latch of benches/sa_latch.sp"}
+
+RING_MA = (50, 100, 200, 400, 800, 1200)     # ring bench currents (uA, ring = 10 x iref)
+RING_REACH = 0.1                             # extrapolation past the ring bench's top current
+LS_CASES = ("low", "f600", "top")            # lvlshift bench cases
+
+
+class CrossError(RuntimeError):
+    """A header, a deck or a log that cannot be used: the run fails. `partial` holds the figures
+    that a log did give."""
+
+    def __init__(self, msg, partial=None):
+        super().__init__(msg)
+        self.partial = partial or {}
+
+
+# ---------------------------------------------------------------- headers and decks
+def corner_header(case):
+    """Kit models for a case: the fet, resistor and capacitor parameter files and rescap section."""
+    c = CASES[case]
+    p, res, cap = c["process"], c["res"], c["cap"]
+    if p not in ("tt", "ss", "ff") or res not in ("low", "high", "nom") or cap not in ("low", "high", "nom"):
+        raise CrossError(f"case {case}: process {p}, res {res}, cap {cap}")
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
+    lines = [f"* crossing {case}: {c['label']}",
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for f in (f"continuous/parameters_fet_{p}.spice", f"continuous/parameters_res_{res}.spice",
+              f"continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
+              "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+              f"corners/{p}.spice", f"corners/{p}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"):
+        lines.append(f'.include "{COMBINED / f}"')
+    lines.append(f".temp {c['temp']:g}")
+    lines.append(f".param vdd={c['vdd']:g}")
+    return "\n".join(lines) + "\n"
+
+
+_LIB = re.compile(r"^\s*\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$", re.I)
+_VDD = re.compile(r"^\s*\.param\s+vdd\s*=\s*\S+\s*$", re.I)
+_TEMP = re.compile(r"^\s*\.temp\s+\S+\s*$", re.I)
+_INC = re.compile(r"^(\s*\.include\s+)(\"?)([^\"\s]+)(\"?)\s*$", re.I)
+
+
+def swap_header(deck, header, bench_dir=BENCHES, params=None):
+    """The deck with its corner header (.lib tt, .param vdd, .temp, one each) replaced by `header`,
+    relative .include paths made absolute against bench_dir, and `params` (name: value) set on the
+    deck's own one-name .param lines. Raises CrossError when the header is not exactly there."""
+    lines = deck.splitlines()
+    found = {"lib": [], "vdd": [], "temp": []}
+    for i, line in enumerate(lines):
+        for key, rx in (("lib", _LIB), ("vdd", _VDD), ("temp", _TEMP)):
+            if rx.match(line):
+                found[key].append(i)
+    for key, idx in found.items():
+        if len(idx) != 1:
+            raise CrossError(f"the deck's corner header has {len(idx)} '{key}' lines, expected one")
+    drop = {found["vdd"][0], found["temp"][0]}
+    out, seen = [], set()
+    for i, line in enumerate(lines):
+        if i == found["lib"][0]:
+            out.extend(header.rstrip("\n").splitlines())
+            continue
+        if i in drop:
+            continue
+        m = _INC.match(line)
+        if m and not (m.group(3).startswith("/") or m.group(3).startswith("$")):
+            line = f'{m.group(1)}"{(Path(bench_dir) / m.group(3)).resolve()}"'
+        for name, value in (params or {}).items():
+            if re.match(rf"^\s*\.param\s+{name}\s*=\s*\S+\s*$", line, re.I):
+                line = f".param {name}={value:g}"
+                seen.add(name)
+        out.append(line)
+    missing = set(params or {}) - seen
+    if missing:
+        raise CrossError(f"the deck has no one-name .param line for {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- logs
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_PAIR = re.compile(rf"\b([A-Za-z_]\w*)\s*=\s*({_NUM})(?![\w.])")
+_ERR = re.compile(r"^\s*Error\b(?!: measure)|\bfatal\b|timestep too small|aborted|doAnalyses|"
+                  r"not available or has zero length|\bno such vector\b|\bunknown\b.*\b(model|subckt|node)\b|"
+                  r"could not find|cannot open|can't open", re.I)
+_MEASFAIL = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\s.*\bfailed!?\s*$", re.I)
+
+
+def scan_log(text):
+    """(errors, failed measures) of an ngspice log: lines of ngspice errors, names of failed meas."""
+    errors, meas = [], []
+    for line in text.splitlines():
+        if _ERR.search(line):
+            errors.append(line.strip())
+        m = _MEASFAIL.match(line)
+        if m:
+            meas.append(m.group(1))
+    return errors, meas
+
+
+def pairs(text):
+    """Every 'name = number' the log prints, last value of each name (ngspice print, meas, echo)."""
+    out = {}
+    for line in text.splitlines():
+        if _MEASFAIL.match(line) or line.lstrip().startswith(("Error", "Warning")):
+            continue
+        for m in _PAIR.finditer(line):
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def need(fig, names, block):
+    got = {n: fig[n] for n in names if n in fig}
+    miss = [n for n in names if n not in fig]
+    if miss:
+        raise CrossError(f"{block} log lacks {', '.join(miss)}", got)
+    return got
+
+
+def parse_bias(text):
+    return need(pairs(text), ("vbp_end", "i_off_ua", "i_dac_ua", "t_start_ns", "t_bypass_ns", "p_bias_mw"), "bias")
+
+
+def parse_ring(text):
+    names = [f"{k}_{c}_{i}u{s}" for i in RING_MA for c in ("z", "c") for k, s in (("f", "_mhz"), ("vr", ""))]
+    return need(pairs(text), names, "ring")
+
+
+def parse_lvlshift(text):
+    names = [f"{k}_{c}{s}" for c in LS_CASES for k, s in
+             (("f", "_mhz"), ("vr", ""), ("ls_hi", ""), ("ls_lo", ""), ("tdr", ""), ("tdf", ""), ("p_ls", "_mw"))]
+    return need(pairs(text), names, "lvlshift")
+
+
+def parse_edge_det(text):
+    return need(pairs(text), ("tcheck_high_cycles", "tcheck_turn_on_f", "refref_delay_min_ps", "refref_delay_max_ps"),
+                "edge_det")
+
+
+_CNT = re.compile(rf"^\s*f_mhz = ({_NUM}) cycle = (\d+) cnt = (\d+) step = ({_NUM})", re.M)
+_RR = re.compile(rf"^\s*refref_delay_ps = ({_NUM})\s+refref_width_ps = ({_NUM})\s+at f = ({_NUM})", re.M)
+_RIP = re.compile(rf"^\s*ripple_ps = ({_NUM})\s+window_ps = ({_NUM})\s+at f = ({_NUM})", re.M)
+
+
+def parse_counter(text):
+    """Per frequency: count steps seen, refref delay and width, ripple and its window."""
+    fig = {}
+    steps = {}
+    for m in _CNT.finditer(text):
+        steps.setdefault(float(m.group(1)), set()).add(int(float(m.group(4))))
+    for m in _RR.finditer(text):
+        f = round(float(m.group(3)) / 1e6)
+        fig[f"refref_delay_ps_{f}"] = float(m.group(1))
+        fig[f"refref_width_ps_{f}"] = float(m.group(2))
+    for m in _RIP.finditer(text):
+        f = round(float(m.group(3)) / 1e6)
+        fig[f"ripple_ps_{f}"] = float(m.group(1))
+        fig[f"window_ps_{f}"] = float(m.group(2))
+    for f, s in steps.items():
+        fig[f"steps_{round(f / 1e6)}"] = "/".join(str(x) for x in sorted(s))
+    if not steps or not any(k.startswith("ripple_ps_") for k in fig):
+        raise CrossError("counter log lacks its count or ripple lines")
+    return fig
+
+
+def parse_sa_latch(text):
+    return need(pairs(text), ("tres_r1_ps", "tres_r2_ps", "tres_r3_ps", "tres_r4_ps", "offset_mean_mv",
+                              "offset_sigma_mv", "aperture_ps"), "sa_latch")
+
+
+def parse_outbuf(text):
+    return need(pairs(text), ("outbuf_rise_ps", "outbuf_fall_ps", "outbuf_duty_pct", "outbuf_in_duty_pct",
+                              "outbuf_delay_ps", "outbuf_power_mw"), "outbuf")
+
+
+def parse_dac(text):
+    try:
+        return dco.dac_figures(dco.parse_dac_log(text))
+    except dco.DcoError as e:
+        raise CrossError(f"dac: {e}") from None
+
+
+PARSERS = {"bias": parse_bias, "dac": parse_dac, "ring": parse_ring, "lvlshift": parse_lvlshift,
+           "edge_det": parse_edge_det, "counter": parse_counter, "sa_latch": parse_sa_latch, "outbuf": parse_outbuf}
+
+
+def read_run(block, text, rc):
+    """(figures, failures) of one run's log. Failures: ngspice errors, failed measures of a bench
+    that does not test them itself, a self-checking bench's FAIL lines, exit code or missing pass
+    line, and a log the parser cannot read."""
+    if not text.strip():
+        return {}, ["empty log"]
+    fails = []
+    errors, meas = scan_log(text)
+    fails += [f"ngspice: {e}" for e in errors]
+    own = BLOCKS[block]["self"]
+    if own is None:
+        fails += [f"failed measure: {m}" for m in meas]
+        if rc != 0:
+            fails.append(f"ngspice exited {rc}")
+    else:
+        fails += [line.strip() for line in text.splitlines() if line.strip().startswith(f"{own}: FAIL")]
+        if rc != 0:
+            fails.append(f"bench exited {rc}")
+        if not re.search(rf"^\s*{own}: pass\s*$", text, re.M):
+            fails.append(f"no '{own}: pass' line")
+    try:
+        fig = PARSERS[block](text)
+    except CrossError as e:
+        fig = e.partial
+        fails.append(str(e))
+    counted = {}
+    for f in fails:
+        counted[f] = counted.get(f, 0) + 1
+    return fig, [f if n == 1 else f"{f} (x{n})" for f, n in counted.items()]
+
+
+# ---------------------------------------------------------------- judging
+def interp(xs, ys, x, reach=0.0):
+    """Linear interpolation of ys(xs) at x inside [xs[0], xs[-1]], or along the last segment up to
+    `reach` (a fraction of xs[-1]) beyond it; None outside."""
+    if x is None or len(xs) < 2 or x < xs[0] or x > xs[-1] * (1 + reach):
+        return None
+    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
+        if x0 <= x <= x1 or (x1 == xs[-1] and x > x1):
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return None
+
+
+def judge(block, case, fig, others):
+    """Rows of the architecture's budget for this block: (row, figure text, verdict), verdict one of
+    'pass', 'miss', 'n/a: reason'. `others` holds the same case's dac figures, whether the bench's
+    own checks passed (_self_ok) and the counter's ftop (_ftop)."""
+    c = CASES[case]
+    rows = []
+
+    def row(name, key, test, spec="{:.4g}"):
+        v = fig.get(key)
+        if v is None:
+            rows.append((name, "-", "miss: no figure"))
+        else:
+            rows.append((name, spec.format(v), "pass" if test(v) else "miss"))
+
+    def own(name, value):
+        rows.append((name, value, "pass" if others.get("_self_ok") else "miss: see the run's failures"))
+
+    if not fig:
+        return [("every row", "-", "miss: the run gave no figures")]
+    if block == "bias":
+        row("starts within 1 us of en: t_start_ns <= 1000", "t_start_ns", lambda v: v <= 1000)
+        row("<= 0.3 mW: p_bias_mw", "p_bias_mw", lambda v: v <= 0.3)
+        rows.append(("jitter; 30-band step moves vbp < 0.1 mV", "-", "n/a: not this bench's figures"))
+    elif block == "dac":
+        row("monotonic: non-monotonic coarse steps (every band, fine 0)", "nonmono_coarse", lambda v: v == 0, "{:.0f}")
+        row("monotonic in each band: non-monotonic fine steps (band 20)", "nonmono_fine", lambda v: v == 0, "{:.0f}")
+        row("fine DNL < 1 LSB (band 20)", "dnl_max_lsb", lambda v: v < 1)
+        lo, hi = fig.get("coarse_lsb_min"), fig.get("coarse_lsb_max")
+        if lo is None or hi is None:
+            rows.append(("band 160 +- 8 fine LSB (L3): coarse steps", "-", "miss: no figure"))
+        else:
+            rows.append(("band 160 +- 8 fine LSB (L3, the dac's construction): coarse steps in band 20's LSB",
+                         f"{lo:.1f}-{hi:.1f}", "pass" if 152 <= lo and hi <= 168 else "miss"))
+        blo, bhi = fig.get("boundary_lsb_min"), fig.get("boundary_lsb_max")
+        rows.append(("unary-binary boundary within 5 LSB sigma",
+                     "-" if blo is None else f"steps {blo:.1f}-{bhi:.1f}",
+                     "n/a: a sigma needs mismatch, off in these sections"))
+        rows.append(("band overlap >= 35 % nominal", "-", "n/a: a tuning-bench figure (frequency)"))
+    elif block == "ring":
+        starts = all(f"f_{k}_{i}u_mhz" in fig for k in ("z", "c") for i in RING_MA)
+        rows.append(("starts from any state: both copies (all-zero, latched) run at every current",
+                     "yes" if starts else "no", "pass" if starts else "miss"))
+        dac = others.get("dac") or {}
+        if c["process"] == "ss":
+            imax = dac.get("i_max_ua")
+            name = "top code >= 800 MHz at ss: f at the dac bench's top-code current"
+            f = ring_at(fig, imax)
+            if imax is None or f is None:
+                rows.append((name, "-", "miss: no dac or ring figure at this case"))
+            else:
+                ext = " extrapolated" if imax > RING_MA[-1] else ""
+                rows.append((f"{name} ({imax:.0f} uA{ext})", f"{f:.4g}", "pass" if f >= 800 else "miss"))
+        else:
+            rows.append(("top code >= 800 MHz at ss", "-", "n/a: an ss row"))
+        if c["process"] == "ff":
+            imin = dac.get("i_min_ua")
+            name = "lowest code <= 300 MHz at ff"
+            f50 = fig.get(f"f_z_{RING_MA[0]}u_mhz")
+            if imin is None or f50 is None:
+                rows.append((name, "-", "miss: no dac or ring figure at this case"))
+            elif imin <= RING_MA[0]:
+                rows.append((f"{name}: f at 50 uA, above the lowest code's {imin:.1f} uA", f"{f50:.4g}",
+                             "pass" if f50 <= 300 else "miss: not shown (the bound is over 300)"))
+            else:
+                f = ring_at(fig, imin)
+                rows.append((f"{name}: f at the lowest code ({imin:.1f} uA)", "-" if f is None else f"{f:.4g}",
+                             "pass" if f is not None and f <= 300 else "miss"))
+        else:
+            rows.append(("lowest code <= 300 MHz at ff", "-", "n/a: an ff row"))
+        rows.append(("stage mismatch <= 1.5 % sigma", "-", "n/a: needs mismatch (phases bench)"))
+    elif block == "lvlshift":
+        v = c["vdd"]
+        for k in LS_CASES:
+            hi, lo, vr = fig.get(f"ls_hi_{k}"), fig.get(f"ls_lo_{k}"), fig.get(f"vr_{k}")
+            name = f"rail to rail, {k}: ls0 min < 0.05 vdd, max > 0.95 vdd"
+            if hi is None or lo is None:
+                rows.append((name, "-", "miss: no figure"))
+            else:
+                at = "" if vr is None else f" at vring {vr:.3f} V"
+                rows.append((name, f"{lo:.3f} / {hi:.3f} V{at}", "pass" if hi > 0.95 * v and lo < 0.05 * v else "miss"))
+        rows.append(("delay mismatch <= 2 ps sigma at ss, 600 MHz", "-", "n/a: needs mismatch (phases bench)"))
+    elif block == "edge_det":
+        lo, hi = fig.get("refref_delay_min_ps"), fig.get("refref_delay_max_ps")
+        own("no runt on refref; right at every ls0 phase (the bench's checks, 600 MHz)",
+            "-" if lo is None or hi is None else f"refref {lo:.0f}-{hi:.0f} ps after its ls0 fall")
+    elif block == "counter":
+        steps = ", ".join(f"{k[6:]} MHz: {v}" for k, v in fig.items() if k.startswith("steps_"))
+        own(f"counts right at 400, 600, 630 MHz and the ring's top ({others.get('_ftop', 0) / 1e6:.0f} MHz)",
+            f"steps {steps}")
+        for k, v in fig.items():
+            if k.startswith("ripple_ps_"):
+                f = k[10:]
+                w = fig.get(f"window_ps_{f}")
+                rows.append((f"ripple before refref less 50 ps, {f} MHz", f"{v:.0f} of {w:.0f} ps",
+                             "pass" if w is not None and v <= w - 50 else "miss"))
+    elif block == "sa_latch":
+        ts = [fig.get(f"tres_r{k}_ps") for k in range(1, 5)]
+        if None in ts:
+            rows.append(("resolves in < 5 ns", "-", "miss: no figure"))
+        else:
+            rows.append(("resolves in < 5 ns (budget at ss): slowest of r1..r4", f"{max(ts):.0f} ps",
+                         "pass" if max(ts) < 5000 else "miss"))
+        om = fig.get("offset_mean_mv")
+        rows.append(("offset < 10 mV sigma", "-" if om is None else f"systematic {om:.2f} mV",
+                     "n/a: mismatch off in these sections"))
+        own("the bench's own checks (resolution, direction, ramp trips, aperture)", "-")
+    elif block == "outbuf":
+        row("300 fF: 20-80 % rise <= 150 ps", "outbuf_rise_ps", lambda v: v <= 150)
+        row("300 fF: 20-80 % fall <= 150 ps", "outbuf_fall_ps", lambda v: v <= 150)
+        row("duty 50 +- 5 %", "outbuf_duty_pct", lambda v: abs(v - 50) <= 5)
+    return rows
+
+
+def ring_at(fig, i_ua):
+    """The z copy's frequency at ring current i_ua: interpolated between the currents the bench
+    measured, or extrapolated along its top segment up to RING_REACH beyond its top current."""
+    have = [i for i in RING_MA if f"f_z_{i}u_mhz" in (fig or {})]
+    if i_ua is None or len(have) < 2 or have[-1] != RING_MA[-1]:
+        return None
+    return interp(have, [fig[f"f_z_{i}u_mhz"] for i in have], i_ua, RING_REACH)
+
+
+def counter_ftop(ring_fig, dac_fig):
+    """The counter bench's ftop (Hz): the ring's frequency at the dac's top-code current, rounded up
+    to 10 MHz; raises when either bench gave no figure."""
+    if not ring_fig or not dac_fig or "i_max_ua" not in dac_fig:
+        raise CrossError("no ring or dac figures at this case for the counter's top frequency")
+    f = ring_at(ring_fig, dac_fig["i_max_ua"])
+    if f is None:
+        raise CrossError(f"the dac's top-code current {dac_fig['i_max_ua']:.0f} uA is outside the ring bench's")
+    return math.ceil(f / 10.0) * 10e6
+
+
+# ---------------------------------------------------------------- running
+def run_one(block, case, out, params=None):
+    """Write and run one deck; returns its run record (also written as run.json)."""
+    folder = out / case / block
+    folder.mkdir(parents=True, exist_ok=True)
+    head, branch, dirty = git_state()
+    rec = {"block": block, "case": case, "params": params or {},
+           "cells": f"commit {head} of branch {branch}" + (" with uncommitted analog/ or benches/" if dirty else "")}
+    try:
+        deck = swap_header((BENCHES / BLOCKS[block]["deck"]).read_text(), corner_header(case), BENCHES, params)
+    except (CrossError, OSError) as e:
+        rec.update(rc=None, minutes=0.0, setup_error=str(e))
+        (folder / "run.json").write_text(json.dumps(rec, indent=1))
+        return rec
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text((BENCHES / ".spiceinit").read_text())
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    t0 = time.time()
+    with open(folder / "ngspice.log", "w") as fh:
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=fh, stderr=subprocess.STDOUT)
+        rc = proc.wait()
+    rec.update(rc=rc, minutes=(time.time() - t0) / 60)
+    (folder / "run.json").write_text(json.dumps(rec, indent=1))
+    return rec
+
+
+def load(out, block, case):
+    """(run record, figures, failures) of a finished run folder; a missing run is a failure."""
+    folder = out / case / block
+    try:
+        rec = json.loads((folder / "run.json").read_text())
+    except (OSError, ValueError):
+        return None, {}, ["not run"]
+    if rec.get("setup_error"):
+        return rec, {}, [rec["setup_error"]]
+    try:
+        text = (folder / "ngspice.log").read_text(errors="replace")
+    except OSError:
+        return rec, {}, ["no log"]
+    fig, fails = read_run(block, text, rec["rc"])
+    return rec, fig, fails
+
+
+def run_all(out, cases, blocks, jobs=2):
+    """Run every (block, case), at most `jobs` at once, each after the runs it needs."""
+    todo = [(b, c) for b in blocks for c in cases]
+    running = {}
+    while todo or running:
+        for key, proc in list(running.items()):
+            if not proc.is_alive():
+                proc.join()
+                del running[key]
+        ready = [(b, c) for b, c in todo
+                 if all((d, c) not in running and (d, c) not in todo for d in BLOCKS[b]["after"])]
+        while ready and len(running) < jobs:
+            b, c = ready.pop(0)
+            todo.remove((b, c))
+            params = None
+            if b == "counter":
+                try:
+                    params = {"ftop": counter_ftop(load(out, "ring", c)[1], load(out, "dac", c)[1])}
+                except CrossError as e:
+                    folder = out / c / b
+                    folder.mkdir(parents=True, exist_ok=True)
+                    (folder / "run.json").write_text(json.dumps(
+                        {"block": b, "case": c, "rc": None, "minutes": 0.0, "setup_error": str(e)}))
+                    continue
+            import multiprocessing
+            p = multiprocessing.Process(target=run_one, args=(b, c, out, params))
+            p.start()
+            running[(b, c)] = p
+            print(f"crossings: started {b} at case {c} {params or ''}", flush=True)
+        time.sleep(2)
+
+
+# ---------------------------------------------------------------- record
+def fmt(v):
+    if isinstance(v, str):
+        return v
+    return f"{v:.4g}"
+
+
+def git_state():
+    def g(*a):
+        return subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    head = g("rev-parse", "--short", "HEAD")
+    branch = g("rev-parse", "--abbrev-ref", "HEAD")
+    dirty = g("status", "--porcelain", "--", "analog", "benches")
+    return head, branch, bool(dirty)
+
+
+def record(out, cases, blocks, command):
+    """The record's text (Markdown) from the run folders."""
+    made = sorted({(load(out, b, c)[0] or {}).get("cells", "not run") for b in blocks for c in cases})
+    lines = [
+        "# Block benches at the crossings",
+        "",
+        f"Generated by `{command}` (model/crossings.py); do not edit by hand. Schematic runs (the analog/",
+        "cells as written, the benches' wire loads); plain ngspice -b, one thread, at most two at once on",
+        "a shared machine; minutes are wall time a run. Cells of the runs: " + "; ".join(made) + ".",
+        "",
+        "Cases (the architecture, \"Analog blocks\", the budget column; the specification's ranges):",
+        "",
+    ]
+    for c in cases:
+        lines.append(f"- {c}: {CASES[c]['label']}")
+    lines += [
+        "",
+        "Cases c and d use 1.71 V and the temperature of the same transistors' crossing (125 C with ff,",
+        "-40 C with ss) for every block. Each deck is its bench with the corner header swapped (the kit's",
+        "continuous parameter files and rescap sections, as signoff chooses them for a [[corner]] with res",
+        "and cap) and, for the counter, ftop set to the ring bench's frequency at the dac bench's top-code",
+        "current at the same case. Mismatch is off (MC_MM_SWITCH=0): sigma rows are not judged here.",
+        "bias.sp and lvlshift.sp compute power with 1.8 V and cross at 0.9 V whatever the supply (their",
+        "power reads 5 % high at 1.71 V); ring.sp crosses ls0 at 0.9 V.",
+        "",
+        "## Rows",
+        "",
+        "| block | case | row | figure | verdict | minutes |",
+        "|---|---|---|---|---|---|",
+    ]
+    details = []
+    problems = []
+    for b in blocks:
+        for c in cases:
+            rec, fig, fails = load(out, b, c)
+            others = {"dac": load(out, "dac", c)[1], "_self_ok": not fails,
+                      "_ftop": (rec or {}).get("params", {}).get("ftop", 0)}
+            mins = f"{rec['minutes']:.1f}" if rec and rec.get("minutes") is not None else "-"
+            rows = judge(b, c, fig, others)
+            for name, value, verdict in rows:
+                lines.append(f"| {b} | {c} | {name} | {value} | {verdict} | {mins} |")
+                if verdict.startswith("miss"):
+                    problems.append(f"{b} {c}: {name}: {value} ({verdict})")
+            for f in fails:
+                lines.append(f"| {b} | {c} | run failure | {f.replace('|', '/')} | fail | {mins} |")
+                problems.append(f"{b} {c}: run failure: {f}")
+            details.append(f"- {b} {c}: " + (", ".join(f"{k} {fmt(v)}" for k, v in fig.items()) or "no figures"))
+    for b, why in NO_BENCH.items():
+        lines.append(f"| {b} | all | - | - | not run: {why} | - |")
+    lines += ["", "## Misses and failures", ""]
+    lines += [f"- {p}" for p in problems] or ["- none"]
+    lines += ["", "## Every printed figure", "", "Units as the bench prints them (vr_* and ls_* in V, td* in s,",
+              "dac currents in uA, counter steps as the counts seen a reference cycle at each MHz).", ""]
+    lines += details
+    return "\n".join(lines) + "\n", problems
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the block benches at the crossings, recorded")
+    ap.add_argument("--out", default=str(ROOT / "build" / "crossings"))
+    ap.add_argument("--record", default=str(ROOT / "doc" / "crossings.md"))
+    ap.add_argument("--cases", default="abcd", help="cases to run (the record holds every case's folder)")
+    ap.add_argument("--blocks", default=",".join(BLOCKS), help="blocks to run, comma-separated")
+    ap.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    ap.add_argument("--from-logs", action="store_true", help="write the record from the run folders, run nothing")
+    a = ap.parse_args(argv)
+    out = Path(a.out)
+    cases = [c for c in a.cases]
+    blocks = [b for b in a.blocks.split(",") if b]
+    for c in cases:
+        if c not in CASES:
+            ap.error(f"case {c}: one of {''.join(CASES)}")
+    for b in blocks:
+        if b not in BLOCKS:
+            ap.error(f"block {b}: one of {', '.join(BLOCKS)}")
+    if not a.from_logs:
+        run_all(out, cases, blocks, a.jobs)
+    text, problems = record(out, list(CASES), list(BLOCKS), "make crossings")
+    Path(a.record).write_text(text)
+    print(f"crossings: {len(problems)} misses or failures; record {a.record}")
+    for p in problems:
+        print(f"  {p}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

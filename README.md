@@ -143,7 +143,9 @@ requirements.txt; `pip install matplotlib` for the plot). `make loop` is the tra
 Other targets: `make logic` (builds the logic for d_cosim), `make o5` (synthesis and OpenSTA of the
 falling-to-rising filter path at ss_100C_1v60), `make -C flow/sta full` (the whole logic's area by
 block and its slacks, about 5 minutes), `make sweeps` (the L1 sweep of fref across both ls0
-edges), `make lock` (compares the project's copy of the locked limits).
+edges), `make crossings` (each analog block's bench at the crossings of the corners: ss cold,
+ff hot at 1.71 V, and the resistors and capacitors against the transistors; outside CI; it writes
+doc/crossings.md), `make lock` (compares the project's copy of the locked limits).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
 ngspice 45 with d_cosim, Icarus Verilog, Yosys and OpenSTA. `signoff run` prints a verdict as its
