@@ -59,6 +59,11 @@ BLOCKS = {
     "sa_latch": {"deck": "sa_latch.sp", "self": "sa_latch_bench", "after": []},
     "outbuf": {"deck": "outbuf.sp", "self": "outbuf_bench", "after": []},
 }
+# Decks with no kit resistor or capacitor: at case c they are the circuit of case b, at d that of
+# a (same transistors, supply and temperature), so c and d are not run again (--repeats runs them)
+# and the rows read b's and a's figures. The counter is run at every case: its ftop is the case's.
+SAME = {"c": "b", "d": "a"}
+REPEATS = ("ring", "lvlshift", "edge_det", "outbuf")
 NO_BENCH = {"pc_clkdrv": "no bench of its own: one slice of it clocks each latch of benches/sa_latch.sp"}
 
 RING_MA = (50, 100, 200, 400, 800, 1200)     # ring bench currents (uA, ring = 10 x iref)
@@ -225,8 +230,19 @@ def parse_counter(text):
 
 
 def parse_sa_latch(text):
-    return need(pairs(text), ("tres_r1_ps", "tres_r2_ps", "tres_r3_ps", "tres_r4_ps", "offset_mean_mv",
-                              "offset_sigma_mv", "aperture_ps"), "sa_latch")
+    # the bench's echo "tres_$r""_ps = ..." prints the name with its two quotes (ngspice-45)
+    text = re.sub(r'^(\s*tres_r\d)""(_ps\s*=)', r"\1\2", text, flags=re.M)
+    hys = [float(m.group(1)) for m in re.finditer(rf"hysteresis_mv = ({_NUM})", text)]
+    try:
+        fig = need(pairs(text), ("tres_r1_ps", "tres_r2_ps", "tres_r3_ps", "tres_r4_ps", "offset_mean_mv",
+                                 "offset_sigma_mv", "aperture_ps"), "sa_latch")
+    except CrossError as e:
+        if hys:
+            e.partial["hysteresis_mv_max"] = max(hys)
+        raise
+    if hys:
+        fig["hysteresis_mv_max"] = max(hys)
+    return fig
 
 
 def parse_outbuf(text):
@@ -235,10 +251,21 @@ def parse_outbuf(text):
 
 
 def parse_dac(text):
+    """model/dco.py's dac figures, and the coarse steps in each band's own fine LSB
+    (I(b+1, 0) - I(b, 0)) / ((I(b, 255) - I(b, 0)) / 255): own_lsb_min, own_lsb_max."""
     try:
-        return dco.dac_figures(dco.parse_dac_log(text))
+        cur = dco.parse_dac_log(text)
+        fig = dco.dac_figures(cur)
     except dco.DcoError as e:
         raise CrossError(f"dac: {e}") from None
+    steps = []
+    for b in range(dco.NBANDS - 1):
+        own = (cur[(b, dco.FINE_MAX)] - cur[(b, 0)]) / dco.FINE_MAX
+        if not own > 0:
+            raise CrossError(f"dac: band {b}: fine full scale is not positive")
+        steps.append((cur[(b + 1, 0)] - cur[(b, 0)]) / own)
+    fig["own_lsb_min"], fig["own_lsb_max"] = min(steps), max(steps)
+    return fig
 
 
 PARSERS = {"bias": parse_bias, "dac": parse_dac, "ring": parse_ring, "lvlshift": parse_lvlshift,
@@ -315,12 +342,13 @@ def judge(block, case, fig, others):
         row("monotonic: non-monotonic coarse steps (every band, fine 0)", "nonmono_coarse", lambda v: v == 0, "{:.0f}")
         row("monotonic in each band: non-monotonic fine steps (band 20)", "nonmono_fine", lambda v: v == 0, "{:.0f}")
         row("fine DNL < 1 LSB (band 20)", "dnl_max_lsb", lambda v: v < 1)
-        lo, hi = fig.get("coarse_lsb_min"), fig.get("coarse_lsb_max")
+        lo, hi = fig.get("own_lsb_min"), fig.get("own_lsb_max")
         if lo is None or hi is None:
             rows.append(("band 160 +- 8 fine LSB (L3): coarse steps", "-", "miss: no figure"))
         else:
-            rows.append(("band 160 +- 8 fine LSB (L3, the dac's construction): coarse steps in band 20's LSB",
-                         f"{lo:.1f}-{hi:.1f}", "pass" if 152 <= lo and hi <= 168 else "miss"))
+            rows.append(("band 160 +- 8 fine LSB (L3, the dac's construction): coarse steps in each band's own LSB",
+                         f"{lo:.2f}-{hi:.2f} (in band 20's LSB {fig['coarse_lsb_min']:.1f}-{fig['coarse_lsb_max']:.1f})",
+                         "pass" if 152 <= lo and hi <= 168 else "miss"))
         blo, bhi = fig.get("boundary_lsb_min"), fig.get("boundary_lsb_max")
         rows.append(("unary-binary boundary within 5 LSB sigma",
                      "-" if blo is None else f"steps {blo:.1f}-{bhi:.1f}",
@@ -377,19 +405,37 @@ def judge(block, case, fig, others):
         steps = ", ".join(f"{k[6:]} MHz: {v}" for k, v in fig.items() if k.startswith("steps_"))
         own(f"counts right at 400, 600, 630 MHz and the ring's top ({others.get('_ftop', 0) / 1e6:.0f} MHz)",
             f"steps {steps}")
-        for k, v in fig.items():
+        slow = fig.get("ripple_ps_400")
+        for k, v in list(fig.items()):
             if k.startswith("ripple_ps_"):
                 f = k[10:]
                 w = fig.get(f"window_ps_{f}")
-                rows.append((f"ripple before refref less 50 ps, {f} MHz", f"{v:.0f} of {w:.0f} ps",
-                             "pass" if w is not None and v <= w - 50 else "miss"))
+                name = f"ripple before refref less 50 ps, {f} MHz"
+                if w is None:
+                    rows.append((name, f"{v:.0f} ps", "miss: no window"))
+                elif slow is not None and v < 0.5 * slow:
+                    # the bench times the toggle from the last ls0 rise before it: a ripple over one
+                    # period reads short by a period
+                    t = 1e6 / float(f)
+                    rows.append((name, f"{v:.0f} ps read, {v + t:.0f} with the period it skips, of {w:.0f}",
+                                 "pass" if v + t <= w - 50 else "miss"))
+                else:
+                    rows.append((name, f"{v:.0f} of {w:.0f} ps", "pass" if v <= w - 50 else "miss"))
     elif block == "sa_latch":
         ts = [fig.get(f"tres_r{k}_ps") for k in range(1, 5)]
         if None in ts:
             rows.append(("resolves in < 5 ns", "-", "miss: no figure"))
         else:
-            rows.append(("resolves in < 5 ns (budget at ss): slowest of r1..r4", f"{max(ts):.0f} ps",
-                         "pass" if max(ts) < 5000 else "miss"))
+            unres = [k + 1 for k, t in enumerate(ts) if t < 0]
+            if unres:
+                rows.append(("resolves in < 5 ns (budget at ss)", f"r{', r'.join(map(str, unres))} did not resolve",
+                             "miss"))
+            else:
+                rows.append(("resolves in < 5 ns (budget at ss): slowest of r1..r4", f"{max(ts):.0f} ps",
+                             "pass" if max(ts) < 5000 else "miss"))
+        hy = fig.get("hysteresis_mv_max")
+        if hy is not None:
+            rows.append(("the ramp's hysteresis, largest of the sixteen (no budget row)", f"{hy:.2f} mV", "n/a: no row"))
         om = fig.get("offset_mean_mv")
         rows.append(("offset < 10 mV sigma", "-" if om is None else f"systematic {om:.2f} mV",
                      "n/a: mismatch off in these sections"))
@@ -426,9 +472,7 @@ def run_one(block, case, out, params=None):
     """Write and run one deck; returns its run record (also written as run.json)."""
     folder = out / case / block
     folder.mkdir(parents=True, exist_ok=True)
-    head, branch, dirty = git_state()
-    rec = {"block": block, "case": case, "params": params or {},
-           "cells": f"commit {head} of branch {branch}" + (" with uncommitted analog/ or benches/" if dirty else "")}
+    rec = {"block": block, "case": case, "params": params or {}, "cells": cells_state()}
     try:
         deck = swap_header((BENCHES / BLOCKS[block]["deck"]).read_text(), corner_header(case), BENCHES, params)
     except (CrossError, OSError) as e:
@@ -464,9 +508,18 @@ def load(out, block, case):
     return rec, fig, fails
 
 
-def run_all(out, cases, blocks, jobs=2):
-    """Run every (block, case), at most `jobs` at once, each after the runs it needs."""
-    todo = [(b, c) for b in blocks for c in cases]
+def load_case(out, block, case):
+    """load() of the run that stands for (block, case): for a REPEATS block at c or d, the run of
+    the case whose circuit it is."""
+    if block in REPEATS and case in SAME:
+        return load(out, block, SAME[case])
+    return load(out, block, case)
+
+
+def run_all(out, cases, blocks, jobs=2, repeats=False):
+    """Run every (block, case), at most `jobs` at once, each after the runs it needs; without
+    `repeats`, a REPEATS block only at the cases that are not another's circuit."""
+    todo = [(b, c) for b in blocks for c in cases if repeats or b not in REPEATS or c not in SAME]
     running = {}
     while todo or running:
         for key, proc in list(running.items()):
@@ -474,14 +527,16 @@ def run_all(out, cases, blocks, jobs=2):
                 proc.join()
                 del running[key]
         ready = [(b, c) for b, c in todo
-                 if all((d, c) not in running and (d, c) not in todo for d in BLOCKS[b]["after"])]
+                 if all((d, c) not in running and (d, c) not in todo
+                        and (d, SAME.get(c)) not in running and (d, SAME.get(c)) not in todo
+                        for d in BLOCKS[b]["after"])]
         while ready and len(running) < jobs:
             b, c = ready.pop(0)
             todo.remove((b, c))
             params = None
             if b == "counter":
                 try:
-                    params = {"ftop": counter_ftop(load(out, "ring", c)[1], load(out, "dac", c)[1])}
+                    params = {"ftop": counter_ftop(load_case(out, "ring", c)[1], load(out, "dac", c)[1])}
                 except CrossError as e:
                     folder = out / c / b
                     folder.mkdir(parents=True, exist_ok=True)
@@ -512,9 +567,20 @@ def git_state():
     return head, branch, bool(dirty)
 
 
+def cells_state():
+    """The cells and benches a run used: git trees of analog/ and benches/ at HEAD, and the commit."""
+    head, branch, dirty = git_state()
+
+    def tree(p):
+        return subprocess.run(["git", "rev-parse", "--short", f"HEAD:{p}"], cwd=ROOT,
+                              capture_output=True, text=True).stdout.strip()
+    return (f"analog/ tree {tree('analog')} and benches/ tree {tree('benches')} (commit {head} of branch {branch})"
+            + (" with uncommitted changes in them" if dirty else ""))
+
+
 def record(out, cases, blocks, command):
     """The record's text (Markdown) from the run folders."""
-    made = sorted({(load(out, b, c)[0] or {}).get("cells", "not run") for b in blocks for c in cases})
+    made = sorted({(load_case(out, b, c)[0] or {}).get("cells", "not run") for b in blocks for c in cases})
     lines = [
         "# Block benches at the crossings",
         "",
@@ -535,7 +601,12 @@ def record(out, cases, blocks, command):
         "and cap) and, for the counter, ftop set to the ring bench's frequency at the dac bench's top-code",
         "current at the same case. Mismatch is off (MC_MM_SWITCH=0): sigma rows are not judged here.",
         "bias.sp and lvlshift.sp compute power with 1.8 V and cross at 0.9 V whatever the supply (their",
-        "power reads 5 % high at 1.71 V); ring.sp crosses ls0 at 0.9 V.",
+        "power reads 5 % high at 1.71 V); ring.sp crosses ls0 at 0.9 V. Only bias (and the dac bench, which",
+        "holds the bias) and the sa_latch bench's input resistors are kit resistors and capacitors: for the",
+        "other benches case c is the circuit of case b and d that of a. Of those, ring, lvlshift, edge_det",
+        "and outbuf are not run again at c and d (`--repeats` runs them): their rows there read the run of",
+        "b or a (the ring's against the dac bench's currents at c or d); where a c or d run exists, a row",
+        "says whether it gave the same figures. The counter runs at every case, at that case's ftop.",
         "",
         "## Rows",
         "",
@@ -546,18 +617,32 @@ def record(out, cases, blocks, command):
     problems = []
     for b in blocks:
         for c in cases:
-            rec, fig, fails = load(out, b, c)
+            rec, fig, fails = load_case(out, b, c)
             others = {"dac": load(out, "dac", c)[1], "_self_ok": not fails,
                       "_ftop": (rec or {}).get("params", {}).get("ftop", 0)}
-            mins = f"{rec['minutes']:.1f}" if rec and rec.get("minutes") is not None else "-"
+            mins = "-" if not rec or rec.get("minutes") is None else (
+                f"{rec['minutes']:.1f}" if rec["minutes"] >= 0.1 else "< 0.1")
             rows = judge(b, c, fig, others)
+            if b in REPEATS and c in SAME:
+                mins = f"case {SAME[c]}'s run"
+                own = load(out, b, c)
+                if own[0] is not None:
+                    same = own[1] == fig and own[2] == fails
+                    rows.append((f"run again at {c} (--repeats): every figure and failure as case {SAME[c]}'s",
+                                 "yes" if same else "no", "pass" if same else "miss"))
+                    if own[0].get("minutes") is not None:
+                        mins += f"; {own[0]['minutes']:.1f} at {c}"
             for name, value, verdict in rows:
                 lines.append(f"| {b} | {c} | {name} | {value} | {verdict} | {mins} |")
                 if verdict.startswith("miss"):
                     problems.append(f"{b} {c}: {name}: {value} ({verdict})")
             for f in fails:
                 lines.append(f"| {b} | {c} | run failure | {f.replace('|', '/')} | fail | {mins} |")
-                problems.append(f"{b} {c}: run failure: {f}")
+                if not (b in REPEATS and c in SAME):
+                    problems.append(f"{b} {c}: run failure: {f}")
+            if b in REPEATS and c in SAME:
+                details.append(f"- {b} {c}: case {SAME[c]}'s run (the same circuit)")
+                continue
             details.append(f"- {b} {c}: " + (", ".join(f"{k} {fmt(v)}" for k, v in fig.items()) or "no figures"))
     for b, why in NO_BENCH.items():
         lines.append(f"| {b} | all | - | - | not run: {why} | - |")
@@ -577,6 +662,7 @@ def main(argv=None):
     ap.add_argument("--blocks", default=",".join(BLOCKS), help="blocks to run, comma-separated")
     ap.add_argument("--jobs", type=int, default=2, choices=[1, 2])
     ap.add_argument("--from-logs", action="store_true", help="write the record from the run folders, run nothing")
+    ap.add_argument("--repeats", action="store_true", help="run ring, lvlshift, edge_det and outbuf at c and d too")
     a = ap.parse_args(argv)
     out = Path(a.out)
     cases = [c for c in a.cases]
@@ -588,7 +674,7 @@ def main(argv=None):
         if b not in BLOCKS:
             ap.error(f"block {b}: one of {', '.join(BLOCKS)}")
     if not a.from_logs:
-        run_all(out, cases, blocks, a.jobs)
+        run_all(out, cases, blocks, a.jobs, a.repeats)
     text, problems = record(out, list(CASES), list(BLOCKS), "make crossings")
     Path(a.record).write_text(text)
     print(f"crossings: {len(problems)} misses or failures; record {a.record}")

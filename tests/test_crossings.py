@@ -199,3 +199,63 @@ def test_ring_top_reads_the_currents_that_ran():
     assert x.ring_at(fig, 60.0) is None
     del fig["f_z_1200u_mhz"]
     assert x.ring_at(fig, 850.0) is None
+
+
+def dac_log(step_lsb=160.0, lsb=0.08e-6, bump=None):
+    """A dac bench log with every band at fine 0 and 255 and band 20's fine sweep: base 480 U."""
+    lines = []
+    for b in range(64):
+        for f in (0, 255):
+            i = (480 + step_lsb * b + f) * lsb
+            lines.append(f"i_b{b:02d}_f{f:03d} = {i:.9e}")
+    for f in range(256):
+        i = (480 + step_lsb * 20 + f + (bump if bump is not None and f >= 128 else 0)) * lsb
+        lines.append(f"i_b20_f{f:03d} = {i:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_dac_known_steps_and_a_non_monotonic_msb():
+    fig, fails = x.read_run("dac", dac_log(), 0)
+    assert fails == []
+    assert fig["own_lsb_min"] == pytest.approx(160.0) and fig["own_lsb_max"] == pytest.approx(160.0)
+    assert fig["dnl_max_lsb"] == pytest.approx(0.0, abs=1e-6) and fig["nonmono_fine"] == 0
+    assert [r[2] for r in x.judge("dac", "a", fig, {})][:4] == ["pass"] * 4
+    fig, _ = x.read_run("dac", dac_log(step_lsb=2 * 160.0), 0)
+    assert x.judge("dac", "a", fig, {})[3][2] == "miss"
+    fig, _ = x.read_run("dac", dac_log(bump=-1.2), 0)        # fine 127 -> 128 falls by 0.2 LSB
+    verdicts = [r[2] for r in x.judge("dac", "d", fig, {})]
+    assert fig["nonmono_fine"] == 1 and verdicts[1:3] == ["miss", "miss"]
+
+
+def test_counter_ripple_read_over_a_period_is_judged_with_the_period():
+    log = COUNTER_LOG.replace("ripple_ps = 1060  window_ps = 1093.7  at f = 6.3e+08",
+                              "ripple_ps = 100  window_ps = 1093.7  at f = 6.3e+08")
+    fig, _ = x.read_run("counter", log, 0)
+    rows = [r for r in x.judge("counter", "a", fig, {"_self_ok": True}) if r[0].startswith("ripple")]
+    assert rows[1][2] == "miss" and "1687" in rows[1][1]        # 100 + 1587 ps
+
+
+SA_LOG = """sa_latch_bench: FAIL r1 did not resolve within 10 ns
+tres_r1""_ps = -1E+12
+tres_r2""_ps = 420
+tres_r3""_ps = 610
+tres_r4""_ps = 700.5
+latch o0 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o1 trip_up_mv = 5.02 trip_down_mv = -9.02 offset_mv = -2 hysteresis_mv = 14.04
+offset_mean_mv = -1
+offset_sigma_mv = 1.41
+aperture_ps = 267.42
+sa_latch_bench: 1 failures
+"""
+
+
+def test_sa_latch_log_and_an_unresolved_latch():
+    fig, fails = x.read_run("sa_latch", SA_LOG, 1)
+    assert fig["tres_r1_ps"] == -1e12 and fig["tres_r4_ps"] == 700.5 and fig["hysteresis_mv_max"] == 14.04
+    assert any("did not resolve" in f for f in fails) and any("exited 1" in f for f in fails)
+    rows = x.judge("sa_latch", "a", fig, {"_self_ok": False})
+    assert rows[0][2] == "miss" and "r1" in rows[0][1]
+    fig["tres_r1_ps"] = 300.0
+    assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[0][2] == "pass"
+    fig["tres_r1_ps"] = 5200.0
+    assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[0][2] == "miss"
