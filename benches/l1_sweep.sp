@@ -12,8 +12,9 @@
 * t_r: fref rising at vdd/2; t_l0: the last ls0 rise before it (both at the nodes); the voltages
 * at fref falling + 0.3 ns, where the logic captures them.
 * spc: largest time step T/spc (200 for timing work; 50 takes a quarter of the time).
-* Loads: the phase lines are equalised to ls0's (below); pl[k] and cnt[k] 5 fF each, tcheck 5 fF (a logic flip-flop's D input and wire); refref
-* the counter's capture clocks; ls0 the counter, edge_det and its two latches.
+* Loads: each phase line its two latch inputs and route; lt0 the counter and edge_det, lt3 and lt9
+* edge_det's chain clocks; pl[k] and cnt[k] 5 fF each, tcheck 5 fF (a logic flip-flop's D input and
+* wire); refref the counter's capture clocks.
 * Corner header (swap for another corner): kit section, vdd, temperature.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -35,25 +36,35 @@
 
 Vdd vdd 0 {vdd}
 Xsrc vdd 0 fref ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 phase_src fph={fph} ffr={ffr} tdr={tdr} t0=0
-Xed vdd 0 fref ls0 ls3 ls9 refref tcheck edge_det
-Xcn vdd 0 ls0 refref cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 counter
+* the taps: as in bamtune_analog, the edge detector and the counter take shifters 0, 3 and 9's
+* second outputs lt0, lt3, lt9 (design review S3), which follow ls0, ls3 and ls9 from the same
+* shifter node; here each comes from its own source, timed as that line's, through its own kit
+* inv_4, and the sampled lines carry the phase converter alone
+Vt0 st0 0 PULSE({vdd} 0 {0/(12*fph)} 40p 40p {0.5/fph-40p} {1/fph})
+Xbt0 st0 0 0 vdd vdd lt0 sky130_fd_sc_hd__inv_4
+Vt3 st3 0 PULSE({vdd} 0 {3/(12*fph)} 40p 40p {0.5/fph-40p} {1/fph})
+Xbt3 st3 0 0 vdd vdd lt3 sky130_fd_sc_hd__inv_4
+Vt9 st9 0 PULSE({vdd} 0 {9/(12*fph)} 40p 40p {0.5/fph-40p} {1/fph})
+Xbt9 st9 0 0 vdd vdd lt9 sky130_fd_sc_hd__inv_4
+Xed vdd 0 fref lt0 lt3 lt9 refref tcheck edge_det
+Xcn vdd 0 lt0 refref cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 counter
 Xpc vdd 0 fref ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 pc
-* equal phase-line loads: in the loop every phase line carries a copy of the taps that ls0 feeds
-* ("bamtune design notes", bamtune_analog). Here they are lumped: ls0's taps beyond its two latch inputs
-* are the counter's first clock (3.7 um of gate), edge_det's two inverters (2.2 and 4.3 um) and the
-* tcheck sampler's input (a third latch input, ~9 fF): about 25 fF at ~1.55 fF/um; ls3 and ls9
-* already carry two chain clocks (7.4 um, ~11 fF).
-Cq_ls1 ls1 0 25f
-Cq_ls2 ls2 0 25f
-Cq_ls3 ls3 0 13f
-Cq_ls4 ls4 0 25f
-Cq_ls5 ls5 0 25f
-Cq_ls6 ls6 0 25f
-Cq_ls7 ls7 0 25f
-Cq_ls8 ls8 0 25f
-Cq_ls9 ls9 0 13f
-Cq_ls10 ls10 0 25f
-Cq_ls11 ls11 0 25f
+* routes, as bamtune_analog's: the phase bus and the taps, about 60 um a line
+Cw_ls0 ls0 0 9f
+Cw_ls1 ls1 0 9f
+Cw_ls2 ls2 0 9f
+Cw_ls3 ls3 0 9f
+Cw_ls4 ls4 0 9f
+Cw_ls5 ls5 0 9f
+Cw_ls6 ls6 0 9f
+Cw_ls7 ls7 0 9f
+Cw_ls8 ls8 0 9f
+Cw_ls9 ls9 0 9f
+Cw_ls10 ls10 0 9f
+Cw_ls11 ls11 0 9f
+Cw_lt0 lt0 0 9f
+Cw_lt3 lt3 0 9f
+Cw_lt9 lt9 0 9f
 * next stage: logic flip-flop D inputs and their wires
 Cl_tcheck tcheck 0 5f
 Cl_cnt0 cnt0 0 5f

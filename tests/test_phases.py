@@ -1,0 +1,237 @@
+"""Tests of the phases bench's figures (model/phases.py) on synthetic records with known answers;
+the simulations themselves run under signoff. One test runs ngspice on two kit devices to show
+that the header's seed reaches the kit's mismatch."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+import phases  # noqa: E402
+
+VDD = 1.8
+
+
+def triangle_lines(f_hz, t_end, late=None, step_frac=1 / 250):
+    """Twelve lines at f_hz, ls[k] k T/12 after ls0, as triangle waves (linear, so the interpolated
+    rising crossing at vdd/2 is exact): rising through vdd/2 at k T/12 + late[k] + m T."""
+    period = 1 / f_hz
+    t = np.arange(0, t_end, period * step_frac)
+    late = late or {}
+    wave = {"time": t}
+    for k in range(12):
+        x = ((t - k * period / 12 - late.get(k, 0.0)) / period + 0.25) % 1   # 0.5 at the rising crossing
+        wave[f"v(ls{k})"] = VDD * np.where(x < 0.5, 2 * x, 2 - 2 * x) * 1.0
+    return wave
+
+
+def test_equal_lines_give_zero():
+    wave = triangle_lines(600e6, 30e-9)
+    fig = phases.spacing_figures(wave, VDD, 600e6)
+    assert fig["err_pct"] < 1e-6
+    assert abs(fig["f_hz"] / 600e6 - 1) < 1e-9
+    assert fig["steps"] >= 200
+    # the window: from the third ls0 rise (at 3 T: the record starts on a crossing), twelve periods
+    t0, t1 = fig["window_ns"]
+    assert t0 == pytest.approx(3 / 600e6 * 1e9, rel=1e-6) and t1 - t0 == pytest.approx(20.0, rel=1e-6)
+
+
+def test_short_record_fails():
+    with pytest.raises(phases.PhasesError, match="fewer than the window"):
+        phases.spacing_figures(triangle_lines(600e6, 20e-9), VDD, 600e6)
+
+
+def test_one_late_line_known_rms():
+    """ls5 late by 5 ps at 600 MHz: spacings 4->5 and 5->6 are +-5 ps of T/12 = 138.9 ps, so the
+    rms over twelve is sqrt(2/12) x 3.6 % = 1.470 %."""
+    wave = triangle_lines(600e6, 30e-9, late={5: 5e-12})
+    fig = phases.spacing_figures(wave, VDD, 600e6)
+    step = 1 / 600e6 / 12
+    assert fig["err_pct"] == pytest.approx(100 * np.sqrt(2 / 12) * 5e-12 / step, rel=1e-3)
+    lines = fig["line_err_pct"]
+    assert lines[4] == pytest.approx(100 * 5e-12 / step, rel=1e-3)      # ls4 -> ls5 longer
+    assert lines[5] == pytest.approx(-100 * 5e-12 / step, rel=1e-3)     # ls5 -> ls6 shorter
+    assert np.all(np.abs(np.delete(lines, [4, 5])) < 1e-6)
+
+
+def test_late_line_scales_with_period():
+    """The same 5 ps at 400 MHz is 2/3 of the 600 MHz figure (a share of T/12)."""
+    at400 = phases.spacing_figures(triangle_lines(400e6, 30e-9, late={5: 5e-12}), VDD, 400e6)
+    at600 = phases.spacing_figures(triangle_lines(600e6, 30e-9, late={5: 5e-12}), VDD, 600e6)
+    assert at400["err_pct"] == pytest.approx(at600["err_pct"] * 400 / 600, rel=1e-3)
+
+
+def test_too_few_steps_fail():
+    wave = triangle_lines(600e6, 30e-9, step_frac=1 / 150)
+    with pytest.raises(phases.PhasesError, match="time points a period"):
+        phases.spacing_figures(wave, VDD, 600e6)
+
+
+def test_dead_line_fails():
+    wave = triangle_lines(600e6, 30e-9)
+    wave["v(ls7)"] = np.zeros_like(wave["time"])
+    with pytest.raises(ValueError):
+        phases.spacing_figures(wave, VDD, 600e6)
+
+
+def test_frequency_check():
+    phases.check_frequency("600", 590e6, 600e6)           # 1.7 % off: holds
+    phases.check_frequency("400", 411e6, 400e6)           # 2.75 % off: holds
+    with pytest.raises(phases.PhasesError, match="3.3 % off"):
+        phases.check_frequency("600", 580e6, 600e6)
+    with pytest.raises(phases.PhasesError):
+        phases.check_frequency("400", 413e6, 400e6)
+    with pytest.raises(phases.PhasesError):
+        phases.check_frequency("400", float("nan"), 400e6)
+
+
+def test_corrected_word():
+    # 585.8 MHz at word 4187, 98 kHz/LSB: 600 MHz is 145 LSB up
+    assert phases.corrected_word(4187, 585.8e6, 585.8e6 + 80 * 98e3, 80, 600e6) == 4332
+    # the second word below the first (the same gain)
+    assert phases.corrected_word(4187, 585.8e6, 585.8e6 - 80 * 98e3, -80, 600e6) == 4332
+    with pytest.raises(phases.PhasesError, match="does not rise"):
+        phases.corrected_word(4187, 585.8e6, 585.0e6, 80, 600e6)
+
+
+def test_find_plan_keeps_the_band():
+    for word in (2474, 2530, 4187, 4300):
+        (_, w0, w1, _, t_end), = phases.find_plan([("x", word, 500e6)])
+        assert phases.run.reset_codes(w0)[0] == phases.run.reset_codes(w1)[0]
+        assert abs(w1 - w0) == phases.FIND_DW
+        # the measured periods end before the reference's first falling edge (12 ns), even 10 % slow
+        assert phases.FIND_SETTLE + (phases.FIND_PERIODS + 1) / (0.9 * 400e6) < 12e-9
+
+
+def ramp_wave(f_hz, t_end, dt=5e-12):
+    t = np.arange(0, t_end, dt)
+    x = (f_hz * t + 0.25) % 1
+    return {"time": t, "v(ls0)": VDD * np.where(x < 0.5, 2 * x, 2 - 2 * x)}
+
+
+def test_find_word_from_records():
+    """Find records at 590 and 598 MHz (word 4000, +80): 100 kHz/LSB, the correction lands 100 LSB up."""
+    (row,) = phases.find_plan([("600", 4000, 600e6)])
+    _, w0, w1, _, t_end = row
+    waves = [ramp_wave(590e6, t_end), ramp_wave(590e6 + 8e6 * (w1 - w0) / 80, t_end)]
+    word, f0, gain, f_pred = phases.find_word(waves, VDD, row)
+    assert f_pred == pytest.approx(600e6, rel=1e-3)
+    assert f0 == pytest.approx(590e6, rel=1e-4)
+    assert gain == pytest.approx(100e3, rel=1e-2)
+    assert word == 4100
+
+
+def test_find_word_dead_ring_fails():
+    (row,) = phases.find_plan([("600", 4000, 600e6)])
+    t = np.arange(0, row[4], 5e-12)
+    dead = {"time": t, "v(ls0)": np.zeros_like(t)}
+    with pytest.raises(phases.PhasesError, match="ring does not run"):
+        phases.find_word([ramp_wave(590e6, row[4]), dead], VDD, row)
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "space600.dat", [f"v(ls{k})" for k in range(12)])
+    bad = tmp_path / "space400.dat"
+    bad.write_text("time v(ls0)\n0 0.1\n1e-12 nan-ish\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(bad, ["v(ls0)"])
+    short = tmp_path / "find600.dat"
+    short.write_text("time v(ls0) v(ls1)\n0 0 0\n1e-12 1 1\n")   # two lines, one expected
+    with pytest.raises(ValueError):
+        measure.read_wrdata(short, ["v(ls0)"])
+
+
+HEADER_ON = "* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3 method=trap\n"
+HEADER_OFF = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 method=trap\n"
+
+
+def test_mismatch_state():
+    assert phases.mismatch_state(HEADER_ON, "3") == 1
+    assert phases.mismatch_state(HEADER_OFF, "") == 0
+    with pytest.raises(phases.PhasesError, match="must draw"):
+        phases.mismatch_state(HEADER_OFF, "3")             # a sample with mismatch off
+    with pytest.raises(phases.PhasesError, match="must draw"):
+        phases.mismatch_state(HEADER_ON, "")               # mismatch with no sample
+    with pytest.raises(phases.PhasesError, match="does not seed"):
+        phases.mismatch_state(HEADER_ON, "4")              # the header's seed is another sample's
+    with pytest.raises(phases.PhasesError, match="nowhere"):
+        phases.mismatch_state("* no switch\n", "")
+
+
+def test_deck_takes_seed_and_switch_from_the_header(tmp_path):
+    """The deck sets no seed or mismatch switch of its own, and no command resets or reparses the
+    circuit (a reparse would draw the mismatch again): both come from the header, once."""
+    header, netlist, kit = tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "k.sp"
+    text = phases.bench_deck(tmp_path, header, netlist, kit, 2500, VDD).read_text()
+    assert text.split("\n")[1] == f'.include "{header}"'
+    plan = phases.find_plan([("400", 2500, 400e6), ("600", 4330, 600e6)])
+    commands = [c for row in plan for c in phases.find_commands(row, VDD)]
+    commands += phases.space_commands("600", 4330, 600e6, 601e6, VDD)
+    for line in text.split("\n") + commands:
+        assert not re.search(r"^\s*(\.param|\.options?|set|option)\b.*\b(seed|rndseed|mc_mm_switch)\b", line, re.I)
+        assert not re.match(r"\s*(reset|source|alterparam|setseed)\b", line, re.I)
+
+
+def test_commands_steps_and_codes():
+    """The spacing transient's largest step is at most T/200 of its target; the find's at most T/50;
+    the codes are the word's, at vdd."""
+    space = phases.space_commands("600", 4330, 600e6, 605e6, VDD)
+    (tran,) = [c for c in space if c.startswith("tran ")]
+    assert float(tran.split()[4]) <= 1 / 605e6 / 200
+    # the third ls0 edge and twelve periods after it fit even 1 % below the predicted frequency
+    assert float(tran.split()[2]) >= (2 + 12) / (0.99 * 605e6)
+    for name, bit in phases.word_bits(4330).items():
+        assert f"alter vc_{name} dc={bit * VDD:g}" in space
+    (row,) = phases.find_plan([("400", 2500, 400e6)])
+    trans = [c for c in phases.find_commands(row, VDD) if c.startswith("tran ")]
+    assert len(trans) == 2 and all(float(c.split()[4]) <= 1 / 400e6 / 50 for c in trans)
+
+
+def test_batch_faults():
+    assert phases.batch_faults("No. of Data Rows : 508\nv(b) = 1\n") == []
+    assert phases.batch_faults("bogus: no such command available in ngspice\n")
+    assert phases.batch_faults("Error: unknown subckt: x1 a b foo\n")
+    assert phases.batch_faults("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+
+
+def kit_header(seed, switch):
+    """The kit's files as signoff's tt header includes them, with the seed and switch given."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined"
+    if not kit.is_dir():
+        pytest.fail(f"the kit's combined models are not at {kit}: set PDK_ROOT")
+    files = [f"continuous/{f}.spice" for f in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom",
+                                               "models_global", "models_fet")] + ["corners/tt.spice"]
+    return "\n".join([f".param MC_MM_SWITCH={switch}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                      ".param process_mc_factor=1", ".param mismatch_factor=1",
+                      *[f".include {kit / f}" for f in files], f".option seed={seed}"])
+
+
+def draw(tmp_path, seed, switch):
+    """Drain voltages of two equal kit nfets at 10 kohm, once before and once after alterparam and reset."""
+    deck = tmp_path / f"draw_{seed}_{switch}.sp"
+    deck.write_text("\n".join([
+        "* two equal devices", kit_header(seed, switch), ".param dummy=0", "V1 vdd 0 1.8", "Vg g 0 0.6",
+        "XM1 d1 g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1",
+        "XM2 d2 g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1", "R1 vdd d1 10k", "R2 vdd d2 10k",
+        ".control", "op", "print v(d1) v(d2)", "alterparam dummy=1", "reset", "op", "print v(d1) v(d2)",
+        ".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    values = [float(line.split("=")[1]) for line in done.stdout.split("\n") if line.startswith("v(d")]
+    if done.returncode or len(values) != 4:
+        pytest.fail(f"ngspice did not print four drain voltages: {done.stdout[-500:]}")
+    return values
+
+
+def test_seed_reaches_the_kit_mismatch(tmp_path):
+    """With MC_MM_SWITCH=1 two equal devices differ, two seeds draw differently, and alterparam and
+    reset keep the draw (the spacing run's second transient is the same sample); with 0 they match."""
+    a, b, off = draw(tmp_path, 3, 1), draw(tmp_path, 4, 1), draw(tmp_path, 3, 0)
+    assert abs(a[0] - a[1]) > 1e-4 and abs(a[0] - b[0]) > 1e-4
+    assert a[:2] == a[2:] and b[:2] == b[2:]
+    assert off[0] == off[1]
