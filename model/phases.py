@@ -52,7 +52,10 @@ TARGETS = (("400", 400e6), ("600", 600e6))
 F_TOL = 0.03                  # the frequency reached within 3 % of the target
 FIND_STEPS = 50               # the architecture: 50 steps a cycle for frequency
 SPACE_STEPS = 200             # and 200 for spacing (never cut)
-FIND_DW = 80                  # the second find word of each target: half a band from the first
+FIND_DW = 40                  # the second find word lies at least this far from the first
+FIND_FAST = 1.25              # the first find transient's step is sized for a ring this much faster
+                              # than the target (mismatch moved the start word's frequency by -8 to +6 %)
+FIND_SLOW = 0.7               # and its window for one this much slower
 FIND_SETTLE = 3e-9            # s from the operating point before a find window's measured periods
 FIND_PERIODS = 1              # whole ls0 periods measured a find window (noiseless, and no reference
                               # edge in it)
@@ -62,10 +65,13 @@ SETTLE_EDGES = 3              # the spacing window starts at ls0's third rising 
 WINDOW = 1 / FREF             # the spacing window: the whole periods of one reference period (8 at
                               # 400 MHz, 12 at 600); the latches' inputs load the lines differently
                               # while their clock is high and while it is low
-PERIOD_MARGIN = 0.99          # the spacing transient lasts long enough for a frequency 1 % below the find's
+PERIOD_MARGIN = 0.97          # the spacing transient lasts long enough for a frequency 3 % below the
+                              # target (the latches' clock moves it by up to 0.8 % from the find's)
 STEP_MARGIN = 1.05            # the time step is sized for a frequency this much above the word's
 SPICE_OPTIONS = ".options method=trap klu reltol=3e-3"
 LINES = [f"ls{k}" for k in range(12)]
+RING = ["p0", "n1", "p2", "n3", "p4", "n5", "n0", "p1", "n2", "p3", "n4", "p5"]   # ls[k]'s input (analog/dco.sp)
+SPACE_VECTORS = [*(f"v({n})" for n in LINES), "v(fref)", *(f"v(xdut.{n})" for n in RING), "v(xdut.vring)"]
 # Start words at the rows' corners, from this bench's mismatch-off runs (doc/dco.md, "Phase
 # spacing"): the tuning bench's curve puts tt 27 C about 10 % high with these loads.
 START_WORDS = {("tt", 27.0): {400e6: 2495, 600e6: 4330}, ("ss", 125.0): {400e6: 2095, 600e6: 3980}}
@@ -90,12 +96,29 @@ def word_bits(word):
     return dco.code_bits(*run.reset_codes(word))
 
 
-def corrected_word(word, f0, f1, dw, f_target):
-    """One correction step by the measured local gain (f1 - f0) / dw, from f0 at word (f1 at word + dw)."""
-    gain = (f1 - f0) / dw
+def curve_gain(corner, temp, word, f0):
+    """The tuning curve's local gain at word (model/dco.py's estimate), scaled to the measured f0, Hz/LSB."""
+    lo, hi = (dco.f_est(corner, temp, *run.reset_codes(w)) for w in (word - 80, word + 80))
+    return f0 * np.log(hi / lo) / 160
+
+
+def second_word(word, f0, f_target, gain):
+    """The second find word: the target by the curve's gain, at least FIND_DW from the first."""
+    step = (f_target - f0) / gain
+    if abs(step) < FIND_DW:
+        step = FIND_DW if step >= 0 else -FIND_DW
+    new = int(round(word + step))
+    if not 48 <= new < 63 * 160 + 208:
+        raise PhasesError(f"the second find word {new} is outside the tuning range ({f0 / 1e6:.1f} MHz at word {word})")
+    return new
+
+
+def corrected_word(w0, f0, w1, f1, f_target):
+    """One correction step from the second find word by the measured local gain (f1 - f0) / (w1 - w0)."""
+    gain = (f1 - f0) / (w1 - w0)
     if not np.isfinite(gain) or gain <= 0:
-        raise PhasesError(f"the local gain at word {word} is {gain} Hz/LSB: the frequency does not rise")
-    new = int(round(word + (f_target - f0) / gain))
+        raise PhasesError(f"the local gain between words {w0} and {w1} is {gain} Hz/LSB: the frequency does not rise")
+    new = int(round(w1 + (f_target - f1) / gain))
     if not 48 <= new < 63 * 160 + 208:
         raise PhasesError(f"the corrected word {new} is outside the tuning range")
     return new
@@ -109,15 +132,10 @@ def deck_head(header, netlist, kit):
             f'.include "{ROOT / "analog/outbuf.sp"}"', f'.include "{kit}"', BODY.read_text()]
 
 
-def find_plan(starts):
-    """[(label, word, word2, f_target, t_end)] of the find transients: for each target its start word
-    and word2 = word -+ FIND_DW in the same band, each a transient from the operating point."""
-    plan = []
-    for label, word, f_hz in starts:
-        fine = run.reset_codes(word)[1]
-        word2 = word + FIND_DW if fine < 128 else word - FIND_DW
-        plan.append((label, word, word2, f_hz, FIND_SETTLE + (FIND_PERIODS + 1) / (0.9 * f_hz)))
-    return plan
+def find_end(f_hz):
+    """The find transient's length: FIND_SETTLE and FIND_PERIODS + 1 periods of a ring FIND_SLOW of the
+    target (at 400 MHz 10.1 ns, before the reference's first falling edge at 12 ns)."""
+    return FIND_SETTLE + (FIND_PERIODS + 1) / (FIND_SLOW * f_hz)
 
 
 def code_sources(word, vdd):
@@ -142,16 +160,12 @@ def bench_deck(folder, header, netlist, kit, word, vdd):
     return deck
 
 
-def find_commands(row, vdd):
-    """Two transients of ls0 alone at 50 steps a cycle: the start word, then word2, each from its
-    operating point; their records find<label>_0.dat and find<label>_1.dat."""
-    label, word, word2, f_hz, t_end = row
-    step = 1 / (STEP_MARGIN * f_hz) / FIND_STEPS
-    out = []
-    for i, w in enumerate((word, word2)):
-        out += [*alter_codes(w, vdd), "save v(ls0)", f"tran 10p {t_end:.5e} 0 {step:.4e}",
-                f"wrdata find{label}_{i}.dat v(ls0)", "destroy all"]
-    return out
+def find_commands(label, index, word, f_hz, fast, vdd):
+    """A transient of ls0 alone at a word from its operating point, at most 1/(fast f_hz)/50 a step;
+    its record find<label>_<index>.dat."""
+    step = 1 / (fast * f_hz) / FIND_STEPS
+    return [*alter_codes(word, vdd), "save v(ls0)", f"tran 10p {find_end(f_hz):.5e} 0 {step:.4e}",
+            f"wrdata find{label}_{index}.dat v(ls0)", "destroy all"]
 
 
 def window_periods(f_target):
@@ -163,8 +177,8 @@ def space_commands(label, word, f_target, f_pred, vdd):
     """The spacing transient at a word from its operating point, at most T/200 a step (T of the
     find's predicted frequency f_pred, STEP_MARGIN above it), long enough for SETTLE_EDGES and the
     window's periods at PERIOD_MARGIN below f_pred; its record space<label>.dat holds every sampled
-    line and the reference."""
-    vecs = " ".join(f"v({n})" for n in [*LINES, "fref"])
+    line, the reference, the ring's nodes and vring."""
+    vecs = " ".join(SPACE_VECTORS)
     step = 1 / (STEP_MARGIN * f_pred) / SPACE_STEPS
     t_end = (SETTLE_EDGES - 0.5 + window_periods(f_target) + 0.5) / (PERIOD_MARGIN * f_pred)
     return [*alter_codes(word, vdd), f"save {vecs}", f"tran 10p {t_end:.5e} 0 {step:.4e}",
@@ -237,14 +251,14 @@ def window_frequency(t, v, vdd, t0, t1, periods):
     return (e.size - 1) / (e[-1] - e[0])
 
 
-def find_word(waves, vdd, row):
-    """(word, f0, gain, f_pred) of one target: one correction step by the local gain of its two find
-    records, and the frequency that the gain predicts at the new word."""
-    label, word, word2, f_hz, t_end = row
-    f0, f1 = (window_frequency(w["time"], w["v(ls0)"], vdd, FIND_SETTLE, t_end, FIND_PERIODS) for w in waves)
-    new = corrected_word(word, f0, f1, word2 - word, f_hz)
-    gain = (f1 - f0) / (word2 - word)
-    return new, f0, gain, f0 + gain * (new - word)
+def find_frequency(wave, vdd, f_hz):
+    """ls0's frequency in a find record: whole periods after FIND_SETTLE, at least FIND_STEPS points each."""
+    t, v = wave["time"], wave["v(ls0)"]
+    f = window_frequency(t, v, vdd, FIND_SETTLE, find_end(f_hz), FIND_PERIODS)
+    inside = np.count_nonzero(t >= FIND_SETTLE)
+    if inside * (1 / f) / (t[-1] - FIND_SETTLE) < FIND_STEPS:
+        raise PhasesError(f"fewer than {FIND_STEPS} time points a period in a find record at {f / 1e6:.1f} MHz")
+    return f
 
 
 def spacing_figures(wave, vdd, f_target):
@@ -271,7 +285,37 @@ def spacing_figures(wave, vdd, f_target):
         edges.append(e[(e > t0) & (e < t1 + 0.99 * period)])
     err = measure.rms_spacing_pct(edges, period)
     return {"f_hz": 1 / period, "err_pct": err, "steps": steps, "line_err_pct": line_errors(edges, period),
-            "window_ns": (t0 * 1e9, t1 * 1e9)}
+            "window_ns": (t0 * 1e9, t1 * 1e9), "edges": edges, "period": period}
+
+
+def ring_figures(wave, window_ns, period, ls_edges):
+    """The ring's own spacing and the level shifters' delays over the spacing window.
+
+    The ring's nodes in the order of the lines they drive (RING) cross vring/2 (vring's mean over
+    the window) rising; their rms spacing error (% of T/12) is the ring's share; each shifter's
+    delay is its line's rising crossing less its input's, averaged over the window, and its spread
+    (standard deviation over the twelve, ps) is the shifters' share (B3's budgets)."""
+    t = wave["time"]
+    t0, t1 = (x * 1e-9 for x in window_ns)
+    inside = (t >= t0) & (t <= t1)
+    level = 0.5 * float(np.mean(wave["v(xdut.vring)"][inside]))
+    ring = [measure.crossings(t, wave[f"v(xdut.{n})"], level, "rise") for n in RING]
+    n = int(round((t1 - t0) / period))
+    edges = [ring[0][ring[0] > t0 - period][: n + 1]]
+    if edges[0].size < n + 1:
+        raise PhasesError(f"{edges[0].size} rising edges of the ring's p0 in the spacing window, fewer than {n + 1}")
+    edges += [e[(e > edges[0][0]) & (e < edges[0][-1] + 0.99 * period)] for e in ring[1:]]
+    ring_err = measure.rms_spacing_pct(edges, period)
+    delays = []
+    for k in range(12):
+        out = ls_edges[k]
+        before = ring[k][np.searchsorted(ring[k], out) - 1]
+        d = out - before
+        if np.any(d <= 0) or np.any(d > period):
+            raise PhasesError(f"ls{k}'s edges do not follow its input {RING[k]} within a period")
+        delays.append(float(np.mean(d)))
+    delays = np.array(delays)
+    return {"ring_err_pct": ring_err, "ls_delay_ps": delays * 1e12, "ls_delay_sd_ps": float(np.std(delays)) * 1e12}
 
 
 def sampled_phase(wave, vdd, t0, t1):
@@ -328,30 +372,36 @@ def bench():
     mismatch = mismatch_state(Path(header).read_text(), seed)
     kit = run.kit_cells(folder / "kit_cells.sp")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    plan = find_plan([(label, start_word(corner, float(temp), f_hz), f_hz) for label, f_hz in TARGETS])
-    session = Session(bench_deck(folder, header, netlist, kit, plan[0][1], vdd), folder / "phases.log")
+    starts = [(label, start_word(corner, float(temp), f_hz), f_hz) for label, f_hz in TARGETS]
+    session = Session(bench_deck(folder, header, netlist, kit, starts[0][1], vdd), folder / "phases.log")
     found = []
-    for row in plan:
-        session.do(*find_commands(row, vdd))
-        waves = [measure.read_wrdata(folder / f"find{row[0]}_{i}.dat", ["v(ls0)"]) for i in (0, 1)]
-        found.append(find_word(waves, vdd, row))
-    words = [(row[0], word, row[3]) for row, (word, _, _, _) in zip(plan, found)]
-    for (label, word, f_hz), (_, _, _, f_pred) in zip(words, found):
-        session.do(*space_commands(label, word, f_hz, f_pred, vdd))
+    for label, w0, f_hz in starts:
+        session.do(*find_commands(label, 0, w0, f_hz, FIND_FAST, vdd))
+        f0 = find_frequency(measure.read_wrdata(folder / f"find{label}_0.dat", ["v(ls0)"]), vdd, f_hz)
+        w1 = second_word(w0, f0, f_hz, curve_gain(corner, float(temp), w0, f0))
+        session.do(*find_commands(label, 1, w1, f_hz, STEP_MARGIN, vdd))
+        f1 = find_frequency(measure.read_wrdata(folder / f"find{label}_1.dat", ["v(ls0)"]), vdd, f_hz)
+        found.append((label, corrected_word(w0, f0, w1, f1, f_hz), f_hz, w0, f0, w1, f1))
+    for label, word, f_hz, *_ in found:
+        session.do(*space_commands(label, word, f_hz, f_hz, vdd))
     if session.close() != 0:
         raise PhasesError(f"ngspice exited non-zero; see {folder / 'phases.log'}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures, report = {}, []
-    for (label, word, f_hz), (_, f0, gain, f_pred) in zip(words, found):
-        wave = measure.read_wrdata(folder / f"space{label}.dat", [f"v({n})" for n in [*LINES, "fref"]])
+    words = [(label, word, f_hz) for label, word, f_hz, *_ in found]
+    for label, word, f_hz, w0, f0, w1, f1 in found:
+        wave = measure.read_wrdata(folder / f"space{label}.dat", SPACE_VECTORS)
         fig = spacing_figures(wave, vdd, f_hz)
+        fig.update(ring_figures(wave, fig["window_ns"], fig["period"], fig["edges"]))
         figures[label] = fig
         phase = sampled_phase(wave, vdd, *(x * 1e-9 for x in fig["window_ns"]))
-        report.append(f"{label} MHz: word {word} (find: {f0 / 1e6:.2f} MHz at its start word, {gain / 1e3:.1f} kHz/LSB, "
-                      f"{f_pred / 1e6:.2f} predicted), {fig['f_hz'] / 1e6:.3f} MHz, window {fig['window_ns'][0]:.2f}-"
+        report.append(f"{label} MHz: word {word} (find: {f0 / 1e6:.2f} MHz at word {w0}, {f1 / 1e6:.2f} at {w1}), "
+                      f"{fig['f_hz'] / 1e6:.3f} MHz, window {fig['window_ns'][0]:.2f}-"
                       f"{fig['window_ns'][1]:.2f} ns, {fig['steps']:.0f} points a period, ls0's phase at fref rising "
                       + " ".join(f"{x:.3f}" for x in phase) + f", err {fig['err_pct']:.3f} %; "
-                      "spacing errors ls[k]->ls[k+1] (%): " + " ".join(f"{x:+.2f}" for x in fig["line_err_pct"]))
+                      "spacing errors ls[k]->ls[k+1] (%): " + " ".join(f"{x:+.2f}" for x in fig["line_err_pct"])
+                      + f"; ring alone {fig['ring_err_pct']:.3f} %; shifter delays (ps): "
+                      + " ".join(f"{x:.1f}" for x in fig["ls_delay_ps"]) + f", sd {fig['ls_delay_sd_ps']:.2f} ps")
     report.append("ngspice: wall s at the end of each batch (load, find 400, find 600, spacing 400, spacing 600) "
                   + " ".join(f"{x:.1f}" for x in session.times) + f"; cpu s {cpu.ru_utime + cpu.ru_stime:.1f}")
     (folder / "phases.txt").write_text("\n".join(report) + "\n")
@@ -361,6 +411,9 @@ def bench():
         run.say(f"word{label}", dict((lab, w) for lab, w, _ in words)[label])
     for label, _, _ in words:
         run.say(f"err{label}_pct", figures[label]["err_pct"])
+    for label, _, _ in words:
+        run.say(f"ring_err{label}_pct", figures[label]["ring_err_pct"])
+        run.say(f"ls_delay_sd{label}_ps", figures[label]["ls_delay_sd_ps"])
     for label, _, f_hz in words:
         check_frequency(label, figures[label]["f_hz"], f_hz)
 

@@ -91,21 +91,32 @@ def test_frequency_check():
 
 
 def test_corrected_word():
-    # 585.8 MHz at word 4187, 98 kHz/LSB: 600 MHz is 145 LSB up
-    assert phases.corrected_word(4187, 585.8e6, 585.8e6 + 80 * 98e3, 80, 600e6) == 4332
-    # the second word below the first (the same gain)
-    assert phases.corrected_word(4187, 585.8e6, 585.8e6 - 80 * 98e3, -80, 600e6) == 4332
+    # 585.8 MHz at word 4187, 598.0 at 4311 (98.4 kHz/LSB): 600 MHz is 20 LSB above the second
+    assert phases.corrected_word(4187, 585.8e6, 4311, 598.0e6, 600e6) == 4331
+    # the second word below the first (the same gain, the target between them)
+    assert phases.corrected_word(4400, 606.9e6, 4300, 597.1e6, 600e6) == 4330
     with pytest.raises(phases.PhasesError, match="does not rise"):
-        phases.corrected_word(4187, 585.8e6, 585.0e6, 80, 600e6)
+        phases.corrected_word(4187, 585.8e6, 4311, 585.0e6, 600e6)
+    with pytest.raises(phases.PhasesError, match="outside"):
+        phases.corrected_word(4187, 585.8e6, 4311, 598.0e6, 2000e6)
 
 
-def test_find_plan_keeps_the_band():
-    for word in (2474, 2530, 4187, 4300):
-        (_, w0, w1, _, t_end), = phases.find_plan([("x", word, 500e6)])
-        assert phases.run.reset_codes(w0)[0] == phases.run.reset_codes(w1)[0]
-        assert abs(w1 - w0) == phases.FIND_DW
-        # the measured periods end before the reference's first falling edge (12 ns), even 10 % slow
-        assert phases.FIND_SETTLE + (phases.FIND_PERIODS + 1) / (0.9 * 400e6) < 12e-9
+def test_second_word():
+    # 10 % slow at 100 kHz/LSB: 600 LSB up; a near miss still moves FIND_DW
+    assert phases.second_word(4000, 540e6, 600e6, 100e3) == 4600
+    assert phases.second_word(4000, 600.5e6, 600e6, 100e3) == 4000 - phases.FIND_DW
+    assert phases.second_word(4000, 599.9e6, 600e6, 100e3) == 4000 + phases.FIND_DW
+    with pytest.raises(phases.PhasesError, match="outside"):
+        phases.second_word(100, 600e6, 300e6, 100e3)
+    # the curve's gain near 600 MHz at tt 27 C is some 60-200 kHz/LSB, positive
+    g = phases.curve_gain("tt", 27.0, 4330, 600e6)
+    assert 50e3 < g < 250e3
+
+
+def test_find_end_before_the_reference_falls():
+    # the measured periods end before the reference's first falling edge (12 ns), even at FIND_SLOW
+    assert phases.find_end(400e6) < 12e-9 and phases.find_end(600e6) < phases.find_end(400e6)
+    assert phases.find_end(400e6) - phases.FIND_SETTLE >= (phases.FIND_PERIODS + 1) / (phases.FIND_SLOW * 400e6) - 1e-15
 
 
 def ramp_wave(f_hz, t_end, dt=5e-12):
@@ -114,24 +125,14 @@ def ramp_wave(f_hz, t_end, dt=5e-12):
     return {"time": t, "v(ls0)": VDD * np.where(x < 0.5, 2 * x, 2 - 2 * x)}
 
 
-def test_find_word_from_records():
-    """Find records at 590 and 598 MHz (word 4000, +80): 100 kHz/LSB, the correction lands 100 LSB up."""
-    (row,) = phases.find_plan([("600", 4000, 600e6)])
-    _, w0, w1, _, t_end = row
-    waves = [ramp_wave(590e6, t_end), ramp_wave(590e6 + 8e6 * (w1 - w0) / 80, t_end)]
-    word, f0, gain, f_pred = phases.find_word(waves, VDD, row)
-    assert f_pred == pytest.approx(600e6, rel=1e-3)
-    assert f0 == pytest.approx(590e6, rel=1e-4)
-    assert gain == pytest.approx(100e3, rel=1e-2)
-    assert word == 4100
-
-
-def test_find_word_dead_ring_fails():
-    (row,) = phases.find_plan([("600", 4000, 600e6)])
-    t = np.arange(0, row[4], 5e-12)
-    dead = {"time": t, "v(ls0)": np.zeros_like(t)}
+def test_find_frequency():
+    assert phases.find_frequency(ramp_wave(590e6, phases.find_end(600e6)), VDD, 600e6) == pytest.approx(590e6, rel=1e-4)
+    # 60 ps steps: 28 points a period at 590 MHz, under the 50 that frequency asks
+    with pytest.raises(phases.PhasesError, match="time points a period"):
+        phases.find_frequency(ramp_wave(590e6, phases.find_end(600e6), dt=60e-12), VDD, 600e6)
+    t = np.arange(0, phases.find_end(600e6), 5e-12)
     with pytest.raises(phases.PhasesError, match="ring does not run"):
-        phases.find_word([ramp_wave(590e6, row[4]), dead], VDD, row)
+        phases.find_frequency({"time": t, "v(ls0)": np.zeros_like(t)}, VDD, 600e6)
 
 
 def test_missing_and_garbled_records_fail(tmp_path):
@@ -170,27 +171,42 @@ def test_deck_takes_seed_and_switch_from_the_header(tmp_path):
     header, netlist, kit = tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "k.sp"
     text = phases.bench_deck(tmp_path, header, netlist, kit, 2500, VDD).read_text()
     assert text.split("\n")[1] == f'.include "{header}"'
-    plan = phases.find_plan([("400", 2500, 400e6), ("600", 4330, 600e6)])
-    commands = [c for row in plan for c in phases.find_commands(row, VDD)]
-    commands += phases.space_commands("600", 4330, 600e6, 601e6, VDD)
+    commands = phases.find_commands("400", 0, 2500, 400e6, phases.FIND_FAST, VDD)
+    commands += phases.space_commands("600", 4330, 600e6, 600e6, VDD)
     for line in text.split("\n") + commands:
         assert not re.search(r"^\s*(\.param|\.options?|set|option)\b.*\b(seed|rndseed|mc_mm_switch)\b", line, re.I)
         assert not re.match(r"\s*(reset|source|alterparam|setseed)\b", line, re.I)
 
 
 def test_commands_steps_and_codes():
-    """The spacing transient's largest step is at most T/200 of its target; the find's at most T/50;
-    the codes are the word's, at vdd."""
-    space = phases.space_commands("600", 4330, 600e6, 605e6, VDD)
+    """The spacing transient's largest step is at most T/200 of its target; the find's at most T/50
+    of FIND_FAST times the target; the codes are the word's, at vdd."""
+    space = phases.space_commands("600", 4330, 600e6, 600e6, VDD)
     (tran,) = [c for c in space if c.startswith("tran ")]
-    assert float(tran.split()[4]) <= 1 / 605e6 / 200
-    # the third ls0 edge and twelve periods after it fit even 1 % below the predicted frequency
-    assert float(tran.split()[2]) >= (2 + 12) / (0.99 * 605e6)
+    assert float(tran.split()[4]) <= 1 / 600e6 / 200
+    # the third ls0 edge and twelve periods after it fit even 3 % below the target
+    assert float(tran.split()[2]) >= (2 + 12) / (0.97 * 600e6)
     for name, bit in phases.word_bits(4330).items():
         assert f"alter vc_{name} dc={bit * VDD:g}" in space
-    (row,) = phases.find_plan([("400", 2500, 400e6)])
-    trans = [c for c in phases.find_commands(row, VDD) if c.startswith("tran ")]
-    assert len(trans) == 2 and all(float(c.split()[4]) <= 1 / 400e6 / 50 for c in trans)
+    (tran,) = [c for c in phases.find_commands("400", 0, 2500, 400e6, phases.FIND_FAST, VDD) if c.startswith("tran ")]
+    assert float(tran.split()[4]) <= 1 / (phases.FIND_FAST * 400e6) / 50
+
+
+def test_ring_figures_split_ring_and_shifters():
+    """Ring nodes exact, one shifter 4 ps slower: the ring's share is zero, the lines' error is the
+    one late line's, and the shifters' delay spread is 4 ps x sqrt(11)/12."""
+    f = 600e6
+    period = 1 / f
+    wave = triangle_lines(f, 32e-9, late={k: 100e-12 for k in range(12)} | {7: 104e-12})
+    ring = triangle_lines(f, 32e-9)
+    wave.update({f"v(xdut.{phases.RING[k]})": (1.2 / VDD) * ring[f"v(ls{k})"] for k in range(12)})
+    wave["v(xdut.vring)"] = np.full_like(wave["time"], 1.2)
+    fig = phases.spacing_figures(wave, VDD, f)
+    ring_fig = phases.ring_figures(wave, fig["window_ns"], fig["period"], fig["edges"])
+    assert ring_fig["ring_err_pct"] < 1e-6
+    assert fig["err_pct"] == pytest.approx(100 * np.sqrt(2 / 12) * 4e-12 / (period / 12), rel=1e-3)
+    assert ring_fig["ls_delay_ps"][7] == pytest.approx(104, rel=1e-4)
+    assert ring_fig["ls_delay_sd_ps"] == pytest.approx(4 * np.sqrt(11) / 12, rel=1e-3)
 
 
 def test_batch_faults():

@@ -402,3 +402,16 @@ it is not fixed). Newest last within each part.
     +2.437 ns; abc moves the full-cycle figure by up to 0.8 ns between equivalent texts). Folding 2 PSTEP into phi_h by an add before the shifts (eleven operands) saved
     6 000 um2 but cost 0.75 ns of the full cycle (+0.597 to -0.154 ns, with 20-bit candidates);
     not kept.
+65. **The phases bench's first frequency search missed by 2.4 % and its runs took 3 minutes.** The
+    first version stepped the code from each start word to a word 80 LSB away inside one
+    transient and measured each window 2-3 ns after the step, with the reference's edges inside
+    some windows: the local gain read 47-125 kHz/LSB where the ring gives about 100, and the
+    corrected words reached 585.8 and 612.3 MHz for 600 (tt). Cause: the step's frequency error
+    had not decayed (about 1-2 ns a time constant), and the latches' clock edges move single
+    periods by up to 0.6 %. Fix: every find window starts from its own operating point (the ring
+    runs within 0.2 % of its frequency two periods after the kick) and ends before the
+    reference's first falling edge; the words then land within 0.8 % (tt 397.0 and 599.9 MHz).
+    The same runs spent 15-20 s a parse, and ngspice's `reset` (needed after `alterparam`)
+    parses the whole netlist again: four parses a run. Fix: one session in ngspice's pipe mode,
+    the code sources changed by `alter` between transients, so one parse and one mismatch draw
+    serve all six transients.
