@@ -150,7 +150,9 @@ Design review of the plan
        the ring's complement (R6).
      - ``make sweeps`` (model/l1_sweep.py) sweeps fref across both ls0 edges at tt. With 20 ps
        steps it read l1_max_jump_steps = 0.856 over 56 cycles (pass). The rerun after pc_clkdrv
-       and R6 read 0.856 over 52 cycles, with 20 ps steps and 28 cycles a sweep (pass). The 2 ps
+       and R6 read 0.856 over 52 cycles, with 20 ps steps and 28 cycles a sweep (pass); after S3's
+       taps' move (edge detector and counter on lt0, lt3, lt9) 0.856 over 56 cycles, with 20 ps
+       steps and 30 cycles a sweep (pass; "Phase detection", L1 sweep, coarse sweep 3). The 2 ps
        sweep and the ss and ff sweeps were not run.
      - partly
    * - L2

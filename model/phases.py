@@ -18,7 +18,9 @@ its codes (the code sources are altered between them, never reparsed):
   find     for each target (400 and 600 MHz) its start word (START_WORDS, else the tuning bench's
            curve at this corner) and that word -+ FIND_DW in the same band, at 50 steps a cycle;
            ls0's whole periods after FIND_SETTLE, before the reference's first falling edge, give
-           the two frequencies, the local gain, and one correction step gives the run's word;
+           the two frequencies, the local gain, and one correction step gives the run's word (a
+           gain far from the curve's, a band boundary that steps back or jumps, asks for up to
+           FIND_MAX transients, each correcting from the last two);
   spacing  each word, at most T/200 a time step; from ls0's SETTLE_EDGES-th rising edge the whole
            periods of one reference period (WINDOW: the latches' clock high and low once each),
            whose rising crossings at vdd/2 give the frequency reached (f400_mhz, f600_mhz: the run fails when it is more than
@@ -56,6 +58,9 @@ FIND_DW = 40                  # the second find word lies at least this far from
 FIND_FAST = 1.25              # the first find transient's step is sized for a ring this much faster
                               # than the target (mismatch moved the start word's frequency by -8 to +6 %)
 FIND_SLOW = 0.7               # and its window for one this much slower
+FIND_GAIN = (0.4, 2.5)        # a measured gain outside these shares of the curve's (a band boundary that
+                              # steps back or jumps under mismatch) asks for another find transient
+FIND_MAX = 4                  # find transients a target at most
 FIND_SETTLE = 3e-9            # s from the operating point before a find window's measured periods
 FIND_PERIODS = 1              # whole ls0 periods measured a find window (noiseless, and no reference
                               # edge in it)
@@ -111,6 +116,12 @@ def second_word(word, f0, f_target, gain):
     if not 48 <= new < 63 * 160 + 208:
         raise PhasesError(f"the second find word {new} is outside the tuning range ({f0 / 1e6:.1f} MHz at word {word})")
     return new
+
+
+def plausible_gain(a, b, curve):
+    """The gain between find points a and b, (word, Hz), lies within FIND_GAIN of the curve's."""
+    gain = (b[1] - a[1]) / (b[0] - a[0])
+    return FIND_GAIN[0] * curve <= gain <= FIND_GAIN[1] * curve
 
 
 def corrected_word(w0, f0, w1, f1, f_target):
@@ -266,7 +277,8 @@ def spacing_figures(wave, vdd, f_target):
     window: from ls0's SETTLE_EDGES-th rising edge, the whole periods of one reference period.
 
     Every line's rising crossings at vdd/2; the period is ls0's mean over the window; the record
-    must hold the window and at least SPACE_STEPS time points a period inside it."""
+    must hold the window, reach within F_TOL of the target and hold at least SPACE_STEPS time points
+    a period inside the window."""
     t = wave["time"]
     e0 = measure.crossings(t, wave["v(ls0)"], vdd / 2, "rise")
     n = window_periods(f_target)
@@ -276,6 +288,7 @@ def spacing_figures(wave, vdd, f_target):
     e0 = e0[SETTLE_EDGES - 1: SETTLE_EDGES + n]
     t0, t1 = e0[0], e0[-1]
     period = (t1 - t0) / n
+    check_frequency(f"{f_target / 1e6:.0f}", 1 / period, f_target)
     steps = np.count_nonzero((t >= t0) & (t <= t1)) / n
     if steps < SPACE_STEPS:
         raise PhasesError(f"{steps:.0f} time points a period in the spacing window, fewer than {SPACE_STEPS}")
@@ -376,12 +389,24 @@ def bench():
     session = Session(bench_deck(folder, header, netlist, kit, starts[0][1], vdd), folder / "phases.log")
     found = []
     for label, w0, f_hz in starts:
-        session.do(*find_commands(label, 0, w0, f_hz, FIND_FAST, vdd))
-        f0 = find_frequency(measure.read_wrdata(folder / f"find{label}_0.dat", ["v(ls0)"]), vdd, f_hz)
-        w1 = second_word(w0, f0, f_hz, curve_gain(corner, float(temp), w0, f0))
-        session.do(*find_commands(label, 1, w1, f_hz, STEP_MARGIN, vdd))
-        f1 = find_frequency(measure.read_wrdata(folder / f"find{label}_1.dat", ["v(ls0)"]), vdd, f_hz)
-        found.append((label, corrected_word(w0, f0, w1, f1, f_hz), f_hz, w0, f0, w1, f1))
+        points = []
+
+        def measure_at(word):
+            session.do(*find_commands(label, len(points), word, f_hz, FIND_FAST if not points else STEP_MARGIN, vdd))
+            wave = measure.read_wrdata(folder / f"find{label}_{len(points)}.dat", ["v(ls0)"])
+            points.append((word, find_frequency(wave, vdd, f_hz)))
+
+        measure_at(w0)
+        curve = curve_gain(corner, float(temp), w0, points[0][1])
+        measure_at(second_word(w0, points[0][1], f_hz, curve))
+        word = corrected_word(*points[-2], *points[-1], f_hz)
+        while not plausible_gain(points[-2], points[-1], curve) and len(points) < FIND_MAX:
+            measure_at(word)
+            word = corrected_word(*points[-2], *points[-1], f_hz)
+        if not plausible_gain(points[-2], points[-1], curve):
+            raise PhasesError(f"the frequency does not follow the word near {f_hz / 1e6:.0f} MHz: find points "
+                              + ", ".join(f"{w}: {f / 1e6:.2f} MHz" for w, f in points))
+        found.append((label, word, f_hz, *points[0], *points[-1]))
     for label, word, f_hz, *_ in found:
         session.do(*space_commands(label, word, f_hz, f_hz, vdd))
     if session.close() != 0:
@@ -395,7 +420,7 @@ def bench():
         fig.update(ring_figures(wave, fig["window_ns"], fig["period"], fig["edges"]))
         figures[label] = fig
         phase = sampled_phase(wave, vdd, *(x * 1e-9 for x in fig["window_ns"]))
-        report.append(f"{label} MHz: word {word} (find: {f0 / 1e6:.2f} MHz at word {w0}, {f1 / 1e6:.2f} at {w1}), "
+        report.append(f"{label} MHz: word {word} (find: {f0 / 1e6:.2f} MHz at word {w0}, last {f1 / 1e6:.2f} at {w1}), "
                       f"{fig['f_hz'] / 1e6:.3f} MHz, window {fig['window_ns'][0]:.2f}-"
                       f"{fig['window_ns'][1]:.2f} ns, {fig['steps']:.0f} points a period, ls0's phase at fref rising "
                       + " ".join(f"{x:.3f}" for x in phase) + f", err {fig['err_pct']:.3f} %; "

@@ -251,3 +251,12 @@ def test_seed_reaches_the_kit_mismatch(tmp_path):
     assert abs(a[0] - a[1]) > 1e-4 and abs(a[0] - b[0]) > 1e-4
     assert a[:2] == a[2:] and b[:2] == b[2:]
     assert off[0] == off[1]
+
+
+def test_plausible_gain():
+    """Sample 9 of the tt run: 379.1 MHz at 2495 (band 15) and 381.5 at 2678 (band 16), 13 kHz/LSB
+    against the curve's 114: a band boundary that steps back, so another find transient is asked."""
+    assert not phases.plausible_gain((2495, 379.1e6), (2678, 381.5e6), 114e3)
+    assert phases.plausible_gain((2495, 379.1e6), (2678, 400.0e6), 114e3)
+    assert not phases.plausible_gain((2495, 379.1e6), (2535, 400.0e6), 114e3)      # 523 kHz/LSB: a jump
+    assert not phases.plausible_gain((2678, 381.5e6), (2495, 379.1e6 + 30e6), 114e3)  # falls with the word

@@ -247,6 +247,109 @@ the DAC units and steering switches about 0.34 V. Next step: larger unit current
 band, which puts the fine gain near 130 kHz/LSB at tt), a wider U (lower saturation voltage) and
 wider steering switches, then rerun the six cases.
 
+## Phase spacing (the phases bench, model/phases.py; benches/phases.sp is its fixed part)
+
+The bench simulates the dco level (bias, DAC, ring with couplers, twelve level shifters) with every
+sampled line loaded as bamtune_analog loads it: the real phase converter (pc: twelve sa_latch
+clocked at 50 MHz through pc_clkdrv from a kit buf_4, so its kickback reaches the lines), 3 fF in
+pc and a 9 fF route. The second outputs carry their real gates: lt0, lt3 and lt9 the whole edge
+detector (tcheck sampler, its ls0 inverters, both chains) and lt0 the counter's first two stages,
+lsadc the ADC clock buffer into its 300 fF pin, the other eight their ocload (646 MOSFETs with the
+reference buffer). One ngspice session in pipe mode parses the netlist once, so one draw of the
+kit's mismatch serves every transient of the run, each from the operating point at its codes
+(altered between transients, never reparsed: `reset` would parse again):
+
+- find, at 50 steps a cycle: for each target the start word (this bench's own tuning points at tt
+  and ss, below), a second word by the tuning curve's gain, each measured over one ls0 period
+  after 3 ns and before the reference's first falling edge; one correction step by the gain
+  measured between the two gives the run's word (a gain far from the curve's asks for more
+  transients, up to four);
+- spacing, at most T/200 a time step: from ls0's third rising edge, the whole periods of one
+  reference period (8 at 400 MHz, 12 at 600), so that the latches' clock is high and low once
+  each (their inputs load the lines differently in the two states); the rising crossings at vdd/2
+  give f400_mhz, f600_mhz (the run fails beyond 3 % of the target) and err400_pct, err600_pct
+  (measure.rms_spacing_pct). Beside them it prints the ring's own share (ring_err*: its nodes,
+  in the order of the lines they drive, at vring/2) and the level shifters' delay spread
+  (ls_delay_sd*: each line's crossing less its input's, standard deviation over the twelve).
+
+Mismatch: signoff's header for a sample sets MC_MM_SWITCH=1 and `.option seed=N`; the kit draws
+each device's threshold by AGAUSS from it. A run with no samples (`signoff sim
+signoff/bamtune.toml phases --corner tt,ss --samples 0`) has MC_MM_SWITCH=0 and gives the
+systematic spacing under the same names; the bench refuses a header whose switch and seed disagree
+with the run. tests/test_phases.py shows on two kit devices that two seeds draw differently and
+that alter keeps a draw; the runs below differ sample to sample (twelve values at each corner).
+
+Start words (mismatch off, this bench): tt 27 C 2475 (397.9 MHz) and 4327 (599.9 MHz); ss 125 C
+2102 (401.0) and 4019 (603.5). The tuning bench's curve, read at 27 C by interpolation, puts tt
+about 10 % high with these loads.
+
+**Systematic spacing, mismatch off** (`signoff sim signoff/bamtune.toml phases --corner tt,ss
+--samples 0 -j 2`, schematic, working tree of branch phases at commit SYSCOMMIT): the design review's
+S3 asks <= 1 % of a phase step rms.
+
+| corner | err400_pct | err600_pct | ring alone (400 / 600) | shifter delay spread (400 / 600) | ls0's phase at the reference's rise (400 / 600) |
+|---|---|---|---|---|---|
+| tt 27 C | 0.19 | 0.37 | 0.003 / 0.016 % | 0.21 / 0.33 ps | 0.61 / 0.06 |
+| ss 125 C | 0.28 | 0.41 | 0.005 / 0.029 % | 0.52 / 0.38 ps | 0.65 / 0.10 |
+
+Met at both corners and both frequencies. What is left comes from the latches: spacings near the
+sampling instant and in the half period while the latches' clock is high (their input devices then
+hold the state of the last decision) depart by up to 1.8 % of a step, one line at a time; the ring
+alone is within 0.03 %, the shifters' delays within 0.5 ps. The figure depends on where the
+reference edge falls among the line edges: an earlier version of this bench with the same window
+(the words 8 LSB apart, ls0 at 0.59 of its period at the reference's rise) read 0.74 % at tt
+400 MHz, ls8 3.7 ps late.
+With the reference moved so that pc's clock rises where the locked loop holds ls0 (at 9/12 of its
+period, design review R1, where ls9 rises and ls3 falls: a scratch run of the same deck at tt, mismatch
+off, the reference's first edge at 1.353 ns and 2.204 ns), the figures are 0.34 % at 600 MHz (ls0 at
+0.741 at the clock's rise) and 0.21 % at 400 MHz (0.749).
+
+**Under mismatch, 12 samples a corner** (`signoff sim signoff/bamtune.toml phases --corner tt -j 2`
+and `--corner ss`, schematic): the rows phase_spacing_400 and phase_spacing_600 ask <= 5 % at every
+sample.
+
+TTTABLE
+
+| ss 125 C | err400_pct | err600_pct | ring alone 400 / 600 (%) | shifter delay spread 400 / 600 (ps) |
+|---|---|---|---|---|
+| least | 5.57 | 3.59 | 1.88 / 1.43 | 8.36 / 4.06 |
+| mean | 8.99 | 6.07 | 2.73 / 2.07 | 11.79 / 5.38 |
+| worst (sample 4) | 12.62 | 7.93 | 2.49 / 1.87 | 14.90 / 6.49 |
+
+SSNOTE
+
+**Cause.** The level shifters: their rising delay is long (235 ps at tt and 282 ps at ss at
+600 MHz, 315 and 411 ps at 400 MHz: 13-17 % of the period), because the input swings only
+to the starved ring's vring (about 1.07 V at 600 MHz, tt) and XMA (nfet_01v8_lvt 1.5/0.15 um)
+fights the pull-up pair XPA/XPLA until xb turns XPA off; a few mV of threshold between shifters
+move that fight's end by percents of its length. The spread is 4.1 ps at tt and 5.4 ps at ss on
+average at 600 MHz against B3's 2 ps, and 7-12 ps at 400 MHz; a line's spacing error from it is
+about sqrt 2 sd / (T/12), 4-5 % alone at 600 MHz. The ring adds 2.0-2.1 % rms of its own on average
+(1.4-2.7 % by sample; the design notes' Pelgrom estimate was 1.4-1.5 % an edge, B3's budget 1.5 %).
+The worst samples are seed 4 at both corners (the same draw): ls1's and ls3's shifters fast, ls0's,
+ls2's and ls9's slow, ls1's 26 ps under the mean at ss 400 MHz and 7-10 ps under it at 600 MHz. What the fix needs (the cells are not changed here): the shifters' delay spread at
+600 MHz from 4-6.5 ps to 2 ps or below at tt and ss (about 2.5 times less: by Pelgrom six times the
+gate area of XMA/XMB, XPA/XPB and XPLA/XPLB at the same delay, or a delay of a third of today's
+at the same area), and 7-15 ps at 400 MHz in proportion to its longer delay; and the ring's share
+from about 2 % to the 1.5 % budget. With both at budget, B3's estimate puts the worst of 12 samples
+near 3.4 %.
+
+**Mismatch that is not physical in these runs.** Devices written as one instance with m = N (the
+DAC's units, m = 480 and 1280; bias's reference branch m = 10 and diode m = 940; pc_clkdrv's
+m = 12) draw one threshold for all N copies: the kit divides its mismatch by sqrt(l w mult), and
+the cells set m, not mult, so each such instance varies as much as one of its copies. The ring,
+the level shifters and the latches are m = 1 and are drawn right, so the spacing figures stand;
+but the frequency at a fixed word spreads far more than it would (tt: 298-444 MHz at the 400 MHz
+start word, ss: 326-435 MHz), and a unary-binary boundary can step back: tt sample 9 read 379.1 MHz
+at band 15 fine 95 and 381.5 MHz at band 16 fine 118. Writing mult = N beside every m = N (bias.sp,
+dac.sp, pc_clkdrv.sp) would draw them as N devices.
+
+**Cost.** One run: 2.1-2.7 minutes (126-160 s wall, equal to its CPU time, one thread) two at a
+time beside other work (load average 5-8 on 8 cores): the parse 13-15 s, the four find transients
+about 25 s, the spacing transients about 40 s at 400 MHz and 50 s at 600 MHz (200-213 points a
+period). The architecture's budget is 2 minutes a run: over at most runs (signoff/pending:
+phases_minutes). 24 runs a CI: about 58 core-minutes.
+
 ## Simulation cost
 
 Device count of the dco: 311 MOSFETs (bias 30, dac 91, ring 48, 12 x lvlshift 10, 11 x ocload 2),
@@ -278,8 +381,8 @@ looser vntol/abstol saved nothing.
 
 ## Open items
 
-- Level shifter delay mismatch (B3): with the complement from the ring (R6) neither path goes
-  through an inverter of its own; no mismatch run was made (the phases bench).
+- Level shifter delay mismatch (B3): the phases bench reads 4.1 ps (tt) and 5.4 ps (ss) of delay
+  spread on average at 600 MHz against 2 ps, and the phase-spacing rows miss ("Phase spacing").
 - Simulation cost: the tuning bench (132 windows, 1.92 us) took 11 min 13 s at tt 27 C with the
   segmented DAC, against the 10 min budget. Levers not yet taken: per-corner windows (the windows
   are sized for ss -40 C, about twice too long at tt), bypass=1 at 0.15 % frequency error.

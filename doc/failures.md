@@ -410,7 +410,11 @@ it is not fixed). Newest last within each part.
     had not decayed (about 1-2 ns a time constant), and the latches' clock edges move single
     periods by up to 0.6 %. Fix: every find window starts from its own operating point (the ring
     runs within 0.2 % of its frequency two periods after the kick) and ends before the
-    reference's first falling edge; the words then land within 0.8 % (tt 397.0 and 599.9 MHz).
+    reference's first falling edge, the second word is put near the target by the tuning curve's
+    gain, and the gain measured between the two corrects from there (under mismatch the start
+    word's frequency spread by -26 to +11 %); the words land within 0.8 % at tt and ss with
+    mismatch off. A gain far from the curve's (a unary-binary boundary that stepped back under
+    mismatch, tt sample 9: 13 kHz/LSB) now asks for up to two more find transients.
     The same runs spent 15-20 s a parse, and ngspice's `reset` (needed after `alterparam`)
     parses the whole netlist again: four parses a run. Fix: one session in ngspice's pipe mode,
     the code sources changed by `alter` between transients, so one parse and one mismatch draw

@@ -164,6 +164,23 @@ the pair on two cores): **l1_max_jump_steps = 0.856, l1_cycles = 56: passes.** E
   56 ps, so the ff top-code sweep is the one to watch.
 - This sweep drifts 20 ps a cycle, not 2 ps: the 2 ps fine sweep (50 cycles a edge) has not run
   on the final cells.
+Coarse sweep 3, after the taps' move (design review S3; `python3 model/l1_sweep.py --corner tt
+--dstep 20p --ncyc 30 --tofs 500p --spc 50 --jobs 2`, working tree of branch phases, schematic,
+15.8 min for the pair on two cores beside other work): the edge detector and the counter now take
+lt0, lt3 and lt9 (each from its own kit inv_4, timed as ls0, ls3 and ls9: in the IP they are the
+same shifters' second outputs), the sampled lines carry the phase converter alone, and every line
+and tap its 9 fF route; the lumped copies of ls0's taps on the other lines are gone.
+**l1_max_jump_steps = 0.856, l1_cycles = 56: passes.** Every advance is 144.144 - 0.144 or + 0.856
+steps, every level at a rail, both edges step through every code once (10, 11, 0, 1, 2 at the
+rise; 4, 5, 6, 7, 8 at the fall).
+
+- ls0 fall: the codes change at f = 0.308, 0.403 (tcheck), 0.475, 0.560: steps of 0.095, 0.073
+  and 0.085 T, so tcheck decides within 0.01-0.02 T of the latches' grid.
+- ls0 rise: the codes change at f = 0.808, 0.939 (tcheck), 0.975, 0.060: code 11 lasts 0.131 T
+  and code 0 0.036 T, so tcheck turns about 0.048 T (80 ps) after the latches' grid puts the
+  11 -> 0 step; the popcount absorbs it (no jump beyond one step). The samplers' instants are not
+  otherwise moved by the taps' move at this resolution (20 ps a cycle).
+
 ## Not run yet, and open points
 
 - benches/sa_latch.sp (resolution at tt and ss, offset ramp, aperture) has not completed a run
