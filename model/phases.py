@@ -61,6 +61,8 @@ FIND_SLOW = 0.7               # and its window for one this much slower
 FIND_GAIN = (0.4, 2.5)        # a measured gain outside these shares of the curve's (a band boundary that
                               # steps back or jumps under mismatch) asks for another find transient
 FIND_MAX = 4                  # find transients a target at most
+FIND_EXTRA_FAST = 1.6         # the step of those beyond the second, sized for a ring this much faster than
+                              # the target (tt sample 9: 535 MHz at the word corrected for 400)
 FIND_SETTLE = 3e-9            # s from the operating point before a find window's measured periods
 FIND_PERIODS = 1              # whole ls0 periods measured a find window (noiseless, and no reference
                               # edge in it)
@@ -392,7 +394,8 @@ def bench():
         points = []
 
         def measure_at(word):
-            session.do(*find_commands(label, len(points), word, f_hz, FIND_FAST if not points else STEP_MARGIN, vdd))
+            fast = (FIND_FAST, STEP_MARGIN)[len(points)] if len(points) < 2 else FIND_EXTRA_FAST
+            session.do(*find_commands(label, len(points), word, f_hz, fast, vdd))
             wave = measure.read_wrdata(folder / f"find{label}_{len(points)}.dat", ["v(ls0)"])
             points.append((word, find_frequency(wave, vdd, f_hz)))
 

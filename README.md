@@ -118,7 +118,7 @@ keep whole cores):
 | model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 51.6-57.5 wall at nice 10; 10.2-13.0 two at a time before the e928ebb CI run | over budget (pending: model_minutes) |
 | logic (reset test and logic bench, Icarus) | 5 | 1 | 0.5 | within budget |
 | estimator (Icarus against model/fit.py) | 5 | 1 | 0.8 | within budget |
-| phases (the dco level with the loop's loads on every line: four find transients and two spacing transients at 200 steps a cycle, 400 and 600 MHz; not yet in a CI run) | 2 | 24 (12 samples x 2 corners), and 2 without mismatch while designing | 2.1-2.7 (126-160 s, `signoff sim ... phases -j 2` on a shared machine); 24 runs about 58 core-minutes | over budget (pending: phases_minutes) |
+| phases (the dco level with the loop's loads on every line: four find transients and two spacing transients at 200 steps a cycle, 400 and 600 MHz; not yet in a CI run) | 2 | 24 (12 samples x 2 corners), and 2 without mismatch while designing | 1.9-2.7 (112-161 s, `signoff sim ... phases -j 2` on a shared machine); 24 runs about 58 core-minutes | over budget (pending: phases_minutes) |
 | faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest) | | 2 | 12.5 for both, after the main run | |
 | unit tests (pytest, on every core) | | 1 | 1.5 | |
 

@@ -284,7 +284,7 @@ Start words (mismatch off, this bench): tt 27 C 2475 (397.9 MHz) and 4327 (599.9
 about 10 % high with these loads.
 
 **Systematic spacing, mismatch off** (`signoff sim signoff/bamtune.toml phases --corner tt,ss
---samples 0 -j 2`, schematic, working tree of branch phases at commit SYSCOMMIT): the design review's
+--samples 0 -j 2`, schematic, model/phases.py as in commit e5cd4d7): the design review's
 S3 asks <= 1 % of a phase step rms.
 
 | corner | err400_pct | err600_pct | ring alone (400 / 600) | shifter delay spread (400 / 600) | ls0's phase at the reference's rise (400 / 600) |
@@ -292,9 +292,10 @@ S3 asks <= 1 % of a phase step rms.
 | tt 27 C | 0.19 | 0.37 | 0.003 / 0.016 % | 0.21 / 0.33 ps | 0.61 / 0.06 |
 | ss 125 C | 0.28 | 0.41 | 0.005 / 0.029 % | 0.52 / 0.38 ps | 0.65 / 0.10 |
 
-Met at both corners and both frequencies. What is left comes from the latches: spacings near the
-sampling instant and in the half period while the latches' clock is high (their input devices then
-hold the state of the last decision) depart by up to 1.8 % of a step, one line at a time; the ring
+Met at both corners and both frequencies. What is left comes from the latches: the spacings of the
+cycles that hold the reference's edges depart by up to 1.8 % of a step, one line at a time, and
+while the latches' clock is high the cycles' spacing error is 0.3-0.5 % rms against 0.12 % while
+it is low (a first version of the bench, tt); the ring
 alone is within 0.03 %, the shifters' delays within 0.5 ps. The figure depends on where the
 reference edge falls among the line edges: an earlier version of this bench with the same window
 (the words 8 LSB apart, ls0 at 0.59 of its period at the reference's rise) read 0.74 % at tt
@@ -305,10 +306,24 @@ off, the reference's first edge at 1.353 ns and 2.204 ns), the figures are 0.34 
 0.741 at the clock's rise) and 0.21 % at 400 MHz (0.749).
 
 **Under mismatch, 12 samples a corner** (`signoff sim signoff/bamtune.toml phases --corner tt -j 2`
-and `--corner ss`, schematic): the rows phase_spacing_400 and phase_spacing_600 ask <= 5 % at every
-sample.
+and `--corner ss -j 2`, schematic; tt and ss samples 5-12 on model/phases.py as in commit e5cd4d7, ss
+samples 1-4 on 8eb7a13, which takes the same path wherever the find's gain is in range, as it was in
+every ss sample): the rows phase_spacing_400 and phase_spacing_600 ask <= 5 % at every sample.
 
-TTTABLE
+| tt 27 C | err400_pct | err600_pct | ring alone 400 / 600 (%) | shifter delay spread 400 / 600 (ps) |
+|---|---|---|---|---|
+| least | 3.50 | 2.73 | 1.50 / 1.40 | 5.37 / 3.02 |
+| mean | 6.28 | 5.15 | 2.35 / 2.06 | 7.12 / 4.06 |
+| worst (sample 4) | 8.18 | 6.67 | 1.78 / 1.56 | 8.92 / 5.05 |
+
+At tt 10 of the 12 samples gave a value: 8 of them over 5 % at 400 MHz and 6 at 600 MHz. Samples 9
+and 11 gave none: sample 9's corrected word read 535 MHz for 400 (a unary-binary boundary that
+steps back under the mismatch below), and its third find transient, stepped for 500 MHz, took
+fewer than 50 points a period: the transients beyond the second now step for 640 MHz
+(FIND_EXTRA_FAST), and the sample rerun by hand on this commit read 5.51 % at 400 MHz and 4.79 % at 600 MHz, at
+397.0 and 601.7 MHz after three find transients at 400 MHz, in 148 s), and sample 11's correction for 600 MHz crossed a boundary that
+jumps and reached 621.2 MHz, 3.5 % off (its spacing, 4.35 %, is not taken). A find that measures
+the corrected word before the spacing transients would take both, at one more transient a target.
 
 | ss 125 C | err400_pct | err600_pct | ring alone 400 / 600 (%) | shifter delay spread 400 / 600 (ps) |
 |---|---|---|---|---|
@@ -316,7 +331,7 @@ TTTABLE
 | mean | 8.99 | 6.07 | 2.73 / 2.07 | 11.79 / 5.38 |
 | worst (sample 4) | 12.62 | 7.93 | 2.49 / 1.87 | 14.90 / 6.49 |
 
-SSNOTE
+At ss all 12 gave a value: 12 over 5 % at 400 MHz and 9 at 600 MHz.
 
 **Cause.** The level shifters: their rising delay is long (235 ps at tt and 282 ps at ss at
 600 MHz, 315 and 411 ps at 400 MHz: 13-17 % of the period), because the input swings only
@@ -325,12 +340,14 @@ fights the pull-up pair XPA/XPLA until xb turns XPA off; a few mV of threshold b
 move that fight's end by percents of its length. The spread is 4.1 ps at tt and 5.4 ps at ss on
 average at 600 MHz against B3's 2 ps, and 7-12 ps at 400 MHz; a line's spacing error from it is
 about sqrt 2 sd / (T/12), 4-5 % alone at 600 MHz. The ring adds 2.0-2.1 % rms of its own on average
-(1.4-2.7 % by sample; the design notes' Pelgrom estimate was 1.4-1.5 % an edge, B3's budget 1.5 %).
+(1.4-2.7 % by sample; the sizing arithmetic's Pelgrom estimate was 1.4-1.5 % an edge, B3's budget
+1.5 %).
 The worst samples are seed 4 at both corners (the same draw): ls1's and ls3's shifters fast, ls0's,
-ls2's and ls9's slow, ls1's 26 ps under the mean at ss 400 MHz and 7-10 ps under it at 600 MHz. What the fix needs (the cells are not changed here): the shifters' delay spread at
+ls2's and ls9's slow, ls1's 26 ps under the mean at ss 400 MHz and 8-10 ps under it at 600 MHz.
+What the fix needs (the cells are not changed here): the shifters' delay spread at
 600 MHz from 4-6.5 ps to 2 ps or below at tt and ss (about 2.5 times less: by Pelgrom six times the
-gate area of XMA/XMB, XPA/XPB and XPLA/XPLB at the same delay, or a delay of a third of today's
-at the same area), and 7-15 ps at 400 MHz in proportion to its longer delay; and the ring's share
+gate area of XMA/XMB, XPA/XPB and XPLA/XPLB at the same delay, or 0.4 of today's delay at the
+same area), and 7-15 ps at 400 MHz in proportion to its longer delay; and the ring's share
 from about 2 % to the 1.5 % budget. With both at budget, B3's estimate puts the worst of 12 samples
 near 3.4 %.
 
@@ -344,8 +361,8 @@ start word, ss: 326-435 MHz), and a unary-binary boundary can step back: tt samp
 at band 15 fine 95 and 381.5 MHz at band 16 fine 118. Writing mult = N beside every m = N (bias.sp,
 dac.sp, pc_clkdrv.sp) would draw them as N devices.
 
-**Cost.** One run: 2.1-2.7 minutes (126-160 s wall, equal to its CPU time, one thread) two at a
-time beside other work (load average 5-8 on 8 cores): the parse 13-15 s, the four find transients
+**Cost.** One run: 1.9-2.7 minutes (112-161 s wall, equal to its CPU time, one thread) two at a
+time beside other work (load average 4-8 on 8 cores): the parse 13-15 s, the four find transients
 about 25 s, the spacing transients about 40 s at 400 MHz and 50 s at 600 MHz (200-213 points a
 period). The architecture's budget is 2 minutes a run: over at most runs (signoff/pending:
 phases_minutes). 24 runs a CI: about 58 core-minutes.
