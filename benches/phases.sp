@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------------------------
-* phases: the dco level with the loop's loads on every phase line
+* phases: the dco level with the loop's line loads
 * ---------------------------------------------------------------------------------------------
 * The fixed part of the phases bench; model/phases.py puts the corner's header, the cells'
 * netlist, the levels, the kit driver cells above it, and below it the code lines' sources, the

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------------------------
-# phases: phase spacing of the twelve sampled lines at 400 and 600 MHz
+# phases: spacing of the twelve sampled lines, 400 and 600 MHz
 # ---------------------------------------------------------------------------------------------
 """The phases bench: spacing of the twelve sampled lines on transistors, with and without mismatch.
 
