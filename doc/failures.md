@@ -422,3 +422,20 @@ it is not fixed). Newest last within each part.
     and at ff -40 C the boost ended at 1.05 us (t_start 1.09 us): XBY m 2 and the timer 0.8 pF.
     t_start 0.76 / 0.61 / 0.96 us at tt / ss 125 C / ff -40 C; XBY's junction doubles vbp's leak
     (176 pA, +0.4 % of the DAC current at 125 C).
+67. **The phases bench's first frequency search missed by 2.4 % and its runs took 3 minutes.** The
+    first version stepped the code from each start word to a word 80 LSB away inside one
+    transient and measured each window 2-3 ns after the step, with the reference's edges inside
+    some windows: the local gain read 47-125 kHz/LSB where the ring gives about 100, and the
+    corrected words reached 585.8 and 612.3 MHz for 600 (tt). Cause: the step's frequency error
+    had not decayed (about 1-2 ns a time constant), and the latches' clock edges move single
+    periods by up to 0.6 %. Fix: every find window starts from its own operating point (the ring
+    runs within 0.2 % of its frequency two periods after the kick) and ends before the
+    reference's first falling edge, the second word is put near the target by the tuning curve's
+    gain, and the gain measured between the two corrects from there (under mismatch the start
+    word's frequency spread by -26 to +11 %); the words land within 0.8 % at tt and ss with
+    mismatch off. A gain far from the curve's (a unary-binary boundary that stepped back under
+    mismatch, tt sample 9: 13 kHz/LSB) now asks for up to two more find transients.
+    The same runs spent 15-20 s a parse, and ngspice's `reset` (needed after `alterparam`)
+    parses the whole netlist again: four parses a run. Fix: one session in ngspice's pipe mode,
+    the code sources changed by `alter` between transients, so one parse and one mismatch draw
+    serve all six transients.
