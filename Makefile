@@ -14,10 +14,11 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bamtune.toml
-# The whole run holds 6 dco runs, 3 loop runs, 9 model runs, the logic and estimator benches; the
-# loop runs are the long pole and signoff starts runs in the order of the limits' rows (the loop's
-# last), so every run starts at once; the tuning and model runs are niced (signoff/bamtune.toml).
-JOBS ?= 20
+# The whole run holds 6 dco runs, 9 model runs, 3 loop runs, 24 phases runs (12 samples at tt and
+# ss), the logic and estimator benches; the loop runs are the long pole and signoff starts runs in
+# the order of the limits' rows, so every run starts at once; the tuning, model and phases runs are
+# niced (signoff/bamtune.toml), so that the loops keep whole cores.
+JOBS ?= 44
 
 .PHONY: all demo setup logic loop test unit signoff pending lock o5 sweeps crossings clean
 
