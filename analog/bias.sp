@@ -26,7 +26,7 @@ XR1 vr vss vss sky130_fd_pr__res_high_po_0p35 l=13  $ about 13 kohm: 7.5 uA with
 XM3 vx vx vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ pfet mirror diode, L 1 for low CLM
 XM4 vn vx vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ pfet mirror output, equal to XM3
 XM5 vbpr vn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10  $ reference branch, 10 x XM1 = 75 uA
-XM6 vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=940  $ diode of 940 DAC units: U = 0.08 uA
+XM6 vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=800  $ diode of 800 DAC units: U = 0.094 uA, a band 15 uA at tt (the top code's range at ss, design review S4)
 XOFF1 vx en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ off: beta multiplier mirror to vdd
 XOFF2 vbpr en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ off: DAC gates to vdd
 XOFF3 vn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ off: nfet gates to vss
@@ -34,12 +34,12 @@ XSU1 sdet enb vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.121
 XSU2 sdet vn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ start-up sense: pulls sdet low once vn is up
 XSU3 sdet enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ start-up off while en is low
 XSU4 vx sdet vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ start-up kick: pulls vx low while the multiplier is off
-XT1 vt vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15  $ timer current: 15 U, about 1.2 uA
+XT1 vt vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13  $ timer current: 13 U, about 1.2 uA (as 15 U of 940)
 XT2 vt enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ timer reset while en is low
 XCT vt vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ timer capacitor, 1 pF
 XBO1 d6b vn xbo vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20  $ start-up boost: 20 x XM1, 150 uA more while the DAC gates charge; on the boost diode side of XBO3, so XBO3 opening first leaves vbpr undisturbed
 XBO2 xbo vbo vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1  $ boost switch, wide: about 20 mV at 150 uA, so XBO1 keeps its share
-XM6B d6b vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1880  $ boost diode: 2 x XM6 for 2 x its current, so vbpr keeps its value while boosted
+XM6B d6b vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1600  $ boost diode: 2 x XM6 for 2 x its current, so vbpr keeps its value while boosted
 XBO3 d6b vbo vbpr vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ boost diode switch
 XBIN vb1 vt vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ boost-end inverter, skewed low (strong nfet): boost ends at vt about 0.35 V
 XBIP vb1 vt vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ weak pull-up of the skewed inverter

@@ -44,18 +44,103 @@ the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code st
   an edge, and the couplers average p[i] with n[i]. Estimate, not a mismatch run.
 
 **DAC** (base 3 bands, 63 bands as 7 unary units of 8 bands and binary units of 1, 2, 4 bands,
-8 fine bits; current steering).
-- U = pfet_01v8 W 0.42 L 2 (L >= 1 um). The reference diode in bias is 940 U at 75 uA, so
-  U = 0.08 uA and a coarse unit = 12.8 uA at tt, 27 C.
-- Fine gain: near 600 MHz the ring gives about 1.3 MHz/uA (benches/ring.sp, tt), so a 12.8 uA band
-  is about 17 MHz, 0.1 MHz a fine LSB; the first cut (16 uA a band) gave 161 kHz/LSB in the tuning
-  bench, hence the smaller unit (see the tuning table for what it gives now).
-- Segmentation (R3): a unit of n bands is 160 n U with n of the band's steering pair in parallel
-  (m = n), so every unit's drain sits at the same voltage on (about 40 mV above vring) and off
-  (about 0.8 V), its current per U is the same as a band's, and I(b, fine) is the same sum of U as
-  the earlier 63-unit thermometer DAC: f(band, fine) does not change. Code inverters grow with the
-  switch gate they drive (minimum for 1 and 2 bands, 2 x for 4, 4 x for 8). 91 MOSFETs and 18 code
-  lines against 356 and 71.
+8 fine bits; every unit cascoded, current steering below the cascode).
+- U = pfet_01v8 W 0.42 L 2 (L >= 1 um). The reference diode in bias is 800 U at 75 uA (940 U
+  before design review S4), so U = 0.094 uA and a band = 15.0 uA at tt, 27 C; the DAC bench reads
+  an LSB of 0.0910 uA (band 20), 16 % above the 0.0782 uA of the 940 U diode (the unit's drain sits
+  lower than before, hence a little less than the 17.5 % of the ratio). The bias's boost diode
+  follows (1600 U, 2 x the diode) and its timer takes 13 U for the same 1.2 uA.
+- Why 17.5 % and not the review's 10 %: at ss, 1.71 V, -40 C the top code (band 63, fine 255)
+  of a static-code deck (the dco level, the tuning bench's body and loads, codes held, 10 ps step,
+  schematic, working tree of branch dac) reads 807 MHz with 855 U (+10 %) and 852 MHz with 800 U;
+  with the floorplan's 10 fF a ring node instead of 3 fF (scratch copy of the ring) 686 and
+  725 MHz against the 700 MHz row. The 800 U diode is the least of the two that holds both.
+- Fine gain: near 600 MHz the ring gives about 1.3 MHz/uA (benches/ring.sp, tt), so the 15 uA
+  band is about 20 MHz and a fine LSB about 0.12 MHz (the tuning table has the measured figure).
+  It stays under the 130 kHz/LSB design point: that needs about 30 % more unit current than
+  940 U gave, which would raise the top code at ff, 1.89 V, 125 C from 1.64 GHz (the 800 U
+  exploration) to about 1.8 GHz, beyond what the counter and the phase converter are checked at,
+  and would put the top code's vring at ss -40 C where the cascodes leave saturation (headroom
+  below). The step's jitter term (architecture, budgets: 1 ps at 130 kHz) only shrinks with it;
+  gain trim makes up the loop gain.
+- Cascode (design review S5, vbp's kick). Each unit is the mirror XM (gate vbp), an always-on
+  cascode XC (gate vcas) and the steering pair below it: XS to vring (gate from the code
+  inverter, low while the code bit is high) or XD to vss (gate = the code bit). The steering node
+  x still swings between about vring + 15 mV (on) and XD's Vsg above vss (off, 0.8-1.0 V), but
+  the mirror's drain d moves only by that swing over XC's own gain, so the mirror's gate-drain
+  charge stays where it was and vbp is not kicked. XC is W 8 L 0.3 a band: L 0.3 because the
+  kit's L 0.15 pfet moves its Vsg by 104-155 mV from Vsd 0.3 to 1.5 V at 14 uA (drain-induced
+  barrier lowering; W 2-4 at tt and ss -40 C), L 0.3 by 19-26 mV, L 0.5 by 9-11 mV but with 65-86 mV
+  more Vsg (pfet sweeps, tt, ss -40 C, ff 125 C); at W 8 XC needs 15 mV more Vsg at Vsd 0.1 V than
+  at 0.3 V (ss -40 C), so it holds d down to about 0.1 V across it.
+  XS is W 4 L 0.15 a band (about 15 mV at 15 uA); XD stays W 0.42 a band (it only holds x off).
+  The drain d sits at the same voltage at every code, so the channel-length modulation that
+  compressed the top bands (coarse step 152.6 LSB at 62 -> 63 with the uncascoded units) is gone:
+  159.6-161.8 LSB at every band (DAC bench below).
+- Chosen over switching cascodes (XS and XD themselves saturated, their gates between vcas and
+  vdd: one device less in the stack, about 0.1 V more headroom): their inverters would pull each
+  switch gate down into vcas, about 30 fC a band, 1 pC at a 30-band step, and vcas carries every
+  unit's drain with it; with about 0.3 pF of gate-drain coupling from all drains onto vbp's
+  70 pF, a 0.1 mV kick needs vcas within about 20 mV, some 45 pF of decoupling (estimate from the
+  sizes and the measured kick of the uncascoded DAC, not simulated).
+- Chosen also over cascodes above the switches (mirror, switch, then a cascode to vring and a
+  twin cascode to vss, 132 MOSFETs): the switches then act on the mirror's drain itself, and
+  dac_kick read 0.56 mV at the peak and 0.12 mV 2 us after (tt, scratch cut).
+- vcas: XB, a pfet diode W 0.42 L 0.35, carries one band's current from a replica XMR (160 U on
+  vbp) through an nfet mirror (XNR1/XNR2, W 2 L 1), so vcas = vdd - Vsg(XB) and the unit drains
+  sit at vcas + Vsg(XC) = vdd - (Vsg(XB) - Vsg(XC)): the mirror's Vsd is that difference, the
+  same device type at 22 x XC's density, so it follows the corner (table below). XB at L 0.4
+  and 0.5 gave the mirror more Vsd and the cascode less (kick 0.069 and 0.108 mV at L 0.4 and
+  0.5, against 0.066 at L 0.35, dac_kick, tt, 2 pF). XCC, a 5 pF MIM from vcas to vdd (over the
+  mirror array), holds vcas against XC's gate-drain coupling from the switching x nodes: the
+  kick's peak, 4 ns after the step, fell from 0.066 mV (2 pF) to 0.050 mV.
+- Headroom (design review S4). The mirror's Vsd is set by vcas, not by the code; the cascode and
+  the switch take what is left above vring. At the top code (band 63, fine 255), static-code deck
+  (the dco level with the tuning bench's body and loads, codes held, 10 ps step, schematic, working
+  tree of branch dac):
+
+  | case | top code (MHz) | vring (V) | mirror drain d (V) | mirror Vsd (V) | XC Vsd (V) | XS drop (mV) |
+  |---|---|---|---|---|---|---|
+  | ss 1.71 V -40 C | 851.4 | 1.350 | 1.477 | 0.233 | 0.108 | 19 |
+  | ss 1.71 V 125 C | 1148.1 | 1.397 | 1.461 | 0.249 | 0.043 | 21 |
+  | tt 1.8 V -40 C | 1019.7 | 1.330 | 1.547 | 0.253 | 0.196 | 21 |
+  | tt 1.8 V 27 C | 1224.8 | 1.359 | 1.488 | 0.312 | 0.109 | 20 |
+  | tt 1.8 V 125 C | 1358.5 | 1.406 | 1.490 | 0.310 | 0.062 | 22 |
+  | ff 1.89 V -40 C | 1265.8 | 1.320 | 1.611 | 0.279 | 0.269 | 22 |
+  | ff 1.89 V 125 C | 1615.6 | 1.446 | 1.545 | 0.345 | 0.074 | 25 |
+
+  The ss -40 C row is from the cut with a 2 pF vcas capacitor (the same operating point). The
+  mirror leaves saturation below about 0.2 V (its current is 95-96 % of its 1 V value at 0.2 V
+  and 97 % at 0.3 V: U x 160 at 14 uA, pfet sweep at ss -40 C and tt), so at 1.71 V the units stay saturated up to
+  vring = vdd - 0.2 V - XC's least Vsd - the switch: about 1.40 V with XC at 0.1 V; the top code
+  at ss -40 C sits at 1.350 V. XC itself runs out first, at the hot corners' top codes (43 mV at
+  ss 125 C, 62-74 mV at tt and ff 125 C): the current holds there (the mirror still has
+  0.25-0.35 V), but XC's shielding weakens, so the top few bands at 125 C kick vbp more than the
+  tt 27 C figure below (not simulated at 125 C). With the uncascoded DAC the same code at ss -40 C
+  gave 743.7 MHz at vring 1.310 V with the mirror at Vsd 0.33 V (same deck, 940 U).
+- vbp's kick (benches/dac_kick.sp, tt, 27 C, schematic, working tree of branch dac): fine 255,
+  bands 33 -> 63 -> 33 and 30 -> 60 -> 30, vbp against its value over the 100 ns before each step:
+
+  | step | peak within 2 us (mV) | 2 us after (mV) | uncascoded DAC, 940 U: peak / 2 us (mV) |
+  |---|---|---|---|
+  | 33 -> 63 | +0.050 | +0.024 | +0.825 / +0.553 |
+  | 63 -> 33 | -0.050 | -0.031 | -0.836 / -0.709 |
+  | 30 -> 60 | +0.041 | +0.023 | +0.750 / +0.570 |
+  | 60 -> 30 | -0.041 | -0.024 | -0.755 / -0.604 |
+
+  vbp_kick_mv = 0.050 against the 0.1 mV of design review S5 (the same at reltol 1e-4 as at the
+  deck's 1e-5: 0.0499 both). The peak comes about 4 ns after the step (vcas's bump through the
+  cascodes' gate-drain overlap, then the drains); what is left at 2 us is the charge that the
+  cascodes' finite gain lets through and decays with the vbp filter.
+- Fine bits: XC and XS scale with the bit (W 8 and 4 times 2^K / 160) down to the kit's 0.42 um;
+  bits 0-3 (XC) and 0-4 (XS) sit at minimum width, below the band's density, so their drains sit
+  up to about 77 mV lower (weak inversion, 8.4 x less density at bit 0); at about 4 % a volt of
+  the mirror's output conductance (pfet sweep, ss -40 C) that is at most 0.3 % of the bit's own
+  current, 0.03 LSB at bit 3.
+- Segmentation (R3): a unit of n bands is 160 n U with n of the band's cascode and steering
+  devices in parallel (m = n), so every unit's drain sits where a band's does and I(b, fine) is
+  the same sum of U as the earlier 63-unit thermometer DAC. Code inverters grow with the switch
+  gate they drive (minimum for 1 and 2 bands, 2 x for 4, 4 x for 8).
 - Pelgrom: U W L = 0.84 um^2, sigma Vt 5.5 mV; at about 0.14 V overdrive gm/I ~ 14 /V, so one U is
   about 7.6 % sigma, a unit of N U 7.6 % sqrt N in fine LSB (its devices spread in a common
   centroid). Band steps: inside a binary group 0.96 LSB sigma (one 160 U unit); cb1 against cb0
@@ -64,19 +149,25 @@ the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code st
   2.1 sigma at each of the seven boundaries. With the code map's window [16, 240) and fine moving
   by 160 at a band change, the loop comes to rest inside the window for any step up to about
   220 LSB (arithmetic, not a run); the model's runs with a 205 LSB step (L3) are to show it. Fine
-  MSB step (128 U against 127 U) 1.2 LSB sigma of DNL. Estimates, not a mismatch run. The gate area
-  (10 815 U, about 60 pF) is also the vbp filter's capacitor.
-- Steering: each unit's drain goes to vring (code high) or to vss (code low) through two pfets, so
-  no unit ever leaves saturation. At a unary-binary boundary 1280 U turn on while 1120 U turn off;
-  the code lines leave one register on fref rising, so the glitch lasts their skew and an inverter
-  delay. The first DAC had one series switch: a unit switched off sits in the linear region, and
-  switching it on released part of its gate charge onto vbp (see failures).
+  MSB step (128 U against 127 U) 1.2 LSB sigma of DNL. Estimates at 0.08 uA a unit, not a
+  mismatch run; at 0.094 uA the overdrive is a few mV higher and gm/I a few percent lower, so the
+  sigmas are a few percent smaller. The cascodes add their own Vt mismatch only through the
+  mirror's output conductance (XC W L 2.4 um^2 a band, 3.2 mV sigma, moving d by that much: about
+  0.01 % of the current). The gate area (10 815 U, about 60 pF) is also the vbp filter's capacitor.
+- Steering: at a unary-binary boundary 1280 U turn on while 1120 U turn off; the code lines leave
+  one register on fref rising, so the glitch lasts their skew and an inverter delay. The first DAC
+  had one series switch: a unit switched off sits in the linear region, and switching it on
+  released part of its gate charge onto vbp; switching the unit's gate between vbp and vdd would
+  move its whole gate charge (about 15 mV on vbp a band); the uncascoded steering DAC kicked vbp
+  through the drains ("Design failures", entry 41).
+- Devices: 114 MOSFETs (cascode bias 4, base 2, 7 unary, 3 binary and 8 fine units of 6) and one
+  MIM capacitor, against 91 (uncascoded) and 356 (63-unit thermometer DAC); 18 code lines.
 
 **Bias.** Beta multiplier XM1/XM2 (K = 4), res_high_po 0p35 l = 13 um (about 13 kohm), 7.5 uA a
-branch at tt; reference branch 10 x XM1 = 75 uA into the 940 U diode; filter res_high_po l = 100
+branch at tt; reference branch 10 x XM1 = 75 uA into the 800 U diode (940 U before S4); filter res_high_po l = 100
 um (about 100 kohm) into the DAC gates (about 60 pF) and a 5 pF MIM to vdd: corner about 25 kHz
 (estimate from the sizes: the filter's AC response was not simulated). Start-up: the sense pair
-XSU1/XSU2 kicks vx while vn is low; a 1 pF timer charged by 15 U ends a boost (XBO1 + XM6B: three
+XSU1/XSU2 kicks vx while vn is low; a 1 pF timer charged by 13 U (15 U with the 940 U diode) ends a boost (XBO1 + XM6B: three
 times the reference current at the same current density, so the 60 pF of DAC gates charge in about
 0.3 us) at vt about 0.35 V, and the bypass of the filter resistor at vt about 1.1 V.
 
@@ -110,20 +201,16 @@ deck (50-400 uA) were run only with the earlier 0.25 couplers (tt: 124, 224, 397
 20 ns window). The committed deck was not rerun with the 0.35 couplers over its
 full current list (the runs above used its structure with those currents).
 
-benches/dac.sp (tt, 27 C, segmented steering DAC, 18 code lines, ring-like diode load; 50 s on one
-thread): fine LSB 0.0782 uA (band 20); band steps at fine 0, every band 0..63, 152.6-164.2 LSB in
-current in band 20's LSB (161.7 at the bottom, compressing to 152.6 at band 62->63, where vring
-rises toward the units' headroom; in each band's own LSB, (I(b,255) - I(b,0))/255, they are
-160.0-163.3); unary-binary boundaries 7->8, 15->16, ..., 55->56: 161.6, 161.4, 160.8, 159.8,
-158.4, 156.6, 154.3 (160.1-162.2 in their own band's LSB); largest fine DNL 0.56 LSB (band 20);
-no non-monotonic coarse or fine step; 38.4 uA at the lowest code, 839 uA at the top
-(`python3 model/dco.py --dac-log` on its log). The largest step, 164.2 at 19->20 (with 157.9 at
-20->21), is the bench's: band 20 fine 0 is read twice, in the band pass at 0.4 us and at the start
-of the fine sweep at 1.28 us, and the parser keeps the later reading, 0.24 uA (3.1 LSB) above the
-earlier (the filtered vbp still drifting); with the band pass's own reading both steps are
-161.0-161.1.
-The 63-unit thermometer DAC gave, on the same bench at tt, fine LSB 0.0782 uA, steps 152-164, DNL
-0.56 LSB, 38.4 and 839 uA: the same to the digits recorded (the same sum of U).
+benches/dac.sp (tt, 27 C, cascoded segmented steering DAC, 800 U bias diode, 18 code lines,
+ring-like diode load; 78 s on one thread, working tree of branch dac): fine LSB 0.0912 uA (band
+20); band steps at fine 0, every band 0..63, 159.8-160.9 LSB in band 20's LSB; unary-binary
+boundaries 160.0-160.4; largest fine DNL 0.23 LSB (band 20); no non-monotonic coarse or fine step;
+43.9 uA at the lowest code, 987 uA at the top (`python3 model/dco.py --dac-log` on its log). The
+cascode holds every mirror's drain at one voltage, so the top bands no longer compress: the
+uncascoded DAC (940 U) gave on the same bench fine LSB 0.0782 uA, steps 152.6-164.2 LSB (152.6 at
+62 -> 63, where vring rose toward the units' headroom; 164.2 at 19 -> 20, the bench reading band 20
+fine 0 twice while the filtered vbp still drifted from the kick), boundaries 154.3-161.6, DNL
+0.56 LSB, 38.4 and 839 uA, as the 63-unit thermometer DAC did before it.
 
 benches/bias.sp (tt, the dac as vbp's load at band 20): bias power 0.165 mW; DAC current with en
 low 5 nA; vbp 0.820 V; the bypass opens 1.10 us after en; the DAC current is within 1 % of its
@@ -249,8 +336,9 @@ wider steering switches, then rerun the six cases.
 
 ## Simulation cost
 
-Device count of the dco: 311 MOSFETs (bias 30, dac 91, ring 48, 12 x lvlshift 10, 11 x ocload 2),
-2 kit resistors and 2 MIM capacitors, plus estimated wire capacitors; before the eleven ocloads (the
+Device count of the dco: 334 MOSFETs (bias 30, dac 114, ring 48, 12 x lvlshift 10, 11 x ocload 2),
+2 kit resistors and 3 MIM capacitors, plus estimated wire capacitors (311 and 2 with the
+uncascoded DAC of 91 MOSFETs; the DAC's 23 more are 4 % more kit MOSFETs in the loop deck); before the eleven ocloads (the
 copies of lsc0's load on the other shifters' second outputs) 289, and with the 63-unit thermometer
 DAC (356 MOSFETs) 554. The tuning deck adds 19 kit buffers (114 MOSFETs; 72 buffers, 432, before)
 and 12 latch-gate loads: 437 MOSFETs (415 before the ocloads) against 998. The figures below were
@@ -285,6 +373,10 @@ looser vntol/abstol saved nothing.
   are sized for ss -40 C, about twice too long at tt), bypass=1 at 0.15 % frequency error.
 - The tuning bench's minutes: about 80 000 points a case, 8-15 minutes with six runs at once,
   against the 10-minute budget (pending: dco_minutes).
-- vbp's kick from the DAC's drains ("Design failures", entry 41).
+- The tuning bench's time step against the cascoded DAC ("Design failures", entry 66): at 50
+  steps a period the ls0 periods scatter by up to 0.8 % at ss -40 C; the loop bench's step has the
+  same ratio.
+- vbp's kick at the hot corners' top codes, where the cascodes have 43-74 mV (headroom table):
+  not simulated.
 - Not run: corners of the block benches other than those named; the vbp filter's AC response;
   any mismatch (tt_mm) run; the noise of bias and DAC (B2's .noise belongs to the noise bench).

@@ -238,12 +238,16 @@ it is not fixed). Newest last within each part.
 40. **At the lowest bands 50 steps a period meant 141-229 ps steps**, which scattered the periods
     by 0.2-0.7 % (the level shifters switch in far less); reltol 1e-3 did not help. Fix: the step is
     capped at 80 ps.
-41. **Open: vbp is kicked by vring through the DAC mirror's drains and holds the kick for about
-    7.5 us** (its 100 kohm filter into about 75 pF of gates). At tt 27 C vbp sat 1.26 mV higher at
-    band 63 than at band 30 (about 1.7 % less current at the top code than its DC value) and came
-    back when the code returned. The tuning bench's coarse steps do not see it (the offset follows
-    the code); the loop will, after a preset that jumps many bands, as a drift of up to a few
-    percent over microseconds (pending: vbp_kick).
+41. **vbp was kicked by vring through the DAC mirror's drains and held the kick for about 7.5 us**
+    (its 100 kohm filter into about 75 pF of gates). At tt 27 C vbp sat 1.26 mV higher at band 63
+    than at band 30 (about 1.7 % less current at the top code than its DC value) and came back when
+    the code returned; in benches/dac_kick.sp (tt, 27 C, schematic) a 33 -> 63 step moved it by
+    0.82 mV at its peak and 0.55 mV 2 us later, 63 -> 33 by -0.84 and -0.71 mV. Cause: each
+    steering unit's drain moved by up to 0.6 V between off (one pfet Vsg above vss) and on
+    (vring + 40 mV), and every unit that stayed on followed vring. Fix (design review S5): an
+    always-on cascode under every mirror (W 8 L 0.3 a band, gate vcas from a one-band replica in
+    the DAC), the steering pair below it; the same deck reads at most 0.050 mV at the peak and
+    0.031 mV 2 us after, in both directions and for 30 <-> 60 as well.
 42. **The estimator bench refused its first run:** vvp printed "$finish called at ...", a line its
     reader could not parse (an unparsed line fails the bench). Fix: the bench ends with $finish(0),
     which prints nothing.
@@ -402,3 +406,21 @@ it is not fixed). Newest last within each part.
     +2.437 ns; abc moves the full-cycle figure by up to 0.8 ns between equivalent texts). Folding 2 PSTEP into phi_h by an add before the shifts (eleven operands) saved
     6 000 um2 but cost 0.75 ns of the full cycle (+0.597 to -0.154 ns, with 20-bit candidates);
     not kept.
+65. **The oscillator's top code missed its budget at ss, 1.71 V, -40 C** (design review R5, S4):
+    745 MHz against 800 on the schematic, and with the floorplan's 10 fF a ring node (scratch copy
+    of the ring) the review's 10 % more unit current (855 U bias diode) gave 686 MHz against 700
+    (static-code deck, 10 ps step, schematic). Cause: unit current; with the cascoded DAC the
+    mirror keeps 0.23 V at the top code, so the current, not the headroom, set the top. Fix: the
+    800 U diode (17.5 % more unit current): 852 and 725 MHz on the same deck (entry 25's first half).
+66. **The tuning bench refused the cascoded DAC at ss -40 C:** window b32_f255 "not settled"
+    (-0.449 %), and b17_f255 in the 10 fF scratch run (+0.406 %); ff 125 C passed. A static-code
+    deck at band 32 fine 255 (ss -40 C) read ls0 periods in a four-cycle pattern of
+    496.7-500.8 MHz at the bench's 33.6 ps step (60 steps a period), 497.1-497.3 at 20 ps and
+    496.46 steady at 10 ps; the uncascoded DAC at the same steps a period scattered by
+    510.0-510.8 against 507.55 MHz. Every DAC node follows vring's step-to-step ripple there
+    (consecutive differences change sign at 40 % of the steps): trapezoidal ringing of the ring's
+    supply. 200 fF more on each steering node or 1 pF on vring left it; trapezoid damping
+    (xmu 0.4) read smooth but 1.5 % high, gear 2.3 % high. Cause: the bench's time step against
+    the cascoded DAC, not the circuit. Fix: none in the cell; the runs for the record used
+    100 steps a period on a scratch copy of the bench (pending: the bench's step; the loop bench
+    runs 33 ps at 600 MHz, the same ratio).
