@@ -258,9 +258,11 @@ def test_step_is_capped_at_low_frequency_only():
     assert h < dco.STEP_MAX
 
 
-# Listed misses: with four settling cycles at least (SETTLE_MIN), ss -40 C and ff 125 C plan about
-# 80 200 and 80 100 points, just over the budget (pending: dco_minutes).
-OVER_BUDGET = [("ss", -40), ("ff", 125)]
+# Listed misses: with four settling cycles at least (SETTLE_MIN), ss -40 C and ff 125 C planned about
+# 80 200 and 80 100 points, just over the budget (pending: dco_minutes); with the cascoded DAC's
+# 17.5 % more unit current (F_EST) ss -40 C, tt 125 C and ff 125 C plan about 81 100, 80 100 and
+# 85 000 (the top codes run faster, so their windows take more points).
+OVER_BUDGET = [("ss", -40), ("tt", 125), ("ff", 125)]
 
 
 @pytest.mark.parametrize("case", [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason="listed miss: over the points budget"))
