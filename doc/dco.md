@@ -212,9 +212,11 @@ uncascoded DAC (940 U) gave on the same bench fine LSB 0.0782 uA, steps 152.6-16
 fine 0 twice while the filtered vbp still drifted from the kick), boundaries 154.3-161.6, DNL
 0.56 LSB, 38.4 and 839 uA, as the 63-unit thermometer DAC did before it.
 
-benches/bias.sp (tt, the dac as vbp's load at band 20): bias power 0.165 mW; DAC current with en
-low 5 nA; vbp 0.820 V; the bypass opens 1.10 us after en; the DAC current is within 1 % of its
-4 us value 0.99 us after en (293.7 uA at 4 us).
+benches/bias.sp (tt, the dac as vbp's load at band 20; the cascoded DAC and the 800 U diode,
+working tree of branch dac): bias power 0.165 mW; DAC current with en low 0.5 nA; vbp 0.813 V; the
+bypass opens 1.08 us after en; the DAC current is within 1 % of its 4 us value 0.995 us after en
+(340.0 uA at 4 us). With the uncascoded DAC and 940 U: 0.165 mW, 5 nA, 0.820 V, 1.10 us, 0.99 us,
+293.7 uA.
 
 ## Tuning bench (model/dco.py; benches/dco.sp is its fixed part)
 
@@ -229,8 +231,36 @@ rising edges come from the waveform, two periods or more are averaged, and a win
 periods before the measured ones differ from their mean by more than 0.2 % is refused. The code
 lines and en come through 2 kohm from sources with 50 ps edges, as in the loop bench.
 
-**The six cases, schematic, the cells of commit 3f828b7 and after** (level shifter complement
-from the ring, R6), `signoff sim signoff/bamtune.toml dco` on commit 3d7c2c4, six runs at once
+**Cascoded DAC and 800 U bias diode (design review S4, S5), schematic, working tree of branch
+dac.** ss 125 C and ff 125 C: `signoff sim signoff/bamtune.toml dco --corner ss|ff --at temp=125`
+(the committed bench, two runs at once on a shared machine, 14 and 17 minutes). ss -40 C: the
+committed bench refused window b32_f255 as unsettled ("Design failures", entry 66), so the case
+ran the bench's own measure() on a scratch copy with 100 steps a period (STEPS_A_PERIOD; nothing
+else changed). The floorplan's wire (design review S4): the same, on a scratch copy whose ring
+carries 10 fF a node (Cw_p*, Cw_n*) instead of 3 fF, with the ss -40 C estimate times 0.848 (the
+static-code decks' ratio at band 24 and at the top code); the committed ring keeps 3 fF.
+
+| case | fmin (MHz) | fmax (MHz) | least overlap | coarse steps (fine LSB) | unary-binary boundaries | band of 600 MHz | fine gain there (kHz/LSB) | points |
+|---|---|---|---|---|---|---|---|---|
+| ss -40 C (100 steps a period) | 40.7 | 852.3 | 36.1 % | 158.8-163.0 | 159.2-161.2 | 41 | 75.4 | 140 640 |
+| ss -40 C, 10 fF a ring node (100 steps a period) | W10_FMIN | W10_FMAX | W10_OV | W10_CS | W10_BD | W10_B | W10_K | W10_P |
+| ss 125 C | 118.4 | 1175.3 | 32.1 % | 157.6-173.1 | 159.8-161.7 | 20 | 111.9 | 77 034 |
+| ff 125 C | 187.6 | 1637.4 | 34.8 % | 158.3-166.1 | 158.3-162.0 | 10 | 195.5 | 82 481 |
+
+No band boundary runs backwards and no fine range falls; ss 125 C's one ls0-dead code is band 0
+fine 0, as before (not a used code). Against the budgets: top code at ss -40 C 852.3 MHz
+(>= 800), with the floorplan's wire W10_FMAX MHz (>= 700); ss 125 C 1175 MHz (>= 800); lowest
+code at ff 1.89 V 125 C 187.6 MHz (<= 300); least overlap 32.1-34.8 % at the cases run (>= 20).
+tt -40 C, tt 125 C and ff -40 C were not run on the tuning bench (their estimates in model/dco.py
+are scaled, not explored); their top codes on the static-code deck are in the DAC's headroom
+table. Fine gain at tt, 27 C: band 22 reads 583.8 MHz at fine 0 and 614.1 MHz at fine 255 on the
+static-code deck, 118.8 kHz/LSB (against 100 with 940 U and the 130 design point: see the DAC
+notes). The static-code deck reads the hot corners' top codes 1-2 % below this bench (ss 125 C
+1148.1 against 1175.3 MHz, ff 125 C 1615.6 against 1637.4; at ss -40 C 851.4 against the
+exploration's 853.5).
+
+**The six cases, schematic, the cells of commit 3f828b7 and after, with the uncascoded DAC and
+the 940 U diode** (level shifter complement from the ring, R6), `signoff sim signoff/bamtune.toml dco` on commit 3d7c2c4, six runs at once
 (build/signoff/dco_all; the CI run's figures stand in the README):
 
 | case | fmin (MHz) | fmax (MHz) | least overlap | coarse steps (fine LSB) | unary-binary boundaries | band of 600 MHz | fine gain there (kHz/LSB) | points |
