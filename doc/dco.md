@@ -57,12 +57,13 @@ the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code st
   725 MHz against the 700 MHz row. The 800 U diode is the least of the two that holds both.
 - Fine gain: near 600 MHz the ring gives about 1.3 MHz/uA (benches/ring.sp, tt), so the 15 uA
   band is about 20 MHz and a fine LSB about 0.12 MHz (the tuning table has the measured figure).
-  It stays under the 130 kHz/LSB design point: that needs about 30 % more unit current than
-  940 U gave, which would raise the top code at ff, 1.89 V, 125 C from 1.64 GHz (the 800 U
-  exploration) to about 1.8 GHz, beyond what the counter and the phase converter are checked at,
-  and would put the top code's vring at ss -40 C where the cascodes leave saturation (headroom
-  below). The step's jitter term (architecture, budgets: 1 ps at 130 kHz) only shrinks with it;
-  gain trim makes up the loop gain.
+  It stays under the 130 kHz/LSB design point (118.8 kHz/LSB measured at tt 27 C, tuning table):
+  that needs about 10 % more unit current again, which would raise every corner's top code by as
+  much (ff 125 C from 1.64 GHz to about 1.8 GHz, ss 125 C from 1.18 to about 1.3 GHz), codes the
+  counter and edge detector must count right (architecture, analog blocks: counter), and bring
+  the top code's vring at ss -40 C closer to where the cascodes leave saturation (headroom
+  below). The step's jitter term (architecture, budgets: 1 ps at 130 kHz) only shrinks with the
+  lower gain, and gain trim makes up the loop gain.
 - Cascode (design review S5, vbp's kick). Each unit is the mirror XM (gate vbp), an always-on
   cascode XC (gate vcas) and the steering pair below it: XS to vring (gate from the code
   inverter, low while the code bit is high) or XD to vss (gate = the code bit). The steering node
@@ -232,9 +233,10 @@ periods before the measured ones differ from their mean by more than 0.2 % is re
 lines and en come through 2 kohm from sources with 50 ps edges, as in the loop bench.
 
 **Cascoded DAC and 800 U bias diode (design review S4, S5), schematic, working tree of branch
-dac.** ss 125 C and ff 125 C: `signoff sim signoff/bamtune.toml dco --corner ss|ff --at temp=125`
-(the committed bench, two runs at once on a shared machine, 14 and 17 minutes). ss -40 C: the
-committed bench refused window b32_f255 as unsettled ("Design failures", entry 66), so the case
+dac.** ss, tt and ff 125 C: `signoff sim signoff/bamtune.toml dco --corner ss|tt|ff --at temp=125`
+(the committed bench, two runs at once on a shared machine, 14, 12 and 17 minutes); tt and ff
+-40 C as ss -40 C below. ss -40 C (17
+minutes) and the 10 fF case (23 minutes): the committed bench refused window b32_f255 as unsettled ("Design failures", entry 66), so the case
 ran the bench's own measure() on a scratch copy with 100 steps a period (STEPS_A_PERIOD; nothing
 else changed). The floorplan's wire (design review S4): the same, on a scratch copy whose ring
 carries 10 fF a node (Cw_p*, Cw_n*) instead of 3 fF, with the ss -40 C estimate times 0.848 (the
@@ -243,17 +245,21 @@ static-code decks' ratio at band 24 and at the top code); the committed ring kee
 | case | fmin (MHz) | fmax (MHz) | least overlap | coarse steps (fine LSB) | unary-binary boundaries | band of 600 MHz | fine gain there (kHz/LSB) | points |
 |---|---|---|---|---|---|---|---|---|
 | ss -40 C (100 steps a period) | 40.7 | 852.3 | 36.1 % | 158.8-163.0 | 159.2-161.2 | 41 | 75.4 | 140 640 |
-| ss -40 C, 10 fF a ring node (100 steps a period) | W10_FMIN | W10_FMAX | W10_OV | W10_CS | W10_BD | W10_B | W10_K | W10_P |
+| ss -40 C, 10 fF a ring node (100 steps a period) | 34.1 | 725.6 | 36.6 % | 159.2-161.6 | 159.6-161.0 | 50 | 60.6 | 134 672 |
+| tt -40 C (100 steps a period, 23 minutes) | 49.4 | 1020.3 | 36.6 % | 157.5-161.6 | 159.7-161.6 | 32 | 95.0 | 139 918 |
+| ff -40 C (100 steps a period, 23 minutes) | 65.3 | 1265.8 | 36.8 % | 159.3-161.2 | 160.0-160.6 | 23 | 125.6 | 141 535 |
+| tt 125 C (12 minutes) | 147.8 | 1380.1 | 32.3 % | 158.2-172.6 | 160.1-162.2 | 15 | 144.5 | 77 566 |
 | ss 125 C | 118.4 | 1175.3 | 32.1 % | 157.6-173.1 | 159.8-161.7 | 20 | 111.9 | 77 034 |
 | ff 125 C | 187.6 | 1637.4 | 34.8 % | 158.3-166.1 | 158.3-162.0 | 10 | 195.5 | 82 481 |
 
-No band boundary runs backwards and no fine range falls; ss 125 C's one ls0-dead code is band 0
-fine 0, as before (not a used code). Against the budgets: top code at ss -40 C 852.3 MHz
-(>= 800), with the floorplan's wire W10_FMAX MHz (>= 700); ss 125 C 1175 MHz (>= 800); lowest
-code at ff 1.89 V 125 C 187.6 MHz (<= 300); least overlap 32.1-34.8 % at the cases run (>= 20).
-tt -40 C, tt 125 C and ff -40 C were not run on the tuning bench (their estimates in model/dco.py
-are scaled, not explored); their top codes on the static-code deck are in the DAC's headroom
-table. Fine gain at tt, 27 C: band 22 reads 583.8 MHz at fine 0 and 614.1 MHz at fine 255 on the
+No band boundary runs backwards and no fine range falls; the one ls0-dead code at ss and tt 125 C
+is band 0 fine 0, as before (not a used code). Against the budgets: top code at ss -40 C
+852.3 MHz (>= 800), with the floorplan's wire 725.6 MHz (>= 700), at ss 125 C 1175.3 MHz
+(>= 800); lowest code at ff 1.89 V 125 C 187.6 MHz (<= 300); least overlap 32.1-36.8 % at the
+six cases (>= 20; the architecture's 35 % nominal is met at -40 C, not at 125 C: 32.1-34.8 %).
+The -40 C rows' estimates in model/dco.py for tt and ff and the 125 C row for tt are scaled, not
+explored; the runs' windows passed their checks with them. Top codes on the static-code deck
+are in the DAC's headroom table. Fine gain at tt, 27 C: band 22 reads 583.8 MHz at fine 0 and 614.1 MHz at fine 255 on the
 static-code deck, 118.8 kHz/LSB (against 100 with 940 U and the 130 design point: see the DAC
 notes). The static-code deck reads the hot corners' top codes 1-2 % below this bench (ss 125 C
 1148.1 against 1175.3 MHz, ff 125 C 1615.6 against 1637.4; at ss -40 C 851.4 against the

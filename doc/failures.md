@@ -411,7 +411,8 @@ it is not fixed). Newest last within each part.
     of the ring) the review's 10 % more unit current (855 U bias diode) gave 686 MHz against 700
     (static-code deck, 10 ps step, schematic). Cause: unit current; with the cascoded DAC the
     mirror keeps 0.23 V at the top code, so the current, not the headroom, set the top. Fix: the
-    800 U diode (17.5 % more unit current): 852 and 725 MHz on the same deck (entry 25's first half).
+    800 U diode (17.5 % more unit current): 852 and 725 MHz on the same deck, 852.3 and 725.6 MHz on
+    the tuning bench (entry 25's first half).
 66. **The tuning bench refused the cascoded DAC at ss -40 C:** window b32_f255 "not settled"
     (-0.449 %), and b17_f255 in the 10 fF scratch run (+0.406 %); ff 125 C passed. A static-code
     deck at band 32 fine 255 (ss -40 C) read ls0 periods in a four-cycle pattern of
@@ -421,6 +422,7 @@ it is not fixed). Newest last within each part.
     (consecutive differences change sign at 40 % of the steps): trapezoidal ringing of the ring's
     supply. 200 fF more on each steering node or 1 pF on vring left it; trapezoid damping
     (xmu 0.4) read smooth but 1.5 % high, gear 2.3 % high. Cause: the bench's time step against
-    the cascoded DAC, not the circuit. Fix: none in the cell; the runs for the record used
-    100 steps a period on a scratch copy of the bench (pending: the bench's step; the loop bench
-    runs 33 ps at 600 MHz, the same ratio).
+    the cascoded DAC, not the circuit. Fix: none in the cell; the -40 C runs for the record
+    used 100 steps a period on a scratch copy of the bench (about 140 000 points, 17-23 minutes),
+    the 125 C ones passed the committed bench (pending: the bench's step; the loop bench runs
+    33 ps at 600 MHz, the same ratio).
