@@ -47,7 +47,7 @@ the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code st
 8 fine bits; every unit cascoded, current steering below the cascode).
 - U = pfet_01v8 W 0.42 L 2 (L >= 1 um). The reference diode in bias is 800 U at 75 uA (940 U
   before design review S4), so U = 0.094 uA and a band = 15.0 uA at tt, 27 C; the DAC bench reads
-  an LSB of 0.0910 uA (band 20), 16 % above the 0.0782 uA of the 940 U diode (the unit's drain sits
+  an LSB of 0.0912 uA (band 20), 17 % above the 0.0782 uA of the 940 U diode (the unit's drain sits
   lower than before, hence a little less than the 17.5 % of the ratio). The bias's boost diode
   follows (1600 U, 2 x the diode) and its timer takes 13 U for the same 1.2 uA.
 - Why 17.5 % and not the review's 10 %: at ss, 1.71 V, -40 C the top code (band 63, fine 255)
