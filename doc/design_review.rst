@@ -326,15 +326,15 @@ Review of the first loop (findings R1-R9)
        and ls9 two chain clocks each, beyond the tapload on the other lines. That is about
        10-15 fF and 20-30 ps of systematic skew, 8-12 % of a phase step before any mismatch
        (limit 5 % rms).
-     - major
-     - tapload copies ls0's first gates (counter clock, edge_det's ls0 inverter) onto the other
-       lines. The ADC clock buffer takes shifter 0's second output, and the other eleven second
-       outputs carry a copy of its load (analog/ocload.sp), so the shifters' xa nodes agree within
-       0.01 ps at ff -40 C. ls0 still carries the tcheck sampler and ls3 and ls9 edge_det's
-       chains, which cross 22 ps (rising) and 13-17 ps (falling) behind the other nine at
-       ff -40 C in the loop deck.
-     - The phases bench with mismatch off, which would show the systematic spacing, is not
-       built. The skew figures are read from the loop deck.
+     - tapload copied ls0's first gates onto the other lines, which left ls0 with the tcheck sampler
+       and ls3 and ls9 with edge_det's chains. Since S3 the counter, the edge detector and the ADC
+       clock tap the shifters' second outputs (lt0, lt3, lt9, lsadc), so every sampled line carries
+       the same gates (two latch inputs and its route) and tapload is gone (S3 has the figures).
+     - The phases bench with mismatch off (model/phases.py, schematic): 0.19 / 0.37 % at tt and
+       0.28 / 0.41 % at ss (400 / 600 MHz), against S3's 1 %. The loop bench's sampled lines in lock
+       at tt: 0.33 % (loop.lock_spacing_pct, `signoff sim ... loop --corner tt` on commit 3ac54f5).
+     - covered; met (systematic)
+
      - open (pending: tapload_equal_gates)
    * - R5
      - The oscillator misses its own budgets. The top code reached 668 MHz at ss -40 C against
@@ -458,12 +458,25 @@ Review of logic, model and corners (findings S1-S6)
        15.6 ps rms over the twelve spacings, 11 % of a phase step against 5 %. In lock, ls0's own
        edges also move by 12-14 ps peak at the reference rate (-31 to -33 dBc as phase
        modulation), because the line is kicked at the instant it is sampled.
-     - major
-     - None beyond R4's, because the phases bench that would judge it is not built.
-       analog/tapload.sp copies ls0's first gates only. The review asks that every sampled line
-       carry the same gates, by copies or by moving the extra taps onto the shifters' second
-       outputs.
-     - The phases bench is not built.
+     - The extra taps moved off the sampled lines onto the shifters' second outputs, which the
+       samplers do not see: lt0 (shifter 0) drives the counter's clock and the edge detector's lt0
+       gates, lt3 and lt9 its chains, lsadc (shifter 6) the ADC clock buffer; the other eight second
+       outputs keep their ocload. Counted each way ("The oscillator (dco): design notes", second
+       outputs): copies would have added about 250 MOSFETs to the loop (the tcheck sampler's copy on
+       eleven lines for its kickback); the move removed 28 and added none. The loop bench saves
+       every sampled line and prints their spacing and each line's reference-rate period
+       modulation in lock.
+     - The phases bench (dco level, the real phase converter and every second output's gates, 200
+       steps a cycle) with mismatch off: 0.19 / 0.37 % at tt, 0.28 / 0.41 % at ss (400 / 600 MHz),
+       met. Under mismatch, 12 samples: tt 3.50-8.18 % at 400 MHz and 2.73-6.67 % at 600 (10 of 12
+       samples read), ss 5.57-12.62 % and 3.59-7.93 %, unmet: the level shifters' delay spread
+       (4.1 ps at tt and 5.4 ps at ss at 600 MHz against B3's 2 ps) and the ring's own 1.4-2.7 %.
+       The loop at tt (commit 3ac54f5, schematic): spacing in lock 0.33 %; every line's period
+       moves by 31-37 ps pp at the reference rate (ls0 31.1, worst 37.4), common to all twelve,
+       so ls0 is no longer kicked alone; spur -58.0 dBc (was -51.3). L1 sweep (coarse: 20 ps
+       steps, 30 cycles): largest jump 0.856 of a step, met.
+     - covered; systematic met, mismatch rows unmet (pending: phase_spacing_400, phase_spacing_600)
+
      - open (pending: tapload_equal_gates)
    * - S4
      - The schematic's top code at ss -40 C is 745 MHz against the plan's 800, and a drawn ring
@@ -480,11 +493,20 @@ Review of logic, model and corners (findings S1-S6)
        41 nV/rtHz on vbp below its corner, about 6 ps rms through the loop from 10 kHz to 25 MHz.
        With the DAC units' channel noise that is about 7 ps against the plan's 3 ps line, and the
        total reaches 15.1 ps with white quantization (limit 15).
-     - major
-     - None yet. The review asks for at least 1 Mohm of kit poly or a larger capacitor, and for
-       the DAC's kick on vbp to be removed at its source, because a longer time constant
-       stretches the recovery from it. The kick is not mended ("Design failures", entry 41).
-     - The noise bench is not built.
+     - The filter resistor is 2 Mohm of res_high_po (l = 2000 um; corner 1.7 kHz, about 48 pF
+       on vbp), and the bias's start-up was rebalanced for it (XBO4 holds the boost's source once
+       it ends, XBO1 25 x W 1 L 1, XBY m 2, a 0.8 pF timer; "Design failures", entries 65-66). The
+       review's 6 ps counted the resistor only: the beta multiplier's devices gave 15.2 ps of the
+       16.0. The DAC's kick: see the DAC's row in the oscillator's notes (cascodes under every
+       unit).
+     - .noise of the DAC current at the 600 MHz code (benches/dac_noise.sp, tt 27 C, band 30
+       fine 128, referred by model/noise.py with K_I = 1.27 MHz/uA through a 1.45 MHz, 1.1 dB
+       type-II loop, 10 kHz-25 MHz, schematic): bias node 1.50 ps (<= 2; 16.0 before), DAC plus
+       bias 3.67 ps (<= 4; 16.3 before), the DAC units' own 3.35 ps. Start-up 0.54-0.97 us after en
+       at seven cases (benches/bias.sp against the DC value); XBY's junction leaks 176 pA at 125 C,
+       0.36-0.39 mV on vbp (+0.4 % of the DAC current). Noise at tt 27 C only.
+     - covered; bias noise met at tt (the jitter row waits for the noise bench)
+
      - open (pending: vbp_kick)
    * - S6
      - The model's 33 % disagreement at ff was a static curve offset, not the DAC's step
