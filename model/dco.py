@@ -91,6 +91,9 @@ F_TARGET = 600e6
 EXTRA_FINE = {20: (64, 128, 192), 21: (128,)}
 
 STEPS_A_PERIOD = 50      # architecture: trap, 50 time steps a cycle for frequency
+STEPS_COLD = 100         # at -40 C: at 50-60 steps a period trap rings on the cascoded DAC's nodes and
+                         # the ls0 periods scatter by up to 0.8 % (design failures, entry 69)
+COLD_C = 0               # below this temperature (C) a run takes STEPS_COLD
 MEAS_CYCLES = 2          # whole ls0 periods measured a window, at least (0.3 ps rms an edge at
                          # 50 steps a period: 0.1 ps on a 1.67 ns period, 60 ppm)
 SETTLE_TAU = 1.6e-9      # s: the settling time constant where an estimate carries none (TAU_1G
@@ -292,7 +295,8 @@ def windows(run_codes, est, scale=None, bounds=None):
     slow, fast = (b_slow, b_fast) if scale is None else (n_slow, n_fast)
     scale = 1.0 if scale is None else scale
     f_fast = max(est(*c) for c in run_codes) * scale * fast
-    h = math.floor(min(1.0 / (STEPS_A_PERIOD * f_fast), STEP_MAX) / STEP_GRID) * STEP_GRID
+    steps = STEPS_COLD if getattr(est, "temp", 27) < COLD_C else STEPS_A_PERIOD
+    h = math.floor(min(1.0 / (steps * f_fast), STEP_MAX) / STEP_GRID) * STEP_GRID
     out, t, prev = [], 0, None
     for code in run_codes:
         period = 1e12 / (est(*code) * scale * slow)          # ps, at the slow bound

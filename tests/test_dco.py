@@ -260,11 +260,29 @@ def test_step_is_capped_at_low_frequency_only():
     assert h < dco.STEP_MAX
 
 
+def test_cold_runs_take_twice_the_steps():
+    """At -40 C a run takes STEPS_COLD steps a period (entry 69 of the failure notes); at 27 and
+    125 C the architecture's 50."""
+    class Fast:
+        def __init__(self, temp):
+            self.temp = temp
+
+        def __call__(self, b, f):
+            return 1e9
+    h_cold = dco.windows([(0, 0), (0, 255)], Fast(-40), 1.0)[0]
+    h_hot = dco.windows([(0, 0), (0, 255)], Fast(125), 1.0)[0]
+    assert h_cold == pytest.approx(1 / (dco.STEPS_COLD * 1e9 * dco.FAST_NEXT), abs=dco.STEP_GRID)
+    assert h_hot == pytest.approx(1 / (dco.STEPS_A_PERIOD * 1e9 * dco.FAST_NEXT), abs=dco.STEP_GRID)
+    assert dco.STEPS_COLD == 2 * dco.STEPS_A_PERIOD
+
+
 # Listed misses: with four settling cycles at least (SETTLE_MIN), ss -40 C and ff 125 C planned about
 # 80 200 and 80 100 points, just over the budget (pending: dco_minutes); with the cascoded DAC's
 # 17.5 % more unit current (F_EST) ss -40 C, tt 125 C and ff 125 C plan about 81 100, 80 100 and
-# 85 000 (the top codes run faster, so their windows take more points).
-OVER_BUDGET = [("ss", -40), ("tt", 125), ("ff", 125)]
+# 85 000 (the top codes run faster, so their windows take more points); at -40 C every run takes
+# 100 steps a period against the cascoded DAC's trapezoidal ringing (failure notes, entry 69), about
+# twice the points at tt, ss and ff -40 C.
+OVER_BUDGET = [("tt", -40), ("ss", -40), ("ff", -40), ("tt", 125), ("ff", 125)]
 
 
 @pytest.mark.parametrize("case", [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason="listed miss: over the points budget"))
