@@ -11,11 +11,11 @@
 * Device count: 4 MOSFETs.
 .subckt pc_clkdrv vdd vss fref ck
 * first inverter, twelve slices: minimum each
-XMc1n ckb fref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12
-XMc1p ckb fref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
+XMc1n ckb fref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12
+XMc1p ckb fref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
 * second inverter, twelve slices: taper 3 into the latches' tails and precharge gates
-XMc2n ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=12
-XMc2p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12
+XMc2n ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 mult=12 m=12
+XMc2p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=12 m=12
 * wire loads (estimates): the ckb node (0.5 fF a slice) and the ck stubs into the latches
 * (1.5 fF a latch); pc adds the ck trunk past the row
 Cw_ckb ckb vss 6f
