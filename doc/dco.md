@@ -87,8 +87,8 @@ the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code st
 - Chosen also over cascodes above the switches (mirror, switch, then a cascode to vring and a
   twin cascode to vss, 132 MOSFETs): the switches then act on the mirror's drain itself, and
   dac_kick read 0.56 mV at the peak and 0.12 mV 2 us after (tt, scratch cut).
-- vcas: XB, a pfet diode W 0.42 L 0.35, carries one band's current from a replica XMR (160 U on
-  vbp) through an nfet mirror (XNR1/XNR2, W 2 L 1), so vcas = vdd - Vsg(XB) and the unit drains
+- vcas: XB, five pfet diodes W 0.42 L 0.35 in parallel, carries five bands' current from a
+  replica XMR (800 U on vbp) through an nfet mirror (XNR1/XNR2, 5 x W 2 L 1), so vcas = vdd - Vsg(XB) and the unit drains
   sit at vcas + Vsg(XC) = vdd - (Vsg(XB) - Vsg(XC)): the mirror's Vsd is that difference, the
   same device type at 22 x XC's density, so it follows the corner (table below). XB at L 0.4
   and 0.5 gave the mirror more Vsd and the cascode less (kick 0.069 and 0.108 mV at L 0.4 and
@@ -161,7 +161,27 @@ the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code st
   released part of its gate charge onto vbp; switching the unit's gate between vbp and vdd would
   move its whole gate charge (about 15 mV on vbp a band); the uncascoded steering DAC kicked vbp
   through the drains ("Design failures", entry 41).
-- Devices: 114 MOSFETs (cascode bias 4, base 2, 7 unary, 3 binary and 8 fine units of 6) and one
+- Start-up against the bias (design failures, entry 70): XCC slews from vdd to vcas on the
+  replica's current once vbp is up, and the unit drains follow vcas down, coupling into vbp
+  through the mirrors' gate-drain capacitance; with one band's replica (15 uA into 5 pF) vcas
+  settled about 1 us after en, after the bias's bypass had opened, and the 2 Mohm filter held the
+  error (ss 125 C: +1.2 % at 4 us, t_start not reached; 12.5 % with the 940 U diode's timer
+  balance). Five bands' replica (75 uA, 0.1 mW at tt) settles vcas before the bypass opens:
+  benches/bias.sp at seven cases (commit after ea14ff3, schematic; scratch header swaps):
+
+| case | t_start (us) | error at 4 us | bypass opens (us) | bias power (mW) |
+|---|---|---|---|---|
+| tt 1.8 V 27 C | 0.770 | +0.45 % | 0.93 | 0.165 |
+| tt -40 C | 0.976 | +0.65 % | 1.11 | 0.131 |
+| tt 125 C | 0.617 | +0.10 % | 0.81 | 0.208 |
+| ss 1.71 V -40 C | 0.897 | +0.65 % | 1.04 | 0.130 |
+| ss 1.71 V 125 C | 0.605 | +0.29 % | 0.74 | 0.209 |
+| ff 1.89 V -40 C | 0.963 | +0.44 % | 1.22 | 0.132 |
+| ff 1.89 V 125 C | 0.613 | -0.08 % | 0.92 | 0.206 |
+
+  With three bands' replica ss 125 C stayed 1.2 % off at 4 us. The kick bench with five bands:
+  vbp_kick_mv 0.046 (tt 27 C, benches/dac_kick.sp). The cold cases keep 24-37 ns inside the 1 us.
+- Devices: 114 MOSFETs (cascode bias 4 instances, base 2, 7 unary, 3 binary and 8 fine units of 6) and one
   MIM capacitor, against 91 (uncascoded) and 356 (63-unit thermometer DAC); 18 code lines.
 
 **Bias** (`analog/bias.sp`, 31 MOSFETs; figures: "Bias: noise, start-up and leakage" below).

@@ -463,3 +463,13 @@ it is not fixed). Newest last within each part.
     used 100 steps a period on a scratch copy of the bench (about 140 000 points, 17-23 minutes),
     the 125 C ones passed the committed bench (pending: the bench's step; the loop bench runs
     33 ps at 600 MHz, the same ratio).
+70. **The cascoded DAC's bias line settled after the vbp filter's bypass had opened** (benches/bias.sp
+    at seven cases, after the cascoded DAC, the 800 U diode and the 2 Mohm filter met in one tree).
+    vcas's 5 pF slewed from vdd on one band's replica current (15 uA) and reached its level about
+    1 us after en; the unit drains followed it down through the cascodes and pulled vbp 13 mV below
+    vbpr through the mirrors' gate-drain capacitance (ss 125 C), after the bypass had opened at
+    0.73 us, and the filter's 0.1 ms held it: the DAC current 12.5 % high at 4 us (1.1-5 % at the
+    other cases), t_start never reached. Fix: a five-band replica (XMR 800 U, XNR1/XNR2 and XB five
+    in parallel, the same density, so the same vcas): t_start 0.60-0.98 us at all seven cases,
+    within 0.65 % at 4 us; three bands left ss 125 C 1.2 % off. The kick bench reads 0.046 mV.
+
