@@ -341,12 +341,17 @@ Review of the first loop (findings R1-R9)
        the 800 MHz budget that keeps 630 after extraction, the fine gain was 85 kHz/LSB at tt
        against 130, and the band overlap 15 % at tt -40 C (limit 20), from coarse steps of
        121-216 fine LSB that the DAC bench (152-164 in current) did not show.
-     - major
-     - Not changed here. The segmented DAC keeps the same unit currents ("The oscillator (dco):
-       design notes"). With settled windows ("Design failures", entry 35) the tuning bench reads
-       745 MHz at ss -40 C and 26.9 % least overlap in the clean-clone CI run of dcc279e, and
-       100 kHz/LSB of fine gain at tt (pending: oscillator_budgets).
-     - The dco bench at all six cases (range and overlap rows, the coarse step in fine LSB).
+     - The bias diode is 800 U instead of 940 (17.5 % more unit current), and the DAC cascodes every
+       unit (S5), so the mirror keeps 0.23 V and the current, not the headroom, sets the top code
+       at ss -40 C (vring 1.350 V there; the units leave saturation near 1.40 V).
+     - The tuning bench at six cases (working tree of the DAC's branch, schematic, the -40 C cases
+       at 100 steps a period, as the bench now runs them): top code 852.3 MHz at ss -40 C and
+       1175.3 at ss 125 C, lowest code 187.6 MHz at ff 125 C, least overlap 32.1-36.8 %, coarse
+       steps 157.5-173.1 fine LSB against the DAC bench's 159.8-160.9. Fine gain 118.8 kHz/LSB at
+       tt 27 C (static-code deck): 10 % more current again would put ff 125 C's top near 1.8 GHz
+       and cut the cascodes' margin at ss -40 C.
+     - covered; met but the fine gain (pending: oscillator_budgets)
+
      - open
    * - R6
      - The level shifter took its complement from a vring inverter, whose mismatch puts the
@@ -482,11 +487,15 @@ Review of logic, model and corners (findings S1-S6)
      - The schematic's top code at ss -40 C is 745 MHz against the plan's 800, and a drawn ring
        in one row of six stages adds 10-16 fF of wire a node instead of 3 fF. The drawn ring would
        then reach only 600-660 MHz there, and will likely miss 630.
-     - major
-     - None yet, because the ring is not drawn. The review asks for the 800 MHz budget back
-       (about 10 % more unit current) and a ring folded into two rows with 10 fF of wire a node.
-       The floorplan's wire is not in a tuning run yet.
-     - The tuning bench at six cases (range rows).
+     - The 800 U bias diode (the review's 10 % gave 686 MHz with the floorplan's wire; design
+       failures, entry 68). The ring's floorplan (two folded rows, stage 5 beside stage 0, every
+       link one stage pitch, each shifter pair beside its stage) and its per-node wire estimate
+       (3.3-4.3 fF against the 10 fF budget) are in the oscillator's design notes.
+     - Tuning bench at ss -40 C: 852.3 MHz on the schematic (3 fF a node), 725.6 MHz with 10 fF a
+       ring node (scratch copy of the ring, >= 700); ss 125 C 1175.3 MHz. ring_fmax after drawing
+       waits for the drawn ring.
+     - covered on the schematic; met (the drawn ring's row waits: pending ring_layout)
+
      - open (pending: oscillator_budgets)
    * - S5
      - The vbp filter's own resistor (about 100 kohm into about 70 pF, corner 21-25 kHz) puts
@@ -497,15 +506,19 @@ Review of logic, model and corners (findings S1-S6)
        on vbp), and the bias's start-up was rebalanced for it (XBO4 holds the boost's source once
        it ends, XBO1 25 x W 1 L 1, XBY m 2, a 0.8 pF timer; "Design failures", entries 65-66). The
        review's 6 ps counted the resistor only: the beta multiplier's devices gave 15.2 ps of the
-       16.0. The DAC's kick: see the DAC's row in the oscillator's notes (cascodes under every
-       unit).
+       16.0. The DAC's kick is removed at its source: an always-on cascode under every unit (vcas
+       from a five-band replica in the DAC, 5 pF to vdd) holds each unit's drain still when its
+       steering pair switches.
      - .noise of the DAC current at the 600 MHz code (benches/dac_noise.sp, tt 27 C, band 30
        fine 128, referred by model/noise.py with K_I = 1.27 MHz/uA through a 1.45 MHz, 1.1 dB
        type-II loop, 10 kHz-25 MHz, schematic): bias node 1.50 ps (<= 2; 16.0 before), DAC plus
        bias 3.67 ps (<= 4; 16.3 before), the DAC units' own 3.35 ps. Start-up 0.54-0.97 us after en
        at seven cases (benches/bias.sp against the DC value); XBY's junction leaks 176 pA at 125 C,
-       0.36-0.39 mV on vbp (+0.4 % of the DAC current). Noise at tt 27 C only.
-     - covered; bias noise met at tt (the jitter row waits for the noise bench)
+       0.36-0.39 mV on vbp (+0.4 % of the DAC current). Noise at tt 27 C only. The DAC's kick
+       (benches/dac_kick.sp, tt 27 C): a 30-band step (33 -> 63, 63 -> 33, 30 -> 60, 60 -> 30, fine
+       255) moves vbp by 0.046 mV at the peak (0.84 mV before); the hot corners' top codes, where
+       the cascodes keep 43-74 mV, are not simulated.
+     - covered; bias noise and kick met at tt (the jitter row waits for the noise bench)
 
      - open (pending: vbp_kick)
    * - S6
