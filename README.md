@@ -146,7 +146,9 @@ falling-to-rising filter path at ss_100C_1v60), `make -C flow/sta full` (the who
 block and its slacks, about 5 minutes), `make sweeps` (the L1 sweep of fref across both ls0
 edges), `make crossings` (each analog block's bench at the crossings of the corners: ss cold,
 ff hot at 1.71 V, and the resistors and capacitors against the transistors; outside CI; it writes
-doc/crossings.md), `make lock` (compares the project's copy of the locked limits).
+doc/crossings.md), `python3 model/noise.py --run` (.noise of the DAC's current at the 600 MHz
+code with the bias, referred to output jitter through the loop: bias_node_ps and dac_bias_ps, tt,
+outside CI, under a minute), `make lock` (compares the project's copy of the locked limits).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
 ngspice 45 with d_cosim, Icarus Verilog, Yosys and OpenSTA. `signoff run` prints a verdict as its
