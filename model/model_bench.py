@@ -65,6 +65,9 @@ CAL_SUMMARY = ("cal_cycles", "coef_valid", "a8", "b8", "d8", "otw_lock", "fc_out
 ROW_SPAN = (0.85 * 500e6, 1.15 * 550e6)   # the bands planned at the row's temperature
 ROW_COVER = (480e6, 575e6)           # what the measured curve must reach beyond 500 and 550 MHz
 TUNE_MAX_STEP = 25e-12               # the tuning runs' largest step: 50 a cycle at 800 MHz
+TUNE_STEPS_COLD = 100                # below 0 C the row run takes 100 steps a cycle at its fastest code:
+                                     # at 72 the cascoded DAC's trapezoidal ringing moved band 38's
+                                     # periods by 0.26 % at ss -40 C (design failures, entries 69, 71)
 TUNE_SETTLE_CAL = 20e-9              # s after each code step of the 27 C run (steps of 5 bands: at
                                      # tt, band 40 -> 45 still moved by 0.47 % between the second
                                      # and the third pair of periods after 8 ns)
@@ -688,8 +691,10 @@ def bench_model():
     # 2. the ring+DAC curve at the row's temperature
     bands, pred = row_bands(corner, temp, a, b, d)
     codes = [(band, fine) for band in bands for fine in (0, 255)]
+    row_step = TUNE_MAX_STEP if temp >= 0 else min(TUNE_MAX_STEP, 1 / (TUNE_STEPS_COLD * 1.1 * max(pred(bb, ff) for bb, ff in codes)))
     got = tuning_run(folder, "row", header_text, netlist, codes, [TUNE_SLOW * pred(bb, ff) for bb, ff in codes],
-                     f"fine 0 and 255 of bands {bands[0]}-{bands[-1]} at {temp:g} C", TUNE_SETTLE_ROW, TUNE_TOL_ROW)
+                     f"fine 0 and 255 of bands {bands[0]}-{bands[-1]} at {temp:g} C", TUNE_SETTLE_ROW, TUNE_TOL_ROW,
+                     max_step=row_step)
     curve = {band: (got[2 * i][0], got[2 * i + 1][0]) for i, band in enumerate(bands)}
     settle_worst = max(abs(dev) for _, dev in got)
     f_lo, f_hi = min(v[0] for v in curve.values()), max(v[1] for v in curve.values())
