@@ -472,4 +472,10 @@ it is not fixed). Newest last within each part.
     other cases), t_start never reached. Fix: a five-band replica (XMR 800 U, XNR1/XNR2 and XB five
     in parallel, the same density, so the same vcas): t_start 0.60-0.98 us at all seven cases,
     within 0.65 % at 4 us; three bands left ss 125 C 1.2 % off. The kick bench reads 0.046 mV.
+71. **The model bench's row run refused ss -40 C with the cascoded DAC** (`signoff sim
+    signoff/bamtune.toml model --corner ss`, working tree after entry 70): "windows not settled
+    within 0.2 %: band 38 fine 0, -0.26 %". The row run's 25 ps step is 72 steps a period there,
+    where the cascoded DAC's trapezoidal ringing (entry 69) still moves the periods; ff -40 C passed
+    (0.14 % worst). Fix: below 0 C the row run takes 100 steps a cycle of its fastest planned code,
+    as the tuning bench does at -40 C.
 
