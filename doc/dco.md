@@ -389,7 +389,10 @@ dac.** ss, tt and ff 125 C: `signoff sim signoff/bamtune.toml dco --corner ss|tt
 -40 C as ss -40 C below. ss -40 C (17
 minutes) and the 10 fF case (23 minutes): the committed bench refused window b32_f255 as unsettled ("Design failures", entry 69), so the case
 ran the bench's own measure() on a scratch copy with 100 steps a period (STEPS_A_PERIOD; nothing
-else changed). The floorplan's wire (design review S4): the same, on a scratch copy whose ring
+else changed). The committed bench now takes those 100 steps a period in every -40 C case
+(STEPS_COLD, model/dco.py), about 145 000 planned points a case against 80 000 (pending:
+dco_minutes), and the model bench's row run below 0 C 100 steps a cycle of its fastest code
+(entry 71). The floorplan's wire (design review S4): the same, on a scratch copy whose ring
 carries 10 fF a node (Cw_p*, Cw_n*) instead of 3 fF, with the ss -40 C estimate times 0.848 (the
 static-code decks' ratio at band 24 and at the top code); the committed ring keeps 3 fF.
 
