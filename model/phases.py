@@ -193,7 +193,9 @@ def space_commands(label, word, f_target, f_pred, vdd):
     line, the reference, the ring's nodes and vring."""
     vecs = " ".join(SPACE_VECTORS)
     step = 1 / (STEP_MARGIN * f_pred) / SPACE_STEPS
-    t_end = (SETTLE_EDGES - 0.5 + window_periods(f_target) + 0.5) / (PERIOD_MARGIN * f_pred)
+    # one period more than the edges need: ls0's first rise after the operating point can come
+    # almost a period late (ss sample 2 of the 488162f CI run had one edge too few)
+    t_end = (SETTLE_EDGES + window_periods(f_target) + 1) / (PERIOD_MARGIN * f_pred)
     return [*alter_codes(word, vdd), f"save {vecs}", f"tran 10p {t_end:.5e} 0 {step:.4e}",
             f"wrdata space{label}.dat {vecs}", "destroy all"]
 

@@ -260,3 +260,13 @@ def test_plausible_gain():
     assert phases.plausible_gain((2495, 379.1e6), (2678, 400.0e6), 114e3)
     assert not phases.plausible_gain((2495, 379.1e6), (2535, 400.0e6), 114e3)      # 523 kHz/LSB: a jump
     assert not phases.plausible_gain((2678, 381.5e6), (2495, 379.1e6 + 30e6), 114e3)  # falls with the word
+
+
+def test_spacing_transient_holds_a_late_first_edge():
+    """The spacing transient lasts the settling edges, the window and one period more, at the
+    slowest frequency allowed: a first rise almost a period late still leaves the window whole."""
+    f = 600e6
+    cmds = phases.space_commands("600", 4300, f, f, 1.8)
+    t_end = float(next(c for c in cmds if c.startswith("tran")).split()[2])
+    need = (phases.SETTLE_EDGES + phases.window_periods(f) + 0.99) / (phases.PERIOD_MARGIN * f)
+    assert t_end >= need

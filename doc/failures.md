@@ -478,4 +478,12 @@ it is not fixed). Newest last within each part.
     where the cascoded DAC's trapezoidal ringing (entry 69) still moves the periods; ff -40 C passed
     (0.14 % worst). Fix: below 0 C the row run takes 100 steps a cycle of its fastest planned code,
     as the tuning bench does at -40 C.
+72. **Every sign-off run at once ran the machine out of memory** (clean-clone CI run of 488162f, make
+    test with JOBS 44). The 24 phases runs (670 MB each: the dco level with the real phase
+    converter) started with the 3 loops (620 MB and a 610 MB curve run each), 6 tuning and 9 model
+    runs (270 MB): 22 of 23 GB, and the kernel killed tt sample 5's ngspice ("ngspice ended inside
+    batch 1"); at nice 10 among forty niced processes the phases runs held their memory for over
+    30 minutes. Fix: JOBS 36 (sixteen phases runs at once, about 18 GB). In the same run ss sample
+    2's spacing record held one ls0 edge too few (its first rise came late after the operating
+    point): the spacing transient now lasts one period more.
 
