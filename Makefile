@@ -20,8 +20,9 @@ CONFIG := signoff/bamtune.toml
 # niced (signoff/bamtune.toml), so that the loops keep whole cores. Memory bounds the count: a
 # phases run holds 670 MB, a loop run and its curve run 620 and 610, a tuning or model run 270; all
 # 44 at once took 22 of the machine's 23 GB and the kernel killed a phases run (design failures,
-# entry 72), so 36 start at once (sixteen phases runs, 18 GB) and the rest as those end.
-JOBS ?= 36
+# entry 72), so 34 start at once (the 18 other runs and sixteen phases runs, about 18 GB) and the
+# rest as those end.
+JOBS ?= 34
 
 .PHONY: all demo setup logic loop test unit signoff pending lock o5 sweeps crossings clean
 

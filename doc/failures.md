@@ -483,7 +483,7 @@ it is not fixed). Newest last within each part.
     converter) started with the 3 loops (620 MB and a 610 MB curve run each), 6 tuning and 9 model
     runs (270 MB): 22 of 23 GB, and the kernel killed tt sample 5's ngspice ("ngspice ended inside
     batch 1"); at nice 10 among forty niced processes the phases runs held their memory for over
-    30 minutes. Fix: JOBS 36 (sixteen phases runs at once, about 18 GB). In the same run ss sample
+    30 minutes. Fix: JOBS 34 (the other 18 runs and sixteen phases runs at once, about 18 GB). In the same run ss sample
     2's spacing record held one ls0 edge too few (its first rise came late after the operating
     point): the spacing transient now lasts one period more.
 
