@@ -16,7 +16,7 @@ PYTHON ?= python3
 CONFIG := signoff/bamtune.toml
 # The whole run holds 6 dco runs, 9 model runs, 3 loop runs, 24 phases runs (12 samples at tt and
 # ss), the logic and estimator benches; the loop runs are the long pole and signoff starts runs in
-# the order of the limits' rows, so every run starts at once; the tuning, model and phases runs are
+# the order of the limits' rows (tuning, model, loop, then phases); the tuning, model and phases runs are
 # niced (signoff/bamtune.toml), so that the loops keep whole cores. Memory bounds the count: a
 # phases run holds 670 MB, a loop run and its curve run 620 and 610, a tuning or model run 270; all
 # 44 at once took 22 of the machine's 23 GB and the kernel killed a phases run (design failures,
