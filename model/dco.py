@@ -750,12 +750,22 @@ def simulate(header_path, netlist_path, workdir, est, plan, bounds=None, settle_
     # fails, true gmin stepping completes). The run itself must then converge without one
     # (check_log), which also verifies the seed's solution. A seed from the run before (another
     # code) was not enough: ff -40 C, run 2 ("Design failures").
-    scale, curves, rows, points = None, [], [], 0
+    scale, curves, rows, points, nodeset = None, [], [], 0, None
     for k, run_codes in enumerate(plan):
         h, wins = windows(run_codes, est, scale, bounds)
         text, data = spice(f"dco_seed{k:02d}", f"seed of run {k} (its operating point)",
                            lambda name: run_part(h, wins, name, None, SEED_STOP))
-        check_seed_log(text)
+        try:
+            check_seed_log(text)
+        except DcoError:
+            # the cascoded DAC at ff -40 C: every fallback failed from nothing at band 9, and true
+            # gmin stepping completed from the run before's solution (design failures, entry 73)
+            if nodeset is None:
+                raise
+            data.unlink()
+            text, data = spice(f"dco_seed{k:02d}b", f"seed of run {k} from run {k - 1}'s operating point",
+                               lambda name: run_part(h, wins, name, nodeset, SEED_STOP))
+            check_seed_log(text)
         data.unlink()
         nodeset = initial_solution(text)
         text, data = spice(f"dco_run{k:02d}", f"run {k} of {len(plan)}",

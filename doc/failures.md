@@ -486,4 +486,11 @@ it is not fixed). Newest last within each part.
     30 minutes. Fix: JOBS 34 (the other 18 runs and sixteen phases runs at once, about 18 GB). In the same run ss sample
     2's spacing record held one ls0 edge too few (its first rise came late after the operating
     point): the spacing transient now lasts one period more.
+73. **The tuning bench's seed found no operating point at ff -40 C** (clean-clone CI run of 488162f,
+    run 3, band 9 fine 0, after runs 0-2 had passed): dynamic gmin, true gmin and source stepping
+    all failed from nothing with the cascoded DAC and its five-band replica. From run 2's operating
+    point as .nodeset the same seed deck completed by true gmin stepping, and the run's deck with
+    that seed's solution converged with no fallback (the seed and run decks of that CI run, rerun
+    on their own). Fix: a seed whose fallbacks fail is run again from the previous run's solution;
+    the run itself must still converge without a fallback. Not yet in a whole tuning run.
 
