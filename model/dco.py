@@ -755,17 +755,23 @@ def simulate(header_path, netlist_path, workdir, est, plan, bounds=None, settle_
         h, wins = windows(run_codes, est, scale, bounds)
         text, data = spice(f"dco_seed{k:02d}", f"seed of run {k} (its operating point)",
                            lambda name: run_part(h, wins, name, None, SEED_STOP))
-        try:
-            check_seed_log(text)
-        except DcoError:
-            # the cascoded DAC at ff -40 C: every fallback failed from nothing at band 9, and true
-            # gmin stepping completed from the run before's solution (design failures, entry 73)
-            if nodeset is None:
-                raise
-            data.unlink()
-            text, data = spice(f"dco_seed{k:02d}b", f"seed of run {k} from run {k - 1}'s operating point",
-                               lambda name: run_part(h, wins, name, nodeset, SEED_STOP))
-            check_seed_log(text)
+        # the cascoded DAC at ff -40 C: every fallback failed from nothing at band 9 (run 3), and
+        # true gmin stepping completed from the run before's solution; at band 12 (run 4) that
+        # failed too, and source stepping completed with gmin 1e-10 in the seed alone (design
+        # failures, entry 73). The run keeps the default gmin and must converge with no fallback.
+        retries = [] if nodeset is None else [("b", "from the run before's operating point", nodeset, "")]
+        retries.append(("c", "with gmin 1e-10", None, ".options gmin=1e-10\n"))
+        for suffix, how, start, extra in [(None, "", None, "")] + retries:
+            if suffix is not None:
+                data.unlink()
+                text, data = spice(f"dco_seed{k:02d}{suffix}", f"seed of run {k} {how}",
+                                   lambda name: extra + run_part(h, wins, name, start, SEED_STOP))
+            try:
+                check_seed_log(text)
+                break
+            except DcoError:
+                if suffix == retries[-1][0]:
+                    raise
         data.unlink()
         nodeset = initial_solution(text)
         text, data = spice(f"dco_run{k:02d}", f"run {k} of {len(plan)}",

@@ -491,6 +491,9 @@ it is not fixed). Newest last within each part.
     all failed from nothing with the cascoded DAC and its five-band replica. From run 2's operating
     point as .nodeset the same seed deck completed by true gmin stepping, and the run's deck with
     that seed's solution converged with no fallback (the seed and run decks of that CI run, rerun
-    on their own). Fix: a seed whose fallbacks fail is run again from the previous run's solution;
-    the run itself must still converge without a fallback. Not yet in a whole tuning run.
+    on their own). A whole ff -40 C tuning run with that retry then failed at run 4 (band 12):
+    the seed failed from run 3's solution too, and completed by source stepping with gmin 1e-10
+    (against the default 1e-12), whose solution the run's deck took with no fallback. Fix: a seed
+    whose fallbacks fail is run again from the previous run's solution, then with gmin 1e-10 in the
+    seed alone; the run itself keeps the default gmin and must converge without a fallback.
 
