@@ -104,6 +104,27 @@ bench run named in doc/model.md).
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
 <!-- /results -->
 
+### The clean-clone CI run of 488162f (after the oscillator, phase-line and bias changes)
+
+The table above is the 32e93e7 design's. The cascoded DAC, the 800 U bias diode, the 2 Mohm vbp
+filter, the taps on the shifters' second outputs and the phases bench came after it; the
+clean-clone `.ci/run` of 488162f (2026-12-21, 8 cores, CI=true, empty HOME) did not pass: the
+tuning bench at ff -40 C found no operating point for its run 3 (band 9; design failures, entry
+73) and the loop at ff -40 C's first curve run hung in ngspice's transient operating point, and
+one phases run was killed for memory (entry 72). Its figures, schematic, from that run:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| top code (tuning bench) | 1023.8 MHz at -40 C, 1385.9 at 125 C | 855.7 at -40 C, 1180.5 at 125 C | 1643.3 at 125 C (-40 C: no value) |
+| lowest code | 49.6 at -40 C, 148.4 at 125 C | 40.9, 119.2 | 188.6 at 125 C |
+| least band overlap | 36.8 % at -40 C, 34.4 % at 125 C | 36.4 %, 33.1 % | 34.1 % at 125 C |
+| lock on transistors (loop) | 1.42 us | 1.36 us | 1.38 us |
+| reference spur | -53.1 dBc | -60.9 dBc | -47.9 dBc |
+| power | 4.96 mW | 4.79 mW | 5.31 mW |
+| sampled lines' spacing in lock | 0.31 % | 0.37 % | 0.49 % |
+| model agreement | 21.1 % | 10.0 % | no value (curve run) |
+| phases err400 / err600, 12 samples | 3.27-7.66 / 2.97-6.98 % (11 read) | 4.98-11.66 / 3.65-8.23 % (11 read) | |
+
 ## Bench minutes
 
 Simulation time is budgeted like power (the architecture's bench table: a run on one core). Minutes
