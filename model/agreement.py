@@ -84,6 +84,11 @@ def curve_deck(folder, header, netlist, kit, band, fine):
     # delays), and an ls0 rise must follow it: 5 ns more
     t_stop = CURVE_SETTLE + CURVE_CYCLES / FREF + 5e-9
     lines += [run.SPICE_OPTIONS, f".tran 10p {t_stop:.4e} 0 {run.MAX_STEP:.3e}", ".end"]
+    if float(os.environ.get("SIGNOFF_TEMP", "27")) < 0:
+        # at ff -40 C the held code's operating point failed every fallback and ngspice's transient
+        # operating point ran for over 80 minutes (band 22 fine 0, CI run of 488162f); with gmin
+        # 1e-10 (0.1 nA a junction at 1 V) source stepping completes in half a minute
+        lines.insert(-2, ".options gmin=1e-10")
     deck.write_text("\n".join(lines) + "\n")
     return deck
 

@@ -187,3 +187,13 @@ def test_clock_delay_known_answer_and_refusals():
         agreement.clock_delay(wave, 1.8)
     with pytest.raises(agreement.AgreementError):                  # ck more than half a period late
         agreement.clock_delay(clock_wave(12e-9), 1.8)
+
+
+def test_cold_curve_runs_start_with_a_larger_gmin(tmp_path, monkeypatch):
+    # below 0 C the held code's operating point takes gmin 1e-10 (the CI run of 488162f, ff -40 C);
+    # at 27 C the deck keeps the loop's options alone
+    for temp, want in (("-40", True), ("27", False)):
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+        deck = agreement.curve_deck(tmp_path, "h.sp", "n.sp", "k.sp", 22, 0).read_text().splitlines()
+        assert (".options gmin=1e-10" in deck) is want
+        assert deck[-2].startswith(".tran") and deck[-1] == ".end"
