@@ -495,7 +495,8 @@ it is not fixed). Newest last within each part.
     the seed failed from run 3's solution too, and completed by source stepping with gmin 1e-10
     (against the default 1e-12), whose solution the run's deck took with no fallback. Fix: a seed
     whose fallbacks fail is run again from the previous run's solution, then with gmin 1e-10 in the
-    seed alone; the run itself keeps the default gmin and must converge without a fallback.
+    seed alone; the run itself keeps the default gmin and must converge without a fallback. A
+    standalone ff -40 C tuning run with both retries met its rows (65.6 and 1270.1 MHz, overlap 36.9 %).
 74. **The loop's first curve run at ff -40 C hung in its operating point** (clean-clone CI run of
     488162f): band 22 fine 0 held from its DC point failed dynamic and true gmin stepping and source
     stepping, and ngspice's transient operating point then ran for over 80 minutes, past the loop
