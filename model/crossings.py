@@ -32,8 +32,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-COMBINED = PDK / "libs.tech" / "combined"
+COMBINED = "$PDK_ROOT/sky130A/libs.tech/combined"   # as the benches' own headers write it; ngspice expands it
 sys.path.insert(0, str(ROOT / "model"))
 import dco  # noqa: E402  (the dac bench's parser and figures)
 
@@ -87,6 +86,8 @@ def corner_header(case):
     p, res, cap = c["process"], c["res"], c["cap"]
     if p not in ("tt", "ss", "ff") or res not in ("low", "high", "nom") or cap not in ("low", "high", "nom"):
         raise CrossError(f"case {case}: process {p}, res {res}, cap {cap}")
+    if not os.environ.get("PDK_ROOT"):
+        raise CrossError("PDK_ROOT is not set: the kit's model files cannot be found")
     rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
     lines = [f"* crossing {case}: {c['label']}",
              ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
@@ -96,7 +97,7 @@ def corner_header(case):
               "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
               f"corners/{p}.spice", f"corners/{p}/specialized_cells.spice",
               f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"):
-        lines.append(f'.include "{COMBINED / f}"')
+        lines.append(f'.include "{COMBINED}/{f}"')
     lines.append(f".temp {c['temp']:g}")
     lines.append(f".param vdd={c['vdd']:g}")
     return "\n".join(lines) + "\n"

@@ -259,3 +259,13 @@ def test_sa_latch_log_and_an_unresolved_latch():
     assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[0][2] == "pass"
     fig["tres_r1_ps"] = 5200.0
     assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[0][2] == "miss"
+
+
+def test_headers_name_the_kit_through_pdk_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    h = x.corner_header("a")
+    assert '.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice"' in h
+    assert "/nokit" not in h and "/opt" not in h
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(x.CrossError):
+        x.corner_header("a")
