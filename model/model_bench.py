@@ -65,9 +65,6 @@ CAL_SUMMARY = ("cal_cycles", "coef_valid", "a8", "b8", "d8", "otw_lock", "fc_out
 ROW_SPAN = (0.85 * 500e6, 1.15 * 550e6)   # the bands planned at the row's temperature
 ROW_COVER = (480e6, 575e6)           # what the measured curve must reach beyond 500 and 550 MHz
 TUNE_MAX_STEP = 25e-12               # the tuning runs' largest step: 50 a cycle at 800 MHz
-TUNE_STEPS_COLD = 100                # below 0 C the row run takes 100 steps a cycle at its fastest code:
-                                     # at 72 the cascoded DAC's trapezoidal ringing moved band 38's
-                                     # periods by 0.26 % at ss -40 C (design failures, entries 69, 71)
 TUNE_SETTLE_CAL = 20e-9              # s after each code step of the 27 C run (steps of 5 bands: at
                                      # tt, band 40 -> 45 still moved by 0.47 % between the second
                                      # and the third pair of periods after 8 ns)
@@ -453,11 +450,10 @@ def tuning_deck(path, header, netlist, codes, windows, title, periods=TUNE_PERIO
     (model/run.py): 2 kohm code drivers with 50 ps edges, each phase line its latch's input and
     10 fF, the second outputs (lt0, lt3, lt9, lsadc) 12 fF each."""
     lines_ = dco.code_lines()
-    lss = " ".join(f"ls{k}" for k in range(12))
     deck = [f"* bamtune model bench: {title}", f'.include "{header}"', f'.include "{netlist}"',
             f'.include "{ROOT / "analog/dco.sp"}"',
             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ren vdd en 2k",
-            f"Xdut vdd vss en {' '.join(lines_)} {lss} lt0 lt3 lt9 lsadc dco", *[f"C{n} {n} vss 12f" for n in ("lt0", "lt3", "lt9", "lsadc")]]
+            dco.dut_line(lines_), *dco.second_output_loads()]
     for name in lines_:
         levels = [dco.code_bits(band, fine)[name] for band, fine in codes]
         pts = [f"0 {{{levels[0]}*vdd}}"]
@@ -691,7 +687,11 @@ def bench_model():
     # 2. the ring+DAC curve at the row's temperature
     bands, pred = row_bands(corner, temp, a, b, d)
     codes = [(band, fine) for band in bands for fine in (0, 255)]
-    row_step = TUNE_MAX_STEP if temp >= 0 else min(TUNE_MAX_STEP, 1 / (TUNE_STEPS_COLD * 1.1 * max(pred(bb, ff) for bb, ff in codes)))
+    # below dco.COLD_C the row run takes the tuning bench's cold steps a cycle at its fastest code: at
+    # 72 the cascoded DAC's trapezoidal ringing moved band 38's periods by 0.26 % at ss -40 C
+    # (design failures, entries 69, 71)
+    row_step = TUNE_MAX_STEP if temp >= dco.COLD_C else min(
+        TUNE_MAX_STEP, 1 / (dco.STEPS_COLD * 1.1 * max(pred(bb, ff) for bb, ff in codes)))
     got = tuning_run(folder, "row", header_text, netlist, codes, [TUNE_SLOW * pred(bb, ff) for bb, ff in codes],
                      f"fine 0 and 255 of bands {bands[0]}-{bands[-1]} at {temp:g} C", TUNE_SETTLE_ROW, TUNE_TOL_ROW,
                      max_step=row_step)

@@ -148,11 +148,10 @@ def fit_deck(folder, header, netlist):
     taps lt0, lt3, lt9 and the ADC clock lsadc) 12 fF each (bamtune_analog is not used: only the
     oscillator is measured here).
     """
-    lss = " ".join(f"ls{k}" for k in range(12))
     lines = ["* bamtune loop bench: short tuning run for the fit (model/run.py)",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "analog/dco.sp"}"',
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ren vdd en 2k",
-             f"Xdut vdd vss en {' '.join(CODE_LINES)} {lss} lt0 lt3 lt9 lsadc dco", *[f"C{n} {n} vss 12f" for n in ("lt0", "lt3", "lt9", "lsadc")]]
+             dco.dut_line(CODE_LINES), *dco.second_output_loads()]
 
     def pwl(levels):
         pts = [f"0 {{{levels[0]}*vdd}}"]
