@@ -504,3 +504,13 @@ it is not fixed). Newest last within each part.
     1e-10 (0.1 nA a junction at 1 V against the ring's half milliampere) source stepping completed in
     29 s on that deck. Fix: curve runs below 0 C take gmin 1e-10; not yet in a whole loop run.
 
+
+## The planted faults
+
+75. **The fine DAC's planted fault no longer applied** (sign-off faults check of the CI run after
+    488162f: "1 out of 1 hunk FAILED"). The patch had been written against the uncascoded DAC; the
+    cascodes under every fine unit and the `mult` beside each `m` moved its lines, so the faults
+    check failed before any bench ran. Fix: the patch rewritten against the cell as it stands (the
+    same fault, each fine mirror one place up), and a unit test (tests/test_faults.py) that applies
+    every fault's patch to a copy of the tree with no fuzz, so that an edit to a cell that strands
+    its fault fails in the first two minutes of CI.
