@@ -494,10 +494,12 @@ def plan_windows(f_lo, settle_time=TUNE_SETTLE_ROW, codes=None, periods=TUNE_PER
     return out
 
 
-def parse_tuning(text, windows, periods=TUNE_PERIODS):
+def parse_tuning(text, windows, periods=TUNE_PERIODS, step=TUNE_MAX_STEP):
     """[(f_hz, settle_dev), ...] from a tuning run's log: f from TUNE_PERIODS periods (fq), settle_dev
     the relative difference of the second half's periods from the first's (dv), both computed by
-    ngspice. The edges (ta, tb, tc, printed to six digits) must lie in order inside the window."""
+    ngspice. The edges (ta, tb, tc, printed to six digits) must lie in order inside the window; the
+    first may lie up to one time step (step, the run's largest) before the window's td, where
+    ngspice interpolates the crossing between the two points that straddle td."""
     out = []
     for i, (_, t_settle, t_end) in enumerate(windows):
         vals = {}
@@ -512,7 +514,7 @@ def parse_tuning(text, windows, periods=TUNE_PERIODS):
         ta, tb, tc, fq = vals["ta"], vals["tb"], vals["tc"], vals["fq"]
         unit = 10.0 ** (np.floor(np.log10(abs(tc))) - 5) if tc > 0 else 1e-12   # six printed digits
         tol = 2e-12 + unit
-        if not (t_settle - tol <= ta < tb < tc <= t_end + tol):
+        if not (t_settle - step - tol <= ta < tb < tc <= t_end + tol):
             raise ModelError(f"code {i}: edges {ta:.4e} {tb:.4e} {tc:.4e} do not fit its window "
                              f"{t_settle:.4e}-{t_end:.4e}")
         if not (fq > 0 and abs(fq * (tc - ta) / (2 * (periods // 2)) - 1) < 2 * unit / (tc - ta) + 1e-4):
@@ -536,7 +538,7 @@ def tuning_run(folder, stem, header_text, netlist, codes, f_lo, title, settle_ti
         text = run.run_ngspice(deck, folder / f"{stem}.log")
     except run.BenchError as err:
         raise ModelError(str(err)) from err
-    got = parse_tuning(text, windows, periods)
+    got = parse_tuning(text, windows, periods, max_step)
     bad = [(c, dev) for c, (_, dev) in zip(codes, got) if abs(dev) > tol]
     if bad:
         raise ModelError(f"{stem}: windows not settled within {tol:.1%}: {bad[:3]}")

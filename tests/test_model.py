@@ -259,6 +259,28 @@ def test_tuning_log_known_answer_and_failures():
         mb.parse_tuning(text, late)
 
 
+def test_tuning_log_first_edge_before_td():
+    # ngspice interpolates a `when ... td=` crossing between the two points that straddle td, so the
+    # first edge may read up to one time step early (ss, band 1: 2.6 ps before td at a 25 ps step)
+    windows = mb.plan_windows([400e6, 450e6])
+    text = tuning_log(windows, [420e6, 470e6], [0.0, 0.0])
+    ta0 = float(text.split("ta0 = ")[1].split()[0])
+
+    def shifted(dt):
+        out = text
+        for name in ("ta0", "tb0", "tc0"):
+            old = float(text.split(f"{name} = ")[1].split()[0])
+            out = out.replace(f"{name} = {old:.5e}", f"{name} = {old + dt:.5e}")
+        return out
+    early = ta0 - windows[0][1] + 20e-12          # 20 ps before td
+    got = mb.parse_tuning(shifted(-early), windows, step=25e-12)
+    assert got[0][0] == pytest.approx(420e6, rel=1e-5)
+    with pytest.raises(mb.ModelError):              # the same edge with a 10 ps step: not one step
+        mb.parse_tuning(shifted(-early), windows, step=10e-12)
+    with pytest.raises(mb.ModelError):              # 40 ps before td: more than the step
+        mb.parse_tuning(shifted(-(early + 20e-12)), windows, step=25e-12)
+
+
 def test_windows_give_unary_boundaries_more_settling():
     f = [500e6] * 4
     plain = mb.plan_windows(f, 15e-9, [(30, 0), (30, 255), (31, 0), (31, 255)])
