@@ -629,3 +629,17 @@ def test_explore_plan_covers_the_table_points():
         h, w = dco.windows(run, est, None if i == 0 else 1.0, dco.EXPLORE_BOUNDS)
         assert all(round((tm - t0) * est(b, f) * dco.EXPLORE_BOUNDS[2 if i else 0], 6) >= dco.EXPLORE_BOUNDS[4]
                    for b, f, t0, tm, _ in w)
+
+
+def test_cli_netlist_defines_every_subcircuit_it_instantiates():
+    # the design CLI builds its own netlist from analog/: every X line's subcircuit must be in it
+    text = dco.cells_netlist()
+    defined = {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt")}
+    used = set()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "xX":
+            name = [w for w in words[1:] if "=" not in w][-1].lower()
+            if not name.startswith("sky130_"):
+                used.add(name)
+    assert "ocload" in used and used <= defined, sorted(used - defined)
