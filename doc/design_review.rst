@@ -326,6 +326,7 @@ Review of the first loop (findings R1-R9)
        and ls9 two chain clocks each, beyond the tapload on the other lines. That is about
        10-15 fF and 20-30 ps of systematic skew, 8-12 % of a phase step before any mismatch
        (limit 5 % rms).
+     - major
      - tapload copied ls0's first gates onto the other lines, which left ls0 with the tcheck sampler
        and ls3 and ls9 with edge_det's chains. Since S3 the counter, the edge detector and the ADC
        clock tap the shifters' second outputs (lt0, lt3, lt9, lsadc), so every sampled line carries
@@ -334,13 +335,12 @@ Review of the first loop (findings R1-R9)
        0.28 / 0.41 % at ss (400 / 600 MHz), against S3's 1 %. The loop bench's sampled lines in lock
        at tt: 0.33 % (loop.lock_spacing_pct, `signoff sim ... loop --corner tt` on commit 3ac54f5).
      - covered; met (systematic)
-
-     - open (pending: tapload_equal_gates)
    * - R5
      - The oscillator misses its own budgets. The top code reached 668 MHz at ss -40 C against
        the 800 MHz budget that keeps 630 after extraction, the fine gain was 85 kHz/LSB at tt
        against 130, and the band overlap 15 % at tt -40 C (limit 20), from coarse steps of
        121-216 fine LSB that the DAC bench (152-164 in current) did not show.
+     - major
      - The bias diode is 800 U instead of 940 (17.5 % more unit current), and the DAC cascodes every
        unit (S5), so the mirror keeps 0.23 V and the current, not the headroom, sets the top code
        at ss -40 C (vring 1.350 V there; the units leave saturation near 1.40 V).
@@ -351,8 +351,6 @@ Review of the first loop (findings R1-R9)
        tt 27 C (static-code deck): 10 % more current again would put ff 125 C's top near 1.8 GHz
        and cut the cascodes' margin at ss -40 C.
      - covered; met but the fine gain (pending: oscillator_budgets)
-
-     - open
    * - R6
      - The level shifter took its complement from a vring inverter, whose mismatch puts the
        falling path at an estimated 3-5 ps sigma, over B3's 2 ps.
@@ -463,6 +461,7 @@ Review of logic, model and corners (findings S1-S6)
        15.6 ps rms over the twelve spacings, 11 % of a phase step against 5 %. In lock, ls0's own
        edges also move by 12-14 ps peak at the reference rate (-31 to -33 dBc as phase
        modulation), because the line is kicked at the instant it is sampled.
+     - major
      - The extra taps moved off the sampled lines onto the shifters' second outputs, which the
        samplers do not see: lt0 (shifter 0) drives the counter's clock and the edge detector's lt0
        gates, lt3 and lt9 its chains, lsadc (shifter 6) the ADC clock buffer; the other eight second
@@ -481,12 +480,11 @@ Review of logic, model and corners (findings S1-S6)
        so ls0 is no longer kicked alone; spur -58.0 dBc (was -51.3). L1 sweep (coarse: 20 ps
        steps, 30 cycles): largest jump 0.856 of a step, met.
      - covered; systematic met, mismatch rows unmet (pending: phase_spacing_400, phase_spacing_600)
-
-     - open (pending: tapload_equal_gates)
    * - S4
      - The schematic's top code at ss -40 C is 745 MHz against the plan's 800, and a drawn ring
        in one row of six stages adds 10-16 fF of wire a node instead of 3 fF. The drawn ring would
        then reach only 600-660 MHz there, and will likely miss 630.
+     - major
      - The 800 U bias diode (the review's 10 % gave 686 MHz with the floorplan's wire; design
        failures, entry 68). The ring's floorplan (two folded rows, stage 5 beside stage 0, every
        link one stage pitch, each shifter pair beside its stage) and its per-node wire estimate
@@ -495,13 +493,12 @@ Review of logic, model and corners (findings S1-S6)
        ring node (scratch copy of the ring, >= 700); ss 125 C 1175.3 MHz. ring_fmax after drawing
        waits for the drawn ring.
      - covered on the schematic; met (the drawn ring's row waits: pending ring_layout)
-
-     - open (pending: oscillator_budgets)
    * - S5
      - The vbp filter's own resistor (about 100 kohm into about 70 pF, corner 21-25 kHz) puts
        41 nV/rtHz on vbp below its corner, about 6 ps rms through the loop from 10 kHz to 25 MHz.
        With the DAC units' channel noise that is about 7 ps against the plan's 3 ps line, and the
        total reaches 15.1 ps with white quantization (limit 15).
+     - major
      - The filter resistor is 2 Mohm of res_high_po (l = 2000 um; corner 1.7 kHz, about 48 pF
        on vbp), and the bias's start-up was rebalanced for it (XBO4 holds the boost's source once
        it ends, XBO1 25 x W 1 L 1, XBY m 2, a 0.8 pF timer; "Design failures", entries 65-66). The
@@ -519,8 +516,6 @@ Review of logic, model and corners (findings S1-S6)
        255) moves vbp by 0.046 mV at the peak (0.84 mV before); the hot corners' top codes, where
        the cascodes keep 43-74 mV, are not simulated.
      - covered; bias noise and kick met at tt (the jitter row waits for the noise bench)
-
-     - open (pending: vbp_kick)
    * - S6
      - The model's 33 % disagreement at ff was a static curve offset, not the DAC's step
        response. Before the preset the transistor loop's ring ran 0.25-0.33 % faster than the
