@@ -333,7 +333,8 @@ Review of the first loop (findings R1-R9)
        the same gates (two latch inputs and its route) and tapload is gone (S3 has the figures).
      - The phases bench with mismatch off (model/phases.py, schematic): 0.19 / 0.37 % at tt and
        0.28 / 0.41 % at ss (400 / 600 MHz), against S3's 1 %. The loop bench's sampled lines in lock
-       at tt: 0.33 % (loop.lock_spacing_pct, `signoff sim ... loop --corner tt` on commit 3ac54f5).
+       at tt: 0.33 % (loop.lock_spacing_pct, `signoff sim ... loop --corner tt` on commit 3ac54f5);
+       0.31, 0.37 and 0.49 % at tt, ss and ff in the clean-clone CI run of fee6636.
      - covered; met (systematic)
    * - R5
      - The oscillator misses its own budgets. The top code reached 668 MHz at ss -40 C against
@@ -349,7 +350,8 @@ Review of the first loop (findings R1-R9)
        1175.3 at ss 125 C, lowest code 187.6 MHz at ff 125 C, least overlap 32.1-36.8 %, coarse
        steps 157.5-173.1 fine LSB against the DAC bench's 159.8-160.9. Fine gain 118.8 kHz/LSB at
        tt 27 C (static-code deck): 10 % more current again would put ff 125 C's top near 1.8 GHz
-       and cut the cascodes' margin at ss -40 C.
+       and cut the cascodes' margin at ss -40 C. The clean-clone CI run of fee6636: top code 855.7
+       and 1180.5 MHz at ss, lowest code 188.6 MHz at ff 125 C, least overlap 33.1 %.
      - covered; met but the fine gain (pending: oscillator_budgets)
    * - R6
      - The level shifter took its complement from a vring inverter, whose mismatch puts the
@@ -472,9 +474,10 @@ Review of logic, model and corners (findings S1-S6)
        modulation in lock.
      - The phases bench (dco level, the real phase converter and every second output's gates, 200
        steps a cycle) with mismatch off: 0.19 / 0.37 % at tt, 0.28 / 0.41 % at ss (400 / 600 MHz),
-       met. Under mismatch, 12 samples: tt 3.50-8.18 % at 400 MHz and 2.73-6.67 % at 600 (10 of 12
-       samples read), ss 5.57-12.62 % and 3.59-7.93 %, unmet: the level shifters' delay spread
-       (4.1 ps at tt and 5.4 ps at ss at 600 MHz against B3's 2 ps) and the ring's own 1.4-2.7 %.
+       met. Under mismatch, 12 samples a corner (clean-clone CI run of fee6636): tt 3.27-7.66 % at
+       400 MHz and 2.97-6.98 % at 600, ss 4.98-11.66 % and 3.65-8.23 %, unmet: the level shifters'
+       delay spread (2.7-5.8 ps rms at tt and 3.9-7.2 ps at ss at 600 MHz against B3's 2 ps) and the
+       ring's own 0.9-2.5 % at 600 MHz.
        The loop at tt (commit 3ac54f5, schematic): spacing in lock 0.33 %; every line's period
        moves by 31-37 ps pp at the reference rate (ls0 31.1, worst 37.4), common to all twelve,
        so ls0 is no longer kicked alone; spur -58.0 dBc (was -51.3). L1 sweep (coarse: 20 ps
@@ -490,8 +493,8 @@ Review of logic, model and corners (findings S1-S6)
        link one stage pitch, each shifter pair beside its stage) and its per-node wire estimate
        (3.3-4.3 fF against the 10 fF budget) are in the oscillator's design notes.
      - Tuning bench at ss -40 C: 852.3 MHz on the schematic (3 fF a node), 725.6 MHz with 10 fF a
-       ring node (scratch copy of the ring, >= 700); ss 125 C 1175.3 MHz. ring_fmax after drawing
-       waits for the drawn ring.
+       ring node (scratch copy of the ring, >= 700); ss 125 C 1175.3 MHz; 855.7 and 1180.5 MHz in
+       the clean-clone CI run of fee6636. ring_fmax after drawing waits for the drawn ring.
      - covered on the schematic; met (the drawn ring's row waits: pending ring_layout)
    * - S5
      - The vbp filter's own resistor (about 100 kohm into about 70 pF, corner 21-25 kHz) puts
@@ -533,5 +536,7 @@ Review of logic, model and corners (findings S1-S6)
        (ss) and +0.01 % (ff). The transistors' per-cycle scatter there is 6.1 %, 0.5 % and 9.3 %
        of the step, stated beside the metric ("The model bench", "The model against the
        transistors"). model_err_pct reads 15.8, 11.3 and 34.3 %, the ff figure from the cycles
-       after the realignment.
+       after the realignment; with the oscillator, phase-line and bias changes (S3-S5), 21.1, 10.0
+       and 21.9 % in the clean-clone CI run of fee6636 (start frequencies within -0.01, -0.01 and
+       +0.30 %).
      - covered; the row stays unmet at ff (pending: model_agreement)

@@ -28,34 +28,37 @@ estimate and lock detection.
 ## Results
 
 Every row of the locked limits (signoff/bamtune.limits.toml), with its figure from the clean-clone
-run of `.ci/run` on commit 32e93e7, 2026-12-21 (this machine, 8 cores, CI=true, empty HOME;
-`signoff run` ended SIGNOFF OPEN, its spec check in 67.5 minutes and its two faults in 12.5, the
-whole CI run in 82 minutes; unit tests 378 passed, 2 listed misses). "schematic" means transistors with estimated wire loads and junction areas,
-no layout; nothing is extracted yet; "model" means the real logic around real-number blocks fitted
-to the bench's own transistor runs. A row that is not met or not built yet stands in
-signoff/pending with its reason, and says so here.
+run of `.ci/run` on commit fee6636, 2026-12-22 (this machine, 8 cores, CI=true, empty HOME;
+`signoff run` ended SIGNOFF OPEN, its spec check in 80.6 minutes and its two faults in 12.4,
+the whole CI run in 95.7 minutes; unit tests 458 passed, 5 listed misses). "schematic" means
+transistors with estimated wire loads and junction areas, no layout; nothing in this run is
+extracted; "model" means the real logic around real-number blocks fitted to the bench's own
+transistor runs. A row that is not met or not built yet stands in signoff/pending with its reason,
+and says so here. The circuits are those of the oscillator, phase-line and bias changes (design
+review S3-S5): the cascoded DAC with its five-band replica, the 800 U bias diode, the 2 Mohm vbp
+filter, and the counter, edge detector and ADC clock on the level shifters' second outputs.
 
 The loop on transistors (bench loop: every analog block as transistors, the logic co-simulated in
 Icarus, from its reset codes 10 MHz below its own 600 MHz word with half a period of phase error)
-reached and held lock at all three corners: 1.52 us at tt, 1.36 us at ss, 0.90 us at ff from the
-preset (1.52, 1.28 and 0.90 on dcc279e, before the logic's S1/S2 rebuild); no time reversal at any
-corner. Power 4.80 mW at tt. Reference spur -51.3 dBc at tt, -60.7 at ss, -57.7 at ff. The model
-from the same start, its curve measured on the loop's own analog level at each code from its DC
-point (design review S6), agrees within 15.8 % at tt, 21.7 % at ss (11.3 on dcc279e) and 34.3 % at
-ff (loop.model_err_pct); the two runs' start frequencies agree within 0.10 % at every corner, and
-the ss and ff figures each come from one cycle's difference in the first cycles after the preset
-(signoff/pending). The model bench, with the logic's own calibration at 27 C on transistor
-figures (6-7 points from about 790 down to 290-300 MHz) and the gain trim's quarter drift factor
-(design failure 54), locks 500 -> 550 MHz with the estimate within 1.38-2.18 us and in fallback
-within 2.82-3.38 us at all six cases, with bandwidth 1.40-1.51 MHz and peaking 0.93-1.05 dB (1.42-2.10,
-2.68-3.44, 1.41-1.51 MHz and 0.91-1.03 dB on dcc279e). The
-tuning bench: lowest code 35.8-167.2 MHz, top code 745.3-1487.7 MHz, least overlap 26.9 % (ss
--40 C). The logic bench (calibration, every change between FCW 8 and 12, wake-up, five
-calibrations that must fail, old counts below the counter's range, count jumps of +-10) has no
-failure, and the
-estimator holds the logic's fit and estimate within 0.4999 LSB of its Python reference. Both
-faults are caught: the gain trim's exponent sign by the logic bench, the fine DAC's ladder one
-place up by the model bench's bandwidth at every corner (3.47-3.56 MHz against 1.125-1.875).
+reached and held lock at all three corners: 1.42 us at tt, 1.36 us at ss, 1.38 us at ff from the
+preset; no time reversal at any corner. Power 4.96 mW at tt. Reference spur -53.1 dBc at tt, -60.9
+at ss, -47.9 at ff. In lock the twelve sampled lines' spacing reads 0.31 % (tt), 0.37 % (ss) and
+0.49 % (ff) of a phase step (loop.lock_spacing_pct, no mismatch), and every line's period moves by
+34-46 ps peak to peak at the reference rate, common to all twelve (ls0 28-35 ps). The model from
+the same start, its curve measured on the loop's own analog level at each code from its DC point
+(design review S6), agrees within 21.1 % at tt, 10.0 % at ss and 21.9 % at ff
+(loop.model_err_pct; the model locks at 1.72, 1.42 and 1.16 us; signoff/pending). The model bench,
+with the logic's own calibration at 27 C on transistor figures, locks 500 -> 550 MHz with the
+estimate within 1.48-2.08 us and in fallback within 2.70-3.30 us at all six cases, with bandwidth
+1.39-1.51 MHz and peaking 0.93-1.01 dB. The tuning bench: lowest code 40.9-188.6 MHz, top code
+855.7-1643.3 MHz (855.7 at ss -40 C, 1180.5 at ss 125 C), least overlap 33.1 % (ss 125 C). The
+phases bench under the kit's mismatch (12 samples a corner, fixed seeds): 3.27-7.66 % at 400 MHz
+and 2.97-6.98 % at 600 at tt, 4.98-11.66 % and 3.65-8.23 % at ss, against 5 % (signoff/pending;
+0.19-0.41 % with mismatch off). The logic bench (calibration, every change between FCW 8 and 12,
+wake-up, five calibrations that must fail, old counts below the counter's range, count jumps of
++-10) has no failure, and the estimator holds the logic's fit and estimate within 0.4999 LSB of its
+Python reference. Both faults are caught: the gain trim's exponent sign by the logic bench, the
+fine DAC's ladder one place up by the model bench's bandwidth (3.32-3.66 MHz at the three corners against 1.125-1.875).
 
 The logic, synthesised alone (`make -C flow/sta full` on commit d9c1d44: yosys onto
 sky130_fd_sc_hd, OpenSTA at ss_100C_1v60 with a 5 % derate, no wires, not the stock flow): 345 056
@@ -78,23 +81,23 @@ bench run named in doc/model.md).
 <!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending; the run is named in the text above the table -->
 | row | limit | figure now (worst) | where | run | kind | state |
 |---|---|---|---|---|---|---|
-| range_low | <= 380 MHz | 167.2 MHz | tt temp=-40 43.22, tt temp=125 131.8, ss temp=-40 35.79, ss temp=125 106, ff temp=-40 56.82, ff temp=125 167.2 | dco | schematic | met |
-| range_high | >= 630 MHz | 745.3 MHz | tt temp=-40 896.6, tt temp=125 1249, ss temp=-40 745.3, ss temp=125 1065, ff temp=-40 1119, ff temp=125 1488 | dco | schematic | met |
-| band_overlap | >= 20 % | 26.94 % | tt temp=-40 28.82, tt temp=125 31.3, ss temp=-40 26.94, ss temp=125 34.62, ff temp=-40 31.93, ff temp=125 35.48 | dco | schematic | met |
-| lock_estimate | <= 2.5 us | 2.18 us | tt temp=-40 1.98, tt temp=125 1.38, ss temp=-40 1.56, ss temp=125 1.5, ff temp=-40 2.18, ff temp=125 1.4 | model | model | met |
-| lock_fallback | <= 8 us | 3.38 us | tt temp=-40 3.16, tt temp=125 3.38, ss temp=-40 2.98, ss temp=125 2.98, ff temp=-40 2.9, ff temp=125 2.82 | model | model | met |
-| bandwidth | >= 1.125 <= 1.875 MHz | 1.511 MHz | tt 1.511, ss 1.458, ff 1.403 | model | model | met |
-| peaking | <= 2 dB | 1.054 dB | tt 0.9272, ss 1.054, ff 0.9908 | model | model | met |
+| range_low | <= 380 MHz | 188.6 MHz | tt temp=-40 49.6, tt temp=125 148.4, ss temp=-40 40.88, ss temp=125 119.2, ff temp=-40 65.65, ff temp=125 188.6 | dco | schematic | met |
+| range_high | >= 630 MHz | 855.7 MHz | tt temp=-40 1024, tt temp=125 1386, ss temp=-40 855.7, ss temp=125 1180, ff temp=-40 1270, ff temp=125 1643 | dco | schematic | met |
+| band_overlap | >= 20 % | 33.12 % | tt temp=-40 36.84, tt temp=125 34.44, ss temp=-40 36.44, ss temp=125 33.12, ff temp=-40 36.87, ff temp=125 34.13 | dco | schematic | met |
+| lock_estimate | <= 2.5 us | 2.08 us | tt temp=-40 1.48, tt temp=125 1.48, ss temp=-40 1.48, ss temp=125 1.48, ff temp=-40 1.5, ff temp=125 2.08 | model | model | met |
+| lock_fallback | <= 8 us | 3.3 us | tt temp=-40 3.02, tt temp=125 2.96, ss temp=-40 3.08, ss temp=125 3.02, ff temp=-40 2.7, ff temp=125 3.3 | model | model | met |
+| bandwidth | >= 1.125 <= 1.875 MHz | 1.505 MHz | tt 1.505, ss 1.495, ff 1.387 | model | model | met |
+| peaking | <= 2 dB | 1.011 dB | tt 0.9342, ss 1.011, ff 0.9887 | model | model | met |
 | jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
 | jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
-| ref_spur | <= -35 dBc | -51.26 dBc | tt -51.26, ss -60.74, ff -57.68 | loop | schematic | met |
-| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench (ring, couplers, level shifters under mismatch) is not built yet |
-| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | none |  | phases | schematic, mismatch | pending: the phases bench is not built yet |
-| power | <= 22 mW | 4.804 mW | tt | loop | schematic | met |
-| lock_transistors_tt | <= 2 us | 1.52 us | tt | loop | schematic | met |
-| lock_transistors | <= 2 us | 1.52 us | tt 1.52, ss 1.36, ff 0.9001 | loop | schematic | met |
-| model_agreement | <= 20 % | 34.28 % | tt 15.78, ss 21.72, ff 34.28 | loop | schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: 15.8 % at tt, 21.7 % at ss and 34.3 % at ff in the clean-clone CI run of 32e93e7, the logic of the S1/S2 rebuild (15.8, 11.3 and 34.3 % in that of dcc279e; 19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve); at ss the new logic's run locks at 1.36 us on transistors and in the model alike (1.28 before), and the figure is one cycle's difference 0.18 us after the preset (model +2.27 MHz, transistors +4.57 MHz on a 10.6 MHz step), where the transistors' ring scatters least (0.5 %): not yet explained. The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there |
-| lock_estimate_stretch | <= 1.5 us | 1.98 us | tt temp=-40 1.98, tt temp=125 1.38 | model | model | stretch: not met, gates nothing |
+| ref_spur | <= -35 dBc | -47.87 dBc | tt -53.12, ss -60.9, ff -47.87 | loop | schematic | met |
+| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 11.66 % of a phase step, rms over the twelve phases | tt sample 1 6.931, tt sample 2 5.133, tt sample 3 5.393, tt sample 4 4.147, tt sample 5 6.817, tt sample 6 6.91, tt sample 7 3.742, tt sample 8 3.267, tt sample 9 6.022, tt sample 10 5.655, tt sample 11 5.117, tt sample 12 7.665, ss sample 1 10.85, ss sample 2 6.903, ss sample 3 7.118, ss sample 4 8.131, ss sample 5 9.986, ss sample 6 11.03, ss sample 7 6.828, ss sample 8 4.975, ss sample 9 11.44, ss sample 10 8.564, ss sample 11 8.374, ss sample 12 11.66 | phases | schematic, mismatch | pending: the phases bench (model/phases.py: the dco level with the loop's loads on every sampled line and second output, the real phase converter, 200 steps a cycle over one reference period; 12 samples a corner from fixed seeds) reads 3.27-7.66 % at tt (9 of 12 samples over 5 %) and 4.98-11.66 % at ss (11 of 12 over 5 %, worst sample 12) in the clean-clone CI run of fee6636 (schematic); with mismatch off 0.19 % at tt and 0.28 % at ss (design review S3's 1 % met). Cause: the level shifters' delay spread, 4.7-9.7 ps rms at tt and 8.1-15.9 ps at ss at 400 MHz against B3's 2 ps (their rising delay is 315-411 ps), and the ring's own 1.1-2.7 % (tt) and 1.5-3.3 % (ss) against its 1.5 % budget ("The oscillator (dco): design notes", Phase spacing); no attempt at the shifters' mismatch yet |
+| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 8.228 % of a phase step, rms over the twelve phases | tt sample 1 5.946, tt sample 2 4.392, tt sample 3 4.379, tt sample 4 3.828, tt sample 5 5.204, tt sample 6 5.635, tt sample 7 3.164, tt sample 8 2.965, tt sample 9 5.227, tt sample 10 4.328, tt sample 11 4.805, tt sample 12 6.985, ss sample 1 7.221, ss sample 2 5.338, ss sample 3 4.927, ss sample 4 5.212, ss sample 5 6.199, ss sample 6 7.686, ss sample 7 4.44, ss sample 8 3.646, ss sample 9 6.845, ss sample 10 5.761, ss sample 11 5.813, ss sample 12 8.228 | phases | schematic, mismatch | pending: the same runs read 2.97-6.98 % at tt (5 of 12 samples over 5 %) and 3.65-8.23 % at ss (9 of 12 over 5 %) in the clean-clone CI run of fee6636; mismatch off 0.37 % at tt, 0.41 % at ss. Cause: the level shifters' delay spread 2.7-5.8 ps rms at tt and 3.9-7.2 ps at ss against B3's 2 ps (rising delay 235-282 ps), and the ring's own 0.9-2.4 % (tt) and 1.1-2.5 % (ss) against 1.5 % |
+| power | <= 22 mW | 4.964 mW | tt | loop | schematic | met |
+| lock_transistors_tt | <= 2 us | 1.42 us | tt | loop | schematic | met |
+| lock_transistors | <= 2 us | 1.42 us | tt 1.42, ss 1.36, ff 1.38 | loop | schematic | met |
+| model_agreement | <= 20 % | 21.87 % | tt 21.13, ss 10.01, ff 21.87 | loop | schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: 15.8 % at tt, 21.7 % at ss and 34.3 % at ff in the clean-clone CI run of 32e93e7, the logic of the S1/S2 rebuild (15.8, 11.3 and 34.3 % in that of dcc279e; 19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve); at ss the new logic's run locks at 1.36 us on transistors and in the model alike (1.28 before), and the figure is one cycle's difference 0.18 us after the preset (model +2.27 MHz, transistors +4.57 MHz on a 10.6 MHz step), where the transistors' ring scatters least (0.5 %): not yet explained. The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there; in the clean-clone CI run of fee6636 (cascoded DAC, taps on second outputs): 21.1 % at tt (model lock 1.72 us against 1.42 on transistors), 10.0 % at ss (1.42 against 1.36) and 21.9 % at ff (1.16 against 1.38), start frequencies within -0.01, -0.01 and +0.30 %, the transistors' cycles scattering by 3.1, 2.1 and 5.7 % of the step |
+| lock_estimate_stretch | <= 1.5 us | 1.48 us | tt temp=-40 1.48, tt temp=125 1.48 | model | model | stretch: met, gates nothing |
 | logic_bench | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | logic_reset | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | estimator_bench | <= 0  | 0 | tt | estimator | RTL (Icarus) | met |
@@ -104,44 +107,34 @@ bench run named in doc/model.md).
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
 <!-- /results -->
 
-### The clean-clone CI run of 488162f (after the oscillator, phase-line and bias changes)
+### Earlier runs
 
-The table above is the 32e93e7 design's. The cascoded DAC, the 800 U bias diode, the 2 Mohm vbp
-filter, the taps on the shifters' second outputs and the phases bench came after it; the
-clean-clone `.ci/run` of 488162f (2026-12-21, 8 cores, CI=true, empty HOME) did not pass: the
-tuning bench at ff -40 C found no operating point for its run 3 (band 9; design failures, entry
-73) and the loop at ff -40 C's first curve run hung in ngspice's transient operating point, and
-one phases run was killed for memory (entry 72). Its figures, schematic, from that run:
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| top code (tuning bench) | 1023.8 MHz at -40 C, 1385.9 at 125 C | 855.7 at -40 C, 1180.5 at 125 C | 1643.3 at 125 C (-40 C: no value) |
-| lowest code | 49.6 at -40 C, 148.4 at 125 C | 40.9, 119.2 | 188.6 at 125 C |
-| least band overlap | 36.8 % at -40 C, 34.4 % at 125 C | 36.4 %, 33.1 % | 34.1 % at 125 C |
-| lock on transistors (loop) | 1.42 us | 1.36 us | 1.38 us |
-| reference spur | -53.1 dBc | -60.9 dBc | -47.9 dBc |
-| power | 4.96 mW | 4.79 mW | 5.31 mW |
-| sampled lines' spacing in lock | 0.31 % | 0.37 % | 0.49 % |
-| model agreement | 21.1 % | 10.0 % | no value (curve run) |
-| phases err400 / err600, 12 samples | 3.27-7.66 / 2.97-6.98 % (11 read) | 4.98-11.66 / 3.65-8.23 % (11 read) | |
+The clean-clone run of 488162f, the first with these circuits, did not pass: the tuning bench at
+ff -40 C found no operating point for its run 3, the loop at ff -40 C's first curve run hung in
+ngspice's transient operating point, and one phases run was killed for memory (design failures,
+entries 72-74). The CI run of b31ec17 ended SIGNOFF FAIL on one window's edge 2.6 ps before its td
+in the model bench at ss 125 C (entry 76); its other figures equal the run above to the printed
+digit.
 
 ## Bench minutes
 
-Simulation time is budgeted like power (the architecture's bench table: a run on one core). Minutes
-of each run in the CI run above (all twenty runs started at once on eight cores, each ngspice run on
-one thread, the tuning and model runs at nice 10 so that the three loop runs and their curve runs
-keep whole cores):
+Simulation time is budgeted like power (the architecture's bench table: a run on one core). Wall
+minutes of each run in the CI run above (fee6636: 42 runs, 34 started at once on eight cores, each
+ngspice run on one thread; the tuning, model and phases runs at nice 10, so that the three loop
+runs and their curve runs keep whole cores while about thirty niced runs share the rest, and the
+niced runs end with the loops whatever their own cost). The whole run took 644 CPU minutes in 95.7
+wall minutes, against the architecture's 60 on 8 cores (pending: loop_minutes).
 
 | bench | budget a run | runs | minutes a run | state |
 |---|---|---|---|---|
-| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 52.8-54.9 wall at nice 10 beside the loops (a fraction of a core each at first); 6.9-13.6 in the cd00ef5 CI run with ten runs on eight cores | over budget at ff -40 C there (pending: dco_minutes) |
-| loop (transistor loop, its fit run, the model's eight curve runs on a second core beside the deck, the model's comparison) | 30 | 3 | tt 51.5, ss 46.2, ff 67.5 (47.1, 42.7, 61.1 on dcc279e, before the logic's rebuild) | over budget (pending: loop_minutes) |
-| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 51.6-57.5 wall at nice 10; 10.2-13.0 two at a time before the e928ebb CI run | over budget (pending: model_minutes) |
+| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 70-71 wall at 125 C, 78-80 at -40 C (100 steps a period, about 140 000 points); 17-23 on a free core at -40 C, 6.9-13.6 at 125 C in earlier runs | over budget (pending: dco_minutes); the hang guard is 90 |
+| loop (transistor loop, its fit run, the model's eight curve runs on a second core beside the deck, the model's comparison) | 30 | 3 | tt 60, ss 56, ff 80 | over budget (pending: loop_minutes); the hang guard is 100 |
+| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 69-77 wall; about 11 CPU minutes a case (three ss cases in 34 CPU minutes, `signoff sim ... model --corner ss` on fee6636's tree), the first 27 C run 4.8 of them at tt | over budget (pending: model_minutes); the hang guard is 90 |
 | logic (reset test and logic bench, Icarus) | 5 | 1 | 0.5 | within budget |
 | estimator (Icarus against model/fit.py) | 5 | 1 | 0.8 | within budget |
-| phases (the dco level with the loop's loads on every line: four find transients and two spacing transients at 200 steps a cycle, 400 and 600 MHz; not yet in a CI run) | 2 | 24 (12 samples x 2 corners), and 2 without mismatch while designing | 1.9-2.7 (112-161 s, `signoff sim ... phases -j 2` on a shared machine); 24 runs about 58 core-minutes | over budget (pending: phases_minutes) |
-| faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest) | | 2 | 12.5 for both, after the main run | |
-| unit tests (pytest, on every core) | | 1 | 1.5 | |
+| phases (the dco level with the loop's loads on every line: four find transients and two spacing transients at 200 steps a cycle, 400 and 600 MHz) | 2 | 24 (12 samples x 2 corners) | 37-42 wall for the first sixteen, 15-17 for the eight that started as they ended; 1.9-2.7 on a free core (112-161 s) | over budget (pending: phases_minutes); the hang guard is 90 |
+| faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest) | | 2 | 12.4 for both, after the main run | |
+| unit tests (pytest, on every core) | | 1 | 2.5 | |
 
 ## Commands
 

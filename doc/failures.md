@@ -496,13 +496,15 @@ it is not fixed). Newest last within each part.
     (against the default 1e-12), whose solution the run's deck took with no fallback. Fix: a seed
     whose fallbacks fail is run again from the previous run's solution, then with gmin 1e-10 in the
     seed alone; the run itself keeps the default gmin and must converge without a fallback. A
-    standalone ff -40 C tuning run with both retries met its rows (65.6 and 1270.1 MHz, overlap 36.9 %).
+    standalone ff -40 C tuning run with both retries met its rows (65.6 and 1270.1 MHz, overlap 36.9 %). In the clean-clone CI run of fee6636 the ff -40 C case took the first retry at run 3 and the
+    second at runs 4 and 9, and met its rows with the same figures.
 74. **The loop's first curve run at ff -40 C hung in its operating point** (clean-clone CI run of
     488162f): band 22 fine 0 held from its DC point failed dynamic and true gmin stepping and source
     stepping, and ngspice's transient operating point then ran for over 80 minutes, past the loop
     bench's guard (the loop deck's own operating point, at the start word, converged). With gmin
     1e-10 (0.1 nA a junction at 1 V against the ring's half milliampere) source stepping completed in
-    29 s on that deck. Fix: curve runs below 0 C take gmin 1e-10; not yet in a whole loop run.
+    29 s on that deck. Fix: curve runs below 0 C take gmin 1e-10. In the clean-clone CI runs of b31ec17
+    and fee6636 all eight ff curve runs completed and the loop at ff gave its agreement (21.9 %).
 
 
 ## The planted faults
