@@ -498,8 +498,9 @@ def parse_tuning(text, windows, periods=TUNE_PERIODS, step=TUNE_MAX_STEP):
     """[(f_hz, settle_dev), ...] from a tuning run's log: f from TUNE_PERIODS periods (fq), settle_dev
     the relative difference of the second half's periods from the first's (dv), both computed by
     ngspice. The edges (ta, tb, tc, printed to six digits) must lie in order inside the window; the
-    first may lie up to one time step (step, the run's largest) before the window's td, where
-    ngspice interpolates the crossing between the two points that straddle td."""
+    first may lie up to one time step (step, the run's largest) before the window's td: ngspice
+    reported one 2.6 ps early at a 25 ps step, read as its crossing interpolated between the two
+    points that straddle td (design failures, entry 76)."""
     out = []
     for i, (_, t_settle, t_end) in enumerate(windows):
         vals = {}

@@ -523,7 +523,8 @@ it is not fixed). Newest last within each part.
     run of b31ec17, the row run at ss, 1.71 V, 125 C, code 1: ta 52.7234 ns against the window's
     52.726 ns; both runs at ss 125 C, the corner's own and the lock rows' hot end, gave no lock,
     bandwidth or peaking).
-    ngspice's `when ... td=` interpolates the crossing between the two time points that straddle td,
-    so the first edge may lie up to one time step (25 ps there) before td, and the check allowed
-    2.1 ps. Fix: the first edge may lie one largest step of the run before td (parse_tuning's
+    ngspice's `when ... td=` reported a crossing before td; the likely reading is that it
+    interpolates between the two time points that straddle td, so that the first edge may lie up to
+    one time step (25 ps there) before td (inferred from this record, not read in ngspice's
+    source), and the check allowed 2.1 ps. Fix: the first edge may lie one largest step of the run before td (parse_tuning's
     `step`); an edge earlier than that still fails.
