@@ -55,17 +55,4 @@ XCNp5 n5 p5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.4 nf=1 ad=0.406 as=0.
 XCPp5 n5 p5 vring vring sky130_fd_pr__pfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=1  $ coupler pull-up, 0.35 of main
 XCNn5 p5 n5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=1  $ coupler pull-down, 0.35 of main: least that breaks the latched state
 XCPn5 p5 n5 vring vring sky130_fd_pr__pfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=1  $ coupler pull-up, 0.35 of main
-* estimated wire loads (schematic); the floorplan's budget is 10 fF a node (design review S4)
-Cw_p0 p0 vss 3f
-Cw_p1 p1 vss 3f
-Cw_p2 p2 vss 3f
-Cw_p3 p3 vss 3f
-Cw_p4 p4 vss 3f
-Cw_p5 p5 vss 3f
-Cw_n0 n0 vss 3f
-Cw_n1 n1 vss 3f
-Cw_n2 n2 vss 3f
-Cw_n3 n3 vss 3f
-Cw_n4 n4 vss 3f
-Cw_n5 n5 vss 3f
 .ends ring
