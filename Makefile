@@ -2,8 +2,10 @@
 #   make        the IP on its models in under a minute (Icarus, no ngspice): the logic calibrates
 #               itself at power-up, locks at FCW 10, then FCW 10 -> 11 with the estimate and in
 #               fallback; prints both lock times, writes build/demo/demo_lock.png (model run, tt 27 C)
-#   make test   unit tests of the project's measurements and logic, then `signoff run` whole on
-#               signoff/bamtune.toml, then the pending list; non-zero on SIGNOFF FAIL
+#   make test   unit tests of the project's measurements and logic, the ring's layout, then
+#               `signoff run` whole on signoff/ring.toml and signoff/bamtune.toml, then the pending
+#               list; non-zero on SIGNOFF FAIL of either
+#   make layout the drawn ring core: build/layout/ring.gds (klayout.db script) and its PNG
 #   make loop   sets itself up, runs the transistor loop at tt and prints its figures (30-50 minutes)
 #   make logic  builds the logic for d_cosim
 #   make lock   compares the project's copy of the locked limits with the lock
@@ -14,6 +16,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bamtune.toml
+RING_CONFIG := signoff/ring.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # The whole run holds 6 dco runs, 9 model runs, 3 loop runs, 24 phases runs (12 samples at tt and
 # ss), the logic and estimator benches; the loop runs are the long pole and signoff starts runs in
 # the order of the limits' rows (tuning, model, loop, then phases); the tuning, model and phases runs are
@@ -24,7 +28,7 @@ CONFIG := signoff/bamtune.toml
 # rest as those end.
 JOBS ?= 34
 
-.PHONY: all demo setup logic loop test unit signoff pending lock o5 sweeps crossings clean
+.PHONY: all demo setup layout layout-png logic loop test unit signoff pending lock o5 sweeps crossings clean
 
 all: demo
 
@@ -39,10 +43,16 @@ setup:
 	  || { echo "missing tool: ngspice, iverilog and signoff are needed"; exit 1; }
 	@$(PYTHON) -c "import numpy" || { echo "missing Python package numpy (pip install -r requirements.txt)"; exit 1; }
 
+layout:
+	$(KLAYOUT_PYTHON) layout/ring.py build/layout/ring.gds
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/ring_png.py
+
 logic:
 	$(MAKE) -C rtl cosim OUT=$(CURDIR)/build/rtl/bamtune_cosim.vvp
 
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner tt
 
 test: setup
@@ -55,9 +65,15 @@ test: setup
 unit:
 	$(PYTHON) -m pytest -q -n auto -p no:cacheprovider tests
 
-signoff:
-	@mkdir -p build; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+# The ring's configuration first (DRC, LVS, extraction and six short runs: about two minutes), then
+# the whole loop's; each must end PASS or OPEN.
+signoff: layout
+	@mkdir -p build; rc=0; \
+	signoff run $(RING_CONFIG) -j 6 2>&1 | tee build/signoff_ring.log; \
+	tail -n 1 build/signoff_ring.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || rc=1; \
+	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log; \
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || rc=1; \
+	exit $$rc
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending

@@ -61,7 +61,8 @@ a missing, short or garbled waveform, a window with too few ring cycles, an unse
 than STEPS_A_PERIOD steps a period, a fine range that does not rise, 600 MHz outside the range.
 
 CLI, for design work: python3 model/dco.py --corner tt --temp 125 --vdd 1.8 --out build/dco_tt125
-builds its own header and netlist (analog/ cells that dco needs) and prints `name = value`; with
+builds its own header and netlist (analog/ cells that dco needs; --ring FILE puts another ring's
+netlist, such as the drawn ring extracted, ahead of them) and prints `name = value`; with
 --explore it measures the corner's F_EST row instead (fine 0 and 255 of the table's bands, wide
 bounds, ten cycles of settling, no settling check) and writes each window's settling profile to
 settle.txt, from which TAU_1G comes.
@@ -891,6 +892,16 @@ FIGURES = ("fmin_mhz", "fmax_mhz", "overlap_pct", "coarse_step_min_lsb", "coarse
            "steps_min", "runs", "points")
 
 
+def cli_cells(ring=None):
+    """The design CLI's netlist: analog/'s cells, behind another ring's netlist where one is given."""
+    if ring is None:
+        return cells_netlist()
+    if not Path(ring).is_file():
+        raise DcoError(f"{ring} is not a file")
+    # ngspice keeps a subcircuit's first definition, so this ring stands and analog/'s is ignored
+    return f'.include "{Path(ring).resolve()}"\n' + cells_netlist()
+
+
 def write_curve(path, rows):
     with open(path, "w") as fh:
         fh.write("# run band fine f_hz source settle_dev steps_a_period\n")
@@ -908,6 +919,8 @@ def main(argv=None):
     ap.add_argument("--explore", action="store_true",
                     help="measure this corner's F_EST row (and settling profiles) and stop")
     ap.add_argument("--dac-log", help="print the figures of a dac bench log (benches/dac.sp) and stop")
+    ap.add_argument("--ring", help="the ring's netlist to simulate ahead of analog/'s (the drawn ring, "
+                    "extracted: build/extracted/ring.spice from `signoff extract signoff/ring.toml ring`)")
     a = ap.parse_args(argv)
     if a.write_bench:
         BENCH.write_text(write_body())
@@ -920,7 +933,7 @@ def main(argv=None):
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "header.sp").write_text(corner_header(a.corner, a.temp, a.vdd))
-    (out / "cells.sp").write_text(cells_netlist())
+    (out / "cells.sp").write_text(cli_cells(a.ring))
     if a.explore:
         row, rows, profiles = explore(out / "header.sp", out / "cells.sp", out, a.corner, a.temp)
         print(f"({a.corner!r}, {a.temp:g}): ({', '.join(f'{x:.1f}' for x in row)}),")

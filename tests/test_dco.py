@@ -643,3 +643,18 @@ def test_cli_netlist_defines_every_subcircuit_it_instantiates():
             if not name.startswith("sky130_"):
                 used.add(name)
     assert "ocload" in used and used <= defined, sorted(used - defined)
+
+
+def test_cli_ring_netlist_stands_ahead_of_analogs(tmp_path):
+    # ngspice keeps a subcircuit's first definition: the given ring must come before analog/'s
+    ring = tmp_path / "ring.spice"
+    ring.write_text(".subckt ring vring vss p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5\n.ends ring\n")
+    text = dco.cli_cells(str(ring))
+    assert text.splitlines()[0] == f'.include "{ring.resolve()}"'
+    assert text.index(str(ring.resolve())) < text.lower().index(".subckt ring")
+    assert dco.cli_cells() == dco.cells_netlist()
+
+
+def test_cli_ring_netlist_missing_fails(tmp_path):
+    with pytest.raises(dco.DcoError):
+        dco.cli_cells(str(tmp_path / "absent.spice"))
