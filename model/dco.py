@@ -154,20 +154,17 @@ SPICE_OPTIONS = ".options method=trap klu reltol=3e-3 minbreak=1e-15 rshunt=1e10
 # operating point (nodes held by off-state leakage alone) and with it completes; 0.1 nA at 1 V
 # against a 80 nA fine LSB (on vbp, 8 uV through the 100 kohm filter: 0.01 % of the current).
 
-# Estimated ls0 frequency (MHz) at fine 0 of these bands and at (63, 255): explore() on the cells
-# of commit 3f828b7 (the level shifter's complement from the ring), 8-11 % above the first cut's;
-# with the cascoded DAC and the 800 U bias diode (design review S4, S5), the rows ss -40 C and
-# ff 125 C are explore() on those cells (working tree of branch dac), and the other four are their
-# earlier rows times the per-band ratio new / earlier that those two measured (ss -40 C's for
-# -40 C, 1.137-1.158; ff 125 C's for 125 C, 1.103-1.122), to be measured again.
+# Estimated ls0 frequency (MHz) at fine 0 of these bands and at (63, 255): explore() on the drawn
+# ring, extracted (`python3 model/dco.py --explore --ring build/extracted/ring.spice` at each case,
+# commit c2f1842), 3.1-4.6 % below the rows of the schematic ring with 3 fF a node.
 F_EST_BANDS = (0, 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 40, 48, 56, 63, (63, 255))
 F_EST = {
-    ("tt", -40): (48.9, 66.1, 82.6, 99.1, 117.2, 151.3, 186.5, 256.9, 326.1, 461.4, 588.9, 706.2, 816.7, 922.4, 1009.0, 1027.4),
-    ("tt", 125): (147.9, 186.9, 218.8, 252.8, 285.6, 347.2, 405.2, 511.0, 607.3, 776.8, 925.1, 1054.3, 1169.6, 1275.9, 1358.3, 1376.1),
-    ("ss", -40): (40.7, 54.2, 67.8, 81.4, 95.0, 122.6, 150.1, 205.9, 261.9, 371.7, 478.2, 577.8, 673.0, 763.0, 837.4, 853.5),
-    ("ss", 125): (118.9, 148.1, 176.8, 205.1, 232.1, 283.6, 332.2, 421.9, 504.0, 649.0, 777.2, 891.7, 993.8, 1087.0, 1159.1, 1174.5),
-    ("ff", -40): (64.6, 87.1, 109.5, 132.9, 156.2, 203.1, 249.4, 343.6, 433.7, 604.5, 762.8, 903.7, 1035.1, 1159.0, 1259.6, 1280.9),
-    ("ff", 125): (187.5, 236.5, 282.0, 324.9, 366.1, 442.5, 513.8, 642.2, 757.9, 957.9, 1130.6, 1280.1, 1410.5, 1527.4, 1618.2, 1637.9),
+    ("tt", -40): (47.5, 63.7, 80.0, 96.4, 112.8, 145.8, 178.8, 244.8, 310.1, 437.1, 557.6, 670.5, 776.7, 876.6, 959.3, 977.5),
+    ("tt", 125): (142.5, 176.9, 211.6, 244.8, 276.7, 336.6, 392.9, 495.7, 589.6, 754.5, 898.5, 1024.8, 1138.2, 1238.8, 1317.1, 1334.2),
+    ("ss", -40): (39.2, 52.2, 65.3, 78.3, 91.5, 117.8, 144.3, 197.3, 250.3, 355.0, 456.2, 552.4, 643.7, 730.1, 801.7, 817.5),
+    ("ss", 125): (114.6, 142.8, 171.7, 199.2, 225.8, 276.3, 323.8, 411.6, 492.2, 634.2, 760.5, 871.8, 970.5, 1057.3, 1123.7, 1138.0),
+    ("ff", -40): (62.5, 84.2, 106.2, 128.3, 150.4, 194.8, 238.8, 325.9, 409.6, 569.5, 716.2, 851.6, 977.1, 1094.0, 1190.1, 1211.3),
+    ("ff", 125): (181.1, 228.2, 272.2, 313.6, 353.2, 426.9, 495.7, 619.4, 731.1, 923.9, 1090.5, 1234.5, 1360.4, 1472.7, 1560.2, 1579.3),
 }
 
 

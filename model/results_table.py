@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Writes README's results table from a `signoff run` and the pending list.
 
-    python3 model/results_table.py RUN_FOLDER [README.md]
+    python3 model/results_table.py RUN_FOLDER [RING_FOLDER] [README.md]
 
-RUN_FOLDER is signoff's out folder of a whole run (build/signoff/bamtune): its spec/values.csv has
-every figure with where it was measured. The table goes between the README's markers
-<!-- results --> and <!-- /results -->, one line for each row of the locked limits.
+RUN_FOLDER is signoff's out folder of a whole run (build/signoff/bamtune), RING_FOLDER the drawn
+ring's (build/signoff/ring): each spec/values.csv has every figure with where it was measured and
+on which netlist. The table goes between the README's markers <!-- results --> and
+<!-- /results -->, one line for each row of the locked limits, the ring's after the loop's.
 """
 
 import csv
@@ -16,7 +17,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIND = {"dco": "schematic", "loop": "schematic", "model": "model", "noise": "estimate", "phases": "schematic, mismatch",
-        "logic": "RTL (Icarus)", "estimator": "RTL (Icarus)", "flow": "gate level (OpenROAD)"}
+        "logic": "RTL (Icarus)", "estimator": "RTL (Icarus)", "flow": "gate level (OpenROAD)",
+        "ring": "schematic"}
+# a transistor bench whose cells include a drawn one (values.csv's netlist "layout")
+EXTRACTED = {"dco": "extracted ring, other cells schematic", "loop": "extracted ring, other cells schematic",
+             "phases": "extracted ring, other cells schematic, mismatch", "ring": "extracted ring, DAC and bias schematic"}
 
 
 def pending_rows(path):
@@ -28,14 +33,30 @@ def pending_rows(path):
     return rows
 
 
-def table(run_folder):
-    limits = tomllib.loads((ROOT / "signoff/bamtune.limits.toml").read_text())
-    pending = pending_rows(ROOT / "signoff/pending")
-    values = {}
+def read_values(run_folder):
+    """{row: [(value, where), ...]} and the rows measured on a drawn cell's extracted netlist."""
+    values, drawn = {}, set()
     with open(Path(run_folder) / "spec/values.csv") as stream:
         for entry in csv.DictReader(stream):
             values.setdefault(entry["row"], []).append((float(entry["value"]), entry["where"]))
+            if entry.get("netlist") == "layout":
+                drawn.add(entry["row"])
+    return values, drawn
+
+
+def table(run_folder, ring_folder=None):
+    pending = pending_rows(ROOT / "signoff/pending")
+    runs = [("bamtune", "signoff/bamtune.limits.toml", run_folder)]
+    if ring_folder is not None:
+        runs.append(("ring", "signoff/ring.limits.toml", ring_folder))
     lines = ["| row | limit | figure now (worst) | where | run | kind | state |", "|---|---|---|---|---|---|---|"]
+    for config, limits_file, folder in runs:
+        lines += _rows(config, tomllib.loads((ROOT / limits_file).read_text()), *read_values(folder), pending)
+    return "\n".join(lines)
+
+
+def _rows(config, limits, values, drawn, pending):
+    lines = []
     for row in limits["spec"]:
         name, bench = row["name"], row["figure"].split(".")[0]
         bound = " ".join(part for part in (f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else "") if part)
@@ -48,24 +69,28 @@ def table(run_folder):
             met = ("min" not in row or all(v >= row["min"] for v, _ in found)) and ("max" not in row or all(v <= row["max"] for v, _ in found))
         else:
             figure, where, met = "none", "", False
-        key = f"bamtune:spec:{name}"
+        key = f"{config}:spec:{name}"
         if row.get("stretch"):
             state = "stretch: " + (("met" if met else "not met") if found else "no figure") + ", gates nothing"
         elif key in pending:
             state = "pending: " + pending[key]
         else:
             state = "met" if met else "NOT MET"
-        lines.append(f"| {name} | {bound} {unit} | {figure} | {where} | {bench} | {KIND.get(bench, '')} | {state} |")
-    return "\n".join(lines)
+        kind = EXTRACTED[bench] if name in drawn and bench in EXTRACTED else KIND.get(bench, "")
+        lines.append(f"| {name} | {bound} {unit} | {figure} | {where} | {bench} | {kind} | {state} |")
+    return lines
 
 
 def main(argv):
+    if len(argv) < 2:
+        raise SystemExit(__doc__)
     run_folder = argv[1]
-    readme = Path(argv[2]) if len(argv) > 2 else ROOT / "README.md"
+    ring_folder = argv[2] if len(argv) > 2 else None
+    readme = Path(argv[3]) if len(argv) > 3 else ROOT / "README.md"
     text = readme.read_text()
-    body = ("<!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending;"
+    body = ("<!-- results: written by model/results_table.py from the runs' spec/values.csv and signoff/pending;"
             " the run is named in the text above the table -->\n"
-            + table(run_folder) + "\n<!-- /results -->")
+            + table(run_folder, ring_folder) + "\n<!-- /results -->")
     new, count = re.subn(r"<!-- results.*?<!-- /results -->", lambda _: body, text, flags=re.S)
     if count != 1:
         raise SystemExit("README has no results markers")

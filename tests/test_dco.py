@@ -281,8 +281,9 @@ def test_cold_runs_take_twice_the_steps():
 # 17.5 % more unit current (F_EST) ss -40 C, tt 125 C and ff 125 C plan about 81 100, 80 100 and
 # 85 000 (the top codes run faster, so their windows take more points); at -40 C every run takes
 # 100 steps a period against the cascoded DAC's trapezoidal ringing (failure notes, entry 69), about
-# twice the points at tt, ss and ff -40 C.
-OVER_BUDGET = [("tt", -40), ("ss", -40), ("ff", -40), ("tt", 125), ("ff", 125)]
+# twice the points at tt, ss and ff -40 C. On the drawn ring, extracted (F_EST 3-5 % lower), tt 125 C
+# plans 78 100 points and fits; ff 125 C plans 83 400, -40 C 140 900-142 800.
+OVER_BUDGET = [("tt", -40), ("ss", -40), ("ff", -40), ("ff", 125)]
 
 
 @pytest.mark.parametrize("case", [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason="listed miss: over the points budget"))

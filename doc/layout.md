@@ -58,6 +58,29 @@ fF of it is to the node's complement p[i] / n[i], which the couplers drive in an
 nodes whose links run between the rows (p2, n2, p5, n5) carry 0.2-0.4 fF more than those whose
 links run along a row: their met1 jogs lie over the NMOS. vring holds 82.8 fF, 65.4 of it to vss.
 
+## Top code, extracted against schematic
+
+The ring bench (benches/ring_fmax.sp, ring.fmax_mhz) runs the dco level at the DAC's top code from
+the bias, with the loop's loads on every shifter output, from the DC point with the ring kicked on
+p0, at 10 ps steps for 70 ns; the frequency is ls0's over 20 periods, printed only when the 20
+periods before them agree within 0.2 %. A run takes about 20 s on one core. The table gives
+`signoff run signoff/ring.toml` (extracted) and `signoff sim signoff/ring.toml ring --schematic`
+(the bare schematic, no wire load) on commit c2f1842, and the tuning bench's top code in the
+clean-clone CI run of fee6636 (the schematic with its former 3 fF a node).
+
+| case | extracted (MHz) | bare schematic (MHz) | ratio | schematic, 3 fF a node (MHz) | ratio |
+|---|---|---|---|---|---|
+| tt -40 C | 977.8 | 1105.9 | 0.884 | 1024 | 0.955 |
+| tt 125 C | 1336.6 | 1487.0 | 0.899 | 1386 | 0.964 |
+| ss -40 C | 817.7 | 925.0 | 0.884 | 855.7 | 0.956 |
+| ss 125 C | 1140.6 | 1269.0 | 0.899 | 1180 | 0.967 |
+| ff -40 C | 1211.9 | 1370.1 | 0.885 | 1270 | 0.954 |
+| ff 125 C | 1583.4 | 1762.8 | 0.898 | 1643 | 0.964 |
+
+Extraction costs the ring 10-12 % of its bare schematic's top frequency on this drawing (the plan
+allowed for 0.45-0.8 of it), and 3-5 % against the schematic's former estimate of 3 fF a node; ring_fmax holds 630 MHz with 187.7 MHz to spare at
+ss -40 C.
+
 ## Layout fault
 
 The specification's layout fault is the twist drawn straight (p5 to p0's gate, n5 to n0's gate),
