@@ -139,7 +139,8 @@ wall minutes, against the architecture's 60 on 8 cores (pending: loop_minutes).
 ## Commands
 
     make          # 0.4 minutes (this machine, 8 cores, uses one): the IP on its models at tt 27 C, FCW 10 -> 11 with and without the estimate
-    make test     # unit tests, then `signoff run signoff/bamtune.toml` whole, then the pending list (what CI runs)
+    make test     # unit tests, the ring's layout, then `signoff run` whole on signoff/ring.toml and signoff/bamtune.toml, then the pending list (what CI runs)
+    make layout   # the drawn ring core, build/layout/ring.gds (klayout.db script; `make layout-png` redraws doc/plots/ring_layout.png)
     make loop     # sets itself up, runs `signoff sim signoff/bamtune.toml loop --corner tt`, prints its figures
 
 `make` needs only Icarus Verilog and numpy (no ngspice) and takes 21-24 seconds from an empty
@@ -165,7 +166,8 @@ code with the bias, referred to output jitter through the loop: bias_node_ps and
 outside CI, under a minute), `make lock` (compares the project's copy of the locked limits).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
-ngspice 45 with d_cosim, Icarus Verilog, Yosys and OpenSTA. `signoff run` prints a verdict as its
+ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA, Magic and netgen (the ring's DRC, LVS and
+extraction, which signoff runs), and Python's klayout module (the ring's drawing script). `signoff run` prints a verdict as its
 last line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which CI prints after each run.
 
@@ -174,11 +176,12 @@ signoff/pending, which CI prints after each run.
 | folder | what |
 |---|---|
 | analog/ | one hand-written SPICE leaf cell a file (bias, dac, ring, lvlshift, ocload, edge_det, counter, sa_latch, pc_clkdrv, outbuf, tapload) and the levels dco, pc, bamtune_analog |
-| benches/ | ngspice block benches, the dco tuning bench body, the loop bench and its curve runs' body (loop.sp, loop_curve.sp, both written by benches/gen_loop.py) |
+| layout/ | ring.py, the klayout.db script that draws the ring core and its couplers, and ring_png.py, its picture |
+| benches/ | ngspice block benches, ring_fmax.sp (the drawn ring's top code, signoff/ring.toml), the dco tuning bench body, the loop bench and its curve runs' body (loop.sp, loop_curve.sp, both written by benches/gen_loop.py) |
 | rtl/ | the logic (phase_detect, loop_filter, code_map, tcpc, calib and cal_fit: the calibration and its fit, sequencer, lock_detect, regs) and its d_cosim wrapper |
 | tb/ | self-checking Icarus benches of the logic: the logic bench (tb_logic) and reset test (run_logic.py), the estimator bench (tb_estimator, run_estimator.py), and the block benches of tcpc, code_map, the wrapper |
 | model/ | run.py (the benches signoff runs: dco, loop, model), demo.py (what `make` runs: the IP on its models), model_bench.py (the model bench), agreement.py (the loop's model agreement), the real-number models rnm_ring_dac, rnm_pc, rnm_edge_det, rnm_counter and their benches tb_model, tb_agree; measure.py, loop.py (z-domain loop), fit.py (the rational fit, the logic's fit bit for bit, the estimate, the gain trim), dco.py, l1_sweep.py, plots.py and model_plots.py (the plots) |
 | flow/sta/ | the O5 timing check of the half-period path; the fit unit alone (make cal_fit) and the whole logic, synthesis and OpenSTA only |
-| signoff/ | the configuration, the locked limits copy, the pending list |
+| signoff/ | the configurations (bamtune.toml, and ring.toml for the drawn ring), the locked limits copies, the pending list |
 | tests/ | pytest unit tests; cases/, fixtures/, faults/ |
-| doc/ | design notes (design.md, dco.md, pd.md, model.md), the design review table (design_review.rst), design failures (failures.md), plots/ |
+| doc/ | design notes (design.md, dco.md, pd.md, model.md, layout.md), the design review table (design_review.rst), design failures (failures.md), plots/ |

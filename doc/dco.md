@@ -7,7 +7,11 @@ header at the top; swap the header line for another corner) and `benches/dco.sp`
 body, run by `model/dco.py`).
 Every figure below is **schematic** (estimated wire loads, junction areas, no layout), names the
 deck and corner that made it, and was made with the cell versions now in `analog/` unless a line
-says otherwise. Nothing here has been extracted.
+says otherwise; until the ring was drawn its schematic carried 3 fF of estimated wire a node. Since
+the ring was drawn ("Ring core layout"), analog/ring.sp carries no wire load and every sign-off
+bench simulates the drawn ring extracted (capacitance only) beside the other cells' schematics;
+the figures of those runs stand in the README and in the ring's layout notes, and are marked
+extracted there.
 
 ## Plan
 
@@ -718,9 +722,11 @@ about 0.12 fF/um with its neighbours):
 | total | | 3.3-4.3 |
 
 The estimate is within the 10 fF a node that the architecture budgets (the drawn block) with room
-for the shifters' route being longer than drawn here; the schematic carries 3 fF (Cw_* in the
+for the shifters' route being longer than drawn here; the schematic carried 3 fF (Cw_* in the
 ring), and the tuning run with 10 fF a node (the oscillator's range, below) shows the top code
-with the whole budget spent.
+with the whole budget spent. The drawn ring ("Ring core layout") extracts to 4.61-4.99 fF a phase
+node: one stage pitch of 9.10 um and every link 10.10 um, shorter than estimated, but each node's
+drain column and its coupler cross connection carry more than the table's share.
 
 ## Open items
 

@@ -418,7 +418,7 @@ the Booth product and the carry-save tree, and the area was 49 829 um2 then.
 
 ## Files
 
-analog/ cells and levels; benches/ ngspice block benches; rtl/ logic and the d_cosim wrapper; tb/
+analog/ cells and levels; layout/ the ring core's drawing script; benches/ ngspice block benches; rtl/ logic and the d_cosim wrapper; tb/
 logic and estimator benches; model/ run.py, demo.py (`make`), loop.py, measure.py, noise; tests/ unit tests (pytest),
-cases/, fixtures/, faults/; signoff/ configuration, locked limits copy, pending; doc/ datasheet,
+cases/, fixtures/, faults/; signoff/ configurations (the loop's and the drawn ring's), locked limits copies, pending; doc/ datasheet,
 "bamtune design review", failure notes, plots.
