@@ -491,11 +491,16 @@ Review of logic, model and corners (findings S1-S6)
      - The 800 U bias diode (the review's 10 % gave 686 MHz with the floorplan's wire; design
        failures, entry 68). The ring's floorplan (two folded rows, stage 5 beside stage 0, every
        link one stage pitch, each shifter pair beside its stage) and its per-node wire estimate
-       (3.3-4.3 fF against the 10 fF budget) are in the oscillator's design notes.
+       (3.3-4.3 fF against the 10 fF budget) are in the oscillator's design notes. The ring is
+       drawn on that floorplan (layout/ring.py, "Ring core layout"): every link 10.10 um on met2,
+       4.61-4.99 fF a phase node extracted.
      - Tuning bench at ss -40 C: 852.3 MHz on the schematic (3 fF a node), 725.6 MHz with 10 fF a
        ring node (scratch copy of the ring, >= 700); ss 125 C 1175.3 MHz; 855.7 and 1180.5 MHz in
-       the clean-clone CI run of fee6636. ring_fmax after drawing waits for the drawn ring.
-     - covered on the schematic; met (the drawn ring's row waits: pending ring_layout)
+       the clean-clone CI run of fee6636. The drawn ring, extracted (signoff/ring.toml, DRC and
+       LVS clean): ring_fmax 817.7 MHz at ss -40 C and 977.8-1583.4 MHz at the six cases
+       (`signoff run signoff/ring.toml` on commit c2f1842), 0.884-0.899 of the bare schematic and
+       0.954-0.967 of the schematic with 3 fF a node.
+     - covered; met (extracted)
    * - S5
      - The vbp filter's own resistor (about 100 kohm into about 70 pF, corner 21-25 kHz) puts
        41 nV/rtHz on vbp below its corner, about 6 ps rms through the loop from 10 kHz to 25 MHz.
