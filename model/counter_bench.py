@@ -1,0 +1,132 @@
+# ------------------------------------------------------------------------------------------------
+# counter_bench.py: the counter bench, run by signoff at each case
+# ------------------------------------------------------------------------------------------------
+"""The counter bench (signoff's bench `counter`): benches/counter_check.sp at the case's corner
+header and cells, with ftop the drawn ring's top code at the case's corner, temperature and supply.
+
+signoff runs it as a command bench with SIGNOFF_HEADER (kit models, .temp, .param vdd),
+SIGNOFF_NETLIST (edge_det and counter), SIGNOFF_DIR (this run's folder), SIGNOFF_CORNER, _TEMP and
+_VDD. It prints failures, ftop_mhz, ripple_top_ps and window_top_ps as "name = number"; the deck
+and its log stay in SIGNOFF_DIR. A case missing from the table, an ngspice error, a failed measure
+or a missing figure ends it with a non-zero exit.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import crossings  # noqa: E402  (header swap and log scan)
+
+DECK = ROOT / "benches" / "counter_check.sp"
+TIMEOUT_S = 900
+
+# The drawn ring's top code (MHz): the ring bench (benches/ring_fmax.sp, extracted, capacitance only)
+# at each limits corner, temperature end and supply end, `signoff sim signoff/ring.toml ring
+# --corner C --at vdd=1.71,1.89` on commit d11986a's ring.
+FTOP_MHZ = {
+    ("tt", -40, 1.71): 962.49, ("tt", -40, 1.89): 990.74,
+    ("tt", 125, 1.71): 1308.1, ("tt", 125, 1.89): 1357.2,
+    ("ss", -40, 1.71): 817.67, ("ss", -40, 1.89): 843.33,
+    ("ss", 125, 1.71): 1140.6, ("ss", 125, 1.89): 1183.9,
+    ("ff", -40, 1.71): 1178.8, ("ff", -40, 1.89): 1211.9,
+    ("ff", 125, 1.71): 1519.0, ("ff", 125, 1.89): 1583.4,
+}
+FIGURES = ("failures", "ftop_mhz", "ripple_top_ps", "window_top_ps")
+_CELL_INC = re.compile(r"^\s*\.include\s+\"?\.\./analog/\w+\.sp\"?\s*$", re.I)
+
+
+class BenchError(RuntimeError):
+    """A case, a deck or a log that cannot be used: the bench exits non-zero."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run under signoff (signoff sim or run)")
+    return value
+
+
+def ftop_hz(corner, temp, vdd):
+    key = (corner, round(float(temp)), round(float(vdd), 2))
+    if key not in FTOP_MHZ:
+        raise BenchError(f"no ring top code for corner {corner}, {temp} C, {vdd} V in the table")
+    return FTOP_MHZ[key] * 1e6
+
+
+def make_deck(header_text, netlist, ftop):
+    """The bench deck with signoff's header, signoff's cells in place of its own, and ftop set."""
+    lines, out, placed = DECK.read_text().splitlines(), [], False
+    for line in lines:
+        if _CELL_INC.match(line):
+            if not placed:
+                out.append(f'.include "{netlist}"')
+                placed = True
+            continue
+        out.append(line)
+    if not placed:
+        raise BenchError(f"{DECK.name} includes no cell of analog/")
+    try:
+        return crossings.swap_header("\n".join(out) + "\n", header_text, DECK.parent, {"ftop": ftop})
+    except crossings.CrossError as err:
+        raise BenchError(str(err)) from err
+
+
+def figures(log):
+    errors, failed = crossings.scan_log(log)
+    if errors:
+        raise BenchError("ngspice: " + "; ".join(errors[:5]))
+    if failed:
+        raise BenchError("failed measures: " + ", ".join(failed))
+    values = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if m and m.group(1) in FIGURES:
+            values[m.group(1)] = float(m.group(2))
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise BenchError("the log has no " + ", ".join(missing))
+    fails = sum(1 for line in log.splitlines() if line.startswith("counter_check: FAIL"))
+    if fails != values["failures"]:
+        raise BenchError(f"the log's {fails} FAIL lines disagree with failures = {values['failures']:g}")
+    return values
+
+
+def main():
+    header, netlist = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
+    folder = Path(env("SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is not a file")
+    folder.mkdir(parents=True, exist_ok=True)
+    ftop = ftop_hz(env("SIGNOFF_CORNER"), env("SIGNOFF_TEMP"), env("SIGNOFF_VDD"))
+    deck = folder / "counter_check.sp"
+    deck.write_text(make_deck(header.read_text(), netlist, ftop))
+    log = folder / "counter_check.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                              timeout=TIMEOUT_S)
+    except FileNotFoundError as err:
+        raise BenchError("ngspice is not installed") from err
+    except subprocess.TimeoutExpired as err:
+        raise BenchError(f"ngspice took over {TIMEOUT_S} s") from err
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited {proc.returncode} (see {log})")
+    values = figures(proc.stdout + proc.stderr)
+    for line in proc.stdout.splitlines():
+        if line.startswith("counter_check: FAIL"):
+            print(line, file=sys.stderr)
+    for name in FIGURES:
+        print(f"{name} = {values[name]:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as failure:
+        print(f"bench counter failed: {failure}", file=sys.stderr)
+        sys.exit(1)
