@@ -465,6 +465,48 @@ def test_ring_model_refuses_a_missing_or_garbled_curve(tmp_path):
         assert sim.returncode != 0 and "error" in sim.stdout and "f_ghz" not in sim.stdout
 
 
+COUNTER_TB = """
+`timescale 1ns/1fs
+module t;
+  reg ls0 = 0, refref = 0;
+  wire [5:0] cnt;
+  rnm_counter ctr (.ls0(ls0), .refref(refref), .cnt(cnt));
+  reg [5:0] last;
+  task run(input integer nrise, input real h);
+    integer j;
+    begin for (j = 0; j < nrise; j = j + 1) begin #(h) ls0 = 1; #(h) ls0 = 0; end end
+  endtask
+  task step(input integer nrise, input real h);
+    begin last = cnt; run(nrise, h); #0.5 refref = 1; #1 refref = 0; #1;
+      $display("step %0d %0d", 500 / h, (cnt - last) & 63); end
+  endtask
+  initial begin
+    run(10, 1.25); #0.5 refref = 1; #1 refref = 0; #1;
+    step(40, 1.25);     // 400 MHz: bit 1's phases 5 ns, bits 2-5's 10 ns
+    step(40, 5.0);      // 100 MHz: ls0's phases 5 ns, bit 0's 10 ns, bit 1's 20 ns
+    step(13, 12.5);     // 40 MHz: bit 0's phases 25 ns, over stage 1's 18.9 ns
+    step(40, 1.25);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_counter_model_counts_and_loses_a_bit_held_too_long(tmp_path):
+    """Within the hold limits every step is the number of ls0 rises; a clock phase over a stage's
+    limit (bit 0 held 25 ns at 40 MHz, stage 1's limit 18.9 ns) miscounts; back at 400 MHz it counts."""
+    icarus()
+    (tmp_path / "t.sv").write_text(COUNTER_TB)
+    comp = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "t.vvp"), str(tmp_path / "t.sv"),
+                           str(ROOT / "model/rnm_counter.sv")], capture_output=True, text=True)
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    sim = subprocess.run(["vvp", "-n", str(tmp_path / "t.vvp")], capture_output=True, text=True, cwd=tmp_path)
+    steps = [line.split()[1:] for line in sim.stdout.splitlines() if line.startswith("step ")]
+    assert steps[0] == ["400", str(40 % 64)] and steps[1] == ["100", str(40 % 64)]
+    assert steps[2][0] == "40" and steps[2][1] != "13"
+    assert steps[3] == ["400", str(40 % 64)]
+
+
 def test_model_loop_steps_with_and_without_the_estimate(tmp_path):
     """The bench's loop on the logic benches' ring (exact fit, no temperature drift): the estimate
     locks within a few tenths of a microsecond, the fallback within the 8 us row and later."""
