@@ -110,10 +110,14 @@ while k < 3
   let dref = (trr - tlf)*1e12
   * ripple: bit 5 changes only when bits 0-4 all roll over, so its crossing after the ls0 rise
   * that started it is the full ripple (the capture reads bit 5 there); it must settle 50 ps
-  * before refref rises, half a period after the last rise plus refref's delay
+  * before refref rises, half a period after the last rise plus refref's delay. The ls0 rise is
+  * found back along the chain (w1 rise, w0 rise, ls0 rise), so a ripple over one ls0 period is
+  * read whole, not from a later rise.
   let tw0 = tdr + 0.5/ffr
   meas tran tb5 when v(xcn.bit5)=$&vth cross=1 from=$&tw0
-  meas tran tlr when v(ls0)=$&vth rise=last from=$&tw0 to=$&tb5
+  meas tran tr1 when v(xcn.w1)=$&vth rise=last from=$&tdr to=$&tb5
+  meas tran tr0 when v(xcn.w0)=$&vth rise=last from=$&tdr to=$&tr1
+  meas tran tlr when v(ls0)=$&vth rise=last from=$&tdr to=$&tr0
   let rip = (tb5 - tlr)*1e12
   let win = (0.5/fr)*1e12 + dref
   echo "counter_check: f_hz $&fr refref_delay_ps $&dref ripple_ps $&rip window_ps $&win"
