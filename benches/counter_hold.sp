@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------------------------
-* counter_hold.sp: how long a toggle stage holds with its clock stopped
+* counter_hold.sp: a toggle stage's hold with its clock stopped
 * ---------------------------------------------------------------------------------------------
 * Both toggle flip-flops of the counter (counter_tspc, stages 0-1; counter_tsph, stages 2-5), each
 * wired as a toggle stage (qn to d), in all four held states: clock stopped low or high, qn low or

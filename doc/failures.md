@@ -66,6 +66,15 @@ it is not fixed). Newest last within each part.
 15. **The first 2 ps L1 window was placed from a harness figure (190 ps) while the real decision
     came 290-350 ps after fref**, so tcheck never changed and the run was lost. Fix: a 20 ps coarse
     sweep first places the fine window.
+77. **The counter lost bit 5 at ff 125 C and missed its ripple window at the ring's top code**
+    (design review T3; crossings b and c, 1.71 V 125 C: steps of 40 for 8 at 400 MHz, 44 for 12 at
+    600 MHz). Cause: each of the six TSPC toggle stages held its bit on a dynamic node through a
+    whole phase of its clock, 16 ls0 periods at stage 5 (40 ns at 400 MHz), and at ff, 1.89 V,
+    125 C that flip-flop holds 18.9 ns (benches/counter_hold.sp); the six-stage ripple took 738 ps
+    against a 622 ps window at b's top code. Fix: stages 2-5 clocked together by w1 (two ls0
+    periods a phase at most) with toggle muxes, and keepers on the capture nodes; the ripple is
+    three flip-flop delays and an inverter ("Phase detection: sa_latch, edge_det, counter, outbuf,
+    pc", section Counter).
 
 ## The oscillator (bias, dac, ring, lvlshift)
 

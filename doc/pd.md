@@ -18,11 +18,11 @@ extracted.
 | sa_latch | analog/sa_latch.sp | 21 | local clock buffer (2 inverters), StrongARM (tail, lvt pair, cross-coupled pair, 2 precharge), NAND SR latch |
 | pc | analog/pc.sp | 252 | 12 sa_latch, latch k: inp = ls[k], inn = ls[(k+6) mod 12], q = pl[k]; fref trunk 20 fF, 3 fF a phase line |
 | edge_det | analog/edge_det.sp | 97 | tcheck sampler (a copy of sa_latch), fref delay (copy of the latch's clock buffer), chains A (ls3) and B (ls9) of two TSPC flip-flops, transmission-gate mux, X and Y (TSPC on ls0 falling), nor and a two-inverter refref driver |
-| counter | analog/counter.sp | 132 | 6 TSPC toggle stages (ripple, no inverters in the ripple path), 6 light TSPC capture flip-flops on refref, 2 inverters a bit |
+| counter | analog/counter.sp | 168 | stages 0-1 TSPC toggles in ripple, stages 2-5 TSPC flip-flops all clocked by w1 with toggle muxes and two enable gates, 6 light TSPC capture flip-flops on refref with keepers, output inverters (section Counter) |
 | outbuf | analog/outbuf.sp | 8 | four inverters, taper about 2.7, last stage 10/28 um |
 
-Together 489 MOSFETs. Subcircuits defined inside the cell files carry the cell's prefix
-(`edge_det_tspc`, `edge_det_sa`, `counter_tspc`, `counter_cap`).
+Together 525 MOSFETs. Subcircuits defined inside the cell files carry the cell's prefix
+(`edge_det_tspc`, `edge_det_sa`, `counter_tspc`, `counter_tsph`, `counter_cap`).
 
 ## Sizing arithmetic
 
@@ -66,17 +66,15 @@ of the latch's clock buffer, so their reference instant moves with the samplers'
 
 **TSPC flip-flops.** 9 devices, inverting (qn = not d). Stage 1 pmos 1/1 um in series, nmos 0.5;
 stage 2 0.84 um; stage 3 pmos 1.2, nmos 1/1 in series. Used only where the clock runs
-continuously (ls0, ls3, ls9), except the counter's capture stages, whose output is dynamic while
-refref is low (about 19 ns): at 125 C a minimum device leaks about 1 nA into about 3 fF, 6 mV
-over 19 ns; two inverters after it make cnt static.
+continuously (ls0, ls3, ls9) or, in the counter, where no clock phase lasts over two ls0 periods;
+the counter's capture stages, whose clock refref is low about 19 ns, have keepers (section
+Counter).
 
-**Counter ripple.** Stage k+1 is clocked directly by stage k's node, which holds the complement
-of bit k, so it toggles when bit k falls: an up counter with one TSPC delay a stage and no
-inverters in the ripple path. The capture comes half an output period after the last count plus
-refref's delay (ls0 fall, inverter, X, nor, two inverters: 275-290 ps at tt, about 355 ps at ss),
-so the whole ripple must take less than T/2 + 290 ps - 50 ps (capture set-up): 740 ps at 1.5 GHz
-tt, 1030 ps at 630 MHz ss. The counter bench now prints the measured ripple against that window
-(see "not run yet").
+**Counter ripple.** Stages 0 and 1 ripple (stage 1 clocked by w0, the complement of bit 0);
+stages 2-5 all switch on w1's rise, so the ripple is three flip-flop delays and an inverter
+whatever the count (section Counter). The capture comes half an output period after the last
+count plus refref's delay (ls0 fall, inverter, X, nor, two inverters: 275-290 ps at tt, about
+355 ps at ss), so the ripple must take less than T/2 + refref's delay - 50 ps (capture set-up).
 
 **refref driver.** A first cut drove the six capture clocks straight from the nor (series pmos
 2.5 um): 218 ps 20-80 % rise at tt, too slow for TSPC clocks. Now a small nor, then inverters
@@ -181,13 +179,97 @@ rise; 4, 5, 6, 7, 8 at the fall).
   11 -> 0 step; the popcount absorbs it (no jump beyond one step). The samplers' instants are not
   otherwise moved by the taps' move at this resolution (20 ps a cycle).
 
+## Counter
+
+Design review T3: the counter of d11986a, six TSPC toggle stages in ripple, kept each count bit
+on a dynamic node through a whole phase of its stage's clock, 2^(k-1) ls0 periods at stage k
+(16 at stage 5, 40 ns at 400 MHz), and at ff 125 C that node holds 18.9 ns (Hold, below): bit 5
+was lost at 400 and 600 MHz. Its six-stage ripple also missed its window at the ring's top code.
+
+**Design** (analog/counter.sp; schematic):
+- Stages 0 and 1: the TSPC toggle flip-flop `counter_tspc`, clocked by ls0 and w0 (w[k] = not
+  bit k) as before; their clock phases last half and one ls0 period.
+- Stages 2-5: `counter_tsph`, the same flip-flop with smaller clock gates, all clocked by w1 (bit
+  1 falling, one rise every four ls0 rises). Stage 2 toggles at every w1 rise; stage k at a w1
+  rise when bits 2 to k-1 are all 1: a two-transmission-gate mux before d takes w[k] (toggle) or
+  bit k (hold), enabled by bit 2, e4 = nor(w2, w3) and e5 = nor(not e4, w4). w1's phases last two
+  ls0 periods, so no count bit sits on a dynamic node longer than that; the muxes and enables are
+  static and have four ls0 periods to settle.
+- Capture: `counter_cap` on refref as before (same clock gates on refref; cnt[k] is bit k from
+  refref's rise, read by the logic at fref's fall). Its output node, dynamic while refref is low
+  (about 19 ns), has a keeper, a 0.42/1 um inverter fed back from the inverter after it. Bits 2-5
+  are captured from bit k (an inverter after w[k]), so one output inverter serves; bits 0 and 1
+  keep two.
+- Ripple: ls0, w0, w1, w[k], bit k: three flip-flop delays and an inverter for every count, where
+  the old one took six flip-flop delays at a roll-over of bit 5.
+- MOSFETs: 168 (132 before): toggle flip-flops 54, bit inverters, enables and muxes 32, capture
+  flip-flops 54, output inverters and keepers 28.
+
+**Hold.** Each toggle flip-flop wired as a toggle stage with its clock stopped, 5 fF on qn, at ff
+1.89 V 125 C (schematic; `cd benches && ngspice -b counter_hold.sp` on commit 8cc71cc): the time
+from the last clock edge to qn's first crossing of vdd/2.
+
+| flip-flop | clock low, qn high | clock high, qn low | clock low, qn low | clock high, qn high |
+|---|---|---|---|---|
+| counter_tspc (stages 0-1) | over 2 us | 18.9 ns | 125.9 ns | 91.6 ns |
+| counter_tsph (stages 2-5) | over 2 us | 44.4 ns | 132.8 ns | 442.7 ns |
+
+The longest phase each stage sees is T/2 (stage 0), T (stage 1) and 2T (stages 2-5), T the ls0
+period: at the ring's lowest code at ff 125 C, 188.6 MHz ("The oscillator (dco): design notes";
+the tuning bench), that is 5.3 ns against 18.9 and 10.6 ns against 44.4. The counter holds its
+count at ff 125 C down to ls0 at 53 MHz (stage 1's T under 18.9 ns). The real-number model
+(rnm_counter) carries both limits, T_HOLD = 18.9 ns and T_HOLD_W1 = 44.4 ns, and loses a bit whose
+clock phase outlasts them.
+
+**Counts and ripple.** signoff's bench `counter` (benches/counter_check.sp run by
+model/counter_bench.py; row counter_failures): edge_det and the counter on ls0, ls3, ls9 and fref
+through kit inv_4 and buf_4 drivers, 5 fF on each cnt; at 400 MHz, 600 MHz and ftop it reads cnt
+at every fref fall until the count has passed 72 (every bit toggled, bit 5 held 32 counts), and
+counts as failures every wrong step, every bit not at a clean level and every ripple (ls0 rise
+to bit 5 crossing vdd/2, its ls0 rise found back along w1 and w0) over T/2 + refref's delay -
+50 ps. ftop is the drawn ring's top code at the case, from a table in model/counter_bench.py (a
+deck is given the temperature and supply but not the process corner, and the dco level in the
+deck would run its several hundred MOSFETs through all three transients); a case missing from
+the table fails the run. Schematic of edge_det and counter, commit 118d213,
+`signoff sim signoff/bamtune.toml counter --corner C -j 2` for C = tt, ss, ff: twelve runs, 12.4
+CPU minutes with signoff's own work (268, 224 and 253 s for the three corners).
+
+| corner | temp (C) | vdd (V) | ftop (MHz) | failures | ripple / limit (ps) 400 MHz | 600 MHz | ftop | refref delay (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.71 | 962.5 | 0 | 524 / 1545 | 522 / 1117 | 515 / 802 | 332-345 |
+| tt | -40 | 1.89 | 990.7 | 0 | 440 / 1491 | 427 / 1059 | 475 / 726 | 272-291 |
+| tt | 125 | 1.71 | 1308.1 | 0 | 517 / 1547 | 507 / 1116 | 499 / 660 | 327-347 |
+| tt | 125 | 1.89 | 1357.2 | 0 | 443 / 1496 | 432 / 1073 | 429 / 601 | 282-296 |
+| ss | -40 | 1.71 | 817.7 | 0 | 633 / 1617 | 622 / 1176 | 614 / 957 | 393-417 |
+| ss | -40 | 1.89 | 843.3 | 0 | 575 / 1523 | 575 / 1106 | 561 / 859 | 316-323 |
+| ss | 125 | 1.71 | 1140.6 | 0 | 594 / 1592 | 597 / 1167 | 591 / 774 | 384-392 |
+| ss | 125 | 1.89 | 1183.9 | 0 | 522 / 1548 | 513 / 1119 | 504 / 700 | 327-348 |
+| ff | -40 | 1.71 | 1178.8 | 0 | 465 / 1503 | 455 / 1068 | 452 / 658 | 284-303 |
+| ff | -40 | 1.89 | 1211.9 | 0 | 381 / 1454 | 375 / 1033 | 375 / 599 | 237-254 |
+| ff | 125 | 1.71 | 1519.0 | 0 | 450 / 1495 | 437 / 1075 | 433 / 564 | 285-295 |
+| ff | 125 | 1.89 | 1583.4 | 0 | 386 / 1463 | 379 / 1036 | 375 / 512 | 246-263 |
+
+The least margin is 131 ps (ff 125 C 1.71 V at its top code); the ripple stays under one ls0
+period at every case. ss runs with res and cap high, ff with both low, as the limits' corners.
+
+**The ring's top code by supply.** The drawn ring, extracted (capacitance only), at the DAC's top
+code on the dco level: `signoff sim signoff/ring.toml ring --corner C --at vdd=1.71,1.89` on
+commit d11986a. From 1.71 to 1.89 V it rises 2.9 % (tt -40 C, 962.5 to 990.7 MHz), 3.8 % (tt
+125 C, 1308.1 to 1357.2), 3.1 % (ss -40 C, 817.7 to 843.3), 3.8 % (ss 125 C, 1140.6 to 1183.9),
+2.8 % (ff -40 C, 1178.8 to 1211.9) and 4.2 % (ff 125 C, 1519.0 to 1583.4); the bench takes each
+case's own figure, not a bound.
+
+**The old counter on the same deck.** d11986a's counter (its ripple traced along w3 and w4) at
+ff, res and cap low, 1.89 V, 125 C, ftop 1583.4 MHz (the deck with that header run by hand,
+schematic): failures = 8, steps of 24-56 for 8 at 400 MHz in six of nine cycles, 44 for 12 at
+600 MHz, and a ripple of 641 ps against 512 at the top code: the bench catches both faults.
+
 ## Not run yet, and open points
 
 - benches/sa_latch.sp (resolution at tt and ss, offset ramp, aperture) has not completed a run
   in its present form; the aperture figure above is from the same latches run alone.
-- benches/counter.sp has not been rerun since the capture flip-flops became `counter_cap` and the
-  refref driver changed; its ripple check is new and has not run. The top frequency at tt
-  (1.5 GHz) has not run (a bench bug skipped it in the first run; fixed).
+- benches/counter.sp (the crossings' counter deck) has not been rerun on the counter of section
+  Counter; the counter's own check is now benches/counter_check.sp, signoff's bench `counter`.
 - benches/edge_det.sp in its present form (the tcheck check over one turn of f) has not run; the
   refref figures above are from the same cells with the older tcheck check.
 - The offset sigma under tt_mm has not run.
