@@ -21,7 +21,6 @@ sys.path.insert(0, str(ROOT / "model"))
 import crossings  # noqa: E402  (header swap and log scan)
 
 DECK = ROOT / "benches" / "counter_check.sp"
-TIMEOUT_S = 900
 
 # The drawn ring's top code (MHz): the ring bench (benches/ring_fmax.sp, extracted, capacitance only)
 # at each limits corner, temperature end and supply end, `signoff sim signoff/ring.toml ring
@@ -105,13 +104,11 @@ def main():
     deck = folder / "counter_check.sp"
     deck.write_text(make_deck(header.read_text(), netlist, ftop))
     log = folder / "counter_check.log"
+    # a hung run is ended by signoff's guard (the bench's minutes)
     try:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as err:
         raise BenchError("ngspice is not installed") from err
-    except subprocess.TimeoutExpired as err:
-        raise BenchError(f"ngspice took over {TIMEOUT_S} s") from err
     log.write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise BenchError(f"ngspice exited {proc.returncode} (see {log})")

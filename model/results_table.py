@@ -6,7 +6,8 @@
 RUN_FOLDER is signoff's out folder of a whole run (build/signoff/bamtune), RING_FOLDER the drawn
 ring's (build/signoff/ring): each spec/values.csv has every figure with where it was measured and
 on which netlist. The table goes between the README's markers <!-- results --> and
-<!-- /results -->, one line for each row of the locked limits, the ring's after the loop's.
+<!-- /results -->, one line for each row of the locked limits and then of the configuration's own, the ring's after
+the loop's.
 """
 
 import csv
@@ -18,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIND = {"dco": "schematic", "loop": "schematic", "model": "model", "noise": "estimate", "phases": "schematic, mismatch",
         "logic": "RTL (Icarus)", "estimator": "RTL (Icarus)", "flow": "gate level (OpenROAD)",
-        "ring": "schematic"}
+        "ring": "schematic", "counter": "schematic"}
 # a transistor bench whose cells include a drawn one (values.csv's netlist "layout")
 EXTRACTED = {"dco": "extracted ring, other cells schematic", "loop": "extracted ring, other cells schematic",
              "phases": "extracted ring, other cells schematic, mismatch", "ring": "extracted ring, DAC and bias schematic"}
@@ -46,12 +47,14 @@ def read_values(run_folder):
 
 def table(run_folder, ring_folder=None):
     pending = pending_rows(ROOT / "signoff/pending")
-    runs = [("bamtune", "signoff/bamtune.limits.toml", run_folder)]
+    runs = [("bamtune", ("signoff/bamtune.limits.toml", "signoff/bamtune.toml"), run_folder)]
     if ring_folder is not None:
-        runs.append(("ring", "signoff/ring.limits.toml", ring_folder))
+        runs.append(("ring", ("signoff/ring.limits.toml", "signoff/ring.toml"), ring_folder))
     lines = ["| row | limit | figure now (worst) | where | run | kind | state |", "|---|---|---|---|---|---|---|"]
-    for config, limits_file, folder in runs:
-        lines += _rows(config, tomllib.loads((ROOT / limits_file).read_text()), *read_values(folder), pending)
+    for config, files, folder in runs:
+        # the locked rows, then the project's own
+        spec = [row for name in files for row in tomllib.loads((ROOT / name).read_text()).get("spec", [])]
+        lines += _rows(config, {"spec": spec}, *read_values(folder), pending)
     return "\n".join(lines)
 
 

@@ -46,3 +46,12 @@ def test_missing_or_garbled_values_fail(tmp_path):
     folder = _run(tmp_path / "g", [("ring_fmax", "ss temp=-40", "fast", "layout")])
     with pytest.raises(ValueError):
         results_table.table(folder)
+
+
+def test_the_configurations_own_rows_follow_the_locked_ones(tmp_path):
+    loop = [("counter_failures", "ff temp=125 vdd=1.71", 0, "schematic"), ("counter_failures", "ff temp=125 vdd=1.89", 3, "schematic")]
+    text = results_table.table(_run(tmp_path / "b", loop))
+    names = [line.split("|")[1].strip() for line in text.splitlines()[2:]]
+    assert names.index("counter_failures") > names.index("flow_hold")
+    line = _line(text, "counter_failures")
+    assert "| 3 MHz |" not in line and "| 3 |" in line and line.endswith("| NOT MET |")
