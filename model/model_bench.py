@@ -77,6 +77,10 @@ TUNE_BOUNDARY = 15e-9                # s more where a unary unit turns on (band 
                                      # boundary one more cycle: its drain swings)
 TUNE_FIRST = 20e-9                   # s for the first code (the ring's start from the kick)
 TUNE_PERIODS = 4                     # periods measured a code, two pairs for the settling check
+TUNE_SKIP = 1                        # rising edges after the settling passed over before the first
+                                     # measured one: an edge that straddles td reads several ps off
+                                     # (ff 125 C, band 11 fine 255: the first pair of periods 8 ps
+                                     # long, 0.24 % against 0.2 %; design failures, entry 78)
 TUNE_SLOW = 0.7                      # windows are sized for this share of the planned frequency
                                      # (tt 125 C, band 13 ran more than 15 % below the tuning
                                      # bench's estimate of the temperature factor)
@@ -470,9 +474,10 @@ def tuning_deck(path, header, netlist, codes, windows, title, periods=TUNE_PERIO
     # ngspice prints a measure to six digits (1 ps at 200 ns): the frequency and the settling ratio
     # are computed inside ngspice from its full-precision edge times ("Design failures", entry 22)
     for i, (_, t_settle, _) in enumerate(windows):
-        deck += [f".meas tran ta{i} when v(ls0)={{vdd/2}} rise=1 td={t_settle:.4e}",
-                 f".meas tran tb{i} when v(ls0)={{vdd/2}} rise={1 + half} td={t_settle:.4e}",
-                 f".meas tran tc{i} when v(ls0)={{vdd/2}} rise={1 + 2 * half} td={t_settle:.4e}",
+        first = 1 + TUNE_SKIP
+        deck += [f".meas tran ta{i} when v(ls0)={{vdd/2}} rise={first} td={t_settle:.4e}",
+                 f".meas tran tb{i} when v(ls0)={{vdd/2}} rise={first + half} td={t_settle:.4e}",
+                 f".meas tran tc{i} when v(ls0)={{vdd/2}} rise={first + 2 * half} td={t_settle:.4e}",
                  f".meas tran fq{i} param='{2 * half}/(tc{i}-ta{i})'",
                  f".meas tran dv{i} param='(tc{i}-tb{i})/(tb{i}-ta{i})-1'"]
     deck.append(".end")
@@ -481,14 +486,14 @@ def tuning_deck(path, header, netlist, codes, windows, title, periods=TUNE_PERIO
 
 def plan_windows(f_lo, settle_time=TUNE_SETTLE_ROW, codes=None, periods=TUNE_PERIODS):
     """(t_start, t_settle, t_end) for codes whose least frequencies are f_lo (Hz): settling (and
-    TUNE_BOUNDARY more at a code (8k, 0) after another code), then TUNE_PERIODS periods at f_lo and
-    half a period to spare."""
+    TUNE_BOUNDARY more at a code (8k, 0) after another code), then TUNE_SKIP periods passed over and
+    TUNE_PERIODS measured at f_lo, and half a period to spare."""
     out, t = [], 0.0
     for i, f in enumerate(f_lo):
         settle = max(TUNE_FIRST, settle_time) if i == 0 else settle_time
         if i > 0 and codes is not None and codes[i][0] % 8 == 0 and codes[i][1] == 0:
             settle += TUNE_BOUNDARY
-        end = t + settle + (periods + 0.5) / f
+        end = t + settle + (TUNE_SKIP + periods + 0.5) / f
         out.append((t, t + settle, end))
         t = end
     return out

@@ -281,6 +281,18 @@ def test_tuning_log_first_edge_before_td():
         mb.parse_tuning(shifted(-(early + 20e-12)), windows, step=25e-12)
 
 
+def test_tuning_deck_passes_over_the_edge_at_td(tmp_path):
+    # the first measured edge is the second after the settling, and each window holds it
+    codes = [(30, 0), (30, 255)]
+    windows = mb.plan_windows([500e6, 520e6], 15e-9, codes)
+    deck = tmp_path / "row.sp"
+    mb.tuning_deck(deck, tmp_path / "h.sp", tmp_path / "n.sp", codes, windows, "test")
+    text = deck.read_text()
+    assert f"ta0 when v(ls0)={{vdd/2}} rise=2 td={windows[0][1]:.4e}" in text
+    assert "tc1 when v(ls0)={vdd/2} rise=6 " in text
+    assert windows[0][2] - windows[0][1] == pytest.approx(5.5 / 500e6)    # one period more than four and a half
+
+
 def test_windows_give_unary_boundaries_more_settling():
     f = [500e6] * 4
     plain = mb.plan_windows(f, 15e-9, [(30, 0), (30, 255), (31, 0), (31, 255)])

@@ -537,3 +537,14 @@ it is not fixed). Newest last within each part.
     one time step (25 ps there) before td (inferred from this record, not read in ngspice's
     source), and the check allowed 2.1 ps. Fix: the first edge may lie one largest step of the run before td (parse_tuning's
     `step`); an edge earlier than that still fails.
+
+78. **The model bench refused a settled window whose first edge straddled td** (clean-clone CI run
+    of d11986a, the first on the drawn ring, extracted: the row run at ff, 1.89 V, 125 C, band 11
+    fine 255, 634.1 MHz). Its first pair of periods read 3.158 ns and its second 3.150 ns, a
+    settling error of 0.24 % against 0.2 %, while every other window of the run read within
+    0.013 %. The first edge (ta 503.527 ns) lay 7 ps after the window's td: the edge was crossing
+    td, and the crossing read from the point at td and the next one came out about 8 ps early, as
+    in entry 76. The drawn ring moved every edge of the run, so a different window met the hazard
+    than before. Fix: the tuning runs pass over the first rising edge after td (TUNE_SKIP) and
+    measure from the second, each window one period longer; a test checks the deck's rise numbers
+    and the windows' length.
