@@ -6,10 +6,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 the requirements and the plan. They worked concrete cases through it by hand arithmetic and
 reported only the faults that they could show, each with its failing case (findings O1-O5, L1-L3
 and B1-B3). A second review of the plan added three cases. The build was then reviewed twice in
-the same way, first the loop on transistors (R1-R9), then the logic, the model and the corners
-(S1-S6). No limit was eased. Each finding below has its failing case, its severity, the fix that
-was built or the reason for none, the test or run that covers it here, and its state. Figures are
-schematic unless a row says model.
+the same way three times, first the loop on transistors (R1-R9), then the logic, the model and the
+corners (S1-S6), then the oscillator, the phase lines and the bias (T1-T6). No limit was eased.
+Each finding below has its failing case, its severity, the fix that was built or the reason for
+none, the test or run that covers it here, and its state. Figures are schematic unless a row says
+model or extracted; since the ring was drawn, the transistor benches simulate its extracted
+netlist beside the other cells' schematics.
 
 Severity
 ========
@@ -334,7 +336,9 @@ Review of the first loop (findings R1-R9)
      - The phases bench with mismatch off (model/phases.py, schematic): 0.19 / 0.37 % at tt and
        0.28 / 0.41 % at ss (400 / 600 MHz), against S3's 1 %. The loop bench's sampled lines in lock
        at tt: 0.33 % (loop.lock_spacing_pct, `signoff sim ... loop --corner tt` on commit 3ac54f5);
-       0.31, 0.37 and 0.49 % at tt, ss and ff in the clean-clone CI run of fee6636.
+       0.31, 0.37 and 0.49 % at tt, ss and ff in the clean-clone CI run of fee6636; on the drawn
+       ring, extracted (its twelve nodes 4.61-4.99 fF), 0.39, 0.51 and 0.59 % in the clean-clone CI
+       run of 2d74943.
      - covered; met (systematic)
    * - R5
      - The oscillator misses its own budgets. The top code reached 668 MHz at ss -40 C against
@@ -351,7 +355,11 @@ Review of the first loop (findings R1-R9)
        steps 157.5-173.1 fine LSB against the DAC bench's 159.8-160.9. Fine gain 118.8 kHz/LSB at
        tt 27 C (static-code deck): 10 % more current again would put ff 125 C's top near 1.8 GHz
        and cut the cascodes' margin at ss -40 C. The clean-clone CI run of fee6636: top code 855.7
-       and 1180.5 MHz at ss, lowest code 188.6 MHz at ff 125 C, least overlap 33.1 %.
+       and 1180.5 MHz at ss, lowest code 188.6 MHz at ff 125 C, least overlap 33.1 %. On the drawn
+       ring, extracted (clean-clone CI run of 2d74943): top code 817.6 MHz at ss -40 C and 1136.9 at
+       ss 125 C, lowest code 181.1 MHz at ff 125 C, least overlap 32.1-36.9 %, coarse steps
+       154.3-173.3 fine LSB; the fine gain at the band of 600 MHz falls 4-6 % against the schematic
+       (72.1-183.0 kHz/LSB over the six cases).
      - covered; met but the fine gain (pending: oscillator_budgets)
    * - R6
      - The level shifter took its complement from a vring inverter, whose mismatch puts the
@@ -543,5 +551,80 @@ Review of logic, model and corners (findings S1-S6)
        transistors"). model_err_pct reads 15.8, 11.3 and 34.3 %, the ff figure from the cycles
        after the realignment; with the oscillator, phase-line and bias changes (S3-S5), 21.1, 10.0
        and 21.9 % in the clean-clone CI run of fee6636 (start frequencies within -0.01, -0.01 and
-       +0.30 %).
+       +0.30 %); on the drawn ring, extracted, 13.2, 15.7 and 23.3 % in the clean-clone CI run of
+       2d74943 (start frequencies within -0.01, -0.01 and +0.29 %).
      - covered; the row stays unmet at ff (pending: model_agreement)
+
+Review of the oscillator, phase lines and bias (findings T1-T6)
+===============================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 30 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - T1
+     - Latch k compares one shifter's rising edge with another's slow falling edge, so the pair
+       stands on the same side of vdd/2 for 74-78 ps after every edge at tt (50-111 ps over the
+       corners) and crosses near 1.27 V. The quantizer's boundaries are these pair crossings,
+       which the phases bench does not read, and the ADC clock's duty is 54.0-56.8 % in the loops.
+     - major
+     - Not built yet: shifter edges timed by the ring's p/n crossing with matched rising and
+       falling delays, and the phases bench on the pair crossings.
+     - None yet (the phases bench reads each line's rising crossing).
+     - open
+   * - T2
+     - The phase-spacing rows cannot be met by sizing the present shifter: its spread must fall
+       about 2.5 times, which by area means about 50 fF more gate a ring node and a top code near
+       375 MHz at ss -40 C. The ring's own stage mismatch (1.4-3.3 % by sample) is over its 1.5 %.
+     - major
+     - Not built yet: a crossing-timed shifter at no more gate load, and ring stages with more
+       area at the same delay.
+     - The phases bench's mismatch rows, 12 samples at tt and ss: 3.30-7.40 % and 5.93-11.18 % at
+       400 MHz, 2.79-6.56 % and 3.83-7.50 % at 600 MHz on the drawn ring, extracted (clean-clone CI
+       run of 2d74943).
+     - covered, unmet (pending: phase_spacing_400, phase_spacing_600)
+   * - T3
+     - The counter loses count bit 5 at ff 125 C on either supply (count steps 40 for 8 at
+       400 MHz, 44 for 12 at 600 MHz): its TSPC stages hold their bits on dynamic nodes for up to
+       16 ls0 periods, and the loop cannot lock there. No CI corner ran it, and rnm_counter was
+       ideal.
+     - blocking
+     - Stages 2-5 clocked together by bit 1's node (two ls0 periods a phase at most) with toggle
+       muxes, keepers on the capture nodes; the ripple is three flip-flop delays and an inverter.
+       rnm_counter miscounts a bit held past its stage's measured limit (18.9 and 44.4 ns at ff
+       1.89 V 125 C). Design failures, entry 77.
+     - The counter bench as the project row counter_failures (model/counter_bench.py,
+       benches/counter_check.sp: 400 MHz, 600 MHz and the drawn ring's top code at every corner,
+       both temperature ends and both supply ends): 0 failures at all twelve cases in the
+       clean-clone CI run of 2d74943 (schematic), its ripple 375-614 ps against windows of
+       512-1007 ps at the top codes. The crossings record is not rerun for the new counter.
+     - covered; met
+   * - T4
+     - The count settles up to about 10.1 ns after fref at 275 MHz at ss, after the falling edge
+       that captures it, so a stored calibration point can take the previous count.
+     - major
+     - Not built yet: capture where the count has settled, and the flow's true arrival.
+     - None yet.
+     - open (pending: o5_half_period)
+   * - T5
+     - CI is bound by its core-minutes, not by its longest run: 644 in 95.7 minutes before the
+       drawn ring, the flow, the noise bench and two more faults.
+     - major
+     - Not built yet: each bench's core-minutes printed and the cuts that weaken no check.
+     - The clean-clone CI run of 2d74943, with the drawn ring and the counter row: 355 CPU
+       minutes in 50.8 minutes on 8 cores (README, Bench minutes).
+     - open (pending: loop_minutes, dco_minutes, model_minutes, phases_minutes)
+   * - T6
+     - In lock the fine code's residual sets a limit cycle (0.32 steps peak to peak, 0.092 rms at
+       ss) that the jitter budget's fine-DAC line leaves out.
+     - major
+     - Not built yet: the noise bench over the residual's range; the fine DAC dithered if the
+       budget breaks.
+     - None yet.
+     - open (pending: jitter)

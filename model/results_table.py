@@ -4,8 +4,8 @@
     python3 model/results_table.py RUN_FOLDER [RING_FOLDER] [README.md]
 
 RUN_FOLDER is signoff's out folder of a whole run (build/signoff/bamtune), RING_FOLDER the drawn
-ring's (build/signoff/ring): each spec/values.csv has every figure with where it was measured and
-on which netlist. The table goes between the README's markers <!-- results --> and
+ring's (build/signoff/ring): each spec/values.csv has every figure with where it was measured, and
+each configuration names the benches that simulate its drawn cell. The table goes between the README's markers <!-- results --> and
 <!-- /results -->, one line for each row of the locked limits and then of the configuration's own, the ring's after
 the loop's.
 """
@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIND = {"dco": "schematic", "loop": "schematic", "model": "model", "noise": "estimate", "phases": "schematic, mismatch",
         "logic": "RTL (Icarus)", "estimator": "RTL (Icarus)", "flow": "gate level (OpenROAD)",
         "ring": "schematic", "counter": "schematic"}
-# a transistor bench whose cells include a drawn one (values.csv's netlist "layout")
+# a transistor bench whose cells include a drawn one
 EXTRACTED = {"dco": "extracted ring, other cells schematic", "loop": "extracted ring, other cells schematic",
              "phases": "extracted ring, other cells schematic, mismatch", "ring": "extracted ring, DAC and bias schematic"}
 
@@ -35,14 +35,29 @@ def pending_rows(path):
 
 
 def read_values(run_folder):
-    """{row: [(value, where), ...]} and the rows measured on a drawn cell's extracted netlist."""
-    values, drawn = {}, set()
+    """{row: [(value, where), ...]} of a run's spec/values.csv."""
+    values = {}
     with open(Path(run_folder) / "spec/values.csv") as stream:
         for entry in csv.DictReader(stream):
             values.setdefault(entry["row"], []).append((float(entry["value"]), entry["where"]))
-            if entry.get("netlist") == "layout":
-                drawn.add(entry["row"])
-    return values, drawn
+    return values
+
+
+def drawn_benches(config):
+    """The benches of a configuration that simulate a drawn cell: a [[cell]] or [library] with a
+    layout, listed in the bench's cells (signoff marks such a run schematic while any cell of it
+    has no layout)."""
+    settings = tomllib.loads((ROOT / config).read_text())
+    library = settings.get("library", {})
+    drawn = {c["name"] for c in settings.get("cell", []) if c.get("layout")}
+    if library.get("layout"):
+        drawn |= set(library.get("cells", []))
+    out = set()
+    for bench in settings.get("bench", []):
+        cells = bench.get("cell", [])
+        if drawn & set([cells] if isinstance(cells, str) else cells):
+            out.add(bench["name"])
+    return out
 
 
 def table(run_folder, ring_folder=None):
@@ -54,7 +69,7 @@ def table(run_folder, ring_folder=None):
     for config, files, folder in runs:
         # the locked rows, then the project's own
         spec = [row for name in files for row in tomllib.loads((ROOT / name).read_text()).get("spec", [])]
-        lines += _rows(config, {"spec": spec}, *read_values(folder), pending)
+        lines += _rows(config, {"spec": spec}, read_values(folder), drawn_benches(files[1]), pending)
     return "\n".join(lines)
 
 
@@ -79,7 +94,7 @@ def _rows(config, limits, values, drawn, pending):
             state = "pending: " + pending[key]
         else:
             state = "met" if met else "NOT MET"
-        kind = EXTRACTED[bench] if name in drawn and bench in EXTRACTED else KIND.get(bench, "")
+        kind = EXTRACTED[bench] if bench in drawn and bench in EXTRACTED else KIND.get(bench, "")
         lines.append(f"| {name} | {bound} {unit} | {figure} | {where} | {bench} | {kind} | {state} |")
     return lines
 

@@ -31,7 +31,18 @@ def test_worst_of_unequal_values_either_order_and_extracted_kind(tmp_path, order
     line = _line(text, "ring_fmax")
     assert "| 817.7 MHz |" in line and "extracted ring" in line and line.endswith("| met |")
     line = _line(text, "range_high")
-    assert "| 855.7 MHz |" in line and "| schematic |" in line
+    assert "| 855.7 MHz |" in line and "| extracted ring, other cells schematic |" in line
+    assert "| model |" in _line(text, "bandwidth")
+
+
+def test_drawn_benches_are_those_that_list_a_drawn_cell(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[library]\ncells = ["ring", "dac"]\n[[cell]]\nname = "ring"\nlayout = "r.gds"\n'
+                      '[[bench]]\nname = "a"\ncell = ["dac", "ring"]\n[[bench]]\nname = "b"\ncell = ["dac"]\n'
+                      '[[bench]]\nname = "c"\ncommand = "x"\nno_corners = "y"\n')
+    assert results_table.drawn_benches(config) == {"a"}
+    config.write_text('[library]\ncells = ["ring"]\nlayout = "r.gds"\n[[bench]]\nname = "r"\ncell = "ring"\n')
+    assert results_table.drawn_benches(config) == {"r"}
 
 
 def test_a_row_below_its_limit_is_not_met(tmp_path):

@@ -27,38 +27,46 @@ estimate and lock detection.
 
 ## Results
 
-Every row of the locked limits (signoff/bamtune.limits.toml), with its figure from the clean-clone
-run of `.ci/run` on commit fee6636, 2026-12-22 (this machine, 8 cores, CI=true, empty HOME;
-`signoff run` ended SIGNOFF OPEN, its spec check in 80.6 minutes and its two faults in 12.4,
-the whole CI run in 95.7 minutes; unit tests 458 passed, 5 listed misses). "schematic" means
-transistors with estimated wire loads and junction areas, no layout; nothing in this run is
-extracted; "model" means the real logic around real-number blocks fitted to the bench's own
-transistor runs. A row that is not met or not built yet stands in signoff/pending with its reason,
-and says so here. The circuits are those of the oscillator, phase-line and bias changes (design
-review S3-S5): the cascoded DAC with its five-band replica, the 800 U bias diode, the 2 Mohm vbp
-filter, and the counter, edge detector and ADC clock on the level shifters' second outputs.
+Every row of the locked limits (signoff/bamtune.limits.toml and, for the drawn ring,
+signoff/ring.limits.toml) and the project's own counter row, with its figure from the clean-clone
+run of `.ci/run` on commit 2d74943, 2026-12-22 (this machine, 8 cores, CI=true, empty HOME; the
+ring's `signoff run` ended SIGNOFF PASS and the loop's SIGNOFF OPEN, its spec check in 42.4
+minutes and its two faults in 7.1, the whole CI run in 50.8 minutes and 359 CPU minutes; unit
+tests 482 passed, 4 listed misses). The ring core is drawn (layout/ring.py) and every transistor
+bench simulates it extracted (capacitance only) beside the other cells' schematics: "extracted
+ring" in the table. "schematic" means transistors with estimated wire loads and junction areas, no
+layout; "model" means the real logic around real-number blocks fitted to the bench's own
+transistor runs, which simulate the extracted ring too. signoff's own table calls every mixed run
+"schematic", since the bias, DAC and shifters have no layout. A row that is not met or not built
+yet stands in signoff/pending with its reason, and says so here.
 
-The loop on transistors (bench loop: every analog block as transistors, the logic co-simulated in
-Icarus, from its reset codes 10 MHz below its own 600 MHz word with half a period of phase error)
-reached and held lock at all three corners: 1.42 us at tt, 1.36 us at ss, 1.38 us at ff from the
-preset; no time reversal at any corner. Power 4.96 mW at tt. Reference spur -53.1 dBc at tt, -60.9
-at ss, -47.9 at ff. In lock the twelve sampled lines' spacing reads 0.31 % (tt), 0.37 % (ss) and
-0.49 % (ff) of a phase step (loop.lock_spacing_pct, no mismatch), and every line's period moves by
-34-46 ps peak to peak at the reference rate, common to all twelve (ls0 28-35 ps). The model from
-the same start, its curve measured on the loop's own analog level at each code from its DC point
-(design review S6), agrees within 21.1 % at tt, 10.0 % at ss and 21.9 % at ff
-(loop.model_err_pct; the model locks at 1.72, 1.42 and 1.16 us; signoff/pending). The model bench,
-with the logic's own calibration at 27 C on transistor figures, locks 500 -> 550 MHz with the
-estimate within 1.48-2.08 us and in fallback within 2.70-3.30 us at all six cases, with bandwidth
-1.39-1.51 MHz and peaking 0.93-1.01 dB. The tuning bench: lowest code 40.9-188.6 MHz, top code
-855.7-1643.3 MHz (855.7 at ss -40 C, 1180.5 at ss 125 C), least overlap 33.1 % (ss 125 C). The
-phases bench under the kit's mismatch (12 samples a corner, fixed seeds): 3.27-7.66 % at 400 MHz
-and 2.97-6.98 % at 600 at tt, 4.98-11.66 % and 3.65-8.23 % at ss, against 5 % (signoff/pending;
-0.19-0.41 % with mismatch off). The logic bench (calibration, every change between FCW 8 and 12,
-wake-up, five calibrations that must fail, old counts below the counter's range, count jumps of
-+-10) has no failure, and the estimator holds the logic's fit and estimate within 0.4999 LSB of its
-Python reference. Both faults are caught: the gain trim's exponent sign by the logic bench, the
-fine DAC's ladder one place up by the model bench's bandwidth (3.32-3.66 MHz at the three corners against 1.125-1.875).
+The drawn ring passes DRC in the kit's KLayout deck and Magic's full rules and matches its
+schematic in LVS; its twelve phase nodes extract to 4.61-4.99 fF, and at the DAC's top code it runs
+at 817.7-1583.4 MHz over the six cases (ring_fmax), 0.884-0.899 of the bare schematic and
+0.954-0.967 of the schematic with its former 3 fF a node ("Ring core layout"). On it the tuning
+bench reads the top code 817.6 MHz at ss -40 C and 1136.9 at ss 125 C, the lowest code 181.1 MHz
+at ff 125 C and the least overlap 32.1 % (ss 125 C).
+
+The loop on transistors (bench loop: every analog block as transistors with the drawn ring
+extracted, the logic co-simulated in Icarus, from its reset codes 10 MHz below its own 600 MHz
+word with half a period of phase error) reached and held lock at all three corners: 1.22 us at
+tt, 1.40 us at ss, 1.18 us at ff from the preset; no time reversal at any corner. Power 4.98 mW at
+tt. Reference spur -54.5 dBc at tt, -57.5 at ss, -48.4 at ff. In lock the twelve sampled lines'
+spacing reads 0.39 % (tt), 0.51 % (ss) and 0.59 % (ff) of a phase step (loop.lock_spacing_pct,
+no mismatch). The model from the same start agrees within 13.2 % at tt, 15.7 % at ss and 23.3 % at
+ff (loop.model_err_pct; the model locks at 1.32, 1.18 and 1.04 us; signoff/pending). The model
+bench, with the logic's own calibration at 27 C on transistor figures, locks 500 -> 550 MHz with
+the estimate within 1.30-2.16 us and in fallback within 2.70-3.18 us at all six cases, with
+bandwidth 1.49-1.53 MHz and peaking 0.93-0.97 dB. The phases bench under the kit's mismatch (12
+samples a corner, fixed seeds): 3.30-7.40 % at 400 MHz and 2.79-6.56 % at 600 at tt, 5.93-11.18 %
+and 3.83-7.50 % at ss, against 5 % (signoff/pending). The counter (redesigned for design review
+T3) counts right at 400 MHz, 600 MHz and the drawn ring's top code at every corner, both
+temperature ends and both supply ends (counter_failures, 0 at all twelve cases). The logic bench
+(calibration, every change between FCW 8 and 12, wake-up, five calibrations that must fail, old
+counts below the counter's range, count jumps of +-10) has no failure, and the estimator holds the
+logic's fit and estimate within 0.4999 LSB of its Python reference. All three faults are caught:
+the gain trim's exponent sign by the logic bench, the fine DAC's ladder one place up by the model
+bench's bandwidth, and the ring's twist drawn straight by LVS.
 
 The logic, synthesised alone (`make -C flow/sta full` on commit d9c1d44: yosys onto
 sky130_fd_sc_hd, OpenSTA at ss_100C_1v60 with a 5 % derate, no wires, not the stock flow): 345 056
@@ -70,34 +78,34 @@ logic_budget, o5_half_period). The estimate's terms are computed serially when t
 locked word change (43 cycles), so a control-word change needs FCW and FC_OUT alone and presets at
 its seventh edge, as before, once a lock snapshot exists (design review S1).
 
-Plots (small PNGs, by model/plots.py and model/model_plots.py, each naming its run):
-doc/plots/curves_ci-e928ebb.png (tuning curves of the six cases), doc/plots/lock_tt-ci-e928ebb.png
-(the transistor loop's lock at tt) and doc/plots/fit_tt-ci-e928ebb.png (the loop's fit run), from
-the clean-clone CI run of e928ebb (schematic), whose tuning runs had this run's circuits and gave the
-same figures to the printed digit; its loop ran the logic before the S1/S2 rebuild (its lock at tt,
-1.52 us, is this run's too); doc/model_lock.png and doc/model_transfer.png (model, an earlier model
-bench run named in doc/model.md).
+Plots (small PNGs, by model/plots.py, model/model_plots.py and layout/ring_png.py, each naming its
+run): doc/plots/ring_layout.png (the drawn ring, from build/layout/ring.gds of this commit's
+layout/ring.py), doc/plots/curves_ci-e928ebb.png (tuning curves of the six cases),
+doc/plots/lock_tt-ci-e928ebb.png (the transistor loop's lock at tt) and
+doc/plots/fit_tt-ci-e928ebb.png (the loop's fit run), from the clean-clone CI run of e928ebb
+(schematic, before the cascoded DAC and the drawn ring: not redrawn since); doc/model_lock.png and
+doc/model_transfer.png (model, an earlier model bench run named in doc/model.md).
 
-<!-- results: written by model/results_table.py from the run's spec/values.csv and signoff/pending; the run is named in the text above the table -->
+<!-- results: written by model/results_table.py from the runs' spec/values.csv and signoff/pending; the run is named in the text above the table -->
 | row | limit | figure now (worst) | where | run | kind | state |
 |---|---|---|---|---|---|---|
-| range_low | <= 380 MHz | 188.6 MHz | tt temp=-40 49.6, tt temp=125 148.4, ss temp=-40 40.88, ss temp=125 119.2, ff temp=-40 65.65, ff temp=125 188.6 | dco | schematic | met |
-| range_high | >= 630 MHz | 855.7 MHz | tt temp=-40 1024, tt temp=125 1386, ss temp=-40 855.7, ss temp=125 1180, ff temp=-40 1270, ff temp=125 1643 | dco | schematic | met |
-| band_overlap | >= 20 % | 33.12 % | tt temp=-40 36.84, tt temp=125 34.44, ss temp=-40 36.44, ss temp=125 33.12, ff temp=-40 36.87, ff temp=125 34.13 | dco | schematic | met |
-| lock_estimate | <= 2.5 us | 2.08 us | tt temp=-40 1.48, tt temp=125 1.48, ss temp=-40 1.48, ss temp=125 1.48, ff temp=-40 1.5, ff temp=125 2.08 | model | model | met |
-| lock_fallback | <= 8 us | 3.3 us | tt temp=-40 3.02, tt temp=125 2.96, ss temp=-40 3.08, ss temp=125 3.02, ff temp=-40 2.7, ff temp=125 3.3 | model | model | met |
-| bandwidth | >= 1.125 <= 1.875 MHz | 1.505 MHz | tt 1.505, ss 1.495, ff 1.387 | model | model | met |
-| peaking | <= 2 dB | 1.011 dB | tt 0.9342, ss 1.011, ff 0.9887 | model | model | met |
+| range_low | <= 380 MHz | 181.1 MHz | tt temp=-40 47.48, tt temp=125 142.5, ss temp=-40 39.23, ss temp=125 114.6, ff temp=-40 62.47, ff temp=125 181.1 | dco | extracted ring, other cells schematic | met |
+| range_high | >= 630 MHz | 817.6 MHz | tt temp=-40 977.7, tt temp=125 1333, ss temp=-40 817.6, ss temp=125 1137, ff temp=-40 1212, ff temp=125 1578 | dco | extracted ring, other cells schematic | met |
+| band_overlap | >= 20 % | 32.05 % | tt temp=-40 36.85, tt temp=125 34, ss temp=-40 36.64, ss temp=125 32.05, ff temp=-40 36.9, ff temp=125 34.98 | dco | extracted ring, other cells schematic | met |
+| lock_estimate | <= 2.5 us | 2.16 us | tt temp=-40 1.48, tt temp=125 1.3, ss temp=-40 1.5, ss temp=125 1.52, ff temp=-40 2.16, ff temp=125 1.58 | model | model | met |
+| lock_fallback | <= 8 us | 3.18 us | tt temp=-40 3, tt temp=125 3.04, ss temp=-40 2.86, ss temp=125 3.02, ff temp=-40 3.18, ff temp=125 2.7 | model | model | met |
+| bandwidth | >= 1.125 <= 1.875 MHz | 1.533 MHz | tt 1.533, ss 1.493, ff 1.489 | model | model | met |
+| peaking | <= 2 dB | 0.9731 dB | tt 0.9731, ss 0.9276, ff 0.9685 | model | model | met |
 | jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
 | jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
-| ref_spur | <= -35 dBc | -47.87 dBc | tt -53.12, ss -60.9, ff -47.87 | loop | schematic | met |
-| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 11.66 % of a phase step, rms over the twelve phases | tt sample 1 6.931, tt sample 2 5.133, tt sample 3 5.393, tt sample 4 4.147, tt sample 5 6.817, tt sample 6 6.91, tt sample 7 3.742, tt sample 8 3.267, tt sample 9 6.022, tt sample 10 5.655, tt sample 11 5.117, tt sample 12 7.665, ss sample 1 10.85, ss sample 2 6.903, ss sample 3 7.118, ss sample 4 8.131, ss sample 5 9.986, ss sample 6 11.03, ss sample 7 6.828, ss sample 8 4.975, ss sample 9 11.44, ss sample 10 8.564, ss sample 11 8.374, ss sample 12 11.66 | phases | schematic, mismatch | pending: the phases bench (model/phases.py: the dco level with the loop's loads on every sampled line and second output, the real phase converter, 200 steps a cycle over one reference period; 12 samples a corner from fixed seeds) reads 3.27-7.66 % at tt (9 of 12 samples over 5 %) and 4.98-11.66 % at ss (11 of 12 over 5 %, worst sample 12) in the clean-clone CI run of fee6636 (schematic); with mismatch off 0.19 % at tt and 0.28 % at ss (design review S3's 1 % met). Cause: the level shifters' delay spread, 4.7-9.7 ps rms at tt and 8.1-15.9 ps at ss at 400 MHz against B3's 2 ps (their rising delay is 315-411 ps), and the ring's own 1.1-2.7 % (tt) and 1.5-3.3 % (ss) against its 1.5 % budget ("The oscillator (dco): design notes", Phase spacing); no attempt at the shifters' mismatch yet |
-| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 8.228 % of a phase step, rms over the twelve phases | tt sample 1 5.946, tt sample 2 4.392, tt sample 3 4.379, tt sample 4 3.828, tt sample 5 5.204, tt sample 6 5.635, tt sample 7 3.164, tt sample 8 2.965, tt sample 9 5.227, tt sample 10 4.328, tt sample 11 4.805, tt sample 12 6.985, ss sample 1 7.221, ss sample 2 5.338, ss sample 3 4.927, ss sample 4 5.212, ss sample 5 6.199, ss sample 6 7.686, ss sample 7 4.44, ss sample 8 3.646, ss sample 9 6.845, ss sample 10 5.761, ss sample 11 5.813, ss sample 12 8.228 | phases | schematic, mismatch | pending: the same runs read 2.97-6.98 % at tt (5 of 12 samples over 5 %) and 3.65-8.23 % at ss (9 of 12 over 5 %) in the clean-clone CI run of fee6636; mismatch off 0.37 % at tt, 0.41 % at ss. Cause: the level shifters' delay spread 2.7-5.8 ps rms at tt and 3.9-7.2 ps at ss against B3's 2 ps (rising delay 235-282 ps), and the ring's own 0.9-2.4 % (tt) and 1.1-2.5 % (ss) against 1.5 % |
-| power | <= 22 mW | 4.964 mW | tt | loop | schematic | met |
-| lock_transistors_tt | <= 2 us | 1.42 us | tt | loop | schematic | met |
-| lock_transistors | <= 2 us | 1.42 us | tt 1.42, ss 1.36, ff 1.38 | loop | schematic | met |
-| model_agreement | <= 20 % | 21.87 % | tt 21.13, ss 10.01, ff 21.87 | loop | schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: 15.8 % at tt, 21.7 % at ss and 34.3 % at ff in the clean-clone CI run of 32e93e7, the logic of the S1/S2 rebuild (15.8, 11.3 and 34.3 % in that of dcc279e; 19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve); at ss the new logic's run locks at 1.36 us on transistors and in the model alike (1.28 before), and the figure is one cycle's difference 0.18 us after the preset (model +2.27 MHz, transistors +4.57 MHz on a 10.6 MHz step), where the transistors' ring scatters least (0.5 %): not yet explained. The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there; in the clean-clone CI run of fee6636 (cascoded DAC, taps on second outputs): 21.1 % at tt (model lock 1.72 us against 1.42 on transistors), 10.0 % at ss (1.42 against 1.36) and 21.9 % at ff (1.16 against 1.38), start frequencies within -0.01, -0.01 and +0.30 %, the transistors' cycles scattering by 3.1, 2.1 and 5.7 % of the step |
-| lock_estimate_stretch | <= 1.5 us | 1.48 us | tt temp=-40 1.48, tt temp=125 1.48 | model | model | stretch: met, gates nothing |
+| ref_spur | <= -35 dBc | -48.43 dBc | tt -54.46, ss -57.5, ff -48.43 | loop | extracted ring, other cells schematic | met |
+| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 11.18 % of a phase step, rms over the twelve phases | tt sample 1 5.67, tt sample 2 5.029, tt sample 3 5.355, tt sample 4 4.309, tt sample 5 6.174, tt sample 6 6.764, tt sample 7 3.295, tt sample 8 6.025, tt sample 9 7.292, tt sample 10 4.34, tt sample 11 7.403, tt sample 12 5.829, ss sample 1 9.554, ss sample 2 6.537, ss sample 3 7.867, ss sample 4 7.513, ss sample 5 9.46, ss sample 6 9.761, ss sample 7 5.929, ss sample 8 7.499, ss sample 9 11.18, ss sample 10 7.235, ss sample 11 10.52, ss sample 12 9.864 | phases | extracted ring, other cells schematic, mismatch | pending: the phases bench (model/phases.py: the dco level with the loop's loads on every sampled line and second output, the real phase converter, 200 steps a cycle over one reference period; 12 samples a corner from fixed seeds) reads 3.30-7.40 % at tt (9 of 12 samples over 5 %) and 5.93-11.18 % at ss (12 of 12 over 5 %, worst sample 9) in the clean-clone CI run of 2d74943 (the drawn ring extracted, other cells schematic; 3.27-7.66 and 4.98-11.66 % on the schematic ring in that of fee6636); with mismatch off 0.19 % at tt and 0.28 % at ss on the schematic ring (design review S3's 1 % met; the loop's locked spacing on the extracted ring 0.39-0.59 %). Cause: the level shifters' delay spread, 4.7-9.7 ps rms at tt and 8.1-15.9 ps at ss at 400 MHz against B3's 2 ps (their rising delay is 315-411 ps), and the ring's own 1.1-2.7 % (tt) and 1.5-3.3 % (ss) against its 1.5 % budget ("The oscillator (dco): design notes", Phase spacing; design review T1, T2); no attempt at the shifters' mismatch yet |
+| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 7.495 % of a phase step, rms over the twelve phases | tt sample 1 5.612, tt sample 2 4.119, tt sample 3 4.224, tt sample 4 3.997, tt sample 5 4.935, tt sample 6 5.438, tt sample 7 2.787, tt sample 8 4.95, tt sample 9 6.171, tt sample 10 3.569, tt sample 11 6.563, tt sample 12 5.567, ss sample 1 6.83, ss sample 2 4.645, ss sample 3 4.918, ss sample 4 5.414, ss sample 5 6.171, ss sample 6 6.884, ss sample 7 3.835, ss sample 8 5.527, ss sample 9 7.13, ss sample 10 4.694, ss sample 11 7.495, ss sample 12 7.241 | phases | extracted ring, other cells schematic, mismatch | pending: the same runs read 2.79-6.56 % at tt (5 of 12 samples over 5 %) and 3.83-7.50 % at ss (8 of 12 over 5 %) in the clean-clone CI run of 2d74943 (2.97-6.98 and 3.65-8.23 % in that of fee6636); mismatch off 0.37 % at tt, 0.41 % at ss on the schematic ring. Cause: the level shifters' delay spread 2.7-5.8 ps rms at tt and 3.9-7.2 ps at ss against B3's 2 ps (rising delay 235-282 ps), and the ring's own 0.9-2.4 % (tt) and 1.1-2.5 % (ss) against 1.5 % (design review T1, T2) |
+| power | <= 22 mW | 4.978 mW | tt | loop | extracted ring, other cells schematic | met |
+| lock_transistors_tt | <= 2 us | 1.22 us | tt | loop | extracted ring, other cells schematic | met |
+| lock_transistors | <= 2 us | 1.4 us | tt 1.22, ss 1.4, ff 1.18 | loop | extracted ring, other cells schematic | met |
+| model_agreement | <= 20 % | 23.29 % | tt 13.16, ss 15.71, ff 23.29 | loop | extracted ring, other cells schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: 15.8 % at tt, 21.7 % at ss and 34.3 % at ff in the clean-clone CI run of 32e93e7, the logic of the S1/S2 rebuild (15.8, 11.3 and 34.3 % in that of dcc279e; 19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve); at ss the new logic's run locks at 1.36 us on transistors and in the model alike (1.28 before), and the figure is one cycle's difference 0.18 us after the preset (model +2.27 MHz, transistors +4.57 MHz on a 10.6 MHz step), where the transistors' ring scatters least (0.5 %): not yet explained. The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there; in the clean-clone CI run of fee6636 (cascoded DAC, taps on second outputs): 21.1 % at tt (model lock 1.72 us against 1.42 on transistors), 10.0 % at ss (1.42 against 1.36) and 21.9 % at ff (1.16 against 1.38), start frequencies within -0.01, -0.01 and +0.30 %, the transistors' cycles scattering by 3.1, 2.1 and 5.7 % of the step; on the drawn ring, extracted, with the redesigned counter (clean-clone CI run of 2d74943): 13.2 % at tt (model lock 1.32 us against 1.22 on transistors), 15.7 % at ss (1.18 against 1.40) and 23.3 % at ff (1.04 against 1.18), start frequencies within -0.01, -0.01 and +0.29 %, the transistors' cycles scattering by 3.8, 2.2 and 5.7 % of the step |
+| lock_estimate_stretch | <= 1.5 us | 1.48 us | tt temp=-40 1.48, tt temp=125 1.3 | model | model | stretch: met, gates nothing |
 | logic_bench | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | logic_reset | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | estimator_bench | <= 0  | 0 | tt | estimator | RTL (Icarus) | met |
@@ -105,36 +113,45 @@ bench run named in doc/model.md).
 | flow_violations | <= 0  | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow of the logic is not built yet |
 | flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the synthesis-only check of the half-period path (make o5, design review S2) meets it with 2.437 ns at ss_100C_1v60, but the count's capture misses its flops' setup by 0.087 ns (o5_half_period) |
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
+| counter_failures | <= 0  | 0 | tt temp=-40 vdd=1.71 0, tt temp=-40 vdd=1.89 0, tt temp=125 vdd=1.71 0, tt temp=125 vdd=1.89 0, ss temp=-40 vdd=1.71 0, ss temp=-40 vdd=1.89 0, ss temp=125 vdd=1.71 0, ss temp=125 vdd=1.89 0, ff temp=-40 vdd=1.71 0, ff temp=-40 vdd=1.89 0, ff temp=125 vdd=1.71 0, ff temp=125 vdd=1.89 0 | counter | schematic | met |
+| ring_fmax | >= 630 MHz | 817.7 MHz | tt temp=-40 977.8, tt temp=125 1337, ss temp=-40 817.7, ss temp=125 1141, ff temp=-40 1212, ff temp=125 1583 | ring | extracted ring, DAC and bias schematic | met |
 <!-- /results -->
 
 ### Earlier runs
 
-The clean-clone run of 488162f, the first with these circuits, did not pass: the tuning bench at
-ff -40 C found no operating point for its run 3, the loop at ff -40 C's first curve run hung in
-ngspice's transient operating point, and one phases run was killed for memory (design failures,
-entries 72-74). The CI run of b31ec17 ended SIGNOFF FAIL on one window's edge 2.6 ps before its td
-in the model bench at ss 125 C (entry 76); its other figures equal the run above to the printed
-digit.
+The clean-clone run of d11986a, the first on the drawn ring, ended SIGNOFF FAIL on one window of
+the model bench's row run at ff 125 C, whose first edge straddled its td (design failures, entry
+78); its other figures equal the run above to the printed digit but the counter's, which it did not
+yet run, and the loop's at tt and ff, which ran the former counter (lock 1.24 and 1.34 us, model
+agreement 12.9 and 23.2 %). The clean-clone run of fee6636 (schematic ring with 3 fF a node, the
+former counter) is the one that the pending list's older figures name; it took 644 CPU minutes in
+95.7 wall minutes, against 359 in 50.8 here, with the same time points and iterations in its loops
+(ff: 93 003 points against 94 360): its runs went about half as fast, for a reason not
+established. The CI run of b31ec17 ended SIGNOFF FAIL on one window's edge 2.6 ps before its td in
+the model bench at ss 125 C (entry 76).
 
 ## Bench minutes
 
 Simulation time is budgeted like power (the architecture's bench table: a run on one core). Wall
-minutes of each run in the CI run above (fee6636: 42 runs, 34 started at once on eight cores, each
-ngspice run on one thread; the tuning, model and phases runs at nice 10, so that the three loop
-runs and their curve runs keep whole cores while about thirty niced runs share the rest, and the
-niced runs end with the loops whatever their own cost). The whole run took 644 CPU minutes in 95.7
-wall minutes, against the architecture's 60 on 8 cores (pending: loop_minutes).
+minutes of each run in the CI run above (2d74943: 55 runs of the loop's configuration, 34 started
+at once on eight cores, each ngspice run on one thread; the tuning, model, phases and counter runs
+at nice 10, so that the three loop runs and their curve runs keep whole cores while about thirty
+niced runs share the rest). The whole run took 359 CPU minutes in 50.8 wall minutes, against the
+architecture's 60 on 8 cores and its 420 core-minutes; the ring's configuration takes under a
+minute before it. Each bench's own core-minutes are not printed yet (design review T5).
 
 | bench | budget a run | runs | minutes a run | state |
 |---|---|---|---|---|
-| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 70-71 wall at 125 C, 78-80 at -40 C (100 steps a period, about 140 000 points); 17-23 on a free core at -40 C, 6.9-13.6 at 125 C in earlier runs | over budget (pending: dco_minutes); the hang guard is 90 |
-| loop (transistor loop, its fit run, the model's eight curve runs on a second core beside the deck, the model's comparison) | 30 | 3 | tt 60, ss 56, ff 80 | over budget (pending: loop_minutes); the hang guard is 100 |
-| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 69-77 wall; about 11 CPU minutes a case (three ss cases in 34 CPU minutes, `signoff sim ... model --corner ss` on fee6636's tree), the first 27 C run 4.8 of them at tt | over budget (pending: model_minutes); the hang guard is 90 |
-| logic (reset test and logic bench, Icarus) | 5 | 1 | 0.5 | within budget |
-| estimator (Icarus against model/fit.py) | 5 | 1 | 0.8 | within budget |
-| phases (the dco level with the loop's loads on every line: four find transients and two spacing transients at 200 steps a cycle, 400 and 600 MHz) | 2 | 24 (12 samples x 2 corners) | 37-42 wall for the first sixteen, 15-17 for the eight that started as they ended; 1.9-2.7 on a free core (112-161 s) | over budget (pending: phases_minutes); the hang guard is 90 |
-| faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest) | | 2 | 12.4 for both, after the main run | |
-| unit tests (pytest, on every core) | | 1 | 2.5 | |
+| ring (signoff/ring.toml: DRC, LVS, extraction, then ring_fmax at the DAC's top code) | 5 | 6 (3 corners x 2 temperatures) | 0.3-0.5 wall, the whole configuration 0.6 | within budget |
+| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 37.7-38.1 wall at 125 C (75 000-80 600 points), 41.7-42.3 at -40 C (100 steps a period, 137 500-139 300 points) | over budget (pending: dco_minutes); the hang guard is 90 |
+| loop (transistor loop, its fit run, the model's eight curve runs on a second core beside the deck, the model's comparison) | 30 | 3 | tt 29.9, ss 28.7, ff 42.4 (the loop deck alone 29.1, 28.0 and 41.6 minutes of ngspice) | ff over budget (pending: loop_minutes); the hang guard is 100 |
+| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 38.2-41.8 wall | over budget (pending: model_minutes); the hang guard is 90 |
+| counter (edge detector and counter at 400 MHz, 600 MHz and the ring's top code) | | 12 (3 corners x 2 temperatures x 2 supplies) | 3.6-10.7 wall, about 1 on a free core (12.4 core-minutes for the twelve) | within the issue's 20 core-minutes; the hang guard is 90 |
+| logic (reset test and logic bench, Icarus) | 5 | 1 | 0.2 | within budget |
+| estimator (Icarus against model/fit.py) | 5 | 1 | 0.3 | within budget |
+| phases (the dco level with the loop's loads on every line: four find transients and two spacing transients at 200 steps a cycle, 400 and 600 MHz) | 2 | 24 (12 samples x 2 corners) | 10.7-20.2 wall; 1.9-2.7 on a free core in earlier runs (112-161 s) | over budget (pending: phases_minutes); the hang guard is 90 |
+| faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest; ring_twist_short: LVS of the patched layout) | | 3 | 7.1 for the loop's two, after the main run; under a minute for the ring's | |
+| unit tests (pytest, on every core) | | 1 | 0.7 | |
 
 ## Commands
 

@@ -81,6 +81,24 @@ Extraction costs the ring 10-12 % of its bare schematic's top frequency on this 
 allowed for 0.45-0.8 of it), and 3-5 % against the schematic's former estimate of 3 fF a node; ring_fmax holds 630 MHz with 187.7 MHz to spare at
 ss -40 C.
 
+The tuning bench on the extracted ring (clean-clone CI run of 2d74943) against the schematic ring
+with 3 fF a node (the oscillator's design notes, tuning bench, cascoded DAC): the fine gain at the
+band that holds 600 MHz, which moves one or two bands up on the extracted ring.
+
+| case | extracted: band, kHz/LSB | schematic: band, kHz/LSB | ratio |
+|---|---|---|---|
+| tt -40 C | 34, 89.7 | 32, 95.0 | 0.944 |
+| tt 125 C | 16, 137.4 | 15, 144.5 | 0.951 |
+| ss -40 C | 43, 72.1 | 41, 75.4 | 0.957 |
+| ss 125 C | 21, 107.1 | 20, 111.9 | 0.957 |
+| ff -40 C | 25, 117.6 | 23, 125.6 | 0.937 |
+| ff 125 C | 11, 183.0 | 10, 195.5 | 0.936 |
+
+The tuning bench's own top codes on the extracted ring (817.6-1578.3 MHz) agree with ring_fmax
+within 0.3 %; its lowest code is 181.1 MHz at ff 125 C and its least overlap 32.1 % (ss 125 C).
+The loop, the model bench and the phases bench run on the extracted ring too; their figures are in
+the README's results.
+
 ## Layout fault
 
 The specification's layout fault is the twist drawn straight (p5 to p0's gate, n5 to n0's gate),
