@@ -138,7 +138,11 @@ at once on eight cores, each ngspice run on one thread; the tuning, model, phase
 at nice 10, so that the three loop runs and their curve runs keep whole cores while about thirty
 niced runs share the rest). The whole run took 359 CPU minutes in 50.8 wall minutes, against the
 architecture's 60 on 8 cores and its 420 core-minutes; the ring's configuration takes under a
-minute before it. Each bench's own core-minutes are not printed yet (design review T5).
+minute before it. The clean-clone run of ecc8797 (this page, the review table and the table's
+writer changed after 2d74943) gave every figure equal to the printed digit in 40.4 wall minutes and
+270 CPU minutes (a run: loop 18.2-27.1, dco 26.8-31.3, model 27.3-30.9, phases 7.2-14.5, counter
+2.8-6.8 minutes), so the same work moves by a fifth or more between runs on this machine. Each
+bench's own core-minutes are not printed yet (design review T5).
 
 | bench | budget a run | runs | minutes a run | state |
 |---|---|---|---|---|
