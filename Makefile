@@ -5,7 +5,8 @@
 #   make test   unit tests of the project's measurements and logic, the ring's layout, then
 #               `signoff run` whole on signoff/ring.toml and signoff/bamtune.toml, then the pending
 #               list; non-zero on SIGNOFF FAIL of either
-#   make layout the drawn ring core: build/layout/ring.gds (klayout.db script) and its PNG
+#   make layout the drawn ring core: build/layout/ring.gds (klayout.db script); make layout-png
+#               redraws its picture, doc/plots/ring_layout.png
 #   make loop   sets itself up, runs the transistor loop at tt and prints its figures (30-50 minutes)
 #   make logic  builds the logic for d_cosim
 #   make lock   compares the project's copy of the locked limits with the lock
@@ -19,8 +20,8 @@ CONFIG := signoff/bamtune.toml
 RING_CONFIG := signoff/ring.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # The whole run holds 6 dco runs, 9 model runs, 3 loop runs, 24 phases runs (12 samples at tt and
-# ss), the logic and estimator benches; the loop runs are the long pole and signoff starts runs in
-# the order of the limits' rows (tuning, model, loop, then phases); the tuning, model and phases runs are
+# ss), 12 counter runs, the logic and estimator benches; the loop runs are the long pole and signoff starts runs in
+# the order of the rows (tuning, model, loop, phases, then counter); the tuning, model, phases and counter runs are
 # niced (signoff/bamtune.toml), so that the loops keep whole cores. Memory bounds the count: a
 # phases run holds 670 MB, a loop run and its curve run 620 and 610, a tuning or model run 270; all
 # 44 at once took 22 of the machine's 23 GB and the kernel killed a phases run (design failures,
@@ -65,7 +66,7 @@ test: setup
 unit:
 	$(PYTHON) -m pytest -q -n auto -p no:cacheprovider tests
 
-# The ring's configuration first (DRC, LVS, extraction and six short runs: about two minutes), then
+# The ring's configuration first (DRC, LVS, extraction and six short runs: under a minute), then
 # the whole loop's; each must end PASS or OPEN.
 signoff: layout
 	@mkdir -p build; rc=0; \
