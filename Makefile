@@ -14,6 +14,8 @@
 #   make sweeps longer runs whose results are recorded (L1 sweep)
 #   make crossings  each analog block's bench at the corners' crossings (outside CI, about an hour,
 #               two runs at once); writes doc/crossings.md, every result and failure; non-zero on a miss
+#   make phases-100  the phases bench at ss for 100 samples (design review B3; outside CI, about 100
+#               core-minutes); writes doc/phases_100.md, every sample and failure; non-zero on a failed run
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bamtune.toml
@@ -29,7 +31,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # rest as those end.
 JOBS ?= 34
 
-.PHONY: all demo setup layout layout-png logic loop test unit signoff pending lock o5 sweeps crossings clean
+.PHONY: all demo setup layout layout-png logic loop test unit signoff pending lock o5 sweeps crossings phases-100 clean
 
 all: demo
 
@@ -90,6 +92,21 @@ sweeps:
 
 crossings: setup
 	$(PYTHON) model/crossings.py --out build/crossings --record doc/crossings.md
+
+# The distribution of the phase-spacing rows at ss: signoff's fixed seeds 1..PHASES_SAMPLES, a run
+# holds 670 MB. signoff sim exits non-zero on any sample over a row's limit, which the record counts,
+# so its status is not taken: the record fails on a missing or unfinished run or a failed sample.
+PHASES_SAMPLES ?= 100
+PHASES_JOBS ?= 8
+PHASES_OUT := build/phases_$(PHASES_SAMPLES)
+PHASES_RECORD ?= doc/phases_$(PHASES_SAMPLES).md
+
+phases-100: setup layout
+	@mkdir -p build; \
+	signoff sim $(CONFIG) phases --corner ss --samples $(PHASES_SAMPLES) -j $(PHASES_JOBS) --out $(PHASES_OUT) \
+	  2>&1 | tee $(PHASES_OUT).log; \
+	$(PYTHON) model/phases_record.py $(PHASES_OUT) --corner ss --samples $(PHASES_SAMPLES) \
+	  --log $(PHASES_OUT).log --record $(PHASES_RECORD)
 
 clean:
 	rm -rf build

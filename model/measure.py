@@ -250,10 +250,11 @@ def power_mw(t, i_supply, vdd, t0, t1):
 def rms_spacing_pct(edge_times_by_phase, period):
     """RMS over the twelve phases of the spacing error between adjacent phases, in % of T/12.
 
-    edge_times_by_phase[k] are the rising edges of ls[k], which ideally lags ls0 by k T/12. For
-    each ls0 cycle the spacing from phase k to phase k+1 (phase 11 to the next ls0 edge) is taken,
-    averaged over the cycles, and compared with T/12, T being the edges' own mean period; that
-    must agree with the nominal `period` within 1 %, which catches a wrong record.
+    edge_times_by_phase[k] are the edges of phase k (ls[k]'s rising crossings, or latch k's pair
+    crossings), which ideally lag phase 0's by k T/12. For each cycle of phase 0 the spacing from
+    phase k to phase k+1 (phase 11 to phase 0's next edge) is taken, averaged over the cycles, and
+    compared with T/12, T being the edges' own mean period; that must agree with the nominal
+    `period` within 1 %, which catches a wrong record.
     """
     phases = [_edges(e, f"phase {k}") for k, e in enumerate(edge_times_by_phase)]
     if len(phases) != 12:
@@ -275,6 +276,72 @@ def rms_spacing_pct(edge_times_by_phase, period):
         raise ValueError("phases out of order: a spacing is not within (0, T/4)")
     err = spacing.mean(axis=1) / (t_mean / 12) - 1
     return 100 * np.sqrt(np.mean(err**2))
+
+
+def pair_crossings(t, v_a, v_b):
+    """Times where v_a - v_b crosses zero, (rising, falling), linearly interpolated between points.
+
+    A latch that samples v_a against v_b decides at these instants: rising where v_a comes up
+    through v_b, falling where v_b comes up through v_a. Both kinds must occur and alternate; a
+    pair that never crosses (a dead or missing line) or crosses twice the same way raises.
+    """
+    t, v_a, v_b = _series(t, v_a, v_b)
+    diff = v_a - v_b
+    rise, fall = crossings(t, diff, 0.0, "rise"), crossings(t, diff, 0.0, "fall")
+    if rise.size == 0 or fall.size == 0:
+        raise ValueError(f"the pair crosses {rise.size} times rising and {fall.size} times falling: "
+                         "a line is dead, missing or equal to the other")
+    both = np.concatenate((rise, fall))
+    kind = np.concatenate((np.ones(rise.size), -np.ones(fall.size)))[np.argsort(both, kind="stable")]
+    if np.any(kind[1:] == kind[:-1]):
+        raise ValueError("the pair crosses twice the same way without crossing back: garbled or glitching lines")
+    return rise, fall
+
+
+def same_side_windows(t, v_up, v_down, level, events, reach):
+    """At each event (a pair crossing where v_up comes up through v_down), the time both lines
+    stand on the same side of `level`, in seconds, signed: v_down's falling crossing of level less
+    v_up's rising crossing of level, each the one nearest the event. Positive: both above level
+    (v_down falls late); negative: both below (v_up rises late).
+
+    Each of the two crossings must lie within `reach` of its event, or the event has no edge of
+    that line near it, which raises.
+    """
+    t, v_up, v_down = _series(t, v_up, v_down)
+    events = _edges(events, "pair crossings")
+    if not reach > 0:
+        raise ValueError("reach must be positive")
+    found = []
+    for v, edge, name in ((v_up, "rise", "the rising line"), (v_down, "fall", "the falling line")):
+        e = crossings(t, v, level, edge)
+        if e.size == 0:
+            raise ValueError(f"{name} never crosses {level:g} on its {edge}")
+        near = e[np.argmin(np.abs(e[None, :] - events[:, None]), axis=1)]
+        far = np.abs(near - events) > reach
+        if np.any(far):
+            raise ValueError(f"{name} has no {edge} through {level:g} within {reach * 1e12:.0f} ps of the "
+                             f"pair crossing at {events[far][0]:.6e} s")
+        found.append(near)
+    return found[1] - found[0]
+
+
+def worst_window(windows):
+    """The largest same-side window, by magnitude, over groups of windows (one group a pair).
+
+    Returns (magnitude, group index, index in the group); every group must hold at least one
+    finite window.
+    """
+    groups = [np.asarray(w, dtype=float) for w in windows]
+    if not groups:
+        raise ValueError("no window groups")
+    best = None
+    for g, w in enumerate(groups):
+        if w.ndim != 1 or w.size == 0 or not np.all(np.isfinite(w)):
+            raise ValueError(f"window group {g}: empty or not finite")
+        i = int(np.argmax(np.abs(w)))
+        if best is None or abs(w[i]) > best[0]:
+            best = (float(abs(w[i])), g, i)
+    return best
 
 
 def period_modulation_pp(edges, tref, period):

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------------------------
-# phases: spacing of the twelve sampled lines, 400 and 600 MHz
+# phases: spacing of the latches' boundaries, 400 and 600 MHz
 # ---------------------------------------------------------------------------------------------
-"""The phases bench: spacing of the twelve sampled lines on transistors, with and without mismatch.
+"""The phases bench: spacing of the phase converter's twelve decision boundaries on transistors,
+with and without mismatch.
 
 signoff runs it as a command bench (python3 model/phases.py), once for each corner and sample, with
 SIGNOFF_HEADER (kit models, .temp, .param vdd; with samples, MC_MM_SWITCH=1 and .option seed=N),
@@ -22,9 +23,17 @@ its codes (the code sources are altered between them, never reparsed):
            gain far from the curve's, a band boundary that steps back or jumps, asks for up to
            FIND_MAX transients, each correcting from the last two);
   spacing  each word, at most T/200 a time step; from ls0's SETTLE_EDGES-th rising edge the whole
-           periods of one reference period (WINDOW: the latches' clock high and low once each),
-           whose rising crossings at vdd/2 give the frequency reached (f400_mhz, f600_mhz: the run fails when it is more than
-           F_TOL off) and the spacing (err400_pct, err600_pct: measure.rms_spacing_pct).
+           periods of one reference period (WINDOW: the latches' clock high and low once each).
+           ls0's rising crossings at vdd/2 give the frequency reached (f400_mhz, f600_mhz: the run
+           fails when it is more than F_TOL off). Latch k samples ls[k] against ls[k+6] (PAIRS), so
+           its boundaries are where ls[k] - ls[k+6] crosses zero: rising, boundary k; falling,
+           boundary k+6 (measure.pair_crossings). Their spacing is err400_pct, err600_pct
+           (measure.rms_spacing_pct, % of a phase step); the same of the lines' own rising
+           crossings at vdd/2 is line_err400_pct, line_err600_pct. At each boundary the pair stands
+           on one side of vdd/2 between the rising line's crossing and the falling line's
+           (measure.same_side_windows); window400_ps, window600_ps are the largest such window over
+           the window's periods and the six pairs. The pair reading adds no transient: it reads the
+           lines the spacing transient records, and nothing inside the level shifters.
 
 Mismatch is the kit's (MC_MM_SWITCH, drawn per device from the header's seed); a run with no seed
 (signoff sim ... --samples 0) must carry MC_MM_SWITCH=0 and gives the systematic spacing under the
@@ -77,6 +86,10 @@ PERIOD_MARGIN = 0.97          # the spacing transient lasts long enough for a fr
 STEP_MARGIN = 1.05            # the time step is sized for a frequency this much above the word's
 SPICE_OPTIONS = ".options method=trap klu reltol=3e-3"
 LINES = [f"ls{k}" for k in range(12)]
+PAIRS = [(k, k + 6) for k in range(6)]   # latch k samples ls[k] against ls[k+6], latch k+6 the same pair
+                                         # the other way (analog/pc.sp)
+PAIR_REACH = 0.25             # a boundary and the lines' vdd/2 crossings read with it lie within this
+                              # share of a period of the edge they belong to
 RING = ["p0", "n1", "p2", "n3", "p4", "n5", "n0", "p1", "n2", "p3", "n4", "p5"]   # ls[k]'s input (analog/dco.sp)
 SPACE_VECTORS = [*(f"v({n})" for n in LINES), "v(fref)", *(f"v(xdut.{n})" for n in RING), "v(xdut.vring)"]
 # Start words at the rows' corners, from this bench's mismatch-off runs (doc/dco.md, "Phase
@@ -305,6 +318,42 @@ def spacing_figures(wave, vdd, f_target):
             "window_ns": (t0 * 1e9, t1 * 1e9), "edges": edges, "period": period}
 
 
+def pair_figures(wave, vdd, fig):
+    """The latches' boundaries over the spacing window of spacing_figures (fig): their spacing error
+    (% of T/12, rms), each boundary's spacing error, and the same-side windows.
+
+    Latch k samples ls[k] against ls[k+6] (PAIRS): its boundary k is where ls[k] - ls[k+6] crosses
+    zero rising, boundary k+6 where it crosses falling (measure.pair_crossings). Boundary 0's
+    crossings are the ones nearest ls0's rising edges of the window, each within PAIR_REACH of a
+    period; the others are taken as the lines' edges are. At each boundary of the window's whole
+    periods the pair's same-side window (measure.same_side_windows: the falling line's vdd/2
+    crossing less the rising line's, positive with both above) is read; its largest magnitude over
+    the window and the six pairs is window_ps."""
+    missing = [name for name in LINES if f"v({name})" not in wave]
+    if missing:
+        raise PhasesError(f"the spacing record lacks {', '.join(missing)}: no pair crossing can be read")
+    t, period, e0 = wave["time"], fig["period"], fig["edges"][0]
+    reach = PAIR_REACH * period
+    bounds = [None] * 12
+    for k, j in PAIRS:
+        bounds[k], bounds[j] = measure.pair_crossings(t, wave[f"v(ls{k})"], wave[f"v(ls{j})"])
+    near = bounds[0][np.argmin(np.abs(bounds[0][None, :] - e0[:, None]), axis=1)]
+    if np.any(np.abs(near - e0) > reach) or np.unique(near).size != near.size:
+        raise PhasesError("latch 0's boundary (ls0 - ls6 rising through zero) does not follow ls0's rising edges "
+                          f"within {PAIR_REACH:g} of a period")
+    edges = [near] + [b[(b > near[0]) & (b < near[-1] + 0.99 * period)] for b in bounds[1:]]
+    err = measure.rms_spacing_pct(edges, period)
+    inside = [e[e < near[-1]] for e in edges]
+    windows = []
+    for k, j in PAIRS:
+        a, b = wave[f"v(ls{k})"], wave[f"v(ls{j})"]
+        windows.append((measure.same_side_windows(t, a, b, vdd / 2, inside[k], reach),
+                        measure.same_side_windows(t, b, a, vdd / 2, inside[j], reach)))
+    worst, pair, at = measure.worst_window([np.concatenate(w) for w in windows])
+    return {"pair_err_pct": err, "pair_line_err_pct": line_errors(edges, period), "windows": windows,
+            "window_ps": worst * 1e12, "window_pair": pair, "pair_edges": edges}
+
+
 def ring_figures(wave, window_ns, period, ls_edges):
     """The ring's own spacing and the level shifters' delays over the spacing window.
 
@@ -342,6 +391,11 @@ def sampled_phase(wave, vdd, t0, t1):
     tref = measure.crossings(t, wave["v(fref)"], vdd / 2, "rise")
     tref = tref[(tref > max(t0, e0[0])) & (tref < min(t1, e0[-1]))]
     return [] if not tref.size else list(measure.cycle_phases(tref, e0) % 1)
+
+
+def window_span(w):
+    """Signed windows (s) as 'least..largest' in ps, by value."""
+    return f"{np.min(w) * 1e12:+.1f}..{np.max(w) * 1e12:+.1f}"
 
 
 def line_errors(edges, period):
@@ -423,6 +477,7 @@ def bench():
         wave = measure.read_wrdata(folder / f"space{label}.dat", SPACE_VECTORS)
         fig = spacing_figures(wave, vdd, f_hz)
         fig.update(ring_figures(wave, fig["window_ns"], fig["period"], fig["edges"]))
+        fig.update(pair_figures(wave, vdd, fig))
         figures[label] = fig
         phase = sampled_phase(wave, vdd, *(x * 1e-9 for x in fig["window_ns"]))
         report.append(f"{label} MHz: word {word} (find: {f0 / 1e6:.2f} MHz at word {w0}, last {f1 / 1e6:.2f} at {w1}), "
@@ -432,6 +487,14 @@ def bench():
                       "spacing errors ls[k]->ls[k+1] (%): " + " ".join(f"{x:+.2f}" for x in fig["line_err_pct"])
                       + f"; ring alone {fig['ring_err_pct']:.3f} %; shifter delays (ps): "
                       + " ".join(f"{x:.1f}" for x in fig["ls_delay_ps"]) + f", sd {fig['ls_delay_sd_ps']:.2f} ps")
+        windows = "; ".join(f"ls{k}/ls{j} {window_span(fig['windows'][k][0])} and {window_span(fig['windows'][k][1])}"
+                            for k, j in PAIRS)
+        worst = "ls{}/ls{}".format(*PAIRS[fig["window_pair"]])
+        report.append(f"{label} MHz, latches' boundaries (pair crossings of ls[k] - ls[k+6]): err {fig['pair_err_pct']:.3f} % "
+                      f"(lines' rising crossings {fig['err_pct']:.3f} %); spacing errors boundary k->k+1 (%): "
+                      + " ".join(f"{x:+.2f}" for x in fig["pair_line_err_pct"])
+                      + "; same-side windows (ps, + both above, - both below vdd/2), least..largest at boundary "
+                      f"k and k+6: {windows}; largest {fig['window_ps']:.1f} ps (pair {worst})")
     report.append("ngspice: wall s at the end of each batch (load, find 400, find 600, spacing 400, spacing 600) "
                   + " ".join(f"{x:.1f}" for x in session.times) + f"; cpu s {cpu.ru_utime + cpu.ru_stime:.1f}")
     (folder / "phases.txt").write_text("\n".join(report) + "\n")
@@ -440,7 +503,10 @@ def bench():
         run.say(f"f{label}_mhz", figures[label]["f_hz"] / 1e6)
         run.say(f"word{label}", dict((lab, w) for lab, w, _ in words)[label])
     for label, _, _ in words:
-        run.say(f"err{label}_pct", figures[label]["err_pct"])
+        run.say(f"err{label}_pct", figures[label]["pair_err_pct"])
+    for label, _, _ in words:
+        run.say(f"line_err{label}_pct", figures[label]["err_pct"])
+        run.say(f"window{label}_ps", figures[label]["window_ps"])
     for label, _, _ in words:
         run.say(f"ring_err{label}_pct", figures[label]["ring_err_pct"])
         run.say(f"ls_delay_sd{label}_ps", figures[label]["ls_delay_sd_ps"])

@@ -313,6 +313,87 @@ def test_rms_spacing_bad_input_raises():
         measure.rms_spacing_pct([e[:1] for e in edges], 1 / 600e6)  # no whole cycle
 
 
+# ---------------------------------------------------------------- pair crossings (the latches' boundaries)
+
+
+def pwl(t, corners):
+    """A piecewise-linear line through (time, volts) corners, flat beyond them."""
+    tc, vc = zip(*corners)
+    return np.interp(t, tc, vc)
+
+
+def known_pair():
+    """ls_a rises over 1.00-1.10 ns and falls slowly over 2.00-2.20 ns; ls_b falls slowly over
+    1.05-1.25 ns and rises over 2.05-2.10 ns. a = b at 1.0833 ns (rising) and 2.08 ns (falling);
+    the same-side windows are 1.15 - 1.05 = +100 ps and 2.10 - 2.075 = +25 ps (both above)."""
+    v = 1.8
+    a = [(0, 0), (1.00e-9, 0), (1.10e-9, v), (2.00e-9, v), (2.20e-9, 0), (3e-9, 0)]
+    b = [(0, v), (1.05e-9, v), (1.25e-9, 0), (2.05e-9, 0), (2.10e-9, v), (3e-9, v)]
+    t = uneven_grid(3e-9, 7e-12, corners=[c[0] for c in a + b])
+    return t, pwl(t, a), pwl(t, b)
+
+
+def test_pair_crossings_known_answer():
+    t, a, b = known_pair()
+    rise, fall = measure.pair_crossings(t, a, b)
+    assert rise == pytest.approx([1.0 / 1.2 * 1.3e-9], abs=1e-15)          # 1.08333 ns
+    assert fall == pytest.approx([2.08e-9], abs=1e-15)
+    rise, fall = measure.pair_crossings(t, b, a)                            # the other latch of the pair
+    assert rise == pytest.approx([2.08e-9], abs=1e-15) and fall == pytest.approx([1.3e-9 / 1.2], abs=1e-15)
+
+
+def test_same_side_windows_known_answer_and_sign():
+    t, a, b = known_pair()
+    rise, fall = measure.pair_crossings(t, a, b)
+    assert measure.same_side_windows(t, a, b, 0.9, rise, 0.3e-9) == pytest.approx([100e-12], abs=1e-16)
+    assert measure.same_side_windows(t, b, a, 0.9, fall, 0.3e-9) == pytest.approx([25e-12], abs=1e-16)
+    # both below: b falls over 1.00-1.40 ns, a rises late over 1.20-1.30 ns; a = b at 1.24 ns,
+    # b crosses 0.9 V at 1.20 ns, a at 1.25 ns: -50 ps
+    late = pwl(t, [(0, 0), (1.2e-9, 0), (1.3e-9, 1.8), (3e-9, 1.8)])
+    slow = pwl(t, [(0, 1.8), (1.0e-9, 1.8), (1.4e-9, 0), (3e-9, 0)])
+    up = measure.crossings(t, late - slow, 0.0, "rise")
+    assert up == pytest.approx([1.24e-9], abs=1e-15)
+    assert measure.same_side_windows(t, late, slow, 0.9, up, 0.3e-9) == pytest.approx([-50e-12], abs=1e-16)
+
+
+@pytest.mark.parametrize("groups, want", [
+    ([[30e-12, -45e-12], [40e-12]], (45e-12, 0, 1)),
+    ([[40e-12], [30e-12, -45e-12]], (45e-12, 1, 1)),
+    ([[50e-12], [-45e-12, 10e-12]], (50e-12, 0, 0)),
+    ([[-45e-12, 10e-12], [50e-12]], (50e-12, 1, 0)),
+])
+def test_worst_window_either_order(groups, want):
+    got = measure.worst_window(groups)
+    assert got[0] == pytest.approx(want[0], abs=1e-18) and got[1:] == want[1:]
+
+
+def test_pair_and_window_bad_input_raises():
+    t, a, b = known_pair()
+    rise, _ = measure.pair_crossings(t, a, b)
+    with pytest.raises(ValueError):
+        measure.pair_crossings(t, a, np.zeros_like(t))                     # a dead line: never falls
+    with pytest.raises(ValueError):
+        measure.pair_crossings(t, a, [])                                   # a missing line
+    with pytest.raises(ValueError):
+        measure.pair_crossings(t, a, np.where(t > 2e-9, np.nan, b))        # garbled
+    with pytest.raises(ValueError):
+        measure.pair_crossings(t[:-1], a, b)                               # lengths differ
+    with pytest.raises(ValueError):                                        # rises twice in a row
+        measure.pair_crossings(np.arange(6.0), [0, 1, 0, 1, 2, 0], [1] * 6)
+    with pytest.raises(ValueError):
+        measure.same_side_windows(t, a, b, 0.9, rise, 40e-12)              # no edge within reach
+    with pytest.raises(ValueError):
+        measure.same_side_windows(t, a, np.full_like(t, 1.8), 0.9, rise, 0.3e-9)   # falling line stuck
+    with pytest.raises(ValueError):
+        measure.same_side_windows(t, a, b, 0.9, [], 0.3e-9)
+    with pytest.raises(ValueError):
+        measure.worst_window([])
+    with pytest.raises(ValueError):
+        measure.worst_window([[40e-12], []])
+    with pytest.raises(ValueError):
+        measure.worst_window([[40e-12, np.nan]])
+
+
 # ---------------------------------------------------------------- model against transistors
 
 

@@ -270,3 +270,94 @@ def test_spacing_transient_holds_a_late_first_edge():
     t_end = float(next(c for c in cmds if c.startswith("tran")).split()[2])
     need = (phases.SETTLE_EDGES + phases.window_periods(f) + 0.99) / (phases.PERIOD_MARGIN * f)
     assert t_end >= need
+
+
+# ---------------------------------------------------------------- the latches' boundaries (pair crossings)
+RISE, FALL, FALL_DELAY = 60e-12, 120e-12, 10e-12
+
+
+def shifter_lines(f_hz, t_end, fall_late=None, rise_late=None):
+    """Twelve lines as the shifters give them: ls[k] starts rising at k T/12 + rise_late[k] over RISE,
+    and starts falling half a period after its rise plus FALL_DELAY + fall_late[k], over FALL. The
+    grid holds every corner, so interpolation is exact. Latch k's boundary (ls[k] up through
+    ls[k+6]'s fall) lies at k T/12 + 43.33 ps: (1 + FALL_DELAY/FALL) / (1/RISE + 1/FALL); the
+    same-side window is FALL_DELAY + FALL/2 - RISE/2 = +40 ps (both above)."""
+    period = 1 / f_hz
+    fall_late, rise_late = fall_late or {}, rise_late or {}
+    cycles = np.arange(-1, int(t_end * f_hz) + 2)
+    corners, lines = [], {}
+    for k in range(12):
+        r = k * period / 12 + rise_late.get(k, 0.0) + cycles * period
+        f = r - rise_late.get(k, 0.0) + period / 2 + FALL_DELAY + fall_late.get(k, 0.0)
+        tc = np.column_stack([r, r + RISE, f, f + FALL]).ravel()
+        vc = np.tile([0.0, VDD, VDD, 0.0], cycles.size)
+        lines[k] = (tc, vc)
+        corners.append(tc)
+    t = np.union1d(np.arange(0, t_end, period / 250), np.concatenate(corners))
+    t = t[(t >= 0) & (t < t_end)]
+    wave = {"time": t}
+    wave.update({f"v(ls{k})": np.interp(t, *lines[k]) for k in range(12)})
+    return wave
+
+
+def pair_read(wave, f_hz):
+    fig = phases.spacing_figures(wave, VDD, f_hz)
+    fig.update(phases.pair_figures(wave, VDD, fig))
+    return fig
+
+
+def test_pairs_of_equal_lines():
+    fig = pair_read(shifter_lines(600e6, 30e-9), 600e6)
+    assert fig["pair_err_pct"] < 1e-6 and fig["err_pct"] < 1e-6
+    assert fig["window_ps"] == pytest.approx(40.0, abs=1e-3)
+    start = fig["window_ns"][0] * 1e-9 - RISE / 2          # ls0's rise starts half its ramp before vdd/2
+    assert fig["pair_edges"][0][0] - start == pytest.approx((1 + FALL_DELAY / FALL) / (1 / RISE + 1 / FALL), abs=1e-16)
+    for rise, fall in fig["windows"]:                 # twelve events a boundary over one reference period
+        assert rise.size == fall.size == 12 and np.all(rise > 0) and np.all(fall > 0)
+
+
+def test_a_late_falling_edge_moves_the_boundary_only_in_the_pair_reading():
+    """ls7 falls 12 ps late: latch 1's boundary (ls1 up through ls7) moves by 12 x RISE/(RISE + FALL)
+    = 4 ps, boundaries 0->1 and 1->2 are +-4 ps of T/12 (rms sqrt(2/12) of it); the rising crossings
+    do not move, so the lines' figure stays at zero. The window of that event grows to 52 ps."""
+    f = 600e6
+    step = 1 / f / 12
+    fig = pair_read(shifter_lines(f, 30e-9, fall_late={7: 12e-12}), f)
+    assert fig["err_pct"] < 1e-6
+    assert fig["pair_err_pct"] == pytest.approx(100 * np.sqrt(2 / 12) * 4e-12 / step, rel=1e-6)
+    assert fig["pair_line_err_pct"][0] == pytest.approx(100 * 4e-12 / step, rel=1e-6)
+    assert fig["pair_line_err_pct"][1] == pytest.approx(-100 * 4e-12 / step, rel=1e-6)
+    assert fig["window_ps"] == pytest.approx(52.0, abs=1e-3) and fig["window_pair"] == 1
+    assert np.all(np.abs(np.delete(fig["pair_line_err_pct"], [0, 1])) < 1e-6)
+
+
+def test_a_late_rise_opens_a_window_below_and_the_worst_pair_wins_either_way():
+    """ls2 rises 100 ps late (its fall unchanged): at latch 2's boundary the falling ls8 crosses vdd/2
+    60 ps before ls2 does (-60 ps, both below); latch 8's window stays +40 ps. ls10 falling 25 ps
+    late opens pair 4's to +65 ps, the worst; falling 5 ps late (+45 ps), pair 2's -60 ps is."""
+    f = 600e6
+    fig = pair_read(shifter_lines(f, 30e-9, rise_late={2: 100e-12}, fall_late={10: 25e-12}), f)
+    rise, fall = fig["windows"][2]
+    assert np.all(rise == pytest.approx(-60e-12, abs=1e-16)) and np.all(fall == pytest.approx(40e-12, abs=1e-16))
+    assert fig["window_ps"] == pytest.approx(65.0, abs=1e-3) and fig["window_pair"] == 4
+    fig = pair_read(shifter_lines(f, 30e-9, rise_late={2: 100e-12}, fall_late={10: 5e-12}), f)
+    assert fig["window_ps"] == pytest.approx(60.0, abs=1e-3) and fig["window_pair"] == 2
+
+
+def test_pair_reading_refuses_a_missing_dead_or_garbled_line():
+    f = 600e6
+    wave = shifter_lines(f, 30e-9)
+    fig = phases.spacing_figures(wave, VDD, f)
+    missing = {k: v for k, v in wave.items() if k != "v(ls9)"}
+    with pytest.raises(phases.PhasesError, match="lacks ls9"):
+        phases.pair_figures(missing, VDD, fig)
+    dead = dict(wave, **{"v(ls9)": np.zeros_like(wave["time"])})
+    with pytest.raises(ValueError):
+        phases.pair_figures(dead, VDD, fig)
+    garbled = dict(wave, **{"v(ls4)": wave["v(ls4)"][:-3]})
+    with pytest.raises(ValueError):
+        phases.pair_figures(garbled, VDD, fig)
+    # ls0 and ls6 swapped: latch 0's boundary falls half a period from ls0's rising edges
+    swapped = dict(wave, **{"v(ls0)": wave["v(ls6)"], "v(ls6)": wave["v(ls0)"]})
+    with pytest.raises(phases.PhasesError, match="does not follow"):
+        phases.pair_figures(swapped, VDD, fig)
