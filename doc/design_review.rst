@@ -572,11 +572,15 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
      - Latch k compares one shifter's rising edge with another's slow falling edge, so the pair
        stands on the same side of vdd/2 for 74-78 ps after every edge at tt (50-111 ps over the
        corners) and crosses near 1.27 V. The quantizer's boundaries are these pair crossings,
-       which the phases bench does not read, and the ADC clock's duty is 54.0-56.8 % in the loops.
+       which the phases bench did not read, and the ADC clock's duty is 54.0-56.8 % in the loops.
      - major
-     - Not built yet: shifter edges timed by the ring's p/n crossing with matched rising and
-       falling delays, and the phases bench on the pair crossings.
-     - None yet (the phases bench reads each line's rising crossing).
+     - The phases bench on the pair crossings (built). Not built yet: shifter edges timed by the
+       ring's p/n crossing with matched rising and falling delays; clk_adc duty from the loop.
+     - The phases bench reads the latches' boundaries (err400_pct, err600_pct; the lines' rising
+       crossings as line_err*) and prints the largest same-side window: 89.8 / 106.6 ps at tt and
+       110.3 / 142.9 ps at ss with mismatch off, 85.7-153.2 ps on two samples at each, against
+       20 ps (drawn ring extracted, other cells schematic; "The oscillator (dco): design notes",
+       Phase spacing). No run of the duty yet.
      - open
    * - T2
      - The phase-spacing rows cannot be met by sizing the present shifter: its spread must fall

@@ -59,8 +59,13 @@ bench, with the logic's own calibration at 27 C on transistor figures, locks 500
 the estimate within 1.30-2.16 us and in fallback within 2.70-3.18 us at all six cases, with
 bandwidth 1.49-1.53 MHz and peaking 0.93-0.97 dB. The phases bench under the kit's mismatch (12
 samples a corner, fixed seeds): 3.30-7.40 % at 400 MHz and 2.79-6.56 % at 600 at tt, 5.93-11.18 %
-and 3.83-7.50 % at ss, against 5 % (signoff/pending). The counter (redesigned for design review
-T3) counts right at 400 MHz, 600 MHz and the drawn ring's top code at every corner, both
+and 3.83-7.50 % at ss, against 5 % (signoff/pending), read then on the lines' rising crossings.
+The bench now reads the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1):
+2.59-2.98 % at 400 MHz and 2.08-3.05 % at 600 on tt samples 1-2, 2.85-5.76 % and 2.36-4.39 % on
+ss samples 1-2, where the lines read 5.03-9.55 % and 4.12-6.83 % (extracted ring; "The
+oscillator (dco): design notes", Phase spacing); the pair's largest same-side window reads
+86-153 ps on those samples (window400_ps, window600_ps) against the level shifter's 20 ps. The
+counter (redesigned for design review T3) counts right at 400 MHz, 600 MHz and the drawn ring's top code at every corner, both
 temperature ends and both supply ends (counter_failures, 0 at all twelve cases). The logic bench
 (calibration, every change between FCW 8 and 12, wake-up, five calibrations that must fail, old
 counts below the counter's range, count jumps of +-10) has no failure, and the estimator holds the
@@ -182,9 +187,12 @@ falling-to-rising filter path at ss_100C_1v60), `make -C flow/sta full` (the who
 block and its slacks, about 5 minutes), `make sweeps` (the L1 sweep of fref across both ls0
 edges), `make crossings` (each analog block's bench at the crossings of the corners: ss cold,
 ff hot at 1.71 V, and the resistors and capacitors against the transistors; outside CI; it writes
-doc/crossings.md), `python3 model/noise.py --run` (.noise of the DAC's current at the 600 MHz
-code with the bias, referred to output jitter through the loop: bias_node_ps and dac_bias_ps, tt,
-outside CI, under a minute), `make lock` (compares the project's copy of the locked limits).
+doc/crossings.md), `make phases-100` (the phases bench at ss for 100 samples, design review B3;
+outside CI, about 100 core-minutes on eight cores by default, PHASES_JOBS; it writes
+doc/phases_100.md, every sample and every failed run, and fails on a failed run), `python3
+model/noise.py --run` (.noise of the DAC's current at the 600 MHz code with the bias, referred to
+output jitter through the loop: bias_node_ps and dac_bias_ps, tt, outside CI, under a minute),
+`make lock` (compares the project's copy of the locked limits).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
 ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA, Magic and netgen (the ring's DRC, LVS and

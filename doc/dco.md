@@ -547,10 +547,13 @@ kit's mismatch serves every transient of the run, each from the operating point 
   transients, up to four);
 - spacing, at most T/200 a time step: from ls0's third rising edge, the whole periods of one
   reference period (8 at 400 MHz, 12 at 600), so that the latches' clock is high and low once
-  each (their inputs load the lines differently in the two states); the rising crossings at vdd/2
-  give f400_mhz, f600_mhz (the run fails beyond 3 % of the target) and err400_pct, err600_pct
-  (measure.rms_spacing_pct). Beside them it prints the ring's own share (ring_err*: its nodes,
-  in the order of the lines they drive, at vring/2) and the level shifters' delay spread
+  each (their inputs load the lines differently in the two states); ls0's rising crossings at
+  vdd/2 give f400_mhz, f600_mhz (the run fails beyond 3 % of the target); the latches'
+  boundaries, where ls[k] - ls[k+6] crosses zero, give err400_pct, err600_pct, and the lines'
+  own rising crossings at vdd/2 line_err400_pct, line_err600_pct (both by
+  measure.rms_spacing_pct; below, "The latches' boundaries"). Beside them it prints the
+  same-side window (window400_ps, window600_ps), the ring's own share (ring_err*: its nodes, in
+  the order of the lines they drive, at vring/2) and the level shifters' delay spread
   (ls_delay_sd*: each line's crossing less its input's, standard deviation over the twelve).
 
 Mismatch: signoff's header for a sample sets MC_MM_SWITCH=1 and `.option seed=N`; the kit draws
@@ -566,9 +569,11 @@ about 10 % high with these loads.
 
 **Systematic spacing, mismatch off** (`signoff sim signoff/bamtune.toml phases --corner tt,ss
 --samples 0 -j 2`, schematic, model/phases.py as in commit e5cd4d7): the design review's
-S3 asks <= 1 % of a phase step rms.
+S3 asks <= 1 % of a phase step rms. This table and the two under mismatch come from runs that
+read only the lines' rising crossings, printed then as err400_pct, err600_pct and now as
+line_err400_pct, line_err600_pct.
 
-| corner | err400_pct | err600_pct | ring alone (400 / 600) | shifter delay spread (400 / 600) | ls0's phase at the reference's rise (400 / 600) |
+| corner | line_err400_pct | line_err600_pct | ring alone (400 / 600) | shifter delay spread (400 / 600) | ls0's phase at the reference's rise (400 / 600) |
 |---|---|---|---|---|---|
 | tt 27 C | 0.19 | 0.37 | 0.003 / 0.016 % | 0.21 / 0.33 ps | 0.61 / 0.06 |
 | ss 125 C | 0.28 | 0.41 | 0.005 / 0.029 % | 0.52 / 0.38 ps | 0.65 / 0.10 |
@@ -591,7 +596,7 @@ and `--corner ss -j 2`, schematic; tt and ss samples 5-12 on model/phases.py as 
 samples 1-4 on 8eb7a13, which takes the same path wherever the find's gain is in range, as it was in
 every ss sample): the rows phase_spacing_400 and phase_spacing_600 ask <= 5 % at every sample.
 
-| tt 27 C | err400_pct | err600_pct | ring alone 400 / 600 (%) | shifter delay spread 400 / 600 (ps) |
+| tt 27 C | line_err400_pct | line_err600_pct | ring alone 400 / 600 (%) | shifter delay spread 400 / 600 (ps) |
 |---|---|---|---|---|
 | least | 3.50 | 2.73 | 1.50 / 1.40 | 5.37 / 3.02 |
 | mean | 6.28 | 5.15 | 2.35 / 2.06 | 7.12 / 4.06 |
@@ -606,13 +611,52 @@ fewer than 50 points a period: the transients beyond the second now step for 640
 jumps and reached 621.2 MHz, 3.5 % off (its spacing, 4.35 %, is not taken). A find that measures
 the corrected word before the spacing transients would take both, at one more transient a target.
 
-| ss 125 C | err400_pct | err600_pct | ring alone 400 / 600 (%) | shifter delay spread 400 / 600 (ps) |
+| ss 125 C | line_err400_pct | line_err600_pct | ring alone 400 / 600 (%) | shifter delay spread 400 / 600 (ps) |
 |---|---|---|---|---|
 | least | 5.57 | 3.59 | 1.88 / 1.43 | 8.36 / 4.06 |
 | mean | 8.99 | 6.07 | 2.73 / 2.07 | 11.79 / 5.38 |
 | worst (sample 4) | 12.62 | 7.93 | 2.49 / 1.87 | 14.90 / 6.49 |
 
 At ss all 12 gave a value: 12 over 5 % at 400 MHz and 9 at 600 MHz.
+
+**The latches' boundaries** (design review T1). Latch k samples ls[k] against ls[k+6] (latch
+k+6 the same pair the other way), so it decides where the two lines cross each other, not where
+ls[k] crosses vdd/2. Over the same window the bench reads those pair crossings: boundary k where
+ls[k] - ls[k+6] crosses zero rising (ls[k]'s rise against ls[k+6]'s fall), boundary k+6 where it
+crosses falling. err400_pct and err600_pct are the twelve boundaries' rms spacing error; the lines'
+rising crossings stay beside them as line_err400_pct, line_err600_pct. At every boundary it reads
+the same-side window, the time between the rising line's and the falling line's vdd/2 crossings
+(both lines above vdd/2 when the falling one crosses later, below when the rising one does);
+window400_ps and window600_ps are the largest over the window's periods and the six pairs, against
+the architecture's 20 ps for the level shifter (lvlshift row). The reading uses only the lines
+ls0..ls11 of the spacing transient: no transient of its own (about 15 ms of Python a run) and
+nothing inside the shifters.
+
+Runs of `signoff sim signoff/bamtune.toml phases` (drawn ring extracted, capacitance only, other
+cells schematic; model/phases.py as in commit bf27d16; 42-61 s of CPU a run on a free core):
+`--corner tt --samples 0`, `--corner ss --samples 0` (mismatch off), `--corner tt --samples 2`,
+and `make phases-100 PHASES_SAMPLES=2` (`--corner ss --samples 2`).
+
+| run | err400_pct | err600_pct | line_err400_pct | line_err600_pct | window400_ps | window600_ps |
+|---|---|---|---|---|---|---|
+| tt 27 C, mismatch off | 0.331 | 0.361 | 0.407 | 0.432 | 89.8 | 106.6 |
+| ss 125 C, mismatch off | 0.572 | 0.520 | 0.499 | 0.502 | 110.3 | 142.9 |
+| tt sample 1 | 2.979 | 3.048 | 5.670 | 5.612 | 85.7 | 105.8 |
+| tt sample 2 | 2.591 | 2.079 | 5.029 | 4.119 | 85.7 | 102.3 |
+| ss sample 1 | 5.764 | 4.385 | 9.554 | 6.830 | 127.3 | 153.2 |
+| ss sample 2 | 2.847 | 2.356 | 6.537 | 4.645 | 117.4 | 139.8 |
+
+The line figures of tt samples 1 and 2 equal those of the clean-clone CI run of 2d74943 (5.67 and
+5.029 % at 400 MHz, 5.612 and 4.119 % at 600). With mismatch off the boundaries' error is within
+0.08 % of a step of the lines' (S3's 1 % met either way). Under mismatch, in these four samples, the
+boundaries' error is 44-64 % of the lines' (one sample, ss 1, still over 5 % at 400 MHz); four
+samples are no distribution: `make phases-100` records one (design review B3). Every window of these
+runs is positive, the pair above vdd/2 (the falling edge is the slow one, as T1 found); with
+mismatch off they are 54-66 ps at 400 MHz and 72-83 ps at 600 at tt, 68-85 and 102-118 ps at ss,
+except in the periods that follow the reference's edges: after its fall (the latches' clock falls)
+windows up to 89.8 / 106.6 ps at tt and 110.3 / 142.9 ps at ss, after its rise down to 41-50 ps at
+tt and 41-68 ps at ss; the largest is one of those. Every largest window is four to eight times the
+lvlshift row's 20 ps: the crossing-timed shifter of T1 is not in these runs.
 
 **Cause.** The level shifters: their rising delay is long (235 ps at tt and 282 ps at ss at
 600 MHz, 315 and 411 ps at 400 MHz: 13-17 % of the period), because the input swings only
