@@ -306,6 +306,99 @@ def period_modulation_pp(edges, tref, period):
     return float(np.max(means) - np.min(means))
 
 
+
+# ---------------------------------------------------------------- the loop in lock: phase, pairs, duty
+
+
+def locked_phase_steps(t, errors, t_lock, steps=12, min_samples=16):
+    """(rms about its mean, peak to peak) of the locked phase, in phase steps.
+
+    errors[k] is the phase error at sample t[k] in output cycles, wrapped into (-0.5, 0.5] (the
+    lock time's record); the samples at or after t_lock are read and scaled by `steps` a cycle.
+    Fewer than min_samples of them, or a value outside half a cycle (a record in steps or not
+    wrapped), raise.
+    """
+    t, errors = _series(t, errors)
+    if not np.isfinite(t_lock) or int(min_samples) != min_samples or min_samples < 2 or not steps > 0:
+        raise ValueError("t_lock must be finite, min_samples a whole number >= 2, steps > 0")
+    if np.any(np.abs(errors) > 0.5):
+        raise ValueError("a phase error beyond half a cycle: the record is not in wrapped output cycles")
+    e = steps * errors[t >= t_lock]
+    if e.size < min_samples:
+        raise LockError(f"{e.size} phase samples after lock, fewer than {min_samples}")
+    return float(np.std(e)), float(np.ptp(e))
+
+
+def pair_window(t, a, b, level, t0):
+    """Largest same-side window of a complementary pair after t0, in seconds.
+
+    At every edge of either line from t0 on, the other line's nearest opposite edge (a rise
+    against a fall) at `level` is found; the time between the two crossings is how long both
+    lines stand on the same side of `level`. Edges within a quarter period of the record's end
+    are left out (their partner may lie past it). A partner more than a quarter period away
+    raises: the lines are not a complementary pair, or one glitches (a glitch's extra crossing
+    has no opposite edge near it). Needs at least three rises of a from t0 on (the period is
+    their median spacing).
+    """
+    t, a, b = _series(t, a, b)
+    lines = []
+    for v in (a, b):
+        lines.append({e: crossings(t, v, level, e) for e in ("rise", "fall")})
+    rises = lines[0]["rise"][lines[0]["rise"] >= t0]
+    if rises.size < 3:
+        raise ValueError("fewer than three rising edges after t0")
+    period = float(np.median(np.diff(rises)))
+    worst, seen = 0.0, 0
+    for own, other in ((lines[0], lines[1]), (lines[1], lines[0])):
+        for edge, opposite in (("rise", "fall"), ("fall", "rise")):
+            ev = own[edge]
+            ev = ev[(ev >= t0) & (ev <= t[-1] - period / 4)]
+            partner = other[opposite]
+            if not ev.size:
+                continue
+            if not partner.size:
+                raise ValueError(f"one line has no {opposite} edge")
+            j = np.searchsorted(partner, ev)
+            before, after = partner[np.maximum(j - 1, 0)], partner[np.minimum(j, partner.size - 1)]
+            gap = np.minimum(np.abs(ev - before), np.abs(after - ev))
+            if np.any(gap > period / 4):
+                raise ValueError(f"an edge at {ev[np.argmax(gap)]:.6e} s has no opposite edge within a "
+                                 f"quarter period on the other line: not a complementary pair")
+            worst, seen = max(worst, float(gap.max())), seen + ev.size
+    if seen < 4:
+        raise ValueError("fewer than four paired edges after t0")
+    return worst
+
+
+def worst_pair_window(t, lines, level, t0):
+    """(largest same-side window over the six pairs, its k): pair_window of ls[k] and ls[k+6],
+    k = 0..5, from the twelve lines in order."""
+    lines = list(lines)
+    if len(lines) != 12:
+        raise ValueError(f"need 12 lines, got {len(lines)}")
+    windows = [pair_window(t, lines[k], lines[k + 6], level, t0) for k in range(6)]
+    k = int(np.argmax(windows))
+    return windows[k], k
+
+
+def duty_pct(t, v, level, t0):
+    """Duty at `level` over the whole periods from t0 on, in %: the high time of every period
+    between the first rising crossing at or after t0 and the last one, over their span. Each
+    period must hold exactly one falling crossing and lie within 25 % of the median period;
+    fewer than two whole periods raise."""
+    t, v = _series(t, v)
+    rise, fall = crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
+    rise = rise[rise >= t0]
+    if rise.size < 3:
+        raise ValueError("fewer than two whole periods after t0")
+    fall = fall[(fall > rise[0]) & (fall < rise[-1])]
+    if fall.size != rise.size - 1 or np.any(np.searchsorted(rise, fall) != np.arange(1, rise.size)):
+        raise ValueError("the periods do not hold one falling edge each: a glitch or a garbled record")
+    periods = np.diff(rise)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
+        raise ValueError("a period more than 25 % from the median: a glitch or a garbled record")
+    return 100 * float(np.sum(fall - rise[:-1]) / (rise[-1] - rise[0]))
+
 def freq_deviation_error(t_a, dev_a, t_b, dev_b, step):
     """Largest per-cycle difference of two frequency-deviation records, in % of the step.
 

@@ -319,14 +319,22 @@ LOOP_VECTORS = ["v(fref)", "v(lclk)", "v(xdut.xpc.ck)", "v(xdut.ls0)", "v(clk_ad
                 *[f"v(xdut.ls{k})" for k in range(1, 12)]]   # every sampled line (design review S3)
 
 
+LOOP_PRINTED = ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps", "lock_spacing_pct",
+                "line_kick_pp_ps", "ls0_kick_pp_ps", "lock_phase_rms_steps", "lock_phase_pp_steps", "pair_window_ps",
+                "adc_duty_pct")   # loop_figures' figures that the bench prints, in this order
+
+
 def loop_figures(folder, log_text=""):
-    """Lock time, reference spur, power and the co-simulation's time reversals from the loop's
-    waveforms (loop.dat) and log.
+    """Lock time, reference spur, power, the co-simulation's time reversals and the locked loop's
+    phase, pair windows and ADC clock duty from the loop's waveforms (loop.dat) and log.
 
     The phase error is read where the loop reads it (design review R1): at the samplers' instant,
     the rising crossing of the samplers' driven clock (pc's ck), against LOCK_FRACTION, the phase
     the logic aims at after the preset's phase step. Lock time runs from the preset's fref edge (the edge before
-    the logic's preset marker rises). The record must last 2 us and 24 reference cycles past it."""
+    the logic's preset marker rises). The record must last 2 us and 24 reference cycles past it.
+    From the end of the lock window on: the phase error's rms about its mean and peak to peak in
+    phase steps, the largest same-side window of the pairs ls[k], ls[k+6] and clk_adc's duty at
+    vdd/2 (design review T1, T6)."""
     wave = measure.read_wrdata(folder / "loop.dat", LOOP_VECTORS)
     t = wave["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -358,9 +366,15 @@ def loop_figures(folder, log_text=""):
     lines = [e[(e >= t0) & (e <= t[-1])] for e in lines]
     spacing = measure.rms_spacing_pct(lines, period)
     kick = [measure.period_modulation_pp(e, tref, period) * 1e12 for e in lines]
+    # from lock on: ls0's phase at the samplers' instant from the lock window's last sample (design
+    # review T6), the pairs' same-side window and the ADC clock's duty on its own line (T1)
+    phase_rms, phase_pp = measure.locked_phase_steps(tsamp[keep], errors, t_lock - 0.5 / FREF)
+    window, _ = measure.worst_pair_window(t, [wave[f"v(xdut.ls{k})"] for k in range(12)], vdd / 2, t_lock)
+    duty = measure.duty_pct(t, wave["v(clk_adc)"], vdd / 2, t_lock)
     return {"lock_us": lock * 1e6, "spur_dbc": spur, "power_mw": power, "t_preset_us": t_preset * 1e6,
             "reversals": count, "reversal_max_ps": longest * 1e12, "lock_spacing_pct": spacing,
-            "line_kick_pp_ps": max(kick), "ls0_kick_pp_ps": kick[0]}
+            "line_kick_pp_ps": max(kick), "ls0_kick_pp_ps": kick[0], "lock_phase_rms_steps": phase_rms,
+            "lock_phase_pp_steps": phase_pp, "pair_window_ps": window * 1e12, "adc_duty_pct": duty}
 
 
 def preset_edge(t, marker, tref, vdd):
@@ -394,8 +408,7 @@ def bench_loop():
         curve = pool.submit(agreement.measured_curve, folder, header, netlist, folder / "kit_cells.sp", regs)
         text = run_ngspice(deck, folder / "loop.log", reversals_allowed=True)
         figures = loop_figures(folder, text)
-        for name in ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps",
-                     "lock_spacing_pct", "line_kick_pp_ps", "ls0_kick_pp_ps"):
+        for name in LOOP_PRINTED:
             say(name, figures[name])
         curve = curve.result()
     for name, value in agreement.from_loop(folder, curve, params, figures, LOOP_VECTORS, LOCK_FRACTION, T_STOP).items():

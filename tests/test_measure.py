@@ -421,3 +421,196 @@ def test_period_modulation_refuses_bad_records():
         measure.period_modulation_pp(e, tref[:3], t_out)            # too few reference cycles
     with pytest.raises(ValueError):
         measure.period_modulation_pp(e, tref, 2 * t_out)            # a wrong period
+
+
+# ---------------------------------------------------------------- the loop in lock: phase, pairs, duty
+
+
+def _tone(n=60, offset=-0.05, amp=0.01, t_lock_index=10, spikes=()):
+    """Phase errors (cycles) a reference period apart: a tone of `amp` cycles and ten samples a
+    period about `offset` from sample t_lock_index on, 0.3 cycles before it; spikes: (index, value)."""
+    t = 2e-9 + 20e-9 * np.arange(n)
+    k = np.arange(n) - t_lock_index
+    e = np.where(k >= 0, offset + amp * np.sin(2 * np.pi * k / 10), 0.3)
+    for i, v in spikes:
+        e[i] = v
+    return t, e, t[t_lock_index]
+
+
+def test_locked_phase_known_tone_in_steps():
+    t, e, t_lock = _tone()
+    rms, pp = measure.locked_phase_steps(t, e, t_lock)
+    # 50 samples, five whole periods: 0.12 / sqrt(2) steps rms about the offset; 0.12 x 2 sin(0.4 pi) pp
+    assert rms == pytest.approx(0.12 / np.sqrt(2), rel=1e-9)
+    assert pp == pytest.approx(0.24 * np.sin(0.4 * np.pi), rel=1e-9)
+    rms0, pp0 = measure.locked_phase_steps(*_tone(offset=0.0)[:2], t_lock)   # the offset is not in it
+    assert (rms0, pp0) == pytest.approx((rms, pp), rel=1e-9)
+
+
+def test_locked_phase_reads_only_after_lock():
+    t, e, t_lock = _tone(spikes=[(5, 0.45)])                 # before lock: not read
+    assert measure.locked_phase_steps(t, e, t_lock)[1] == pytest.approx(0.24 * np.sin(0.4 * np.pi), rel=1e-9)
+
+
+@pytest.mark.parametrize("spikes", [[(15, -0.05 + 0.04), (50, -0.05 - 0.03)], [(15, -0.05 - 0.03), (50, -0.05 + 0.04)]])
+def test_locked_phase_peak_to_peak_either_order(spikes):
+    t, e, t_lock = _tone(amp=0.0, spikes=spikes)
+    rms, pp = measure.locked_phase_steps(t, e, t_lock)
+    assert pp == pytest.approx(12 * 0.07, rel=1e-9)
+    want = np.std(12 * np.concatenate([np.full(48, -0.05), [-0.01, -0.08]]))
+    assert rms == pytest.approx(want, rel=1e-9)
+
+
+def test_locked_phase_bad_input_raises():
+    t, e, t_lock = _tone()
+    with pytest.raises(ValueError):
+        measure.locked_phase_steps(t, e, t[-1] + 1e-9)       # no sample after lock
+    with pytest.raises(ValueError):
+        measure.locked_phase_steps(t, e, t[-15])             # 15 samples, fewer than a lock window
+    with pytest.raises(ValueError):
+        measure.locked_phase_steps(t, 12 * e, t_lock)        # steps, not cycles
+    with pytest.raises(ValueError):
+        measure.locked_phase_steps(t, e[:-1], t_lock)
+    bad = e.copy()
+    bad[30] = np.nan
+    with pytest.raises(ValueError):
+        measure.locked_phase_steps(t, bad, t_lock)
+    with pytest.raises(ValueError):
+        measure.locked_phase_steps([], [], t_lock)
+
+
+T_LINE = 1 / 600e6
+T_EDGE = 60e-12
+
+
+def line_wave(t, rises, falls, t_edge=T_EDGE, v=1.8):
+    """A trapezoid line on the grid t: ramps of t_edge starting at each rise and fall (vdd/2 is
+    crossed t_edge / 2 after the start); low before the first edge if it is a rise."""
+    starts = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
+    level = 0.0 if starts[0][1] == 1 else v
+    tc, vc = [0.0], [level]
+    for x, up in starts:
+        tc += [x, x + t_edge]
+        vc += [level, v if up else 0.0]
+        level = v if up else 0.0
+    return np.interp(t, tc, vc)
+
+
+def pair(n=40, rise_gap=70e-12, fall_gap=30e-12, odd=None):
+    """a rises at k T and falls at k T + T/2; b falls rise_gap after a rises (both high for
+    rise_gap; negative: both low before) and rises fall_gap after a falls (both low). odd: (cycle,
+    gap) for one of b's falls."""
+    k = np.arange(n)
+    ra, fa = 1e-9 + k * T_LINE, 1e-9 + k * T_LINE + T_LINE / 2
+    fb, rb = ra + rise_gap, fa + fall_gap
+    if odd is not None:
+        fb[odd[0]] = ra[odd[0]] + odd[1]
+    corners = np.concatenate([ra, fa, fb, rb, ra + T_EDGE, fa + T_EDGE, fb + T_EDGE, rb + T_EDGE])
+    t = uneven_grid(1e-9 + n * T_LINE, 15e-12, corners)
+    return t, line_wave(t, ra, fa), line_wave(t, rb, fb)
+
+
+@pytest.mark.parametrize("rise_gap, fall_gap", [(70e-12, 30e-12), (30e-12, 70e-12), (-70e-12, 30e-12),
+                                                (30e-12, -70e-12)])
+def test_pair_window_known_either_edge_and_side(rise_gap, fall_gap):
+    t, a, b = pair(rise_gap=rise_gap, fall_gap=fall_gap)
+    assert measure.pair_window(t, a, b, 0.9, 5e-9) == pytest.approx(70e-12, abs=0.01e-12)
+    assert measure.pair_window(t, b, a, 0.9, 5e-9) == pytest.approx(70e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("cycle", [8, 33])
+def test_pair_window_picks_one_wide_event_early_or_late(cycle):
+    t, a, b = pair(rise_gap=50e-12, fall_gap=40e-12, odd=(cycle, 110e-12))
+    assert measure.pair_window(t, a, b, 0.9, 5e-9) == pytest.approx(110e-12, abs=0.01e-12)
+
+
+def test_pair_window_reads_only_after_t0():
+    t, a, b = pair(rise_gap=50e-12, fall_gap=40e-12, odd=(3, 200e-12))
+    assert measure.pair_window(t, a, b, 0.9, 3e-9 + 4 * T_LINE) == pytest.approx(50e-12, abs=0.01e-12)
+    assert measure.pair_window(t, a, b, 0.9, 0.0) == pytest.approx(200e-12, abs=0.01e-12)
+
+
+def test_pair_window_bad_input_raises():
+    t, a, b = pair()
+    with pytest.raises(ValueError):
+        measure.pair_window(t, a, a, 0.9, 5e-9)              # the same line: no opposite edge near
+    with pytest.raises(ValueError):
+        measure.pair_window(t, a, np.full_like(a, 1.8), 0.9, 5e-9)   # a stuck partner
+    with pytest.raises(ValueError):
+        measure.pair_window(t, a, b, 0.9, t[-1] - T_LINE)    # no edges after t0
+    glitch = b.copy()
+    near = (t > 1e-9 + 10 * T_LINE + 200e-12) & (t < 1e-9 + 10 * T_LINE + 260e-12)
+    glitch[near] = 1.8                                       # b back high for 60 ps after its fall
+    with pytest.raises(ValueError):
+        measure.pair_window(t, a, glitch, 0.9, 5e-9)
+    with pytest.raises(ValueError):
+        measure.pair_window(t, a, b[:-1], 0.9, 5e-9)
+    bad = b.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.pair_window(t, a, bad, 0.9, 5e-9)
+
+
+def twelve(gaps):
+    """The twelve lines: pair k (lines k and k + 6) with both gaps gaps[k], k = 0..5."""
+    lines = [None] * 12
+    t = None
+    for k, gap in enumerate(gaps):
+        tk, a, b = pair(n=12, rise_gap=gap, fall_gap=gap)
+        t = tk if t is None else t
+        lines[k], lines[k + 6] = np.interp(t, tk, a), np.interp(t, tk, b)
+    return t, lines
+
+
+@pytest.mark.parametrize("gaps, want", [([40e-12, 90e-12, 40e-12, 40e-12, 60e-12, 40e-12], 1),
+                                        ([40e-12, 60e-12, 40e-12, 40e-12, 90e-12, 40e-12], 4)])
+def test_worst_pair_window_either_order(gaps, want):
+    t, lines = twelve(gaps)
+    window, k = measure.worst_pair_window(t, lines, 0.9, 3e-9)
+    assert k == want and window == pytest.approx(90e-12, abs=1e-12)
+
+
+def test_worst_pair_window_needs_twelve_lines():
+    t, lines = twelve([40e-12] * 6)
+    with pytest.raises(ValueError):
+        measure.worst_pair_window(t, lines[:11], 0.9, 3e-9)
+
+
+def clock(duty, n=30, t_edge=80e-12):
+    k = np.arange(n)
+    rises = 1e-9 + k * T_LINE
+    falls = rises + duty * T_LINE
+    t = uneven_grid(1e-9 + n * T_LINE, 15e-12, np.concatenate([rises, falls, rises + t_edge, falls + t_edge]))
+    return t, line_wave(t, rises, falls, t_edge)
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.556, 0.7])
+def test_duty_known(duty):
+    t, v = clock(duty)
+    assert measure.duty_pct(t, v, 0.9, 2e-9) == pytest.approx(100 * duty, abs=1e-6)
+
+
+def test_duty_reads_whole_periods_after_t0():
+    t, v = clock(0.5)
+    late = t > 1e-9 + 10 * T_LINE
+    t2, v2 = clock(0.3)
+    v = np.where(late, np.interp(t, t2, v2), v)              # 50 % up to cycle 10, 30 % after
+    assert measure.duty_pct(t, v, 0.9, 1e-9 + 10.5 * T_LINE) == pytest.approx(30, abs=1e-3)
+
+
+def test_duty_bad_input_raises():
+    t, v = clock(0.5)
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, np.zeros_like(v), 0.9, 2e-9)     # no edges
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, v, 0.9, t[-1] - 1.5 * T_LINE)   # one whole period at most
+    glitch = v.copy()
+    glitch[(t > 1e-9 + 12.2 * T_LINE) & (t < 1e-9 + 12.3 * T_LINE)] = 0.0   # a dip inside a high phase
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, glitch, 0.9, 2e-9)
+    bad = v.copy()
+    bad[50] = np.inf
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, bad, 0.9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.duty_pct(t[:-1], v, 0.9, 2e-9)

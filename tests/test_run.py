@@ -21,24 +21,34 @@ def square(t, t_first, period, high=1.8):
 
 
 def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-9, i_vdd=-6e-3, ck_delay=110e-12,
-                 target=run.LOCK_FRACTION, t_end=None, line_delay=None):
+                 target=run.LOCK_FRACTION, t_end=None, line_delay=None, wobble=0.0, adc_duty=0.5, drop=None):
     """ls0 at 600 MHz whose phase at the samplers' instant (fref rising + ck_delay) decays from
-    start_error cycles to `target` with time constant settle_tau after the preset edge; the
-    preset marker rises at t_pre."""
+    start_error cycles to `target` with time constant settle_tau after the preset edge, plus a
+    tone of `wobble` cycles and ten reference periods from the preset on; the preset marker rises
+    at t_pre. The lines are sines about vdd/2 (crossings exact to well under 1 ps on the 20 ps
+    grid); line k lags ls0 by k/12 cycle and line_delay[k] seconds; clk_adc has duty adc_duty at
+    vdd/2. drop: a vector left out of the record."""
     t_end = run.T_STOP if t_end is None else t_end
     t = np.arange(0, t_end, 20e-12)
     fref = square(t, 2e-9, 20e-9)
     ck = square(t, 2e-9 + ck_delay, 20e-9)
     t_s = t - ck_delay                                      # so that the phase is exact at ck's edges
     err = start_error * np.where(t_s > T_PRE, np.exp(-np.maximum(t_s - T_PRE, 0) / settle_tau), 1.0)
+    err += wobble * np.sin(2 * np.pi * np.maximum(t_s - T_PRE, 0) / 200e-9)
     ph = 600e6 * (t - 2e-9 - ck_delay) + target + err
-    ls0 = 1.8 * ((ph % 1) < 0.5)
+    ls0 = 0.9 + 0.9 * np.sin(2 * np.pi * ph)
+    offset = np.sin(np.pi * (adc_duty - 0.5))               # high for adc_duty of each period
+    clk_adc = 0.9 + 0.8 * (np.sin(2 * np.pi * ph) + offset)
     lclk = square(t, 2.28e-9, 20e-9)
     delay = line_delay or {}
-    lines = [1.8 * (((ph - k / 12 - 600e6 * delay.get(k, 0.0)) % 1) < 0.5) for k in range(1, 12)]
-    cols = [t, fref, lclk, ck, ls0, ls0, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > 1e-6),
+    lines = [0.9 + 0.9 * np.sin(2 * np.pi * (ph - k / 12 - 600e6 * delay.get(k, 0.0))) for k in range(1, 12)]
+    cols = [t, fref, lclk, ck, ls0, clk_adc, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > 1e-6),
             1.8 * (t > t_pre), *lines]
-    np.savetxt(folder / "loop.dat", np.column_stack(cols), header=" ".join(NAMES), comments="")
+    names = list(NAMES)
+    if drop is not None:
+        cols.pop(names.index(drop))
+        names.remove(drop)
+    np.savetxt(folder / "loop.dat", np.column_stack(cols), header=" ".join(names), comments="")
 
 
 @pytest.fixture
@@ -61,8 +71,8 @@ def test_known_lock_time_power_and_preset(tmp_path, vdd):
 def test_sampled_lines_in_lock_equal_spacing(tmp_path, vdd):
     write_record(tmp_path)
     fig = run.loop_figures(tmp_path)
-    # the record's 20 ps grid puts each crossing up to 20 ps late: a few % of a 139 ps step
-    assert fig["lock_spacing_pct"] < 6 and fig["line_kick_pp_ps"] < 25
+    # sines on a 20 ps grid: every crossing within a fraction of a picosecond
+    assert fig["lock_spacing_pct"] < 0.5 and fig["line_kick_pp_ps"] < 2
 
 
 def test_one_late_line_in_lock(tmp_path, vdd):
@@ -71,6 +81,71 @@ def test_one_late_line_in_lock(tmp_path, vdd):
     # ls3 60 ps late: spacings 2->3 and 3->4 off by +-60/138.9 = 0.432 of a step, rms over 12 = 17.6 %
     late = run.loop_figures(tmp_path)["lock_spacing_pct"]
     assert 15 < late < 20 and late > base + 8
+
+
+def locked_samples(fig, settle_tau=0.2e-6, start_error=0.4, ck_delay=110e-12, wobble=0.0):
+    """write_record's phase error in steps at the samplers' edges from the lock window's last one."""
+    t_lock = (fig["t_preset_us"] + fig["lock_us"]) * 1e-6
+    t_s = 2e-9 + 20e-9 * np.arange(200)
+    t_s = t_s[(t_s + ck_delay > t_lock - 10e-9) & (t_s + ck_delay < run.T_STOP - 2e-9)]
+    err = start_error * np.exp(-(t_s - T_PRE) / settle_tau) + wobble * np.sin(2 * np.pi * (t_s - T_PRE) / 200e-9)
+    return 12 * err
+
+
+def test_locked_phase_rms_and_peak_to_peak_known(tmp_path, vdd):
+    write_record(tmp_path)
+    fig = run.loop_figures(tmp_path)
+    want = locked_samples(fig)                              # the decay's tail: 0.046 rms, 0.216 pp
+    assert fig["lock_phase_rms_steps"] == pytest.approx(np.std(want), abs=0.002)
+    assert fig["lock_phase_pp_steps"] == pytest.approx(np.ptp(want), abs=0.004)
+    # a tone of 0.02 cycles: 0.24 / sqrt(2) = 0.170 steps rms, 0.24 x 2 x sin(0.4 pi) = 0.457 pp
+    write_record(tmp_path, settle_tau=0.03e-6, wobble=0.02)
+    fig = run.loop_figures(tmp_path)
+    want = locked_samples(fig, settle_tau=0.03e-6, wobble=0.02)
+    assert 0.16 < fig["lock_phase_rms_steps"] < 0.18 and 0.44 < fig["lock_phase_pp_steps"] < 0.47
+    assert fig["lock_phase_rms_steps"] == pytest.approx(np.std(want), abs=0.002)
+    assert fig["lock_phase_pp_steps"] == pytest.approx(np.ptp(want), abs=0.004)
+
+
+def test_locked_phase_is_about_its_mean(tmp_path, vdd):
+    # settled half a step from the aim: the same rms and peak to peak, not half a step
+    write_record(tmp_path, target=run.LOCK_FRACTION + 0.5 / 12)
+    fig = run.loop_figures(tmp_path)
+    want = locked_samples(fig)
+    assert fig["lock_phase_rms_steps"] == pytest.approx(np.std(want), abs=0.002)
+    assert fig["lock_phase_pp_steps"] == pytest.approx(np.ptp(want), abs=0.004)
+
+
+@pytest.mark.parametrize("delays", [{8: 60e-12, 4: 30e-12}, {8: 30e-12, 4: 60e-12}, {8: -60e-12}, {3: 60e-12}])
+def test_pair_window_is_the_worst_pairs(tmp_path, vdd, delays):
+    # line k late by d: its pair (k mod 6) stands on one side for d after every edge; early: the other side
+    write_record(tmp_path, line_delay=delays)
+    assert run.loop_figures(tmp_path)["pair_window_ps"] == pytest.approx(60, abs=0.5)
+
+
+def test_pair_window_of_complementary_lines_is_zero(tmp_path, vdd):
+    write_record(tmp_path)
+    assert run.loop_figures(tmp_path)["pair_window_ps"] < 0.5
+
+
+@pytest.mark.parametrize("duty", [0.556, 0.444])
+def test_adc_duty_from_its_own_line(tmp_path, vdd, duty):
+    write_record(tmp_path, adc_duty=duty)
+    assert run.loop_figures(tmp_path)["adc_duty_pct"] == pytest.approx(100 * duty, abs=0.05)
+
+
+def test_every_printed_figure_is_measured(tmp_path, vdd):
+    write_record(tmp_path)
+    fig = run.loop_figures(tmp_path)
+    assert set(run.LOOP_PRINTED) <= set(fig) and len(set(run.LOOP_PRINTED)) == len(run.LOOP_PRINTED)
+    assert all(np.isfinite(fig[name]) for name in run.LOOP_PRINTED)
+
+
+@pytest.mark.parametrize("name", ["v(clk_adc)", "v(xdut.ls7)"])
+def test_a_missing_vector_fails(tmp_path, vdd, name):
+    write_record(tmp_path, drop=name)
+    with pytest.raises(ValueError):
+        run.loop_figures(tmp_path)
 
 
 def test_slower_settling_locks_later(tmp_path, vdd):
