@@ -247,8 +247,8 @@ def parse_sa_latch(text):
 
 
 def parse_outbuf(text):
-    return need(pairs(text), ("outbuf_rise_ps", "outbuf_fall_ps", "outbuf_duty_pct", "outbuf_in_duty_pct",
-                              "outbuf_delay_ps", "outbuf_power_mw"), "outbuf")
+    return need(pairs(text), ("outbuf_f_mhz", "outbuf_rise_ps", "outbuf_fall_ps", "outbuf_duty_pct",
+                              "outbuf_in_duty_pct", "outbuf_delay_ps", "outbuf_power_mw"), "outbuf")
 
 
 def parse_dac(text):

@@ -23,6 +23,7 @@ Vdd vdd 0 {vdd}
 
 OUTBUF_LOG = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 No. of Data Rows : 5000
+outbuf_f_mhz = 602.8
 outbuf_rise_ps = 112.5
 outbuf_fall_ps = 98.25
 outbuf_duty_pct = 49.1
@@ -97,6 +98,7 @@ def test_known_logs_give_known_figures():
     fig, fails = x.read_run("outbuf", OUTBUF_LOG, 0)
     assert fails == []
     assert fig["outbuf_rise_ps"] == 112.5 and fig["outbuf_duty_pct"] == 49.1 and fig["outbuf_power_mw"] == 0.71
+    assert fig["outbuf_f_mhz"] == 602.8 and fig["outbuf_in_duty_pct"] == 48.8
     fig, fails = x.read_run("bias", BIAS_LOG, 0)
     assert fails == []
     assert fig["t_start_ns"] == 990.0 and fig["p_bias_mw"] == pytest.approx(0.165) and fig["i_off_ua"] == 0.005
@@ -160,6 +162,7 @@ def test_interpolation_known_answer():
     ("outbuf", OUTBUF_LOG.replace("outbuf_bench: pass\n", ""), 0),       # no pass line
     ("outbuf", OUTBUF_LOG.replace("outbuf_bench: pass", "outbuf_bench: FAIL duty 44 %"), 1),
     ("outbuf", OUTBUF_LOG.replace("outbuf_fall_ps = 98.25\n", ""), 0),  # a figure missing
+    ("outbuf", OUTBUF_LOG.replace("outbuf_f_mhz = 602.8\n", ""), 0),    # the line's frequency missing
     ("outbuf", OUTBUF_LOG.replace("outbuf_rise_ps = 112.5", "outbuf_rise_ps = #!garbled"), 0),
     ("bias", BIAS_LOG + " meas tran ib avg i(vdb) from=3.8u to=4u failed!\n", 0),   # failed measure
     ("bias", BIAS_LOG + "Error: unknown subckt: xb\n", 0),                      # ngspice error
