@@ -576,7 +576,12 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
      - major
      - Not built yet: shifter edges timed by the ring's p/n crossing with matched rising and
        falling delays, and the phases bench on the pair crossings.
-     - None yet (the phases bench reads each line's rising crossing).
+     - The loop bench prints pair_window_ps and adc_duty_pct at every corner: read from the loop
+       waveforms of the clean-clone CI run of ecc8797 (extracted ring), 107.6, 148.3 and 75.7 ps
+       (tt, ss, ff; the largest at an edge just after the samplers' clock falls) and 55.4, 56.9
+       and 54.1 %. The outbuf bench on shifter 6's second output at 602.8 MHz, tt: 55.2 % (the
+       line 54.1 %; design failures, entry 79). The phases bench still reads each line's rising
+       crossing.
      - open
    * - T2
      - The phase-spacing rows cannot be met by sizing the present shifter: its spread must fall
@@ -626,5 +631,9 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
      - major
      - Not built yet: the noise bench over the residual's range; the fine DAC dithered if the
        budget breaks.
-     - None yet.
+     - The loop bench prints lock_phase_rms_steps and lock_phase_pp_steps: read from the loop
+       waveforms of the clean-clone CI run of ecc8797 (extracted ring), 0.119 and 0.675 steps at
+       tt (0.029 and 0.10 over the first 54 cycles after lock, then a climb of 0.57 steps in the
+       record's last 11), 0.081 and 0.299 at ss, 0.047 and 0.241 at ff. The noise bench is not
+       built.
      - open (pending: jitter)

@@ -306,6 +306,23 @@ def period_modulation_pp(edges, tref, period):
     return float(np.max(means) - np.min(means))
 
 
+def freq_deviation_error(t_a, dev_a, t_b, dev_b, step):
+    """Largest per-cycle difference of two frequency-deviation records, in % of the step.
+
+    Each record is the per-cycle frequency less its own final frequency (the design review, O4).
+    Record b is interpolated at record a's times over the span the two share, which must hold at
+    least 8 of a's cycles.
+    """
+    t_a, dev_a = _series(t_a, dev_a)
+    t_b, dev_b = _series(t_b, dev_b)
+    if not step or not np.isfinite(step):
+        raise ValueError("step must be a non-zero number")
+    common = (t_a >= t_b[0]) & (t_a <= t_b[-1])
+    if np.count_nonzero(common) < 8:
+        raise ValueError("the records share fewer than 8 cycles")
+    diff = dev_a[common] - np.interp(t_a[common], t_b, dev_b)
+    return 100 * np.max(np.abs(diff)) / abs(step)
+
 
 # ---------------------------------------------------------------- the loop in lock: phase, pairs, duty
 
@@ -398,23 +415,6 @@ def duty_pct(t, v, level, t0):
     if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
         raise ValueError("a period more than 25 % from the median: a glitch or a garbled record")
     return 100 * float(np.sum(fall - rise[:-1]) / (rise[-1] - rise[0]))
-
-def freq_deviation_error(t_a, dev_a, t_b, dev_b, step):
-    """Largest per-cycle difference of two frequency-deviation records, in % of the step.
-
-    Each record is the per-cycle frequency less its own final frequency (the design review, O4).
-    Record b is interpolated at record a's times over the span the two share, which must hold at
-    least 8 of a's cycles.
-    """
-    t_a, dev_a = _series(t_a, dev_a)
-    t_b, dev_b = _series(t_b, dev_b)
-    if not step or not np.isfinite(step):
-        raise ValueError("step must be a non-zero number")
-    common = (t_a >= t_b[0]) & (t_a <= t_b[-1])
-    if np.count_nonzero(common) < 8:
-        raise ValueError("the records share fewer than 8 cycles")
-    diff = dev_a[common] - np.interp(t_a[common], t_b, dev_b)
-    return 100 * np.max(np.abs(diff)) / abs(step)
 
 
 # ---------------------------------------------------------------- co-simulation time reversals

@@ -22,7 +22,8 @@ The loop bench (the specification's lock on transistors, the design review's O4,
      and for the first picosecond, then the same codes arrive through the 2 kohm drivers);
   5. lock time (phase at the samplers' instant against the phase the logic aims at), reference
      spur and power are measured from the waveforms (model/measure.py), and every time reversal
-     of the co-simulation is read and bounded.
+     of the co-simulation is read and bounded; from lock on, the locked phase's rms and peak to
+     peak, the pairs' largest same-side window and the ADC clock's duty (design review T1, T6).
 """
 
 import concurrent.futures

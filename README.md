@@ -53,7 +53,17 @@ word with half a period of phase error) reached and held lock at all three corne
 tt, 1.40 us at ss, 1.18 us at ff from the preset; no time reversal at any corner. Power 4.98 mW at
 tt. Reference spur -54.5 dBc at tt, -57.5 at ss, -48.4 at ff. In lock the twelve sampled lines'
 spacing reads 0.39 % (tt), 0.51 % (ss) and 0.59 % (ff) of a phase step (loop.lock_spacing_pct,
-no mismatch). The model from the same start agrees within 13.2 % at tt, 15.7 % at ss and 23.3 % at
+no mismatch). From lock on, read by the loop bench's readers of commit 1d7ccd0 from the loop
+waveforms of the clean-clone CI run of ecc8797 (its figures equal those above; extracted ring):
+ls0's phase at the samplers' instant moves 0.119 steps rms and 0.675 peak to peak at tt, 0.081 and
+0.299 at ss, 0.047 and 0.241 at ff (loop.lock_phase_rms_steps, loop.lock_phase_pp_steps; at tt it
+holds within 0.10 steps for 54 cycles, then climbs 0.57 steps in the record's last 11); the pairs
+ls[k], ls[k+6] stand on one side of vdd/2 for up to 107.6 ps at tt, 148.3 at ss and 75.7 at ff
+(loop.pair_window_ps, at an edge just after the samplers' clock falls; 71-85, 103-128 and 45-57 ps
+at edges 0.6 ns or more from fref's) against the architecture's 20 ps; the ADC clock's duty is
+55.4 % at tt, 56.9 % at ss and 54.1 % at ff (loop.adc_duty_pct), over the architecture's 50 +- 5 %
+at tt and ss (design review T1, T6; no limit row reads these).
+The model from the same start agrees within 13.2 % at tt, 15.7 % at ss and 23.3 % at
 ff (loop.model_err_pct; the model locks at 1.32, 1.18 and 1.04 us; signoff/pending). The model
 bench, with the logic's own calibration at 27 C on transistor figures, locks 500 -> 550 MHz with
 the estimate within 1.30-2.16 us and in fallback within 2.70-3.18 us at all six cases, with

@@ -251,6 +251,10 @@ would have cost about 2 MOSFETs a line as MOS capacitors (the counter's and chai
 and a copy of the tcheck sampler (21 MOSFETs) on each of the eleven other lines for its kickback,
 about 250 MOSFETs in the loop; moving the taps removed the eleven taploads (22 MOSFETs) and three
 ocloads (6) and added none. The ADC clock now rises with ls6, half an output period from ls0.
+Its duty at vdd/2 carries the shifter's unequal paths (out rises after one fight, falls after two):
+55.4 % at tt, 56.9 % at ss and 54.1 % at ff in the loops (adc_duty_pct read from the loop waveforms
+of the clean-clone CI run of ecc8797, extracted ring), and the line alone reads 54.1 % in the outbuf
+bench at tt (schematic ring), against the buffer's 50 +- 5 % (design review T1).
 
 ## Block bench figures (schematic, tt 27 C, 1.8 V unless stated)
 

@@ -75,6 +75,14 @@ it is not fixed). Newest last within each part.
     periods a phase at most) with toggle muxes, and keepers on the capture nodes; the ripple is
     three flip-flop delays and an inverter ("Phase detection: sa_latch, edge_det, counter, outbuf,
     pc", section Counter).
+79. **outbuf met its duty only from an ideal source** (design review T1). On its real line,
+    shifter 6's second output on the ring at 602.8 MHz (outbuf bench of commit cb5438a, tt,
+    schematic ring), out reads 55.2 % against 50 +- 5 %, the line itself 54.1 %; case a of the
+    crossings (ss, 1.71 V, -40 C, 522.5 MHz from the same mirror) 56.4 % (one run of that bench,
+    not recorded in the crossings record). Cause: the shifter's output rises after one fight and
+    falls after two, so every line stands high longer than low; the buffer adds about a point.
+    Fix: not made yet; the crossing-timed shifter with matched rising and falling delays (the
+    architecture, lvlshift row), not a buffer that skews its edges against it.
 
 ## The oscillator (bias, dac, ring, lvlshift)
 

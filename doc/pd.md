@@ -9,7 +9,7 @@ Every figure below names its deck and corner. All are **schematic** (hand-writte
 estimated wire loads, kit models from `libs.tech/combined/sky130.lib.spice`), ngspice 45, one
 thread, `method=trap`. Corners: tt = tt, 1.8 V, 27 C; ss = ss, 1.71 V, 125 C; ff = ff, 1.89 V,
 -40 C (the corner header of each bench deck is swapped; nothing else changes). Nothing here is
-extracted.
+extracted but the loop's ADC clock duty, whose row says so.
 
 ## Cells
 
@@ -86,15 +86,25 @@ at tt.
 the last stage (measured on-currents at tt: nfet 475 uA/um, pfet 183 uA/um): a first cut with
 2.2 had 114 ps rise against 83 ps fall and 47.6 % duty.
 
+**outbuf on its real line (design review T1).** The bench's input is now shifter 6's second output
+(lsadc) on the ring, driven from a mirror as the level-shifter bench drives it (603 MHz at tt),
+with every shifter's outputs loaded as in the loop. The line itself is not 50 %: the shifter's
+output rises after one fight and falls after two (the complement side's, then the cross-coupled
+pull-up's), so the line stands high longer (54.1 % at tt), and the buffer adds about a point
+(55.2 %), over the 50 +- 5 % budget. The loop reads about the same on the extracted ring (55.4 %
+at tt, 56.9 at ss, 54.1 at ff). The cure is the shifter's, not the buffer's: edges timed by the ring's p/n
+crossing with matched delays (design failures, entry 79).
+
 ## Figures
 
 | figure | value | run |
 |---|---|---|
-| outbuf 20-80 % rise / fall | 91.6 / 84.1 ps | benches/outbuf.sp, tt, 600 MHz, 300 fF |
-| outbuf duty (input 48.7 %) | 49.4 % | benches/outbuf.sp, tt |
-| outbuf delay, power | 246 ps, 0.83 mW | benches/outbuf.sp, tt |
-| outbuf 20-80 % rise / fall | 105.5 / 109.0 ps | benches/outbuf.sp, ss |
-| outbuf duty (input 48.8 %), power | 49.4 %, 0.76 mW | benches/outbuf.sp, ss |
+| outbuf 20-80 % rise / fall | 91.5 / 84.1 ps | benches/outbuf.sp of commit cb5438a, tt, shifter 6's second output at 602.8 MHz (schematic ring, no wire load), 300 fF |
+| outbuf duty (its input line 54.1 %) | 55.2 % (miss: 50 +- 5 %) | the same run |
+| outbuf delay, power | 252 ps, 0.84 mW | the same run |
+| ADC clock duty in the loop | 55.4 % tt, 56.9 % ss, 54.1 % ff | loop bench's adc_duty_pct read from the loop waveforms of the clean-clone CI run of ecc8797 (extracted ring) |
+| outbuf 20-80 % rise / fall | 105.5 / 109.0 ps | benches/outbuf.sp before cb5438a (ideal 50 % source through an inverter), ss |
+| outbuf duty (input 48.8 %), power | 49.4 %, 0.76 mW | the same bench, ss |
 | sa_latch aperture delay (fref at vdd/2 to the deciding input crossing) | about 190 ps | aperture harness (the a0..a15 part of benches/sa_latch.sp, run alone), tt, buf_4 + 55 fF on fref, 10 fF phase lines |
 | pc latch sampling instant after fref (from pl against f) | 0.117 T (195 ps) | benches/l1_sweep.sp, tt, 600 MHz, coarse sweep 2 (equal line loads) |
 | tcheck sampling instant after fref, ls0 rise / fall | 0.08 T / 0.127 T (135 / 212 ps) | the same run |
