@@ -11,6 +11,7 @@
 .include "dac.sp"
 .include "ring.sp"
 .include "lvlshift.sp"
+.include "lsbias.sp"
 .include "../analog/ocload.sp"
 .subckt dco vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 lt0 lt3 lt9 lsadc
 Xbias vdd vss en vbp bias

@@ -21,6 +21,7 @@
 .options method=trap
 .include ../analog/ring.sp
 .include ../analog/lvlshift.sp
+.include ../analog/lsbias.sp
 .include ../analog/ocload.sp
 Vdd vdd 0 {vdd}
 Vls vls 0 {vdd}

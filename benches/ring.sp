@@ -17,6 +17,7 @@
 .options method=trap
 .include ../analog/ring.sp
 .include ../analog/lvlshift.sp
+.include ../analog/lsbias.sp
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * bench reference: iref into a diode of 160 units; each ring gets 1600 units (x10)

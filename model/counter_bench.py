@@ -55,20 +55,22 @@ def ftop_hz(corner, temp, vdd):
     return FTOP_MHZ[key] * 1e6
 
 
-def make_deck(header_text, netlist, ftop):
-    """The bench deck with signoff's header, signoff's cells in place of its own, and ftop set."""
-    lines, out, placed = DECK.read_text().splitlines(), [], False
+def make_deck(header_text, netlist, ftop, deck=DECK, keep=()):
+    """The bench deck with signoff's header, signoff's cells in place of its own (but the analog/
+    files named in keep, which signoff does not supply), and ftop set (when given)."""
+    lines, out, placed = deck.read_text().splitlines(), [], False
     for line in lines:
-        if _CELL_INC.match(line):
+        if _CELL_INC.match(line) and not any(f"/{name}.sp" in line for name in keep):
             if not placed:
                 out.append(f'.include "{netlist}"')
                 placed = True
             continue
         out.append(line)
     if not placed:
-        raise BenchError(f"{DECK.name} includes no cell of analog/")
+        raise BenchError(f"{deck.name} includes no cell of analog/")
     try:
-        return crossings.swap_header("\n".join(out) + "\n", header_text, DECK.parent, {"ftop": ftop})
+        params = None if ftop is None else {"ftop": ftop}
+        return crossings.swap_header("\n".join(out) + "\n", header_text, deck.parent, params)
     except crossings.CrossError as err:
         raise BenchError(str(err)) from err
 

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# lvlshift_bench.py: the level-shifter bench, run by signoff at each case
+# ------------------------------------------------------------------------------------------------
+"""The level-shifter bench (signoff's bench `lvlshift`): benches/lvlshift.sp with signoff's corner
+header and cells. It prints, as "name = number": f_f600_mhz, tdr_f600_ps and tdf_f600_ps (the p0 -
+n0 crossing to ls0 at vdd/2, rising and falling), window_ps (the pairs' largest same-side window at
+600 MHz), win_low_ps and win_top_ps (the same at the low and top currents), p_ls_f600_mw (twelve
+shifters and their bias), and ls0's levels at the low and top currents. The deck and its log stay
+in SIGNOFF_DIR. An ngspice error, a failed measure or a missing figure ends it with a non-zero exit.
+"""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import counter_bench  # noqa: E402  (signoff's environment, the cells' swap)
+import crossings  # noqa: E402  (header swap and log scan)
+
+DECK = ROOT / "benches" / "lvlshift.sp"
+# printed name: (the deck's name, scale)
+FIGURES = {
+    "f_f600_mhz": ("f_f600_mhz", 1.0),
+    "tdr_f600_ps": ("tdr_f600", 1e12),
+    "tdf_f600_ps": ("tdf_f600", 1e12),
+    "window_ps": ("window_ps", 1.0),
+    "win_low_ps": ("win_low_ps", 1.0),
+    "win_top_ps": ("win_top_ps", 1.0),
+    "p_ls_f600_mw": ("p_ls_f600_mw", 1.0),
+    "ls_hi_low": ("ls_hi_low", 1.0),
+    "ls_lo_low": ("ls_lo_low", 1.0),
+    "ls_hi_top": ("ls_hi_top", 1.0),
+    "ls_lo_top": ("ls_lo_top", 1.0),
+}
+BenchError = counter_bench.BenchError
+
+
+def figures(log):
+    """The printed figures from an ngspice log of benches/lvlshift.sp."""
+    errors, failed = crossings.scan_log(log)
+    if errors:
+        raise BenchError("ngspice: " + "; ".join(errors[:5]))
+    if failed:
+        raise BenchError("failed measures: " + ", ".join(failed))
+    values = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if m:
+            try:
+                values[m.group(1)] = float(m.group(2))
+            except ValueError as err:
+                raise BenchError(f"unparsed value in: {line.strip()}") from err
+    out = {}
+    for name, (source, scale) in FIGURES.items():
+        if source not in values:
+            raise BenchError(f"the log has no {source}")
+        out[name] = values[source] * scale
+    return out
+
+
+def main():
+    header = Path(counter_bench.env("SIGNOFF_HEADER"))
+    netlist = Path(counter_bench.env("SIGNOFF_NETLIST"))
+    folder = Path(counter_bench.env("SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is not a file")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "lvlshift.sp"
+    deck.write_text(counter_bench.make_deck(header.read_text(), netlist, None, DECK, keep=("ocload",)))
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    log = folder / "lvlshift.log"
+    # a hung run is ended by signoff's guard (the bench's minutes)
+    try:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as err:
+        raise BenchError("ngspice is not installed") from err
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited {proc.returncode} (see {log})")
+    for name, value in figures(proc.stdout + proc.stderr).items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as failure:
+        print(f"bench lvlshift failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------------------------------------
+# test_lvlshift_bench.py: the level-shifter bench's log reader and deck
+# ------------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import counter_bench  # noqa: E402
+import lvlshift_bench  # noqa: E402
+
+GOOD = """f_low_mhz = 6.136193e+01
+ls_hi_low = 1.818840e+00
+ls_lo_low = -4.829936e-03
+tdr_low = 1.806000e-10
+tdf_low = 1.586000e-10
+win_low_ps = 2.200000e+01
+f_f600_mhz = 6.085279e+02
+tdr_f600 = 1.578300e-10
+tdf_f600 = 1.575000e-10
+win_f600_ps = 3.400000e-01
+p_ls_f600_mw = 1.646904e+00
+window_ps = 3.400000e-01
+f_top_mhz = 1.276797e+03
+ls_hi_top = 1.845832e+00
+ls_lo_top = -2.799134e-02
+win_top_ps = 6.030000e+00
+"""
+
+
+def test_known_log_reads_its_figures_in_their_units():
+    v = lvlshift_bench.figures(GOOD)
+    assert v["tdr_f600_ps"] == pytest.approx(157.83)      # seconds in the log, ps printed
+    assert v["tdf_f600_ps"] == pytest.approx(157.50)      # the falling delay, not the rising
+    assert v["window_ps"] == pytest.approx(0.34)
+    assert v["win_low_ps"] == pytest.approx(22.0) and v["win_top_ps"] == pytest.approx(6.03)
+    assert v["f_f600_mhz"] == pytest.approx(608.5279)
+    assert v["ls_lo_low"] == pytest.approx(-4.829936e-03) and v["ls_hi_top"] == pytest.approx(1.845832)
+    assert set(v) == set(lvlshift_bench.FIGURES)
+
+
+@pytest.mark.parametrize("drop", sorted({src for src, _ in lvlshift_bench.FIGURES.values()}))
+def test_missing_figure_fails(drop):
+    text = "\n".join(line for line in GOOD.splitlines() if not line.startswith(drop + " "))
+    with pytest.raises(counter_bench.BenchError):
+        lvlshift_bench.figures(text)
+
+
+def test_ngspice_error_and_failed_measure_fail():
+    with pytest.raises(counter_bench.BenchError):
+        lvlshift_bench.figures("Error: unknown subckt: xlsb vls vss vb lsbias\n" + GOOD)
+    with pytest.raises(counter_bench.BenchError):
+        lvlshift_bench.figures("meas tran u0 failed!\n" + GOOD)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(counter_bench.BenchError):
+        lvlshift_bench.figures(GOOD.replace("window_ps = 3.400000e-01", "window_ps = 3.4e-01x"))
+
+
+def test_deck_takes_signoffs_cells_but_keeps_ocload(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    deck = counter_bench.make_deck("* header\n.temp 27\n", netlist, None, lvlshift_bench.DECK, keep=("ocload",))
+    includes = [ln for ln in deck.splitlines() if ln.lower().startswith(".include")]
+    assert any("cells.spice" in ln for ln in includes)
+    assert any(ln.rstrip('"').endswith("analog/ocload.sp") for ln in includes)
+    assert not any(ln.rstrip('"').endswith(("analog/ring.sp", "analog/lvlshift.sp", "analog/lsbias.sp")) for ln in includes)
