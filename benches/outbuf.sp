@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------------------------
 * The ring runs from a pfet mirror like the DAC's, as the level-shifter bench drives it; twelve
 * level shifters on it as in the dco level, each first output loaded like a sampled line, each
-* second output like a buffer's input; shifter 0's second output (in: ls6's phase, the dco level's lsadc)
+* second output like a buffer's input; shifter 6's second output (in, the dco level's lsadc)
 * drives the outbuf into 300 fF (the ADC clock pin).
 * Prints, over four whole periods of out from 60 ns: outbuf_f_mhz (the line's frequency),
 * outbuf_rise_ps / outbuf_fall_ps (20-80 %), outbuf_duty_pct (out at vdd/2), outbuf_in_duty_pct
@@ -17,7 +17,6 @@
 .options method=trap
 .include ../analog/ring.sp
 .include ../analog/lvlshift.sp
-.include ../analog/lsbias.sp
 .include ../analog/ocload.sp
 .include ../analog/outbuf.sp
 
@@ -35,20 +34,19 @@ Cw_dg dg vss 5f
 Cw_vring vring vss 10f
 Xring vring vss p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring
 
-* twelve shifters and their bias, inputs as in the dco level, so that every ring node carries its two shifters
-Xlsb vdd vss vb lsbias
-Xls0 vdd vss vring p0 n0 ls0 in vb lvlshift
-Xls1 vdd vss vring n1 p1 ls1 oc1 vb lvlshift
-Xls2 vdd vss vring p2 n2 ls2 oc2 vb lvlshift
-Xls3 vdd vss vring n3 p3 ls3 oc3 vb lvlshift
-Xls4 vdd vss vring p4 n4 ls4 oc4 vb lvlshift
-Xls5 vdd vss vring n5 p5 ls5 oc5 vb lvlshift
-Xls6 vdd vss vring n0 p0 ls6 oc6 vb lvlshift
-Xls7 vdd vss vring p1 n1 ls7 oc7 vb lvlshift
-Xls8 vdd vss vring n2 p2 ls8 oc8 vb lvlshift
-Xls9 vdd vss vring p3 n3 ls9 oc9 vb lvlshift
-Xls10 vdd vss vring n4 p4 ls10 oc10 vb lvlshift
-Xls11 vdd vss vring p5 n5 ls11 oc11 vb lvlshift
+* twelve shifters, inputs as in the dco level, so that every ring node drives its two shifter gates
+Xls0 vdd vss vring p0 n0 ls0 oc0 lvlshift
+Xls1 vdd vss vring n1 p1 ls1 oc1 lvlshift
+Xls2 vdd vss vring p2 n2 ls2 oc2 lvlshift
+Xls3 vdd vss vring n3 p3 ls3 oc3 lvlshift
+Xls4 vdd vss vring p4 n4 ls4 oc4 lvlshift
+Xls5 vdd vss vring n5 p5 ls5 oc5 lvlshift
+Xls6 vdd vss vring n0 p0 ls6 in lvlshift
+Xls7 vdd vss vring p1 n1 ls7 oc7 lvlshift
+Xls8 vdd vss vring n2 p2 ls8 oc8 lvlshift
+Xls9 vdd vss vring p3 n3 ls9 oc9 lvlshift
+Xls10 vdd vss vring n4 p4 ls10 oc10 lvlshift
+Xls11 vdd vss vring p5 n5 ls11 oc11 lvlshift
 
 * sampled lines: two latch input gates (sa_latch's input pair, W 5.5) and the phase bus route (11 fF)
 * Hazard: static gates, not the latches' state-dependent load; the loop bench sees their kick.
@@ -89,8 +87,8 @@ XLa11 vss ls11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as
 XLb11 vss ls11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
 Cw_ls11 ls11 vss 11f
 
-* second outputs: a copy of the buffer's input and route; shifter 0's the buffer itself
-Xo6 vdd vss oc6 ocload
+* second outputs: a copy of the buffer's input and route; shifter 6's the buffer itself
+Xo0 vdd vss oc0 ocload
 Xo1 vdd vss oc1 ocload
 Xo2 vdd vss oc2 ocload
 Xo3 vdd vss oc3 ocload

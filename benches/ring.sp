@@ -17,7 +17,6 @@
 .options method=trap
 .include ../analog/ring.sp
 .include ../analog/lvlshift.sp
-.include ../analog/lsbias.sp
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * bench reference: iref into a diode of 160 units; each ring gets 1600 units (x10)
@@ -28,82 +27,80 @@ Cw_dg dg vss 5f
 XMSz zvr dg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1600
 Cw_zvr zvr vss 30f
 Xringz zvr vss zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 ring
-Xlsbz vdd vss zvb lsbias
-Xlsz0 vdd vss zvr zp0 zn0 zls0 zls0c zvb lvlshift
+Xlsz0 vdd vss zvr zp0 zn0 zls0 zls0c lvlshift
 XLz0 vss zls0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz0 zls0 vss 10f
-Xlsz1 vdd vss zvr zn1 zp1 zls1 zls1c zvb lvlshift
+Xlsz1 vdd vss zvr zn1 zp1 zls1 zls1c lvlshift
 XLz1 vss zls1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz1 zls1 vss 10f
-Xlsz2 vdd vss zvr zp2 zn2 zls2 zls2c zvb lvlshift
+Xlsz2 vdd vss zvr zp2 zn2 zls2 zls2c lvlshift
 XLz2 vss zls2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz2 zls2 vss 10f
-Xlsz3 vdd vss zvr zn3 zp3 zls3 zls3c zvb lvlshift
+Xlsz3 vdd vss zvr zn3 zp3 zls3 zls3c lvlshift
 XLz3 vss zls3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz3 zls3 vss 10f
-Xlsz4 vdd vss zvr zp4 zn4 zls4 zls4c zvb lvlshift
+Xlsz4 vdd vss zvr zp4 zn4 zls4 zls4c lvlshift
 XLz4 vss zls4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz4 zls4 vss 10f
-Xlsz5 vdd vss zvr zn5 zp5 zls5 zls5c zvb lvlshift
+Xlsz5 vdd vss zvr zn5 zp5 zls5 zls5c lvlshift
 XLz5 vss zls5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz5 zls5 vss 10f
-Xlsz6 vdd vss zvr zn0 zp0 zls6 zls6c zvb lvlshift
+Xlsz6 vdd vss zvr zn0 zp0 zls6 zls6c lvlshift
 XLz6 vss zls6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz6 zls6 vss 10f
-Xlsz7 vdd vss zvr zp1 zn1 zls7 zls7c zvb lvlshift
+Xlsz7 vdd vss zvr zp1 zn1 zls7 zls7c lvlshift
 XLz7 vss zls7 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz7 zls7 vss 10f
-Xlsz8 vdd vss zvr zn2 zp2 zls8 zls8c zvb lvlshift
+Xlsz8 vdd vss zvr zn2 zp2 zls8 zls8c lvlshift
 XLz8 vss zls8 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz8 zls8 vss 10f
-Xlsz9 vdd vss zvr zp3 zn3 zls9 zls9c zvb lvlshift
+Xlsz9 vdd vss zvr zp3 zn3 zls9 zls9c lvlshift
 XLz9 vss zls9 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz9 zls9 vss 10f
-Xlsz10 vdd vss zvr zn4 zp4 zls10 zls10c zvb lvlshift
+Xlsz10 vdd vss zvr zn4 zp4 zls10 zls10c lvlshift
 XLz10 vss zls10 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz10 zls10 vss 10f
-Xlsz11 vdd vss zvr zp5 zn5 zls11 zls11c zvb lvlshift
+Xlsz11 vdd vss zvr zp5 zn5 zls11 zls11c lvlshift
 XLz11 vss zls11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clz11 zls11 vss 10f
 * copy c
 XMSc cvr dg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1600
 Cw_cvr cvr vss 30f
 Xringc cvr vss cp0 cp1 cp2 cp3 cp4 cp5 cn0 cn1 cn2 cn3 cn4 cn5 ring
-Xlsbc vdd vss cvb lsbias
-Xlsc0 vdd vss cvr cp0 cn0 cls0 cls0c cvb lvlshift
+Xlsc0 vdd vss cvr cp0 cn0 cls0 cls0c lvlshift
 XLc0 vss cls0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc0 cls0 vss 10f
-Xlsc1 vdd vss cvr cn1 cp1 cls1 cls1c cvb lvlshift
+Xlsc1 vdd vss cvr cn1 cp1 cls1 cls1c lvlshift
 XLc1 vss cls1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc1 cls1 vss 10f
-Xlsc2 vdd vss cvr cp2 cn2 cls2 cls2c cvb lvlshift
+Xlsc2 vdd vss cvr cp2 cn2 cls2 cls2c lvlshift
 XLc2 vss cls2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc2 cls2 vss 10f
-Xlsc3 vdd vss cvr cn3 cp3 cls3 cls3c cvb lvlshift
+Xlsc3 vdd vss cvr cn3 cp3 cls3 cls3c lvlshift
 XLc3 vss cls3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc3 cls3 vss 10f
-Xlsc4 vdd vss cvr cp4 cn4 cls4 cls4c cvb lvlshift
+Xlsc4 vdd vss cvr cp4 cn4 cls4 cls4c lvlshift
 XLc4 vss cls4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc4 cls4 vss 10f
-Xlsc5 vdd vss cvr cn5 cp5 cls5 cls5c cvb lvlshift
+Xlsc5 vdd vss cvr cn5 cp5 cls5 cls5c lvlshift
 XLc5 vss cls5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc5 cls5 vss 10f
-Xlsc6 vdd vss cvr cn0 cp0 cls6 cls6c cvb lvlshift
+Xlsc6 vdd vss cvr cn0 cp0 cls6 cls6c lvlshift
 XLc6 vss cls6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc6 cls6 vss 10f
-Xlsc7 vdd vss cvr cp1 cn1 cls7 cls7c cvb lvlshift
+Xlsc7 vdd vss cvr cp1 cn1 cls7 cls7c lvlshift
 XLc7 vss cls7 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc7 cls7 vss 10f
-Xlsc8 vdd vss cvr cn2 cp2 cls8 cls8c cvb lvlshift
+Xlsc8 vdd vss cvr cn2 cp2 cls8 cls8c lvlshift
 XLc8 vss cls8 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc8 cls8 vss 10f
-Xlsc9 vdd vss cvr cp3 cn3 cls9 cls9c cvb lvlshift
+Xlsc9 vdd vss cvr cp3 cn3 cls9 cls9c lvlshift
 XLc9 vss cls9 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc9 cls9 vss 10f
-Xlsc10 vdd vss cvr cn4 cp4 cls10 cls10c cvb lvlshift
+Xlsc10 vdd vss cvr cn4 cp4 cls10 cls10c lvlshift
 XLc10 vss cls10 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc10 cls10 vss 10f
-Xlsc11 vdd vss cvr cp5 cn5 cls11 cls11c cvb lvlshift
+Xlsc11 vdd vss cvr cp5 cn5 cls11 cls11c lvlshift
 XLc11 vss cls11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 Clc11 cls11 vss 10f
 * start states, forced during the operating point and released at t = 0 (the bias mirror

@@ -80,7 +80,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "dco.sp"
 PDK = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"
 COMBINED = PDK / "libs.tech" / "combined"
-CELLS = ("bias", "dac", "ring", "lvlshift", "lsbias", "ocload", "dco")   # analog/ files that dco needs, children first
+CELLS = ("bias", "dac", "ring", "lvlshift", "ocload", "dco")   # analog/ files that dco needs, children first
 
 NBANDS, FINE_MAX, COARSE_LSB = 64, 255, 160
 N_UNARY, N_BINARY, N_FINE = 7, 3, 8     # the dac's code lines: u[6:0], cb[2:0], fine[7:0]

@@ -5,8 +5,8 @@
 """The level-shifter bench (signoff's bench `lvlshift`): benches/lvlshift.sp with signoff's corner
 header and cells. It prints, as "name = number": f_f600_mhz, tdr_f600_ps and tdf_f600_ps (the p0 -
 n0 crossing to ls0 at vdd/2, rising and falling), window_ps (the pairs' largest same-side window at
-600 MHz), win_low_ps and win_top_ps (the same at the low and top currents), p_ls_f600_mw (twelve
-shifters and their bias), and ls0's levels at the low and top currents. The deck and its log stay
+600 MHz), win_top_ps and, where ls0 switched at the low current (sw_low = 1), win_low_ps, p_ls_f600_mw (the twelve
+shifters), and ls0's levels at the low and top currents. The deck and its log stay
 in SIGNOFF_DIR. An ngspice error, a failed measure or a missing figure ends it with a non-zero exit.
 """
 import re
@@ -26,14 +26,17 @@ FIGURES = {
     "tdr_f600_ps": ("tdr_f600", 1e12),
     "tdf_f600_ps": ("tdf_f600", 1e12),
     "window_ps": ("window_ps", 1.0),
-    "win_low_ps": ("win_low_ps", 1.0),
     "win_top_ps": ("win_top_ps", 1.0),
     "p_ls_f600_mw": ("p_ls_f600_mw", 1.0),
     "ls_hi_low": ("ls_hi_low", 1.0),
     "ls_lo_low": ("ls_lo_low", 1.0),
     "ls_hi_top": ("ls_hi_top", 1.0),
     "ls_lo_top": ("ls_lo_top", 1.0),
+    "sw_low": ("sw_low", 1.0),
 }
+# read only where ls0 switched rail to rail at the low current (sw_low = 1): below every used
+# code's vring a shifter may hold its output, and the deck then measures no timing there
+LOW_TIMING = {"win_low_ps": ("win_low_ps", 1.0)}
 BenchError = counter_bench.BenchError
 
 
@@ -57,6 +60,15 @@ def figures(log):
         if source not in values:
             raise BenchError(f"the log has no {source}")
         out[name] = values[source] * scale
+    if out["sw_low"] not in (0.0, 1.0):
+        raise BenchError(f"sw_low = {out['sw_low']:g}, neither 0 nor 1")
+    for name, (source, scale) in LOW_TIMING.items():
+        if out["sw_low"] == 1.0:
+            if source not in values:
+                raise BenchError(f"ls0 switched at the low current but the log has no {source}")
+            out[name] = values[source] * scale
+        elif source in values:
+            raise BenchError(f"the log has {source} though ls0 held at the low current")
     return out
 
 

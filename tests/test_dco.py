@@ -437,8 +437,7 @@ PORTS = {
            "fine7 vring",
     "dco": "vdd vss en u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 "
            "fine7 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 lt0 lt3 lt9 lsadc",
-    "lvlshift": "vdd vss vring in inb out oc vb",
-    "lsbias": "vdd vss vb",
+    "lvlshift": "vdd vss vring in inb out oc",
     "ocload": "vdd vss in",
     "bamtune_analog": "vdd vss en fref u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 "
                       "fine4 fine5 fine6 fine7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 pl0 pl1 pl2 pl3 pl4 "
@@ -465,16 +464,13 @@ def _devices(cell):
 
 
 def test_untapped_second_outputs_carry_a_copy_of_the_adc_clocks_load():
-    # S3: a second output follows its shifter's inb, so shifters 6, 9 and 3's carry the taps of
-    # ls0, ls3 and ls9's phases and shifter 0's the ADC clock (ls6's phase); the other eight carry
-    # an ocload, a copy of the ADC clock buffer's input
+    # S3: shifters 0, 3 and 9's second outputs carry the taps, shifter 6's the ADC clock; the
+    # other eight carry an ocload, a copy of the ADC clock buffer's input
     lines = [ln.split() for ln in (dco.ROOT / "analog" / "dco.sp").read_text().splitlines()]
     loads = [w[3] for w in lines if w and w[0].startswith("X") and w[-1] == "ocload"]
     assert sorted(loads) == sorted(f"oc{k}" for k in (1, 2, 4, 5, 7, 8, 10, 11))
     second = {w[0]: w[7] for w in lines if w and w[-1] == "lvlshift"}
-    assert (second["Xls6"], second["Xls9"], second["Xls3"], second["Xls0"]) == ("lt0", "lt3", "lt9", "lsadc")
-    inputs = {w[0]: (w[4], w[5]) for w in lines if w and w[-1] == "lvlshift"}
-    assert (inputs["Xls6"][1], inputs["Xls9"][1], inputs["Xls3"][1], inputs["Xls0"][1]) == ("p0", "n3", "p3", "n0")
+    assert (second["Xls0"], second["Xls3"], second["Xls9"], second["Xls6"]) == ("lt0", "lt3", "lt9", "lsadc")
     # its gates are the buffer's first stage, device for device
     buf, copy = _devices("outbuf"), _devices("ocload")
     for a, b in (("XM1n", "XMn"), ("XM1p", "XMp")):

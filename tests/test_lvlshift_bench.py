@@ -28,6 +28,7 @@ f_top_mhz = 1.276797e+03
 ls_hi_top = 1.845832e+00
 ls_lo_top = -2.799134e-02
 win_top_ps = 6.030000e+00
+sw_low = 1.000000e+00
 """
 
 
@@ -39,10 +40,23 @@ def test_known_log_reads_its_figures_in_their_units():
     assert v["win_low_ps"] == pytest.approx(22.0) and v["win_top_ps"] == pytest.approx(6.03)
     assert v["f_f600_mhz"] == pytest.approx(608.5279)
     assert v["ls_lo_low"] == pytest.approx(-4.829936e-03) and v["ls_hi_top"] == pytest.approx(1.845832)
-    assert set(v) == set(lvlshift_bench.FIGURES)
+    assert set(v) == set(lvlshift_bench.FIGURES) | set(lvlshift_bench.LOW_TIMING)
 
 
-@pytest.mark.parametrize("drop", sorted({src for src, _ in lvlshift_bench.FIGURES.values()}))
+def test_low_current_timing_only_where_ls0_switched():
+    held = "\n".join(ln for ln in GOOD.splitlines() if not ln.startswith(("win_low_ps", "f_low", "tdr_low", "tdf_low")))
+    held = held.replace("sw_low = 1.000000e+00", "sw_low = 0.000000e+00")
+    v = lvlshift_bench.figures(held)
+    assert v["sw_low"] == 0 and "win_low_ps" not in v
+    with pytest.raises(counter_bench.BenchError):        # switched, but no timing read
+        lvlshift_bench.figures(held.replace("sw_low = 0.000000e+00", "sw_low = 1.000000e+00"))
+    with pytest.raises(counter_bench.BenchError):        # held, yet a timing printed
+        lvlshift_bench.figures(GOOD.replace("sw_low = 1.000000e+00", "sw_low = 0.000000e+00"))
+    with pytest.raises(counter_bench.BenchError):
+        lvlshift_bench.figures(GOOD.replace("sw_low = 1.000000e+00", "sw_low = 5.000000e-01"))
+
+
+@pytest.mark.parametrize("drop", sorted({src for src, _ in lvlshift_bench.FIGURES.values()} | {"win_low_ps"}))
 def test_missing_figure_fails(drop):
     text = "\n".join(line for line in GOOD.splitlines() if not line.startswith(drop + " "))
     with pytest.raises(counter_bench.BenchError):
@@ -51,7 +65,7 @@ def test_missing_figure_fails(drop):
 
 def test_ngspice_error_and_failed_measure_fail():
     with pytest.raises(counter_bench.BenchError):
-        lvlshift_bench.figures("Error: unknown subckt: xlsb vls vss vb lsbias\n" + GOOD)
+        lvlshift_bench.figures("Error: unknown subckt: xls0 vls vss vring p0 n0 ls0 lc0 lvlshift\n" + GOOD)
     with pytest.raises(counter_bench.BenchError):
         lvlshift_bench.figures("meas tran u0 failed!\n" + GOOD)
 
@@ -68,4 +82,4 @@ def test_deck_takes_signoffs_cells_but_keeps_ocload(tmp_path):
     includes = [ln for ln in deck.splitlines() if ln.lower().startswith(".include")]
     assert any("cells.spice" in ln for ln in includes)
     assert any(ln.rstrip('"').endswith("analog/ocload.sp") for ln in includes)
-    assert not any(ln.rstrip('"').endswith(("analog/ring.sp", "analog/lvlshift.sp", "analog/lsbias.sp")) for ln in includes)
+    assert not any(ln.rstrip('"').endswith(("analog/ring.sp", "analog/lvlshift.sp")) for ln in includes)

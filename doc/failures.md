@@ -121,6 +121,32 @@ it is not fixed). Newest last within each part.
     289 MOSFETs, the tuning deck 415 instead of 998, and one tuning case at tt 27 C took 11 minutes
     (one thread). Still a minute over budget; the windows are not sized per corner yet.
 
+80. **A level shifter timed by the ring's p/n crossing stalled the ring at its lowest code**
+    (design review T1, first attempt; `signoff sim signoff/bamtune.toml dco --corner tt` on the
+    drawn ring, extracted: at tt -40 C the window of band 0, fine 0 held one ring period in 66 ns,
+    p0 stuck low for tens of ns while n0 wandered at mid-rail). The cell AC-coupled in and inb
+    (24.5 fF MIM each) onto two inverters held at their own trip point by a replica (lsbias, a
+    port vb) through xhigh poly, the two sides pulled to one crossing by cross-coupled keepers a
+    third their size, the line 1 : 2.5 from one side and a copy on the other. On a ring fed from
+    a mirror (scratch runs of that set-up on the schematic ring, 600-700 MHz, mismatch off) it met
+    what it was for: the same-side window 2.0-9.6 ps at tt 27 C, at tt, ss and ff 125 C and at tt
+    and ss -40 C (the former cell 69-83 ps at tt and 108-110 at ss, 27 C; 7.5 and 10.5 ps at tt
+    -40 and 125 C in the lvlshift bench on the extracted ring), ls6's duty 49.4-50.5 %; with the
+    shifters' mismatch alone at ss 27 C (six samples) each line's delay spread 2.4-5.6 ps sigma
+    (the former cell 2.0-6.3, three samples) and the pair crossings 1.6-2.9 % of a step (former
+    1.7-3.0 %); 1.5-1.65 mW for the twelve at 600 MHz, tt (former 1.15-1.25). Two faults stopped it:
+    (1) with 220 kohm (7 ns) the coupling settled for 30-40 ns after the benches' kicked operating
+    point, so the phases bench's windows, starting 5-8 ns after the kick, read 15-16 ps of
+    systematic delay spread (0.24-0.66 ps when its window was started 40 edges later), and by estimate (the delay's drift
+    over one period) the tuning bench's first windows would read a 0.3-0.6 % frequency error,
+    beyond its 0.2 % settling check; (2) with 110 kohm (3.5 ns) the phases bench read 0.25-0.30 %
+    with its window 20 ns after the kick (a run about 60 % longer), but at the lowest codes each
+    ring node saw most of its two 24.5 fF couplers and, likely, the keepers' kick came back
+    through them (not separated by a run): the ring stalled as above. Fix: not made; the former cell stands. What the next
+    attempt needs: a coupling that loads the ring no more than the former pair's gates at every
+    code and settles within the benches' few nanoseconds, or a DC-coupled differential input
+    (a pfet pair on in and inb at vring/2, within the 1.5 mW budget).
+
 ## The loop bench's run (time reversals, cost)
 
 27. **The co-simulated logic clocked on steps that ngspice then took back.** With the logic's clock
