@@ -3,8 +3,9 @@
 * ---------------------------------------------------------------------------------------------
 * en comes from a kit buffer (sky130_fd_sc_hd__buf_2) fed by a PWL step at 100 ns. vbp loads the
 * real next stage, the dac, at band 20, fine 0 (codes from two kit buffers, one high, one low);
-* the dac's vring is held by a ring-like load, a diode-connected nfet_01v8 (W 5 L 0.15), which
-* holds it near 1.05 V at the dac's 600 MHz current as the ring does. The bias runs from its own
+* the dac's vring is held by a ring-like load, a diode-connected nfet_01v8 (W 10 L 0.15: W 5 held it
+* there at half the unit current), which holds it near 1.05 V at the dac's 600 MHz current as the
+* ring does. The bias runs from its own
 * supply source vdb (= vdd) so its power is read alone.
 * Prints: i_dc_ua (dac current at the DC operating point with en high: the settled value),
 * i_off_ua (dac current with en low), vbp_end, i_dac_ua (at 4 us), i_end_err_pct (4 us against
@@ -34,7 +35,7 @@ Xblo plo vss vss vdd vdd lo sky130_fd_sc_hd__buf_2
 Xb vdb vss en vbp bias
 Xd vdd vss vbp hi hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo vring dac  $ band 20 (u0, u1 and cb2 high), fine 0
 * ring-like load: diode-connected nfet; its current read through Vld
-XML vring vring ld vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
+XML vring vring ld vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
 Vld ld vss 0
 Cw_vring vring vss 100f
 .control

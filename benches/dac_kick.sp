@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------------------------
 * dac_kick: vbp's kick from 30-band steps of the DAC code
 * ---------------------------------------------------------------------------------------------
-* bias, dac and the DAC bench's load (diode-connected nfet_01v8 W 5 L 0.15 on vring); code lines
+* bias, dac and the DAC bench's load (diode-connected nfet_01v8 W 10 L 0.15 on vring); code lines
 * through kit buffers from PWL sources with 50 ps edges. Fine 255 throughout; bands
 * 33 -> 63 at 1 us, 63 -> 33 at 4 us, 33 -> 30 at 7 us (not measured), 30 -> 60 at 8 us,
 * 60 -> 30 at 11 us. Each step: vbp's pre-step value (mean over the 100 ns before it), its
@@ -24,7 +24,7 @@ Ven pen 0 {vdd}
 Xben pen vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 Xb vdd vss en vbp bias
 Xd vdd vss vbp u0 u1 u2 u3 u4 u5 u6 cb0 cb1 cb2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vring dac
-XML vring vring ld vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
+XML vring vring ld vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
 Vld ld vss 0
 Cw_vring vring vss 100f
 Xbu0 pu0 vss vss vdd vdd u0 sky130_fd_sc_hd__buf_2

@@ -14,10 +14,11 @@ LICON, LI, MCON, MET1, VIA, MET2 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 
 NSDM, PSDM, LVTN, NPC = (93, 44), (94, 20), (125, 44), (95, 20)
 MET1_LABEL = (68, 5)
 
-# Devices: the schematic's sizes, each drawn as one finger
+# Devices: the schematic's sizes; each main device as two fingers, each coupler as one
 L = 0.15                     # Lmin for speed, as in the schematic
-W_N, W_P = 4.0, 8.0          # main stage: one finger, so that every phase node has one drain column
-W_CN, W_CP = 1.4, 2.8        # coupler: one finger; an earlier drawing's two-finger couplers held the
+W_N, W_P = 4.0, 8.0          # main stage finger (W 8 and 16 in two): the rows keep their height, so
+                             # the links between the rows keep their length
+W_CN, W_CP = 2.8, 5.6        # coupler: one finger; an earlier drawing's two-finger couplers held the
                              # extracted ring in its latched state at ss 125 C
 
 # Stage columns, distance from the stage's mirror line (um)
@@ -25,7 +26,10 @@ SC0, GC0 = 0.20, 0.49        # coupler source 0.29: its licon column 0.055 off t
 D0 = GC0 + L
 GM0 = D0 + 0.40              # shared drain 0.40: its licons stay 0.095 inside the trimmed edge
 SM0 = GM0 + L
-SM1 = SM0 + 0.29             # main source, as the coupler's
+SM1 = SM0 + 0.29             # main source, as the coupler's, shared by the two fingers
+GM1 = SM1                    # second finger's gate
+SM2 = GM1 + L + 0.29         # second finger's drain, the stage's outer edge
+XD2 = GM1 + L + 0.14         # its li strap, joined to the first drain's on track C
 TRIM = 0.08                  # drain beside the coupler's end cap, kept 0.075 off its poly
 XD = 0.90                    # drain strap (li) centre: 0.055 from the main gate
 XM = 1.40                    # main gate contact: 0.46 from the strap's pad, for met1 and met2 spacing
@@ -106,17 +110,19 @@ def half_stage(d, s):
 
     for (y0, y1, yc0, yc1) in ((YN0, YN1, YN1 - W_CN, YN1), (YP0, YP1, YP0, YP0 + W_CP)):
         # diffusion: main device whole height, coupler on the side of the gap
-        bx(DIFF, D0 + TRIM, y0, SM1, y1)
+        bx(DIFF, D0 + TRIM, y0, SM2, y1)
         bx(DIFF, SC0, yc0, SM1, yc1)
         # gates
         bx(POLY, GM0, y0 - 0.13, SM0, y1 + 0.13)
+        bx(POLY, GM1, y0 - 0.13, GM1 + L, y1 + 0.13)
         bx(POLY, GC0, yc0 - 0.13, D0, yc1 + 0.13)
-        # contacts: source, drain, coupler source
-        for x in ((SM0 + 0.055 + 0.085), (GM0 - 0.055 - 0.085)):
+        # contacts: source, drains, coupler source
+        for x in ((SM0 + 0.055 + 0.085), (GM0 - 0.055 - 0.085), XD2):
             d.licons(s * x, y0, y1)
         d.licons(s * (GC0 - 0.055 - 0.085), yc0, yc1)
     # poly between the two devices and the gate contacts
     bx(POLY, GM0, YN1, SM0, YP0)
+    bx(POLY, GM1, YN1, GM1 + L, YP0)
     bx(POLY, GC0, YN1, D0, YP0)
     ym = YA if s < 0 else YB
     yc = YC if s < 0 else YA
@@ -128,6 +134,8 @@ def half_stage(d, s):
     xs = SM0 + 0.055 + 0.085
     xcs = GC0 - 0.055 - 0.085
     bx(LI, XD - 0.085, YN0 + 0.06 - 0.08, XD + 0.085, YP1 - 0.06 + 0.08)
+    bx(LI, XD2 - 0.085, YN0 + 0.06 - 0.08, XD2 + 0.085, YP1 - 0.06 + 0.08)
+    bx(LI, XD, YC - 0.085, XD2, YC + 0.085)
     bx(LI, xs - 0.085, 0.0, xs + 0.085, YN1 - 0.06 + 0.08)
     bx(LI, xs - 0.085, YP0 + 0.06 - 0.08, xs + 0.085, (YT0 + YT1) / 2)
     bx(LI, xcs - 0.085, 0.0, xcs + 0.085, YN1 - 0.06 + 0.08)
@@ -143,10 +151,10 @@ def stage(d):
         d.sq(MCON, s * XD, y, 0.085)
         d.sq(MET1, s * XD, y, PAD)
         d.box(MET1, s * XD, y - 0.13, -s * (XC + 0.145), y + 0.13)
-    d.box(NSDM, -SM1 - 0.125, YN0 - 0.125, SM1 + 0.125, YN1 + 0.125)
-    d.box(PSDM, -SM1 - 0.125, YP0 - 0.125, SM1 + 0.125, YP1 + 0.125)
-    d.box(LVTN, -SM1 - 0.25, YN0 - 0.25, SM1 + 0.25, YN1 + 0.25)
-    d.box(NPC, -SM1 - 0.2, YN1 + 0.15, SM1 + 0.2, YP0 - 0.15)
+    d.box(NSDM, -SM2 - 0.125, YN0 - 0.125, SM2 + 0.125, YN1 + 0.125)
+    d.box(PSDM, -SM2 - 0.125, YP0 - 0.125, SM2 + 0.125, YP1 + 0.125)
+    d.box(LVTN, -SM2 - 0.25, YN0 - 0.25, SM2 + 0.25, YN1 + 0.25)
+    d.box(NPC, -SM2 - 0.2, YN1 + 0.15, SM2 + 0.2, YP0 - 0.15)
 
 
 def row_rails(d, x0, x1, shared):

@@ -42,8 +42,8 @@ def test_a_stale_patch_is_refused(tmp_path):
     tree = copy_of(tmp_path, patch)
     dac = tree / "analog/dac.sp"
     text = dac.read_text()
-    assert "mult=8 m=8  $ 2^3 U" in text
-    dac.write_text(text.replace("mult=8 m=8  $ 2^3 U", "m=8  $ 2^3 U"))
+    assert "mult=16 m=16  $ 2^3 U" in text
+    dac.write_text(text.replace("mult=16 m=16  $ 2^3 U", "m=16  $ 2^3 U"))
     assert not applies(patch, tree)
 
 
