@@ -24,14 +24,14 @@ DECK = ROOT / "benches" / "counter_check.sp"
 
 # The drawn ring's top code (MHz): the ring bench (benches/ring_fmax.sp, extracted, capacitance only)
 # at each limits corner, temperature end and supply end, `signoff sim signoff/ring.toml ring
-# --corner C --at vdd=1.71,1.89` on commit d11986a's ring.
+# --at vdd=1.71,1.89` on commit 7f9545f's cells (the ring at twice the width, design review T2).
 FTOP_MHZ = {
-    ("tt", -40, 1.71): 962.49, ("tt", -40, 1.89): 990.74,
-    ("tt", 125, 1.71): 1308.1, ("tt", 125, 1.89): 1357.2,
-    ("ss", -40, 1.71): 817.67, ("ss", -40, 1.89): 843.33,
-    ("ss", 125, 1.71): 1140.6, ("ss", 125, 1.89): 1183.9,
-    ("ff", -40, 1.71): 1178.8, ("ff", -40, 1.89): 1211.9,
-    ("ff", 125, 1.71): 1519.0, ("ff", 125, 1.89): 1583.4,
+    ("tt", -40, 1.71): 980.87, ("tt", -40, 1.89): 1014.6,
+    ("tt", 125, 1.71): 1393.5, ("tt", 125, 1.89): 1440.2,
+    ("ss", -40, 1.71): 823.67, ("ss", -40, 1.89): 853.53,
+    ("ss", 125, 1.71): 1210.0, ("ss", 125, 1.89): 1251.1,
+    ("ff", -40, 1.71): 1218.3, ("ff", -40, 1.89): 1258.0,
+    ("ff", 125, 1.71): 1632.5, ("ff", 125, 1.89): 1693.0,
 }
 FIGURES = ("failures", "ftop_mhz", "ripple_top_ps", "window_top_ps")
 _CELL_INC = re.compile(r"^\s*\.include\s+\"?\.\./analog/\w+\.sp\"?\s*$", re.I)
