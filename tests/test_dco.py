@@ -282,8 +282,10 @@ def test_cold_runs_take_twice_the_steps():
 # 85 000 (the top codes run faster, so their windows take more points); at -40 C every run takes
 # 100 steps a period against the cascoded DAC's trapezoidal ringing (failure notes, entry 69), about
 # twice the points at tt, ss and ff -40 C. On the drawn ring, extracted (F_EST 3-5 % lower), tt 125 C
-# plans 78 100 points and fits; ff 125 C plans 83 400, -40 C 140 900-142 800.
-OVER_BUDGET = [("tt", -40), ("ss", -40), ("ff", -40), ("ff", 125)]
+# planned 78 100 points and fitted; ff 125 C planned 83 400, -40 C 140 900-142 800. With the ring at
+# twice the width and 1.7 times the unit current (F_EST re-explored, the hot top codes 6-7 % higher)
+# tt and ss 125 C plan 81 800 and 81 300, ff 125 C 87 500, -40 C 142 200-143 700.
+OVER_BUDGET = [("tt", -40), ("tt", 125), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)]
 
 
 @pytest.mark.parametrize("case", [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason="listed miss: over the points budget"))
