@@ -10,7 +10,7 @@ XMR nr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 p
 XNR1 nr nr vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10  $ nfet mirror diode, L 1 for low CLM, 10 x for five bands of 30 uA
 XNR2 vcas nr vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10  $ nfet mirror output: five bands' current out of vcas
 XB vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=10 m=10  $ vcas diode: L near XC's, W/L 1/22 of a band's XC for each half band of the replica, so its Vsg exceeds XC's by the mirror's Vsd (0.23-0.35 V)
-XCC vcas vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF to vdd (vcas is referred to vdd): holds vcas against the cascodes' gate-drain coupling, over the mirror array
+XCC vcas vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF to vdd (vcas is referred to vdd): holds vcas against the cascodes' gate-drain coupling, over the mirror array; twice 5 pF for the cascodes at twice the width (5 pF let vbp drift 4 LSB over the DAC bench at ff 1.71 V 125 C)
 * base: 3 bands always on
 XMB db vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=960 m=960  $ 480 U: 3 bands, sets the lowest code (<= 300 MHz at ff 125 C)
 XCB vring vcas db vdd sky130_fd_pr__pfet_01v8 L=0.3 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=3 m=3  $ cascode, 3 x the band's: holds the base's drain still while vring moves
