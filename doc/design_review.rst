@@ -583,11 +583,17 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        about 2.5 times, which by area means about 50 fF more gate a ring node and a top code near
        375 MHz at ss -40 C. The ring's own stage mismatch (1.4-3.3 % by sample) is over its 1.5 %.
      - major
-     - Not built yet: a crossing-timed shifter at no more gate load, and ring stages with more
-       area at the same delay.
+     - The ring's part is built: its stages at twice the width (main W 8 / 16 um in two fingers,
+       couplers 2.8 / 5.6 um), drawn on the same floorplan (6.88-7.24 fF a phase node), with the
+       DAC's units at twice the area and 1.7 times the unit current, so that the frequency at a
+       code stays near the first drawing's (twice the current ran the top codes 15-17 % higher and
+       the counter miscounted at tt 125 C 1.71 V; design failures, entries 79-81). Not built yet:
+       a crossing-timed shifter at no more gate load.
      - The phases bench's mismatch rows, 12 samples at tt and ss: 3.30-7.40 % and 5.93-11.18 % at
        400 MHz, 2.79-6.56 % and 3.83-7.50 % at 600 MHz on the drawn ring, extracted (clean-clone CI
-       run of 2d74943).
+       run of 2d74943), before the wider stages; not yet run on them. After the change (commit
+       7f9545f, extracted): ring_fmax 823.7-1693.0 MHz at the six cases (SIGNOFF PASS for the
+       ring's configuration), the counter rows at the new top codes without a failure.
      - covered, unmet (pending: phase_spacing_400, phase_spacing_600)
    * - T3
      - The counter loses count bit 5 at ff 125 C on either supply (count steps 40 for 8 at

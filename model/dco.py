@@ -157,7 +157,7 @@ SPICE_OPTIONS = ".options method=trap klu reltol=3e-3 minbreak=1e-15 rshunt=1e10
 # Estimated ls0 frequency (MHz) at fine 0 of these bands and at (63, 255): explore() on the drawn
 # ring, extracted, at twice the width with the DAC at 1.7 times the first unit current (`python3
 # model/dco.py --explore --ring build/extracted/ring.spice` at each case, commit 7f9545f's cells);
-# within -1.3 to +7 % of the first drawing's table (the hot top codes moved most).
+# within -1.6 to +7.0 % of the first drawing's table (the hot top codes moved most).
 F_EST_BANDS = (0, 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 40, 48, 56, 63, (63, 255))
 F_EST = {
     ("tt", -40): (47.2, 63.2, 79.4, 95.6, 112.0, 144.8, 177.7, 243.5, 308.8, 437.1, 560.3, 677.0, 787.6, 892.2, 979.1, 998.4),

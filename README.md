@@ -41,11 +41,13 @@ transistor runs, which simulate the extracted ring too. signoff's own table call
 yet stands in signoff/pending with its reason, and says so here.
 
 The drawn ring passes DRC in the kit's KLayout deck and Magic's full rules and matches its
-schematic in LVS; its twelve phase nodes extract to 4.61-4.99 fF, and at the DAC's top code it runs
-at 817.7-1583.4 MHz over the six cases (ring_fmax), 0.884-0.899 of the bare schematic and
-0.954-0.967 of the schematic with its former 3 fF a node ("Ring core layout"). On it the tuning
-bench reads the top code 817.6 MHz at ss -40 C and 1136.9 at ss 125 C, the lowest code 181.1 MHz
-at ff 125 C and the least overlap 32.1 % (ss 125 C).
+schematic in LVS. Since design review T2 its stages are twice as wide, drawn on the same floorplan,
+and the DAC's unit current is 1.7 times the first: its twelve phase nodes extract to 6.88-7.24 fF,
+and at the DAC's top code it runs at 823.7-1693.0 MHz over the six cases (ring_fmax, `signoff sim
+signoff/ring.toml ring` on commit 7f9545f), 0.896-0.927 of the bare schematic ("Ring core
+layout"). On it the tuning bench reads the top code 823.7 MHz and the least overlap 36.4 % at
+ss -40 C, the lowest code 189.3 MHz at ff 125 C (commit 25ae934; the other four cases not run on
+these cells). The results table below is the CI run's, on the first sizes (817.7-1583.4 MHz).
 
 The loop on transistors (bench loop: every analog block as transistors with the drawn ring
 extracted, the logic co-simulated in Icarus, from its reset codes 10 MHz below its own 600 MHz

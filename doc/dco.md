@@ -11,7 +11,9 @@ says otherwise; until the ring was drawn its schematic carried 3 fF of estimated
 the ring was drawn ("Ring core layout"), analog/ring.sp carries no wire load and every sign-off
 bench simulates the drawn ring extracted (capacitance only) beside the other cells' schematics;
 the figures of those runs stand in the README and in the ring's layout notes, and are marked
-extracted there.
+extracted there. Since design review T2 the ring's stages are twice as wide and the DAC's unit
+current 1.7 times the first ("Ring at twice the width", next); the sections after it keep the
+figures of the cells they name, most of them the first sizes.
 
 ## Plan
 
@@ -25,6 +27,120 @@ set by the unit current: enough at ss, 1.71 V, -40 C (least bias current, highes
 the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code stays under 300 MHz
 (B1).
 
+## Ring at twice the width (design review T2)
+
+The phases bench read the ring's own share of the spacing error at 1.4-3.3 % by sample (mean
+2.0-2.1 %) against its 1.5 % budget (design review T2). A stage's delay spread from threshold
+mismatch falls as 1 / sqrt(W L), so the stages are twice as wide: about 0.71 of the spread, near
+1.45 % on the measured mean (Pelgrom arithmetic on the phases bench's figures, not a mismatch
+run; the phases bench has not been run on these cells).
+
+**Sizes.** Main inverters nfet_01v8_lvt W 8 and pfet_01v8 W 16 at L 0.15 (drawn as two fingers of
+W 4 and W 8, so the drawn rows keep their height: "Ring core layout"); couplers W 2.8 / 5.6, still
+0.35 of the main inverter. A stage's devices hold twice the capacitance and need twice the current
+for the same delay, but each node's fixed load does not double: the two shifter input gates (about
+5 fF) and the drawn wire (6.9-7.2 fF a node on this drawing, 4.6-5.0 on the first).
+
+**Unit current: 1.7 times the first, not twice.** At twice the unit current (a 150 uA reference,
+scratch cells) ring_fmax read 1138.7, 1546.6, 944.7, 1316.3, 1420.0 and 1834.4 MHz at tt, ss, ff
+-40 / 125 C (extracted, `signoff sim signoff/ring.toml ring -j 2` on the working tree of branch
+ring2x before commit 7f9545f): every top code 15-17 % above the first drawing's, and the counter
+bench read two wrong count steps at tt 125 C 1.71 V, 1510.6 MHz (design failures, entry 81). At
+1.7 times (reference 127.5 uA) the frequency at a code stays near the first: ring_fmax 0.7-3.8 %
+higher at -40 C and 6.1-6.9 % at 125 C ("Ring core layout"), the estimate table F_EST within
+-1.6 to +7.0 % of the first at every point. The hot end gains more because the ring at twice the
+width runs a little faster at 125 C for the same share of current.
+
+**How the current is made, and what each way costs.**
+- Chosen: every DAC unit of twice the devices at 0.85 of the first density. U is two pfet_01v8
+  W 0.42 L 2 (every mirror's m doubled: base 960, a unary unit 2560, the replica 1600); the
+  cascodes W 16 a band, the switches W 8, XD W 0.84, the code inverters twice; the fine bits' by
+  the same rule down to the kit's 0.42 um. The bias's diode is 1600 of the same devices (800 U) at
+  127.5 uA (XM5 m 17, 8.5 x XM1), so vbp sits 12 mV above the first (tt: 0.825 against
+  0.813 V) and every mirror keeps its headroom. The beta multiplier runs at twice its current
+  (m 2, XR1 l 6: design failures, entry 80), the boost at about 300 uA (XBO1 m 50, XM6B 3760
+  devices), the bypass m 4, the timer 15 devices for its 1.2 uA. vcas's capacitor is 9.8 pF
+  (design failures, entry 82). Costs: the mirror array about twice the area (about 240 um square
+  instead of 170, an estimate), 2400 um2 more MIM; the DAC's gates on vbp about twice (the filter's
+  corner about 0.9 kHz instead of 1.7); ring + DAC power 3.50 mW against 2.05 (below); bias power
+  (benches/bias.sp) 0.287 mW at tt 27 C against 0.165, 0.367 against 0.208 at tt 125 C and
+  0.488 against 0.277 at ff 1.89 V 125 C, over the architecture's 0.3 mW line for the bias at
+  125 C; the start at ss 1.71 V -40 C 1.32 us against 1.18 (both over 1 us, table below); vbp's
+  leakage drop at 125 C about twice (XBY m 4: about 0.7 mV, +0.7 % of the current, by the
+  junction figures of "Bias: noise, start-up and leakage", not rerun).
+- Not taken: the units twice as wide (pfet W 0.84 L 2). In this kit a W 0.84 L 2 pfet carries
+  about what a W 0.42 one does at the same gate voltage, so the current did not double, and a
+  W 0.84 diode moved vbpr 53 mV and with it the timer (design failures, entry 79).
+- Not taken: the first units at twice the density (the reference at twice the current into the
+  same diode). No area, but each mirror needs about 50-60 mV more Vsg and Vsd to stay saturated,
+  and at the ss -40 C top code the mirror had 0.233 V against the about 0.2 V where it leaves
+  saturation (headroom table below): by the sizes, not simulated.
+- Not taken: the bias as it was (75 uA into 800 W 0.42 devices) with the units of twice the
+  devices and the boost doubled, which keeps the bias's 0.165 mW: the gates charge on the same
+  reference current, so at twice the unit current (scratch cells) the start took 1.43 us at ss
+  1.71 V -40 C and at ff 1.89 V -40 C the current stayed 1.6 % off at 4 us.
+
+**Block benches on these cells** (commit 25ae934, schematic; the scratch decks below are the
+committed benches with their corner header swapped for the tuning CLI's, as signoff's corners).
+- benches/dac.sp, tt 27 C (`python3 model/dco.py --dac-log` on its log): fine LSB 0.1557 uA
+  (band 20; 0.0912 with the first cells, 1.71 x), band steps 159.6-160.2 fine LSB, unary-binary
+  boundaries 159.8-160.0, largest fine DNL 0.16 LSB, no non-monotonic step, 74.8 uA at the lowest
+  code and 1683 uA at the top (43.9 and 987). The crossings (`python3 model/crossings.py --blocks
+  dac,bias --jobs 1`, record in a scratch file): every DAC row passes at a, b, c and d (fine DNL
+  0.15-0.51 LSB, band steps 159.4-165.0 in each band's own LSB); the first cells' record missed
+  the band-step row at b. With the 5 pF vcas capacitor b read a fine DNL of 3.0 LSB (entry 82).
+- benches/dac_kick.sp, tt 27 C: vbp_kick_mv 0.038 (0.050 with the first cells; S5's line 0.1 mV;
+  0.046 with 5 pF on vcas), 0.025-0.029 mV left 2 us after each step.
+- benches/bias.sp at seven cases, against the first cells on the same headers (commit 670d8e8):
+
+| case | i_dc (uA) | t_start (us) | error at 4 us | bypass opens (us) | bias power (mW) |
+|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 573.0 (336.2) | 0.735 (0.770) | +0.39 % (+0.45) | 0.95 (0.93) | 0.287 (0.165) |
+| tt -40 C | 448.3 (264.0) | 0.870 (0.976) | +0.47 % (+0.65) | 1.13 (1.11) | 0.228 (0.131) |
+| tt 125 C | 745.7 (432.8) | 0.605 (0.617) | -0.24 % (+0.10) | 0.82 (0.81) | 0.367 (0.208) |
+| ss 1.71 V -40 C | 376.1 (221.4) | 1.322 (1.177) | -0.14 % (+0.47) | 1.43 (1.38) | 0.184 (0.105) |
+| ss 1.71 V 125 C | 622.2 (361.0) | 0.739 (0.752) | -0.40 % (-0.02) | 1.02 (1.01) | 0.292 (0.166) |
+| ff 1.89 V -40 C | 560.1 (330.2) | 0.713 (0.720) | +0.58 % (+0.59) | 0.87 (0.86) | 0.297 (0.171) |
+| ff 1.89 V 125 C | 946.5 (549.7) | 0.483 (0.484) | +0.05 % (+0.28) | 0.64 (0.63) | 0.487 (0.277) |
+
+  The start at ss -40 C is set by the timer: the boost ends about 1.15 us after en there, and the
+  current then settles within 1 % about 0.15 us later than with the first cells (vbp's node holds
+  twice the gates on 1.7 times the diode's current). The earlier tables' 0.90 us there came from
+  another corner header than these runs' (res and cap high, as signoff's ss corner).
+- benches/ring.sp with the new ring (scratch copy, its six currents 1.7 times the deck's: 85 uA to
+  2.04 mA) at tt 27 C, ss 1.71 V -40 C and ff 1.89 V -40 C: both copies, from all-zero and from
+  the latched state, oscillate at the same frequency from 170 uA up (tt: 224, 410, 713, 1174 and
+  1518 MHz at 170 uA-2.04 mA, vring 0.90-1.36 V); at 85 uA, near the lowest code's 75 uA, the
+  deck's 20 ns window held fewer than three edges for the all-zero copy at tt and for both at
+  ss -40 C, as with the first ring at 50 uA, so the start there is not shown by this deck.
+
+**Power, ring + DAC.** A scratch deck of the dco level with the DAC, the shifters and the bias on
+their own supplies (the drawn ring extracted, the loop's loads on every shifter output, tt 27 C,
+band 25 fine 255 and band 26 fine 128, 60 ns): the DAC's supply, which carries the ring, draws
+3.50 mW at every code (a steering DAC draws its whole current whatever the code), against 2.05 mW
+with the first cells and their drawn ring on the same deck; the twelve shifters 1.40 mW at
+659 MHz (1.36 at 643 MHz), the bias 0.287 mW. The loop bench's power row (4.98 mW in the
+clean-clone CI run of 2d74943, the whole analog level and the logic's supply) should read about
+1.6 mW more; the limit is 22 mW.
+
+**Tuning bench on the drawn ring, extracted** (`signoff sim signoff/bamtune.toml dco -j 1 --corner
+ss --at temp=-40` and `--corner ff --at temp=125`, commit 25ae934, 7.2 and 4.7 minutes on one
+core each), with F_EST re-explored on these cells (`python3 model/dco.py --explore --ring
+build/extracted/ring.spice` at the six cases, commit 7f9545f's cells, 2-5 minutes a case):
+
+| case | fmin (MHz) | fmax (MHz) | least overlap | coarse steps (fine LSB) | unary-binary boundaries | band of 600 MHz | fine gain there (kHz/LSB) | points |
+|---|---|---|---|---|---|---|---|---|
+| ss 1.71 V -40 C | 38.7 | 823.7 | 36.4 % | 154.9-162.1 | 158.9-160.4 | 44 | 73.0 | 139 810 |
+| ff 1.89 V 125 C | 189.3 | 1688.9 | 36.0 % | 159.3-163.2 | 159.9-162.0 | 10 | 199.5 | 84 751 |
+
+Against the first drawing (clean-clone CI run of 2d74943): top code 817.6 MHz at ss -40 C, fine
+gain 72.1 kHz/LSB at band 43 there; lowest code 181.1 MHz at ff 125 C, 183.0 kHz/LSB at band 11.
+The range rows hold with the budgets: top code >= 800 MHz at ss -40 C and 125 C extracted
+(823.7 and 1210.0 MHz by ring_fmax; bare schematic 905.3 and 1307.2), lowest code <= 300 MHz at
+ff 1.89 V 125 C (189.3), least overlap 36.0-36.4 % at the two cases. The explorations' top codes
+agree with ring_fmax within 0.3 %, and their overlaps over bands 0-4 read 33.7-37.7 % at all six
+cases. The other four cases of the tuning bench were not run on these cells.
+
 ## Sizing arithmetic
 
 **Ring** (six pseudo-differential stages, twelve inverters and twelve coupler inverters, all from
@@ -33,23 +149,26 @@ the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code st
   shifter loads reached 740 MHz only at vring = 2.1 V (scratch sweep, ideal current, tt): far from
   800 MHz at ss under the 1.71 V supply. Speed does not allow 2 Lmin; flicker is handled by the
   loop bandwidth and the band structure instead.
-- Main inverter: nfet_01v8_lvt W 4, pfet_01v8 W 8. The kit's pfet_01v8 is weak at low gate drive
+- Main inverter (first sizes; now W 8 and W 16, "Ring at twice the width"): nfet_01v8_lvt W 4,
+  pfet_01v8 W 8. The kit's pfet_01v8 is weak at low gate drive
   (20 uA at |Vgs| = 0.9 V for W 2, L 0.15; the lvt pfet needs L >= 0.35 um and was slower in the
   ring), so the nfet is lvt and the devices are wide against the fixed loads of each node (level
   shifter input about 5 fF, wire 3 fF). Scratch sweep (ideal 800 uA, tt): regular nfet 2/4 um
   1.3 GHz at 1.63 V; lvt nfet 4/8 um 1.29 GHz at 1.30 V.
-- Couplers 0.35 of the main inverter (nfet_01v8_lvt 1.4, pfet 2.8 um). At 0.25 the ring held the
+- Couplers 0.35 of the main inverter (nfet_01v8_lvt 1.4, pfet 2.8 um; now 2.8 and 5.6). At 0.25 the ring held the
   common-mode latched state (p[i] = n[i], alternating) at 1.2 mA (benches/ring.sp, tt; see the
   failure notes); at 0.35 it left that state at 0.8, 1.2 and 1.6 mA at tt, ss 1.71 V -40 C and
   ff 1.89 V -40 C (benches/ring.sp with those headers), for about 7 % of top speed.
 - Pelgrom, AVt = 5 mV um: main nfet W L = 0.6 um^2, sigma Vt 6.5 mV; pfet 1.2 um^2, 4.6 mV. An
   edge's stage delay moves by about 1.3 dVt / (vring - Vt); at 600 MHz, tt, vring 1.08 V
   (benches/lvlshift.sp) the overdrives are about 0.6 V (lvt n) and 0.4 V (p): 1.4 % and 1.5 % sigma
-  an edge, and the couplers average p[i] with n[i]. Estimate, not a mismatch run.
+  an edge, and the couplers average p[i] with n[i]. Estimate, not a mismatch run. At twice the
+  width: 1.2 and 2.4 um^2, 4.6 and 3.2 mV, 1.0 and 1.1 % an edge.
 
 **DAC** (base 3 bands, 63 bands as 7 unary units of 8 bands and binary units of 1, 2, 4 bands,
 8 fine bits; every unit cascoded, current steering below the cascode).
-- U = pfet_01v8 W 0.42 L 2 (L >= 1 um). The reference diode in bias is 800 U at 75 uA (940 U
+- U = pfet_01v8 W 0.42 L 2 (L >= 1 um; now two of them, at 0.85 of this density: "Ring at twice
+  the width"). The reference diode in bias is 800 U at 75 uA (940 U
   before design review S4), so U = 0.094 uA and a band = 15.0 uA at tt, 27 C; the DAC bench reads
   an LSB of 0.0912 uA (band 20), 17 % above the 0.0782 uA of the 940 U diode (the unit's drain sits
   lower than before, hence a little less than the 17.5 % of the ratio). The bias's boost diode
@@ -189,18 +308,21 @@ the top code to pass 800 MHz, little enough at ff, 125 C that the lowest code st
   MIM capacitor, against 91 (uncascoded) and 356 (63-unit thermometer DAC); 18 code lines.
 
 **Bias** (`analog/bias.sp`, 31 MOSFETs; figures: "Bias: noise, start-up and leakage" below).
-- Beta multiplier XM1 (diode) and XM2 (4 x XM1, source resistor XR1, res_high_po 0p35 l = 13 um,
+- Beta multiplier (first sizes; now every device m 2 and XR1 l = 6 um, 15 uA a branch: "Ring at
+  twice the width") XM1 (diode) and XM2 (4 x XM1, source resistor XR1, res_high_po 0p35 l = 13 um,
   about 13 kohm) with the pfet mirror XM3/XM4: I = 2 (1 - 1/sqrt 4)^2 / (un Cox (W/L) R^2), about
   7.5 uA a branch at tt 27 C, rising with temperature (mobility falls faster than the poly
   resistor; the reference rose 1.6 x from -40 to 125 C in an operating-point check at tt).
-- Reference branch: XM5 = 10 x XM1 pulls 75 uA through the diode XM6 = 800 U (U = the DAC's unit
+- Reference branch (first sizes; now XM5 m 17 pulls 127.5 uA through 1600 W 0.42 devices, so a
+  coarse unit carries 25.5 uA at tt): XM5 = 10 x XM1 pulls 75 uA through the diode XM6 = 800 U (U = the DAC's unit
   pfet W 0.42 L 2), so U carries 0.094 uA and a coarse unit (160 U) 15 uA at tt (940 U, 0.08 uA before
   design review S4). A strong branch,
   so that the DAC's gate capacitance charges quickly. en low: vx and vbpr pulled to vdd, vn and vt
   to vss; every current off, vbp at vdd.
 - Filter (B2, S5): vbp = vbpr through XRF (res_high_po 0p35, l = 2000 um, 2.0 Mohm at tt) into the
   DAC's gates and XCF (MIM 5 pF to vdd, so that vbp follows the pfet sources). The total on vbp is
-  about 48 pF at the 600 MHz code (from the corner below), so the corner is 1.7 kHz (<= 50 kHz) and
+  about 48 pF at the 600 MHz code (from the corner below; about twice with the units of two
+  devices, so about 0.9 kHz), so the corner is 1.7 kHz (<= 50 kHz) and
   the time constant about 0.1 ms.
 - Start-up: the sense pair XSU1/XSU2 kicks vx while vn is low. The timer vt is a 0.8 pF MIM charged
   by XT1 (13 U, about 1.2 uA). Until vt reaches about 0.5 V (the skewed inverter XBIN/XBIP, sharpened by two
@@ -650,7 +772,9 @@ phases_minutes). 24 runs a CI: about 58 core-minutes.
 
 ## Simulation cost
 
-Device count of the dco: 329 MOSFETs (bias 31, dac 114, ring 48, 12 x lvlshift 10, 8 x ocload 2),
+Device count of the dco: 329 MOSFETs (bias 31, dac 114, ring 48, 12 x lvlshift 10, 8 x ocload 2;
+the drawn ring at twice the width extracts to 72, its main devices in two fingers, so every deck on
+the extracted ring holds 24 more),
 2 kit resistors and 3 MIM capacitors, plus estimated wire capacitors (the cascoded DAC's 23 more MOSFETs
 are about 4 % more kit MOSFETs in the loop deck; the second outputs' taps, design review S3, removed
 the eleven taploads and three ocloads); before the eleven ocloads (the
@@ -729,6 +853,15 @@ node: one stage pitch of 9.10 um and every link 10.10 um, shorter than estimated
 drain column and its coupler cross connection carry more than the table's share.
 
 ## Open items
+
+- Ring at twice the width (design review T2): the phases bench (its ring and shifter shares under
+  mismatch) is not rerun on these cells; its start words (model/phases.py) were found on the first
+  cells and the frequency at a code moved 0-7 %. Nor are the noise bench (the vbp filter's corner
+  moved to about 0.9 kHz), the loop, the model bench, or the tuning bench at tt -40 / 125 C, ss
+  125 C and ff -40 C; the settling constants TAU_1G in model/dco.py were measured on the first
+  cells. The bias's 0.3 mW line is exceeded at 125 C (0.367 mW at tt, 0.488 at ff 1.89 V), and
+  its start at ss 1.71 V -40 C is 1.32 us against 1 us (1.18 with the first cells on the same
+  header). The tuning schedule plans over its 80 000 points at every case (pending: dco_minutes).
 
 - Level shifter delay mismatch (B3): the phases bench reads 4.1 ps (tt) and 5.4 ps (ss) of delay
   spread on average at 600 MHz against 2 ps, and the phase-spacing rows miss ("Phase spacing").
