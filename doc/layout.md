@@ -47,7 +47,7 @@ shared p-tap.
 
 ## Extracted figures
 
-`signoff run signoff/ring.toml -j 2` on commit a747a39 (the cells of commit 7f9545f): drc pass (no
+`signoff run signoff/ring.toml -j 2` on commit abcdb09 (the cells of commit 25ae934): drc pass (no
 violation in KLayout or Magic), lvs pass (72 drawn devices merged to the schematic's 48, and 14
 ports, match), pex pass, spec pass, the layout fault caught; SIGNOFF PASS. Cell 27.30 x 31.02 um,
 ring.area_um2 = 846.85 (the same outline as the first drawing), ring.wiring_fF = 134.2 (112.7 with
@@ -77,7 +77,8 @@ the bias, with the loop's loads on every shifter output, from the DC point with 
 p0, at 10 ps steps for 70 ns; the frequency is ls0's over 20 periods, printed only when the 20
 periods before them agree within 0.2 %. A run takes about 20 s on one core. The table gives
 `signoff sim signoff/ring.toml ring -j 2` (extracted) and the same with `--schematic` (the bare
-schematic, no wire load), both on commit 7f9545f, beside the first drawing's figures (one finger a
+schematic, no wire load), both on commit 7f9545f (commit 25ae934's 9.8 pF on vcas moves them by
+under 0.01 %: 823.65 MHz at ss -40 C in the sign-off run above), beside the first drawing's figures (one finger a
 device, the DAC at the first unit current; `signoff run signoff/ring.toml` and `--schematic` on
 commit c2f1842).
 
