@@ -14,7 +14,9 @@ Each bench in benches/ carries a corner header (.lib ... tt, .param vdd, .temp);
 deck with that header swapped for the case's kit models, chosen as signoff chooses them for a
 [[corner]] with res and cap (continuous parameter files and rescap sections of the kit's combined
 models), and the deck's relative includes made absolute. Nothing else of a deck changes, except
-the counter bench's ftop: the ring bench's frequency at the dac bench's top-code current, same case.
+the counter's: its deck is the project's counter bench deck as model/counter_bench.py builds it
+(benches/counter_check.sp, the cells edge_det and counter from analog/), with the case's header and
+ftop, the ring bench's frequency at the dac bench's top-code current at the same case.
 
 Every run is timed and judged: an ngspice error, a failed measure that the bench does not test
 itself, a missing figure, or a self-checking bench's FAIL or missing pass line is a failure.
@@ -54,7 +56,7 @@ BLOCKS = {
     "ring": {"deck": "ring.sp", "self": None, "after": ["dac"]},
     "lvlshift": {"deck": "lvlshift.sp", "self": None, "after": []},
     "edge_det": {"deck": "edge_det.sp", "self": "edge_det_bench", "after": []},
-    "counter": {"deck": "counter.sp", "self": "counter_bench", "after": ["ring"]},
+    "counter": {"deck": "counter_check.sp", "self": None, "after": ["dac", "ring"], "cells": ("edge_det", "counter")},
     "sa_latch": {"deck": "sa_latch.sp", "self": "sa_latch_bench", "after": []},
     "outbuf": {"deck": "outbuf.sp", "self": "outbuf_bench", "after": []},
 }
@@ -68,6 +70,9 @@ NO_BENCH = {"pc_clkdrv": "no bench of its own: one slice of it clocks each latch
 RING_MA = (50, 100, 200, 400, 800, 1200)     # ring bench currents (uA, ring = 10 x iref)
 RING_REACH = 0.1                             # extrapolation past the ring bench's top current
 LS_CASES = ("low", "f600", "top")            # lvlshift bench cases
+LS_LOW_RING_UA = 40.0                        # its low case: iref 4 uA into the 160-unit diode, 1600 units to the ring
+LS_WINDOW_PS = 20.0                          # the architecture's lvlshift row: same-side window at 600 MHz
+COUNTER_CHECK = "counter_check"              # the counter bench's line prefix
 
 
 class CrossError(RuntimeError):
@@ -193,10 +198,48 @@ def parse_ring(text):
     return need(pairs(text), names, "ring")
 
 
+def strict_values(text, names, block):
+    """{name: value} of the log's 'name = value' lines for `names`, the last of each; a value that
+    is not a number fails (CrossError), where pairs() would pass over it."""
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if m and m.group(1) in names:
+            try:
+                value = float(m.group(2))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise CrossError(f"{block} log: unparsed value in '{line.strip()}'", out)
+            out[m.group(1)] = value
+    return out
+
+
+LS_ALWAYS = (["vr_low", "ls_hi_low", "ls_lo_low", "p_ls_low_mw", "sw_low", "window_ps"]
+             + [f"{k}_{c}{s}" for c in ("f600", "top") for k, s in
+                (("f", "_mhz"), ("vr", ""), ("ls_hi", ""), ("ls_lo", ""), ("tdr", ""), ("tdf", ""),
+                 ("win", "_ps"), ("p_ls", "_mw"))])
+LS_LOW_TIMING = ("f_low_mhz", "tdr_low", "tdf_low", "win_low_ps")
+
+
 def parse_lvlshift(text):
-    names = [f"{k}_{c}{s}" for c in LS_CASES for k, s in
-             (("f", "_mhz"), ("vr", ""), ("ls_hi", ""), ("ls_lo", ""), ("tdr", ""), ("tdf", ""), ("p_ls", "_mw"))]
-    return need(pairs(text), names, "lvlshift")
+    """The lvlshift bench's figures. The low case's timing is printed only where ls0 switched rail
+    to rail there (sw_low = 1): it must be there then and absent otherwise; sw_low is 0 or 1, and
+    window_ps is the f600 case's window."""
+    vals = strict_values(text, set(LS_ALWAYS) | set(LS_LOW_TIMING), "lvlshift")
+    fig = need(vals, LS_ALWAYS, "lvlshift")
+    sw = fig["sw_low"]
+    if sw not in (0.0, 1.0):
+        raise CrossError(f"lvlshift log: sw_low = {sw:g}, neither 0 nor 1", fig)
+    if sw == 1.0:
+        fig.update(need(vals, LS_LOW_TIMING, "lvlshift (ls0 switched at the low current)"))
+    else:
+        extra = [n for n in LS_LOW_TIMING if n in vals]
+        if extra:
+            raise CrossError(f"lvlshift log has {', '.join(extra)} though ls0 held at the low current", fig)
+    if fig["window_ps"] != fig["win_f600_ps"]:
+        raise CrossError(f"lvlshift log: window_ps {fig['window_ps']:g} is not win_f600_ps {fig['win_f600_ps']:g}", fig)
+    return fig
 
 
 def parse_edge_det(text):
@@ -204,29 +247,51 @@ def parse_edge_det(text):
                 "edge_det")
 
 
-_CNT = re.compile(rf"^\s*f_mhz = ({_NUM}) cycle = (\d+) cnt = (\d+) step = ({_NUM})", re.M)
-_RR = re.compile(rf"^\s*refref_delay_ps = ({_NUM})\s+refref_width_ps = ({_NUM})\s+at f = ({_NUM})", re.M)
-_RIP = re.compile(rf"^\s*ripple_ps = ({_NUM})\s+window_ps = ({_NUM})\s+at f = ({_NUM})", re.M)
+_CC_STEP = re.compile(rf"^\s*{COUNTER_CHECK}: f_hz ({_NUM}) cycle (\d+) cnt (\d+) step (-?\d+)\s*$")
+_CC_RIP = re.compile(rf"^\s*{COUNTER_CHECK}: f_hz ({_NUM}) refref_delay_ps ({_NUM}) ripple_ps ({_NUM}) "
+                     rf"window_ps ({_NUM})\s*$")
+_CC_FAIL = re.compile(rf"^\s*{COUNTER_CHECK}: FAIL\b")
+CC_FIGURES = ("failures", "ftop_mhz", "ripple_top_ps", "window_top_ps")   # model/counter_bench.py's
+CC_FREQS = (400, 600)                                                      # MHz, and ftop
 
 
 def parse_counter(text):
-    """Per frequency: count steps seen, refref delay and width, ripple and its window."""
-    fig = {}
+    """The counter bench's figures (benches/counter_check.sp): failures, ftop_mhz, ripple_top_ps,
+    window_top_ps; at each frequency (MHz, rounded: 400, 600 and ftop) the count steps seen
+    (steps_<f>), refref's delay, the ripple and its window (refref_delay_ps_<f>, ripple_ps_<f>,
+    window_ps_<f>); fail_lines, the bench's FAIL lines. A missing or garbled figure, a FAIL count
+    that is not `failures`, or a frequency without its ripple line fails."""
+    fig = strict_values(text, set(CC_FIGURES), "counter")
+    fig = need(fig, CC_FIGURES, "counter")
     steps = {}
-    for m in _CNT.finditer(text):
-        steps.setdefault(float(m.group(1)), set()).add(int(float(m.group(4))))
-    for m in _RR.finditer(text):
-        f = round(float(m.group(3)) / 1e6)
-        fig[f"refref_delay_ps_{f}"] = float(m.group(1))
-        fig[f"refref_width_ps_{f}"] = float(m.group(2))
-    for m in _RIP.finditer(text):
-        f = round(float(m.group(3)) / 1e6)
-        fig[f"ripple_ps_{f}"] = float(m.group(1))
-        fig[f"window_ps_{f}"] = float(m.group(2))
-    for f, s in steps.items():
-        fig[f"steps_{round(f / 1e6)}"] = "/".join(str(x) for x in sorted(s))
-    if not steps or not any(k.startswith("ripple_ps_") for k in fig):
-        raise CrossError("counter log lacks its count or ripple lines")
+    fails = []
+    for line in text.splitlines():
+        if _CC_FAIL.match(line):
+            fails.append(line.strip()[len(COUNTER_CHECK) + 2:])
+            continue
+        m = _CC_STEP.match(line)
+        if m:
+            steps.setdefault(round(float(m.group(1)) / 1e6), set()).add(int(m.group(4)))
+            continue
+        m = _CC_RIP.match(line)
+        if m:
+            f = round(float(m.group(1)) / 1e6)
+            fig[f"refref_delay_ps_{f}"] = float(m.group(2))
+            fig[f"ripple_ps_{f}"] = float(m.group(3))
+            fig[f"window_ps_{f}"] = float(m.group(4))
+            continue
+        if line.lstrip().startswith(f"{COUNTER_CHECK}:"):
+            raise CrossError(f"counter log: unparsed line '{line.strip()}'", fig)
+    for f, st in sorted(steps.items()):
+        fig[f"steps_{f}"] = "/".join(str(x) for x in sorted(st))
+    if fails:
+        fig["fail_lines"] = "; ".join(fails)
+    if len(fails) != fig["failures"]:
+        raise CrossError(f"counter log: {len(fails)} FAIL lines against failures = {fig['failures']:g}", fig)
+    want = list(CC_FREQS) + [round(fig["ftop_mhz"])]
+    lack = [f"{f} MHz" for f in want if f"ripple_ps_{f}" not in fig or f"steps_{f}" not in fig]
+    if lack:
+        raise CrossError(f"counter log lacks the count or ripple lines at {', '.join(lack)}", fig)
     return fig
 
 
@@ -389,39 +454,81 @@ def judge(block, case, fig, others):
         rows.append(("stage mismatch <= 1.5 % sigma", "-", "n/a: needs mismatch (phases bench)"))
     elif block == "lvlshift":
         v = c["vdd"]
+        imin = (others.get("dac") or {}).get("i_min_ua")
         for k in LS_CASES:
             hi, lo, vr = fig.get(f"ls_hi_{k}"), fig.get(f"ls_lo_{k}"), fig.get(f"vr_{k}")
-            name = f"rail to rail, {k}: ls0 min < 0.05 vdd, max > 0.95 vdd"
+            name = f"rail to rail for every vring a used code gives, {k}: ls0 min < 0.05 vdd, max > 0.95 vdd"
             if hi is None or lo is None:
                 rows.append((name, "-", "miss: no figure"))
+                continue
+            at = "" if vr is None else f" at vring {vr:.3f} V"
+            value = f"{lo:.3f} / {hi:.3f} V{at}"
+            if hi > 0.95 * v and lo < 0.05 * v:
+                rows.append((name, value, "pass"))
+            elif k != "low":
+                rows.append((name, value, "miss"))
+            elif imin is None:
+                rows.append((name, value, f"miss: ls0 does not switch at {LS_LOW_RING_UA:.0f} uA, and no dac "
+                                          "figure at this case places it against the used codes"))
+            elif LS_LOW_RING_UA < imin:
+                rows.append((name, value, f"n/a: not switching below the used codes ({LS_LOW_RING_UA:.0f} uA "
+                                          f"against the lowest code's {imin:.1f} uA; the lowest code's own "
+                                          "vring is not run)"))
             else:
-                at = "" if vr is None else f" at vring {vr:.3f} V"
-                rows.append((name, f"{lo:.3f} / {hi:.3f} V{at}", "pass" if hi > 0.95 * v and lo < 0.05 * v else "miss"))
+                rows.append((name, value, f"miss: ls0 does not switch at {LS_LOW_RING_UA:.0f} uA, within the "
+                                          f"used codes (the lowest code gives {imin:.1f} uA)"))
+        w, f6 = fig.get("window_ps"), fig.get("f_f600_mhz")
+        name = (f"same-side window of ls0/ls6 and ls3/ls9 <= {LS_WINDOW_PS:.0f} ps at 600 MHz (window_ps"
+                + ("" if f6 is None else f", the bench's f600 case at {f6:.1f} MHz") + ")")
+        if w is None:
+            rows.append((name, "-", "miss: no figure"))
+        else:
+            rows.append((name, f"{w:.1f} ps", "pass" if w <= LS_WINDOW_PS else "miss"))
+        for k in ("low", "top"):
+            wk, fk = fig.get(f"win_{k}_ps"), fig.get(f"f_{k}_mhz")
+            if wk is not None:
+                at = "" if fk is None else f" ({fk:.1f} MHz)"
+                rows.append((f"same-side window, {k} case{at}", f"{wk:.1f} ps",
+                             "n/a: the row is at 600 MHz"))
+        for k in LS_CASES:
+            tr, tf = fig.get(f"tdr_{k}"), fig.get(f"tdf_{k}")
+            if tr is not None and tf is not None:
+                rows.append((f"ls0 after the p0 - n0 crossing, rising / falling, {k} case",
+                             f"{tr * 1e12:.1f} / {tf * 1e12:.1f} ps (falling {(tf - tr) * 1e12:+.1f} ps)",
+                             "n/a: no figure in the budget (matched delays, design review T1)"))
+        p6 = fig.get("p_ls_f600_mw")
+        rows.append(("12 lvlshift <= 1.5 mW at 600 MHz (the power budget, tt)",
+                     "-" if p6 is None or f6 is None else f"{p6:.3f} mW at {f6:.1f} MHz, {v:g} V",
+                     "n/a: a tt budget; this case's figure"))
         rows.append(("delay mismatch <= 2 ps sigma at ss, 600 MHz", "-", "n/a: needs mismatch (phases bench)"))
     elif block == "edge_det":
         lo, hi = fig.get("refref_delay_min_ps"), fig.get("refref_delay_max_ps")
         own("no runt on refref; right at every ls0 phase (the bench's checks, 600 MHz)",
             "-" if lo is None or hi is None else f"refref {lo:.0f}-{hi:.0f} ps after its ls0 fall")
     elif block == "counter":
-        steps = ", ".join(f"{k[6:]} MHz: {v}" for k, v in fig.items() if k.startswith("steps_"))
-        own(f"counts right at 400, 600, 630 MHz and the ring's top ({others.get('_ftop', 0) / 1e6:.0f} MHz)",
-            f"steps {steps}")
-        slow = fig.get("ripple_ps_400")
-        for k, v in list(fig.items()):
-            if k.startswith("ripple_ps_"):
-                f = k[10:]
-                w = fig.get(f"window_ps_{f}")
-                name = f"ripple before refref less 50 ps, {f} MHz"
-                if w is None:
-                    rows.append((name, f"{v:.0f} ps", "miss: no window"))
-                elif slow is not None and v < 0.5 * slow:
-                    # the bench times the toggle from the last ls0 rise before it: a ripple over one
-                    # period reads short by a period
-                    t = 1e6 / float(f)
-                    rows.append((name, f"{v:.0f} ps read, {v + t:.0f} with the period it skips, of {w:.0f}",
-                                 "pass" if v + t <= w - 50 else "miss"))
-                else:
-                    rows.append((name, f"{v:.0f} of {w:.0f} ps", "pass" if v <= w - 50 else "miss"))
+        top = fig.get("ftop_mhz")
+        freqs = list(CC_FREQS) + ([round(top)] if top is not None else [])
+        steps = ", ".join(f"{f} MHz: {fig[f'steps_{f}']}" for f in freqs if f"steps_{f}" in fig)
+        n = fig.get("failures")
+        name = ("counts right, every bit at a clean level, ripple 50 ps before refref at 400, 600 MHz and "
+                f"the ring's top ({'-' if top is None else f'{top:.0f}'} MHz): the counter bench's failures")
+        if n is None:
+            rows.append((name, "-", "miss: no figure"))
+        else:
+            lines = fig.get("fail_lines", "")
+            shown = "; ".join(lines.split("; ")[:3]) + ("; ..." if lines.count("; ") >= 3 else "")
+            rows.append((name, f"{n:.0f} (steps {steps})" + (f": {shown}" if lines else ""),
+                         "pass" if n == 0 else "miss"))
+        want = others.get("_ftop")
+        if want and top is not None and abs(top - want / 1e6) > 0.01:
+            rows.append(("the deck ran at the case's ftop", f"{top:.2f} MHz against {want / 1e6:.2f}", "miss"))
+        for f in freqs:
+            r, w = fig.get(f"ripple_ps_{f}"), fig.get(f"window_ps_{f}")
+            name = f"ripple before refref less 50 ps, {f} MHz"
+            if r is None or w is None:
+                rows.append((name, "-", "miss: no figure"))
+            else:
+                rows.append((name, f"{r:.0f} of {w:.0f} ps", "pass" if r <= w - 50 else "miss"))
     elif block == "sa_latch":
         ts = [fig.get(f"tres_r{k}_ps") for k in range(1, 5)]
         if None in ts:
@@ -469,13 +576,33 @@ def counter_ftop(ring_fig, dac_fig):
 
 
 # ---------------------------------------------------------------- running
+def make_deck(block, case, folder, params=None):
+    """The deck of one run: the bench with the case's corner header; for a block with its own
+    project bench (BLOCKS' cells), the deck as that bench builds it (model/counter_bench.py's
+    make_deck), its cells from analog/ through a netlist written in the run's folder."""
+    spec = BLOCKS[block]
+    header = corner_header(case)
+    if not spec.get("cells"):
+        return swap_header((BENCHES / spec["deck"]).read_text(), header, BENCHES, params)
+    import counter_bench   # imports this module: loaded here, not at the top
+    netlist = Path(folder) / "cells.sp"
+    netlist.write_text("".join(f'.include "{(ROOT / "analog" / f"{c}.sp").resolve()}"\n' for c in spec["cells"]))
+    ftop = (params or {}).get("ftop")
+    if ftop is None:
+        raise CrossError(f"{block}: no ftop for the deck")
+    try:
+        return counter_bench.make_deck(header, netlist, ftop, BENCHES / spec["deck"])
+    except counter_bench.BenchError as e:
+        raise CrossError(f"{block}: {e}") from None
+
+
 def run_one(block, case, out, params=None):
     """Write and run one deck; returns its run record (also written as run.json)."""
     folder = out / case / block
     folder.mkdir(parents=True, exist_ok=True)
     rec = {"block": block, "case": case, "params": params or {}, "cells": cells_state()}
     try:
-        deck = swap_header((BENCHES / BLOCKS[block]["deck"]).read_text(), corner_header(case), BENCHES, params)
+        deck = make_deck(block, case, folder, params)
     except (CrossError, OSError) as e:
         rec.update(rc=None, minutes=0.0, setup_error=str(e))
         (folder / "run.json").write_text(json.dumps(rec, indent=1))
@@ -599,10 +726,14 @@ def record(out, cases, blocks, command):
         "Cases c and d use 1.71 V and the temperature of the same transistors' crossing (125 C with ff,",
         "-40 C with ss) for every block. Each deck is its bench with the corner header swapped (the kit's",
         "continuous parameter files and rescap sections, as signoff chooses them for a [[corner]] with res",
-        "and cap) and, for the counter, ftop set to the ring bench's frequency at the dac bench's top-code",
-        "current at the same case. Mismatch is off (MC_MM_SWITCH=0): sigma rows are not judged here.",
-        "bias.sp and lvlshift.sp compute power with 1.8 V and cross at 0.9 V whatever the supply (their",
-        "power reads 5 % high at 1.71 V); ring.sp crosses ls0 at 0.9 V. Only bias (and the dac bench, which",
+        "and cap). The counter's deck is the project's counter bench deck (counter_check.sp, with edge_det",
+        "and counter from analog/, as model/counter_bench.py builds it: 400 MHz, 600 MHz and ftop), ftop",
+        "set to the ring bench's frequency at the dac bench's top-code current at the same case, rounded up",
+        "to 10 MHz. Mismatch is off (MC_MM_SWITCH=0): sigma rows are not judged here. bias.sp times en",
+        "and its bypass at 0.9 V and ring.sp crosses ls0 at 0.9 V whatever the supply; lvlshift.sp and",
+        "counter_check.sp cross at half the case's supply and read power at it.",
+        "lvlshift.sp's low case feeds the ring 40 uA: where ls0 holds there, the row says whether that is",
+        "below the dac bench's lowest-code current at the case. Only bias (and the dac bench, which",
         "holds the bias) and the sa_latch bench's input resistors are kit resistors and capacitors: for the",
         "other benches case c is the circuit of case b and d that of a. Of those, ring, lvlshift, edge_det",
         "and outbuf are not run again at c and d (`--repeats` runs them): their rows there read the run of",
@@ -655,6 +786,14 @@ def record(out, cases, blocks, command):
     return "\n".join(lines) + "\n", problems
 
 
+def command_line(a, argv):
+    """How the record was made: `make crossings`, or this script with the arguments given."""
+    args = sys.argv[1:] if argv is None else list(argv)
+    if a.from_logs or a.blocks != ",".join(BLOCKS) or a.cases != "abcd" or a.repeats:
+        return "python3 model/crossings.py " + " ".join(args)
+    return "make crossings"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the block benches at the crossings, recorded")
     ap.add_argument("--out", default=str(ROOT / "build" / "crossings"))
@@ -676,7 +815,7 @@ def main(argv=None):
             ap.error(f"block {b}: one of {', '.join(BLOCKS)}")
     if not a.from_logs:
         run_all(out, cases, blocks, a.jobs, a.repeats)
-    text, problems = record(out, list(CASES), list(BLOCKS), "make crossings")
+    text, problems = record(out, list(CASES), list(BLOCKS), command_line(a, argv))
     Path(a.record).write_text(text)
     print(f"crossings: {len(problems)} misses or failures; record {a.record}")
     for p in problems:

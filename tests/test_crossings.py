@@ -42,16 +42,62 @@ t_bypass_ns = 1.100000e+03
 p_bias_mw = 1.650000e-01
 """
 
-COUNTER_LOG = """f_mhz = 4e+08 cycle = 1 cnt = 10 step = 8 tcheck_v = 1.7
-f_mhz = 4e+08 cycle = 2 cnt = 18 step = 8 tcheck_v = 1.7
-refref_delay_ps = 290  refref_width_ps = 2400  at f = 4e+08
-ripple_ps = 600  window_ps = 1540  at f = 4e+08
-f_mhz = 6.3e+08 cycle = 1 cnt = 12 step = 12 tcheck_v = 0
-f_mhz = 6.3e+08 cycle = 2 cnt = 25 step = 13 tcheck_v = 0
-refref_delay_ps = 300  refref_width_ps = 1500  at f = 6.3e+08
-ripple_ps = 1060  window_ps = 1093.7  at f = 6.3e+08
-counter_bench: pass
+# the counter bench's log (benches/counter_check.sp) as ngspice-45 prints it, ftop 870 MHz
+COUNTER_LOG = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+vb                  =  1.710000e+00
+counter_check: f_hz 4E+08 cycle 1 cnt 9 step 8
+counter_check: f_hz 4E+08 cycle 2 cnt 17 step 8
+counter_check: f_hz 4E+08 refref_delay_ps 394.9 ripple_ps 449.57 window_ps 1644.9
+counter_check: f_hz 6E+08 cycle 1 cnt 12 step 12
+counter_check: f_hz 6E+08 cycle 2 cnt 24 step 12
+counter_check: f_hz 6E+08 refref_delay_ps 391.2 ripple_ps 437.03 window_ps 1224.53
+counter_check: f_hz 8.7E+08 cycle 1 cnt 17 step 17
+counter_check: f_hz 8.7E+08 cycle 2 cnt 35 step 18
+counter_check: f_hz 8.7E+08 refref_delay_ps 381.11 ripple_ps 429.93 window_ps 955.83
+ftop_mhz = 870
+ripple_top_ps = 429.93
+window_top_ps = 955.83
+failures = 0
 """
+
+# the lvlshift bench's log (benches/lvlshift.sp), ls0 switching at the low current (sw_low = 1)
+LVLSHIFT_LOG = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+vr_low              =  9.365192e-01 from=  1.000000e-07 to=  1.600000e-07
+vr_low = 9.365192e-01
+ls_hi_low = 1.703123e+00
+ls_lo_low = -1.78352e-03
+p_ls_low_mw = 1.661732e-01
+sw_low = 1.000000e+00
+f_low_mhz = 5.457964e+01
+tdr_low = 1.971200e-09
+tdf_low = 1.897100e-09
+win_low_ps = 8.490000e+01
+f_f600_mhz = 5.952594e+02
+vr_f600 = 1.194123e+00
+ls_hi_f600 = 1.701080e+00
+ls_lo_f600 = -1.68303e-02
+tdr_f600 = 2.472000e-10
+tdf_f600 = 3.307000e-10
+win_f600_ps = 8.315000e+01
+p_ls_f600_mw = 1.502637e+00
+window_ps = 8.315000e+01
+f_top_mhz = 1.161069e+03
+vr_top = 1.401417e+00
+ls_hi_top = 1.699547e+00
+ls_lo_top = -2.41919e-02
+tdr_top = 1.646100e-10
+tdf_top = 2.642100e-10
+win_top_ps = 9.951000e+01
+p_ls_top_mw = 2.940523e+00
+"""
+LOW_TIMING_LINES = ("f_low_mhz", "tdr_low", "tdf_low", "win_low_ps")
+
+
+def held_low(log=LVLSHIFT_LOG):
+    """The log of a run where ls0 held at the low current: sw_low = 0, no low-case timing."""
+    keep = [ln for ln in log.splitlines() if not ln.startswith(LOW_TIMING_LINES)]
+    return "\n".join(keep).replace("sw_low = 1.000000e+00", "sw_low = 0.000000e+00").replace(
+        "ls_hi_low = 1.703123e+00", "ls_hi_low = 9.100000e-01") + "\n"
 
 
 def test_header_swap_replaces_the_corner_header_only():
@@ -104,8 +150,15 @@ def test_known_logs_give_known_figures():
     assert fig["t_start_ns"] == 990.0 and fig["p_bias_mw"] == pytest.approx(0.165) and fig["i_off_ua"] == 0.005
     fig, fails = x.read_run("counter", COUNTER_LOG, 0)
     assert fails == []
-    assert fig["steps_400"] == "8" and fig["steps_630"] == "12/13"
-    assert fig["ripple_ps_630"] == 1060 and fig["window_ps_630"] == 1093.7 and fig["refref_delay_ps_400"] == 290
+    assert fig["steps_400"] == "8" and fig["steps_600"] == "12" and fig["steps_870"] == "17/18"
+    assert fig["ripple_ps_870"] == 429.93 and fig["window_ps_870"] == 955.83 and fig["refref_delay_ps_400"] == 394.9
+    assert fig["ripple_ps_400"] == 449.57 and fig["window_ps_400"] == 1644.9       # not another frequency's
+    assert fig["failures"] == 0 and fig["ftop_mhz"] == 870 and "fail_lines" not in fig
+    fig, fails = x.read_run("lvlshift", LVLSHIFT_LOG, 0)
+    assert fails == []
+    assert fig["tdr_f600"] == pytest.approx(247.2e-12) and fig["tdf_f600"] == pytest.approx(330.7e-12)
+    assert fig["window_ps"] == pytest.approx(83.15) and fig["win_top_ps"] == pytest.approx(99.51)
+    assert fig["vr_low"] == pytest.approx(0.9365192) and fig["sw_low"] == 1 and fig["f_low_mhz"] == pytest.approx(54.57964)
 
 
 def test_rows_judge_the_budgets():
@@ -120,20 +173,72 @@ def test_rows_judge_the_budgets():
     fig["t_start_ns"] *= 2
     assert x.judge("bias", "a", fig, {})[0][2] == "miss"
     fig, _ = x.read_run("counter", COUNTER_LOG, 0)
-    rows = x.judge("counter", "a", fig, {"_self_ok": True, "_ftop": 8e8})
-    ripple = [r for r in rows if r[0].startswith("ripple")]
-    assert [r[2] for r in ripple] == ["pass", "miss"]       # 1060 ps against 1093.7 - 50
+    rows = x.judge("counter", "a", fig, {"_ftop": 870e6})
+    assert [r[2] for r in rows] == ["pass"] * 4
+    assert rows[0][1].startswith("0 (steps 400 MHz: 8, 600 MHz: 12, 870 MHz: 17/18)")
+    assert [r[1] for r in rows[1:]] == ["450 of 1645 ps", "437 of 1225 ps", "430 of 956 ps"]
+
+
+def lvl_rows(fig, case="a", imin=28.9):
+    return {r[0].split(":")[0]: r for r in x.judge("lvlshift", case, fig, {"dac": {"i_min_ua": imin}})}
 
 
 def test_lvlshift_rail_to_rail_at_the_case_supply():
-    fig = {}
-    for k in x.LS_CASES:
-        fig.update({f"f_{k}_mhz": 500, f"vr_{k}": 1.0, f"ls_hi_{k}": 1.70, f"ls_lo_{k}": 0.01,
-                    f"tdr_{k}": 2e-10, f"tdf_{k}": 3e-10, f"p_ls_{k}_mw": 0.8})
-    assert [r[2] for r in x.judge("lvlshift", "a", fig, {})][:3] == ["pass"] * 3
-    fig["ls_hi_low"] = 1.70 / 2
-    fig["ls_lo_top"] = 0.1
-    assert [r[2] for r in x.judge("lvlshift", "a", fig, {})][:3] == ["miss", "pass", "miss"]
+    fig, _ = x.read_run("lvlshift", LVLSHIFT_LOG, 0)
+    rows = [r for r in x.judge("lvlshift", "a", fig, {"dac": {"i_min_ua": 28.9}}) if r[0].startswith("rail")]
+    assert [r[2] for r in rows] == ["pass"] * 3               # 1.70 V over 0.95 x 1.71 V
+    assert "at vring 0.937 V" in rows[0][1]
+    fig["ls_hi_f600"] = 1.70 / 2
+    fig["ls_lo_top"] = 0.1                                    # over 0.05 x 1.71 V
+    rows = [r for r in x.judge("lvlshift", "a", fig, {"dac": {"i_min_ua": 28.9}}) if r[0].startswith("rail")]
+    assert [r[2] for r in rows] == ["pass", "miss", "miss"]
+
+
+def test_lvlshift_held_low_judged_against_the_lowest_code():
+    fig, fails = x.read_run("lvlshift", held_low(), 0)
+    assert fails == [] and fig["sw_low"] == 0 and "win_low_ps" not in fig
+    low = [r for r in x.judge("lvlshift", "b", fig, {"dac": {"i_min_ua": 68.1}}) if r[0].startswith("rail")][0]
+    assert low[2].startswith("n/a: not switching below the used codes") and "68.1" in low[2]
+    low = [r for r in x.judge("lvlshift", "a", fig, {"dac": {"i_min_ua": 28.9}}) if r[0].startswith("rail")][0]
+    assert low[2].startswith("miss") and "within the used codes" in low[2]      # 40 uA is a used code's
+    low = [r for r in x.judge("lvlshift", "a", fig, {}) if r[0].startswith("rail")][0]
+    assert low[2].startswith("miss")                                            # nothing to place it against
+    fig["ls_hi_low"] = 1.70                                                     # switching: pass on levels alone
+    low = [r for r in x.judge("lvlshift", "a", fig, {"dac": {"i_min_ua": 68.1}}) if r[0].startswith("rail")][0]
+    assert low[2] == "pass"
+
+
+def test_lvlshift_window_row_and_the_delays():
+    fig, _ = x.read_run("lvlshift", LVLSHIFT_LOG, 0)
+    rows = x.judge("lvlshift", "a", fig, {"dac": {"i_min_ua": 28.9}})
+    win = [r for r in rows if r[0].startswith("same-side window of")][0]
+    assert win[1] == "83.2 ps" and win[2] == "miss" and "595.3 MHz" in win[0]
+    fig["window_ps"] = fig["win_f600_ps"] = 10.0
+    assert [r for r in x.judge("lvlshift", "a", fig, {}) if r[0].startswith("same-side window of")][0][2] == "pass"
+    fig["window_ps"] = 2 * 10.5                                                 # just over 20 ps
+    assert [r for r in x.judge("lvlshift", "a", fig, {}) if r[0].startswith("same-side window of")][0][2] == "miss"
+    d = [r for r in rows if r[0].startswith("ls0 after the p0 - n0 crossing") and r[0].endswith("f600 case")][0]
+    assert d[1] == "247.2 / 330.7 ps (falling +83.5 ps)"                         # rising first
+    p = [r for r in rows if r[0].startswith("12 lvlshift")][0]
+    assert p[1] == "1.503 mW at 595.3 MHz, 1.71 V"
+
+
+@pytest.mark.parametrize("text", [
+    LVLSHIFT_LOG.replace("window_ps = 8.315000e+01\n", ""),                     # the window row's figure
+    LVLSHIFT_LOG.replace("tdf_f600 = 3.307000e-10\n", ""),
+    LVLSHIFT_LOG.replace("p_ls_top_mw = 2.940523e+00\n", ""),
+    LVLSHIFT_LOG.replace("win_low_ps = 8.490000e+01\n", ""),                    # switched, no timing
+    LVLSHIFT_LOG.replace("sw_low = 1.000000e+00", "sw_low = 0.000000e+00"),      # held, yet timing printed
+    LVLSHIFT_LOG.replace("sw_low = 1.000000e+00", "sw_low = 5.000000e-01"),
+    LVLSHIFT_LOG.replace("window_ps = 8.315000e+01", "window_ps = 8.3e+01x"),    # garbled
+    LVLSHIFT_LOG.replace("ls_lo_top = -2.41919e-02", "ls_lo_top = nan-ish"),
+    LVLSHIFT_LOG.replace("ls_lo_top = -2.41919e-02", "ls_lo_top = nan"),
+    LVLSHIFT_LOG.replace("window_ps = 8.315000e+01", "window_ps = 4.000000e+00"),  # not f600's window
+    held_low().replace("sw_low = 0.000000e+00\n", ""),
+])
+def test_lvlshift_missing_or_garbled_figure_fails(text):
+    fig, fails = x.read_run("lvlshift", text, 0)
+    assert fails
 
 
 def test_ring_rows_read_the_dac_currents():
@@ -168,7 +273,17 @@ def test_interpolation_known_answer():
     ("bias", BIAS_LOG + "Error: unknown subckt: xb\n", 0),                      # ngspice error
     ("bias", BIAS_LOG, 1),                                                      # non-zero exit
     ("bias", "\x00\x13garbage t_start_ns\n", 0),
-    ("counter", COUNTER_LOG.split("ripple")[0], 0),                             # cut short
+    ("counter", COUNTER_LOG.split("counter_check: f_hz 8.7E+08 cycle 1")[0], 0),  # cut short
+    ("counter", COUNTER_LOG.replace("failures = 0", "failures = 1"), 0),        # FAIL lines against the figure
+    ("counter", "counter_check: FAIL f=4E+08 cycle 7 count step 40, expected 8 to 8\n" + COUNTER_LOG, 0),
+    ("counter", COUNTER_LOG.replace("ftop_mhz = 870\n", ""), 0),                # a figure missing
+    ("counter", COUNTER_LOG.replace("window_top_ps = 955.83", "window_top_ps = 9x5"), 0),   # garbled
+    ("counter", COUNTER_LOG.replace("ripple_ps 437.03", "ripple_ps #"), 0),     # a garbled ripple line
+    ("counter", COUNTER_LOG.replace("counter_check: f_hz 6E+08 cycle 2 cnt 24 step 12\n", "").replace(
+        "counter_check: f_hz 6E+08 cycle 1 cnt 12 step 12\n", ""), 0),          # no steps at 600 MHz
+    ("counter", COUNTER_LOG + "Error: no such vector tb5\n", 0),              # ngspice error
+    ("counter", COUNTER_LOG + " meas tran tb5 when v(xcn.bit5)=0.855 cross=1 from=1.05e-08 failed!\n", 0),
+    ("counter", COUNTER_LOG, 1),                                                # non-zero exit
     ("dac", "i_b00_f000 = 3.8e-05\n", 0),                                       # dac points missing
 ])
 def test_a_missing_or_garbled_log_fails(block, text, rc):
@@ -230,12 +345,34 @@ def test_dac_known_steps_and_a_non_monotonic_msb():
     assert fig["nonmono_fine"] == 1 and verdicts[1:3] == ["miss", "miss"]
 
 
-def test_counter_ripple_read_over_a_period_is_judged_with_the_period():
-    log = COUNTER_LOG.replace("ripple_ps = 1060  window_ps = 1093.7  at f = 6.3e+08",
-                              "ripple_ps = 100  window_ps = 1093.7  at f = 6.3e+08")
-    fig, _ = x.read_run("counter", log, 0)
-    rows = [r for r in x.judge("counter", "a", fig, {"_self_ok": True}) if r[0].startswith("ripple")]
-    assert rows[1][2] == "miss" and "1687" in rows[1][1]        # 100 + 1587 ps
+def test_counter_failures_and_ripple_judged_from_its_figures():
+    fails = ("counter_check: FAIL f=8.7E+08 cycle 2 count step 35, expected 17 to 18\n"
+             "counter_check: FAIL f=8.7E+08 ripple 931 ps leaves under 50 ps before refref\n")
+    log = fails + COUNTER_LOG.replace("failures = 0", "failures = 2").replace(
+        "ripple_ps 429.93 window_ps 955.83", "ripple_ps 931 window_ps 955.83")
+    fig, run_fails = x.read_run("counter", log, 0)
+    assert run_fails == [] and fig["failures"] == 2 and "count step 35" in fig["fail_lines"]
+    rows = x.judge("counter", "c", fig, {"_ftop": 870e6})
+    assert [r[2] for r in rows] == ["miss", "pass", "pass", "miss"]             # 931 > 955.83 - 50
+    assert "count step 35" in rows[0][1]
+    fig["ripple_ps_870"] = 905.0                                                # 905 < 905.83: just in
+    assert [r[2] for r in x.judge("counter", "c", fig, {"_ftop": 870e6})][-1] == "pass"
+    rows = x.judge("counter", "c", fig, {"_ftop": 1.74e9})                      # ran at another ftop
+    assert any(r[0] == "the deck ran at the case's ftop" and r[2] == "miss" for r in rows)
+
+
+def test_counter_deck_is_the_counter_bench_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    deck = x.make_deck("counter", "b", tmp_path, {"ftop": 1.46e9})
+    lines = deck.splitlines()
+    assert "* counter_check.sp: count steps, levels and ripple at three frequencies" in lines
+    assert ".param ftop=1.46e+09" in lines and ".param vdd=1.71" in lines and ".temp 125" in lines
+    assert f'.include "{tmp_path / "cells.sp"}"' in lines
+    cells = (tmp_path / "cells.sp").read_text()
+    assert cells.count(".include") == 2 and "/analog/edge_det.sp" in cells and "/analog/counter.sp" in cells
+    assert not any(ln.strip().startswith(".include") and "../analog/" in ln for ln in lines)
+    with pytest.raises(x.CrossError):
+        x.make_deck("counter", "b", tmp_path, None)                             # no ftop
 
 
 SA_LOG = """sa_latch_bench: FAIL r1 did not resolve within 10 ns
