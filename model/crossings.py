@@ -585,7 +585,7 @@ def make_deck(block, case, folder, params=None):
     if not spec.get("cells"):
         return swap_header((BENCHES / spec["deck"]).read_text(), header, BENCHES, params)
     import counter_bench   # imports this module: loaded here, not at the top
-    netlist = Path(folder) / "cells.sp"
+    netlist = Path(folder).resolve() / "cells.sp"     # absolute: the deck's relative includes are the bench's
     netlist.write_text("".join(f'.include "{(ROOT / "analog" / f"{c}.sp").resolve()}"\n' for c in spec["cells"]))
     ftop = (params or {}).get("ftop")
     if ftop is None:

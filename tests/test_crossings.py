@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 import os
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -373,6 +374,10 @@ def test_counter_deck_is_the_counter_bench_deck(tmp_path, monkeypatch):
     assert not any(ln.strip().startswith(".include") and "../analog/" in ln for ln in lines)
     with pytest.raises(x.CrossError):
         x.make_deck("counter", "b", tmp_path, None)                             # no ftop
+    monkeypatch.chdir(tmp_path)                                                 # a relative run folder
+    (tmp_path / "run").mkdir()
+    deck = x.make_deck("counter", "b", Path("run"), {"ftop": 1.46e9})
+    assert f'.include "{tmp_path / "run" / "cells.sp"}"' in deck.splitlines()
 
 
 SA_LOG = """sa_latch_bench: FAIL r1 did not resolve within 10 ns
