@@ -256,6 +256,9 @@ def test_ring_rows_read_the_dac_currents():
     rows = x.judge("ring", "b", fig, {"dac": {"i_max_ua": 850.0, "i_min_ua": 38.0}})
     assert [r for r in rows if r[0].startswith("lowest code")][0][2] == "pass"     # 50 MHz bound
     assert x.counter_ftop(fig, {"i_max_ua": 851.0}) == pytest.approx(860e6)
+    assert x.counter_ftop(fig, {"i_max_ua": 1319.0}) == pytest.approx(1320e6)     # 10 % past 1200 uA
+    with pytest.raises(x.CrossError, match="1453 uA is outside"):
+        x.counter_ftop(fig, {"i_max_ua": 1453.0})                               # the counter is not run
 
 
 def test_interpolation_known_answer():
