@@ -572,7 +572,7 @@ def counter_ftop(ring_fig, dac_fig):
     f = ring_at(ring_fig, dac_fig["i_max_ua"])
     if f is None:
         raise CrossError(f"the dac's top-code current {dac_fig['i_max_ua']:.0f} uA is outside the ring bench's reach "
-                         f"({RING_MA[0]}-{RING_MA[-1]} uA, read {RING_REACH:.0%} beyond its top along its top segment)")
+                         f"({RING_MA[0]}-{RING_MA[-1]} uA, read {RING_REACH * 100:.0f} % beyond its top along its top segment)")
     return math.ceil(f / 10.0) * 10e6
 
 
