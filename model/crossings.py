@@ -72,6 +72,7 @@ RING_REACH = 0.1                             # extrapolation past the ring bench
 LS_CASES = ("low", "f600", "top")            # lvlshift bench cases
 LS_LOW_RING_UA = 40.0                        # its low case: iref 4 uA into the 160-unit diode, 1600 units to the ring
 LS_WINDOW_PS = 20.0                          # the architecture's lvlshift row: same-side window at 600 MHz
+LS_F600_TOL = 0.05                           # the bench's f600 case (its current scaled from one run) stands for 600 MHz
 COUNTER_CHECK = "counter_check"              # the counter bench's line prefix
 
 
@@ -464,7 +465,12 @@ def judge(block, case, fig, others):
             at = "" if vr is None else f" at vring {vr:.3f} V"
             value = f"{lo:.3f} / {hi:.3f} V{at}"
             if hi > 0.95 * v and lo < 0.05 * v:
-                rows.append((name, value, "pass"))
+                if k == "low" and imin is not None and LS_LOW_RING_UA > imin:
+                    # the bench's low case stands for the lowest vring only below the lowest code
+                    rows.append((name, value, f"miss: not shown down to the lowest code's {imin:.1f} uA: the "
+                                              f"bench's low case is {LS_LOW_RING_UA:.0f} uA"))
+                else:
+                    rows.append((name, value, "pass"))
             elif k != "low":
                 rows.append((name, value, "miss"))
             elif imin is None:
@@ -482,8 +488,12 @@ def judge(block, case, fig, others):
                 + ("" if f6 is None else f", the bench's f600 case at {f6:.1f} MHz") + ")")
         if w is None:
             rows.append((name, "-", "miss: no figure"))
+        elif w > LS_WINDOW_PS:
+            rows.append((name, f"{w:.1f} ps", "miss"))
+        elif f6 is None or abs(f6 / 600.0 - 1) > LS_F600_TOL:
+            rows.append((name, f"{w:.1f} ps", "miss: not read at 600 MHz"))
         else:
-            rows.append((name, f"{w:.1f} ps", "pass" if w <= LS_WINDOW_PS else "miss"))
+            rows.append((name, f"{w:.1f} ps", "pass"))
         for k in ("low", "top"):
             wk, fk = fig.get(f"win_{k}_ps"), fig.get(f"f_{k}_mhz")
             if wk is not None:
@@ -734,14 +744,16 @@ def record(out, cases, blocks, command):
         "set to the ring bench's frequency at the dac bench's top-code current at the same case, rounded up",
         "to 10 MHz. Mismatch is off (MC_MM_SWITCH=0): sigma rows are not judged here. bias.sp times en",
         "and its bypass at 0.9 V and ring.sp crosses ls0 at 0.9 V whatever the supply; lvlshift.sp and",
-        "counter_check.sp cross at half the case's supply and read power at it.",
-        "lvlshift.sp's low case feeds the ring 40 uA: where ls0 holds there, the row says whether that is",
-        "below the dac bench's lowest-code current at the case. Only bias (and the dac bench, which",
-        "holds the bias) and the sa_latch bench's input resistors are kit resistors and capacitors: for the",
-        "other benches case c is the circuit of case b and d that of a. Of those, ring, lvlshift, edge_det",
-        "and outbuf are not run again at c and d (`--repeats` runs them): their rows there read the run of",
-        "b or a (the ring's against the dac bench's currents at c or d); where a c or d run exists, a row",
-        "says whether it gave the same figures. The counter runs at every case, at that case's ftop.",
+        "counter_check.sp cross at half the case's supply, and lvlshift.sp reads power at it.",
+        "lvlshift.sp's low case feeds the ring 40 uA: it stands for the lowest code's vring only where the",
+        "dac bench's lowest-code current at the case is above that, and where ls0 holds there the row says",
+        "whether 40 uA is below the used codes; its f600 case stands for 600 MHz within 5 %.",
+        "Only bias (and the dac bench, which holds the bias) and the sa_latch bench's input resistors are",
+        "kit resistors and capacitors: for the other benches case c is the circuit of case b and d that of",
+        "a. Of those, ring, lvlshift, edge_det and outbuf are not run again at c and d (`--repeats` runs",
+        "them): their rows there read the run of b or a (the ring's against the dac bench's currents at c",
+        "or d); where a c or d run exists, a row says whether it gave the same figures. The counter runs",
+        "at every case, at that case's ftop.",
         "",
         "## Rows",
         "",

@@ -186,13 +186,21 @@ def lvl_rows(fig, case="a", imin=28.9):
 
 def test_lvlshift_rail_to_rail_at_the_case_supply():
     fig, _ = x.read_run("lvlshift", LVLSHIFT_LOG, 0)
-    rows = [r for r in x.judge("lvlshift", "a", fig, {"dac": {"i_min_ua": 28.9}}) if r[0].startswith("rail")]
+    rows = [r for r in x.judge("lvlshift", "d", fig, {"dac": {"i_min_ua": 46.9}}) if r[0].startswith("rail")]
     assert [r[2] for r in rows] == ["pass"] * 3               # 1.70 V over 0.95 x 1.71 V
     assert "at vring 0.937 V" in rows[0][1]
     fig["ls_hi_f600"] = 1.70 / 2
     fig["ls_lo_top"] = 0.1                                    # over 0.05 x 1.71 V
-    rows = [r for r in x.judge("lvlshift", "a", fig, {"dac": {"i_min_ua": 28.9}}) if r[0].startswith("rail")]
+    rows = [r for r in x.judge("lvlshift", "d", fig, {"dac": {"i_min_ua": 46.9}}) if r[0].startswith("rail")]
     assert [r[2] for r in rows] == ["pass", "miss", "miss"]
+
+
+def test_lvlshift_low_case_above_the_lowest_code_is_not_shown():
+    fig, _ = x.read_run("lvlshift", LVLSHIFT_LOG, 0)
+    low = [r for r in x.judge("lvlshift", "a", fig, {"dac": {"i_min_ua": 28.9}}) if r[0].startswith("rail")][0]
+    assert low[2].startswith("miss: not shown down to the lowest code's 28.9 uA")   # 40 uA above it
+    low = [r for r in x.judge("lvlshift", "a", fig, {"dac": {"i_min_ua": 40.6}}) if r[0].startswith("rail")][0]
+    assert low[2] == "pass"                                                          # 40 uA below it
 
 
 def test_lvlshift_held_low_judged_against_the_lowest_code():
@@ -218,6 +226,11 @@ def test_lvlshift_window_row_and_the_delays():
     assert [r for r in x.judge("lvlshift", "a", fig, {}) if r[0].startswith("same-side window of")][0][2] == "pass"
     fig["window_ps"] = 2 * 10.5                                                 # just over 20 ps
     assert [r for r in x.judge("lvlshift", "a", fig, {}) if r[0].startswith("same-side window of")][0][2] == "miss"
+    fig["window_ps"], fig["f_f600_mhz"] = 10.0, 641.1                           # 6.9 % off 600 MHz
+    assert [r for r in x.judge("lvlshift", "a", fig, {}) if r[0].startswith("same-side window of")][0][2] == \
+        "miss: not read at 600 MHz"
+    fig["f_f600_mhz"] = 571.0                                                   # 4.8 % under: stands for it
+    assert [r for r in x.judge("lvlshift", "a", fig, {}) if r[0].startswith("same-side window of")][0][2] == "pass"
     d = [r for r in rows if r[0].startswith("ls0 after the p0 - n0 crossing") and r[0].endswith("f600 case")][0]
     assert d[1] == "247.2 / 330.7 ps (falling +83.5 ps)"                         # rising first
     p = [r for r in rows if r[0].startswith("12 lvlshift")][0]
