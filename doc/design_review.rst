@@ -583,7 +583,10 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        waveforms of the clean-clone CI run of ecc8797 (former shifter, extracted ring), 107.6,
        148.3 and 75.7 ps (tt, ss, ff; the largest at an edge just after the samplers' clock
        falls) and 55.4, 56.9 and 54.1 %. The outbuf bench on a real shifter line at 602.8 MHz,
-       tt: 55.2 % (the line 54.1 %; design failures, entry 79).
+       tt: 55.2 % (the line 54.1 %; design failures, entry 79). The crossings' lvlshift rows
+       ("Block benches at the crossings", counter and level shifters; schematic ring, cells of
+       commit 8185151): 122.4 ps at a and d (599.5 MHz), 57.9 ps at b and c (the bench's 600 MHz
+       case at 641.1 MHz there).
      - open
    * - T2
      - The phase-spacing rows cannot be met by sizing the present shifter: its spread must fall
@@ -610,8 +613,11 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        benches/counter_check.sp: 400 MHz, 600 MHz and the drawn ring's top code at every corner,
        both temperature ends and both supply ends): 0 failures at all twelve cases in the
        clean-clone CI run of 2d74943 (schematic), its ripple 375-614 ps against windows of
-       512-1007 ps at the top codes. The crossings record is not rerun for the new counter.
-     - covered; met
+       512-1007 ps at the top codes. The crossings rerun for the new counter ("Block benches at
+       the crossings", counter and level shifters; schematic, cells of commit 8185151): no failure
+       at a (950 MHz) and c (1320 MHz), one count step of 23 for 25-26 at d's top code (1270 MHz,
+       ss, 1.71 V, -40 C); b not run, the DAC's top-code current beyond the ring bench's reach.
+     - covered; met in CI, missed at the crossings' case d (pending: crossings)
    * - T4
      - The count settles up to about 10.1 ns after fref at 275 MHz at ss, after the falling edge
        that captures it, so a stored calibration point can take the previous count.

@@ -111,8 +111,8 @@ crossing with matched delays (design failures, entry 79).
 | L1: largest departure of dPhi from 12 fph/ffr | 0.856 steps over 56 cycles (pass) | the same run, both edges, 20 ps a cycle, T/50 |
 | refref after its ls0 fall | 274-282 ps | benches/edge_det.sp, tt, 600 MHz, 24 phases of f |
 | refref width | 1.008-1.013 T | benches/edge_det.sp, tt |
-| count step a reference cycle | 8 / 12 / 12-13 / 16, every cycle right | benches/counter.sp, ss, 400 / 600 / 630 / 800 MHz (earlier edge_det and counter, see below) |
-| refref after its ls0 fall | 351-358 ps | benches/counter.sp, ss (earlier cells) |
+| count step a reference cycle | 8 / 12 / 12-13 / 16, every cycle right | the former counter block bench (retired), ss, 400 / 600 / 630 / 800 MHz (earlier edge_det and counter, see below) |
+| refref after its ls0 fall | 351-358 ps | the former counter block bench (retired), ss (earlier cells) |
 
 The L1 sweep's figures (`l1_max_jump_steps`, `l1_cycles`) are in the next section when run.
 
@@ -274,12 +274,22 @@ ff, res and cap low, 1.89 V, 125 C, ftop 1583.4 MHz (the deck with that header r
 schematic): failures = 8, steps of 24-56 for 8 at 400 MHz in six of nine cycles, 44 for 12 at
 600 MHz, and a ripple of 641 ps against 512 at the top code: the bench catches both faults.
 
+**At the crossings.** "Block benches at the crossings" (the counter and level-shifter rerun;
+schematic, the cells of commit 8185151, runs of commits 0eba98d and feae86b) runs this deck at the
+four crossing cases, ftop the schematic ring's frequency at the DAC's top-code current there. No
+failure at a (ss, res and cap high, 1.71 V, -40 C: 950 MHz, ripple 617 of 919 ps) or c (ff, res
+and cap high, 1.71 V, 125 C: 1320 MHz, 435 of 661 ps). At d (ss, res and cap low, 1.71 V, -40 C)
+one count step of 23 for 25-26 at 1270 MHz, in the reference cycle that carries the count from
+63 to 0, its ripple 621 of 782 ps; the cause is not found yet. At b (ff, res and cap low, 1.71 V,
+125 C) the DAC's top-code current, 1453 uA, is beyond the ring bench's reach, so the case is not
+run; its circuit at 400 and 600 MHz is c's.
+
 ## Not run yet, and open points
 
+- The counter's miscount at the crossings' case d (1270 MHz, ss, 1.71 V, -40 C) is not explained,
+  and case b's top code is not run (section Counter, At the crossings).
 - benches/sa_latch.sp (resolution at tt and ss, offset ramp, aperture) has not completed a run
   in its present form; the aperture figure above is from the same latches run alone.
-- benches/counter.sp (the crossings' counter deck) has not been rerun on the counter of section
-  Counter; the counter's own check is now benches/counter_check.sp, signoff's bench `counter`.
 - benches/edge_det.sp in its present form (the tcheck check over one turn of f) has not run; the
   refref figures above are from the same cells with the older tcheck check.
 - The offset sigma under tt_mm has not run.
@@ -287,8 +297,8 @@ schematic): failures = 8, steps of 24-56 for 8 at 400 MHz in six of nine cycles,
   `model/l1_sweep.py --corner tt --spc 50 --tofs 245p --jobs 2`, about 18 min; tofs about
   0.12-0.13 T plus 50 ps puts the window across the decisions); nor the L1 sweep at ss 630 MHz
   or at ff at the top frequency; nor any L1 run at T/200 (about four times as long).
-- The benches counter.sp and edge_det.sp now get their phases through kit inv_4 (phase_src.sp
-  changed after their last runs).
+- The bench edge_det.sp now gets its phases through kit inv_4 (phase_src.sp changed after its
+  last run).
 - Simulation speed: the edge_det and counter bench (about 460 devices with kit loads) took
   12.8k time points for 170 ns at 600 MHz and 148 s of analysis (11 ms a point). The loop's
   3 us target with these cells, the ring and the kit buffers will be well over 20 minutes at that
