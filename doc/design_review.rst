@@ -597,7 +597,7 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        couplers 2.8 / 5.6 um), drawn on the same floorplan (6.88-7.24 fF a phase node), with the
        DAC's units at twice the area and 1.7 times the unit current, so that the frequency at a
        code stays near the first drawing's (twice the current ran the top codes 15-17 % higher and
-       the counter miscounted at tt 125 C 1.71 V; design failures, entries 79-81). Not built yet:
+       the counter miscounted at tt 125 C 1.71 V; design failures, entries 81-83). Not built yet:
        a crossing-timed shifter at no more gate load.
      - The phases bench's mismatch rows, 12 samples at tt and ss: 3.30-7.40 % and 5.93-11.18 % at
        400 MHz, 2.79-6.56 % and 3.83-7.50 % at 600 MHz on the drawn ring, extracted (clean-clone CI

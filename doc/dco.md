@@ -45,7 +45,7 @@ for the same delay, but each node's fixed load does not double: the two shifter 
 scratch cells) ring_fmax read 1138.7, 1546.6, 944.7, 1316.3, 1420.0 and 1834.4 MHz at tt, ss, ff
 -40 / 125 C (extracted, `signoff sim signoff/ring.toml ring -j 2` on the working tree of branch
 ring2x before commit 7f9545f): every top code 15-17 % above the first drawing's, and the counter
-bench read two wrong count steps at tt 125 C 1.71 V, 1510.6 MHz (design failures, entry 81). At
+bench read two wrong count steps at tt 125 C 1.71 V, 1510.6 MHz (design failures, entry 83). At
 1.7 times (reference 127.5 uA) the frequency at a code stays near the first: ring_fmax 0.7-3.8 %
 higher at -40 C and 6.1-6.9 % at 125 C ("Ring core layout"), the estimate table F_EST within
 -1.6 to +7.0 % of the first at every point. The hot end gains more because the ring at twice the
@@ -58,9 +58,9 @@ width runs a little faster at 125 C for the same share of current.
   the same rule down to the kit's 0.42 um. The bias's diode is 1600 of the same devices (800 U) at
   127.5 uA (XM5 m 17, 8.5 x XM1), so vbp sits 12 mV above the first (tt: 0.825 against
   0.813 V) and every mirror keeps its headroom. The beta multiplier runs at twice its current
-  (m 2, XR1 l 6: design failures, entry 80), the boost at about 300 uA (XBO1 m 50, XM6B 3760
+  (m 2, XR1 l 6: design failures, entry 82), the boost at about 300 uA (XBO1 m 50, XM6B 3760
   devices), the bypass m 4, the timer 15 devices for its 1.2 uA. vcas's capacitor is 9.8 pF
-  (design failures, entry 82). Costs: the mirror array about twice the area (about 240 um square
+  (design failures, entry 84). Costs: the mirror array about twice the area (about 240 um square
   instead of 170, an estimate), 2400 um2 more MIM; the DAC's gates on vbp about twice (the filter's
   corner about 0.9 kHz instead of 1.7); ring + DAC power 3.50 mW against 2.05 (below); bias power
   (benches/bias.sp) 0.287 mW at tt 27 C against 0.165, 0.367 against 0.208 at tt 125 C and
@@ -70,7 +70,7 @@ width runs a little faster at 125 C for the same share of current.
   junction figures of "Bias: noise, start-up and leakage", not rerun).
 - Not taken: the units twice as wide (pfet W 0.84 L 2). In this kit a W 0.84 L 2 pfet carries
   about what a W 0.42 one does at the same gate voltage, so the current did not double, and a
-  W 0.84 diode moved vbpr 53 mV and with it the timer (design failures, entry 79).
+  W 0.84 diode moved vbpr 53 mV and with it the timer (design failures, entry 81).
 - Not taken: the first units at twice the density (the reference at twice the current into the
   same diode). No area, but each mirror needs about 50-60 mV more Vsg and Vsd to stay saturated,
   and at the ss -40 C top code the mirror had 0.233 V against the about 0.2 V where it leaves
@@ -88,7 +88,7 @@ committed benches with their corner header swapped for the tuning CLI's, as sign
   code and 1683 uA at the top (43.9 and 987). The crossings (`python3 model/crossings.py --blocks
   dac,bias --jobs 1`, record in a scratch file): every DAC row passes at a, b, c and d (fine DNL
   0.15-0.51 LSB, band steps 159.4-165.0 in each band's own LSB); the first cells' record missed
-  the band-step row at b. With the 5 pF vcas capacitor b read a fine DNL of 3.0 LSB (entry 82).
+  the band-step row at b. With the 5 pF vcas capacitor b read a fine DNL of 3.0 LSB (entry 84).
 - benches/dac_kick.sp, tt 27 C: vbp_kick_mv 0.038 (0.050 with the first cells; S5's line 0.1 mV;
   0.046 with 5 pF on vcas), 0.025-0.029 mV left 2 us after each step.
 - benches/bias.sp at seven cases, against the first cells on the same headers (commit 670d8e8):

@@ -585,7 +585,7 @@ it is not fixed). Newest last within each part.
 
 ## The ring at twice the width (design review T2)
 
-79. **Twice as wide did not mean twice the current in the DAC's units** (benches/bias.sp at tt
+81. **Twice as wide did not mean twice the current in the DAC's units** (benches/bias.sp at tt
     27 C, a scratch copy whose units were pfet_01v8 W 0.84 L 2 against the bias's W 0.42 diode). The
     DAC carried 312.5 uA where the W 0.42 units had carried 336.2 uA, not twice: the kit's
     pfet_01v8 at L 2 carries about as much at W 0.84 as at W 0.42 for the same gate voltage (its
@@ -593,7 +593,7 @@ it is not fixed). Newest last within each part.
     (678.9 uA) but put vbpr 53 mV lower, which ran the W 0.42 timer XT1 fast: the bypass opened
     at 0.57 us instead of 0.93 us and the DAC current was 7 % high at 4 us. Fix: a unit U is two W 0.42 L 2 devices in parallel (m twice the
     count), every mirror at the same device and density.
-80. **The reference doubled alone left vbp off when the bypass opened** (benches/bias.sp, scratch
+82. **The reference doubled alone left vbp off when the bypass opened** (benches/bias.sp, scratch
     copies at tt 27 C, ss 1.71 V -40 C and 125 C, ff 1.89 V -40 C: the reference branch XM5 m 20,
     the diodes, the boost and the bypass doubled, the beta multiplier as it was). The DAC current
     read +1.4 % at tt and +3.9 % at ss -40 C at 4 us, and t_start was not reached: the boost's end
@@ -601,7 +601,7 @@ it is not fixed). Newest last within each part.
     vbpr was still settling when the bypass opened. Fix: the beta multiplier at twice its current
     as well (XM1-XM4 m 2, XR1 l 6 instead of 13: the strip's ends keep half the length from half
     the resistance), so vn keeps its time constant; then within 0.7 % at 4 us at seven cases.
-81. **At twice the unit current the counter miscounted at the drawn ring's top code** (`signoff sim
+83. **At twice the unit current the counter miscounted at the drawn ring's top code** (`signoff sim
     signoff/bamtune.toml counter -j 2` with the top codes of the ring at twice the width and twice
     the unit current: tt 125 C 1.71 V, 1510.6 MHz, count steps 58 and 3 for 30-31). With the
     ring's fixed loads (the shifters' gates and the drawn wire) unchanged, twice the current ran
@@ -611,7 +611,7 @@ it is not fixed). Newest last within each part.
     MHz. Fix: 1.7 times the first unit current (the reference branch XM5 m 17, 127.5 uA), which
     keeps the frequency at a code near the first drawing's (top code +0.7 to +6.9 % over the six
     cases); the counter rows pass at all twelve cases (tt 125 C 1.71 V: 1393.5 MHz).
-82. **vbp drifted over the DAC bench at ff 1.71 V 125 C with the cascodes at twice the width**
+84. **vbp drifted over the DAC bench at ff 1.71 V 125 C with the cascodes at twice the width**
     (`python3 model/crossings.py --blocks dac,bias`, case b, commit 7f9545f's cells). Band 20 fine 0
     read 1.1 uA (4.4 fine LSB) apart between the bench's staircase and its fine sweep 0.9 us
     later, after the top code, where the cascodes have about 70 mV: fine DNL 3.0 LSB against 1. The
