@@ -141,6 +141,42 @@ ff 1.89 V 125 C (189.3), least overlap 36.0-36.4 % at the two cases. The explora
 agree with ring_fmax within 0.3 %, and their overlaps over bands 0-4 read 33.7-37.7 % at all six
 cases. The other four cases of the tuning bench were not run on these cells.
 
+## Level shifter timed by the p/n crossing (design review T1, first attempt)
+
+Latch k decides where ls[k] crosses ls[k+6]: one shifter's rising edge against another's falling
+edge. In the present cell the rising edge follows one fight of the cross-coupled pull-ups and the
+falling edge two, so the pair stands on the same side of vdd/2 for 70-110 ps at every edge and
+the ADC clock's line is high 54-57 % of its period (design review T1). Both edges have to be timed
+by the ring's own p/n crossing.
+
+**The attempt.** Each input AC-coupled (MIM, 24.5 fF) onto an inverter (nfet 1.26, pfet 2.52 at
+L 0.15) held at its own trip point by a shared replica (a cell lsbias on a port vb, through
+30 um of xhigh poly); the in side and the inb side pulled to one crossing by cross-coupled keepers
+a third of the inverters; the line from the in side at 1 : 2.5 (nfet 1, pfet 2.5), a copy on the
+inb side, the second output from the line. An inverter at its own trip point decides where its
+input crosses its mean, whatever its threshold, and the keepers turn the two sides' crossings
+into the p/n crossing (the ring's nodes are high for 48 % of a period at their mean, so the two
+means alone left 34 ps between the sides at 705 MHz, tt).
+
+**What it gave** (scratch runs on a ring fed from a mirror, the set-up of benches/lvlshift.sp,
+schematic ring, mismatch off unless stated): the same-side window 2.0-9.6 ps at tt 27 C and at
+every corner's temperature ends measured (against 69-83 ps at tt and 108-110 at ss for the present
+cell), ls6's duty 49.4-50.5 %; with the shifters' mismatch alone at ss 27 C (the ring's held off
+by a local mismatch_factor = 0) each line's delay spread 2.4-5.6 ps sigma in six samples and the
+pair crossings 1.6-2.9 % of a step (present cell 2.0-6.3 ps and 1.7-3.0 % in three); twelve
+shifters 1.5-1.65 mW at 600 MHz, tt (present 1.15-1.25). The ratios tried on the way: keepers at
+a half of the inverters, 13-19 ps of window and 1.4-2.6 % with the ring's mismatch on too; the inverters at
+1.68 / 3.36 with 4.25 um couplers, about 30 % less spread for a ring 8 % slower at a current; the
+line at 1 : 2 and 1 : 3, 20 ps apart at 27 C and 17 ps at 125 C.
+
+**Why it does not stand** (design failures, entry 80): the coupling's time constant. At 220 kohm
+(7 ns) the lines settle for 30-40 ns after a bench's kicked operating point, which every
+transistor bench's first window falls inside; at 110 kohm (3.5 ns) the ring's nodes see most of
+the two couplers at its lowest codes and the ring stalled at tt -40 C in the tuning bench. The
+present cell stands. The lvlshift bench (model/lvlshift_bench.py on benches/lvlshift.sp, a
+project row lvlshift_window <= 20 ps at every corner and temperature end) holds the next attempt
+to the architecture's row.
+
 ## Sizing arithmetic
 
 **Ring** (six pseudo-differential stages, twelve inverters and twelve coupler inverters, all from
