@@ -28,57 +28,62 @@ estimate and lock detection.
 ## Results
 
 Every row of the locked limits (signoff/bamtune.limits.toml and, for the drawn ring,
-signoff/ring.limits.toml) and the project's own counter row, with its figure from the clean-clone
-run of `.ci/run` on commit 2d74943, 2026-12-22 (this machine, 8 cores, CI=true, empty HOME; the
-ring's `signoff run` ended SIGNOFF PASS and the loop's SIGNOFF OPEN, its spec check in 42.4
-minutes and its two faults in 7.1, the whole CI run in 50.8 minutes and 359 CPU minutes; unit
-tests 482 passed, 4 listed misses). The ring core is drawn (layout/ring.py) and every transistor
-bench simulates it extracted (capacitance only) beside the other cells' schematics: "extracted
-ring" in the table. "schematic" means transistors with estimated wire loads and junction areas, no
-layout; "model" means the real logic around real-number blocks fitted to the bench's own
-transistor runs, which simulate the extracted ring too. signoff's own table calls every mixed run
-"schematic", since the bias, DAC and shifters have no layout. A row that is not met or not built
-yet stands in signoff/pending with its reason, and says so here.
+signoff/ring.limits.toml) and the project's own rows (counter_failures, lvlshift_window), with
+its figure from the clean-clone run of `.ci/run` on commit a124752, 2026-12-22 (this machine, 8
+cores, CI=true, empty HOME; the ring's `signoff run` ended SIGNOFF PASS and the loop's SIGNOFF
+OPEN, its spec check in 33.3 minutes and its two faults in 7.5, the whole CI run in 42.0 minutes;
+unit tests 574 passed, 6 listed misses). The ring core is drawn (layout/ring.py) and every
+transistor bench simulates it extracted (capacitance only) beside the other cells' schematics:
+"extracted ring" in the table. "schematic" means transistors with estimated wire loads and
+junction areas, no layout; "model" means the real logic around real-number blocks fitted to the
+bench's own transistor runs, which simulate the extracted ring too. signoff's own table calls every
+mixed run "schematic", since the bias, DAC and shifters have no layout. A row that is not met or
+not built yet stands in signoff/pending with its reason, and says so here.
 
 The drawn ring passes DRC in the kit's KLayout deck and Magic's full rules and matches its
 schematic in LVS. Since design review T2 its stages are twice as wide, drawn on the same floorplan,
-and the DAC's unit current is 1.7 times the first: its twelve phase nodes extract to 6.88-7.24 fF,
-and at the DAC's top code it runs at 823.7-1693.0 MHz over the six cases (ring_fmax, `signoff sim
-signoff/ring.toml ring` on commit 7f9545f), 0.896-0.927 of the bare schematic ("Ring core
-layout"). On it the tuning bench reads the top code 823.7 MHz and the least overlap 36.4 % at
-ss -40 C, the lowest code 189.3 MHz at ff 125 C (commit 25ae934; the other four cases not run on
-these cells). The results table below is the CI run's, on the first sizes (817.7-1583.4 MHz).
+and the DAC's unit current is 1.7 times the first ("The oscillator (dco): design notes", Ring at
+twice the width): its twelve phase nodes extract to 6.88-7.24 fF, and at the DAC's top code it
+runs at 823.6-1693.0 MHz over the six cases (ring_fmax), 0.896-0.927 of the bare schematic. The
+tuning bench reads the top code 823.7 MHz at ss -40 C, the lowest code 189.3 MHz at ff 125 C and
+the least overlap 33.8 % (tt 125 C), against 817.6, 181.1 and 32.1 on the first sizes.
 
 The loop on transistors (bench loop: every analog block as transistors with the drawn ring
 extracted, the logic co-simulated in Icarus, from its reset codes 10 MHz below its own 600 MHz
-word with half a period of phase error) reached and held lock at all three corners: 1.22 us at
-tt, 1.40 us at ss, 1.18 us at ff from the preset; no time reversal at any corner. Power 4.98 mW at
-tt. Reference spur -54.5 dBc at tt, -57.5 at ss, -48.4 at ff. In lock the twelve sampled lines'
-spacing reads 0.39 % (tt), 0.51 % (ss) and 0.59 % (ff) of a phase step (loop.lock_spacing_pct,
-no mismatch). From lock on, read by the loop bench's readers of commit 1d7ccd0 from the loop
-waveforms of the clean-clone CI run of ecc8797 (its figures equal those above; extracted ring):
-ls0's phase at the samplers' instant moves 0.119 steps rms and 0.675 peak to peak at tt, 0.081 and
-0.299 at ss, 0.047 and 0.241 at ff (loop.lock_phase_rms_steps, loop.lock_phase_pp_steps; at tt it
-holds within 0.10 steps for 54 cycles, then climbs 0.57 steps in the record's last 11); the pairs
-ls[k], ls[k+6] stand on one side of vdd/2 for up to 107.6 ps at tt, 148.3 at ss and 75.7 at ff
-(loop.pair_window_ps, at an edge just after the samplers' clock falls; 71-85, 103-128 and 45-57 ps
-at edges 0.6 ns or more from fref's) against the architecture's 20 ps; the ADC clock's duty is
-55.4 % at tt, 56.9 % at ss and 54.1 % at ff (loop.adc_duty_pct), over the architecture's 50 +- 5 %
-at tt and ss (design review T1, T6; no limit row reads these).
-The model from the same start agrees within 13.2 % at tt, 15.7 % at ss and 23.3 % at
-ff (loop.model_err_pct; the model locks at 1.32, 1.18 and 1.04 us; signoff/pending). The model
-bench, with the logic's own calibration at 27 C on transistor figures, locks 500 -> 550 MHz with
-the estimate within 1.30-2.16 us and in fallback within 2.70-3.18 us at all six cases, with
-bandwidth 1.49-1.53 MHz and peaking 0.93-0.97 dB. The phases bench under the kit's mismatch (12
-samples a corner, fixed seeds): 3.30-7.40 % at 400 MHz and 2.79-6.56 % at 600 at tt, 5.93-11.18 %
-and 3.83-7.50 % at ss, against 5 % (signoff/pending), read then on the lines' rising crossings.
-The bench now reads the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1):
-2.59-2.98 % at 400 MHz and 2.08-3.05 % at 600 on tt samples 1-2, 2.85-5.76 % and 2.36-4.39 % on
-ss samples 1-2, where the lines read 5.03-9.55 % and 4.12-6.83 % (extracted ring; "The
-oscillator (dco): design notes", Phase spacing); the pair's largest same-side window reads
-86-153 ps on those samples (window400_ps, window600_ps) against the level shifter's 20 ps. The
-counter (redesigned for design review T3) counts right at 400 MHz, 600 MHz and the drawn ring's top code at every corner, both
-temperature ends and both supply ends (counter_failures, 0 at all twelve cases). The logic bench
+word with half a period of phase error) reached and held lock at all three corners: 1.38 us at
+tt, 1.42 us at ss, 1.30 us at ff from the preset (1.22, 1.40 and 1.18 on the first sizes); no time
+reversal at any corner. Power 6.54 mW at tt (4.98 on the first sizes: the ring and DAC at twice the
+area and 1.7 times the current). Reference spur -51.5 dBc at tt, -58.4 at ss, -47.1 at ff. In
+lock the twelve sampled lines' spacing reads 0.35 % (tt), 0.31 % (ss) and 0.60 % (ff) of a phase
+step (loop.lock_spacing_pct, no mismatch). From lock on: ls0's phase at the samplers' instant
+moves 0.015 steps rms and 0.046 peak to peak at tt, 0.165 and 0.517 at ss, 0.068 and 0.293 at ff
+(loop.lock_phase_rms_steps, loop.lock_phase_pp_steps; design review T6, read in the noise
+issue); the pairs ls[k], ls[k+6] stand on one side of vdd/2 for up to 103.0 ps at tt, 140.2 at ss
+and 74.0 at ff (loop.pair_window_ps) against the architecture's 20 ps; the ADC clock's duty is
+55.2 % at tt, 56.5 % at ss and 53.9 % at ff (loop.adc_duty_pct), over the architecture's 50 +- 5 %
+at tt and ss (design review T1; no limit row reads these). The model from the same start agrees
+within 12.4 % at tt and 16.9 % at ss, but 71.5 % at ff, where it starts 0.85 % off the transistors
+(loop.model_err_pct, loop.model_start_err_pct; 23.3 % and +0.29 % on the first sizes; not yet
+explained: signoff/pending). The model bench, with the logic's own calibration at 27 C on
+transistor figures, locks 500 -> 550 MHz with the estimate within 1.36-2.02 us and in fallback
+within 2.80-3.16 us at all six cases, with bandwidth 1.38-1.57 MHz and peaking 0.89-1.11 dB.
+
+The phases bench reads the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1),
+under the kit's mismatch (12 samples a corner, fixed seeds): 2.25-5.02 % at 400 MHz and
+2.56-4.80 % at 600 at tt (one sample over 5 %), 4.04-8.39 % and 2.89-6.02 % at ss (nine and two
+over), against 5 % (signoff/pending); the lines' own rising crossings read 4.00-6.31 / 3.51-5.71 %
+at tt and 7.53-12.71 / 5.02-7.93 % at ss. The ring's own share is 0.57-1.66 % at tt and
+0.76-2.39 % at ss at 400 MHz (1.1-2.7 and 1.5-3.3 % before its stages were widened), the level
+shifters' delay spread 5.1-9.8 ps at tt and 9.2-19.0 ps at ss at 400 MHz (2.96-5.69 and 4.3-7.9 ps
+at 600) against B3's 2 ps, and the pairs' largest same-side window 80-99 ps at tt and 82-137 ps at
+ss at 400 MHz (92-112 and 131-153 ps at 600). The level shifters are the former cell: a first
+crossing-timed design met the 20 ps window on a mirror-fed ring but stalled the ring at its lowest
+code (design failures, entry 80); the lvlshift bench (project row lvlshift_window) reads 29.1,
+52.9 and 97.7 ps at ff, tt and ss 125 C, at 549-564 MHz where its one-step search for 600 MHz
+landed, and no figure at -40 C, where its low-current case holds fewer than three ring periods
+(signoff/pending). The counter (redesigned for design review T3) counts right at 400 MHz, 600 MHz
+and the drawn ring's top code at every corner, both temperature ends and both supply ends
+(counter_failures, 0 at all twelve cases, top codes 823.7-1693.0 MHz). The logic bench
 (calibration, every change between FCW 8 and 12, wake-up, five calibrations that must fail, old
 counts below the counter's range, count jumps of +-10) has no failure, and the estimator holds the
 logic's fit and estimate within 0.4999 LSB of its Python reference. All three faults are caught:
@@ -106,23 +111,23 @@ doc/model_transfer.png (model, an earlier model bench run named in doc/model.md)
 <!-- results: written by model/results_table.py from the runs' spec/values.csv and signoff/pending; the run is named in the text above the table -->
 | row | limit | figure now (worst) | where | run | kind | state |
 |---|---|---|---|---|---|---|
-| range_low | <= 380 MHz | 181.1 MHz | tt temp=-40 47.48, tt temp=125 142.5, ss temp=-40 39.23, ss temp=125 114.6, ff temp=-40 62.47, ff temp=125 181.1 | dco | extracted ring, other cells schematic | met |
-| range_high | >= 630 MHz | 817.6 MHz | tt temp=-40 977.7, tt temp=125 1333, ss temp=-40 817.6, ss temp=125 1137, ff temp=-40 1212, ff temp=125 1578 | dco | extracted ring, other cells schematic | met |
-| band_overlap | >= 20 % | 32.05 % | tt temp=-40 36.85, tt temp=125 34, ss temp=-40 36.64, ss temp=125 32.05, ff temp=-40 36.9, ff temp=125 34.98 | dco | extracted ring, other cells schematic | met |
-| lock_estimate | <= 2.5 us | 2.16 us | tt temp=-40 1.48, tt temp=125 1.3, ss temp=-40 1.5, ss temp=125 1.52, ff temp=-40 2.16, ff temp=125 1.58 | model | model | met |
-| lock_fallback | <= 8 us | 3.18 us | tt temp=-40 3, tt temp=125 3.04, ss temp=-40 2.86, ss temp=125 3.02, ff temp=-40 3.18, ff temp=125 2.7 | model | model | met |
-| bandwidth | >= 1.125 <= 1.875 MHz | 1.533 MHz | tt 1.533, ss 1.493, ff 1.489 | model | model | met |
-| peaking | <= 2 dB | 0.9731 dB | tt 0.9731, ss 0.9276, ff 0.9685 | model | model | met |
+| range_low | <= 380 MHz | 189.3 MHz | tt temp=-40 47.17, tt temp=125 146.9, ss temp=-40 38.66, ss temp=125 117.2, ff temp=-40 63.4, ff temp=125 189.3 | dco | extracted ring, other cells schematic | met |
+| range_high | >= 630 MHz | 823.7 MHz | tt temp=-40 998.3, tt temp=125 1417, ss temp=-40 823.7, ss temp=125 1207, ff temp=-40 1257, ff temp=125 1689 | dco | extracted ring, other cells schematic | met |
+| band_overlap | >= 20 % | 33.82 % | tt temp=-40 36.83, tt temp=125 33.82, ss temp=-40 36.43, ss temp=125 34.88, ff temp=-40 36.7, ff temp=125 35.99 | dco | extracted ring, other cells schematic | met |
+| lock_estimate | <= 2.5 us | 2.02 us | tt temp=-40 2.02, tt temp=125 1.36, ss temp=-40 1.36, ss temp=125 1.64, ff temp=-40 1.52, ff temp=125 1.96 | model | model | met |
+| lock_fallback | <= 8 us | 3.16 us | tt temp=-40 3.06, tt temp=125 2.8, ss temp=-40 2.98, ss temp=125 3.16, ff temp=-40 2.88, ff temp=125 3.1 | model | model | met |
+| bandwidth | >= 1.125 <= 1.875 MHz | 1.545 MHz | tt 1.518, ss 1.545, ff 1.387 | model | model | met |
+| peaking | <= 2 dB | 1.06 dB | tt 0.917, ss 0.8939, ff 1.06 | model | model | met |
 | jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
 | jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
-| ref_spur | <= -35 dBc | -48.43 dBc | tt -54.46, ss -57.5, ff -48.43 | loop | extracted ring, other cells schematic | met |
-| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 11.18 % of a phase step, rms over the twelve phases | tt sample 1 5.67, tt sample 2 5.029, tt sample 3 5.355, tt sample 4 4.309, tt sample 5 6.174, tt sample 6 6.764, tt sample 7 3.295, tt sample 8 6.025, tt sample 9 7.292, tt sample 10 4.34, tt sample 11 7.403, tt sample 12 5.829, ss sample 1 9.554, ss sample 2 6.537, ss sample 3 7.867, ss sample 4 7.513, ss sample 5 9.46, ss sample 6 9.761, ss sample 7 5.929, ss sample 8 7.499, ss sample 9 11.18, ss sample 10 7.235, ss sample 11 10.52, ss sample 12 9.864 | phases | extracted ring, other cells schematic, mismatch | pending: the phases bench (model/phases.py: the dco level with the loop's loads on every sampled line and second output, the real phase converter, 200 steps a cycle over one reference period; 12 samples a corner from fixed seeds) reads 3.30-7.40 % at tt (9 of 12 samples over 5 %) and 5.93-11.18 % at ss (12 of 12 over 5 %, worst sample 9) in the clean-clone CI run of 2d74943 (the drawn ring extracted, other cells schematic; 3.27-7.66 and 4.98-11.66 % on the schematic ring in that of fee6636); with mismatch off 0.19 % at tt and 0.28 % at ss on the schematic ring (design review S3's 1 % met; the loop's locked spacing on the extracted ring 0.39-0.59 %). Cause: the level shifters' delay spread, 4.7-9.7 ps rms at tt and 8.1-15.9 ps at ss at 400 MHz against B3's 2 ps (their rising delay is 315-411 ps), and the ring's own 1.1-2.7 % (tt) and 1.5-3.3 % (ss) against its 1.5 % budget ("The oscillator (dco): design notes", Phase spacing; design review T1, T2); no attempt at the shifters' mismatch yet |
-| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 7.495 % of a phase step, rms over the twelve phases | tt sample 1 5.612, tt sample 2 4.119, tt sample 3 4.224, tt sample 4 3.997, tt sample 5 4.935, tt sample 6 5.438, tt sample 7 2.787, tt sample 8 4.95, tt sample 9 6.171, tt sample 10 3.569, tt sample 11 6.563, tt sample 12 5.567, ss sample 1 6.83, ss sample 2 4.645, ss sample 3 4.918, ss sample 4 5.414, ss sample 5 6.171, ss sample 6 6.884, ss sample 7 3.835, ss sample 8 5.527, ss sample 9 7.13, ss sample 10 4.694, ss sample 11 7.495, ss sample 12 7.241 | phases | extracted ring, other cells schematic, mismatch | pending: the same runs read 2.79-6.56 % at tt (5 of 12 samples over 5 %) and 3.83-7.50 % at ss (8 of 12 over 5 %) in the clean-clone CI run of 2d74943 (2.97-6.98 and 3.65-8.23 % in that of fee6636); mismatch off 0.37 % at tt, 0.41 % at ss on the schematic ring. Cause: the level shifters' delay spread 2.7-5.8 ps rms at tt and 3.9-7.2 ps at ss against B3's 2 ps (rising delay 235-282 ps), and the ring's own 0.9-2.4 % (tt) and 1.1-2.5 % (ss) against 1.5 % (design review T1, T2) |
-| power | <= 22 mW | 4.978 mW | tt | loop | extracted ring, other cells schematic | met |
-| lock_transistors_tt | <= 2 us | 1.22 us | tt | loop | extracted ring, other cells schematic | met |
-| lock_transistors | <= 2 us | 1.4 us | tt 1.22, ss 1.4, ff 1.18 | loop | extracted ring, other cells schematic | met |
-| model_agreement | <= 20 % | 23.29 % | tt 13.16, ss 15.71, ff 23.29 | loop | extracted ring, other cells schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: 15.8 % at tt, 21.7 % at ss and 34.3 % at ff in the clean-clone CI run of 32e93e7, the logic of the S1/S2 rebuild (15.8, 11.3 and 34.3 % in that of dcc279e; 19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve); at ss the new logic's run locks at 1.36 us on transistors and in the model alike (1.28 before), and the figure is one cycle's difference 0.18 us after the preset (model +2.27 MHz, transistors +4.57 MHz on a 10.6 MHz step), where the transistors' ring scatters least (0.5 %): not yet explained. The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there; in the clean-clone CI run of fee6636 (cascoded DAC, taps on second outputs): 21.1 % at tt (model lock 1.72 us against 1.42 on transistors), 10.0 % at ss (1.42 against 1.36) and 21.9 % at ff (1.16 against 1.38), start frequencies within -0.01, -0.01 and +0.30 %, the transistors' cycles scattering by 3.1, 2.1 and 5.7 % of the step; on the drawn ring, extracted, with the redesigned counter (clean-clone CI run of 2d74943): 13.2 % at tt (model lock 1.32 us against 1.22 on transistors), 15.7 % at ss (1.18 against 1.40) and 23.3 % at ff (1.04 against 1.18), start frequencies within -0.01, -0.01 and +0.29 %, the transistors' cycles scattering by 3.8, 2.2 and 5.7 % of the step |
-| lock_estimate_stretch | <= 1.5 us | 1.48 us | tt temp=-40 1.48, tt temp=125 1.3 | model | model | stretch: met, gates nothing |
+| ref_spur | <= -35 dBc | -47.07 dBc | tt -51.54, ss -58.36, ff -47.07 | loop | extracted ring, other cells schematic | met |
+| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 8.392 % of a phase step, rms over the twelve phases | tt sample 1 3.411, tt sample 2 3.71, tt sample 3 3.167, tt sample 4 5.024, tt sample 5 3.619, tt sample 6 3.282, tt sample 7 3.249, tt sample 8 2.255, tt sample 9 4.667, tt sample 10 4.925, tt sample 11 3.775, tt sample 12 4.647, ss sample 1 5.479, ss sample 2 5.344, ss sample 3 4.48, ss sample 4 6.776, ss sample 5 7.073, ss sample 6 4.763, ss sample 7 5.439, ss sample 8 4.041, ss sample 9 8.392, ss sample 10 6.795, ss sample 11 5.153, ss sample 12 6.292 | phases | extracted ring, other cells schematic, mismatch | pending: the phases bench (model/phases.py: the dco level with the loop's loads on every sampled line and second output, the real phase converter, 200 steps a cycle over one reference period; 12 samples a corner from fixed seeds) reads 3.30-7.40 % at tt (9 of 12 samples over 5 %) and 5.93-11.18 % at ss (12 of 12 over 5 %, worst sample 9) in the clean-clone CI run of 2d74943 (the drawn ring extracted, other cells schematic; 3.27-7.66 and 4.98-11.66 % on the schematic ring in that of fee6636); with mismatch off 0.19 % at tt and 0.28 % at ss on the schematic ring (design review S3's 1 % met; the loop's locked spacing on the extracted ring 0.39-0.59 %). Cause: the level shifters' delay spread, 4.7-9.7 ps rms at tt and 8.1-15.9 ps at ss at 400 MHz against B3's 2 ps (their rising delay is 315-411 ps), and the ring's own 1.1-2.7 % (tt) and 1.5-3.3 % (ss) against its 1.5 % budget ("The oscillator (dco): design notes", Phase spacing; design review T1, T2); no attempt at the shifters' mismatch yet; these figures read the lines' rising crossings (now line_err400_pct): the row's figure is now the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1), 2.59-2.98 % on tt samples 1-2 and 2.85-5.76 % on ss samples 1-2 (ss sample 1 over 5 %), not yet run on twelve samples a corner |
+| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 6.018 % of a phase step, rms over the twelve phases | tt sample 1 3.254, tt sample 2 3.24, tt sample 3 3.114, tt sample 4 4.799, tt sample 5 2.986, tt sample 6 2.565, tt sample 7 3.734, tt sample 8 2.612, tt sample 9 4.337, tt sample 10 4.103, tt sample 11 3.112, tt sample 12 4.1, ss sample 1 4.083, ss sample 2 3.79, ss sample 3 3.583, ss sample 4 5.638, ss sample 5 4.208, ss sample 6 2.892, ss sample 7 4.728, ss sample 8 2.942, ss sample 9 6.018, ss sample 10 4.694, ss sample 11 3.818, ss sample 12 4.73 | phases | extracted ring, other cells schematic, mismatch | pending: the same runs read 2.79-6.56 % at tt (5 of 12 samples over 5 %) and 3.83-7.50 % at ss (8 of 12 over 5 %) in the clean-clone CI run of 2d74943 (2.97-6.98 and 3.65-8.23 % in that of fee6636); mismatch off 0.37 % at tt, 0.41 % at ss on the schematic ring. Cause: the level shifters' delay spread 2.7-5.8 ps rms at tt and 3.9-7.2 ps at ss against B3's 2 ps (rising delay 235-282 ps), and the ring's own 0.9-2.4 % (tt) and 1.1-2.5 % (ss) against 1.5 % (design review T1, T2); on the latches' boundaries (design review T1) 2.08-3.05 % on tt samples 1-2 and 2.36-4.39 % on ss samples 1-2, not yet run on twelve samples a corner |
+| power | <= 22 mW | 6.544 mW | tt | loop | extracted ring, other cells schematic | met |
+| lock_transistors_tt | <= 2 us | 1.38 us | tt | loop | extracted ring, other cells schematic | met |
+| lock_transistors | <= 2 us | 1.42 us | tt 1.38, ss 1.42, ff 1.3 | loop | extracted ring, other cells schematic | met |
+| model_agreement | <= 20 % | 71.5 % | tt 12.44, ss 16.9, ff 71.5 | loop | extracted ring, other cells schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: 15.8 % at tt, 21.7 % at ss and 34.3 % at ff in the clean-clone CI run of 32e93e7, the logic of the S1/S2 rebuild (15.8, 11.3 and 34.3 % in that of dcc279e; 19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve); at ss the new logic's run locks at 1.36 us on transistors and in the model alike (1.28 before), and the figure is one cycle's difference 0.18 us after the preset (model +2.27 MHz, transistors +4.57 MHz on a 10.6 MHz step), where the transistors' ring scatters least (0.5 %): not yet explained. The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there; in the clean-clone CI run of fee6636 (cascoded DAC, taps on second outputs): 21.1 % at tt (model lock 1.72 us against 1.42 on transistors), 10.0 % at ss (1.42 against 1.36) and 21.9 % at ff (1.16 against 1.38), start frequencies within -0.01, -0.01 and +0.30 %, the transistors' cycles scattering by 3.1, 2.1 and 5.7 % of the step; on the drawn ring, extracted, with the redesigned counter (clean-clone CI run of 2d74943): 13.2 % at tt (model lock 1.32 us against 1.22 on transistors), 15.7 % at ss (1.18 against 1.40) and 23.3 % at ff (1.04 against 1.18), start frequencies within -0.01, -0.01 and +0.29 %, the transistors' cycles scattering by 3.8, 2.2 and 5.7 % of the step |
+| lock_estimate_stretch | <= 1.5 us | 2.02 us | tt temp=-40 2.02, tt temp=125 1.36 | model | model | stretch: not met, gates nothing |
 | logic_bench | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | logic_reset | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | estimator_bench | <= 0  | 0 | tt | estimator | RTL (Icarus) | met |
@@ -131,48 +136,53 @@ doc/model_transfer.png (model, an earlier model bench run named in doc/model.md)
 | flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the synthesis-only check of the half-period path (make o5, design review S2) meets it with 2.437 ns at ss_100C_1v60, but the count's capture misses its flops' setup by 0.087 ns (o5_half_period) |
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
 | counter_failures | <= 0  | 0 | tt temp=-40 vdd=1.71 0, tt temp=-40 vdd=1.89 0, tt temp=125 vdd=1.71 0, tt temp=125 vdd=1.89 0, ss temp=-40 vdd=1.71 0, ss temp=-40 vdd=1.89 0, ss temp=125 vdd=1.71 0, ss temp=125 vdd=1.89 0, ff temp=-40 vdd=1.71 0, ff temp=-40 vdd=1.89 0, ff temp=125 vdd=1.71 0, ff temp=125 vdd=1.89 0 | counter | schematic | met |
-| ring_fmax | >= 630 MHz | 817.7 MHz | tt temp=-40 977.8, tt temp=125 1337, ss temp=-40 817.7, ss temp=125 1141, ff temp=-40 1212, ff temp=125 1583 | ring | extracted ring, DAC and bias schematic | met |
+| lvlshift_window | <= 20 ps | none |  | lvlshift |  | pending: the level shifters' same-side window at 600 MHz (the lvlshift bench, benches/lvlshift.sp: the ring on a mirror, the real line loads) reads 83.2 ps at tt -40 C and 71.2 ps at tt 125 C on the drawn ring, extracted (signoff sim of commit 07ead62), against 20: the former cell's output rises after one fight and falls after two (design review T1). Attempt 1, a shifter AC-coupled onto inverters at their trip point with cross-coupled keepers, read 2.0-9.6 ps at every corner and temperature end but stalled the ring at its lowest code at tt -40 C (design failures, entry 80); attempts 2 and 3 not made |
+| ring_fmax | >= 630 MHz | 823.6 MHz | tt temp=-40 998.4, tt temp=125 1420, ss temp=-40 823.6, ss temp=125 1210, ff temp=-40 1258, ff temp=125 1693 | ring | extracted ring, DAC and bias schematic | met |
 <!-- /results -->
 
 ### Earlier runs
 
-The clean-clone run of d11986a, the first on the drawn ring, ended SIGNOFF FAIL on one window of
-the model bench's row run at ff 125 C, whose first edge straddled its td (design failures, entry
-78); its other figures equal the run above to the printed digit but the counter's, which it did not
-yet run, and the loop's at tt and ff, which ran the former counter (lock 1.24 and 1.34 us, model
-agreement 12.9 and 23.2 %). The clean-clone run of fee6636 (schematic ring with 3 fF a node, the
-former counter) is the one that the pending list's older figures name; it took 644 CPU minutes in
-95.7 wall minutes, against 359 in 50.8 here, with the same time points and iterations in its loops
-(ff: 93 003 points against 94 360): its runs went about half as fast, for a reason not
+The clean-clone runs of 2d74943 and ecc8797 (the first ring sizes, drawn and extracted, the
+redesigned counter; SIGNOFF PASS for the ring, OPEN for the loop, 50.8 and 40.4 minutes, 359 and
+270 CPU minutes) are the ones that the pending list's figures "on the first sizes" name: top code
+817.6 MHz at ss -40 C, lowest 181.1 at ff 125 C, least overlap 32.1 %, lock on transistors 1.22,
+1.40 and 1.18 us, power 4.98 mW, model agreement 13.2, 15.7 and 23.3 %, the phases bench on the
+lines' rising crossings 3.30-7.40 % and 5.93-11.18 % at 400 MHz. The clean-clone run of d11986a,
+the first on the drawn ring, ended SIGNOFF FAIL on one window of the model bench's row run at ff
+125 C, whose first edge straddled its td (design failures, entry 78). The clean-clone run of
+fee6636 (schematic ring with 3 fF a node, the former counter) took 644 CPU minutes in 95.7 wall
+minutes, against 359 in 50.8 in that of 2d74943, with the same time points and iterations in its
+loops (ff: 93 003 points against 94 360): its runs went about half as fast, for a reason not
 established. The CI run of b31ec17 ended SIGNOFF FAIL on one window's edge 2.6 ps before its td in
 the model bench at ss 125 C (entry 76).
 
 ## Bench minutes
 
 Simulation time is budgeted like power (the architecture's bench table: a run on one core). Wall
-minutes of each run in the CI run above (2d74943: 55 runs of the loop's configuration, 34 started
-at once on eight cores, each ngspice run on one thread; the tuning, model, phases and counter runs
-at nice 10, so that the three loop runs and their curve runs keep whole cores while about thirty
-niced runs share the rest). The whole run took 359 CPU minutes in 50.8 wall minutes, against the
-architecture's 60 on 8 cores and its 420 core-minutes; the ring's configuration takes under a
-minute before it. The clean-clone run of ecc8797 (this page, the review table and the table's
-writer changed after 2d74943) gave every figure equal to the printed digit in 40.4 wall minutes and
-270 CPU minutes (a run: loop 18.2-27.1, dco 26.8-31.3, model 27.3-30.9, phases 7.2-14.5, counter
-2.8-6.8 minutes), so the same work moves by a fifth or more between runs on this machine. Each
-bench's own core-minutes are not printed yet (design review T5).
+minutes of each run in the CI run above (a124752: 62 runs of the loop's configuration, each
+ngspice run on one thread; the tuning, model, phases and counter runs at nice 10, so that the
+three loop runs and their curve runs keep whole cores while the niced runs share the rest), and
+each bench's core-minutes: the CPU time of every process in the run's folders (ngspice, Icarus,
+Python), summed, as sampled from /proc every 3 s by a script outside the project while the run
+went on (not committed; the benches do not print their own yet, design review T5). The unit tests
+and the ring's configuration ran before the sampling began (about 0.8 minutes of wall on all
+cores). The whole run took 42.0 wall minutes against the architecture's 60 on 8 cores, and
+264 sampled core-minutes (about 270 with the unsampled first minutes) against its 420.
 
-| bench | budget a run | runs | minutes a run | state |
-|---|---|---|---|---|
-| ring (signoff/ring.toml: DRC, LVS, extraction, then ring_fmax at the DAC's top code) | 5 | 6 (3 corners x 2 temperatures) | 0.3-0.5 wall, the whole configuration 0.6 | within budget |
-| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 37.7-38.1 wall at 125 C (75 000-80 600 points), 41.7-42.3 at -40 C (100 steps a period, 137 500-139 300 points) | over budget (pending: dco_minutes); the hang guard is 90 |
-| loop (transistor loop, its fit run, the model's eight curve runs on a second core beside the deck, the model's comparison) | 30 | 3 | tt 29.9, ss 28.7, ff 42.4 (the loop deck alone 29.1, 28.0 and 41.6 minutes of ngspice) | ff over budget (pending: loop_minutes); the hang guard is 100 |
-| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 38.2-41.8 wall | over budget (pending: model_minutes); the hang guard is 90 |
-| counter (edge detector and counter at 400 MHz, 600 MHz and the ring's top code) | | 12 (3 corners x 2 temperatures x 2 supplies) | 3.6-10.7 wall, about 1 on a free core (12.4 core-minutes for the twelve) | within the issue's 20 core-minutes; the hang guard is 90 |
-| logic (reset test and logic bench, Icarus) | 5 | 1 | 0.2 | within budget |
-| estimator (Icarus against model/fit.py) | 5 | 1 | 0.3 | within budget |
-| phases (the dco level with the loop's loads on every line: four find transients and two spacing transients at 200 steps a cycle, 400 and 600 MHz) | 2 | 24 (12 samples x 2 corners) | 10.7-20.2 wall; 1.9-2.7 on a free core in earlier runs (112-161 s) | over budget (pending: phases_minutes); the hang guard is 90 |
-| faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest; ring_twist_short: LVS of the patched layout) | | 3 | 7.1 for the loop's two, after the main run; under a minute for the ring's | |
-| unit tests (pytest, on every core) | | 1 | 0.7 | |
+| bench | budget a run | runs | minutes a run (wall) | core-minutes (the bench's runs together) | state |
+|---|---|---|---|---|---|
+| ring (signoff/ring.toml: DRC, LVS, extraction, then ring_fmax at the DAC's top code) | 5 | 6 (3 corners x 2 temperatures) | under a minute for the whole configuration | not sampled (under 1) | within budget |
+| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 28.9-29.7 at 125 C, 32.8-33.3 at -40 C | 44.5 (5.4-5.8 a run at 125 C, 9.1-9.4 at -40 C) | over budget (pending: dco_minutes); the hang guard is 90 |
+| loop (transistor loop, its fit run, the model's eight curve runs on a second core beside the deck, the model's comparison) | 30 | 3 | tt 19.6, ss 17.9, ff 28.0 | 84.3 (tt 25.2, ss 20.2, ff 38.9) | within budget on wall; ff's two processes 38.9 core-minutes; the hang guard is 100 |
+| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 29.5-32.9 | 66.0 (about 7.3 a run) | over budget (pending: model_minutes); the hang guard is 90 |
+| phases (the dco level with the loop's loads on every line: four find transients and two spacing transients at 200 steps a cycle, 400 and 600 MHz) | 2 | 24 (12 samples x 2 corners) | 7.4-14.4 | 32.9 (about 1.4 a run) | over budget on wall, within it on core-minutes a run (pending: phases_minutes); the hang guard is 90 |
+| counter (edge detector and counter at 400 MHz, 600 MHz and the ring's top code) | | 12 (3 corners x 2 temperatures x 2 supplies) | 3.6-8.1 | 12.8 | within the issue's 20 core-minutes; the hang guard is 90 |
+| lvlshift (the level shifters on a mirror-fed ring at a low current, at 600 MHz and above the top code) | | 6 (3 corners x 2 temperatures) | 0.7-0.9 | 4.4 (three runs ended early, see signoff/pending) | the hang guard is 20 |
+| logic (reset test and logic bench, Icarus) | 5 | 1 | 0.2 | 0.1 | within budget |
+| estimator (Icarus against model/fit.py) | 5 | 1 | 0.3 | 0.2 | within budget |
+| faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest; ring_twist_short: LVS of the patched layout) | | 3 | 7.5 for the loop's two, after the main run; under a minute for the ring's | 18.0 (dac_fine_weight) | |
+| unit tests (pytest, on every core) | | 1 | 0.8 | not sampled (about 6) | |
+| whole CI run | 60 wall, 420 core-minutes | 62 + 3 faults | 42.0 | 264 sampled (about 270) | within budget |
 
 ## Commands
 
