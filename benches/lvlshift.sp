@@ -6,8 +6,8 @@
 * shifters run from their own source vls (= vdd), so their power is read alone. Each first
 * output carries two latch inputs (sa_latch's input pair, nfet_01v8_lvt W 5.5) and 11 fF of route, each
 * second output a copy of the ADC clock buffer's input (ocload).
-* Three cases: low (iref 4 uA, 160 ns: below the lowest code's current, the lowest vring), f600 (iref
-* scaled from a first run at 40 uA to put the ring at 600 MHz) and top (100 uA: above the top code).
+* Three cases: low (iref 4 uA, 320 ns: below the lowest code's current, the lowest vring), f600 (iref
+* scaled twice from a first run at 40 uA to put the ring at 600 MHz) and top (100 uA: above the top code).
 * Prints for each case: f_<case>_mhz, vr_<case>, ls_hi_<case> / ls_lo_<case> (ls0's max and min,
 * rail to rail is > 0.95 vdd and < 0.05 vdd; sw_low = 1 where ls0 switches so at the low current, and
 * only then its timing), tdr_<case> / tdf_<case> (p0 - n0 crossing to ls0 at
@@ -98,24 +98,24 @@ Xol11 vdd vss lc11 ocload
 set num_threads=1
 let vh = vsup/2
 alter iref dc = 4e-6
-tran 5p 160n 0 20p
+tran 5p 320n 0 20p
 let pn_l = v(p0) - v(n0)
-meas tran vr_low avg v(vring) from=100n to=160n
-meas tran ls_hi_low max v(ls0) from=120n to=160n
-meas tran ls_lo_low min v(ls0) from=120n to=160n
-meas tran ils_l avg i(vls) from=100n to=160n
+meas tran vr_low avg v(vring) from=160n to=320n
+meas tran ls_hi_low max v(ls0) from=240n to=320n
+meas tran ls_lo_low min v(ls0) from=240n to=320n
+meas tran ils_l avg i(vls) from=160n to=320n
 let p_ls_low_mw = -ils_l * vsup * 1e3
 let sw_low = (ls_hi_low gt 0.95 * vsup) * (ls_lo_low lt 0.05 * vsup)
 print vr_low ls_hi_low ls_lo_low p_ls_low_mw sw_low
 * below every used code's vring a shifter may hold: its timing is read only where ls0 switches
 if sw_low
-  meas tran ta_l when v(ls0)=$&vh rise=1 td=100n
-  meas tran tb_l when v(ls0)=$&vh rise=3 td=100n
-  let tp_l = (tb_l - ta_l) / 2
+  meas tran ta_l when v(ls0)=$&vh rise=1 td=160n
+  meas tran tb_l when v(ls0)=$&vh rise=2 td=160n
+  let tp_l = tb_l - ta_l
   let f_low_mhz = 1 / tp_l / 1e6
-  meas tran tpr_l when pn_l=0 rise=1 td=120n
+  meas tran tpr_l when pn_l=0 rise=1 td=240n
   meas tran tlr_l when v(ls0)=$&vh rise=1 td=$&tpr_l
-  meas tran tpf_l when pn_l=0 fall=1 td=120n
+  meas tran tpf_l when pn_l=0 fall=1 td=240n
   meas tran tlf_l when v(ls0)=$&vh fall=1 td=$&tpf_l
   let tdr_low = tlr_l - tpr_l
   let tdf_low = tlf_l - tpf_l
@@ -124,10 +124,10 @@ if sw_low
   meas tran u0_l when v(ls6)=$&vh fall=1 td=$&t0_l
   let t0_l = tlf_l - tq_l
   meas tran u1_l when v(ls6)=$&vh rise=1 td=$&t0_l
-  meas tran q3_l when v(ls3)=$&vh rise=1 td=120n
+  meas tran q3_l when v(ls3)=$&vh rise=1 td=240n
   let t0_l = q3_l - tq_l
   meas tran u3_l when v(ls9)=$&vh fall=1 td=$&t0_l
-  meas tran r3_l when v(ls3)=$&vh fall=1 td=120n
+  meas tran r3_l when v(ls3)=$&vh fall=1 td=240n
   let t0_l = r3_l - tq_l
   meas tran u4_l when v(ls9)=$&vh rise=1 td=$&t0_l
   let w1_l = abs(u0_l - tlr_l)
@@ -145,6 +145,14 @@ tran 5p 30n 0 10p
 meas tran ta_m when v(ls0)=$&vh rise=1 td=20n
 meas tran tb_m when v(ls0)=$&vh rise=3 td=20n
 let ir_m = 40e-6 * 600e6 * (tb_m - ta_m) / 2
+set irv = "$&ir_m"
+destroy all
+* a second step from the first's current: the frequency is not proportional to the current
+alter iref dc = $irv
+tran 5p 30n 0 10p
+meas tran ta_m when v(ls0)=$&vh rise=1 td=20n
+meas tran tb_m when v(ls0)=$&vh rise=3 td=20n
+let ir_m = $irv * 600e6 * (tb_m - ta_m) / 2
 set irv = "$&ir_m"
 destroy all
 alter iref dc = $irv

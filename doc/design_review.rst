@@ -574,20 +574,25 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        corners) and crosses near 1.27 V. The quantizer's boundaries are these pair crossings,
        which the phases bench did not read, and the ADC clock's duty is 54.0-56.8 % in the loops.
      - major
-     - The phases bench reads the latches' boundaries (err400_pct, err600_pct; the lines' rising
-       crossings as line_err*) and prints the largest same-side window: 89.8 / 106.6 ps at tt and
-       110.3 / 142.9 ps at ss with mismatch off, 85.7-153.2 ps on two samples at each, against
-       20 ps (the former shifter; drawn ring extracted, other cells schematic; "The oscillator
-       (dco): design notes", Phase spacing).
-     - The loop bench prints pair_window_ps and adc_duty_pct at every corner: read from the loop
-       waveforms of the clean-clone CI run of ecc8797 (former shifter, extracted ring), 107.6,
-       148.3 and 75.7 ps (tt, ss, ff; the largest at an edge just after the samplers' clock
-       falls) and 55.4, 56.9 and 54.1 %. The outbuf bench on a real shifter line at 602.8 MHz,
-       tt: 55.2 % (the line 54.1 %; design failures, entry 79). The crossings' lvlshift rows
-       ("Block benches at the crossings", counter and level shifters; schematic ring, cells of
-       commit 8185151): 122.4 ps at a and d (599.5 MHz), 57.9 ps at b and c (the bench's 600 MHz
-       case at 641.1 MHz there).
-     - open
+     - Built: the phases bench reads the latches' boundaries (err400_pct, err600_pct; the lines'
+       rising crossings as line_err*) and prints the largest same-side window; the loop bench
+       prints pair_window_ps and adc_duty_pct; the outbuf bench runs on a real shifter line; the
+       lvlshift bench (model/lvlshift_bench.py) holds the window to 20 ps as the project row
+       lvlshift_window at every corner and temperature end. Not built: a crossing-timed shifter.
+       Attempt 1, AC-coupled inverters at their own trip point with cross-coupled keepers, met
+       the window (2.0-9.6 ps) and the duty (49.4-50.5 %) on a mirror-fed ring but stalled the
+       ring at its lowest code at tt -40 C and settles 20-40 ns after a bench's kick (design
+       failures, entry 80; "The oscillator (dco): design notes", Level shifter timed by the p/n
+       crossing); the former cell stands.
+     - Clean-clone CI run of a124752 (ring at twice the width, extracted; the former shifter):
+       the loop's pair window 103.0, 140.2 and 74.0 ps and ADC duty 55.2, 56.5 and 53.9 % at tt,
+       ss and ff; the phases bench's window 80-99 / 92-112 ps at tt and 82-137 / 131-153 ps at ss
+       (400 / 600 MHz, 12 samples); lvlshift_window 29.1, 52.9 and 97.7 ps at ff, tt and ss
+       125 C (no figure at -40 C, the bench's low case too short on the wider ring, mended
+       after the run: 83.4 ps at tt -40 C on the mended bench). The outbuf bench on shifter 6's
+       second output at 602.8 MHz, tt: 55.2 % (the line 54.1 %; design failures, entry 79). The
+       crossings' lvlshift rows (cells of commit 8185151): 122.4 ps at a and d, 57.9 ps at b and c.
+     - covered, unmet (pending: lvlshift_window, outbuf_duty)
    * - T2
      - The phase-spacing rows cannot be met by sizing the present shifter: its spread must fall
        about 2.5 times, which by area means about 50 fF more gate a ring node and a top code near
@@ -597,14 +602,18 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        couplers 2.8 / 5.6 um), drawn on the same floorplan (6.88-7.24 fF a phase node), with the
        DAC's units at twice the area and 1.7 times the unit current, so that the frequency at a
        code stays near the first drawing's (twice the current ran the top codes 15-17 % higher and
-       the counter miscounted at tt 125 C 1.71 V; design failures, entries 81-83). Not built yet:
-       a crossing-timed shifter at no more gate load.
-     - The phases bench's mismatch rows, 12 samples at tt and ss: 3.30-7.40 % and 5.93-11.18 % at
-       400 MHz, 2.79-6.56 % and 3.83-7.50 % at 600 MHz on the drawn ring, extracted (clean-clone CI
-       run of 2d74943), before the wider stages; not yet run on them. After the change (commit
-       7f9545f, extracted): ring_fmax 823.7-1693.0 MHz at the six cases (SIGNOFF PASS for the
-       ring's configuration), the counter rows at the new top codes without a failure.
-     - covered, unmet (pending: phase_spacing_400, phase_spacing_600)
+       the counter miscounted at tt 125 C 1.71 V; design failures, entries 81-83). The shifter's
+       part: attempt 1 withdrawn (T1); the former cell stands.
+     - The phases bench's mismatch rows on the latches' boundaries, 12 samples at tt and ss
+       (clean-clone CI run of a124752, ring at twice the width, extracted): 2.25-5.02 % and
+       4.04-8.39 % at 400 MHz, 2.56-4.80 % and 2.89-6.02 % at 600 MHz; the ring's own share
+       0.57-1.66 % at tt and 0.76-2.39 % at ss (1.1-2.7 and 1.5-3.3 % before), the shifters'
+       delay spread 5.1-9.8 and 9.2-19.0 ps at 400 MHz. ring_fmax 823.6-1693.0 MHz (SIGNOFF PASS
+       for the ring's configuration), range and overlap met (823.7 MHz top at ss -40 C, 189.3
+       lowest at ff 125 C, 33.8 % least overlap), the counter rows without a failure, power
+       6.54 mW at tt. The 100-sample target (make phases-100) is built and not yet run.
+     - partly: the ring's part built; covered, unmet (pending: phase_spacing_400,
+       phase_spacing_600)
    * - T3
      - The counter loses count bit 5 at ff 125 C on either supply (count steps 40 for 8 at
        400 MHz, 44 for 12 at 600 MHz): its TSPC stages hold their bits on dynamic nodes for up to
@@ -618,8 +627,8 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
      - The counter bench as the project row counter_failures (model/counter_bench.py,
        benches/counter_check.sp: 400 MHz, 600 MHz and the drawn ring's top code at every corner,
        both temperature ends and both supply ends): 0 failures at all twelve cases in the
-       clean-clone CI run of 2d74943 (schematic), its ripple 375-614 ps against windows of
-       512-1007 ps at the top codes. The crossings rerun for the new counter ("Block benches at
+       clean-clone CI runs of 2d74943 and of a124752 (the ring at twice the width: top codes
+       823.7-1693.0 MHz). The crossings rerun for the new counter ("Block benches at
        the crossings", counter and level shifters; schematic, cells of commit 8185151): no failure
        at a (950 MHz) and c (1320 MHz), one count step of 23 for 25-26 at d's top code (1270 MHz,
        ss, 1.71 V, -40 C); b not run, the DAC's top-code current beyond the ring bench's reach.
@@ -645,9 +654,9 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
      - major
      - Not built yet: the noise bench over the residual's range; the fine DAC dithered if the
        budget breaks.
-     - The loop bench prints lock_phase_rms_steps and lock_phase_pp_steps: read from the loop
-       waveforms of the clean-clone CI run of ecc8797 (extracted ring), 0.119 and 0.675 steps at
-       tt (0.029 and 0.10 over the first 54 cycles after lock, then a climb of 0.57 steps in the
-       record's last 11), 0.081 and 0.299 at ss, 0.047 and 0.241 at ff. The noise bench is not
-       built.
+     - The loop bench prints lock_phase_rms_steps and lock_phase_pp_steps at every corner: 0.015
+       and 0.046 steps at tt, 0.165 and 0.517 at ss, 0.068 and 0.293 at ff in the clean-clone CI
+       run of a124752 (ring at twice the width, extracted); 0.119 / 0.675, 0.081 / 0.299 and
+       0.047 / 0.241 read from the waveforms of that of ecc8797 (first sizes). Which residual a
+       run gets is chance, as the review says: the noise bench over ten residuals is not built.
      - open (pending: jitter)
