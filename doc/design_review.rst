@@ -588,8 +588,8 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        the loop's pair window 103.0, 140.2 and 74.0 ps and ADC duty 55.2, 56.5 and 53.9 % at tt,
        ss and ff; the phases bench's window 80-99 / 92-112 ps at tt and 82-137 / 131-153 ps at ss
        (400 / 600 MHz, 12 samples); lvlshift_window 29.1, 52.9 and 97.7 ps at ff, tt and ss
-       125 C (no figure at -40 C, the bench's low case too short on the wider ring, mended
-       after the run: 83.4 ps at tt -40 C on the mended bench). The outbuf bench on shifter 6's
+       125 C (no figure at -40 C, the bench's low case too short on the wider ring; on the
+       mended bench of commit 73c4e2c 31.1-122.2 ps at the six cases). The outbuf bench on shifter 6's
        second output at 602.8 MHz, tt: 55.2 % (the line 54.1 %; design failures, entry 79). The
        crossings' lvlshift rows (cells of commit 8185151): 122.4 ps at a and d, 57.9 ps at b and c.
      - covered, unmet (pending: lvlshift_window, outbuf_duty)

@@ -79,9 +79,10 @@ at 600) against B3's 2 ps, and the pairs' largest same-side window 80-99 ps at t
 ss at 400 MHz (92-112 and 131-153 ps at 600). The level shifters are the former cell: a first
 crossing-timed design met the 20 ps window on a mirror-fed ring but stalled the ring at its lowest
 code (design failures, entry 80); the lvlshift bench (project row lvlshift_window) reads 29.1,
-52.9 and 97.7 ps at ff, tt and ss 125 C, at 549-564 MHz where its one-step search for 600 MHz
-landed, and no figure at -40 C, where its low-current case holds fewer than three ring periods
-(signoff/pending). The counter (redesigned for design review T3) counts right at 400 MHz, 600 MHz
+52.9 and 97.7 ps at ff, tt and ss 125 C in this run, at 549-564 MHz where its one-step search for
+600 MHz landed, and no figure at -40 C, where its low-current case held fewer than three ring
+periods; mended after the run (commit 73c4e2c, `signoff sim`): 31.1-122.2 ps at the six cases at
+586-600 MHz, the rising delay 247-331 ps and the falling 298-421 ps (signoff/pending). The counter (redesigned for design review T3) counts right at 400 MHz, 600 MHz
 and the drawn ring's top code at every corner, both temperature ends and both supply ends
 (counter_failures, 0 at all twelve cases, top codes 823.7-1693.0 MHz). The logic bench
 (calibration, every change between FCW 8 and 12, wake-up, five calibrations that must fail, old
