@@ -122,12 +122,12 @@ doc/model_transfer.png (model, an earlier model bench run named in doc/model.md)
 | jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
 | jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
 | ref_spur | <= -35 dBc | -47.07 dBc | tt -51.54, ss -58.36, ff -47.07 | loop | extracted ring, other cells schematic | met |
-| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 8.392 % of a phase step, rms over the twelve phases | tt sample 1 3.411, tt sample 2 3.71, tt sample 3 3.167, tt sample 4 5.024, tt sample 5 3.619, tt sample 6 3.282, tt sample 7 3.249, tt sample 8 2.255, tt sample 9 4.667, tt sample 10 4.925, tt sample 11 3.775, tt sample 12 4.647, ss sample 1 5.479, ss sample 2 5.344, ss sample 3 4.48, ss sample 4 6.776, ss sample 5 7.073, ss sample 6 4.763, ss sample 7 5.439, ss sample 8 4.041, ss sample 9 8.392, ss sample 10 6.795, ss sample 11 5.153, ss sample 12 6.292 | phases | extracted ring, other cells schematic, mismatch | pending: the phases bench (model/phases.py: the dco level with the loop's loads on every sampled line and second output, the real phase converter, 200 steps a cycle over one reference period; 12 samples a corner from fixed seeds) reads 3.30-7.40 % at tt (9 of 12 samples over 5 %) and 5.93-11.18 % at ss (12 of 12 over 5 %, worst sample 9) in the clean-clone CI run of 2d74943 (the drawn ring extracted, other cells schematic; 3.27-7.66 and 4.98-11.66 % on the schematic ring in that of fee6636); with mismatch off 0.19 % at tt and 0.28 % at ss on the schematic ring (design review S3's 1 % met; the loop's locked spacing on the extracted ring 0.39-0.59 %). Cause: the level shifters' delay spread, 4.7-9.7 ps rms at tt and 8.1-15.9 ps at ss at 400 MHz against B3's 2 ps (their rising delay is 315-411 ps), and the ring's own 1.1-2.7 % (tt) and 1.5-3.3 % (ss) against its 1.5 % budget ("The oscillator (dco): design notes", Phase spacing; design review T1, T2); no attempt at the shifters' mismatch yet; these figures read the lines' rising crossings (now line_err400_pct): the row's figure is now the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1), 2.59-2.98 % on tt samples 1-2 and 2.85-5.76 % on ss samples 1-2 (ss sample 1 over 5 %), not yet run on twelve samples a corner |
-| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 6.018 % of a phase step, rms over the twelve phases | tt sample 1 3.254, tt sample 2 3.24, tt sample 3 3.114, tt sample 4 4.799, tt sample 5 2.986, tt sample 6 2.565, tt sample 7 3.734, tt sample 8 2.612, tt sample 9 4.337, tt sample 10 4.103, tt sample 11 3.112, tt sample 12 4.1, ss sample 1 4.083, ss sample 2 3.79, ss sample 3 3.583, ss sample 4 5.638, ss sample 5 4.208, ss sample 6 2.892, ss sample 7 4.728, ss sample 8 2.942, ss sample 9 6.018, ss sample 10 4.694, ss sample 11 3.818, ss sample 12 4.73 | phases | extracted ring, other cells schematic, mismatch | pending: the same runs read 2.79-6.56 % at tt (5 of 12 samples over 5 %) and 3.83-7.50 % at ss (8 of 12 over 5 %) in the clean-clone CI run of 2d74943 (2.97-6.98 and 3.65-8.23 % in that of fee6636); mismatch off 0.37 % at tt, 0.41 % at ss on the schematic ring. Cause: the level shifters' delay spread 2.7-5.8 ps rms at tt and 3.9-7.2 ps at ss against B3's 2 ps (rising delay 235-282 ps), and the ring's own 0.9-2.4 % (tt) and 1.1-2.5 % (ss) against 1.5 % (design review T1, T2); on the latches' boundaries (design review T1) 2.08-3.05 % on tt samples 1-2 and 2.36-4.39 % on ss samples 1-2, not yet run on twelve samples a corner |
+| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 8.392 % of a phase step, rms over the twelve phases | tt sample 1 3.411, tt sample 2 3.71, tt sample 3 3.167, tt sample 4 5.024, tt sample 5 3.619, tt sample 6 3.282, tt sample 7 3.249, tt sample 8 2.255, tt sample 9 4.667, tt sample 10 4.925, tt sample 11 3.775, tt sample 12 4.647, ss sample 1 5.479, ss sample 2 5.344, ss sample 3 4.48, ss sample 4 6.776, ss sample 5 7.073, ss sample 6 4.763, ss sample 7 5.439, ss sample 8 4.041, ss sample 9 8.392, ss sample 10 6.795, ss sample 11 5.153, ss sample 12 6.292 | phases | extracted ring, other cells schematic, mismatch | pending: the phases bench (model/phases.py: the dco level with the loop's loads on every sampled line and second output, the real phase converter, 200 steps a cycle over one reference period; 12 samples a corner from fixed seeds) reads the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1): 2.25-5.02 % at tt (one sample of 12 over 5 %) and 4.04-8.39 % at ss (nine over, worst sample 9) in the clean-clone CI run of a124752 (the drawn ring at twice the width, extracted; other cells schematic); the lines' own rising crossings 4.00-6.31 and 7.53-12.71 %. Cause: the level shifters' delay spread, 5.1-9.8 ps at tt and 9.2-19.0 ps at ss at 400 MHz against B3's 2 ps, beside the ring's own 0.57-1.66 % (tt) and 0.76-2.39 % (ss) against its 1.5 %. Attempts: 1, the ring's stages twice as wide (design review T2; its share was 1.1-2.7 and 1.5-3.3 %, the row 3.30-7.40 and 5.93-11.18 % on the lines' crossings in the run of 2d74943); 2, a crossing-timed level shifter, withdrawn (design failures, entry 80); the third not made |
+| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 6.018 % of a phase step, rms over the twelve phases | tt sample 1 3.254, tt sample 2 3.24, tt sample 3 3.114, tt sample 4 4.799, tt sample 5 2.986, tt sample 6 2.565, tt sample 7 3.734, tt sample 8 2.612, tt sample 9 4.337, tt sample 10 4.103, tt sample 11 3.112, tt sample 12 4.1, ss sample 1 4.083, ss sample 2 3.79, ss sample 3 3.583, ss sample 4 5.638, ss sample 5 4.208, ss sample 6 2.892, ss sample 7 4.728, ss sample 8 2.942, ss sample 9 6.018, ss sample 10 4.694, ss sample 11 3.818, ss sample 12 4.73 | phases | extracted ring, other cells schematic, mismatch | pending: the same runs read 2.56-4.80 % at tt (none of 12 over 5 %) and 2.89-6.02 % at ss (two over, samples 4 and 9) in the clean-clone CI run of a124752; the lines' own crossings 3.51-5.71 and 5.02-7.93 %. Cause: the level shifters' delay spread 2.96-5.69 ps at tt and 4.3-7.9 ps at ss against B3's 2 ps, beside the ring's own 0.51-1.58 % and 0.57-1.84 %. Attempts as phase_spacing_400's (in the run of 2d74943 2.79-6.56 and 3.83-7.50 % on the lines' crossings) |
 | power | <= 22 mW | 6.544 mW | tt | loop | extracted ring, other cells schematic | met |
 | lock_transistors_tt | <= 2 us | 1.38 us | tt | loop | extracted ring, other cells schematic | met |
 | lock_transistors | <= 2 us | 1.42 us | tt 1.38, ss 1.42, ff 1.3 | loop | extracted ring, other cells schematic | met |
-| model_agreement | <= 20 % | 71.5 % | tt 12.44, ss 16.9, ff 71.5 | loop | extracted ring, other cells schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: 15.8 % at tt, 21.7 % at ss and 34.3 % at ff in the clean-clone CI run of 32e93e7, the logic of the S1/S2 rebuild (15.8, 11.3 and 34.3 % in that of dcc279e; 19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve); at ss the new logic's run locks at 1.36 us on transistors and in the model alike (1.28 before), and the figure is one cycle's difference 0.18 us after the preset (model +2.27 MHz, transistors +4.57 MHz on a 10.6 MHz step), where the transistors' ring scatters least (0.5 %): not yet explained. The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there; in the clean-clone CI run of fee6636 (cascoded DAC, taps on second outputs): 21.1 % at tt (model lock 1.72 us against 1.42 on transistors), 10.0 % at ss (1.42 against 1.36) and 21.9 % at ff (1.16 against 1.38), start frequencies within -0.01, -0.01 and +0.30 %, the transistors' cycles scattering by 3.1, 2.1 and 5.7 % of the step; on the drawn ring, extracted, with the redesigned counter (clean-clone CI run of 2d74943): 13.2 % at tt (model lock 1.32 us against 1.22 on transistors), 15.7 % at ss (1.18 against 1.40) and 23.3 % at ff (1.04 against 1.18), start frequencies within -0.01, -0.01 and +0.29 %, the transistors' cycles scattering by 3.8, 2.2 and 5.7 % of the step |
+| model_agreement | <= 20 % | 71.5 % | tt 12.44, ss 16.9, ff 71.5 | loop | extracted ring, other cells schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: on the ring at twice the width (clean-clone CI run of a124752) 12.4 % at tt, 16.9 % at ss and 71.5 % at ff, where the model starts 0.85 % off the transistors (model_start_err_pct; -0.003 and -0.02 % at tt and ss; model lock 0.92 us against 1.30 on transistors), not yet explained: the curve runs' or the fit's start at ff on the new DAC and bias is the first suspect; before that, 15.8 % at tt, 21.7 % at ss and 34.3 % at ff in the clean-clone CI run of 32e93e7, the logic of the S1/S2 rebuild (15.8, 11.3 and 34.3 % in that of dcc279e; 19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve); at ss the new logic's run locks at 1.36 us on transistors and in the model alike (1.28 before), and the figure is one cycle's difference 0.18 us after the preset (model +2.27 MHz, transistors +4.57 MHz on a 10.6 MHz step), where the transistors' ring scatters least (0.5 %): not yet explained. The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there; in the clean-clone CI run of fee6636 (cascoded DAC, taps on second outputs): 21.1 % at tt (model lock 1.72 us against 1.42 on transistors), 10.0 % at ss (1.42 against 1.36) and 21.9 % at ff (1.16 against 1.38), start frequencies within -0.01, -0.01 and +0.30 %, the transistors' cycles scattering by 3.1, 2.1 and 5.7 % of the step; on the drawn ring, extracted, with the redesigned counter (clean-clone CI run of 2d74943): 13.2 % at tt (model lock 1.32 us against 1.22 on transistors), 15.7 % at ss (1.18 against 1.40) and 23.3 % at ff (1.04 against 1.18), start frequencies within -0.01, -0.01 and +0.29 %, the transistors' cycles scattering by 3.8, 2.2 and 5.7 % of the step |
 | lock_estimate_stretch | <= 1.5 us | 2.02 us | tt temp=-40 2.02, tt temp=125 1.36 | model | model | stretch: not met, gates nothing |
 | logic_bench | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | logic_reset | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
@@ -137,7 +137,7 @@ doc/model_transfer.png (model, an earlier model bench run named in doc/model.md)
 | flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the synthesis-only check of the half-period path (make o5, design review S2) meets it with 2.437 ns at ss_100C_1v60, but the count's capture misses its flops' setup by 0.087 ns (o5_half_period) |
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
 | counter_failures | <= 0  | 0 | tt temp=-40 vdd=1.71 0, tt temp=-40 vdd=1.89 0, tt temp=125 vdd=1.71 0, tt temp=125 vdd=1.89 0, ss temp=-40 vdd=1.71 0, ss temp=-40 vdd=1.89 0, ss temp=125 vdd=1.71 0, ss temp=125 vdd=1.89 0, ff temp=-40 vdd=1.71 0, ff temp=-40 vdd=1.89 0, ff temp=125 vdd=1.71 0, ff temp=125 vdd=1.89 0 | counter | schematic | met |
-| lvlshift_window | <= 20 ps | none |  | lvlshift |  | pending: the level shifters' same-side window at 600 MHz (the lvlshift bench, benches/lvlshift.sp: the ring on a mirror, the real line loads) reads 83.2 ps at tt -40 C and 71.2 ps at tt 125 C on the drawn ring, extracted (signoff sim of commit 07ead62), against 20: the former cell's output rises after one fight and falls after two (design review T1). Attempt 1, a shifter AC-coupled onto inverters at their trip point with cross-coupled keepers, read 2.0-9.6 ps at every corner and temperature end but stalled the ring at its lowest code at tt -40 C (design failures, entry 80); attempts 2 and 3 not made |
+| lvlshift_window | <= 20 ps | none |  | lvlshift |  | pending: the level shifters' same-side window at 600 MHz (the lvlshift bench, benches/lvlshift.sp with model/lvlshift_bench.py: the ring on a mirror, the real line loads) reads 81.0 ps at tt, 122.2 at ss and 51.7 at ff at -40 C, 58.0, 103.1 and 31.1 ps at 125 C, against 20 (`signoff sim signoff/bamtune.toml lvlshift` on commit 73c4e2c, the drawn ring at twice the width, extracted; the rising delay 247-331 ps, the falling 298-421 ps; 1.35-2.15 mW for the twelve). In the clean-clone CI run of a124752 the bench's one-step search landed at 549-564 MHz (29.1, 52.9 and 97.7 ps at ff, tt and ss 125 C) and its low-current case was too short for the wider ring at -40 C (no figure): both mended in 73c4e2c. Cause: the former cell's output rises after one fight and falls after two (design review T1). Attempt 1, a shifter AC-coupled onto inverters at their trip point with cross-coupled keepers, read 2.0-9.6 ps at every corner and temperature end but stalled the ring at its lowest code at tt -40 C (design failures, entry 80); attempts 2 and 3 not made |
 | ring_fmax | >= 630 MHz | 823.6 MHz | tt temp=-40 998.4, tt temp=125 1420, ss temp=-40 823.6, ss temp=125 1210, ff temp=-40 1258, ff temp=125 1693 | ring | extracted ring, DAC and bias schematic | met |
 <!-- /results -->
 
