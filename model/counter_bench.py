@@ -75,7 +75,8 @@ def make_deck(header_text, netlist, ftop, deck=DECK, keep=()):
         raise BenchError(str(err)) from err
 
 
-def figures(log):
+def log_values(log):
+    """Every "name = number" of an ngspice log, after its errors and failed measures, which raise."""
     errors, failed = crossings.scan_log(log)
     if errors:
         raise BenchError("ngspice: " + "; ".join(errors[:5]))
@@ -84,8 +85,16 @@ def figures(log):
     values = {}
     for line in log.splitlines():
         m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if m and m.group(1) in FIGURES:
-            values[m.group(1)] = float(m.group(2))
+        if m:
+            try:
+                values[m.group(1)] = float(m.group(2))
+            except ValueError as err:
+                raise BenchError(f"unparsed value in: {line.strip()}") from err
+    return values
+
+
+def figures(log):
+    values = {k: v for k, v in log_values(log).items() if k in FIGURES}
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise BenchError("the log has no " + ", ".join(missing))
@@ -95,27 +104,38 @@ def figures(log):
     return values
 
 
-def main():
+def run_deck(deck, log):
+    """ngspice on deck in its folder; the log written to log and returned. A hung run is ended by
+    signoff's guard (the bench's minutes)."""
+    try:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True)
+    except FileNotFoundError as err:
+        raise BenchError("ngspice is not installed") from err
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited {proc.returncode} (see {log})")
+    return proc.stdout + proc.stderr
+
+
+def cells_and_folder():
+    """signoff's header and cells files and the run's folder, checked."""
     header, netlist = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
     folder = Path(env("SIGNOFF_DIR"))
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"{path} is not a file")
     folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def main():
+    header, netlist, folder = cells_and_folder()
     ftop = ftop_hz(env("SIGNOFF_CORNER"), env("SIGNOFF_TEMP"), env("SIGNOFF_VDD"))
     deck = folder / "counter_check.sp"
     deck.write_text(make_deck(header.read_text(), netlist, ftop))
-    log = folder / "counter_check.log"
-    # a hung run is ended by signoff's guard (the bench's minutes)
-    try:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as err:
-        raise BenchError("ngspice is not installed") from err
-    log.write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited {proc.returncode} (see {log})")
-    values = figures(proc.stdout + proc.stderr)
-    for line in proc.stdout.splitlines():
+    text = run_deck(deck, folder / "counter_check.log")
+    values = figures(text)
+    for line in text.splitlines():
         if line.startswith("counter_check: FAIL"):
             print(line, file=sys.stderr)
     for name in FIGURES:

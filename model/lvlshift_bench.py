@@ -9,8 +9,6 @@ n0 crossing to ls0 at vdd/2, rising and falling), window_ps (the pairs' largest 
 shifters), and ls0's levels at the low and top currents. The deck and its log stay
 in SIGNOFF_DIR. An ngspice error, a failed measure or a missing figure ends it with a non-zero exit.
 """
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -42,19 +40,7 @@ BenchError = counter_bench.BenchError
 
 def figures(log):
     """The printed figures from an ngspice log of benches/lvlshift.sp."""
-    errors, failed = crossings.scan_log(log)
-    if errors:
-        raise BenchError("ngspice: " + "; ".join(errors[:5]))
-    if failed:
-        raise BenchError("failed measures: " + ", ".join(failed))
-    values = {}
-    for line in log.splitlines():
-        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if m:
-            try:
-                values[m.group(1)] = float(m.group(2))
-            except ValueError as err:
-                raise BenchError(f"unparsed value in: {line.strip()}") from err
+    values = counter_bench.log_values(log)
     out = {}
     for name, (source, scale) in FIGURES.items():
         if source not in values:
@@ -73,26 +59,12 @@ def figures(log):
 
 
 def main():
-    header = Path(counter_bench.env("SIGNOFF_HEADER"))
-    netlist = Path(counter_bench.env("SIGNOFF_NETLIST"))
-    folder = Path(counter_bench.env("SIGNOFF_DIR"))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is not a file")
-    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, folder = counter_bench.cells_and_folder()
     deck = folder / "lvlshift.sp"
     deck.write_text(counter_bench.make_deck(header.read_text(), netlist, None, DECK, keep=("ocload",)))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    log = folder / "lvlshift.log"
-    # a hung run is ended by signoff's guard (the bench's minutes)
-    try:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as err:
-        raise BenchError("ngspice is not installed") from err
-    log.write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited {proc.returncode} (see {log})")
-    for name, value in figures(proc.stdout + proc.stderr).items():
+    text = counter_bench.run_deck(deck, folder / "lvlshift.log")
+    for name, value in figures(text).items():
         print(f"{name} = {value:.6g}", flush=True)
     return 0
 
