@@ -19,10 +19,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIND = {"dco": "schematic", "loop": "schematic", "model": "model", "noise": "estimate", "phases": "schematic, mismatch",
         "logic": "RTL (Icarus)", "estimator": "RTL (Icarus)", "flow": "gate level (OpenROAD)",
-        "ring": "schematic", "counter": "schematic"}
+        "ring": "schematic", "counter": "schematic", "lvlshift": "schematic"}
 # a transistor bench whose cells include a drawn one
 EXTRACTED = {"dco": "extracted ring, other cells schematic", "loop": "extracted ring, other cells schematic",
-             "phases": "extracted ring, other cells schematic, mismatch", "ring": "extracted ring, DAC and bias schematic"}
+             "phases": "extracted ring, other cells schematic, mismatch", "ring": "extracted ring, DAC and bias schematic",
+             "lvlshift": "extracted ring, shifters schematic"}
 
 
 def pending_rows(path):

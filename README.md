@@ -140,7 +140,7 @@ doc/model_transfer.png (model, an earlier model bench run named in doc/model.md)
 | flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the synthesis-only check of the half-period path (make o5, design review S2) meets it with 2.437 ns at ss_100C_1v60, but the count's capture misses its flops' setup by 0.087 ns (o5_half_period) |
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
 | counter_failures | <= 0  | 0 | tt temp=-40 vdd=1.71 0, tt temp=-40 vdd=1.89 0, tt temp=125 vdd=1.71 0, tt temp=125 vdd=1.89 0, ss temp=-40 vdd=1.71 0, ss temp=-40 vdd=1.89 0, ss temp=125 vdd=1.71 0, ss temp=125 vdd=1.89 0, ff temp=-40 vdd=1.71 0, ff temp=-40 vdd=1.89 0, ff temp=125 vdd=1.71 0, ff temp=125 vdd=1.89 0 | counter | schematic | met |
-| lvlshift_window | <= 20 ps | 122.2 ps | tt temp=-40 81.01, tt temp=125 57.98, ss temp=-40 122.2, ss temp=125 103.1, ff temp=-40 51.69, ff temp=125 31.06 | lvlshift |  | pending: the level shifters' same-side window at 600 MHz (the lvlshift bench, benches/lvlshift.sp with model/lvlshift_bench.py: the ring on a mirror, the real line loads) reads 81.0 ps at tt, 122.2 at ss and 51.7 at ff at -40 C, 58.0, 103.1 and 31.1 ps at 125 C, against 20 (`signoff sim signoff/bamtune.toml lvlshift` on commit 73c4e2c, the drawn ring at twice the width, extracted; the rising delay 247-331 ps, the falling 298-421 ps; 1.35-2.15 mW for the twelve). In the clean-clone CI run of a124752 the bench's one-step search landed at 549-564 MHz (29.1, 52.9 and 97.7 ps at ff, tt and ss 125 C) and its low-current case was too short for the wider ring at -40 C (no figure): both mended in 73c4e2c. Cause: the former cell's output rises after one fight and falls after two (design review T1). Attempt 1, a shifter AC-coupled onto inverters at their trip point with cross-coupled keepers, read 2.0-9.6 ps at every corner and temperature end but stalled the ring at its lowest code at tt -40 C (design failures, entry 80); attempts 2 and 3 not made |
+| lvlshift_window | <= 20 ps | 122.2 ps | tt temp=-40 81.01, tt temp=125 57.98, ss temp=-40 122.2, ss temp=125 103.1, ff temp=-40 51.69, ff temp=125 31.06 | lvlshift | extracted ring, shifters schematic | pending: the level shifters' same-side window at 600 MHz (the lvlshift bench, benches/lvlshift.sp with model/lvlshift_bench.py: the ring on a mirror, the real line loads) reads 81.0 ps at tt, 122.2 at ss and 51.7 at ff at -40 C, 58.0, 103.1 and 31.1 ps at 125 C, against 20 (`signoff sim signoff/bamtune.toml lvlshift` on commit 73c4e2c, the drawn ring at twice the width, extracted; the rising delay 247-331 ps, the falling 298-421 ps; 1.35-2.15 mW for the twelve). In the clean-clone CI run of a124752 the bench's one-step search landed at 549-564 MHz (29.1, 52.9 and 97.7 ps at ff, tt and ss 125 C) and its low-current case was too short for the wider ring at -40 C (no figure): both mended in 73c4e2c. Cause: the former cell's output rises after one fight and falls after two (design review T1). Attempt 1, a shifter AC-coupled onto inverters at their trip point with cross-coupled keepers, read 2.0-9.6 ps at every corner and temperature end but stalled the ring at its lowest code at tt -40 C (design failures, entry 80); attempts 2 and 3 not made |
 | ring_fmax | >= 630 MHz | 823.6 MHz | tt temp=-40 998.4, tt temp=125 1420, ss temp=-40 823.6, ss temp=125 1210, ff temp=-40 1258, ff temp=125 1693 | ring | extracted ring, DAC and bias schematic | met |
 <!-- /results -->
 
