@@ -24,14 +24,15 @@ DECK = ROOT / "benches" / "counter_check.sp"
 
 # The drawn ring's top code (MHz): the ring bench (benches/ring_fmax.sp, extracted, capacitance only)
 # at each limits corner, temperature end and supply end, `signoff sim signoff/ring.toml ring
-# --at vdd=1.71,1.89` on commit 7f9545f's cells (the ring at twice the width, design review T2).
+# --at vdd=1.71,1.89` with the current-mirror level shifters (design review T1, second attempt) on the
+# ring at twice the width (design review T2).
 FTOP_MHZ = {
-    ("tt", -40, 1.71): 980.87, ("tt", -40, 1.89): 1014.6,
-    ("tt", 125, 1.71): 1393.5, ("tt", 125, 1.89): 1440.2,
-    ("ss", -40, 1.71): 823.67, ("ss", -40, 1.89): 853.53,
-    ("ss", 125, 1.71): 1210.0, ("ss", 125, 1.89): 1251.1,
-    ("ff", -40, 1.71): 1218.3, ("ff", -40, 1.89): 1258.0,
-    ("ff", 125, 1.71): 1632.5, ("ff", 125, 1.89): 1693.0,
+    ("tt", -40, 1.71): 1008.9, ("tt", -40, 1.89): 1048.5,
+    ("tt", 125, 1.71): 1434.3, ("tt", 125, 1.89): 1485.4,
+    ("ss", -40, 1.71): 846.14, ("ss", -40, 1.89): 881.09,
+    ("ss", 125, 1.71): 1245.5, ("ss", 125, 1.89): 1291.0,
+    ("ff", -40, 1.71): 1254.4, ("ff", -40, 1.89): 1300.5,
+    ("ff", 125, 1.71): 1679.3, ("ff", 125, 1.89): 1744.7,
 }
 FIGURES = ("failures", "ftop_mhz", "ripple_top_ps", "window_top_ps")
 _CELL_INC = re.compile(r"^\s*\.include\s+\"?\.\./analog/\w+\.sp\"?\s*$", re.I)

@@ -92,9 +92,10 @@ PAIR_REACH = 0.25             # a boundary and the lines' vdd/2 crossings read w
                               # share of a period of the edge they belong to
 RING = ["p0", "n1", "p2", "n3", "p4", "n5", "n0", "p1", "n2", "p3", "n4", "p5"]   # ls[k]'s input (analog/dco.sp)
 SPACE_VECTORS = [*(f"v({n})" for n in LINES), "v(fref)", *(f"v(xdut.{n})" for n in RING), "v(xdut.vring)"]
-# Start words at the rows' corners, from this bench's mismatch-off runs (doc/dco.md, "Phase
-# spacing"): the tuning bench's curve puts tt 27 C about 10 % high with these loads.
-START_WORDS = {("tt", 27.0): {400e6: 2495, 600e6: 4330}, ("ss", 125.0): {400e6: 2095, 600e6: 3980}}
+# Start words at the rows' corners, from this bench's mismatch-off runs with the current-mirror
+# level shifters (doc/dco.md, "Phase spacing"): the tuning bench's curve, interpolated between its
+# temperature ends, puts tt 27 C about 9 % low with these loads and ss 125 C about 2 % high.
+START_WORDS = {("tt", 27.0): {400e6: 2054, 600e6: 3566}, ("ss", 125.0): {400e6: 1637, 600e6: 3145}}
 
 
 class PhasesError(RuntimeError):

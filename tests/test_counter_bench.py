@@ -47,8 +47,8 @@ def test_ngspice_error_or_failed_measure_fails():
 
 
 def test_top_code_table_by_case_and_a_missing_case_fails():
-    assert counter_bench.ftop_hz("ff", "125", "1.89") == pytest.approx(1693.0e6)
-    assert counter_bench.ftop_hz("ff", "125.0", "1.71") == pytest.approx(1632.5e6)
+    assert counter_bench.ftop_hz("ff", "125", "1.89") == pytest.approx(1744.7e6)
+    assert counter_bench.ftop_hz("ff", "125.0", "1.71") == pytest.approx(1679.3e6)
     assert counter_bench.ftop_hz("ss", "-40", "1.71") < counter_bench.ftop_hz("ss", "-40", "1.89")
     with pytest.raises(counter_bench.BenchError):
         counter_bench.ftop_hz("tt", "27", "1.8")
