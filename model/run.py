@@ -330,8 +330,9 @@ def loop_figures(folder, log_text=""):
     phase, pair windows and ADC clock duty from the loop's waveforms (loop.dat) and log.
 
     The phase error is read where the loop reads it (design review R1): at the samplers' instant,
-    the rising crossing of the samplers' driven clock (pc's ck), against LOCK_FRACTION, the phase
-    the logic aims at after the preset's phase step. Lock time runs from the preset's fref edge (the edge before
+    the rising crossing of the samplers' driven clock (pc's ck), in latch 0's frame (where ls0 comes
+    up through ls6, T1), against LOCK_FRACTION, the phase the logic aims at after the preset's phase
+    step. Lock time runs from the preset's fref edge (the edge before
     the logic's preset marker rises). The record must last 2 us and 24 reference cycles past it.
     From the end of the lock window on: the phase error's rms about its mean and peak to peak in
     phase steps, the largest same-side window of the pairs ls[k], ls[k+6] and clk_adc's duty at
@@ -341,7 +342,10 @@ def loop_figures(folder, log_text=""):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     tref = measure.crossings(t, wave["v(fref)"], vdd / 2, "rise")
     tsamp = measure.crossings(t, wave["v(xdut.xpc.ck)"], vdd / 2, "rise")
-    tvar = measure.crossings(t, wave["v(xdut.ls0)"], vdd / 2, "rise")
+    # the phase is read in latch 0's frame: where ls0 comes up through ls6, the instant that latch
+    # decides at (design review T1), not ls0's own crossing of vdd/2, which a shifter's unequal
+    # edges move off it
+    tvar, _ = measure.pair_crossings(t, wave["v(xdut.ls0)"], wave["v(xdut.ls6)"])
     t_preset = preset_edge(t, wave["v(q_pre)"], tref, vdd)
     if t[-1] - t_preset < 2e-6 + 24 / FREF:
         raise BenchError(f"the record ends {(t[-1] - t_preset) * 1e6:.3f} us after the preset: the limits ask for "

@@ -159,6 +159,20 @@ def test_phase_is_read_at_the_samplers_instant(tmp_path, vdd):
     assert 0.615 < run.loop_figures(tmp_path)["lock_us"] < 0.63
 
 
+@pytest.mark.parametrize("shift, locks", [(1.2, True), (-1.2, False)])
+def test_phase_is_read_at_latch_zeros_pair_crossing(tmp_path, vdd, shift, locks):
+    # ls0 settles 1.2 steps off the aim at its own vdd/2 crossing; ls6 0.8 of a step late moves the
+    # pair crossing, where latch 0 decides, 0.4 of a step later, so the latch reads 0.8 steps off
+    # (locks) or, with the loop 1.2 steps the other way, 1.6 (never locks)
+    step = 1 / 12
+    write_record(tmp_path, target=run.LOCK_FRACTION + shift * step, line_delay={6: 0.8 * step / 600e6})
+    if locks:
+        assert 0.92 < run.loop_figures(tmp_path)["lock_us"] < 0.96    # 0.2 ln(0.4 / (0.2 / 12)) + 0.3 = 0.94
+    else:
+        with pytest.raises(ValueError):
+            run.loop_figures(tmp_path)
+
+
 def test_a_loop_settled_away_from_the_aimed_phase_never_locks(tmp_path, vdd):
     # settled at R_R's 3/12 instead of (3 + PSTEP)/12: six steps off the aim
     write_record(tmp_path, target=0.25)

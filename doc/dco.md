@@ -173,9 +173,89 @@ line at 1 : 2 and 1 : 3, 20 ps apart at 27 C and 17 ps at 125 C.
 (7 ns) the lines settle for 30-40 ns after a bench's kicked operating point, which every
 transistor bench's first window falls inside; at 110 kohm (3.5 ns) the ring's nodes see most of
 the two couplers at its lowest codes and the ring stalled at tt -40 C in the tuning bench. The
-present cell stands. The lvlshift bench (model/lvlshift_bench.py on benches/lvlshift.sp, a
-project row lvlshift_window <= 20 ps at every corner and temperature end) holds the next attempt
-to the architecture's row.
+former cell stood until the second attempt (next section). The lvlshift bench
+(model/lvlshift_bench.py on benches/lvlshift.sp, a project row lvlshift_window <= 20 ps at every
+corner and temperature end) holds each attempt to the architecture's row.
+
+## Level shifter as a current mirror (design review T1, second attempt)
+
+**The cell** (analog/lvlshift.sp). in pulls xa down through XMA; inb pulls a pfet diode down
+through XMB, and the diode's mirror XPM (1 : 3) pulls xa up; two equal inverters on xa give the
+line and the second output. DC-coupled, so nothing settles after a kick, and nothing on a ring
+node but two lvt nfet gates. Each edge of xa is one race between XMA's current and the mirrored
+one: when in rises, inb falls, and the mirrored current falls as XMA's rises; when in falls, the
+same two currents trade places. For a linear pair the net current into xa on the falling edge is
+exactly the negative of the rising edge's (the diode's pole delays the mirror's turn-on and its
+turn-off alike), so the two edges mirror each other about the p/n crossing, whatever the corner
+does to both currents. What is left is second order: the diode's pole depends on the pfet, the
+currents are not linear in the ring's voltage, and the two output inverters have their own skew.
+In a steady state there is no fight: with in high, inb is low and the diode carries nothing; with
+inb high the diode carries XMB's current and XPM sits in triode at xa = vdd, so the cell's
+static current is XMB's while inb is high.
+
+**The way to the sizes** (the lvlshift bench at tt, then at the three corners, on the ring at
+twice the width, extracted; the bench's two-step search for 600 MHz):
+
+- XMA 2, XMB 0.5, diode 1, mirror 4 (XMA at the full mirrored current): the window 56 ps at
+  tt -40 C and 111 ps at 125 C. xa fell 145 ps after the p/n crossing and rose at 242 ps: the
+  diode starts from cut-off (d 1.37 V) and must fall about 0.6 V before the mirror conducts.
+- A keep-alive current on the diode, so that d never reaches cut-off: from an nfet gated by vring
+  (W 0.42, L 1) 0.5 ps at tt 125 C but 63 ps the other way at tt -40 C, where vring is 0.23 V
+  higher and the keep-alive grew faster than XMB's current (3.4 mW); from a 120 kohm resistor
+  14.6 and 6.2 ps at tt, but the mirrored keep-alive current held xa up against XMA at the
+  lowest vring (ls0 not rail to rail in the bench's low case at tt 125 C). Dropped (design
+  failures, entry 85).
+- XMA weaker than the mirrored current instead, which moves the race without any static fight:
+  XMA 1.1 against 4 x 0.5 read 5.3 and 4.6 ps at tt, but 40.4 ps at ss 125 C (the slow pfet's
+  diode late on xa's rise) and 26.1 ps at ff 125 C (the other way).
+- The mirror's ratio sets how much the pfet's pole weighs: at 1 : 2 ff 125 C read 20.7 ps (rise
+  early), at 1 : 4 ss 125 C read 25.7 ps (rise late), at 1 : 3 (XMA 1.06, XMB 0.67) 0.6-17.8 ps
+  at all six cases. Under mismatch that cell was too small: in the phases bench at tt (12
+  samples) each line's delay spread 7.2-14.5 ps at 400 MHz and the pair crossings 3.6-8.5 % of a
+  step, and five samples failed the find: the ring, with 1.7 um of gate a node instead of the
+  former 7 um, ran at 517 MHz at the former cell's start word for 400 MHz (design failures,
+  entry 86).
+- The same cell three times as wide (XMA 2.9 against 3 x 2, the mirror 2 : 6), for Pelgrom:
+  4.9 um of lvt gate a ring node (0.74 um^2, against the former pair's 1.05 um^2: T2's bound
+  holds).
+
+**What it gives** (`signoff sim signoff/bamtune.toml lvlshift --corner tt,ss,ff` on commit
+5611208; the ring at twice the width, extracted, the shifters schematic; at 588-599 MHz):
+
+| case | rising delay (ps) | falling delay (ps) | window (ps) | power, 12 shifters (mW) |
+|---|---|---|---|---|
+| tt -40 C | 215.6 | 213.2 | 2.5 | 3.91 |
+| tt 125 C | 232.7 | 238.3 | 5.7 | 3.24 |
+| ss -40 C | 238.8 | 232.6 | 6.2 | 3.08 |
+| ss 125 C | 249.0 | 268.7 | 19.8 | 2.84 |
+| ff -40 C | 199.7 | 189.0 | 10.8 | 4.81 |
+| ff 125 C | 217.6 | 198.5 | 19.1 | 3.83 |
+
+The window meets the architecture's 20 ps at every case, with under 1 ps to spare at ss and ff
+125 C, where the pfet's pole weighs most; every line switches rail to rail at the bench's low
+current. The delays are 15-35 % shorter than the former cell's (247-421 ps). The power is about
+twice the former cell's (1.35-2.15 mW) and over the architecture's 1.5 mW for the twelve: XMB's
+current, about 0.3 mA at 600 MHz while inb is high, is the price of the mirror's speed (signoff
+pending, lvlshift_power). With mismatch (the phases bench, 12 samples, mismatch on: see the
+README's table and signoff pending for the CI run's figures) the pair crossings and the lines'
+delay spread fall well below the former cell's; the spread is still over B3's 2 ps a line.
+
+**The phases bench's window is the latches' kickback.** With mismatch off the phases bench prints
+a same-side window of 50.1 and 43.7 ps at tt (400 and 600 MHz) and 50.7 and 46.7 ps at ss, where
+the lvlshift bench reads 2.5-19.8 ps. Every edge of every pair in the phases bench's 600 MHz
+record at tt is within 9.0 ps but one: the line that is switching when the phase converter's
+latches fire, once a reference cycle (ls3, pulled to -0.10 V about 180 ps after fref rises, 43.7
+ps). The window there is the latches' input pair (nfet lvt W 5.5) kicking the moving line, not
+the shifter's timing; the lvlshift bench, with the latches' gates but no clock, reads the
+shifter's own.
+
+**What changed around it.** The lighter inputs run the ring 2-7 % faster at a code (the tuning
+bench's frequency table, remeasured by `python3 model/dco.py --explore --ring
+build/extracted/ring.spice` at the six cases) and its top codes 1.9-3.5 % higher (ring bench,
+`signoff sim signoff/ring.toml ring --at vdd=1.71,1.89`: 846.1 MHz at ss -40 C 1.71 V, 1744.7 at
+ff 125 C 1.89 V), which the counter bench's table follows (no failure at ff's four cases on the
+new top codes, `signoff sim signoff/bamtune.toml counter --corner ff`); the phases bench's start
+words are its own mismatch-off runs' (tt 27 C 2054 and 3566, ss 125 C 1637 and 3145).
 
 ## Sizing arithmetic
 

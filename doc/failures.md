@@ -619,3 +619,19 @@ it is not fixed). Newest last within each part.
     Fix: XCC 9.8 pF (70 x 70 um): fine DNL 0.51 LSB there, every DAC row passing at the four
     crossings; the kick bench reads 0.038 mV at tt (0.046 with 5 pF), the bias's start within 65 ns of
     its 5 pF figures at seven cases (tt 125 C 0.54 -> 0.60 us).
+85. **A keep-alive current on the current-mirror shifter's diode did not hold over temperature or
+    at the lowest vring** (the lvlshift bench at tt, scratch variants of the second shifter: XMA 2,
+    XMB 0.5, mirror 1 : 4). From an nfet gated by vring (W 0.42, L 1) the window read 0.5 ps at
+    125 C and 63 ps the other way at -40 C: the long device's current grew faster with vring than
+    XMB's. From a 120 kohm resistor it read 14.6 and 6.2 ps, but the mirror multiplied the
+    keep-alive current onto xa at every instant, and at the bench's low current at 125 C XMA could
+    not pull xa down against it (ls0 not rail to rail). Fix: no keep-alive; XMA weaker than the
+    mirrored current (0.48 of it) and the mirror at 1 : 3, which move the race without a static
+    fight.
+86. **A lighter shifter input moved the ring off the benches' frequency tables** (the phases bench
+    at tt, 12 samples, the current-mirror shifter at its first width: 1.7 um of lvt gate a ring
+    node against the former 7 um). Five samples failed "fewer than 50 time points a period in a
+    find record at 517.4 MHz": at the start word of 400 MHz (2495, from the former cell's runs) the
+    lighter ring ran beyond the find's bounds, which size its time step. Fix: the shifter three times as wide (4.9 um a node, for Pelgrom as well), and the
+    tuning bench's frequency table, the counter bench's top codes and the phases bench's start
+    words remeasured on it (design notes, "Level shifter as a current mirror").
