@@ -26,8 +26,8 @@ Vdb vdb 0 {vdd}
 Vss vss 0 0
 
 * ring current: 1600 mirror units from a diode of 160 carrying iref
-* 35 uA puts the bare ring at 603 MHz at tt; the other corners run at their own frequency (printed).
-Iref dg 0 35u
+* 56 uA puts the ring at twice the width at 591 MHz at tt; the other corners run at their own frequency (printed).
+Iref dg 0 56u
 XMD dg dg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=160
 XMS vring dg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1600
 Cw_dg dg vss 5f

@@ -576,23 +576,23 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
      - major
      - Built: the phases bench reads the latches' boundaries (err400_pct, err600_pct; the lines'
        rising crossings as line_err*) and prints the largest same-side window; the loop bench
-       prints pair_window_ps and adc_duty_pct; the outbuf bench runs on a real shifter line; the
-       lvlshift bench (model/lvlshift_bench.py) holds the window to 20 ps as the project row
-       lvlshift_window at every corner and temperature end. Not built: a crossing-timed shifter.
-       Attempt 1, AC-coupled inverters at their own trip point with cross-coupled keepers, met
-       the window (2.0-9.6 ps) and the duty (49.4-50.5 %) on a mirror-fed ring but stalled the
-       ring at its lowest code at tt -40 C and settles 20-40 ns after a bench's kick (design
-       failures, entry 80; "The oscillator (dco): design notes", Level shifter timed by the p/n
-       crossing); the former cell stands.
-     - Clean-clone CI run of a124752 (ring at twice the width, extracted; the former shifter):
-       the loop's pair window 103.0, 140.2 and 74.0 ps and ADC duty 55.2, 56.5 and 53.9 % at tt,
-       ss and ff; the phases bench's window 80-99 / 92-112 ps at tt and 82-137 / 131-153 ps at ss
-       (400 / 600 MHz, 12 samples); lvlshift_window 29.1, 52.9 and 97.7 ps at ff, tt and ss
-       125 C (no figure at -40 C, the bench's low case too short on the wider ring; on the
-       mended bench of commit 73c4e2c 31.1-122.2 ps at the six cases). The outbuf bench on shifter 6's
-       second output at 602.8 MHz, tt: 55.2 % (the line 54.1 %; design failures, entry 79). The
-       crossings' lvlshift rows (cells of commit 8185151): 122.4 ps at a and d, 57.9 ps at b and c.
-     - covered, unmet (pending: lvlshift_window, outbuf_duty)
+       prints pair_window_ps and adc_duty_pct and reads its lock in latch 0's frame (design
+       failures, entry 87); the outbuf bench runs on a real shifter line; the lvlshift bench
+       (model/lvlshift_bench.py) holds the window to 20 ps as the project row lvlshift_window at
+       every corner and temperature end. The shifter: attempt 1, AC-coupled inverters at their own
+       trip point, withdrawn (design failures, entry 80); attempt 2, a current-mirror shifter (in
+       pulls xa down, inb pulls a pfet diode whose 1 : 3 mirror pulls xa up, so both edges are one
+       race of the same two currents; "The oscillator (dco): design notes", Level shifter as a
+       current mirror; design failures, entries 85 and 86).
+     - Clean-clone CI run of 83bd517 (the current-mirror shifters; the ring at twice the width,
+       extracted): lvlshift_window 2.5-19.8 ps at the six cases (rising and falling delays
+       189-269 ps; 2.84-4.81 mW for the twelve); the loop's ADC clock duty 51.1 % at tt and 50.4 %
+       at ff (no ss figure: no lock, lock_transistors) and its pair window 51.2 and 62.6 ps, where
+       the latches' clock kicks the one line that is switching as they fire (the lvlshift bench,
+       without that clock, reads the shifter's own window); the outbuf bench on shifter 6's second
+       output at 591.1 MHz, tt, schematic: 51.05 % (the line 50.28 %). The former cell: windows
+       31.1-122.2 ps, the loops' duty 53.9-56.5 %.
+     - covered; lvlshift_window and the ADC clock's duty met
    * - T2
      - The phase-spacing rows cannot be met by sizing the present shifter: its spread must fall
        about 2.5 times, which by area means about 50 fF more gate a ring node and a top code near
@@ -603,17 +603,20 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        DAC's units at twice the area and 1.7 times the unit current, so that the frequency at a
        code stays near the first drawing's (twice the current ran the top codes 15-17 % higher and
        the counter miscounted at tt 125 C 1.71 V; design failures, entries 81-83). The shifter's
-       part: attempt 1 withdrawn (T1); the former cell stands.
+       part: the current-mirror shifter (T1), its inputs 4.9 um of lvt gate a ring node (0.74 um^2
+       against the former pair's 1.05), sized for Pelgrom.
      - The phases bench's mismatch rows on the latches' boundaries, 12 samples at tt and ss
-       (clean-clone CI run of a124752, ring at twice the width, extracted): 2.25-5.02 % and
-       4.04-8.39 % at 400 MHz, 2.56-4.80 % and 2.89-6.02 % at 600 MHz; the ring's own share
-       0.57-1.66 % at tt and 0.76-2.39 % at ss (1.1-2.7 and 1.5-3.3 % before), the shifters'
-       delay spread 5.1-9.8 and 9.2-19.0 ps at 400 MHz. ring_fmax 823.6-1693.0 MHz (SIGNOFF PASS
-       for the ring's configuration), range and overlap met (823.7 MHz top at ss -40 C, 189.3
-       lowest at ff 125 C, 33.8 % least overlap), the counter rows without a failure, power
-       6.54 mW at tt. The 100-sample target (make phases-100) is built and not yet run.
-     - partly: the ring's part built; covered, unmet (pending: phase_spacing_400,
-       phase_spacing_600)
+       (clean-clone CI run of 83bd517, the current-mirror shifters, the ring at twice the width,
+       extracted): 1.25-4.37 % and 1.87-5.44 % at 400 MHz, 1.31-4.25 % and 1.83-5.26 % at 600 MHz
+       (two and one of the ss samples over 5 %; the former cells 2.25-5.02 / 4.04-8.39 and
+       2.56-4.80 / 2.89-6.02 % in the run of a124752); the ring's own share 0.58-1.70 % at tt and
+       0.79-2.53 % at ss, the shifters' delay spread 2.8-5.7 and 4.0-7.9 ps at 400 MHz, 1.3-3.4
+       and 2.2-4.3 ps at 600 MHz (B3: 2 ps). ring_fmax 846.1-1744.7 MHz over the twelve cases
+       of the counter's table (SIGNOFF PASS for the ring's configuration), range and overlap met,
+       the counter rows without a failure, power 8.69 mW at tt. The 100-sample record at ss
+       (make phases-100, doc/phases_100.md).
+     - partly: the ring's part and three attempts built; covered, unmet at ss (pending:
+       phase_spacing_400, phase_spacing_600)
    * - T3
      - The counter loses count bit 5 at ff 125 C on either supply (count steps 40 for 8 at
        400 MHz, 44 for 12 at 600 MHz): its TSPC stages hold their bits on dynamic nodes for up to

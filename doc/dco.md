@@ -236,9 +236,13 @@ The window meets the architecture's 20 ps at every case, with under 1 ps to spar
 current. The delays are 15-35 % shorter than the former cell's (247-421 ps). The power is about
 twice the former cell's (1.35-2.15 mW) and over the architecture's 1.5 mW for the twelve: XMB's
 current, about 0.3 mA at 600 MHz while inb is high, is the price of the mirror's speed (signoff
-pending, lvlshift_power). With mismatch (the phases bench, 12 samples, mismatch on: see the
-README's table and signoff pending for the CI run's figures) the pair crossings and the lines'
-delay spread fall well below the former cell's; the spread is still over B3's 2 ps a line.
+pending, lvlshift_power). With mismatch (the phases bench, 12 samples a corner, clean-clone CI
+run of 83bd517) the pair crossings read 1.25-4.37 % of a step at tt and 1.87-5.44 % at ss at
+400 MHz, 1.31-4.25 % and 1.83-5.26 % at 600 MHz (the former cell 2.25-5.02 / 4.04-8.39 and
+2.56-4.80 / 2.89-6.02 %), and each line's delay spread 2.8-5.7 ps at tt and 4.0-7.9 ps at ss at
+400 MHz, 1.3-3.4 and 2.2-4.3 ps at 600 MHz (the former cell 5.1-9.8 / 9.2-19.0 and 2.96-5.69 /
+4.3-7.9 ps): half the former spread, still over B3's 2 ps a line at ss, where two samples of
+twelve miss the 5 % row at 400 MHz and one at 600.
 
 **The phases bench's window is the latches' kickback.** With mismatch off the phases bench prints
 a same-side window of 50.1 and 43.7 ps at tt (400 and 600 MHz) and 50.7 and 46.7 ps at ss, where

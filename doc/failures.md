@@ -635,3 +635,18 @@ it is not fixed). Newest last within each part.
     lighter ring ran beyond the find's bounds, which size its time step. Fix: the shifter three times as wide (4.9 um a node, for Pelgrom as well), and the
     tuning bench's frequency table, the counter bench's top codes and the phases bench's start
     words remeasured on it (design notes, "Level shifter as a current mirror").
+87. **The loop's lock was read at ls0's own crossing of vdd/2, which the former shifter had moved
+    off the latches' boundary** (clean-clone CI run of 83bd517, the current-mirror shifters:
+    lock_transistors read 2.06 us at ff and no lock in the record at ss). The bench took the
+    phase at the samplers' instant from ls0's rising crossing of vdd/2, while latch 0 decides where
+    ls0 comes up through ls6. With the former shifter's late falling edges that pair crossing lay
+    0.25, 0.37 and 0.19 of a step after ls0's own crossing at tt, ss and ff (the loops' records,
+    mean over the run), so the bench read the loop that much nearer its aim than the latches did;
+    with the new shifter it lies 0.04-0.07 of a step before it. Read from the same records in
+    latch 0's frame, the former cells' loops lock at 1.62 us at ss and 1.32 us at ff and not at
+    all at tt (clean-clone CI run of a124752, whose tt lock had read 1.38 us), the new cells' at
+    1.42 us at tt and 1.38 us at ff. At ss the loop rests for over a microsecond at the boundary
+    one step below its aim (the latches' code toggling between 7 and 8 while the integrator's
+    fraction moves the fine code), 1.0-1.15 steps below the aim where the samplers' clock crosses
+    vdd/2. Fix: the bench reads the phase in latch 0's frame; the loop's rest one boundary low
+    stays open (signoff pending, lock_transistors).
