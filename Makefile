@@ -3,8 +3,9 @@
 #               itself at power-up, locks at FCW 10, then FCW 10 -> 11 with the estimate and in
 #               fallback; prints both lock times, writes build/demo/demo_lock.png (model run, tt 27 C)
 #   make test   unit tests of the project's measurements and logic, the ring's layout, then
-#               `signoff run` whole on signoff/ring.toml and signoff/bamtune.toml, then the pending
-#               list; non-zero on SIGNOFF FAIL of either
+#               `signoff run` whole on signoff/ring.toml and signoff/bamtune.toml, the core-minute
+#               account (make account), then the pending list; non-zero on SIGNOFF FAIL of either
+#               or on a run that printed no core-minutes
 #   make layout the drawn ring core: build/layout/ring.gds (klayout.db script); make layout-png
 #               redraws its picture, doc/plots/ring_layout.png
 #   make loop   sets itself up, runs the transistor loop at tt and prints its figures (30-50 minutes)
@@ -31,7 +32,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # rest as those end.
 JOBS ?= 34
 
-.PHONY: all demo setup layout layout-png logic loop test unit signoff pending lock o5 sweeps crossings phases-100 clean
+.PHONY: all demo setup layout layout-png logic loop test unit signoff account pending lock o5 sweeps crossings phases-100 clean
 
 all: demo
 
@@ -59,11 +60,18 @@ loop: setup layout
 	signoff sim $(CONFIG) loop --corner tt
 
 test: setup
-	@rc=0; \
+	@rc=0; start=$$(date +%s); \
 	$(MAKE) unit || rc=1; \
 	$(MAKE) signoff || rc=1; \
+	$(MAKE) account WALL=$$(awk -v s=$$start -v e=$$(date +%s) 'BEGIN { printf "%.1f", (e - s) / 60 }') || rc=1; \
 	$(MAKE) pending; \
 	exit $$rc
+
+# The core-minute account of the last signoff runs (design review T5): each run's cpu_min, by bench
+# and fault, and the whole run's with WALL, its wall minutes; fails on a run that printed none.
+account:
+	@echo "---- core-minutes: each run's cpu_min, summed by bench (design review T5) ----"; \
+	$(PYTHON) model/results_table.py --minutes build/signoff/bamtune build/signoff/ring $(if $(WALL),--wall $(WALL))
 
 unit:
 	$(PYTHON) -m pytest -q -n auto -p no:cacheprovider tests

@@ -81,5 +81,7 @@ else
   let fmax_mhz = 20 / late / 1e6
   print fmax_mhz
 end
+* core-minutes (design review T5): this ngspice's own user and system time
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -18,6 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import cpu  # noqa: E402  (the core-minute account)
 import crossings  # noqa: E402  (header swap and log scan)
 
 DECK = ROOT / "benches" / "counter_check.sp"
@@ -141,6 +142,7 @@ def main():
             print(line, file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {values[name]:.6g}", flush=True)
+    cpu.report()
     return 0
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import cpu  # noqa: E402  (the core-minute account)
 import counter_bench  # noqa: E402  (signoff's environment, the cells' swap)
 import crossings  # noqa: E402  (header swap and log scan)
 
@@ -66,6 +67,7 @@ def main():
     text = counter_bench.run_deck(deck, folder / "lvlshift.log")
     for name, value in figures(text).items():
         print(f"{name} = {value:.6g}", flush=True)
+    cpu.report()
     return 0
 
 

@@ -45,6 +45,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
+import cpu  # noqa: E402  (the core-minute account)
 import dco  # noqa: E402  (the code lines and the tuning bench's frequency and settling estimates)
 import fit  # noqa: E402
 import measure  # noqa: E402
@@ -764,6 +765,7 @@ def main():
     except (ModelError, ValueError, fit.FitError, dco.DcoError, RuntimeError) as failure:
         print(f"bench model failed: {failure}", file=sys.stderr)
         return 1
+    cpu.report()
     return 0
 
 

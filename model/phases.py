@@ -53,6 +53,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
+import cpu  # noqa: E402  (the core-minute account)
 import dco  # noqa: E402  (the tuning curve's estimate and the code lines)
 import measure  # noqa: E402  (crossings and the spacing)
 import run  # noqa: E402  (the loop bench's helpers: codes, kit cells, ngspice)
@@ -471,7 +472,7 @@ def bench():
         session.do(*space_commands(label, word, f_hz, f_hz, vdd))
     if session.close() != 0:
         raise PhasesError(f"ngspice exited non-zero; see {folder / 'phases.log'}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures, report = {}, []
     words = [(label, word, f_hz) for label, word, f_hz, *_ in found]
     for label, word, f_hz, w0, f0, w1, f1 in found:
@@ -497,7 +498,7 @@ def bench():
                       + "; same-side windows (ps, + both above, - both below vdd/2), least..largest at boundary "
                       f"k and k+6: {windows}; largest {fig['window_ps']:.1f} ps (pair {worst})")
     report.append("ngspice: wall s at the end of each batch (load, find 400, find 600, spacing 400, spacing 600) "
-                  + " ".join(f"{x:.1f}" for x in session.times) + f"; cpu s {cpu.ru_utime + cpu.ru_stime:.1f}")
+                  + " ".join(f"{x:.1f}" for x in session.times) + f"; cpu s {kids.ru_utime + kids.ru_stime:.1f}")
     (folder / "phases.txt").write_text("\n".join(report) + "\n")
     run.say("mismatch", mismatch)
     for label, _, _ in words:
@@ -521,6 +522,7 @@ def main():
     except (PhasesError, run.BenchError, dco.DcoError, ValueError) as failure:
         print(f"bench phases failed: {failure}", file=sys.stderr)
         return 1
+    cpu.report()
     return 0
 
 

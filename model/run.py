@@ -38,6 +38,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
+import cpu  # noqa: E402  (the core-minute account)
 import dco  # noqa: E402  (the tuning bench)
 import fit  # noqa: E402  (the rational fit and the estimate)
 import measure  # noqa: E402  (waveform measurements)
@@ -428,6 +429,7 @@ def main(argv):
     except (BenchError, ValueError, fit.FitError, dco.DcoError if hasattr(dco, "DcoError") else BenchError) as failure:
         print(f"bench {argv[1]} failed: {failure}", file=sys.stderr)
         return 1
+    cpu.report()
     return 0
 
 

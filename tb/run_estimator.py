@@ -39,7 +39,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import fit  # noqa: E402
+from model import cpu, fit  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "estimator"
 FCWS = range(8, 13)
@@ -364,6 +364,7 @@ def main(rtl=ROOT / "rtl", case_dir=CASES):
         return 1
     print(f"failures = {failures}")
     print(f"otw_err_lsb = {worst:.4g}")
+    cpu.report()
     return 0
 
 

@@ -22,6 +22,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import cpu  # noqa: E402  (the core-minute account)
+
 LOGIC = ["bamtune_logic.sv", "regs.sv", "sequencer.sv", "calib.sv", "cal_fit.sv", "tcpc.sv", "phase_detect.sv",
          "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
 CURVES = [ROOT / "tests/cases/dco_tt_m40.txt", ROOT / "tests/cases/dco_tt_125.txt"]
@@ -96,6 +99,7 @@ def main():
             print(line, file=sys.stderr)
     print(f"unknown_outputs = {unknown}")
     print(f"failures = {failed}")
+    cpu.report()
     return 0
 
 

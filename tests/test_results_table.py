@@ -66,3 +66,46 @@ def test_the_configurations_own_rows_follow_the_locked_ones(tmp_path):
     assert names.index("counter_failures") > names.index("flow_hold")
     line = _line(text, "counter_failures")
     assert "| 3 MHz |" not in line and "| 3 |" in line and line.endswith("| NOT MET |")
+
+
+def _cpu_run(folder, bench, cases, log="command.log"):
+    """A signoff folder's runs of one bench: each case's log printing cpu_min (None: no figure)."""
+    for case, minutes in cases.items():
+        d = folder / bench / case
+        d.mkdir(parents=True)
+        (d / "header.spice").write_text("* header\n")
+        (d / log).write_text("f = 1\n" + (f"cpu_min = {minutes}\n" if minutes is not None else ""))
+
+
+def test_account_sums_each_bench_and_the_whole_run(tmp_path):
+    run = _run(tmp_path / "b", [])
+    _cpu_run(run / "spec", "loop", {"tt": 25.2, "ss": 20.2, "ff": 38.9})
+    _cpu_run(run / "spec", "lvlshift", {"tt_temp_-40": 0.7, "tt_temp_125": 0.8})
+    _cpu_run(run / "faults" / "dac_fine_weight" / "run" / "spec", "model", {"tt": 6.0, "ss": 6.5})
+    (run / "faults" / "dac_fine_weight" / "run.log").write_text("SIGNOFF FAIL\n")     # signoff's own log: not a run
+    (run / "faults" / "logic_gain_exponent").mkdir()
+    (run / "faults" / "logic_gain_exponent" / "command.log").write_text("failures = 2\ncpu_min = 0.157\n")
+    ring = _run(tmp_path / "r", [])
+    _cpu_run(ring / "spec", "ring", {"tt_temp_-40": 0.44, "tt_temp_125": 0.33}, log="run.log")
+    (ring / "faults" / "ring_twist_short" / "run").mkdir(parents=True)       # LVS: no simulation
+    text = results_table.minutes_table(run, ring, wall=42.0)
+    assert "| bamtune | loop | 3 | 84.3 |" in text
+    assert "| bamtune | lvlshift | 2 | 1.5 |" in text
+    assert "| bamtune | dac_fine_weight (fault) | 2 | 12.5 |" in text
+    assert "| bamtune | logic_gain_exponent (fault) | 1 | 0.2 |" in text
+    assert "| ring | ring | 2 | 0.8 |" in text
+    assert "| ring | ring_twist_short (fault) | 0 | none: no simulation (a layout check) | |" in text
+    # 84.3 + 1.5 + 12.5 + 0.157 + 0.77: a dropped bench or a doubled one moves the total
+    assert text.splitlines()[-1] == "| whole run | | 10 | 99.2 | 42.0 wall minutes |"
+
+
+def test_account_fails_on_a_run_without_its_figure_or_log(tmp_path):
+    run = _run(tmp_path / "b", [])
+    _cpu_run(run / "spec", "phases", {"tt_sample_1": 1.4, "tt_sample_2": None})
+    with pytest.raises(results_table.cpu.CpuError, match="no cpu_min"):
+        results_table.minutes_table(run)
+    empty = _run(tmp_path / "e", [])
+    (empty / "spec/dco/tt_temp_-40").mkdir(parents=True)
+    with pytest.raises(results_table.cpu.CpuError, match="no command.log or run.log"):
+        results_table.minutes_table(empty)
+    assert results_table.main(["results_table.py", "--minutes", str(tmp_path / "missing")]) == 1
