@@ -142,7 +142,6 @@ def main():
             print(line, file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {values[name]:.6g}", flush=True)
-    cpu.report()
     return 0
 
 
@@ -152,3 +151,5 @@ if __name__ == "__main__":
     except BenchError as failure:
         print(f"bench counter failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        cpu.report()          # the run's core-minutes, whether it passed or failed

@@ -67,7 +67,6 @@ def main():
     text = counter_bench.run_deck(deck, folder / "lvlshift.log")
     for name, value in figures(text).items():
         print(f"{name} = {value:.6g}", flush=True)
-    cpu.report()
     return 0
 
 
@@ -77,3 +76,5 @@ if __name__ == "__main__":
     except BenchError as failure:
         print(f"bench lvlshift failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        cpu.report()          # the run's core-minutes, whether it passed or failed

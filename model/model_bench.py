@@ -765,9 +765,12 @@ def main():
     except (ModelError, ValueError, fit.FitError, dco.DcoError, RuntimeError) as failure:
         print(f"bench model failed: {failure}", file=sys.stderr)
         return 1
-    cpu.report()
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        code = main()
+    finally:
+        cpu.report()          # the run's core-minutes, whether it passed or failed
+    sys.exit(code)

@@ -522,9 +522,12 @@ def main():
     except (PhasesError, run.BenchError, dco.DcoError, ValueError) as failure:
         print(f"bench phases failed: {failure}", file=sys.stderr)
         return 1
-    cpu.report()
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        code = main()
+    finally:
+        cpu.report()          # the run's core-minutes, whether it passed or failed
+    sys.exit(code)

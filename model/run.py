@@ -433,9 +433,12 @@ def main(argv):
     except (BenchError, ValueError, fit.FitError, dco.DcoError if hasattr(dco, "DcoError") else BenchError) as failure:
         print(f"bench {argv[1]} failed: {failure}", file=sys.stderr)
         return 1
-    cpu.report()
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    try:
+        code = main(sys.argv)
+    finally:
+        cpu.report()          # the run's core-minutes, whether it passed or failed
+    sys.exit(code)

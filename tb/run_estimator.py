@@ -364,9 +364,12 @@ def main(rtl=ROOT / "rtl", case_dir=CASES):
         return 1
     print(f"failures = {failures}")
     print(f"otw_err_lsb = {worst:.4g}")
-    cpu.report()
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        code = main()
+    finally:
+        cpu.report()          # the run's core-minutes, whether it passed or failed
+    sys.exit(code)

@@ -99,9 +99,12 @@ def main():
             print(line, file=sys.stderr)
     print(f"unknown_outputs = {unknown}")
     print(f"failures = {failed}")
-    cpu.report()
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        code = main()
+    finally:
+        cpu.report()          # the run's core-minutes, whether it passed or failed
+    sys.exit(code)

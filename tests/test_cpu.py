@@ -44,3 +44,14 @@ def test_report_counts_a_waited_child():
     after = cpu.report(out)
     assert after - before > 0.05 / 60         # the child's half second or so is in it
     assert cpu.read(out.getvalue()) == pytest.approx(after, abs=1e-3)
+
+
+@pytest.mark.parametrize("script", ["model/lvlshift_bench.py", "model/counter_bench.py", "model/phases.py"])
+def test_a_failed_run_still_prints_its_core_minutes(script):
+    import os
+    import subprocess
+    root = Path(__file__).resolve().parent.parent
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    res = subprocess.run([sys.executable, str(root / script)], capture_output=True, text=True, env=env, cwd=root)
+    assert res.returncode != 0                     # no signoff environment: the bench fails
+    assert cpu.read(res.stdout) >= 0               # and its one cpu_min line is there

@@ -243,9 +243,8 @@ def test_bench_on_the_design(tmp_path):
     res, folder = run_bench(tmp_path)
     assert res.returncode == 0, res.stdout + res.stderr
     lines = res.stdout.splitlines()
-    assert len(lines) == 3 and lines[0] == "failures = 0", res.stdout
+    assert len(lines) == 2 and lines[0] == "failures = 0", res.stdout
     assert lines[1].startswith("otw_err_lsb = ") and float(lines[1].split()[-1]) <= 1.0
-    assert lines[2].startswith("cpu_min = ") and float(lines[2].split()[-1]) > 0      # the account's figure
     log = (folder / "estimator.log").read_text()
     assert "fit latency" in log and log.count(" ok") >= 30
 

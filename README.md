@@ -194,6 +194,7 @@ cores). The whole run took 42.0 wall minutes against the architecture's 60 on 8 
     make test     # unit tests, the ring's layout, then `signoff run` whole on signoff/ring.toml and signoff/bamtune.toml, then the pending list (what CI runs)
     make layout   # the drawn ring core, build/layout/ring.gds (klayout.db script; `make layout-png` redraws doc/plots/ring_layout.png)
     make loop     # sets itself up, runs `signoff sim signoff/bamtune.toml loop --corner tt`, prints its figures
+    make account  # the core-minute account of the last signoff runs (each run's cpu_min, by bench and fault); make test ends with it
 
 `make` needs only Icarus Verilog and numpy (no ngspice) and takes 21-24 seconds from an empty
 build/ on this machine (8 cores; it uses one; `make` on commit e91e0de, six runs each from `make
@@ -232,10 +233,10 @@ signoff/pending, which CI prints after each run.
 |---|---|
 | analog/ | one hand-written SPICE leaf cell a file (bias, dac, ring, lvlshift, ocload, edge_det, counter, sa_latch, pc_clkdrv, outbuf, tapload) and the levels dco, pc, bamtune_analog |
 | layout/ | ring.py, the klayout.db script that draws the ring core and its couplers, and ring_png.py, its picture |
-| benches/ | ngspice block benches, ring_fmax.sp (the drawn ring's top code, signoff/ring.toml), the dco tuning bench body, the loop bench and its curve runs' body (loop.sp, loop_curve.sp, both written by benches/gen_loop.py) |
+| benches/ | ngspice block benches, ring_fmax.sp (the drawn ring's top code, signoff/ring.toml) and ngspice_cpu.py (a deck's core-minutes, from its ngspice), the dco tuning bench body, the loop bench and its curve runs' body (loop.sp, loop_curve.sp, both written by benches/gen_loop.py) |
 | rtl/ | the logic (phase_detect, loop_filter, code_map, tcpc, calib and cal_fit: the calibration and its fit, sequencer, lock_detect, regs) and its d_cosim wrapper |
 | tb/ | self-checking Icarus benches of the logic: the logic bench (tb_logic) and reset test (run_logic.py), the estimator bench (tb_estimator, run_estimator.py), and the block benches of tcpc, code_map, the wrapper |
-| model/ | run.py (the benches signoff runs: dco, loop, model), phases.py, counter_bench.py and lvlshift_bench.py (the phases, counter and level-shifter benches), phases_record.py (make phases-100's record), demo.py (what `make` runs: the IP on its models), model_bench.py (the model bench), agreement.py (the loop's model agreement), the real-number models rnm_ring_dac, rnm_pc, rnm_edge_det, rnm_counter and their benches tb_model, tb_agree; measure.py, loop.py (z-domain loop), fit.py (the rational fit, the logic's fit bit for bit, the estimate, the gain trim), dco.py, l1_sweep.py, plots.py and model_plots.py (the plots) |
+| model/ | run.py (the benches signoff runs: dco, loop, model), phases.py, counter_bench.py and lvlshift_bench.py (the phases, counter and level-shifter benches), phases_record.py (make phases-100's record), cpu.py (each bench's core-minutes, cpu_min), results_table.py (README's results table and core-minute account), demo.py (what `make` runs: the IP on its models), model_bench.py (the model bench), agreement.py (the loop's model agreement), the real-number models rnm_ring_dac, rnm_pc, rnm_edge_det, rnm_counter and their benches tb_model, tb_agree; measure.py, loop.py (z-domain loop), fit.py (the rational fit, the logic's fit bit for bit, the estimate, the gain trim), dco.py, l1_sweep.py, plots.py and model_plots.py (the plots) |
 | flow/sta/ | the O5 timing check of the half-period path; the fit unit alone (make cal_fit) and the whole logic, synthesis and OpenSTA only |
 | signoff/ | the configurations (bamtune.toml, and ring.toml for the drawn ring), the locked limits copies, the pending list |
 | tests/ | pytest unit tests; cases/, fixtures/, faults/ |
