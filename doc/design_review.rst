@@ -584,7 +584,7 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        pulls xa down, inb pulls a pfet diode whose 1 : 3 mirror pulls xa up, so both edges are one
        race of the same two currents; "The oscillator (dco): design notes", Level shifter as a
        current mirror; design failures, entries 85 and 86).
-     - Clean-clone CI run of 83bd517 (the current-mirror shifters; the ring at twice the width,
+     - Clean-clone CI run of b43cccb (the current-mirror shifters; the ring at twice the width,
        extracted): lvlshift_window 2.5-19.8 ps at the six cases (rising and falling delays
        189-269 ps; 2.84-4.81 mW for the twelve); the loop's ADC clock duty 51.1 % at tt and 50.4 %
        at ff (no ss figure: no lock, lock_transistors) and its pair window 51.2 and 62.6 ps, where
@@ -606,7 +606,7 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        part: the current-mirror shifter (T1), its inputs 4.9 um of lvt gate a ring node (0.74 um^2
        against the former pair's 1.05), sized for Pelgrom.
      - The phases bench's mismatch rows on the latches' boundaries, 12 samples at tt and ss
-       (clean-clone CI run of 83bd517, the current-mirror shifters, the ring at twice the width,
+       (clean-clone CI run of b43cccb, the current-mirror shifters, the ring at twice the width,
        extracted): 1.25-4.37 % and 1.87-5.44 % at 400 MHz, 1.31-4.25 % and 1.83-5.26 % at 600 MHz
        (two and one of the ss samples over 5 %; the former cells 2.25-5.02 / 4.04-8.39 and
        2.56-4.80 / 2.89-6.02 % in the run of a124752); the ring's own share 0.58-1.70 % at tt and
@@ -647,10 +647,17 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
      - CI is bound by its core-minutes, not by its longest run: 644 in 95.7 minutes before the
        drawn ring, the flow, the noise bench and two more faults.
      - major
-     - Not built yet: each bench's core-minutes printed and the cuts that weaken no check.
-     - The clean-clone CI run of 2d74943, with the drawn ring and the counter row: 355 CPU
-       minutes in 50.8 minutes on 8 cores (README, Bench minutes).
-     - open (pending: loop_minutes, dco_minutes, model_minutes, phases_minutes)
+     - Built: the account. Every bench prints cpu_min, its own and its waited-for children's CPU
+       time, a failed run's too (model/cpu.py; benches/ngspice_cpu.py for the ring's deck), and
+       make account, the end of make test, sums it by bench and fault and fails on a run without
+       it; the logic fault runs the logic bench itself; the phases, counter and lvlshift guards
+       come from the account. Not built yet: the cuts of the loop's curve runs, the tuning bench's
+       -40 C ringing and the model bench's calibration runs (issue 20, parts 2-4).
+     - The clean-clone CI run of b43cccb: 258.6 core-minutes by the account (loop 95.7, model
+       57.7, dco 39.1, phases 28.8, the fault dac_fine_weight 16.1, counter 13.1, lvlshift 5.4,
+       ring 2.1, the rest under 1) in 38.7 wall minutes on 8 cores (README, Bench minutes).
+     - covered; the whole run within the architecture's 420 core-minutes and 60 minutes; the loop
+       runs over their 30 core-minutes at ss and ff (pending: loop_minutes)
    * - T6
      - In lock the fine code's residual sets a limit cycle (0.32 steps peak to peak, 0.092 rms at
        ss) that the jitter budget's fine-DAC line leaves out.

@@ -29,13 +29,10 @@ estimate and lock detection.
 
 Every row of the locked limits (signoff/bamtune.limits.toml and, for the drawn ring,
 signoff/ring.limits.toml) and the project's own rows (counter_failures, lvlshift_window), with
-its figure from the clean-clone run of `.ci/run` on commit a124752, 2026-12-22 (this machine, 8
+its figure from the clean-clone run of `.ci/run` on commit b43cccb, 2026-12-23 (this machine, 8
 cores, CI=true, empty HOME; the ring's `signoff run` ended SIGNOFF PASS and the loop's SIGNOFF
-OPEN, its spec check in 33.3 minutes and its two faults in 7.5, the whole CI run in 42.0 minutes;
-unit tests 574 passed, 6 listed misses). The clean-clone run of 3e03ed5 (the lvlshift bench
-mended, the notes) gave spec/values.csv equal line for line but lvlshift_window's six values,
-which it adds (the table below is that run's), exit 0 in 46.2 minutes beside other runs on the
-machine. The ring core is drawn (layout/ring.py) and every
+OPEN; the whole CI run in 38.7 minutes, 258.6 core-minutes by the benches' own account; unit tests
+584 passed, 6 listed misses). The ring core is drawn (layout/ring.py) and every
 transistor bench simulates it extracted (capacitance only) beside the other cells' schematics:
 "extracted ring" in the table. "schematic" means transistors with estimated wire loads and
 junction areas, no layout; "model" means the real logic around real-number blocks fitted to the
@@ -47,52 +44,57 @@ The drawn ring passes DRC in the kit's KLayout deck and Magic's full rules and m
 schematic in LVS. Since design review T2 its stages are twice as wide, drawn on the same floorplan,
 and the DAC's unit current is 1.7 times the first ("The oscillator (dco): design notes", Ring at
 twice the width): its twelve phase nodes extract to 6.88-7.24 fF, and at the DAC's top code it
-runs at 823.6-1693.0 MHz over the six cases (ring_fmax), 0.896-0.927 of the bare schematic. The
-tuning bench reads the top code 823.7 MHz at ss -40 C, the lowest code 189.3 MHz at ff 125 C and
-the least overlap 33.8 % (tt 125 C), against 817.6, 181.1 and 32.1 on the first sizes.
+runs at 846.1-1744.7 MHz over the six cases (ring_fmax). The level shifters are current mirrors
+since design review T1 ("The oscillator (dco): design notes", Level shifter as a current mirror):
+in pulls xa down, inb pulls a pfet diode whose 1 : 3 mirror pulls xa up, so both edges are one race
+of the same two currents. Their inputs put less gate on a ring node than the former cell's, so the
+ring runs 2-7 % faster at a code: the tuning bench reads the top code 846.2 MHz at ss -40 C, the
+lowest code 196.2 MHz at ff 125 C, the least overlap 34.3 % (ss 125 C) and the fine gain at the
+band of 600 MHz 75.7-212.3 kHz/LSB (823.7, 189.3, 33.8 % and 73.0-199.5 with the former shifters).
+The lvlshift bench reads their same-side window 2.5-19.8 ps at the six cases against 20 (rising and
+falling delays 189-269 ps; the former cell 31.1-122.2 ps); the twelve take 3.24-3.91 mW at tt,
+over the architecture's 1.5 mW (signoff/pending, lvlshift_power; the former cell 1.51-1.71).
 
 The loop on transistors (bench loop: every analog block as transistors with the drawn ring
 extracted, the logic co-simulated in Icarus, from its reset codes 10 MHz below its own 600 MHz
-word with half a period of phase error) reached and held lock at all three corners: 1.38 us at
-tt, 1.42 us at ss, 1.30 us at ff from the preset (1.22, 1.40 and 1.18 on the first sizes); no time
-reversal at any corner. Power 6.54 mW at tt (4.98 on the first sizes: the ring and DAC at twice the
-area and 1.7 times the current). Reference spur -51.5 dBc at tt, -58.4 at ss, -47.1 at ff. In
-lock the twelve sampled lines' spacing reads 0.35 % (tt), 0.31 % (ss) and 0.60 % (ff) of a phase
-step (loop.lock_spacing_pct, no mismatch). From lock on: ls0's phase at the samplers' instant
-moves 0.015 steps rms and 0.046 peak to peak at tt, 0.165 and 0.517 at ss, 0.068 and 0.293 at ff
-(loop.lock_phase_rms_steps, loop.lock_phase_pp_steps; design review T6, read in the noise
-issue); the pairs ls[k], ls[k+6] stand on one side of vdd/2 for up to 103.0 ps at tt, 140.2 at ss
-and 74.0 at ff (loop.pair_window_ps) against the architecture's 20 ps; the ADC clock's duty is
-55.2 % at tt, 56.5 % at ss and 53.9 % at ff (loop.adc_duty_pct), over the architecture's 50 +- 5 %
-at tt and ss (design review T1; no limit row reads these). The model from the same start agrees
-within 12.4 % at tt and 16.9 % at ss, but 71.5 % at ff, where it starts 0.85 % off the transistors
-(loop.model_err_pct, loop.model_start_err_pct; 23.3 % and +0.29 % on the first sizes; not yet
-explained: signoff/pending). The model bench, with the logic's own calibration at 27 C on
-transistor figures, locks 500 -> 550 MHz with the estimate within 1.36-2.02 us and in fallback
-within 2.80-3.16 us at all six cases, with bandwidth 1.38-1.57 MHz and peaking 0.89-1.11 dB.
+word with half a period of phase error) reads its phase at the samplers' instant in latch 0's frame,
+where ls0 comes up through ls6 (design failures, entry 87: the former reading at ls0's own crossing
+of vdd/2 sat 0.19-0.37 of a step nearer the aim with the former shifters). It locks at 1.42 us at
+tt and 1.38 us at ff from the preset; at ss the record holds no window in lock: the loop rests at
+the boundary one step below its aim from 1.1 us on (signoff/pending: lock_transistors, and with
+it ss's spur and model agreement). Read in the same frame, the former cells' records lock at
+1.62 us at ss and 1.32 us at ff but not at tt. No time reversal at any corner. Power 8.69 mW at tt
+(6.54 with the former shifters). Reference spur -47.6 dBc at tt, -51.3 at ff. In lock the twelve
+sampled lines' spacing reads 0.44 % (tt) and 0.54 % (ff) of a phase step (loop.lock_spacing_pct,
+no mismatch). From lock on: ls0's phase at the samplers' instant moves 0.047 steps rms and 0.274
+peak to peak at tt, 0.320 and 0.895 at ff (design review T6, read in the noise issue); the ADC
+clock's duty is 51.1 % at tt and 50.4 % at ff (loop.adc_duty_pct; 55.2 and 53.9 % with the former
+shifters), and the outbuf bench on its real line reads 51.05 % at 591 MHz, tt. The pairs ls[k],
+ls[k+6] stand on one side of vdd/2 for up to 51.2 ps at tt and 62.6 ps at ff (loop.pair_window_ps):
+the line that is switching as the latches fire, which their clock kicks, once a reference cycle;
+every other edge is within about 9 ps. The model from the same start agrees within 16.9 % at tt
+but 74.5 % at ff, where it starts 0.85 % off the transistors (loop.model_err_pct,
+loop.model_start_err_pct; not yet explained: signoff/pending). The model bench, with the logic's
+own calibration at 27 C on transistor figures, locks 500 -> 550 MHz with the estimate within
+1.36-2.08 us and in fallback within 2.76-3.26 us at all six cases, with bandwidth 1.37-1.53 MHz and
+peaking 0.99-1.10 dB.
 
 The phases bench reads the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1),
-under the kit's mismatch (12 samples a corner, fixed seeds): 2.25-5.02 % at 400 MHz and
-2.56-4.80 % at 600 at tt (one sample over 5 %), 4.04-8.39 % and 2.89-6.02 % at ss (nine and two
-over), against 5 % (signoff/pending); the lines' own rising crossings read 4.00-6.31 / 3.51-5.71 %
-at tt and 7.53-12.71 / 5.02-7.93 % at ss. The ring's own share is 0.57-1.66 % at tt and
-0.76-2.39 % at ss at 400 MHz (1.1-2.7 and 1.5-3.3 % before its stages were widened), the level
-shifters' delay spread 5.1-9.8 ps at tt and 9.2-19.0 ps at ss at 400 MHz (2.96-5.69 and 4.3-7.9 ps
-at 600) against B3's 2 ps, and the pairs' largest same-side window 80-99 ps at tt and 82-137 ps at
-ss at 400 MHz (92-112 and 131-153 ps at 600). The level shifters are the former cell: a first
-crossing-timed design met the 20 ps window on a mirror-fed ring but stalled the ring at its lowest
-code (design failures, entry 80); the lvlshift bench (project row lvlshift_window) reads 29.1,
-52.9 and 97.7 ps at ff, tt and ss 125 C in this run, at 549-564 MHz where its one-step search for
-600 MHz landed, and no figure at -40 C, where its low-current case held fewer than three ring
-periods; mended after the run (commit 73c4e2c, `signoff sim`): 31.1-122.2 ps at the six cases at
-586-600 MHz, the rising delay 247-331 ps and the falling 298-421 ps (signoff/pending). The counter (redesigned for design review T3) counts right at 400 MHz, 600 MHz
-and the drawn ring's top code at every corner, both temperature ends and both supply ends
-(counter_failures, 0 at all twelve cases, top codes 823.7-1693.0 MHz). The logic bench
-(calibration, every change between FCW 8 and 12, wake-up, five calibrations that must fail, old
-counts below the counter's range, count jumps of +-10) has no failure, and the estimator holds the
-logic's fit and estimate within 0.4999 LSB of its Python reference. All three faults are caught:
-the gain trim's exponent sign by the logic bench, the fine DAC's ladder one place up by the model
-bench's bandwidth, and the ring's twist drawn straight by LVS.
+under the kit's mismatch (12 samples a corner, fixed seeds): 1.25-4.37 % at 400 MHz and
+1.31-4.25 % at 600 at tt (none over 5 %), 1.87-5.44 % and 1.83-5.26 % at ss (two and one over),
+against 5 % (signoff/pending; 2.25-5.02 / 2.56-4.80 and 4.04-8.39 / 2.89-6.02 % with the former
+shifters). The ring's own share is 0.58-1.70 % at tt and 0.79-2.53 % at ss at 400 MHz, the level
+shifters' delay spread 2.8-5.7 ps at tt and 4.0-7.9 ps at ss at 400 MHz (1.3-3.4 and 2.2-4.3 ps at
+600) against B3's 2 ps. The 100-sample record at ss (make phases-100, doc/phases_100.md): 10 of 100
+samples over 5 % at 400 MHz (worst 6.25 %), 3 at 600 (worst 5.54 %). The counter (redesigned for
+design review T3) counts right at 400 MHz, 600 MHz and the drawn ring's top code at every corner,
+both temperature ends and both supply ends (counter_failures, 0 at all twelve cases, top codes
+846.1-1744.7 MHz). The logic bench (calibration, every change between FCW 8 and 12, wake-up, five
+calibrations that must fail, old counts below the counter's range, count jumps of +-10) has no
+failure, and the estimator holds the logic's fit and estimate within 0.4999 LSB of its Python
+reference. All three faults are caught: the gain trim's exponent sign by the logic bench, the fine
+DAC's ladder one place up by the model bench's bandwidth, and the ring's twist drawn straight by
+LVS.
 
 The logic, synthesised alone (`make -C flow/sta full` on commit d9c1d44: yosys onto
 sky130_fd_sc_hd, OpenSTA at ss_100C_1v60 with a 5 % derate, no wires, not the stock flow): 345 056
@@ -115,23 +117,23 @@ doc/model_transfer.png (model, an earlier model bench run named in doc/model.md)
 <!-- results: written by model/results_table.py from the runs' spec/values.csv and signoff/pending; the run is named in the text above the table -->
 | row | limit | figure now (worst) | where | run | kind | state |
 |---|---|---|---|---|---|---|
-| range_low | <= 380 MHz | 189.3 MHz | tt temp=-40 47.17, tt temp=125 146.9, ss temp=-40 38.66, ss temp=125 117.2, ff temp=-40 63.4, ff temp=125 189.3 | dco | extracted ring, other cells schematic | met |
-| range_high | >= 630 MHz | 823.7 MHz | tt temp=-40 998.3, tt temp=125 1417, ss temp=-40 823.7, ss temp=125 1207, ff temp=-40 1257, ff temp=125 1689 | dco | extracted ring, other cells schematic | met |
-| band_overlap | >= 20 % | 33.82 % | tt temp=-40 36.83, tt temp=125 33.82, ss temp=-40 36.43, ss temp=125 34.88, ff temp=-40 36.7, ff temp=125 35.99 | dco | extracted ring, other cells schematic | met |
-| lock_estimate | <= 2.5 us | 2.02 us | tt temp=-40 2.02, tt temp=125 1.36, ss temp=-40 1.36, ss temp=125 1.64, ff temp=-40 1.52, ff temp=125 1.96 | model | model | met |
-| lock_fallback | <= 8 us | 3.16 us | tt temp=-40 3.06, tt temp=125 2.8, ss temp=-40 2.98, ss temp=125 3.16, ff temp=-40 2.88, ff temp=125 3.1 | model | model | met |
-| bandwidth | >= 1.125 <= 1.875 MHz | 1.545 MHz | tt 1.518, ss 1.545, ff 1.387 | model | model | met |
-| peaking | <= 2 dB | 1.06 dB | tt 0.917, ss 0.8939, ff 1.06 | model | model | met |
+| range_low | <= 380 MHz | 196.2 MHz | tt temp=-40 49.64, tt temp=125 150.6, ss temp=-40 40.58, ss temp=125 120.4, ff temp=-40 66.19, ff temp=125 196.2 | dco | extracted ring, other cells schematic | met |
+| range_high | >= 630 MHz | 846.2 MHz | tt temp=-40 1030, tt temp=125 1461, ss temp=-40 846.2, ss temp=125 1242, ff temp=-40 1300, ff temp=125 1741 | dco | extracted ring, other cells schematic | met |
+| band_overlap | >= 20 % | 34.35 % | tt temp=-40 36.26, tt temp=125 34.95, ss temp=-40 36.23, ss temp=125 34.35, ff temp=-40 36.74, ff temp=125 35.89 | dco | extracted ring, other cells schematic | met |
+| lock_estimate | <= 2.5 us | 2.08 us | tt temp=-40 1.36, tt temp=125 2.08, ss temp=-40 1.36, ss temp=125 1.58, ff temp=-40 1.54, ff temp=125 1.42 | model | model | met |
+| lock_fallback | <= 8 us | 3.26 us | tt temp=-40 2.84, tt temp=125 3.1, ss temp=-40 3.26, ss temp=125 2.76, ff temp=-40 3.12, ff temp=125 2.78 | model | model | met |
+| bandwidth | >= 1.125 <= 1.875 MHz | 1.531 MHz | tt 1.493, ss 1.531, ff 1.371 | model | model | met |
+| peaking | <= 2 dB | 1.102 dB | tt 1.007, ss 0.9909, ff 1.102 | model | model | met |
 | jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
 | jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
-| ref_spur | <= -35 dBc | -47.07 dBc | tt -51.54, ss -58.36, ff -47.07 | loop | extracted ring, other cells schematic | met |
-| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 8.392 % of a phase step, rms over the twelve phases | tt sample 1 3.411, tt sample 2 3.71, tt sample 3 3.167, tt sample 4 5.024, tt sample 5 3.619, tt sample 6 3.282, tt sample 7 3.249, tt sample 8 2.255, tt sample 9 4.667, tt sample 10 4.925, tt sample 11 3.775, tt sample 12 4.647, ss sample 1 5.479, ss sample 2 5.344, ss sample 3 4.48, ss sample 4 6.776, ss sample 5 7.073, ss sample 6 4.763, ss sample 7 5.439, ss sample 8 4.041, ss sample 9 8.392, ss sample 10 6.795, ss sample 11 5.153, ss sample 12 6.292 | phases | extracted ring, other cells schematic, mismatch | pending: the phases bench (model/phases.py: the dco level with the loop's loads on every sampled line and second output, the real phase converter, 200 steps a cycle over one reference period; 12 samples a corner from fixed seeds) reads the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1): 2.25-5.02 % at tt (one sample of 12 over 5 %) and 4.04-8.39 % at ss (nine over, worst sample 9) in the clean-clone CI run of a124752 (the drawn ring at twice the width, extracted; other cells schematic); the lines' own rising crossings 4.00-6.31 and 7.53-12.71 %. Cause: the level shifters' delay spread, 5.1-9.8 ps at tt and 9.2-19.0 ps at ss at 400 MHz against B3's 2 ps, beside the ring's own 0.57-1.66 % (tt) and 0.76-2.39 % (ss) against its 1.5 %. Attempts: 1, the ring's stages twice as wide (design review T2; its share was 1.1-2.7 and 1.5-3.3 %, the row 3.30-7.40 and 5.93-11.18 % on the lines' crossings in the run of 2d74943); 2, a crossing-timed level shifter, withdrawn (design failures, entry 80); the third not made |
-| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 6.018 % of a phase step, rms over the twelve phases | tt sample 1 3.254, tt sample 2 3.24, tt sample 3 3.114, tt sample 4 4.799, tt sample 5 2.986, tt sample 6 2.565, tt sample 7 3.734, tt sample 8 2.612, tt sample 9 4.337, tt sample 10 4.103, tt sample 11 3.112, tt sample 12 4.1, ss sample 1 4.083, ss sample 2 3.79, ss sample 3 3.583, ss sample 4 5.638, ss sample 5 4.208, ss sample 6 2.892, ss sample 7 4.728, ss sample 8 2.942, ss sample 9 6.018, ss sample 10 4.694, ss sample 11 3.818, ss sample 12 4.73 | phases | extracted ring, other cells schematic, mismatch | pending: the same runs read 2.56-4.80 % at tt (none of 12 over 5 %) and 2.89-6.02 % at ss (two over, samples 4 and 9) in the clean-clone CI run of a124752; the lines' own crossings 3.51-5.71 and 5.02-7.93 %. Cause: the level shifters' delay spread 2.96-5.69 ps at tt and 4.3-7.9 ps at ss against B3's 2 ps, beside the ring's own 0.51-1.58 % and 0.57-1.84 %. Attempts as phase_spacing_400's (in the run of 2d74943 2.79-6.56 and 3.83-7.50 % on the lines' crossings) |
-| power | <= 22 mW | 6.544 mW | tt | loop | extracted ring, other cells schematic | met |
-| lock_transistors_tt | <= 2 us | 1.38 us | tt | loop | extracted ring, other cells schematic | met |
-| lock_transistors | <= 2 us | 1.42 us | tt 1.38, ss 1.42, ff 1.3 | loop | extracted ring, other cells schematic | met |
-| model_agreement | <= 20 % | 71.5 % | tt 12.44, ss 16.9, ff 71.5 | loop | extracted ring, other cells schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: on the ring at twice the width (clean-clone CI run of a124752) 12.4 % at tt, 16.9 % at ss and 71.5 % at ff, where the model starts 0.85 % off the transistors (model_start_err_pct; -0.003 and -0.02 % at tt and ss; model lock 0.92 us against 1.30 on transistors), not yet explained: the curve runs' or the fit's start at ff on the new DAC and bias is the first suspect; before that, 15.8 % at tt, 21.7 % at ss and 34.3 % at ff in the clean-clone CI run of 32e93e7, the logic of the S1/S2 rebuild (15.8, 11.3 and 34.3 % in that of dcc279e; 19.7, 10.5 and 33.3 % in that of e928ebb with the earlier curve); at ss the new logic's run locks at 1.36 us on transistors and in the model alike (1.28 before), and the figure is one cycle's difference 0.18 us after the preset (model +2.27 MHz, transistors +4.57 MHz on a 10.6 MHz step), where the transistors' ring scatters least (0.5 %): not yet explained. The start frequencies now agree (model_start_err_pct -0.10, -0.03, +0.01 %) and the ff lock times with them (0.90 us transistors, 0.96 model, was 1.20); the ff figure is the per-cycle term in the first cycles after the realignment (model +8.3 MHz, transistors +5.9 MHz, on a 6.8 MHz step): the transistors' frequency answers the realignment's code step more slowly than the ring model's one time constant (the tuning bench's 27 C estimate), and single transistor cycles scatter by 9.3 % of the step at ff (start_scatter_pct; 6.1 % at tt, 0.5 % at ss), a floor of roughly 20-25 % under the largest per-cycle difference there; in the clean-clone CI run of fee6636 (cascoded DAC, taps on second outputs): 21.1 % at tt (model lock 1.72 us against 1.42 on transistors), 10.0 % at ss (1.42 against 1.36) and 21.9 % at ff (1.16 against 1.38), start frequencies within -0.01, -0.01 and +0.30 %, the transistors' cycles scattering by 3.1, 2.1 and 5.7 % of the step; on the drawn ring, extracted, with the redesigned counter (clean-clone CI run of 2d74943): 13.2 % at tt (model lock 1.32 us against 1.22 on transistors), 15.7 % at ss (1.18 against 1.40) and 23.3 % at ff (1.04 against 1.18), start frequencies within -0.01, -0.01 and +0.29 %, the transistors' cycles scattering by 3.8, 2.2 and 5.7 % of the step |
-| lock_estimate_stretch | <= 1.5 us | 2.02 us | tt temp=-40 2.02, tt temp=125 1.36 | model | model | stretch: not met, gates nothing |
+| ref_spur | <= -35 dBc | none |  | loop | extracted ring, other cells schematic | pending: the loop bench measures the spur in the locked window: -47.6 dBc at tt and -51.3 at ff (met), and at ss no figure, since that run holds no window in lock (lock_transistors) |
+| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 5.436 % of a phase step, rms over the twelve phases | tt sample 1 1.249, tt sample 2 2.871, tt sample 3 4.37, tt sample 4 3.307, tt sample 5 3.274, tt sample 6 3.234, tt sample 7 2.643, tt sample 8 3.646, tt sample 9 3.22, tt sample 10 2.765, tt sample 11 3.814, tt sample 12 3.179, ss sample 1 1.866, ss sample 2 2.973, ss sample 3 5.436, ss sample 4 3.213, ss sample 5 5.004, ss sample 6 4.358, ss sample 7 3.778, ss sample 8 4.408, ss sample 9 4.032, ss sample 10 3.333, ss sample 11 4.902, ss sample 12 3.849 | phases | extracted ring, other cells schematic, mismatch | pending: the phases bench (model/phases.py: the dco level with the loop's loads on every sampled line and second output, the real phase converter, 200 steps a cycle over one reference period; 12 samples a corner from fixed seeds) reads the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1): 1.25-4.37 % at tt (none of 12 over 5 %) and 1.87-5.44 % at ss (two over: sample 3 at 5.44 and sample 5 at 5.004) in the clean-clone CI run of b43cccb (the current-mirror level shifters; the drawn ring at twice the width, extracted; other cells schematic). Cause: the level shifters' delay spread, 2.8-5.7 ps at tt and 4.0-7.9 ps at ss at 400 MHz against B3's 2 ps, beside the ring's own 0.58-1.70 % (tt) and 0.79-2.53 % (ss) against its 1.5 %. Three recorded attempts: 1, the ring's stages twice as wide (design review T2; the row 3.30-7.40 and 5.93-11.18 % on the lines' crossings in the run of 2d74943); 2, a crossing-timed level shifter, withdrawn (design failures, entry 80); 3, the current-mirror level shifter (design notes "Level shifter as a current mirror"; the former cell read 2.25-5.02 and 4.04-8.39 % in the run of a124752). Best figure: 5.44 % at ss sample 3 (this run). The 100-sample record at ss (make phases-100 on 2865448, doc/phases_100.md): 1.40-6.25 %, 10 of 100 over 5 %; at that share twelve samples are all within 5 % in 28 % of draws. What is left is the shifters' spread at ss (median 5.9 ps a line at 400 MHz in that record) |
+| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 5.262 % of a phase step, rms over the twelve phases | tt sample 1 1.314, tt sample 2 2.508, tt sample 3 4.247, tt sample 4 2.829, tt sample 5 3.325, tt sample 6 3.151, tt sample 7 2.463, tt sample 8 3.133, tt sample 9 3.161, tt sample 10 2.704, tt sample 11 3.413, tt sample 12 2.692, ss sample 1 1.825, ss sample 2 2.503, ss sample 3 5.262, ss sample 4 2.665, ss sample 5 4.531, ss sample 6 3.937, ss sample 7 3.466, ss sample 8 3.82, ss sample 9 3.316, ss sample 10 3.659, ss sample 11 3.931, ss sample 12 3.162 | phases | extracted ring, other cells schematic, mismatch | pending: the same runs read 1.31-4.25 % at tt (none of 12 over 5 %) and 1.83-5.26 % at ss (one over, sample 3) in the clean-clone CI run of b43cccb; the shifters' delay spread 1.3-3.4 ps at tt and 2.2-4.3 ps at ss against B3's 2 ps, the ring's own 0.51-1.63 % and 0.61-1.95 %. Attempts as phase_spacing_400's (the former cell read 2.56-4.80 and 2.89-6.02 % in the run of a124752). Best figure: 5.26 % at ss sample 3 (this run); in the 100-sample record at ss 1.42-5.54 %, 3 of 100 over 5 % |
+| power | <= 22 mW | 8.69 mW | tt | loop | extracted ring, other cells schematic | met |
+| lock_transistors_tt | <= 2 us | 1.42 us | tt | loop | extracted ring, other cells schematic | met |
+| lock_transistors | <= 2 us | none |  | loop | extracted ring, other cells schematic | pending: the loop bench, reading the phase in latch 0's frame (where ls0 comes up through ls6, design review T1; design failures, entry 87), locks at 1.42 us at tt and 1.38 us at ff, and at ss the record (2.5 us past the preset) holds no 16-cycle window in lock: from 1.1 us on the loop rests at the boundary one step below its aim (the latches' code toggling between 7 and 8) while the integrator's fraction moves the fine code, 1.0-1.15 steps below the aim where the samplers' clock crosses vdd/2 (clean-clone CI run of b43cccb). The former shifters read in the same frame lock at 1.62 us at ss and 1.32 at ff but not at tt (records of the clean-clone CI run of a124752): the former reading at ls0's own vdd/2 crossing sat 0.19-0.37 of a step nearer the aim than the latches. Cause: the proportional path holds the phase at any boundary of the quantizer while the integrator's offset is within one code step's proportional kick, and after the gear the integrator moves the fine code once in tens of cycles; not yet attempted (the fine code's dither of issue 22's T6, or the latches' aperture, which the bench does not read, are the first suspects); no attempt recorded yet |
+| model_agreement | <= 20 % | none |  | loop | extracted ring, other cells schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: with the current-mirror shifters (clean-clone CI run of b43cccb) 16.9 % at tt (model lock 1.18 us against 1.42 on transistors) and 74.5 % at ff (0.76 against 1.38), where the model starts 0.85 % off the transistors (model_start_err_pct; +0.03 % at tt), and no figure at ss, whose run holds no lock (lock_transistors); with the former shifters 12.4, 16.9 and 71.5 % (clean-clone CI run of a124752, ff starting 0.85 % off as now), before the ring at twice the width 13.2, 15.7 and 23.3 % (2d74943). Not yet explained at ff: the curve runs' or the fit's start on the new DAC and bias is the first suspect; single transistor cycles scatter by 4.1 % of the step at ff and 5.7 % at tt (start_scatter_pct), a floor of roughly 20-25 % under the largest per-cycle difference; the ff model locks before the transistors' rest one boundary low (lock_transistors) ends |
+| lock_estimate_stretch | <= 1.5 us | 2.08 us | tt temp=-40 1.36, tt temp=125 2.08 | model | model | stretch: not met, gates nothing |
 | logic_bench | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | logic_reset | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | estimator_bench | <= 0  | 0 | tt | estimator | RTL (Icarus) | met |
@@ -140,12 +142,18 @@ doc/model_transfer.png (model, an earlier model bench run named in doc/model.md)
 | flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the synthesis-only check of the half-period path (make o5, design review S2) meets it with 2.437 ns at ss_100C_1v60, but the count's capture misses its flops' setup by 0.087 ns (o5_half_period) |
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
 | counter_failures | <= 0  | 0 | tt temp=-40 vdd=1.71 0, tt temp=-40 vdd=1.89 0, tt temp=125 vdd=1.71 0, tt temp=125 vdd=1.89 0, ss temp=-40 vdd=1.71 0, ss temp=-40 vdd=1.89 0, ss temp=125 vdd=1.71 0, ss temp=125 vdd=1.89 0, ff temp=-40 vdd=1.71 0, ff temp=-40 vdd=1.89 0, ff temp=125 vdd=1.71 0, ff temp=125 vdd=1.89 0 | counter | schematic | met |
-| lvlshift_window | <= 20 ps | 122.2 ps | tt temp=-40 81.01, tt temp=125 57.98, ss temp=-40 122.2, ss temp=125 103.1, ff temp=-40 51.69, ff temp=125 31.06 | lvlshift | extracted ring, shifters schematic | pending: the level shifters' same-side window at 600 MHz (the lvlshift bench, benches/lvlshift.sp with model/lvlshift_bench.py: the ring on a mirror, the real line loads) reads 81.0 ps at tt, 122.2 at ss and 51.7 at ff at -40 C, 58.0, 103.1 and 31.1 ps at 125 C, against 20 (`signoff sim signoff/bamtune.toml lvlshift` on commit 73c4e2c, the drawn ring at twice the width, extracted; the rising delay 247-331 ps, the falling 298-421 ps; 1.35-2.15 mW for the twelve). In the clean-clone CI run of a124752 the bench's one-step search landed at 549-564 MHz (29.1, 52.9 and 97.7 ps at ff, tt and ss 125 C) and its low-current case was too short for the wider ring at -40 C (no figure): both mended in 73c4e2c. Cause: the former cell's output rises after one fight and falls after two (design review T1). Attempt 1, a shifter AC-coupled onto inverters at their trip point with cross-coupled keepers, read 2.0-9.6 ps at every corner and temperature end but stalled the ring at its lowest code at tt -40 C (design failures, entry 80); attempts 2 and 3 not made |
-| ring_fmax | >= 630 MHz | 823.6 MHz | tt temp=-40 998.4, tt temp=125 1420, ss temp=-40 823.6, ss temp=125 1210, ff temp=-40 1258, ff temp=125 1693 | ring | extracted ring, DAC and bias schematic | met |
+| lvlshift_window | <= 20 ps | 19.78 ps | tt temp=-40 2.5, tt temp=125 5.7, ss temp=-40 6.22, ss temp=125 19.78, ff temp=-40 10.77, ff temp=125 19.06 | lvlshift | extracted ring, shifters schematic | met |
+| ring_fmax | >= 630 MHz | 846.1 MHz | tt temp=-40 1030, tt temp=125 1463, ss temp=-40 846.1, ss temp=125 1246, ff temp=-40 1300, ff temp=125 1745 | ring | extracted ring, DAC and bias schematic | met |
 <!-- /results -->
 
 ### Earlier runs
 
+The clean-clone run of a124752 (the former level shifters; SIGNOFF PASS for the ring, OPEN for the
+loop, 42.0 minutes, 264 core-minutes sampled from /proc by a script outside the project) is the one
+that the figures "with the former shifters" name. The clean-clone run of 9619993 (the current-mirror
+shifters) ended SIGNOFF FAIL on the logic fault alone, whose new command exited 0 (the logic bench
+reports its failures as a figure; the fault's command now fails on a count other than 0); every
+row's figure in it equals this run's.
 The clean-clone runs of 2d74943 and ecc8797 (the first ring sizes, drawn and extracted, the
 redesigned counter; SIGNOFF PASS for the ring, OPEN for the loop, 50.8 and 40.4 minutes, 359 and
 270 CPU minutes) are the ones that the pending list's figures "on the first sizes" name: top code
@@ -162,31 +170,40 @@ the model bench at ss 125 C (entry 76).
 
 ## Bench minutes
 
-Simulation time is budgeted like power (the architecture's bench table: a run on one core). Wall
-minutes of each run in the CI run above (a124752: 62 runs of the loop's configuration, each
-ngspice run on one thread; the tuning, model, phases and counter runs at nice 10, so that the
-three loop runs and their curve runs keep whole cores while the niced runs share the rest), and
-each bench's core-minutes: the CPU time of every process in the run's folders (ngspice, Icarus,
-Python), summed, as sampled from /proc every 3 s by a script outside the project while the run
-went on (not committed; the benches do not print their own yet, design review T5). The unit tests
-and the ring's configuration ran before the sampling began (about 0.8 minutes of wall on all
-cores). The whole run took 42.0 wall minutes against the architecture's 60 on 8 cores, and
-264 sampled core-minutes (about 270 with the unsampled first minutes) against its 420.
+Simulation time is budgeted like power (the architecture's bench table: a run on one core; dco 10
+minutes, model 10, loop 30, phases 2, ring, logic and estimator 5). Every bench prints its own
+core-minutes, cpu_min: the CPU time of its process and of every child it waited for (ngspice,
+Icarus, the scripts they start; model/cpu.py, and for the ring's deck benches/ngspice_cpu.py), a
+failed run's too, and `make account` (the end of `make test`) sums them by bench and fault from
+the run folders, with each run's wall minutes from its folder's file times. The table is that
+account of the CI run above (`python3 model/results_table.py`); the tuning, model, phases and
+counter runs run at nice 10, so that the three loop runs and their curve runs keep whole cores
+while the niced runs share the rest, and their wall minutes are those of a shared machine. signoff's
+own checks (DRC, LVS, extraction of the ring: under a minute) and the unit tests (pytest on every
+core, 0.9 minutes) print none. Against the architecture's budgets: the whole run took 38.6 wall
+minutes (60) and 258.6 core-minutes (420); the tuning runs 5.1-7.9 core-minutes a run (10) and the
+model runs 5.3-7.5 (10), within their budgets on one core, though 27.6-30.8 and 28.0-30.3 minutes
+wall at nice 10 on the shared cores (signoff/pending: dco_minutes, model_minutes); the phases runs
+1.1-1.3 a run (2), within it; the loop runs 26.1-36.5 with their curve runs (30), over it at ss
+and ff (signoff/pending: loop_minutes).
 
-| bench | budget a run | runs | minutes a run (wall) | core-minutes (the bench's runs together) | state |
-|---|---|---|---|---|---|
-| ring (signoff/ring.toml: DRC, LVS, extraction, then ring_fmax at the DAC's top code) | 5 | 6 (3 corners x 2 temperatures) | under a minute for the whole configuration | not sampled (under 1) | within budget |
-| dco (tuning curves) | 10 | 6 (3 corners x 2 temperatures) | 28.9-29.7 at 125 C, 32.8-33.3 at -40 C | 44.5 (5.4-5.8 a run at 125 C, 9.1-9.4 at -40 C) | over budget (pending: dco_minutes); the hang guard is 90 |
-| loop (transistor loop, its fit run, the model's eight curve runs on a second core beside the deck, the model's comparison) | 30 | 3 | tt 19.6, ss 17.9, ff 28.0 | 84.3 (tt 25.2, ss 20.2, ff 38.9) | within budget on wall; ff's two processes 38.9 core-minutes; the hang guard is 100 |
-| model (two 27 C transistor runs for the calibration, the row run, four Icarus runs) | 10 | 9 (3 corners x 3 temperatures) | 29.5-32.9 | 66.0 (about 7.3 a run) | over budget (pending: model_minutes); the hang guard is 90 |
-| phases (the dco level with the loop's loads on every line: four find transients and two spacing transients at 200 steps a cycle, 400 and 600 MHz) | 2 | 24 (12 samples x 2 corners) | 7.4-14.4 | 32.9 (about 1.4 a run) | over budget on wall, within it on core-minutes a run (pending: phases_minutes); the hang guard is 90 |
-| counter (edge detector and counter at 400 MHz, 600 MHz and the ring's top code) | | 12 (3 corners x 2 temperatures x 2 supplies) | 3.6-8.1 | 12.8 | within the issue's 20 core-minutes; the hang guard is 90 |
-| lvlshift (the level shifters on a mirror-fed ring at a low current, at 600 MHz and above the top code) | | 6 (3 corners x 2 temperatures) | 0.7-0.9 | 4.4 (three runs ended early, see signoff/pending) | the hang guard is 20 |
-| logic (reset test and logic bench, Icarus) | 5 | 1 | 0.2 | 0.1 | within budget |
-| estimator (Icarus against model/fit.py) | 5 | 1 | 0.3 | 0.2 | within budget |
-| faults (dac_fine_weight: the model bench's bandwidth row at three corners on a patched copy; logic_gain_exponent: the logic bench's pytest; ring_twist_short: LVS of the patched layout) | | 3 | 7.5 for the loop's two, after the main run; under a minute for the ring's | 18.0 (dac_fine_weight) | |
-| unit tests (pytest, on every core) | | 1 | 0.8 | not sampled (about 6) | |
-| whole CI run | 60 wall, 420 core-minutes | 62 + 3 faults | 42.0 | 264 sampled (about 270) | within budget |
+<!-- minutes: written by model/results_table.py from each run's cpu_min and its folder's file times; the run is named in the text above the table -->
+| configuration | bench or fault | runs | core-minutes | wall minutes a run |
+|---|---|---|---|---|
+| ring | ring | 6 | 2.1 | 0.3 |
+| ring | ring_twist_short (fault) | 0 | none: no simulation (a layout check) | |
+| bamtune | counter | 12 | 13.1 | 4.4-8.5 |
+| bamtune | dco | 6 | 39.1 | 27.6-30.8 |
+| bamtune | estimator | 1 | 0.2 | 0.3 |
+| bamtune | logic | 1 | 0.2 | 0.2 |
+| bamtune | loop | 3 | 95.7 | 18.5-25.6 |
+| bamtune | lvlshift | 6 | 5.4 | 1.1-1.2 |
+| bamtune | model | 9 | 57.7 | 28.0-30.3 |
+| bamtune | phases | 24 | 28.8 | 7.4-13.1 |
+| bamtune | dac_fine_weight (fault) | 3 | 16.1 | 4.4-6.4 |
+| bamtune | logic_gain_exponent (fault) | 1 | 0.2 | 0.2 |
+| whole run | | 72 | 258.6 | 38.6 wall minutes |
+<!-- /minutes -->
 
 ## Commands
 

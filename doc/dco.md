@@ -237,7 +237,7 @@ current. The delays are 15-35 % shorter than the former cell's (247-421 ps). The
 twice the former cell's (1.35-2.15 mW) and over the architecture's 1.5 mW for the twelve: XMB's
 current, about 0.3 mA at 600 MHz while inb is high, is the price of the mirror's speed (signoff
 pending, lvlshift_power). With mismatch (the phases bench, 12 samples a corner, clean-clone CI
-run of 83bd517) the pair crossings read 1.25-4.37 % of a step at tt and 1.87-5.44 % at ss at
+run of b43cccb) the pair crossings read 1.25-4.37 % of a step at tt and 1.87-5.44 % at ss at
 400 MHz, 1.31-4.25 % and 1.83-5.26 % at 600 MHz (the former cell 2.25-5.02 / 4.04-8.39 and
 2.56-4.80 / 2.89-6.02 %), and each line's delay spread 2.8-5.7 ps at tt and 4.0-7.9 ps at ss at
 400 MHz, 1.3-3.4 and 2.2-4.3 ps at 600 MHz (the former cell 5.1-9.8 / 9.2-19.0 and 2.96-5.69 /
