@@ -8,7 +8,7 @@
 #               or on a run that printed no core-minutes
 #   make layout the drawn ring core: build/layout/ring.gds (klayout.db script); make layout-png
 #               redraws its picture, doc/plots/ring_layout.png
-#   make loop   sets itself up, runs the transistor loop at tt and prints its figures (30-50 minutes)
+#   make loop   sets itself up, runs the transistor loop at tt and prints its figures (20-50 minutes)
 #   make logic  builds the logic for d_cosim
 #   make lock   compares the project's copy of the locked limits with the lock
 #   make o5     synthesis and OpenSTA of the falling-to-rising filter path at ss_100C_1v60

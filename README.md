@@ -224,7 +224,7 @@ fallback, and then FCW 10 -> 11 runs with the estimate and, from the same lock, 
 3.04 us on e91e0de, before the estimate's terms were computed ahead of the change)
 and writes build/demo/demo_lock.png, or says that it did not because matplotlib is missing (not in
 requirements.txt; `pip install matplotlib` for the plot). `make loop` is the transistor loop at tt,
-30-50 minutes (47.1 in the CI run above).
+20-50 minutes (the tt run took 18.5 wall minutes and 26.1 core-minutes in the CI run above, beside the other runs).
 
 Other targets: `make logic` (builds the logic for d_cosim), `make o5` (synthesis and OpenSTA of the
 falling-to-rising filter path at ss_100C_1v60), `make -C flow/sta full` (the whole logic's area by
