@@ -320,9 +320,10 @@ Review of the first loop (findings R1-R9)
        iterations a point instead of 7.34 ("Design failures", entries 26-30, 32, 50 and 51).
      - ``tests/test_run.py`` checks the start at the reset codes. Each bench's minutes are in the
        README's results.
-     - partly: the loop bench is still over its 30 minutes at every corner (pending:
-       loop_minutes), the tuning and model benches over their 10 at some cases (pending:
-       dco_minutes, model_minutes)
+     - partly: the loop bench over its 30 core-minutes a run at ss and ff (pending:
+       loop_minutes; 26.1-36.5 in the clean-clone CI run of b43cccb by the benches' own account);
+       the tuning and model benches within their 10 on one core there (5.1-7.9 and 5.3-7.5
+       core-minutes a run)
    * - R4
      - ls0 also drives edge_det's 1.3/3 um inverter and the 5.5 um tcheck sampler input, and ls3
        and ls9 two chain clocks each, beyond the tapload on the other lines. That is about

@@ -183,7 +183,7 @@ own checks (DRC, LVS, extraction of the ring: under a minute) and the unit tests
 core, 0.9 minutes) print none. Against the architecture's budgets: the whole run took 38.6 wall
 minutes (60) and 258.6 core-minutes (420); the tuning runs 5.1-7.9 core-minutes a run (10) and the
 model runs 5.3-7.5 (10), within their budgets on one core, though 27.6-30.8 and 28.0-30.3 minutes
-wall at nice 10 on the shared cores (signoff/pending: dco_minutes, model_minutes); the phases runs
+wall at nice 10 on the shared cores; the phases runs
 1.1-1.3 a run (2), within it; the loop runs 26.1-36.5 with their curve runs (30), over it at ss
 and ff (signoff/pending: loop_minutes).
 

@@ -640,8 +640,8 @@ dac.** ss, tt and ff 125 C: `signoff sim signoff/bamtune.toml dco --corner ss|tt
 minutes) and the 10 fF case (23 minutes): the committed bench refused window b32_f255 as unsettled ("Design failures", entry 69), so the case
 ran the bench's own measure() on a scratch copy with 100 steps a period (STEPS_A_PERIOD; nothing
 else changed). The committed bench now takes those 100 steps a period in every -40 C case
-(STEPS_COLD, model/dco.py), about 145 000 planned points a case against 80 000 (pending:
-dco_minutes), and the model bench's row run below 0 C 100 steps a cycle of its fastest code
+(STEPS_COLD, model/dco.py), about 145 000 planned points a case against 80 000 (its core-minutes
+are within the 10 a run: 7.7-7.9 at -40 C in the clean-clone CI run of b43cccb), and the model bench's row run below 0 C 100 steps a cycle of its fastest code
 (entry 71). The floorplan's wire (design review S4): the same, on a scratch copy whose ring
 carries 10 fF a node (Cw_p*, Cw_n*) instead of 3 fF, with the ss -40 C estimate times 0.848 (the
 static-code decks' ratio at band 24 and at the top code); the committed ring keeps 3 fF.
@@ -935,8 +935,9 @@ dac.sp, pc_clkdrv.sp) would draw them as N devices.
 **Cost.** One run: 1.9-2.7 minutes (112-161 s wall, equal to its CPU time, one thread) two at a
 time beside other work (load average 4-8 on 8 cores): the parse 13-15 s, the four find transients
 about 25 s, the spacing transients about 40 s at 400 MHz and 50 s at 600 MHz (200-213 points a
-period). The architecture's budget is 2 minutes a run: over at most runs (signoff/pending:
-phases_minutes). 24 runs a CI: about 58 core-minutes.
+period). The architecture's budget is 2 minutes a run: the runs' own account reads 1.1-1.3
+core-minutes a run, 28.8 for the 24 (clean-clone CI run of b43cccb), within it on one core and
+over it on the wall while the runs share the cores.
 
 ## Simulation cost
 
@@ -1029,15 +1030,17 @@ drain column and its coupler cross connection carry more than the table's share.
   125 C and ff -40 C; the settling constants TAU_1G in model/dco.py were measured on the first
   cells. The bias's 0.3 mW line is exceeded at 125 C (0.367 mW at tt, 0.488 at ff 1.89 V), and
   its start at ss 1.71 V -40 C is 1.32 us against 1 us (1.18 with the first cells on the same
-  header). The tuning schedule plans over its 80 000 points at every case (pending: dco_minutes).
+  header). The tuning schedule plans over its 80 000 points at every case (tests/test_dco.py lists
+  them as misses); its runs take 5.1-7.9 core-minutes, within the 10-minute budget on one core.
 
 - Level shifter delay mismatch (B3): the phases bench reads 4.1 ps (tt) and 5.4 ps (ss) of delay
   spread on average at 600 MHz against 2 ps, and the phase-spacing rows miss ("Phase spacing").
 - Simulation cost: the tuning bench (132 windows, 1.92 us) took 11 min 13 s at tt 27 C with the
   segmented DAC, against the 10 min budget. Levers not yet taken: per-corner windows (the windows
   are sized for ss -40 C, about twice too long at tt), bypass=1 at 0.15 % frequency error.
-- The tuning bench's minutes: about 80 000 points a case, 8-15 minutes with six runs at once,
-  against the 10-minute budget (pending: dco_minutes).
+- The tuning bench's minutes: about 80 000 points a case, 5.1-7.9 core-minutes a run by its own
+  account (clean-clone CI run of b43cccb), within the 10-minute budget on one core; 27.6-30.8 wall
+  minutes at nice 10 beside the loops.
 - The tuning bench's time step against the cascoded DAC ("Design failures", entry 69): at 50
   steps a period the ls0 periods scatter by up to 0.8 % at ss -40 C; the loop bench's step has the
   same ratio.
