@@ -653,7 +653,7 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        make account, the end of make test, sums it by bench and fault and fails on a run without
        it; the logic fault runs the logic bench itself; the phases, counter and lvlshift guards
        come from the account. Not built yet: the cuts of the loop's curve runs, the tuning bench's
-       -40 C ringing and the model bench's calibration runs (issue 20, parts 2-4).
+       -40 C ringing and the model bench's calibration runs.
      - The clean-clone CI run of b43cccb: 258.6 core-minutes by the account (loop 95.7, model
        57.7, dco 39.1, phases 28.8, the fault dac_fine_weight 16.1, counter 13.1, lvlshift 5.4,
        ring 2.1, the rest under 1) in 38.7 wall minutes on 8 cores (README, Bench minutes).

@@ -67,7 +67,7 @@ it ss's spur and model agreement). Read in the same frame, the former cells' rec
 (6.54 with the former shifters). Reference spur -47.6 dBc at tt, -51.3 at ff. In lock the twelve
 sampled lines' spacing reads 0.44 % (tt) and 0.54 % (ff) of a phase step (loop.lock_spacing_pct,
 no mismatch). From lock on: ls0's phase at the samplers' instant moves 0.047 steps rms and 0.274
-peak to peak at tt, 0.320 and 0.895 at ff (design review T6, read in the noise issue); the ADC
+peak to peak at tt, 0.320 and 0.895 at ff (design review T6, read by the noise bench, not built yet); the ADC
 clock's duty is 51.1 % at tt and 50.4 % at ff (loop.adc_duty_pct; 55.2 and 53.9 % with the former
 shifters), and the outbuf bench on its real line reads 51.05 % at 591 MHz, tt. The pairs ls[k],
 ls[k+6] stand on one side of vdd/2 for up to 51.2 ps at tt and 62.6 ps at ff (loop.pair_window_ps):
@@ -131,7 +131,7 @@ doc/model_transfer.png (model, an earlier model bench run named in doc/model.md)
 | phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 5.262 % of a phase step, rms over the twelve phases | tt sample 1 1.314, tt sample 2 2.508, tt sample 3 4.247, tt sample 4 2.829, tt sample 5 3.325, tt sample 6 3.151, tt sample 7 2.463, tt sample 8 3.133, tt sample 9 3.161, tt sample 10 2.704, tt sample 11 3.413, tt sample 12 2.692, ss sample 1 1.825, ss sample 2 2.503, ss sample 3 5.262, ss sample 4 2.665, ss sample 5 4.531, ss sample 6 3.937, ss sample 7 3.466, ss sample 8 3.82, ss sample 9 3.316, ss sample 10 3.659, ss sample 11 3.931, ss sample 12 3.162 | phases | extracted ring, other cells schematic, mismatch | pending: the same runs read 1.31-4.25 % at tt (none of 12 over 5 %) and 1.83-5.26 % at ss (one over, sample 3) in the clean-clone CI run of b43cccb; the shifters' delay spread 1.3-3.4 ps at tt and 2.2-4.3 ps at ss against B3's 2 ps, the ring's own 0.51-1.63 % and 0.61-1.95 %. Attempts as phase_spacing_400's (the former cell read 2.56-4.80 and 2.89-6.02 % in the run of a124752). Best figure: 5.26 % at ss sample 3 (this run); in the 100-sample record at ss 1.42-5.54 %, 3 of 100 over 5 % |
 | power | <= 22 mW | 8.69 mW | tt | loop | extracted ring, other cells schematic | met |
 | lock_transistors_tt | <= 2 us | 1.42 us | tt | loop | extracted ring, other cells schematic | met |
-| lock_transistors | <= 2 us | none |  | loop | extracted ring, other cells schematic | pending: the loop bench, reading the phase in latch 0's frame (where ls0 comes up through ls6, design review T1; design failures, entry 87), locks at 1.42 us at tt and 1.38 us at ff, and at ss the record (2.5 us past the preset) holds no 16-cycle window in lock: from 1.1 us on the loop rests at the boundary one step below its aim (the latches' code toggling between 7 and 8) while the integrator's fraction moves the fine code, 1.0-1.15 steps below the aim where the samplers' clock crosses vdd/2 (clean-clone CI run of b43cccb). The former shifters read in the same frame lock at 1.62 us at ss and 1.32 at ff but not at tt (records of the clean-clone CI run of a124752): the former reading at ls0's own vdd/2 crossing sat 0.19-0.37 of a step nearer the aim than the latches. Cause: the proportional path holds the phase at any boundary of the quantizer while the integrator's offset is within one code step's proportional kick, and after the gear the integrator moves the fine code once in tens of cycles; not yet attempted (the fine code's dither of issue 22's T6, or the latches' aperture, which the bench does not read, are the first suspects); no attempt recorded yet |
+| lock_transistors | <= 2 us | none |  | loop | extracted ring, other cells schematic | pending: the loop bench, reading the phase in latch 0's frame (where ls0 comes up through ls6, design review T1; design failures, entry 87), locks at 1.42 us at tt and 1.38 us at ff, and at ss the record (2.5 us past the preset) holds no 16-cycle window in lock: from 1.1 us on the loop rests at the boundary one step below its aim (the latches' code toggling between 7 and 8) while the integrator's fraction moves the fine code, 1.0-1.15 steps below the aim where the samplers' clock crosses vdd/2 (clean-clone CI run of b43cccb). The former shifters read in the same frame lock at 1.62 us at ss and 1.32 at ff but not at tt (records of the clean-clone CI run of a124752): the former reading at ls0's own vdd/2 crossing sat 0.19-0.37 of a step nearer the aim than the latches. Cause: the proportional path holds the phase at any boundary of the quantizer while the integrator's offset is within one code step's proportional kick, and after the gear the integrator moves the fine code once in tens of cycles; not yet attempted (the fine code's dither for the limit cycle of design review T6, or the latches' aperture, which the bench does not read, are the first suspects); no attempt recorded yet |
 | model_agreement | <= 20 % | none |  | loop | extracted ring, other cells schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: with the current-mirror shifters (clean-clone CI run of b43cccb) 16.9 % at tt (model lock 1.18 us against 1.42 on transistors) and 74.5 % at ff (0.76 against 1.38), where the model starts 0.85 % off the transistors (model_start_err_pct; +0.03 % at tt), and no figure at ss, whose run holds no lock (lock_transistors); with the former shifters 12.4, 16.9 and 71.5 % (clean-clone CI run of a124752, ff starting 0.85 % off as now), before the ring at twice the width 13.2, 15.7 and 23.3 % (2d74943). Not yet explained at ff: the curve runs' or the fit's start on the new DAC and bias is the first suspect; single transistor cycles scatter by 4.1 % of the step at ff and 5.7 % at tt (start_scatter_pct), a floor of roughly 20-25 % under the largest per-cycle difference; the ff model locks before the transistors' rest one boundary low (lock_transistors) ends |
 | lock_estimate_stretch | <= 1.5 us | 2.08 us | tt temp=-40 1.36, tt temp=125 2.08 | model | model | stretch: not met, gates nothing |
 | logic_bench | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
