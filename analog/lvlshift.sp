@@ -6,7 +6,7 @@
 * or a copy of its load: two equal inverters on xa. Device count: 8 MOSFETs.
 .subckt lvlshift vdd vss vring in inb out oc
 * input pair: in pulls xa down, inb pulls the mirror's diode down
-XMA xa in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 m=1  $ lvt so the lowest vring still switches it; 0.48 of the mirrored current, which puts xa's fall and rise level at every corner
+XMA xa in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 m=1  $ lvt so the lowest vring still switches it; 0.48 of the mirrored current, which balances xa's fall against its rise at every corner (lvlshift bench)
 XMB d inb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ the diode's current while inb is high (the cell's static power); W for Pelgrom: XMA and XMB set the delay spread
 * mirror, 1 : 3
 XPD d d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ diode at XMB's width: d swings about 0.6 V, so the mirror turns on and off within the ring's edge
