@@ -65,7 +65,8 @@ BLOCKS = {
 # and the rows read b's and a's figures. The counter is run at every case: its ftop is the case's.
 SAME = {"c": "b", "d": "a"}
 REPEATS = ("ring", "lvlshift", "edge_det", "outbuf")
-NO_BENCH = {"pc_clkdrv": "no bench of its own: one slice of it clocks each latch of benches/sa_latch.sp"}
+NO_BENCH = {"pc_clkdrv": "no bench of its own: one slice of it clocks each latch of benches/sa_latch.sp",
+            "pc_iso": "no bench of its own: the loop bench's aperture deck runs it with its latches on the lines' loads"}
 
 RING_MA = (50, 100, 200, 400, 800, 1200)     # ring bench currents (uA, ring = 10 x iref)
 RING_REACH = 0.1                             # extrapolation past the ring bench's top current
