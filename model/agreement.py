@@ -39,7 +39,8 @@ T_AP = 0.195e-9                      # the model's samplers' instant after fref 
 THETA0 = 0.37                        # the ring model's default start phase (model/rnm_ring_dac.sv)
 FINAL_CYCLES = 25                    # cycles whose mean frequency is each run's final frequency
 BEFORE_CYCLES = 4                    # cycles before the preset whose mean is the start frequency
-CURVE_VECTORS = ["v(fref)", "v(xdut.xpc.ck)", "v(xdut.ls0)"]   # what a curve run records
+CURVE_VECTORS = ["v(fref)", "v(xdut.xpc.ck)", "v(xdut.ls0)",   # what a curve run records
+                 "v(xdut.xdco.vbp)", "v(xdut.xdco.xdac.vcas)"]
 CURVE_SETTLE = 22e-9                 # s from the DC point: the first reference edge and one cycle
                                      # (the ring starts from its kick in the first)
 CURVE_CYCLES = 8                     # reference cycles read a code: single cycles scatter by about

@@ -320,7 +320,8 @@ def loop_deck(folder, header, netlist, start_word):
 LOOP_VECTORS = ["v(fref)", "v(lclk)", "v(xdut.xpc.ck)", "v(xdut.ls0)", "v(clk_adc)", "i(vdd)", "i(vdig)", "v(q_lock)", "v(q_pre)",
                 *[f"v(xdut.ls{k})" for k in range(1, 12)],   # every sampled line (design review S3)
                 *[f"v(pl{k})" for k in range(12)],           # the latches' code (design review U1)
-                *[f"v(q_{name})" for name in CODE_LINES]]    # the codes the logic drives (U2's plateaus)
+                *[f"v(q_{name})" for name in CODE_LINES],    # the codes the logic drives (U2's plateaus)
+                "v(xdut.xdco.vbp)", "v(xdut.xdco.xdac.vcas)"]  # the bias at the operating point (U3)
 
 
 LOOP_PRINTED = ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps", "lock_spacing_pct",

@@ -44,6 +44,7 @@ def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-
     lines = [0.9 + 0.9 * np.sin(2 * np.pi * (ph - k / 12 - 600e6 * delay.get(k, 0.0))) for k in range(1, 12)]
     cols = [t, fref, lclk, ck, ls0, clk_adc, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > 1e-6),
             1.8 * (t > t_pre), *lines]
+    cols += [np.zeros_like(t)] * (len(NAMES) - len(cols))   # the latches' code, the code lines, the bias
     names = list(NAMES)
     if drop is not None:
         cols.pop(names.index(drop))
