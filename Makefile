@@ -23,14 +23,12 @@ CONFIG := signoff/bamtune.toml
 RING_CONFIG := signoff/ring.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # The whole run holds 6 dco runs, 9 model runs, 3 loop runs, 24 phases runs (12 samples at tt and
-# ss), 12 counter runs, the logic and estimator benches; the loop runs are the long pole and signoff starts runs in
-# the order of the rows (tuning, model, loop, phases, then counter); the tuning, model, phases and counter runs are
-# niced (signoff/bamtune.toml), so that the loops keep whole cores. Memory bounds the count: a
-# phases run holds 670 MB, a loop run and its curve run 620 and 610, a tuning or model run 270; all
-# 44 at once took 22 of the machine's 23 GB and the kernel killed a phases run (design failures,
-# entry 72), so 34 start at once (the 18 other runs and sixteen phases runs, about 18 GB) and the
-# rest as those end.
-JOBS ?= 34
+# ss), 12 counter runs, 6 lvlshift runs, the logic and estimator benches, then the faults' runs; each
+# run is one process on one core. No more runs at once than the machine has cores, so that each
+# run's wall time follows its own cost (the guards in signoff/bamtune.toml are three times a run on
+# a free core); signoff starts them in the order of the rows, the loop's (the longest) first. At
+# 620-670 MB a run, eight at once hold about 5 GB.
+JOBS ?= $(shell nproc)
 
 .PHONY: all demo setup layout layout-png logic loop test unit signoff account pending lock o5 sweeps crossings phases-100 clean
 

@@ -54,8 +54,8 @@ Rd_fine7 q_fine7 fine7 2k
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(fref) v(xdut.xpc.ck) v(xdut.ls0) v(xdut.xdco.vbp) v(xdut.xdco.xdac.vcas)
+save v(fref) v(xdut.xpc.ck) v(xdut.ls0) v(xdut.ls6) v(xdut.xdco.vbp) v(xdut.xdco.xdac.vcas)
 run
 rusage all
-wrdata curve.dat v(fref) v(xdut.xpc.ck) v(xdut.ls0) v(xdut.xdco.vbp) v(xdut.xdco.xdac.vcas)
+wrdata curve.dat v(fref) v(xdut.xpc.ck) v(xdut.ls0) v(xdut.ls6) v(xdut.xdco.vbp) v(xdut.xdco.xdac.vcas)
 .endc

@@ -9,10 +9,11 @@ code held from its own DC operating point in the loop's own analog level, refere
 time step (benches/loop_curve.sp, the logic left out), and read like the loop, from the phase at
 the samplers' instants over whole reference cycles. These runs go beside the transistor loop.
 
-Both runs are read at their samplers' instants: the transistor loop at the rising crossings of the
-samplers' driven clock (pc's ck, printed as ck_delay_ps after fref), the model at fref + T_AP, where
-its latches decide. How far the transistor latches decide after ck (their aperture) is not
-measured at the corner, so the two instants can differ by a few tens of ps.
+Both runs are read at the same instant after the reference, where the latches decide (design
+review U1): the transistor loop at the rising crossings of the samplers' driven clock (pc's ck,
+printed as ck_delay_ps after fref) plus the decision instant that the aperture deck measured at the
+corner, the model's samplers at fref plus the same sum (its T_AP, printed as model_t_ap_ps), in
+latch 0's frame, where ls0 comes up through ls6 (T1).
 
 Each per-cycle frequency is taken from its phase increments between those instants, less its own
 final frequency (the mean of its last FINAL_CYCLES cycles); both records are timed from their own
@@ -35,11 +36,10 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 
 FREF = 50e6
-T_AP = 0.195e-9                      # the model's samplers' instant after fref (model/rnm_pc.sv)
 THETA0 = 0.37                        # the ring model's default start phase (model/rnm_ring_dac.sv)
 FINAL_CYCLES = 25                    # cycles whose mean frequency is each run's final frequency
 BEFORE_CYCLES = 4                    # cycles before the preset whose mean is the start frequency
-CURVE_VECTORS = ["v(fref)", "v(xdut.xpc.ck)", "v(xdut.ls0)",   # what a curve run records
+CURVE_VECTORS = ["v(fref)", "v(xdut.xpc.ck)", "v(xdut.ls0)", "v(xdut.ls6)",   # what a curve run records
                  "v(xdut.xdco.vbp)", "v(xdut.xdco.xdac.vcas)"]
 CURVE_SETTLE = 22e-9                 # s from the DC point: the first reference edge and one cycle
                                      # (the ring starts from its kick in the first)
@@ -135,9 +135,10 @@ def measured_curve(folder, header, netlist, kit, regs):
     return {band: (got[band, 0], got[band, 255]) for band in bands}
 
 
-def run_model(folder, curve, params, tau_ns, cycles, theta0=None):
-    """Compile and run tb_agree on a curve with the loop bench's wrapper parameters (and the
-    ring's start phase theta0, output cycles at its start); the record."""
+def run_model(folder, curve, params, tau_ns, cycles, t_ap, theta0=None):
+    """Compile and run tb_agree on a curve with the loop bench's wrapper parameters, its samplers'
+    instant t_ap (s after fref) and the ring's start phase theta0 (output cycles at its start);
+    the record."""
     import model_bench
     folder = Path(folder)
     model_bench.write_curve(folder / "agree_curve.txt", curve, "the model run's ring+DAC curve")
@@ -145,7 +146,7 @@ def run_model(folder, curve, params, tau_ns, cycles, theta0=None):
     flags = [f"-Ptb_agree.{name}={params[name]}" for name in
              ("FCW", "A", "B", "D", "OTW_LOCK", "FC_OUT", "PSTEP", "SETTLE", "RESET_OTW")]
     cmd = (["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", "-s", "tb_agree", f"-Ptb_agree.TAU_NS={tau_ns:.4f}",
-            f"-Ptb_agree.CYCLES={int(cycles)}", "-o", str(out)] + flags
+            f"-Ptb_agree.CYCLES={int(cycles)}", f"-Ptb_agree.T_AP={t_ap * 1e9:.6f}", "-o", str(out)] + flags
            + [str(ROOT / "model" / f) for f in MODELS] + [str(ROOT / "rtl" / f) for f in LOGIC])
     done = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "tb_agree_build.log").write_text(done.stdout)
@@ -181,13 +182,13 @@ def read_agree_record(path):
     return out
 
 
-def model_preset(rec):
+def model_preset(rec, t_ap):
     """The model's preset edge: the reference edge just before the marker is first seen set (the
-    marker is set on the load edge, and the record reads it at the samplers' instant after it)."""
+    marker is set on the load edge, and the record reads it at the samplers' instant t_ap after it)."""
     on = np.nonzero(rec["pre"] > 0.5)[0]
     if not on.size:
         raise AgreementError("the model never preset")
-    return rec["t_s"][on[0]] - T_AP
+    return rec["t_s"][on[0]] - t_ap
 
 
 def deviation(t, phase, t_preset, before=BEFORE_CYCLES, final=FINAL_CYCLES):
@@ -223,13 +224,11 @@ def model_err_pct(t_tr, dev_tr, step, lock_tr, t_md, dev_md, lock_md):
     return max(per_cycle, 100 * abs(lock_md - lock_tr) / lock_tr), per_cycle
 
 
-def transistor_record(wave, vdd):
-    """(samplers' instants, ls0 phase there) of the transistor loop's waveforms (model/run.py's)."""
-    t = wave["time"]
-    tsamp = measure.crossings(t, wave["v(xdut.xpc.ck)"], vdd / 2, "rise")
-    tvar = measure.crossings(t, wave["v(xdut.ls0)"], vdd / 2, "rise")
-    keep = (tsamp > tvar[0]) & (tsamp < tvar[-1])
-    return tsamp[keep], measure.cycle_phases(tsamp[keep], tvar)
+def transistor_record(wave, vdd, aperture=0.0):
+    """(decision instants, phase there in latch 0's frame) of a transistor record: pc's ck rising
+    plus `aperture`, the loop bench's own reading (measure.latch_frame_phase)."""
+    return measure.latch_frame_phase(wave["time"], wave["v(xdut.xpc.ck)"], wave["v(xdut.ls0)"], wave["v(xdut.ls6)"],
+                                     vdd / 2, aperture)
 
 
 def clock_delay(wave, vdd):
@@ -255,7 +254,7 @@ def realign_phase(t, phase, t_preset):
     return phase[after[0]] - np.floor(phase[after[0]])
 
 
-def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr, lock_tr_s, t_stop):
+def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr, lock_tr_s, t_stop, aperture):
     """The loop bench's model_err_pct and the figures behind it.
 
     The same start: the logic realigns R_R to the phase it reads at the realignment, so the first
@@ -264,14 +263,15 @@ def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr
     start phase moved by the difference of the two phases at that instant."""
     tau_ns = dco.Estimate(corner, 27.0).tau(params["FCW"] * FREF) * 1e9
     cycles = int(np.ceil(t_stop * FREF)) + 1
-    t_tr, ph_tr = transistor_record(wave, vdd)
+    t_tr, ph_tr = transistor_record(wave, vdd, aperture)
     t_ck = clock_delay(wave, vdd)
+    t_ap = t_ck + aperture                  # the model's samplers decide where the transistors' do
     target = realign_phase(t_tr, ph_tr, t_preset_tr)
-    rec = run_model(folder, curve, params, tau_ns, cycles)
-    first = realign_phase(rec["t_s"], rec["theta"], model_preset(rec))
+    rec = run_model(folder, curve, params, tau_ns, cycles, t_ap)
+    first = realign_phase(rec["t_s"], rec["theta"], model_preset(rec, t_ap))
     theta0 = THETA0 + float(measure.wrap(target - first))
-    rec = run_model(folder, curve, params, tau_ns, cycles, theta0)
-    t_pre_md = model_preset(rec)
+    rec = run_model(folder, curve, params, tau_ns, cycles, t_ap, theta0)
+    t_pre_md = model_preset(rec, t_ap)
     t_md, ph_md = rec["t_s"], rec["theta"]
     if abs(measure.wrap(realign_phase(t_md, ph_md, t_pre_md) - target)) > 0.01:
         raise AgreementError("the model's phase at the realignment is not the transistors'")
@@ -287,18 +287,20 @@ def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr
     start_tr, start_md = before_preset(t_tr, ph_tr, t_preset_tr), before_preset(t_md, ph_md, t_pre_md)
     return {"model_err_pct": err, "model_dev_err_pct": per_cycle, "model_lock_us": lock_md * 1e6,
             "model_step_mhz": step / 1e6, "model_realign_phase": target, "ck_delay_ps": t_ck * 1e12,
+            "model_t_ap_ps": t_ap * 1e12,
             "model_start_err_pct": 100 * (start_md.mean() / start_tr.mean() - 1),
             "start_scatter_pct": 100 * start_tr.std() / abs(step)}
 
 
-def from_loop(folder, curve, params, figures, names, lock_fraction, t_stop):
+def from_loop(folder, curve, params, figures, names, lock_fraction, t_stop, aperture):
     """The loop bench's call: its folder (loop.dat), the model's curve (measured_curve), the
     wrapper's parameters (build_logic), its figures (lock_us, t_preset_us), the waveform's vector
-    names, the phase it aims at and its stop time. Corner and supply from signoff's environment."""
+    names, the phase it aims at, its stop time and the latches' decision instant after ck (s).
+    Corner and supply from signoff's environment."""
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise AgreementError("SIGNOFF_CORNER is not set; run under signoff")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     wave = measure.read_wrdata(Path(folder) / "loop.dat", names)
     return compare(folder, curve, params, corner, lock_fraction, wave, vdd, figures["t_preset_us"] * 1e-6,
-                   figures["lock_us"] * 1e-6, t_stop)
+                   figures["lock_us"] * 1e-6, t_stop, aperture)

@@ -538,3 +538,109 @@ def check_reversals(reversals, edges, max_step):
             raise ValueError(f"time reversal {t_from:.6e}->{t_to:.6e} s lies within {max_step * 1e12:.0f} ps "
                              f"of a reference edge at {near[0]:.6e} s")
     return len(reversals), worst
+
+
+# ---------------------------------------------------------------- the latches' instant, code and plateaus
+
+
+def latch_frame_phase(t, ck, ls0, ls6, level, aperture):
+    """(instants, phase) at the latches' decision instants, in output cycles.
+
+    The instants are the rising crossings of the samplers' clock ck at `level` plus `aperture`
+    (where the latches decide, design review U1); the phase counts from the pair crossings where
+    ls0 comes up through ls6, latch 0's boundary (T1). Instants outside the span of those
+    crossings are left out. A negative or non-finite aperture raises."""
+    if not np.isfinite(aperture) or aperture < 0:
+        raise ValueError(f"the aperture must be a finite delay >= 0, not {aperture}")
+    t, ck, ls0, ls6 = _series(t, ck, ls0, ls6)
+    inst = crossings(t, ck, level, "rise") + aperture
+    frame, _ = pair_crossings(t, ls0, ls6)
+    keep = (inst > frame[0]) & (inst < frame[-1])
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("fewer than two decision instants inside the pair's crossings")
+    return inst[keep], cycle_phases(inst[keep], frame)
+
+
+def code_words(t, lines, level, instants):
+    """The code in force at each instant: the lines (each a 0/1 bit at `level`, linearly
+    interpolated) packed into one whole number, line 0 the least significant bit."""
+    lines = [np.asarray(v, dtype=float) for v in lines]
+    if not lines:
+        raise ValueError("no code lines")
+    t, *lines = _series(t, *lines)
+    instants = _edges(instants, "instants")
+    if instants[0] < t[0] or instants[-1] > t[-1]:
+        raise ValueError("an instant lies outside the record")
+    word = np.zeros(instants.size, dtype=np.int64)
+    for bit, v in enumerate(lines):
+        word |= (np.interp(instants, t, v) > level).astype(np.int64) << bit
+    return word
+
+
+def longest_plateau(t, phase, codes, f_target, tol_hz):
+    """Longest run of consecutive cycles, each with the code of the cycle before it, in which the
+    output made f_target's cycles within tol_hz (design review U2: the ring held onto the
+    reference while the code stands still).
+
+    t, phase: the decision instants and the output's phase there (cycles); codes[i]: the code in
+    force over cycle i, from t[i] to t[i + 1] (len(t) - 1 values). Returns the run's length in
+    cycles (0 when no cycle qualifies)."""
+    t, phase = _series(t, phase)
+    codes = np.asarray(codes)
+    if codes.shape != (t.size - 1,):
+        raise ValueError(f"{codes.shape} codes for {t.size - 1} cycles")
+    if not (f_target > 0 and tol_hz > 0):
+        raise ValueError("f_target and tol_hz must be positive")
+    f = np.diff(phase) / np.diff(t)
+    ok = np.abs(f - f_target) <= tol_hz
+    ok[1:] &= codes[1:] == codes[:-1]
+    ok[0] = False                                     # the first cycle has no cycle before it
+    best = run = 0
+    for good in ok:
+        run = run + 1 if good else 0
+        best = max(best, run)
+    return best
+
+
+def code_mismatch(t, pairs, instants, decided, margin):
+    """Cycles in which a latch's decision disagrees with its pair at the decision instant.
+
+    pairs: twelve (a, b) records, latch k's inputs ls[k] and ls[k+6]; instants: the decision
+    instants; decided: (cycles, 12) array of each latch's output after its decision (0/1). A
+    latch is judged only where no crossing of its pair lies within `margin` seconds of the
+    instant (outside 0.1 step of a boundary). Returns (cycles with a disagreement, latch
+    decisions judged)."""
+    instants = _edges(instants, "instants")
+    decided = np.asarray(decided)
+    if len(pairs) != 12 or decided.shape != (instants.size, 12):
+        raise ValueError(f"need 12 pairs and ({instants.size}, 12) decisions, got {len(pairs)} and {decided.shape}")
+    if not margin > 0:
+        raise ValueError("margin must be positive")
+    bad = np.zeros(instants.size, dtype=bool)
+    judged = 0
+    for k, (a, b) in enumerate(pairs):
+        t_k, a, b = _series(t, a, b)
+        rise, fall = pair_crossings(t_k, a, b)
+        edges = np.sort(np.concatenate((rise, fall)))
+        j = np.searchsorted(edges, instants)
+        near = np.minimum(np.abs(instants - edges[np.maximum(j - 1, 0)]),
+                          np.abs(edges[np.minimum(j, edges.size - 1)] - instants))
+        clear = near > margin
+        want = np.interp(instants, t_k, a - b) > 0
+        bad |= clear & (want != (decided[:, k] > 0.5))
+        judged += int(np.count_nonzero(clear))
+    if judged == 0:
+        raise ValueError("no decision lies clear of its boundary")
+    return int(np.count_nonzero(bad)), judged
+
+
+def flag_time(t, v, level, t_start):
+    """When a logic flag rose for good: the time from t_start to its last rising crossing of
+    `level`, which must hold high to the record's end. Raises LockError when it never rises
+    after t_start or ends low."""
+    t, v = _series(t, v)
+    rises = crossings(t, v, level, "rise")
+    rises = rises[rises >= t_start]
+    if not rises.size or v[-1] <= level:
+        raise LockError("the flag never rises for good after t_start")
+    return float(rises[-1] - t_start)

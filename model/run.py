@@ -26,7 +26,6 @@ The loop bench (the specification's lock on transistors, the design review's O4,
      peak, the pairs' largest same-side window and the ADC clock's duty (design review T1, T6).
 """
 
-import concurrent.futures
 import os
 import shutil
 import subprocess
@@ -324,66 +323,95 @@ LOOP_VECTORS = ["v(fref)", "v(lclk)", "v(xdut.xpc.ck)", "v(xdut.ls0)", "v(clk_ad
                 "v(xdut.xdco.vbp)", "v(xdut.xdco.xdac.vcas)"]  # the bias at the operating point (U3)
 
 
-LOOP_PRINTED = ("lock_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps", "lock_spacing_pct",
-                "line_kick_pp_ps", "ls0_kick_pp_ps", "lock_phase_rms_steps", "lock_phase_pp_steps", "pair_window_ps",
-                "adc_duty_pct")   # loop_figures' figures that the bench prints, in this order
+LOOP_PRINTED = ("lock_us", "lock_flag_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps",
+                "lock_spacing_pct", "line_kick_pp_ps", "ls0_kick_pp_ps", "plateau_cycles", "code_mismatch",
+                "lock_phase_rms_steps", "lock_phase_pp_steps", "pair_window_ps", "adc_duty_pct")
+                # loop_figures' figures that the bench prints, in this order (lock_us only where it locks)
+PLATEAU_HZ = 1e3              # a cycle within 1 kHz of twelve reference periods, its code held: the
+                              # ring held onto the reference (design review U2)
+BOUNDARY_STEPS = 0.1          # code_mismatch judges a latch only this far from its boundary (U1)
+NO_LOCK_TAIL = 1e-6           # with no lock window, the other figures come from the record's last us
 
 
-def loop_figures(folder, log_text=""):
+def loop_figures(folder, log_text="", aperture=0.0):
     """Lock time, reference spur, power, the co-simulation's time reversals and the locked loop's
-    phase, pair windows and ADC clock duty from the loop's waveforms (loop.dat) and log.
+    phase, plateaus, pair windows and ADC clock duty from the loop's waveforms (loop.dat) and log.
 
-    The phase error is read where the loop reads it (design review R1): at the samplers' instant,
-    the rising crossing of the samplers' driven clock (pc's ck), in latch 0's frame (where ls0 comes
-    up through ls6, T1), against LOCK_FRACTION, the phase the logic aims at after the preset's phase
-    step. Lock time runs from the preset's fref edge (the edge before
-    the logic's preset marker rises). The record must last 2 us and 24 reference cycles past it.
-    From the end of the lock window on: the phase error's rms about its mean and peak to peak in
-    phase steps, the largest same-side window of the pairs ls[k], ls[k+6] and clk_adc's duty at
-    vdd/2 (design review T1, T6)."""
+    The phase error is read where the latches decide (design review R1, U1): at the rising
+    crossings of the samplers' driven clock (pc's ck) plus `aperture`, the decision instant that
+    the aperture deck measured at this corner, in latch 0's frame (where ls0 comes up through ls6,
+    T1), against LOCK_FRACTION, the phase the logic aims at after the preset's phase step. Lock
+    time runs from the preset's fref edge (the edge before the logic's preset marker rises); the
+    logic's own lock flag is timed from the same edge. The record must last 2 us and 24 reference
+    cycles past it. From the end of the lock window on (with no lock window: over the record's
+    last microsecond, and lock_us is left out): the phase error's rms about its mean and peak to
+    peak in phase steps, the largest same-side window of the pairs ls[k], ls[k+6] and clk_adc's
+    duty at vdd/2 (T1, T6). Over the whole record from the preset: the longest plateau (cycles in
+    a row within PLATEAU_HZ of twelve reference periods, the code held; U2) and the cycles in
+    which a latch's decision disagrees with its pair at the instant, away from its boundary (U1)."""
     wave = measure.read_wrdata(folder / "loop.dat", LOOP_VECTORS)
     t = wave["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     tref = measure.crossings(t, wave["v(fref)"], vdd / 2, "rise")
-    tsamp = measure.crossings(t, wave["v(xdut.xpc.ck)"], vdd / 2, "rise")
-    # the phase is read in latch 0's frame: where ls0 comes up through ls6, the instant that latch
-    # decides at (design review T1), not ls0's own crossing of vdd/2, which a shifter's unequal
-    # edges move off it
-    tvar, _ = measure.pair_crossings(t, wave["v(xdut.ls0)"], wave["v(xdut.ls6)"])
     t_preset = preset_edge(t, wave["v(q_pre)"], tref, vdd)
     if t[-1] - t_preset < 2e-6 + 24 / FREF:
         raise BenchError(f"the record ends {(t[-1] - t_preset) * 1e6:.3f} us after the preset: the limits ask for "
                          f"24 reference cycles past 2 us")
-    keep = (tsamp > t_preset) & (tsamp < tvar[-1])
-    errors = measure.phase_error(tsamp[keep], tvar, f_target=LOCK_FRACTION)
-    np.savetxt(folder / "phase_error.txt", np.column_stack([tsamp[keep], errors]), header="t_s phase_error_cycles")
-    lock = measure.lock_time(tsamp[keep], errors, step=1 / 12, window=16, t_start=t_preset)
-    t_lock = t_preset + lock
+    inst, phase = measure.latch_frame_phase(t, wave["v(xdut.xpc.ck)"], wave["v(xdut.ls0)"], wave["v(xdut.ls6)"],
+                                            vdd / 2, aperture)
+    keep = inst > t_preset
+    inst, phase = inst[keep], phase[keep]
+    errors = measure.wrap(phase - np.floor(phase) - LOCK_FRACTION)
+    np.savetxt(folder / "phase_error.txt", np.column_stack([inst, errors]), header="t_s phase_error_cycles")
+    out = {"t_preset_us": t_preset * 1e6}
+    try:
+        lock = measure.lock_time(inst, errors, step=1 / 12, window=16, t_start=t_preset)
+        t_lock = t_preset + lock
+        out["lock_us"] = lock * 1e6
+        t_from = t_lock - 0.5 / FREF            # the lock window's last sample
+    except measure.LockError as miss:
+        print(f"loop: {miss}; the other figures are read over the record's last microsecond", file=sys.stderr)
+        t_lock = t_from = t[-1] - NO_LOCK_TAIL
+    try:
+        out["lock_flag_us"] = measure.flag_time(t, wave["v(q_lock)"], vdd / 2, t_preset) * 1e6
+    except measure.LockError as miss:
+        print(f"loop: the logic's lock flag: {miss}", file=sys.stderr)
     n_ref = int((t[-1] - t_lock) * FREF) - 1
     if n_ref < 16:
         raise BenchError(f"only {n_ref} reference cycles after lock: too few for the spur")
     t0 = t[-1] - n_ref / FREF
-    spur = measure.spur_dbc(t, wave["v(clk_adc)"], FCW_LOOP * FREF, FREF, t0, n_ref, kmax=11)
-    power = measure.power_mw(t, wave["i(vdd)"], vdd, t0, t[-1]) + measure.power_mw(t, wave["i(vdig)"], vdd, t0, t[-1])
+    out["spur_dbc"] = measure.spur_dbc(t, wave["v(clk_adc)"], FCW_LOOP * FREF, FREF, t0, n_ref, kmax=11)
+    out["power_mw"] = (measure.power_mw(t, wave["i(vdd)"], vdd, t0, t[-1])
+                       + measure.power_mw(t, wave["i(vdig)"], vdd, t0, t[-1]))
     # the logic acts on its clock's edges (lclk); the IP's fref edges are held to the same bound
     clock = [measure.crossings(t, wave[name], vdd / 2, edge) for name in ("v(fref)", "v(lclk)") for edge in ("rise", "fall")]
-    count, longest = measure.check_reversals(measure.read_reversals(log_text), np.sort(np.concatenate(clock)), MAX_STEP)
-    # the twelve sampled lines in lock: spacing, and each line's period at each place of the
-    # reference cycle (the samplers' kick at their instant, design review S3)
+    out["reversals"], longest = measure.check_reversals(measure.read_reversals(log_text),
+                                                        np.sort(np.concatenate(clock)), MAX_STEP)
+    out["reversal_max_ps"] = longest * 1e12
+    # the twelve sampled lines from t0: spacing, and each line's period at each place of the
+    # reference cycle (the samplers' kick at their instant, design review S3, U2)
     period = 1 / (FCW_LOOP * FREF)
     lines = [measure.crossings(t, wave[f"v(xdut.ls{k})"], vdd / 2, "rise") for k in range(12)]
     lines = [e[(e >= t0) & (e <= t[-1])] for e in lines]
-    spacing = measure.rms_spacing_pct(lines, period)
+    out["lock_spacing_pct"] = measure.rms_spacing_pct(lines, period)
     kick = [measure.period_modulation_pp(e, tref, period) * 1e12 for e in lines]
-    # from lock on: ls0's phase at the samplers' instant from the lock window's last sample (design
-    # review T6), the pairs' same-side window and the ADC clock's duty on its own line (T1)
-    phase_rms, phase_pp = measure.locked_phase_steps(tsamp[keep], errors, t_lock - 0.5 / FREF)
-    window, _ = measure.worst_pair_window(t, [wave[f"v(xdut.ls{k})"] for k in range(12)], vdd / 2, t_lock)
-    duty = measure.duty_pct(t, wave["v(clk_adc)"], vdd / 2, t_lock)
-    return {"lock_us": lock * 1e6, "spur_dbc": spur, "power_mw": power, "t_preset_us": t_preset * 1e6,
-            "reversals": count, "reversal_max_ps": longest * 1e12, "lock_spacing_pct": spacing,
-            "line_kick_pp_ps": max(kick), "ls0_kick_pp_ps": kick[0], "lock_phase_rms_steps": phase_rms,
-            "lock_phase_pp_steps": phase_pp, "pair_window_ps": window * 1e12, "adc_duty_pct": duty}
+    out["line_kick_pp_ps"], out["ls0_kick_pp_ps"] = max(kick), kick[0]
+    # plateaus: the code in force over each cycle, read halfway between two instants
+    codes = measure.code_words(t, [wave[f"v(q_{name})"] for name in CODE_LINES], vdd / 2,
+                               (inst[:-1] + inst[1:]) / 2)
+    out["plateau_cycles"] = measure.longest_plateau(inst, phase, codes, FCW_LOOP * FREF, PLATEAU_HZ)
+    # the latches' decisions, read 5 ns after the instant (they hold to the next), against their pairs
+    judged = inst[inst + 5e-9 < t[-1]]
+    decided = np.column_stack([np.interp(judged + 5e-9, t, wave[f"v(pl{k})"]) > vdd / 2 for k in range(12)])
+    pairs = [(wave[f"v(xdut.ls{k})"], wave[f"v(xdut.ls{(k + 6) % 12})"]) for k in range(12)]
+    out["code_mismatch"], _ = measure.code_mismatch(t, pairs, judged, decided, BOUNDARY_STEPS * period / 12)
+    # from lock on (or the last microsecond): the locked phase (T6), the pairs' same-side window
+    # and the ADC clock's duty on its own line (T1)
+    out["lock_phase_rms_steps"], out["lock_phase_pp_steps"] = measure.locked_phase_steps(inst, errors, t_from)
+    out["pair_window_ps"] = measure.worst_pair_window(t, [wave[f"v(xdut.ls{k})"] for k in range(12)], vdd / 2,
+                                                      t_lock)[0] * 1e12
+    out["adc_duty_pct"] = measure.duty_pct(t, wave["v(clk_adc)"], vdd / 2, t_lock)
+    return out
 
 
 def preset_edge(t, marker, tref, vdd):
@@ -402,6 +430,11 @@ def preset_edge(t, marker, tref, vdd):
 
 def bench_loop():
     header, netlist, folder = env_path("SIGNOFF_HEADER"), env_path("SIGNOFF_NETLIST"), workdir()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    import aperture  # the latches' decision instant at this corner (model/aperture.py, design review U1)
+    instant = aperture.measure(folder / "aperture", header, netlist, vdd)
+    say("aperture_ps", instant["aperture_ps"])
+    say("aperture_spread_ps", instant["aperture_spread_ps"])
     points = fit_points(folder, header, netlist)
     for band, _, f_hz in points:
         say(f"fit_f{band}_mhz", f_hz / 1e6)
@@ -411,16 +444,21 @@ def bench_loop():
     say("k_hz_per_lsb", regs["k_hz_per_lsb"])
     params = build_logic(folder, regs)
     deck = loop_deck(folder, header, netlist, regs["start"])
-    import agreement  # the model from the same start (model/agreement.py): model_err_pct
-    # the model's curve runs (each one core, short) go beside the loop deck, the bench's long pole
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        curve = pool.submit(agreement.measured_curve, folder, header, netlist, folder / "kit_cells.sp", regs)
-        text = run_ngspice(deck, folder / "loop.log", reversals_allowed=True)
-        figures = loop_figures(folder, text)
-        for name in LOOP_PRINTED:
+    text = run_ngspice(deck, folder / "loop.log", reversals_allowed=True)
+    figures = loop_figures(folder, text, instant["aperture_ps"] * 1e-12)
+    for name in LOOP_PRINTED:
+        if name in figures:
             say(name, figures[name])
-        curve = curve.result()
-    for name, value in agreement.from_loop(folder, curve, params, figures, LOOP_VECTORS, LOCK_FRACTION, T_STOP).items():
+    if "lock_us" not in figures:
+        print("bench loop: no lock window, so no lock time and no model agreement; the other figures stand",
+              file=sys.stderr)
+        return
+    # the model from the same start (model/agreement.py): its curve runs, one after the other on
+    # this run's one core, then the model run (model_err_pct)
+    import agreement
+    curve = agreement.measured_curve(folder, header, netlist, folder / "kit_cells.sp", regs)
+    for name, value in agreement.from_loop(folder, curve, params, figures, LOOP_VECTORS, LOCK_FRACTION, T_STOP,
+                                           instant["aperture_ps"] * 1e-12).items():
         say(name, value)
 
 
@@ -433,7 +471,7 @@ def main(argv):
         return 2
     try:
         {"dco": bench_dco, "loop": bench_loop}[argv[1]]()
-    except (BenchError, ValueError, fit.FitError, dco.DcoError if hasattr(dco, "DcoError") else BenchError) as failure:
+    except (BenchError, ValueError, RuntimeError, fit.FitError) as failure:
         print(f"bench {argv[1]} failed: {failure}", file=sys.stderr)
         return 1
     return 0

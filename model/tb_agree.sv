@@ -18,9 +18,9 @@ module tb_agree #(
   parameter [15:0]        SETTLE    = 16'd2,
   parameter [13:0]        RESET_OTW = 14'd4800,
   parameter real          TAU_NS    = 1.0,
-  parameter integer       CYCLES    = 140
+  parameter integer       CYCLES    = 140,
+  parameter real          T_AP      = 0.195     // ns, the samplers' instant after fref: the loop bench's ck delay plus its aperture
 );
-  localparam real T_AP = 0.195;
   reg fref = 1'b0;
   wire [11:0] ls, pl;
   wire [5:0] cnt;

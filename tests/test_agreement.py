@@ -76,7 +76,8 @@ def test_agree_record_and_preset(tmp_path):
         lines.append(f"{k} {2.475 + 20 * k:.6f} {0.3 + 12 * k:.9f} {int(k >= 11)} 0 27 10")
     (tmp_path / "r.txt").write_text("\n".join(lines) + "\n")
     rec = agreement.read_agree_record(tmp_path / "r.txt")
-    assert agreement.model_preset(rec) == pytest.approx((2.28 + 220) * 1e-9)
+    assert agreement.model_preset(rec, 0.195e-9) == pytest.approx((2.28 + 220) * 1e-9)
+    assert agreement.model_preset(rec, 0.390e-9) == pytest.approx((2.28 + 220 - 0.195) * 1e-9)
     (tmp_path / "r.txt").write_text("\n".join(lines[:5] + ["5 102.475 60.3 0 0 27"]) + "\n")
     with pytest.raises(agreement.AgreementError):
         agreement.read_agree_record(tmp_path / "r.txt")
@@ -84,7 +85,7 @@ def test_agree_record_and_preset(tmp_path):
         agreement.read_agree_record(tmp_path / "none.txt")
     (tmp_path / "r.txt").write_text("\n".join(line.replace(" 1 0 27", " 0 0 27") for line in lines) + "\n")
     with pytest.raises(agreement.AgreementError):
-        agreement.model_preset(agreement.read_agree_record(tmp_path / "r.txt"))
+        agreement.model_preset(agreement.read_agree_record(tmp_path / "r.txt"), 0.195e-9)
 
 
 def test_curve_from_fit():
@@ -108,13 +109,14 @@ def test_realign_phase_reads_the_sample_after_the_realignment():
 
 def curve_wave(f_of_t, t_stop=184e-9, dt=1e-12, vdd=1.8):
     """A curve run's record: the samplers' clock rising at 2.3 ns + k 20 ns, ls0 a sine whose
-    instantaneous frequency is f_of_t(t) (Hz)."""
+    instantaneous frequency is f_of_t(t) (Hz), ls6 its complement."""
     t = np.arange(0.0, t_stop, dt)
     phase = np.cumsum(f_of_t(t)) * dt
     ck = np.where(((t - 2.3e-9) % 20e-9) < 10e-9, vdd, 0.0) * (t >= 2.3e-9)
     # soften the clock's edges to 20 ps ramps, as crossings() reads interpolated values
     ck = np.convolve(ck, np.ones(20) / 20, mode="same")
-    return {"time": t, "v(xdut.xpc.ck)": ck, "v(xdut.ls0)": vdd / 2 * (1 + np.sin(2 * np.pi * phase))}
+    return {"time": t, "v(xdut.xpc.ck)": ck, "v(xdut.ls0)": vdd / 2 * (1 + np.sin(2 * np.pi * phase)),
+            "v(xdut.ls6)": vdd / 2 * (1 - np.sin(2 * np.pi * phase))}
 
 
 def test_code_frequency_known_answer():

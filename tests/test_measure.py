@@ -695,3 +695,85 @@ def test_duty_bad_input_raises():
         measure.duty_pct(t, bad, 0.9, 2e-9)
     with pytest.raises(ValueError):
         measure.duty_pct(t[:-1], v, 0.9, 2e-9)
+
+
+# ---- the latches' instant, code, plateaus and the logic's flag (design review U1, U2)
+
+def _pair(t, f=600e6, delay=0.0):
+    ph = f * (t - delay)
+    return 0.9 + 0.9 * np.sin(2 * np.pi * ph), 0.9 - 0.9 * np.sin(2 * np.pi * ph)
+
+
+def test_latch_frame_phase_known_delay_and_refusals():
+    t = np.arange(0, 200e-9, 1e-12)
+    ck = 1.8 * (((t - 5e-9) % 20e-9) < 10e-9) * (t > 5e-9)
+    a, b = _pair(t)
+    inst, ph = measure.latch_frame_phase(t, ck, a, b, 0.9, 0.0)
+    # ck rises at 5 ns + k 20 ns, whole cycles of 600 MHz: the pair's own crossing; 250 ps later, 0.15 cycle
+    assert np.allclose(measure.wrap(ph), 0.0, atol=2e-3)
+    inst2, ph2 = measure.latch_frame_phase(t, ck, a, b, 0.9, 250e-12)
+    assert np.allclose(inst2 - inst[:inst2.size], 250e-12, atol=1e-15)
+    assert np.allclose((ph2 - ph[:ph2.size]), 0.15, atol=1e-3)            # 250 ps of 1.667 ns
+    # a swapped pair reads half a cycle away
+    _, ph3 = measure.latch_frame_phase(t, ck, b, a, 0.9, 250e-12)
+    assert np.allclose(measure.wrap(ph3 - ph2[:ph3.size]), 0.5, atol=2e-3) or \
+        np.allclose(measure.wrap(ph3 - ph2[:ph3.size]), -0.5, atol=2e-3)
+    for bad in (-1e-12, np.nan):
+        with pytest.raises(ValueError):
+            measure.latch_frame_phase(t, ck, a, b, 0.9, bad)
+    with pytest.raises(ValueError):
+        measure.latch_frame_phase(t, ck[:-1], a, b, 0.9, 0.0)
+
+
+def test_code_words_pack_the_lines():
+    t = np.linspace(0, 10e-9, 1001)
+    lines = [1.8 * (t > 2e-9), np.zeros_like(t), 1.8 * (t > 6e-9)]
+    assert list(measure.code_words(t, lines, 0.9, [1e-9, 3e-9, 7e-9])) == [0, 1, 5]
+    with pytest.raises(ValueError):
+        measure.code_words(t, lines, 0.9, [1e-9, 11e-9])
+    with pytest.raises(ValueError):
+        measure.code_words(t, [], 0.9, [1e-9])
+
+
+def test_longest_plateau_known_runs():
+    t = 20e-9 * np.arange(12)
+    f = np.full(11, 600e6)
+    f[[0, 5]] += 5e3                                   # cycles 0 and 5 off by 5 kHz
+    phase = np.concatenate(([0.0], np.cumsum(f * 20e-9)))
+    codes = np.zeros(11, dtype=int)
+    assert measure.longest_plateau(t, phase, codes, 600e6, 1e3) == 5          # cycles 6-10
+    codes[8] = 1                                       # cycle 8 and 9 change the code
+    assert measure.longest_plateau(t, phase, codes, 600e6, 1e3) == 4          # cycles 1-4
+    assert measure.longest_plateau(t, phase, codes, 600e6, 6e3) == 7          # cycles 1-7
+    with pytest.raises(ValueError):
+        measure.longest_plateau(t, phase, codes[:-1], 600e6, 1e3)
+    with pytest.raises(ValueError):
+        measure.longest_plateau(t, phase, codes, 600e6, 0.0)
+
+
+def test_code_mismatch_counts_and_margin():
+    t = np.arange(0, 100e-9, 1e-12)
+    pairs = []
+    for k in range(12):
+        a, _ = _pair(t, delay=k / 12 / 600e6)
+        b, _ = _pair(t, delay=((k + 6) % 12) / 12 / 600e6)
+        pairs.append((a, b))
+    inst = np.array([10.03e-9, 30.03e-9, 50.03e-9, 70.03e-9])
+    right = np.column_stack([np.interp(inst, t, a - b) > 0 for a, b in pairs]).astype(int)
+    assert measure.code_mismatch(t, pairs, inst, right, 13.9e-12)[0] == 0
+    wrong = right.copy()
+    wrong[1, 4] ^= 1
+    wrong[3, 9] ^= 1
+    assert measure.code_mismatch(t, pairs, inst, wrong, 13.9e-12)[0] == 2
+    with pytest.raises(ValueError):
+        measure.code_mismatch(t, pairs[:11], inst, right, 13.9e-12)
+    with pytest.raises(ValueError):
+        measure.code_mismatch(t, pairs, inst, right[:, :11], 13.9e-12)
+
+
+def test_flag_time_rises_for_good():
+    t = np.linspace(0, 3e-6, 3001)
+    v = 1.8 * ((t > 1.0e-6) & (t < 1.2e-6) | (t > 1.5e-6))
+    assert measure.flag_time(t, v, 0.9, 0.2e-6) == pytest.approx(1.3e-6, abs=2e-9)
+    with pytest.raises(measure.LockError):
+        measure.flag_time(t, 1.8 * ((t > 1.0e-6) & (t < 2e-6)), 0.9, 0.2e-6)

@@ -21,13 +21,17 @@ def square(t, t_first, period, high=1.8):
 
 
 def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-9, i_vdd=-6e-3, ck_delay=110e-12,
-                 target=run.LOCK_FRACTION, t_end=None, line_delay=None, wobble=0.0, adc_duty=0.5, drop=None):
+                 target=run.LOCK_FRACTION, t_end=None, line_delay=None, wobble=0.0, adc_duty=0.5, drop=None,
+                 decide=0.0, wrong=(), codes=None, lock_flag=1e-6, drift_hz=0.0):
     """ls0 at 600 MHz whose phase at the samplers' instant (fref rising + ck_delay) decays from
     start_error cycles to `target` with time constant settle_tau after the preset edge, plus a
     tone of `wobble` cycles and ten reference periods from the preset on; the preset marker rises
     at t_pre. The lines are sines about vdd/2 (crossings exact to well under 1 ps on the 20 ps
     grid); line k lags ls0 by k/12 cycle and line_delay[k] seconds; clk_adc has duty adc_duty at
-    vdd/2. drop: a vector left out of the record."""
+    vdd/2. The latches' outputs pl[k] hold ls[k] > ls[k+6] as it stands `decide` seconds after each ck
+    rise (latch 0 inverted in the cycles listed in `wrong`); the code lines hold codes(t) (a whole
+    number, the lines in CODE_LINES order, bit 0 first; 0 when not given); the logic's lock flag
+    rises at lock_flag. drop: a vector left out of the record."""
     t_end = run.T_STOP if t_end is None else t_end
     t = np.arange(0, t_end, 20e-12)
     fref = square(t, 2e-9, 20e-9)
@@ -35,16 +39,27 @@ def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-
     t_s = t - ck_delay                                      # so that the phase is exact at ck's edges
     err = start_error * np.where(t_s > T_PRE, np.exp(-np.maximum(t_s - T_PRE, 0) / settle_tau), 1.0)
     err += wobble * np.sin(2 * np.pi * np.maximum(t_s - T_PRE, 0) / 200e-9)
-    ph = 600e6 * (t - 2e-9 - ck_delay) + target + err
+    ph = (600e6 + drift_hz) * (t - 2e-9 - ck_delay) + target + err
     ls0 = 0.9 + 0.9 * np.sin(2 * np.pi * ph)
     offset = np.sin(np.pi * (adc_duty - 0.5))               # high for adc_duty of each period
     clk_adc = 0.9 + 0.8 * (np.sin(2 * np.pi * ph) + offset)
     lclk = square(t, 2.28e-9, 20e-9)
     delay = line_delay or {}
     lines = [0.9 + 0.9 * np.sin(2 * np.pi * (ph - k / 12 - 600e6 * delay.get(k, 0.0))) for k in range(1, 12)]
-    cols = [t, fref, lclk, ck, ls0, clk_adc, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > 1e-6),
+    cols = [t, fref, lclk, ck, ls0, clk_adc, np.full_like(t, i_vdd), np.full_like(t, -1e-4), 1.8 * (t > lock_flag),
             1.8 * (t > t_pre), *lines]
-    cols += [np.zeros_like(t)] * (len(NAMES) - len(cols))   # the latches' code, the code lines, the bias
+    every = [ls0, *lines]
+    inst = 2e-9 + ck_delay + decide + 20e-9 * np.arange(int(t_end / 20e-9) + 1)
+    inst = inst[inst < t_end]
+    held = np.searchsorted(inst, t, side="right") - 1        # the decision in force at each point
+    for k in range(12):
+        at = np.interp(inst, t, every[k] - every[(k + 6) % 12]) > 0
+        if k == 0:
+            at[list(wrong)] ^= True
+        cols.append(np.where(held >= 0, 1.8 * at[np.maximum(held, 0)], 0.0))
+    word = np.zeros_like(t, dtype=np.int64) if codes is None else codes(t).astype(np.int64)
+    cols += [1.8 * ((word >> bit) & 1) for bit in range(len(run.CODE_LINES))]
+    cols += [np.full_like(t, 0.82), np.full_like(t, 0.45)]   # vbp, vcas
     names = list(NAMES)
     if drop is not None:
         cols.pop(names.index(drop))
@@ -170,15 +185,16 @@ def test_phase_is_read_at_latch_zeros_pair_crossing(tmp_path, vdd, shift, locks)
     if locks:
         assert 0.92 < run.loop_figures(tmp_path)["lock_us"] < 0.96    # 0.2 ln(0.4 / (0.2 / 12)) + 0.3 = 0.94
     else:
-        with pytest.raises(ValueError):
-            run.loop_figures(tmp_path)
+        assert "lock_us" not in run.loop_figures(tmp_path)
 
 
 def test_a_loop_settled_away_from_the_aimed_phase_never_locks(tmp_path, vdd):
     # settled at R_R's 3/12 instead of (3 + PSTEP)/12: six steps off the aim
     write_record(tmp_path, target=0.25)
-    with pytest.raises(ValueError):
-        run.loop_figures(tmp_path)
+    fig = run.loop_figures(tmp_path)
+    # no lock time, and every other figure read over the record's last microsecond
+    assert "lock_us" not in fig and set(run.LOOP_PRINTED) - set(fig) == {"lock_us"}
+    assert fig["lock_phase_rms_steps"] < 0.01 and fig["pair_window_ps"] < 0.5 and fig["spur_dbc"] < -35
 
 
 def test_a_short_record_fails(tmp_path, vdd):
@@ -311,3 +327,59 @@ def test_fit_window_keeps_the_range_and_needs_four_points():
     assert [p[2] for p in run.fit_window(points)] == [390e6, 460e6, 530e6, 600e6, 680e6]
     with pytest.raises(run.BenchError):
         run.fit_window(points[:4])
+
+
+def test_phase_is_read_at_the_aperture(tmp_path, vdd):
+    # the latches decide 1.3 steps after the samplers' clock: a record settled 1.3 steps below the
+    # aim at ck sits on the aim at the decision instant and locks as the undelayed record does
+    step = 1 / 12
+    late = 1.3 * step / 600e6
+    write_record(tmp_path, target=run.LOCK_FRACTION - 1.3 * step)
+    fig = run.loop_figures(tmp_path, aperture=late)
+    assert 0.615 < fig["lock_us"] < 0.625
+    # read at ck instead, the same record never comes within a step of the aim
+    assert "lock_us" not in run.loop_figures(tmp_path)
+    # read twice as late, it sits 1.3 steps above the aim: no lock either
+    assert "lock_us" not in run.loop_figures(tmp_path, aperture=2 * late)
+    with pytest.raises(ValueError):
+        run.loop_figures(tmp_path, aperture=-late)
+
+
+def test_logic_lock_flag_time(tmp_path, vdd):
+    write_record(tmp_path, lock_flag=0.9e-6)
+    assert run.loop_figures(tmp_path)["lock_flag_us"] == pytest.approx((0.9e-6 - T_PRE) * 1e6, abs=0.002)
+    write_record(tmp_path, lock_flag=1.5e-6)
+    assert run.loop_figures(tmp_path)["lock_flag_us"] == pytest.approx((1.5e-6 - T_PRE) * 1e6, abs=0.002)
+    write_record(tmp_path, lock_flag=9.0)                  # never rises: no figure
+    assert "lock_flag_us" not in run.loop_figures(tmp_path)
+
+
+def test_code_mismatch_counts_disagreeing_cycles(tmp_path, vdd):
+    # latches that decide at the reading instant agree; latch 0 inverted in three cycles disagrees in
+    # those three (its pair is far from its boundary there: ls0 settles 0.25 of a cycle from ls6's)
+    write_record(tmp_path)
+    assert run.loop_figures(tmp_path)["code_mismatch"] == 0
+    write_record(tmp_path, wrong=(40, 60, 80))
+    assert run.loop_figures(tmp_path)["code_mismatch"] == 3
+    # latches that decide 0.6 of a step after the instant the bench reads disagree near every
+    # boundary the phase crosses on its way in
+    write_record(tmp_path, decide=0.6 / 12 / 600e6)
+    assert run.loop_figures(tmp_path)["code_mismatch"] > 0
+    assert run.loop_figures(tmp_path, aperture=0.6 / 12 / 600e6)["code_mismatch"] == 0
+
+
+def test_plateau_counts_held_cycles_on_the_reference(tmp_path, vdd):
+    # the synthetic loop settles onto exactly 600 MHz with a held code: a plateau from the end of the
+    # decay to the record's end (about 2.2 us / 20 ns, less the decay's cycles above 1 kHz)
+    write_record(tmp_path, settle_tau=0.05e-6)
+    long = run.loop_figures(tmp_path)["plateau_cycles"]
+    assert long > 80
+    # the same with the fine code toggling every reference cycle: no cycle holds its code
+    write_record(tmp_path, settle_tau=0.05e-6, codes=lambda t: ((t - 2.28e-9) // 20e-9) % 2)
+    assert run.loop_figures(tmp_path)["plateau_cycles"] == 0
+    # a ring 5 kHz off 600 MHz with its code held is no plateau (the decay passes through 600 MHz
+    # in one cycle at most); 0.5 kHz off is
+    write_record(tmp_path, settle_tau=0.05e-6, drift_hz=5e3)
+    assert run.loop_figures(tmp_path)["plateau_cycles"] <= 1
+    write_record(tmp_path, settle_tau=0.05e-6, drift_hz=-0.5e3)
+    assert run.loop_figures(tmp_path)["plateau_cycles"] > 80
