@@ -605,15 +605,16 @@ def longest_plateau(t, phase, codes, f_target, tol_hz):
 def code_mismatch(t, pairs, instants, decided, margin):
     """Cycles in which a latch's decision disagrees with its pair at the decision instant.
 
-    pairs: twelve (a, b) records, latch k's inputs ls[k] and ls[k+6]; instants: the decision
-    instants; decided: (cycles, 12) array of each latch's output after its decision (0/1). A
-    latch is judged only where no crossing of its pair lies within `margin` seconds of the
-    instant (outside 0.1 step of a boundary). Returns (cycles with a disagreement, latch
-    decisions judged)."""
+    pairs: the (a, b) records each latch compares, a against b (latch k of the phase converter:
+    ls[k] and ls[k+6]; the tcheck sampler: ls0 and ls6, its own complement's stand-in); instants:
+    the decision instants; decided: (cycles, latches) array of each latch's output after its
+    decision (0/1). A latch is judged only where no crossing of its pair lies within `margin`
+    seconds of the instant (outside 0.1 step of a boundary). Returns (cycles with a disagreement,
+    latch decisions judged)."""
     instants = _edges(instants, "instants")
     decided = np.asarray(decided)
-    if len(pairs) != 12 or decided.shape != (instants.size, 12):
-        raise ValueError(f"need 12 pairs and ({instants.size}, 12) decisions, got {len(pairs)} and {decided.shape}")
+    if not pairs or decided.shape != (instants.size, len(pairs)):
+        raise ValueError(f"need ({instants.size}, {len(pairs)}) decisions for {len(pairs)} pairs, got {decided.shape}")
     if not margin > 0:
         raise ValueError("margin must be positive")
     bad = np.zeros(instants.size, dtype=bool)

@@ -9,21 +9,28 @@ SIGNOFF_NETLIST (the leaf cells' schematics), SIGNOFF_DIR (this run's folder) an
 _VDD and _TEMP set. It prints only "name = number" lines on stdout; every simulation log stays in
 SIGNOFF_DIR. Any failed simulation or measurement ends it with a non-zero exit.
 
-The loop bench (the specification's lock on transistors, the design review's O4, R1, R2):
-  1. a short tuning run of the oscillator at this corner gives f(OTW) at a few codes;
-  2. the rational fit of that curve (model/fit.py) gives the logic's coefficients, the 600 MHz word
+The loop bench (the specification's lock on transistors, the design review's O4, R1, R2, U1):
+  1. the latches' decision instant at this corner: the aperture deck (model/aperture.py) moves a
+     pair crossing past the phase converter's clock until its latches' decision flips;
+  2. a short tuning run of the oscillator at this corner gives f(OTW) at a few codes;
+  3. the rational fit of that curve (model/fit.py) gives the logic's coefficients, the 600 MHz word
      and the start word, 10 MHz below it by the fit's own slope at that word;
-  3. the logic is compiled for d_cosim with those registers as its reset values (fallback relock
+  4. the logic is compiled for d_cosim with those registers as its reset values (fallback relock
      from the start word, gain trim from the fit's slope, a phase step of half an output period at
      the preset);
-  4. benches/loop.sp runs with every analog block as transistors, from the DC operating point with
+  5. benches/loop.sp runs with every analog block as transistors, from the DC operating point with
      the start word's codes on the DAC's code lines (design review R3: an .ic on each line holds
      it at the code that the logic's reset gives; d_cosim's outputs are zero at the operating point
      and for the first picosecond, then the same codes arrive through the 2 kohm drivers);
-  5. lock time (phase at the samplers' instant against the phase the logic aims at), reference
-     spur and power are measured from the waveforms (model/measure.py), and every time reversal
-     of the co-simulation is read and bounded; from lock on, the locked phase's rms and peak to
-     peak, the pairs' largest same-side window and the ADC clock's duty (design review T1, T6).
+  6. lock time (phase at the latches' decision instant against the phase the logic aims at), the
+     logic's own lock flag, reference spur and power are measured from the waveforms
+     (model/measure.py), and every time reversal of the co-simulation is read and bounded; from
+     lock on, the locked phase's rms and peak to peak, the pairs' largest same-side window and the
+     ADC clock's duty (design review T1, T6); over the record, the lines' kick, the longest plateau
+     on the reference and the latches' code against their pairs (U1, U2). With no lock window the
+     bench prints all but the lock time, read over the record's last microsecond;
+  7. after a lock, the model's curve runs and the model from the same start (model/agreement.py).
+Every step runs in this one process, one after the other: the bench takes one core.
 """
 
 import os
@@ -320,7 +327,8 @@ LOOP_VECTORS = ["v(fref)", "v(lclk)", "v(xdut.xpc.ck)", "v(xdut.ls0)", "v(clk_ad
                 *[f"v(xdut.ls{k})" for k in range(1, 12)],   # every sampled line (design review S3)
                 *[f"v(pl{k})" for k in range(12)],           # the latches' code (design review U1)
                 *[f"v(q_{name})" for name in CODE_LINES],    # the codes the logic drives (U2's plateaus)
-                "v(xdut.xdco.vbp)", "v(xdut.xdco.xdac.vcas)"]  # the bias at the operating point (U3)
+                "v(xdut.xdco.vbp)", "v(xdut.xdco.xdac.vcas)",  # the bias at the operating point (U3)
+                "v(tcheck)"]                                 # the half cycle the logic is told (L1)
 
 
 LOOP_PRINTED = ("lock_us", "lock_flag_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps",
@@ -400,10 +408,13 @@ def loop_figures(folder, log_text="", aperture=0.0):
     codes = measure.code_words(t, [wave[f"v(q_{name})"] for name in CODE_LINES], vdd / 2,
                                (inst[:-1] + inst[1:]) / 2)
     out["plateau_cycles"] = measure.longest_plateau(inst, phase, codes, FCW_LOOP * FREF, PLATEAU_HZ)
-    # the latches' decisions, read 5 ns after the instant (they hold to the next), against their pairs
+    # the latches' decisions, read 5 ns after the instant (they hold to the next), against their
+    # pairs; and tcheck, which names the half cycle (ls0 high) and must decide at the same instant (L1)
     judged = inst[inst + 5e-9 < t[-1]]
-    decided = np.column_stack([np.interp(judged + 5e-9, t, wave[f"v(pl{k})"]) > vdd / 2 for k in range(12)])
+    decided = np.column_stack([np.interp(judged + 5e-9, t, wave[name]) > vdd / 2
+                               for name in [*(f"v(pl{k})" for k in range(12)), "v(tcheck)"]])
     pairs = [(wave[f"v(xdut.ls{k})"], wave[f"v(xdut.ls{(k + 6) % 12})"]) for k in range(12)]
+    pairs.append(pairs[0])
     out["code_mismatch"], _ = measure.code_mismatch(t, pairs, judged, decided, BOUNDARY_STEPS * period / 12)
     # from lock on (or the last microsecond): the locked phase (T6), the pairs' same-side window
     # and the ADC clock's duty on its own line (T1)

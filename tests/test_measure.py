@@ -768,6 +768,8 @@ def test_code_mismatch_counts_and_margin():
     with pytest.raises(ValueError):
         measure.code_mismatch(t, pairs[:11], inst, right, 13.9e-12)
     with pytest.raises(ValueError):
+        measure.code_mismatch(t, [], inst, right[:, :0], 13.9e-12)
+    with pytest.raises(ValueError):
         measure.code_mismatch(t, pairs, inst, right[:, :11], 13.9e-12)
 
 

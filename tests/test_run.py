@@ -60,6 +60,7 @@ def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-
     word = np.zeros_like(t, dtype=np.int64) if codes is None else codes(t).astype(np.int64)
     cols += [1.8 * ((word >> bit) & 1) for bit in range(len(run.CODE_LINES))]
     cols += [np.full_like(t, 0.82), np.full_like(t, 0.45)]   # vbp, vcas
+    cols.append(cols[NAMES.index("v(pl0)")])                  # tcheck: ls0 high, as latch 0 decides
     names = list(NAMES)
     if drop is not None:
         cols.pop(names.index(drop))
