@@ -7,7 +7,10 @@ at the same corner. Their ring+DAC curve is measured as the loop runs it (design
 and fine 255 of every band from one below the start word's to one above the 600 MHz word's, each
 code held from its own DC operating point in the loop's own analog level, reference, drivers and
 time step (benches/loop_curve.sp, the logic left out), and read like the loop, from the phase at
-the samplers' instants over whole reference cycles. These runs go beside the transistor loop.
+the samplers' instants over whole reference cycles. These runs go beside the transistor loop. Each
+starts its DC point from its seed's (the same deck, gmin raised, a few steps) and runs at the
+default gmin, as the loop deck does; the bench checks that every curve run's DC vbp and vcas are
+the loop deck's (design review U3).
 
 Both runs are read at their samplers' instants: the transistor loop at the rising crossings of the
 samplers' driven clock (pc's ck, printed as ck_delay_ps after fref), the model at fref + T_AP, where
@@ -23,6 +26,7 @@ lock time, whichever is larger.
 """
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -48,6 +52,18 @@ CURVE_CYCLES = 8                     # reference cycles read a code: single cycl
                                      # they latch as the phase slides past fref)
 CURVE_TOL = 3e-3                     # the two halves of them agree within 0.3 %: a ring still
                                      # starting, not that scatter
+# A curve run's DC point (design review U3): at ff -40 C the held code's operating point failed every
+# fallback at the default gmin, and ngspice's transient operating point then ran for over 80 minutes
+# (band 22 fine 0, CI run of 488162f). Each run's seed, the same deck with gmin 1e-10 stopped after
+# SEED_STOP, finds it (ff band 22: true gmin stepping, 7 s); the run starts its DC point there and
+# converges at the default gmin in a few Newton steps. gmin 1e-10 through the whole run had left
+# vbp 0.48 mV low at ff (its leak through the vbp filter) and the curve 0.8 % fast.
+SEED_GMIN = 1e-10
+SEED_STOP = 20e-12
+HELD_NODES = re.compile(r"^(vdd|vdig|vss|fref_src|q_\w+|xdut\.xdco\.p0)$", re.I)   # sources, the kick
+# the DC bias that every curve run shares with the loop deck: vector, tolerance (V), figure, its unit
+BIAS = (("v(xdut.xdco.vbp)", 50e-6, "curve_dc_vbp_uv", 1e6),
+        ("v(xdut.xdco.xdac.vcas)", 0.2e-3, "curve_dc_vcas_mv", 1e3))
 LOGIC = ["bamtune_cosim.sv", "bamtune_logic.sv", "regs.sv", "sequencer.sv", "calib.sv", "cal_fit.sv", "tcpc.sv", "phase_detect.sv",
          "loop_filter.sv", "code_map.sv", "lock_detect.sv"]
 MODELS = ["tb_agree.sv", "rnm_ring_dac.sv", "rnm_pc.sv", "rnm_edge_det.sv", "rnm_counter.sv"]
@@ -71,27 +87,55 @@ def curve_from_fit(a, b, d, words):
     return out
 
 
-def curve_deck(folder, header, netlist, kit, band, fine):
-    """A curve run's deck: the loop's analog level at one code held from its DC point."""
-    import run  # noqa: E402  (the loop bench's code lines, options and time step)
+def curve_lines(header, netlist, kit, band, fine, title):
+    """The deck of a curve run up to its simulator options: the loop's analog level at one held
+    code (its 18 code sources)."""
+    import run  # noqa: E402  (the loop bench's code lines)
     bits = run.code_bits(band, fine)
-    deck = Path(folder) / f"curve_{dco.name_of(band, fine)}.sp"
-    lines = [f"* bamtune loop bench: the model's curve at band {band}, fine {fine} (model/agreement.py)",
+    lines = [f"* bamtune loop bench: the model's curve at band {band}, fine {fine}, {title} (model/agreement.py)",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "analog/bamtune_analog.sp"}"',
              f'.include "{kit}"', (ROOT / "benches/loop_curve.sp").read_text(),
              "* ---- the held code ----"]
-    lines += [f"Vq_{name} q_{name} 0 " + ("{vdd}" if bits[name] else "0") for name in run.CODE_LINES]
+    return lines + [f"Vq_{name} q_{name} 0 " + ("{vdd}" if bits[name] else "0") for name in run.CODE_LINES]
+
+
+def seed_deck(folder, header, netlist, kit, band, fine):
+    """A curve run's seed: its deck stopped after SEED_STOP with gmin SEED_GMIN, whose operating
+    point (the log's initial transient solution) the run starts from."""
+    import run  # noqa: E402  (the loop bench's options)
+    deck = Path(folder) / f"seed_{dco.name_of(band, fine)}.sp"
+    lines = curve_lines(header, netlist, kit, band, fine, "its seed (the operating point)")
+    lines += [run.SPICE_OPTIONS, f".options gmin={SEED_GMIN:.0e}", f".tran 10p {SEED_STOP:.4e}", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def curve_deck(folder, header, netlist, kit, band, fine, nodeset):
+    """A curve run's deck: the loop's analog level at one code held from its DC point, at the
+    loop's own options (the default gmin); the DC point starts from nodeset ({node: V}, the seed's)."""
+    import run  # noqa: E402  (the loop bench's options and time step)
+    if not nodeset:
+        raise AgreementError(f"curve run band {band} fine {fine}: no operating point to start from")
+    deck = Path(folder) / f"curve_{dco.name_of(band, fine)}.sp"
+    lines = curve_lines(header, netlist, kit, band, fine, "held from its DC point")
+    lines += [f"* ---- the DC point starts from the seed's (gmin {SEED_GMIN:.0e}) and converges at the default gmin ----"]
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in nodeset.items()]
     # the last instant lies up to half a nanosecond past the last whole cycle (fref's and ck's
     # delays), and an ls0 rise must follow it: 5 ns more
     t_stop = CURVE_SETTLE + CURVE_CYCLES / FREF + 5e-9
     lines += [run.SPICE_OPTIONS, f".tran 10p {t_stop:.4e} 0 {run.MAX_STEP:.3e}", ".end"]
-    if float(os.environ.get("SIGNOFF_TEMP", "27")) < 0:
-        # at ff -40 C the held code's operating point failed every fallback and ngspice's transient
-        # operating point ran for over 80 minutes (band 22 fine 0, CI run of 488162f); with gmin
-        # 1e-10 (0.1 nA a junction at 1 V) source stepping completes in half a minute
-        lines.insert(-2, ".options gmin=1e-10")
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def seed_solution(text):
+    """{node: V} of a seed's log as the run's .nodeset: its initial transient solution (dco's
+    reading) less the nodes the deck itself holds, its sources' and the ring's kicked p0."""
+    try:
+        solution = dco.initial_solution(text)
+    except dco.DcoError as err:
+        raise AgreementError(f"the seed's operating point: {err}") from err
+    return {node: v for node, v in solution.items() if not HELD_NODES.match(node)}
 
 
 def code_frequency(wave, vdd, t_settle=CURVE_SETTLE, cycles=CURVE_CYCLES):
@@ -111,28 +155,77 @@ def code_frequency(wave, vdd, t_settle=CURVE_SETTLE, cycles=CURVE_CYCLES):
     return mean(0, cycles), mean(cycles - half, cycles) / mean(0, half) - 1
 
 
+def curve_record(folder, band, fine):
+    """Where a curve run of the loop bench's run folder keeps its record."""
+    return Path(folder) / "curve" / dco.name_of(band, fine) / "curve.dat"
+
+
 def measured_curve(folder, header, netlist, kit, regs):
     """{band: (f0, f255)} from curve runs at the corner: fine 0 and 255 of the bands that hold the
-    start and the 600 MHz words, one more either side, each code from its own DC point."""
+    start and the 600 MHz words, one more either side, each code from its own DC point (its seed's,
+    converged at the default gmin)."""
     import run  # noqa: E402
     bands = sorted(curve_from_fit(regs["a"], regs["b"], regs["d"], (regs["start"], regs["word"])))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     got = {}
     for band in bands:
         for fine in (0, 255):
-            where = Path(folder) / "curve" / dco.name_of(band, fine)
+            record = curve_record(folder, band, fine)
+            where = record.parent
             where.mkdir(parents=True, exist_ok=True)
-            deck = curve_deck(where, header, netlist, kit, band, fine)
             try:
+                text = run.run_ngspice(seed_deck(where, header, netlist, kit, band, fine), where / "seed.log")
+                record.unlink()                         # the seed's few steps are not the record
+                deck = curve_deck(where, header, netlist, kit, band, fine, seed_solution(text))
                 run.run_ngspice(deck, where / "curve.log")
-            except RuntimeError as err:                 # the runner's BenchError
+            except (RuntimeError, OSError) as err:     # the runner's BenchError
                 raise AgreementError(f"curve run band {band} fine {fine}: {err}") from err
-            f, dev = code_frequency(measure.read_wrdata(where / "curve.dat", CURVE_VECTORS), vdd)
+            f, dev = code_frequency(measure.read_wrdata(record, CURVE_VECTORS), vdd)
             if not abs(dev) <= CURVE_TOL:
                 raise AgreementError(f"curve run band {band} fine {fine} not settled: {dev:+.3%} between the "
                                      f"halves of its cycles")
             got[band, fine] = f
     return {band: (got[band, 0], got[band, 255]) for band in bands}
+
+
+def dc_bias(wave, what):
+    """{vector: V} of BIAS at a record's first row, its DC operating point (time 0)."""
+    try:
+        if wave["time"][0] != 0:
+            raise AgreementError(f"{what} does not start at its DC point (time {wave['time'][0]:.3e} s)")
+        bias = {name: float(wave[name][0]) for name, _, _, _ in BIAS}
+    except (KeyError, IndexError) as err:
+        raise AgreementError(f"{what} lacks the vector {err}") from err
+    if not all(np.isfinite(v) for v in bias.values()):
+        raise AgreementError(f"{what} holds no finite DC bias: {bias}")
+    return bias
+
+
+def curve_bias(folder, curve, loop_wave):
+    """{curve_dc_vbp_uv, curve_dc_vcas_mv}: of every curve run (fine 0 and 255 of each band of
+    curve), its DC vbp and vcas less the loop deck's (loop_wave, its record), the difference of the
+    largest size with its sign. A run beyond 50 uV or 0.2 mV, a missing or garbled record or a
+    missing vector raises: the model's curve would not run on the loop's bias (design review U3)."""
+    if not curve:
+        raise AgreementError("no curve runs to check against the loop deck's bias")
+    loop = dc_bias(loop_wave, "the loop's record")
+    worst = {name: (0.0, None) for name, _, _, _ in BIAS}
+    for band in sorted(curve):
+        for fine in (0, 255):
+            what = f"the curve record of band {band} fine {fine}"
+            try:
+                wave = measure.read_wrdata(curve_record(folder, band, fine), CURVE_VECTORS)
+            except ValueError as err:
+                raise AgreementError(f"{what}: {err}") from err
+            for name, value in dc_bias(wave, what).items():
+                if abs(value - loop[name]) > abs(worst[name][0]):
+                    worst[name] = (value - loop[name], (band, fine))
+    for name, tol, _, _ in BIAS:
+        diff, code = worst[name]
+        if not abs(diff) <= tol:
+            raise AgreementError(f"the curve run of band {code[0]} fine {code[1]}: its DC {name} is {diff * 1e6:+.1f} uV "
+                                 f"off the loop deck's {loop[name]:.6f} V (at most {tol * 1e6:.0f} uV)")
+    return {figure: worst[name][0] * unit for name, _, figure, unit in BIAS}
 
 
 def run_model(folder, curve, params, tau_ns, cycles, theta0=None):
@@ -294,11 +387,14 @@ def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr
 def from_loop(folder, curve, params, figures, names, lock_fraction, t_stop):
     """The loop bench's call: its folder (loop.dat), the model's curve (measured_curve), the
     wrapper's parameters (build_logic), its figures (lock_us, t_preset_us), the waveform's vector
-    names, the phase it aims at and its stop time. Corner and supply from signoff's environment."""
+    names, the phase it aims at and its stop time. Corner and supply from signoff's environment.
+    Before the model runs, every curve run's DC bias is checked against the loop deck's (curve_bias),
+    whose figures join compare()'s."""
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise AgreementError("SIGNOFF_CORNER is not set; run under signoff")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     wave = measure.read_wrdata(Path(folder) / "loop.dat", names)
-    return compare(folder, curve, params, corner, lock_fraction, wave, vdd, figures["t_preset_us"] * 1e-6,
-                   figures["lock_us"] * 1e-6, t_stop)
+    bias = curve_bias(folder, curve, wave)
+    return {**compare(folder, curve, params, corner, lock_fraction, wave, vdd, figures["t_preset_us"] * 1e-6,
+                      figures["lock_us"] * 1e-6, t_stop), **bias}

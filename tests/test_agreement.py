@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import agreement  # noqa: E402
 import fit  # noqa: E402
+import run  # noqa: E402
 
 FREF = 50e6
 
@@ -148,7 +149,8 @@ def test_before_preset_known_answer():
 
 
 def test_curve_deck_holds_the_code(tmp_path):
-    deck = agreement.curve_deck(tmp_path, "h.spice", "cells.spice", "kit.sp", 26, 70).read_text()
+    nodeset = {"xdut.xdco.vbp": 0.823827, "xdut.xdco.xdac.vcas": 0.455464}
+    deck = agreement.curve_deck(tmp_path, "h.spice", "cells.spice", "kit.sp", 26, 70, nodeset).read_text()
     levels = {line.split()[0][3:]: line.split()[3] for line in deck.splitlines() if line.startswith("Vq_")}
     # band 26: u0-u2 on (26 >> 3 = 3), cb = 26 & 7 = 2; fine 70 = 0b01000110
     high = {"u0", "u1", "u2", "cb1", "fine1", "fine2", "fine6"}
@@ -158,6 +160,169 @@ def test_curve_deck_holds_the_code(tmp_path):
     tran = [line for line in deck.splitlines() if line.startswith(".tran")][0].split()
     assert float(tran[2]) == pytest.approx(agreement.CURVE_SETTLE + agreement.CURVE_CYCLES / FREF + 5e-9)
     assert float(tran[4]) == pytest.approx(33e-12)
+
+
+def test_seed_raises_gmin_and_the_run_keeps_the_default(tmp_path, monkeypatch):
+    # design review U3: gmin 1e-10 in the seed alone, at every temperature; the run starts its DC
+    # point from the seed's node voltages and carries no gmin of its own
+    nodeset = {"xdut.xdco.vbp": 0.823827, "xdut.xdco.xdac.vcas": 0.455464}
+    for temp in ("-40", "27"):
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+        seed = agreement.seed_deck(tmp_path, "h.sp", "n.sp", "k.sp", 22, 0).read_text().splitlines()
+        assert ".options gmin=1e-10" in seed and seed[-1] == ".end"
+        assert seed[-2].split()[:3] == [".tran", "10p", "2.0000e-11"]
+        deck = agreement.curve_deck(tmp_path, "h.sp", "n.sp", "k.sp", 22, 0, nodeset).read_text().splitlines()
+        assert [line for line in deck if line.startswith(".option")] == [run.SPICE_OPTIONS]
+        assert ".nodeset v(xdut.xdco.vbp)=0.823827" in deck and ".nodeset v(xdut.xdco.xdac.vcas)=0.455464" in deck
+        assert deck[-2].startswith(".tran") and deck[-1] == ".end"
+        held = [line for line in seed if line.startswith("Vq_")]
+        assert held == [line for line in deck if line.startswith("Vq_")] and len(held) == 18
+    with pytest.raises(agreement.AgreementError):               # no DC point to start from
+        agreement.curve_deck(tmp_path, "h.sp", "n.sp", "k.sp", 22, 0, {})
+
+
+SEED_LOG = """Note: Starting true gmin stepping
+Note: True gmin stepping completed
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.89
+vdig                                      1.89
+vss                                          0
+fref_src                                     0
+xdut.xdco.vbp                         0.823348
+xdut.xdco.xdac.vcas                   0.453108
+xdut.xdco.p0                                 0
+u0                                        1.89
+q_u0                                      1.89
+vq_u0#branch                                 0
+
+Reference value :  0.00000e+00
+"""
+
+
+def test_seed_solution_keeps_the_circuit_and_drops_what_the_deck_holds():
+    got = agreement.seed_solution(SEED_LOG)
+    assert got == {"xdut.xdco.vbp": 0.823348, "xdut.xdco.xdac.vcas": 0.453108, "u0": 1.89}
+    with pytest.raises(agreement.AgreementError):               # no solution: the seed failed
+        agreement.seed_solution(SEED_LOG.replace("Initial Transient Solution", "Transient solution failed"))
+    with pytest.raises(agreement.AgreementError):               # a garbled line
+        agreement.seed_solution(SEED_LOG.replace("0.453108", "0.45 3108"))
+
+
+LOOP_BIAS = (0.823827, 0.455464)
+
+
+def write_record(path, names, bias, t0=0.0):
+    """A wrdata record (one time column, its vectors' names) whose first row holds the DC bias."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for t in (t0, t0 + 1e-11, t0 + 2e-11):
+        values = {name: 0.9 for name in names}
+        values.update(zip(("v(xdut.xdco.vbp)", "v(xdut.xdco.xdac.vcas)"), bias))
+        rows.append(" ".join(f"{x:.12e}" for x in [t, *(values[name] for name in names if name in values)]))
+    path.write_text(" ".join(["time", *names]) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def loop_wave(tmp_path, bias=LOOP_BIAS, names=("v(fref)", "v(xdut.xdco.vbp)", "v(xdut.xdco.xdac.vcas)")):
+    from measure import read_wrdata
+    return read_wrdata(write_record(tmp_path / "loop.dat", list(names), bias), list(names))
+
+
+def curve_runs(folder, offsets):
+    """Curve records of bands 22 and 23, fine 0 and 255, each the loop's bias plus its (dvbp, dvcas)."""
+    for (band, fine), (dvbp, dvcas) in offsets.items():
+        write_record(agreement.curve_record(folder, band, fine), agreement.CURVE_VECTORS,
+                     (LOOP_BIAS[0] + dvbp, LOOP_BIAS[1] + dvcas))
+    return {22: (560e6, 594e6), 23: (588e6, 622e6)}
+
+
+CODES = [(22, 0), (22, 255), (23, 0), (23, 255)]
+
+
+def test_curve_bias_equal_records_pass(tmp_path):
+    curve = curve_runs(tmp_path, {code: (0.0, 0.0) for code in CODES})
+    got = agreement.curve_bias(tmp_path, curve, loop_wave(tmp_path))
+    assert got == pytest.approx({"curve_dc_vbp_uv": 0.0, "curve_dc_vcas_mv": 0.0}, abs=1e-6)
+
+
+@pytest.mark.parametrize("dvbp", [60e-6, -60e-6])
+def test_curve_bias_one_run_off_in_vbp_fails(tmp_path, dvbp):
+    offsets = {code: (0.0, 0.0) for code in CODES}
+    offsets[23, 255] = (dvbp, 0.0)
+    with pytest.raises(agreement.AgreementError, match="vbp"):
+        agreement.curve_bias(tmp_path, curve_runs(tmp_path, offsets), loop_wave(tmp_path))
+
+
+@pytest.mark.parametrize("dvcas", [0.25e-3, -0.25e-3])
+def test_curve_bias_one_run_off_in_vcas_fails(tmp_path, dvcas):
+    offsets = {code: (0.0, 0.0) for code in CODES}
+    offsets[22, 0] = (0.0, dvcas)
+    with pytest.raises(agreement.AgreementError, match="vcas"):
+        agreement.curve_bias(tmp_path, curve_runs(tmp_path, offsets), loop_wave(tmp_path))
+
+
+@pytest.mark.parametrize("first, second", [(10e-6, -30e-6), (-30e-6, 10e-6), (30e-6, -10e-6), (-10e-6, 30e-6)])
+def test_curve_bias_reports_the_largest_difference_with_its_sign(tmp_path, first, second):
+    offsets = {code: (0.0, 0.0) for code in CODES}
+    offsets[22, 0] = (first, first * 3)
+    offsets[23, 255] = (second, second * 3)
+    got = agreement.curve_bias(tmp_path, curve_runs(tmp_path, offsets), loop_wave(tmp_path))
+    worst = first if abs(first) > abs(second) else second
+    assert got["curve_dc_vbp_uv"] == pytest.approx(worst * 1e6, abs=1e-3)
+    assert got["curve_dc_vcas_mv"] == pytest.approx(worst * 3e3, abs=1e-6)
+
+
+def test_curve_bias_refuses_missing_or_garbled_inputs(tmp_path):
+    curve = curve_runs(tmp_path, {code: (0.0, 0.0) for code in CODES})
+    wave = loop_wave(tmp_path)
+    # the loop's record without the bias vectors
+    with pytest.raises(agreement.AgreementError):
+        agreement.curve_bias(tmp_path, curve, loop_wave(tmp_path / "bare", names=("v(fref)", "v(xdut.xdco.vbp)")))
+    # a curve record that lacks a vector
+    path = agreement.curve_record(tmp_path, 23, 0)
+    write_record(path, agreement.CURVE_VECTORS[:-1], LOOP_BIAS)
+    with pytest.raises(agreement.AgreementError):
+        agreement.curve_bias(tmp_path, curve, wave)
+    # a curve record missing
+    path.unlink()
+    with pytest.raises(agreement.AgreementError):
+        agreement.curve_bias(tmp_path, curve, wave)
+    # a record whose first row is not the DC point
+    write_record(path, agreement.CURVE_VECTORS, LOOP_BIAS, t0=1e-9)
+    with pytest.raises(agreement.AgreementError):
+        agreement.curve_bias(tmp_path, curve, wave)
+    # a DC point that is not a number
+    write_record(path, agreement.CURVE_VECTORS, (float("nan"), LOOP_BIAS[1]))
+    with pytest.raises(agreement.AgreementError):
+        agreement.curve_bias(tmp_path, curve, wave)
+    # no curve runs at all
+    with pytest.raises(agreement.AgreementError):
+        agreement.curve_bias(tmp_path, {}, wave)
+
+
+def test_from_loop_checks_the_bias_before_the_model(tmp_path, monkeypatch):
+    names = ["v(fref)", "v(xdut.xdco.vbp)", "v(xdut.xdco.xdac.vcas)"]
+    write_record(tmp_path / "loop.dat", names, LOOP_BIAS)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    monkeypatch.setattr(agreement, "compare", lambda *args: {"model_err_pct": 12.5})
+    offsets = {code: (0.0, 0.0) for code in CODES}
+    offsets[22, 255] = (20e-6, -0.1e-3)
+    curve = curve_runs(tmp_path, offsets)
+    got = agreement.from_loop(tmp_path, curve, {}, {"t_preset_us": 0.2, "lock_us": 1.0}, names, 0.75, 2.7e-6)
+    assert got == pytest.approx({"model_err_pct": 12.5, "curve_dc_vbp_uv": 20.0, "curve_dc_vcas_mv": -0.1}, abs=1e-6)
+
+    def never(*args):
+        raise AssertionError("the model ran on a curve off the loop's bias")
+    monkeypatch.setattr(agreement, "compare", never)
+    offsets[22, 255] = (60e-6, 0.0)
+    with pytest.raises(agreement.AgreementError):
+        agreement.from_loop(tmp_path, curve_runs(tmp_path, offsets), {}, {"t_preset_us": 0.2, "lock_us": 1.0},
+                            names, 0.75, 2.7e-6)
 
 
 @pytest.mark.parametrize("body, args", [("loop.sp", []), ("loop_curve.sp", ["curve"])])
@@ -187,13 +352,3 @@ def test_clock_delay_known_answer_and_refusals():
         agreement.clock_delay(wave, 1.8)
     with pytest.raises(agreement.AgreementError):                  # ck more than half a period late
         agreement.clock_delay(clock_wave(12e-9), 1.8)
-
-
-def test_cold_curve_runs_start_with_a_larger_gmin(tmp_path, monkeypatch):
-    # below 0 C the held code's operating point takes gmin 1e-10 (the CI run of 488162f, ff -40 C);
-    # at 27 C the deck keeps the loop's options alone
-    for temp, want in (("-40", True), ("27", False)):
-        monkeypatch.setenv("SIGNOFF_TEMP", temp)
-        deck = agreement.curve_deck(tmp_path, "h.sp", "n.sp", "k.sp", 22, 0).read_text().splitlines()
-        assert (".options gmin=1e-10" in deck) is want
-        assert deck[-2].startswith(".tran") and deck[-1] == ".end"
