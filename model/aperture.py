@@ -353,6 +353,16 @@ def driver_delays(decisions, planned):
     return {key: float(np.mean(v)) for key, v in gaps.items()}
 
 
+def ck_phase(tck, tolerance):
+    """ck's crossing at cycle 0 from a record's ck rises, which must repeat every T_REF within
+    tolerance."""
+    phase = tck - np.arange(tck.size) * T_REF
+    if np.ptp(phase) > 2 * tolerance:
+        raise ApertureError(f"ck's crossings wander {np.ptp(phase) * 1e12:.2f} ps from cycle to cycle, over "
+                            f"{2 * tolerance * 1e12:g} ps")
+    return float(np.mean(phase))
+
+
 def one_pass(folder, name, header, netlist, kit, targets, tck0, delays, vdd, condition=False):
     plan, last = schedule(targets, tck0, delays, condition)
     deck = write_deck(folder, name, header, netlist, kit, plan, last, vdd,
@@ -380,10 +390,7 @@ def measure_aperture(folder, header, netlist, vdd):
     targets = {(k, d): list(COARSE) for k, _ in PAIRS for d in DIRECTIONS}
     decisions, tck, tfref, delays = one_pass(folder, "aperture_coarse", header, netlist, kit, targets,
                                              T_FIRST + CK_GUESS, {}, vdd)
-    cycles = np.arange(tck.size)
-    tck0 = float(np.mean(tck - cycles * T_REF))
-    if np.max(np.abs(tck - cycles * T_REF - tck0)) > 10e-12:
-        raise ApertureError("ck's crossings are not periodic to 10 ps in the coarse pass")
+    tck0 = ck_phase(tck, 10e-12)
     ck_delay = [tc - tfref[tfref < tc][-1] for tc in tck if np.any(tfref < tc)]
     if len(ck_delay) != tck.size:
         raise ApertureError("a ck rise with no reference rise before it")
@@ -397,6 +404,7 @@ def measure_aperture(folder, header, netlist, vdd):
         targets = refine_targets(bounds, step, ends=not final)
         more, tck, _, delays = one_pass(folder, f"aperture_{name}", header, netlist, kit, targets, tck0,
                                         delays, vdd, condition)
+        tck0 = ck_phase(tck, 1e-12)      # this pass's tighter options move ck by some ps
         decisions += more
         if condition:
             final += more

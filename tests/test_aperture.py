@@ -95,7 +95,7 @@ def test_doubled_instant_reads_double(tmp_path):
 
 
 def test_negative_instant(tmp_path):
-    got = instant_of(record(tmp_path / "r.dat", -12e-12, offsets=np.arange(-40e-12, 41e-12, 1e-12)))
+    got = instant_of(record(tmp_path / "r.dat", -12e-12, offsets=np.arange(-40e-12, 41e-12, 1e-12) + 0.3e-12))
     assert abs(got["aperture_ps"] + 12.0) < 0.5
 
 
