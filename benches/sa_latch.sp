@@ -1,17 +1,19 @@
-* sa_latch bench (bamtune): resolution time with a small differential input, and input offset
-* by a slow ramp.
-* Clock: fref, 50 MHz, from a PULSE source through a kit sky130_fd_sc_hd__buf_4.
-* Inputs: PWL sources through kit res_high_po_0p35 resistors (about 2.4 kohm) and 10 fF of phase
-* line each, at a common mode of vdd/2 (where ls[k] crosses ls[k+6]); the latch's kickback acts on
-* that real impedance. Each q is loaded with 5 fF (a logic flip-flop's D input and wire).
-* Resolution: latch r1 sees -50 mV at the first clk edge and +dv at the second (q rises), r2 the
-* mirror (q falls); r3, r4 the same with dv/10. t_res = q at vdd/2 after clk at vdd/2.
-* Offset: latches o0..o15 share a ramp of inp - inn from -32 mV to +32 mV in 1 mV a cycle of a 5 ns
-* clock (clkf, its own kit buf_4) and
-* back down; the trip point going up and going down, their mean (offset) and difference (hysteresis).
-* Aperture: see the a0..a15 latches below.
-* Under the kit's tt_mm section each of the sixteen draws its own mismatch: their spread estimates
-* the offset sigma.
+* ---------------------------------------------------------------------------------------------
+* sa_latch bench: resolution, offset, hysteresis and aperture of the phase sampler
+* ---------------------------------------------------------------------------------------------
+* Each latch with one slice of pc_clkdrv; each q loaded by 5 fF (a flip-flop input and wire).
+* Resolution: r1 sees -50 mV at fref's first edge and +dv at its second (q must rise), r2 the
+*   mirror (q must fall), r3 and r4 the same with dv/10; tres = q at vdd/2 after clk at vdd/2.
+* Offset: o0..o15 share a ramp of inp - inn from -32 to +32 mV and back, 1 mV a cycle of a 5 ns
+*   clock (clkf); trip up, trip down, their mean (offset) and difference (hysteresis, at most
+*   one ramp step for a latch with no memory). Under the kit's tt_mm section (and a seed) each of
+*   the sixteen draws its own mismatch and their spread estimates the offset sigma.
+* Aperture: one latch whose input crossing moves 12 ps a cycle against its clock (a vernier): the
+*   decision instant after fref (aperture_ps) and after the latch's own ck (aperture_ck_ps).
+* Resolution and offset inputs: PWL sources through kit res_high_po_0p35 (about 2.4 kohm) and
+*   10 fF at vdd/2, so the kickback acts on a real impedance (a pc_iso inverter cannot hold a
+*   tenth of a millivolt at mid-rail); the aperture's inputs come through copies of pc_iso, the
+*   latch's source in pc, on edges from ideal lines.
 * Corner header (swap for another corner): kit section, vdd, temperature.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -22,10 +24,12 @@
 .csparam tref={tref}
 .csparam tfast={tfast}
 .csparam dv={dv}
-.csparam tax={tax}
-.options method=trap
+* gear: under trap at the default reltol the 36 latches' deck rang (ck overshot to 1.89 V) and
+* decided wrongly up to 5 mV from the trip point; gear and trap at reltol 1e-4 agree to 0.02 mV
+.options method=gear
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../analog/sa_latch.sp
+.include ../analog/pc_iso.sp
 * each latch of this bench with one slice of the phase converter's clock driver (analog/pc_clkdrv.sp,
 * whose twelve slices have the same fan-out a slice): the clock edge a latch sees in pc
 .subckt sa_latch_slice vdd vss clk inp inn q
@@ -178,166 +182,31 @@ Cw_in_o15 in_o15 0 10f
 Xo15 vdd 0 clkf ip_o15 in_o15 q_o15 sa_latch_slice
 Cl_q_o15 q_o15 0 5f
 
-* aperture: latches a0..a15 each get their own phase pair (kit inv_2 drivers, inp rising and inn
-* falling, crossing at about tax + 40 ps) and their own fref copy (kit buf_4 into 55 fF, the pc
-* level's fref load) rising 20 ps later from one latch to the next; the first latch that sees
-* inp > inn gives the aperture delay: the input crossing minus fref's vdd/2 crossing.
-.param tax=30n
-Vap sap 0 PULSE({vdd} 0 {tax} 40p 40p 0.79n 10u)
-Van san 0 PULSE(0 {vdd} {tax} 40p 40p 0.79n 10u)
-Vac0 sac0 0 PULSE(0 {vdd} {tax-450p+0p} 40p 40p 5n 10u)
-Xacb0 sac0 0 0 vdd vdd cka0 sky130_fd_sc_hd__buf_4
-Cw_cka0 cka0 0 55f
-Xapd0 sap 0 0 vdd vdd ipa0 sky130_fd_sc_hd__inv_2
-Xand0 san 0 0 vdd vdd ina0 sky130_fd_sc_hd__inv_2
-Cw_ipa0 ipa0 0 10f
-Cw_ina0 ina0 0 10f
-Xa0 vdd 0 cka0 ipa0 ina0 qa0 sa_latch_slice
-Cl_qa0 qa0 0 5f
-Vac1 sac1 0 PULSE(0 {vdd} {tax-450p+20p} 40p 40p 5n 10u)
-Xacb1 sac1 0 0 vdd vdd cka1 sky130_fd_sc_hd__buf_4
-Cw_cka1 cka1 0 55f
-Xapd1 sap 0 0 vdd vdd ipa1 sky130_fd_sc_hd__inv_2
-Xand1 san 0 0 vdd vdd ina1 sky130_fd_sc_hd__inv_2
-Cw_ipa1 ipa1 0 10f
-Cw_ina1 ina1 0 10f
-Xa1 vdd 0 cka1 ipa1 ina1 qa1 sa_latch_slice
-Cl_qa1 qa1 0 5f
-Vac2 sac2 0 PULSE(0 {vdd} {tax-450p+40p} 40p 40p 5n 10u)
-Xacb2 sac2 0 0 vdd vdd cka2 sky130_fd_sc_hd__buf_4
-Cw_cka2 cka2 0 55f
-Xapd2 sap 0 0 vdd vdd ipa2 sky130_fd_sc_hd__inv_2
-Xand2 san 0 0 vdd vdd ina2 sky130_fd_sc_hd__inv_2
-Cw_ipa2 ipa2 0 10f
-Cw_ina2 ina2 0 10f
-Xa2 vdd 0 cka2 ipa2 ina2 qa2 sa_latch_slice
-Cl_qa2 qa2 0 5f
-Vac3 sac3 0 PULSE(0 {vdd} {tax-450p+60p} 40p 40p 5n 10u)
-Xacb3 sac3 0 0 vdd vdd cka3 sky130_fd_sc_hd__buf_4
-Cw_cka3 cka3 0 55f
-Xapd3 sap 0 0 vdd vdd ipa3 sky130_fd_sc_hd__inv_2
-Xand3 san 0 0 vdd vdd ina3 sky130_fd_sc_hd__inv_2
-Cw_ipa3 ipa3 0 10f
-Cw_ina3 ina3 0 10f
-Xa3 vdd 0 cka3 ipa3 ina3 qa3 sa_latch_slice
-Cl_qa3 qa3 0 5f
-Vac4 sac4 0 PULSE(0 {vdd} {tax-450p+80p} 40p 40p 5n 10u)
-Xacb4 sac4 0 0 vdd vdd cka4 sky130_fd_sc_hd__buf_4
-Cw_cka4 cka4 0 55f
-Xapd4 sap 0 0 vdd vdd ipa4 sky130_fd_sc_hd__inv_2
-Xand4 san 0 0 vdd vdd ina4 sky130_fd_sc_hd__inv_2
-Cw_ipa4 ipa4 0 10f
-Cw_ina4 ina4 0 10f
-Xa4 vdd 0 cka4 ipa4 ina4 qa4 sa_latch_slice
-Cl_qa4 qa4 0 5f
-Vac5 sac5 0 PULSE(0 {vdd} {tax-450p+100p} 40p 40p 5n 10u)
-Xacb5 sac5 0 0 vdd vdd cka5 sky130_fd_sc_hd__buf_4
-Cw_cka5 cka5 0 55f
-Xapd5 sap 0 0 vdd vdd ipa5 sky130_fd_sc_hd__inv_2
-Xand5 san 0 0 vdd vdd ina5 sky130_fd_sc_hd__inv_2
-Cw_ipa5 ipa5 0 10f
-Cw_ina5 ina5 0 10f
-Xa5 vdd 0 cka5 ipa5 ina5 qa5 sa_latch_slice
-Cl_qa5 qa5 0 5f
-Vac6 sac6 0 PULSE(0 {vdd} {tax-450p+120p} 40p 40p 5n 10u)
-Xacb6 sac6 0 0 vdd vdd cka6 sky130_fd_sc_hd__buf_4
-Cw_cka6 cka6 0 55f
-Xapd6 sap 0 0 vdd vdd ipa6 sky130_fd_sc_hd__inv_2
-Xand6 san 0 0 vdd vdd ina6 sky130_fd_sc_hd__inv_2
-Cw_ipa6 ipa6 0 10f
-Cw_ina6 ina6 0 10f
-Xa6 vdd 0 cka6 ipa6 ina6 qa6 sa_latch_slice
-Cl_qa6 qa6 0 5f
-Vac7 sac7 0 PULSE(0 {vdd} {tax-450p+140p} 40p 40p 5n 10u)
-Xacb7 sac7 0 0 vdd vdd cka7 sky130_fd_sc_hd__buf_4
-Cw_cka7 cka7 0 55f
-Xapd7 sap 0 0 vdd vdd ipa7 sky130_fd_sc_hd__inv_2
-Xand7 san 0 0 vdd vdd ina7 sky130_fd_sc_hd__inv_2
-Cw_ipa7 ipa7 0 10f
-Cw_ina7 ina7 0 10f
-Xa7 vdd 0 cka7 ipa7 ina7 qa7 sa_latch_slice
-Cl_qa7 qa7 0 5f
-Vac8 sac8 0 PULSE(0 {vdd} {tax-450p+160p} 40p 40p 5n 10u)
-Xacb8 sac8 0 0 vdd vdd cka8 sky130_fd_sc_hd__buf_4
-Cw_cka8 cka8 0 55f
-Xapd8 sap 0 0 vdd vdd ipa8 sky130_fd_sc_hd__inv_2
-Xand8 san 0 0 vdd vdd ina8 sky130_fd_sc_hd__inv_2
-Cw_ipa8 ipa8 0 10f
-Cw_ina8 ina8 0 10f
-Xa8 vdd 0 cka8 ipa8 ina8 qa8 sa_latch_slice
-Cl_qa8 qa8 0 5f
-Vac9 sac9 0 PULSE(0 {vdd} {tax-450p+180p} 40p 40p 5n 10u)
-Xacb9 sac9 0 0 vdd vdd cka9 sky130_fd_sc_hd__buf_4
-Cw_cka9 cka9 0 55f
-Xapd9 sap 0 0 vdd vdd ipa9 sky130_fd_sc_hd__inv_2
-Xand9 san 0 0 vdd vdd ina9 sky130_fd_sc_hd__inv_2
-Cw_ipa9 ipa9 0 10f
-Cw_ina9 ina9 0 10f
-Xa9 vdd 0 cka9 ipa9 ina9 qa9 sa_latch_slice
-Cl_qa9 qa9 0 5f
-Vac10 sac10 0 PULSE(0 {vdd} {tax-450p+200p} 40p 40p 5n 10u)
-Xacb10 sac10 0 0 vdd vdd cka10 sky130_fd_sc_hd__buf_4
-Cw_cka10 cka10 0 55f
-Xapd10 sap 0 0 vdd vdd ipa10 sky130_fd_sc_hd__inv_2
-Xand10 san 0 0 vdd vdd ina10 sky130_fd_sc_hd__inv_2
-Cw_ipa10 ipa10 0 10f
-Cw_ina10 ina10 0 10f
-Xa10 vdd 0 cka10 ipa10 ina10 qa10 sa_latch_slice
-Cl_qa10 qa10 0 5f
-Vac11 sac11 0 PULSE(0 {vdd} {tax-450p+220p} 40p 40p 5n 10u)
-Xacb11 sac11 0 0 vdd vdd cka11 sky130_fd_sc_hd__buf_4
-Cw_cka11 cka11 0 55f
-Xapd11 sap 0 0 vdd vdd ipa11 sky130_fd_sc_hd__inv_2
-Xand11 san 0 0 vdd vdd ina11 sky130_fd_sc_hd__inv_2
-Cw_ipa11 ipa11 0 10f
-Cw_ina11 ina11 0 10f
-Xa11 vdd 0 cka11 ipa11 ina11 qa11 sa_latch_slice
-Cl_qa11 qa11 0 5f
-Vac12 sac12 0 PULSE(0 {vdd} {tax-450p+240p} 40p 40p 5n 10u)
-Xacb12 sac12 0 0 vdd vdd cka12 sky130_fd_sc_hd__buf_4
-Cw_cka12 cka12 0 55f
-Xapd12 sap 0 0 vdd vdd ipa12 sky130_fd_sc_hd__inv_2
-Xand12 san 0 0 vdd vdd ina12 sky130_fd_sc_hd__inv_2
-Cw_ipa12 ipa12 0 10f
-Cw_ina12 ina12 0 10f
-Xa12 vdd 0 cka12 ipa12 ina12 qa12 sa_latch_slice
-Cl_qa12 qa12 0 5f
-Vac13 sac13 0 PULSE(0 {vdd} {tax-450p+260p} 40p 40p 5n 10u)
-Xacb13 sac13 0 0 vdd vdd cka13 sky130_fd_sc_hd__buf_4
-Cw_cka13 cka13 0 55f
-Xapd13 sap 0 0 vdd vdd ipa13 sky130_fd_sc_hd__inv_2
-Xand13 san 0 0 vdd vdd ina13 sky130_fd_sc_hd__inv_2
-Cw_ipa13 ipa13 0 10f
-Cw_ina13 ina13 0 10f
-Xa13 vdd 0 cka13 ipa13 ina13 qa13 sa_latch_slice
-Cl_qa13 qa13 0 5f
-Vac14 sac14 0 PULSE(0 {vdd} {tax-450p+280p} 40p 40p 5n 10u)
-Xacb14 sac14 0 0 vdd vdd cka14 sky130_fd_sc_hd__buf_4
-Cw_cka14 cka14 0 55f
-Xapd14 sap 0 0 vdd vdd ipa14 sky130_fd_sc_hd__inv_2
-Xand14 san 0 0 vdd vdd ina14 sky130_fd_sc_hd__inv_2
-Cw_ipa14 ipa14 0 10f
-Cw_ina14 ina14 0 10f
-Xa14 vdd 0 cka14 ipa14 ina14 qa14 sa_latch_slice
-Cl_qa14 qa14 0 5f
-Vac15 sac15 0 PULSE(0 {vdd} {tax-450p+300p} 40p 40p 5n 10u)
-Xacb15 sac15 0 0 vdd vdd cka15 sky130_fd_sc_hd__buf_4
-Cw_cka15 cka15 0 55f
-Xapd15 sap 0 0 vdd vdd ipa15 sky130_fd_sc_hd__inv_2
-Xand15 san 0 0 vdd vdd ina15 sky130_fd_sc_hd__inv_2
-Cw_ipa15 ipa15 0 10f
-Cw_ina15 ina15 0 10f
-Xa15 vdd 0 cka15 ipa15 ina15 qa15 sa_latch_slice
-Cl_qa15 qa15 0 5f
+* aperture: one latch (a) on its own fref copy (kit buf_4 into 55 fF, the pc level's fref load),
+* clocked every third clkf edge, so that it precharges for fref's 10 ns low half (dn, dp charge
+* only through the latch nmos, so the decision instant depends on the precharge time); its phase
+* pair (pc_iso copies on ideal 40 ps lines, inp rising and inn falling, back 0.79 ns later) comes
+* tva later a cycle (a vernier), so the crossing sweeps from fref's edge to about 500 ps after it
+* in 43 cycles; the last cycle that still decided inp > inn and the first that did not bracket
+* the aperture delay: the input crossing minus fref's vdd/2 crossing.
+.param tva=12p
+Vca sca 0 PULSE(0 {vdd} {tdr} 40p 40p {tfast-40p} {3*tfast})
+Xcab sca 0 0 vdd vdd cka sky130_fd_sc_hd__buf_4
+Cw_cka cka 0 55f
+Vap sap 0 PULSE({vdd} 0 {tdr} 40p 40p 0.79n {3*tfast+tva})
+Van san 0 PULSE(0 {vdd} {tdr} 40p 40p 0.79n {3*tfast+tva})
+Xapd vdd 0 sap ipa pc_iso
+Xand vdd 0 san ina pc_iso
+Cw_ipa ipa 0 10f
+Cw_ina ina 0 10f
+Xa vdd 0 cka ipa ina qa sa_latch_slice
+Cl_qa qa 0 5f
 
 .control
 set num_threads=1
 let fails = 0
 let vth = vsup/2
 let tstop = tdr + 131*tfast
-if tstop lt tax + 4n
-  let tstop = tax + 4n
-end
 tran 10p $&tstop 0 100p
 * resolution times at the second clk edge
 let te = tdr + tref - 1n
@@ -360,15 +229,19 @@ foreach r r1 r2 r3 r4
 end
 * direction of the r decisions: r1, r3 must end high, r2, r4 low
 let t2 = tdr + 1.5*tref
-meas tran v1 find v(q_r1) at=$&t2
-meas tran v2 find v(q_r2) at=$&t2
-if v1 < vth
-  echo "sa_latch_bench: FAIL r1 (+dv) decided low"
-  let fails = fails + 1
+foreach r r1 r3
+  meas tran vq find v(q_$r) at=$&t2
+  if vq < vth
+    echo "sa_latch_bench: FAIL $r (+dv) decided low"
+    let fails = fails + 1
+  end
 end
-if v2 > vth
-  echo "sa_latch_bench: FAIL r2 (-dv) decided high"
-  let fails = fails + 1
+foreach r r2 r4
+  meas tran vq find v(q_$r) at=$&t2
+  if vq > vth
+    echo "sa_latch_bench: FAIL $r (-dv) decided high"
+    let fails = fails + 1
+  end
 end
 * offset: trip points of the ramp up (q rises) and down (q falls)
 let ta = tdr + 2*tfast
@@ -376,6 +249,10 @@ let tb = tdr + 66*tfast
 let tc = tdr + 130*tfast
 let s1 = 0
 let s2 = 0
+let su = 0
+let sd = 0
+let sh = 0
+let hmax = -1e3
 let n = 0
 let offs = vector(16)
 while n < 16
@@ -406,41 +283,82 @@ while n < 16
   echo "latch o$&n trip_up_mv = $&vu trip_down_mv = $&vd offset_mv = $&off hysteresis_mv = $&hys"
   let s1 = s1 + off
   let s2 = s2 + off*off
+  let su = su + vu
+  let sd = sd + vd
+  let sh = sh + hys
+  if hys > hmax
+    let hmax = hys
+  end
   let n = n + 1
 end
 let mean = s1/16
 let sig = sqrt(abs(s2/16 - mean*mean)*16/15)
+let su = su/16
+let sd = sd/16
+let sh = sh/16
+echo "trip_up_mean_mv = $&su"
+echo "trip_down_mean_mv = $&sd"
 echo "offset_mean_mv = $&mean"
 echo "offset_sigma_mv = $&sig"
-* aperture: the earliest fref copy whose latch decided inp > inn
-let tx = -1
-let tx0 = tax - 1n
-let tx1 = tax + 2n
-meas tran tx when v(ipa0)=v(ina0) cross=1 from=$&tx0 to=$&tx1
+echo "hysteresis_mean_mv = $&sh"
+echo "hysteresis_max_mv = $&hmax"
+* a latch with no memory trips one ramp step apart (1 mV plus the ramp's 0.04 mV between the clock
+* edge and the reading); more is a memory of the last decision
+if hmax > 1.1
+  echo "sa_latch_bench: FAIL hysteresis $&hmax mV, over the ramp's 1 mV step"
+  let fails = fails + 1
+end
+* aperture: the cycle where the decision turns from inp > inn to inp < inn
 let ap = -1
-let prev = 0
+let prev = 1
+let rprev = 0
 let k = 0
 let nflip = 0
-while k < 16
+let hi0 = 0
+while k < 43
+  let tw0 = tdr + 3*k*tfast - 0.5n
+  let tw1 = tdr + 3*k*tfast + 1.5n
+  let tqa = tdr + 3*k*tfast + 4.5n
   let tck = -1
-  meas tran tck when v(cka$&k)=$&vth rise=1 from=$&tx0 to=$&tx1
-  let tqa = tax + 3n
-  meas tran vq find v(qa$&k) at=$&tqa
+  let tx = -1
+  meas tran tck when v(cka)=$&vth rise=1 from=$&tw0 to=$&tw1
+  meas tran tx when v(ipa)=v(ina) cross=1 from=$&tw0 to=$&tw1
+  meas tran vq find v(qa) at=$&tqa
   let hi = vq gt vth
-  if hi ne prev
-    let nflip = nflip + 1
-    if ap lt 0
-      let ap = (tx - tck)*1e12
+  let rel = (tx - tck)*1e12
+  if k eq 0
+    let hi0 = hi
+  end
+  if k gt 0
+    if hi ne prev
+      let nflip = nflip + 1
+      if ap lt 0
+        let ap = (rel + rprev)/2
+      end
     end
   end
   let prev = hi
+  let rprev = rel
   let k = k + 1
 end
-if nflip ne 1
-  echo "sa_latch_bench: FAIL aperture: $&nflip decision changes across the fref copies, expected one"
+if hi0 eq 0
+  echo "sa_latch_bench: FAIL aperture: the first cycle (crossing at fref's edge) did not decide inp > inn"
   let fails = fails + 1
 end
+if nflip ne 1
+  echo "sa_latch_bench: FAIL aperture: $&nflip decision changes over the sweep, expected one"
+  let fails = fails + 1
+end
+* the same instant after the latch's own ck (the slice's delay, cycle 0)
+let tw0 = tdr - 0.5n
+let tw1 = tdr + 1.5n
+let tc0 = -1
+let tk0 = -1
+meas tran tc0 when v(cka)=$&vth rise=1 from=$&tw0 to=$&tw1
+meas tran tk0 when v(xa.ck)=$&vth rise=1 from=$&tw0 to=$&tw1
+let apk = ap - (tk0 - tc0)*1e12
 echo "aperture_ps = $&ap"
+echo "aperture_ck_ps = $&apk"
 if fails > 0
   echo "sa_latch_bench: $&fails failures"
   quit 1

@@ -66,7 +66,8 @@ BLOCKS = {
 SAME = {"c": "b", "d": "a"}
 REPEATS = ("ring", "lvlshift", "edge_det", "outbuf")
 NO_BENCH = {"pc_clkdrv": "no bench of its own: one slice of it clocks each latch of benches/sa_latch.sp",
-            "pc_iso": "no bench of its own: the loop bench's aperture deck runs it with its latches on the lines' loads"}
+            "pc_iso": "no bench of its own: the loop bench's aperture deck runs it with its latches on the lines' loads, "
+                      "and two copies of it drive the aperture latch of benches/sa_latch.sp"}
 
 RING_MA = (50, 100, 200, 400, 800, 1200)     # ring bench currents (uA, ring = 10 x iref)
 RING_REACH = 0.1                             # extrapolation past the ring bench's top current
@@ -297,19 +298,25 @@ def parse_counter(text):
     return fig
 
 
+SA_HYS_STEP_MV = 1.1                         # sa_latch.sp: one 1 mV ramp step (plus 0.04) for a latch with no memory
+
+
 def parse_sa_latch(text):
     # the bench's echo "tres_$r""_ps = ..." prints the name with its two quotes (ngspice-45)
     text = re.sub(r'^(\s*tres_r\d)""(_ps\s*=)', r"\1\2", text, flags=re.M)
     hys = [float(m.group(1)) for m in re.finditer(rf"hysteresis_mv = ({_NUM})", text)]
     try:
-        fig = need(pairs(text), ("tres_r1_ps", "tres_r2_ps", "tres_r3_ps", "tres_r4_ps", "offset_mean_mv",
-                                 "offset_sigma_mv", "aperture_ps"), "sa_latch")
+        fig = need(pairs(text), ("tres_r1_ps", "tres_r2_ps", "tres_r3_ps", "tres_r4_ps", "trip_up_mean_mv",
+                                 "trip_down_mean_mv", "offset_mean_mv", "offset_sigma_mv", "hysteresis_mean_mv",
+                                 "hysteresis_max_mv", "aperture_ps", "aperture_ck_ps"), "sa_latch")
     except CrossError as e:
         if hys:
             e.partial["hysteresis_mv_max"] = max(hys)
         raise
-    if hys:
-        fig["hysteresis_mv_max"] = max(hys)
+    if len(hys) != 16 or abs(max(hys) - fig["hysteresis_max_mv"]) > 1e-3:
+        raise CrossError(f"sa_latch log: {len(hys)} latch hysteresis lines (largest "
+                         f"{max(hys) if hys else '-'}) against hysteresis_max_mv = {fig['hysteresis_max_mv']:g}", fig)
+    fig["hysteresis_mv_max"] = max(hys)
     return fig
 
 
@@ -552,9 +559,10 @@ def judge(block, case, fig, others):
             else:
                 rows.append(("resolves in < 5 ns (budget at ss): slowest of r1..r4", f"{max(ts):.0f} ps",
                              "pass" if max(ts) < 5000 else "miss"))
-        hy = fig.get("hysteresis_mv_max")
-        if hy is not None:
-            rows.append(("the ramp's hysteresis, largest of the sixteen (no budget row)", f"{hy:.2f} mV", "n/a: no row"))
+        row("the ramp's hysteresis within its 1 mV step, largest of the sixteen", "hysteresis_max_mv",
+            lambda v: v <= SA_HYS_STEP_MV, "{:.2f} mV")
+        ap = fig.get("aperture_ck_ps")
+        rows.append(("decision instant after ck (U1; no budget row)", "-" if ap is None else f"{ap:.1f} ps", "n/a: no row"))
         om = fig.get("offset_mean_mv")
         rows.append(("offset < 10 mV sigma", "-" if om is None else f"systematic {om:.2f} mV",
                      "n/a: mismatch off in these sections"))

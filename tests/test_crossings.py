@@ -403,23 +403,61 @@ tres_r3""_ps = 610
 tres_r4""_ps = 700.5
 latch o0 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
 latch o1 trip_up_mv = 5.02 trip_down_mv = -9.02 offset_mv = -2 hysteresis_mv = 14.04
-offset_mean_mv = -1
-offset_sigma_mv = 1.41
+latch o2 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o3 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o4 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o5 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o6 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o7 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o8 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o9 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o10 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o11 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o12 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o13 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o14 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+latch o15 trip_up_mv = 3.02 trip_down_mv = -3.02 offset_mv = 0 hysteresis_mv = 6.04
+trip_up_mean_mv = 3.145
+trip_down_mean_mv = -3.395
+offset_mean_mv = -0.125
+offset_sigma_mv = 0.5
+hysteresis_mean_mv = 6.54
+hysteresis_max_mv = 14.04
+sa_latch_bench: FAIL hysteresis 14.04 mV, over the ramp's 1 mV step
 aperture_ps = 267.42
-sa_latch_bench: 1 failures
+aperture_ck_ps = 64.5
+sa_latch_bench: 2 failures
 """
 
 
 def test_sa_latch_log_and_an_unresolved_latch():
     fig, fails = x.read_run("sa_latch", SA_LOG, 1)
     assert fig["tres_r1_ps"] == -1e12 and fig["tres_r4_ps"] == 700.5 and fig["hysteresis_mv_max"] == 14.04
+    assert fig["aperture_ck_ps"] == 64.5 and fig["trip_down_mean_mv"] == -3.395
     assert any("did not resolve" in f for f in fails) and any("exited 1" in f for f in fails)
+    assert any("hysteresis 14.04" in f for f in fails)
     rows = x.judge("sa_latch", "a", fig, {"_self_ok": False})
     assert rows[0][2] == "miss" and "r1" in rows[0][1]
+    assert rows[1][0].startswith("the ramp's hysteresis") and rows[1][2] == "miss" and rows[1][1] == "14.04 mV"
     fig["tres_r1_ps"] = 300.0
     assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[0][2] == "pass"
     fig["tres_r1_ps"] = 5200.0
     assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[0][2] == "miss"
+    fig["hysteresis_max_mv"] = 1.04
+    assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[1][2] == "pass"
+    fig["hysteresis_max_mv"] = 2.04
+    assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[1][2] == "miss"
+
+
+def test_sa_latch_log_missing_or_garbled():
+    # a figure missing, or the per-latch lines disagreeing with the summary, fails the run
+    _, fails = x.read_run("sa_latch", SA_LOG.replace("aperture_ck_ps = 64.5\n", ""), 1)
+    assert any("aperture_ck_ps" in f for f in fails)
+    _, fails = x.read_run("sa_latch", SA_LOG.replace("hysteresis_max_mv = 14.04", "hysteresis_max_mv = 6.04"), 1)
+    assert any("hysteresis" in f and "lines" in f for f in fails)
+    short = "\n".join(l for l in SA_LOG.splitlines() if not l.startswith("latch o15 "))
+    _, fails = x.read_run("sa_latch", short, 1)
+    assert any("15 latch hysteresis lines" in f for f in fails)
 
 
 def test_headers_name_the_kit_through_pdk_root(monkeypatch):
