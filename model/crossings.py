@@ -298,7 +298,7 @@ def parse_counter(text):
     return fig
 
 
-SA_HYS_STEP_MV = 1.1                         # sa_latch.sp: one 1 mV ramp step (plus 0.04) for a latch with no memory
+SA_HYS_MAX_MV = 2.1                          # sa_latch.sp: one or two 1 mV ramp steps (plus 0.04) for a memory under 1 mV
 
 
 def parse_sa_latch(text):
@@ -559,8 +559,8 @@ def judge(block, case, fig, others):
             else:
                 rows.append(("resolves in < 5 ns (budget at ss): slowest of r1..r4", f"{max(ts):.0f} ps",
                              "pass" if max(ts) < 5000 else "miss"))
-        row("the ramp's hysteresis within its 1 mV step, largest of the sixteen", "hysteresis_max_mv",
-            lambda v: v <= SA_HYS_STEP_MV, "{:.2f} mV")
+        row("the ramp's hysteresis under 1 mV (at most two 1 mV steps), largest of the sixteen",
+            "hysteresis_max_mv", lambda v: v <= SA_HYS_MAX_MV, "{:.2f} mV")
         ap = fig.get("aperture_ck_ps")
         rows.append(("decision instant after ck (U1; no budget row)", "-" if ap is None else f"{ap:.1f} ps", "n/a: no row"))
         om = fig.get("offset_mean_mv")

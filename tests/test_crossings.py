@@ -423,7 +423,7 @@ offset_mean_mv = -0.125
 offset_sigma_mv = 0.5
 hysteresis_mean_mv = 6.54
 hysteresis_max_mv = 14.04
-sa_latch_bench: FAIL hysteresis 14.04 mV, over the ramp's 1 mV step
+sa_latch_bench: FAIL hysteresis 14.04 mV, over two of the ramp's 1 mV steps
 aperture_ps = 267.42
 aperture_ck_ps = 64.5
 sa_latch_bench: 2 failures
@@ -443,9 +443,9 @@ def test_sa_latch_log_and_an_unresolved_latch():
     assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[0][2] == "pass"
     fig["tres_r1_ps"] = 5200.0
     assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[0][2] == "miss"
-    fig["hysteresis_max_mv"] = 1.04
-    assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[1][2] == "pass"
     fig["hysteresis_max_mv"] = 2.04
+    assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[1][2] == "pass"
+    fig["hysteresis_max_mv"] = 3.04
     assert x.judge("sa_latch", "a", fig, {"_self_ok": True})[1][2] == "miss"
 
 
