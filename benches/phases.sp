@@ -4,8 +4,9 @@
 * The fixed part of the phases bench; model/phases.py puts the corner's header, the cells'
 * netlist, the levels, the kit driver cells above it, and below it the code lines' sources, the
 * simulator options and the analyses.
-* Each sampled line ls[k] carries what bamtune_analog gives it: two latch inputs of the real phase
-* converter (pc, clocked at 50 MHz through pc_clkdrv), 3 fF in pc and a 9 fF route. The second
+* Each sampled line ls[k] carries what bamtune_analog gives it: its isolating stage in the real
+* phase converter (pc, clocked at 50 MHz through pc_clkdrv; the stage's output xpc.bl[k] drives two
+* latch inputs and is recorded), 3 fF in pc and a 9 fF route. The second
 * outputs carry their real gates: lt0, lt3 and lt9 the edge detector (its tcheck sampler, its ls0
 * inverters and the chain clocks), lt0 also the counter's first two stages, lsadc the ADC clock
 * buffer into its 300 fF pin; the other eight their ocload inside the dco level.

@@ -25,15 +25,23 @@ its codes (the code sources are altered between them, never reparsed):
   spacing  each word, at most T/200 a time step; from ls0's SETTLE_EDGES-th rising edge the whole
            periods of one reference period (WINDOW: the latches' clock high and low once each).
            ls0's rising crossings at vdd/2 give the frequency reached (f400_mhz, f600_mhz: the run
-           fails when it is more than F_TOL off). Latch k samples ls[k] against ls[k+6] (PAIRS), so
-           its boundaries are where ls[k] - ls[k+6] crosses zero: rising, boundary k; falling,
-           boundary k+6 (measure.pair_crossings). Their spacing is err400_pct, err600_pct
-           (measure.rms_spacing_pct, % of a phase step); the same of the lines' own rising
-           crossings at vdd/2 is line_err400_pct, line_err600_pct. At each boundary the pair stands
-           on one side of vdd/2 between the rising line's crossing and the falling line's
-           (measure.same_side_windows); window400_ps, window600_ps are the largest such window over
-           the window's periods and the six pairs. The pair reading adds no transient: it reads the
-           lines the spacing transient records, and nothing inside the level shifters.
+           fails when it is more than F_TOL off). Each line ls[k] drives one isolating stage in
+           pc (pc_iso), whose inverted output bl[k] is latch k's inn and latch k+6's inp: latch k
+           decides on bl[k+6] against bl[k] (LATCH_PAIRS), so its boundaries are where
+           bl[k+6] - bl[k] crosses zero: rising, boundary k; falling, boundary k+6
+           (measure.pair_crossings). Their spacing is err400_pct, err600_pct
+           (measure.rms_spacing_pct, % of a phase step). The same of the lines' own pairs, where
+           ls[k] - ls[k+6] crosses zero, is ls_pair_err400_pct, ls_pair_err600_pct; of the lines'
+           own rising crossings at vdd/2, line_err400_pct, line_err600_pct. At each boundary a pair
+           stands on one side of vdd/2 between the rising node's crossing and the falling node's
+           (measure.same_side_windows); the largest such window over the window's periods and the
+           six pairs is window400_ps, window600_ps for the lines (the shifters' budget) and
+           latch_window400_ps, latch_window600_ps for the latches' inputs. The shares: the ring's
+           own spacing (ring_err*_pct), the shifters' delay spread (ls_delay_sd*_ps), and the
+           stages' (iso_err*_pct: the rms of each boundary's spacing error at bl less at ls;
+           iso_fall_sd*_ps, iso_rise_sd*_ps: the spread of the stages' delays by output edge). The
+           pair readings add no transient: they read what the spacing transient records, nothing
+           inside the level shifters.
 
 Mismatch is the kit's (MC_MM_SWITCH, drawn per device from the header's seed); a run with no seed
 (signoff sim ... --samples 0) must carry MC_MM_SWITCH=0 and gives the systematic spacing under the
@@ -87,12 +95,16 @@ PERIOD_MARGIN = 0.97          # the spacing transient lasts long enough for a fr
 STEP_MARGIN = 1.05            # the time step is sized for a frequency this much above the word's
 SPICE_OPTIONS = ".options method=trap klu reltol=3e-3"
 LINES = [f"ls{k}" for k in range(12)]
-PAIRS = [(k, k + 6) for k in range(6)]   # latch k samples ls[k] against ls[k+6], latch k+6 the same pair
-                                         # the other way (analog/pc.sp)
+PAIRS = [(k, k + 6) for k in range(6)]   # latch k decides ls[k] > ls[k+6], latch k+6 the same pair the
+                                         # other way, each through the lines' isolating stages (analog/pc.sp)
+LINE_PAIRS = [(f"ls{k}", f"ls{j}") for k, j in PAIRS]                 # the lines' own pair crossings
 PAIR_REACH = 0.25             # a boundary and the lines' vdd/2 crossings read with it lie within this
                               # share of a period of the edge they belong to
 RING = ["p0", "n1", "p2", "n3", "p4", "n5", "n0", "p1", "n2", "p3", "n4", "p5"]   # ls[k]'s input (analog/dco.sp)
-SPACE_VECTORS = [*(f"v({n})" for n in LINES), "v(fref)", *(f"v(xdut.{n})" for n in RING), "v(xdut.vring)"]
+LATCH_INPUTS = [f"xpc.bl{k}" for k in range(12)]   # pc_iso k's output: latch k's inn, latch k+6's inp (analog/pc.sp)
+LATCH_PAIRS = [(LATCH_INPUTS[j], LATCH_INPUTS[k]) for k, j in PAIRS]   # latch k decides on bl[k+6] up through bl[k]
+SPACE_VECTORS = [*(f"v({n})" for n in LINES), "v(fref)", *(f"v(xdut.{n})" for n in RING), "v(xdut.vring)",
+                 *(f"v({n})" for n in LATCH_INPUTS)]
 # Start words at the rows' corners, from this bench's mismatch-off runs with the current-mirror
 # level shifters (doc/dco.md, "Phase spacing"): the tuning bench's curve, interpolated between its
 # temperature ends, puts tt 27 C about 9 % low with these loads and ss 125 C about 2 % high.
@@ -320,40 +332,82 @@ def spacing_figures(wave, vdd, f_target):
             "window_ns": (t0 * 1e9, t1 * 1e9), "edges": edges, "period": period}
 
 
-def pair_figures(wave, vdd, fig):
-    """The latches' boundaries over the spacing window of spacing_figures (fig): their spacing error
-    (% of T/12, rms), each boundary's spacing error, and the same-side windows.
+def pair_figures(wave, vdd, fig, pairs=LINE_PAIRS):
+    """The boundaries of a set of pairs over the spacing window of spacing_figures (fig): their
+    spacing error (% of T/12, rms), each boundary's spacing error, and the same-side windows.
 
-    Latch k samples ls[k] against ls[k+6] (PAIRS): its boundary k is where ls[k] - ls[k+6] crosses
-    zero rising, boundary k+6 where it crosses falling (measure.pair_crossings). Boundary 0's
-    crossings are the ones nearest ls0's rising edges of the window, each within PAIR_REACH of a
-    period; the others are taken as the lines' edges are. At each boundary of the window's whole
-    periods the pair's same-side window (measure.same_side_windows: the falling line's vdd/2
-    crossing less the rising line's, positive with both above) is read; its largest magnitude over
-    the window and the six pairs is window_ps."""
-    missing = [name for name in LINES if f"v({name})" not in wave]
+    pairs[k] = (up, down): boundary k is where up - down crosses zero rising, boundary k+6 where it
+    crosses falling (measure.pair_crossings). LINE_PAIRS reads the lines' own pairs, ls[k] against
+    ls[k+6]; LATCH_PAIRS the latches' inputs, bl[k+6] against bl[k], whose crossings are the latches'
+    real boundaries. Boundary 0's crossings are the ones nearest ls0's rising edges of the window,
+    each within PAIR_REACH of a period; the others are taken as the lines' edges are. At each
+    boundary of the window's whole periods the pair's same-side window (measure.same_side_windows:
+    the falling node's vdd/2 crossing less the rising node's, positive with both above) is read; its
+    largest magnitude over the window and the six pairs is window_ps."""
+    missing = [name for pair in pairs for name in pair if f"v({name})" not in wave]
     if missing:
         raise PhasesError(f"the spacing record lacks {', '.join(missing)}: no pair crossing can be read")
+    if len(pairs) != 6:
+        raise PhasesError(f"{len(pairs)} pairs given, not six")
     t, period, e0 = wave["time"], fig["period"], fig["edges"][0]
     reach = PAIR_REACH * period
     bounds = [None] * 12
-    for k, j in PAIRS:
-        bounds[k], bounds[j] = measure.pair_crossings(t, wave[f"v(ls{k})"], wave[f"v(ls{j})"])
+    for k, (up, down) in enumerate(pairs):
+        bounds[k], bounds[k + 6] = measure.pair_crossings(t, wave[f"v({up})"], wave[f"v({down})"])
     near = bounds[0][np.argmin(np.abs(bounds[0][None, :] - e0[:, None]), axis=1)]
     if np.any(np.abs(near - e0) > reach) or np.unique(near).size != near.size:
-        raise PhasesError("latch 0's boundary (ls0 - ls6 rising through zero) does not follow ls0's rising edges "
-                          f"within {PAIR_REACH:g} of a period")
+        raise PhasesError(f"boundary 0 ({pairs[0][0]} - {pairs[0][1]} rising through zero) does not follow "
+                          f"ls0's rising edges within {PAIR_REACH:g} of a period")
     edges = [near] + [b[(b > near[0]) & (b < near[-1] + 0.99 * period)] for b in bounds[1:]]
     err = measure.rms_spacing_pct(edges, period)
     inside = [e[e < near[-1]] for e in edges]
     windows = []
-    for k, j in PAIRS:
-        a, b = wave[f"v(ls{k})"], wave[f"v(ls{j})"]
+    for k, (up, down) in enumerate(pairs):
+        a, b = wave[f"v({up})"], wave[f"v({down})"]
         windows.append((measure.same_side_windows(t, a, b, vdd / 2, inside[k], reach),
-                        measure.same_side_windows(t, b, a, vdd / 2, inside[j], reach)))
+                        measure.same_side_windows(t, b, a, vdd / 2, inside[k + 6], reach)))
     worst, pair, at = measure.worst_window([np.concatenate(w) for w in windows])
     return {"pair_err_pct": err, "pair_line_err_pct": line_errors(edges, period), "windows": windows,
             "window_ps": worst * 1e12, "window_pair": pair, "pair_edges": edges}
+
+
+def latch_figures(wave, vdd, fig, lines):
+    """The latches' real boundaries (LATCH_PAIRS: bl[k+6] against bl[k]) and the isolating stages'
+    own share, beside the lines' pair figures of pair_figures (lines).
+
+    Returned under latch_*: the boundaries' spacing error (err400_pct, err600_pct), each boundary's
+    spacing error, the same-side windows and their largest. iso_err_pct is the rms over the twelve
+    of each boundary's spacing error at the latches less the same at the lines' pairs: what the
+    stages add, by their mismatch and by the edges' slopes they give the pair. Each stage's delays
+    (ls[k]'s rising vdd/2 crossing to bl[k]'s falling one, and ls[k]'s falling to bl[k]'s rising),
+    averaged over the window, and their spreads over the twelve (iso_fall_sd_ps, iso_rise_sd_ps,
+    by the output's edge) are the stages' mismatch alone; a delay outside (0, PAIR_REACH T) fails."""
+    latch = pair_figures(wave, vdd, fig, LATCH_PAIRS)
+    t, period = wave["time"], fig["period"]
+    iso = latch["pair_line_err_pct"] - lines["pair_line_err_pct"]
+    delays = {"fall": [], "rise": []}
+    for k in range(12):
+        line, out = wave[f"v(ls{k})"], wave[f"v({LATCH_INPUTS[k]})"]
+        rises = fig["edges"][k]
+        falls = measure.crossings(t, line, vdd / 2, "fall")
+        falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+        for edge, starts, after in (("fall", rises, "fall"), ("rise", falls, "rise")):
+            o = measure.crossings(t, out, vdd / 2, after)
+            i = np.searchsorted(o, starts)
+            if starts.size == 0 or np.any(i >= o.size):
+                raise PhasesError(f"{LATCH_INPUTS[k]} has no {after} after some of ls{k}'s edges in the window")
+            d = o[i] - starts
+            if np.any(d <= 0) or np.any(d > PAIR_REACH * period):
+                raise PhasesError(f"{LATCH_INPUTS[k]}'s {after} edges do not follow ls{k}'s within "
+                                  f"{PAIR_REACH:g} of a period")
+            delays[edge].append(float(np.mean(d)))
+    fall, rise = np.array(delays["fall"]), np.array(delays["rise"])
+    return {"latch_err_pct": latch["pair_err_pct"], "latch_line_err_pct": latch["pair_line_err_pct"],
+            "latch_windows": latch["windows"], "latch_window_ps": latch["window_ps"],
+            "latch_window_pair": latch["window_pair"], "latch_edges": latch["pair_edges"],
+            "iso_err_pct": float(np.sqrt(np.mean(iso**2))), "iso_line_err_pct": iso,
+            "iso_fall_ps": fall * 1e12, "iso_rise_ps": rise * 1e12,
+            "iso_fall_sd_ps": float(np.std(fall)) * 1e12, "iso_rise_sd_ps": float(np.std(rise)) * 1e12}
 
 
 def ring_figures(wave, window_ns, period, ls_edges):
@@ -433,6 +487,25 @@ def mismatch_state(header_text, seed):
     return int(on)
 
 
+# the printed figures: (name, key in a target's figures); err* are the rows (the latches' boundaries)
+PRINTED = [("f{}_mhz", "f_hz"), ("word{}", None), ("err{}_pct", "latch_err_pct"),
+           ("ls_pair_err{}_pct", "pair_err_pct"), ("line_err{}_pct", "err_pct"), ("window{}_ps", "window_ps"),
+           ("latch_window{}_ps", "latch_window_ps"), ("ring_err{}_pct", "ring_err_pct"),
+           ("ls_delay_sd{}_ps", "ls_delay_sd_ps"), ("iso_err{}_pct", "iso_err_pct"),
+           ("iso_fall_sd{}_ps", "iso_fall_sd_ps"), ("iso_rise_sd{}_ps", "iso_rise_sd_ps")]
+
+
+def printed(figures, words):
+    """The bench's "name = number" figures in order: each of PRINTED for each target of words
+    [(label, word, f_hz)], from figures[label]; frequencies in MHz."""
+    out = []
+    for name, key in PRINTED:
+        for label, word, _ in words:
+            value = word if key is None else figures[label][key]
+            out.append((name.format(label), value / 1e6 if key == "f_hz" else value))
+    return out
+
+
 # ---------------------------------------------------------------- the bench
 def bench():
     header, netlist, folder = run.env_path("SIGNOFF_HEADER"), run.env_path("SIGNOFF_NETLIST"), run.workdir()
@@ -480,6 +553,7 @@ def bench():
         fig = spacing_figures(wave, vdd, f_hz)
         fig.update(ring_figures(wave, fig["window_ns"], fig["period"], fig["edges"]))
         fig.update(pair_figures(wave, vdd, fig))
+        fig.update(latch_figures(wave, vdd, fig, fig))
         figures[label] = fig
         phase = sampled_phase(wave, vdd, *(x * 1e-9 for x in fig["window_ns"]))
         report.append(f"{label} MHz: word {word} (find: {f0 / 1e6:.2f} MHz at word {w0}, last {f1 / 1e6:.2f} at {w1}), "
@@ -492,26 +566,29 @@ def bench():
         windows = "; ".join(f"ls{k}/ls{j} {window_span(fig['windows'][k][0])} and {window_span(fig['windows'][k][1])}"
                             for k, j in PAIRS)
         worst = "ls{}/ls{}".format(*PAIRS[fig["window_pair"]])
-        report.append(f"{label} MHz, latches' boundaries (pair crossings of ls[k] - ls[k+6]): err {fig['pair_err_pct']:.3f} % "
+        report.append(f"{label} MHz, the lines' pairs (crossings of ls[k] - ls[k+6]): err {fig['pair_err_pct']:.3f} % "
                       f"(lines' rising crossings {fig['err_pct']:.3f} %); spacing errors boundary k->k+1 (%): "
                       + " ".join(f"{x:+.2f}" for x in fig["pair_line_err_pct"])
                       + "; same-side windows (ps, + both above, - both below vdd/2), least..largest at boundary "
                       f"k and k+6: {windows}; largest {fig['window_ps']:.1f} ps (pair {worst})")
+        windows = "; ".join(f"bl{j}/bl{k} {window_span(fig['latch_windows'][k][0])} and "
+                            f"{window_span(fig['latch_windows'][k][1])}" for k, j in PAIRS)
+        worst = "bl{1}/bl{0}".format(*PAIRS[fig["latch_window_pair"]])
+        report.append(f"{label} MHz, latches' boundaries (crossings of bl[k+6] - bl[k], the stages' outputs): err "
+                      f"{fig['latch_err_pct']:.3f} %; spacing errors boundary k->k+1 (%): "
+                      + " ".join(f"{x:+.2f}" for x in fig["latch_line_err_pct"])
+                      + "; the stages' share of each (%): " + " ".join(f"{x:+.2f}" for x in fig["iso_line_err_pct"])
+                      + f", rms {fig['iso_err_pct']:.3f} %; stage delays (ps), output falling: "
+                      + " ".join(f"{x:.1f}" for x in fig["iso_fall_ps"]) + f", sd {fig['iso_fall_sd_ps']:.2f} ps; "
+                      "output rising: " + " ".join(f"{x:.1f}" for x in fig["iso_rise_ps"])
+                      + f", sd {fig['iso_rise_sd_ps']:.2f} ps; same-side windows (ps) at boundary k and k+6: {windows}; "
+                      f"largest {fig['latch_window_ps']:.1f} ps (pair {worst})")
     report.append("ngspice: wall s at the end of each batch (load, find 400, find 600, spacing 400, spacing 600) "
                   + " ".join(f"{x:.1f}" for x in session.times) + f"; cpu s {kids.ru_utime + kids.ru_stime:.1f}")
     (folder / "phases.txt").write_text("\n".join(report) + "\n")
     run.say("mismatch", mismatch)
-    for label, _, _ in words:
-        run.say(f"f{label}_mhz", figures[label]["f_hz"] / 1e6)
-        run.say(f"word{label}", dict((lab, w) for lab, w, _ in words)[label])
-    for label, _, _ in words:
-        run.say(f"err{label}_pct", figures[label]["pair_err_pct"])
-    for label, _, _ in words:
-        run.say(f"line_err{label}_pct", figures[label]["err_pct"])
-        run.say(f"window{label}_ps", figures[label]["window_ps"])
-    for label, _, _ in words:
-        run.say(f"ring_err{label}_pct", figures[label]["ring_err_pct"])
-        run.say(f"ls_delay_sd{label}_ps", figures[label]["ls_delay_sd_ps"])
+    for name, value in printed(figures, words):
+        run.say(name, value)
     for label, _, f_hz in words:
         check_frequency(label, figures[label]["f_hz"], f_hz)
 

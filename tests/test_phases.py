@@ -361,3 +361,159 @@ def test_pair_reading_refuses_a_missing_dead_or_garbled_line():
     swapped = dict(wave, **{"v(ls0)": wave["v(ls6)"], "v(ls6)": wave["v(ls0)"]})
     with pytest.raises(phases.PhasesError, match="does not follow"):
         phases.pair_figures(swapped, VDD, fig)
+
+
+# ---------------------------------------------------------------- the latches' inputs (the isolating stages' outputs)
+ISO_FALL, ISO_RISE, ISO_RAMP = 50e-12, 80e-12, 60e-12
+
+
+def stage_lines(f_hz, t_end, iso_fall_late=None, iso_rise_late=None, **shifters):
+    """shifter_lines and each line's isolating stage: bl[k] starts falling ISO_FALL after ls[k] starts
+    rising (plus iso_fall_late[k]) and starts rising ISO_RISE after ls[k] starts falling (plus
+    iso_rise_late[k]), both over ISO_RAMP. From vdd/2 to vdd/2 the stage's delays are 50 ps both ways.
+    Latch k's boundary (bl[k+6] up through bl[k]) lies at k T/12 + 100 ps from ls0's rise start:
+    (FALL_DELAY + ISO_RISE + ISO_FALL + ISO_RAMP) / 2; its same-side window is
+    ISO_FALL - FALL_DELAY - ISO_RISE = -40 ps (both below: bl[k+6] rises late)."""
+    period = 1 / f_hz
+    wave = shifter_lines(f_hz, t_end, **shifters)
+    fall_late, rise_late = iso_fall_late or {}, iso_rise_late or {}
+    s_fall, s_rise = shifters.get("fall_late") or {}, shifters.get("rise_late") or {}
+    cycles = np.arange(-2, int(t_end * f_hz) + 2)
+    outs, corners = {}, []
+    for k in range(12):
+        r = k * period / 12 + s_rise.get(k, 0.0) + cycles * period           # ls[k] starts rising
+        f = r - s_rise.get(k, 0.0) + period / 2 + FALL_DELAY + s_fall.get(k, 0.0)   # ls[k] starts falling
+        down = r + ISO_FALL + fall_late.get(k, 0.0)
+        up = f + ISO_RISE + rise_late.get(k, 0.0)
+        tc = np.column_stack([down, down + ISO_RAMP, up, up + ISO_RAMP]).ravel()
+        outs[k] = (tc, np.tile([VDD, 0.0, 0.0, VDD], cycles.size))
+        corners.append(tc)
+    t = np.union1d(wave["time"], np.concatenate(corners))
+    t = t[(t >= 0) & (t < t_end)]
+    old = wave
+    wave = {"time": t}
+    wave.update({name: np.interp(t, old["time"], v) for name, v in old.items() if name != "time"})
+    wave.update({f"v(xpc.bl{k})": np.interp(t, *outs[k]) for k in range(12)})
+    return wave
+
+
+def latch_read(wave, f_hz):
+    fig = pair_read(wave, f_hz)
+    fig.update(phases.latch_figures(wave, VDD, fig, fig))
+    return fig
+
+
+def test_latch_inputs_of_equal_stages():
+    fig = latch_read(stage_lines(600e6, 30e-9), 600e6)
+    assert fig["latch_err_pct"] < 1e-6 and fig["iso_err_pct"] < 1e-6 and fig["pair_err_pct"] < 1e-6
+    start = fig["window_ns"][0] * 1e-9 - RISE / 2
+    assert fig["latch_edges"][0][0] - start == pytest.approx(100e-12, abs=1e-16)
+    assert fig["latch_edges"][7][0] - start == pytest.approx(7 / 600e6 / 12 + 100e-12, abs=1e-16)
+    assert fig["latch_window_ps"] == pytest.approx(40.0, abs=1e-3)
+    for rise, fall in fig["latch_windows"]:
+        assert rise.size == fall.size == 12
+        assert np.all(rise == pytest.approx(-40e-12, abs=1e-16)) and np.all(fall == pytest.approx(-40e-12, abs=1e-16))
+    assert np.all(fig["iso_fall_ps"] == pytest.approx(50.0, abs=1e-6))
+    assert np.all(fig["iso_rise_ps"] == pytest.approx(50.0, abs=1e-6))
+    assert fig["iso_fall_sd_ps"] < 1e-6 and fig["iso_rise_sd_ps"] < 1e-6
+    assert fig["window_ps"] == pytest.approx(40.0, abs=1e-3)       # the lines' own pairs as before
+
+
+def test_a_slow_stage_moves_its_own_boundary_only_at_the_latches():
+    """Stage 7's output falls 8 ps late: boundary 7 (bl1 up through bl7) moves by half of it, 4 ps, so
+    boundaries 6->7 and 7->8 are +-4 ps of T/12; boundary 1 (bl7 rising) stays. The lines' pairs do
+    not move, so the whole of it is the stages' share. The stage's falling delay is 58 ps: the
+    falling spread is 8 ps x sqrt(11)/12, the rising none. A factor of 2 or a swapped edge fails."""
+    f = 600e6
+    step = 1 / f / 12
+    fig = latch_read(stage_lines(f, 30e-9, iso_fall_late={7: 8e-12}), f)
+    assert fig["pair_err_pct"] < 1e-6 and fig["err_pct"] < 1e-6
+    assert fig["latch_err_pct"] == pytest.approx(100 * np.sqrt(2 / 12) * 4e-12 / step, rel=1e-6)
+    assert fig["latch_line_err_pct"][6] == pytest.approx(100 * 4e-12 / step, rel=1e-6)
+    assert fig["latch_line_err_pct"][7] == pytest.approx(-100 * 4e-12 / step, rel=1e-6)
+    assert np.all(np.abs(np.delete(fig["latch_line_err_pct"], [6, 7])) < 1e-6)
+    assert fig["iso_err_pct"] == pytest.approx(fig["latch_err_pct"], rel=1e-9)
+    assert fig["iso_fall_ps"][7] == pytest.approx(58.0, abs=1e-6)
+    assert fig["iso_fall_sd_ps"] == pytest.approx(8 * np.sqrt(11) / 12, rel=1e-6)
+    assert fig["iso_rise_sd_ps"] < 1e-6
+    # stage 7's rising output 8 ps late moves boundary 1 instead (bl7 up through bl1), by the same 4 ps
+    fig = latch_read(stage_lines(f, 30e-9, iso_rise_late={7: 8e-12}), f)
+    assert fig["latch_line_err_pct"][0] == pytest.approx(100 * 4e-12 / step, rel=1e-6)
+    assert fig["latch_line_err_pct"][1] == pytest.approx(-100 * 4e-12 / step, rel=1e-6)
+    assert fig["iso_rise_sd_ps"] == pytest.approx(8 * np.sqrt(11) / 12, rel=1e-6) and fig["iso_fall_sd_ps"] < 1e-6
+
+
+def test_a_late_line_reaches_the_latches_through_its_stage():
+    """ls7 falls 12 ps late: at the lines' pair latch 1's boundary moves 4 ps (RISE/(RISE + FALL) of it),
+    at the latches bl7 rises 12 ps late and, the two stage ramps equal, the boundary moves 6 ps. The
+    stages' share is the difference, 2 ps at boundaries 0->1 and 1->2, while their delays are equal."""
+    f = 600e6
+    step = 1 / f / 12
+    fig = latch_read(stage_lines(f, 30e-9, fall_late={7: 12e-12}), f)
+    assert fig["pair_line_err_pct"][0] == pytest.approx(100 * 4e-12 / step, rel=1e-6)
+    assert fig["latch_line_err_pct"][0] == pytest.approx(100 * 6e-12 / step, rel=1e-6)
+    assert fig["latch_line_err_pct"][1] == pytest.approx(-100 * 6e-12 / step, rel=1e-6)
+    assert fig["iso_line_err_pct"][0] == pytest.approx(100 * 2e-12 / step, rel=1e-6)
+    assert fig["iso_err_pct"] == pytest.approx(100 * np.sqrt(2 / 12) * 2e-12 / step, rel=1e-6)
+    assert fig["iso_fall_sd_ps"] < 1e-6 and fig["iso_rise_sd_ps"] < 1e-6
+
+
+def test_the_worst_latch_window_wins_either_way():
+    """Stage 3's output rising 5 ps late opens boundary 9's window to -45 ps, stage 4's 15 ps late
+    boundary 10's to -55 ps: pair 4 is the worst; with the lateness swapped, pair 3."""
+    f = 600e6
+    fig = latch_read(stage_lines(f, 30e-9, iso_rise_late={3: 5e-12, 4: 15e-12}), f)
+    assert fig["latch_window_ps"] == pytest.approx(55.0, abs=1e-3) and fig["latch_window_pair"] == 4
+    rise, fall = fig["latch_windows"][3]
+    assert np.all(rise == pytest.approx(-40e-12, abs=1e-16)) and np.all(fall == pytest.approx(-45e-12, abs=1e-16))
+    fig = latch_read(stage_lines(f, 30e-9, iso_rise_late={3: 15e-12, 4: 5e-12}), f)
+    assert fig["latch_window_ps"] == pytest.approx(55.0, abs=1e-3) and fig["latch_window_pair"] == 3
+
+
+def test_latch_reading_refuses_a_missing_dead_swapped_or_garbled_input():
+    f = 600e6
+    wave = stage_lines(f, 30e-9)
+    fig = pair_read(wave, f)
+    missing = {k: v for k, v in wave.items() if k != "v(xpc.bl4)"}
+    with pytest.raises(phases.PhasesError, match="lacks xpc.bl4"):
+        phases.latch_figures(missing, VDD, fig, fig)
+    dead = dict(wave, **{"v(xpc.bl10)": np.zeros_like(wave["time"])})
+    with pytest.raises(ValueError):
+        phases.latch_figures(dead, VDD, fig, fig)
+    garbled = dict(wave, **{"v(xpc.bl2)": wave["v(xpc.bl2)"][:-3]})
+    with pytest.raises(ValueError):
+        phases.latch_figures(garbled, VDD, fig, fig)
+    swapped = dict(wave, **{"v(xpc.bl0)": wave["v(xpc.bl6)"], "v(xpc.bl6)": wave["v(xpc.bl0)"]})
+    with pytest.raises(phases.PhasesError, match="does not follow"):
+        phases.latch_figures(swapped, VDD, fig, fig)
+    # a stage that does not invert (its output follows the line) has no falling output after a rise in reach
+    follower = dict(wave, **{"v(xpc.bl5)": wave["v(ls5)"]})
+    with pytest.raises((phases.PhasesError, ValueError)):
+        phases.latch_figures(follower, VDD, fig, fig)
+
+
+def test_the_deck_saves_the_latches_inputs():
+    space = phases.space_commands("600", 4330, 600e6, 600e6, VDD)
+    saves = " ".join(c for c in space if c.startswith("save ") or c.startswith("wrdata "))
+    for k in range(12):
+        assert saves.count(f"v(xpc.bl{k})") == 2
+    assert phases.LATCH_PAIRS[0] == ("xpc.bl6", "xpc.bl0") and phases.LATCH_PAIRS[5] == ("xpc.bl11", "xpc.bl5")
+
+
+def test_printed_names_read_the_latches():
+    """err* are the latches' boundaries, ls_pair_err* the lines' pairs, window* the lines' own windows:
+    every figure distinct, so a swapped key fails."""
+    keys = [key for _, key in phases.PRINTED if key]
+    figures = {label: {key: float(i + 1 + 100 * j) for i, key in enumerate(keys)} for j, label in enumerate(("400", "600"))}
+    figures["400"]["f_hz"], figures["600"]["f_hz"] = 401e6, 598e6
+    out = dict(phases.printed(figures, [("400", 2054, 400e6), ("600", 3566, 600e6)]))
+    assert len(out) == 2 * len(phases.PRINTED)
+    assert out["err400_pct"] == figures["400"]["latch_err_pct"] and out["err600_pct"] == figures["600"]["latch_err_pct"]
+    assert out["ls_pair_err600_pct"] == figures["600"]["pair_err_pct"]
+    assert out["line_err400_pct"] == figures["400"]["err_pct"]
+    assert out["window600_ps"] == figures["600"]["window_ps"]
+    assert out["latch_window600_ps"] == figures["600"]["latch_window_ps"]
+    assert out["iso_err400_pct"] == figures["400"]["iso_err_pct"]
+    assert out["f400_mhz"] == pytest.approx(401.0) and out["word600"] == 3566
+    with pytest.raises(KeyError):
+        phases.printed({"400": {}}, [("400", 2054, 400e6)])
