@@ -25,8 +25,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bamtune.limits.toml"
-FIGURES = ["err400_pct", "err600_pct", "line_err400_pct", "line_err600_pct", "window400_ps", "window600_ps",
-           "ring_err400_pct", "ring_err600_pct", "ls_delay_sd400_ps", "ls_delay_sd600_ps", "f400_mhz", "f600_mhz"]
+FIGURES = ["err400_pct", "err600_pct", "ls_pair_err400_pct", "ls_pair_err600_pct", "line_err400_pct",
+           "line_err600_pct", "window400_ps", "window600_ps", "latch_window400_ps", "latch_window600_ps",
+           "ring_err400_pct", "ring_err600_pct", "ls_delay_sd400_ps", "ls_delay_sd600_ps", "iso_err400_pct",
+           "iso_err600_pct", "iso_fall_sd400_ps", "iso_fall_sd600_ps", "iso_rise_sd400_ps", "iso_rise_sd600_ps",
+           "f400_mhz", "f600_mhz"]
 OTHERS = ["mismatch", "word400", "word600"]
 ROWS = {"err400_pct": "phase_spacing_400", "err600_pct": "phase_spacing_600"}
 WINDOW_BUDGET_PS = 20          # the architecture's lvlshift row: the same-side window at most 20 ps (T1)
@@ -131,9 +134,13 @@ def record(runs, corner, samples, netlist, commit, limit):
              f"signoff/bamtune.toml phases --corner {corner} --samples {samples}` (signoff's fixed seeds 1-{samples}, "
              f"mismatch on), on commit {commit}: {netlist}.", "",
              "Figures (the phases bench's own): err400_pct and err600_pct are the rms spacing error of the latches' "
-             "boundaries, where ls[k] - ls[k+6] crosses zero (% of a phase step); line_err* the same of the lines' "
-             "rising crossings at vdd/2; window*_ps the largest same-side window of the six pairs over one reference "
-             "period; ring_err* the ring's own spacing error; ls_delay_sd* the shifters' delay spread.", "",
+             "boundaries, where their inputs, the isolating stages' outputs bl[k+6] and bl[k], cross (% of a phase "
+             "step); ls_pair_err* the same where the lines ls[k] and ls[k+6] cross; line_err* the same of the lines' "
+             "rising crossings at vdd/2; window*_ps the largest same-side window of the six line pairs over one "
+             "reference period, latch_window*_ps that of the latches' input pairs; ring_err* the ring's own spacing "
+             "error; ls_delay_sd* the shifters' delay spread; iso_err* the stages' share (the rms of each boundary's "
+             "spacing error at the latches less at the lines' pairs); iso_fall_sd*, iso_rise_sd* the stages' delay "
+             "spread by output edge.", "",
              f"Samples: {len(good)} of {samples} gave every figure; {len(failed)} failed.", ""]
     if good:
         lines += ["| figure | least | median | mean | sd | greatest | over the limit |", "|---|---|---|---|---|---|---|"]

@@ -91,3 +91,12 @@ def test_a_missing_or_unfinished_run_writes_nothing(tmp_path, case):
 
 def test_the_limits_come_from_the_locked_rows():
     assert pr.limits() == {"err400_pct": 5.0, "err600_pct": 5.0}
+
+
+def test_a_log_without_the_latches_figures_fails(tmp_path):
+    """A sample whose bench printed no stage share or lines' pair figure (a run before the latches'
+    inputs were read) is a failure naming what it lacks, never a row read under another meaning."""
+    old = "".join(line + "\n" for line in figures(3.0).split("\n")
+                  if line and not line.startswith(("ls_pair_err", "latch_window", "iso_")))
+    values, reason = pr.read_sample(sample(tmp_path, 1, old), "ss", 1)
+    assert values is None and "ls_pair_err400_pct" in reason and "iso_rise_sd600_ps" in reason
