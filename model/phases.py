@@ -381,7 +381,9 @@ def latch_figures(wave, vdd, fig, lines):
     stages add, by their mismatch and by the edges' slopes they give the pair. Each stage's delays
     (ls[k]'s rising vdd/2 crossing to bl[k]'s falling one, and ls[k]'s falling to bl[k]'s rising),
     averaged over the window, and their spreads over the twelve (iso_fall_sd_ps, iso_rise_sd_ps,
-    by the output's edge) are the stages' mismatch alone; a delay outside (0, PAIR_REACH T) fails."""
+    by the output's edge) are the stages' mismatch, with the latches' kick on their outputs in the
+    cycles that hold a clock edge (0.4-1.3 ps of spread with mismatch off); a delay outside
+    (0, PAIR_REACH T) fails."""
     latch = pair_figures(wave, vdd, fig, LATCH_PAIRS)
     t, period = wave["time"], fig["period"]
     iso = latch["pair_line_err_pct"] - lines["pair_line_err_pct"]
