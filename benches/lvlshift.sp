@@ -3,17 +3,22 @@
 * ---------------------------------------------------------------------------------------------
 * The ring is fed at vring by a pfet mirror like the DAC's (unit pfet_01v8 W 0.42 L 2, 1600 units
 * from a diode of 160 carrying iref), so each shifter sees the ring's own edges. The twelve
-* shifters run from their own source vls (= vdd), so their power is read alone. Each first
-* output carries two latch inputs (sa_latch's input pair, nfet_01v8_lvt W 5.5) and 11 fF of route, each
-* second output a copy of the ADC clock buffer's input (ocload).
+* shifters run from their own source vls (= vdd), so their power is read alone; the phase
+* converter is on vdd and its reference buffer on vdig. Each first output carries the loop's
+* load: its routes and the real phase converter (pc) clocked at 50 MHz as in the loop bench, each
+* second output a copy of the ADC clock buffer's input (ocload); set-up in benches/ring_lines.sp.
 * Three cases: low (iref 4 uA, 320 ns: below the lowest code's current, the lowest vring), f600 (iref
 * scaled twice from a first run at 40 uA to put the ring at 600 MHz) and top (100 uA: above the top code).
 * Prints for each case: f_<case>_mhz, vr_<case>, ls_hi_<case> / ls_lo_<case> (ls0's max and min,
 * rail to rail is > 0.95 vdd and < 0.05 vdd; sw_low = 1 where ls0 switches so at the low current, and
 * only then its timing), tdr_<case> / tdf_<case> (p0 - n0 crossing to ls0 at
-* vdd/2, rising and falling), win_<case>_ps (the largest time that ls0 and ls6, or ls3 and ls9,
-* stand on the same side of vdd/2 at one edge) and p_ls_<case>_mw (the twelve shifters);
-* window_ps is win_f600_ps, the architecture's 20 ps.
+* vdd/2, rising and falling), win_<case>_ps (the largest time that ls[k] and ls[k+6] stand on the
+* same side of vdd/2 at one edge, over every edge of the six pairs in the case's span: 50-64 ns, or
+* 240 ns to the run's end at the low case), n_ck_<case> (pc's ck edges in that span: its fall near
+* 52 ns and its rise near 62 ns at f600 and top) and dck_<case>_ps (the largest, over those ck
+* edges, of the time from the edge to the nearest line crossing: a ck edge within it of a line edge
+* is in the span), and p_ls_<case>_mw (the twelve shifters); window_ps is win_f600_ps, the
+* architecture's 20 ps.
 * Corner header (swap for another corner): kit section, vdd, temperature.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -23,76 +28,16 @@
 .include ../analog/ring.sp
 .include ../analog/lvlshift.sp
 .include ../analog/ocload.sp
+.include ../analog/pc.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 Vdd vdd 0 {vdd}
 Vls vls 0 {vdd}
+Vdig vdig 0 {vdd}
 Vss vss 0 0
 Iref dg 0 40u
-XMD dg dg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=160 m=160
-XMS vring dg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1600 m=1600
-Cw_dg dg vss 5f
 Cw_vring vring vss 30f
-Xring vring vss p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring
-Xls0 vls vss vring p0 n0 ls0 lc0 lvlshift
-XLa0 vss ls0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb0 vss ls0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl0 ls0 vss 11f
-Xol0 vdd vss lc0 ocload
-Xls1 vls vss vring n1 p1 ls1 lc1 lvlshift
-XLa1 vss ls1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb1 vss ls1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl1 ls1 vss 11f
-Xol1 vdd vss lc1 ocload
-Xls2 vls vss vring p2 n2 ls2 lc2 lvlshift
-XLa2 vss ls2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb2 vss ls2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl2 ls2 vss 11f
-Xol2 vdd vss lc2 ocload
-Xls3 vls vss vring n3 p3 ls3 lc3 lvlshift
-XLa3 vss ls3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb3 vss ls3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl3 ls3 vss 11f
-Xol3 vdd vss lc3 ocload
-Xls4 vls vss vring p4 n4 ls4 lc4 lvlshift
-XLa4 vss ls4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb4 vss ls4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl4 ls4 vss 11f
-Xol4 vdd vss lc4 ocload
-Xls5 vls vss vring n5 p5 ls5 lc5 lvlshift
-XLa5 vss ls5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb5 vss ls5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl5 ls5 vss 11f
-Xol5 vdd vss lc5 ocload
-Xls6 vls vss vring n0 p0 ls6 lc6 lvlshift
-XLa6 vss ls6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb6 vss ls6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl6 ls6 vss 11f
-Xol6 vdd vss lc6 ocload
-Xls7 vls vss vring p1 n1 ls7 lc7 lvlshift
-XLa7 vss ls7 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb7 vss ls7 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl7 ls7 vss 11f
-Xol7 vdd vss lc7 ocload
-Xls8 vls vss vring n2 p2 ls8 lc8 lvlshift
-XLa8 vss ls8 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb8 vss ls8 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl8 ls8 vss 11f
-Xol8 vdd vss lc8 ocload
-Xls9 vls vss vring p3 n3 ls9 lc9 lvlshift
-XLa9 vss ls9 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb9 vss ls9 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl9 ls9 vss 11f
-Xol9 vdd vss lc9 ocload
-Xls10 vls vss vring n4 p4 ls10 lc10 lvlshift
-XLa10 vss ls10 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb10 vss ls10 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl10 ls10 vss 11f
-Xol10 vdd vss lc10 ocload
-Xls11 vls vss vring p5 n5 ls11 lc11 lvlshift
-XLa11 vss ls11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb11 vss ls11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cl11 ls11 vss 11f
-Xol11 vdd vss lc11 ocload
-.ic v(p0)=0
+.include ring_lines.sp
+Xol6 vdd vss lsadc ocload
 
 .control
 set num_threads=1
@@ -119,25 +64,53 @@ if sw_low
   meas tran tlf_l when v(ls0)=$&vh fall=1 td=$&tpf_l
   let tdr_low = tlr_l - tpr_l
   let tdf_low = tlf_l - tpf_l
-  let tq_l = tp_l / 4
-  let t0_l = tlr_l - tq_l
-  meas tran u0_l when v(ls6)=$&vh fall=1 td=$&t0_l
-  let t0_l = tlf_l - tq_l
-  meas tran u1_l when v(ls6)=$&vh rise=1 td=$&t0_l
-  meas tran q3_l when v(ls3)=$&vh rise=1 td=240n
-  let t0_l = q3_l - tq_l
-  meas tran u3_l when v(ls9)=$&vh fall=1 td=$&t0_l
-  meas tran r3_l when v(ls3)=$&vh fall=1 td=240n
-  let t0_l = r3_l - tq_l
-  meas tran u4_l when v(ls9)=$&vh rise=1 td=$&t0_l
-  let w1_l = abs(u0_l - tlr_l)
-  let w2_l = abs(u1_l - tlf_l)
-  let w3_l = abs(u3_l - q3_l)
-  let w4_l = abs(u4_l - r3_l)
-  let w12_l = (w1_l gt w2_l) * w1_l + (w1_l le w2_l) * w2_l
-  let w34_l = (w3_l gt w4_l) * w3_l + (w3_l le w4_l) * w4_l
-  let win_low_ps = 1e12 * ((w12_l gt w34_l) * w12_l + (w12_l le w34_l) * w34_l)
-  print f_low_mhz tdr_low tdf_low win_low_ps
+  * pair windows: every edge of the six pairs from 240n to te_low; ls[k+6]'s opposite edge from a quarter period before ls[k]'s
+  let ts_low = 240n
+  let ne_low = floor(((320n - 1n - tp_l / 2) - ts_low) / tp_l)
+  let ne_low = (ne_low lt 1) + (ne_low ge 1) * ne_low
+  let te_low = ts_low + ne_low * tp_l
+  let tq = tp_l / 4
+  let wm = 0
+  foreach k 0 1 2 3 4 5
+    let jj = $k + 6
+    set j = "$&jj"
+    let m = 1
+    while m le ne_low
+      meas tran tr when v(ls$k)=$&vh rise=$&m td=$&ts_low
+      let t0 = tr - tq
+      meas tran tu when v(ls$j)=$&vh fall=1 td=$&t0
+      let w = abs(tu - tr)
+      let wm = (w gt wm) * w + (w le wm) * wm
+      meas tran tr when v(ls$k)=$&vh fall=$&m td=$&ts_low
+      let t0 = tr - tq
+      meas tran tu when v(ls$j)=$&vh rise=1 td=$&t0
+      let w = abs(tu - tr)
+      let wm = (w gt wm) * w + (w le wm) * wm
+      let m = m + 1
+    end
+  end
+  let win_low_ps = 1e12 * wm
+  * ck edges in the span (one after each reference edge, every 10 ns from 2 ns) and the nearest line crossing to each,
+  * the one of each line within a quarter period after tck - T/4
+  let n_ck_low = 0
+  let dm = 0
+  let tg = 2n + 10n * ceil((ts_low - 2n) / 10n)
+  while tg le te_low
+    let t0 = tg - 1n
+    meas tran tck when v(xpc.ck)=$&vh cross=1 td=$&t0
+    let n_ck_low = n_ck_low + 1
+    let dn = 1
+    let t0 = tck - tq
+    foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+      meas tran tl when v(ls$k)=$&vh cross=1 td=$&t0
+      let d = abs(tl - tck)
+      let dn = (d lt dn) * d + (d ge dn) * dn
+    end
+    let dm = (dn gt dm) * dn + (dn le dm) * dm
+    let tg = tg + 10n
+  end
+  let dck_low_ps = 1e12 * dm
+  print f_low_mhz tdr_low tdf_low win_low_ps n_ck_low dck_low_ps
 end
 destroy all
 alter iref dc = 40e-6
@@ -171,27 +144,55 @@ meas tran tpf_m when pn_m=0 fall=1 td=50n
 meas tran tlf_m when v(ls0)=$&vh fall=1 td=$&tpf_m
 let tdr_f600 = tlr_m - tpr_m
 let tdf_f600 = tlf_m - tpf_m
-let tq_m = tp_m / 4
-let t0_m = tlr_m - tq_m
-meas tran u0_m when v(ls6)=$&vh fall=1 td=$&t0_m
-let t0_m = tlf_m - tq_m
-meas tran u1_m when v(ls6)=$&vh rise=1 td=$&t0_m
-meas tran q3_m when v(ls3)=$&vh rise=1 td=50n
-let t0_m = q3_m - tq_m
-meas tran u3_m when v(ls9)=$&vh fall=1 td=$&t0_m
-meas tran r3_m when v(ls3)=$&vh fall=1 td=50n
-let t0_m = r3_m - tq_m
-meas tran u4_m when v(ls9)=$&vh rise=1 td=$&t0_m
-let w1_m = abs(u0_m - tlr_m)
-let w2_m = abs(u1_m - tlf_m)
-let w3_m = abs(u3_m - q3_m)
-let w4_m = abs(u4_m - r3_m)
-let w12_m = (w1_m gt w2_m) * w1_m + (w1_m le w2_m) * w2_m
-let w34_m = (w3_m gt w4_m) * w3_m + (w3_m le w4_m) * w4_m
-let win_f600_ps = 1e12 * ((w12_m gt w34_m) * w12_m + (w12_m le w34_m) * w34_m)
+* pair windows: every edge of the six pairs from 50n to te_f600; ls[k+6]'s opposite edge from a quarter period before ls[k]'s
+let ts_f600 = 50n
+let ne_f600 = floor((64n - ts_f600) / tp_m)
+let ne_f600 = (ne_f600 lt 1) + (ne_f600 ge 1) * ne_f600
+let te_f600 = ts_f600 + ne_f600 * tp_m
+let tq = tp_m / 4
+let wm = 0
+foreach k 0 1 2 3 4 5
+  let jj = $k + 6
+  set j = "$&jj"
+  let m = 1
+  while m le ne_f600
+    meas tran tr when v(ls$k)=$&vh rise=$&m td=$&ts_f600
+    let t0 = tr - tq
+    meas tran tu when v(ls$j)=$&vh fall=1 td=$&t0
+    let w = abs(tu - tr)
+    let wm = (w gt wm) * w + (w le wm) * wm
+    meas tran tr when v(ls$k)=$&vh fall=$&m td=$&ts_f600
+    let t0 = tr - tq
+    meas tran tu when v(ls$j)=$&vh rise=1 td=$&t0
+    let w = abs(tu - tr)
+    let wm = (w gt wm) * w + (w le wm) * wm
+    let m = m + 1
+  end
+end
+let win_f600_ps = 1e12 * wm
+* ck edges in the span (one after each reference edge, every 10 ns from 2 ns) and the nearest line crossing to each,
+* the one of each line within a quarter period after tck - T/4
+let n_ck_f600 = 0
+let dm = 0
+let tg = 2n + 10n * ceil((ts_f600 - 2n) / 10n)
+while tg le te_f600
+  let t0 = tg - 1n
+  meas tran tck when v(xpc.ck)=$&vh cross=1 td=$&t0
+  let n_ck_f600 = n_ck_f600 + 1
+  let dn = 1
+  let t0 = tck - tq
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+    meas tran tl when v(ls$k)=$&vh cross=1 td=$&t0
+    let d = abs(tl - tck)
+    let dn = (d lt dn) * d + (d ge dn) * dn
+  end
+  let dm = (dn gt dm) * dn + (dn le dm) * dm
+  let tg = tg + 10n
+end
+let dck_f600_ps = 1e12 * dm
 meas tran ils_m avg i(vls) from=40n to=70n
 let p_ls_f600_mw = -ils_m * vsup * 1e3
-print f_f600_mhz vr_f600 ls_hi_f600 ls_lo_f600 tdr_f600 tdf_f600 win_f600_ps p_ls_f600_mw
+print f_f600_mhz vr_f600 ls_hi_f600 ls_lo_f600 tdr_f600 tdf_f600 win_f600_ps n_ck_f600 dck_f600_ps p_ls_f600_mw
 let window_ps = win_f600_ps
 print window_ps
 destroy all
@@ -211,27 +212,55 @@ meas tran tpf_t when pn_t=0 fall=1 td=50n
 meas tran tlf_t when v(ls0)=$&vh fall=1 td=$&tpf_t
 let tdr_top = tlr_t - tpr_t
 let tdf_top = tlf_t - tpf_t
-let tq_t = tp_t / 4
-let t0_t = tlr_t - tq_t
-meas tran u0_t when v(ls6)=$&vh fall=1 td=$&t0_t
-let t0_t = tlf_t - tq_t
-meas tran u1_t when v(ls6)=$&vh rise=1 td=$&t0_t
-meas tran q3_t when v(ls3)=$&vh rise=1 td=50n
-let t0_t = q3_t - tq_t
-meas tran u3_t when v(ls9)=$&vh fall=1 td=$&t0_t
-meas tran r3_t when v(ls3)=$&vh fall=1 td=50n
-let t0_t = r3_t - tq_t
-meas tran u4_t when v(ls9)=$&vh rise=1 td=$&t0_t
-let w1_t = abs(u0_t - tlr_t)
-let w2_t = abs(u1_t - tlf_t)
-let w3_t = abs(u3_t - q3_t)
-let w4_t = abs(u4_t - r3_t)
-let w12_t = (w1_t gt w2_t) * w1_t + (w1_t le w2_t) * w2_t
-let w34_t = (w3_t gt w4_t) * w3_t + (w3_t le w4_t) * w4_t
-let win_top_ps = 1e12 * ((w12_t gt w34_t) * w12_t + (w12_t le w34_t) * w34_t)
+* pair windows: every edge of the six pairs from 50n to te_top; ls[k+6]'s opposite edge from a quarter period before ls[k]'s
+let ts_top = 50n
+let ne_top = floor((64n - ts_top) / tp_t)
+let ne_top = (ne_top lt 1) + (ne_top ge 1) * ne_top
+let te_top = ts_top + ne_top * tp_t
+let tq = tp_t / 4
+let wm = 0
+foreach k 0 1 2 3 4 5
+  let jj = $k + 6
+  set j = "$&jj"
+  let m = 1
+  while m le ne_top
+    meas tran tr when v(ls$k)=$&vh rise=$&m td=$&ts_top
+    let t0 = tr - tq
+    meas tran tu when v(ls$j)=$&vh fall=1 td=$&t0
+    let w = abs(tu - tr)
+    let wm = (w gt wm) * w + (w le wm) * wm
+    meas tran tr when v(ls$k)=$&vh fall=$&m td=$&ts_top
+    let t0 = tr - tq
+    meas tran tu when v(ls$j)=$&vh rise=1 td=$&t0
+    let w = abs(tu - tr)
+    let wm = (w gt wm) * w + (w le wm) * wm
+    let m = m + 1
+  end
+end
+let win_top_ps = 1e12 * wm
+* ck edges in the span (one after each reference edge, every 10 ns from 2 ns) and the nearest line crossing to each,
+* the one of each line within a quarter period after tck - T/4
+let n_ck_top = 0
+let dm = 0
+let tg = 2n + 10n * ceil((ts_top - 2n) / 10n)
+while tg le te_top
+  let t0 = tg - 1n
+  meas tran tck when v(xpc.ck)=$&vh cross=1 td=$&t0
+  let n_ck_top = n_ck_top + 1
+  let dn = 1
+  let t0 = tck - tq
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+    meas tran tl when v(ls$k)=$&vh cross=1 td=$&t0
+    let d = abs(tl - tck)
+    let dn = (d lt dn) * d + (d ge dn) * dn
+  end
+  let dm = (dn gt dm) * dn + (dn le dm) * dm
+  let tg = tg + 10n
+end
+let dck_top_ps = 1e12 * dm
 meas tran ils_t avg i(vls) from=40n to=70n
 let p_ls_top_mw = -ils_t * vsup * 1e3
-print f_top_mhz vr_top ls_hi_top ls_lo_top tdr_top tdf_top win_top_ps p_ls_top_mw
+print f_top_mhz vr_top ls_hi_top ls_lo_top tdr_top tdf_top win_top_ps n_ck_top dck_top_ps p_ls_top_mw
 destroy all
 .endc
 .end

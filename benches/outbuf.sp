@@ -2,9 +2,10 @@
 * outbuf bench: the ADC clock buffer on its real shifter line
 * ---------------------------------------------------------------------------------------------
 * The ring runs from a pfet mirror like the DAC's, as the level-shifter bench drives it; twelve
-* level shifters on it as in the dco level, each first output loaded like a sampled line, each
-* second output like a buffer's input; shifter 6's second output (in, the dco level's lsadc)
-* drives the outbuf into 300 fF (the ADC clock pin).
+* level shifters on it as in the dco level, each first output loaded as in the loop (its routes
+* and the real phase converter clocked at 50 MHz), each second output like a buffer's input;
+* shifter 6's second output (lsadc, as the dco level names it) drives the outbuf into 300 fF (the
+* ADC clock pin). Set-up shared with the level-shifter bench: benches/ring_lines.sp.
 * Prints, over four whole periods of out from 60 ns: outbuf_f_mhz (the line's frequency),
 * outbuf_rise_ps / outbuf_fall_ps (20-80 %), outbuf_duty_pct (out at vdd/2), outbuf_in_duty_pct
 * (the input line's own), outbuf_delay_ps (in to out at vdd/2, rising), outbuf_power_mw (the
@@ -18,91 +19,27 @@
 .include ../analog/ring.sp
 .include ../analog/lvlshift.sp
 .include ../analog/ocload.sp
+.include ../analog/pc.sp
 .include ../analog/outbuf.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies: the buffer alone on vdb
 Vdd vdd 0 {vdd}
+Vls vls 0 {vdd}
+Vdig vdig 0 {vdd}
 Vdb vdb 0 {vdd}
 Vss vss 0 0
 
-* ring current: 1600 mirror units from a diode of 160 carrying iref
+* ring current into the shared mirror
 * 56 uA puts the ring at twice the width at 591 MHz at tt; the other corners run at their own frequency (printed).
 Iref dg 0 56u
-XMD dg dg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=160
-XMS vring dg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1600
-Cw_dg dg vss 5f
 Cw_vring vring vss 10f
-Xring vring vss p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring
+.include ring_lines.sp
 
-* twelve shifters, inputs as in the dco level, so that every ring node drives its two shifter gates
-Xls0 vdd vss vring p0 n0 ls0 oc0 lvlshift
-Xls1 vdd vss vring n1 p1 ls1 oc1 lvlshift
-Xls2 vdd vss vring p2 n2 ls2 oc2 lvlshift
-Xls3 vdd vss vring n3 p3 ls3 oc3 lvlshift
-Xls4 vdd vss vring p4 n4 ls4 oc4 lvlshift
-Xls5 vdd vss vring n5 p5 ls5 oc5 lvlshift
-Xls6 vdd vss vring n0 p0 ls6 in lvlshift
-Xls7 vdd vss vring p1 n1 ls7 oc7 lvlshift
-Xls8 vdd vss vring n2 p2 ls8 oc8 lvlshift
-Xls9 vdd vss vring p3 n3 ls9 oc9 lvlshift
-Xls10 vdd vss vring n4 p4 ls10 oc10 lvlshift
-Xls11 vdd vss vring p5 n5 ls11 oc11 lvlshift
-
-* sampled lines: two latch input gates (sa_latch's input pair, W 5.5) and the phase bus route (11 fF)
-* Hazard: static gates, not the latches' state-dependent load; the loop bench sees their kick.
-XLa0 vss ls0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb0 vss ls0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls0 ls0 vss 11f
-XLa1 vss ls1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb1 vss ls1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls1 ls1 vss 11f
-XLa2 vss ls2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb2 vss ls2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls2 ls2 vss 11f
-XLa3 vss ls3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb3 vss ls3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls3 ls3 vss 11f
-XLa4 vss ls4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb4 vss ls4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls4 ls4 vss 11f
-XLa5 vss ls5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb5 vss ls5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls5 ls5 vss 11f
-XLa6 vss ls6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb6 vss ls6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls6 ls6 vss 11f
-XLa7 vss ls7 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb7 vss ls7 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls7 ls7 vss 11f
-XLa8 vss ls8 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb8 vss ls8 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls8 ls8 vss 11f
-XLa9 vss ls9 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb9 vss ls9 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls9 ls9 vss 11f
-XLa10 vss ls10 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb10 vss ls10 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls10 ls10 vss 11f
-XLa11 vss ls11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-XLb11 vss ls11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-Cw_ls11 ls11 vss 11f
-
-* second outputs: a copy of the buffer's input and route; shifter 6's the buffer itself
-Xo0 vdd vss oc0 ocload
-Xo1 vdd vss oc1 ocload
-Xo2 vdd vss oc2 ocload
-Xo3 vdd vss oc3 ocload
-Xo4 vdd vss oc4 ocload
-Xo5 vdd vss oc5 ocload
-Xo7 vdd vss oc7 ocload
-Xo8 vdd vss oc8 ocload
-Xo9 vdd vss oc9 ocload
-Xo10 vdd vss oc10 ocload
-Xo11 vdd vss oc11 ocload
-Cw_in in vss 9f
-Xob vdb vss in out outbuf
+* the buffer on shifter 6's second output, its route as in bamtune_analog
+Cw_lsadc lsadc vss 9f
+Xob vdb vss lsadc out outbuf
 Cload out vss 300f
-.ic v(p0)=0
 
 .control
 set num_threads=1
@@ -115,8 +52,8 @@ let ta = 60n
 * the line's period from four of its own periods
 let p1 = -1
 let p5 = -1
-meas tran p1 when v(in)=$&v50 rise=1 from=$&ta
-meas tran p5 when v(in)=$&v50 rise=5 from=$&ta
+meas tran p1 when v(lsadc)=$&v50 rise=1 from=$&ta
+meas tran p5 when v(lsadc)=$&v50 rise=5 from=$&ta
 if p5 < 0
   echo "outbuf_bench: FAIL the line does not run (fewer than five rises after 60 ns)"
   quit 1
@@ -154,9 +91,9 @@ while n < 4
   let i1 = -1
   let i2 = -1
   let i3 = -1
-  meas tran i1 when v(in)=$&v50 rise=1 from=$&tci
-  meas tran i2 when v(in)=$&v50 fall=1 from=$&i1
-  meas tran i3 when v(in)=$&v50 rise=1 from=$&i2
+  meas tran i1 when v(lsadc)=$&v50 rise=1 from=$&tci
+  meas tran i2 when v(lsadc)=$&v50 fall=1 from=$&i1
+  meas tran i3 when v(lsadc)=$&v50 rise=1 from=$&i2
   if tr < 0
     echo "outbuf_bench: FAIL no rising edge in period $&n"
     let fails = fails + 1
@@ -183,7 +120,7 @@ let duty_pct = sd/4*100
 let duty_in_pct = sdi/4*100
 * polarity: a quarter period after an input rise the output must be high
 let tp = -1
-meas tran tp when v(in)=$&v50 rise=1 from=$&ta
+meas tran tp when v(lsadc)=$&v50 rise=1 from=$&ta
 let tq = tp + T/4
 meas tran vq find v(out) at=$&tq
 let to = -1
