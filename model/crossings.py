@@ -485,7 +485,8 @@ def judge(block, case, fig, others):
                 rows.append((name, value, f"miss: ls0 does not switch at {LS_LOW_RING_UA:.0f} uA, within the "
                                           f"used codes (the lowest code gives {imin:.1f} uA)"))
         w, f6 = fig.get("window_ps"), fig.get("f_f600_mhz")
-        name = (f"same-side window of ls0/ls6 and ls3/ls9 <= {LS_WINDOW_PS:.0f} ps at 600 MHz (window_ps"
+        name = (f"same-side window of ls[k]/ls[k+6], every edge across ck's fall and rise, <= {LS_WINDOW_PS:.0f} ps "
+                "at 600 MHz (window_ps"
                 + ("" if f6 is None else f", the bench's f600 case at {f6:.1f} MHz") + ")")
         if w is None:
             rows.append((name, "-", "miss: no figure"))
