@@ -58,10 +58,10 @@ Cw_ls10 ls10 vss 11f
 Cw_ls11 ls11 vss 11f
 
 * reference: 50 MHz through a kit buffer, as in the loop bench
-* Hazard: a step one rounding unit from the pulse's breakpoint stopped a run ("timestep too small",
-* 2.5e-23 s, at a reference edge, tt 125 C); minbreak as in the tuning runs.
-.options minbreak=1e-15
-Vref fref_src 0 PULSE(0 {vdd} 2n 150p 150p 9.85n 20n)
+* Hazard: with the loop's 9.85 ns width the low case at tt 125 C stopped at the start of a falling
+* edge (172 ns, "timestep too small", 2.5e-23 s, on vref's branch; minbreak 1e-15 or 1e-13, rshunt
+* and 50 ohm in series did not help): the width is 0.1 ps longer.
+Vref fref_src 0 PULSE(0 {vdd} 2n 150p 150p 9.8501n 20n)
 Xfrefbuf fref_src vss vss vdig vdig fref sky130_fd_sc_hd__buf_4
 Cw_fref fref vss 20f
 
