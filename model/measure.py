@@ -549,9 +549,11 @@ def latch_frame_phase(t, ck, ls0, ls6, level, aperture):
     The instants are the rising crossings of the samplers' clock ck at `level` plus `aperture`
     (where the latches decide, design review U1); the phase counts from the pair crossings where
     ls0 comes up through ls6, latch 0's boundary (T1). Instants outside the span of those
-    crossings are left out. A negative or non-finite aperture raises."""
-    if not np.isfinite(aperture) or aperture < 0:
-        raise ValueError(f"the aperture must be a finite delay >= 0, not {aperture}")
+    crossings are left out. The aperture may be negative (latches behind an isolating stage decide
+    on a pair crossing that came before their clock); a non-finite one, or one of 1 ns or more,
+    raises."""
+    if not np.isfinite(aperture) or abs(aperture) >= 1e-9:
+        raise ValueError(f"the aperture must be a finite delay within 1 ns, not {aperture}")
     t, ck, ls0, ls6 = _series(t, ck, ls0, ls6)
     inst = crossings(t, ck, level, "rise") + aperture
     frame, _ = pair_crossings(t, ls0, ls6)

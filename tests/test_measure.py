@@ -718,7 +718,9 @@ def test_latch_frame_phase_known_delay_and_refusals():
     _, ph3 = measure.latch_frame_phase(t, ck, b, a, 0.9, 250e-12)
     assert np.allclose(measure.wrap(ph3 - ph2[:ph3.size]), 0.5, atol=2e-3) or \
         np.allclose(measure.wrap(ph3 - ph2[:ph3.size]), -0.5, atol=2e-3)
-    for bad in (-1e-12, np.nan):
+    inst4, ph4 = measure.latch_frame_phase(t, ck, a, b, 0.9, -250e-12)
+    assert np.allclose(measure.wrap(ph4 - ph[:ph4.size]), -0.15, atol=1e-3)
+    for bad in (1e-9, np.nan):
         with pytest.raises(ValueError):
             measure.latch_frame_phase(t, ck, a, b, 0.9, bad)
     with pytest.raises(ValueError):

@@ -343,7 +343,7 @@ def test_phase_is_read_at_the_aperture(tmp_path, vdd):
     # read twice as late, it sits 1.3 steps above the aim: no lock either
     assert "lock_us" not in run.loop_figures(tmp_path, aperture=2 * late)
     with pytest.raises(ValueError):
-        run.loop_figures(tmp_path, aperture=-late)
+        run.loop_figures(tmp_path, aperture=np.inf)
 
 
 def test_logic_lock_flag_time(tmp_path, vdd):
