@@ -15,8 +15,8 @@
 *          the samplers' instant (f: ls0's phase there, as tcheck reads it).
 * Polarities: the TSPC flip-flops invert, so chain stage 1 gives not(frefd), stage 2 frefd; X gives
 * xn = not X, Y gives y = X delayed; refref = nor(xn, y), buffered.
-* Device count: 4 TSPC x 9 + X, Y 2 x 9 + sampler 30 (two isolating stages, a clock slice, the latch) + inverters (ls0b, l0n, tcb, fref delay 2) 10 + mux 4
-* + nor 4 + refref driver 4 = 106.
+* Device count: 4 TSPC x 9 + X, Y 2 x 9 + sampler 21 + inverters (ls0b, l0n, tcb, fref delay 2) 10 + mux 4
+* + nor 4 + refref driver 4 = 97.
 
 .subckt edge_det_tspc vdd vss clk d qn
 * Positive-edge true-single-phase-clock flip-flop (9 MOSFETs), inverting: qn = not d sampled at
@@ -51,62 +51,66 @@ Cw_qn qn vss 1.5f
 .ends edge_det_tspc
 
 .subckt edge_det_sa vdd vss clk inp inn q
-* tcheck sampler: the phase converter's sampling path device for device (L1, U1): two isolating
-* stages as analog/pc_iso.sp, one slice of pc_clkdrv and a copy of analog/sa_latch.sp, so that
-* tcheck decides at the pl latches' instant. The stages invert: the latch sees inn against inp.
-XIsn bn inp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ pc_iso XMn
-XIsp bn inp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ pc_iso XMp
-XIrn bp inn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ pc_iso XMn
-XIrp bp inn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ pc_iso XMp
-Cw_bn bn vss 3f
-Cw_bp bp vss 3f
-* one slice of pc_clkdrv
+* tcheck sampler: a device-for-device copy of analog/sa_latch.sp with one slice of the phase
+* converter's clock driver pc_clkdrv (clock buffer, StrongARM, NAND SR latch), so that tcheck
+* samples ls0 at the same instant after fref as the phase converter's latches sample their phases
+* (pc drives them from one twelve-slice pc_clkdrv: the same fan-out a slice). L1: tcheck alone names the half
+* cycle of the phase code; the two must not disagree by a phase step. Keep it equal to them.
+
+* local clock buffer, first inverter: minimum, so fref sees ~2 fF a latch
 XMc1n ckb clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMc1p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* local clock buffer, second inverter: taper 3, ~25 ps edge into the tail and precharge gates (~9 fF)
 XMc2n ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=1
 XMc2p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+* tail switch: 4.0 um pulls the pair sources down in ~15 ps at tt
+XMt tail ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* input pair (inp): lvt, minimum length for speed; 5.5 um wide so W*L meets the offset
+XMip dn inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
+* input pair (inn): matched to Mip
+XMin dp inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
+* latch nmos (inp side): 1.5 um for a fast regeneration; its offset is divided by the pair gain
+XMnn xn xp dn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
+* latch nmos (inn side): matched to Mnn
+XMnp xp xn dp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
+* latch pmos (inp side): restores the losing node to vdd; 1 um keeps xn light
+XMpn xn xp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* latch pmos (inn side): matched to Mpn
+XMpp xp xn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* precharge xn: 0.84 um resets ~8 fF in well under the 10 ns clk-low time
+XMrn xn ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* precharge xp: matched to Mrn
+XMrp xp ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* SR latch: q = nand(xn, qb), qb = nand(xp, q); xn low (inp won) sets q, xp low resets it,
+* both high (precharge) holds. Each of xn, xp sees one NAND input: equal loads keep the core symmetric.
+* set pull-up: 0.84 um drives q (a logic flip-flop input and wire, ~5 fF) in ~40 ps
+XMa1 q xn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* hold pull-up: same as Ma1
+XMa2 q qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* stacked pull-down: 0.84 um a device, two in series match the pull-ups
+XMa3 q xn sq vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* stacked pull-down, same as Ma3
+XMa4 sq qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* reset pull-up: mirror of Ma1
+XMb1 qb xp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* hold pull-up: mirror of Ma2
+XMb2 qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* stacked pull-down: mirror of Ma3
+XMb3 qb xp sqb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* stacked pull-down: mirror of Ma4
+XMb4 sqb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* wire loads (estimates, not designed capacitors)
 Cw_ckb ckb vss 0.5f
 Cw_ck ck vss 1.5f
-* the latch, inp = bp (the complement's stage), inn = bn
-* StrongARM core
-XMt tail ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ tail switch: pulls the pair's sources down in about 15 ps at tt
-XMip dn bp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1  $ lvt, minimum L for speed; W*L = 0.82 um^2 for the offset: the pair gives about 7.5 of the latch's 9.8 mV sigma (tt_mm, 32 draws)
-XMin dp bn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1  $ matched to XMip
-XMnn xn xp dn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1  $ latch nmos: fast regeneration; the devices behind the pair add about 6 mV of offset sigma in quadrature
-XMnp xp xn dp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1  $ matched to XMnn
-XMpn xn xp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ latch pmos: restores the losing node; 1 um keeps xn light
-XMpp xp xn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ matched to XMpn
-* precharge and equalisation (clk low)
-XMrn xn ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ resets xn (about 8 fF) in well under the clock's low half
-XMrp xp ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ matched to XMrn
-XMe dn ck dp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ minimum: dn, dp charge only to vdd - Vt through the latch nmos; shorting them takes the last decision's residue (dn - dp 0.6 mV) to 0.04 mV without raising them, so the pair is not slowed
-* buffers: xn and xp each see one inverter whose output is low at every decision, whatever q holds
-XIn1 sn xn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ minimum: lighter than a NAND input, xn, xp split 30 ps sooner; the SR latch's own gates on xn, xp loaded them by its state (14 mV of hysteresis at tt)
-XIp1 sn xn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ 2x for equal edges
-XIn2 sp xp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ matched to XIn1
-XIp2 sp xp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ matched to XIp1
-* SR latch: q = nor(sp, qb), qb = nor(sn, q); sn high sets q, sp high resets it, both low hold
-XMa1 q sp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ reset pull-down: q (a flip-flop input and wire, about 5 fF) falls one gate after sp, 240 ps after ck at 10 mV, tt
-XMa2 q qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ hold pull-down: minimum, it only holds
-XMa3 sq sp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1  $ stacked pull-up, 2x the pull-down: q rises two gates after sn, 300 ps after ck at 10 mV, tt (pl is read at fref's fall)
-XMa4 q qb sq vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1  $ stacked pull-up, same as XMa3
-XMb1 qb sn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ set pull-down: mirror of XMa1
-XMb2 qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ hold pull-down: mirror of XMa2
-XMb3 sqb sn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1  $ mirror of XMa3
-XMb4 qb q sqb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1  $ mirror of XMa4
-* estimated wire loads
 Cw_tail tail vss 1f
 Cw_dn dn vss 1f
 Cw_dp dp vss 1f
 Cw_xn xn vss 1.5f
 Cw_xp xp vss 1.5f
-Cw_sn sn vss 0.5f
-Cw_sp sp vss 0.5f
 Cw_sq sq vss 0.5f
 Cw_sqb sqb vss 0.5f
 Cw_qb qb vss 1f
 Cw_q q vss 2f
-
 .ends edge_det_sa
 
 .subckt edge_det vdd vss fref ls0 ls3 ls9 refref tcheck

@@ -386,7 +386,11 @@ def loop_figures(folder, log_text="", aperture=0.0):
         print(f"loop: the logic's lock flag: {miss}", file=sys.stderr)
     n_ref = int((t[-1] - t_lock) * FREF) - 1
     if n_ref < 16:
-        raise BenchError(f"only {n_ref} reference cycles after lock: too few for the spur")
+        # a lock too late for sixteen cycles after it: the other figures over the last microsecond
+        print(f"loop: only {n_ref} reference cycles after lock; the other figures are read over the "
+              f"record's last microsecond", file=sys.stderr)
+        t_lock = t_from = t[-1] - NO_LOCK_TAIL
+        n_ref = int(NO_LOCK_TAIL * FREF) - 1
     t0 = t[-1] - n_ref / FREF
     out["spur_dbc"] = measure.spur_dbc(t, wave["v(clk_adc)"], FCW_LOOP * FREF, FREF, t0, n_ref, kmax=11)
     out["power_mw"] = (measure.power_mw(t, wave["i(vdd)"], vdd, t0, t[-1])
@@ -467,9 +471,15 @@ def bench_loop():
     # the model from the same start (model/agreement.py): its curve runs, one after the other on
     # this run's one core, then the model run (model_err_pct)
     import agreement
-    curve = agreement.measured_curve(folder, header, netlist, folder / "kit_cells.sp", regs)
-    for name, value in agreement.from_loop(folder, curve, params, figures, LOOP_VECTORS, LOCK_FRACTION, T_STOP,
-                                           instant["aperture_ps"] * 1e-12).items():
+    try:
+        curve = agreement.measured_curve(folder, header, netlist, folder / "kit_cells.sp", regs)
+        model = agreement.from_loop(folder, curve, params, figures, LOOP_VECTORS, LOCK_FRACTION, T_STOP,
+                                    instant["aperture_ps"] * 1e-12)
+    except agreement.AgreementError as failure:
+        # no model figure, so model_agreement fails at this corner; the transistors' figures stand
+        print(f"bench loop: no model agreement: {failure}", file=sys.stderr)
+        return
+    for name, value in model.items():
         say(name, value)
 
 
