@@ -671,3 +671,56 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        0.047 / 0.241 read from the waveforms of that of ecc8797 (first sizes). Which residual a
        run gets is chance, as the review says: the noise bench over ten residuals is not built.
      - open (pending: jitter)
+   * - U1
+     - The loop bench read the phase where pc's ck crosses vdd/2, before the latches decide, so
+       its lock row read "no lock" at ss where the logic had locked.
+     - blocking
+     - Built: the aperture deck (model/aperture.py, benches/aperture.sp: the real phase converter
+       on the loop's line loads, the pair crossing moved past ck until the decision flips,
+       loop.aperture_ps); the loop bench reads the lock, the locked phase and the agreement's phase
+       at ck plus that instant and prints loop.code_mismatch and the logic's own lock flag
+       (loop.lock_flag_us); the model's samplers take the same instant (tb_agree's T_AP). The
+       readers have known-answer tests (tests/test_aperture.py, tests/test_run.py,
+       tests/test_measure.py).
+     - On the former record of tt (this session's rerun of 2c80eb4's loop with the codes and
+       latches recorded) code_mismatch reads 27 cycles at ck, 0 at ck + 65 ps and 36 at ck + 80
+       ps: the review's 65 ps. On the isolated latches the deck reads -27.4 ps (tt), -27.6 (ss) and
+       -27.2 (ff), and the loops' latches agree with their pairs 0-10, 10-20 and -20-0 ps after
+       ck: code_mismatch 2 at tt and 28 at ss at the deck's instant.
+     - open (pending: lock_transistors, aperture_deck)
+   * - U2
+     - The latches' clock kicked the phase lines (36-43 ps peak to peak) and pulled the ring onto
+       the reference: plateaus of 15-17 cycles at exactly twelve reference periods.
+     - blocking
+     - Built: an isolating inverter (pc_iso, 1/2 um) between each line and its two latches; the
+       loop bench prints the kick and the longest plateau (loop.plateau_cycles); the lvlshift
+       bench runs with the real phase converter clocked (benches/ring_lines.sp); the shifter's
+       pull-up at 2.15 um for the pair window on the lighter line.
+     - Loop runs on the isolated latches (standalone, this session): line_kick_pp_ps 6.4 (tt),
+       3.6 (ss), 8.4-9.6 (ff) against 36-43 before; plateau_cycles 12 (tt), 0 (ss), 1 (ff);
+       phases rows at the latches' real boundaries 5.26 and 5.03 % worst at ss (5.44 and 5.26
+       before); lvlshift_window 16.4 and 16.6 ps at ss and ff 125 C.
+     - open (pending: plateaus)
+   * - U3
+     - The model's curve runs below 0 C carried gmin 1e-10, 0.56 mV on vbp and the curve 0.85 %
+       fast at ff.
+     - major
+     - Built: each curve run's operating point is seeded by a short run with gmin raised, and
+       the run itself takes the loop deck's options; a guard holds every curve run's DC vbp and
+       vcas within 50 uV and 0.2 mV of the loop deck's.
+     - At ff the curve run's DC vbp and vcas equal the loop deck's to 9 digits (0.823826870 and
+       0.455463567 V) and band 22 reads 0.80 % slower than with the raised gmin; model_start_err_pct
+       at ff waits for a loop run that locks at the bench's instant.
+     - covered; model_agreement open (pending)
+   * - U4
+     - The fine code takes only the integrator's whole part: the locked phase has no rest.
+     - major
+     - Not built yet (the fine dither).
+     - None yet.
+     - open
+   * - U5
+     - The counter's capture races the next count at crossing d's top code (1270 MHz).
+     - minor
+     - Not built yet (the hold margin).
+     - None yet.
+     - open (pending: crossings)

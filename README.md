@@ -176,9 +176,10 @@ core-minutes, cpu_min: the CPU time of its process and of every child it waited 
 Icarus, the scripts they start; model/cpu.py, and for the ring's deck benches/ngspice_cpu.py), a
 failed run's too, and `make account` (the end of `make test`) sums them by bench and fault from
 the run folders, with each run's wall minutes from its folder's file times. The table is that
-account of the CI run above (`python3 model/results_table.py`); the tuning, model, phases and
-counter runs run at nice 10, so that the three loop runs and their curve runs keep whole cores
-while the niced runs share the rest, and their wall minutes are those of a shared machine. signoff's
+account of the CI run above (`python3 model/results_table.py`). Each run is one process on one core, none
+niced, and no more runs go at once than the machine has cores (Makefile JOBS), the loop's first, so
+that a run's wall time follows its own cost; each guard (`minutes` in signoff/bamtune.toml) is three
+times a run on a free core. signoff's
 own checks (DRC, LVS, extraction of the ring: under a minute) and the unit tests (pytest on every
 core, 0.9 minutes) print none. Against the architecture's budgets: the whole run took 38.6 wall
 minutes (60) and 258.6 core-minutes (420); the tuning runs 5.1-7.9 core-minutes a run (10) and the

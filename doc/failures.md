@@ -650,3 +650,29 @@ it is not fixed). Newest last within each part.
     fraction moves the fine code), 1.0-1.15 steps below the aim where the samplers' clock crosses
     vdd/2. Fix: the bench reads the phase in latch 0's frame; the loop's rest one boundary low
     stays open (signoff pending, lock_transistors).
+88. **The latches' clock pulled the ring onto the reference** (design review U2; a scratch deck of
+    two lines driven by the shifter's output stage into latches 0 and 6 with their clock slices, at
+    tt, ss and ff). While ck is high the on side of each latch's 5.5 um input pair is a strongly
+    inverted channel, so every line is heavier in that half period: its edges came 14-21 ps later
+    than with ck held low, and an edge within 200 ps after ck's rise moved by -3.5 to +13 ps with
+    its place. At the reference rate that pulls the ring: the loop held twelve reference periods a
+    cycle for 12-17 cycles with its code held. Fix: an isolating inverter (pc_iso, 1/2 um) between
+    each line and its two latches; the same deck reads under 0.5 ps at every corner, and the loops'
+    line_kick_pp_ps 3.6-9.6 ps. The lighter line moved the shifters' balance: the pair window read
+    20.86 ps at ff 125 C on the clocked lvlshift bench, and the pull-up at 2.15 um brings it to
+    16.6 ps (16.4 at ss 125 C).
+89. **The aperture deck's instant is not where the loop's latches decide** (the loop runs on the
+    isolated latches at tt, ss and ff). The deck (a 2 ns reference, lines from copies of the
+    shifter's output stage on 100 ps PWL edges) reads 27-29 ps before ck at every corner; read
+    there the loops' latches disagree with their pairs in 2 (tt) and 28 (ss) cycles, while read at
+    0-10, 10-20 and -20-0 ps after ck they agree in every cycle. A latch decides later after a long
+    rest: at the loop's 20 ns period the deck reads -19.4 ps at tt. Not mended: the lines' edges
+    in the deck against the shifters' are the next suspect (signoff pending: aperture_deck).
+90. **The latch remembered its last decision** (its bench under gear, tt, ss, ff). The NAND SR
+    latch loaded xn and xp by its state: 14, 13 and 20 mV of hysteresis (6 mV in the committed
+    bench, whose trap ringing hid it), so no 1 mV input resolved. Fix: an inverter on each of xn
+    and xp, a NOR SR latch behind them, and a dn-dp equaliser: 1.04 mV (one ramp step).
+91. **The tcheck sampler on the phase converter's path miscounted** (`signoff sim ... counter`, ss,
+    -40 C, 1.89 V: one failure). Giving edge_det's sampler two isolating stages and the new latch,
+    so that tcheck decides at the pl latches' instant, moved the chains' quarter period. Taken
+    back; the sampler stays the former latch (signoff pending: tcheck_instant).
