@@ -4,8 +4,8 @@
 * The fixed part of the aperture deck; model/aperture.py puts the corner's header, the cells'
 * netlist, the pc level and the kit driver cells above it, and below it .param tref, each line
 * driver's input source (the pair crossings it places), the simulator options and the record.
-* The reference is the loop bench's, at a period of tref (shorter than 20 ns: the latches decide
-* within a nanosecond of ck and precharge within tref/2 - 150 ps of ck low).
+* The reference is the loop bench's, at its period tref. The drivers' edges are sharper than the
+* shifters': the deck's instant holds where the latches' own inputs cross, not where the lines do.
 
 * ---- supplies ----
 Vdd vdd 0 {vdd}
@@ -16,14 +16,14 @@ Vref fref_src 0 PULSE(0 {vdd} 2n 150p 150p {tref/2-150p} {tref})
 Xfrefbuf fref_src vss vss vdd vdd fref sky130_fd_sc_hd__buf_4
 Cw_fref fref vss 20f $ the loop bench's wire estimate
 
-* ---- the phase converter ----
+* ---- the phase converter (its isolating stages' outputs bl[k] are read as xpc.bl[k]) ----
 Xpc vdd vss fref ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11
 + pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 pc
 
 * ---- line drivers: a copy of the level shifter's output inverter, its input xa[k] a source ----
 .subckt aperture_lsout vdd vss xa out
 XMO1 out xa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ lvlshift's XMO1
-XMO2 out xa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ lvlshift's XMO2
+XMO2 out xa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.15 nf=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 m=1  $ lvlshift's XMO2
 Cw_out out vss 1f  $ lvlshift's Cw_out
 .ends aperture_lsout
 Xd0 vdd vss xa0 ls0 aperture_lsout

@@ -86,8 +86,8 @@ Rd_fine7 q_fine7 fine7 2k
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre) v(xdut.ls1) v(xdut.ls2) v(xdut.ls3) v(xdut.ls4) v(xdut.ls5) v(xdut.ls6) v(xdut.ls7) v(xdut.ls8) v(xdut.ls9) v(xdut.ls10) v(xdut.ls11) v(pl0) v(pl1) v(pl2) v(pl3) v(pl4) v(pl5) v(pl6) v(pl7) v(pl8) v(pl9) v(pl10) v(pl11) v(q_u0) v(q_u1) v(q_u2) v(q_u3) v(q_u4) v(q_u5) v(q_u6) v(q_cb0) v(q_cb1) v(q_cb2) v(q_fine0) v(q_fine1) v(q_fine2) v(q_fine3) v(q_fine4) v(q_fine5) v(q_fine6) v(q_fine7) v(xdut.xdco.vbp) v(xdut.xdco.xdac.vcas) v(tcheck)
+save v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre) v(xdut.ls1) v(xdut.ls2) v(xdut.ls3) v(xdut.ls4) v(xdut.ls5) v(xdut.ls6) v(xdut.ls7) v(xdut.ls8) v(xdut.ls9) v(xdut.ls10) v(xdut.ls11) v(pl0) v(pl1) v(pl2) v(pl3) v(pl4) v(pl5) v(pl6) v(pl7) v(pl8) v(pl9) v(pl10) v(pl11) v(q_u0) v(q_u1) v(q_u2) v(q_u3) v(q_u4) v(q_u5) v(q_u6) v(q_cb0) v(q_cb1) v(q_cb2) v(q_fine0) v(q_fine1) v(q_fine2) v(q_fine3) v(q_fine4) v(q_fine5) v(q_fine6) v(q_fine7) v(xdut.xdco.vbp) v(xdut.xdco.xdac.vcas) v(tcheck) v(xdut.xpc.bl0) v(xdut.xpc.bl1) v(xdut.xpc.bl2) v(xdut.xpc.bl3) v(xdut.xpc.bl4) v(xdut.xpc.bl5) v(xdut.xpc.bl6) v(xdut.xpc.bl7) v(xdut.xpc.bl8) v(xdut.xpc.bl9) v(xdut.xpc.bl10) v(xdut.xpc.bl11)
 run
 rusage all
-wrdata loop.dat v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre) v(xdut.ls1) v(xdut.ls2) v(xdut.ls3) v(xdut.ls4) v(xdut.ls5) v(xdut.ls6) v(xdut.ls7) v(xdut.ls8) v(xdut.ls9) v(xdut.ls10) v(xdut.ls11) v(pl0) v(pl1) v(pl2) v(pl3) v(pl4) v(pl5) v(pl6) v(pl7) v(pl8) v(pl9) v(pl10) v(pl11) v(q_u0) v(q_u1) v(q_u2) v(q_u3) v(q_u4) v(q_u5) v(q_u6) v(q_cb0) v(q_cb1) v(q_cb2) v(q_fine0) v(q_fine1) v(q_fine2) v(q_fine3) v(q_fine4) v(q_fine5) v(q_fine6) v(q_fine7) v(xdut.xdco.vbp) v(xdut.xdco.xdac.vcas) v(tcheck)
+wrdata loop.dat v(fref) v(lclk) v(xdut.xpc.ck) v(xdut.ls0) v(clk_adc) i(vdd) i(vdig) v(q_lock) v(q_pre) v(xdut.ls1) v(xdut.ls2) v(xdut.ls3) v(xdut.ls4) v(xdut.ls5) v(xdut.ls6) v(xdut.ls7) v(xdut.ls8) v(xdut.ls9) v(xdut.ls10) v(xdut.ls11) v(pl0) v(pl1) v(pl2) v(pl3) v(pl4) v(pl5) v(pl6) v(pl7) v(pl8) v(pl9) v(pl10) v(pl11) v(q_u0) v(q_u1) v(q_u2) v(q_u3) v(q_u4) v(q_u5) v(q_u6) v(q_cb0) v(q_cb1) v(q_cb2) v(q_fine0) v(q_fine1) v(q_fine2) v(q_fine3) v(q_fine4) v(q_fine5) v(q_fine6) v(q_fine7) v(xdut.xdco.vbp) v(xdut.xdco.xdac.vcas) v(tcheck) v(xdut.xpc.bl0) v(xdut.xpc.bl1) v(xdut.xpc.bl2) v(xdut.xpc.bl3) v(xdut.xpc.bl4) v(xdut.xpc.bl5) v(xdut.xpc.bl6) v(xdut.xpc.bl7) v(xdut.xpc.bl8) v(xdut.xpc.bl9) v(xdut.xpc.bl10) v(xdut.xpc.bl11)
 .endc

@@ -15,8 +15,9 @@ the loop deck's (design review U3).
 Both runs are read at the same instant after the reference, where the latches decide (design
 review U1): the transistor loop at the rising crossings of the samplers' driven clock (pc's ck,
 printed as ck_delay_ps after fref) plus the decision instant that the aperture deck measured at the
-corner, the model's samplers at fref plus the same sum (its T_AP, printed as model_t_ap_ps), in
-latch 0's frame, where ls0 comes up through ls6 (T1).
+corner, in the frame of latch 0's own inputs, where bl6 comes up through bl0 (T1); the model's
+samplers, on ideal lines, at fref plus the same sum less the isolating stages' delay in the loop
+(bl's pair crossing after ls's, printed as stage_delay_ps): its T_AP, printed as model_t_ap_ps.
 
 Each per-cycle frequency is taken from its phase increments between those instants, less its own
 final frequency (the mean of its last FINAL_CYCLES cycles); both records are timed from their own
@@ -318,10 +319,26 @@ def model_err_pct(t_tr, dev_tr, step, lock_tr, t_md, dev_md, lock_md):
 
 
 def transistor_record(wave, vdd, aperture=0.0):
-    """(decision instants, phase there in latch 0's frame) of a transistor record: pc's ck rising
-    plus `aperture`, the loop bench's own reading (measure.latch_frame_phase)."""
+    """(instants, phase there) of a curve run: pc's ck rising plus `aperture`, the phase counted
+    from the lines' pair crossings where ls0 comes up through ls6 (measure.latch_frame_phase)."""
     return measure.latch_frame_phase(wave["time"], wave["v(xdut.xpc.ck)"], wave["v(xdut.ls0)"], wave["v(xdut.ls6)"],
                                      vdd / 2, aperture)
+
+
+def latch_record(wave, vdd, aperture):
+    """(decision instants, phase there) of the loop's record as the loop bench reads it: pc's ck
+    rising plus `aperture`, the phase counted from latch 0's own inputs, where bl6 comes up through
+    bl0 (design review U1)."""
+    return measure.latch_frame_phase(wave["time"], wave["v(xdut.xpc.ck)"], wave["v(xdut.xpc.bl6)"],
+                                     wave["v(xdut.xpc.bl0)"], vdd / 2, aperture)
+
+
+def stage_delay(wave):
+    """The isolating stages' delay in the loop: latch 0's inputs' pair crossing after its lines'
+    (measure.pair_delay), s."""
+    t = wave["time"]
+    return measure.pair_delay(t, (wave["v(xdut.ls0)"], wave["v(xdut.ls6)"]),
+                              (wave["v(xdut.xpc.bl6)"], wave["v(xdut.xpc.bl0)"]))
 
 
 def clock_delay(wave, vdd):
@@ -356,9 +373,12 @@ def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr
     start phase moved by the difference of the two phases at that instant."""
     tau_ns = dco.Estimate(corner, 27.0).tau(params["FCW"] * FREF) * 1e9
     cycles = int(np.ceil(t_stop * FREF)) + 1
-    t_tr, ph_tr = transistor_record(wave, vdd, aperture)
+    t_tr, ph_tr = latch_record(wave, vdd, aperture)
     t_ck = clock_delay(wave, vdd)
-    t_ap = t_ck + aperture                  # the model's samplers decide where the transistors' do
+    t_stage = stage_delay(wave)
+    # the model's samplers decide where the transistors' do, on its ideal lines: the latches'
+    # inputs lag their lines by the isolating stage
+    t_ap = t_ck + aperture - t_stage
     target = realign_phase(t_tr, ph_tr, t_preset_tr)
     rec = run_model(folder, curve, params, tau_ns, cycles, t_ap)
     first = realign_phase(rec["t_s"], rec["theta"], model_preset(rec, t_ap))
@@ -380,7 +400,7 @@ def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr
     start_tr, start_md = before_preset(t_tr, ph_tr, t_preset_tr), before_preset(t_md, ph_md, t_pre_md)
     return {"model_err_pct": err, "model_dev_err_pct": per_cycle, "model_lock_us": lock_md * 1e6,
             "model_step_mhz": step / 1e6, "model_realign_phase": target, "ck_delay_ps": t_ck * 1e12,
-            "model_t_ap_ps": t_ap * 1e12,
+            "model_t_ap_ps": t_ap * 1e12, "stage_delay_ps": t_stage * 1e12,
             "model_start_err_pct": 100 * (start_md.mean() / start_tr.mean() - 1),
             "start_scatter_pct": 100 * start_tr.std() / abs(step)}
 

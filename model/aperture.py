@@ -14,17 +14,21 @@ bench makes it, and each line ls[k] driven by a copy of the level shifter's outp
 loop's line loads (benches/aperture.sp). Each line driver's input is a source with XA_EDGE ramps,
 like the shifter's internal node xa.
 
-Latch k decides pl[k] = ls[k] > ls[k+6] at ck's rise. In each reference cycle every pair
-(ls[k], ls[k+6]), k = 0..5, crosses once near ck, at a planned offset, each pair at its own offset
-and the pairs in both directions (ls[k] coming up through ls[k+6], "rise", or going down, "fall");
-the next cycle's crossing of the same pair goes the other way. A crossing well before ck shows the
-latch the new order, one well after leaves the old; the flip point, midway between the last offset
-that gives one answer and the first that gives the other, is the decision instant:
+Latch k decides pl[k] = ls[k] > ls[k+6] at ck's rise, on its own inputs bl[k+6] against bl[k],
+the isolating stages' outputs. In each reference cycle every pair (ls[k], ls[k+6]), k = 0..5,
+crosses once near ck, at a planned offset, each pair at its own offset and the pairs in both
+directions (ls[k] coming up through ls[k+6], "rise", or going down, "fall"); the next cycle's
+crossing of the same pair goes the other way. A crossing well before ck shows the latch the new
+order, one well after leaves the old; the flip point, midway between the last offset that gives
+one answer and the first that gives the other, is the decision instant:
 
     aperture = t_x(flip) - t_ck
 
-with t_x where ls[k] - ls[k+6] passes zero and t_ck where ck rises through vdd/2, both read from the
-waveforms (never from the planned times). A coarse pass (COARSE) brackets each pair's flip in both
+with t_x where the latch's inputs bl[k+6] - bl[k] pass zero and t_ck where ck rises through vdd/2,
+both read from the waveforms (never from the planned times). The loop reads its phase in the same
+frame. The instant where the lines themselves cross (ls[k] - ls[k+6], aperture_line_ps) is printed
+beside it, but it depends on the lines' edges: the deck's drivers are sharper than the loop's
+shifters, and the stages' delay differs with them (design failures, entry 89). A coarse pass (COARSE) brackets each pair's flip in both
 directions; PASSES narrow each bracket to RESOLUTION or less, planned from the coarse pass's
 measured ck and each pair's measured driver delay. The latch's stored decision moves the flip by a
 few ps (hysteresis), so the last passes condition it: every crossing they place follows, in the
@@ -40,7 +44,7 @@ an ngspice failure.
 """
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -52,14 +56,16 @@ import measure as waves  # noqa: E402  (waveform reading and crossings; measure(
 import run  # noqa: E402  (kit cells and the ngspice runner of the loop bench)
 
 PAIRS = tuple((k, k + 6) for k in range(6))   # latch k: ls[k] against ls[k+6]; latch k+6 the same pair
-T_REF = 2e-9          # reference period of the deck: a metastable latch resolves and precharges well
-                      # within ck's 0.85 ns low and 1 ns high
+T_REF = 20e-9         # the loop's reference period: after its long rest a latch decides about 6 ps
+                      # later than at a 2 ns period (tt); the idle time costs little
 T_FIRST = 2e-9        # the reference source's first edge starts (benches/aperture.sp, as the loop's)
 CK_GUESS = 0.45e-9    # ck's vdd/2 crossing after the source's edge starts, a guess for the coarse pass
                       # (0.38 ns at tt)
 XA_EDGE = 100e-12     # each driver input's ramp, 0 to 100 %: the shifter's node xa at about 100 ps
 READ_BEFORE = 100e-12 # a decision is read this long before the next ck rise: a whole period to resolve
-COARSE = np.arange(-300e-12, 301e-12, 40e-12)   # planned offsets from the guessed ck
+COARSE = np.arange(-200e-12, 201e-12, 40e-12)   # planned offsets from the guessed ck
+DRIVE_GUESS = 120e-12 # a driver's input to its latch inputs' crossing (the driver and the isolating
+                      # stage), a guess for the coarse pass; the later passes use the measured delays
 # The passes after the coarse one: name, step, conditioned. A latch's stored decision (its SR
 # latch) moves its flip: at tt by about 2.5 ps between holding the order before the crossing and
 # the order after it. The unconditioned passes only bracket the flip (each bracket widened by
@@ -68,8 +74,11 @@ PASSES = (("mid", 5e-12, False), ("fine1", 2.5e-12, True), ("fine2", 0.6e-12, Tr
 HYSTERESIS = 3e-12
 COARSE_NOISE = 3e-12  # the coarse pass runs at the loop's options: its crossings wander about 3 ps
 ROTATE = True         # pairs at different offsets in a cycle
-FILLER = -300e-12     # a crossing that only turns a pair round for its next direction: far early
+FILLER = -250e-12     # a crossing that only turns a pair round for its next direction: far early,
+                      # within REACH
 RESOLUTION = 1e-12    # widest bracket accepted at the end
+MAX_STAGE_DELAY = 300e-12   # a line crossing and its latch inputs' crossing belong together within this
+REACH = 400e-12       # the crossing a latch decides on lies within this of its ck rise
 RESOLVED = 0.2        # a latch output within RESOLVED * vdd of a rail is decided
 MAX_UNRESOLVED = 2    # decisions with no answer a pair and direction may leave, each inside its bracket
 DIRECTIONS = ("rise", "fall")
@@ -87,6 +96,7 @@ class Decision:
     direction: str     # "rise": ls[k] came up through ls[k+6]; "fall": went down through it
     t_cross: float     # the pair's crossing, s
     offset: float      # t_cross less ck's rising crossing of vdd/2, s
+    line_offset: float  # the same for the lines' own crossing (ls[k] against ls[k+6]), s
     new: object        # True: the latches decided the order after the crossing; False: the order
                        # before it; None: no answer (note)
     note: str = ""     # "unresolved": a latch still metastable when read; "split": latch k and
@@ -98,14 +108,21 @@ class Decision:
 
 def vectors():
     """The record's vectors, in wrdata's order."""
-    return (["v(fref)", "v(xpc.ck)"] + [f"v(ls{k})" for k in range(12)] + [f"v(pl{k})" for k in range(12)])
+    return (["v(fref)", "v(xpc.ck)"] + [f"v(ls{k})" for k in range(12)] + [f"v(pl{k})" for k in range(12)]
+            + [f"v(xpc.bl{k})" for k in range(12)])
+
+
+def frame_pair(wave, k, j):
+    """Latch k's own inputs (inp, inn) = (bl[j], bl[k]): bl[j] comes up through bl[k] where ls[k]
+    comes up through ls[j]."""
+    return wave[f"v(xpc.bl{j})"], wave[f"v(xpc.bl{k})"]
 
 
 def read_record(path, vdd, period=None, read_after=None):
     """The decisions of one record (wrdata, single scale, named vectors), and ck's rising crossings.
 
-    Each pair crossing belongs to the ck rise within half a period of it; latch k and latch k+6
-    are read read_after past that rise and must be resolved and complementary."""
+    At each ck rise, each pair's crossing nearest it (within REACH) is the one its latches decide on; latch k and latch k+6 are read read_after past that rise and
+    must be resolved and complementary."""
     period = T_REF if period is None else period
     read_after = period - READ_BEFORE if read_after is None else read_after
     path = Path(path)
@@ -119,30 +136,31 @@ def read_record(path, vdd, period=None, read_after=None):
         raise ApertureError(f"{path}: ck never rises through vdd/2")
     decisions = []
     for k, j in PAIRS:
-        rise, fall = waves.pair_crossings(t, wave[f"v(ls{k})"], wave[f"v(ls{j})"])
-        taken = set()
-        for direction, times in (("rise", rise), ("fall", fall)):
-            for tx in times:
-                c = int(np.argmin(np.abs(tck - tx)))
-                if abs(tck[c] - tx) >= period / 2:
-                    raise ApertureError(f"{path}: pair {k} crosses at {tx * 1e9:.4f} ns with no ck rise "
-                                        f"within half a period")
-                if c in taken:
-                    raise ApertureError(f"{path}: pair {k} crosses twice near the ck rise at "
-                                        f"{tck[c] * 1e9:.4f} ns")
-                taken.add(c)
-                t_read = tck[c] + read_after
-                if t_read > t[-1]:
-                    raise ApertureError(f"{path}: the record ends before the decision at {tck[c] * 1e9:.4f} ns is read")
-                a = float(np.interp(t_read, t, wave[f"v(pl{k})"]))
-                b = float(np.interp(t_read, t, wave[f"v(pl{j})"]))
-                if any(RESOLVED * vdd < v < (1 - RESOLVED) * vdd for v in (a, b)):
-                    new, note = None, "unresolved"
-                elif (a > half) == (b > half):
-                    new, note = None, "split"
-                else:
-                    new, note = (a > half) == (direction == "rise"), ""
-                decisions.append(Decision(k, c, direction, float(tx), float(tx - tck[c]), new, note))
+        rise, fall = waves.pair_crossings(t, *frame_pair(wave, k, j))
+        lines = dict(zip(DIRECTIONS, waves.pair_crossings(t, wave[f"v(ls{k})"], wave[f"v(ls{j})"])))
+        times = np.concatenate((rise, fall))
+        kinds = ["rise"] * rise.size + ["fall"] * fall.size
+        for c, t_ck in enumerate(tck):
+            i = int(np.argmin(np.abs(times - t_ck)))
+            tx, direction = float(times[i]), kinds[i]
+            if abs(tx - t_ck) > REACH:
+                continue                      # no crossing of this pair near this ck rise
+            near = lines[direction][np.argmin(np.abs(lines[direction] - tx))]
+            if abs(near - tx) > MAX_STAGE_DELAY:
+                raise ApertureError(f"{path}: pair {k}'s latch inputs cross {direction} at {tx * 1e9:.4f} ns "
+                                    f"with no line crossing within {MAX_STAGE_DELAY * 1e12:g} ps")
+            t_read = t_ck + read_after
+            if t_read > t[-1]:
+                raise ApertureError(f"{path}: the record ends before the decision at {t_ck * 1e9:.4f} ns is read")
+            a = float(np.interp(t_read, t, wave[f"v(pl{k})"]))
+            b = float(np.interp(t_read, t, wave[f"v(pl{j})"]))
+            if any(RESOLVED * vdd < v < (1 - RESOLVED) * vdd for v in (a, b)):
+                new, note = None, "unresolved"
+            elif (a > half) == (b > half):
+                new, note = None, "split"
+            else:
+                new, note = (a > half) == (direction == "rise"), ""
+            decisions.append(Decision(k, c, direction, tx, tx - t_ck, float(near - t_ck), new, note))
     return decisions, tck, waves.crossings(t, wave["v(fref)"], half, "rise")
 
 
@@ -249,7 +267,7 @@ def schedule(targets, tck0, delays, condition=False, first_cycle=1):
                 rows.append((cycle, direction, offset))
                 direction = "fall" if direction == "rise" else "rise"
                 cycle += 1
-        plan[k] = [(c, d, tck0 + c * T_REF + x - delays.get((k, d), 0.0), x) for c, d, x in rows]
+        plan[k] = [(c, d, tck0 + c * T_REF + x - delays.get((k, d), DRIVE_GUESS), x) for c, d, x in rows]
         last = max(last, rows[-1][0])
     return plan, last
 
@@ -343,7 +361,7 @@ def driver_delays(decisions, planned):
     for d in decisions:
         key = (d.pair, d.cycle, d.direction)
         if key not in planned:
-            raise ApertureError(f"pair {d.pair} crossed {d.direction} at ck rise {d.cycle}, where none was planned")
+            continue                          # a pair past its last planned crossing
         found += 1
         t, offset = planned[key]
         if offset != FILLER:
@@ -373,6 +391,7 @@ def one_pass(folder, name, header, netlist, kit, targets, tck0, delays, vdd, con
         raise ApertureError(f"{name}: {tck.size} ck rises, {last + 2} expected")
     planned = {(k, c, d): (t, x) for k, rows in plan.items() for c, d, t, x in rows}
     found = driver_delays(decisions, planned)
+    decisions = [d for d in decisions if (d.pair, d.cycle, d.direction) in planned]
     return decisions, tck, tfref, {**delays, **found}
 
 
@@ -412,6 +431,9 @@ def measure_aperture(folder, header, netlist, vdd):
             flips = flip_points(more)
     flips = flip_points(final)
     figures = summary(flips)
+    lines = summary(flip_points([replace(d, offset=d.line_offset) for d in final]))
+    figures["aperture_line_ps"] = lines["aperture_ps"]
+    figures["stage_delay_ps"] = figures["aperture_ps"] - lines["aperture_ps"]   # in this deck
     if figures["aperture_bracket_ps"] > RESOLUTION * 1e12:
         raise ApertureError(f"a bracket of {figures['aperture_bracket_ps']:.3f} ps is left, over "
                             f"{RESOLUTION * 1e12:g} ps")

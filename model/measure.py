@@ -543,24 +543,41 @@ def check_reversals(reversals, edges, max_step):
 # ---------------------------------------------------------------- the latches' instant, code and plateaus
 
 
-def latch_frame_phase(t, ck, ls0, ls6, level, aperture):
+def latch_frame_phase(t, ck, up, down, level, aperture):
     """(instants, phase) at the latches' decision instants, in output cycles.
 
     The instants are the rising crossings of the samplers' clock ck at `level` plus `aperture`
     (where the latches decide, design review U1); the phase counts from the pair crossings where
-    ls0 comes up through ls6, latch 0's boundary (T1). Instants outside the span of those
-    crossings are left out. The aperture may be negative (latches behind an isolating stage decide
-    on a pair crossing that came before their clock); a non-finite one, or one of 1 ns or more,
-    raises."""
+    `up` comes up through `down`, latch 0's boundary (T1): its own inputs bl6 and bl0, or its lines
+    ls0 and ls6. Instants outside the span of those crossings are left out. The aperture may be
+    negative (a decision on a pair crossing that came before the clock); a non-finite one, or one
+    of 1 ns or more, raises."""
     if not np.isfinite(aperture) or abs(aperture) >= 1e-9:
         raise ValueError(f"the aperture must be a finite delay within 1 ns, not {aperture}")
-    t, ck, ls0, ls6 = _series(t, ck, ls0, ls6)
+    t, ck, up, down = _series(t, ck, up, down)
     inst = crossings(t, ck, level, "rise") + aperture
-    frame, _ = pair_crossings(t, ls0, ls6)
+    frame, _ = pair_crossings(t, up, down)
     keep = (inst > frame[0]) & (inst < frame[-1])
     if np.count_nonzero(keep) < 2:
         raise ValueError("fewer than two decision instants inside the pair's crossings")
     return inst[keep], cycle_phases(inst[keep], frame)
+
+
+def pair_delay(t, before, after, reach=300e-12):
+    """Mean delay (s) of the pair `after` (a, b) crossing where a comes up through b, from the
+    nearest such crossing of the pair `before`, over the crossings that have one within `reach`
+    (an isolating stage: its outputs' crossing after its inputs'). Fewer than two such crossings
+    raise; the delay may be negative."""
+    first, _ = pair_crossings(t, *before)
+    second, _ = pair_crossings(t, *after)
+    i = np.searchsorted(first, second)
+    lo, hi = first[np.clip(i - 1, 0, first.size - 1)], first[np.clip(i, 0, first.size - 1)]
+    near = np.where(np.abs(hi - second) < np.abs(lo - second), hi, lo)
+    gap = second - near
+    gap = gap[np.abs(gap) < reach]
+    if gap.size < 2:
+        raise ValueError(f"{gap.size} pair crossings with one of the other pair within {reach * 1e12:g} ps")
+    return float(gap.mean())
 
 
 def code_words(t, lines, level, instants):
@@ -635,6 +652,54 @@ def code_mismatch(t, pairs, instants, decided, margin):
     if judged == 0:
         raise ValueError("no decision lies clear of its boundary")
     return int(np.count_nonzero(bad)), judged
+
+
+def decision_instant(t, clock_rises, pairs, decided, reach=400e-12):
+    """Where a run's own latches decide, from their decisions (design review U1): (instant, lo,
+    hi, disagreements), times in s after the clock's rises.
+
+    pairs: the (a, b) records each latch compares (it decides a > b); clock_rises: the latches'
+    clock rises; decided: (rises, latches) array of each latch's output after each rise (0/1). At
+    each rise, each latch's pair crossing nearest it (within `reach`) is read: a decision that
+    shows the order after that crossing puts the instant after it, one that shows the order before
+    puts it before. The instant is the middle of the span of instants that the fewest decisions
+    disagree with, lo and hi that span's ends (the nearest decisions either side of it). Raises when
+    no decision shows either order, when the span lies beyond every crossing read (no flip: a
+    swapped sign or edge), or when two separate spans tie."""
+    rises = _edges(clock_rises, "clock rises")
+    decided = np.asarray(decided)
+    if not pairs or decided.shape != (rises.size, len(pairs)):
+        raise ValueError(f"need ({rises.size}, {len(pairs)}) decisions for {len(pairs)} pairs, got {decided.shape}")
+    new, old = [], []
+    for k, (a, b) in enumerate(pairs):
+        t_k, a, b = _series(t, a, b)
+        up, down = pair_crossings(t_k, a, b)
+        times = np.concatenate((up, down))
+        rising = np.concatenate((np.ones(up.size, bool), np.zeros(down.size, bool)))
+        order = np.argsort(times)
+        times, rising = times[order], rising[order]
+        j = np.clip(np.searchsorted(times, rises), 1, times.size - 1)
+        j = np.where(np.abs(times[j] - rises) < np.abs(times[j - 1] - rises), j, j - 1)
+        offset = times[j] - rises
+        near = np.abs(offset) <= reach
+        shows_new = (decided[:, k] > 0.5) == rising[j]
+        new += list(offset[near & shows_new])
+        old += list(offset[near & ~shows_new])
+    if not new or not old:
+        raise ValueError(f"{len(new)} decisions show the order after their crossing and {len(old)} the order "
+                         "before: the record never brings a crossing across the instant")
+    new, old = np.sort(new), np.sort(old)
+    marks = np.unique(np.concatenate((new, old)))
+    # candidates: before every crossing read, between each two, after every one
+    cand = np.concatenate(([marks[0] - 1e-12], (marks[1:] + marks[:-1]) / 2, [marks[-1] + 1e-12]))
+    count = (new.size - np.searchsorted(new, cand, side="right")) + np.searchsorted(old, cand, side="left")
+    best = np.nonzero(count == count.min())[0]
+    if best[0] == 0 or best[-1] == cand.size - 1:
+        raise ValueError("the decisions hold no flip inside the crossings read (a swapped sign or edge)")
+    if np.any(np.diff(best) > 1):
+        raise ValueError("two separate spans of instants tie for the fewest disagreements")
+    lo, hi = float(marks[best[0] - 1]), float(marks[best[-1]])
+    return (lo + hi) / 2, lo, hi, int(count.min())
 
 
 def flag_time(t, v, level, t_start):

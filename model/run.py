@@ -10,8 +10,11 @@ _VDD and _TEMP set. It prints only "name = number" lines on stdout; every simula
 SIGNOFF_DIR. Any failed simulation or measurement ends it with a non-zero exit.
 
 The loop bench (the specification's lock on transistors, the design review's O4, R1, R2, U1):
-  1. the latches' decision instant at this corner: the aperture deck (model/aperture.py) moves a
-     pair crossing past the phase converter's clock until its latches' decision flips;
+  1. the latches' decision instant at this corner on a short deck (model/aperture.py): a pair
+     crossing moved past the phase converter's clock until its latches' decision flips, read
+     where the latches' own inputs cross, at tight tolerances (printed as deck_aperture_ps; the
+     loop's own latches, simulated at the loop's tolerances, decide 15-20 ps later, so the loop is
+     read at the instant its own decisions give, step 6);
   2. a short tuning run of the oscillator at this corner gives f(OTW) at a few codes;
   3. the rational fit of that curve (model/fit.py) gives the logic's coefficients, the 600 MHz word
      and the start word, 10 MHz below it by the fit's own slope at that word;
@@ -22,12 +25,13 @@ The loop bench (the specification's lock on transistors, the design review's O4,
      the start word's codes on the DAC's code lines (design review R3: an .ic on each line holds
      it at the code that the logic's reset gives; d_cosim's outputs are zero at the operating point
      and for the first picosecond, then the same codes arrive through the 2 kohm drivers);
-  6. lock time (phase at the latches' decision instant against the phase the logic aims at), the
+  6. the loop's latches' own decision instant (every decision against its inputs' crossing);
+     lock time (phase at that instant against the phase the logic aims at), the
      logic's own lock flag, reference spur and power are measured from the waveforms
      (model/measure.py), and every time reversal of the co-simulation is read and bounded; from
      lock on, the locked phase's rms and peak to peak, the pairs' largest same-side window and the
      ADC clock's duty (design review T1, T6); over the record, the lines' kick, the longest plateau
-     on the reference and the latches' code against their pairs (U1, U2). With no lock window the
+     on the reference and the latches' code against their inputs (U1, U2). With no lock window the
      bench prints all but the lock time, read over the record's last microsecond;
   7. after a lock, the model's curve runs and the model from the same start (model/agreement.py).
 Every step runs in this one process, one after the other: the bench takes one core.
@@ -328,12 +332,14 @@ LOOP_VECTORS = ["v(fref)", "v(lclk)", "v(xdut.xpc.ck)", "v(xdut.ls0)", "v(clk_ad
                 *[f"v(pl{k})" for k in range(12)],           # the latches' code (design review U1)
                 *[f"v(q_{name})" for name in CODE_LINES],    # the codes the logic drives (U2's plateaus)
                 "v(xdut.xdco.vbp)", "v(xdut.xdco.xdac.vcas)",  # the bias at the operating point (U3)
-                "v(tcheck)"]                                 # the half cycle the logic is told (L1)
+                "v(tcheck)",                                 # the half cycle the logic is told (L1)
+                *[f"v(xdut.xpc.bl{k})" for k in range(12)]]  # the latches' own inputs (U1)
 
 
-LOOP_PRINTED = ("lock_us", "lock_flag_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps",
+LOOP_PRINTED = ("aperture_ps", "aperture_bracket_ps", "lock_us", "lock_flag_us", "spur_dbc", "power_mw", "t_preset_us", "reversals", "reversal_max_ps",
                 "lock_spacing_pct", "line_kick_pp_ps", "ls0_kick_pp_ps", "plateau_cycles", "code_mismatch",
-                "lock_phase_rms_steps", "lock_phase_pp_steps", "pair_window_ps", "adc_duty_pct")
+                "tcheck_mismatch", "tcheck_aperture_ps",
+                "lock_phase_rms_steps", "lock_phase_pp_steps", "pair_window_ps", "adc_duty_pct", "stage_delay_ps")
                 # loop_figures' figures that the bench prints, in this order (lock_us only where it locks)
 PLATEAU_HZ = 1e3              # a cycle within 1 kHz of twelve reference periods, its code held: the
                               # ring held onto the reference (design review U2)
@@ -341,22 +347,26 @@ BOUNDARY_STEPS = 0.1          # code_mismatch judges a latch only this far from 
 NO_LOCK_TAIL = 1e-6           # with no lock window, the other figures come from the record's last us
 
 
-def loop_figures(folder, log_text="", aperture=0.0):
+def loop_figures(folder, log_text="", aperture=None):
     """Lock time, reference spur, power, the co-simulation's time reversals and the locked loop's
     phase, plateaus, pair windows and ADC clock duty from the loop's waveforms (loop.dat) and log.
 
     The phase error is read where the latches decide (design review R1, U1): at the rising
-    crossings of the samplers' driven clock (pc's ck) plus `aperture`, the decision instant that
-    the aperture deck measured at this corner, in latch 0's frame (where ls0 comes up through ls6,
-    T1), against LOCK_FRACTION, the phase the logic aims at after the preset's phase step. Lock
+    crossings of the samplers' driven clock (pc's ck) plus the decision instant, in the frame of
+    latch 0's own inputs (where bl6 comes up through bl0, behind the isolating stages; T1), against
+    LOCK_FRACTION, the phase the logic aims at after the preset's phase step. Lock
     time runs from the preset's fref edge (the edge before the logic's preset marker rises); the
-    logic's own lock flag is timed from the same edge. The record must last 2 us and 24 reference
+    logic's own lock flag is timed from the same edge. The decision instant is the run's own: every
+    decision of the twelve latches against the crossing of its inputs nearest its clock
+    (measure.decision_instant, printed as aperture_ps with its bracket), unless `aperture` (s) is
+    given. The record must last 2 us and 24 reference
     cycles past it. From the end of the lock window on (with no lock window: over the record's
     last microsecond, and lock_us is left out): the phase error's rms about its mean and peak to
     peak in phase steps, the largest same-side window of the pairs ls[k], ls[k+6] and clk_adc's
     duty at vdd/2 (T1, T6). Over the whole record from the preset: the longest plateau (cycles in
     a row within PLATEAU_HZ of twelve reference periods, the code held; U2) and the cycles in
-    which a latch's decision disagrees with its pair at the instant, away from its boundary (U1)."""
+    which a latch's decision disagrees with its inputs at the instant, away from its boundary
+    (U1), and the isolating stages' delay (latch 0's inputs' pair crossing after its lines')."""
     wave = measure.read_wrdata(folder / "loop.dat", LOOP_VECTORS)
     t = wave["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -365,13 +375,24 @@ def loop_figures(folder, log_text="", aperture=0.0):
     if t[-1] - t_preset < 2e-6 + 24 / FREF:
         raise BenchError(f"the record ends {(t[-1] - t_preset) * 1e6:.3f} us after the preset: the limits ask for "
                          f"24 reference cycles past 2 us")
-    inst, phase = measure.latch_frame_phase(t, wave["v(xdut.xpc.ck)"], wave["v(xdut.ls0)"], wave["v(xdut.ls6)"],
-                                            vdd / 2, aperture)
+    # the latches' own instant: each decision, read 5 ns after its clock (it holds to the next),
+    # against its inputs' crossing (latch k: bl[k+6] against bl[k])
+    pairs = [(wave[f"v(xdut.xpc.bl{(k + 6) % 12})"], wave[f"v(xdut.xpc.bl{k})"]) for k in range(12)]
+    rises = measure.crossings(t, wave["v(xdut.xpc.ck)"], vdd / 2, "rise")
+    rises = rises[rises + 5e-9 < t[-1]]
+    own = np.column_stack([np.interp(rises + 5e-9, t, wave[f"v(pl{k})"]) > vdd / 2 for k in range(12)])
+    instant, lo, hi, _ = measure.decision_instant(t, rises, pairs, own)
+    aperture = instant if aperture is None else aperture
+    inst, phase = measure.latch_frame_phase(t, wave["v(xdut.xpc.ck)"], wave["v(xdut.xpc.bl6)"],
+                                            wave["v(xdut.xpc.bl0)"], vdd / 2, aperture)
+    out_stage = measure.pair_delay(t, (wave["v(xdut.ls0)"], wave["v(xdut.ls6)"]),
+                                   (wave["v(xdut.xpc.bl6)"], wave["v(xdut.xpc.bl0)"]))
     keep = inst > t_preset
     inst, phase = inst[keep], phase[keep]
     errors = measure.wrap(phase - np.floor(phase) - LOCK_FRACTION)
     np.savetxt(folder / "phase_error.txt", np.column_stack([inst, errors]), header="t_s phase_error_cycles")
-    out = {"t_preset_us": t_preset * 1e6}
+    out = {"t_preset_us": t_preset * 1e6, "stage_delay_ps": out_stage * 1e12, "aperture_ps": aperture * 1e12,
+           "aperture_bracket_ps": (hi - lo) * 1e12}
     try:
         lock = measure.lock_time(inst, errors, step=1 / 12, window=16, t_start=t_preset)
         t_lock = t_preset + lock
@@ -413,13 +434,20 @@ def loop_figures(folder, log_text="", aperture=0.0):
                                (inst[:-1] + inst[1:]) / 2)
     out["plateau_cycles"] = measure.longest_plateau(inst, phase, codes, FCW_LOOP * FREF, PLATEAU_HZ)
     # the latches' decisions, read 5 ns after the instant (they hold to the next), against their
-    # pairs; and tcheck, which names the half cycle (ls0 high) and must decide at the same instant (L1)
+    # own inputs (latch k: bl[k+6] against bl[k]); and tcheck, which names the half cycle (ls0
+    # high) and must decide at the same instant as latch 0 (L1): its disagreements with latch 0's
+    # inputs there, and its own instant in the same frame
     judged = inst[inst + 5e-9 < t[-1]]
-    decided = np.column_stack([np.interp(judged + 5e-9, t, wave[name]) > vdd / 2
-                               for name in [*(f"v(pl{k})" for k in range(12)), "v(tcheck)"]])
-    pairs = [(wave[f"v(xdut.ls{k})"], wave[f"v(xdut.ls{(k + 6) % 12})"]) for k in range(12)]
-    pairs.append(pairs[0])
-    out["code_mismatch"], _ = measure.code_mismatch(t, pairs, judged, decided, BOUNDARY_STEPS * period / 12)
+    decided = np.column_stack([np.interp(judged + 5e-9, t, wave[f"v(pl{k})"]) > vdd / 2 for k in range(12)])
+    margin = BOUNDARY_STEPS * period / 12
+    out["code_mismatch"], _ = measure.code_mismatch(t, pairs, judged, decided, margin)
+    told = np.interp(judged + 5e-9, t, wave["v(tcheck)"]) > vdd / 2
+    out["tcheck_mismatch"], _ = measure.code_mismatch(t, pairs[:1], judged, told[:, None], margin)
+    told = np.interp(rises + 5e-9, t, wave["v(tcheck)"]) > vdd / 2
+    try:
+        out["tcheck_aperture_ps"] = measure.decision_instant(t, rises, pairs[:1], told[:, None])[0] * 1e12
+    except ValueError as miss:
+        print(f"loop: no instant for tcheck: {miss}", file=sys.stderr)
     # from lock on (or the last microsecond): the locked phase (T6), the pairs' same-side window
     # and the ADC clock's duty on its own line (T1)
     out["lock_phase_rms_steps"], out["lock_phase_pp_steps"] = measure.locked_phase_steps(inst, errors, t_from)
@@ -447,9 +475,9 @@ def bench_loop():
     header, netlist, folder = env_path("SIGNOFF_HEADER"), env_path("SIGNOFF_NETLIST"), workdir()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     import aperture  # the latches' decision instant at this corner (model/aperture.py, design review U1)
-    instant = aperture.measure(folder / "aperture", header, netlist, vdd)
-    say("aperture_ps", instant["aperture_ps"])
-    say("aperture_spread_ps", instant["aperture_spread_ps"])
+    deck = aperture.measure(folder / "aperture", header, netlist, vdd)
+    for name in ("aperture_ps", "aperture_spread_ps", "aperture_line_ps", "stage_delay_ps"):
+        say(name.replace("aperture", "deck_aperture") if name.startswith("aperture") else "deck_" + name, deck[name])
     points = fit_points(folder, header, netlist)
     for band, _, f_hz in points:
         say(f"fit_f{band}_mhz", f_hz / 1e6)
@@ -460,7 +488,7 @@ def bench_loop():
     params = build_logic(folder, regs)
     deck = loop_deck(folder, header, netlist, regs["start"])
     text = run_ngspice(deck, folder / "loop.log", reversals_allowed=True)
-    figures = loop_figures(folder, text, instant["aperture_ps"] * 1e-12)
+    figures = loop_figures(folder, text)
     for name in LOOP_PRINTED:
         if name in figures:
             say(name, figures[name])
@@ -474,7 +502,7 @@ def bench_loop():
     try:
         curve = agreement.measured_curve(folder, header, netlist, folder / "kit_cells.sp", regs)
         model = agreement.from_loop(folder, curve, params, figures, LOOP_VECTORS, LOCK_FRACTION, T_STOP,
-                                    instant["aperture_ps"] * 1e-12)
+                                    figures["aperture_ps"] * 1e-12)
     except agreement.AgreementError as failure:
         # no model figure, so model_agreement fails at this corner; the transistors' figures stand
         print(f"bench loop: no model agreement: {failure}", file=sys.stderr)

@@ -781,3 +781,71 @@ def test_flag_time_rises_for_good():
     assert measure.flag_time(t, v, 0.9, 0.2e-6) == pytest.approx(1.3e-6, abs=2e-9)
     with pytest.raises(measure.LockError):
         measure.flag_time(t, 1.8 * ((t > 1.0e-6) & (t < 2e-6)), 0.9, 0.2e-6)
+
+
+def stage_pair(t, delay, f=600e6):
+    """A pair of complementary sines (ls0, ls6) and the isolating stages' outputs (bl6, bl0), the
+    inverted lines `delay` later."""
+    ls0 = 0.9 + 0.9 * np.sin(2 * np.pi * f * t)
+    bl0 = 0.9 - 0.9 * np.sin(2 * np.pi * f * (t - delay))
+    return (ls0, 1.8 - ls0), (1.8 - bl0, bl0)
+
+
+@pytest.mark.parametrize("delay", [30e-12, 60e-12, -20e-12])
+def test_pair_delay_known_answer_and_sign(delay):
+    t = np.arange(0, 20e-9, 1e-12)
+    lines, inputs = stage_pair(t, delay)
+    assert measure.pair_delay(t, lines, inputs) == pytest.approx(delay, abs=0.05e-12)
+    # the pairs the other way round: the same delay with its sign turned
+    assert measure.pair_delay(t, inputs, lines) == pytest.approx(-delay, abs=0.05e-12)
+
+
+def test_pair_delay_refuses_far_or_missing_pairs():
+    t = np.arange(0, 20e-9, 1e-12)
+    lines, inputs = stage_pair(t, 30e-12)
+    with pytest.raises(ValueError):
+        measure.pair_delay(t, lines, inputs, reach=10e-12)                 # none within reach
+    with pytest.raises(ValueError):
+        measure.pair_delay(t, lines, (inputs[0], np.zeros_like(t)))          # a dead input
+    with pytest.raises(ValueError):
+        measure.pair_delay(t, lines, (inputs[0][:-1], inputs[1]))            # garbled lengths
+
+
+def latch_run(instant, n=400, f=600.1e6, invert=False, wrong=()):
+    """Twelve latches on sine pairs at f against a 50 MHz clock (the phase slides 0.002 cycle a
+    rise), each deciding its pair's order `instant` after the rise; invert turns every decision,
+    wrong lists (rise, latch) decisions turned."""
+    t = np.arange(0, n * 20e-9 + 10e-9, 2e-12)
+    rises = 5e-9 + 20e-9 * np.arange(n)
+    pairs, decided = [], []
+    for k in range(12):
+        a = np.sin(2 * np.pi * (f * t - k / 12))
+        pairs.append((a, -a))
+        d = np.sin(2 * np.pi * (f * (rises + instant) - k / 12)) > 0
+        decided.append(d ^ invert)
+    decided = np.column_stack(decided)
+    for i, k in wrong:
+        decided[i, k] ^= True
+    return t, rises, pairs, decided
+
+
+@pytest.mark.parametrize("instant", [40e-12, 80e-12, -25e-12])
+def test_decision_instant_known_answer(instant):
+    t, rises, pairs, decided = latch_run(instant)
+    got, lo, hi, bad = measure.decision_instant(t, rises, pairs, decided)
+    assert got == pytest.approx(instant, abs=2e-12) and lo <= instant <= hi and bad == 0
+
+
+def test_decision_instant_outliers_and_refusals():
+    # three decisions turned far from their crossings leave the instant and count three
+    t, rises, pairs, decided = latch_run(40e-12, wrong=[(10, 0), (200, 5), (300, 11)])
+    got, _, _, bad = measure.decision_instant(t, rises, pairs, decided)
+    assert got == pytest.approx(40e-12, abs=2e-12) and bad == 3
+    # every decision turned (a swapped sign): no flip
+    t, rises, pairs, decided = latch_run(40e-12, invert=True)
+    with pytest.raises(ValueError):
+        measure.decision_instant(t, rises, pairs, decided)
+    with pytest.raises(ValueError):                                       # a dead input
+        measure.decision_instant(t, rises, [(pairs[0][0], np.zeros_like(t))] + pairs[1:], decided)
+    with pytest.raises(ValueError):                                       # decisions missing
+        measure.decision_instant(t, rises, pairs, decided[:, :11])

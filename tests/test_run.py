@@ -22,7 +22,7 @@ def square(t, t_first, period, high=1.8):
 
 def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-9, i_vdd=-6e-3, ck_delay=110e-12,
                  target=run.LOCK_FRACTION, t_end=None, line_delay=None, wobble=0.0, adc_duty=0.5, drop=None,
-                 decide=0.0, wrong=(), codes=None, lock_flag=1e-6, drift_hz=0.0):
+                 decide=0.0, wrong=(), codes=None, lock_flag=1e-6, drift_hz=0.0, stage=0.0):
     """ls0 at 600 MHz whose phase at the samplers' instant (fref rising + ck_delay) decays from
     start_error cycles to `target` with time constant settle_tau after the preset edge, plus a
     tone of `wobble` cycles and ten reference periods from the preset on; the preset marker rises
@@ -31,7 +31,8 @@ def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-
     vdd/2. The latches' outputs pl[k] hold ls[k] > ls[k+6] as it stands `decide` seconds after each ck
     rise (latch 0 inverted in the cycles listed in `wrong`); the code lines hold codes(t) (a whole
     number, the lines in CODE_LINES order, bit 0 first; 0 when not given); the logic's lock flag
-    rises at lock_flag. drop: a vector left out of the record."""
+    rises at lock_flag; the isolating stages' outputs bl[k] are the lines inverted and `stage`
+    seconds later. drop: a vector left out of the record."""
     t_end = run.T_STOP if t_end is None else t_end
     t = np.arange(0, t_end, 20e-12)
     fref = square(t, 2e-9, 20e-9)
@@ -61,6 +62,7 @@ def write_record(folder, settle_tau=0.2e-6, start_error=0.4, t_pre=T_PRE + 0.1e-
     cols += [1.8 * ((word >> bit) & 1) for bit in range(len(run.CODE_LINES))]
     cols += [np.full_like(t, 0.82), np.full_like(t, 0.45)]   # vbp, vcas
     cols.append(cols[NAMES.index("v(pl0)")])                  # tcheck: ls0 high, as latch 0 decides
+    cols += [0.9 - 0.9 * np.sin(2 * np.pi * (ph - k / 12 - 600e6 * (delay.get(k, 0.0) + stage))) for k in range(12)]
     names = list(NAMES)
     if drop is not None:
         cols.pop(names.index(drop))
@@ -365,8 +367,25 @@ def test_code_mismatch_counts_disagreeing_cycles(tmp_path, vdd):
     # latches that decide 0.6 of a step after the instant the bench reads disagree near every
     # boundary the phase crosses on its way in
     write_record(tmp_path, decide=0.6 / 12 / 600e6)
-    assert run.loop_figures(tmp_path)["code_mismatch"] > 0
+    assert run.loop_figures(tmp_path, aperture=0.0)["code_mismatch"] > 0
     assert run.loop_figures(tmp_path, aperture=0.6 / 12 / 600e6)["code_mismatch"] == 0
+    # read at the run's own instant: the latches' 83.3 ps (0.6 of a step), and no disagreement
+    fig = run.loop_figures(tmp_path)
+    assert fig["aperture_ps"] == pytest.approx(0.6 / 12 / 600e6 * 1e12, abs=fig["aperture_bracket_ps"] / 2 + 0.5)
+    assert fig["aperture_bracket_ps"] < 10 and fig["code_mismatch"] == 0
+
+
+def test_reading_in_the_latches_inputs_frame(tmp_path, vdd):
+    # isolating stages 40 ps late: the latches that decide on the lines at ck decide where their
+    # inputs cross 40 ps after ck; read there the loop is the stage-free record's, and the stages'
+    # delay reads 40 ps (twice it, or its sign turned, would not)
+    base = run.loop_figures((write_record(tmp_path), tmp_path)[1])
+    write_record(tmp_path, stage=40e-12)
+    fig = run.loop_figures(tmp_path, aperture=40e-12)
+    assert fig["stage_delay_ps"] == pytest.approx(40.0, abs=0.5)
+    assert fig["lock_us"] == pytest.approx(base["lock_us"], abs=0.05e-3)     # the instants 40 ps later
+    assert fig["code_mismatch"] == 0
+    assert run.loop_figures(tmp_path, aperture=0.0)["code_mismatch"] > 0
 
 
 def test_plateau_counts_held_cycles_on_the_reference(tmp_path, vdd):
