@@ -676,3 +676,18 @@ it is not fixed). Newest last within each part.
     -40 C, 1.89 V: one failure). Giving edge_det's sampler two isolating stages and the new latch,
     so that tcheck decides at the pl latches' instant, moved the chains' quarter period. Taken
     back; the sampler stays the former latch (signoff pending: tcheck_instant).
+92. **The aperture deck's latches decided 15-20 ps before the loop's** (the deck at the loop's
+    20 ns period, read where the latches' own inputs bl[k+6] and bl[k] cross, against every
+    decision of the loop's own latches in this session's standalone loop runs at tt and ss). The
+    deck read 44.7 ps (tt) and 61.5 ps (ss) after ck; the loops' latches decided at 56.0-62.7 ps
+    and 80.9-82.4 ps (no decision of 1614 and 1508 disagreeing). The lines' edges were not the
+    cause: in the frame of the latches' inputs the gap stood as in the lines' (-19.3 and -18.5
+    ps against -7.5-0.1 and 1.1-1.7 ps). Lines toggling at the loop's rate in the deck moved ss to
+    66.8 ps, the loop's simulator options (reltol 3e-3, xtrtol 7, a 33 ps largest step) to
+    66-69.5 ps; the rest is not found. Fix: the loop bench reads its phase at its own latches'
+    instant, from every decision of the run against the crossing of its inputs nearest its clock
+    (measure.decision_instant, loop.aperture_ps with its bracket); the deck's tight-tolerance
+    figure is printed beside it (loop.deck_aperture_ps) and no longer read (signoff pending:
+    aperture_deck). Read there, the ss loop still locks at 2.28 us: it rests one step below its
+    aim from 1.2 to 2.2 us with its code held (design review U4), the ring pulled within 1 kHz of
+    twelve reference periods for 7 cycles (U2).
