@@ -316,7 +316,7 @@ def write_deck(folder, name, header, netlist, kit, plan, last, vdd, options):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=12",
+        "option numdgt=15",          # 12 digits repeat a time point near 200 ns
         "run",
         "rusage all",
         f"wrdata {name}.dat " + " ".join(vectors()),
