@@ -15,6 +15,12 @@ deviations from lock (f0 + K OTW_lock = FCW fref), the open loop is
 with delay = 1 (the code acts from edge k+1, as the RTL registers it) and lag = 1 (OTW uses
 I(k), not I(k+1)). delay = 0 is the code acting from edge k; lag = 0 is OTW(k+1) = I(k+1) +
 alpha phi_e(k). The closed loop from reference phase to output phase is H = L / (1 + L).
+
+The code is taken here as a real number. The logic sends the DAC the integrator's whole part plus
+the carry of a first-order sigma-delta of its eight fractional bits at the reference rate (the fine
+dither, design review U4; dithered_code below), whose mean over any 256 cycles in a row equals the
+integrator exactly, so the loop follows I(k) and the code's quantization is a white error of at
+most one fine LSB, left out of these equations.
 """
 
 import numpy as np
@@ -95,6 +101,23 @@ def step(kp, ki, n, phase=0.0, freq=0.0, delay=1, lag=1):
         u[k + delay] = code
         r_v += u[k]
     return phi_e
+
+
+def dithered_code(s, n, r=0):
+    """The fine dither's codes over n reference cycles at a held integrator s (in 1/256 LSB, a
+    whole number), from the residual r (0..255; 0 after reset and after a preset):
+
+        code(k) = floor((s + r(k)) / 256),   r(k+1) = (s + r(k)) mod 256,   r(0) = r
+
+    so code(k) is s's whole part plus the carry of its fraction and the residual, and the codes of
+    any 256 cycles in a row add up to s.
+    """
+    if int(s) != s or s < 0 or int(n) != n or n < 1 or int(r) != r or not 0 <= r < 256:
+        raise ValueError("need a whole s >= 0, a whole n >= 1 and a residual 0..255")
+    codes = np.empty(int(n), dtype=np.int64)
+    for k in range(int(n)):
+        codes[k], r = divmod(int(s) + int(r), 256)
+    return codes
 
 
 if __name__ == "__main__":

@@ -44,6 +44,16 @@ module loop_filter #(parameter [13:0] RESET_OTW = 14'd4800) (
     if (!rst_n) i_acc <= {RESET_OTW, 8'd0};
     else        i_acc <= i_next;
 
+  // ---- fine dither: first-order sigma-delta of S's eight fractional bits (full cycle) ---------
+  // The residual r joins X, so the code is floor(S + r + P) = whole(S) + carry(frac(S) + r) + P.
+  reg  [7:0] sd_r;
+  wire [7:0] sd_next = s_sum[7:0] + sd_r;
+
+  always @(posedge fref or negedge rst_n)
+    if (!rst_n)               sd_r <= 8'd0;
+    else if (restart || load) sd_r <= 8'd0;
+    else                      sd_r <= sd_next;
+
   // ---- multiples of the proportional gain (full cycle) ---------------------------------------
   // mult[n] = 2 n Kp16, n = 0..11
   wire [12*16-1:0] mult;
@@ -54,7 +64,7 @@ module loop_filter #(parameter [13:0] RESET_OTW = 14'd4800) (
     end
   endgenerate
 
-  // ---- X = 16 q = S + 16 Kp16 pc - 40960 band_next (full cycle) ------------------------------
+  // ---- X = 16 q = S + r + 16 Kp16 pc - 40960 band_next (full cycle) --------------------------
   // pc = phi_h + 2 m_prev [+ 2 pstep] in tracking, 5 [+ 2 pstep] at a realignment. Every product is
   // a sum of shifted copies; a negative copy is written ~y, and its +1 is counted in x_c.
   function automatic [WX-1:0] shifted(input [WX-1:0] x, input [5:0] t, input [2:0] pre, input en);
@@ -89,7 +99,7 @@ module loop_filter #(parameter [13:0] RESET_OTW = 14'd4800) (
                                : {12'd0, mult[16*m_prev +: 16], 4'd0};          // 16 x 2 Kp16 m_prev
   wire [WX-1:0] x_b1 = ~{11'd0, band_next, 15'd0};
   wire [WX-1:0] x_b2 = ~{13'd0, band_next, 13'd0};
-  wire [WX-1:0] x_c  = {28'd0, neg(ki, int_en) + neg(kp, !realign) + neg(kp, step_now) + 4'd2};
+  wire [WX-1:0] x_c  = {24'd0, sd_r} + {28'd0, neg(ki, int_en) + neg(kp, !realign) + neg(kp, step_now) + 4'd2};
 
   // fourteen operands to two, then one add
   wire [2*WX-1:0] a1 = csa(x_i,  x_d0, x_d1);

@@ -26,6 +26,10 @@
 //   I  calibration at power-up on the 125 C curve and its lock at FCW 12
 //   J  the count off the filter's candidates (|delta| > 8) in lock at FCW 12: the count 10 high,
 //      then 10 low, for one cycle; phi_h exact, the fine code by the nearest candidate, lock again
+//   K  the fine dither (design review U4): at FCW 12, the integrator held at four values whose
+//      fractions are 0, 1, 93 and 255/256, no integration and no proportional term: over 256 edges
+//      the code stays within [whole part, whole part + 1] and its mean equals the integrator to
+//      1/256 LSB; released, the loop locks again
 //   X  no unknown output bit at any edge after a reset release, through every case
 // Lock time: from the rising edge that writes FCW (or that ends the calibration or wake-up
 // measurement) to the sample that ends the first 16-cycle window with |phi_h| <= 2 half steps.
@@ -539,7 +543,7 @@ module tb_logic;
           if (u.step_now) pexp = pexp + 2 * ps;
           pexp = (pexp > 32767) ? 32767 : (pexp < -32768) ? -32768 : pexp;
           dc = re_b ? dl : (dl < -8) ? -8 : (dl > 8) ? 8 : dl;
-          sb = u.u_lf.s_sum; kb = u.kpv;
+          sb = u.u_lf.s_sum + u.u_lf.sd_r; kb = u.kpv;
           @(posedge fref); #2;
           // after the edge: phi_h exact; the fine code from phi_h with delta moved to the nearest candidate
           ph = u.phi_h;
@@ -564,6 +568,41 @@ module tb_logic;
               $sformatf("J %0s at FCW 12: largest |delta| %0d, the nearest candidate at %0d edges, phi_h exact at %0d of %0d edges, fine code by its formula (%0d wrong), lol events %0d, lock again %.3f us <= 2.5",
                         what, dmax, near, pe_n - pe_bad, pe_n, fp_bad, lols, t_rel));
         cycles(40);
+      end
+    end
+
+    // ---- K: the fine dither at a held integrator (design review U4) ---------------------------
+    // Locked at FCW 12: the integrator held (no integration, proportional gain 0) at its whole
+    // part W plus a fraction f/256. Over 256 edges the code OTW = 160 band + fine stays within
+    // [W, W + 1] and its mean is W + f/256 to 1/256 LSB; then the loop is let go and locks again.
+    begin : dither_cases
+      integer fi, fr, w, c, otw, lo, hi, sum;
+      real    err;
+      integer fracs [0:3];
+      fracs = '{0, 1, 93, 255};
+      for (fi = 0; fi < 4; fi = fi + 1) begin
+        fr = fracs[fi];
+        w = u.i_int;
+        @(negedge fref);
+        force u.int_en = 1'b0; force u.kp = 18'd0; force u.kpv = 9'd0;
+        u.u_lf.i_acc = {w[13:0], fr[7:0]};                // held: S = I with no integration
+        cycles(3);
+        lo = 1 << 20; hi = -1; sum = 0;
+        for (c = 0; c < 256; c = c + 1) begin
+          @(posedge fref); #2;
+          otw = 160 * u.band + fine;
+          if (otw < lo) lo = otw;
+          if (otw > hi) hi = otw;
+          sum = sum + otw;
+        end
+        err = (sum - 256.0 * w - fr) / 256.0;
+        @(negedge fref);
+        release u.int_en; release u.kp; release u.kpv;
+        run_lock(1000, $realtime, t_l);
+        check(lo >= w && hi <= w + 1 && absr(err) <= 1.0 / 256.0 && t_l >= 0.0 && t_l <= 2.5,
+              $sformatf("K fine dither at I = %0d + %0d/256: code %0d..%0d, mean %.5f, off the integrator by %.5f LSB (<= 1/256), lock again %.3f us <= 2.5",
+                        w, fr, lo, hi, sum / 256.0, err, t_l));
+        cycles(20);
       end
     end
 

@@ -114,3 +114,30 @@ def test_bad_input_raises():
         loop.step(0.1, 0.01, 0)
     with pytest.raises(ValueError):
         loop.step(0.1, np.nan, 10)
+
+
+@pytest.mark.parametrize("frac", [0, 1, 93, 255])
+def test_dithered_code_mean_is_the_integrator(frac):
+    """The fine dither (design review U4): within [whole, whole + 1], and any 256 cycles in a row
+    add up to the integrator exactly, from any residual."""
+    s = 256 * 6196 + frac
+    for r in (0, 77, 255):
+        codes = loop.dithered_code(s, 600, r)
+        assert codes.min() >= 6196 and codes.max() <= 6197
+        for k in (0, 1, 300, 344):
+            assert codes[k:k + 256].sum() == s
+
+
+def test_dithered_code_known_answers():
+    """One LSB a 256 cycles carries once, at the last; a half alternates, the carry second."""
+    codes = loop.dithered_code(256 * 100 + 1, 256)
+    assert list(codes[:255]) == [100] * 255 and codes[255] == 101
+    assert list(loop.dithered_code(256 * 100 + 128, 4)) == [100, 101, 100, 101]
+    assert list(loop.dithered_code(256 * 100 + 128, 2, r=128)) == [101, 100]
+    assert list(loop.dithered_code(256 * 100, 3, r=255)) == [100, 100, 100]
+
+
+@pytest.mark.parametrize("args", [(1.5, 4), (-1, 4), (256, 0), (256, 4, 256), (256, 4, -1)])
+def test_dithered_code_refuses(args):
+    with pytest.raises(ValueError):
+        loop.dithered_code(*args)

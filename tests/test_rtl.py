@@ -275,10 +275,12 @@ def test_logic_bench(tmp_path):
                  "F wake-up at FCW 11 after 10 C", "G 205 LSB step", "H1 dead ring", "H2 ls0 stuck",
                  "H3 flat curve", "H4 residual over bound", "H5 latches stuck", "H6 old counts below 270 MHz",
                  "I 125 C curve", "J count 10 high for one cycle", "J count 10 low for one cycle",
-                 "X unknown output bits"]:
+                 "K fine dither at I = ", "X unknown output bits"]:
         assert re.search(rf"^PASS {re.escape(case)}", out, re.M), f"{case}\n{out}"
     assert len(re.findall(r"^PASS B estimate", out, re.M)) == 20
     assert len(re.findall(r"^PASS B fallback", out, re.M)) == 20
+    # the fine dither at four held fractions, 0, 1, 93 and 255/256 (design review U4)
+    assert len(re.findall(r"^PASS K fine dither at I = \d+ \+ (0|1|93|255)/256: ", out, re.M)) == 4
     assert failed == 0, out
 
 
