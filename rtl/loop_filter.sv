@@ -44,16 +44,6 @@ module loop_filter #(parameter [13:0] RESET_OTW = 14'd4800) (
     if (!rst_n) i_acc <= {RESET_OTW, 8'd0};
     else        i_acc <= i_next;
 
-  // ---- fine dither: first-order sigma-delta of S's eight fractional bits (full cycle) ---------
-  // The residual r joins X, so the code is floor(S + r + P) = whole(S) + carry(frac(S) + r) + P.
-  reg  [7:0] sd_r;
-  wire [7:0] sd_next = s_sum[7:0] + sd_r;
-
-  always @(posedge fref or negedge rst_n)
-    if (!rst_n)               sd_r <= 8'd0;
-    else if (restart || load) sd_r <= 8'd0;
-    else                      sd_r <= sd_next;
-
   // ---- multiples of the proportional gain (full cycle) ---------------------------------------
   // mult[n] = 2 n Kp16, n = 0..11
   wire [12*16-1:0] mult;
@@ -64,9 +54,9 @@ module loop_filter #(parameter [13:0] RESET_OTW = 14'd4800) (
     end
   endgenerate
 
-  // ---- X = 16 q = S + r + 16 Kp16 pc - 40960 band_next (full cycle) --------------------------
+  // ---- X = 16 q = S - frac(S) + 256 carry + 16 Kp16 pc - 40960 band_next (full cycle) --------
   // pc = phi_h + 2 m_prev [+ 2 pstep] in tracking, 5 [+ 2 pstep] at a realignment. Every product is
-  // a sum of shifted copies; a negative copy is written ~y, and its +1 is counted in x_c.
+  // a sum of shifted copies; a negative copy is written ~y, and its +1 is counted in x_c (in t for Ki's).
   function automatic [WX-1:0] shifted(input [WX-1:0] x, input [5:0] t, input [2:0] pre, input en);
     reg [WX-1:0] y;
     begin
@@ -89,6 +79,20 @@ module loop_filter #(parameter [13:0] RESET_OTW = 14'd4800) (
   wire [WX-1:0] x_d0 = shifted(ph, ki[5:0],   3'd0, int_en);
   wire [WX-1:0] x_d1 = shifted(ph, ki[11:6],  3'd0, int_en);
   wire [WX-1:0] x_d2 = shifted(ph, ki[17:12], 3'd0, int_en);
+
+  // ---- fine dither: first-order sigma-delta of S's eight fractional bits (full cycle) ---------
+  // S's operands leave their low bytes to t = the low bytes + r = 256 (carries) + r_next; X takes
+  // t's carries at 2^8, so the code is whole(S) + carry + floor(P).
+  reg  [7:0]  sd_r;
+  wire [10:0] sd_t    = {3'd0, x_i[7:0]} + {3'd0, x_d0[7:0]} + {3'd0, x_d1[7:0]} + {3'd0, x_d2[7:0]}
+                      + {7'd0, neg(ki, int_en)} + {3'd0, sd_r};
+  wire [7:0]  sd_next = sd_t[7:0];
+
+  always @(posedge fref or negedge rst_n)
+    if (!rst_n)               sd_r <= 8'd0;
+    else if (restart || load) sd_r <= 8'd0;
+    else                      sd_r <= sd_next;
+
   wire [WX-1:0] x_p0 = shifted(ph, kp[5:0],   3'd4, !realign);
   wire [WX-1:0] x_p1 = shifted(ph, kp[11:6],  3'd4, !realign);
   wire [WX-1:0] x_p2 = shifted(ph, kp[17:12], 3'd4, !realign);
@@ -99,11 +103,15 @@ module loop_filter #(parameter [13:0] RESET_OTW = 14'd4800) (
                                : {12'd0, mult[16*m_prev +: 16], 4'd0};          // 16 x 2 Kp16 m_prev
   wire [WX-1:0] x_b1 = ~{11'd0, band_next, 15'd0};
   wire [WX-1:0] x_b2 = ~{13'd0, band_next, 13'd0};
-  wire [WX-1:0] x_c  = {24'd0, sd_r} + {28'd0, neg(ki, int_en) + neg(kp, !realign) + neg(kp, step_now) + 4'd2};
+  wire [WX-1:0] x_c  = {21'd0, sd_t[10:8], 4'd0, neg(kp, !realign) + neg(kp, step_now) + 4'd2};
 
   // fourteen operands to two, then one add
-  wire [2*WX-1:0] a1 = csa(x_i,  x_d0, x_d1);
-  wire [2*WX-1:0] a2 = csa(x_d2, x_p0, x_p1);
+  wire [WX-1:0]   w_i  = {x_i[WX-1:8],  8'd0};
+  wire [WX-1:0]   w_d0 = {x_d0[WX-1:8], 8'd0};
+  wire [WX-1:0]   w_d1 = {x_d1[WX-1:8], 8'd0};
+  wire [WX-1:0]   w_d2 = {x_d2[WX-1:8], 8'd0};
+  wire [2*WX-1:0] a1 = csa(w_i,  w_d0, w_d1);
+  wire [2*WX-1:0] a2 = csa(w_d2, x_p0, x_p1);
   wire [2*WX-1:0] a3 = csa(x_p2, x_s0, x_s1);
   wire [2*WX-1:0] a4 = csa(x_s2, x_b1, x_b2);
   wire [2*WX-1:0] b1 = csa(a1[WX-1:0], a1[2*WX-1:WX], a2[WX-1:0]);

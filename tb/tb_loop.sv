@@ -71,15 +71,15 @@ module tb_loop;
   end
 
   // fast-path monitor: at every edge that takes the filter's fine code,
-  // fine = clip(floor((S + r)/16 + Kp16*phi)/16 - 160*band), S = I + Ki*phi_h of the cycle before and
-  // r the fine dither's residual (1/256 LSB),
+  // fine = clip(floor((S + r - r')/16 + Kp16*phi)/16 - 160*band), S = I + Ki*phi_h of the cycle before,
+  // r and r' = (S + r) mod 256 the fine dither's residual before and after the edge (1/256 LSB),
   // phi = phi_h; when the count advanced by FCW_R + delta with |delta| > 8 (outside the candidates)
   // the filter takes the nearest candidate: phi = phi_h + 24*(delta -+ 8) for that edge
   integer fp_n = 0, fp_bad = 0, fp_near = 0;
   always @(posedge fref) begin : fpmon
     reg en_b, re_b;
     integer s_b, kp_b, fr16, fexp, band_a, phi_a, c, cp, f, dl, dc;
-    en_b = u.codes_en; s_b = u.u_lf.s_sum + u.u_lf.sd_r; kp_b = u.kpv; re_b = u.realign;
+    en_b = u.codes_en; s_b = u.u_lf.s_sum + u.u_lf.sd_r - u.u_lf.sd_next; kp_b = u.kpv; re_b = u.realign;
     c = u.cnt_f; cp = u.cnt_prev; f = u.fcw_r;
     dl = (c - cp + 64) % 64 - f;
     dc = re_b ? dl : (dl < -8) ? -8 : (dl > 8) ? 8 : dl;
@@ -298,7 +298,7 @@ module tb_loop;
                     rdata[3], k, 160 * u.band + u.fine, xo));
 
     check(fp_n > 1000 && fp_bad == 0,
-          $sformatf("fast path: fine code = clip(floor(S + r + Kp*phi_h) - 160*band) at %0d of %0d edges (the nearest candidate at %0d, |delta| > 8)",
+          $sformatf("fast path: fine code = clip(whole(S) + carry + floor(Kp*phi_h) - 160*band) at %0d of %0d edges (the nearest candidate at %0d, |delta| > 8)",
                     fp_n - fp_bad, fp_n, fp_near));
     check(pe_n > 1000 && pe_bad == 0,
           $sformatf("phase error: phi_h from the captured count and latches at %0d of %0d edges (%0d with |delta| > 8)",
