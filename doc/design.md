@@ -109,41 +109,44 @@ and never 0 in lock. At a realignment (R_R := R_V rounded to a whole cycle plus 
 restarts as phi_h := sat16(5 - 2 m + 24 (m >= 6) [+ 2 PSTEP]), and FCW_R takes the new word.
 
 Loop filter (rtl/loop_filter.sv). Type II with the one-cycle loop delay:
-OTW[k] = floor(S[k] + r[k-1] + Kp phi[k]), S[k] = I[k-1] + Ki phi_h[k-1], I[k] = clamp(S[k], 0, 10335),
+OTW[k] = floor(S[k] + Kp phi[k]), S[k] = I[k-1] + Ki phi_h[k-1], I[k] = clamp(S[k], 0, 10335),
 where phi[k] is the error before saturation and the integrator holds 8 fractional bits and stops at
-its rails (anti-windup), and r is the fine dither's residual (below). The proportional sum takes S before the clamp, which differs from I only
+its rails (anti-windup); the fine dither (below) replaces S's fraction in OTW by its carry. The
+proportional sum takes S before the clamp, which differs from I only
 while I sits at a rail. Kp = alpha g/2 and Ki = beta g/2 per half step are held as Kp16 = 16 Kp
 and Ki256 = 256 Ki, each as at most three signed powers of two (O5); at g = 1 Kp16 = 32 and
 Ki256 = 12. The fine code is fine_raw = OTW - 160 band_next, clipped to [0, 255] by code_map.
 
 Fine dither (rtl/loop_filter.sv; design review U4). The DAC's fine LSB follows the integrator's
 fraction: an 8-bit residual r, cleared at reset, at a preset and at a restart, takes the low byte
-of S + r on every fref rising edge, a first-order sigma-delta of S's eight fractional bits at the
-reference rate. The filter's word is
+of frac(S) + r on every fref rising edge, a first-order sigma-delta of S's eight fractional bits
+at the reference rate, and its carry adds one LSB to the code:
 
-    OTW[k] = floor(S[k] + r[k-1] + Kp phi[k]) = whole(S[k]) + carry[k] + Kp phi[k],
-    carry[k] = (frac(S[k]) + r[k-1] >= 1),   r[k] = frac(S[k] + r[k-1]),
+    OTW[k] = whole(S[k]) + carry[k] + floor(Kp phi[k]),
+    carry[k] = (frac(S[k]) + r[k-1] >= 1),   r[k] = frac(S[k] + r[k-1]).
 
-the second form exact while Kp phi is a whole number of LSB (Kp16 a multiple of 16, as at g = 1
-with or without the gear); with a fraction in Kp16 the same residual rounds the proportional
-term's fraction up or down as well, with no bias on average. At a held S the code stays within
-[whole(S), whole(S) + 1] and any 256 codes in a row add up to 256 S, so the oscillator follows the
-integrator to 1/256 LSB and its ramp, not the whole part's steps, brings the phase to the aim
-(design review T6, U4); the code's quantization becomes a white error of at most one fine LSB at
-the reference rate instead of a tone. The residual joins the full cycle's carry-save sum as one
-more small operand, and its update is an 8-bit add on S's low byte, which the integrator's adder
-forms first; the half period and the one-cycle loop delay are as before. The band decision takes
-the dithered code: the band still changes only when fine leaves [16, 240), and fine moves by -+160
-from the window's edges to 80 (up) or 175 (down), 64 LSB inside the window, so a carry of one LSB
-can't move the band back (the band moves when S is within one LSB of an edge instead of at it); at
-fine 255 a carry is clipped to 255 as before. This is the first part of the fractional control
-word that the specification names as later work; nothing more of that mode is built.
-Checks: logic bench case K holds the integrator at four fractions (0, 1, 93 and 255/256 LSB)
-with no integration and no proportional term, and reads the code over 256 edges: within
-[whole, whole + 1], its mean off the integrator by 0 (at most 1/256 allowed; commit 62c0501);
-the fast-path formulas of tb_loop and case J carry the residual. With the dither, the logic bench's fallback
-change 12 -> 8 locks in 8.30 us against the row's 8 us, a margin that sub-LSB changes of the code
-move either way with or without the dither (design failure 92).
+The proportional term is truncated as before (Kp phi is a whole number of LSB at g = 1, with or
+without the gear). At a held S the code stays within [whole(S), whole(S) + 1] and any 256 codes in
+a row add up to 256 S, so the oscillator follows the integrator to 1/256 LSB and its ramp, not the
+whole part's steps, brings the phase to the aim (design review T6, U4); the code's quantization
+becomes a white error of at most one fine LSB at the reference rate instead of a tone. In the full
+cycle the operands of S (I and Ki's copies) leave their low bytes to a short sum of their own,
+t = the low bytes + r = 256 (the whole part's carries + carry) + r[k], whose carries join the
+carry-save sum of q at 2^8 in the place of the fraction; the half period and the one-cycle loop
+delay are as before. The band decision takes the dithered code: the band still changes only when
+fine leaves [16, 240), and fine moves by -+160 from the window's edges to 80 (up) or 175 (down), 64
+LSB inside the window, so a carry of one LSB can't move the band back (the band moves when S is
+within one LSB of an edge instead of at it); at fine 255 a carry is clipped to 255 as before.
+This is the first part of the fractional control word that the specification names as later
+work; nothing more of that mode is built.
+
+A first build added r to the carry-save sum with S's fraction kept, floor(S + r + Kp phi): the
+same codes at g = 1, but with a fraction in Kp16 the residual rounded the proportional term's
+fraction too, and the logic bench's fallback change 12 -> 8 locked in 8.30 us against the row's
+8 us (design failure 92). Checks: logic bench case K holds the integrator at four fractions (0, 1,
+93 and 255/256 LSB) with no integration and no proportional term, and reads the code over 256
+edges: within [whole, whole + 1], its mean off the integrator by 0 (at most 1/256 allowed; commit
+8a72b64); the fast-path formulas of tb_loop and case J carry r - r[k], and hold at every edge.
 
 Registers (16 bits, written on fref rising when we = 1; rdata combinational): 0 FCW (8..12; another
 value is refused and sets fcw_err), 1 CTRL (bit 0 est_dis, bit 1 gear_dis, bit 2 coef_valid, bit 3
@@ -391,10 +394,10 @@ Fine code, from candidates. With d = FCW_R + delta, Kp16 phi = Kp16 pc - 24 Kp16
 where pc = phi_h + 2 m_prev [+ 2 PSTEP] in tracking and 5 [+ 2 PSTEP] at a realignment. The full
 cycle computes
 
-- q = floor((S + r)/16) + Kp16 pc - 2560 band_trk (1/16 LSB) as one carry-save sum of fourteen
-  operands (I, the shifted copies of phi_h for Ki and for Kp, of 2 PSTEP for Kp, 2 Kp16 m_prev or
-  5 Kp16, the band's two terms, and the dither's residual r plus the negative terms' +1s) and one
-  32-bit add; band_trk is code_map's
+- q = 16 (whole(S) + carry) + Kp16 pc - 2560 band_trk (1/16 LSB) as one carry-save sum of
+  fourteen operands (I and the shifted copies of phi_h for Ki without their low bytes, the copies
+  for Kp, of 2 PSTEP for Kp, 2 Kp16 m_prev or 5 Kp16, the band's two terms, and the negative
+  terms' +1s beside the fine dither's carries from t) and one 32-bit add; band_trk is code_map's
   next band while tracking (the filter's code is taken only then), so the preset's load and the
   hold stay off this path,
 - q clamped to [-2^17, 2^17], which changes neither the clip nor the band decision: the terms added
@@ -433,21 +436,25 @@ check; a phase row slip fails the phase-error check (tests/test_rtl.py).
 
 Timing. `make o5` (yosys onto sky130_fd_sc_hd, OpenSTA at ss_100C_1v60 with a 5 % derate, no
 placement or resizer; flow/sta/README.md) gives, on commit fb1b4e4 (the half-period path of design
-review S2), on commit f6d02a4 (the last before the fine dither) and on commit 62c0501 (the fine
+review S2), on commit f6d02a4 (the last before the fine dither) and on commit 8a72b64 (the fine
 dither):
 
-| figure | fb1b4e4 | f6d02a4 | 62c0501 |
+| figure | fb1b4e4 | f6d02a4 | 8a72b64 |
 |---|---|---|---|
-| half-period slack (capture flops to codes and phi_h) | +2.437 ns | +2.449 ns | +2.450 ns |
-| full-cycle slack (rising-edge flops onward) | +0.720 ns | +0.390 ns | +0.867 ns |
+| half-period slack (capture flops to codes and phi_h) | +2.437 ns | +2.449 ns | +2.444 ns |
+| full-cycle slack (rising-edge flops onward) | +0.720 ns | +0.390 ns | +0.142 ns |
 | capture slack (cnt settled 9.7 ns after fref rises, into the falling-edge flops) | -0.087 ns | -0.087 ns | -0.087 ns |
-| area of phase_detect, loop_filter and code_map with the check's control flops | 71 138 um2 | 69 752 um2 | 71 759 um2 |
+| area of phase_detect, loop_filter and code_map with the check's control flops | 71 138 um2 | 69 752 um2 | 71 052 um2 |
 
-The fine dither leaves the half period as it was: its residual enters the full cycle's carry-save
-sum, and the worst half-period path is still the captured count through the count select, the
-candidate mux, the 19-bit add and the clip into the fine register. Its eight flops and two 8-bit
-adds cost about 2 000 um2; the full-cycle figure moves within abc's 0.8 ns between equivalent texts
-(design failure 46).
+The fine dither leaves the half period as it was: its carries enter the full cycle's carry-save
+sum, and the worst half-period path is still the captured count (cnt[1]) through the count select,
+the candidate mux, the 19-bit add and the clip into the fine register (fine[0]). Its eight flops
+and the low bytes' sum cost 1 300 um2; the full cycle's worst path is still from the gain's bit
+kp[0] through q's carry-save sum and the fast add into fine[0], and its figure moves within abc's
+0.8 ns between equivalent texts (design failure 46). Written as
+S + r - r[k] with an 8-bit subtraction after the integrator's low byte, the same dither read
+-2.139 ns in the full cycle; the first build (floor(S + r + Kp phi)) read +2.450, +0.867 ns and
+71 759 um2 on commit 62c0501.
 
 The capture figure is the boundary's own: at the calibration's lowest point the count settles
 about 9.7 ns after fref rises, and the flops that capture it on fref falling need 0.37 ns of setup,

@@ -676,19 +676,21 @@ it is not fixed). Newest last within each part.
     -40 C, 1.89 V: one failure). Giving edge_det's sampler two isolating stages and the new latch,
     so that tcheck decides at the pl latches' instant, moved the chains' quarter period. Taken
     back; the sampler stays the former latch (signoff pending: tcheck_instant).
-92. **The fine dither moved the fallback change 12 -> 8 past its 8 us** (logic bench case B; commit
-    62c0501 against f6d02a4, design review U4). With the dither that change locks in 8.30 us, 6.84
-    us before it (the specification's fallback row is 8 us); every other change and case passes,
-    and the dither's own case K meets its 1/256 LSB. Cause: where the slew's ringing ends, not the
-    dither's noise. The change swings the ring past both words three times with the fine code
-    clipped and the band slewing; the last swing left the phase 57 half steps off 5.3 us after the
-    write, and it came within 2 half steps 2.2 us later (6.1 us after the write without the
-    dither). Any sub-LSB change of the code moves that end: the undithered logic with a constant
-    added to the code (1/8 to 7/8 LSB in eighths) locks in 8.24, 6.76, 6.84, 6.78, 7.32, 8.08 and
-    8.02 us, three of seven over 8 us; the dither with its residual starting at 64, 128 or 192
-    after a preset in place of 0 locks in 7.06, 7.98 and 7.98 us; the ring's starting phase at
-    0.12, 0.62 and 0.87 cycle in place of 0.37 gives 8.24, 8.26 and 7.00 us with the dither and
-    7.10, 7.14 and 6.74 us without. Not mended: the residual keeps its start at 0 (a design choice
-    made before these runs, so that a preset's response does not depend on history), and the
-    fallback row's margin at 12 -> 8 is the sequencer's and the gains' to win; the logic bench
-    reads failures = 1 until it is (signoff row logic_bench).
+92. **The fine dither's first build moved the fallback change 12 -> 8 past its 8 us** (logic
+    bench case B; design review U4). The first build added the residual r to the carry-save sum
+    with S's fraction kept, floor(S + r + Kp phi) (commit 62c0501): the same codes as whole(S) +
+    carry + Kp phi at g = 1, but with a fraction in Kp16, as the calibrated g leaves it, the
+    residual rounded the proportional term's fraction too. The change then locked in 8.30 us (6.84
+    us on f6d02a4, before the dither; the specification's fallback row is 8 us). The change swings
+    the ring past both words three times with the fine code clipped and the band slewing, and its
+    lock waits for the last swing's phase error to creep in (57 half steps 5.3 us after the write,
+    within 2 half steps 2.2 us later), so where the ringing ends decides it. Over ten starting
+    phases of the ring (0.05 to 0.95 cycle in tenths, 0.37 in the bench) it locked in over 8 us at
+    eight, against three without the dither (8.12 us each); taking the band decision from the code
+    without the carry changed nothing (eight of ten). Fix: the carry alone joins the code, whole(S)
+    + carry + floor(Kp phi) (commit 8a72b64): 6.74 us in the bench, and over the same ten phases
+    over 8 us at three (8.02, 8.72, 8.04 us), as without the dither. Left: the fallback row at
+    12 -> 8 misses at three of ten starting phases with or without the dither (the undithered
+    logic with a constant of 1/8 to 7/8 LSB added to its code also misses at three of seven), so
+    the logic bench's pass there is the ring's starting phase; its margin is the sequencer's and
+    the gains' to win.

@@ -53,11 +53,11 @@ H6: 7 points (NF 15.73 to 5.73), the lowest code band 3 (193.5 MHz), 55 old coun
 windows read below the range, none flagged by the count test, preset error -0.005 %, lock 0.44 us.
 `signoff sim signoff/bamtune.toml logic --corner tt`: unknown_outputs = 0, failures = 0, 0.5
 minutes.
-With the fine dither (commit 62c0501, Icarus 13, `python3 tb/run_logic.py`): 71 cases, failures =
-1: case K's four fractions read the code within [whole part, whole part + 1] and its mean exactly
-the integrator (6196 + 0, 1 and 93/256, 6195 + 255/256), lock again 0.29-0.33 us; the fallback
-change 12 -> 8 locks in 8.30 us against 8 (6.84 us on f6d02a4, design failure 92); worst lock
-with the estimate 2.12 us.
+With the fine dither (commit 8a72b64, Icarus 13, `python3 tb/run_logic.py`): 71 cases, failures =
+0; case K's four fractions read the code within [whole part, whole part + 1] and its mean exactly
+the integrator (6196 + 0, 6197 + 1, 6194 + 93 and 6197 + 255/256), lock again 0.29-2.01 us after
+the hold; worst lock 2.02 us with the estimate and 6.96 us in fallback (12 -> 8: 6.74 us; over 8
+us at three of ten starting phases of the ring, with or without the dither, design failure 92).
 
 Figures of the run of these benches on the working tree with the segmented coarse code and the
 wrapper's registers loaded at reset (Icarus 13, `pytest tests/test_rtl.py`): lock_est_us = 0.480
