@@ -691,3 +691,21 @@ it is not fixed). Newest last within each part.
     aperture_deck). Read there, the ss loop still locks at 2.28 us: it rests one step below its
     aim from 1.2 to 2.2 us with its code held (design review U4), the ring pulled within 1 kHz of
     twelve reference periods for 7 cycles (U2).
+93. **The fine dither's first build moved the fallback change 12 -> 8 past its 8 us** (logic
+    bench case B; design review U4). The first build added the residual r to the carry-save sum
+    with S's fraction kept, floor(S + r + Kp phi) (commit 62c0501): the same codes as whole(S) +
+    carry + Kp phi at g = 1, but with a fraction in Kp16, as the calibrated g leaves it, the
+    residual rounded the proportional term's fraction too. The change then locked in 8.30 us (6.84
+    us on f6d02a4, before the dither; the specification's fallback row is 8 us). The change swings
+    the ring past both words three times with the fine code clipped and the band slewing, and its
+    lock waits for the last swing's phase error to creep in (57 half steps 5.3 us after the write,
+    within 2 half steps 2.2 us later), so where the ringing ends decides it. Over ten starting
+    phases of the ring (0.05 to 0.95 cycle in tenths, 0.37 in the bench) it locked in over 8 us at
+    eight, against three without the dither (8.12 us each); taking the band decision from the code
+    without the carry changed nothing (eight of ten). Fix: the carry alone joins the code, whole(S)
+    + carry + floor(Kp phi) (commit 8a72b64): 6.74 us in the bench, and over the same ten phases
+    over 8 us at three (8.02, 8.72, 8.04 us), as without the dither. Left: the fallback row at
+    12 -> 8 misses at three of ten starting phases with or without the dither (the undithered
+    logic with a constant of 1/8 to 7/8 LSB added to its code also misses at three of seven), so
+    the logic bench's pass there is the ring's starting phase; its margin is the sequencer's and
+    the gains' to win.
