@@ -70,7 +70,7 @@ DRIVE_GUESS = 120e-12 # a driver's input to its latch inputs' crossing (the driv
 # latch) moves its flip: at tt by about 2.5 ps between holding the order before the crossing and
 # the order after it. The unconditioned passes only bracket the flip (each bracket widened by
 # HYSTERESIS); the conditioned ones, where every latch holds the order before its crossing, read it.
-PASSES = (("mid", 5e-12, False), ("fine1", 2.5e-12, True), ("fine2", 0.6e-12, True))
+PASSES = (("mid", 5e-12, False), ("fine1", 2.5e-12, True), ("fine2", 0.4e-12, True))
 HYSTERESIS = 3e-12
 COARSE_NOISE = 3e-12  # the coarse pass runs at the loop's options: its crossings wander about 3 ps
 ROTATE = True         # pairs at different offsets in a cycle

@@ -475,9 +475,17 @@ def bench_loop():
     header, netlist, folder = env_path("SIGNOFF_HEADER"), env_path("SIGNOFF_NETLIST"), workdir()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     import aperture  # the latches' decision instant at this corner (model/aperture.py, design review U1)
-    deck = aperture.measure(folder / "aperture", header, netlist, vdd)
+    # the deck's figure is printed beside the loop's own instant, which the loop is read at; a deck
+    # that fails leaves its figures out and says why, and the loop goes on
+    try:
+        deck = aperture.measure(folder / "aperture", header, netlist, vdd)
+    except (ValueError, BenchError) as failure:
+        print(f"bench loop: no aperture deck figures: {failure}", file=sys.stderr)
+        deck = {}
     for name in ("aperture_ps", "aperture_spread_ps", "aperture_line_ps", "stage_delay_ps"):
-        say(name.replace("aperture", "deck_aperture") if name.startswith("aperture") else "deck_" + name, deck[name])
+        if name in deck:
+            say(name.replace("aperture", "deck_aperture") if name.startswith("aperture") else "deck_" + name,
+                deck[name])
     points = fit_points(folder, header, netlist)
     for band, _, f_hz in points:
         say(f"fit_f{band}_mhz", f_hz / 1e6)
