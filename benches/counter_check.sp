@@ -1,10 +1,13 @@
 * ---------------------------------------------------------------------------------------------
-* counter_check.sp: count steps, levels and ripple at three frequencies
+* counter_check.sp: count steps, levels and capture edges at three frequencies
 * ---------------------------------------------------------------------------------------------
 * edge_det and counter on ls0, ls3, ls9 and fref; at 400 MHz, 600 MHz and ftop (the drawn ring's
 * top code at the case) it reads cnt at each fref fall and counts as failures every step that is
-* not the number of ls0 rises in that reference cycle (modulo 64), every bit not at a clean level,
-* and every ripple (ls0 rise to bit 5 settled) that leaves under 50 ps before refref rises.
+* not the number of ls0 rises in that reference cycle (modulo 64) and every bit not at a clean
+* level. In each reference cycle it prints the capture's edges: the ls0 rise that made the count,
+* the ls0 fall that launched refref, refref's rise and the next ls0 rise; at each frequency the
+* ripple (ls0 rise to the last captured line settled, at the 31 -> 32 carry).
+* model/counter_bench.py takes the setup and hold margins from these lines.
 * Each frequency runs until the count has passed 72 (every bit toggled, bit 5 held 32 counts).
 * Prints failures, ftop_mhz and, at ftop, ripple_top_ps and window_top_ps.
 * Corner header (model/counter_bench.py swaps it for signoff's, and sets ftop from its table).
@@ -99,32 +102,50 @@ while k < 3
         let fails = fails + 1
       end
       echo "counter_check: f_hz $&fr cycle $&n cnt $&c step $&d"
+      * capture edges, in ps from this cycle's fref rise at the source: refref's rise, the ls0
+      * fall that launched it, and the ls0 rises (the counter's clock) either side of that fall
+      let t0 = tdr + n/ffr
+      meas tran trr when v(refref)=$&vth rise=1 from=$&t0
+      meas tran tlf when v(ls0)=$&vth fall=last from=$&t0 to=$&trr
+      meas tran tcr when v(ls0)=$&vth rise=last from=$&t0 to=$&tlf
+      meas tran tnr when v(ls0)=$&vth rise=1 from=$&tlf
+      let e_rise = (tcr - t0)*1e12
+      let e_fall = (tlf - t0)*1e12
+      let e_ref = (trr - t0)*1e12
+      let e_next = (tnr - t0)*1e12
+      echo "counter_check: f_hz $&fr cycle $&n rise_ps $&e_rise fall_ps $&e_fall refref_ps $&e_ref next_ps $&e_next"
     end
     let cprev = c
     let n = n + 1
   end
-  * refref: its rise in the last reference cycle, after the ls0 fall before it
-  let tw = tdr + (ncyc - 2)/ffr
-  meas tran trr when v(refref)=$&vth rise=1 from=$&tw
-  meas tran tlf when v(ls0)=$&vth fall=last from=$&tw to=$&trr
+  * refref's delay after its ls0 fall and the capture window (the count's ls0 rise to refref),
+  * in the last cycle read
   let dref = (trr - tlf)*1e12
-  * ripple: bit 5 changes only when bits 0-4 all roll over, so its crossing after the ls0 rise
-  * that started it is the full ripple (the capture reads bit 5 there); it must settle 50 ps
-  * before refref rises, half a period after the last rise plus refref's delay. The ls0 rise is
-  * found back along the chain (w1 rise, w0 rise, ls0 rise), so a ripple over one ls0 period is
-  * read whole, not from a later rise.
+  let win = (trr - tcr)*1e12
+  * ripple: the captured lines w2-w5 all change at the 31 -> 32 carry, the longest path (ls0,
+  * w0, w1, w[k]); from the ls0 rise that started it to the last of the four crossings. That
+  * rise is found back along the chain (w1 rise, w0 rise, ls0 rise), so a ripple over one ls0
+  * period is read whole, not from a later rise.
   let tw0 = tdr + 0.5/ffr
-  meas tran tb5 when v(xcn.bit5)=$&vth cross=1 from=$&tw0
+  meas tran tb5 when v(xcn.w5)=$&vth cross=1 from=$&tw0
   meas tran tr1 when v(xcn.w1)=$&vth rise=last from=$&tdr to=$&tb5
+  meas tran tb2 when v(xcn.w2)=$&vth cross=1 from=$&tr1
+  meas tran tb3 when v(xcn.w3)=$&vth cross=1 from=$&tr1
+  meas tran tb4 when v(xcn.w4)=$&vth cross=1 from=$&tr1
   meas tran tr0 when v(xcn.w0)=$&vth rise=last from=$&tdr to=$&tr1
   meas tran tlr when v(ls0)=$&vth rise=last from=$&tdr to=$&tr0
-  let rip = (tb5 - tlr)*1e12
-  let win = (0.5/fr)*1e12 + dref
-  echo "counter_check: f_hz $&fr refref_delay_ps $&dref ripple_ps $&rip window_ps $&win"
-  if rip gt win - 50
-    echo "counter_check: FAIL f=$&fr ripple $&rip ps leaves under 50 ps before refref"
-    let fails = fails + 1
+  let tbl = tb5
+  if tb2 gt tbl
+    let tbl = tb2
   end
+  if tb3 gt tbl
+    let tbl = tb3
+  end
+  if tb4 gt tbl
+    let tbl = tb4
+  end
+  let rip = (tbl - tlr)*1e12
+  echo "counter_check: f_hz $&fr refref_delay_ps $&dref ripple_ps $&rip window_ps $&win"
 end
 let ftop_mhz = ftop/1e6
 let ripple_top_ps = rip

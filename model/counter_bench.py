@@ -6,9 +6,14 @@ header and cells, with ftop the drawn ring's top code at the case's corner, temp
 
 signoff runs it as a command bench with SIGNOFF_HEADER (kit models, .temp, .param vdd),
 SIGNOFF_NETLIST (edge_det and counter), SIGNOFF_DIR (this run's folder), SIGNOFF_CORNER, _TEMP and
-_VDD. It prints failures, ftop_mhz, ripple_top_ps and window_top_ps as "name = number"; the deck
-and its log stay in SIGNOFF_DIR. A case missing from the table, an ngspice error, a failed measure
-or a missing figure ends it with a non-zero exit.
+_VDD. The deck counts its wrong steps and unclean bits and prints each reference cycle's capture
+edges and each frequency's ripple; this bench takes the capture's setup and hold margins from
+them (model/measure.py, capture_margins) and counts as failures a setup margin under SETUP_MIN_PS
+or a hold margin under HOLD_MIN_PS at any frequency (design review U5). It prints failures (the
+deck's and the margins'), ftop_mhz, ripple_top_ps, window_top_ps, setup_top_ps, hold_top_ps,
+setup_min_ps and hold_min_ps (the least over the three frequencies) as "name = number"; the deck
+and its log stay in SIGNOFF_DIR. A case missing from the table, an ngspice error, a failed measure,
+a missing figure or a frequency without its capture edges ends it with a non-zero exit.
 """
 import os
 import re
@@ -20,6 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import cpu  # noqa: E402  (the core-minute account)
 import crossings  # noqa: E402  (header swap and log scan)
+import measure  # noqa: E402  (the capture margins)
 
 DECK = ROOT / "benches" / "counter_check.sp"
 
@@ -35,7 +41,19 @@ FTOP_MHZ = {
     ("ff", -40, 1.71): 1254.4, ("ff", -40, 1.89): 1300.5,
     ("ff", 125, 1.71): 1679.3, ("ff", 125, 1.89): 1744.7,
 }
-FIGURES = ("failures", "ftop_mhz", "ripple_top_ps", "window_top_ps")
+FIGURES = ("failures", "ftop_mhz", "ripple_top_ps", "window_top_ps")        # the deck's
+MARGINS = ("setup_top_ps", "hold_top_ps", "setup_min_ps", "hold_min_ps")    # this bench's
+FREQS_MHZ = (400, 600)                                                      # and ftop
+# The capture's set-up: the settled count stands this long before refref rises (the TSPC capture's
+# stage 1 follows d until its clock is up). Hold: refref rises before the counter clock's next
+# rise; the next count's first bit (w0) changes a flip-flop delay after that rise.
+SETUP_MIN_PS = 50.0
+HOLD_MIN_PS = 0.0
+_NUM = crossings._NUM
+_EDGES = re.compile(rf"^counter_check: f_hz ({_NUM}) cycle (\d+) rise_ps ({_NUM}) fall_ps ({_NUM}) "
+                    rf"refref_ps ({_NUM}) next_ps ({_NUM})\s*$")
+_RIPPLE = re.compile(rf"^counter_check: f_hz ({_NUM}) refref_delay_ps ({_NUM}) ripple_ps ({_NUM}) "
+                     rf"window_ps ({_NUM})\s*$")
 _CELL_INC = re.compile(r"^\s*\.include\s+\"?\.\./analog/\w+\.sp\"?\s*$", re.I)
 
 
@@ -95,14 +113,64 @@ def log_values(log):
     return values
 
 
+def capture(log, ftop_mhz):
+    """The capture's margins at each frequency of the log (MHz, rounded: 400, 600 and ftop):
+    {f: {"setup", "hold", "delay_min", "delay_max", "cycles"}} in ps, and the FAIL lines of the
+    margins under their limits. A garbled edge line, edges that measure.capture_margins refuses, or
+    a frequency without its edges or ripple raises."""
+    edges, ripple, period = {}, {}, {}
+    for line in log.splitlines():
+        if not line.startswith("counter_check: f_hz"):
+            continue
+        m = _EDGES.match(line)
+        if m:
+            f = round(float(m.group(1)) / 1e6)
+            period[f] = 1 / float(m.group(1))
+            edges.setdefault(f, []).append([float(m.group(k)) * 1e-12 for k in (3, 4, 5, 6)])
+            continue
+        m = _RIPPLE.match(line)
+        if m:
+            ripple[round(float(m.group(1)) / 1e6)] = float(m.group(3)) * 1e-12
+            continue
+        if " rise_ps " in line or " ripple_ps " in line:
+            raise BenchError(f"unparsed capture line: {line.strip()}")
+    out, fails = {}, []
+    for f in list(FREQS_MHZ) + [round(ftop_mhz)]:
+        if f not in edges or f not in ripple:
+            raise BenchError(f"the log has no capture edges or ripple at {f} MHz")
+        try:
+            mg = measure.capture_margins(*zip(*edges[f]), ripple[f], period[f])
+        except ValueError as err:
+            raise BenchError(f"capture edges at {f} MHz: {err}") from err
+        out[f] = {k: v * 1e12 for k, v in mg.items()}
+        out[f]["cycles"] = len(edges[f])
+        if out[f]["setup"] < SETUP_MIN_PS:
+            fails.append(f"counter_check: FAIL f={f} MHz setup margin {out[f]['setup']:.1f} ps "
+                         f"under {SETUP_MIN_PS:g} ps")
+        if out[f]["hold"] < HOLD_MIN_PS:
+            fails.append(f"counter_check: FAIL f={f} MHz hold margin {out[f]['hold']:.1f} ps "
+                         f"under {HOLD_MIN_PS:g} ps")
+    return out, fails
+
+
 def figures(log):
+    """The bench's figures from the deck's log: the deck's, the margins, and failures counting
+    both; also "fail_lines", every FAIL line (the deck's and the margins')."""
     values = {k: v for k, v in log_values(log).items() if k in FIGURES}
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise BenchError("the log has no " + ", ".join(missing))
-    fails = sum(1 for line in log.splitlines() if line.startswith("counter_check: FAIL"))
-    if fails != values["failures"]:
-        raise BenchError(f"the log's {fails} FAIL lines disagree with failures = {values['failures']:g}")
+    lines = [line for line in log.splitlines() if line.startswith("counter_check: FAIL")]
+    if len(lines) != values["failures"]:
+        raise BenchError(f"the log's {len(lines)} FAIL lines disagree with failures = {values['failures']:g}")
+    margins, more = capture(log, values["ftop_mhz"])
+    top = margins[round(values["ftop_mhz"])]
+    values.update(setup_top_ps=top["setup"], hold_top_ps=top["hold"],
+                  setup_min_ps=min(m["setup"] for m in margins.values()),
+                  hold_min_ps=min(m["hold"] for m in margins.values()))
+    values["failures"] += len(more)
+    values["fail_lines"] = lines + more
+    values["margins"] = margins
     return values
 
 
@@ -137,10 +205,13 @@ def main():
     deck.write_text(make_deck(header.read_text(), netlist, ftop))
     text = run_deck(deck, folder / "counter_check.log")
     values = figures(text)
-    for line in text.splitlines():
-        if line.startswith("counter_check: FAIL"):
-            print(line, file=sys.stderr)
-    for name in FIGURES:
+    for line in values["fail_lines"]:
+        print(line, file=sys.stderr)
+    for f, m in values["margins"].items():
+        print(f"counter_check: {f} MHz setup {m['setup']:.1f} ps hold {m['hold']:.1f} ps (refref "
+              f"{m['delay_min']:.1f}-{m['delay_max']:.1f} ps after its ls0 fall, {m['cycles']} cycles)",
+              file=sys.stderr)
+    for name in FIGURES + MARGINS:
         print(f"{name} = {values[name]:.6g}", flush=True)
     return 0
 

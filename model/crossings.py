@@ -254,6 +254,7 @@ _CC_STEP = re.compile(rf"^\s*{COUNTER_CHECK}: f_hz ({_NUM}) cycle (\d+) cnt (\d+
 _CC_RIP = re.compile(rf"^\s*{COUNTER_CHECK}: f_hz ({_NUM}) refref_delay_ps ({_NUM}) ripple_ps ({_NUM}) "
                      rf"window_ps ({_NUM})\s*$")
 _CC_FAIL = re.compile(rf"^\s*{COUNTER_CHECK}: FAIL\b")
+_CC_EDGES = re.compile(rf"^\s*{COUNTER_CHECK}: f_hz ({_NUM}) cycle (\d+) rise_ps ")   # read by counter_bench
 CC_FIGURES = ("failures", "ftop_mhz", "ripple_top_ps", "window_top_ps")   # model/counter_bench.py's
 CC_FREQS = (400, 600)                                                      # MHz, and ftop
 
@@ -262,8 +263,12 @@ def parse_counter(text):
     """The counter bench's figures (benches/counter_check.sp): failures, ftop_mhz, ripple_top_ps,
     window_top_ps; at each frequency (MHz, rounded: 400, 600 and ftop) the count steps seen
     (steps_<f>), refref's delay, the ripple and its window (refref_delay_ps_<f>, ripple_ps_<f>,
-    window_ps_<f>); fail_lines, the bench's FAIL lines. A missing or garbled figure, a FAIL count
-    that is not `failures`, or a frequency without its ripple line fails."""
+    window_ps_<f>), and the capture's setup and hold margins as the counter bench takes them from
+    the capture edges (setup_ps_<f>, hold_ps_<f>, model/counter_bench.py); fail_lines, the deck's
+    FAIL lines and the margins'. failures counts both. A missing or garbled figure, a FAIL count
+    that is not the deck's `failures`, or a frequency without its ripple line or capture edges
+    fails."""
+    import counter_bench   # imports this module: loaded here, not at the top
     fig = strict_values(text, set(CC_FIGURES), "counter")
     fig = need(fig, CC_FIGURES, "counter")
     steps = {}
@@ -271,6 +276,8 @@ def parse_counter(text):
     for line in text.splitlines():
         if _CC_FAIL.match(line):
             fails.append(line.strip()[len(COUNTER_CHECK) + 2:])
+            continue
+        if _CC_EDGES.match(line):
             continue
         m = _CC_STEP.match(line)
         if m:
@@ -287,14 +294,22 @@ def parse_counter(text):
             raise CrossError(f"counter log: unparsed line '{line.strip()}'", fig)
     for f, st in sorted(steps.items()):
         fig[f"steps_{f}"] = "/".join(str(x) for x in sorted(st))
-    if fails:
-        fig["fail_lines"] = "; ".join(fails)
     if len(fails) != fig["failures"]:
         raise CrossError(f"counter log: {len(fails)} FAIL lines against failures = {fig['failures']:g}", fig)
     want = list(CC_FREQS) + [round(fig["ftop_mhz"])]
     lack = [f"{f} MHz" for f in want if f"ripple_ps_{f}" not in fig or f"steps_{f}" not in fig]
     if lack:
         raise CrossError(f"counter log lacks the count or ripple lines at {', '.join(lack)}", fig)
+    try:
+        margins, more = counter_bench.capture(text, fig["ftop_mhz"])
+    except counter_bench.BenchError as e:
+        raise CrossError(f"counter log: {e}", fig) from None
+    for f, m in margins.items():
+        fig[f"setup_ps_{f}"], fig[f"hold_ps_{f}"] = m["setup"], m["hold"]
+    fails += [line[len(COUNTER_CHECK) + 2:] for line in more]
+    fig["failures"] += len(more)
+    if fails:
+        fig["fail_lines"] = "; ".join(fails)
     return fig
 
 
@@ -529,8 +544,8 @@ def judge(block, case, fig, others):
         freqs = list(CC_FREQS) + ([round(top)] if top is not None else [])
         steps = ", ".join(f"{f} MHz: {fig[f'steps_{f}']}" for f in freqs if f"steps_{f}" in fig)
         n = fig.get("failures")
-        name = ("counts right, every bit at a clean level, ripple 50 ps before refref at 400, 600 MHz and "
-                f"the ring's top ({'-' if top is None else f'{top:.0f}'} MHz): the counter bench's failures")
+        name = ("counts right, every bit at a clean level, capture setup >= 50 ps and hold >= 0 at 400, 600 MHz "
+                f"and the ring's top ({'-' if top is None else f'{top:.0f}'} MHz): the counter bench's failures")
         if n is None:
             rows.append((name, "-", "miss: no figure"))
         else:
@@ -541,13 +556,16 @@ def judge(block, case, fig, others):
         want = others.get("_ftop")
         if want and top is not None and abs(top - want / 1e6) > 0.01:
             rows.append(("the deck ran at the case's ftop", f"{top:.2f} MHz against {want / 1e6:.2f}", "miss"))
+        import counter_bench   # imports this module: loaded here, not at the top
         for f in freqs:
-            r, w = fig.get(f"ripple_ps_{f}"), fig.get(f"window_ps_{f}")
-            name = f"ripple before refref less 50 ps, {f} MHz"
-            if r is None or w is None:
+            r, su, ho = fig.get(f"ripple_ps_{f}"), fig.get(f"setup_ps_{f}"), fig.get(f"hold_ps_{f}")
+            name = (f"capture setup >= {counter_bench.SETUP_MIN_PS:g} ps (ripple settled before refref) and "
+                    f"hold >= {counter_bench.HOLD_MIN_PS:g} ps (refref before the next ls0 rise), {f} MHz")
+            if r is None or su is None or ho is None:
                 rows.append((name, "-", "miss: no figure"))
             else:
-                rows.append((name, f"{r:.0f} of {w:.0f} ps", "pass" if r <= w - 50 else "miss"))
+                ok = su >= counter_bench.SETUP_MIN_PS and ho >= counter_bench.HOLD_MIN_PS
+                rows.append((name, f"setup {su:.0f} ps, hold {ho:.0f} ps (ripple {r:.0f} ps)", "pass" if ok else "miss"))
     elif block == "sa_latch":
         ts = [fig.get(f"tres_r{k}_ps") for k in range(1, 5)]
         if None in ts:

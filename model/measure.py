@@ -712,3 +712,36 @@ def flag_time(t, v, level, t_start):
     if not rises.size or v[-1] <= level:
         raise LockError("the flag never rises for good after t_start")
     return float(rises[-1] - t_start)
+
+
+def capture_margins(rises, falls, refrefs, nexts, ripple, period):
+    """Setup and hold margins (s) of a count captured on refref's rise (design review U5), from
+    each reference cycle's edges: rises, the counter clock's rise that made the count; falls, the
+    ls0 fall that launched refref; refrefs, refref's rise; nexts, the counter clock's next rise;
+    ripple, the longest time from a counter clock rise to the last captured bit settled; period,
+    the clock's period. setup = min(refref - rise) - ripple, the least time the settled count
+    stands before refref; hold = min(next - refref), the least time from refref to the next
+    count's clock (its first bit changes a flip-flop delay later). Returns {"setup", "hold",
+    "delay_min", "delay_max"} (delay: refref after its ls0 fall). Raises on an empty, unequal or
+    non-finite record, a next rise not one period (+-10 %) after its rise, a fall not between
+    them, refref not after its fall within a period (a swapped or missed edge), or a ripple or
+    period not positive."""
+    cols = [np.asarray(x, dtype=float) for x in (rises, falls, refrefs, nexts)]
+    if cols[0].ndim != 1 or cols[0].size == 0:
+        raise ValueError("no capture edges")
+    if any(c.shape != cols[0].shape for c in cols):
+        raise ValueError("the capture records differ in length")
+    if not all(np.all(np.isfinite(c)) for c in cols) or not np.isfinite(ripple) or not np.isfinite(period):
+        raise ValueError("a capture edge, the ripple or the period is not finite")
+    if not (ripple > 0 and period > 0):
+        raise ValueError("ripple and period must be positive")
+    rise, fall, ref, nxt = cols
+    if np.any(np.abs(nxt - rise - period) > 0.1 * period):
+        raise ValueError("a next rise is not one period after its rise (a swapped or missed edge)")
+    if np.any(fall <= rise) or np.any(fall >= nxt):
+        raise ValueError("a launching fall is not between the count's rise and the next")
+    delay = ref - fall
+    if np.any(delay <= 0) or np.any(delay >= period):
+        raise ValueError("refref is not within a period after its launching fall")
+    return {"setup": float(np.min(ref - rise) - ripple), "hold": float(np.min(nxt - ref)),
+            "delay_min": float(np.min(delay)), "delay_max": float(np.max(delay))}

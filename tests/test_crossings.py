@@ -47,13 +47,19 @@ p_bias_mw = 1.650000e-01
 COUNTER_LOG = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 vb                  =  1.710000e+00
 counter_check: f_hz 4E+08 cycle 1 cnt 9 step 8
+counter_check: f_hz 4E+08 cycle 1 rise_ps 4000 fall_ps 5250 refref_ps 5644.9 next_ps 6500
 counter_check: f_hz 4E+08 cycle 2 cnt 17 step 8
+counter_check: f_hz 4E+08 cycle 2 rise_ps 4000 fall_ps 5250 refref_ps 5644.9 next_ps 6500
 counter_check: f_hz 4E+08 refref_delay_ps 394.9 ripple_ps 449.57 window_ps 1644.9
 counter_check: f_hz 6E+08 cycle 1 cnt 12 step 12
+counter_check: f_hz 6E+08 cycle 1 rise_ps 2400 fall_ps 3233.33 refref_ps 3624.53 next_ps 4066.67
 counter_check: f_hz 6E+08 cycle 2 cnt 24 step 12
+counter_check: f_hz 6E+08 cycle 2 rise_ps 2400 fall_ps 3233.33 refref_ps 3624.53 next_ps 4066.67
 counter_check: f_hz 6E+08 refref_delay_ps 391.2 ripple_ps 437.03 window_ps 1224.53
 counter_check: f_hz 8.7E+08 cycle 1 cnt 17 step 17
+counter_check: f_hz 8.7E+08 cycle 1 rise_ps 1100 fall_ps 1674.72 refref_ps 2055.83 next_ps 2249.43
 counter_check: f_hz 8.7E+08 cycle 2 cnt 35 step 18
+counter_check: f_hz 8.7E+08 cycle 2 rise_ps 1300 fall_ps 1874.72 refref_ps 2255.83 next_ps 2449.43
 counter_check: f_hz 8.7E+08 refref_delay_ps 381.11 ripple_ps 429.93 window_ps 955.83
 ftop_mhz = 870
 ripple_top_ps = 429.93
@@ -154,6 +160,9 @@ def test_known_logs_give_known_figures():
     assert fig["steps_400"] == "8" and fig["steps_600"] == "12" and fig["steps_870"] == "17/18"
     assert fig["ripple_ps_870"] == 429.93 and fig["window_ps_870"] == 955.83 and fig["refref_delay_ps_400"] == 394.9
     assert fig["ripple_ps_400"] == 449.57 and fig["window_ps_400"] == 1644.9       # not another frequency's
+    assert fig["setup_ps_870"] == pytest.approx(955.83 - 429.93, abs=0.01)           # refref - rise - ripple
+    assert fig["hold_ps_870"] == pytest.approx(2249.43 - 2055.83, abs=0.01)          # next rise - refref
+    assert fig["hold_ps_400"] == pytest.approx(855.1, abs=0.01)
     assert fig["failures"] == 0 and fig["ftop_mhz"] == 870 and "fail_lines" not in fig
     fig, fails = x.read_run("lvlshift", LVLSHIFT_LOG, 0)
     assert fails == []
@@ -177,7 +186,9 @@ def test_rows_judge_the_budgets():
     rows = x.judge("counter", "a", fig, {"_ftop": 870e6})
     assert [r[2] for r in rows] == ["pass"] * 4
     assert rows[0][1].startswith("0 (steps 400 MHz: 8, 600 MHz: 12, 870 MHz: 17/18)")
-    assert [r[1] for r in rows[1:]] == ["450 of 1645 ps", "437 of 1225 ps", "430 of 956 ps"]
+    assert [r[1] for r in rows[1:]] == ["setup 1195 ps, hold 855 ps (ripple 450 ps)",
+                                        "setup 788 ps, hold 442 ps (ripple 437 ps)",
+                                        "setup 526 ps, hold 194 ps (ripple 430 ps)"]
 
 
 def lvl_rows(fig, case="a", imin=28.9):
@@ -362,27 +373,35 @@ def test_dac_known_steps_and_a_non_monotonic_msb():
     assert fig["nonmono_fine"] == 1 and verdicts[1:3] == ["miss", "miss"]
 
 
-def test_counter_failures_and_ripple_judged_from_its_figures():
-    fails = ("counter_check: FAIL f=8.7E+08 cycle 2 count step 35, expected 17 to 18\n"
-             "counter_check: FAIL f=8.7E+08 ripple 931 ps leaves under 50 ps before refref\n")
-    log = fails + COUNTER_LOG.replace("failures = 0", "failures = 2").replace(
+def test_counter_failures_and_margins_judged_from_its_figures():
+    fails = "counter_check: FAIL f=8.7E+08 cycle 2 count step 35, expected 17 to 18\n"
+    # a ripple of 931 ps leaves 955.83 - 931 = 24.83 ps of setup at 870 MHz: the margin's failure
+    log = fails + COUNTER_LOG.replace("failures = 0", "failures = 1").replace(
         "ripple_ps 429.93 window_ps 955.83", "ripple_ps 931 window_ps 955.83")
     fig, run_fails = x.read_run("counter", log, 0)
     assert run_fails == [] and fig["failures"] == 2 and "count step 35" in fig["fail_lines"]
+    assert "setup margin 24.8 ps" in fig["fail_lines"]
     rows = x.judge("counter", "c", fig, {"_ftop": 870e6})
-    assert [r[2] for r in rows] == ["miss", "pass", "pass", "miss"]             # 931 > 955.83 - 50
+    assert [r[2] for r in rows] == ["miss", "pass", "pass", "miss"]
     assert "count step 35" in rows[0][1]
-    fig["ripple_ps_870"] = 905.0                                                # 905 < 905.83: just in
+    fig["setup_ps_870"] = 50.0                                                  # just in
     assert [r[2] for r in x.judge("counter", "c", fig, {"_ftop": 870e6})][-1] == "pass"
+    fig["hold_ps_870"] = -0.5                                                   # refref after the next rise
+    assert [r[2] for r in x.judge("counter", "c", fig, {"_ftop": 870e6})][-1] == "miss"
     rows = x.judge("counter", "c", fig, {"_ftop": 1.74e9})                      # ran at another ftop
     assert any(r[0] == "the deck ran at the case's ftop" and r[2] == "miss" for r in rows)
+    # refref 200 ps later at 870 MHz: 6.4 ps after the next rise, a hold failure
+    log = COUNTER_LOG.replace("refref_ps 2255.83", "refref_ps 2455.83")
+    fig, run_fails = x.read_run("counter", log, 0)
+    assert fig["failures"] == 1 and fig["hold_ps_870"] == pytest.approx(-6.4, abs=0.01)
+    assert "hold margin -6.4 ps" in fig["fail_lines"]
 
 
 def test_counter_deck_is_the_counter_bench_deck(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     deck = x.make_deck("counter", "b", tmp_path, {"ftop": 1.46e9})
     lines = deck.splitlines()
-    assert "* counter_check.sp: count steps, levels and ripple at three frequencies" in lines
+    assert "* counter_check.sp: count steps, levels and capture edges at three frequencies" in lines
     assert ".param ftop=1.46e+09" in lines and ".param vdd=1.71" in lines and ".temp 125" in lines
     assert f'.include "{tmp_path / "cells.sp"}"' in lines
     cells = (tmp_path / "cells.sp").read_text()

@@ -849,3 +849,50 @@ def test_decision_instant_outliers_and_refusals():
         measure.decision_instant(t, rises, [(pairs[0][0], np.zeros_like(t))] + pairs[1:], decided)
     with pytest.raises(ValueError):                                       # decisions missing
         measure.decision_instant(t, rises, pairs, decided[:, :11])
+
+
+# ---------------------------------------------------------------- capture_margins
+
+
+def capture_record(period=787e-12, delay=400e-12, cycles=4):
+    """Capture edges at period: the count's rise at 0.3 ns (plus a cycle's drift), the launching fall
+    half a period later, refref `delay` after the fall, the next rise a period after the first."""
+    rise = 0.3e-9 + 37e-12 * np.arange(cycles)
+    fall = rise + period / 2
+    return rise, fall, fall + delay, rise + period
+
+
+def test_capture_margins_known_answer():
+    # 1270 MHz: setup = T/2 + delay - ripple, hold = T/2 - delay, each at its worst cycle
+    rise, fall, ref, nxt = capture_record()
+    ref = ref + np.array([0.0, 8e-12, -5e-12, 0.0])                 # refref 395-408 ps after its fall
+    got = measure.capture_margins(rise, fall, ref, nxt, 650e-12, 787e-12)
+    assert got["setup"] == pytest.approx(393.5e-12 + 395e-12 - 650e-12, abs=1e-15)   # 138.5 ps
+    assert got["hold"] == pytest.approx(393.5e-12 - 408e-12, abs=1e-15)              # -14.5 ps: refref late
+    assert got["delay_min"] == pytest.approx(395e-12) and got["delay_max"] == pytest.approx(408e-12)
+    # twice the period: both margins grow by half the difference, not by the whole
+    rise, fall, ref, nxt = capture_record(period=2 * 787e-12)
+    got = measure.capture_margins(rise, fall, ref, nxt, 650e-12, 2 * 787e-12)
+    assert got["setup"] == pytest.approx(787e-12 + 400e-12 - 650e-12) and got["hold"] == pytest.approx(387e-12)
+
+
+def test_capture_margins_refuses_swapped_or_missing_edges():
+    rise, fall, ref, nxt = capture_record()
+    with pytest.raises(ValueError):                                 # count's rise and next rise swapped
+        measure.capture_margins(nxt, fall, ref, rise, 650e-12, 787e-12)
+    with pytest.raises(ValueError):                                 # a fall in place of the next rise
+        measure.capture_margins(rise, fall, ref, fall, 650e-12, 787e-12)
+    with pytest.raises(ValueError):                                 # refref before its launching fall
+        measure.capture_margins(rise, ref, fall, nxt, 650e-12, 787e-12)
+    with pytest.raises(ValueError):                                 # refref a whole period late: another fall's
+        measure.capture_margins(rise, fall, fall + 787e-12, nxt, 650e-12, 787e-12)
+    with pytest.raises(ValueError):                                 # one refref missing
+        measure.capture_margins(rise, fall, ref[:-1], nxt, 650e-12, 787e-12)
+    with pytest.raises(ValueError):                                 # no record at all
+        measure.capture_margins([], [], [], [], 650e-12, 787e-12)
+    with pytest.raises(ValueError):                                 # a garbled edge
+        measure.capture_margins(rise, fall, np.where(np.arange(4) == 2, np.nan, ref), nxt, 650e-12, 787e-12)
+    with pytest.raises(ValueError):                                 # no ripple read
+        measure.capture_margins(rise, fall, ref, nxt, float("nan"), 787e-12)
+    with pytest.raises(ValueError):
+        measure.capture_margins(rise, fall, ref, nxt, 0.0, 787e-12)
