@@ -6,7 +6,7 @@
 * not the number of ls0 rises in that reference cycle (modulo 64) and every bit not at a clean
 * level. In each reference cycle it prints the capture's edges: the ls0 rise that made the count,
 * the ls0 fall that launched refref, refref's rise and the next ls0 rise; at each frequency the
-* ripple (ls0 rise to the last captured line settled, at the 31 -> 32 carry).
+* ripple (ls0 rise to the last capture's input stage settled, at the 31 -> 32 carry).
 * model/counter_bench.py takes the setup and hold margins from these lines.
 * Each frequency runs until the count has passed 72 (every bit toggled, bit 5 held 32 counts).
 * Prints failures, ftop_mhz and, at ftop, ripple_top_ps and window_top_ps.
@@ -122,29 +122,55 @@ while k < 3
   * in the last cycle read
   let dref = (trr - tlf)*1e12
   let win = (trr - tcr)*1e12
-  * ripple: the captured lines w2-w5 all change at the 31 -> 32 carry, the longest path (ls0,
-  * w0, w1, w[k]); from the ls0 rise that started it to the last of the four crossings. That
-  * rise is found back along the chain (w1 rise, w0 rise, ls0 rise), so a ripple over one ls0
-  * period is read whole, not from a later rise.
+  * ripple: at a carry into bit 5 (31 -> 32 or 63 -> 0) every w[k] changes: those that rise
+  * take both of the flip-flop's evaluating stages, and a capture's input node a rises through
+  * two series pmos (its slow edge). From the ls0 rise that started the carry (found back along
+  * w1 rise, w0 rise, ls0 rise, so a ripple over one ls0 period is read whole) to the last of
+  * the captures' a crossings. A capture's a follows d only while refref is low: the first carry
+  * clear of refref's pulse is read, and a run with none is a failure.
   let tw0 = tdr + 0.5/ffr
-  meas tran tb5 when v(xcn.w5)=$&vth cross=1 from=$&tw0
-  meas tran tr1 when v(xcn.w1)=$&vth rise=last from=$&tdr to=$&tb5
-  meas tran tb2 when v(xcn.w2)=$&vth cross=1 from=$&tr1
-  meas tran tb3 when v(xcn.w3)=$&vth cross=1 from=$&tr1
-  meas tran tb4 when v(xcn.w4)=$&vth cross=1 from=$&tr1
-  meas tran tr0 when v(xcn.w0)=$&vth rise=last from=$&tdr to=$&tr1
-  meas tran tlr when v(ls0)=$&vth rise=last from=$&tdr to=$&tr0
-  let tbl = tb5
-  if tb2 gt tbl
-    let tbl = tb2
+  let rip = -1
+  let j = 1
+  while j < 3
+    meas tran tw5 when v(xcn.w5)=$&vth cross=$&j from=$&tw0
+    meas tran tr1 when v(xcn.w1)=$&vth rise=last from=$&tdr to=$&tw5
+    meas tran tr0 when v(xcn.w0)=$&vth rise=last from=$&tdr to=$&tr1
+    meas tran tlr when v(ls0)=$&vth rise=last from=$&tdr to=$&tr0
+    let tbl = tr1
+    * a0 follows w0, which changes before w1's rise
+    meas tran tb1 when v(xcn.xc1.a)=$&vth cross=1 from=$&tr1
+    if tb1 gt tbl
+      let tbl = tb1
+    end
+    meas tran tb2 when v(xcn.xc2.a)=$&vth cross=1 from=$&tr1
+    if tb2 gt tbl
+      let tbl = tb2
+    end
+    meas tran tb3 when v(xcn.xc3.a)=$&vth cross=1 from=$&tr1
+    if tb3 gt tbl
+      let tbl = tb3
+    end
+    meas tran tb4 when v(xcn.xc4.a)=$&vth cross=1 from=$&tr1
+    if tb4 gt tbl
+      let tbl = tb4
+    end
+    meas tran tb5 when v(xcn.xc5.a)=$&vth cross=1 from=$&tr1
+    if tb5 gt tbl
+      let tbl = tb5
+    end
+    meas tran rmax max v(refref) from=$&tlr to=$&tbl
+    if rmax lt vth
+      if rip lt 0
+        let rip = (tbl - tlr)*1e12
+      end
+    end
+    let j = j + 1
   end
-  if tb3 gt tbl
-    let tbl = tb3
+  if rip lt 0
+    echo "counter_check: FAIL f=$&fr no carry into bit 5 clear of refref's pulse to read the ripple"
+    let fails = fails + 1
+    let rip = 1e6
   end
-  if tb4 gt tbl
-    let tbl = tb4
-  end
-  let rip = (tbl - tlr)*1e12
   echo "counter_check: f_hz $&fr refref_delay_ps $&dref ripple_ps $&rip window_ps $&win"
 end
 let ftop_mhz = ftop/1e6

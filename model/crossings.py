@@ -683,9 +683,10 @@ def load_case(out, block, case):
     return load(out, block, case)
 
 
-def run_all(out, cases, blocks, jobs=2, repeats=False):
+def run_all(out, cases, blocks, jobs=2, repeats=False, ftop=None):
     """Run every (block, case), at most `jobs` at once, each after the runs it needs; without
-    `repeats`, a REPEATS block only at the cases that are not another's circuit."""
+    `repeats`, a REPEATS block only at the cases that are not another's circuit. ftop (Hz), when
+    given, is the counter's top frequency at every case run, in place of the ring's and dac's."""
     todo = [(b, c) for b in blocks for c in cases if repeats or b not in REPEATS or c not in SAME]
     running = {}
     while todo or running:
@@ -694,14 +695,17 @@ def run_all(out, cases, blocks, jobs=2, repeats=False):
                 proc.join()
                 del running[key]
         ready = [(b, c) for b, c in todo
-                 if all((d, c) not in running and (d, c) not in todo
+                 if (b == "counter" and ftop)
+                 or all((d, c) not in running and (d, c) not in todo
                         and (d, SAME.get(c)) not in running and (d, SAME.get(c)) not in todo
                         for d in BLOCKS[b]["after"])]
         while ready and len(running) < jobs:
             b, c = ready.pop(0)
             todo.remove((b, c))
             params = None
-            if b == "counter":
+            if b == "counter" and ftop:
+                params = {"ftop": ftop}
+            elif b == "counter":
                 try:
                     params = {"ftop": counter_ftop(load_case(out, "ring", c)[1], load(out, "dac", c)[1])}
                 except CrossError as e:
@@ -832,7 +836,7 @@ def record(out, cases, blocks, command):
 def command_line(a, argv):
     """How the record was made: `make crossings`, or this script with the arguments given."""
     args = sys.argv[1:] if argv is None else list(argv)
-    if a.from_logs or a.blocks != ",".join(BLOCKS) or a.cases != "abcd" or a.repeats:
+    if a.from_logs or a.blocks != ",".join(BLOCKS) or a.cases != "abcd" or a.repeats or a.ftop is not None:
         return "python3 model/crossings.py " + " ".join(args)
     return "make crossings"
 
@@ -846,6 +850,8 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2, choices=[1, 2])
     ap.add_argument("--from-logs", action="store_true", help="write the record from the run folders, run nothing")
     ap.add_argument("--repeats", action="store_true", help="run ring, lvlshift, edge_det and outbuf at c and d too")
+    ap.add_argument("--ftop", type=float, help="the counter's top frequency (MHz) at every case run, in place of the "
+                    "ring's at the dac's top-code current (where that current is beyond the ring bench's reach)")
     a = ap.parse_args(argv)
     out = Path(a.out)
     cases = [c for c in a.cases]
@@ -857,7 +863,9 @@ def main(argv=None):
         if b not in BLOCKS:
             ap.error(f"block {b}: one of {', '.join(BLOCKS)}")
     if not a.from_logs:
-        run_all(out, cases, blocks, a.jobs, a.repeats)
+        if a.ftop is not None and not a.ftop > 0:
+            ap.error("--ftop must be a frequency in MHz")
+        run_all(out, cases, blocks, a.jobs, a.repeats, None if a.ftop is None else a.ftop * 1e6)
     text, problems = record(out, list(CASES), list(BLOCKS), command_line(a, argv))
     Path(a.record).write_text(text)
     print(f"crossings: {len(problems)} misses or failures; record {a.record}")
