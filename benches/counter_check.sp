@@ -127,9 +127,11 @@ while k < 3
   * two series pmos (its slow edge). From the ls0 rise that started the carry (found back along
   * w1 rise, w0 rise, ls0 rise, so a ripple over one ls0 period is read whole) to the last of
   * the captures' a crossings. A capture's a follows d only while refref is low: the first carry
-  * clear of refref's pulse is read, and a run with none is a failure.
+  * clear of refref's pulse is read. Where both carries fall inside it (a whole ratio to fref puts
+  * every carry at one phase) the ripple is read to the lines w1-w5 instead, and says so.
   let tw0 = tdr + 0.5/ffr
   let rip = -1
+  let ripw = -1
   let j = 1
   while j < 3
     meas tran tw5 when v(xcn.w5)=$&vth cross=$&j from=$&tw0
@@ -158,6 +160,25 @@ while k < 3
     if tb5 gt tbl
       let tbl = tb5
     end
+    if ripw lt 0
+      let tbw = tr1
+      meas tran tl2 when v(xcn.w2)=$&vth cross=1 from=$&tr1
+      meas tran tl3 when v(xcn.w3)=$&vth cross=1 from=$&tr1
+      meas tran tl4 when v(xcn.w4)=$&vth cross=1 from=$&tr1
+      if tl2 gt tbw
+        let tbw = tl2
+      end
+      if tl3 gt tbw
+        let tbw = tl3
+      end
+      if tl4 gt tbw
+        let tbw = tl4
+      end
+      if tw5 gt tbw
+        let tbw = tw5
+      end
+      let ripw = (tbw - tlr)*1e12
+    end
     meas tran rmax max v(refref) from=$&tlr to=$&tbl
     if rmax lt vth
       if rip lt 0
@@ -167,9 +188,8 @@ while k < 3
     let j = j + 1
   end
   if rip lt 0
-    echo "counter_check: FAIL f=$&fr no carry into bit 5 clear of refref's pulse to read the ripple"
-    let fails = fails + 1
-    let rip = 1e6
+    let rip = ripw
+    echo "counter ripple at f_hz $&fr read to the lines w1-w5: no carry into bit 5 clear of refref"
   end
   echo "counter_check: f_hz $&fr refref_delay_ps $&dref ripple_ps $&rip window_ps $&win"
 end
