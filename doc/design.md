@@ -65,7 +65,8 @@ output period. Then `ls[k]` is high at t_r exactly when `(f - k/12) mod 1 < 0.5`
   on ls0 falling edges, whose first output with the second's complement is `refref`: one pulse a
   reference cycle, rising a flip-flop delay after the ls0 fall at (2.5 - f) T after t_r.
 - `refref` rising latches the counter half an output period after its last count, so the ripple has
-  settled. Between t_r and that fall there are exactly two ls0 rising edges, so
+  settled, and before the next count begins (design review U5: the counter bench prints both
+  margins at every case). Between t_r and that fall there are exactly two ls0 rising edges, so
   `cnt = N + 2 (mod 64)`, N being the number of ls0 rising edges before t_r, for either value of
   tcheck, as long as the phase code is read in the half cycle that tcheck names (L1).
 - `pl[k]` = ls[k] at t_r (latch k compares ls[k] with its complement ls[k+6]).

@@ -83,6 +83,36 @@ it is not fixed). Newest last within each part.
     falls after two, so every line stands high longer than low; the buffer adds about a point.
     Fix: not made yet; the crossing-timed shifter with matched rising and falling delays (the
     architecture, lvlshift row), not a buffer that skews its edges against it.
+92. **The counter's capture lost a rising bit to its keeper at crossing d** (design review U5; the
+    counter bench's deck at d, ss, res and cap low, 1.71 V, -40 C, 1270 MHz, schematic: a step of
+    23 for 25-26, count 12 read for 14). Cause: each capture node had a fixed keeper (0.42/1 um)
+    fed back from the inverter after it, and it fought the capture's minimum stage-3 pull-up
+    whenever the node rose. At ss -40 C the pull-up barely won: c1 climbed from 0 to 0.8 V over
+    the whole 787 ps refref pulse, and when refref fell the keeper took it back (bit 1 lost).
+    Falling nodes were fast, which is why one step in a few failed. refref came 392-396 ps after
+    its ls0 fall there, 40 ps before the next ls0 rise, and w0 changed 120 ps after refref: on
+    these cells the miscount was not the hold race that the review read (438 ps, on the cells of
+    commit 2c80eb4). Fix: clocked keepers, each with a minimum nmos switch on rfb (refref
+    inverted) and a pmos switch on rfd (rfb inverted), so the keeper is off while refref is high;
+    refref carries one more minimum inverter. At d the count steps 25/26 at 1270 MHz; the
+    capture's setup there, read to its input nodes, is 23 ps against 50 (entry 93; signoff
+    pending, crossings).
+93. **The counter bench read its ripple at bit 5 alone and its capture on the setup side only**
+    (design review U5). At a carry into bit 5 the lines that rise take both of the flip-flop's
+    evaluating stages, and a capture's input node a then rises through two series pmos: on the
+    cells of f6d02a4 bits 2-4 settled 90 ps after bit 5 at ss -40 C 1.71 V (706 against 614 ps),
+    so every window - ripple figure was better than the capture saw, and nothing compared refref
+    with the next ls0 rise. At crossing d, 1300 MHz, the count failed (bit 4 lost) with 92 ps
+    between the lines' ripple and refref but 18 ps from the captures' a. Fix: the deck prints
+    each reference cycle's capture edges and a ripple to the last of the captures' a nodes, read
+    at the first carry clear of refref's pulse (a follows d only while refref is low; at tt 125 C
+    1.71 V the first carry fell inside it and read 738 ps for 579); the captures take w[k]
+    rather than bit k (one inverter less); the counter bench takes the setup margin (refref less
+    the count's ls0 rise less the ripple, at least 50 ps) and the hold margin (the next ls0 rise
+    less refref, at least 0) at the worst cycle of each frequency, and counts a margin under its
+    limit as a failure. Two wider stage-1 pull-ups in the capture (1.2 um both, or the clock gate
+    alone) lengthened the ripple at d (756 and 738 ps against 721): the extra drain on a slowed
+    its fall.
 
 ## The oscillator (bias, dac, ring, lvlshift)
 

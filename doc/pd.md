@@ -18,10 +18,10 @@ extracted but the loop's ADC clock duty, whose row says so.
 | sa_latch | analog/sa_latch.sp | 21 | local clock buffer (2 inverters), StrongARM (tail, lvt pair, cross-coupled pair, 2 precharge), NAND SR latch |
 | pc | analog/pc.sp | 252 | 12 sa_latch, latch k: inp = ls[k], inn = ls[(k+6) mod 12], q = pl[k]; fref trunk 20 fF, 3 fF a phase line |
 | edge_det | analog/edge_det.sp | 97 | tcheck sampler (a copy of sa_latch), fref delay (copy of the latch's clock buffer), chains A (ls3) and B (ls9) of two TSPC flip-flops, transmission-gate mux, X and Y (TSPC on ls0 falling), nor and a two-inverter refref driver |
-| counter | analog/counter.sp | 168 | stages 0-1 TSPC toggles in ripple, stages 2-5 TSPC flip-flops all clocked by w1 with toggle muxes and two enable gates, 6 light TSPC capture flip-flops on refref with keepers, output inverters (section Counter) |
+| counter | analog/counter.sp | 190 | stages 0-1 TSPC toggles in ripple, stages 2-5 TSPC flip-flops all clocked by w1 with toggle muxes and two enable gates, 6 light TSPC capture flip-flops on refref taking w[k], clocked keepers, output inverters (section Counter) |
 | outbuf | analog/outbuf.sp | 8 | four inverters, taper about 2.7, last stage 10/28 um |
 
-Together 525 MOSFETs. Subcircuits defined inside the cell files carry the cell's prefix
+Together 547 MOSFETs. Subcircuits defined inside the cell files carry the cell's prefix
 (`edge_det_tspc`, `edge_det_sa`, `counter_tspc`, `counter_tsph`, `counter_cap`).
 
 ## Sizing arithmetic
@@ -74,7 +74,9 @@ Counter).
 stages 2-5 all switch on w1's rise, so the ripple is three flip-flop delays and an inverter
 whatever the count (section Counter). The capture comes half an output period after the last
 count plus refref's delay (ls0 fall, inverter, X, nor, two inverters: 275-290 ps at tt, about
-355 ps at ss), so the ripple must take less than T/2 + refref's delay - 50 ps (capture set-up).
+355 ps at ss), so the ripple must take less than T/2 + refref's delay - 50 ps (capture set-up),
+and refref must rise before the next ls0 rise: its delay under T/2 (hold; design review U5,
+section Counter).
 
 **refref driver.** A first cut drove the six capture clocks straight from the nor (series pmos
 2.5 um): 218 ps 20-80 % rise at tt, too slow for TSPC clocks. Now a small nor, then inverters
@@ -206,14 +208,17 @@ was lost at 400 and 600 MHz. Its six-stage ripple also missed its window at the 
   ls0 periods, so no count bit sits on a dynamic node longer than that; the muxes and enables are
   static and have four ls0 periods to settle.
 - Capture: `counter_cap` on refref as before (same clock gates on refref; cnt[k] is bit k from
-  refref's rise, read by the logic at fref's fall). Its output node, dynamic while refref is low
-  (about 19 ns), has a keeper, a 0.42/1 um inverter fed back from the inverter after it. Bits 2-5
-  are captured from bit k (an inverter after w[k]), so one output inverter serves; bits 0 and 1
-  keep two.
+  refref's rise, read by the logic at fref's fall). Every bit is captured from w[k], then two
+  inverters (cb[k], cnt[k]). The capture's output node, dynamic while refref is low (about 19
+  ns), has a clocked keeper: a 0.42/1 um inverter fed back from cb[k] through a minimum nmos
+  switch on rfb (refref inverted) and a pmos switch on rfd (rfb inverted), so that it holds only
+  while refref is low (design review U5: a fixed keeper held a rising node below vdd/2 for a whole
+  refref pulse at ss -40 C; design failures, entry 92).
 - Ripple: ls0, w0, w1, w[k], bit k: three flip-flop delays and an inverter for every count, where
   the old one took six flip-flop delays at a roll-over of bit 5.
-- MOSFETs: 168 (132 before): toggle flip-flops 54, bit inverters, enables and muxes 32, capture
-  flip-flops 54, output inverters and keepers 28.
+- MOSFETs: 190 (168 before U5, 132 before T3): toggle flip-flops 54, bit inverters, enables and
+  muxes 32, capture flip-flops 54, capture and output inverters 24, keepers and their switches
+  24, the switches' two clock inverters 4.
 
 **Hold.** Each toggle flip-flop wired as a toggle stage with its clock stopped, 5 fF on qn, at ff
 1.89 V 125 C (schematic; `cd benches && ngspice -b counter_hold.sp` on commit 8cc71cc): the time
@@ -237,7 +242,7 @@ through kit inv_4 and buf_4 drivers, 5 fF on each cnt; at 400 MHz, 600 MHz and f
 at every fref fall until the count has passed 72 (every bit toggled, bit 5 held 32 counts), and
 counts as failures every wrong step, every bit not at a clean level and every ripple (ls0 rise
 to bit 5 crossing vdd/2, its ls0 rise found back along w1 and w0) over T/2 + refref's delay -
-50 ps. ftop is the drawn ring's top code at the case, from a table in model/counter_bench.py (a
+50 ps (the check of commit 118d213; it is now the capture's margins, below). ftop is the drawn ring's top code at the case, from a table in model/counter_bench.py (a
 deck is given the temperature and supply but not the process corner, and the dco level in the
 deck would run its several hundred MOSFETs through all three transients); a case missing from
 the table fails the run. Schematic of edge_det and counter, commit 118d213,
@@ -274,20 +279,72 @@ ff, res and cap low, 1.89 V, 125 C, ftop 1583.4 MHz (the deck with that header r
 schematic): failures = 8, steps of 24-56 for 8 at 400 MHz in six of nine cycles, 44 for 12 at
 600 MHz, and a ripple of 641 ps against 512 at the top code: the bench catches both faults.
 
+**Capture margins (design review U5).** The deck prints, in every reference cycle read, the ls0
+rise that made the count, the ls0 fall that launched refref, refref's rise and the next ls0 rise,
+and at each frequency the ripple: from the ls0 rise that starts a carry into bit 5 to the last of
+the captures' input nodes (a, the TSPC's first stage) crossing vdd/2, read at the first carry
+clear of refref's pulse (a follows d only while refref is low; at a whole ratio to fref, where
+every carry can fall inside the pulse, to the lines w1-w5 instead). model/counter_bench.py takes
+setup = refref - count's rise - ripple and hold = next rise - refref at the worst cycle of each
+frequency (model/measure.py, capture_margins) and counts a setup under 50 ps or a hold under 0 as
+a failure. Hold so read leaves out the next count's own delay (w0 changes 60-150 ps after the
+ls0 rise), so it is the conservative side; setup read at a, not at the lines, includes the
+capture's slow edge (a rises through two series pmos, 70-150 ps after d falls at ss -40 C).
+Schematic, `signoff sim signoff/bamtune.toml counter --corner C -j 3`: before, the cells of
+f6d02a4 on the deck of commit 0f17a23 (scratch runs of that deck, its captures reading bit k);
+after, the cells of commit 2cc7cb8 (clocked keepers, captures from w[k]) on the deck of commit
+8377d63 at ss and tt and 0f17a23 at ff (the two differ only where no carry is clear of refref,
+which at ss and tt did not occur). Setup and hold at ftop, ps; failures with the margins counted.
+
+| corner | temp (C) | vdd (V) | ftop (MHz) | failures before / after | ripple before / after (ps) | setup / hold before | setup / hold after | refref after its ls0 fall (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.71 | 1008.9 | 0 / 0 | 693 / 599 | 100 / 192 | 196 / 189 | 331-337 |
+| tt | -40 | 1.89 | 1048.5 | 0 / 0 | 568 / 493 | 147 / 236 | 225 / 233 | 269-272 |
+| tt | 125 | 1.71 | 1434.3 | 1 / 0 | 656 / 579 | -6 / 39 | 76 / 36 | 325-329 |
+| tt | 125 | 1.89 | 1485.4 | 1 / 0 | 560 / 495 | 38 / 66 | 107 / 65 | 281-286 |
+| ss | -40 | 1.71 | 846.14 | 0 / 0 | 842 / 716 | 104 / 230 | 233 / 230 | 400-402 |
+| ss | -40 | 1.89 | 881.09 | 0 / 0 | 687 / 584 | 166 / 276 | 270 / 276 | 318-320 |
+| ss | 125 | 1.71 | 1245.5 | 1 / 0 | 788 / 690 | -32 / 44 | 69 / 42 | 380-382 |
+| ss | 125 | 1.89 | 1291 | 1 / 0 | 671 / 587 | 20 / 74 | 108 / 72 | 327-333 |
+| ff | -40 | 1.71 | 1254.4 | 0 / 0 | 595 / 523 | 57 / 142 | 132 / 140 | 287-288 |
+| ff | -40 | 1.89 | 1300.5 | 0 / 0 | 496 / 435 | 98 / 172 | 160 / 171 | 237-239 |
+| ff | 125 | 1.71 | 1679.3 | 1 / 0 | 556 / 494 | 0 / 34 | 61 / 32 | 281-288 |
+| ff | 125 | 1.89 | 1744.7 | 1 / 0 | 483 / 430 | 31 / 57 | 85 / 55 | 249-252 |
+
+Before, six cases read a setup under 50 ps at ftop (-32 to 38 ps, their counts right: the
+failure counted is the margin's). After, the least hold is 32 ps and the least setup 61 ps (both
+ff 125 C 1.71 V); at 400 and 600 MHz both exceed 400 ps at every case. Crossing d on the same
+deck, ftop 1270 MHz: before, setup -104 ps, hold 40 ps and the step of 23; after, see At the
+crossings.
+
 **At the crossings.** "Block benches at the crossings" (the counter and level-shifter rerun;
 schematic, the cells of commit 8185151, runs of commits 0eba98d and feae86b) runs this deck at the
 four crossing cases, ftop the schematic ring's frequency at the DAC's top-code current there. No
 failure at a (ss, res and cap high, 1.71 V, -40 C: 950 MHz, ripple 617 of 919 ps) or c (ff, res
 and cap high, 1.71 V, 125 C: 1320 MHz, 435 of 661 ps). At d (ss, res and cap low, 1.71 V, -40 C)
-one count step of 23 for 25-26 at 1270 MHz, in the reference cycle that carries the count from
-63 to 0, its ripple 621 of 782 ps; the cause is not found yet. At b (ff, res and cap low, 1.71 V,
-125 C) the DAC's top-code current, 1453 uA, is beyond the ring bench's reach, so the case is not
-run; its circuit at 400 and 600 MHz is c's.
+one count step of 23 for 25-26 at 1270 MHz. At b (ff, res and cap low, 1.71 V, 125 C) the DAC's
+top-code current, 1453 uA, is beyond the ring bench's reach, so the case is not run; its circuit
+at 400 and 600 MHz is c's.
+
+The step of 23 at d was a capture node losing a rising bit to its fixed keeper (design failures,
+entry 92), not the hold race: on these cells refref comes 392-396 ps after its ls0 fall there,
+37-40 ps before the next ls0 rise. "Block benches at the crossings" for the counter at d (the
+cells of commit 2cc7cb8, deck of commit 0f17a23, `python3 model/crossings.py --cases d --blocks
+counter --ftop 1270`; the DAC's top-code current at d is now 1791 uA, beyond the ring bench, so
+ftop is the former record's 1270 MHz) reads no miscount: steps 8, 12 and 25/26; setup 890, 464 and
+23 ps, hold 875, 477 and 37 ps at 400, 600 and 1270 MHz (ripple 721 ps, refref 392-399 ps after
+its ls0 fall). The setup at 1270 MHz, under its 50 ps, is the run's one failure.
+Scratch runs of the same deck at d: at 1300 MHz bit 4 is lost (setup 18 ps, hold 26 ps), so d's
+top code stands within 30 MHz of the counter's limit on these cells. Both margins together are
+T - ripple, about 60 ps there, against 50 ps of set-up: refref cannot be placed to meet both at
+1270 MHz without a shorter ripple.
 
 ## Not run yet, and open points
 
-- The counter's miscount at the crossings' case d (1270 MHz, ss, 1.71 V, -40 C) is not explained,
-  and case b's top code is not run (section Counter, At the crossings).
+- The counter's capture setup at the crossings' case d (1270 MHz, ss, 1.71 V, -40 C) is 23 ps
+  against 50 (the count right, hold 37 ps): a shorter ripple (the carry's rising lines, the
+  capture's slow edge) is open; case b's top code is not run, and a and c are not rerun on the
+  clocked keepers (section Counter, At the crossings).
 - benches/sa_latch.sp (resolution at tt and ss, offset ramp, aperture) has not completed a run
   in its present form; the aperture figure above is from the same latches run alone.
 - benches/edge_det.sp in its present form (the tcheck check over one turn of f) has not run; the
