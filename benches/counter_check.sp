@@ -1,10 +1,13 @@
 * ---------------------------------------------------------------------------------------------
-* counter_check.sp: count steps, levels and ripple at three frequencies
+* counter_check.sp: count steps, levels and capture edges at three frequencies
 * ---------------------------------------------------------------------------------------------
 * edge_det and counter on ls0, ls3, ls9 and fref; at 400 MHz, 600 MHz and ftop (the drawn ring's
 * top code at the case) it reads cnt at each fref fall and counts as failures every step that is
-* not the number of ls0 rises in that reference cycle (modulo 64), every bit not at a clean level,
-* and every ripple (ls0 rise to bit 5 settled) that leaves under 50 ps before refref rises.
+* not the number of ls0 rises in that reference cycle (modulo 64) and every bit not at a clean
+* level. In each reference cycle it prints the capture's edges: the ls0 rise that made the count,
+* the ls0 fall that launched refref, refref's rise and the next ls0 rise; at each frequency the
+* ripple (ls0 rise to the last capture's input stage settled, at the 31 -> 32 carry).
+* model/counter_bench.py takes the setup and hold margins from these lines.
 * Each frequency runs until the count has passed 72 (every bit toggled, bit 5 held 32 counts).
 * Prints failures, ftop_mhz and, at ftop, ripple_top_ps and window_top_ps.
 * Corner header (model/counter_bench.py swaps it for signoff's, and sets ftop from its table).
@@ -99,32 +102,96 @@ while k < 3
         let fails = fails + 1
       end
       echo "counter_check: f_hz $&fr cycle $&n cnt $&c step $&d"
+      * capture edges, in ps from this cycle's fref rise at the source: refref's rise, the ls0
+      * fall that launched it, and the ls0 rises (the counter's clock) either side of that fall
+      let t0 = tdr + n/ffr
+      meas tran trr when v(refref)=$&vth rise=1 from=$&t0
+      meas tran tlf when v(ls0)=$&vth fall=last from=$&t0 to=$&trr
+      meas tran tcr when v(ls0)=$&vth rise=last from=$&t0 to=$&tlf
+      meas tran tnr when v(ls0)=$&vth rise=1 from=$&tlf
+      let e_rise = (tcr - t0)*1e12
+      let e_fall = (tlf - t0)*1e12
+      let e_ref = (trr - t0)*1e12
+      let e_next = (tnr - t0)*1e12
+      echo "counter_check: f_hz $&fr cycle $&n rise_ps $&e_rise fall_ps $&e_fall refref_ps $&e_ref next_ps $&e_next"
     end
     let cprev = c
     let n = n + 1
   end
-  * refref: its rise in the last reference cycle, after the ls0 fall before it
-  let tw = tdr + (ncyc - 2)/ffr
-  meas tran trr when v(refref)=$&vth rise=1 from=$&tw
-  meas tran tlf when v(ls0)=$&vth fall=last from=$&tw to=$&trr
+  * refref's delay after its ls0 fall and the capture window (the count's ls0 rise to refref),
+  * in the last cycle read
   let dref = (trr - tlf)*1e12
-  * ripple: bit 5 changes only when bits 0-4 all roll over, so its crossing after the ls0 rise
-  * that started it is the full ripple (the capture reads bit 5 there); it must settle 50 ps
-  * before refref rises, half a period after the last rise plus refref's delay. The ls0 rise is
-  * found back along the chain (w1 rise, w0 rise, ls0 rise), so a ripple over one ls0 period is
-  * read whole, not from a later rise.
+  let win = (trr - tcr)*1e12
+  * ripple: at a carry into bit 5 (31 -> 32 or 63 -> 0) every w[k] changes: those that rise
+  * take both of the flip-flop's evaluating stages, and a capture's input node a rises through
+  * two series pmos (its slow edge). From the ls0 rise that started the carry (found back along
+  * w1 rise, w0 rise, ls0 rise, so a ripple over one ls0 period is read whole) to the last of
+  * the captures' a crossings. A capture's a follows d only while refref is low: the first carry
+  * clear of refref's pulse is read. Where both carries fall inside it (a whole ratio to fref puts
+  * every carry at one phase) the ripple is read to the lines w1-w5 instead, and says so.
   let tw0 = tdr + 0.5/ffr
-  meas tran tb5 when v(xcn.bit5)=$&vth cross=1 from=$&tw0
-  meas tran tr1 when v(xcn.w1)=$&vth rise=last from=$&tdr to=$&tb5
-  meas tran tr0 when v(xcn.w0)=$&vth rise=last from=$&tdr to=$&tr1
-  meas tran tlr when v(ls0)=$&vth rise=last from=$&tdr to=$&tr0
-  let rip = (tb5 - tlr)*1e12
-  let win = (0.5/fr)*1e12 + dref
-  echo "counter_check: f_hz $&fr refref_delay_ps $&dref ripple_ps $&rip window_ps $&win"
-  if rip gt win - 50
-    echo "counter_check: FAIL f=$&fr ripple $&rip ps leaves under 50 ps before refref"
-    let fails = fails + 1
+  let rip = -1
+  let ripw = -1
+  let j = 1
+  while j < 3
+    meas tran tw5 when v(xcn.w5)=$&vth cross=$&j from=$&tw0
+    meas tran tr1 when v(xcn.w1)=$&vth rise=last from=$&tdr to=$&tw5
+    meas tran tr0 when v(xcn.w0)=$&vth rise=last from=$&tdr to=$&tr1
+    meas tran tlr when v(ls0)=$&vth rise=last from=$&tdr to=$&tr0
+    let tbl = tr1
+    * a0 follows w0, which changes before w1's rise
+    meas tran tb1 when v(xcn.xc1.a)=$&vth cross=1 from=$&tr1
+    if tb1 gt tbl
+      let tbl = tb1
+    end
+    meas tran tb2 when v(xcn.xc2.a)=$&vth cross=1 from=$&tr1
+    if tb2 gt tbl
+      let tbl = tb2
+    end
+    meas tran tb3 when v(xcn.xc3.a)=$&vth cross=1 from=$&tr1
+    if tb3 gt tbl
+      let tbl = tb3
+    end
+    meas tran tb4 when v(xcn.xc4.a)=$&vth cross=1 from=$&tr1
+    if tb4 gt tbl
+      let tbl = tb4
+    end
+    meas tran tb5 when v(xcn.xc5.a)=$&vth cross=1 from=$&tr1
+    if tb5 gt tbl
+      let tbl = tb5
+    end
+    if ripw lt 0
+      let tbw = tr1
+      meas tran tl2 when v(xcn.w2)=$&vth cross=1 from=$&tr1
+      meas tran tl3 when v(xcn.w3)=$&vth cross=1 from=$&tr1
+      meas tran tl4 when v(xcn.w4)=$&vth cross=1 from=$&tr1
+      if tl2 gt tbw
+        let tbw = tl2
+      end
+      if tl3 gt tbw
+        let tbw = tl3
+      end
+      if tl4 gt tbw
+        let tbw = tl4
+      end
+      if tw5 gt tbw
+        let tbw = tw5
+      end
+      let ripw = (tbw - tlr)*1e12
+    end
+    meas tran rmax max v(refref) from=$&tlr to=$&tbl
+    if rmax lt vth
+      if rip lt 0
+        let rip = (tbl - tlr)*1e12
+      end
+    end
+    let j = j + 1
   end
+  if rip lt 0
+    let rip = ripw
+    echo "counter ripple at f_hz $&fr read to the lines w1-w5: no carry into bit 5 clear of refref"
+  end
+  echo "counter_check: f_hz $&fr refref_delay_ps $&dref ripple_ps $&rip window_ps $&win"
 end
 let ftop_mhz = ftop/1e6
 let ripple_top_ps = rip
