@@ -675,19 +675,25 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
      - The loop bench read the phase where pc's ck crosses vdd/2, before the latches decide, so
        its lock row read "no lock" at ss where the logic had locked.
      - blocking
-     - Built: the aperture deck (model/aperture.py, benches/aperture.sp: the real phase converter
-       on the loop's line loads, the pair crossing moved past ck until the decision flips,
-       loop.aperture_ps); the loop bench reads the lock, the locked phase and the agreement's phase
-       at ck plus that instant and prints loop.code_mismatch and the logic's own lock flag
-       (loop.lock_flag_us); the model's samplers take the same instant (tb_agree's T_AP). The
-       readers have known-answer tests (tests/test_aperture.py, tests/test_run.py,
-       tests/test_measure.py).
-     - On the former record of tt (this session's rerun of 2c80eb4's loop with the codes and
-       latches recorded) code_mismatch reads 27 cycles at ck, 0 at ck + 65 ps and 36 at ck + 80
-       ps: the review's 65 ps. On the isolated latches the deck reads -27.4 ps (tt), -27.6 (ss) and
-       -27.2 (ff), and the loops' latches agree with their pairs 0-10, 10-20 and -20-0 ps after
-       ck: code_mismatch 2 at tt and 28 at ss at the deck's instant.
-     - open (pending: lock_transistors, aperture_deck)
+     - Built: the loop bench reads the lock, the locked phase and the agreement's phase at its own
+       latches' instant: every decision of the run's twelve latches against the crossing of their
+       inputs (the isolating stages' outputs bl[k+6], bl[k]) nearest their clock, the instant that
+       the fewest decisions disagree with (measure.decision_instant; loop.aperture_ps and its
+       bracket), and prints loop.code_mismatch (the latches against their inputs there, outside
+       0.1 step of a boundary), tcheck's disagreements and instant (loop.tcheck_mismatch,
+       loop.tcheck_aperture_ps) and the logic's own lock flag (loop.lock_flag_us); the model's
+       samplers take the same instant less the isolating stages' delay in the loop. The aperture
+       deck (model/aperture.py: the real phase converter on the loop's line loads at its 20 ns
+       period, the pair crossing moved past ck until the decision flips, read where the latches'
+       inputs cross) is printed beside it (loop.deck_aperture_ps). Known-answer tests for each
+       reader (tests/test_measure.py, tests/test_run.py, tests/test_aperture.py).
+     - This session's standalone loop runs: the loops' latches decide at 56.0-62.7 ps (tt),
+       80.9-82.4 ps (ss) and 40.1-49.7 ps (ff) after ck, with no decision of 1508-1614 disagreeing
+       (code_mismatch 0 at every corner); the deck reads 11-20 ps earlier (design failures, entry
+       92). Read there the ss loop locks at 2.28 us: it rests one step below its aim for a
+       microsecond with its code held (U4, U2). tcheck decides 27-45 ps after the latches and
+       disagrees in one cycle at tt and ss.
+     - open (pending: lock_transistors, aperture_deck, tcheck_instant)
    * - U2
      - The latches' clock kicked the phase lines (36-43 ps peak to peak) and pulled the ring onto
        the reference: plateaus of 15-17 cycles at exactly twelve reference periods.
@@ -715,12 +721,23 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
    * - U4
      - The fine code takes only the integrator's whole part: the locked phase has no rest.
      - major
-     - Not built yet (the fine dither).
-     - None yet.
-     - open
+     - Built: the fine dither, a first-order sigma-delta of the integrator's eight fractional bits
+       whose carry adds one fine LSB (loop_filter; the band's window and hysteresis as before);
+       logic bench case K; the model's dithered code (model/loop.py); the project's row
+       lock_phase_rms (at most 0.1 step at every corner).
+     - Logic bench case K: at four held fractions (0, 1/256, 93/256, 255/256) the code stays
+       within [whole part, whole part + 1] and its mean over 256 cycles equals the integrator;
+       make o5 +2.444 ns after the dither (+2.449 before). On transistors the clean-clone CI run
+       of this session's last commit gives the locked phase at each corner (README, Results).
+     - open (pending: lock_phase_rms where it misses)
    * - U5
      - The counter's capture races the next count at crossing d's top code (1270 MHz).
      - minor
-     - Not built yet (the hold margin).
-     - None yet.
+     - Built: the counter's capture nodes with clocked keepers and the capture from w[k] (the
+       step of 23 was a capture node losing a rising bit to its fixed keeper, design failures,
+       entry 94); the counter bench prints setup and hold margins at the top code and fails a setup
+       under 50 ps or a hold under 0.
+     - Counter bench at the twelve cases: failures 0, setup 61-270 ps and hold 32-276 ps at the top
+       code (design notes, the counter); crossing d at 1270 MHz: no miscount (steps 8, 12 and
+       25/26), hold 37 ps, setup 23 ps against 50 (doc/crossings_counter_d.md).
      - open (pending: crossings)
