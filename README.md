@@ -29,10 +29,12 @@ estimate and lock detection.
 
 Every row of the locked limits (signoff/bamtune.limits.toml and, for the drawn ring,
 signoff/ring.limits.toml) and the project's own rows (counter_failures, lvlshift_window), with
-its figure from the clean-clone run of `.ci/run` on commit b43cccb, 2026-12-23 (this machine, 8
-cores, CI=true, empty HOME; the ring's `signoff run` ended SIGNOFF PASS and the loop's SIGNOFF
-OPEN; the whole CI run in 38.7 minutes, 258.6 core-minutes by the benches' own account; unit tests
-584 passed, 6 listed misses). The ring core is drawn (layout/ring.py) and every
+its figure from the clean-clone run of `.ci/run` on commit d13c289, 2026-12-23 (this machine, 8
+cores, CI=true, empty HOME, four busy single-thread processes beside it; the ring's `signoff run`
+ended SIGNOFF PASS and the loop's SIGNOFF OPEN; the whole CI run in 97.6 minutes, 326.4
+core-minutes by the benches' own account, the loop's three runs 149.6 of them; unit tests 664
+passed, 6 listed misses). The paragraphs below that name an earlier commit give that run's
+figures. The ring core is drawn (layout/ring.py) and every
 transistor bench simulates it extracted (capacitance only) beside the other cells' schematics:
 "extracted ring" in the table. "schematic" means transistors with estimated wire loads and
 junction areas, no layout; "model" means the real logic around real-number blocks fitted to the
@@ -56,28 +58,22 @@ falling delays 189-269 ps; the former cell 31.1-122.2 ps); the twelve take 3.24-
 over the architecture's 1.5 mW (signoff/pending, lvlshift_power; the former cell 1.51-1.71).
 
 The loop on transistors (bench loop: every analog block as transistors with the drawn ring
-extracted, the logic co-simulated in Icarus, from its reset codes 10 MHz below its own 600 MHz
-word with half a period of phase error) reads its phase at the samplers' instant in latch 0's frame,
-where ls0 comes up through ls6 (design failures, entry 87: the former reading at ls0's own crossing
-of vdd/2 sat 0.19-0.37 of a step nearer the aim with the former shifters). It locks at 1.42 us at
-tt and 1.38 us at ff from the preset; at ss the record holds no window in lock: the loop rests at
-the boundary one step below its aim from 1.1 us on (signoff/pending: lock_transistors, and with
-it ss's spur and model agreement). Read in the same frame, the former cells' records lock at
-1.62 us at ss and 1.32 us at ff but not at tt. No time reversal at any corner. Power 8.69 mW at tt
-(6.54 with the former shifters). Reference spur -47.6 dBc at tt, -51.3 at ff. In lock the twelve
-sampled lines' spacing reads 0.44 % (tt) and 0.54 % (ff) of a phase step (loop.lock_spacing_pct,
-no mismatch). From lock on: ls0's phase at the samplers' instant moves 0.047 steps rms and 0.274
-peak to peak at tt, 0.320 and 0.895 at ff (design review T6, read by the noise bench, not built yet); the ADC
-clock's duty is 51.1 % at tt and 50.4 % at ff (loop.adc_duty_pct; 55.2 and 53.9 % with the former
-shifters), and the outbuf bench on its real line reads 51.05 % at 591 MHz, tt. The pairs ls[k],
-ls[k+6] stand on one side of vdd/2 for up to 51.2 ps at tt and 62.6 ps at ff (loop.pair_window_ps):
-the line that is switching as the latches fire, which their clock kicks, once a reference cycle;
-every other edge is within about 9 ps. The model from the same start agrees within 16.9 % at tt
-but 74.5 % at ff, where it starts 0.85 % off the transistors (loop.model_err_pct,
-loop.model_start_err_pct; not yet explained: signoff/pending). The model bench, with the logic's
-own calibration at 27 C on transistor figures, locks 500 -> 550 MHz with the estimate within
-1.36-2.08 us and in fallback within 2.76-3.26 us at all six cases, with bandwidth 1.37-1.53 MHz and
-peaking 0.99-1.10 dB.
+extracted, the logic co-simulated in Icarus with the fine dither, from its reset codes 10 MHz below
+its own 600 MHz word with half a period of phase error) reads its phase at its own latches'
+instant: every decision of the twelve latches against the crossing of their inputs behind the
+isolating stages, 62.1 ps (tt), 83.1 ps (ss) and 39.7 ps (ff) after their clock, with no decision
+disagreeing (loop.code_mismatch 0); the aperture deck puts the instant 8-15 ps earlier (design
+failures, entry 92). In the clean-clone CI run of d13c289 it locks at 1.16 us at tt and 1.34 us at
+ff from the preset, and at 2.26 us at ss, where the phase rests a step below the bench's aim for a
+microsecond while the logic's own lock flag stands from 1.30 us (signoff/pending:
+lock_transistors). No time reversal at any corner. Power 8.94 mW at tt. Reference spur -48.8 dBc
+(tt), -56.5 (ss), -41.7 (ff). The lines' kick 4.9-8.5 ps peak to peak; the longest plateau on the
+reference 0, 1 and 5 cycles (pending: plateaus). The locked phase moves 0.148 steps rms at tt,
+0.310 at ss and 0.067 at ff (the project's row lock_phase_rms, 0.1 asked; pending). The model
+from the same start agrees within 17.2 % at tt and ff and 39.8 % at ss, where the transistors'
+lock is late (model_start_err_pct within +-0.03 %). The model bench, with the logic's own
+calibration at 27 C on transistor figures, locks 500 -> 550 MHz with the estimate and in fallback
+within the figures of the table below at all six cases.
 
 The phases bench reads the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1),
 under the kit's mismatch (12 samples a corner, fixed seeds): 1.25-4.37 % at 400 MHz and
@@ -117,32 +113,33 @@ doc/model_transfer.png (model, an earlier model bench run named in doc/model.md)
 <!-- results: written by model/results_table.py from the runs' spec/values.csv and signoff/pending; the run is named in the text above the table -->
 | row | limit | figure now (worst) | where | run | kind | state |
 |---|---|---|---|---|---|---|
-| range_low | <= 380 MHz | 196.2 MHz | tt temp=-40 49.64, tt temp=125 150.6, ss temp=-40 40.58, ss temp=125 120.4, ff temp=-40 66.19, ff temp=125 196.2 | dco | extracted ring, other cells schematic | met |
+| lock_transistors_tt | <= 2 us | 1.16 us | tt | loop | extracted ring, other cells schematic | met |
+| lock_transistors | <= 2 us | 2.26 us | tt 1.16, ss 2.26, ff 1.34 | loop | extracted ring, other cells schematic | pending: met at tt (1.16 us) and ff (1.34 us), missed at ss (2.26 us; the logic's own lock flag at 1.30 us) in the clean-clone CI run of d13c289 (the dithered logic, the counter with clocked keepers), the phase read at the loop's own latches' instant (62.1, 83.1 and 39.7 ps after ck in the frame of their inputs; code_mismatch 0 at every corner). At ss the phase rests 1.0-1.1 steps below the bench's aim from 1.1 to 2.2 us and reaches it at 2.6 us, with the dither as without it (2.28 us on the undithered logic, this session's standalone run; design failures, entry 92). Attempts: 1, the phase read at the deck's instant (2.38 us, bf799dd); 2, at the loop's own instant (2.28 us); 3, the fine dither (2.26 us). Next suspect: the logic's aim against the bench's at ss (its lock flag holds from 1.30 us while the bench reads one step off), and the latches' pull at a boundary (plateaus) |
+| model_agreement | <= 20 % | 39.82 % | tt 17.23, ss 39.82, ff 17.22 | loop | extracted ring, other cells schematic | pending: met at tt (17.2 %) and ff (17.2 %), missed at ss (39.8 %: the model locks at 1.36 us against the transistors' 2.26 us, lock_transistors; the per-cycle term 10.7 %) in the clean-clone CI run of d13c289 (the dithered logic, the counter with clocked keepers). model_start_err_pct +0.024 % (tt), -0.015 % (ss), +0.004 % (ff), within +-0.1 %; the model's samplers at ck plus the loop's own instant less the isolating stages' delay (model_t_ap_ps 129.1, 183.3, 84.7) |
+| range_low | <= 380 MHz | 196.2 MHz | tt temp=-40 49.64, tt temp=125 150.6, ss temp=-40 40.58, ss temp=125 120.4, ff temp=-40 66.2, ff temp=125 196.2 | dco | extracted ring, other cells schematic | met |
 | range_high | >= 630 MHz | 846.2 MHz | tt temp=-40 1030, tt temp=125 1461, ss temp=-40 846.2, ss temp=125 1242, ff temp=-40 1300, ff temp=125 1741 | dco | extracted ring, other cells schematic | met |
-| band_overlap | >= 20 % | 34.35 % | tt temp=-40 36.26, tt temp=125 34.95, ss temp=-40 36.23, ss temp=125 34.35, ff temp=-40 36.74, ff temp=125 35.89 | dco | extracted ring, other cells schematic | met |
-| lock_estimate | <= 2.5 us | 2.08 us | tt temp=-40 1.36, tt temp=125 2.08, ss temp=-40 1.36, ss temp=125 1.58, ff temp=-40 1.54, ff temp=125 1.42 | model | model | met |
-| lock_fallback | <= 8 us | 3.26 us | tt temp=-40 2.84, tt temp=125 3.1, ss temp=-40 3.26, ss temp=125 2.76, ff temp=-40 3.12, ff temp=125 2.78 | model | model | met |
-| bandwidth | >= 1.125 <= 1.875 MHz | 1.531 MHz | tt 1.493, ss 1.531, ff 1.371 | model | model | met |
-| peaking | <= 2 dB | 1.102 dB | tt 1.007, ss 0.9909, ff 1.102 | model | model | met |
+| band_overlap | >= 20 % | 34.19 % | tt temp=-40 35.89, tt temp=125 35.52, ss temp=-40 36.19, ss temp=125 34.19, ff temp=-40 36.79, ff temp=125 35.97 | dco | extracted ring, other cells schematic | met |
+| lock_estimate | <= 2.5 us | 2.1 us | tt temp=-40 1.5, tt temp=125 2.1, ss temp=-40 1.38, ss temp=125 1.34, ff temp=-40 1.4, ff temp=125 1.38 | model | model | met |
+| lock_fallback | <= 8 us | 3.18 us | tt temp=-40 2.86, tt temp=125 3.16, ss temp=-40 3.18, ss temp=125 2.8, ff temp=-40 3.08, ff temp=125 2.62 | model | model | met |
+| bandwidth | >= 1.125 <= 1.875 MHz | 1.581 MHz | tt 1.485, ss 1.581, ff 1.368 | model | model | met |
+| peaking | <= 2 dB | 1.048 dB | tt 1.042, ss 0.9149, ff 1.048 | model | model | met |
 | jitter | <= 15 ps rms | none |  | noise | estimate | pending: the noise bench (.noise, impulse sensitivity, quantization, fine-DAC step) is not built yet |
 | jitter_stretch | <= 13 ps rms | none |  | noise | estimate | stretch: no figure, gates nothing |
-| ref_spur | <= -35 dBc | none |  | loop | extracted ring, other cells schematic | pending: the loop bench measures the spur in the locked window: -47.6 dBc at tt and -51.3 at ff (met), and at ss no figure, since that run holds no window in lock (lock_transistors) |
-| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 5.436 % of a phase step, rms over the twelve phases | tt sample 1 1.249, tt sample 2 2.871, tt sample 3 4.37, tt sample 4 3.307, tt sample 5 3.274, tt sample 6 3.234, tt sample 7 2.643, tt sample 8 3.646, tt sample 9 3.22, tt sample 10 2.765, tt sample 11 3.814, tt sample 12 3.179, ss sample 1 1.866, ss sample 2 2.973, ss sample 3 5.436, ss sample 4 3.213, ss sample 5 5.004, ss sample 6 4.358, ss sample 7 3.778, ss sample 8 4.408, ss sample 9 4.032, ss sample 10 3.333, ss sample 11 4.902, ss sample 12 3.849 | phases | extracted ring, other cells schematic, mismatch | pending: the phases bench (model/phases.py: the dco level with the loop's loads on every sampled line and second output, the real phase converter, 200 steps a cycle over one reference period; 12 samples a corner from fixed seeds) reads the latches' boundaries, where ls[k] and ls[k+6] cross (design review T1): 1.25-4.37 % at tt (none of 12 over 5 %) and 1.87-5.44 % at ss (two over: sample 3 at 5.44 and sample 5 at 5.004) in the clean-clone CI run of b43cccb (the current-mirror level shifters; the drawn ring at twice the width, extracted; other cells schematic). Cause: the level shifters' delay spread, 2.8-5.7 ps at tt and 4.0-7.9 ps at ss at 400 MHz against B3's 2 ps, beside the ring's own 0.58-1.70 % (tt) and 0.79-2.53 % (ss) against its 1.5 %. Three recorded attempts: 1, the ring's stages twice as wide (design review T2; the row 3.30-7.40 and 5.93-11.18 % on the lines' crossings in the run of 2d74943); 2, a crossing-timed level shifter, withdrawn (design failures, entry 80); 3, the current-mirror level shifter (design notes "Level shifter as a current mirror"; the former cell read 2.25-5.02 and 4.04-8.39 % in the run of a124752). Best figure: 5.44 % at ss sample 3 (this run). The 100-sample record at ss (make phases-100 on 2865448, doc/phases_100.md): 1.40-6.25 %, 10 of 100 over 5 %; at that share twelve samples are all within 5 % in 28 % of draws. What is left is the shifters' spread at ss (median 5.9 ps a line at 400 MHz in that record) |
-| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 5.262 % of a phase step, rms over the twelve phases | tt sample 1 1.314, tt sample 2 2.508, tt sample 3 4.247, tt sample 4 2.829, tt sample 5 3.325, tt sample 6 3.151, tt sample 7 2.463, tt sample 8 3.133, tt sample 9 3.161, tt sample 10 2.704, tt sample 11 3.413, tt sample 12 2.692, ss sample 1 1.825, ss sample 2 2.503, ss sample 3 5.262, ss sample 4 2.665, ss sample 5 4.531, ss sample 6 3.937, ss sample 7 3.466, ss sample 8 3.82, ss sample 9 3.316, ss sample 10 3.659, ss sample 11 3.931, ss sample 12 3.162 | phases | extracted ring, other cells schematic, mismatch | pending: the same runs read 1.31-4.25 % at tt (none of 12 over 5 %) and 1.83-5.26 % at ss (one over, sample 3) in the clean-clone CI run of b43cccb; the shifters' delay spread 1.3-3.4 ps at tt and 2.2-4.3 ps at ss against B3's 2 ps, the ring's own 0.51-1.63 % and 0.61-1.95 %. Attempts as phase_spacing_400's (the former cell read 2.56-4.80 and 2.89-6.02 % in the run of a124752). Best figure: 5.26 % at ss sample 3 (this run); in the 100-sample record at ss 1.42-5.54 %, 3 of 100 over 5 % |
-| power | <= 22 mW | 8.69 mW | tt | loop | extracted ring, other cells schematic | met |
-| lock_transistors_tt | <= 2 us | 1.42 us | tt | loop | extracted ring, other cells schematic | met |
-| lock_transistors | <= 2 us | none |  | loop | extracted ring, other cells schematic | pending: the loop bench, reading the phase in latch 0's frame (where ls0 comes up through ls6, design review T1; design failures, entry 87), locks at 1.42 us at tt and 1.38 us at ff, and at ss the record (2.5 us past the preset) holds no 16-cycle window in lock: from 1.1 us on the loop rests at the boundary one step below its aim (the latches' code toggling between 7 and 8) while the integrator's fraction moves the fine code, 1.0-1.15 steps below the aim where the samplers' clock crosses vdd/2 (clean-clone CI run of b43cccb). The former shifters read in the same frame lock at 1.62 us at ss and 1.32 at ff but not at tt (records of the clean-clone CI run of a124752): the former reading at ls0's own vdd/2 crossing sat 0.19-0.37 of a step nearer the aim than the latches. Cause: the proportional path holds the phase at any boundary of the quantizer while the integrator's offset is within one code step's proportional kick, and after the gear the integrator moves the fine code once in tens of cycles; not yet attempted (the fine code's dither for the limit cycle of design review T6, or the latches' aperture, which the bench does not read, are the first suspects); no attempt recorded yet |
-| model_agreement | <= 20 % | none |  | loop | extracted ring, other cells schematic | pending: the loop bench runs the model from the transistors' start on a curve measured as the loop runs it (design review S6) and prints loop.model_err_pct: with the current-mirror shifters (clean-clone CI run of b43cccb) 16.9 % at tt (model lock 1.18 us against 1.42 on transistors) and 74.5 % at ff (0.76 against 1.38), where the model starts 0.85 % off the transistors (model_start_err_pct; +0.03 % at tt), and no figure at ss, whose run holds no lock (lock_transistors); with the former shifters 12.4, 16.9 and 71.5 % (clean-clone CI run of a124752, ff starting 0.85 % off as now), before the ring at twice the width 13.2, 15.7 and 23.3 % (2d74943). Not yet explained at ff: the curve runs' or the fit's start on the new DAC and bias is the first suspect; single transistor cycles scatter by 4.1 % of the step at ff and 5.7 % at tt (start_scatter_pct), a floor of roughly 20-25 % under the largest per-cycle difference; the ff model locks before the transistors' rest one boundary low (lock_transistors) ends |
-| lock_estimate_stretch | <= 1.5 us | 2.08 us | tt temp=-40 1.36, tt temp=125 2.08 | model | model | stretch: not met, gates nothing |
+| ref_spur | <= -35 dBc | -41.71 dBc | tt -48.82, ss -56.47, ff -41.71 | loop | extracted ring, other cells schematic | met |
+| phase_spacing_400 | <= 5 % of a phase step, rms over the twelve phases | 5.293 % of a phase step, rms over the twelve phases | tt sample 1 1.81, tt sample 2 2.326, tt sample 3 4.079, tt sample 4 3.369, tt sample 5 2.831, tt sample 6 2.748, tt sample 7 3.279, tt sample 8 3.119, tt sample 9 2.561, tt sample 10 2.917, tt sample 11 3.94, tt sample 12 3.194, ss sample 1 2.209, ss sample 2 2.281, ss sample 3 5.293, ss sample 4 3.376, ss sample 5 4.608, ss sample 6 3.967, ss sample 7 4.421, ss sample 8 3.935, ss sample 9 3.148, ss sample 10 3.359, ss sample 11 5.202, ss sample 12 3.732 | phases | extracted ring, other cells schematic, mismatch | pending: the phases bench reads the latches' boundaries where their isolating stages' outputs bl[k] and bl[k+6] cross (design review T1, U2; the drawn ring extracted, other cells schematic): 1.78-4.10 % at tt (none of 12 over 5 %) and 2.21-5.26 % at ss (two over: samples 3 and 11 at 5.26 and 5.19 %), `signoff sim ... phases` at tt and ss on the isolated latches before the new latch and the 2.15 um shifter pull-up; the lines' own pair crossings read 1.25-4.14 and 1.70-5.32 %. Cause: the level shifters' delay spread (3.8-7.7 ps at ss, 400 MHz, against B3's 2 ps) beside the stages' own share (iso_err 1.00-2.59 % at ss, their falling edge spreading 2.2-4.5 ps). Three recorded attempts: 1, the ring's stages twice as wide; 2, a crossing-timed level shifter, withdrawn (design failures, entry 80); 3, the current-mirror level shifter. On the final cells (the new latch, the 2.15 um pull-up) ss sample 3 reads 5.29 % (`signoff sim ... phases --corner ss --samples 3`). Best figure: 5.26 % at ss sample 3 (5.44 % with the former latch inputs). A stage with a wider nfet halves the stages' share but loads the lines (a 2x stage read 5.50 % at sample 3) |
+| phase_spacing_600 | <= 5 % of a phase step, rms over the twelve phases | 5.033 % of a phase step, rms over the twelve phases | tt sample 1 1.904, tt sample 2 1.839, tt sample 3 3.897, tt sample 4 3.021, tt sample 5 3.026, tt sample 6 2.949, tt sample 7 3.275, tt sample 8 2.716, tt sample 9 2.574, tt sample 10 2.944, tt sample 11 3.733, tt sample 12 2.73, ss sample 1 2.415, ss sample 2 1.929, ss sample 3 5.033, ss sample 4 3.237, ss sample 5 4.407, ss sample 6 3.86, ss sample 7 4.269, ss sample 8 3.309, ss sample 9 2.868, ss sample 10 3.339, ss sample 11 4.635, ss sample 12 2.841 | phases | extracted ring, other cells schematic, mismatch | pending: the same runs read 1.88-3.89 % at tt and 1.94-5.03 % at ss (one over, sample 3; 5.26 % with the former latch inputs); attempts as phase_spacing_400's. On the final cells ss sample 3 reads 5.03 %. Best figure: 5.03 % at ss sample 3 |
+| power | <= 22 mW | 8.941 mW | tt | loop | extracted ring, other cells schematic | met |
+| lock_estimate_stretch | <= 1.5 us | 2.1 us | tt temp=-40 1.5, tt temp=125 2.1 | model | model | stretch: not met, gates nothing |
 | logic_bench | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | logic_reset | <= 0  | 0 | tt | logic | RTL (Icarus) | met |
 | estimator_bench | <= 0  | 0 | tt | estimator | RTL (Icarus) | met |
 | estimator_error | <= 1 fine LSB | 0.4999 fine LSB | tt | estimator | RTL (Icarus) | met |
 | flow_violations | <= 0  | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow of the logic is not built yet |
-| flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the synthesis-only check of the half-period path (make o5, design review S2) meets it with 2.437 ns at ss_100C_1v60, but the count's capture misses its flops' setup by 0.087 ns (o5_half_period) |
+| flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the synthesis-only check of the half-period path (make o5, design review S2) meets it with 2.444 ns at ss_100C_1v60 (the dithered logic, make o5 on commit 8a72b64; 2.449 before the dither), but the count's capture misses its flops' setup by 0.087 ns (o5_half_period) |
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
+| lock_phase_rms | <= 0.1 steps | 0.31 steps | tt 0.1479, ss 0.31, ff 0.06702 | loop | extracted ring, other cells schematic | pending: the project's row on the locked phase (design review U4, T6), new with the fine dither: 0.148 steps rms (0.763 peak to peak) at tt and 0.310 (1.064) at ss, met at ff with 0.067 (0.218) in the clean-clone CI run of d13c289 (the dithered logic, the counter with clocked keepers). At tt the phase rests at the lower boundary of its aim's step from 1.5 to 2.5 us and reaches the aim at the record's end; at ss the lock comes 11 cycles before the record's end and the figure is read over its last microsecond, the rest one step low included (lock_transistors). No attempt at the row yet beyond the dither itself |
 | counter_failures | <= 0  | 0 | tt temp=-40 vdd=1.71 0, tt temp=-40 vdd=1.89 0, tt temp=125 vdd=1.71 0, tt temp=125 vdd=1.89 0, ss temp=-40 vdd=1.71 0, ss temp=-40 vdd=1.89 0, ss temp=125 vdd=1.71 0, ss temp=125 vdd=1.89 0, ff temp=-40 vdd=1.71 0, ff temp=-40 vdd=1.89 0, ff temp=125 vdd=1.71 0, ff temp=125 vdd=1.89 0 | counter | schematic | met |
-| lvlshift_window | <= 20 ps | 19.78 ps | tt temp=-40 2.5, tt temp=125 5.7, ss temp=-40 6.22, ss temp=125 19.78, ff temp=-40 10.77, ff temp=125 19.06 | lvlshift | extracted ring, shifters schematic | met |
+| lvlshift_window | <= 20 ps | 16.64 ps | tt temp=-40 1.15, tt temp=125 4.85, ss temp=-40 5.88, ss temp=125 16.4, ff temp=-40 8.26, ff temp=125 16.64 | lvlshift | extracted ring, shifters schematic | met |
 | ring_fmax | >= 630 MHz | 846.1 MHz | tt temp=-40 1030, tt temp=125 1463, ss temp=-40 846.1, ss temp=125 1246, ff temp=-40 1300, ff temp=125 1745 | ring | extracted ring, DAC and bias schematic | met |
 <!-- /results -->
 
@@ -191,19 +188,19 @@ and ff (signoff/pending: loop_minutes).
 <!-- minutes: written by model/results_table.py from each run's cpu_min and its folder's file times; the run is named in the text above the table -->
 | configuration | bench or fault | runs | core-minutes | wall minutes a run |
 |---|---|---|---|---|
-| ring | ring | 6 | 2.1 | 0.3 |
+| ring | ring | 6 | 2.2 | 0.4-0.5 |
 | ring | ring_twist_short (fault) | 0 | none: no simulation (a layout check) | |
-| bamtune | counter | 12 | 13.1 | 4.4-8.5 |
-| bamtune | dco | 6 | 39.1 | 27.6-30.8 |
-| bamtune | estimator | 1 | 0.2 | 0.3 |
-| bamtune | logic | 1 | 0.2 | 0.2 |
-| bamtune | loop | 3 | 95.7 | 18.5-25.6 |
-| bamtune | lvlshift | 6 | 5.4 | 1.1-1.2 |
-| bamtune | model | 9 | 57.7 | 28.0-30.3 |
-| bamtune | phases | 24 | 28.8 | 7.4-13.1 |
-| bamtune | dac_fine_weight (fault) | 3 | 16.1 | 4.4-6.4 |
+| bamtune | counter | 12 | 16.3 | 1.7-2.4 |
+| bamtune | dco | 6 | 34.8 | 5.7-10.9 |
+| bamtune | estimator | 1 | 0.3 | 0.5 |
+| bamtune | logic | 1 | 0.2 | 0.3 |
+| bamtune | loop | 3 | 149.6 | 50.1-87.4 |
+| bamtune | lvlshift | 6 | 18.0 | 3.2-4.4 |
+| bamtune | model | 9 | 55.6 | 6.8-11.6 |
+| bamtune | phases | 24 | 31.7 | 1.5-2.2 |
+| bamtune | dac_fine_weight (fault) | 3 | 17.5 | 4.8-7.0 |
 | bamtune | logic_gain_exponent (fault) | 1 | 0.2 | 0.2 |
-| whole run | | 72 | 258.6 | 38.6 wall minutes |
+| whole run | | 72 | 326.4 | wall time not given |
 <!-- /minutes -->
 
 ## Commands
