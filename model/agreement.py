@@ -14,8 +14,8 @@ the loop deck's (design review U3).
 
 Both runs are read at the same instant after the reference, where the latches decide (design
 review U1): the transistor loop at the rising crossings of the samplers' driven clock (pc's ck,
-printed as ck_delay_ps after fref) plus the decision instant that the aperture deck measured at the
-corner, in the frame of latch 0's own inputs, where bl6 comes up through bl0 (T1); the model's
+printed as ck_delay_ps after fref) plus the loop's own latches' decision instant (the loop bench's
+loop.aperture_ps), in the frame of latch 0's own inputs, where bl6 comes up through bl0 (T1); the model's
 samplers, on ideal lines, at fref plus the same sum less the isolating stages' delay in the loop
 (bl's pair crossing after ls's, printed as stage_delay_ps): its T_AP, printed as model_t_ap_ps.
 
@@ -333,14 +333,6 @@ def latch_record(wave, vdd, aperture):
                                      wave["v(xdut.xpc.bl0)"], vdd / 2, aperture)
 
 
-def stage_delay(wave):
-    """The isolating stages' delay in the loop: latch 0's inputs' pair crossing after its lines'
-    (measure.pair_delay), s."""
-    t = wave["time"]
-    return measure.pair_delay(t, (wave["v(xdut.ls0)"], wave["v(xdut.ls6)"]),
-                              (wave["v(xdut.xpc.bl6)"], wave["v(xdut.xpc.bl0)"]))
-
-
 def clock_delay(wave, vdd):
     """The samplers' driven clock (pc's ck) after fref, both rising through vdd/2, mean over the
     record (s): where the transistor loop is read, after the reference."""
@@ -364,7 +356,8 @@ def realign_phase(t, phase, t_preset):
     return phase[after[0]] - np.floor(phase[after[0]])
 
 
-def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr, lock_tr_s, t_stop, aperture):
+def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr, lock_tr_s, t_stop, aperture,
+            t_stage):
     """The loop bench's model_err_pct and the figures behind it.
 
     The same start: the logic realigns R_R to the phase it reads at the realignment, so the first
@@ -375,9 +368,8 @@ def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr
     cycles = int(np.ceil(t_stop * FREF)) + 1
     t_tr, ph_tr = latch_record(wave, vdd, aperture)
     t_ck = clock_delay(wave, vdd)
-    t_stage = stage_delay(wave)
     # the model's samplers decide where the transistors' do, on its ideal lines: the latches'
-    # inputs lag their lines by the isolating stage
+    # inputs lag their lines by the isolating stage (t_stage, the loop bench's stage_delay_ps)
     t_ap = t_ck + aperture - t_stage
     target = realign_phase(t_tr, ph_tr, t_preset_tr)
     rec = run_model(folder, curve, params, tau_ns, cycles, t_ap)
@@ -400,14 +392,14 @@ def compare(folder, curve, params, corner, lock_fraction, wave, vdd, t_preset_tr
     start_tr, start_md = before_preset(t_tr, ph_tr, t_preset_tr), before_preset(t_md, ph_md, t_pre_md)
     return {"model_err_pct": err, "model_dev_err_pct": per_cycle, "model_lock_us": lock_md * 1e6,
             "model_step_mhz": step / 1e6, "model_realign_phase": target, "ck_delay_ps": t_ck * 1e12,
-            "model_t_ap_ps": t_ap * 1e12, "stage_delay_ps": t_stage * 1e12,
+            "model_t_ap_ps": t_ap * 1e12,
             "model_start_err_pct": 100 * (start_md.mean() / start_tr.mean() - 1),
             "start_scatter_pct": 100 * start_tr.std() / abs(step)}
 
 
 def from_loop(folder, curve, params, figures, names, lock_fraction, t_stop, aperture):
     """The loop bench's call: its folder (loop.dat), the model's curve (measured_curve), the
-    wrapper's parameters (build_logic), its figures (lock_us, t_preset_us), the waveform's vector
+    wrapper's parameters (build_logic), its figures (lock_us, t_preset_us, stage_delay_ps), the waveform's vector
     names, the phase it aims at, its stop time and the latches' decision instant after ck (s).
     Corner and supply from signoff's environment. Before the model runs, every curve run's DC bias
     is checked against the loop deck's (curve_bias), whose figures join compare()'s."""
@@ -418,4 +410,4 @@ def from_loop(folder, curve, params, figures, names, lock_fraction, t_stop, aper
     wave = measure.read_wrdata(Path(folder) / "loop.dat", names)
     bias = curve_bias(folder, curve, wave)
     return {**compare(folder, curve, params, corner, lock_fraction, wave, vdd, figures["t_preset_us"] * 1e-6,
-                      figures["lock_us"] * 1e-6, t_stop, aperture), **bias}
+                      figures["lock_us"] * 1e-6, t_stop, aperture, figures["stage_delay_ps"] * 1e-12), **bias}

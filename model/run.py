@@ -13,7 +13,7 @@ The loop bench (the specification's lock on transistors, the design review's O4,
   1. the latches' decision instant at this corner on a short deck (model/aperture.py): a pair
      crossing moved past the phase converter's clock until its latches' decision flips, read
      where the latches' own inputs cross, at tight tolerances (printed as deck_aperture_ps; the
-     loop's own latches, simulated at the loop's tolerances, decide 15-20 ps later, so the loop is
+     loop's own latches, simulated at the loop's tolerances, decide 8-15 ps later, so the loop is
      read at the instant its own decisions give, step 6);
   2. a short tuning run of the oscillator at this corner gives f(OTW) at a few codes;
   3. the rational fit of that curve (model/fit.py) gives the logic's coefficients, the 600 MHz word

@@ -315,7 +315,7 @@ def test_from_loop_checks_the_bias_before_the_model(tmp_path, monkeypatch):
     offsets = {code: (0.0, 0.0) for code in CODES}
     offsets[22, 255] = (20e-6, -0.1e-3)
     curve = curve_runs(tmp_path, offsets)
-    got = agreement.from_loop(tmp_path, curve, {}, {"t_preset_us": 0.2, "lock_us": 1.0}, names, 0.75, 2.7e-6, 65e-12)
+    got = agreement.from_loop(tmp_path, curve, {}, {"t_preset_us": 0.2, "lock_us": 1.0, "stage_delay_ps": 70.0}, names, 0.75, 2.7e-6, 65e-12)
     assert got == pytest.approx({"model_err_pct": 12.5, "curve_dc_vbp_uv": 20.0, "curve_dc_vcas_mv": -0.1}, abs=1e-6)
 
     def never(*args):
@@ -323,7 +323,7 @@ def test_from_loop_checks_the_bias_before_the_model(tmp_path, monkeypatch):
     monkeypatch.setattr(agreement, "compare", never)
     offsets[22, 255] = (60e-6, 0.0)
     with pytest.raises(agreement.AgreementError):
-        agreement.from_loop(tmp_path, curve_runs(tmp_path, offsets), {}, {"t_preset_us": 0.2, "lock_us": 1.0},
+        agreement.from_loop(tmp_path, curve_runs(tmp_path, offsets), {}, {"t_preset_us": 0.2, "lock_us": 1.0, "stage_delay_ps": 70.0},
                             names, 0.75, 2.7e-6, 65e-12)
 
 
