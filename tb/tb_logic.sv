@@ -5,7 +5,8 @@
 // CI run of commit cd00ef5, tuning bench, schematic; no 27 C case was run, so the ring calibrates
 // on the -40 C curve, and a temperature between the two ends is f_cold^(1-w) f_hot^w at each code).
 // Run with +cold=FILE +hot=FILE (+cal_only: case A and four control-word changes on the cold
-// curve alone, for the calibration on each measured curve). Each case prints PASS or FAIL; the last lines are
+// curve alone, for the calibration on each measured curve; +wake_only: the wake-up matrix of case
+// L on the given curves, for each corner). Each case prints PASS or FAIL; the last lines are
 // "failures = N" and "P passed, F failed". A case that fails stays in and is counted.
 // Cases:
 //   A  calibration at power-up (no register written): points, TDC against the ring, the pair
@@ -30,6 +31,12 @@
 //      fractions are 0, 1, 93 and 255/256, no integration and no proportional term: over 256 edges
 //      the code stays within [whole part, whole part + 1] and its mean equals the integrator to
 //      1/256 LSB; released, the loop locks again
+//   L  wake-ups after the die has moved across the range, as the design notes' start-up section
+//      has the SoC restore a, b, d, coef_valid and OTW_LOCK: L1 calibration at 125 C, lock at FCW
+//      12, wake-up at -40 C to FCW 10; L2 calibration at -40 C, lock at FCW 12, FCW 10 in lock,
+//      wake-up at 125 C to FCW 8; old counts on: the preset within 3 % and lock within 10 us of
+//      the settle's end. +wake_only: calibration at -40, 27 and 125 C, with and without the FCW
+//      write in lock, each woken at -40, 27 and 125 C to FCW 8, 10 and 12 (54 wake-ups)
 //   X  no unknown output bit at any edge after a reset release, through every case
 // Lock time: from the rising edge that writes FCW (or that ends the calibration or wake-up
 // measurement) to the sample that ends the first 16-cycle window with |phi_h| <= 2 half steps.
@@ -210,6 +217,85 @@ module tb_logic;
     absr = (x < 0.0) ? -x : x;
   endfunction
 
+
+  // ---- the wake-up after the die has moved (case L, +wake_only) ------------------------------
+  // wake-up measurements (calib's windows at the wake-up, each at_end), counted from the reset
+  integer wake_meas = 0;
+  always @(posedge fref) if (u.u_cal.st == 3'd1 && u.u_cal.wake && u.u_cal.at_end) wake_meas = wake_meas + 1;
+
+  reg [15:0] sv [2:8];                // what the SoC reads before sleep: a, b, d (2-7), OTW_LOCK (8)
+  // power-up with the product's reset values at w_T = wc, the calibration, lock at FCW 12 and, with
+  // fin > 0, an FCW write of fin in lock; then the SoC reads a, b, d and OTW_LOCK
+  task automatic cal_and_save(input real wc, input integer fin, output bit ok);
+    real    tl;
+    integer j;
+    reg [15:0] v;
+    dco.w_T = wc;
+    power_up();
+    wait_cal(12000, ok);
+    run_lock(1000, t_cal_end, tl);
+    ok = ok && (tl >= 0.0) && (u.coef_valid === 1'b1);
+    cycles(40);
+    if (fin > 0) begin
+      wr(4'd0, fin[15:0]);
+      run_lock(1000, t_wr, tl);
+      ok = ok && (tl >= 0.0);
+      cycles(40);
+    end
+    for (j = 2; j < 9; j = j + 1) begin rd(j[3:0], v); sv[j] = v; end
+  endtask
+
+  // sleep, the die at w_T = ww, a wake-up: a, b, d, OTW_LOCK and coef_valid restored during the
+  // bias settle as the SoC read them, and FCW fw written; lock from the settle's end
+  task automatic wake_up(input real ww, input integer fw, output bit ok, output real t_l);
+    integer j;
+    real    tw, ts;
+    @(negedge fref); rst_n = 1'b0; released = 1'b0;
+    dco.w_T = ww;
+    cycles(20);
+    npt = 0; cal_ends = 0; wake_meas = 0;
+    @(negedge fref); rst_n = 1'b1;
+    @(posedge fref); #3 released = 1'b1;
+    for (j = 2; j < 9; j = j + 1) wr(j[3:0], sv[j]);
+    wr(4'd0, fw[15:0]);
+    wr(4'd1, 16'h0004);
+    @(posedge fref); #2;
+    tw = $realtime;
+    while (u.go_wake !== 1'b1 && $realtime < tw + 2000.0) begin @(posedge fref); #2; end
+    ts = $realtime - 2.0;
+    wait_cal(4000, ok);
+    ok = ok && (npt == 0);
+    run_lock(4000, ts, t_l);
+  endtask
+
+  // one wake-up, its line: the preset within 3 % of FCW (the pair within FCW/16 of it) and lock
+  // within 10 us of the settle's end (at most six measurements of about 1.3 us, then the
+  // estimate's 2.5 us)
+  task automatic wake_line(input string tag, input real wc, input integer fin, input real ww, input integer fw);
+    bit  ok;
+    real tl, truth;
+    integer wl;
+    string wr_in_lock;
+    wr_in_lock = "";
+    if (fin > 0) wr_in_lock = $sformatf(", FCW %0d written in lock", fin);
+    wake_up(ww, fw, ok, tl);
+    wl = u.otw_lock;
+    truth = dco.nf_bf(wband(wl), wl - 160 * wband(wl));
+    check(ok && absr(pre_err) <= 3.0 && tl >= 0.0 && tl <= 10.0,
+          $sformatf("%0s cal at %.0f C%0s, wake-up at %.0f C, FCW %0d: OTW_LOCK %0d restored, %0d measurements, pair %0d / FC_OUT %.4f (ring %.4f), preset word %0d (error %.3f %% <= 3), g %.3f, lock %.3f us from the settle's end <= 10",
+                    tag, -40.0 + 165.0 * wc, wr_in_lock,
+                    -40.0 + 165.0 * ww, fw, sv[8], wake_meas, wl, u.fc_out / 256.0, truth, pre_word, pre_err,
+                    u.g8 / 256.0, tl));
+  endtask
+
+  // X, the figure and the summary; the end of every run
+  task automatic finish_bench(input integer min_edges);
+    check(xo == 0 && x_edges > min_edges, $sformatf("X unknown output bits after reset: %0d over %0d edges", xo, x_edges));
+    $display("failures = %0d", failed);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  endtask
+
   string cold, hot;
   integer k, walk [0:20];
   real t_l, t0, worst_est, worst_fb, worst_err;
@@ -225,6 +311,30 @@ module tb_logic;
     dco.load_curve(cold, 0);
     dco.load_curve(hot, 1);
     walk = '{12, 8, 9, 8, 10, 8, 11, 8, 12, 9, 10, 9, 11, 9, 12, 10, 11, 10, 12, 11, 12};
+
+    // +wake_only: the wake-up matrix on the given curves (tests/test_rtl.py, each corner):
+    // calibration at -40, 27 and 125 C, lock at FCW 12, with and without an FCW 10 write in lock;
+    // wake-ups at -40, 27 and 125 C to FCW 8, 10 and 12, old counts on
+    if ($test$plusargs("wake_only")) begin : wake_matrix
+      integer ic, iv, iw, jf, fin;
+      real    wts [0:2];
+      integer fws [0:2];
+      bit     okc;
+      wts = '{0.0, 67.0 / 165.0, 1.0};
+      fws = '{8, 10, 12};
+      dco.old_count = 1;
+      for (ic = 0; ic < 3; ic = ic + 1)
+        for (iv = 0; iv < 2; iv = iv + 1) begin
+          fin = (iv == 0) ? 0 : 10;
+          cal_and_save(wts[ic], fin, okc);
+          if (fin > 0) check(okc, $sformatf("M calibration at %.0f C, lock at FCW 12, then FCW 10 in lock", -40.0 + 165.0 * wts[ic]));
+          else check(okc, $sformatf("M calibration at %.0f C and lock at FCW 12", -40.0 + 165.0 * wts[ic]));
+          for (iw = 0; iw < 3; iw = iw + 1)
+            for (jf = 0; jf < 3; jf = jf + 1)
+              wake_line("M", wts[ic], fin, wts[iw], fws[jf]);
+        end
+      finish_bench(0);
+    end
 
     // ---- A: calibration at power-up ---------------------------------------------------------
     power_up();
@@ -260,10 +370,7 @@ module tb_logic;
               $sformatf("B estimate FCW %0d -> %0d: preset error %.3f %%, lock %.3f us <= 2.5", walk[k-1], walk[k], pre_err, t_l));
         cycles(30);
       end
-      check(xo == 0, $sformatf("X unknown output bits after reset: %0d over %0d edges", xo, x_edges));
-      $display("failures = %0d", failed);
-      $display("%0d passed, %0d failed", passed, failed);
-      $finish;
+      finish_bench(0);
     end
 
     // ---- B: every change between FCW 8..12, with the estimate and in fallback ---------------
@@ -607,11 +714,23 @@ module tb_logic;
       end
     end
 
-    // ---- X: no unknown output ----------------------------------------------------------------
-    check(xo == 0 && x_edges > 10000, $sformatf("X unknown output bits after reset: %0d over %0d edges", xo, x_edges));
+    // ---- L: wake-ups after the die has moved across the whole range --------------------------
+    // L1: calibration at power-up at 125 C, lock at FCW 12, sleep; the wake-up at -40 C to FCW 10
+    // with a, b, d, coef_valid and OTW_LOCK restored as read. L2: calibration at -40 C, lock at
+    // FCW 12, FCW 10 written in lock, sleep; the wake-up at 125 C to FCW 8. Old counts on.
+    begin : wake_moves
+      bit okc;
+      dco.old_count = 1;
+      cal_and_save(1.0, 0, okc);
+      check(okc, "L1 calibration at 125 C and lock at FCW 12");
+      wake_line("L1", 1.0, 0, 0.0, 10);
+      cal_and_save(0.0, 10, okc);
+      check(okc, "L2 calibration at -40 C, lock at FCW 12, FCW 10 in lock");
+      wake_line("L2", 0.0, 10, 1.0, 8);
+      dco.old_count = 0; dco.w_T = 0.0;
+    end
 
-    $display("failures = %0d", failed);
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+    // ---- X: no unknown output ----------------------------------------------------------------
+    finish_bench(10000);
   end
 endmodule
