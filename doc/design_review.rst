@@ -741,3 +741,23 @@ Review of the oscillator, phase lines and bias (findings T1-T6)
        code (design notes, the counter); crossing d at 1270 MHz: no miscount (steps 8, 12 and
        25/26), hold 37 ps, setup 23 ps against 50 (doc/crossings_counter_d.md).
      - open (pending: crossings)
+
+Faults found in use
+===================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 30 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - W1
+     - Wake-up 165 C from the calibration preset 78 % off: stale pair, old count, FC_OUT wrapping.
+     - blocking
+     - Valid readings only, taken again at the estimate's word (design failures, entry 96).
+     - Logic bench case L; 54 wake-ups a corner (tests/test_rtl.py).
+     - covered

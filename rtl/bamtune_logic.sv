@@ -47,7 +47,7 @@ module bamtune_logic #(
   wire [13:0] pt_otw, cal_otw, code_otw;
   wire [15:0] pt_nf;
   wire signed [31:0] fit_a8, fit_b8, fit_d8;
-  wire        code_ld, cal_coef_ld, cal_coef_clr, cal_fc_ld;
+  wire        code_ld, cal_coef_ld, cal_coef_clr, cal_pair_ld;
   wire [11:0] cal_fc;
   wire [5:0]  code_band;
   wire [7:0]  code_fine;
@@ -58,7 +58,7 @@ module bamtune_logic #(
   wire        load, realign, restart, int_en, codes_en, step_now, trk, in_preset, dead;
   wire [17:0] kp, ki, kp_base, ki_base;
   wire [9:0]  g8, g8_new;
-  wire        cal_fail, cal_fail_new, est_used, est_ready, snap_valid;
+  wire        cal_fail, cal_fail_new, est_used, est_ready, snap_valid, kt_near;
   wire [13:0] snap_otw;
   wire        coef_wr;
   wire [5:0]  cnt_f;
@@ -83,7 +83,7 @@ module bamtune_logic #(
   ) u_regs (
     .fref(fref), .rst_n(rst_n), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
     .lock(lock), .lol(lol), .cal_fail(cal_fail), .dead(dead), .in_preset(in_preset),
-    .cal_busy(cal_busy), .cal_coef_ld(cal_coef_ld), .cal_coef_clr(cal_coef_clr), .cal_fc_ld(cal_fc_ld),
+    .cal_busy(cal_busy), .cal_coef_ld(cal_coef_ld), .cal_coef_clr(cal_coef_clr), .cal_pair_ld(cal_pair_ld),
     .cal_fc(cal_fc), .cal_otw(cal_otw), .fit_a8(fit_a8), .fit_b8(fit_b8), .fit_d8(fit_d8),
     .i_int(i_int), .otw_now(otw_now), .g8(g8), .phi_h(phi_h), .pstep_clr(step_now),
     .snap_valid(snap_valid), .snap_otw(snap_otw),
@@ -102,11 +102,12 @@ module bamtune_logic #(
 
   calib u_cal (
     .fref(fref), .rst_n(rst_n), .go_cal(go_cal), .go_wake(go_wake), .otw_lock(otw_lock),
-    .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .fit_clr(fit_clr), .pt_we(pt_we), .pt_otw(pt_otw),
+    .cnt_f(cnt_f), .m_f(m_f), .hb_f(hb_f), .tch_f(tch_f), .fcw(fcw), .est_dis(est_dis), .est_ready(est_ready),
+    .est_used(est_used), .est_otw(otw_p), .est_band(band_p), .est_fine(fine_p), .kt_near(kt_near), .fit_clr(fit_clr), .pt_we(pt_we), .pt_otw(pt_otw),
     .pt_nf(pt_nf), .fit_start(fit_start), .fit_busy(fit_busy), .fit_done(fit_done),
     .fit_fail(fit_fail), .code_ld(code_ld), .code_otw(code_otw), .code_band(code_band),
     .code_fine(code_fine), .busy(cal_unit_busy), .coef_ld(cal_coef_ld), .coef_clr(cal_coef_clr),
-    .fc_ld(cal_fc_ld), .fc_val(cal_fc), .otw_val(cal_otw), .done(cal_done));
+    .pair_ld(cal_pair_ld), .fc_val(cal_fc), .otw_val(cal_otw), .done(cal_done));
 
   cal_fit u_fit (
     .fref(fref), .rst_n(rst_n), .clr(fit_clr), .pt_we(pt_we), .pt_otw(pt_otw), .pt_nf(pt_nf),
@@ -122,7 +123,7 @@ module bamtune_logic #(
   tcpc #(.K_NOM_HZ(K_NOM_HZ), .A_RST(A_RST), .B_RST(B_RST), .D_RST(D_RST), .L_RST(OTW_LOCK_RST)) u_tcpc (
     .fref(fref), .rst_n(rst_n), .fcw(fcw), .fc_out(fc_out), .otw_lock(otw_lock),
     .a8(a8), .b8(b8), .d8(d8), .est_dis(est_dis), .coef_valid(coef_valid), .coef_wr(coef_wr), .snap_en(lock), .i_int(i_int),
-    .ready(est_ready), .snap_valid(snap_valid), .snap_otw(snap_otw), .otw_p(otw_p), .band_p(band_p), .fine_p(fine_p), .g8(g8_new), .kp_base(kp_base),
+    .ready(est_ready), .snap_valid(snap_valid), .snap_otw(snap_otw), .kt_near(kt_near), .otw_p(otw_p), .band_p(band_p), .fine_p(fine_p), .g8(g8_new), .kp_base(kp_base),
     .ki_base(ki_base), .cal_fail(cal_fail_new), .est_used(est_used));
 
   phase_detect u_pd (

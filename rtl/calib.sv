@@ -41,13 +41,23 @@
 //           (cal_fail, the estimate off, g = 1 at the preset: L2), OTW_LOCK and FC_OUT keep their
 //           values, and the calibration ends. Nothing waits without a bound.
 // Wake-up (go_wake): the codes go to OTW_LOCK and FC is measured over M = 8 cycles (at least
-//   seven, the second review's case 2) after SET cycles of settling: FC_OUT := FC (4.8), and the
-//   sequencer presets from it. A dead ring leaves FC_OUT as it was (the tracking's dead-ring
-//   restart deals with it).
+//   seven, the second review's case 2) after SET cycles of settling. The reading is valid when its
+//   eight per-cycle steps agree within SPREAD phase steps (below the counter's range, under about
+//   275 MHz, an old count makes them disagree) and FC lies in [5.5, 16) (the counter's range, and
+//   FC_OUT's 4.8). OTW_LOCK := the word and FC_OUT := FC, or 5.5 (too slow, or disagreeing steps)
+//   or 15.996 (16 or more). The drift is not a common factor of the curve: a pair far from the
+//   target word misleads the estimate once the die has moved far from the fit's temperature. So
+//   unless the reading is valid and within FCW/16 of FCW, calib waits for tcpc's estimate from the
+//   new pair and, unless the reading is valid and its kT within 1 +- 1/16 (tcpc's kt_near),
+//   measures again at the estimate's word; at most P_WAKE measurements, the last pair stays. One
+//   measurement with the estimate off (est_dis) or when tcpc's estimate fails. A dead ring leaves
+//   OTW_LOCK and FC_OUT as they were (the tracking's dead-ring restart deals with it).
 module calib #(
   parameter integer SET    = 2,       // settling cycles after the codes act (a few: the DAC and vring)
   parameter integer M_CAL  = 16,      // cycles a calibration point is measured over
-  parameter integer M_WAKE = 8        // cycles FC_OUT is measured over at a wake-up
+  parameter integer M_WAKE = 8,      // cycles FC_OUT is measured over at a wake-up
+  parameter integer P_WAKE = 6,      // measurements at most at a wake-up
+  parameter integer SPREAD = 3       // phase steps the per-cycle steps of a valid reading agree within
 ) (
   input               fref,
   input               rst_n,
@@ -58,6 +68,15 @@ module calib #(
   input         [3:0] m_f,
   input         [4:0] hb_f,           // the five latch bits that tcheck picks
   input               tch_f,          // captured tcheck
+  // the wake-up's estimate (tcpc) and control word
+  input         [3:0] fcw,
+  input               est_dis,
+  input               est_ready,      // tcpc's outputs hold the present registers
+  input               est_used,       // its word is the estimate
+  input        [13:0] est_otw,
+  input         [5:0] est_band,       // the band and fine code it loads as
+  input         [7:0] est_fine,
+  input               kt_near,        // its pair's kT within 1 +- 1/16
   // the fit unit (cal_fit)
   output reg          fit_clr,
   output reg          pt_we,
@@ -76,7 +95,7 @@ module calib #(
   output              busy,
   output reg          coef_ld,        // a, b, d := the fit's, coef_valid := 1, OTW_LOCK, FC_OUT := otw_val, fc_val
   output reg          coef_clr,       // coef_valid := 0 (cal_fail)
-  output reg          fc_ld,          // FC_OUT := fc_val (wake-up)
+  output reg          pair_ld,        // OTW_LOCK := otw_val, FC_OUT := fc_val (wake-up)
   output reg   [11:0] fc_val,         // 4.8
   output reg   [13:0] otw_val,
   output reg          done            // the calibration or measurement ends at this edge (pulse)
@@ -102,11 +121,13 @@ module calib #(
     end
   endfunction
 
-  localparam [2:0] C_IDLE = 3'd0, C_MEAS = 3'd1, C_SOLVE = 3'd2, C_WAIT = 3'd3;
+  localparam [2:0] C_IDLE = 3'd0, C_MEAS = 3'd1, C_SOLVE = 3'd2, C_WAIT = 3'd3, C_EST = 3'd4;
   localparam integer W0 = 3 + SET;
   localparam [13:0] S_TOP  = 14'd12 * M_CAL * 16;            // FC < 16
   localparam [13:0] S_LO   = (14'd12 * M_CAL * 59) / 10 + 1;  // FC >= 5.9 (295 MHz)
   localparam [13:0] S_MIN  = (14'd12 * M_CAL * 55) / 10;      // FC >= 5.5 (275 MHz)
+  localparam [13:0] W_MIN  = (14'd12 * M_WAKE * 55) / 10;     // wake-up: FC >= 5.5
+  localparam [13:0] W_TOP  = 14'd12 * M_WAKE * 16;            // wake-up: FC < 16 (FC_OUT's 4.8)
 
   // ---- the time-to-digital converter ----------------------------------------------------------
   reg  [5:0]  cnt_r, cnt_q;
@@ -143,6 +164,11 @@ module calib #(
   reg  [13:0] last_sum;               // the last point's sum: a lower band must read less
   reg  [12:0] tout;
   reg  [1:0]  wt;
+  reg  [13:0] wk_w;                   // wake-up: the word measured
+  reg  [2:0]  wk_n;                   // wake-up: measurements before this one
+  reg  [9:0]  dv_lo, dv_hi;           // the window's least and largest per-cycle step
+  reg  [7:0]  ewt;                    // wake-up: cycles waited for the estimate
+  reg         wk_ok;                  // wake-up: the last reading was valid
 
   assign busy = (st != C_IDLE);
   wire [5:0]  m_len = wake ? M_WAKE[5:0] : M_CAL[5:0];
@@ -153,6 +179,14 @@ module calib #(
   wire [11:0] stp12 = ({6'd0, band[5:0]} + 12'd6) * 12'd37;               // ceil(band_top/7) = (b + 6)*37 >> 8, b <= 63
   wire [3:0]  stp   = (stp12[11:8] == 4'd0) ? 4'd1 : stp12[11:8];
   wire [13:0] otw_b = {band[5:0], 7'd0} + {2'd0, band[5:0], 5'd0} + 14'd128;
+  // wake-up reading: steps that agree, FC in [5.5, 16), FC within FCW/16 of FCW (|sum - 96 FCW| <= 6 FCW)
+  wire        w_agree = (dv_hi - dv_lo) <= SPREAD[9:0];
+  wire        w_fast  = w_agree && (sum >= W_TOP);
+  wire        w_ok    = w_agree && (sum >= W_MIN) && (sum < W_TOP);
+  wire [13:0] w_aim   = {3'd0, fcw, 7'd0} - {5'd0, fcw, 5'd0};                 // 96 FCW
+  wire [13:0] w_tol   = {7'd0, fcw, 3'd0} - {9'd0, fcw, 1'b0};                 // 6 FCW
+  wire        w_near  = w_ok && (sum + w_tol >= w_aim) && (sum <= w_aim + w_tol);
+  wire [11:0] w_fc    = w_ok ? fcw8 : w_fast ? 12'hFFF : 12'd1408;             // 1408: 5.5
 
   task automatic load_band(input [6:0] b);
     begin
@@ -160,6 +194,13 @@ module calib #(
       code_otw <= {b[5:0], 7'd0} + {2'd0, b[5:0], 5'd0} + 14'd128;
       code_band <= b[5:0]; code_fine <= 8'd128;
       cy <= 6'd0; sum <= 14'd0; dz1 <= 1'b0;
+    end
+  endtask
+
+  task automatic load_word(input [13:0] w, input [5:0] b, input [7:0] f);
+    begin
+      st <= C_MEAS; wk_w <= w; code_ld <= 1'b1; code_otw <= w; code_band <= b; code_fine <= f;
+      cy <= 6'd0; sum <= 14'd0; dz1 <= 1'b0; dv_lo <= 10'h3FF; dv_hi <= 10'd0;
     end
   endtask
 
@@ -171,13 +212,13 @@ module calib #(
       last_otw <= 14'd0; last_nf <= 16'd0; last_sum <= 14'd0; tout <= 13'd0; wt <= 2'd0;
       fit_clr <= 1'b0; pt_we <= 1'b0; pt_otw <= 14'd0; pt_nf <= 16'd0; fit_start <= 1'b0;
       code_ld <= 1'b0; code_otw <= 14'd0; code_band <= 6'd0; code_fine <= 8'd0;
-      coef_ld <= 1'b0; coef_clr <= 1'b0; fc_ld <= 1'b0; fc_val <= 12'd0; otw_val <= 14'd0;
-      done <= 1'b0;
+      coef_ld <= 1'b0; coef_clr <= 1'b0; pair_ld <= 1'b0; fc_val <= 12'd0; otw_val <= 14'd0;
+      done <= 1'b0; wk_w <= 14'd0; wk_n <= 3'd0; dv_lo <= 10'h3FF; dv_hi <= 10'd0; ewt <= 8'd0; wk_ok <= 1'b0;
     end else begin
       cnt_r <= cnt_f; m_r <= m_f; hb_r <= hb_f; tch_r <= tch_f;
       cnt_q <= cnt_r; hb_q <= hb_r; tch_q <= tch_r; v_q <= v_now;
       fit_clr <= 1'b0; pt_we <= 1'b0; fit_start <= 1'b0; code_ld <= 1'b0;
-      coef_ld <= 1'b0; coef_clr <= 1'b0; fc_ld <= 1'b0; done <= 1'b0;
+      coef_ld <= 1'b0; coef_clr <= 1'b0; pair_ld <= 1'b0; done <= 1'b0;
       case (st)
         C_IDLE:
           if (go_cal) begin
@@ -185,9 +226,8 @@ module calib #(
             npt <= 4'd0; pl_mv <= 1'b0; dead_seen <= 1'b0; dz1 <= 1'b0;
             load_band(7'd63);
           end else if (go_wake) begin
-            st <= C_MEAS; wake <= 1'b1; dead_seen <= 1'b0; dz1 <= 1'b0; cy <= 6'd0; sum <= 14'd0;
-            code_ld <= 1'b1; code_otw <= otw_lock;
-            code_band <= otw_band(otw_lock); code_fine <= otw_fine(otw_lock, otw_band(otw_lock));
+            wake <= 1'b1; wk_n <= 3'd0; dead_seen <= 1'b0;
+            load_word(otw_lock, otw_band(otw_lock), otw_fine(otw_lock, otw_band(otw_lock)));
           end
         C_MEAS: begin : meas
           reg [6:0] nb;
@@ -198,12 +238,20 @@ module calib #(
             if (same && dz1) dead_seen <= 1'b1;
             if (tch_r == tch_q && hb_r != hb_q) pl_mv <= 1'b1;
           end
-          if (in_win) sum <= sum + {4'd0, dv};
+          if (in_win) begin
+            sum <= sum + {4'd0, dv};
+            if (dv < dv_lo) dv_lo <= dv;
+            if (dv > dv_hi) dv_hi <= dv;
+          end
           if (at_end) begin
             if (wake) begin
-              // wake-up: FC_OUT from M_WAKE cycles at OTW_LOCK
-              if (!dead_seen) begin fc_ld <= 1'b1; fc_val <= fcw8; end
-              st <= C_IDLE; done <= 1'b1;
+              // wake-up: the pair from M_WAKE cycles at wk_w; again at tcpc's estimate unless near
+              if (dead_seen) begin st <= C_IDLE; done <= 1'b1; end
+              else begin
+                pair_ld <= 1'b1; otw_val <= wk_w; fc_val <= w_fc; wk_ok <= w_ok;
+                if (w_near || est_dis || wk_n == P_WAKE[2:0] - 3'd1) begin st <= C_IDLE; done <= 1'b1; end
+                else begin st <= C_EST; ewt <= 8'd0; wk_n <= wk_n + 3'd1; end
+              end
             end else if (dead_seen) begin
               coef_clr <= 1'b1; st <= C_IDLE; done <= 1'b1;             // dead ring: cal_fail
             end else begin
@@ -258,6 +306,14 @@ module calib #(
         C_WAIT: begin
           wt <= wt + 2'd1;
           if (wt == 2'd1) begin st <= C_IDLE; done <= 1'b1; end
+        end
+        C_EST: begin
+          // tcpc's ready falls within two edges of the pair's load and rises with the estimate
+          if (ewt != 8'hFF) ewt <= ewt + 8'd1;
+          if (ewt >= 8'd2 && est_ready) begin
+            if (est_used && !(wk_ok && kt_near)) load_word(est_otw, est_band, est_fine);
+            else begin st <= C_IDLE; done <= 1'b1; end
+          end else if (ewt == 8'hFF) begin st <= C_IDLE; done <= 1'b1; end
         end
         default: st <= C_IDLE;
       endcase

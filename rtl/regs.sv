@@ -14,8 +14,8 @@
 // exactly FCW cycles a reference cycle while locked). coef_wr tells tcpc's terms unit that a, b or
 // d change at this edge. The calibration (module calib)
 // loads a, b, d with coef_valid, OTW_LOCK and FC_OUT at its end, or clears coef_valid when it
-// fails; the wake-up measurement loads FC_OUT. These take priority over a register write at the
-// same edge.
+// fails; the wake-up measurement loads OTW_LOCK and FC_OUT. These take priority over a register
+// write at the same edge.
 // Reset values are parameters; the defaults are the product's (FCW 12, CTRL 0, a = b = d = 0,
 // OTW_LOCK = RESET_OTW, FC_OUT 12.0, PSTEP 0, SETTLE 50). A nonzero PSTEP_RST is pending from reset,
 // as a written PSTEP is, and acts at the first realignment. An FCW_RST outside 8..12 does not
@@ -49,7 +49,7 @@ module regs #(
   input               cal_busy,
   input               cal_coef_ld,  // from calib: a, b, d, coef_valid, OTW_LOCK, FC_OUT
   input               cal_coef_clr, // from calib: coef_valid := 0
-  input               cal_fc_ld,    // from calib: FC_OUT := cal_fc
+  input               cal_pair_ld,  // from calib (wake-up): OTW_LOCK := cal_otw, FC_OUT := cal_fc
   input        [11:0] cal_fc,
   input        [13:0] cal_otw,
   input  signed [31:0] fit_a8,
@@ -133,7 +133,7 @@ module regs #(
         otw_lock <= cal_otw; fc_out <= cal_fc;
       end
       if (cal_coef_clr) coef_valid <= 1'b0;
-      if (cal_fc_ld) fc_out <= cal_fc;
+      if (cal_pair_ld) begin otw_lock <= cal_otw; fc_out <= cal_fc; end
     end
 
   always @* begin

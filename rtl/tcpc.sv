@@ -31,7 +31,8 @@ module tcpc #(
   output               est_used,     // the word is the estimate
   output               ready,        // the outputs hold the present inputs
   output               snap_valid,   // the terms hold a snapshot of this lock
-  output       [13:0]  snap_otw      // its word
+  output       [13:0]  snap_otw,     // its word
+  output               kt_near       // kT = FC_OUT/NF(OTW_LOCK) within 1 +- 1/16 (with ready)
 );
   `include "bamtune_defs.svh"
 
@@ -129,6 +130,7 @@ module tcpc #(
       sf2 <= t_fail || !terms_ok; l2 <= otw_lock; ns2 <= t_ns; na2 <= t_na;
     end
   wire [30:0] tk2 = {1'b0, r2} + (31'd3 << 26);
+  assign kt_near = (r2 >= (30'd15 << 22)) && (r2 <= (30'd17 << 22));
 
   // ---- s2: checks and normalisation ----------------------------------------------------------
   wire        fail_w = !cv2 || sf2 || (den2 <= 0) || (r2 == 30'd0);

@@ -275,7 +275,8 @@ def test_logic_bench(tmp_path):
                  "F wake-up at FCW 11 after 10 C", "G 205 LSB step", "H1 dead ring", "H2 ls0 stuck",
                  "H3 flat curve", "H4 residual over bound", "H5 latches stuck", "H6 old counts below 270 MHz",
                  "I 125 C curve", "J count 10 high for one cycle", "J count 10 low for one cycle",
-                 "K fine dither at I = ", "X unknown output bits"]:
+                 "K fine dither at I = ", "L1 cal at 125 C, wake-up at -40 C, FCW 10",
+                 "L2 cal at -40 C, FCW 10 written in lock, wake-up at 125 C, FCW 8", "X unknown output bits"]:
         assert re.search(rf"^PASS {re.escape(case)}", out, re.M), f"{case}\n{out}"
     assert len(re.findall(r"^PASS B estimate", out, re.M)) == 20
     assert len(re.findall(r"^PASS B fallback", out, re.M)) == 20
@@ -296,6 +297,20 @@ def test_calibration_on_each_measured_curve(tmp_path, curve):
     assert rc == 0 and failed == 0 and passed >= 11, out
     m = re.search(r"^PASS A (\d+) points from NF ([0-9.]+) down to ([0-9.]+)", out, re.M)
     assert m and int(m.group(1)) >= 5 and float(m.group(2)) >= 14.5 and float(m.group(3)) <= 6.0, out
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_wake_up_after_any_move(tmp_path, corner):
+    """The logic bench's wake-up matrix (+wake_only) on the tuning bench's -40 C and 125 C curves of
+    one corner, old counts on: calibration at -40, 27 and 125 C, lock at FCW 12, with and without an
+    FCW 10 write in lock; each saved state woken at -40, 27 and 125 C to FCW 8, 10 and 12 (54
+    wake-ups): the preset within 3 % and lock within 10 us of the settle's end."""
+    cold, hot = (ROOT / "tests/cases" / f"dco_{corner}_{t}.txt" for t in ("m40", "125"))
+    rc, out = run_bench(tmp_path, "tb_logic", logic_bench_files(), args=[f"+cold={cold}", f"+hot={hot}", "+wake_only"])
+    passed, failed = parse_summary(out)
+    assert len(re.findall(r"^(PASS|FAIL) M cal at ", out, re.M)) == 54, out
+    assert len(re.findall(r"^(PASS|FAIL) M calibration at ", out, re.M)) == 6, out
+    assert rc == 0 and failed == 0, out
 
 
 def test_logic_bench_refuses_a_missing_curve(tmp_path):
@@ -361,15 +376,31 @@ def test_run_logic_fails_without_a_curve(tmp_path, monkeypatch, capsys):
     # the solve started on the edge that stores the last point (cal_fit drops that point)
     ("st <= C_SOLVE; tout <= 13'd0;          // start one edge after the last point",
      "st <= C_SOLVE; tout <= 13'd1; fit_start <= 1'b1;", "FAIL A cal_fit holds every point"),
-    # the wake-up measurement's FC_OUT thrown away
-    ("if (!dead_seen) begin fc_ld <= 1'b1; fc_val <= fcw8; end", "if (1'b0) begin fc_ld <= 1'b1; fc_val <= fcw8; end",
-     "FAIL F wake-up: FC_OUT measured afresh"),
+    # the wake-up measurement's pair thrown away
+    ("pair_ld <= 1'b1; otw_val <= wk_w;", "pair_ld <= 1'b0; otw_val <= wk_w;", "FAIL F wake-up: FC_OUT measured afresh"),
+    # a wake-up reading of 16 cycles or more taken as valid: FC_OUT's 4.8 wraps
+    ("wire        w_ok    = w_agree && (sum >= W_MIN) && (sum < W_TOP);",
+     "wire        w_ok    = w_agree && (sum >= W_MIN);", "FAIL L2 cal at -40 C"),
+    # the wake-up measured once, never again at the estimate's word
+    ("if (est_used && !(wk_ok && kt_near)) load_word(est_otw, est_band, est_fine);",
+     "if (1'b0) load_word(est_otw, est_band, est_fine);", "FAIL L1 cal at 125 C"),
 ])
 def test_logic_bench_catches_a_calib_slip(tmp_path, find, patch, says):
     rtl = patched_rtl(tmp_path, "calib.sv", find, patch)
     rc, out = run_logic_bench(tmp_path, rtl=rtl)
     assert parse_summary(out)[1] > 0 and figure(out, "failures") > 0, out
     assert says in out, out
+
+
+def test_wake_matrix_catches_old_counts_taken_as_valid(tmp_path):
+    # the wake-up's per-cycle steps not compared: an old count below the counter's range is read as
+    # a valid reading (which wake-ups read one depends on the old counts' phase, so the matrix at tt)
+    rtl = patched_rtl(tmp_path, "calib.sv", "wire        w_agree = (dv_hi - dv_lo) <= SPREAD[9:0];",
+                      "wire        w_agree = 1'b1;")
+    cold, hot = (ROOT / "tests/cases" / f"dco_tt_{t}.txt" for t in ("m40", "125"))
+    rc, out = run_bench(tmp_path, "tb_logic", logic_bench_files(rtl), rtl=rtl,
+                        args=[f"+cold={cold}", f"+hot={hot}", "+wake_only"])
+    assert parse_summary(out)[1] > 0 and re.search(r"^FAIL M cal at ", out, re.M), out
 
 
 def test_logic_bench_catches_calibration_codes_ignored(tmp_path):

@@ -86,9 +86,14 @@ samples over 5 % at 400 MHz (worst 6.25 %), 3 at 600 (worst 5.54 %). The counter
 design review T3) counts right at 400 MHz, 600 MHz and the drawn ring's top code at every corner,
 both temperature ends and both supply ends (counter_failures, 0 at all twelve cases, top codes
 846.1-1744.7 MHz). The logic bench (calibration, every change between FCW 8 and 12, wake-up, five
-calibrations that must fail, old counts below the counter's range, count jumps of +-10) has no
-failure, and the estimator holds the logic's fit and estimate within 0.4999 LSB of its Python
-reference. All three faults are caught: the gain trim's exponent sign by the logic bench, the fine
+calibrations that must fail, old counts below the counter's range, count jumps of +-10, wake-ups
+after the die has moved from 125 C to -40 C and back) has no failure, and the estimator holds
+the logic's fit and estimate within 0.4999 LSB of its Python reference. A wake-up measures FC_OUT
+only where the reading is valid and again at the estimate's word until the pair is near its target
+(design failures, entry 96): of 54 wake-ups a corner on the tuning bench's curves (calibration at
+-40, 27 and 125 C, woken at each to FCW 8, 10 and 12; RTL, tb/README.md) every preset lies within
+2.3 % and locks within 8.22 us of the bias settle's end, 1.7 us where the die has not moved far
+enough to need a second measurement. All three faults are caught: the gain trim's exponent sign by the logic bench, the fine
 DAC's ladder one place up by the model bench's bandwidth, and the ring's twist drawn straight by
 LVS.
 

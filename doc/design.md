@@ -158,7 +158,13 @@ reference cycle at OTW_LOCK: R8), 10 PSTEP (signed steps, applied at the next re
 SETTLE (cycles), 12 STATUS (read: lock, lol, cal_fail, dead, fcw_err, in_preset, cal_busy), 13 OTW
 now, 14 g (8 fractional bits), 15 phi_h. Their reset values are parameters of the logic; the
 defaults are the product's: FCW 12, CTRL 0, a = b = d = 0, OTW_LOCK = the reset word, FC_OUT 12.0
-(3072), PSTEP 0, SETTLE 50.
+(3072), PSTEP 0, SETTLE 50. OTW_LOCK and FC_OUT hold a pair, a word and the cycles the ring ran at
+it: after a calibration, its lowest point (about 277-295 MHz at the calibration's temperature; its
+pair is not a lock, and no FCW write in lock has replaced it yet); after an FCW write in lock, the
+lock snapshot and the old FCW; after a wake-up, the word of its last measurement and that
+reading. Before sleep the SoC reads a, b, d (2-7), OTW_LOCK (8) and CTRL's coef_valid; at the
+wake-up it restores them during the bias settle and writes the new FCW. FC_OUT need not be saved:
+the wake-up measures it.
 
 Start-up, calibration and wake-up (rtl/sequencer.sv, rtl/calib.sv, rtl/cal_fit.sv). After the
 SETTLE cycles of the bias:
@@ -179,9 +185,23 @@ SETTLE cycles of the bias:
   an old count can show once more but never twice, design failure 58) or stuck latches, coef_valid is cleared: cal_fail, the
   estimate off and g = 1 at the preset (L2). Then the preset hold to the control word.
 - coef_valid = 1 and fc_hold = 0 (a wake-up: the SoC restored a, b, d, coef_valid and OTW_LOCK
-  during the bias settle): the codes go to OTW_LOCK and FC_OUT is measured afresh over eight cycles
-  (second review, case 2), then the preset hold. The preset comes 22 reference cycles after the
-  end of the settle instead of seven.
+  during the bias settle, and wrote FCW): the codes go to OTW_LOCK and FC is measured over eight
+  cycles (second review, case 2). The reading is valid when its eight per-cycle phase steps agree
+  within three steps (below the counter's range an old count makes them disagree, and one wrap of
+  a step reads 8 cycles high) and FC lies in [5.5, 16): the counter's range and FC_OUT's 4.8. calib
+  loads OTW_LOCK := the word and FC_OUT := FC (5.5 when too slow or disagreeing, 15.996 at 16 or
+  more). The die's drift is not a common factor of the curve: on the tuning bench's tt curves
+  (tests/cases, the clean-clone CI run of commit cd00ef5, schematic) the ring at -40 C runs 0.41
+  times its 125 C speed at word 768 (277 MHz at 125 C) and 0.61 times at word 4992 (500 MHz at
+  -40 C), so a pair far from the target word misleads the estimate once the die has moved far from the
+  fit's temperature. Hence, unless the reading is valid and within FCW/16 of FCW, or valid with
+  its kT = FC_OUT/NF(OTW_LOCK) within 1 +- 1/16 (tcpc's kt_near: the drift too small to vary
+  much over the curve), calib waits for tcpc's estimate from the new pair and measures again at
+  that word: at most six measurements, each after the first about 1.1-1.3 us (the terms of the new
+  OTW_LOCK, 43 edges, the estimate, six, and the measurement, thirteen). The last pair stays, and
+  the preset hold follows. With the estimate off (est_dis) or failing, one measurement. The preset
+  comes 30 reference cycles after the end of the settle when one measurement serves (the logic
+  bench's case F).
 - coef_valid = 1 and fc_hold = 1: the preset hold at once, as the loop bench's wrapper runs.
 
 The d_cosim wrapper of the loop bench passes its run's values as these reset values (FC_HOLD = 1,
@@ -338,8 +358,8 @@ Schedule, in reference cycles (rising edges):
   edges later (was 7).
 - at wake-up: a, b, d and OTW_LOCK are restored during the bias settle (SETTLE, 50 cycles by
   default), so their terms are ready by the settle's end when the last write comes at least 43
-  cycles before it; FC_OUT, measured afresh, enters at the change: the preset 7 edges after the
-  measurement, as before.
+  cycles before it; FC_OUT, measured afresh, enters at the change. Each further measurement at the
+  estimate's word loads a new OTW_LOCK, whose terms take their 43 edges before the estimate.
 
 Lock times that move (logic bench, tb/tb_logic.sv, behavioural ring on the tt curves; `signoff
 sim signoff/bamtune.toml logic --corner tt` on this tree against the clean-clone CI run of dcc279e;

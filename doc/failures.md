@@ -42,6 +42,26 @@ it is not fixed). Newest last within each part.
    modules of their own (`pd_fast`, `lf_fast`), synthesised and timed as such.
 7. **The dead-ring test ran through the sequencer into the half-period path.** Fix: the count test
    is registered, so the restart acts one reference edge later.
+96. **A wake-up after the die had moved across the range preset far off its word** (logic bench
+    case L, tb/tb_logic.sv, Icarus, the tuning bench's tt curves of commit cd00ef5 with old counts
+    on). After a power-up calibration OTW_LOCK and FC_OUT keep its lowest point until an FCW
+    write in lock, and the wake-up measured FC_OUT there once. Calibrated at 125 C and woken at
+    -40 C to FCW 10 (L1), the ring ran 2.28 cycles a reference cycle at word 768, below the
+    counter's range, and an old count read 10.28: preset at word 723, 78 % low, lock after 7.18 us.
+    Calibrated at -40 C with FCW 10 written in lock and woken at 125 C to FCW 8 (L2), the ring ran
+    18.71 at word 6196 and FC_OUT's 4.8 wrapped to 2.72: preset at the top code with g = 2, 212 %
+    high, lock after 8.34 us. The matrix of 54 wake-ups a corner (calibration at -40, 27 and 125
+    C, with and without the write in lock, woken at each to FCW 8, 10 and 12) missed a 3 % preset
+    or a 10 us lock at 27 of 54 at each of tt, ss and ff, with no lock in 80 us at one (tt, ss) or
+    two (ff); a valid reading far from the target word missed too (calibrated at -40 C, woken at
+    27 C, 5.6 % low), since the drift is not a common factor of the curve. The benches had
+    missed it: case F restored OTW now and moved the die 10 C, case I never woke cold, and the
+    model bench's wake-up restores its own 500 MHz word. Fix: the wake-up's reading is taken only
+    where valid (its eight per-cycle steps agreeing within three phase steps, FC in [5.5, 16)),
+    loads OTW_LOCK with FC_OUT, and is taken again at tcpc's estimate until it lies within FCW/16
+    of FCW or its kT within 1 +- 1/16, at most six measurements: every wake-up of the matrix at
+    every corner presets within 2.3 % and locks within 8.22 us of the settle's end (L1 6.74 us
+    after five measurements, L2 5.42 us after four).
 
 ## Phase detection cells (edge_det, counter, sa_latch, outbuf, pc)
 

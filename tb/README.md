@@ -10,7 +10,7 @@ failure. `tests/test_rtl.py` compiles and runs them (`python3 -m pytest tests/te
 | tb_loop.sv | bamtune_logic closed around dco_model.sv (its registers written during the bias settle, so a wake-up measurement of FC_OUT precedes the first preset): O2 after each estimate preset, 500->550 MHz with the estimate and in fallback, 8->12->8, 200 cycles held, the ring 7 % slow (k_T = 0.93), FCW 13 refused, cal_fail, dead ring; the fine code checked against its formula at every tracking edge, and u, cb against the band at every edge | `lock_est_us`, `lock_fallback_us` |
 | tb_tcpc.sv | tcpc against equation (6) and the gain formula in double precision: 19 usable fits (ring, concave, near-linear, small coefficients, clamped word, fractional FC_OUT in 4.8 as a wake-up or the calibration measures it, fallback) and 7 that must set cal_fail | `otw_err_lsb`, `g_err_pct` |
 | tb_estimator.sv | run by tb/run_estimator.py (signoff bench `estimator`): cal_fit fits each case's points (clr, points one a cycle, start, done), then tcpc takes the unit's own coefficients for every control-word change FCW 8..12 both ways at k_T = 1, 0.93 and 1.07; the script judges against model/fit.py (fit_logic to the bit, reason of a fail included; equation (6) in double precision within 1 fine LSB). Cases: the six measured tuning curves in tests/cases/estimator (8 and 5 points each), the behavioural ring, noisy, bent, negative-coefficient (b < 0, d < 0) and span-end curves, ten fits that must fail, the unit's full input range and random point sets whose verdict must be the reference's (the coefficients behind a fail included) | `failures`, `otw_err_lsb` (stdout); the case table and the fit's latency in estimator.log |
-| tb_logic.sv | the logic bench (signoff bench `logic`, run by tb/run_logic.py with tb_reset): bamtune_logic with the product's reset values closed around dco_model.sv carrying the tuning curves measured at tt (tests/cases/dco_tt_m40.txt, dco_tt_125.txt). A: calibration at power-up (points, TDC within 1/192 cycle of the ring, OTW_LOCK and FC_OUT from the last point, preset and lock at FCW 12); B: all 20 changes between FCW 8..12 with the estimate (<= 2.5 us) and in fallback (<= 8 us); C: FCW 13 and 7 refused; D: calibration on request and FCW 9 straight after; E: FCW 9 straight after the power-up calibration (R8); F: wake-up after 10 C of drift (FC_OUT remeasured over 8 cycles, preset, lock); G: a 205 LSB coarse step at the 550 MHz target's band edge (L3) in both modes; H: dead ring, ls0 stuck (dead bit), flat curve (each lower band refused: a lower band must read less, so too few points), a bump in the curve (the fit's residual verdict), latches stuck (calib's latch test): cal_fail, g = 1, fallback; H6: old counts below 270 MHz on the formula curve at k_T = 0.80 (band 9 stored at FC 6.09, the next step at band 3, 194 MHz, the walk climbing bands 3-7 to store band 8): no cal_fail, at least five points, every one within 1/192 cycle, the old counts in windows read below the range counted (none: FAIL), FCW 12 -> 10 with the estimate (<= 2.5 us); I: calibration on the 125 C curve; J: the count off the filter's candidates for one cycle; K: the fine dither (U4) at a held integrator with fractions 0, 1, 93 and 255/256: the code within [whole part, whole part + 1] and its mean over 256 cycles the integrator to 1/256 LSB, then lock again; X: no unknown output bit at any edge | `failures` |
+| tb_logic.sv | the logic bench (signoff bench `logic`, run by tb/run_logic.py with tb_reset): bamtune_logic with the product's reset values closed around dco_model.sv carrying the tuning curves measured at tt (tests/cases/dco_tt_m40.txt, dco_tt_125.txt). A: calibration at power-up (points, TDC within 1/192 cycle of the ring, OTW_LOCK and FC_OUT from the last point, preset and lock at FCW 12); B: all 20 changes between FCW 8..12 with the estimate (<= 2.5 us) and in fallback (<= 8 us); C: FCW 13 and 7 refused; D: calibration on request and FCW 9 straight after; E: FCW 9 straight after the power-up calibration (R8); F: wake-up after 10 C of drift (FC_OUT remeasured over 8 cycles, preset, lock); G: a 205 LSB coarse step at the 550 MHz target's band edge (L3) in both modes; H: dead ring, ls0 stuck (dead bit), flat curve (each lower band refused: a lower band must read less, so too few points), a bump in the curve (the fit's residual verdict), latches stuck (calib's latch test): cal_fail, g = 1, fallback; H6: old counts below 270 MHz on the formula curve at k_T = 0.80 (band 9 stored at FC 6.09, the next step at band 3, 194 MHz, the walk climbing bands 3-7 to store band 8): no cal_fail, at least five points, every one within 1/192 cycle, the old counts in windows read below the range counted (none: FAIL), FCW 12 -> 10 with the estimate (<= 2.5 us); I: calibration on the 125 C curve; J: the count off the filter's candidates for one cycle; K: the fine dither (U4) at a held integrator with fractions 0, 1, 93 and 255/256: the code within [whole part, whole part + 1] and its mean over 256 cycles the integrator to 1/256 LSB, then lock again; L: wake-ups after the die has moved across the range, as the design notes have the SoC restore a, b, d, coef_valid and OTW_LOCK (L1 calibration at 125 C, lock at FCW 12, woken at -40 C to FCW 10; L2 calibration at -40 C, FCW 10 written in lock, woken at 125 C to FCW 8; old counts on): the preset within 3 % and lock within 10 us of the settle's end; X: no unknown output bit at any edge. +wake_only (tests/test_rtl.py, each corner's curves): 54 wake-ups, calibration at -40, 27 and 125 C with and without the write in lock, each woken at the three temperatures to FCW 8, 10 and 12 | `failures` |
 | tb_cosim.sv | the d_cosim wrapper driven through its vectors from the O4 start (75 LSB low, PSTEP = 6), registers loaded at reset (coef_valid = 1 and FC_HOLD = 1: no calibration and no wake-up measurement, so the preset edge stays 11): no unknown bit, dout's fields where the wrapper names them, no register write, exactly one preset at edge SETTLE + 9 and the realignment after it, pre set at the load edge and held, codes at the preset word until tracking, realigned error, lock held, trace lines | `cosim_preset_edge`, `cosim_realign_edge`, `cosim_lock_from_realign_us` |
 
 dco_model.sv is the cycle-level behavioural ring: f = fref k_T (a0 OTW + b0)/(OTW + d0) with
@@ -65,3 +65,15 @@ wrapper's registers loaded at reset (Icarus 13, `pytest tests/test_rtl.py`): loc
 g_err_pct = 0.802, cosim_preset_edge = 11, cosim_realign_edge = 12,
 cosim_lock_from_realign_us = 1.38. The tb_loop figures are those of the thermometer logic before
 the change, run the same way (0.480 and 2.900).
+
+Figures of the wake-up's repeated measurement (design failure 96; `signoff sim signoff/bamtune.toml
+logic --corner tt` and the +wake_only runs that tests/test_rtl.py makes, on the commit that built
+it; RTL, Icarus 13, the tuning bench's curves): 75 cases, failures = 0. F: one measurement, FC_OUT
+10.2930 at OTW_LOCK 4986 against the ring's 10.2980, the preset 30 cycles after the bias settle,
+error 0.142 %, lock 1.32 us from the settle's end. L1: five measurements from word 768 (the ring at
+2.28 cycles, below the counter's range) to the pair 5165 / 10.3008, preset error -1.34 %, g 1.461,
+lock 6.74 us; L2: four measurements from word 6197 (18.7 cycles, over FC_OUT's range) to 1614 /
+8.2695, error +1.19 %, g 0.988, lock 5.42 us. The 54 wake-ups a corner: one measurement at 20 (tt),
+20 (ss) and 22 (ff), at most five, five and six; preset error within 2.26, 2.22 and 1.91 %; lock
+within 6.88, 7.14 and 8.22 us of the settle's end (1.40-1.68 us where one measurement serves).
+Before it, the same matrix missed at 27 of 54 at each corner (design failures, entry 96).
