@@ -9,7 +9,8 @@ set_input_delay 0.0 -clock fref [delete_from_list [all_inputs] [get_ports fref]]
 
 # The analog boundary, timed from the fref rising edge at which it samples the ring. The count is
 # latched by refref, 2.5 output periods and a latch delay after fref rises, and settles about
-# 9.7 ns after it at the calibration's lowest point (about 295 MHz). The capture flops take it on
+# 9.7 ns after it at 295 MHz (the calibration's points reach about 277 MHz, where it comes later;
+# this arrival is the 295 MHz one). The capture flops take it on
 # fref falling, 10 ns after the rise, so the count's arrival leaves those flops 0.3 ns less their
 # setup time. The latches (pl) and the tcheck sampler resolve within 5 ns of fref rising at ss.
 set analog_cnt [get_ports -quiet {cnt[*]}]

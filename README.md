@@ -102,7 +102,8 @@ sky130_fd_sc_hd, OpenSTA at ss_100C_1v60 with a 5 % derate, no wires, not the st
 um2 against the architecture's 250 000 (tcpc 110 277 and its terms unit 39 851, cal_fit 79 874, the
 filter 67 703, calib 19 273, the rest 28 078), worst full-cycle slack -1.966 ns against +2 ns,
 half-period +2.429 ns; `make o5` (the filter's half-period path alone) +2.437 ns; the count's
-capture at its 9.7 ns arrival -0.087 ns. Area and full cycle are open (signoff/pending:
+capture at its 9.7 ns arrival (at 295 MHz; later at the calibration's lowest points, about 277 MHz)
+-0.087 ns. Area and full cycle are open (signoff/pending:
 logic_budget, o5_half_period). The estimate's terms are computed serially when the fit or the
 locked word change (43 cycles), so a control-word change needs FCW and FC_OUT alone and presets at
 its seventh edge, as before, once a lock snapshot exists (design review S1).
@@ -140,7 +141,7 @@ doc/model_transfer.png (model, an earlier model bench run named in doc/model.md)
 | estimator_bench | <= 0  | 0 | tt | estimator | RTL (Icarus) | met |
 | estimator_error | <= 1 fine LSB | 0.4999 fine LSB | tt | estimator | RTL (Icarus) | met |
 | flow_violations | <= 0  | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow of the logic is not built yet |
-| flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the synthesis-only check of the half-period path (make o5, design review S2) meets it with 2.444 ns at ss_100C_1v60 (the dithered logic, make o5 on commit 8a72b64; 2.449 before the dither), but the count's capture misses its flops' setup by 0.087 ns (o5_half_period) |
+| flow_setup | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet; the synthesis-only check of the half-period path (make o5, design review S2) meets it with 2.444 ns at ss_100C_1v60 (the dithered logic, make o5 on commit 8a72b64; 2.449 before the dither), but the count's capture misses its flops' setup by 0.087 ns at 295 MHz, and by more at the calibration's lowest points, about 277 MHz, where the count comes later (o5_half_period) |
 | flow_hold | >= 0 ns | none |  | flow | gate level (OpenROAD) | pending: the stock OpenROAD flow is not built yet |
 | lock_phase_rms | <= 0.1 steps | 0.31 steps | tt 0.1479, ss 0.31, ff 0.06702 | loop | extracted ring, other cells schematic | pending: the project's row on the locked phase (design review U4, T6), new with the fine dither: 0.148 steps rms (0.763 peak to peak) at tt and 0.310 (1.064) at ss, met at ff with 0.067 (0.218) in the clean-clone CI run of d13c289 (the dithered logic, the counter with clocked keepers). At tt the phase rests at the lower boundary of its aim's step from 1.5 to 2.5 us and reaches the aim at the record's end; at ss the lock comes 11 cycles before the record's end and the figure is read over its last microsecond, the rest one step low included (lock_transistors). No attempt at the row yet beyond the dither itself |
 | counter_failures | <= 0  | 0 | tt temp=-40 vdd=1.71 0, tt temp=-40 vdd=1.89 0, tt temp=125 vdd=1.71 0, tt temp=125 vdd=1.89 0, ss temp=-40 vdd=1.71 0, ss temp=-40 vdd=1.89 0, ss temp=125 vdd=1.71 0, ss temp=125 vdd=1.89 0, ff temp=-40 vdd=1.71 0, ff temp=-40 vdd=1.89 0, ff temp=125 vdd=1.71 0, ff temp=125 vdd=1.89 0 | counter | schematic | met |

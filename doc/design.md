@@ -70,8 +70,9 @@ output period. Then `ls[k]` is high at t_r exactly when `(f - k/12) mod 1 < 0.5`
   `cnt = N + 2 (mod 64)`, N being the number of ls0 rising edges before t_r, for either value of
   tcheck, as long as the phase code is read in the half cycle that tcheck names (L1).
 - `pl[k]` = ls[k] at t_r (latch k compares ls[k] with its complement ls[k+6]).
-- The logic captures cnt, pl and tcheck on fref falling (t_r + 10 ns). cnt is valid by then for
-  output frequencies above about 270 MHz (2.5 T + latch delay < 10 ns).
+- The logic captures cnt, pl and tcheck on fref falling (t_r + 10 ns). cnt is valid by then at
+  295 MHz (2.5 T + latch delay < 10 ns); at the calibration's lowest points (down to about 277
+  MHz) it can arrive after fref's fall at the slow corner (signoff/pending, o5_half_period).
 - Phase code m in 0..11, f in [m/12, (m+1)/12): tcheck = 1: m = popcount(pl[5:1]);
   tcheck = 0: m = 6 + popcount(pl[11:7]). tcheck alone chooses the half cycle (L1).
 - Variable phase, in phase steps of T/12: Phi_V = 12 (cnt - 2) + m + 1/2 (modulo 768). The half step
@@ -464,7 +465,7 @@ dither):
 |---|---|---|---|
 | half-period slack (capture flops to codes and phi_h) | +2.437 ns | +2.449 ns | +2.444 ns |
 | full-cycle slack (rising-edge flops onward) | +0.720 ns | +0.390 ns | +0.142 ns |
-| capture slack (cnt settled 9.7 ns after fref rises, into the falling-edge flops) | -0.087 ns | -0.087 ns | -0.087 ns |
+| capture slack (cnt settled 9.7 ns after fref rises at 295 MHz, into the falling-edge flops) | -0.087 ns | -0.087 ns | -0.087 ns |
 | area of phase_detect, loop_filter and code_map with the check's control flops | 71 138 um2 | 69 752 um2 | 71 052 um2 |
 
 The fine dither leaves the half period as it was: its carries enter the full cycle's carry-save
@@ -477,9 +478,10 @@ S + r - r[k] with an 8-bit subtraction after the integrator's low byte, the same
 -2.139 ns in the full cycle; the first build (floor(S + r + Kp phi)) read +2.450, +0.867 ns and
 71 759 um2 on commit 62c0501.
 
-The capture figure is the boundary's own: at the calibration's lowest point the count settles
-about 9.7 ns after fref rises, and the flops that capture it on fref falling need 0.37 ns of setup,
-so it misses by 0.09 ns whatever the filter does. The half-period path itself had -2.482 ns with
+The capture figure is the boundary's own: at 295 MHz the count settles about 9.7 ns after fref
+rises, and the flops that capture it on fref falling need 0.37 ns of setup, so it misses by 0.09 ns
+whatever the filter does. The calibration's points reach about 277 MHz, where the count comes
+later, so the miss there is larger than this figure. The half-period path itself had -2.482 ns with
 the Booth product and the carry-save tree, and the area was 49 829 um2 then.
 
 ## Files

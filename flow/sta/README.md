@@ -6,8 +6,8 @@ flops) with yosys onto sky130_fd_sc_hd at ss_100C_1v60 and times it in OpenSTA w
 and a 5 % derate (half_period.sdc). The capture flops are negedge and the code flops posedge, so the
 falling-to-rising paths are timed on half a period; the report's start point reads "falling
 edge-triggered flip-flop". The analog inputs arrive as the design notes give them, timed from the
-fref rising edge at which the ring is sampled: cnt 9.7 ns after it (the count's settling at the
-calibration's lowest point), pl and tcheck 5 ns after it (the latches' resolution at ss). The check
+fref rising edge at which the ring is sampled: cnt 9.7 ns after it (the count's settling at 295
+MHz; the calibration's points reach about 277 MHz, where it settles later), pl and tcheck 5 ns after it (the latches' resolution at ss). The check
 prints three figures and fails on a negative half-period slack:
 
 | figure | paths |
@@ -48,8 +48,9 @@ Figures of `make o5` (yosys 0.69, OpenSTA 3.1.0, sky130_fd_sc_hd__ss_100C_1v60) 
 On commit 7539cf2, with the Booth product and the carry-save tree on the half period and the
 count's arrival at zero, the same check read -2.482, -0.922 and 49 829 um2. abc moves the
 full-cycle figure by up to 0.8 ns between equivalent texts of the same logic (design failure 46).
-The count's capture is the analog boundary's own miss, not the filter's: at the calibration's lowest
-point the count settles too close to fref falling (signoff/pending: o5_half_period).
+The count's capture is the analog boundary's own miss, not the filter's: at 295 MHz the count
+settles too close to fref falling, and at the calibration's lowest points (about 277 MHz) later
+still (signoff/pending: o5_half_period).
 
 Recipe of `make -C flow/sta full`: read_slang --keep-hierarchy, the blocks kept apart (area by
 block), yosys's techmap with choices/han-carlson.v beside the standard map so that every $lcu is a
