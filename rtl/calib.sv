@@ -42,9 +42,9 @@
 //           values, and the calibration ends. Nothing waits without a bound.
 // Wake-up (go_wake): the codes go to OTW_LOCK and FC is measured over M = 8 cycles (at least
 //   seven, the second review's case 2) after SET cycles of settling. The reading is valid when its
-//   eight per-cycle steps agree within SPREAD phase steps (below the counter's range, under about
-//   275 MHz, an old count makes them disagree) and FC lies in [5.5, 16) (the counter's range, and
-//   FC_OUT's 4.8). OTW_LOCK := the word and FC_OUT := FC, or 5.5 (too slow, or disagreeing steps)
+//   eight per-cycle steps agree within SPREAD phase steps (below the counter's range an old count
+//   makes them disagree) and FC lies in [5.5, 16) (the calibration's lowest bound, and FC_OUT's
+//   4.8). OTW_LOCK := the word and FC_OUT := FC, or 5.5 (too slow, or disagreeing steps)
 //   or 15.996 (16 or more). The drift is not a common factor of the curve: a pair far from the
 //   target word misleads the estimate once the die has moved far from the fit's temperature. So
 //   unless the reading is valid and within FCW/16 of FCW, calib waits for tcpc's estimate from the
