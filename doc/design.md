@@ -189,7 +189,7 @@ SETTLE cycles of the bias:
   during the bias settle, and wrote FCW): the codes go to OTW_LOCK and FC is measured over eight
   cycles (second review, case 2). The reading is valid when its eight per-cycle phase steps agree
   within three steps (below the counter's range an old count makes them disagree, and one wrap of
-  a step reads 8 cycles high) and FC lies in [5.5, 16): the counter's range and FC_OUT's 4.8. calib
+  a step reads 8 cycles high) and FC lies in [5.5, 16): the calibration's lowest bound and FC_OUT's 4.8. calib
   loads OTW_LOCK := the word and FC_OUT := FC (5.5 when too slow or disagreeing, 15.996 at 16 or
   more). The die's drift is not a common factor of the curve: on the tuning bench's tt curves
   (tests/cases, the clean-clone CI run of commit cd00ef5, schematic) the ring at -40 C runs 0.41
