@@ -91,11 +91,11 @@ after the die has moved from 125 C to -40 C and back) has no failure, and the es
 the logic's fit and estimate within 0.4999 LSB of its Python reference. A wake-up measures FC_OUT
 only where the reading is valid and again at the estimate's word until the pair is near its target
 (design failures, entry 96): of 54 wake-ups a corner on the tuning bench's curves (calibration at
--40, 27 and 125 C, woken at each to FCW 8, 10 and 12; RTL, tb/README.md) every preset lies within
-2.3 % and locks within 8.22 us of the bias settle's end, 1.7 us where the die has not moved far
-enough to need a second measurement. All three faults are caught: the gain trim's exponent sign by the logic bench, the fine
-DAC's ladder one place up by the model bench's bandwidth, and the ring's twist drawn straight by
-LVS.
+-40, 27 and 125 C, woken at each to FCW 8, 10 and 12; RTL on commit a175f36, tb/README.md) every
+preset lies within 2.3 % and locks within 8.22 us of the bias settle's end, within 1.7 us where
+the die has not moved far enough to need a second measurement. All three faults are caught: the
+gain trim's exponent sign by the logic bench, the fine DAC's ladder one place up by the model
+bench's bandwidth, and the ring's twist drawn straight by LVS.
 
 The logic, synthesised alone (`make -C flow/sta full` on commit d9c1d44: yosys onto
 sky130_fd_sc_hd, OpenSTA at ss_100C_1v60 with a 5 % derate, no wires, not the stock flow): 345 056

@@ -189,17 +189,18 @@ SETTLE cycles of the bias:
   during the bias settle, and wrote FCW): the codes go to OTW_LOCK and FC is measured over eight
   cycles (second review, case 2). The reading is valid when its eight per-cycle phase steps agree
   within three steps (below the counter's range an old count makes them disagree, and one wrap of
-  a step reads 8 cycles high) and FC lies in [5.5, 16): the calibration's lowest bound and FC_OUT's 4.8. calib
-  loads OTW_LOCK := the word and FC_OUT := FC (5.5 when too slow or disagreeing, 15.996 at 16 or
-  more). The die's drift is not a common factor of the curve: on the tuning bench's tt curves
+  a step reads 8 cycles high) and FC lies in [5.5, 16): the calibration's lowest bound and FC_OUT's
+  4.8. calib loads OTW_LOCK := the word and FC_OUT := FC (5.5 when too slow or disagreeing, 15.996
+  at 16 or more). The die's drift is not a common factor of the curve: on the tuning bench's tt curves
   (tests/cases, the clean-clone CI run of commit cd00ef5, schematic) the ring at -40 C runs 0.41
   times its 125 C speed at word 768 (277 MHz at 125 C) and 0.61 times at word 4992 (500 MHz at
-  -40 C), so a pair far from the target word misleads the estimate once the die has moved far from the
-  fit's temperature. Hence, unless the reading is valid and within FCW/16 of FCW, or valid with
+  -40 C), so a pair far from the target word misleads the estimate once the die has moved far
+  from the fit's temperature. Hence, unless the reading is valid and within FCW/16 of FCW, or valid with
   its kT = FC_OUT/NF(OTW_LOCK) within 1 +- 1/16 (tcpc's kt_near: the drift too small to vary
   much over the curve), calib waits for tcpc's estimate from the new pair and measures again at
-  that word: at most six measurements, each after the first about 1.1-1.3 us (the terms of the new
-  OTW_LOCK, 43 edges, the estimate, six, and the measurement, thirteen). The last pair stays, and
+  that word: at most six measurements, each after the first about 64 reference cycles (the terms
+  of the new OTW_LOCK, 43 edges, the estimate, six, the codes' settling and the measurement,
+  thirteen). The last pair stays, and
   the preset hold follows. With the estimate off (est_dis) or failing, one measurement. The preset
   comes 30 reference cycles after the end of the settle when one measurement serves (the logic
   bench's case F).

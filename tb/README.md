@@ -67,8 +67,8 @@ cosim_lock_from_realign_us = 1.38. The tb_loop figures are those of the thermome
 the change, run the same way (0.480 and 2.900).
 
 Figures of the wake-up's repeated measurement (design failure 96; `signoff sim signoff/bamtune.toml
-logic --corner tt` and the +wake_only runs that tests/test_rtl.py makes, on the commit that built
-it; RTL, Icarus 13, the tuning bench's curves): 75 cases, failures = 0. F: one measurement, FC_OUT
+logic --corner tt` and the +wake_only runs that tests/test_rtl.py makes, on commit a175f36; RTL,
+Icarus 13, the tuning bench's curves): 75 cases, failures = 0. F: one measurement, FC_OUT
 10.2930 at OTW_LOCK 4986 against the ring's 10.2980, the preset 30 cycles after the bias settle,
 error 0.142 %, lock 1.32 us from the settle's end. L1: five measurements from word 768 (the ring at
 2.28 cycles, below the counter's range) to the pair 5165 / 10.3008, preset error -1.34 %, g 1.461,
