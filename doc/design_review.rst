@@ -756,8 +756,8 @@ Faults found in use
      - test or run
      - state
    * - W1
-     - Wake-up 165 C from the calibration preset 78 % off: stale pair, old count, FC_OUT wrapping.
+     - A wake-up 165 C from the calibration preset 78 % off (old count, FC_OUT wrapping).
      - blocking
      - Valid readings only, taken again at the estimate's word (design failures, entry 96).
-     - Logic bench case L; 54 wake-ups a corner (tests/test_rtl.py).
+     - Logic bench case L; 54 wake-ups a corner.
      - covered

@@ -45,13 +45,12 @@
 //   eight per-cycle steps agree within SPREAD phase steps (below the counter's range an old count
 //   makes them disagree) and FC lies in [5.5, 16) (the calibration's lowest bound, and FC_OUT's
 //   4.8). OTW_LOCK := the word and FC_OUT := FC, or 5.5 (too slow, or disagreeing steps)
-//   or 15.996 (16 or more). The drift is not a common factor of the curve: a pair far from the
-//   target word misleads the estimate once the die has moved far from the fit's temperature. So
-//   unless the reading is valid and within FCW/16 of FCW, calib waits for tcpc's estimate from the
-//   new pair and, unless the reading is valid and its kT within 1 +- 1/16 (tcpc's kt_near),
-//   measures again at the estimate's word; at most P_WAKE measurements, the last pair stays. One
-//   measurement with the estimate off (est_dis) or when tcpc's estimate fails. A dead ring leaves
-//   OTW_LOCK and FC_OUT as they were (the tracking's dead-ring restart deals with it).
+//   or 15.996 (16 or more). Unless the reading is valid and within FCW/16 of FCW, calib waits for
+//   tcpc's estimate from the new pair and, unless the reading is valid and its kT within 1 +- 1/16
+//   (tcpc's kt_near), measures again at the estimate's word (design notes, start-up); at most
+//   P_WAKE measurements, the last pair stays. One measurement with the estimate off (est_dis) or
+//   when tcpc's estimate fails. A dead ring leaves OTW_LOCK and FC_OUT as they were (the
+//   tracking's dead-ring restart deals with it).
 module calib #(
   parameter integer SET    = 2,       // settling cycles after the codes act (a few: the DAC and vring)
   parameter integer M_CAL  = 16,      // cycles a calibration point is measured over
