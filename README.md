@@ -184,7 +184,8 @@ niced, and no more runs go at once than the machine has cores (Makefile JOBS), t
 that a run's wall time follows its own cost; each guard (`minutes` in signoff/bamtune.toml) is three
 times a run on a free core. signoff's
 own checks (DRC, LVS, extraction of the ring: under a minute) and the unit tests (pytest on every
-core, 0.9 minutes) print none. Against the architecture's budgets: the whole run took 38.6 wall
+core: 3.0 minutes on 8 idle cores on commit 45f561f, 670 tests, the longest the
+loop measurements' known answers in tests/test_run.py at up to a minute each) print none. Against the architecture's budgets: the whole run took 38.6 wall
 minutes (60) and 258.6 core-minutes (420); the tuning runs 5.1-7.9 core-minutes a run (10) and the
 model runs 5.3-7.5 (10), within their budgets on one core, though 27.6-30.8 and 28.0-30.3 minutes
 wall at nice 10 on the shared cores; the phases runs
