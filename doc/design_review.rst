@@ -245,9 +245,9 @@ Second review of the plan
      - major
      - At wake-up (coefficients restored, coef_valid set) the logic runs OTW_LOCK and measures
        FC_OUT over 8 cycles before its preset (rtl/calib.sv).
-     - The logic bench's case F after 10 C of drift reads a preset error of 0.01 % and lock in
-       0.86 us.
-     - covered, unmet: 22 cycles, not within the preset's seven (pending: wakeup_preset_cycles)
+     - The logic bench's case F after 10 C of drift reads a preset error of 0.142 % and lock in
+       1.32 us (commit a175f36); after a move across the range see W1.
+     - covered, unmet: 30 cycles, not within the preset's seven (pending: wakeup_preset_cycles)
    * - case 3
      - code_map moves one band a cycle, so a preset across many bands reaches its codes late.
      - major
@@ -395,11 +395,12 @@ Review of the first loop (findings R1-R9)
        reset pair (word 4800, FC 12), about 280 MHz instead of 500 at ss -40 C.
      - major
      - FC_OUT is 4.8 in the registers, tcpc and the wrapper. It is set from the last calibration
-       point when calibration ends and measured afresh at OTW_LOCK over 8 cycles at wake-up.
+       point when calibration ends and measured afresh at OTW_LOCK over 8 cycles at wake-up (and
+       again at the estimate's word after a large move, W1).
      - The logic bench's case E (a change straight after calibration) reads a preset error of
        -0.21 %. Case F (wake-up after 10 C) reads FC_OUT 10.3242 against the ring's 10.3153 and a
        preset error of 0.01 %.
-     - covered, unmet: the wake-up preset comes 22 cycles after the settle, not within the
+     - covered, unmet: the wake-up preset comes 30 cycles after the settle, not within the
        preset's seven (pending: wakeup_preset_cycles)
    * - R9
      - Every loop and tuning log said "IC on non-existent node - xdut.xdco.xring.p0, ignored".

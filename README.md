@@ -29,11 +29,13 @@ estimate and lock detection.
 
 Every row of the locked limits (signoff/bamtune.limits.toml and, for the drawn ring,
 signoff/ring.limits.toml) and the project's own rows (counter_failures, lvlshift_window), with
-its figure from the clean-clone run of `.ci/run` on commit d13c289, 2026-12-23 (this machine, 8
-cores, CI=true, empty HOME, four busy single-thread processes beside it; the ring's `signoff run`
-ended SIGNOFF PASS and the loop's SIGNOFF OPEN; the whole CI run in 97.6 minutes, 326.4
-core-minutes by the benches' own account, the loop's three runs 149.6 of them; unit tests 664
-passed, 6 listed misses). The paragraphs below that name an earlier commit give that run's
+its figure from the clean-clone run of `.ci/run` on commit afd7f8b, 2026-12-24 (this machine, 8
+cores, CI=true, empty HOME, nothing else running; the ring's `signoff run` ended SIGNOFF PASS and
+the loop's SIGNOFF OPEN; the whole CI run in 88.2 minutes, 368.7 core-minutes by the benches' own
+account, the loop's three runs 161.1 of them; unit tests 670 passed, 6 listed misses). Every figure
+of the table equals that of the clean-clone run of d13c289, 2026-12-23 (four busy single-thread
+processes beside it; 97.6 minutes, 326.4 core-minutes), which the paragraphs below name where
+they say "the clean-clone CI run of d13c289". The paragraphs below that name an earlier commit give that run's
 figures. The ring core is drawn (layout/ring.py) and every
 transistor bench simulates it extracted (capacitance only) beside the other cells' schematics:
 "extracted ring" in the table. "schematic" means transistors with estimated wire loads and
@@ -195,19 +197,19 @@ and ff (signoff/pending: loop_minutes).
 <!-- minutes: written by model/results_table.py from each run's cpu_min and its folder's file times; the run is named in the text above the table -->
 | configuration | bench or fault | runs | core-minutes | wall minutes a run |
 |---|---|---|---|---|
-| ring | ring | 6 | 2.2 | 0.4-0.5 |
+| ring | ring | 6 | 2.7 | 0.4-0.5 |
 | ring | ring_twist_short (fault) | 0 | none: no simulation (a layout check) | |
-| bamtune | counter | 12 | 16.3 | 1.7-2.4 |
-| bamtune | dco | 6 | 34.8 | 5.7-10.9 |
-| bamtune | estimator | 1 | 0.3 | 0.5 |
-| bamtune | logic | 1 | 0.2 | 0.3 |
-| bamtune | loop | 3 | 149.6 | 50.1-87.4 |
-| bamtune | lvlshift | 6 | 18.0 | 3.2-4.4 |
-| bamtune | model | 9 | 55.6 | 6.8-11.6 |
-| bamtune | phases | 24 | 31.7 | 1.5-2.2 |
-| bamtune | dac_fine_weight (fault) | 3 | 17.5 | 4.8-7.0 |
-| bamtune | logic_gain_exponent (fault) | 1 | 0.2 | 0.2 |
-| whole run | | 72 | 326.4 | wall time not given |
+| bamtune | counter | 12 | 16.7 | 1.2-1.7 |
+| bamtune | dco | 6 | 46.2 | 5.8-9.6 |
+| bamtune | estimator | 1 | 0.3 | 0.3 |
+| bamtune | logic | 1 | 0.4 | 0.4 |
+| bamtune | loop | 3 | 161.1 | 36.9-77.3 |
+| bamtune | lvlshift | 6 | 19.8 | 3.0-3.8 |
+| bamtune | model | 9 | 67.6 | 5.8-9.2 |
+| bamtune | phases | 24 | 35.1 | 1.0-2.1 |
+| bamtune | dac_fine_weight (fault) | 3 | 18.4 | 4.8-7.4 |
+| bamtune | logic_gain_exponent (fault) | 1 | 0.3 | 0.3 |
+| whole run | | 72 | 368.7 | wall time not given |
 <!-- /minutes -->
 
 ## Commands
@@ -229,7 +231,8 @@ fallback, and then FCW 10 -> 11 runs with the estimate and, from the same lock, 
 3.04 us on e91e0de, before the estimate's terms were computed ahead of the change)
 and writes build/demo/demo_lock.png, or says that it did not because matplotlib is missing (not in
 requirements.txt; `pip install matplotlib` for the plot). `make loop` is the transistor loop at tt,
-20-50 minutes (the tt run took 18.5 wall minutes and 26.1 core-minutes in the CI run above, beside the other runs).
+20-50 minutes on a free core (the tt run took 47.1 wall minutes and 47.0 core-minutes in the CI run
+above, beside the other runs).
 
 Other targets: `make logic` (builds the logic for d_cosim), `make o5` (synthesis and OpenSTA of the
 falling-to-rising filter path at ss_100C_1v60), `make -C flow/sta full` (the whole logic's area by

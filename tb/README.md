@@ -45,7 +45,7 @@ error 0.45 %) and 7.80 us in fallback (FCW 12 -> 8, against 8); FCW 9 straight a
 power-up calibration: preset error -0.21 %, lock 0.76 us; wake-up after 10 C: FC_OUT 10.3242
 measured against the ring's 10.3153 (a stale 10.0 is 3.2 % off), preset 22 reference cycles after
 the end of the bias settle (seven of them the preset's own), preset error 0.01 %, lock 0.86 us
-from the settle's end; the 205 LSB step: 0.98 us with the estimate, 3.46 us in fallback; dead ring
+from the settle's end (30 cycles since the wake-up's repeated measurement: its figures below); the 205 LSB step: 0.98 us with the estimate, 3.46 us in fallback; dead ring
 and ls0 stuck: the dead bit 254 cycles after the release; the bump: the fit's residual verdict,
 fallback lock 2.90 us; the 125 C curve: 6 points (NF 15.99 to 5.55), preset error 0.09 %, lock
 0.86 us.
