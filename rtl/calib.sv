@@ -163,11 +163,9 @@ module calib #(
   reg  [13:0] last_sum;               // the last point's sum: a lower band must read less
   reg  [12:0] tout;
   reg  [1:0]  wt;
-  reg  [13:0] wk_w;                   // wake-up: the word measured
   reg  [2:0]  wk_n;                   // wake-up: measurements before this one
   reg  [9:0]  dv_lo, dv_hi;           // the window's least and largest per-cycle step
   reg  [7:0]  ewt;                    // wake-up: cycles waited for the estimate
-  reg         wk_ok;                  // wake-up: the last reading was valid
 
   assign busy = (st != C_IDLE);
   wire [5:0]  m_len = wake ? M_WAKE[5:0] : M_CAL[5:0];
@@ -178,7 +176,8 @@ module calib #(
   wire [11:0] stp12 = ({6'd0, band[5:0]} + 12'd6) * 12'd37;               // ceil(band_top/7) = (b + 6)*37 >> 8, b <= 63
   wire [3:0]  stp   = (stp12[11:8] == 4'd0) ? 4'd1 : stp12[11:8];
   wire [13:0] otw_b = {band[5:0], 7'd0} + {2'd0, band[5:0], 5'd0} + 14'd128;
-  // wake-up reading: steps that agree, FC in [5.5, 16), FC within FCW/16 of FCW (|sum - 96 FCW| <= 6 FCW)
+  // wake-up reading (sum and steps held until the next load): steps that agree, FC in [5.5, 16),
+  // FC within FCW/16 of FCW (|sum - 96 FCW| <= 6 FCW)
   wire        w_agree = (dv_hi - dv_lo) <= SPREAD[9:0];
   wire        w_fast  = w_agree && (sum >= W_TOP);
   wire        w_ok    = w_agree && (sum >= W_MIN) && (sum < W_TOP);
@@ -198,7 +197,7 @@ module calib #(
 
   task automatic load_word(input [13:0] w, input [5:0] b, input [7:0] f);
     begin
-      st <= C_MEAS; wk_w <= w; code_ld <= 1'b1; code_otw <= w; code_band <= b; code_fine <= f;
+      st <= C_MEAS; code_ld <= 1'b1; code_otw <= w; code_band <= b; code_fine <= f;
       cy <= 6'd0; sum <= 14'd0; dz1 <= 1'b0; dv_lo <= 10'h3FF; dv_hi <= 10'd0;
     end
   endtask
@@ -212,7 +211,7 @@ module calib #(
       fit_clr <= 1'b0; pt_we <= 1'b0; pt_otw <= 14'd0; pt_nf <= 16'd0; fit_start <= 1'b0;
       code_ld <= 1'b0; code_otw <= 14'd0; code_band <= 6'd0; code_fine <= 8'd0;
       coef_ld <= 1'b0; coef_clr <= 1'b0; pair_ld <= 1'b0; fc_val <= 12'd0; otw_val <= 14'd0;
-      done <= 1'b0; wk_w <= 14'd0; wk_n <= 3'd0; dv_lo <= 10'h3FF; dv_hi <= 10'd0; ewt <= 8'd0; wk_ok <= 1'b0;
+      done <= 1'b0; wk_n <= 3'd0; dv_lo <= 10'h3FF; dv_hi <= 10'd0; ewt <= 8'd0;
     end else begin
       cnt_r <= cnt_f; m_r <= m_f; hb_r <= hb_f; tch_r <= tch_f;
       cnt_q <= cnt_r; hb_q <= hb_r; tch_q <= tch_r; v_q <= v_now;
@@ -244,10 +243,10 @@ module calib #(
           end
           if (at_end) begin
             if (wake) begin
-              // wake-up: the pair from M_WAKE cycles at wk_w; again at tcpc's estimate unless near
+              // wake-up: the pair from M_WAKE cycles at code_otw; again at tcpc's estimate unless near
               if (dead_seen) begin st <= C_IDLE; done <= 1'b1; end
               else begin
-                pair_ld <= 1'b1; otw_val <= wk_w; fc_val <= w_fc; wk_ok <= w_ok;
+                pair_ld <= 1'b1; otw_val <= code_otw; fc_val <= w_fc;
                 if (w_near || est_dis || wk_n == P_WAKE[2:0] - 3'd1) begin st <= C_IDLE; done <= 1'b1; end
                 else begin st <= C_EST; ewt <= 8'd0; wk_n <= wk_n + 3'd1; end
               end
@@ -310,7 +309,7 @@ module calib #(
           // tcpc's ready falls within two edges of the pair's load and rises with the estimate
           if (ewt != 8'hFF) ewt <= ewt + 8'd1;
           if (ewt >= 8'd2 && est_ready) begin
-            if (est_used && !(wk_ok && kt_near)) load_word(est_otw, est_band, est_fine);
+            if (est_used && !(w_ok && kt_near)) load_word(est_otw, est_band, est_fine);
             else begin st <= C_IDLE; done <= 1'b1; end
           end else if (ewt == 8'hFF) begin st <= C_IDLE; done <= 1'b1; end
         end

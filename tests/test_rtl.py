@@ -377,12 +377,12 @@ def test_run_logic_fails_without_a_curve(tmp_path, monkeypatch, capsys):
     ("st <= C_SOLVE; tout <= 13'd0;          // start one edge after the last point",
      "st <= C_SOLVE; tout <= 13'd1; fit_start <= 1'b1;", "FAIL A cal_fit holds every point"),
     # the wake-up measurement's pair thrown away
-    ("pair_ld <= 1'b1; otw_val <= wk_w;", "pair_ld <= 1'b0; otw_val <= wk_w;", "FAIL F wake-up: FC_OUT measured afresh"),
+    ("pair_ld <= 1'b1; otw_val <= code_otw;", "pair_ld <= 1'b0; otw_val <= code_otw;", "FAIL F wake-up: FC_OUT measured afresh"),
     # a wake-up reading of 16 cycles or more taken as valid: FC_OUT's 4.8 wraps
     ("wire        w_ok    = w_agree && (sum >= W_MIN) && (sum < W_TOP);",
      "wire        w_ok    = w_agree && (sum >= W_MIN);", "FAIL L2 cal at -40 C"),
     # the wake-up measured once, never again at the estimate's word
-    ("if (est_used && !(wk_ok && kt_near)) load_word(est_otw, est_band, est_fine);",
+    ("if (est_used && !(w_ok && kt_near)) load_word(est_otw, est_band, est_fine);",
      "if (1'b0) load_word(est_otw, est_band, est_fine);", "FAIL L1 cal at 125 C"),
 ])
 def test_logic_bench_catches_a_calib_slip(tmp_path, find, patch, says):
