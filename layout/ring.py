@@ -160,7 +160,7 @@ def stage(d):
 def row_rails(d, x0, x1, shared):
     """Wells, taps and rails of one row from x0 to x1 (row-1 frame); the p-tap on y = 0 is shared."""
     if shared:
-        d.box(TAP, x0, -TAPH, x1, TAPH)
+        d.box(TAP, x0 + 0.18, -TAPH, x1 - 0.18, TAPH)   # inset as the n-tap: psdm must enclose it by 0.125
         d.box(PSDM, x0, -TAPH - 0.125, x1, TAPH + 0.125)
         d.box(LI, x0, -0.25, x1, 0.25)
         d.box(MET1, x0, -0.30, x1, 0.30)

@@ -33,6 +33,30 @@ print(json.dumps({"top": top.name, "tops": len(list(layout.top_cells())), "label
 """
 
 
+# every diffusion and tap under an implant, enclosed by it by 0.125 um except where the other
+# implant abuts (the kit's rules psd.5a/5b, nsd.5a/5b); each miss as its box's centre in um.
+# The kit's KLayout decks pass an implant edge that coincides with a tap's edge, so this stands in.
+ENCLOSURE = """
+import json, sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+def region(layer, datatype):
+    return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+active = region(65, 20) + region(65, 44)
+implants = {"psdm": region(94, 20), "nsdm": region(93, 44)}
+found = {}
+for name, own in implants.items():
+    other = implants["nsdm" if name == "psdm" else "psdm"]
+    need = (active & own).sized(round(0.125 / layout.dbu))
+    miss = need - own - other
+    found[name] = [[round(b.center().x * layout.dbu, 3), round(b.center().y * layout.dbu, 3)]
+                   for b in (p.bbox() for p in miss.each())]
+print(json.dumps(found))
+"""
+
+
 def drawn(tmp_path):
     gds = tmp_path / "ring.gds"
     run = subprocess.run([PYTHON, "layout/ring.py", str(gds)], cwd=ROOT, capture_output=True, text=True, timeout=60)
@@ -63,3 +87,62 @@ def test_fault_patch_applies_to_the_tree():
                              capture_output=True, text=True, timeout=30)
         assert res.returncode == 0, res.stdout + res.stderr
         assert "offset" not in res.stdout and "fuzz" not in res.stdout, res.stdout
+
+
+def enclosure_misses(gds):
+    read = subprocess.run([PYTHON, "-c", ENCLOSURE, str(gds)], capture_output=True, text=True, timeout=60)
+    assert read.returncode == 0, read.stderr
+    return json.loads(read.stdout)
+
+
+SMALL = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("small")
+for layer, datatype, x0, y0, x1, y1 in eval(sys.argv[2]):
+    top.shapes(layout.layer(layer, datatype)).insert(db.Box(x0, y0, x1, y1))
+layout.write(sys.argv[1])
+"""
+TAP, DIFF, PSDM, NSDM = (65, 44), (65, 20), (94, 20), (93, 44)
+
+
+def small(tmp_path, boxes):
+    gds = tmp_path / "small.gds"
+    rows = [(*layer, *box) for layer, box in boxes]
+    run = subprocess.run([PYTHON, "-c", SMALL, str(gds), repr(rows)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    return gds
+
+
+def test_drawn_ring_implants_enclose_every_diffusion_and_tap(tmp_path):
+    drawn(tmp_path)
+    assert enclosure_misses(tmp_path / "ring.gds") == {"psdm": [], "nsdm": []}
+
+
+def test_enclosure_finds_a_shared_edge_and_a_short_one_by_implant(tmp_path):
+    # a p-tap whose psdm ends on its right edge, and an n-diffusion 5 nm short of its nsdm's 0.125
+    gds = small(tmp_path, [(TAP, (0, 0, 1000, 500)), (PSDM, (-125, -125, 1000, 625)),
+                           (DIFF, (3000, 0, 4000, 500)), (NSDM, (2875, -125, 4120, 625))])
+    found = enclosure_misses(gds)
+    assert found["psdm"] == [[1.062, 0.25]]
+    assert found["nsdm"] == [[4.122, 0.25]]
+
+
+def test_enclosure_passes_exact_and_butting_edges_and_reads_both_implants(tmp_path):
+    # the p-tap abuts the n-diffusion where psdm meets nsdm; every other edge at 0.125 exactly
+    gds = small(tmp_path, [(TAP, (0, 0, 1000, 500)), (PSDM, (-125, -125, 1000, 625)),
+                           (DIFF, (1000, 0, 2000, 500)), (NSDM, (1000, -125, 2125, 625))])
+    assert enclosure_misses(gds) == {"psdm": [], "nsdm": []}
+    swapped = small(tmp_path, [(TAP, (0, 0, 1000, 500)), (NSDM, (-125, -125, 1000, 625)),
+                               (DIFF, (1000, 0, 2000, 500)), (PSDM, (1000, -125, 2000, 625))])
+    assert enclosure_misses(swapped) == {"psdm": [[2.062, 0.25]], "nsdm": []}
+
+
+def test_enclosure_fails_on_a_missing_or_garbled_layout(tmp_path):
+    for gds in (tmp_path / "none.gds", tmp_path / "garbled.gds"):
+        if gds.name == "garbled.gds":
+            gds.write_bytes(b"\x00\x06\x00\x02not a stream")
+        read = subprocess.run([PYTHON, "-c", ENCLOSURE, str(gds)], capture_output=True, text=True, timeout=60)
+        assert read.returncode != 0, read.stdout
