@@ -762,3 +762,9 @@ Faults found in use
      - Valid readings only, taken again at the estimate's word (design failures, entry 96).
      - Logic bench case L; 54 wake-ups a corner.
      - covered
+   * - W2
+     - The shared p-tap's psdm ended on the tap's end edges: psd.5a, 0.125 um, missed twice.
+     - blocking
+     - The p-tap inset 0.18 um, as the n-tap (design failures, entry 97).
+     - Implant enclosure read from the drawing (layout tests); the ring's sign-off.
+     - covered

@@ -45,7 +45,8 @@ mixed run "schematic", since the bias, DAC and shifters have no layout. A row th
 not built yet stands in signoff/pending with its reason, and says so here.
 
 The drawn ring passes DRC in the kit's KLayout deck and Magic's full rules and matches its
-schematic in LVS. Since design review T2 its stages are twice as wide, drawn on the same floorplan,
+schematic in LVS; every diffusion and tap lies 0.125 um or more inside its implant, read from the
+drawing by the layout tests, since neither DRC checks a tap's implant ending on its edge. Since design review T2 its stages are twice as wide, drawn on the same floorplan,
 and the DAC's unit current is 1.7 times the first ("The oscillator (dco): design notes", Ring at
 twice the width): its twelve phase nodes extract to 6.88-7.24 fF, and at the DAC's top code it
 runs at 846.1-1744.7 MHz over the six cases (ring_fmax). The level shifters are current mirrors
