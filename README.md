@@ -44,21 +44,22 @@ bench's own transistor runs, which simulate the extracted ring too. signoff's ow
 mixed run "schematic", since the bias, DAC and shifters have no layout. A row that is not met or
 not built yet stands in signoff/pending with its reason, and says so here.
 
-The drawn ring passes DRC in the kit's KLayout deck and Magic's full rules and matches its
-schematic in LVS; every diffusion and tap lies 0.125 um or more inside its implant, read from the
-drawing by the layout tests, since neither DRC checks a tap's implant ending on its edge. Since design review T2 its stages are twice as wide, drawn on the same floorplan,
-and the DAC's unit current is 1.7 times the first ("The oscillator (dco): design notes", Ring at
-twice the width): its twelve phase nodes extract to 6.88-7.24 fF, and at the DAC's top code it
-runs at 846.1-1744.7 MHz over the six cases (ring_fmax). The level shifters are current mirrors
-since design review T1 ("The oscillator (dco): design notes", Level shifter as a current mirror):
-in pulls xa down, inb pulls a pfet diode whose 1 : 3 mirror pulls xa up, so both edges are one race
-of the same two currents. Their inputs put less gate on a ring node than the former cell's, so the
-ring runs 2-7 % faster at a code: the tuning bench reads the top code 846.2 MHz at ss -40 C, the
-lowest code 196.2 MHz at ff 125 C, the least overlap 34.3 % (ss 125 C) and the fine gain at the
-band of 600 MHz 75.7-212.3 kHz/LSB (823.7, 189.3, 33.8 % and 73.0-199.5 with the former shifters).
-The lvlshift bench reads their same-side window 2.5-19.8 ps at the six cases against 20 (rising and
-falling delays 189-269 ps; the former cell 31.1-122.2 ps); the twelve take 3.24-3.91 mW at tt,
-over the architecture's 1.5 mW (signoff/pending, lvlshift_power; the former cell 1.51-1.71).
+The drawn ring passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic
+in LVS; every diffusion and tap lies 0.125 um or more inside its implant, read from the drawing by
+the layout tests, since neither DRC checks a tap's implant ending on its edge. Since design review
+T2 its stages are twice as wide, drawn on the same floorplan, and the DAC's unit current is 1.7
+times the first ("The oscillator (dco): design notes", Ring at twice the width): its twelve phase
+nodes extract to 6.88-7.24 fF, and at the DAC's top code it runs at 846.1-1744.7 MHz over the six
+cases (ring_fmax). The level shifters are current mirrors since design review T1 ("The oscillator
+(dco): design notes", Level shifter as a current mirror): in pulls xa down, inb pulls a pfet diode
+whose 1 : 3 mirror pulls xa up, so both edges are one race of the same two currents. Their inputs
+put less gate on a ring node than the former cell's, so the ring runs 2-7 % faster at a code: the
+tuning bench reads the top code 846.2 MHz at ss -40 C, the lowest code 196.2 MHz at ff 125 C, the
+least overlap 34.3 % (ss 125 C) and the fine gain at the band of 600 MHz 75.7-212.3 kHz/LSB (823.7,
+189.3, 33.8 % and 73.0-199.5 with the former shifters). The lvlshift bench reads their same-side
+window 2.5-19.8 ps at the six cases against 20 (rising and falling delays 189-269 ps; the former
+cell 31.1-122.2 ps); the twelve take 3.24-3.91 mW at tt, over the architecture's 1.5 mW
+(signoff/pending, lvlshift_power; the former cell 1.51-1.71).
 
 The loop on transistors (bench loop: every analog block as transistors with the drawn ring
 extracted, the logic co-simulated in Icarus with the fine dither, from its reset codes 10 MHz below

@@ -763,11 +763,10 @@ it is not fixed). Newest last within each part.
 ## The drawn ring (layout)
 
 97. **The shared p-tap ran to the rows' ends, where its psdm ended on the tap's own edge** (KLayout,
-    two misses of psd.5a, 0.125 um, at (-4.55, 0) and (22.75, 0) on commit f2f63de). The ring's
-    DRC passed it (`signoff run signoff/ring.toml --only drc`): its KLayout deck has no
-    implant-enclosure rule and Magic passed it; the kit's other KLayout deck (sky130A.lydrc, run
-    with feol, beol and offgrid) passed it too, its n/psdm.5a not flagging an implant edge laid on
-    the tap's edge. Fix: the p-tap stops 0.18 um inside
-    the ends, as the n-tap does (commit 5b809c4), and tests/test_layout.py reads every diffusion's
-    and tap's implant enclosure from the drawing; the ring's figures are unchanged (ring_fmax
-    846.1 MHz, 134.2 fF of wiring).
+    two misses of psd.5a, 0.125 um, at (-4.55, 0) and (22.75, 0) on commit f2f63de). The ring's DRC
+    passed it (`signoff run signoff/ring.toml --only drc`): its KLayout deck has no implant-
+    enclosure rule and Magic passed it; the kit's other KLayout deck (sky130A.lydrc, run with feol,
+    beol and offgrid) passed it too, its n/psdm.5a not flagging an implant edge laid on the tap's
+    edge. Fix: the p-tap stops 0.18 um inside the ends, as the n-tap does (commit 5b809c4), and
+    tests/test_layout.py reads every diffusion's and tap's implant enclosure from the drawing; the
+    ring's figures are unchanged (ring_fmax 846.1 MHz, 134.2 fF of wiring).
