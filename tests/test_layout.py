@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PORTS = "vring vss p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5".split()
 METALS = {(67, 20): (67, 5), (68, 20): (68, 5), (69, 20): (69, 5)}   # li1, met1, met2: drawing, label
 PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
+TAP, DIFF, PSDM, NSDM = (65, 44), (65, 20), (94, 20), (93, 44)
 
 # each label of the top cell with the metal drawn under it, read by klayout.db in the kit's Python
 READ = """
@@ -36,7 +37,7 @@ print(json.dumps({"top": top.name, "tops": len(list(layout.top_cells())), "label
 # every diffusion and tap under an implant, enclosed by it by 0.125 um except where the other
 # implant abuts (the kit's rules psd.5a/5b, nsd.5a/5b); each miss as its box's centre in um.
 # The kit's KLayout decks pass an implant edge that coincides with a tap's edge, so this stands in.
-ENCLOSURE = """
+ENCLOSURE = f"""
 import json, sys
 import klayout.db as db
 layout = db.Layout()
@@ -44,9 +45,9 @@ layout.read(sys.argv[1])
 top = layout.top_cell()
 def region(layer, datatype):
     return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
-active = region(65, 20) + region(65, 44)
-implants = {"psdm": region(94, 20), "nsdm": region(93, 44)}
-found = {}
+active = region{DIFF} + region{TAP}
+implants = {{"psdm": region{PSDM}, "nsdm": region{NSDM}}}
+found = {{}}
 for name, own in implants.items():
     other = implants["nsdm" if name == "psdm" else "psdm"]
     need = (active & own).sized(round(0.125 / layout.dbu))
@@ -105,7 +106,6 @@ for layer, datatype, x0, y0, x1, y1 in eval(sys.argv[2]):
     top.shapes(layout.layer(layer, datatype)).insert(db.Box(x0, y0, x1, y1))
 layout.write(sys.argv[1])
 """
-TAP, DIFF, PSDM, NSDM = (65, 44), (65, 20), (94, 20), (93, 44)
 
 
 def small(tmp_path, boxes):

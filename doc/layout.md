@@ -52,8 +52,8 @@ box runs 0.125 um beyond its diffusion, so each diffusion and tap lies 0.125 um 
 implant (the kit's rules psd.5a/5b and nsd.5a/5b). The kit's KLayout deck that the sign-off runs
 (sky130A_mr.drc) has no implant-enclosure rule, its other deck (sky130A.lydrc) passes an implant
 that ends on a tap's own edge, and so does Magic; so tests/test_layout.py reads the enclosure from
-the drawing itself: every diffusion and tap grown by 0.125 um against its implant, the other implant's
-abutment excepted. On commit 5b809c4 it finds no miss.
+the drawing itself: every diffusion and tap grown by 0.125 um against its implant, the other
+implant's abutment excepted. On commit 5b809c4 it finds no miss.
 
 ## Extracted figures
 
@@ -61,8 +61,9 @@ abutment excepted. On commit 5b809c4 it finds no miss.
 violation in the kit's KLayout deck or Magic), lvs pass (72 drawn devices merged to the schematic's
 48, and 14 ports, match), pex pass, spec pass (846.1-1744.8 MHz over the six cases), the layout
 fault caught; SIGNOFF PASS. Cell 27.30 x 31.02 um, ring.area_um2 = 846.85 (the same outline as the
-first drawing), ring.wiring_fF = 134.2 (112.7 with one finger a device). Per net, from `signoff extract signoff/ring.toml ring` on commit 7f9545f
-(extracted, capacitance only; each net's capacitors to the rails and to every other net, summed):
+first drawing), ring.wiring_fF = 134.2 (112.7 with one finger a device). Per net, from `signoff
+extract signoff/ring.toml ring` on commit 7f9545f (extracted, capacitance only; each net's
+capacitors to the rails and to every other net, summed):
 
 | node | fF | node | fF |
 |---|---|---|---|
